@@ -1,0 +1,73 @@
+Haskew deskew: all 256 codes of rx_deskew in one transient under a running 1 GHz clock
+
+.include spice/rx_deskew.spice
+
+* KLU and device bypass save most of the run time, because the 255 unit gates hold still within a word.
+.options klu bypass=1
+
+.param tedge=70p
+.param word=8n
+.param first=10n
+
+* supplies
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vline VLINE 0 {vdd}
+
+* forwarded clock from the transmitting die, 50 ohm source, into the pad
+vck src 0 pulse(0 {vdd_tx} 200p {tedge} {tedge} {500p - tedge} 1n)
+rsrc src pad 50
+cpad pad 0 200f
+
+* shared clock receiver with the other 15 lanes' inputs and the spine wire
+xrx pad ck_in VDD VSS rx_clkrx
+cspine ck_in 0 200f
+
+* code counts up by one a word, code 0 until first
+vbit0 bit0 0 pulse(0 {vdd} {first + 0*word} 60p 60p {1*word - 60p} {2*word})
+rbit0 bit0 dsk0 1k
+vbit1 bit1 0 pulse(0 {vdd} {first + 1*word} 60p 60p {2*word - 60p} {4*word})
+rbit1 bit1 dsk1 1k
+vbit2 bit2 0 pulse(0 {vdd} {first + 3*word} 60p 60p {4*word - 60p} {8*word})
+rbit2 bit2 dsk2 1k
+vbit3 bit3 0 pulse(0 {vdd} {first + 7*word} 60p 60p {8*word - 60p} {16*word})
+rbit3 bit3 dsk3 1k
+vbit4 bit4 0 pulse(0 {vdd} {first + 15*word} 60p 60p {16*word - 60p} {32*word})
+rbit4 bit4 dsk4 1k
+vbit5 bit5 0 pulse(0 {vdd} {first + 31*word} 60p 60p {32*word - 60p} {64*word})
+rbit5 bit5 dsk5 1k
+vbit6 bit6 0 pulse(0 {vdd} {first + 63*word} 60p 60p {64*word - 60p} {128*word})
+rbit6 bit6 dsk6 1k
+vbit7 bit7 0 pulse(0 {vdd} {first + 127*word} 60p 60p {128*word - 60p} {256*word})
+rbit7 bit7 dsk7 1k
+
+* own supply, so that its energy at mid code can be read
+xdut ck_in dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 ck_d VLINE VSS rx_deskew
+
+* next stage: the lane clock buffer at duty code 0, and the two slicers' clock inputs
+rdcc0 dcc0 0 1k
+rdcc1 dcc1 0 1k
+rdcc2 dcc2 0 1k
+rdcc3 dcc3 0 1k
+rdcc4 dcc4 0 1k
+rdcc5 dcc5 0 1k
+xbuf ck_d dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 ck_s ckb_s VDD VSS rx_clkbuf
+cls ck_s 0 25f
+clb ckb_s 0 25f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save ck_in ck_d vdd vline vline#branch dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7
+tran 20p 2050n
+
+* code 128 holds from 1026 to 1034 ns, two bits a clock cycle
+let line_power = -v(vline) * i(vline)
+meas tran power_mid avg line_power from=1027n to=1034n
+let energy = power_mid / 2e9 * 1e12
+echo "energy_mid_pj_per_bit = $&energy"
+wrdata deskew_record.txt ck_in ck_d vdd dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7
+.endc
+
+.end

@@ -1,0 +1,94 @@
+Haskew rxclk: clock receiver, deskew line and duty corrector, all 63 signed codes
+
+.param code=0
+.param dcd={dcd_in_ui}
+.param size='abs(code)' sign='code < 0 ? 1 : 0'
+.param tedge=70p
+.param thigh='0.5n + dcd * 500p'
+
+* Stand-in for rx_deskew: 16 inverters with a share of the switched loads at a mid code.
+* The real line is not used yet because its leaf cells are not declared to sign-off.
+.subckt rxclk_deskew_standin ck_in ck_d VDD VSS
+xn1 n1 ck_in VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78 nrd=0.18 nrs=0.18 sa=0 sb=0 sd=0
+xp1 n1 ck_in VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0
+c1 n1 VSS 10f
+xs2 n1 ck_d VDD VSS rxclk_pair15
+.ends
+.subckt rxclk_stage in out VDD VSS
+xn out in VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0
+xp out in VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17 sa=0 sb=0 sd=0
+c out VSS 10f
+.ends
+
+.subckt rxclk_pair15 in out VDD VSS
+x1 in a1 VDD VSS rxclk_stage
+x2 a1 a2 VDD VSS rxclk_stage
+x3 a2 a3 VDD VSS rxclk_stage
+x4 a3 a4 VDD VSS rxclk_stage
+x5 a4 a5 VDD VSS rxclk_stage
+x6 a5 a6 VDD VSS rxclk_stage
+x7 a6 a7 VDD VSS rxclk_stage
+x8 a7 a8 VDD VSS rxclk_stage
+x9 a8 a9 VDD VSS rxclk_stage
+x10 a9 a10 VDD VSS rxclk_stage
+x11 a10 a11 VDD VSS rxclk_stage
+x12 a11 a12 VDD VSS rxclk_stage
+x13 a12 a13 VDD VSS rxclk_stage
+x14 a13 a14 VDD VSS rxclk_stage
+x15 a14 out VDD VSS rxclk_stage
+.ends
+
+* supplies
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vhalf half 0 {vdd/2}
+
+* forwarded clock from the transmitting die, 50 ohm source, into the pad
+vck src 0 pulse(0 {vdd_tx} 200p {tedge} {tedge} {thigh - tedge} 1n)
+rsrc src pad 50
+cpad pad 0 200f
+
+* shared clock receiver, 15 other lanes as an estimate
+xrx pad ck_out VDD VSS rx_clkrx
+* 15 more deskew inputs of about 8 fF each (rx_dsk_inv), and 130 fF of spine wire
+cspine ck_out 0 250f
+
+xdsk ck_out ck_d VDD VSS rxclk_deskew_standin
+
+* corrector code, sign on dcc5 and size on dcc4..dcc0
+vb0 dcc0 0 {vdd * (floor(size) - 2 * floor(size / 2))}
+vb1 dcc1 0 {vdd * (floor(size / 2) - 2 * floor(size / 4))}
+vb2 dcc2 0 {vdd * (floor(size / 4) - 2 * floor(size / 8))}
+vb3 dcc3 0 {vdd * (floor(size / 8) - 2 * floor(size / 16))}
+vb4 dcc4 0 {vdd * (floor(size / 16) - 2 * floor(size / 32))}
+vb5 dcc5 0 {vdd * sign}
+xbuf ck_d dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 ck_s ckb_s VDD VSS rx_clkbuf
+
+* both slicers as the load, inputs 100 mV either side of the reference so that neither hangs
+vref vref 0 {vdd / 2}
+vhigh in_high 0 {vdd / 2 + 0.1}
+vlow in_low 0 {vdd / 2 - 0.1}
+xrise in_high vref ck_s rise_q rise_qb VDD VSS rx_slicer
+xfall in_low vref ckb_s fall_q fall_qb VDD VSS rx_slicer
+* about 30 um of wire to each slicer
+cws ck_s 0 5f
+cwb ckb_s 0 5f
+
+.control
+
+* one transient per signed code, each from its own operating point
+let code = -31
+while code <= 31
+  alterparam code = $&code
+  reset
+  tran 5p 4.9n
+  let vh = v(half)[0]
+  let rise_s = -1
+  let rise_b = -1
+  meas tran rise_s when v(ck_s)=$&vh td=3n rise=1
+  meas tran rise_b when v(ckb_s)=$&vh td=$&rise_s rise=1
+  let duty = rise_b - rise_s - 500p
+  echo "rxclk_code $&code $&duty" >> rxclk_duty.txt
+  let code = code + 1
+end
+.endc

@@ -1,0 +1,94 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. All were seen on the schematic in ngspice.
+
+Channel and pads
+----------------
+
+Negative inductance in the first skin fit
+   With a skin corner near 100 MHz the fitted R-L branches held more inductance than the whole section, which left a negative outer inductance. The skin corner moved to 2 GHz and the outer inductance became the section's 162.5 pH less the branches' inductance at 1 GHz.
+
+Diode sizes in square metres
+   The kit's combined library sets ``.option scale=1u``, so diode area and perimeter are given in square micrometres and micrometres. Values in SI units gave about 1e-21 F. The cell now uses micrometre values.
+
+Pad diodes stalled the transient solver
+   With the kit's plain ``diode_pw2nd_05v5`` and ``diode_pd2nw_05v5`` on the pads, a short clock-path run needed about 25 Newton iterations a time point against 3 without them, and the lane ran several times slower. Both models carry an internal series resistance of under a nanohm, and a diode sitting at zero bias on a rail-to-rail pad then never meets ngspice's current tolerance. The kit's ESD variants (``diode_pw2nd_05v5_esd`` and ``diode_pd2nw_05v5_esd``) put 1.1 ohm in series instead and converge in 3 iterations. The pad now uses them, with the drawn area cut by the 1.54 that those models add, so the pad stays at 199 fF at tt.
+
+Transmitter
+-----------
+
+Parallel resistors ignored
+   ``m=2`` on ``res_high_po_5p73`` simulated the same as one resistor, so the first segments came out at 88 to 98 ohm. Each leg now has one resistor sized by its length.
+
+Pull-down out of range at ss
+   One shared 255-ohm poly resistor with equal switches gave 64 ohm pull-down at ss, because the nfet's on-resistance spreads 2.2 times from ff to ss against 1.4 times for poly and pfet. The pull-up and pull-down legs now have their own poly, with the nfet held to about 25 ohm.
+
+Mux duty on the complement pattern
+   The complement clock came from one inverter and a pass gate on a heavily loaded node, which gave 35 ps of duty error. The pass gate moved ahead of the inverter, and the two clock phases are cross-coupled.
+
+Slow pre-driver
+   A 12 um NOR pull-up stack turned the pull-down on late and added 44 ps of duty error. It is now 32 um.
+
+Timing at the wrong node
+   Near-end timing of a series-terminated driver reads up to 80 ps wrong, because the near-end step rests at mid-rail until the reflection returns. Edges are timed at the far end of the line.
+
+Redirect inside a comparison
+   In ngspice's control language ``>`` inside ``let`` is output redirection, which gave 64 false bit errors. Comparisons use ``gt``.
+
+Clock receiver and duty corrector
+---------------------------------
+
+Complementary outputs latched
+   Weak cross-coupled inverters between ck_s and ckb_s overpowered the small receiver inverter, and no clock reached ck_s. They were removed, and the trim takes out the skew left between the two output paths.
+
+Switched resistor chain on a moving source
+   The first corrector bypassed parts of a resistor chain with nMOS switches that sat on the degenerated source of the starved device, up to about 1 V. Bit 4 moved from 13 to 21 units over corners and fs stepped 11.9 ps. The corrector now starves through a fixed poly resistor and switches binary-weighted gate loads held at ground.
+
+Bit 4 driven from a minimum gate
+   Bit 4's 35 fF of gate loads driven from a minimum NAND bounced and gave about 12 units for 16. Each code line now has inverter drivers sized to its load.
+
+Untrimmed duty at tt
+   Code 0 left +27 ps of duty at tt. Two fixed load units on the second starved node centre it.
+
+Code swept too fast
+   A single transient at 2 ns a code misread about 11 codes at ss by up to 36 ps. The rxclk bench runs one transient a code.
+
+Slicers, reference ladder and deserialiser
+------------------------------------------
+
+Latch hysteresis
+   A NAND SR latch driven straight from the StrongARM nodes gave -7.7 mV of offset, because the load on those nodes followed the latch state. Inverters now buffer the StrongARM outputs, and the offset fell to 0.3 mV.
+
+Output glitch
+   Output pull-ups gated straight from the StrongARM nodes would glitch q, because both nodes dip to about 1.13 V before a decision. The pull-ups are driven from the twice-buffered set and reset.
+
+Ladder resistors in parallel
+   ``mult=2`` on ``res_high_po_0p35`` did not halve the resistance, so taps came out 39.1 mV apart. Each half unit is two resistors.
+
+Slow flops
+   Minimum clocked-inverter flops had 350 ps clock-to-q at tt, which left the 1 GHz divider marginal at ss. Transmission-gate flops with local clock buffers replaced them.
+
+Slicer memory
+   A wider input pair with minimum precharge devices failed to toggle on a +-10 mV alternating input at ss. The internal precharge devices are 1 um.
+
+Low-threshold input pair
+   A low-threshold pair met 300 ps at 0.75 V common mode, but its mismatch sigma was 9.3 mV, leaving 1.1 mV to the 30 mV limit. The standard 12/0.15 pair stays.
+
+Slow ladder switches
+   0.5/0.3 um tap switches left vref about 40 mV low at tap 15 at sf after 1 us. They are now 1 um nfet and 2 um pfet at minimum length.
+
+Control-language traps
+   Vectors from an earlier plot are lost after ``reset``, so the ladder sweep is one transient. The symmetric keeper latch parks at mid-rail in the operating point and draws current, so the ladder is metered on its own supply.
+
+Measurement code
+----------------
+
+Exactly two repetitions
+   A record of exactly 254 bits has 253 inner bit boundaries, so the edge where the pattern wraps has no partner one repetition later. The duty estimator allows one unpaired pattern position.
+
+Trimmed eye record
+   The eye measurement first wanted the waveform to cover every bit slot, and the lane bench cuts it to the compared window. It now needs only every eye-centre sample inside the record.
+
+One-bit slip between paths
+   A one-bit slip on one slicer path gives the same stream as the other interleave order, so it can't be seen. The path test uses a two-bit slip.

@@ -1,0 +1,1 @@
+"""Haskew measurement and model code."""

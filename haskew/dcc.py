@@ -1,0 +1,129 @@
+"""Duty corrector trim by the training rule, applied to the rxclk bench's duty table."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+UI_S = 500e-12
+QUANTUM_S = 12e-12
+MAX_SIZE = 31
+TABLE_NAME = "rxclk_duty.txt"
+
+# A positive signed code (dcc5 low) lengthens the high phase of ck_s, so it raises the duty error.
+POLARITY = 1
+
+
+class TableError(ValueError):
+    pass
+
+
+def read_table(path):
+    """Signed code to duty error in seconds, for every code from -31 to +31 exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"no duty table at {path}")
+    table = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3 or fields[0] != "rxclk_code":
+            raise TableError(f"{path}:{number}: unreadable line {line!r}")
+        try:
+            code, duty = int(fields[1]), float(fields[2])
+        except ValueError:
+            raise TableError(f"{path}:{number}: unreadable line {line!r}") from None
+        if code in table:
+            raise TableError(f"{path}:{number}: code {code} appears twice")
+        if abs(code) > MAX_SIZE:
+            raise TableError(f"{path}:{number}: code {code} is out of range")
+        # A failed edge search leaves -500 ps, and a lost clock gives nonsense.
+        if not math.isfinite(duty) or abs(duty) >= UI_S / 2:
+            raise TableError(f"{path}:{number}: duty {duty} s at code {code} is not a measured edge")
+        table[code] = duty
+    missing = [code for code in range(-MAX_SIZE, MAX_SIZE + 1) if code not in table]
+    if missing:
+        raise TableError(f"{path}: codes missing from the duty table: {missing}")
+    return table
+
+
+def quantise(duty, quantum=QUANTUM_S):
+    """Nearest whole quantum, halves away from zero."""
+    return int(math.copysign(math.floor(abs(duty) / quantum + 0.5), duty))
+
+
+def train(table, quantum=QUANTUM_S, polarity=POLARITY):
+    """Return (code, out_of_range) as the training's duty loop finds them, starting from code 0."""
+    reading = {code: quantise(duty, quantum) for code, duty in table.items()}
+    code = 0
+
+    # zero at the start: the middle of the zero run around code 0
+    if reading[0] == 0:
+        low = high = 0
+        while low > -MAX_SIZE and reading[low - 1] == 0:
+            low -= 1
+        while high < MAX_SIZE and reading[high + 1] == 0:
+            high += 1
+        return (low + high) // 2, False
+
+    # walk toward a smaller reading
+    step = -polarity if reading[0] > 0 else polarity
+    start_sign = 1 if reading[0] > 0 else -1
+    while True:
+        if abs(code + step) > MAX_SIZE:
+            return code, True
+        code += step
+        if reading[code] == 0:
+            break
+        if reading[code] * start_sign < 0:
+            # stepped over zero without reading it: keep whichever side reads smaller
+            return (code if abs(reading[code]) < abs(reading[code - step]) else code - step), False
+
+    # through the zero run, then back to its middle
+    first = code
+    while abs(code + step) <= MAX_SIZE and reading[code + step] == 0:
+        code += step
+    return (first + code) // 2, False
+
+
+def corrector_range(table):
+    return min(abs(table[MAX_SIZE] - table[0]), abs(table[-MAX_SIZE] - table[0]))
+
+
+def largest_step(table):
+    return max(abs(table[code + 1] - table[code]) for code in range(-MAX_SIZE, MAX_SIZE))
+
+
+def figures(table):
+    code, out_of_range = train(table)
+    return {
+        "dcc_code": code,
+        "dcc_out_of_range": int(out_of_range),
+        "duty_untrimmed_ui": table[0] / UI_S,
+        "duty_error_ui": abs(table[code]) / UI_S,
+        "dcc_range_ps": corrector_range(table) * 1e12,
+        "dcc_step_ps": largest_step(table) * 1e12,
+    }
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = Path(argv[1])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / TABLE_NAME
+    else:
+        print("usage: python3 -m haskew.dcc [TABLE]  (or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        values = figures(read_table(path))
+    except TableError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,63 @@
+"""Running ngspice from a bench script and reading what it wrote."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+FAILURE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|"
+                     r"timestep too small|no such vector|unknown subckt|could not find a valid modelname|"
+                     r"unable to open input file", re.I | re.M)
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode; any error line in its log is a failure."""
+    folder = Path(folder)
+    path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0 or FAILURE.search(text):
+        found = FAILURE.search(text)
+        where = text[max(0, found.start() - 200):found.end() + 200] if found else text[-400:]
+        raise SimulationError(f"ngspice failed on {path} (exit {done.returncode}):\n{where}")
+    return text
+
+
+def measures(text):
+    """Values printed as 'name = number' by meas or echo."""
+    return {name.lower(): float(value) for name, value in VALUE.findall(text)}
+
+
+def read_table(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames, as a dict of columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path} holds no data")
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} names")
+    return {name.lower(): data[:, k] for k, name in enumerate(names)}
+
+
+def crossings(time, volts, level, direction=0):
+    """Interpolated times at which a waveform crosses a level (direction +1 rising, -1 falling, 0 both)."""
+    above = volts > level
+    change = np.flatnonzero(above[1:] != above[:-1])
+    if direction > 0:
+        change = change[above[change + 1]]
+    elif direction < 0:
+        change = change[~above[change + 1]]
+    t0, t1, v0, v1 = time[change], time[change + 1], volts[change], volts[change + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
