@@ -2,7 +2,7 @@ Haskew deskew: all 256 codes of rx_deskew in one transient under a running 1 GHz
 
 .include spice/rx_deskew.spice
 
-* KLU and device bypass save most of the run time, because the 255 unit gates hold still within a word.
+* KLU and device bypass save most of the run time, because the decoders and switch gates hold still within a word.
 .options klu bypass=1
 
 .param tedge=70p

@@ -1,7 +1,10 @@
-Haskew rxclk: clock receiver, deskew line and duty corrector, all 63 signed codes
+Haskew rxclk: clock receiver, deskew stand-in and duty corrector, trimmed by the training rule
 
+* A run without an input duty error gets none from sign-off, and a later .param from sign-off wins.
+.param dcd_in_ui=0
 .param code=0
 .param dcd={dcd_in_ui}
+.csparam dcd_in={dcd}
 .param size='abs(code)' sign='code < 0 ? 1 : 0'
 .param tedge=70p
 .param thigh='0.5n + dcd * 500p'
@@ -76,9 +79,35 @@ cwb ckb_s 0 5f
 
 .control
 
-* one transient per signed code, each from its own operating point
-let code = -31
-while code <= 31
+* At zero input we sweep every code for range and step. Otherwise only the codes that the
+* training visits are simulated, so the table is partial and the walk's own result goes to
+* rxclk_walk.txt for the post script to check.
+let full = 0
+if dcd_in = 0
+  let full = 1
+end
+
+let polarity = 1
+let limit = 31
+let quantum = 12p
+let code = 0
+if full = 1
+  let code = -limit
+end
+let phase = 0
+let step = 0
+let start_sign = 0
+let previous = 0
+let first = 0
+let last = 0
+let low = 0
+let high = 0
+let result = 0
+let out_of_range = 0
+let finished = 0
+let count = 0
+
+while count < 63
   alterparam code = $&code
   reset
   tran 5p 4.9n
@@ -89,6 +118,117 @@ while code <= 31
   meas tran rise_b when v(ckb_s)=$&vh td=$&rise_s rise=1
   let duty = rise_b - rise_s - 500p
   echo "rxclk_code $&code $&duty" >> rxclk_duty.txt
-  let code = code + 1
+  let count = count + 1
+
+  * reading, halves away from zero
+  let reading = floor(abs(duty) / quantum + 0.5)
+  if duty < 0
+    let reading = -reading
+  end
+
+  let next = code
+
+  * full sweep
+  if full = 1
+    let next = code + 1
+    if next > limit
+      let finished = 1
+    end
+  end
+
+  * first reading at code 0
+  if full = 0 & phase = 0
+    if reading = 0
+      let phase = 1
+      let next = -1
+    else
+      let start_sign = 1
+      if reading < 0
+        let start_sign = -1
+      end
+      let step = -polarity * start_sign
+      let previous = reading
+      let phase = 2
+      let next = step
+    end
+  else
+    * zero at code 0, down side of its run
+    if full = 0 & phase = 1
+      if reading = 0
+        let low = code
+      end
+      if reading = 0 & code > -limit
+        let next = code - 1
+      else
+        let phase = 3
+        let next = 1
+      end
+    else
+      * zero at code 0, up side of its run
+      if full = 0 & phase = 3
+        if reading = 0
+          let high = code
+        end
+        if reading = 0 & code < limit
+          let next = code + 1
+        else
+          let result = floor((low + high) / 2)
+          let finished = 1
+        end
+      else
+        * walk toward a smaller reading
+        if full = 0 & phase = 2
+          if reading = 0
+            let first = code
+            let last = code
+            let phase = 4
+            let next = code + step
+            if abs(next) > limit
+              let result = code
+              let finished = 1
+            end
+          else
+            if reading * start_sign < 0
+              * stepped over zero, keep the smaller side
+              let result = code - step
+              if abs(reading) < abs(previous)
+                let result = code
+              end
+              let finished = 1
+            else
+              let previous = reading
+              let next = code + step
+              if abs(next) > limit
+                let result = code
+                let out_of_range = 1
+                let finished = 1
+              end
+            end
+          end
+        else
+          * through the zero run
+          if full = 0 & phase = 4
+            if reading = 0
+              let last = code
+            end
+            let next = code + step
+            if reading <> 0 | abs(next) > limit
+              let result = floor((first + last) / 2)
+              let finished = 1
+            end
+          end
+        end
+      end
+    end
+  end
+
+  if finished = 1
+    break
+  end
+  let code = next
+end
+
+if full = 0 & finished = 1
+  echo "rxclk_walk $&result $&out_of_range" > rxclk_walk.txt
 end
 .endc

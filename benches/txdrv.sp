@@ -12,6 +12,10 @@ xdut q vdd vdd vdd vdd vdd vdd 0 0 pad vdd 0 tx_drv
 
 * 50-ohm termination to mid-rail and a small test current
 rterm pad vtt 50
+
+* the receiving die's pad at the far end of the short package line, on its own supply
+vrx vrx 0 {vdd}
+xfar pad far_core vrx 0 pad_esd
 iload 0 pad 0
 
 .control

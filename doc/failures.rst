@@ -36,6 +36,24 @@ Timing at the wrong node
 Redirect inside a comparison
    In ngspice's control language ``>`` inside ``let`` is output redirection, which gave 64 false bit errors. Comparisons use ``gt``.
 
+Deskew line
+-----------
+
+Series switch pair on each unit
+   A unit reached through two series NMOS (row above full, then column) puts the middle node's junction on the stage node whenever the row above is full, which is 15 junctions at every row boundary. With the pair in the other order the middle nodes follow the low bits and drop off at each boundary, a step backwards. The first cut gave each unit its own OAI21 gate and one switch instead.
+
+Overloaded stages
+   With 1.2/3.0 um stage inverters a full row cost about 200 ps, steps grew from 4.6 to 9 ps along the code and full nodes did not settle in half a period. The stages are 1.6/4.0 um.
+
+A line too costly to simulate
+   The first cut had a gate and a switch for each of its 255 units, about 1850 MOS devices. Its 256-code bench needed about 2 CPU hours a corner, and the first whole-lane run at tt was stopped by sign-off's 60-minute limit before it finished. With every unit off at code 0, 255 capacitors float behind off switches, and a short clock-path run then spent four times as long in each Newton iteration. The line was redrawn with each row's 16 units on its own stage node in binary groups of 1, 2, 4 and 8 plus one, each group behind one switch scaled with its weight. Delay then follows the total capacitance on the node, so the line stays monotonic, and it holds about 880 devices.
+
+Unequal binary groups
+   With each group's switch between the row node and its capacitors, and every group driven from a minimum OAI21, the wide switches' gates coupled to the row node far more than the narrow ones, and the step from code 7 to 8 read +11.6 ps on the rising edge and -1.2 ps on the falling edge. Each switch now sits between its capacitor plates and VSS, and each group's gate is scaled with its switch.
+
+A longer time step
+   Raising the deskew bench's maximum step from 20 to 40 ps saved no CPU time and raised the code-to-code noise from about 0.3 to 1.5 ps, so it stays at 20 ps.
+
 Clock receiver and duty corrector
 ---------------------------------
 
@@ -53,6 +71,12 @@ Untrimmed duty at tt
 
 Code swept too fast
    A single transient at 2 ns a code misread about 11 codes at ss by up to 36 ps. The rxclk bench runs one transient a code.
+
+Every code at every input
+   Sweeping all 63 codes at every input duty took 5 to 6 CPU minutes a run, about 320 CPU minutes over the rows that use the bench. A run with an input duty error now walks the training rule in the control loop and simulates only the codes it visits (15 at tt for +0.1 UI, 74 CPU seconds). The full sweep stays for zero input, where range and step are read.
+
+Control-language details in the walk
+   ``sgn()`` returns nothing in ngspice's control language, so the reading was blank, and the deck now negates the rounded magnitude. ``echo`` writes about five significant digits while the deck quantises the full value, so the post script compares its own rule with the deck's walk and fails on any disagreement.
 
 Slicers, reference ladder and deserialiser
 ------------------------------------------
@@ -80,6 +104,18 @@ Slow ladder switches
 
 Control-language traps
    Vectors from an earlier plot are lost after ``reset``, so the ladder sweep is one transient. The symmetric keeper latch parks at mid-rail in the operating point and draws current, so the ladder is metered on its own supply.
+
+Lane bench
+----------
+
+Code schedule one window early
+   The clock-path probe first switched each deskew code one window before the window in which it was measured, so code 0 was never measured settled. Found by reading the generated deck. The schedule now starts at the end of the quiet start.
+
+Every node saved
+   Without a ``save`` line ngspice keeps every node of the lane, over 3 GB, and slows down. The lane and probe decks save only the vectors they write.
+
+Five-picosecond steps
+   A 5 ps maximum step forced over 30,000 time points on the 169 ns lane. The step limit is 20 ps, and ngspice's truncation control still takes short steps on every edge.
 
 Measurement code
 ----------------

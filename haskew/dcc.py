@@ -9,6 +9,8 @@ UI_S = 500e-12
 QUANTUM_S = 12e-12
 MAX_SIZE = 31
 TABLE_NAME = "rxclk_duty.txt"
+WALK_NAME = "rxclk_walk.txt"
+CODES = range(-MAX_SIZE, MAX_SIZE + 1)
 
 # A positive signed code (dcc5 low) lengthens the high phase of ck_s, so it raises the duty error.
 POLARITY = 1
@@ -19,7 +21,7 @@ class TableError(ValueError):
 
 
 def read_table(path):
-    """Signed code to duty error in seconds, for every code from -31 to +31 exactly once."""
+    """Signed code to duty error in seconds, each code at most once, every code or only some."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"no duty table at {path}")
@@ -42,10 +44,25 @@ def read_table(path):
         if not math.isfinite(duty) or abs(duty) >= UI_S / 2:
             raise TableError(f"{path}:{number}: duty {duty} s at code {code} is not a measured edge")
         table[code] = duty
-    missing = [code for code in range(-MAX_SIZE, MAX_SIZE + 1) if code not in table]
-    if missing:
-        raise TableError(f"{path}: codes missing from the duty table: {missing}")
+    if 0 not in table:
+        raise TableError(f"{path}: no reading at code 0, where the training starts")
     return table
+
+
+def is_complete(table):
+    return all(code in table for code in CODES)
+
+
+def read_walk(path):
+    """The deck's own result of the walk, as (code, out_of_range)."""
+    path = Path(path)
+    fields = path.read_text().split() if path.is_file() else []
+    try:
+        if len(fields) != 3 or fields[0] != "rxclk_walk" or fields[2] not in ("0", "1"):
+            raise ValueError
+        return int(fields[1]), fields[2] == "1"
+    except ValueError:
+        raise TableError(f"unreadable walk result in {path}: {fields!r}") from None
 
 
 def quantise(duty, quantum=QUANTUM_S):
@@ -54,35 +71,42 @@ def quantise(duty, quantum=QUANTUM_S):
 
 
 def train(table, quantum=QUANTUM_S, polarity=POLARITY):
-    """Return (code, out_of_range) as the training's duty loop finds them, starting from code 0."""
-    reading = {code: quantise(duty, quantum) for code, duty in table.items()}
+    """Return (code, out_of_range) as the training's duty loop finds them, starting from code 0.
+
+    Only the codes the loop visits are read, so a partial table will do as long as it holds them.
+    """
+    def reading(code):
+        if code not in table:
+            raise TableError(f"code {code}, which the training visits, is missing from the duty table")
+        return quantise(table[code], quantum)
+
     code = 0
 
     # zero at the start: the middle of the zero run around code 0
-    if reading[0] == 0:
+    if reading(0) == 0:
         low = high = 0
-        while low > -MAX_SIZE and reading[low - 1] == 0:
+        while low > -MAX_SIZE and reading(low - 1) == 0:
             low -= 1
-        while high < MAX_SIZE and reading[high + 1] == 0:
+        while high < MAX_SIZE and reading(high + 1) == 0:
             high += 1
         return (low + high) // 2, False
 
     # walk toward a smaller reading
-    step = -polarity if reading[0] > 0 else polarity
-    start_sign = 1 if reading[0] > 0 else -1
+    step = -polarity if reading(0) > 0 else polarity
+    start_sign = 1 if reading(0) > 0 else -1
     while True:
         if abs(code + step) > MAX_SIZE:
             return code, True
         code += step
-        if reading[code] == 0:
+        if reading(code) == 0:
             break
-        if reading[code] * start_sign < 0:
+        if reading(code) * start_sign < 0:
             # stepped over zero without reading it: keep whichever side reads smaller
-            return (code if abs(reading[code]) < abs(reading[code - step]) else code - step), False
+            return (code if abs(reading(code)) < abs(reading(code - step)) else code - step), False
 
     # through the zero run, then back to its middle
     first = code
-    while abs(code + step) <= MAX_SIZE and reading[code + step] == 0:
+    while abs(code + step) <= MAX_SIZE and reading(code + step) == 0:
         code += step
     return (first + code) // 2, False
 
@@ -97,14 +121,22 @@ def largest_step(table):
 
 def figures(table):
     code, out_of_range = train(table)
-    return {
+    values = {
         "dcc_code": code,
         "dcc_out_of_range": int(out_of_range),
         "duty_untrimmed_ui": table[0] / UI_S,
         "duty_error_ui": abs(table[code]) / UI_S,
-        "dcc_range_ps": corrector_range(table) * 1e12,
-        "dcc_step_ps": largest_step(table) * 1e12,
     }
+    if is_complete(table):
+        values["dcc_range_ps"] = corrector_range(table) * 1e12
+        values["dcc_step_ps"] = largest_step(table) * 1e12
+    return values
+
+
+def check_walk(table, walk):
+    """The deck's walk must land where this rule does, on the same readings."""
+    if walk != train(table):
+        raise TableError(f"the deck's walk gave {walk}, the training rule gives {train(table)}")
 
 
 def main(argv):
@@ -116,7 +148,11 @@ def main(argv):
         print("usage: python3 -m haskew.dcc [TABLE]  (or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        values = figures(read_table(path))
+        table = read_table(path)
+        walk_path = path.with_name(WALK_NAME)
+        if walk_path.exists():
+            check_walk(table, read_walk(walk_path))
+        values = figures(table)
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -103,8 +103,8 @@ def probe_deck(corner):
     for name, bit in code_bits("dcc", 0, 6):
         lines += sources.level(name, name, 0, CODE_RESISTANCE)
     stop = start + len(PROBE_CODES) * PROBE_WINDOW
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "save v(ck_pad) v(ck_s) v(ckb_s)",
-              f"tran 10p {stop:.4e}", "wrdata probe.txt v(ck_pad) v(ck_s) v(ckb_s)", ".endc", ".end"]
+    lines += [".option bypass=1", ".control", "set wr_singlescale", "set wr_vecnames", "save v(ck_pad) v(ck_s) v(ckb_s)",
+              f"tran 20p {stop:.4e}", "wrdata probe.txt v(ck_pad) v(ck_s) v(ckb_s)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -175,8 +175,8 @@ def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, stop):
     begin, end = energy_window(stop)
     probes = "v(rx_in) v(vref) v(ck_pad) v(ck_s) v(ckb_s) v(wck) " + " ".join(f"v(q{k})" for k in range(8))
     currents = " ".join(f"i(vs_{name})" for name in supplies)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {probes} {currents}",
-              f"tran 5p {stop:.4e}", f"wrdata lane.txt {probes}"]
+    lines += [".option bypass=1", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes} {currents}",
+              f"tran 20p {stop:.4e}", f"wrdata lane.txt {probes}"]
     lines += [f"meas tran charge_{name} integ i(vs_{name}) from={begin:.4e} to={end:.4e}" for name in supplies]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", supplies
@@ -224,6 +224,26 @@ def arrival(table, sent, vref, t_guess):
     return best[1]
 
 
+def plot_eye(path, time, volts, vref, first, title):
+    """Two UI of the slicer input folded on the bit grid, as a small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    phase = ((time - first) % (2 * UI)) / UI
+    figure, axes = pyplot.subplots(figsize=(4.2, 3.0), dpi=100)
+    breaks = np.flatnonzero(np.diff(phase) < 0) + 1
+    for segment_time, segment_volts in zip(np.split(phase, breaks), np.split(volts, breaks)):
+        axes.plot(segment_time, segment_volts, color="tab:blue", linewidth=0.4, alpha=0.5)
+    axes.axhline(vref, color="tab:red", linewidth=0.8)
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("slicer input (V)")
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 def main():
     corner = Corner()
     folder = corner.folder
@@ -257,6 +277,9 @@ def main():
     ckb_rise = spice.crossings(table["time"], table["v(ckb_s)"], corner.vdd / 2, +1)
     late = ck_rise > stop / 3
     sampling = duty.sampling_duty(ck_rise[late], ckb_rise[ckb_rise > stop / 3], UI)
+
+    plot_eye(folder / "eye.png", table["time"][keep], table["v(rx_in)"][keep], vref, first,
+             f"lane at {corner.name}, {COMPARED} bits, both neighbours switching")
 
     groups = energy_per_bit(values, supplies, corner)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,3 +1,7 @@
+import re
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from haskew import dcc
@@ -60,8 +64,7 @@ def test_step_is_the_largest_on_either_side():
     assert dcc.largest_step(table("dcc_big_step_negative.txt")) * 1e12 == pytest.approx(10.0)
 
 
-@pytest.mark.parametrize("name", ["dcc_missing_code.txt", "dcc_garbled.txt", "dcc_failed_measure.txt",
-                                  "dcc_absent.txt"])
+@pytest.mark.parametrize("name", ["dcc_garbled.txt", "dcc_failed_measure.txt", "dcc_absent.txt"])
 def test_bad_tables_fail(name):
     with pytest.raises(dcc.TableError):
         table(name)
@@ -77,3 +80,111 @@ def test_command_prints_figures(capsys):
     out = capsys.readouterr().out
     assert "dcc_code = -10" in out
     assert "dcc_step_ps = 4" in out
+
+
+class Recorder(dict):
+    def __init__(self, table):
+        super().__init__(table)
+        self.seen = set()
+
+    def __contains__(self, code):
+        self.seen.add(code)
+        return super().__contains__(code)
+
+
+def visited(table):
+    recorder = Recorder(table)
+    dcc.train(recorder)
+    return recorder.seen
+
+
+def test_table_missing_a_code_off_the_walk_gives_no_range_or_step():
+    values = dcc.figures(table("dcc_missing_code.txt"))
+    assert values["dcc_code"] == -10
+    assert "dcc_range_ps" not in values
+    assert "dcc_step_ps" not in values
+
+
+@pytest.mark.parametrize("name, code", [("negative_input", 15), ("positive_input", -15)])
+def test_walk_alone_trains_like_the_full_table(name, code):
+    walk = table(f"dcc_walk_{name}.txt")
+    full = table(f"dcc_{name}.txt")
+    assert set(walk) == visited(full)
+    assert dcc.train(walk) == dcc.train(full) == (code, False)
+    values = dcc.figures(walk)
+    assert values["duty_error_ui"] == dcc.figures(full)["duty_error_ui"]
+    assert "dcc_range_ps" not in values
+    assert "dcc_step_ps" not in values
+
+
+def test_walk_missing_a_visited_code_fails(capsys):
+    with pytest.raises(dcc.TableError, match="code -9"):
+        dcc.train(table("dcc_walk_gap.txt"))
+    assert dcc.main(["dcc", f"{CASES}/dcc_walk_gap.txt"]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_table_without_code_zero_fails(tmp_path):
+    path = tmp_path / "duty.txt"
+    path.write_text("rxclk_code 1 1e-12\n")
+    with pytest.raises(dcc.TableError):
+        dcc.read_table(path)
+
+
+def test_complete_table_gives_range_and_step():
+    values = dcc.figures(table("dcc_wide_negative.txt"))
+    assert values["dcc_range_ps"] == pytest.approx(93.0)
+    assert "dcc_step_ps" in values
+
+
+def test_deck_walk_result_is_checked(tmp_path, capsys):
+    (tmp_path / dcc.TABLE_NAME).write_text(Path(f"{CASES}/dcc_walk_positive_input.txt").read_text())
+    (tmp_path / dcc.WALK_NAME).write_text("rxclk_walk -15 0\n")
+    assert dcc.main(["dcc", str(tmp_path / dcc.TABLE_NAME)]) == 0
+    assert "dcc_code = -15" in capsys.readouterr().out
+    (tmp_path / dcc.WALK_NAME).write_text("rxclk_walk -14 0\n")
+    assert dcc.main(["dcc", str(tmp_path / dcc.TABLE_NAME)]) == 1
+    (tmp_path / dcc.WALK_NAME).write_text("rxclk_walk\n")
+    assert dcc.main(["dcc", str(tmp_path / dcc.TABLE_NAME)]) == 1
+
+
+def replay_deck_walk(full_table, dcd_in_ui, folder):
+    """Run the deck's own control loop in ngspice with each transient replaced by a table look-up."""
+    deck = Path("benches/rxclk.sp").read_text()
+    control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
+    simulation = re.search(r"  alterparam code.*?let duty = rise_b - rise_s - 500p\n", control, re.S)
+    assert simulation, "the deck's transient and measurement lines have changed"
+    lookup = "let lookup = vector(63)\n" + "".join(
+        f"let lookup[{code + dcc.MAX_SIZE}] = {full_table[code]!r}\n" for code in dcc.CODES)
+    control = control.replace(simulation.group(0), "  let duty = lookup[code + 31]\n")
+    control = control.replace(".control\n", ".control\n" + lookup, 1)
+
+    # Batch ngspice exits with 1 when a deck has no analysis, so the replay quits on its own.
+    control = control.replace(".endc", "quit 0\n.endc")
+    (folder / "replay.sp").write_text(f"rxclk walk replay\n.csparam dcd_in={dcd_in_ui}\nr1 a 0 1k\n{control}\n.end\n")
+    subprocess.run(["ngspice", "-b", "replay.sp"], cwd=folder, capture_output=True, timeout=120, check=True)
+    return dcc.read_table(folder / dcc.TABLE_NAME), folder / dcc.WALK_NAME
+
+
+@pytest.mark.parametrize("name", ["dcc_tt_full_p10.txt", "dcc_tt_full_zero.txt", "dcc_negative_input.txt",
+                                  "dcc_positive_input.txt", "dcc_zero_at_start.txt", "dcc_coarse_step.txt",
+                                  "dcc_flat_zero.txt", "dcc_no_crossing.txt", "dcc_big_step_positive.txt"])
+def test_deck_walk_matches_the_rule(name, tmp_path):
+    full = table(name)
+    walk, walk_path = replay_deck_walk(full, 0.1, tmp_path)
+    assert set(walk) == visited(full)
+    assert dcc.read_walk(walk_path) == dcc.train(full)
+
+
+def test_deck_sweeps_every_code_at_zero_input(tmp_path):
+    swept, walk_path = replay_deck_walk(table("dcc_tt_full_p10.txt"), 0, tmp_path)
+    assert dcc.is_complete(swept)
+    assert not walk_path.exists()
+
+
+def test_saved_tt_walk_agrees_with_the_full_sweep():
+    full = table("dcc_tt_full_p10.txt")
+    walk = table("dcc_tt_walk_p10.txt")
+    assert set(walk) == visited(full)
+    assert dcc.read_walk(f"{CASES}/dcc_tt_walk_p10_result.txt") == dcc.train(walk) == dcc.train(full)
+    assert dcc.figures(walk)["duty_error_ui"] == dcc.figures(full)["duty_error_ui"]

@@ -1,0 +1,75 @@
+# Haskew
+
+Haskew is one direction of a die-to-die data slice in the style of UCIe, on SKY130 at 1.8 V. A host die sends 16-bit words at 125 MHz on each of 16 single-ended lanes at 2 Gb/s, and a chiplet on the same organic package receives them. A seventeenth lane forwards a 1 GHz half-rate clock. The receiver trains each lane with PRBS7. Because 127 is odd, each repetition of the pattern starts on the other phase of the half-rate clock, so counting errors per slicer over two repetitions separates duty distortion of the clock from everything that depends on the data. Training uses that split to trim a duty corrector on the received clock.
+
+This repository holds the analog lane as transistor circuits, its benches, and the measurement code. The logic, the statistical model and the drawn clock buffer are still to come (see `signoff/pending`).
+
+## Block diagram
+
+```
+ tx die (vdd_tx)                                  package, 10 mm              rx die (vdd)
+ d[7:0] @250M                                                                   q[7:0], wck @250M
+   |                                                                                  ^
+ tx_ser 8:2 --> tx_mux2 --> tx_drv --> pad_esd == channel3 (victim and two == pad_esd -+-> rx_slicer R --> rx_deser 2:8
+ (latches,      (both edges (8 SST                  neighbours)                        |   rx_slicer F -->
+  250/500 MHz)   of ck1g)    segments)                                     rx_ladder --+ vref   ^ck_s  ^ckb_s
+ ck1g 1 GHz                                                                                   |      |
+   +--> clock lane: tx_ser (1,0) -> tx_mux2 -> tx_drv -> pad == channel1 == pad -> rx_clkrx -> rx_deskew -> rx_clkbuf
+   +--> tx_clkdiv (ck250, ck125 for the logic)                                  (shared)  (8 bit, lane) (6 bit, lane)
+```
+
+Leaf cells are xschem schematics in `cells/`, netlisted by `make netlists` into `build/cells/`. Every level above them is hand-written SPICE in `spice/`, with estimated wire loads as capacitors. The whole lane is `spice/hs_lane.spice`, which gives every energy group its own supply port.
+
+| Block | Kind | Ports | Notes |
+|---|---|---|---|
+| tx_clkdiv | leaf, shared | ck1g rstb ck250 ck125 | reset-synchronous with every lane divider |
+| tx_ser | SPICE | d[7:0] ck1g rstb d_even d_odd | d0 leaves first; word captured on the falling edge of the lane's ck250 |
+| tx_mux2 | leaf | d_even d_odd ck1g q | the pad follows d_even while ck1g is high |
+| tx_drv | SPICE of tx_drv_seg | q seg[7:0] pad | 8 segments of about 300 ohm, six on by default |
+| pad_esd | leaf | pad core | 199 fF at tt, the kit's ESD diodes to both rails and a MIM plate |
+| channel3, channel1 | SPICE model | | 20 RLGC sections, 3.0 dB at 1 GHz, two neighbours |
+| rx_clkrx | leaf, shared | pad ck_out | two inverters, threshold within 150 mV of mid-rail |
+| rx_deskew | SPICE of rx_dsk cells | ck_in dsk[7:0] ck_d | 255 equal switched loads, thermometer by row |
+| rx_clkbuf | leaf | ck_d dcc[5:0] ck_s ckb_s | duty corrector, sign (dcc5) and 5-bit size |
+| rx_ladder | leaf | tap[3:0] vref | res_high_po, 16 taps 40 mV apart, tap 8 at mid-rail |
+| rx_slicer | leaf, two a lane | inp vref ck q qb | StrongARM with an SR latch |
+| rx_deser | SPICE | r f ck_s rstb q[7:0] wck | earliest bit on q0, rising slicer on the even places |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make lane` | installs the Python packages, netlists the cells and runs the typical lane, printing its bits, eye and energy |
+| `make test` | the unit tests, then `signoff run signoff/haskew.toml` over every corner |
+| `make netlists` | xschem netlists of every leaf cell |
+| `signoff sim signoff/haskew.toml BENCH --corner tt` | one bench at one corner, while designing |
+
+`.ci/run` installs what it uses, runs `make test` on a clean tree and prints `signoff/pending`. The Python packages are numpy, scipy, matplotlib and pytest, from PyPI.
+
+## The lane bench
+
+`python3 -m haskew.lane` serves as the command bench `lane`. It first measures the clock path (clock pad, rx_clkrx, rx_deskew, rx_clkbuf, slicer clock loads) at nine deskew codes in one transient that steps the code, and picks the code that puts the sampling edge an odd number of half UIs after the data transitions, nearest the middle of the range. It then runs the whole transistor lane: PRBS7 at 2 Gb/s with 40 bits of lead-in, both neighbours carrying PRBS7 at other offsets from 50-ohm sources with 60 ps edges, the forwarded clock lane, the shared clock receiver with the other 15 lanes as an estimated load, and every receive block. The deserialised words are compared with the bits sent over the doubled pattern, each slicer's path apart.
+
+Until the logic trains on the model, the lane bench takes its deskew code from the insertion it has just measured and holds the duty code at 0. These codes are not the ones the real training would find, and the lane rows say nothing yet about training.
+
+The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges), the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks, and the energy of every supply group.
+
+LANE_COST
+
+## Channel and pads
+
+The package channel is a model of our own (`spice/channel.spice`): 20 RLGC sections for 10 mm of 50-ohm line, with skin loss as parallel R-L branches and dielectric loss as a shunt R-C branch. It loses 3.0 dB at 1 GHz between 50-ohm ends and has 60 ps of group delay. Most of the loss is DC resistance (32 ohm over 10 mm, as on fine-line routing), because a line only 65 ps long can't lose 3 dB at 1 GHz in its dielectric. NEXT is -34 dB and FEXT -39 dB at 1 GHz for each neighbour, between 50-ohm ends. The pad cell measures 199 fF at 0.9 V at tt. `doc/channel_loss.png` is made by `python3 -m haskew.channel plot doc/channel_loss.png`, which runs `benches/channel_ac.sp` in ngspice, and `python3 -m haskew.channel figures` prints the figures quoted here.
+
+![channel loss](doc/channel_loss.png)
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, each case with its fix and the run that covers it.
+- `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `signoff/pending`: every row, part and planted fault not yet met or built, printed by CI.
