@@ -4,26 +4,26 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/diode.sym} 200 100 0 0 {name=D1
-model=diode_pw2nd_05v5_esd
-area=39
-perim=63
-spiceprefix=X
-}
-T {30 x 1.3 um stripe: 63 um of edge for a modest ESD current to VSS. The kit's ESD model adds 54% to the area and 1.1 ohm in series} 230 90 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 200 70 0 0 {name=l1 lab=pad}
-C {devices/lab_pin.sym} 200 130 0 0 {name=l2 lab=VSS}
-C {sky130_fd_pr/diode.sym} 200 -100 0 0 {name=D2
-model=diode_pd2nw_05v5_esd
-area=39
-perim=63
-spiceprefix=X
-}
-T {same stripe as D1, toward VDD} 230 -110 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 200 -130 0 0 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} 200 -70 0 0 {name=l4 lab=pad}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 100 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-T {7 x 7 um: about 100 fF, the rest of 200 fF after the diodes at 0.9 V} 530 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M1 L=0.5 W=24 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gate-grounded clamp to VSS: 24 um of drain junction in six fingers, 0.5 um long to keep it off and slow to snap back} 240 70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=pad}
+C {devices/lab_pin.sym} 180 100 0 1 {name=l2 lab=VSS}
+C {devices/lab_pin.sym} 220 100 0 0 {name=l9 lab=VSS}
+C {devices/lab_pin.sym} 220 130 0 0 {name=l10 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M2 L=0.5 W=24 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {gate-to-VDD clamp to VDD, the same size as M1} 240 -130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 -130 0 0 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 180 -100 0 1 {name=l11 lab=VDD}
+C {devices/lab_pin.sym} 220 -100 0 0 {name=l12 lab=VDD}
+C {devices/lab_pin.sym} 220 -70 0 0 {name=l4 lab=pad}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 100 0 0 {name=C1 model=cap_mim_m3_1 W=9.2 L=9.2 MF=1 spiceprefix=X}
+T {9.2 x 9.2 um: about 175 fF, the rest of 200 fF after the clamp junctions at 0.9 V} 530 90 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 70 0 0 {name=l5 lab=pad}
 C {devices/lab_pin.sym} 500 130 0 0 {name=l6 lab=VSS}
 C {sky130_fd_pr/res_generic_m3.sym} 500 -100 0 0 {name=R1

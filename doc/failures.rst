@@ -13,7 +13,7 @@ Diode sizes in square metres
    The kit's combined library sets ``.option scale=1u``, so diode area and perimeter are given in square micrometres and micrometres. Values in SI units gave about 1e-21 F. The cell now uses micrometre values.
 
 Pad diodes stalled the transient solver
-   With the kit's plain ``diode_pw2nd_05v5`` and ``diode_pd2nw_05v5`` on the pads, a short clock-path run needed about 25 Newton iterations a time point against 3 without them, and the lane ran several times slower. Both models carry an internal series resistance of under a nanohm, and a diode sitting at zero bias on a rail-to-rail pad then never meets ngspice's current tolerance. The kit's ESD variants (``diode_pw2nd_05v5_esd`` and ``diode_pd2nw_05v5_esd``) put 1.1 ohm in series instead and converge in 3 iterations. The pad now uses them, with the drawn area cut by the 1.54 that those models add, so the pad stays at 199 fF at tt.
+   With the kit's plain ``diode_pw2nd_05v5`` and ``diode_pd2nw_05v5`` on the pads, a short clock-path run needed about 25 Newton iterations a time point against 3 without them. Both models carry an internal series resistance of under a nanohm, and a diode sitting at zero bias on a rail-to-rail pad then never meets ngspice's current tolerance. The kit's ESD variants (``diode_pw2nd_05v5_esd`` and ``diode_pd2nw_05v5_esd``), with 1.1 ohm in series instead, converged at rest, but the lane at tt then stopped with a time step too small on the inner node of the receiving pad's diode, once at 36.6 ns and, with reltol 3e-3, again at 76.6 ns. The unterminated receiver pad undershoots to about -0.1 V, where that diode starts to conduct. The pad now clamps with the drain junctions of a gate-grounded nfet to VSS and a pfet with its gate at VDD (24 um in six fingers, 0.5 um long), which are BSIM4 junctions that the solver handles on every output in the lane, and its MIM plate grew to 9.2 x 9.2 um for 195 fF at tt. The kit's ESD diodes are left out until their models can run in the lane.
 
 Transmitter
 -----------
@@ -53,6 +53,9 @@ Unequal binary groups
 
 A longer time step
    Raising the deskew bench's maximum step from 20 to 40 ps saved no CPU time and raised the code-to-code noise from about 0.3 to 1.5 ps, so it stays at 20 ps.
+
+Clock lost at high codes at ss (open)
+   In the lane bench's clock-path probe at ss (1.71 V, 105 C), ck_s still toggles at deskew code 160 but stops at codes 192 and above: with most rows full, the stage nodes slew too slowly to pass a 1 GHz clock through 16 stages, and the pulse is swallowed. The lane bench stops there at ss. Not mended yet. The stage inverters need more drive against a full row at ss, or the unit capacitor must shrink with a matching rise in the step count, and the range at ff must then be checked again.
 
 Clock receiver and duty corrector
 ---------------------------------

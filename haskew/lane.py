@@ -175,8 +175,7 @@ def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, stop):
     begin, end = energy_window(stop)
     probes = "v(rx_in) v(vref) v(ck_pad) v(ck_s) v(ckb_s) v(wck) " + " ".join(f"v(q{k})" for k in range(8))
     currents = " ".join(f"i(vs_{name})" for name in supplies)
-    # The pad diodes turning on in an undershoot stalled the default Newton tolerance at tt (timestep
-    # too small on a diode's inner node), so the lane runs with reltol 3e-3, about 5 mV on the swing.
+    # reltol 3e-3 (about 5 mV on the swing) keeps the 169 ns lane within its time limit
     lines += [".option bypass=1 reltol=3e-3", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes} {currents}",
               f"tran 20p {stop:.4e}", f"wrdata lane.txt {probes}"]
     lines += [f"meas tran charge_{name} integ i(vs_{name}) from={begin:.4e} to={end:.4e}" for name in supplies]

@@ -5,6 +5,7 @@ import pytest
 
 from haskew.duty import clock_duty, estimate_duty, sampling_duty
 from haskew.prbs import PERIOD, prbs7
+from case_files import read_case
 
 UI = 500e-12
 CASES = Path(__file__).parent / "cases"
@@ -144,15 +145,6 @@ def test_bad_arguments_refused():
         estimate_duty(edges, 0.0)
     with pytest.raises(ValueError):
         estimate_duty(edges, UI, t0_s=float("nan"))
-
-
-def read_case(path):
-    expected = {}
-    for line in path.read_text().splitlines():
-        if line.startswith("#") and "=" in line:
-            key, value = line[1:].split("=")
-            expected[key.strip()] = value.strip()
-    return np.loadtxt(path, comments="#", ndmin=1), expected
 
 
 def test_hand_worked_case():

@@ -5,6 +5,7 @@ import pytest
 
 from haskew.eye import eye_at_vref
 from haskew.prbs import prbs7
+from case_files import read_case
 
 UI = 500e-12
 T_FIRST = 2e-9
@@ -143,17 +144,8 @@ def test_waveform_cut_to_the_slots():
         eye_at_vref(time[keep], volts[keep], 0.9, UI, BITS, T_FIRST)
 
 
-def read_case(path):
-    expected = {}
-    for line in path.read_text().splitlines():
-        if line.startswith("#") and "=" in line:
-            key, value = line[1:].split("=")
-            expected[key.strip()] = value.strip()
-    return np.loadtxt(path, comments="#", ndmin=2), expected
-
-
 def test_hand_worked_case():
-    table, expected = read_case(CASES / "eye_eight_bits.csv")
+    table, expected = read_case(CASES / "eye_eight_bits.csv", ndmin=2)
     bits = np.array(expected["bits"].split(), dtype=int)
     eye = eye_at_vref(
         table[:, 0] * 1e-12,

@@ -1,0 +1,135 @@
+Haskew datasheet
+================
+
+All figures below are from the schematic in ngspice, with the sky130A models, junction areas on every device and estimated wire loads. Nothing is extracted yet, because the clock buffer is not drawn. Each table names the bench and the run that made it. Rows that the specification asks to hold after extraction are shown here on the schematic and stay open in ``signoff/pending``.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Receiver supply
+     - Transmitter supply
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.80 V
+     - 1.80 V
+     - 25 C
+     - typical
+   * - ss
+     - ss
+     - 1.71 V
+     - 1.71 V
+     - 105 C
+     - high
+   * - ff
+     - ff
+     - 1.89 V
+     - 1.89 V
+     - -20 C
+     - low
+   * - sf
+     - sf
+     - 1.71 V
+     - 1.89 V
+     - -20 C
+     - typical
+   * - fs
+     - fs
+     - 1.89 V
+     - 1.71 V
+     - 105 C
+     - typical
+
+Transmitter
+-----------
+
+Driver output impedance at six of eight segments (bench ``txdrv``, small-signal slope at the 50-ohm operating point, ``signoff sim`` at every corner). The specification's row asks 40 to 60 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Pull-up (ohm)
+     - 49.7
+     - 58.2
+     - 42.2
+     - 49.3
+     - 51.1
+   * - Pull-down (ohm)
+     - 49.5
+     - 58.9
+     - 41.3
+     - 48.1
+     - 52.4
+
+The mux adds 1.9 ps of clock-phase duty error at tt and up to 10.2 ps at sf (bench ``tx_mux``, not a row). Serialiser, dividers and mux draw 0.77 pJ/bit and pre-driver, driver and line 2.28 pJ/bit at tt on a 64-bit sequence with 22 transitions (bench ``tx_energy``).
+
+Receive clock path
+------------------
+
+Clock receiver threshold from the receiver's mid-rail (bench ``rxclk_threshold``, row ``clkrx_threshold``, limit 150 mV either way): -36 mV at tt, +2 at ss, -47 at ff, -118 at sf and +62 at fs. At sf the threshold sits 208 mV from the centre of the transmitter's swing.
+
+Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quantised to 12 ps, measured at the code found). The rxclk bench uses its own 16-inverter stand-in for the deskew line, so the deskew line's own duty error is not in these figures. Figures from the CI run on commit fc8b063, stopped after its rxclk runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Range, smaller direction (ps), row at least 75
+     - 128.0
+     - 141.9
+     - 110.7
+     - 120.3
+     - 123.6
+   * - Largest step (ps), row at most 10
+     - 5.11
+     - 7.04
+     - 4.22
+     - 5.30
+     - 4.81
+   * - Worst duty after trim over -0.1 to +0.1 UI input (UI), row at most 0.03
+     - 0.0011
+     - 0.0053
+     - 0.0038
+     - 0.0035
+     - 0.0042
+
+Over 10 mismatch samples at tt the worst duty after trim is 0.0060 UI at +0.1 UI input and 0.0048 UI at -0.1 UI.
+
+With the two dies' supplies exchanged at the skewed corners (own row ``duty_after_trim_swapped_supplies``, transmitter at 1.71 and 1.89 V at sf and fs, input -0.1 and +0.1 UI, ``signoff sim`` on the working tree) the worst duty after trim is 0.0040 UI, at fs with the transmitter at 1.89 V and -0.1 UI input.
+
+Deskew line
+-----------
+
+Bench ``deskew``: all 256 codes in one transient, the code stepping once a word (8 ns) under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer. At tt: largest step 7.74 ps, smallest 3.32 ps, range 1321 ps, 918 ps at code 0, 1.11 pJ/bit at mid code. The run took 47.5 CPU minutes. At ss the line stops passing the clock from code 192 up (seen in the lane bench's clock-path probe), so the deskew rows stay open.
+
+Slicers and reference
+---------------------
+
+Slicer offset over 12 fixed-seed mismatch samples at every corner (bench ``slicer``, row ``slicer_offset``, mean plus and minus three sigma within 30 mV): worst 16.7 mV at ff. Decision time for 10 mV past the offset is 192 ps at tt and 254 ps at ss at mid-rail, and 348 ps at ss with the input at 0.75 V. Kickback on the 2 pF reference is about 5 mV peak to peak. The ladder draws 10.1 uA at tt, with taps 40.0 mV apart.
+
+Channel and pads
+----------------
+
+The channel model loses 3.0 dB at 1 GHz between 50-ohm ends (victim 3.002 dB, clock line 2.996 dB) with 60 ps of group delay. NEXT is -34.2 dB and FEXT -39.4 dB at 1 GHz for one neighbour. Its pulse response agrees with the inverse FFT of its S21 within 0.38% of the peak. These come from ``tests/test_channel.py``. The pad measures 195 fF at 0.9 V at tt (bench ``channel_pad``).
+
+Lane
+----
+
+LANE_TABLE

@@ -26,7 +26,7 @@ Leaf cells are xschem schematics in `cells/`, netlisted by `make netlists` into 
 | tx_ser | SPICE | d[7:0] ck1g rstb d_even d_odd | d0 leaves first; word captured on the falling edge of the lane's ck250 |
 | tx_mux2 | leaf | d_even d_odd ck1g q | the pad follows d_even while ck1g is high |
 | tx_drv | SPICE of tx_drv_seg | q seg[7:0] pad | 8 segments of about 300 ohm, six on by default |
-| pad_esd | leaf | pad core | 199 fF at tt, the kit's ESD diodes to both rails and a MIM plate |
+| pad_esd | leaf | pad core | 195 fF at tt, MOS drain-junction clamps to both rails and a MIM plate |
 | channel3, channel1 | SPICE model | | 20 RLGC sections, 3.0 dB at 1 GHz, two neighbours |
 | rx_clkrx | leaf, shared | pad ck_out | two inverters, threshold within 150 mV of mid-rail |
 | rx_deskew | SPICE of rx_dsk cells | ck_in dsk[7:0] ck_d | 255 equal switched loads, thermometer by row |
@@ -37,7 +37,22 @@ Leaf cells are xschem schematics in `cells/`, netlisted by `make netlists` into 
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic in ngspice (no layout is extracted yet). "Worst" is over the five locked corners unless the row says otherwise. `doc/datasheet.rst` has the figures by corner.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+LANE_ROWS| tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | `signoff sim ... txdrv`, every corner | met |
+| slicer_offset | within 30 mV, 3 sigma of 12 samples | 16.7 mV worst (ff) | `signoff sim ... slicer`, every corner | met |
+| clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | `signoff sim ... rxclk_threshold` | met |
+| duty_after_trim | at most 0.03 UI, input within 0.1 UI | 0.0053 UI worst (ss) | CI run on fc8b063, 25 points | met |
+| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0060 UI worst | CI run on fc8b063 | met |
+| duty_after_trim_swapped_supplies (own) | at most 0.03 UI | 0.0040 UI worst (fs) | `signoff sim ... rxclk`, 8 points | met |
+| dcc_range | at least 75 ps | 110.7 ps (ff) | CI run on fc8b063 | met |
+| dcc_step | at most 10 ps | 7.04 ps (ss) | CI run on fc8b063 | met |
+| deskew_step | at most 12 ps | 7.74 ps at tt; no edge at ss above code 191 | `signoff sim ... deskew --corner tt`, 47.5 CPU min | open |
+| deskew_monotonic | smallest step at least 0 | 3.32 ps at tt | the same | open |
+| deskew_range | at least 500 ps | 1321 ps at tt | the same | open |
+| model rows, centre_drift, logic and flow rows | | not built | | open |
 
 ## Running it
 
@@ -64,7 +79,7 @@ LANE_COST
 
 ## Channel and pads
 
-The package channel is a model of our own (`spice/channel.spice`): 20 RLGC sections for 10 mm of 50-ohm line, with skin loss as parallel R-L branches and dielectric loss as a shunt R-C branch. It loses 3.0 dB at 1 GHz between 50-ohm ends and has 60 ps of group delay. Most of the loss is DC resistance (32 ohm over 10 mm, as on fine-line routing), because a line only 65 ps long can't lose 3 dB at 1 GHz in its dielectric. NEXT is -34 dB and FEXT -39 dB at 1 GHz for each neighbour, between 50-ohm ends. The pad cell measures 199 fF at 0.9 V at tt. `doc/channel_loss.png` is made by `python3 -m haskew.channel plot doc/channel_loss.png`, which runs `benches/channel_ac.sp` in ngspice, and `python3 -m haskew.channel figures` prints the figures quoted here.
+The package channel is a model of our own (`spice/channel.spice`): 20 RLGC sections for 10 mm of 50-ohm line, with skin loss as parallel R-L branches and dielectric loss as a shunt R-C branch. It loses 3.0 dB at 1 GHz between 50-ohm ends and has 60 ps of group delay. Most of the loss is DC resistance (32 ohm over 10 mm, as on fine-line routing), because a line only 65 ps long can't lose 3 dB at 1 GHz in its dielectric. NEXT is -34 dB and FEXT -39 dB at 1 GHz for each neighbour, between 50-ohm ends. The pad cell measures 195 fF at 0.9 V at tt (bench `channel_pad`). It clamps with the drain junctions of a gate-grounded nfet and a pfet with its gate at VDD, because the kit's ESD diode models stopped the lane's transient on the receiving pad's undershoot (see `doc/failures.rst`). `doc/channel_loss.png` is made by `python3 -m haskew.channel plot doc/channel_loss.png`, which runs `benches/channel_ac.sp` in ngspice, and `python3 -m haskew.channel figures` prints the figures quoted here.
 
 ![channel loss](doc/channel_loss.png)
 
