@@ -272,12 +272,21 @@ def main():
     keep = (table["time"] >= first + LEAD_IN * UI) & (table["time"] <= first + (LEAD_IN + COMPARED) * UI)
     figures = eye.eye_at_vref(table["time"][keep], table["v(rx_in)"][keep], vref, UI, sent[window], first + LEAD_IN * UI)
 
-    edges = spice.crossings(table["time"][keep], table["v(rx_in)"][keep], vref)
-    data_duty = duty.estimate_duty(edges, UI, 127, t0_s=first + LEAD_IN * UI)
-    ck_rise = spice.crossings(table["time"], table["v(ck_s)"], corner.vdd / 2, +1)
-    ckb_rise = spice.crossings(table["time"], table["v(ckb_s)"], corner.vdd / 2, +1)
-    late = ck_rise > stop / 3
-    sampling = duty.sampling_duty(ck_rise[late], ckb_rise[ckb_rise > stop / 3], UI)
+    # The duty figures inform and no row holds them, so a record that the estimator refuses
+    # leaves them out, said on stderr, rather than stopping the bench.
+    duty_figures = {}
+    try:
+        edges = spice.crossings(table["time"][keep], table["v(rx_in)"][keep], vref)
+        estimate = duty.estimate_duty(edges, UI, 127, t0_s=first + LEAD_IN * UI)
+        duty_figures["data_clock_dcd_ui"] = estimate.signed_dcd_ui
+    except ValueError as error:
+        print(f"lane bench: no duty estimate from the slicer input: {error}", file=sys.stderr)
+    try:
+        ck_rise = spice.crossings(table["time"], table["v(ck_s)"], corner.vdd / 2, +1)
+        ckb_rise = spice.crossings(table["time"], table["v(ckb_s)"], corner.vdd / 2, +1)
+        duty_figures["sampling_duty_ui"] = duty.sampling_duty(ck_rise[ck_rise > stop / 3], ckb_rise[ckb_rise > stop / 3], UI)
+    except ValueError as error:
+        print(f"lane bench: no sampling clock duty: {error}", file=sys.stderr)
 
     plot_eye(folder / "eye.png", table["time"][keep], table["v(rx_in)"][keep], vref, first,
              f"lane at {corner.name}, {COMPARED} bits, both neighbours switching")
@@ -295,8 +304,8 @@ def main():
     print(f"eye_width_ui = {figures.width_ui:.4f}")
     print(f"eye_height_mv = {figures.height_mv:.1f}")
     print(f"vref_mv = {vref * 1e3:.1f}")
-    print(f"data_dcd_ui = {data_duty.signed_dcd_ui:.4f}")
-    print(f"sampling_duty_ui = {sampling:.4f}")
+    for name, value in duty_figures.items():
+        print(f"{name} = {value:.4f}")
     for name, energy in groups.items():
         print(f"energy_{name}_pj_per_bit = {energy * 1e12:.3f}")
     print(f"energy_pj_per_bit = {sum(groups.values()) * 1e12:.3f}")
