@@ -41,7 +41,13 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-LANE_ROWS| tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | `signoff sim ... txdrv`, every corner | met |
+| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) | lane bench at tt, `signoff sim`, 320 bits simulated | met |
+| prbs_tt_bits, prbs_tt_path_bits | at least 254, 127 | 254, 127 | the same | met |
+| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 at tt; ss stops at the clock probe | the same, ss from the CI run on fc8b063 | open |
+| eye_width | at least 0.55 UI | 0.91 UI at tt | the same | open (ss, extracted clock buffer) |
+| eye_height | at least 200 mV | reads -1869 mV at tt, which contradicts the clean run and the open eye, so the height measurement is suspect | the same | open |
+| energy | at most 25 pJ/bit | 5.98 pJ/bit at tt | the same | met |
+| tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | `signoff sim ... txdrv`, every corner | met |
 | slicer_offset | within 30 mV, 3 sigma of 12 samples | 16.7 mV worst (ff) | `signoff sim ... slicer`, every corner | met |
 | clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | `signoff sim ... rxclk_threshold` | met |
 | duty_after_trim | at most 0.03 UI, input within 0.1 UI | 0.0053 UI worst (ss) | CI run on fc8b063, 25 points | met |
@@ -75,7 +81,9 @@ Until the logic trains on the model, the lane bench takes its deskew code from t
 
 The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges), the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks, and the energy of every supply group.
 
-LANE_COST
+The typical lane run simulates 320 bits (40 of lead-in, 254 compared and the flush) and took 2573 CPU seconds with its clock-path probe, about 8 CPU seconds a bit, eight times the plan's estimate. Its eye at the slicer input is `doc/eye_tt.png`, made by the lane bench at tt.
+
+![eye at tt](doc/eye_tt.png)
 
 ## Channel and pads
 
