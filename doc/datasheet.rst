@@ -136,4 +136,4 @@ Lane bench at tt (``signoff sim signoff/haskew.toml lane --corner tt`` on commit
 
 Energy at tt by supply group, in pJ/bit: serialiser, dividers and mux 0.858; pre-driver and driver 2.761; 1/16 of the clock lane's transmit side and tx_clkdiv 0.486; 1/16 of the clock pads and receiver 0.031; deskew line 1.090; clock buffer 0.315; slicers and deserialiser 0.432; ladder 0.009. Total 5.98 pJ/bit against the limit of 25.
 
-At ss the lane bench stops at its clock-path probe (CI run on fc8b063), because ck_s stops from deskew code 192 up. The lane at ff, sf and fs was started but had not finished when these figures were written.
+At ss the lane bench stops at its clock-path probe (CI run on fc8b063), because ck_s stops from deskew code 192 up. At fs (the same bench on a copy of the tree, 2489 CPU seconds): deskew code 139, 0 errors on each path over 254 bits, eye width 0.86 UI, energy 6.13 pJ/bit, and a sampling clock duty of -0.129 UI at duty code 0, which the training's duty loop is there to remove. The eye height reads -1920 mV, the same measurement fault as at tt. The lane at ff and sf had not finished when these figures were written.
