@@ -213,7 +213,8 @@ def received_words(corner, table):
 def arrival(table, sent, vref, t_guess):
     """Time of the first sent bit at the slicer input, by correlating bit-centre samples."""
     time, volts = table["time"], table["v(rx_in)"]
-    signs = 2 * sent - 1
+    # sent is uint8, where 2 * 0 - 1 wraps to 255
+    signs = 2 * np.asarray(sent, dtype=int) - 1
     best = None
     for shift in np.arange(-4 * UI, 4 * UI, UI / 20):
         start = t_guess + shift

@@ -113,3 +113,15 @@ def test_received_words_order():
     assert list(rise[:4]) == [(words[0] >> k) & 1 for k in (0, 2, 4, 6)]
     assert list(fall[:4]) == [(words[0] >> k) & 1 for k in (1, 3, 5, 7)]
     assert list(rise[4:8]) == [(words[1] >> k) & 1 for k in (0, 2, 4, 6)]
+
+
+def test_arrival_finds_the_first_bit_with_uint8_bits():
+    sent = lane.line_bits(64)
+    assert sent.dtype == np.uint8
+    ui, start = lane.UI, 12.4e-9
+    time = np.arange(0, start + 70 * ui, 5e-12)
+    slot = np.clip(((time - start) // ui).astype(int), 0, len(sent) - 1)
+    volts = np.where(time < start, 0.0, sent[slot] * 1.8)
+    found = lane.arrival({"time": time, "v(rx_in)": volts}, sent, 0.9, 12.45e-9)
+    # square bits give a flat score within the bit, and the eye code refines the phase from crossings
+    assert abs(found - start) < ui / 2
