@@ -132,8 +132,8 @@ The channel model loses 3.0 dB at 1 GHz between 50-ohm ends (victim 3.002 dB, cl
 Lane
 ----
 
-Lane bench at tt (``signoff sim signoff/haskew.toml lane --corner tt`` on commit 14fbe32's circuits, 320 bits simulated, 2573 CPU seconds): deskew code 120 (insertion 2250 ps, 1685 ps at code 0), duty code 0, 0 errors on each slicer path over 254 compared bits, eye width 0.91 UI at vref, vref 893.6 mV. The eye height reads -1869 mV, which can't be true of a run with no errors and a 0.91 UI opening, so the height measurement in the lane is suspect and stays open. Clock-based duty on the data at the slicer input -0.0094 UI, sampling clock duty +0.0205 UI.
+Lane bench at tt (``signoff sim signoff/haskew.toml lane --corner tt`` on commit 14fbe32's circuits, 320 bits simulated, 2573 CPU seconds): deskew code 120 (insertion 2250 ps, 1685 ps at code 0), duty code 0, 0 errors on each slicer path over 254 compared bits, eye width 0.91 UI at vref, vref 893.6 mV. The bench printed an eye height of -1869 mV from a fault in its arrival search (see ``doc/failures.rst``). Re-analysed offline with the corrected code, the same record gives 1605 mV about vref. Clock-based duty on the data at the slicer input -0.0094 UI, sampling clock duty +0.0205 UI.
 
 Energy at tt by supply group, in pJ/bit: serialiser, dividers and mux 0.858; pre-driver and driver 2.761; 1/16 of the clock lane's transmit side and tx_clkdiv 0.486; 1/16 of the clock pads and receiver 0.031; deskew line 1.090; clock buffer 0.315; slicers and deserialiser 0.432; ladder 0.009. Total 5.98 pJ/bit against the limit of 25.
 
-At ss the lane bench stops at its clock-path probe (CI run on fc8b063), because ck_s stops from deskew code 192 up. At fs (the same bench on a copy of the tree, 2489 CPU seconds): deskew code 139, 0 errors on each path over 254 bits, eye width 0.86 UI, energy 6.13 pJ/bit, and a sampling clock duty of -0.129 UI at duty code 0, which the training's duty loop is there to remove. The eye height reads -1920 mV, the same measurement fault as at tt. The lane at ff and sf had not finished when these figures were written.
+At ss the lane bench stops at its clock-path probe (CI run on fc8b063), because ck_s stops from deskew code 192 up. At fs (the same bench on a copy of the tree, 2489 CPU seconds): deskew code 139, 0 errors on each path over 254 bits, eye width 0.86 UI, energy 6.13 pJ/bit, and a sampling clock duty of -0.129 UI at duty code 0, which the training's duty loop is there to remove. The printed eye height (-1920 mV) has the same fault as at tt and was not re-analysed. The lane at ff and sf had not finished when these figures were written.

@@ -120,8 +120,8 @@ Every node saved
 Five-picosecond steps
    A 5 ps maximum step forced over 30,000 time points on the 169 ns lane. The step limit is 20 ps, and ngspice's truncation control still takes short steps on every edge.
 
-Eye height against a clean run (open)
-   At tt the lane compares 254 bits with no error and measures a 0.91 UI opening, yet the eye height reads -1869 mV, about minus the full swing, as if every sample sat on the wrong side. Offline on the same record, moving the bit grid by a UI either way, widening the arrival search to 16 UI, or inverting the sent bits all left the height unchanged, so the fault is in how the height samples are matched to bits, not in the arrival time. Not mended yet, and the row stays open.
+Eye height against a clean run
+   At tt and fs the lane compared 254 bits with no error and measured a 0.86 to 0.91 UI opening, yet the eye height read about minus the full swing. The lane bench finds the first bit's arrival at the slicer input by correlating bit-centre samples with the sent bits, and it formed the signs as 2 * bits - 1 on uint8 bits, where 0 wraps to 255. The search then settled up to 4 UI off and the height matched samples to the wrong bits. The signs are now formed on integers, with a test on uint8 bits. Re-analysed offline with the corrected code, the tt record gives 1605 mV.
 
 Measurement code
 ----------------

@@ -45,7 +45,7 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 | prbs_tt_bits, prbs_tt_path_bits | at least 254, 127 | 254, 127 | the same | met |
 | prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 at tt; ss stops at the clock probe | the same, ss from the CI run on fc8b063 | open |
 | eye_width | at least 0.55 UI | 0.91 UI at tt | the same | open (ss, extracted clock buffer) |
-| eye_height | at least 200 mV | reads -1869 mV at tt, which contradicts the clean run and the open eye, so the height measurement is suspect | the same | open |
+| eye_height | at least 200 mV | 1605 mV at tt, from the tt record re-analysed with the corrected arrival search | the same | open (ss, extracted clock buffer) |
 | energy | at most 25 pJ/bit | 5.98 pJ/bit at tt | the same | met |
 | tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | `signoff sim ... txdrv`, every corner | met |
 | slicer_offset | within 30 mV, 3 sigma of 12 samples | 16.7 mV worst (ff) | `signoff sim ... slicer`, every corner | met |
