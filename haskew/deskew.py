@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from haskew.spice import crossings
+
 RECORD_NAME = "deskew_record.txt"
 COLUMNS = ["time", "ck_in", "ck_d", "vdd"] + [f"dsk{k}" for k in range(8)]
 CODES = 256
@@ -44,15 +46,6 @@ def read_record(path):
     return {name: data[:, k] for k, name in enumerate(COLUMNS)}
 
 
-def crossings(time, volts, level, rising):
-    """Interpolated times at which a waveform crosses a level in one direction."""
-    above = volts > level
-    change = np.flatnonzero(above[1:] != above[:-1])
-    change = change[above[change + 1] == rising]
-    t0, t1, v0, v1 = time[change], time[change + 1], volts[change], volts[change + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def code_words(record, level):
     """Start and end time of each code, which must run from 0 to 255 in order."""
     time = record["time"]
@@ -83,8 +76,8 @@ def delays(record):
 
     result = {}
     for name, rising in (("rise", True), ("fall", False)):
-        entering = crossings(time, record["ck_in"], level, rising)
-        leaving = crossings(time, record["ck_d"], level, rising)
+        entering = crossings(time, record["ck_in"], level, 1 if rising else -1)
+        leaving = crossings(time, record["ck_d"], level, 1 if rising else -1)
 
         # The line neither drops nor adds an edge, so the n-th edge out is the n-th edge in.
         count = min(len(entering), len(leaving))
