@@ -1,0 +1,240 @@
+// Haskew link logic of one die: the transmit half of one direction and the receive
+// half of the other. Both halves and the registers run on the die's 125 MHz core
+// clock; the transmit gearboxes run on ck250 from the same divider, and each receive
+// lane enters the core through its own word FIFO from its word clock.
+module hs_ctrl
+  import hs_pkg::*;
+#(
+  parameter int Lanes = NumLanes
+) (
+  input  logic                   clk_i,
+  input  logic                   rst_ni,
+  input  logic                   ck250_i,
+  // registers
+  input  logic                   reg_we_i,
+  input  logic [9:0]             reg_addr_i,
+  input  logic [31:0]            reg_wdata_i,
+  output logic [31:0]            reg_rdata_o,
+  // transmit user side
+  input  logic [Lanes-1:0][15:0] tx_data_i,
+  output logic                   tx_ready_o,
+  // transmit analog
+  output logic [Lanes-1:0][7:0]  tx_d_o,
+  output logic [7:0]             tx_seg_o,
+  output logic                   fwd_clk_en_o,
+  // receive analog
+  input  logic [Lanes-1:0]       wck_i,
+  input  logic [Lanes-1:0][7:0]  rx_q_i,
+  output logic [Lanes-1:0][7:0]  rx_dsk_o,
+  output logic [Lanes-1:0][5:0]  rx_dcc_o,
+  output logic [3:0]             ref_tap_o,
+  // receive user side
+  output logic [Lanes-1:0][15:0] rx_data_o,
+  output logic                   rx_valid_o
+);
+
+  // registers
+  logic        tx_enable, rx_enable, tx_idle, rx_idle, manual;
+  logic [19:0] train_words, recentre_period;
+  logic [15:0] align_words, window_words;
+  logic [7:0]  count_words;
+  logic [19:0] timeout_wait, timeout_train, timeout_align, timeout_marker, timeout_exit;
+  logic [7:0]  manual_dsk;
+  logic [5:0]  manual_dcc;
+  tx_state_e   tx_state;
+  rx_state_e   rx_state, expired;
+
+  // lanes
+  logic [Lanes-1:0]           running, hold, skip, train_busy, no_eye, out_of_range;
+  logic [Lanes-1:0]           slip_later, slip_earlier, lane_timeout;
+  logic [Lanes-1:0][15:0]     raw_word, slip_word, align_hit;
+  logic [Lanes-1:0][3:0]      offset;
+  logic [Lanes-1:0][2:0]      word_delay;
+  logic [Lanes-1:0][3:0][7:0] edges;
+  logic [Lanes-1:0][7:0]      ui_codes, width, hop_count;
+  logic [Lanes-1:0][15:0]     errors_rise, errors_fall;
+  logic                       flush, run, train, window;
+
+  hs_regs #(.Lanes(Lanes)) u_regs (
+    .clk_i               (clk_i),
+    .rst_ni              (rst_ni),
+    .we_i                (reg_we_i),
+    .addr_i              (reg_addr_i),
+    .wdata_i             (reg_wdata_i),
+    .rdata_o             (reg_rdata_o),
+    .tx_enable_o         (tx_enable),
+    .rx_enable_o         (rx_enable),
+    .tx_idle_o           (tx_idle),
+    .rx_idle_o           (rx_idle),
+    .manual_o            (manual),
+    .tx_seg_o            (tx_seg_o),
+    .ref_tap_o           (ref_tap_o),
+    .train_words_o       (train_words),
+    .align_words_o       (align_words),
+    .recentre_period_o   (recentre_period),
+    .window_words_o      (window_words),
+    .count_words_o       (count_words),
+    .timeout_wait_o      (timeout_wait),
+    .timeout_train_o     (timeout_train),
+    .timeout_align_o     (timeout_align),
+    .timeout_marker_o    (timeout_marker),
+    .timeout_exit_o      (timeout_exit),
+    .manual_dsk_o        (manual_dsk),
+    .manual_dcc_o        (manual_dcc),
+    .tx_state_i          (tx_state),
+    .rx_state_i          (rx_state),
+    .expired_i           (expired),
+    .dsk_i               (rx_dsk_o),
+    .dcc_i               (rx_dcc_o),
+    .edges_i             (edges),
+    .ui_codes_i          (ui_codes),
+    .width_i             (width),
+    .offset_i            (offset),
+    .word_delay_i        (word_delay),
+    .hop_count_i         (hop_count),
+    .errors_rise_i       (errors_rise),
+    .errors_fall_i       (errors_fall),
+    .no_eye_i            (no_eye),
+    .duty_out_of_range_i (out_of_range),
+    .lane_timeout_i      (lane_timeout)
+  );
+
+  // transmit half
+  tx_sel_e tx_sel;
+
+  hs_tx_seq u_tx_seq (
+    .clk_i             (clk_i),
+    .rst_ni            (rst_ni),
+    .enable_i          (tx_enable),
+    .idle_i            (tx_idle),
+    .train_words_i     (train_words),
+    .align_words_i     (align_words),
+    .recentre_period_i (recentre_period),
+    .window_words_i    (window_words),
+    .sel_o             (tx_sel),
+    .tx_ready_o        (tx_ready_o),
+    .fwd_clk_en_o      (fwd_clk_en_o),
+    .state_o           (tx_state)
+  );
+
+  for (genvar lane = 0; lane < Lanes; lane++) begin : gen_tx_lane
+    logic [15:0] word;
+
+    hs_prbs7_gen #(.Seed(7'(lane + 1))) u_gen (
+      .clk_i  (clk_i),
+      .rst_ni (rst_ni),
+      .sel_i  (tx_sel),
+      .data_i (tx_data_i[lane]),
+      .word_o (word)
+    );
+
+    hs_tx_gearbox u_gearbox (
+      .ck250_i (ck250_i),
+      .rst_ni  (rst_ni),
+      .word_i  (word),
+      .d_o     (tx_d_o[lane])
+    );
+  end
+
+  // receive half
+  hs_rx_seq #(.Lanes(Lanes)) u_rx_seq (
+    .clk_i             (clk_i),
+    .rst_ni            (rst_ni),
+    .enable_i          (rx_enable),
+    .idle_i            (rx_idle),
+    .train_words_i     (train_words),
+    .recentre_period_i (recentre_period),
+    .window_words_i    (window_words),
+    .timeout_wait_i    (timeout_wait),
+    .timeout_train_i   (timeout_train),
+    .timeout_align_i   (timeout_align),
+    .timeout_marker_i  (timeout_marker),
+    .timeout_exit_i    (timeout_exit),
+    .running_i         (running),
+    .word_i            (slip_word),
+    .align_hit_i       (align_hit),
+    .train_busy_i      (train_busy),
+    .no_eye_i          (no_eye),
+    .slip_later_i      (slip_later),
+    .slip_earlier_i    (slip_earlier),
+    .flush_o           (flush),
+    .run_o             (run),
+    .hold_o            (hold),
+    .skip_o            (skip),
+    .offset_o          (offset),
+    .word_delay_o      (word_delay),
+    .train_o           (train),
+    .window_o          (window),
+    .rx_valid_o        (rx_valid_o),
+    .state_o           (rx_state),
+    .expired_o         (expired),
+    .lane_timeout_o    (lane_timeout)
+  );
+
+  for (genvar lane = 0; lane < Lanes; lane++) begin : gen_rx_lane
+    logic check_start, check_done;
+
+    hs_rx_fifo u_fifo (
+      .wck_i     (wck_i[lane]),
+      .clk_i     (clk_i),
+      .rst_ni    (rst_ni),
+      .q_i       (rx_q_i[lane]),
+      .flush_i   (flush),
+      .run_i     (run),
+      .hold_i    (hold[lane]),
+      .skip_i    (skip[lane]),
+      .running_o (running[lane]),
+      .word_o    (raw_word[lane])
+    );
+
+    hs_rx_gearbox u_gearbox (
+      .clk_i       (clk_i),
+      .rst_ni      (rst_ni),
+      .word_i      (raw_word[lane]),
+      .hold_i      (hold[lane]),
+      .offset_i    (offset[lane]),
+      .word_o      (slip_word[lane]),
+      .align_hit_o (align_hit[lane])
+    );
+
+    hs_prbs7_check u_check (
+      .clk_i         (clk_i),
+      .rst_ni        (rst_ni),
+      .word_i        (raw_word[lane]),
+      .start_i       (check_start),
+      .count_words_i (count_words),
+      .busy_o        (),
+      .done_o        (check_done),
+      .errors_rise_o (errors_rise[lane]),
+      .errors_fall_o (errors_fall[lane])
+    );
+
+    hs_train u_train (
+      .clk_i               (clk_i),
+      .rst_ni              (rst_ni),
+      .train_i             (train),
+      .window_i            (window),
+      .manual_i            (manual),
+      .manual_dsk_i        (manual_dsk),
+      .manual_dcc_i        (manual_dcc),
+      .check_start_o       (check_start),
+      .check_done_i        (check_done),
+      .errors_rise_i       (errors_rise[lane]),
+      .errors_fall_i       (errors_fall[lane]),
+      .dsk_o               (rx_dsk_o[lane]),
+      .dcc_o               (rx_dcc_o[lane]),
+      .busy_o              (train_busy[lane]),
+      .no_eye_o            (no_eye[lane]),
+      .duty_out_of_range_o (out_of_range[lane]),
+      .edges_o             (edges[lane]),
+      .ui_codes_o          (ui_codes[lane]),
+      .width_o             (width[lane]),
+      .hop_count_o         (hop_count[lane]),
+      .slip_later_o        (slip_later[lane]),
+      .slip_earlier_o      (slip_earlier[lane])
+    );
+  end
+
+  assign rx_data_o = slip_word;
+
+endmodule

@@ -1,0 +1,51 @@
+// Transmit word source: PRBS7, alignment word, marker, user data or the held word
+module hs_prbs7_gen
+  import hs_pkg::*;
+#(
+  parameter logic [6:0] Seed = 7'h7F
+) (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  tx_sel_e     sel_i,
+  input  logic [15:0] data_i,
+  output logic [15:0] word_o
+);
+
+  logic [6:0]  state_q, state_d;
+  logic [15:0] prbs;
+  logic [15:0] word_q, word_d;
+
+  // 16 bits of x^7 + x^6 + 1, bit 0 sent first, newest bit kept in state bit 0
+  always_comb begin
+    state_d = state_q;
+    prbs = '0;
+    for (int i = 0; i < 16; i++) begin
+      prbs[i] = state_d[6] ^ state_d[5];
+      state_d = {state_d[5:0], prbs[i]};
+    end
+  end
+
+  always_comb begin
+    word_d = word_q;
+    unique case (sel_i)
+      SelPrbs:   word_d = prbs;
+      SelAlign:  word_d = AlignWord;
+      SelMarker: word_d = MarkerWord;
+      SelData:   word_d = data_i;
+      default:   word_d = word_q;
+    endcase
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q <= Seed;
+      word_q  <= '0;
+    end else begin
+      if (sel_i != SelHold) state_q <= state_d;
+      word_q <= word_d;
+    end
+  end
+
+  assign word_o = word_q;
+
+endmodule

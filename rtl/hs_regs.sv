@@ -1,0 +1,182 @@
+// Register block on a plain word-addressed bus, read data one cycle after the address
+module hs_regs
+  import hs_pkg::*;
+#(
+  parameter int Lanes = NumLanes
+) (
+  input  logic                   clk_i,
+  input  logic                   rst_ni,
+  input  logic                   we_i,
+  input  logic [9:0]             addr_i,
+  input  logic [31:0]            wdata_i,
+  output logic [31:0]            rdata_o,
+  // settings
+  output logic                   tx_enable_o,
+  output logic                   rx_enable_o,
+  output logic                   tx_idle_o,
+  output logic                   rx_idle_o,
+  output logic                   manual_o,
+  output logic [7:0]             tx_seg_o,
+  output logic [3:0]             ref_tap_o,
+  output logic [19:0]            train_words_o,
+  output logic [15:0]            align_words_o,
+  output logic [19:0]            recentre_period_o,
+  output logic [15:0]            window_words_o,
+  output logic [7:0]             count_words_o,
+  output logic [19:0]            timeout_wait_o,
+  output logic [19:0]            timeout_train_o,
+  output logic [19:0]            timeout_align_o,
+  output logic [19:0]            timeout_marker_o,
+  output logic [19:0]            timeout_exit_o,
+  output logic [7:0]             manual_dsk_o,
+  output logic [5:0]             manual_dcc_o,
+  // status
+  input  tx_state_e              tx_state_i,
+  input  rx_state_e              rx_state_i,
+  input  rx_state_e              expired_i,
+  input  logic [Lanes-1:0][7:0]  dsk_i,
+  input  logic [Lanes-1:0][5:0]  dcc_i,
+  input  logic [Lanes-1:0][3:0][7:0] edges_i,
+  input  logic [Lanes-1:0][7:0]  ui_codes_i,
+  input  logic [Lanes-1:0][7:0]  width_i,
+  input  logic [Lanes-1:0][3:0]  offset_i,
+  input  logic [Lanes-1:0][2:0]  word_delay_i,
+  input  logic [Lanes-1:0][7:0]  hop_count_i,
+  input  logic [Lanes-1:0][15:0] errors_rise_i,
+  input  logic [Lanes-1:0][15:0] errors_fall_i,
+  input  logic [Lanes-1:0]       no_eye_i,
+  input  logic [Lanes-1:0]       duty_out_of_range_i,
+  input  logic [Lanes-1:0]       lane_timeout_i
+);
+
+  // addresses
+  localparam logic [9:0] AddrCtrl      = 10'h000;
+  localparam logic [9:0] AddrTxSeg     = 10'h001;
+  localparam logic [9:0] AddrRefTap    = 10'h002;
+  localparam logic [9:0] AddrTrain     = 10'h003;
+  localparam logic [9:0] AddrAlign     = 10'h004;
+  localparam logic [9:0] AddrPeriod    = 10'h005;
+  localparam logic [9:0] AddrWindow    = 10'h006;
+  localparam logic [9:0] AddrCount     = 10'h007;
+  localparam logic [9:0] AddrToWait    = 10'h008;
+  localparam logic [9:0] AddrToTrain   = 10'h009;
+  localparam logic [9:0] AddrToAlign   = 10'h00A;
+  localparam logic [9:0] AddrToMarker  = 10'h00B;
+  localparam logic [9:0] AddrToExit    = 10'h00C;
+  localparam logic [9:0] AddrManual    = 10'h00D;
+  localparam logic [9:0] AddrStatus    = 10'h010;
+  localparam logic [9:0] AddrFlags     = 10'h011;
+  localparam logic [9:0] AddrTimeouts  = 10'h012;
+
+  logic [4:0]  ctrl_q;
+  logic [7:0]  tx_seg_q;
+  logic [3:0]  ref_tap_q;
+  logic [19:0] train_q, period_q, to_wait_q, to_train_q, to_align_q, to_marker_q, to_exit_q;
+  logic [15:0] align_q, window_q;
+  logic [7:0]  count_q;
+  logic [13:0] manual_q;
+  logic [31:0] rdata_q, rdata_d;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      ctrl_q      <= '0;
+      tx_seg_q    <= 8'h3F;
+      ref_tap_q   <= 4'd8;
+      train_q     <= 20'd40000;
+      align_q     <= 16'd64;
+      period_q    <= 20'd31250;
+      window_q    <= 16'd1000;
+      count_q     <= 8'd20;
+      to_wait_q   <= 20'd4096;
+      to_train_q  <= 20'd36000;
+      to_align_q  <= 20'd4096;
+      to_marker_q <= 20'd4096;
+      to_exit_q   <= 20'd4096;
+      manual_q    <= '0;
+    end else if (we_i) begin
+      unique case (addr_i)
+        AddrCtrl:     ctrl_q      <= wdata_i[4:0];
+        AddrTxSeg:    tx_seg_q    <= wdata_i[7:0];
+        AddrRefTap:   ref_tap_q   <= wdata_i[3:0];
+        AddrTrain:    train_q     <= wdata_i[19:0];
+        AddrAlign:    align_q     <= wdata_i[15:0];
+        AddrPeriod:   period_q    <= wdata_i[19:0];
+        AddrWindow:   window_q    <= wdata_i[15:0];
+        // fewer than 17 words would leave pattern positions unchecked
+        AddrCount:    count_q     <= (wdata_i[7:0] < 8'd17) ? 8'd17 : wdata_i[7:0];
+        AddrToWait:   to_wait_q   <= wdata_i[19:0];
+        AddrToTrain:  to_train_q  <= wdata_i[19:0];
+        AddrToAlign:  to_align_q  <= wdata_i[19:0];
+        AddrToMarker: to_marker_q <= wdata_i[19:0];
+        AddrToExit:   to_exit_q   <= wdata_i[19:0];
+        AddrManual:   manual_q    <= wdata_i[13:0];
+        default: ;
+      endcase
+    end
+  end
+
+  // per-lane words at 0x100 + 4 * lane
+  always_comb begin
+    logic [3:0] lane;
+    lane    = addr_i[5:2];
+    rdata_d = '0;
+    if (addr_i[9:8] == 2'b01) begin
+      unique case (addr_i[1:0])
+        2'd0: rdata_d = {1'b0, word_delay_i[lane], offset_i[lane], ui_codes_i[lane],
+                         2'b0, dcc_i[lane], dsk_i[lane]};
+        2'd1: rdata_d = {edges_i[lane][3], edges_i[lane][1], edges_i[lane][2], edges_i[lane][0]};
+        2'd2: rdata_d = {errors_fall_i[lane], errors_rise_i[lane]};
+        default: rdata_d = {8'd0, width_i[lane], 5'd0, lane_timeout_i[lane],
+                            duty_out_of_range_i[lane], no_eye_i[lane], hop_count_i[lane]};
+      endcase
+    end else begin
+      unique case (addr_i)
+        AddrCtrl:     rdata_d = {27'd0, ctrl_q};
+        AddrTxSeg:    rdata_d = {24'd0, tx_seg_q};
+        AddrRefTap:   rdata_d = {28'd0, ref_tap_q};
+        AddrTrain:    rdata_d = {12'd0, train_q};
+        AddrAlign:    rdata_d = {16'd0, align_q};
+        AddrPeriod:   rdata_d = {12'd0, period_q};
+        AddrWindow:   rdata_d = {16'd0, window_q};
+        AddrCount:    rdata_d = {24'd0, count_q};
+        AddrToWait:   rdata_d = {12'd0, to_wait_q};
+        AddrToTrain:  rdata_d = {12'd0, to_train_q};
+        AddrToAlign:  rdata_d = {12'd0, to_align_q};
+        AddrToMarker: rdata_d = {12'd0, to_marker_q};
+        AddrToExit:   rdata_d = {12'd0, to_exit_q};
+        AddrManual:   rdata_d = {18'd0, manual_q};
+        AddrStatus:   rdata_d = {20'd0, expired_i, 1'b0, tx_state_i, rx_state_i};
+        AddrFlags:    rdata_d = {16'(duty_out_of_range_i), 16'(no_eye_i)};
+        AddrTimeouts: rdata_d = {16'd0, 16'(lane_timeout_i)};
+        default:      rdata_d = '0;
+      endcase
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) rdata_q <= '0;
+    else         rdata_q <= rdata_d;
+  end
+
+  assign rdata_o           = rdata_q;
+  assign tx_enable_o       = ctrl_q[0];
+  assign rx_enable_o       = ctrl_q[1];
+  assign tx_idle_o         = ctrl_q[2];
+  assign rx_idle_o         = ctrl_q[3];
+  assign manual_o          = ctrl_q[4];
+  assign tx_seg_o          = tx_seg_q;
+  assign ref_tap_o         = ref_tap_q;
+  assign train_words_o     = train_q;
+  assign align_words_o     = align_q;
+  assign recentre_period_o = period_q;
+  assign window_words_o    = window_q;
+  assign count_words_o     = count_q;
+  assign timeout_wait_o    = to_wait_q;
+  assign timeout_train_o   = to_train_q;
+  assign timeout_align_o   = to_align_q;
+  assign timeout_marker_o  = to_marker_q;
+  assign timeout_exit_o    = to_exit_q;
+  assign manual_dsk_o      = manual_q[7:0];
+  assign manual_dcc_o      = manual_q[13:8];
+
+endmodule

@@ -1,0 +1,694 @@
+// Training engine of one lane. A full training sweeps the deskew code from wherever
+// it is down to 0 and up over the whole range, keeping the runs of passing codes of
+// each slicer; it takes the rising run nearest the middle and the falling run nearest
+// that, walks the duty code through zero difference of the two eye centres, and
+// centres the deskew code. A window re-measures the four edges close to their last
+// place, moves one duty step and re-centres, and hops one UI when the rising run comes
+// near an end of the range. Codes move one step a word.
+module hs_train (
+  input  logic              clk_i,
+  input  logic              rst_ni,
+  input  logic              train_i,
+  input  logic              window_i,
+  input  logic              manual_i,
+  input  logic [7:0]        manual_dsk_i,
+  input  logic [5:0]        manual_dcc_i,
+  // checker
+  output logic              check_start_o,
+  input  logic              check_done_i,
+  input  logic [15:0]       errors_rise_i,
+  input  logic [15:0]       errors_fall_i,
+  // codes and results
+  output logic [7:0]        dsk_o,
+  output logic [5:0]        dcc_o,
+  output logic              busy_o,
+  output logic              no_eye_o,
+  output logic              duty_out_of_range_o,
+  output logic [3:0][7:0]   edges_o,
+  output logic [7:0]        ui_codes_o,
+  output logic [7:0]        width_o,
+  output logic [7:0]        hop_count_o,
+  output logic              slip_later_o,
+  output logic              slip_earlier_o
+);
+
+  localparam int SettleWords  = 12;
+  localparam int MinRunWidth  = 4;
+  localparam int Slots        = 8;
+  localparam int DutyRadius   = 8;
+  localparam int WindowRadius = 4;
+  localparam int HopRadius    = 12;
+  localparam int HopMargin    = 8;
+
+  // edge order: rising low, falling low, rising high, falling high
+  localparam int RiseLow = 0, FallLow = 1, RiseHigh = 2, FallHigh = 3;
+
+  typedef enum logic [4:0] {
+    IdleSt,
+    HomeSt,
+    MoveSt,
+    SettleSt,
+    CheckSt,
+    WaitSt,
+    SweepSt,
+    PickRiseSt,
+    PickFallSt,
+    EdgeBeginSt,
+    EdgeStepSt,
+    DutyEvalSt,
+    DccMoveSt,
+    CentreSt,
+    HopSt,
+    WindowEvalSt,
+    DivideSt,
+    ManualSt
+  } state_e;
+
+  typedef enum logic [2:0] {
+    JobSweep,
+    JobDuty,
+    JobWindow
+  } job_e;
+
+  typedef enum logic [2:0] {
+    DutyFirst,
+    DutyApproach,
+    DutyThrough,
+    DutyZeroUp,
+    DutyZeroDown
+  } duty_e;
+
+  state_e      state_q, state_d;
+  job_e        job_q, job_d;
+  duty_e       duty_q, duty_d;
+  logic [7:0]  code_q, code_d, target_q, target_d;
+  logic [4:0]  settle_q, settle_d;
+  logic        rise_pass_q, rise_pass_d, fall_pass_q, fall_pass_d;
+
+  // sweep runs
+  logic [Slots-1:0][7:0] rise_start_q, rise_start_d, rise_end_q, rise_end_d;
+  logic [Slots-1:0][7:0] fall_start_q, fall_start_d, fall_end_q, fall_end_d;
+  logic [Slots-1:0]      rise_low_ok_q, rise_low_ok_d, rise_high_ok_q, rise_high_ok_d;
+  logic [Slots-1:0]      fall_low_ok_q, fall_low_ok_d, fall_high_ok_q, fall_high_ok_d;
+  logic [3:0]  rise_runs_q, rise_runs_d, fall_runs_q, fall_runs_d;
+  logic        rise_in_q, rise_in_d, fall_in_q, fall_in_d;
+  logic [7:0]  rise_from_q, rise_from_d, fall_from_q, fall_from_d;
+  logic        rise_from_ok_q, rise_from_ok_d, fall_from_ok_q, fall_from_ok_d;
+
+  // edges and search
+  logic [3:0][7:0] edge_q, edge_d;
+  logic [1:0]  edge_index_q, edge_index_d;
+  logic        first_q, first_d, first_pass_q, first_pass_d;
+  logic        down_q, down_d;
+  logic [3:0]  radius_q, radius_d;
+
+  // duty loop
+  logic signed [5:0] duty_code_q, duty_code_d;
+  logic signed [6:0] duty_target_q, duty_target_d;
+  logic              settle_duty_q, settle_duty_d;
+  logic signed [5:0] zero_low_q, zero_low_d, zero_high_q, zero_high_d;
+  logic              duty_up_q, duty_up_d;
+  logic signed [9:0] reading_q, reading_d;
+
+  // results
+  logic [7:0]  ui_q, ui_d, width_q, width_d, hop_count_q, hop_count_d;
+  logic        no_eye_q, no_eye_d, out_of_range_q, out_of_range_d;
+  logic        hop_pending_q, hop_pending_d, hop_up_q, hop_up_d;
+  logic [7:0]  hop_length_q, hop_length_d;
+  logic        slip_later_d, slip_earlier_d, slip_later_q, slip_earlier_q;
+  logic        check_start_d, check_start_q;
+
+  // hop length divider
+  logic [15:0] remainder_q, remainder_d;
+  logic [15:0] quotient_q, quotient_d;
+
+  function automatic logic signed [9:0] difference(input logic [3:0][7:0] edges);
+    difference = $signed({2'b00, edges[FallLow]}) + $signed({2'b00, edges[FallHigh]})
+               - $signed({2'b00, edges[RiseLow]}) - $signed({2'b00, edges[RiseHigh]});
+  endfunction
+
+  function automatic logic signed [5:0] middle(input logic signed [5:0] a, input logic signed [5:0] b);
+    logic signed [6:0] sum;
+    sum = {a[5], a} + {b[5], b};
+    middle = sum[6:1];
+  endfunction
+
+  function automatic logic signed [6:0] wide(input logic signed [5:0] code);
+    wide = {code[5], code};
+  endfunction
+
+  function automatic logic [9:0] magnitude(input logic signed [9:0] value);
+    magnitude = value[9] ? -value : value;
+  endfunction
+
+  function automatic logic [8:0] span(input logic [7:0] low, input logic [7:0] high);
+    span = {1'b0, low} + {1'b0, high};
+  endfunction
+
+  function automatic logic [8:0] distance(input logic [8:0] a, input logic [8:0] b);
+    distance = (a > b) ? a - b : b - a;
+  endfunction
+
+  always_comb begin
+    logic       is_low, pass_now, out_of_window;
+    logic [8:0] next_code;
+    logic signed [6:0] next_duty, next_up, next_down;
+    logic [8:0] best, here, rise_span;
+    logic [3:0] best_index;
+    logic [9:0] sum;
+    logic [8:0] hop_code;
+
+    state_d        = state_q;
+    job_d          = job_q;
+    duty_d         = duty_q;
+    code_d         = code_q;
+    target_d       = target_q;
+    settle_d       = settle_q;
+    rise_pass_d    = rise_pass_q;
+    fall_pass_d    = fall_pass_q;
+    rise_start_d   = rise_start_q;
+    rise_end_d     = rise_end_q;
+    fall_start_d   = fall_start_q;
+    fall_end_d     = fall_end_q;
+    rise_low_ok_d  = rise_low_ok_q;
+    rise_high_ok_d = rise_high_ok_q;
+    fall_low_ok_d  = fall_low_ok_q;
+    fall_high_ok_d = fall_high_ok_q;
+    rise_runs_d    = rise_runs_q;
+    fall_runs_d    = fall_runs_q;
+    rise_in_d      = rise_in_q;
+    fall_in_d      = fall_in_q;
+    rise_from_d    = rise_from_q;
+    fall_from_d    = fall_from_q;
+    rise_from_ok_d = rise_from_ok_q;
+    fall_from_ok_d = fall_from_ok_q;
+    edge_d         = edge_q;
+    edge_index_d   = edge_index_q;
+    first_d        = first_q;
+    first_pass_d   = first_pass_q;
+    down_d         = down_q;
+    radius_d       = radius_q;
+    duty_code_d    = duty_code_q;
+    duty_target_d  = duty_target_q;
+    settle_duty_d  = settle_duty_q;
+    zero_low_d     = zero_low_q;
+    zero_high_d    = zero_high_q;
+    duty_up_d      = duty_up_q;
+    reading_d      = reading_q;
+    ui_d           = ui_q;
+    width_d        = width_q;
+    hop_count_d    = hop_count_q;
+    no_eye_d       = no_eye_q;
+    out_of_range_d = out_of_range_q;
+    hop_pending_d  = hop_pending_q;
+    hop_up_d       = hop_up_q;
+    hop_length_d   = hop_length_q;
+    remainder_d    = remainder_q;
+    quotient_d     = quotient_q;
+    slip_later_d   = 1'b0;
+    slip_earlier_d = 1'b0;
+    check_start_d  = 1'b0;
+
+    is_low        = (edge_index_q == RiseLow[1:0]) || (edge_index_q == FallLow[1:0]);
+    pass_now      = edge_index_q[0] ? fall_pass_q : rise_pass_q;
+    next_code     = down_q ? {1'b0, code_q} - 9'd1 : {1'b0, code_q} + 9'd1;
+    out_of_window = next_code[8]
+                 || (distance(next_code, {1'b0, edge_q[edge_index_q]}) > {5'd0, radius_q});
+    next_duty     = duty_up_q ? {duty_code_q[5], duty_code_q} + 7'sd1
+                              : {duty_code_q[5], duty_code_q} - 7'sd1;
+    next_up       = wide(duty_code_q) + 7'sd1;
+    next_down     = wide(duty_code_q) - 7'sd1;
+    best          = '1;
+    best_index    = '0;
+    here          = '0;
+    rise_span     = span(edge_q[RiseLow], edge_q[RiseHigh]);
+    sum           = '0;
+    hop_code      = '0;
+
+    unique case (state_q)
+      IdleSt: begin
+        if (train_i) begin
+          no_eye_d       = 1'b0;
+          out_of_range_d = 1'b0;
+          hop_pending_d  = 1'b0;
+          if (manual_i) begin
+            target_d      = manual_dsk_i;
+            duty_target_d = manual_dcc_i[5] ? -$signed({2'b0, manual_dcc_i[4:0]})
+                                            : $signed({2'b0, manual_dcc_i[4:0]});
+            state_d       = ManualSt;
+          end else begin
+            job_d       = JobSweep;
+            rise_runs_d = '0;
+            fall_runs_d = '0;
+            rise_in_d   = 1'b0;
+            fall_in_d   = 1'b0;
+            state_d     = HomeSt;
+          end
+        end else if (window_i && !manual_i && !no_eye_q) begin
+          job_d = JobWindow;
+          if (hop_pending_q) begin
+            hop_code = hop_up_q ? {1'b0, code_q} + {1'b0, hop_length_q}
+                                : {1'b0, code_q} - {1'b0, hop_length_q};
+            target_d = hop_code[8] ? (hop_up_q ? 8'd255 : 8'd0) : hop_code[7:0];
+            state_d  = HopSt;
+          end else begin
+            radius_d     = WindowRadius[3:0];
+            edge_index_d = '0;
+            state_d      = EdgeBeginSt;
+          end
+        end
+      end
+
+      ManualSt: begin
+        if (code_q != target_q) code_d = (code_q < target_q) ? code_q + 8'd1 : code_q - 8'd1;
+        if (wide(duty_code_q) != duty_target_q)
+          duty_code_d = (wide(duty_code_q) < duty_target_q) ? duty_code_q + 6'sd1 : duty_code_q - 6'sd1;
+        if (code_q == target_q && wide(duty_code_q) == duty_target_q) state_d = IdleSt;
+      end
+
+      // walk to code 0, then measure every code on the way up
+      HomeSt: begin
+        if (code_q == 8'd0) begin
+          target_d = '0;
+          state_d  = MoveSt;
+        end else begin
+          code_d = code_q - 8'd1;
+        end
+      end
+
+      // measurement: move, settle, seed and count
+      MoveSt: begin
+        if (code_q == target_q) begin
+          settle_d = '0;
+          state_d  = SettleSt;
+        end else begin
+          code_d = (code_q < target_q) ? code_q + 8'd1 : code_q - 8'd1;
+        end
+      end
+      SettleSt: begin
+        settle_d = settle_q + 5'd1;
+        if (settle_q + 5'd1 >= SettleWords[4:0]) begin
+          check_start_d = 1'b1;
+          state_d       = CheckSt;
+        end
+      end
+      CheckSt: state_d = WaitSt;
+      WaitSt: begin
+        if (check_done_i) begin
+          rise_pass_d = (errors_rise_i == 16'd0);
+          fall_pass_d = (errors_fall_i == 16'd0);
+          state_d     = (job_q == JobSweep) ? SweepSt : EdgeStepSt;
+        end
+      end
+
+      SweepSt: begin
+        if (rise_pass_q && !rise_in_q) begin
+          rise_in_d      = 1'b1;
+          rise_from_d    = code_q;
+          rise_from_ok_d = (code_q != 8'd0);
+        end
+        if (!rise_pass_q && rise_in_q) begin
+          rise_in_d = 1'b0;
+          if (code_q - rise_from_q >= MinRunWidth[7:0] && rise_runs_q < Slots[3:0]) begin
+            rise_start_d[rise_runs_q[2:0]]   = rise_from_q;
+            rise_end_d[rise_runs_q[2:0]]     = code_q - 8'd1;
+            rise_low_ok_d[rise_runs_q[2:0]]  = rise_from_ok_q;
+            rise_high_ok_d[rise_runs_q[2:0]] = 1'b1;
+            rise_runs_d                      = rise_runs_q + 4'd1;
+          end
+        end
+        if (fall_pass_q && !fall_in_q) begin
+          fall_in_d      = 1'b1;
+          fall_from_d    = code_q;
+          fall_from_ok_d = (code_q != 8'd0);
+        end
+        if (!fall_pass_q && fall_in_q) begin
+          fall_in_d = 1'b0;
+          if (code_q - fall_from_q >= MinRunWidth[7:0] && fall_runs_q < Slots[3:0]) begin
+            fall_start_d[fall_runs_q[2:0]]   = fall_from_q;
+            fall_end_d[fall_runs_q[2:0]]     = code_q - 8'd1;
+            fall_low_ok_d[fall_runs_q[2:0]]  = fall_from_ok_q;
+            fall_high_ok_d[fall_runs_q[2:0]] = 1'b1;
+            fall_runs_d                      = fall_runs_q + 4'd1;
+          end
+        end
+
+        if (code_q == 8'd255) begin
+          // runs still open at the top have a start but no end
+          if (rise_pass_q && rise_in_q && 9'd256 - rise_from_q >= MinRunWidth[8:0]
+              && rise_runs_q < Slots[3:0]) begin
+            rise_start_d[rise_runs_q[2:0]]   = rise_from_q;
+            rise_end_d[rise_runs_q[2:0]]     = 8'd255;
+            rise_low_ok_d[rise_runs_q[2:0]]  = rise_from_ok_q;
+            rise_high_ok_d[rise_runs_q[2:0]] = 1'b0;
+            rise_runs_d                      = rise_runs_q + 4'd1;
+          end
+          state_d = PickRiseSt;
+        end else begin
+          target_d = code_q + 8'd1;
+          state_d  = MoveSt;
+        end
+      end
+
+      // rising run nearest the middle, then the falling run nearest it
+      PickRiseSt: begin
+        for (int i = 0; i < Slots; i++) begin
+          here = distance(span(rise_start_q[i], rise_end_q[i]), 9'd255);
+          if (i < rise_runs_q && rise_low_ok_q[i] && rise_high_ok_q[i] && here < best) begin
+            best       = here;
+            best_index = 4'(i);
+          end
+        end
+        if (best == '1) begin
+          no_eye_d = 1'b1;
+          state_d  = IdleSt;
+        end else begin
+          edge_d[RiseLow]  = rise_start_q[best_index[2:0]];
+          edge_d[RiseHigh] = rise_end_q[best_index[2:0]];
+          // one UI from two successive run starts, else two ends
+          if ({1'b0, best_index} + 5'd1 < {1'b0, rise_runs_q}) begin
+            ui_d    = rise_start_q[best_index[2:0] + 3'd1] - rise_start_q[best_index[2:0]];
+            state_d = PickFallSt;
+          end else if (best_index != 4'd0) begin
+            ui_d    = rise_low_ok_q[best_index[2:0] - 3'd1]
+                    ? rise_start_q[best_index[2:0]] - rise_start_q[best_index[2:0] - 3'd1]
+                    : rise_end_q[best_index[2:0]] - rise_end_q[best_index[2:0] - 3'd1];
+            state_d = PickFallSt;
+          end else begin
+            no_eye_d = 1'b1;
+            state_d  = IdleSt;
+          end
+        end
+      end
+      PickFallSt: begin
+        for (int i = 0; i < Slots; i++) begin
+          here = distance(span(fall_start_q[i], fall_end_q[i]), rise_span);
+          if (i < fall_runs_q && fall_low_ok_q[i] && fall_high_ok_q[i] && here < best) begin
+            best       = here;
+            best_index = 4'(i);
+          end
+        end
+        if (best == '1) begin
+          no_eye_d = 1'b1;
+          state_d  = IdleSt;
+        end else begin
+          edge_d[FallLow]  = fall_start_q[best_index[2:0]];
+          edge_d[FallHigh] = fall_end_q[best_index[2:0]];
+          job_d            = JobDuty;
+          duty_d           = DutyFirst;
+          radius_d         = DutyRadius[3:0];
+          edge_index_d     = '0;
+          state_d          = EdgeBeginSt;
+        end
+      end
+
+      // search one edge outward from where it was
+      EdgeBeginSt: begin
+        target_d = edge_q[edge_index_q];
+        first_d  = 1'b1;
+        state_d  = MoveSt;
+      end
+      EdgeStepSt: begin
+        if (first_q) begin
+          first_d      = 1'b0;
+          first_pass_d = pass_now;
+          down_d       = is_low ? pass_now : !pass_now;
+          next_code    = (is_low ? pass_now : !pass_now) ? {1'b0, code_q} - 9'd1
+                                                         : {1'b0, code_q} + 9'd1;
+          if (next_code[8]) begin
+            no_eye_d = 1'b1;
+            state_d  = IdleSt;
+          end else begin
+            target_d = next_code[7:0];
+            state_d  = MoveSt;
+          end
+        end else if (pass_now != first_pass_q) begin
+          edge_d[edge_index_q] = pass_now ? code_q : (down_q ? code_q + 8'd1 : code_q - 8'd1);
+          edge_index_d         = edge_index_q + 2'd1;
+          if (edge_index_q == 2'd3) state_d = (job_q == JobDuty) ? DutyEvalSt : WindowEvalSt;
+          else                      state_d = EdgeBeginSt;
+        end else if (out_of_window) begin
+          no_eye_d = 1'b1;
+          state_d  = IdleSt;
+        end else begin
+          target_d = next_code[7:0];
+          state_d  = MoveSt;
+        end
+      end
+
+      // duty loop, one corrector step at a time
+      DutyEvalSt: begin
+        reading_d     = difference(edge_q);
+        duty_target_d = next_duty;
+        settle_duty_d = 1'b0;
+        state_d       = DccMoveSt;
+        unique case (duty_q)
+          DutyFirst: begin
+            if (difference(edge_q) == 10'sd0) begin
+              zero_low_d    = duty_code_q;
+              zero_high_d   = duty_code_q;
+              duty_up_d     = 1'b1;
+              duty_target_d = next_up;
+              duty_d        = DutyZeroUp;
+            end else begin
+              duty_up_d     = (difference(edge_q) > 10'sd0);
+              duty_target_d = (difference(edge_q) > 10'sd0) ? next_up : next_down;
+              duty_d        = DutyApproach;
+            end
+          end
+          DutyApproach: begin
+            if (difference(edge_q) == 10'sd0) begin
+              zero_low_d  = duty_code_q;
+              zero_high_d = duty_code_q;
+              duty_d      = DutyThrough;
+            end else if ((difference(edge_q) > 10'sd0) != duty_up_q) begin
+              // through the sign change with no zero: keep the smaller reading
+              duty_target_d = (magnitude(reading_q) < magnitude(difference(edge_q)))
+                            ? (duty_up_q ? next_down : next_up) : wide(duty_code_q);
+              settle_duty_d = 1'b1;
+            end
+          end
+          DutyThrough, DutyZeroUp: begin
+            if (difference(edge_q) == 10'sd0) begin
+              zero_high_d = duty_code_q;
+            end else if (duty_q == DutyZeroUp) begin
+              duty_up_d     = 1'b0;
+              duty_d        = DutyZeroDown;
+              duty_target_d = wide(zero_low_q) - 7'sd1;
+            end else begin
+              duty_target_d = wide(middle(zero_low_q, zero_high_q));
+              settle_duty_d = 1'b1;
+            end
+          end
+          DutyZeroDown: begin
+            if (difference(edge_q) == 10'sd0) begin
+              zero_low_d = duty_code_q;
+            end else begin
+              duty_target_d = wide(middle(zero_low_q, zero_high_q));
+              settle_duty_d = 1'b1;
+            end
+          end
+          default: ;
+        endcase
+      end
+
+      DccMoveSt: begin
+        if (duty_target_q > 7'sd31 || duty_target_q < -7'sd31) begin
+          // the corrector ends before the difference went through zero
+          if (duty_q == DutyFirst || duty_q == DutyApproach) begin
+            out_of_range_d = 1'b1;
+            state_d        = CentreSt;
+          end else if (duty_q == DutyZeroUp) begin
+            duty_up_d     = 1'b0;
+            duty_d        = DutyZeroDown;
+            duty_target_d = wide(zero_low_q) - 7'sd1;
+          end else begin
+            duty_target_d = wide(middle(zero_low_q, zero_high_q));
+            settle_duty_d = 1'b1;
+          end
+        end else if (wide(duty_code_q) != duty_target_q) begin
+          duty_code_d = (wide(duty_code_q) < duty_target_q) ? duty_code_q + 6'sd1 : duty_code_q - 6'sd1;
+        end else if (settle_duty_q) begin
+          state_d = CentreSt;
+        end else begin
+          radius_d     = DutyRadius[3:0];
+          edge_index_d = '0;
+          state_d      = EdgeBeginSt;
+        end
+      end
+
+      // deskew code nearest both centres
+      CentreSt: begin
+        sum      = {2'b0, edge_q[0]} + {2'b0, edge_q[1]} + {2'b0, edge_q[2]} + {2'b0, edge_q[3]} + 10'd2;
+        target_d = sum[9:2];
+        if (job_q != JobWindow) width_d = edge_q[RiseHigh] - edge_q[RiseLow];
+        if (code_q == sum[9:2]) state_d = IdleSt;
+        else code_d = (code_q < sum[9:2]) ? code_q + 8'd1 : code_q - 8'd1;
+      end
+
+      // one UI toward the middle, then search the edges where the hop put them
+      HopSt: begin
+        if (code_q == target_q) begin
+          for (int e = 0; e < 4; e++)
+            edge_d[e] = hop_up_q ? edge_q[e] + hop_length_q : edge_q[e] - hop_length_q;
+          slip_later_d   = hop_up_q;
+          slip_earlier_d = !hop_up_q;
+          hop_pending_d  = 1'b0;
+          hop_count_d    = hop_count_q + 8'd1;
+          radius_d       = HopRadius[3:0];
+          edge_index_d   = '0;
+          state_d        = EdgeBeginSt;
+        end else begin
+          code_d = (code_q < target_q) ? code_q + 8'd1 : code_q - 8'd1;
+        end
+      end
+
+      WindowEvalSt: begin
+        if (edge_q[RiseLow] <= HopMargin[7:0] || edge_q[RiseHigh] >= 8'(255 - HopMargin)) begin
+          hop_up_d    = (edge_q[RiseLow] <= HopMargin[7:0]);
+          remainder_d = {8'd0, ui_q} * {8'd0, edge_q[RiseHigh] - edge_q[RiseLow]} + {8'd0, width_q >> 1};
+          quotient_d  = '0;
+          state_d     = DivideSt;
+        end else begin
+          state_d = CentreSt;
+        end
+        if (difference(edge_q) > 10'sd0 && duty_code_q < 6'sd31)  duty_code_d = duty_code_q + 6'sd1;
+        if (difference(edge_q) < 10'sd0 && duty_code_q > -6'sd31) duty_code_d = duty_code_q - 6'sd1;
+      end
+
+      // hop length = ui_codes * width now / width at training, rounded
+      DivideSt: begin
+        if (remainder_q >= {8'd0, width_q} && width_q != 8'd0) begin
+          remainder_d = remainder_q - {8'd0, width_q};
+          quotient_d  = quotient_q + 16'd1;
+        end else begin
+          hop_length_d  = (quotient_q > 16'd255) ? 8'd255 : quotient_q[7:0];
+          hop_pending_d = 1'b1;
+          state_d       = CentreSt;
+        end
+      end
+
+      default: state_d = IdleSt;
+    endcase
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q        <= IdleSt;
+      job_q          <= JobSweep;
+      duty_q         <= DutyFirst;
+      code_q         <= '0;
+      target_q       <= '0;
+      settle_q       <= '0;
+      rise_pass_q    <= 1'b0;
+      fall_pass_q    <= 1'b0;
+      rise_start_q   <= '0;
+      rise_end_q     <= '0;
+      fall_start_q   <= '0;
+      fall_end_q     <= '0;
+      rise_low_ok_q  <= '0;
+      rise_high_ok_q <= '0;
+      fall_low_ok_q  <= '0;
+      fall_high_ok_q <= '0;
+      rise_runs_q    <= '0;
+      fall_runs_q    <= '0;
+      rise_in_q      <= 1'b0;
+      fall_in_q      <= 1'b0;
+      rise_from_q    <= '0;
+      fall_from_q    <= '0;
+      rise_from_ok_q <= 1'b0;
+      fall_from_ok_q <= 1'b0;
+      edge_q         <= '0;
+      edge_index_q   <= '0;
+      first_q        <= 1'b0;
+      first_pass_q   <= 1'b0;
+      down_q         <= 1'b0;
+      radius_q       <= '0;
+      duty_code_q    <= '0;
+      duty_target_q  <= '0;
+      settle_duty_q  <= 1'b0;
+      zero_low_q     <= '0;
+      zero_high_q    <= '0;
+      duty_up_q      <= 1'b0;
+      reading_q      <= '0;
+      ui_q           <= '0;
+      width_q        <= '0;
+      hop_count_q    <= '0;
+      no_eye_q       <= 1'b0;
+      out_of_range_q <= 1'b0;
+      hop_pending_q  <= 1'b0;
+      hop_up_q       <= 1'b0;
+      hop_length_q   <= '0;
+      remainder_q    <= '0;
+      quotient_q     <= '0;
+      slip_later_q   <= 1'b0;
+      slip_earlier_q <= 1'b0;
+      check_start_q  <= 1'b0;
+    end else begin
+      state_q        <= state_d;
+      job_q          <= job_d;
+      duty_q         <= duty_d;
+      code_q         <= code_d;
+      target_q       <= target_d;
+      settle_q       <= settle_d;
+      rise_pass_q    <= rise_pass_d;
+      fall_pass_q    <= fall_pass_d;
+      rise_start_q   <= rise_start_d;
+      rise_end_q     <= rise_end_d;
+      fall_start_q   <= fall_start_d;
+      fall_end_q     <= fall_end_d;
+      rise_low_ok_q  <= rise_low_ok_d;
+      rise_high_ok_q <= rise_high_ok_d;
+      fall_low_ok_q  <= fall_low_ok_d;
+      fall_high_ok_q <= fall_high_ok_d;
+      rise_runs_q    <= rise_runs_d;
+      fall_runs_q    <= fall_runs_d;
+      rise_in_q      <= rise_in_d;
+      fall_in_q      <= fall_in_d;
+      rise_from_q    <= rise_from_d;
+      fall_from_q    <= fall_from_d;
+      rise_from_ok_q <= rise_from_ok_d;
+      fall_from_ok_q <= fall_from_ok_d;
+      edge_q         <= edge_d;
+      edge_index_q   <= edge_index_d;
+      first_q        <= first_d;
+      first_pass_q   <= first_pass_d;
+      down_q         <= down_d;
+      radius_q       <= radius_d;
+      duty_code_q    <= duty_code_d;
+      duty_target_q  <= duty_target_d;
+      settle_duty_q  <= settle_duty_d;
+      zero_low_q     <= zero_low_d;
+      zero_high_q    <= zero_high_d;
+      duty_up_q      <= duty_up_d;
+      reading_q      <= reading_d;
+      ui_q           <= ui_d;
+      width_q        <= width_d;
+      hop_count_q    <= hop_count_d;
+      no_eye_q       <= no_eye_d;
+      out_of_range_q <= out_of_range_d;
+      hop_pending_q  <= hop_pending_d;
+      hop_up_q       <= hop_up_d;
+      hop_length_q   <= hop_length_d;
+      remainder_q    <= remainder_d;
+      quotient_q     <= quotient_d;
+      slip_later_q   <= slip_later_d;
+      slip_earlier_q <= slip_earlier_d;
+      check_start_q  <= check_start_d;
+    end
+  end
+
+  assign dsk_o               = code_q;
+  assign dcc_o               = duty_code_q[5] ? {1'b1, 5'(-duty_code_q)} : {1'b0, duty_code_q[4:0]};
+  assign busy_o              = (state_q != IdleSt);
+  assign no_eye_o            = no_eye_q;
+  assign duty_out_of_range_o = out_of_range_q;
+  assign edges_o             = edge_q;
+  assign ui_codes_o          = ui_q;
+  assign width_o             = width_q;
+  assign hop_count_o         = hop_count_q;
+  assign slip_later_o        = slip_later_q;
+  assign slip_earlier_o      = slip_earlier_q;
+  assign check_start_o       = check_start_q;
+
+endmodule

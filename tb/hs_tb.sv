@@ -1,0 +1,537 @@
+// Self-checking testbench: two dies' logic with the lanes between them modelled
+// from a link table. Each slicer samples the bit under its sampling instant and a
+// fixed-seed xorshift flips it with the table's error probability at that phase.
+`timescale 1ps / 1ps
+
+module hs_tb;
+  import hs_pkg::*;
+
+  localparam int Lanes = NumLanes;
+  localparam int BitBuffer = 8192;
+
+  // case tables
+  string        folder;
+  int           delay_fs [256];
+  int           dcc_fs [64];
+  int unsigned  threshold_rise [500];
+  int unsigned  threshold_fall [500];
+  int           centre_rise_fs, centre_fall_fs;
+  int           data_delay_fs, duty_fs, seed, rx_clock_fs;
+  int           lane_skew_fs [Lanes];
+  int           lane_duty_fs [Lanes];
+  int           lane_closed [Lanes];
+  int           lane_phase [Lanes];
+  real          scale = 1.0;
+
+  // results
+  int failures = 0;
+  int checks = 0;
+  int counts_compared = 0;
+  int counts_wrong = 0;
+  int seeds_skipped = 0;
+  real worst_centre_ui = 0.0;
+  int centre_samples = 0;
+
+  // clocks
+  logic ck250_tx = 1'b0, clk_tx = 1'b0, ck250_rx = 1'b0, clk_rx = 1'b0;
+  logic rst_n = 1'b0;
+
+  initial forever begin
+    #2000 ck250_tx = ~ck250_tx;
+    if (ck250_tx) clk_tx = ~clk_tx;
+  end
+
+  initial begin
+    #(rx_clock_fs / 1000);
+    forever begin
+      #2000 ck250_rx = ~ck250_rx;
+      if (ck250_rx) clk_rx = ~clk_rx;
+    end
+  end
+
+  // two dies
+  logic                   tx_we = 1'b0, rx_we = 1'b0;
+  logic [9:0]             tx_addr = '0, rx_addr = '0;
+  logic [31:0]            tx_wdata = '0, rx_wdata = '0, tx_rdata, rx_rdata;
+  logic [Lanes-1:0][15:0] tx_data = '0, rx_data, unused_data;
+  logic                   tx_ready, rx_valid, unused_ready, unused_valid;
+  logic [Lanes-1:0][7:0]  tx_d, unused_d, rx_dsk, unused_dsk;
+  logic [Lanes-1:0][5:0]  rx_dcc, unused_dcc;
+  logic [7:0]             tx_seg, unused_seg;
+  logic [3:0]             ref_tap, unused_tap;
+  logic                   fwd_clk_en, unused_fwd;
+  logic [Lanes-1:0]       wck = '0;
+  logic [Lanes-1:0][7:0]  rx_q = '0, flip_q = '0;
+
+  hs_ctrl u_host (
+    .clk_i        (clk_tx),
+    .rst_ni       (rst_n),
+    .ck250_i      (ck250_tx),
+    .reg_we_i     (tx_we),
+    .reg_addr_i   (tx_addr),
+    .reg_wdata_i  (tx_wdata),
+    .reg_rdata_o  (tx_rdata),
+    .tx_data_i    (tx_data),
+    .tx_ready_o   (tx_ready),
+    .tx_d_o       (tx_d),
+    .tx_seg_o     (tx_seg),
+    .fwd_clk_en_o (fwd_clk_en),
+    .wck_i        ('0),
+    .rx_q_i       ('0),
+    .rx_dsk_o     (unused_dsk),
+    .rx_dcc_o     (unused_dcc),
+    .ref_tap_o    (unused_tap),
+    .rx_data_o    (unused_data),
+    .rx_valid_o   (unused_valid)
+  );
+
+  hs_ctrl u_chiplet (
+    .clk_i        (clk_rx),
+    .rst_ni       (rst_n),
+    .ck250_i      (ck250_rx),
+    .reg_we_i     (rx_we),
+    .reg_addr_i   (rx_addr),
+    .reg_wdata_i  (rx_wdata),
+    .reg_rdata_o  (rx_rdata),
+    .tx_data_i    ('0),
+    .tx_ready_o   (unused_ready),
+    .tx_d_o       (unused_d),
+    .tx_seg_o     (unused_seg),
+    .fwd_clk_en_o (unused_fwd),
+    .wck_i        (wck),
+    .rx_q_i       (rx_q),
+    .rx_dsk_o     (rx_dsk),
+    .rx_dcc_o     (rx_dcc),
+    .ref_tap_o    (ref_tap),
+    .rx_data_o    (rx_data),
+    .rx_valid_o   (rx_valid)
+  );
+
+  // serialiser: the word taken on the falling edge of ck250 leaves 2 ns later, d0 first
+  logic tx_bits [Lanes][BitBuffer];
+
+  always @(negedge ck250_tx) begin
+    longint first;
+    first = longint'($time) / 500 + 4;
+    for (int lane = 0; lane < Lanes; lane++)
+      for (int i = 0; i < 8; i++) tx_bits[lane][int'((first + i) % BitBuffer)] = tx_d[lane][i];
+  end
+
+  // forwarded clock
+  logic fwd_block = 1'b0;
+  logic fwd_running;
+  assign fwd_running = fwd_clk_en && !fwd_block && rst_n;
+
+  function automatic int unsigned xorshift(inout int unsigned state);
+    state = state ^ (state << 13);
+    state = state ^ (state >> 17);
+    state = state ^ (state << 5);
+    return state;
+  endfunction
+
+  function automatic real clock_path_ps(int code);
+    return real'(delay_fs[code]) * scale / 1000.0;
+  endfunction
+
+  function automatic real duty_path_ps(int lane, int dcc_code);
+    return 500.0 + real'(duty_fs + lane_duty_fs[lane] + dcc_fs[dcc_code]) / 1000.0;
+  endfunction
+
+  // one slicer decision: the bit under the instant, flipped at the table's rate
+  function automatic logic slice(int lane, real instant_ps, logic rising, inout int unsigned rng,
+                                 output logic flipped);
+    real    position;
+    longint index;
+    int     phase;
+    int unsigned threshold;
+    position = instant_ps - real'(data_delay_fs + lane_skew_fs[lane]) / 1000.0;
+    index = longint'($floor(position / 500.0));
+    phase = int'($floor(position - real'(index) * 500.0));
+    if (phase > 499) phase = 499;
+    if (phase < 0) phase = 0;
+    threshold = rising ? threshold_rise[phase] : threshold_fall[phase];
+    if (lane_closed[lane] != 0) threshold = 32'h8000_0000;
+    flipped = (xorshift(rng) < threshold);
+    return tx_bits[lane][int'(index % BitBuffer)] ^ flipped;
+  endfunction
+
+  // lanes: four forwarded clock edges a word, word clock after the last sample
+  for (genvar lane = 0; lane < Lanes; lane++) begin : gen_lane
+    int unsigned rng;
+    initial begin
+      longint edge_index;
+      real    word_time, path;
+      logic   flipped;
+      int     phase;
+      rng = 32'h9E37_79B9 ^ (seed * 16 + lane + 1);
+      phase = lane_phase[lane];
+      @(posedge rst_n);
+      forever begin
+        if (!fwd_running) begin
+          wck[lane] = 1'b0;
+          wait (fwd_running);
+          // the divider restarts in any of its phases
+          phase = int'(xorshift(rng) % 4);
+        end
+        edge_index = longint'($time) / 1000 + 8 + phase;
+        while (fwd_running) begin
+          path = clock_path_ps(int'(rx_dsk[lane]));
+          // word clock edges on a 250 ps grid, so that lanes share simulator time steps
+          word_time = 250.0 * $ceil((real'(edge_index + 3) * 1000.0 + path + 2000.0) / 250.0);
+          if (word_time > $realtime) #(word_time - $realtime);
+          for (int j = 0; j < 4; j++) begin
+            real rising_ps;
+            rising_ps = real'(edge_index + j) * 1000.0 + path;
+            rx_q[lane][2*j]   = slice(lane, rising_ps, 1'b1, rng, flipped);
+            flip_q[lane][2*j] = flipped;
+            rx_q[lane][2*j+1] = slice(lane, rising_ps + duty_path_ps(lane, int'(rx_dcc[lane])),
+                                      1'b0, rng, flipped);
+            flip_q[lane][2*j+1] = flipped;
+          end
+          wck[lane] = 1'b1;
+          #2000 wck[lane] = 1'b0;
+          edge_index += 4;
+        end
+      end
+    end
+  end
+
+  // shadow FIFOs carry the flip masks beside the data, driven by the same controls
+  logic [Lanes-1:0][15:0] flip_word;
+
+  for (genvar lane = 0; lane < Lanes; lane++) begin : gen_shadow
+    hs_rx_fifo u_flip (
+      .wck_i     (wck[lane]),
+      .clk_i     (clk_rx),
+      .rst_ni    (rst_n),
+      .q_i       (flip_q[lane]),
+      .flush_i   (u_chiplet.flush),
+      .run_i     (u_chiplet.run),
+      .hold_i    (u_chiplet.hold[lane]),
+      .skip_i    (u_chiplet.skip[lane]),
+      .running_o (),
+      .word_o    (flip_word[lane])
+    );
+
+    // each checker's count must equal the flips on its own slicer's bits
+    int  injected_rise, injected_fall;
+    logic clean_rise, clean_fall;
+    always @(negedge clk_rx) begin
+      logic [15:0] flips;
+      flips = flip_word[lane];
+      if (u_chiplet.gen_rx_lane[lane].u_check.state_q == 2'd1) begin
+        clean_rise = (flips[14:2] & 13'b1010101010101) == '0;
+        clean_fall = (flips[15:3] & 13'b1010101010101) == '0;
+        injected_rise = 0;
+        injected_fall = 0;
+      end
+      if (u_chiplet.gen_rx_lane[lane].u_check.state_q == 2'd2) begin
+        for (int i = 0; i < 8; i++) begin
+          injected_rise += int'(flips[2*i]);
+          injected_fall += int'(flips[2*i+1]);
+        end
+      end
+      if (u_chiplet.gen_rx_lane[lane].u_check.done_q) begin
+        if (clean_rise) begin
+          counts_compared++;
+          if (int'(u_chiplet.gen_rx_lane[lane].u_check.errors_rise_q) != injected_rise) begin
+            counts_wrong++;
+            if (counts_wrong <= 5)
+              $display("count lane %0d rising: checker %0d, injected %0d", lane,
+                       u_chiplet.gen_rx_lane[lane].u_check.errors_rise_q, injected_rise);
+          end
+        end else seeds_skipped++;
+        if (clean_fall) begin
+          counts_compared++;
+          if (int'(u_chiplet.gen_rx_lane[lane].u_check.errors_fall_q) != injected_fall) begin
+            counts_wrong++;
+            if (counts_wrong <= 5)
+              $display("count lane %0d falling: checker %0d, injected %0d", lane,
+                       u_chiplet.gen_rx_lane[lane].u_check.errors_fall_q, injected_fall);
+          end
+        end else seeds_skipped++;
+      end
+    end
+  end
+
+  // user stream
+  function automatic logic [15:0] user_word(longint index, int lane);
+    int unsigned h;
+    h = int'(index) * 32'h9E37_79B1 + (lane + 1) * 32'h85EB_CA6B + seed;
+    h = h ^ (h >> 15);
+    h = h * 32'h2C1B_3C6D;
+    h = h ^ (h >> 12);
+    return h[15:0];
+  endfunction
+
+  longint sent = 0, received = 0;
+  int word_errors = 0;
+  logic stream_on = 1'b1;
+
+  always @(negedge clk_tx) begin
+    for (int lane = 0; lane < Lanes; lane++) tx_data[lane] = user_word(sent, lane);
+    if (tx_ready) sent++;
+  end
+
+  always @(negedge clk_rx) begin
+    if (rx_valid) begin
+      for (int lane = 0; lane < Lanes; lane++) begin
+        if (rx_data[lane] != user_word(received, lane)) begin
+          word_errors++;
+          if (word_errors <= 5)
+            $display("word %0d lane %0d: got %h, sent %h", received, lane, rx_data[lane],
+                     user_word(received, lane));
+        end
+      end
+      received++;
+    end
+  end
+
+  // sampling distance from each eye centre, in UI
+  function automatic real circular_ui(real phase_ps, real centre_ps);
+    real distance;
+    distance = phase_ps - centre_ps;
+    distance = distance - 500.0 * $floor(distance / 500.0);
+    if (distance > 250.0) distance = 500.0 - distance;
+    return distance / 500.0;
+  endfunction
+
+  function automatic real centre_error_ui(int lane, output real rise_ui, output real fall_ui);
+    real rising_ps, skew_ps;
+    skew_ps = real'(data_delay_fs + lane_skew_fs[lane]) / 1000.0;
+    rising_ps = clock_path_ps(int'(rx_dsk[lane])) - skew_ps;
+    rise_ui = circular_ui(rising_ps, real'(centre_rise_fs) / 1000.0);
+    fall_ui = circular_ui(rising_ps + duty_path_ps(lane, int'(rx_dcc[lane])),
+                          real'(centre_fall_fs) / 1000.0);
+    return (rise_ui > fall_ui) ? rise_ui : fall_ui;
+  endfunction
+
+  logic track = 1'b0;
+
+  task automatic sample_centres();
+    real rise_ui, fall_ui, worst;
+    for (int lane = 0; lane < Lanes; lane++) begin
+      worst = centre_error_ui(lane, rise_ui, fall_ui);
+      if (worst > worst_centre_ui) worst_centre_ui = worst;
+    end
+    centre_samples++;
+  endtask
+
+  // windows and drift
+  int windows_done = 0;
+  int drift_left = 0, drift_half = 0, drift_count = 0;
+  real drift_step = 0.0;
+  rx_state_e last_state = RxOffSt;
+
+  always @(negedge clk_rx) begin
+    if (last_state == RxWindowSt && u_chiplet.rx_state == RxDataSt) begin
+      windows_done++;
+      if (track) sample_centres();
+      if (drift_left > 0) drift_count = drift_half;
+    end
+    if (drift_count > 0) begin
+      drift_count--;
+      if (drift_count == 0) begin
+        scale = scale + drift_step;
+        drift_left--;
+        if (track) sample_centres();
+      end
+    end
+    last_state = u_chiplet.rx_state;
+  end
+
+  // checks
+  task automatic check(string name, logic pass, string detail);
+    checks++;
+    if (!pass) failures++;
+    $display("check %s %s %s", name, pass ? "ok" : "FAIL", detail);
+  endtask
+
+  task automatic write_reg(string die, int address, int value);
+    if (die == "tx") begin
+      @(negedge clk_tx);
+      tx_we = 1'b1; tx_addr = 10'(address); tx_wdata = value;
+      @(negedge clk_tx);
+      tx_we = 1'b0;
+    end else begin
+      @(negedge clk_rx);
+      rx_we = 1'b1; rx_addr = 10'(address); rx_wdata = value;
+      @(negedge clk_rx);
+      rx_we = 1'b0;
+    end
+  endtask
+
+  task automatic wait_cycles(int count);
+    repeat (count) @(negedge clk_rx);
+  endtask
+
+  // case input
+  task automatic read_ints(string name, output int values [], input int count);
+    int file, status;
+    values = new[count];
+    file = $fopen({folder, "/", name}, "r");
+    if (file == 0) $fatal(1, "no file %s/%s", folder, name);
+    for (int i = 0; i < count; i++) begin
+      status = $fscanf(file, "%d", values[i]);
+      if (status != 1) $fatal(1, "%s/%s: value %0d unreadable", folder, name, i);
+    end
+    $fclose(file);
+  endtask
+
+  initial begin
+    int values [];
+    if (!$value$plusargs("case=%s", folder)) $fatal(1, "no +case=FOLDER");
+    read_ints("delay_fs.txt", values, 256);
+    foreach (delay_fs[i]) delay_fs[i] = values[i];
+    read_ints("dcc_fs.txt", values, 64);
+    foreach (dcc_fs[i]) dcc_fs[i] = values[i];
+    read_ints("threshold_rise.txt", values, 500);
+    foreach (threshold_rise[i]) threshold_rise[i] = values[i];
+    read_ints("threshold_fall.txt", values, 500);
+    foreach (threshold_fall[i]) threshold_fall[i] = values[i];
+    read_ints("scalars.txt", values, 6);
+    data_delay_fs = values[0]; duty_fs = values[1]; centre_rise_fs = values[2];
+    centre_fall_fs = values[3]; seed = values[4]; rx_clock_fs = values[5];
+    read_ints("lanes.txt", values, 4 * Lanes);
+    for (int lane = 0; lane < Lanes; lane++) begin
+      lane_skew_fs[lane] = values[4*lane];
+      lane_duty_fs[lane] = values[4*lane+1];
+      lane_closed[lane]  = values[4*lane+2];
+      lane_phase[lane]   = values[4*lane+3];
+    end
+  end
+
+  // command script
+  initial begin
+    int file, status, a, b, c;
+    string op, text;
+    real rise_ui, fall_ui, worst;
+    #1;
+    file = $fopen({folder, "/commands.txt"}, "r");
+    if (file == 0) $fatal(1, "no commands in %s", folder);
+    #100000 rst_n = 1'b1;
+    forever begin
+      status = $fscanf(file, "%s", op);
+      if (status != 1 || op == "end") break;
+      if (op == "write") begin
+        status = $fscanf(file, "%s %d %d", text, a, b);
+        write_reg(text, a, b);
+      end else if (op == "wait") begin
+        status = $fscanf(file, "%d", a);
+        wait_cycles(a);
+      end else if (op == "until") begin
+        // until STATE MAX: the receive sequencer reaches STATE within MAX cycles
+        status = $fscanf(file, "%d %d", a, b);
+        c = 0;
+        while (int'(u_chiplet.rx_state) != a && c < b) begin
+          @(negedge clk_rx);
+          c++;
+        end
+        check($sformatf("reach_state_%0d", a), int'(u_chiplet.rx_state) == a,
+              $sformatf("after %0d cycles (state %0d, expired %0d)", c, u_chiplet.rx_state,
+                        u_chiplet.expired));
+      end else if (op == "scale") begin
+        status = $fscanf(file, "%d", a);
+        scale = 1.0 + real'(a) * 1.0e-9;
+      end else if (op == "drift") begin
+        // drift STEP_PPB WINDOWS HALF: one step a window, half a data period after it
+        status = $fscanf(file, "%d %d %d", a, b, c);
+        drift_step = real'(a) * 1.0e-9;
+        drift_half = c;
+        drift_left = b;
+        while (drift_left > 0 && u_chiplet.rx_state != RxFailSt) @(negedge clk_rx);
+      end else if (op == "windows") begin
+        status = $fscanf(file, "%d", a);
+        b = windows_done + a;
+        while (windows_done < b && u_chiplet.rx_state != RxFailSt) @(negedge clk_rx);
+      end else if (op == "track") begin
+        status = $fscanf(file, "%d", a);
+        track = (a != 0);
+      end else if (op == "block") begin
+        status = $fscanf(file, "%d", a);
+        fwd_block = (a != 0);
+      end else if (op == "trained") begin
+        // trained MILLI_UI DUTY_FS: every lane centred and its duty trimmed
+        status = $fscanf(file, "%d %d", a, b);
+        for (int lane = 0; lane < Lanes; lane++) begin
+          real duty_left;
+          worst = centre_error_ui(lane, rise_ui, fall_ui);
+          duty_left = real'(duty_fs + lane_duty_fs[lane] + dcc_fs[rx_dcc[lane]]);
+          check($sformatf("centred_lane_%0d", lane), worst * 1000.0 <= real'(a),
+                $sformatf("dsk %0d dcc %0d rise %.4f UI fall %.4f UI duty left %.1f ps", rx_dsk[lane],
+                          rx_dcc[lane], rise_ui, fall_ui, duty_left / 1000.0));
+          if (b >= 0)
+            check($sformatf("duty_lane_%0d", lane), (duty_left < 0 ? -duty_left : duty_left) <= real'(b),
+                  $sformatf("%.1f ps", duty_left / 1000.0));
+        end
+      end else if (op == "flags") begin
+        // flags NO_EYE DUTY_OUT_OF_RANGE: the lanes flagged, as masks
+        status = $fscanf(file, "%d %d", a, b);
+        check("no_eye", int'(u_chiplet.no_eye) == a, $sformatf("lanes %h, expected %h", u_chiplet.no_eye, a));
+        check("duty_out_of_range", int'(u_chiplet.out_of_range) == b,
+              $sformatf("lanes %h, expected %h", u_chiplet.out_of_range, b));
+      end else if (op == "dcc") begin
+        // dcc LANE CODE: the lane's duty code
+        status = $fscanf(file, "%d %d", a, b);
+        check($sformatf("dcc_lane_%0d", a), int'(rx_dcc[a]) == b, $sformatf("code %0d, expected %0d", rx_dcc[a], b));
+      end else if (op == "expired") begin
+        status = $fscanf(file, "%d", a);
+        check("expired_state", int'(u_chiplet.expired) == a,
+              $sformatf("state %0d, expected %0d", u_chiplet.expired, a));
+      end else if (op == "register") begin
+        // register ADDRESS MASK VALUE on the receiving die
+        status = $fscanf(file, "%d %d %d", a, b, c);
+        @(negedge clk_rx);
+        rx_addr = 10'(a);
+        @(negedge clk_rx);
+        @(negedge clk_rx);
+        check($sformatf("register_%0h", a), (int'(rx_rdata) & b) == c,
+              $sformatf("read %h, mask %h, expected %h", rx_rdata, b, c));
+      end else if (op == "stream") begin
+        // stream MIN: at least MIN words received whole, none lost or added
+        status = $fscanf(file, "%d", a);
+        check("stream", word_errors == 0 && received >= a && sent - received <= 16 && sent >= received,
+              $sformatf("sent %0d received %0d word errors %0d", sent, received, word_errors));
+      end else if (op == "counts") begin
+        status = $fscanf(file, "%d", a);
+        check("checker_counts", counts_wrong == 0 && counts_compared >= a,
+              $sformatf("%0d compared, %0d wrong, %0d dirty seeds", counts_compared, counts_wrong,
+                        seeds_skipped));
+      end else if (op == "centre") begin
+        status = $fscanf(file, "%d", a);
+        check("centre_drift", worst_centre_ui * 1000.0 <= real'(a) && centre_samples > 0,
+              $sformatf("worst %.4f UI over %0d samples", worst_centre_ui, centre_samples));
+      end else if (op == "hops") begin
+        status = $fscanf(file, "%d", a);
+        b = 0;
+        for (int lane = 0; lane < Lanes; lane++) b += int'(u_chiplet.hop_count[lane]);
+        check("hops", b >= a, $sformatf("%0d hops", b));
+      end else if (op == "report") begin
+        for (int lane = 0; lane < Lanes; lane++)
+          $display("lane %0d dsk %0d dcc %0d edges %0d %0d %0d %0d ui %0d offset %0d delay %0d hops %0d",
+                   lane, rx_dsk[lane], rx_dcc[lane], u_chiplet.edges[lane][0], u_chiplet.edges[lane][2],
+                   u_chiplet.edges[lane][1], u_chiplet.edges[lane][3], u_chiplet.ui_codes[lane],
+                   u_chiplet.offset[lane], u_chiplet.word_delay[lane], u_chiplet.hop_count[lane]);
+      end else begin
+        $fatal(1, "unknown command %s", op);
+      end
+    end
+    $display("tb_checks %0d", checks);
+    $display("tb_failures %0d", failures + (counts_wrong > 0 ? 1 : 0));
+    $display("tb_counts_compared %0d", counts_compared);
+    $display("tb_counts_wrong %0d", counts_wrong);
+    $display("tb_words %0d", received);
+    $display("tb_word_errors %0d", word_errors);
+    $display("tb_centre_error_ui %.5f", worst_centre_ui);
+    $display("tb_centre_samples %0d", centre_samples);
+    begin
+      int hops;
+      hops = 0;
+      for (int lane = 0; lane < Lanes; lane++) hops += int'(u_chiplet.hop_count[lane]);
+      $display("tb_hops %0d", hops);
+    end
+    $display("tb_cycles %0d", longint'($time) / 8000);
+    $finish;
+  end
+
+endmodule
