@@ -151,3 +151,220 @@ def cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+ALL_LANES = (1 << LANES) - 1
+RX, TX = "rx", "tx"
+
+
+def setup(train_words=24000, period=4000, window=1000, timeout_train=None):
+    """Register writes that bring both dies up."""
+    timeout_train = timeout_train or train_words - 1000
+    commands = []
+    for die in (TX, RX):
+        commands += [f"write {die} {TRAIN_WORDS} {train_words}", f"write {die} {PERIOD} {period}",
+                     f"write {die} {WINDOW} {window}"]
+    commands += [f"write {RX} {TO_TRAIN} {timeout_train}", f"write {RX} {CTRL} 2", f"write {TX} {CTRL} 1"]
+    return commands
+
+
+def bring_up(train_words=24000, **settings):
+    return setup(train_words, **settings) + [f"until {DATA_ST} {train_words + 4000}", "report"]
+
+
+def trained(milli_ui=50, duty_ps=15, lanes=ALL_LANES):
+    return [f"trained {milli_ui} {round(duty_ps * 1000)} {lanes}"]
+
+
+def idle_and_exit(between=None):
+    """Both dies enter idle at the next window, run the commands between, then leave it (receiver first)."""
+    return ([f"write {TX} {CTRL} 5", f"write {RX} {CTRL} 10", f"until {IDLE_ST} 8000", "wait 200"]
+            + (between or []) + [f"write {RX} {CTRL} 2", "wait 20", f"write {TX} {CTRL} 1"])
+
+
+def drift_scale(table, corner_temp_c, corner_vdd, temp_c, vdd):
+    """Clock path scale: 1 + drift_per_k (T - T0) + drift_per_mv (V - V0) 1000."""
+    return 1.0 + table.drift_per_k * (temp_c - corner_temp_c) + table.drift_per_mv * (vdd - corner_vdd) * 1000.0
+
+
+def ppb(scale):
+    return round((scale - 1.0) * 1e9)
+
+
+SWEEPS = {"temperature": (-20.0, 105.0, 1.0), "supply": (1.71, 1.89, 0.005)}
+PERIOD_MS = 0.25
+
+
+def drift_commands(table, corner_temp_c, corner_vdd, sweep, start, periods_per_window=1, period=1200,
+                   window=1000):
+    """Train at one end of a sweep, then move the clock path one recentre period's drift a window."""
+    low, high, rate_per_ms = SWEEPS[sweep]
+    begin, end = (low, high) if start == "low" else (high, low)
+    steps = int(round(abs(high - low) / (rate_per_ms * PERIOD_MS * periods_per_window)))
+
+    def scale_at(value):
+        if sweep == "temperature":
+            return drift_scale(table, corner_temp_c, corner_vdd, value, corner_vdd)
+        return drift_scale(table, corner_temp_c, corner_vdd, corner_temp_c, value)
+
+    first, last = scale_at(begin), scale_at(end)
+    step = (last - first) / steps
+    data_words = period - window
+    return ([f"scale {ppb(first)}"] + bring_up(period=period, window=window) + ["windows 1", "track 1",
+            f"drift {round(step * 1e9)} {steps} {data_words // 2}", "windows 1", "track 0", "report"])
+
+
+def standard_checks(milli_ui=50, duty_ps=15, lanes=ALL_LANES, words=2000):
+    return trained(milli_ui, duty_ps, lanes) + ["flags 0 0", f"wait {words + 200}", f"stream {words}", "counts 200"]
+
+
+def cases():
+    """The logic bench's cases, each with the checks that it must pass."""
+    slow = synthetic_table(step_ps=7.0)
+    fast = synthetic_table(step_ps=5.0, base_ps=250.0)
+    listed = [
+        Case("train_slow_line", slow, bring_up() + standard_checks()),
+        Case("train_fast_line", fast, bring_up() + standard_checks()),
+        Case("duty_plus_0p1_ui", synthetic_table(duty_ps=50.0),
+             bring_up() + standard_checks(duty_ps=15) + ["counts 2000"]),
+    ]
+
+    # the middle of the range (code 127.5, 1192.5 ps) within the duty error of a transition
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        table = synthetic_table(duty_ps=40.0 * sign, data_delay_ps=192.5 - 20.0 * sign)
+        listed.append(Case(f"middle_at_transition_{name}", table, bring_up() + standard_checks()))
+
+    # code 0 samples in the crossing
+    listed.append(Case("reset_code_in_crossing", synthetic_table(data_delay_ps=300.0), bring_up() + standard_checks()))
+
+    # a corrector step of 1 ps against a 7 ps deskew step; the eye's width less its edges is
+    # half a deskew step past a whole number of steps, so about 3.5 duty codes read zero
+    listed.append(Case("duty_loop_middle",
+                       synthetic_table(duty_ps=18.0, dcc_step_ps=1.0, sigma_ps=0.5, right_ps=444.5),
+                       bring_up(40000) + ["duty_middle"] + standard_checks(duty_ps=8)))
+
+    # 0.9 UI eye, 80 ps of duty error either way
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        table = synthetic_table(duty_ps=80.0 * sign, left_ps=25.0, right_ps=475.0, sigma_ps=4.0)
+        listed.append(Case(f"falling_nearest_{name}_80ps", table, bring_up() + standard_checks()))
+
+    # one lane's duty error beyond the corrector
+    lanes = [Lane(phase=lane % 4) for lane in range(LANES)]
+    lanes[3].duty_ps = 150.0
+    listed.append(Case("duty_out_of_range", slow, bring_up(40000) + ["dcc 3 63", f"flags 0 {1 << 3}"]
+                       + trained(lanes=ALL_LANES & ~(1 << 3)), lanes=lanes))
+
+    # a closed eye on one lane
+    lanes = [Lane(phase=lane % 4) for lane in range(LANES)]
+    lanes[5].closed = True
+    listed.append(Case("closed_eye", slow, setup() + [f"until {FAIL_ST} 30000", f"flags {1 << 5} 0", "swept 5",
+                                                       "expired 0", "no_words"], lanes=lanes))
+
+    # eyes one UI apart across lanes, dividers in all phases
+    lanes = [Lane(skew_ps=(10.0 if lane % 2 else -10.0), phase=lane % 8) for lane in range(LANES)]
+    listed.append(Case("lanes_a_word_apart", synthetic_table(data_delay_ps=192.5),
+                       bring_up() + ["apart"] + standard_checks(), lanes=lanes))
+
+    # a continuous user stream across windows
+    listed.append(Case("stream_across_windows", slow,
+                       bring_up(period=2000) + ["windows 4"] + standard_checks(words=7000)))
+
+    # supply step from 1.71 to 1.89 V during idle
+    table = synthetic_table()
+    low, high = drift_scale(table, 25, 1.8, 25, 1.71), drift_scale(table, 25, 1.8, 25, 1.89)
+    listed.append(Case("idle_supply_step", table,
+                       [f"scale {ppb(low)}"] + bring_up() + ["wait 1000"]
+                       + idle_and_exit([f"scale {ppb(high)}"]) + [f"until {DATA_ST} 30000", "report"]
+                       + standard_checks()))
+
+    # the forwarded clock never restarts after idle
+    listed.append(Case("clock_lost_after_idle", slow, bring_up() + ["wait 500"] + idle_and_exit(["block 1"])
+                       + [f"until {FAIL_ST} 8000", f"expired {EXIT_ST}", f"register 16 {0xF << 8} {EXIT_ST << 8}"]))
+
+    # drift from either end of temperature and supply, ten periods of drift a window
+    for sweep in ("temperature", "supply"):
+        for start in ("low", "high"):
+            listed.append(Case(f"drift_{sweep}_from_{start}", slow,
+                               drift_commands(slow, 25.0, 1.8, sweep, start, periods_per_window=10)
+                               + ["centre 50", f"stream 1000", "counts 200"]))
+    return listed
+
+
+def reset_test(folder):
+    """Icarus run of the reset test; returns the count of outputs still unknown after reset."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "reset.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-Irtl", *RTL, "tb/hs_reset_tb.sv"],
+                              cwd=ROOT, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError("iverilog failed:\n" + compiled.stderr[-3000:])
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    (folder / "reset_log.txt").write_text(result.stdout + result.stderr)
+    for line in result.stdout.splitlines():
+        if line.startswith("reset_unknown_outputs "):
+            return int(line.split()[1])
+    raise BenchError("the reset test printed no reset_unknown_outputs:\n" + result.stdout[-2000:])
+
+
+def judge(case, figures):
+    """A case passes when every check passed and the checkers counted exactly what was injected."""
+    return figures["failures"] == 0 and figures["checks"] > 0 and figures["counts_wrong"] == 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
+    only = set(argv)
+    failures = 0
+    ran = 0
+    drift_error = 0.0
+    drift_hops = 0
+    try:
+        binary = build(folder / "obj")
+    except BenchError as error:
+        print(f"build failed: {error}")
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return 1
+    for case in cases():
+        if only and case.name not in only:
+            continue
+        try:
+            figures, check_lines = run_case(binary, case, folder / case.name)
+        except BenchError as error:
+            print(f"case {case.name} FAIL ({error})")
+            failures += 1
+            ran += 1
+            continue
+        passed = judge(case, figures)
+        ran += 1
+        failures += 0 if passed else 1
+        detail = f"{int(figures['checks'])} checks, {int(figures['words'])} words, " \
+                 f"{int(figures['counts_compared'])} checker counts compared"
+        if case.name.startswith("drift"):
+            drift_error = max(drift_error, figures["centre_error_ui"])
+            drift_hops += int(figures["hops"])
+            detail += f", centre error {figures['centre_error_ui']:.4f} UI, {int(figures['hops'])} hops"
+        print(f"case {case.name} {'pass' if passed else 'FAIL'} ({detail})")
+        if not passed:
+            for line in check_lines:
+                if " FAIL " in line:
+                    print("  " + line)
+    try:
+        unknown = reset_test(folder / "reset")
+        print(f"case reset_in_icarus {'pass' if unknown == 0 else 'FAIL'} ({unknown} outputs unknown)")
+    except BenchError as error:
+        print(f"case reset_in_icarus FAIL ({error})")
+        unknown = 99
+        failures += 1
+    print(f"failures = {failures}")
+    print(f"cases = {ran}")
+    print(f"reset_unknown_outputs = {unknown}")
+    print(f"centre_error_ui = {drift_error:.4f}")
+    print(f"hops = {drift_hops}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -117,14 +117,16 @@ module hs_regs
 
   // per-lane words at 0x100 + 4 * lane
   always_comb begin
-    logic [3:0] lane;
-    lane    = addr_i[5:2];
-    rdata_d = '0;
+    logic [3:0]      lane;
+    logic [3:0][7:0] lane_edges;
+    lane       = addr_i[5:2];
+    lane_edges = edges_i[lane];
+    rdata_d    = '0;
     if (addr_i[9:8] == 2'b01) begin
       unique case (addr_i[1:0])
         2'd0: rdata_d = {1'b0, word_delay_i[lane], offset_i[lane], ui_codes_i[lane],
                          2'b0, dcc_i[lane], dsk_i[lane]};
-        2'd1: rdata_d = {edges_i[lane][3], edges_i[lane][1], edges_i[lane][2], edges_i[lane][0]};
+        2'd1: rdata_d = {lane_edges[3], lane_edges[1], lane_edges[2], lane_edges[0]};
         2'd2: rdata_d = {errors_fall_i[lane], errors_rise_i[lane]};
         default: rdata_d = {8'd0, width_i[lane], 5'd0, lane_timeout_i[lane],
                             duty_out_of_range_i[lane], no_eye_i[lane], hop_count_i[lane]};

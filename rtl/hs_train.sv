@@ -297,7 +297,8 @@ module hs_train (
         if (check_done_i) begin
           rise_pass_d = (errors_rise_i == 16'd0);
           fall_pass_d = (errors_fall_i == 16'd0);
-          state_d     = (job_q == JobSweep) ? SweepSt : EdgeStepSt;
+          if (job_q == JobSweep) state_d = SweepSt;
+          else                   state_d = EdgeStepSt;
         end
       end
 
@@ -425,8 +426,9 @@ module hs_train (
         end else if (pass_now != first_pass_q) begin
           edge_d[edge_index_q] = pass_now ? code_q : (down_q ? code_q + 8'd1 : code_q - 8'd1);
           edge_index_d         = edge_index_q + 2'd1;
-          if (edge_index_q == 2'd3) state_d = (job_q == JobDuty) ? DutyEvalSt : WindowEvalSt;
-          else                      state_d = EdgeBeginSt;
+          if (edge_index_q != 2'd3) state_d = EdgeBeginSt;
+          else if (job_q == JobDuty) state_d = DutyEvalSt;
+          else                       state_d = WindowEvalSt;
         end else if (out_of_window) begin
           no_eye_d = 1'b1;
           state_d  = IdleSt;

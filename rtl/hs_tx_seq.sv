@@ -21,6 +21,7 @@ module hs_tx_seq
 );
 
   localparam int ExitWords = 16;
+  localparam int FlushWords = 16;
 
   tx_state_e   state_q, state_d;
   logic [19:0] count_q, count_d;
@@ -51,7 +52,8 @@ module hs_tx_seq
         count_d = '0;
       end
       TxDataSt: if (count_q + 20'd1 >= data_words) begin
-        state_d = idle_i ? TxIdleSt : TxWindowSt;
+        if (idle_i) state_d = TxIdleSt;
+        else        state_d = TxWindowSt;
         count_d = '0;
       end
       TxWindowSt: if (count_q + 20'd1 >= {4'd0, window_words_i}) begin
@@ -59,8 +61,11 @@ module hs_tx_seq
         count_d = '0;
       end
       TxIdleSt: begin
-        count_d = '0;
-        if (!idle_i) state_d = TxExitSt;
+        if (count_q >= 20'(FlushWords)) count_d = count_q;
+        if (!idle_i) begin
+          state_d = TxExitSt;
+          count_d = '0;
+        end
       end
       TxExitSt: if (count_q + 20'd1 >= 20'(ExitWords)) begin
         state_d = TxTrainSt;
@@ -96,7 +101,8 @@ module hs_tx_seq
   end
 
   assign tx_ready_o   = (state_q == TxDataSt);
-  assign fwd_clk_en_o = (state_q != TxIdleSt);
+  // the clock runs on until the last data word has left the lane
+  assign fwd_clk_en_o = (state_q != TxIdleSt) || (count_q < 20'(FlushWords));
   assign state_o      = state_q;
 
 endmodule

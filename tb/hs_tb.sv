@@ -196,6 +196,17 @@ module hs_tb;
     end
   end
 
+  // duty loop internals
+  logic signed [5:0] zero_low [Lanes];
+  logic signed [5:0] zero_high [Lanes];
+  logic signed [5:0] duty_code [Lanes];
+
+  for (genvar lane = 0; lane < Lanes; lane++) begin : gen_probe
+    assign zero_low[lane]  = u_chiplet.gen_rx_lane[lane].u_train.zero_low_q;
+    assign zero_high[lane] = u_chiplet.gen_rx_lane[lane].u_train.zero_high_q;
+    assign duty_code[lane] = u_chiplet.gen_rx_lane[lane].u_train.duty_code_q;
+  end
+
   // shadow FIFOs carry the flip masks beside the data, driven by the same controls
   logic [Lanes-1:0][15:0] flip_word;
 
@@ -252,6 +263,14 @@ module hs_tb;
         end else seeds_skipped++;
       end
     end
+  end
+
+  // highest deskew code each lane has reached
+  int highest_code [Lanes];
+  initial foreach (highest_code[i]) highest_code[i] = 0;
+  always @(negedge clk_rx) begin
+    for (int lane = 0; lane < Lanes; lane++)
+      if (int'(rx_dsk[lane]) > highest_code[lane]) highest_code[lane] = int'(rx_dsk[lane]);
   end
 
   // user stream
@@ -451,10 +470,11 @@ module hs_tb;
         status = $fscanf(file, "%d", a);
         fwd_block = (a != 0);
       end else if (op == "trained") begin
-        // trained MILLI_UI DUTY_FS: every lane centred and its duty trimmed
-        status = $fscanf(file, "%d %d", a, b);
+        // trained MILLI_UI DUTY_FS LANES: the lanes in the mask centred and their duty trimmed
+        status = $fscanf(file, "%d %d %d", a, b, c);
         for (int lane = 0; lane < Lanes; lane++) begin
           real duty_left;
+          if (((c >> lane) & 1) == 0) continue;
           worst = centre_error_ui(lane, rise_ui, fall_ui);
           duty_left = real'(duty_fs + lane_duty_fs[lane] + dcc_fs[rx_dcc[lane]]);
           check($sformatf("centred_lane_%0d", lane), worst * 1000.0 <= real'(a),
@@ -506,6 +526,31 @@ module hs_tb;
         b = 0;
         for (int lane = 0; lane < Lanes; lane++) b += int'(u_chiplet.hop_count[lane]);
         check("hops", b >= a, $sformatf("%0d hops", b));
+      end else if (op == "duty_middle") begin
+        // every lane's duty code is the middle of the codes that read zero difference
+        for (int lane = 0; lane < Lanes; lane++) begin
+          int low, high, code;
+          low  = int'(zero_low[lane]);
+          high = int'(zero_high[lane]);
+          code = int'(duty_code[lane]);
+          check($sformatf("duty_middle_lane_%0d", lane), code == (low + high) >>> 1 && (high - low >= 1 || low - high >= 1),
+                $sformatf("code %0d, zero from %0d to %0d", code, low, high));
+        end
+      end else if (op == "swept") begin
+        // swept LANE: the lane's deskew code has been to the top of the range
+        status = $fscanf(file, "%d", a);
+        check($sformatf("swept_lane_%0d", a), highest_code[a] == 255, $sformatf("highest code %0d", highest_code[a]));
+      end else if (op == "apart") begin
+        // some lanes took an eye one UI from the others'
+        a = 255; b = 0;
+        for (int lane = 0; lane < Lanes; lane++) begin
+          if (int'(rx_dsk[lane]) < a) a = int'(rx_dsk[lane]);
+          if (int'(rx_dsk[lane]) > b) b = int'(rx_dsk[lane]);
+        end
+        check("eyes_apart", 2 * (b - a) >= int'(u_chiplet.ui_codes[0]),
+              $sformatf("deskew codes %0d to %0d, one UI %0d codes", a, b, u_chiplet.ui_codes[0]));
+      end else if (op == "no_words") begin
+        check("no_words", received == 0, $sformatf("%0d words received", received));
       end else if (op == "report") begin
         for (int lane = 0; lane < Lanes; lane++)
           $display("lane %0d dsk %0d dcc %0d edges %0d %0d %0d %0d ui %0d offset %0d delay %0d hops %0d",
