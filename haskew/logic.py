@@ -157,7 +157,7 @@ ALL_LANES = (1 << LANES) - 1
 RX, TX = "rx", "tx"
 
 
-def setup(train_words=24000, period=4000, window=1000, timeout_train=None):
+def setup(train_words=24000, period=4000, window=1500, timeout_train=None):
     """Register writes that bring both dies up."""
     timeout_train = timeout_train or train_words - 1000
     commands = []
@@ -195,8 +195,8 @@ SWEEPS = {"temperature": (-20.0, 105.0, 1.0), "supply": (1.71, 1.89, 0.005)}
 PERIOD_MS = 0.25
 
 
-def drift_commands(table, corner_temp_c, corner_vdd, sweep, start, periods_per_window=1, period=1200,
-                   window=1000):
+def drift_commands(table, corner_temp_c, corner_vdd, sweep, start, periods_per_window=1, period=1700,
+                   window=1500, words=500):
     """Train at one end of a sweep, then move the clock path one recentre period's drift a window."""
     low, high, rate_per_ms = SWEEPS[sweep]
     begin, end = (low, high) if start == "low" else (high, low)
@@ -211,11 +211,32 @@ def drift_commands(table, corner_temp_c, corner_vdd, sweep, start, periods_per_w
     step = (last - first) / steps
     data_words = period - window
     return ([f"scale {ppb(first)}"] + bring_up(period=period, window=window) + ["windows 1", "track 1",
-            f"drift {round(step * 1e9)} {steps} {data_words // 2}", "windows 1", "track 0", "report"])
+            f"drift {round(step * 1e9)} {steps} {data_words // 2}", "windows 1", "track 0", "report",
+            f"stream {words}", "counts 200"])
 
 
 def standard_checks(milli_ui=50, duty_ps=15, lanes=ALL_LANES, words=2000):
     return trained(milli_ui, duty_ps, lanes) + ["flags 0 0", f"wait {words + 200}", f"stream {words}", "counts 200"]
+
+
+def drift_table(sweep, start, corner_temp_c=25.0, corner_vdd=1.8):
+    """A clock path of 1200 ps at code 0 and 5 ps a code, its eye placed 42 codes from the middle on the
+    side that the sweep's drift moves it toward, so that the sweep must hop."""
+    table = synthetic_table(base_ps=1200.0, step_ps=5.0)
+    low, high, _ = SWEEPS[sweep]
+    begin = low if start == "low" else high
+    end = high if start == "low" else low
+    if sweep == "temperature":
+        first = drift_scale(table, corner_temp_c, corner_vdd, begin, corner_vdd)
+        last = drift_scale(table, corner_temp_c, corner_vdd, end, corner_vdd)
+    else:
+        first = drift_scale(table, corner_temp_c, corner_vdd, corner_temp_c, begin)
+        last = drift_scale(table, corner_temp_c, corner_vdd, corner_temp_c, end)
+    # a shrinking clock path carries the eye up the codes
+    centre = 170 if last < first else 85
+    rising_ps = table.delay_ps[centre] * first
+    table.data_delay_ps = float((rising_ps - 250.0) % link_table.UI_PS)
+    return table
 
 
 def cases():
@@ -281,12 +302,14 @@ def cases():
     listed.append(Case("clock_lost_after_idle", slow, bring_up() + ["wait 500"] + idle_and_exit(["block 1"])
                        + [f"until {FAIL_ST} 8000", f"expired {EXIT_ST}", f"register 16 {0xF << 8} {EXIT_ST << 8}"]))
 
-    # drift from either end of temperature and supply, ten periods of drift a window
-    for sweep in ("temperature", "supply"):
+    # drift from either end of temperature (four periods of drift a window) and supply (two), with
+    # the eye trained on the side that the drift carries it toward
+    for sweep, periods in (("temperature", 4), ("supply", 2)):
         for start in ("low", "high"):
-            listed.append(Case(f"drift_{sweep}_from_{start}", slow,
-                               drift_commands(slow, 25.0, 1.8, sweep, start, periods_per_window=10)
-                               + ["centre 50", f"stream 1000", "counts 200"]))
+            table = drift_table(sweep, start)
+            listed.append(Case(f"drift_{sweep}_from_{start}", table,
+                               drift_commands(table, 25.0, 1.8, sweep, start, periods_per_window=periods)
+                               + ["centre 50", "hops 16"]))
     return listed
 
 

@@ -114,6 +114,7 @@ module hs_train (
   logic [7:0]  ui_q, ui_d, width_q, width_d, hop_count_q, hop_count_d;
   logic        no_eye_q, no_eye_d, out_of_range_q, out_of_range_d;
   logic        hop_pending_q, hop_pending_d, hop_up_q, hop_up_d;
+  logic        widen_q, widen_d;
   logic [7:0]  hop_length_q, hop_length_d;
   logic        slip_later_d, slip_earlier_d, slip_later_q, slip_earlier_q;
   logic        check_start_d, check_start_q;
@@ -157,6 +158,8 @@ module hs_train (
     logic [3:0] best_index;
     logic [9:0] sum;
     logic [8:0] hop_code;
+    logic [7:0] found;
+    logic [9:0] moved;
 
     state_d        = state_q;
     job_d          = job_q;
@@ -201,6 +204,7 @@ module hs_train (
     no_eye_d       = no_eye_q;
     out_of_range_d = out_of_range_q;
     hop_pending_d  = hop_pending_q;
+    widen_d        = widen_q;
     hop_up_d       = hop_up_q;
     hop_length_d   = hop_length_q;
     remainder_d    = remainder_q;
@@ -224,6 +228,8 @@ module hs_train (
     rise_span     = span(edge_q[RiseLow], edge_q[RiseHigh]);
     sum           = '0;
     hop_code      = '0;
+    found         = '0;
+    moved         = '0;
 
     unique case (state_q)
       IdleSt: begin
@@ -231,6 +237,7 @@ module hs_train (
           no_eye_d       = 1'b0;
           out_of_range_d = 1'b0;
           hop_pending_d  = 1'b0;
+          widen_d        = 1'b0;
           if (manual_i) begin
             target_d      = manual_dsk_i;
             duty_target_d = manual_dcc_i[5] ? -$signed({2'b0, manual_dcc_i[4:0]})
@@ -252,7 +259,8 @@ module hs_train (
             target_d = hop_code[8] ? (hop_up_q ? 8'd255 : 8'd0) : hop_code[7:0];
             state_d  = HopSt;
           end else begin
-            radius_d     = WindowRadius[3:0];
+            radius_d     = widen_q ? HopRadius[3:0] : WindowRadius[3:0];
+            widen_d      = 1'b0;
             edge_index_d = '0;
             state_d      = EdgeBeginSt;
           end
@@ -424,14 +432,29 @@ module hs_train (
             state_d  = MoveSt;
           end
         end else if (pass_now != first_pass_q) begin
-          edge_d[edge_index_q] = pass_now ? code_q : (down_q ? code_q + 8'd1 : code_q - 8'd1);
+          found                = pass_now ? code_q : (down_q ? code_q + 8'd1 : code_q - 8'd1);
+          edge_d[edge_index_q] = found;
           edge_index_d         = edge_index_q + 2'd1;
+          // the edges still to find move as this one did
+          for (int e = 0; e < 4; e++) begin
+            if (e > edge_index_q) begin
+              moved = {2'b00, edge_q[e]} + {2'b00, found} - {2'b00, edge_q[edge_index_q]};
+              edge_d[e] = moved[9] ? 8'd0 : (moved[8] ? 8'd255 : moved[7:0]);
+            end
+          end
           if (edge_index_q != 2'd3) state_d = EdgeBeginSt;
           else if (job_q == JobDuty) state_d = DutyEvalSt;
           else                       state_d = WindowEvalSt;
         end else if (out_of_window) begin
-          no_eye_d = 1'b1;
-          state_d  = IdleSt;
+          // a window that misses an edge re-centres on what it has and searches wider next
+          // time; only a miss at the widest search loses the eye
+          if (job_q == JobWindow && radius_q < HopRadius[3:0]) begin
+            widen_d = 1'b1;
+            state_d = CentreSt;
+          end else begin
+            no_eye_d = 1'b1;
+            state_d  = IdleSt;
+          end
         end else begin
           target_d = next_code[7:0];
           state_d  = MoveSt;
@@ -619,6 +642,7 @@ module hs_train (
       no_eye_q       <= 1'b0;
       out_of_range_q <= 1'b0;
       hop_pending_q  <= 1'b0;
+      widen_q        <= 1'b0;
       hop_up_q       <= 1'b0;
       hop_length_q   <= '0;
       remainder_q    <= '0;
@@ -670,6 +694,7 @@ module hs_train (
       no_eye_q       <= no_eye_d;
       out_of_range_q <= out_of_range_d;
       hop_pending_q  <= hop_pending_d;
+      widen_q        <= widen_d;
       hop_up_q       <= hop_up_d;
       hop_length_q   <= hop_length_d;
       remainder_q    <= remainder_d;

@@ -265,6 +265,19 @@ module hs_tb;
     end
   end
 
+  // trace of one lane's training engine, with +trace=LANE
+  int trace_lane = -1;
+  initial if (!$value$plusargs("trace=%d", trace_lane)) trace_lane = -1;
+  logic [4:0] trace_state = '0;
+  always @(negedge clk_rx) begin
+    if (trace_lane == 2) begin
+      if (u_chiplet.gen_rx_lane[2].u_train.state_q != trace_state)
+        $display("%0d lane 2 state %0d code %0d edge %0d", longint'($time) / 8000,
+                 u_chiplet.gen_rx_lane[2].u_train.state_q, rx_dsk[2], u_chiplet.gen_rx_lane[2].u_train.edge_index_q);
+      trace_state = u_chiplet.gen_rx_lane[2].u_train.state_q;
+    end
+  end
+
   // highest deskew code each lane has reached
   int highest_code [Lanes];
   initial foreach (highest_code[i]) highest_code[i] = 0;
@@ -338,7 +351,7 @@ module hs_tb;
 
   // windows and drift
   int windows_done = 0;
-  int drift_left = 0, drift_half = 0, drift_count = 0;
+  int drift_left = 0, drift_half = 0, drift_count = 0, drift_done = 0;
   real drift_step = 0.0;
   rx_state_e last_state = RxOffSt;
 
@@ -353,6 +366,7 @@ module hs_tb;
       if (drift_count == 0) begin
         scale = scale + drift_step;
         drift_left--;
+        drift_done++;
         if (track) sample_centres();
       end
     end
@@ -458,7 +472,9 @@ module hs_tb;
         drift_step = real'(a) * 1.0e-9;
         drift_half = c;
         drift_left = b;
+        drift_done = 0;
         while (drift_left > 0 && u_chiplet.rx_state != RxFailSt) @(negedge clk_rx);
+        check("drift_steps", drift_done == b, $sformatf("%0d of %0d steps, scale %.4f, state %0d, expired %0d, no_eye %h", drift_done, b, scale, u_chiplet.rx_state, u_chiplet.expired, u_chiplet.no_eye));
       end else if (op == "windows") begin
         status = $fscanf(file, "%d", a);
         b = windows_done + a;
