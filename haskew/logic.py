@@ -288,7 +288,7 @@ def cases():
 
     # a continuous user stream across windows
     listed.append(Case("stream_across_windows", slow,
-                       bring_up(period=2000) + ["windows 4"] + standard_checks(words=7000)))
+                       bring_up(period=2000) + ["windows 5"] + standard_checks(words=3000)))
 
     # supply step from 1.71 to 1.89 V during idle
     table = synthetic_table()
@@ -340,6 +340,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
     only = set(argv)
     failures = 0
+    crashed = 0
     ran = 0
     drift_error = 0.0
     drift_hops = 0
@@ -357,6 +358,7 @@ def main(argv=None):
         except BenchError as error:
             print(f"case {case.name} FAIL ({error})")
             failures += 1
+            crashed += 1
             ran += 1
             continue
         passed = judge(case, figures)
@@ -380,13 +382,15 @@ def main(argv=None):
         print(f"case reset_in_icarus FAIL ({error})")
         unknown = 99
         failures += 1
+        crashed += 1
     print(f"failures = {failures}")
     print(f"cases = {ran}")
     print(f"reset_unknown_outputs = {unknown}")
     print(f"centre_error_ui = {drift_error:.4f}")
     print(f"hops = {drift_hops}")
     print(f"cpu_s = {cpu_seconds():.1f}")
-    return 0
+    # a bench that crashed or printed no figures is a failed simulation
+    return 1 if crashed else 0
 
 
 if __name__ == "__main__":

@@ -479,6 +479,7 @@ module hs_tb;
         status = $fscanf(file, "%d", a);
         b = windows_done + a;
         while (windows_done < b && u_chiplet.rx_state != RxFailSt) @(negedge clk_rx);
+        check($sformatf("windows_%0d", a), windows_done >= b, $sformatf("%0d windows in all", windows_done));
       end else if (op == "track") begin
         status = $fscanf(file, "%d", a);
         track = (a != 0);
