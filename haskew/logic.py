@@ -157,7 +157,7 @@ ALL_LANES = (1 << LANES) - 1
 RX, TX = "rx", "tx"
 
 
-def setup(train_words=24000, period=4000, window=1500, timeout_train=None):
+def setup(train_words=24000, period=4000, window=1000, timeout_train=None):
     """Register writes that bring both dies up."""
     timeout_train = timeout_train or train_words - 1000
     commands = []
@@ -195,8 +195,8 @@ SWEEPS = {"temperature": (-20.0, 105.0, 1.0), "supply": (1.71, 1.89, 0.005)}
 PERIOD_MS = 0.25
 
 
-def drift_commands(table, corner_temp_c, corner_vdd, sweep, start, periods_per_window=1, period=1700,
-                   window=1500, words=500):
+def drift_commands(table, corner_temp_c, corner_vdd, sweep, start, periods_per_window=1, period=1200,
+                   window=1000, words=500):
     """Train at one end of a sweep, then move the clock path one recentre period's drift a window."""
     low, high, rate_per_ms = SWEEPS[sweep]
     begin, end = (low, high) if start == "low" else (high, low)

@@ -85,7 +85,7 @@ module hs_regs
       train_q     <= 20'd40000;
       align_q     <= 16'd64;
       period_q    <= 20'd31250;
-      window_q    <= 16'd1500;
+      window_q    <= 16'd1000;
       count_q     <= 8'd20;
       to_wait_q   <= 20'd4096;
       to_train_q  <= 20'd36000;

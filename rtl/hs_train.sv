@@ -39,6 +39,7 @@ module hs_train (
   localparam int WindowRadius = 4;
   localparam int HopRadius    = 12;
   localparam int HopMargin    = 8;
+  localparam int CacheCodes   = 32;
 
   // edge order: rising low, falling low, rising high, falling high
   localparam int RiseLow = 0, FallLow = 1, RiseHigh = 2, FallHigh = 3;
@@ -102,6 +103,18 @@ module hs_train (
   logic        down_q, down_d;
   logic [3:0]  radius_q, radius_d;
 
+  // codes measured in this pair search
+  logic [CacheCodes-1:0] known_q, known_d, known_rise_q, known_rise_d, known_fall_q, known_fall_d;
+  logic [7:0]            base_q, base_d;
+  logic [8:0]            cache_offset;
+  logic [4:0]            cache_index;
+  logic                  in_cache, cached;
+
+  assign cache_offset = {1'b0, code_q} - {1'b0, base_q};
+  assign in_cache     = !cache_offset[8] && (cache_offset[7:0] < 8'(CacheCodes));
+  assign cache_index  = cache_offset[4:0];
+  assign cached       = in_cache && known_q[cache_index];
+
   // duty loop
   logic signed [5:0] duty_code_q, duty_code_d;
   logic signed [6:0] duty_target_q, duty_target_d;
@@ -114,7 +127,8 @@ module hs_train (
   logic [7:0]  ui_q, ui_d, width_q, width_d, hop_count_q, hop_count_d;
   logic        no_eye_q, no_eye_d, out_of_range_q, out_of_range_d;
   logic        hop_pending_q, hop_pending_d, hop_up_q, hop_up_d;
-  logic        widen_q, widen_d;
+  logic        widen_q, widen_d, restore_q, restore_d;
+  logic [7:0]  start_q, start_d;
   logic [7:0]  hop_length_q, hop_length_d;
   logic        slip_later_d, slip_earlier_d, slip_later_q, slip_earlier_q;
   logic        check_start_d, check_start_q;
@@ -205,6 +219,12 @@ module hs_train (
     out_of_range_d = out_of_range_q;
     hop_pending_d  = hop_pending_q;
     widen_d        = widen_q;
+    restore_d      = restore_q;
+    start_d        = start_q;
+    known_d        = known_q;
+    known_rise_d   = known_rise_q;
+    known_fall_d   = known_fall_q;
+    base_d         = base_q;
     hop_up_d       = hop_up_q;
     hop_length_d   = hop_length_q;
     remainder_d    = remainder_q;
@@ -238,6 +258,7 @@ module hs_train (
           out_of_range_d = 1'b0;
           hop_pending_d  = 1'b0;
           widen_d        = 1'b0;
+          restore_d      = 1'b0;
           if (manual_i) begin
             target_d      = manual_dsk_i;
             duty_target_d = manual_dcc_i[5] ? -$signed({2'b0, manual_dcc_i[4:0]})
@@ -252,7 +273,9 @@ module hs_train (
             state_d     = HomeSt;
           end
         end else if (window_i && !manual_i && !no_eye_q) begin
-          job_d = JobWindow;
+          job_d     = JobWindow;
+          start_d   = code_q;
+          restore_d = 1'b0;
           if (hop_pending_q) begin
             hop_code = hop_up_q ? {1'b0, code_q} + {1'b0, hop_length_q}
                                 : {1'b0, code_q} - {1'b0, hop_length_q};
@@ -286,7 +309,11 @@ module hs_train (
 
       // measurement: move, settle, seed and count
       MoveSt: begin
-        if (code_q == target_q) begin
+        if (code_q == target_q && job_q != JobSweep && cached) begin
+          rise_pass_d = known_rise_q[cache_index];
+          fall_pass_d = known_fall_q[cache_index];
+          state_d     = EdgeStepSt;
+        end else if (code_q == target_q) begin
           settle_d = '0;
           state_d  = SettleSt;
         end else begin
@@ -305,6 +332,11 @@ module hs_train (
         if (check_done_i) begin
           rise_pass_d = (errors_rise_i == 16'd0);
           fall_pass_d = (errors_fall_i == 16'd0);
+          if (in_cache) begin
+            known_d[cache_index]      = 1'b1;
+            known_rise_d[cache_index] = (errors_rise_i == 16'd0);
+            known_fall_d[cache_index] = (errors_fall_i == 16'd0);
+          end
           if (job_q == JobSweep) state_d = SweepSt;
           else                   state_d = EdgeStepSt;
         end
@@ -416,6 +448,13 @@ module hs_train (
         target_d = edge_q[edge_index_q];
         first_d  = 1'b1;
         state_d  = MoveSt;
+        // each pair of edges of one kind keeps the codes it measured, so the second edge
+        // of the pair mostly reads them back instead of measuring again
+        if (!edge_index_q[0]) begin
+          known_d = '0;
+          base_d  = (edge_q[edge_index_q] < 8'(CacheCodes / 2)) ? 8'd0
+                                                               : edge_q[edge_index_q] - 8'(CacheCodes / 2);
+        end
       end
       EdgeStepSt: begin
         if (first_q) begin
@@ -446,11 +485,12 @@ module hs_train (
           else if (job_q == JobDuty) state_d = DutyEvalSt;
           else                       state_d = WindowEvalSt;
         end else if (out_of_window) begin
-          // a window that misses an edge re-centres on what it has and searches wider next
-          // time; only a miss at the widest search loses the eye
+          // a window that misses an edge returns to the code it started from and searches
+          // wider next time; only a miss at the widest search loses the eye
           if (job_q == JobWindow && radius_q < HopRadius[3:0]) begin
-            widen_d = 1'b1;
-            state_d = CentreSt;
+            widen_d   = 1'b1;
+            restore_d = 1'b1;
+            state_d   = CentreSt;
           end else begin
             no_eye_d = 1'b1;
             state_d  = IdleSt;
@@ -545,10 +585,10 @@ module hs_train (
       // deskew code nearest both centres
       CentreSt: begin
         sum      = {2'b0, edge_q[0]} + {2'b0, edge_q[1]} + {2'b0, edge_q[2]} + {2'b0, edge_q[3]} + 10'd2;
-        target_d = sum[9:2];
+        target_d = restore_q ? start_q : sum[9:2];
         if (job_q != JobWindow) width_d = edge_q[RiseHigh] - edge_q[RiseLow];
-        if (code_q == sum[9:2]) state_d = IdleSt;
-        else code_d = (code_q < sum[9:2]) ? code_q + 8'd1 : code_q - 8'd1;
+        if (code_q == target_d) state_d = IdleSt;
+        else code_d = (code_q < target_d) ? code_q + 8'd1 : code_q - 8'd1;
       end
 
       // one UI toward the middle, then search the edges where the hop put them
@@ -643,6 +683,12 @@ module hs_train (
       out_of_range_q <= 1'b0;
       hop_pending_q  <= 1'b0;
       widen_q        <= 1'b0;
+      restore_q      <= 1'b0;
+      start_q        <= '0;
+      known_q        <= '0;
+      known_rise_q   <= '0;
+      known_fall_q   <= '0;
+      base_q         <= '0;
       hop_up_q       <= 1'b0;
       hop_length_q   <= '0;
       remainder_q    <= '0;
@@ -695,6 +741,12 @@ module hs_train (
       out_of_range_q <= out_of_range_d;
       hop_pending_q  <= hop_pending_d;
       widen_q        <= widen_d;
+      restore_q      <= restore_d;
+      start_q        <= start_d;
+      known_q        <= known_d;
+      known_rise_q   <= known_rise_d;
+      known_fall_q   <= known_fall_d;
+      base_q         <= base_d;
       hop_up_q       <= hop_up_d;
       hop_length_q   <= hop_length_d;
       remainder_q    <= remainder_d;

@@ -30,6 +30,9 @@ module hs_tb;
   int counts_wrong = 0;
   int seeds_skipped = 0;
   real worst_centre_ui = 0.0;
+  real worst_rise_ui = 0.0;
+  real worst_fall_ui = 0.0;
+  string worst_where = "none";
   int centre_samples = 0;
 
   // clocks
@@ -270,7 +273,7 @@ module hs_tb;
   initial if (!$value$plusargs("trace=%d", trace_lane)) trace_lane = -1;
   logic [4:0] trace_state = '0;
   always @(negedge clk_rx) begin
-    if (trace_lane == 2) begin
+    if (trace_lane == 99) begin
       if (u_chiplet.gen_rx_lane[2].u_train.state_q != trace_state)
         $display("%0d lane 2 state %0d code %0d edge %0d", longint'($time) / 8000,
                  u_chiplet.gen_rx_lane[2].u_train.state_q, rx_dsk[2], u_chiplet.gen_rx_lane[2].u_train.edge_index_q);
@@ -344,7 +347,19 @@ module hs_tb;
     real rise_ui, fall_ui, worst;
     for (int lane = 0; lane < Lanes; lane++) begin
       worst = centre_error_ui(lane, rise_ui, fall_ui);
-      if (worst > worst_centre_ui) worst_centre_ui = worst;
+      if (worst > worst_centre_ui) begin
+        worst_centre_ui = worst;
+        worst_where = $sformatf("cycle %0d lane %0d dsk %0d dcc %0d rise %.4f fall %.4f scale %.4f edges %0d %0d %0d %0d",
+                                longint'($time) / 8000, lane, rx_dsk[lane], rx_dcc[lane], rise_ui, fall_ui, scale,
+                                u_chiplet.edges[lane][0], u_chiplet.edges[lane][2], u_chiplet.edges[lane][1],
+                                u_chiplet.edges[lane][3]);
+      end
+      if (lane == trace_lane)
+        $display("trace %0d dsk %0d dcc %0d rise %.4f fall %.4f scale %.5f edges %0d %0d %0d %0d", longint'($time) / 8000,
+                 rx_dsk[lane], rx_dcc[lane], rise_ui, fall_ui, scale, u_chiplet.edges[lane][0],
+                 u_chiplet.edges[lane][2], u_chiplet.edges[lane][1], u_chiplet.edges[lane][3]);
+      if (rise_ui > worst_rise_ui) worst_rise_ui = rise_ui;
+      if (fall_ui > worst_fall_ui) worst_fall_ui = fall_ui;
     end
     centre_samples++;
   endtask
@@ -586,6 +601,9 @@ module hs_tb;
     $display("tb_word_errors %0d", word_errors);
     $display("tb_centre_error_ui %.5f", worst_centre_ui);
     $display("tb_centre_samples %0d", centre_samples);
+    $display("tb_centre_rise_ui %.5f", worst_rise_ui);
+    $display("tb_centre_fall_ui %.5f", worst_fall_ui);
+    $display("worst centre %s", worst_where);
     begin
       int hops;
       hops = 0;
