@@ -111,8 +111,11 @@ def write_case(case, folder):
 
 def build(folder):
     """Verilate the testbench once; the cases share the binary."""
-    folder = Path(folder)
-    command = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    # every delay in the testbench is positive, which spares the scheduler its zero-delay checks
+    command = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-j", "2", "-Wno-fatal", "-Wno-lint",
+               "-Wno-style",
                "-Irtl", "--top-module", "hs_tb", "-Mdir", str(folder), *RTL, "tb/hs_tb.sv", "-o", "hs_tb"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
@@ -131,7 +134,7 @@ def parse(text):
         elif line.startswith("check "):
             check_lines.append(line)
     needed = ("checks", "failures", "counts_compared", "counts_wrong", "words", "word_errors",
-              "centre_error_ui", "hops", "cycles")
+              "centre_error_ui", "centre_rise_ui", "centre_fall_ui", "hops", "cycles")
     missing = [name for name in needed if name not in figures]
     if missing:
         raise BenchError(f"bench output lacks {missing}")
@@ -237,6 +240,38 @@ def drift_table(sweep, start, corner_temp_c=25.0, corner_vdd=1.8):
     rising_ps = table.delay_ps[centre] * first
     table.data_delay_ps = float((rising_ps - 250.0) % link_table.UI_PS)
     return table
+
+
+def drift_lanes():
+    """Package skews spread over 20 ps each way, dividers in every phase."""
+    return [Lane(skew_ps=-20.0 + 40.0 * lane / (LANES - 1), phase=lane % 8) for lane in range(LANES)]
+
+
+def run_drift(table, corner_temp_c, corner_vdd, sweep, start, folder, binary=None, seed=1):
+    """One drift sweep on a link table: train at the start end, then one recentre period's drift a window.
+
+    Returns the worst distance of each slicer's sampling point from its eye centre in UI over every
+    window after training, the hops taken, the user words compared and the bench's failed checks.
+    """
+    if sweep not in SWEEPS or start not in ("low", "high"):
+        raise BenchError(f"no sweep {sweep} from {start}")
+    folder = Path(folder)
+    binary = binary or build(folder / "obj")
+    case = Case(f"drift_{sweep}_from_{start}", table,
+                drift_commands(table, corner_temp_c, corner_vdd, sweep, start) + ["centre 50"],
+                lanes=drift_lanes(), seed=seed)
+    figures, check_lines = run_case(binary, case, folder / case.name)
+    return {"centre_error_rise_ui": figures["centre_rise_ui"], "centre_error_fall_ui": figures["centre_fall_ui"],
+            "centre_error_ui": figures["centre_error_ui"], "hops": int(figures["hops"]),
+            "words": int(figures["words"]), "word_errors": int(figures["word_errors"]),
+            "failures": int(figures["failures"]), "failed_checks": [line for line in check_lines if " FAIL " in line]}
+
+
+def drift_sweeps(table, corner_temp_c, corner_vdd, folder):
+    """The four drift sweeps of one corner, from either end of temperature and of supply."""
+    binary = build(Path(folder) / "obj")
+    return {(sweep, start): run_drift(table, corner_temp_c, corner_vdd, sweep, start, folder, binary)
+            for sweep in SWEEPS for start in ("low", "high")}
 
 
 def cases():

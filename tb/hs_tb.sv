@@ -45,7 +45,7 @@ module hs_tb;
   end
 
   initial begin
-    #(rx_clock_fs / 1000);
+    if (rx_clock_fs > 0) #(rx_clock_fs / 1000);
     forever begin
       #2000 ck250_rx = ~ck250_rx;
       if (ck250_rx) clk_rx = ~clk_rx;
