@@ -345,6 +345,16 @@ def cases():
             listed.append(Case(f"drift_{sweep}_from_{start}", table,
                                drift_commands(table, 25.0, 1.8, sweep, start, periods_per_window=periods)
                                + ["centre 50", "hops 16"]))
+
+    # lanes at bit offsets 15 (upper eyes) and 0 (lower eyes) hop one way and then the other
+    table = synthetic_table(base_ps=1200.0, step_ps=5.0, data_delay_ps=337.5)
+    lanes = [Lane(skew_ps=(10.0 if lane % 2 else -10.0), phase=5) for lane in range(LANES)]
+    even, odd = 0x5555, 0xAAAA
+    listed.append(Case("hop_wraps_both_ways", table,
+                       bring_up(period=1200) + ["report", "windows 1", "drift -4000000 25 100",
+                                                "drift 4000000 88 100", "windows 1", "report",
+                                                f"wraps {even} {even | odd}"] + standard_checks(words=5000)[3:],
+                       lanes=lanes))
     return listed
 
 

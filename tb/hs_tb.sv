@@ -281,6 +281,17 @@ module hs_tb;
     end
   end
 
+  // offset wraps: 15 to 0 when a hop samples earlier, 0 to 15 when later
+  logic [Lanes-1:0] wrapped_earlier = '0, wrapped_later = '0;
+  logic [Lanes-1:0][3:0] last_offset = '0;
+  always @(negedge clk_rx) begin
+    for (int lane = 0; lane < Lanes; lane++) begin
+      if (last_offset[lane] == 4'd15 && u_chiplet.offset[lane] == 4'd0) wrapped_earlier[lane] = 1'b1;
+      if (last_offset[lane] == 4'd0 && u_chiplet.offset[lane] == 4'd15) wrapped_later[lane] = 1'b1;
+      last_offset[lane] = u_chiplet.offset[lane];
+    end
+  end
+
   // highest deskew code each lane has reached
   int highest_code [Lanes];
   initial foreach (highest_code[i]) highest_code[i] = 0;
@@ -581,6 +592,13 @@ module hs_tb;
         end
         check("eyes_apart", 2 * (b - a) >= int'(u_chiplet.ui_codes[0]),
               $sformatf("deskew codes %0d to %0d, one UI %0d codes", a, b, u_chiplet.ui_codes[0]));
+      end else if (op == "wraps") begin
+        // wraps EARLIER LATER: the lanes in each mask wrapped their bit offset that way
+        status = $fscanf(file, "%d %d", a, b);
+        check("wraps_earlier", (int'(wrapped_earlier) & a) == a,
+              $sformatf("lanes %h wrapped 15 to 0, expected at least %h", wrapped_earlier, a));
+        check("wraps_later", (int'(wrapped_later) & b) == b,
+              $sformatf("lanes %h wrapped 0 to 15, expected at least %h", wrapped_later, b));
       end else if (op == "no_words") begin
         check("no_words", received == 0, $sformatf("%0d words received", received));
       end else if (op == "report") begin
