@@ -130,7 +130,10 @@ def parse(text):
     for line in text.splitlines():
         if line.startswith("tb_"):
             name, _, value = line.partition(" ")
-            figures[name[3:]] = float(value)
+            try:
+                figures[name[3:]] = float(value)
+            except ValueError:
+                raise BenchError(f"unreadable figure line: {line}") from None
         elif line.startswith("check "):
             check_lines.append(line)
     needed = ("checks", "failures", "counts_compared", "counts_wrong", "words", "word_errors",
