@@ -134,3 +134,29 @@ Trimmed eye record
 
 One-bit slip between paths
    A one-bit slip on one slicer path gives the same stream as the other interleave order, so it can't be seen. The path test uses a two-bit slip.
+
+Logic
+-----
+
+All of these were seen in the logic testbench (Verilator) or the reset test (Icarus), on synthetic link tables.
+
+Alignment before the transmitter's alignment phase
+   The receive lanes finished training in about 15,000 words and went to look for the alignment word while the transmitter still sent PRBS7 for its 40,000 training words, so the alignment time-out expired. The receiver now stays in training until 32 words before the end of ``train_words``, counted on its own core clock.
+
+Last data words lost at idle
+   The transmitter stopped the forwarded clock in the first idle cycle, while its last three data words were still in the serialiser and the receive FIFO, and those words came out wrong on every lane. The clock now runs on for 16 words after idle is entered.
+
+One missed edge ended the link
+   With four codes of search in a window, edge noise and the drift of a window together sometimes put an edge just outside the search, and the lane reported ``no_eye`` and took the link down. A miss now returns the deskew code to where the window found it and searches within 12 codes in the next window. A first version re-centred on the edges found so far, which left one lane 0.045 UI off centre for a period.
+
+Hop windows longer than 1000 words
+   A measurement costs about 38 words (12 to let the code reach the core through the FIFO, one to seed, 20 to count, and the moves). After a hop, four separate edge searches within 12 codes took 22 measurements and about 1,070 words with the hop, and the window time-out expired. The windows were first lengthened to 1500 words. The searches now go by pairs of one kind, and the second edge of a pair reads back the codes that the first one measured, so a hop window takes about 15 measurements and the windows are 1000 words again.
+
+Duty loop case that could not tell
+   With a 1 ps corrector step and eye edges of 8 ps sigma, the difference of the centres read mostly noise. Most lanes saw a single duty code read zero, and lanes that passed through zero without a zero reading kept the zero-run registers of reset, so the case could not tell settling in the middle from stopping at the first zero. The case now uses edges of 0.5 ps sigma and an eye whose width sits half a deskew step past a whole number of steps, so that about 3.5 corrector codes read zero.
+
+Constructs Icarus rejects
+   Icarus 13 refused an enum assigned from a conditional expression and a variable index into a two-dimensional packed port inside a concatenation. Both were rewritten, with ``if`` statements and a local copy of the lane's edges.
+
+Drift runner over its CPU budget (open)
+   Four sweeps of one corner, 500 and 144 windows of 1200 words with 16 lanes, took 95 CPU seconds with the Verilator build (about 36 s of it), against about 60 in the plan. Verilator spends about 30 us a core cycle on the two dies and the lane model. Not mended.

@@ -423,6 +423,7 @@ def main(argv=None):
             for line in check_lines:
                 if " FAIL " in line:
                     print("  " + line)
+    ran += 1
     try:
         unknown = reset_test(folder / "reset")
         print(f"case reset_in_icarus {'pass' if unknown == 0 else 'FAIL'} ({unknown} outputs unknown)")

@@ -2,7 +2,7 @@
 
 Haskew is one direction of a die-to-die data slice in the style of UCIe, on SKY130 at 1.8 V. A host die sends 16-bit words at 125 MHz on each of 16 single-ended lanes at 2 Gb/s, and a chiplet on the same organic package receives them. A seventeenth lane forwards a 1 GHz half-rate clock. The receiver trains each lane with PRBS7. Because 127 is odd, each repetition of the pattern starts on the other phase of the half-rate clock, so counting errors per slicer over two repetitions separates duty distortion of the clock from everything that depends on the data. Training uses that split to trim a duty corrector on the received clock.
 
-This repository holds the analog lane as transistor circuits, its benches, and the measurement code. The logic, the statistical model and the drawn clock buffer are still to come (see `signoff/pending`).
+This repository holds the analog lane as transistor circuits, its benches, the measurement code, and the link logic in SystemVerilog with its testbench. The statistical model and the drawn clock buffer are still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -58,7 +58,8 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 | deskew_step | at most 12 ps | 7.74 ps at tt; no edge at ss above code 191 | `signoff sim ... deskew --corner tt`, 47.5 CPU min | open |
 | deskew_monotonic | smallest step at least 0 | 3.32 ps at tt | the same | open |
 | deskew_range | at least 500 ps | 1321 ps at tt | the same | open |
-| model rows, centre_drift, logic and flow rows | | not built | | open |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | `signoff sim ... logic --corner tt`, RTL on synthetic link tables, 107 CPU s | met |
+| model rows, centre_drift and flow rows | | not built | | open |
 
 ## Running it
 
@@ -91,8 +92,13 @@ The package channel is a model of our own (`spice/channel.spice`): 20 RLGC secti
 
 ![channel loss](doc/channel_loss.png)
 
+## The logic
+
+The link logic is in `rtl/`, one module a file, and `doc/logic.rst` describes it with its ports and registers. `python3 -m haskew.logic` serves as the command bench `logic`: it builds the testbench `tb/hs_tb.sv` in Verilator, runs 20 cases of training, alignment, windows, hops, idle and failure on synthetic link tables, and runs the reset test `tb/hs_reset_tb.sv` in Icarus. Its drift runner, `haskew.logic.drift_sweeps`, is what the model bench calls with each corner's link table.
+
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, each case with its fix and the run that covers it.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `doc/logic.rst`: the link logic, its ports, registers and testbench.
 - `signoff/pending`: every row, part and planted fault not yet met or built, printed by CI.
