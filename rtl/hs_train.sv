@@ -1,10 +1,8 @@
-// Training engine of one lane. A full training sweeps the deskew code from wherever
-// it is down to 0 and up over the whole range, keeping the runs of passing codes of
-// each slicer; it takes the rising run nearest the middle and the falling run nearest
-// that, walks the duty code through zero difference of the two eye centres, and
-// centres the deskew code. A window re-measures the four edges close to their last
-// place, moves one duty step and re-centres, and hops one UI when the rising run comes
-// near an end of the range. Codes move one step a word.
+// Training engine of one lane. A full training walks the deskew code down to 0 and
+// measures every code up to 255, takes the rising run nearest the middle and the falling
+// run nearest that, walks the duty code through zero difference of the two centres and
+// centres the deskew code. A window measures the four edges again near their last place,
+// moves one duty step, re-centres, and hops one UI when the rising run nears an end.
 module hs_train (
   input  logic              clk_i,
   input  logic              rst_ni,
@@ -32,7 +30,9 @@ module hs_train (
   output logic              slip_earlier_o
 );
 
+  // a code reaches the checkers through the FIFO and up to four words of delay
   localparam int SettleWords  = 12;
+  // narrower runs are chance passes at an eye edge
   localparam int MinRunWidth  = 4;
   localparam int Slots        = 8;
   localparam int DutyRadius   = 8;

@@ -268,18 +268,9 @@ module hs_tb;
     end
   end
 
-  // trace of one lane's training engine, with +trace=LANE
+  // one lane's codes and centre errors at every sample, with +trace=LANE
   int trace_lane = -1;
   initial if (!$value$plusargs("trace=%d", trace_lane)) trace_lane = -1;
-  logic [4:0] trace_state = '0;
-  always @(negedge clk_rx) begin
-    if (trace_lane == 99) begin
-      if (u_chiplet.gen_rx_lane[2].u_train.state_q != trace_state)
-        $display("%0d lane 2 state %0d code %0d edge %0d", longint'($time) / 8000,
-                 u_chiplet.gen_rx_lane[2].u_train.state_q, rx_dsk[2], u_chiplet.gen_rx_lane[2].u_train.edge_index_q);
-      trace_state = u_chiplet.gen_rx_lane[2].u_train.state_q;
-    end
-  end
 
   // offset wraps: 15 to 0 when a hop samples earlier, 0 to 15 when later
   logic [Lanes-1:0] wrapped_earlier = '0, wrapped_later = '0;
@@ -312,7 +303,6 @@ module hs_tb;
 
   longint sent = 0, received = 0;
   int word_errors = 0;
-  logic stream_on = 1'b1;
 
   always @(negedge clk_tx) begin
     for (int lane = 0; lane < Lanes; lane++) tx_data[lane] = user_word(sent, lane);
