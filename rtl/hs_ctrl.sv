@@ -5,7 +5,10 @@
 module hs_ctrl
   import hs_pkg::*;
 #(
-  parameter int Lanes = NumLanes
+  parameter int Lanes = NumLanes,
+  // a die can be built with one direction alone
+  parameter bit Transmit = 1'b1,
+  parameter bit Receive = 1'b1
 ) (
   input  logic                   clk_i,
   input  logic                   rst_ni,
@@ -100,139 +103,176 @@ module hs_ctrl
   );
 
   // transmit half
-  tx_sel_e tx_sel;
+  if (Transmit) begin : gen_transmit
+    tx_sel_e tx_sel;
 
-  hs_tx_seq u_tx_seq (
-    .clk_i             (clk_i),
-    .rst_ni            (rst_ni),
-    .enable_i          (tx_enable),
-    .idle_i            (tx_idle),
-    .train_words_i     (train_words),
-    .align_words_i     (align_words),
-    .recentre_period_i (recentre_period),
-    .window_words_i    (window_words),
-    .sel_o             (tx_sel),
-    .tx_ready_o        (tx_ready_o),
-    .fwd_clk_en_o      (fwd_clk_en_o),
-    .state_o           (tx_state)
-  );
-
-  for (genvar lane = 0; lane < Lanes; lane++) begin : gen_tx_lane
-    logic [15:0] word;
-
-    hs_prbs7_gen #(.Seed(7'(lane + 1))) u_gen (
-      .clk_i  (clk_i),
-      .rst_ni (rst_ni),
-      .sel_i  (tx_sel),
-      .data_i (tx_data_i[lane]),
-      .word_o (word)
+    hs_tx_seq u_tx_seq (
+      .clk_i             (clk_i),
+      .rst_ni            (rst_ni),
+      .enable_i          (tx_enable),
+      .idle_i            (tx_idle),
+      .train_words_i     (train_words),
+      .align_words_i     (align_words),
+      .recentre_period_i (recentre_period),
+      .window_words_i    (window_words),
+      .sel_o             (tx_sel),
+      .tx_ready_o        (tx_ready_o),
+      .fwd_clk_en_o      (fwd_clk_en_o),
+      .state_o           (tx_state)
     );
 
-    hs_tx_gearbox u_gearbox (
-      .ck250_i (ck250_i),
-      .rst_ni  (rst_ni),
-      .word_i  (word),
-      .d_o     (tx_d_o[lane])
-    );
+    for (genvar lane = 0; lane < Lanes; lane++) begin : gen_tx_lane
+      logic [15:0] word;
+
+      hs_prbs7_gen #(.Seed(7'(lane + 1))) u_gen (
+        .clk_i  (clk_i),
+        .rst_ni (rst_ni),
+        .sel_i  (tx_sel),
+        .data_i (tx_data_i[lane]),
+        .word_o (word)
+      );
+
+      hs_tx_gearbox u_gearbox (
+        .ck250_i (ck250_i),
+        .rst_ni  (rst_ni),
+        .word_i  (word),
+        .d_o     (tx_d_o[lane])
+      );
+    end
+  end else begin : gen_no_transmit
+    assign tx_ready_o   = 1'b0;
+    assign fwd_clk_en_o = 1'b0;
+    assign tx_d_o       = '0;
+    assign tx_state     = TxOffSt;
   end
 
   // receive half
-  hs_rx_seq #(.Lanes(Lanes)) u_rx_seq (
-    .clk_i             (clk_i),
-    .rst_ni            (rst_ni),
-    .enable_i          (rx_enable),
-    .idle_i            (rx_idle),
-    .train_words_i     (train_words),
-    .recentre_period_i (recentre_period),
-    .window_words_i    (window_words),
-    .timeout_wait_i    (timeout_wait),
-    .timeout_train_i   (timeout_train),
-    .timeout_align_i   (timeout_align),
-    .timeout_marker_i  (timeout_marker),
-    .timeout_exit_i    (timeout_exit),
-    .running_i         (running),
-    .word_i            (slip_word),
-    .align_hit_i       (align_hit),
-    .train_busy_i      (train_busy),
-    .no_eye_i          (no_eye),
-    .slip_later_i      (slip_later),
-    .slip_earlier_i    (slip_earlier),
-    .flush_o           (flush),
-    .run_o             (run),
-    .hold_o            (hold),
-    .skip_o            (skip),
-    .offset_o          (offset),
-    .word_delay_o      (word_delay),
-    .train_o           (train),
-    .window_o          (window),
-    .rx_valid_o        (rx_valid_o),
-    .state_o           (rx_state),
-    .expired_o         (expired),
-    .lane_timeout_o    (lane_timeout)
-  );
-
-  for (genvar lane = 0; lane < Lanes; lane++) begin : gen_rx_lane
-    logic check_start, check_done;
-
-    hs_rx_fifo u_fifo (
-      .wck_i     (wck_i[lane]),
-      .clk_i     (clk_i),
-      .rst_ni    (rst_ni),
-      .q_i       (rx_q_i[lane]),
-      .flush_i   (flush),
-      .run_i     (run),
-      .hold_i    (hold[lane]),
-      .skip_i    (skip[lane]),
-      .running_o (running[lane]),
-      .word_o    (raw_word[lane])
+  if (Receive) begin : gen_receive
+    hs_rx_seq #(.Lanes(Lanes)) u_rx_seq (
+      .clk_i             (clk_i),
+      .rst_ni            (rst_ni),
+      .enable_i          (rx_enable),
+      .idle_i            (rx_idle),
+      .train_words_i     (train_words),
+      .recentre_period_i (recentre_period),
+      .window_words_i    (window_words),
+      .timeout_wait_i    (timeout_wait),
+      .timeout_train_i   (timeout_train),
+      .timeout_align_i   (timeout_align),
+      .timeout_marker_i  (timeout_marker),
+      .timeout_exit_i    (timeout_exit),
+      .running_i         (running),
+      .word_i            (slip_word),
+      .align_hit_i       (align_hit),
+      .train_busy_i      (train_busy),
+      .no_eye_i          (no_eye),
+      .slip_later_i      (slip_later),
+      .slip_earlier_i    (slip_earlier),
+      .flush_o           (flush),
+      .run_o             (run),
+      .hold_o            (hold),
+      .skip_o            (skip),
+      .offset_o          (offset),
+      .word_delay_o      (word_delay),
+      .train_o           (train),
+      .window_o          (window),
+      .rx_valid_o        (rx_valid_o),
+      .state_o           (rx_state),
+      .expired_o         (expired),
+      .lane_timeout_o    (lane_timeout)
     );
 
-    hs_rx_gearbox u_gearbox (
-      .clk_i       (clk_i),
-      .rst_ni      (rst_ni),
-      .word_i      (raw_word[lane]),
-      .hold_i      (hold[lane]),
-      .offset_i    (offset[lane]),
-      .word_o      (slip_word[lane]),
-      .align_hit_o (align_hit[lane])
-    );
+    for (genvar lane = 0; lane < Lanes; lane++) begin : gen_rx_lane
+      logic check_start, check_done;
 
-    hs_prbs7_check u_check (
-      .clk_i         (clk_i),
-      .rst_ni        (rst_ni),
-      .word_i        (raw_word[lane]),
-      .start_i       (check_start),
-      .count_words_i (count_words),
-      .busy_o        (),
-      .done_o        (check_done),
-      .errors_rise_o (errors_rise[lane]),
-      .errors_fall_o (errors_fall[lane])
-    );
+      hs_rx_fifo u_fifo (
+        .wck_i     (wck_i[lane]),
+        .clk_i     (clk_i),
+        .rst_ni    (rst_ni),
+        .q_i       (rx_q_i[lane]),
+        .flush_i   (flush),
+        .run_i     (run),
+        .hold_i    (hold[lane]),
+        .skip_i    (skip[lane]),
+        .running_o (running[lane]),
+        .word_o    (raw_word[lane])
+      );
 
-    hs_train u_train (
-      .clk_i               (clk_i),
-      .rst_ni              (rst_ni),
-      .train_i             (train),
-      .window_i            (window),
-      .manual_i            (manual),
-      .manual_dsk_i        (manual_dsk),
-      .manual_dcc_i        (manual_dcc),
-      .check_start_o       (check_start),
-      .check_done_i        (check_done),
-      .errors_rise_i       (errors_rise[lane]),
-      .errors_fall_i       (errors_fall[lane]),
-      .dsk_o               (rx_dsk_o[lane]),
-      .dcc_o               (rx_dcc_o[lane]),
-      .busy_o              (train_busy[lane]),
-      .no_eye_o            (no_eye[lane]),
-      .duty_out_of_range_o (out_of_range[lane]),
-      .edges_o             (edges[lane]),
-      .ui_codes_o          (ui_codes[lane]),
-      .width_o             (width[lane]),
-      .hop_count_o         (hop_count[lane]),
-      .slip_later_o        (slip_later[lane]),
-      .slip_earlier_o      (slip_earlier[lane])
-    );
+      hs_rx_gearbox u_gearbox (
+        .clk_i       (clk_i),
+        .rst_ni      (rst_ni),
+        .word_i      (raw_word[lane]),
+        .hold_i      (hold[lane]),
+        .offset_i    (offset[lane]),
+        .word_o      (slip_word[lane]),
+        .align_hit_o (align_hit[lane])
+      );
+
+      hs_prbs7_check u_check (
+        .clk_i         (clk_i),
+        .rst_ni        (rst_ni),
+        .word_i        (raw_word[lane]),
+        .start_i       (check_start),
+        .count_words_i (count_words),
+        .busy_o        (),
+        .done_o        (check_done),
+        .errors_rise_o (errors_rise[lane]),
+        .errors_fall_o (errors_fall[lane])
+      );
+
+      hs_train u_train (
+        .clk_i               (clk_i),
+        .rst_ni              (rst_ni),
+        .train_i             (train),
+        .window_i            (window),
+        .manual_i            (manual),
+        .manual_dsk_i        (manual_dsk),
+        .manual_dcc_i        (manual_dcc),
+        .check_start_o       (check_start),
+        .check_done_i        (check_done),
+        .errors_rise_i       (errors_rise[lane]),
+        .errors_fall_i       (errors_fall[lane]),
+        .dsk_o               (rx_dsk_o[lane]),
+        .dcc_o               (rx_dcc_o[lane]),
+        .busy_o              (train_busy[lane]),
+        .no_eye_o            (no_eye[lane]),
+        .duty_out_of_range_o (out_of_range[lane]),
+        .edges_o             (edges[lane]),
+        .ui_codes_o          (ui_codes[lane]),
+        .width_o             (width[lane]),
+        .hop_count_o         (hop_count[lane]),
+        .slip_later_o        (slip_later[lane]),
+        .slip_earlier_o      (slip_earlier[lane])
+      );
+    end
+  end else begin : gen_no_receive
+    assign running      = '0;
+    assign slip_word    = '0;
+    assign rx_valid_o   = 1'b0;
+    assign rx_state     = RxOffSt;
+    assign expired      = RxOffSt;
+    assign lane_timeout = '0;
+    assign rx_dsk_o     = '0;
+    assign rx_dcc_o     = '0;
+    assign edges        = '0;
+    assign ui_codes     = '0;
+    assign width        = '0;
+    assign hop_count    = '0;
+    assign offset       = '0;
+    assign word_delay   = '0;
+    assign errors_rise  = '0;
+    assign errors_fall  = '0;
+    assign no_eye       = '0;
+    assign out_of_range = '0;
+    assign flush        = 1'b0;
+    assign run          = 1'b0;
+    assign hold         = '0;
+    assign skip         = '0;
+    assign train_busy   = '0;
+    assign slip_later   = '0;
+    assign slip_earlier = '0;
+    assign align_hit    = '0;
+    assign raw_word     = '0;
   end
 
   assign rx_data_o = slip_word;

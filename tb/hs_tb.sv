@@ -66,7 +66,7 @@ module hs_tb;
   logic [Lanes-1:0]       wck = '0;
   logic [Lanes-1:0][7:0]  rx_q = '0, flip_q = '0;
 
-  hs_ctrl u_host (
+  hs_ctrl #(.Receive(1'b0)) u_host (
     .clk_i        (clk_tx),
     .rst_ni       (rst_n),
     .ck250_i      (ck250_tx),
@@ -88,7 +88,7 @@ module hs_tb;
     .rx_valid_o   (unused_valid)
   );
 
-  hs_ctrl u_chiplet (
+  hs_ctrl #(.Transmit(1'b0)) u_chiplet (
     .clk_i        (clk_rx),
     .rst_ni       (rst_n),
     .ck250_i      (ck250_rx),
@@ -205,9 +205,9 @@ module hs_tb;
   logic signed [5:0] duty_code [Lanes];
 
   for (genvar lane = 0; lane < Lanes; lane++) begin : gen_probe
-    assign zero_low[lane]  = u_chiplet.gen_rx_lane[lane].u_train.zero_low_q;
-    assign zero_high[lane] = u_chiplet.gen_rx_lane[lane].u_train.zero_high_q;
-    assign duty_code[lane] = u_chiplet.gen_rx_lane[lane].u_train.duty_code_q;
+    assign zero_low[lane]  = u_chiplet.gen_receive.gen_rx_lane[lane].u_train.zero_low_q;
+    assign zero_high[lane] = u_chiplet.gen_receive.gen_rx_lane[lane].u_train.zero_high_q;
+    assign duty_code[lane] = u_chiplet.gen_receive.gen_rx_lane[lane].u_train.duty_code_q;
   end
 
   // shadow FIFOs carry the flip masks beside the data, driven by the same controls
@@ -233,35 +233,35 @@ module hs_tb;
     always @(negedge clk_rx) begin
       logic [15:0] flips;
       flips = flip_word[lane];
-      if (u_chiplet.gen_rx_lane[lane].u_check.state_q == 2'd1) begin
+      if (u_chiplet.gen_receive.gen_rx_lane[lane].u_check.state_q == 2'd1) begin
         clean_rise = (flips[14:2] & 13'b1010101010101) == '0;
         clean_fall = (flips[15:3] & 13'b1010101010101) == '0;
         injected_rise = 0;
         injected_fall = 0;
       end
-      if (u_chiplet.gen_rx_lane[lane].u_check.state_q == 2'd2) begin
+      if (u_chiplet.gen_receive.gen_rx_lane[lane].u_check.state_q == 2'd2) begin
         for (int i = 0; i < 8; i++) begin
           injected_rise += int'(flips[2*i]);
           injected_fall += int'(flips[2*i+1]);
         end
       end
-      if (u_chiplet.gen_rx_lane[lane].u_check.done_q) begin
+      if (u_chiplet.gen_receive.gen_rx_lane[lane].u_check.done_q) begin
         if (clean_rise) begin
           counts_compared++;
-          if (int'(u_chiplet.gen_rx_lane[lane].u_check.errors_rise_q) != injected_rise) begin
+          if (int'(u_chiplet.gen_receive.gen_rx_lane[lane].u_check.errors_rise_q) != injected_rise) begin
             counts_wrong++;
             if (counts_wrong <= 5)
               $display("count lane %0d rising: checker %0d, injected %0d", lane,
-                       u_chiplet.gen_rx_lane[lane].u_check.errors_rise_q, injected_rise);
+                       u_chiplet.gen_receive.gen_rx_lane[lane].u_check.errors_rise_q, injected_rise);
           end
         end else seeds_skipped++;
         if (clean_fall) begin
           counts_compared++;
-          if (int'(u_chiplet.gen_rx_lane[lane].u_check.errors_fall_q) != injected_fall) begin
+          if (int'(u_chiplet.gen_receive.gen_rx_lane[lane].u_check.errors_fall_q) != injected_fall) begin
             counts_wrong++;
             if (counts_wrong <= 5)
               $display("count lane %0d falling: checker %0d, injected %0d", lane,
-                       u_chiplet.gen_rx_lane[lane].u_check.errors_fall_q, injected_fall);
+                       u_chiplet.gen_receive.gen_rx_lane[lane].u_check.errors_fall_q, injected_fall);
           end
         end else seeds_skipped++;
       end
