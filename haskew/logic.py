@@ -112,8 +112,9 @@ def build(folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     # every delay in the testbench is positive, which spares the scheduler its zero-delay checks
+    # -O1 on the model code runs faster than Verilator's -Os and builds no slower
     command = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-j", "2", "-Wno-fatal", "-Wno-lint",
-               "-Wno-style",
+               "-Wno-style", "-MAKEFLAGS", "OPT_SLOW=-O0 OPT_GLOBAL=-O1 OPT_FAST=-O1",
                "-Irtl", "--top-module", "hs_tb", "-Mdir", str(folder), *RTL, "tb/hs_tb.sv", "-o", "hs_tb"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
@@ -199,7 +200,7 @@ SWEEPS = {"temperature": (-20.0, 105.0, 1.0), "supply": (1.71, 1.89, 0.005)}
 PERIOD_MS = 0.25
 
 
-def drift_commands(table, corner_temp_c, corner_vdd, sweep, start, periods_per_window=1, period=1200,
+def drift_commands(table, corner_temp_c, corner_vdd, sweep, start, periods_per_window=1, period=1100,
                    window=1000, words=500):
     """Train at one end of a sweep, then move the clock path one recentre period's drift a window."""
     low, high, rate_per_ms = SWEEPS[sweep]
