@@ -291,7 +291,7 @@ Three checks run through every case. The user stream is compared as whole 256-bi
 
 The synthetic cases use ``synthetic_table``: a linear delay line, a corrector of 3.5 ps a step and identical Gaussian-edged eyes from 60 to 440 ps within the bit (sigma 8 ps) unless the case says otherwise. No case uses a table from the model yet.
 
-The drift runner ``run_drift`` (and ``drift_sweeps`` for all four sweeps of a corner) is the entry that the model bench calls with a corner's link table, temperature and supply. It trains at the start of the sweep and moves the clock path by one recentre period's drift a window (500 windows for temperature, 144 for supply), with 200 data words a period. Package skews are spread over 20 ps each way. It returns the worst distance of each slicer's sampling point from its eye centre, sampled after every window and after every drift step, the hops, and the words compared.
+The drift runner ``run_drift`` (and ``drift_sweeps`` for all four sweeps of a corner) is the entry that the model bench calls with a corner's link table, temperature and supply. It trains at the start of the sweep and moves the clock path by one recentre period's drift a window (500 windows for temperature, 144 for supply), with 100 data words a period. Package skews are spread over 20 ps each way. It returns the worst distance of each slicer's sampling point from its eye centre, sampled after every window and after every drift step, the hops, and the words compared.
 
 A planted fault, ``tests/faults/mixed_seed.patch``, seeds both checkers of a lane from one PRBS7 register loaded with the newest seven bits of the line. It is caught by the count check, which finds counts that differ from the injected flips in every case with errors near the eye edges.
 
@@ -316,10 +316,13 @@ All figures below come from the RTL on synthetic link tables in Verilator 5.046 
      - 0
      - at most 0 (row ``logic_reset``)
    * - worst ``centre_error_ui`` of the drift cases
-     - 0.038 UI (``drift_supply_from_high``)
+     - 0.041 UI (``drift_supply_from_low``)
      - 0.05 UI in the cases
+   * - ``hops`` in the drift cases
+     - 64 (every lane once in each sweep)
+     -
    * - ``cpu_s``
-     - 107 (with Yosys running beside it)
-     - 120
+     - 71
+     - 120 (the plan's budget)
 
-A drift runner call of four sweeps on a synthetic table (450 ps at code 0, 5.5 ps a code) took 95 CPU seconds with its build, and kept sampling within 0.028 UI of both centres with no hop. That is more than the minute that the plan allows for it.
+A drift runner call of four sweeps on a synthetic table (450 ps at code 0, 5.5 ps a code, the eye where the middle rule put it) took 77 CPU seconds with its build, and kept sampling within 0.030 UI of both centres with no hop and every word whole. That is more than the minute that the plan allows for it. No drift runner call has been made on a table from the model yet.
