@@ -174,7 +174,7 @@ module hs_tb;
           wck[lane] = 1'b0;
           wait (fwd_running);
           // the divider restarts in any of its phases
-          phase = int'(xorshift(rng) % 4);
+          phase = int'(xorshift(rng) % 8);
         end
         edge_index = longint'($time) / 1000 + 8 + phase;
         while (fwd_running) begin
