@@ -214,7 +214,6 @@ module hs_ctrl
         .word_i        (raw_word[lane]),
         .start_i       (check_start),
         .count_words_i (count_words),
-        .busy_o        (),
         .done_o        (check_done),
         .errors_rise_o (errors_rise[lane]),
         .errors_fall_o (errors_fall[lane])

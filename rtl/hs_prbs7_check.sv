@@ -8,7 +8,6 @@ module hs_prbs7_check (
   input  logic [15:0] word_i,
   input  logic        start_i,
   input  logic [7:0]  count_words_i,
-  output logic        busy_o,
   output logic        done_o,
   output logic [15:0] errors_rise_o,
   output logic [15:0] errors_fall_o
@@ -118,7 +117,6 @@ module hs_prbs7_check (
     end
   end
 
-  assign busy_o        = (state_q != IdleSt);
   assign done_o        = done_q;
   assign errors_rise_o = errors_rise_q;
   assign errors_fall_o = errors_fall_q;
