@@ -52,7 +52,7 @@ module hs_rx_fifo (
   end
 
   always_ff @(posedge wck_i) begin
-    if (wrst_n && half_q) mem_q[wptr_q[2:0]] <= {q_i, low_q};
+    if (half_q) mem_q[wptr_q[2:0]] <= {q_i, low_q};
   end
 
   // pointer crossing
