@@ -322,7 +322,7 @@ All figures below come from the RTL on synthetic link tables in Verilator 5.046 
      - 64 (every lane once in each sweep)
      -
    * - ``cpu_s``
-     - 71
+     - 65
      - 120 (the plan's budget)
 
 A drift runner call of four sweeps on a synthetic table (450 ps at code 0, 5.5 ps a code, the eye where the middle rule put it) took 77 CPU seconds with its build, and kept sampling within 0.030 UI of both centres with no hop and every word whole. That is more than the minute that the plan allows for it. No drift runner call has been made on a table from the model yet.
