@@ -159,4 +159,4 @@ Constructs Icarus rejects
    Icarus 13 refused an enum assigned from a conditional expression and a variable index into a two-dimensional packed port inside a concatenation. Both were rewritten, with ``if`` statements and a local copy of the lane's edges.
 
 Drift runner over its CPU budget (open)
-   Four sweeps of one corner, 500 and 144 windows of 1200 words with 16 lanes, took 95 CPU seconds with the Verilator build, against about 60 in the plan. Leaving the unused half of each die out of the testbench cut a run by a third, and building the model code at -O1 instead of Verilator's -Os ran 18% faster at no cost in build time. With periods of 1100 words the call now takes 77 CPU seconds, about 39 of them in the build. Not mended further.
+   Four sweeps of one corner, 500 and 144 windows of 1200 words with 16 lanes, took 95 CPU seconds with the Verilator build, against about 60 in the plan. Leaving the unused half of each die out of the testbench cut a run by a third, and building the model code at -O1 instead of Verilator's -Os ran 18% faster at no cost in build time. With periods of 1100 words the call took 77 CPU seconds in one run and 62 in the last, about 39 of them in the build. Not mended further.

@@ -201,7 +201,7 @@ PERIOD_MS = 0.25
 
 
 def drift_commands(table, corner_temp_c, corner_vdd, sweep, start, periods_per_window=1, period=1100,
-                   window=1000, words=500):
+                   window=1000, words=500, train_words=40000):
     """Train at one end of a sweep, then move the clock path one recentre period's drift a window."""
     low, high, rate_per_ms = SWEEPS[sweep]
     begin, end = (low, high) if start == "low" else (high, low)
@@ -215,7 +215,7 @@ def drift_commands(table, corner_temp_c, corner_vdd, sweep, start, periods_per_w
     first, last = scale_at(begin), scale_at(end)
     step = (last - first) / steps
     data_words = period - window
-    return ([f"scale {ppb(first)}"] + bring_up(period=period, window=window) + ["windows 1", "track 1",
+    return ([f"scale {ppb(first)}"] + bring_up(train_words, period=period, window=window) + ["windows 1", "track 1",
             f"drift {round(step * 1e9)} {steps} {data_words // 2}", "windows 1", "track 0", "report",
             f"stream {words}", "counts 200"])
 

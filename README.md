@@ -58,7 +58,7 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 | deskew_step | at most 12 ps | 7.74 ps at tt; no edge at ss above code 191 | `signoff sim ... deskew --corner tt`, 47.5 CPU min | open |
 | deskew_monotonic | smallest step at least 0 | 3.32 ps at tt | the same | open |
 | deskew_range | at least 500 ps | 1321 ps at tt | the same | open |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | `signoff sim ... logic --corner tt`, RTL on synthetic link tables, 65 CPU s | met |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | `signoff sim ... logic --corner tt`, RTL on synthetic link tables, 62 CPU s | met |
 | model rows, centre_drift and flow rows | | not built | | open |
 
 ## Running it
