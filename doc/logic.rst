@@ -316,7 +316,7 @@ All figures below come from the RTL on synthetic link tables in Verilator 5.046 
      - 0
      - at most 0 (row ``logic_reset``)
    * - worst ``centre_error_ui`` of the drift cases
-     - 0.039 UI
+     - 0.039 UI (``drift_supply_from_high``)
      - 0.05 UI in the cases
    * - ``hops`` in the drift cases
      - 64 (every lane once in each sweep)
