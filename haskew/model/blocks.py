@@ -1,0 +1,495 @@
+"""Block runs at one corner: the decks and what the model reads from their waveforms."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from haskew import duty, sources, spice
+
+UI_S = 500e-12
+PERIOD_S = 2 * UI_S
+WORD_S = 8 * UI_S
+EDGE_S = 60e-12
+STEP_S = 1e-12
+CODE_RESISTANCE = 1000
+DATA_RESISTANCE = 200
+NEIGHBOUR_RESISTANCE = 50
+CLOCK_RESISTANCE = 50
+SEGMENTS = 6
+TAP = 8
+
+# The retiming latches hold the even bit while ck1g is high and the odd bit while it is low, so
+# each pair is set at its sources 0.25 ns after the ck1g rising edge before the one that launches it.
+FIRST_EDGE = 3
+PAIR_SETUP_S = 0.25e-9
+
+# data run: neighbour steps in the lead-in, then two repetitions of an odd pattern
+LEAD_IN = 34
+NEIGHBOUR_STEPS = {"agg_a": (2, 10), "agg_b": (18, 26)}
+MIXED = (1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0)
+PATTERN = (0,) * 8 + (1,) * 8 + (0,) * 8 + MIXED
+REPEATS = 2
+TAIL = 6
+ISOLATED = ((8, +1), (16, -1))
+BEFORE_UI = 1
+AFTER_UI = 7
+
+# clock path run: one window a code, duty codes at the first deskew code
+DRIFT_CODE = 128
+DUTY_CODES = (0, 1, 2, 4, 8, 16, 32)
+DESKEW_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 136, 144, 160, 176, 192, 208, 224, 240, 248, 255)
+WINDOW_S = 4e-9
+SETTLE_S = 1.5e-9
+QUIET_S = 2e-9
+DRIFT_TEMPS = (-20.0, 105.0)
+DRIFT_VDDS = (1.71, 1.89)
+
+# slicer run: offset ramp, then two sweeps of a step against the clock
+RAMP_CYCLES = 60
+RAMP_SPAN_V = 0.06
+SWEEP_CYCLES = 40
+SWEEP_START_S = -80e-12
+SWEEP_STEP_S = 4e-12
+SWEEP_BIG_V = 0.1
+SWEEP_SMALL_V = 0.01
+SLICER_START_S = 1.2e-9
+
+
+class Corner:
+    def __init__(self):
+        env = os.environ
+        try:
+            self.name = env["SIGNOFF_CORNER"]
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.vdd_tx = float(env["SIGNOFF_VDD_TX"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.folder = Path(env["SIGNOFF_DIR"])
+            self.header = env["SIGNOFF_HEADER"]
+            self.netlist = env["SIGNOFF_NETLIST"]
+        except KeyError as missing:
+            raise SystemExit(f"model bench: {missing} is not set; run it through signoff")
+        self.root = Path.cwd()
+
+    def preamble(self, title, *includes):
+        lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{self.root / path}"' for path in includes]
+        return lines
+
+
+def code_bits(prefix, value, width):
+    return [(f"{prefix}{k}", (value >> k) & 1) for k in range(width)]
+
+
+def control(*commands):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *commands, ".endc", ".end"]
+
+
+# data path
+
+def data_bits():
+    return np.array((0,) * LEAD_IN + PATTERN * REPEATS + (0,) * TAIL, dtype=int)
+
+
+def neighbour_bits(name, count):
+    rise, fall = NEIGHBOUR_STEPS[name]
+    bits = np.zeros(count, dtype=int)
+    bits[rise:fall] = 1
+    return bits
+
+
+def data_deck(corner):
+    """Serialiser output stage, mux, driver, pads and channel to the slicer input, with the forwarded clock lane."""
+    bits = data_bits()
+    lines = corner.preamble("Haskew model: data and clock lanes to the receive pads", "benches/model_tx_retime.spice",
+                            "spice/tx_drv.spice", "spice/channel.spice")
+    lines += [f"vck ck_src 0 pulse(0 {corner.vdd_tx} 0 {EDGE_S} {EDGE_S} {UI_S - EDGE_S} {PERIOD_S})",
+              f"rck ck_src ck1g {CLOCK_RESISTANCE}", "vtx vtx 0 dc {vdd_tx}", "vrx vrx 0 dc {vdd}"]
+    pairs_start = (FIRST_EDGE - 1) * PERIOD_S + PAIR_SETUP_S
+    lines += sources.pwl("ev", "ev", bits[0::2], pairs_start, PERIOD_S, EDGE_S, 0, corner.vdd_tx, DATA_RESISTANCE)
+    lines += sources.pwl("od", "od", bits[1::2], pairs_start, PERIOD_S, EDGE_S, 0, corner.vdd_tx, DATA_RESISTANCE)
+    lines += sources.level("ck_ev", "ck_ev", corner.vdd_tx, DATA_RESISTANCE)
+    lines += sources.level("ck_od", "ck_od", 0, DATA_RESISTANCE)
+    for name in NEIGHBOUR_STEPS:
+        lines += sources.pwl(name, name, neighbour_bits(name, bits.size), launch_time(0), UI_S, EDGE_S, 0, corner.vdd_tx,
+                             NEIGHBOUR_RESISTANCE)
+    for k in range(8):
+        lines += sources.level(f"seg{k}", f"seg{k}", corner.vdd_tx * (k < SEGMENTS), CODE_RESISTANCE)
+    # Slicers are held in reset as a load, because a clocked slicer's kickback is no step response.
+    # The ladder is in the noise deck, and its Thevenin equivalent stands in here.
+    lines += sources.level("ck_hold", "ck_hold", 0, CODE_RESISTANCE)
+    lines += [
+        "xret ev od ck1g d_even d_odd vtx 0 model_tx_retime",
+        "xmux d_even d_odd ck1g q vtx 0 tx_mux2",
+        "xdrv q seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 drv vtx 0 tx_drv",
+        "xpad_tx tx_pad drv vtx 0 pad_esd",
+        "c_even d_even 0 6f", "c_odd d_odd 0 6f", "c_q q 0 10f", "c_drv drv 0 20f",
+        "xchan agg_a tx_pad agg_b agg_a_far rx_pad agg_b_far channel3",
+        "xpad_a agg_a_far agg_a_core vrx 0 pad_esd", "xpad_b agg_b_far agg_b_core vrx 0 pad_esd",
+        "c_agg_a agg_a_core 0 30f", "c_agg_b agg_b_core 0 30f",
+        "xpad_rx rx_pad rx_in vrx 0 pad_esd",
+        "vref_src vref_src 0 dc {vdd/2}", "rvref vref_src vref 40k", "cvref vref 0 2p",
+        "xrise rx_in vref ck_hold rq rqb vrx 0 rx_slicer",
+        "xfall rx_in vref ck_hold fq fqb vrx 0 rx_slicer",
+        "c_rx_in rx_in 0 20f", "c_vref vref 0 12f",
+        "c_rq rq 0 9f", "c_fq fq 0 9f", "c_rqb rqb 0 5f", "c_fqb fqb 0 5f",
+        # forwarded clock lane: the retiming latches hold 1 and 0
+        "xcret ck_ev ck_od ck1g ck_even ck_odd vtx 0 model_tx_retime",
+        "xcmux ck_even ck_odd ck1g ck_q vtx 0 tx_mux2",
+        "xcdrv ck_q vtx vtx vtx vtx vtx vtx 0 0 ck_drv vtx 0 tx_drv",
+        "xcpad_tx ck_tx_pad ck_drv vtx 0 pad_esd",
+        "c_ck_even ck_even 0 6f", "c_ck_odd ck_odd 0 6f", "c_ck_q ck_q 0 10f", "c_ck_drv ck_drv 0 20f",
+        "xcline ck_tx_pad ck_rx_pad channel1",
+        "xcpad_rx ck_rx_pad ck_pad vrx 0 pad_esd",
+        "xclkrx ck_pad ck_rx vrx 0 rx_clkrx",
+        # spine, the other 15 deskew inputs and this lane's own
+        "c_spine ck_rx 0 160f", "c_lanes ck_rx 0 80f",
+    ]
+    stop = launch_time(bits.size - 2)
+    probes = "v(rx_in) v(ck_pad)"
+    lines += [".option klu bypass=1"]
+    lines += control(f"save {probes}", f"tran 20p {stop:.4e}", f"wrdata data.txt {probes}")
+    return "\n".join(lines) + "\n"
+
+
+def resample(time_s, volts, start_s, count):
+    grid = start_s + np.arange(count) * STEP_S
+    if grid[0] < time_s[0] or grid[-1] > time_s[-1]:
+        raise spice.SimulationError("a response window runs outside the simulated time")
+    return np.interp(grid, time_s, volts)
+
+
+def launch_time(slot):
+    """The ck1g rising edge that launches an even slot, or the falling edge for an odd one."""
+    return FIRST_EDGE * PERIOD_S + slot * UI_S
+
+
+def step_window(time_s, volts, start_s):
+    """Samples from start_s over BEFORE_UI + AFTER_UI, less the level at the start."""
+    count = int(round((BEFORE_UI + AFTER_UI) * UI_S / STEP_S))
+    samples = resample(time_s, volts, start_s, count)
+    return samples - samples[: int(0.2 * UI_S / STEP_S)].mean()
+
+
+def isolated_slots():
+    """(slot, direction, launch phase) of each settled step in the data run."""
+    found = []
+    for repeat in range(REPEATS):
+        for offset, sign in ISOLATED:
+            slot = LEAD_IN + repeat * len(PATTERN) + offset
+            found.append((slot, sign, "even" if slot % 2 == 0 else "odd"))
+    return found
+
+
+def data_responses(corner, table, vref_v):
+    """Step responses by launch phase, crosstalk steps, levels, arrival and duty of the data run.
+
+    Every response is cut from one UI before the bit start at the slicer input, which is the mean
+    vref crossing of the settled steps after their launch.
+    """
+    time, rx_in = table["time"], table["v(rx_in)"]
+
+    # arrival of the settled steps at vref, against the launch grid and the forwarded clock
+    pad = spice.crossings(time, table["v(ck_pad)"], corner.vdd_tx / 2)
+    if pad.size < 8:
+        raise spice.SimulationError("the forwarded clock never reaches the receive pad")
+    arrivals, clock_offsets = [], []
+    for slot, sign, _ in isolated_slots():
+        window = (time > launch_time(slot)) & (time < launch_time(slot) + 2 * UI_S)
+        crossing = spice.crossings(time[window], rx_in[window], vref_v, sign)
+        if crossing.size != 1:
+            raise spice.SimulationError(f"the step at slot {slot} crosses vref {crossing.size} times")
+        arrivals.append(crossing[0] - launch_time(slot))
+        clock_offsets.append(crossing[0] - pad[np.argmin(np.abs(pad - crossing[0]))])
+    arrival_s = float(np.mean(arrivals))
+    data_delay_s = float(np.mean(clock_offsets))
+
+    steps = {}
+    for slot, sign, parity in isolated_slots():
+        steps[("rise" if sign > 0 else "fall", parity)] = step_window(time, rx_in, launch_time(slot) + arrival_s - BEFORE_UI * UI_S)
+    # A neighbour's edge leaves its source as the victim's bit arrives at the far end, as in the
+    # lane bench, so its response is cut from its own source edge and placed at the victim's bit start.
+    crosstalk = {}
+    for name, (rise, fall) in NEIGHBOUR_STEPS.items():
+        crosstalk[(name, "rise")] = step_window(time, rx_in, launch_time(rise) - BEFORE_UI * UI_S)
+        crosstalk[(name, "fall")] = step_window(time, rx_in, launch_time(fall) - BEFORE_UI * UI_S)
+
+    first = LEAD_IN
+    low = (time > launch_time(first + 6)) & (time < launch_time(first + 8))
+    high = (time > launch_time(first + 14)) & (time < launch_time(first + 16))
+    low_v, high_v = float(np.mean(rx_in[low])), float(np.mean(rx_in[high]))
+    if high_v - low_v < 0.3 * corner.vdd_tx:
+        raise spice.SimulationError(f"the slicer input swings only {1e3 * (high_v - low_v):.0f} mV")
+
+    # duty distortion and deterministic jitter of every edge of the two repetitions
+    origin = launch_time(LEAD_IN) + arrival_s
+    keep = (time > origin - UI_S / 2) & (time < origin + (REPEATS * len(PATTERN) - 0.5) * UI_S)
+    edges = spice.crossings(time[keep], rx_in[keep], vref_v)
+    estimate = duty.estimate_duty(edges, UI_S, len(PATTERN), t0_s=origin)
+    slots = np.rint((edges - origin) / UI_S).astype(int)
+    error = edges - origin - slots * UI_S
+    error = error - np.where(slots % 2 == 0, -0.5, 0.5) * estimate.signed_dcd_ui * UI_S
+    dj_pp_s = float(error.max() - error.min())
+
+    settled = time > launch_time(4)
+    pad_rise = spice.crossings(time[settled], table["v(ck_pad)"][settled], corner.vdd_tx / 2, +1)
+    pad_fall = spice.crossings(time[settled], table["v(ck_pad)"][settled], corner.vdd_tx / 2, -1)
+    clock_dcd_ui = duty.clock_duty(pad_rise, pad_fall, PERIOD_S)
+
+    return dict(steps=steps, crosstalk=crosstalk, low_v=low_v, high_v=high_v, arrival_s=arrival_s,
+                data_delay_s=data_delay_s, data_dcd_ui=estimate.signed_dcd_ui, clock_dcd_ui=clock_dcd_ui, dj_pp_s=dj_pp_s,
+                edges=int(edges.size))
+
+
+# clock path
+
+def clock_windows():
+    """(deskew code, duty code) for each window: a settling window, the duty codes at the drift code, the deskew codes."""
+    below = [code for code in DESKEW_CODES if code < DRIFT_CODE]
+    above = [code for code in DESKEW_CODES if code > DRIFT_CODE]
+    # a second window after the jump from code 0 back up, where a clock edge is swallowed
+    return ([(DRIFT_CODE, 0)] + [(DRIFT_CODE, code) for code in DUTY_CODES] + [(code, 0) for code in reversed(below)]
+            + [(above[0], 0)] + [(code, 0) for code in above])
+
+
+def clock_deck(corner):
+    """Clock pad, receiver, spine, deskew line, clock buffer and slicer clocks, stepping the codes."""
+    windows = clock_windows()
+    lines = corner.preamble("Haskew model: clock path delay and duty by code", "spice/channel.spice", "spice/rx_deskew.spice")
+    lines += [f"vck ck_src 0 pulse(0 {corner.vdd_tx} {QUIET_S} {EDGE_S} {EDGE_S} {UI_S - EDGE_S} {PERIOD_S})",
+              f"rck ck_src ck_drv {CLOCK_RESISTANCE}",
+              "vtx vtx 0 dc {vdd_tx}", "vrx vrx 0 dc {vdd}",
+              "xpad_tx ck_tx_pad ck_drv vtx 0 pad_esd",
+              "xline ck_tx_pad ck_rx_pad channel1",
+              "xpad_rx ck_rx_pad ck_pad vrx 0 pad_esd",
+              "xclkrx ck_pad ck_rx vrx 0 rx_clkrx",
+              "c_spine ck_rx 0 160f", "c_lanes ck_rx 0 75f",
+              "xdsk ck_rx dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 ck_d vrx 0 rx_deskew",
+              "xbuf ck_d dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 ck_s ckb_s vrx 0 rx_clkbuf",
+              "c_ck_d ck_d 0 6f", "c_ck_s ck_s 0 12f", "c_ckb_s ckb_s 0 12f",
+              "xrise mid mid ck_s rq rqb vrx 0 rx_slicer", "xfall mid mid ckb_s fq fqb vrx 0 rx_slicer",
+              "c_rq rq 0 9f", "c_fq fq 0 9f",
+              "vmid mid_src 0 dc {vdd/2}", "rmid mid_src mid 1k"]
+    for k in range(8):
+        bits = [(deskew >> k) & 1 for deskew, _ in windows]
+        lines += sources.pwl(f"dsk{k}", f"dsk{k}", bits, QUIET_S, WINDOW_S, EDGE_S, 0, corner.vdd, CODE_RESISTANCE)
+    for k in range(6):
+        bits = [(dcc >> k) & 1 for _, dcc in windows]
+        lines += sources.pwl(f"dcc{k}", f"dcc{k}", bits, QUIET_S, WINDOW_S, EDGE_S, 0, corner.vdd, CODE_RESISTANCE)
+    stop = QUIET_S + len(windows) * WINDOW_S
+    first = QUIET_S + 2 * WINDOW_S
+    probes = "v(ck_pad) v(ck_d) v(ck_s) v(ckb_s)"
+    commands = [f"save {probes}", f"tran 20p {stop:.4e}", f"wrdata clock.txt {probes}"]
+    # drift ends: the first two windows alone, with the supply or the temperature moved
+    for label, (temp, vdd) in drift_conditions(corner).items():
+        if (temp, vdd) == (corner.temp, corner.vdd):
+            continue
+        commands += [f"option temp={temp}", f"alter vrx dc={vdd}", f"alter vmid dc={vdd / 2}",
+                     f"tran 20p {first:.4e}", f"wrdata drift_{label}.txt {probes}"]
+    lines += [".option klu bypass=1"]
+    lines += control(*commands)
+    return "\n".join(lines) + "\n"
+
+
+def drift_conditions(corner):
+    """(temperature, receive supply) at each end of the two sweeps; the corner's own condition is not run again."""
+    return {"cold": (DRIFT_TEMPS[0], corner.vdd), "hot": (DRIFT_TEMPS[1], corner.vdd),
+            "low": (corner.temp, DRIFT_VDDS[0]), "high": (corner.temp, DRIFT_VDDS[1])}
+
+
+def insertion(time_s, pad_v, ck_s_v, pad_level, level, begin_s, end_s):
+    """Mean time from a pad crossing to the next ck_s rise, modulo one UI, over ck_s rises in the window."""
+    pad = spice.crossings(time_s, pad_v, pad_level)
+    rise = spice.crossings(time_s, ck_s_v, level, +1)
+    chosen = rise[(rise > begin_s) & (rise < end_s)]
+    if chosen.size == 0 or pad.size == 0:
+        raise spice.SimulationError(f"no ck_s edge between {begin_s * 1e9:.1f} and {end_s * 1e9:.1f} ns")
+    phases = [(edge - pad[pad < edge].max()) % UI_S for edge in chosen]
+    return float(np.mean(phases))
+
+
+def window_duty(time_s, ck_s_v, ckb_s_v, level, begin_s, end_s):
+    rise = spice.crossings(time_s, ck_s_v, level, +1)
+    rise_b = spice.crossings(time_s, ckb_s_v, level, +1)
+    rise = rise[(rise > begin_s) & (rise < end_s)]
+    if rise.size < 2:
+        raise spice.SimulationError(f"ck_s rises {rise.size} times between {begin_s * 1e9:.1f} and {end_s * 1e9:.1f} ns")
+    rise_b = rise_b[(rise_b > rise[0]) & (rise_b < rise[-1] + PERIOD_S)]
+    return duty.sampling_duty(rise, rise_b, UI_S) * UI_S
+
+
+def first_insertion(time_s, pad_v, ck_s_v, pad_level, level):
+    """Whole insertion of the first window: first ck_s change after the first pad edge fixes the UI count."""
+    pad = spice.crossings(time_s, pad_v, pad_level)
+    either = np.sort(np.concatenate([spice.crossings(time_s, ck_s_v, level, +1), spice.crossings(time_s, ck_s_v, level, -1)]))
+    if pad.size < 4:
+        raise spice.SimulationError("the clock path shows no clock at the pad")
+    after = either[either > pad[0]]
+    if after.size == 0:
+        raise spice.SimulationError("ck_s never moves after the first received clock edge")
+    return float(after[0] - pad[0])
+
+
+def clock_responses(corner, folder):
+    table = spice.read_table(folder / "clock.txt")
+    time = table["time"]
+    pad_level, level = corner.vdd_tx / 2, corner.vdd / 2
+    windows = clock_windows()
+    phases, duties = [], []
+    for index, _ in enumerate(windows):
+        begin = QUIET_S + index * WINDOW_S + SETTLE_S
+        end = QUIET_S + (index + 1) * WINDOW_S
+        if index + 1 < len(windows) and windows[index + 1] == windows[index]:
+            phases.append(None)
+            duties.append(None)
+            continue
+        try:
+            phases.append(insertion(time, table["v(ck_pad)"], table["v(ck_s)"], pad_level, level, begin, end))
+            duties.append(window_duty(time, table["v(ck_s)"], table["v(ckb_s)"], level, begin, end))
+        except ValueError as error:
+            deskew, dcc = windows[index]
+            raise spice.SimulationError(f"clock path at deskew code {deskew}, duty code {dcc}: {error}") from None
+
+    # the whole first insertion fixes the UI count at the drift code, then unwrap up and down from it
+    first = first_insertion(time, table["v(ck_pad)"], table["v(ck_s)"], pad_level, level)
+    start = first + (phases[1] - first + UI_S / 2) % UI_S - UI_S / 2
+    count = len(DUTY_CODES)
+    sweep = windows[1 + count:]
+    phase_of = {DRIFT_CODE: phases[1]}
+    duty_of = {DRIFT_CODE: duties[1]}
+    for (code, _), phase, duty_s in zip(sweep, phases[1 + count:], duties[1 + count:]):
+        if phase is None:
+            continue
+        phase_of[code] = phase
+        duty_of[code] = duty_s
+    delays = {DRIFT_CODE: start}
+    last = start
+    for code in sorted(c for c in phase_of if c > DRIFT_CODE):
+        last = last + (phase_of[code] - last) % UI_S
+        delays[code] = last
+    last = start
+    for code in sorted((c for c in phase_of if c < DRIFT_CODE), reverse=True):
+        last = last - (last - phase_of[code]) % UI_S
+        delays[code] = last
+    codes = np.array(sorted(delays))
+
+    # pad slew at its crossing, for the receiver's jitter
+    pad = table["v(ck_pad)"]
+    rising = spice.crossings(time, pad, pad_level, +1)
+    if rising.size < 6:
+        raise spice.SimulationError("too few clock edges at the pad")
+    slopes = (np.interp(rising[2:6] + 1e-12, time, pad) - np.interp(rising[2:6] - 1e-12, time, pad)) / 2e-12
+    pad_slew = float(np.mean(slopes))
+
+    drift = {}
+    for label, (temp, vdd) in drift_conditions(corner).items():
+        if (temp, vdd) == (corner.temp, corner.vdd):
+            drift[label] = start
+            continue
+        run = spice.read_table(folder / f"drift_{label}.txt")
+        begin = QUIET_S + WINDOW_S + SETTLE_S
+        phase = insertion(run["time"], run["v(ck_pad)"], run["v(ck_s)"], pad_level, vdd / 2, begin, begin + WINDOW_S - SETTLE_S)
+        whole = first_insertion(run["time"], run["v(ck_pad)"], run["v(ck_s)"], pad_level, vdd / 2)
+        drift[label] = whole + (phase - whole + UI_S / 2) % UI_S - UI_S / 2
+    return dict(codes=codes, delay_s=np.array([delays[c] for c in codes]),
+                duty_codes=np.array(DUTY_CODES), duty_s=np.array(duties[1:1 + count]),
+                line_duty_s=np.array([duty_of[c] for c in codes]), pad_slew_v_per_s=pad_slew, drift=drift,
+                drift_reference_s=start)
+
+
+# slicer
+
+def slicer_input(vdd):
+    """Corner points of the slicer input: the offset ramp, then the two step sweeps against the clock.
+
+    The first sweep steps from 100 mV below vref to 10 mV above it, the second from 10 mV below to
+    100 mV above, each a little later every cycle. A decision is 1 while the step comes early enough,
+    so the first sweep finds the aperture's early edge and the second its late edge.
+    """
+    mid = vdd / 2
+    points = [(0.0, mid - RAMP_SPAN_V / 2), (SLICER_START_S - 0.5 * PERIOD_S, mid - RAMP_SPAN_V / 2),
+              (SLICER_START_S + (RAMP_CYCLES - 0.5) * PERIOD_S, mid + RAMP_SPAN_V / 2)]
+    cycle_index = RAMP_CYCLES
+    for low, high in ((mid - SWEEP_BIG_V, mid + SWEEP_SMALL_V), (mid - SWEEP_SMALL_V, mid + SWEEP_BIG_V)):
+        for cycle in range(SWEEP_CYCLES):
+            clock = SLICER_START_S + cycle_index * PERIOD_S
+            step = clock + SWEEP_START_S + cycle * SWEEP_STEP_S
+            points += [(clock - 0.45 * PERIOD_S, low), (step - 10e-12, low), (step + 10e-12, high),
+                       (clock + 0.4 * PERIOD_S, high), (clock + 0.45 * PERIOD_S, low)]
+            cycle_index += 1
+    return points, SLICER_START_S + cycle_index * PERIOD_S
+
+
+def slicer_deck(corner):
+    """One slicer with a deserialiser flop on each output, its clock through the clock buffer's output resistance."""
+    vdd = corner.vdd
+    points, end = slicer_input(vdd)
+    stop = end + PERIOD_S / 2
+    body = " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
+    lines = corner.preamble("Haskew model: slicer offset and aperture")
+    lines += ["vdd vdd_rx 0 dc {vdd}", "vref_src vref_src 0 dc {vdd/2}", "rvref vref_src vref 40k", "cvref vref 0 2p",
+              "vin in_src 0 pwl(" + body + ")", "rin in_src inp 50", "cpad inp 0 200f",
+              f"vck ck_src 0 pulse(0 {vdd} {SLICER_START_S - 30e-12:.4e} 30p 30p 470p {PERIOD_S})",
+              "rck ck_src ck 150", "c_ck ck 0 12f",
+              "xdut inp vref ck q qb vdd_rx 0 rx_slicer",
+              f"vckload ckload_src 0 pulse(0 {vdd} {SLICER_START_S + 0.7e-9:.4e} 30p 30p 470p {PERIOD_S})",
+              "rckload ckload_src ckload 150",
+              "xloadq q ckload qload vdd_rx 0 rx_des_dff", "xloadqb qb ckload qbload vdd_rx 0 rx_des_dff",
+              "cwq q 0 8f", "cwqb qb 0 8f"]
+    lines += [".option klu bypass=1"]
+    lines += control("save v(inp) v(vref) v(ck) v(q)", f"tran 5p {stop:.4e}", "wrdata slicer.txt v(inp) v(vref) v(ck) v(q)")
+    return "\n".join(lines) + "\n"
+
+
+def slicer_figures(corner, table):
+    """Offset from the ramp, and from the two step sweeps the sampling instant after the clock's
+    mid-rail crossing and the aperture, the window in which a 100 mV excursion overturns a 10 mV decision."""
+    time = table["time"]
+    level = corner.vdd / 2
+    clock = spice.crossings(time, table["v(ck)"], level, +1)
+    clock = clock[clock > SLICER_START_S - PERIOD_S / 2]
+    if clock.size < RAMP_CYCLES + 2 * SWEEP_CYCLES:
+        raise spice.SimulationError(f"the slicer run shows {clock.size} clock edges")
+    decisions = np.interp(clock + 0.9 * PERIOD_S, time, table["v(q)"]) > level
+
+    ramp = decisions[:RAMP_CYCLES]
+    flips = np.flatnonzero(ramp[1:] != ramp[:-1])
+    if flips.size != 1 or ramp[0] or not ramp[-1]:
+        raise spice.SimulationError("the slicer's decisions over the offset ramp do not turn from 0 to 1 once")
+    at = clock[flips[0]:flips[0] + 2]
+    offset_v = float(np.mean(np.interp(at, time, table["v(inp)"]) - np.interp(at, time, table["v(vref)"])))
+
+    flip_times = []
+    for sweep in (0, 1):
+        chosen = decisions[RAMP_CYCLES + sweep * SWEEP_CYCLES:RAMP_CYCLES + (sweep + 1) * SWEEP_CYCLES]
+        change = np.flatnonzero(chosen[1:] != chosen[:-1])
+        if change.size != 1 or not chosen[0]:
+            raise spice.SimulationError(f"the slicer's decisions over step sweep {sweep + 1} do not change once")
+        cycle = RAMP_CYCLES + sweep * SWEEP_CYCLES + change[0]
+        step = SLICER_START_S + cycle * PERIOD_S + SWEEP_START_S + (change[0] + 0.5) * SWEEP_STEP_S
+        flip_times.append(step - clock[cycle])
+    sampling_s = float(np.mean(flip_times))
+    aperture_s = float(flip_times[1] - flip_times[0])
+    if aperture_s < 0:
+        raise spice.SimulationError("the slicer's aperture comes out negative")
+    return dict(offset_v=offset_v, sampling_s=sampling_s, aperture_s=aperture_s)
+
+
+# clock receiver noise
+
+def noise_deck(corner):
+    """The reference ladder at its default tap, and the clock receiver biased at its own threshold with its input noise."""
+    lines = corner.preamble("Haskew model: reference tap and clock receiver noise")
+    lines += ["vrx vrx 0 dc {vdd}", "vin in_src 0 dc {vdd/2} ac 1", f"rin in_src in {CLOCK_RESISTANCE}",
+              "xpad in ck_pad vrx 0 pad_esd", "xclkrx ck_pad ck_rx vrx 0 rx_clkrx",
+              "c_spine ck_rx 0 160f", "c_lanes ck_rx 0 80f",
+              "xref tap0 tap1 tap2 tap3 vref vrx 0 rx_ladder", "c_vref vref 0 12f"]
+    for name, bit in code_bits("tap", TAP, 4):
+        lines += sources.level(name, name, corner.vdd * bit, CODE_RESISTANCE)
+    lines += control("op", "let vref_v = v(vref)", 'echo "vref_v = $&vref_v"',
+                     f"dc vin 0 {corner.vdd} 1m",
+                     f"meas dc threshold when v(ck_rx)={corner.vdd / 2} cross=1",
+                     "alter vin dc = threshold", "let receiver_threshold_v = threshold", "print receiver_threshold_v",
+                     "noise v(ck_rx) vin dec 20 1e6 2e10",
+                     "setplot noise2", "let input_noise_v = inoise_total", 'echo "input_noise_v = $&input_noise_v"')
+    return "\n".join(lines) + "\n"

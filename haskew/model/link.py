@@ -1,0 +1,179 @@
+"""From one corner's parameters to its bathtubs, margin, link table and superposition eye."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from haskew import eye, link_table, prbs
+from haskew.model import statistics
+
+BER_TARGET = 1e-12
+PRE_UI = 1
+POST_UI = 6
+BIN_V = 1e-3
+# phases computed either side of the bit, wide enough for the jitter PDF's spread
+GUARD_UI = 0.3
+
+# the lane's pattern: PRBS7, neighbours rolled by 41 and 83 bits, 40 bits of lead-in, 254 compared
+LANE_LEAD_IN = 40
+LANE_COMPARED = 254
+LANE_WORDS = 40
+NEIGHBOUR_ROLLS = (41, 83)
+
+
+@dataclass(frozen=True)
+class Bathtub:
+    phase_s: np.ndarray
+    log10_error: np.ndarray
+
+
+def aperture_filter(step_v, aperture_s, step_s):
+    """s_ap(t) = mean of s over [t - t_ap / 2, t + t_ap / 2]: the slicer's aperture as a box."""
+    width = max(1, int(round(aperture_s / step_s)))
+    kernel = np.ones(width) / width
+    padded = np.concatenate([np.full(width, step_v[0]), step_v, np.full(width, step_v[-1])])
+    return np.convolve(padded, kernel, mode="same")[width:-width]
+
+
+def crosstalk_distribution(parameters, phase_index, zero_index):
+    """PDF of both neighbours' crosstalk at one phase: each neighbour's cursors convolved, then the two."""
+    ui = parameters.ui_samples
+    levels, pdf = np.array([0.0]), np.array([1.0])
+    for rise, fall in zip(parameters.crosstalk_rise_v, parameters.crosstalk_fall_v):
+        linear = 0.5 * (np.asarray(rise) - np.asarray(fall))
+        h_pulse = statistics.pulse_response(linear, ui)
+        values = []
+        for k in range(-PRE_UI, POST_UI + 1):
+            index = zero_index + phase_index - k * ui
+            if 0 <= index < h_pulse.size:
+                values.append(h_pulse[index])
+        cursor_levels, cursor_pdf = statistics.isi_pdf(values, BIN_V)
+        levels, pdf = rebin((levels[:, None] + cursor_levels[None, :]).ravel(), (pdf[:, None] * cursor_pdf[None, :]).ravel(),
+                            BIN_V)
+    return levels, pdf
+
+
+def rebin(levels, pdf, bin_v):
+    index = np.rint(levels / bin_v).astype(int)
+    low = index.min()
+    binned = np.bincount(index - low, weights=pdf)
+    keep = binned > 0
+    return (low + np.flatnonzero(keep)) * bin_v, binned[keep]
+
+
+def voltage_error(parameters, offset_v=0.0):
+    """P(error) against sampling phase before timing jitter, over phases of -GUARD .. 1 + GUARD UI."""
+    ui = parameters.ui_samples
+    zero_index = ui
+    rise = aperture_filter(parameters.step_rise_v, parameters.aperture_s, parameters.step_s)
+    fall = aperture_filter(parameters.step_fall_v, parameters.aperture_s, parameters.step_s)
+    guard = int(round(GUARD_UI * ui))
+    phases = np.arange(-guard, ui + guard)
+    threshold = parameters.vref_v + parameters.slicer_offset_v + offset_v
+    levels, bits = statistics.edge_levels(rise, fall, ui, phases, POST_UI, PRE_UI, parameters.low_v,
+                                          parameters.high_v - parameters.low_v, zero_index)
+    error = np.empty(phases.size)
+    for column, phase in enumerate(phases):
+        xt_levels, xt_pdf = crosstalk_distribution(parameters, phase, zero_index)
+        total = levels[:, column][:, None] + xt_levels[None, :]
+        error[column] = statistics.error_probability(total, bits, threshold, parameters.sigma_noise_v, xt_pdf)
+    return phases, error
+
+
+def bathtub(parameters):
+    """Error probability against sampling phase over one UI, with the timing jitter convolved."""
+    phases, error = voltage_error(parameters)
+    timing = statistics.jitter_pdf(parameters.sigma_rj_s, parameters.pj_pp_s, abs(parameters.residual_dcd_s),
+                                   parameters.step_s)
+    spread = statistics.jittered_error(error, timing)
+    inside = (phases >= 0) & (phases < parameters.ui_samples)
+    return Bathtub(phase_s=phases[inside] * parameters.step_s, log10_error=statistics.bathtub_log10(spread[inside]))
+
+
+def margin_ui(tub, parameters, ber_target=BER_TARGET):
+    return statistics.open_width(tub.log10_error, ber_target, parameters.step_s) / parameters.ui_s
+
+
+def worse_slicer(margin_rise_ui, margin_fall_ui):
+    """The smaller of the two slicers' margins, and which slicer it is."""
+    if margin_fall_ui < margin_rise_ui:
+        return margin_fall_ui, "fall"
+    return margin_rise_ui, "rise"
+
+
+def delay_table(parameters):
+    """delay_ps for every deskew code: measured codes as run, codes between them interpolated within a row."""
+    codes = np.arange(link_table.DESKEW_CODES)
+    return np.interp(codes, parameters.delay_codes, parameters.delay_s) * 1e12
+
+
+def duty_code_table(parameters):
+    """dcc_ps[dcc5..dcc0]: each size bit's weight, with the sign bit's own step and the weights mirrored."""
+    measured = dict(zip(parameters.duty_codes.tolist(), parameters.duty_by_code_s.tolist()))
+    base = measured[0]
+    weights = [measured[1 << bit] - base for bit in range(5)]
+    sign_step = measured[32] - base
+    table = []
+    for code in range(link_table.DUTY_CODES):
+        size, negative = code & 31, code >> 5
+        total = sum(weights[bit] for bit in range(5) if size >> bit & 1)
+        table.append((sign_step - total) if negative else total)
+    return np.array(table) * 1e12
+
+
+def build_link_table(parameters, tub_rise, tub_fall):
+    return link_table.LinkTable(
+        corner=parameters.corner,
+        data_delay_ps=parameters.data_delay_s * 1e12,
+        duty_ps=parameters.duty_s * 1e12,
+        drift_per_mv=parameters.drift_per_mv,
+        drift_per_k=parameters.drift_per_k,
+        delay_ps=delay_table(parameters) + parameters.sampling_s * 1e12,
+        dcc_ps=duty_code_table(parameters),
+        log10_error_rise=np.maximum(tub_rise.log10_error, link_table.FLOOR),
+        log10_error_fall=np.maximum(tub_fall.log10_error, link_table.FLOOR),
+    )
+
+
+# superposition eye for the lane comparison
+
+def lane_pattern():
+    sent = prbs.prbs7(LANE_WORDS * 8)
+    return sent, np.roll(prbs.prbs7(sent.size), NEIGHBOUR_ROLLS[0]), np.roll(prbs.prbs7(sent.size), NEIGHBOUR_ROLLS[1])
+
+
+def superpose(bits, rise_even, rise_odd, fall_even, fall_odd, zero_index, ui_samples, initial_v):
+    """v(t) = v_0 + sum over transitions of the rising or falling step of their launch phase."""
+    bits = np.asarray(bits, dtype=int)
+    length = bits.size * ui_samples + rise_even.size
+    wave = np.full(length, float(initial_v))
+    for k in range(1, bits.size):
+        change = bits[k] - bits[k - 1]
+        if change == 0:
+            continue
+        step = (rise_even if k % 2 == 0 else rise_odd) if change > 0 else (fall_even if k % 2 == 0 else fall_odd)
+        start = k * ui_samples - zero_index
+        segment = step if start >= 0 else step[-start:]
+        start = max(start, 0)
+        end = min(length, start + segment.size)
+        wave[start:end] += segment[:end - start]
+        wave[end:] += segment[end - start - 1]
+    return wave
+
+
+def model_eye(parameters):
+    """Model eye width at vref (UI) and height about vref (mV) on the lane's own pattern, without random noise."""
+    ui = parameters.ui_samples
+    zero_index = ui
+    sent, neighbour_a, neighbour_b = lane_pattern()
+    wave = superpose(sent, parameters.step_rise_even_v, parameters.step_rise_odd_v, parameters.step_fall_even_v,
+                     parameters.step_fall_odd_v, zero_index, ui, parameters.low_v if sent[0] == 0 else parameters.high_v)
+    for bits, rise, fall in zip((neighbour_a, neighbour_b), parameters.crosstalk_rise_v, parameters.crosstalk_fall_v):
+        rise, fall = np.asarray(rise), np.asarray(fall)
+        wave += superpose(bits, rise, rise, fall, fall, zero_index, ui, 0.0) - 0.0
+    time = np.arange(wave.size) * parameters.step_s
+    window = slice(LANE_LEAD_IN, LANE_LEAD_IN + LANE_COMPARED)
+    first = LANE_LEAD_IN * parameters.ui_s
+    keep = (time >= first) & (time <= first + LANE_COMPARED * parameters.ui_s)
+    figures = eye.eye_at_vref(time[keep], wave[keep], parameters.vref_v, parameters.ui_s, sent[window], first)
+    return figures.width_ui, figures.height_mv

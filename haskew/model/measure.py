@@ -1,0 +1,72 @@
+"""The block runs of one corner, gathered into its CornerParameters."""
+
+import numpy as np
+
+from haskew import spice
+from haskew.model import blocks
+from haskew.model.parameters import CornerParameters
+
+# Assumed, not measured. Periodic jitter is the plan's budget for supply-borne jitter on the
+# sampling clock, and voltage noise stands for the slicer's own input noise, which a .noise
+# run of a clocked comparator can't give.
+PJ_PP_S = 10e-12
+SIGMA_NOISE_V = 2e-3
+
+
+def run_blocks(corner):
+    """Run the four decks in the corner's folder and read them; any failed run raises SimulationError."""
+    folder = corner.folder
+    noise_log = spice.run(blocks.noise_deck(corner), folder, "noise")
+    slicer_log = spice.run(blocks.slicer_deck(corner), folder, "slicer")
+    data_log = spice.run(blocks.data_deck(corner), folder, "data")
+    clock_log = spice.run(blocks.clock_deck(corner), folder, "clock")
+    del slicer_log, data_log, clock_log
+    return read_blocks(corner, noise_log)
+
+
+def read_blocks(corner, noise_log):
+    folder = corner.folder
+    noise = spice.measures(noise_log)
+    for name in ("vref_v", "input_noise_v", "receiver_threshold_v"):
+        if name not in noise:
+            raise spice.SimulationError(f"the noise run printed no {name}")
+    slicer = blocks.slicer_figures(corner, spice.read_table(folder / "slicer.txt"))
+    data = blocks.data_responses(corner, spice.read_table(folder / "data.txt"), noise["vref_v"])
+    clock = blocks.clock_responses(corner, folder)
+    return gather(corner, noise, slicer, data, clock)
+
+
+def drift_coefficients(clock, corner):
+    """Fractional change of the clock path delay a kelvin and a millivolt, across each sweep's two ends."""
+    reference = clock["drift_reference_s"]
+    cold, hot = blocks.DRIFT_TEMPS
+    low, high = blocks.DRIFT_VDDS
+    per_k = (clock["drift"]["hot"] - clock["drift"]["cold"]) / ((hot - cold) * reference)
+    per_mv = (clock["drift"]["high"] - clock["drift"]["low"]) / ((high - low) * 1e3 * reference)
+    return float(per_k), float(per_mv)
+
+
+def gather(corner, noise, slicer, data, clock):
+    per_k, per_mv = drift_coefficients(clock, corner)
+    steps = data["steps"]
+    sigma_rj_s = noise["input_noise_v"] / clock["pad_slew_v_per_s"]
+    return CornerParameters(
+        corner=corner.name,
+        ui_s=blocks.UI_S,
+        step_rise_even_v=steps[("rise", "even")], step_rise_odd_v=steps[("rise", "odd")],
+        step_fall_even_v=steps[("fall", "even")], step_fall_odd_v=steps[("fall", "odd")],
+        crosstalk_rise_v=tuple(data["crosstalk"][(name, "rise")] for name in blocks.NEIGHBOUR_STEPS),
+        crosstalk_fall_v=tuple(data["crosstalk"][(name, "fall")] for name in blocks.NEIGHBOUR_STEPS),
+        low_v=data["low_v"], high_v=data["high_v"], vref_v=noise["vref_v"],
+        data_delay_s=data["data_delay_s"], data_dcd_ui=data["data_dcd_ui"], clock_dcd_ui=data["clock_dcd_ui"],
+        dj_pp_s=data["dj_pp_s"],
+        delay_codes=clock["codes"], delay_s=clock["delay_s"],
+        duty_s=float(clock["duty_s"][0]), duty_codes=clock["duty_codes"], duty_by_code_s=clock["duty_s"],
+        line_duty_s=clock["line_duty_s"], drift_per_k=per_k, drift_per_mv=per_mv,
+        slicer_offset_v=slicer["offset_v"], sampling_s=slicer["sampling_s"], aperture_s=slicer["aperture_s"],
+        sigma_rj_s=float(sigma_rj_s), pj_pp_s=PJ_PP_S, sigma_noise_v=SIGMA_NOISE_V,
+    )
+
+
+def insertion_at_code(parameters, code):
+    return float(np.interp(code, parameters.delay_codes, parameters.delay_s))

@@ -1,0 +1,138 @@
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from haskew import spice
+from haskew.model import blocks, measure
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    for name, value in dict(SIGNOFF_CORNER="tt", SIGNOFF_VDD=str(VDD), SIGNOFF_VDD_TX=str(VDD), SIGNOFF_TEMP="25",
+                            SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice").items():
+        monkeypatch.setenv(name, value)
+    return blocks.Corner()
+
+
+def box_slicer(offset_v, sampling_s, aperture_s, clock_delay_s=20e-12):
+    """A slicer that decides on the mean input over a box aperture, as a table the reader takes."""
+    points, end = blocks.slicer_input(VDD)
+    knot_t, knot_v = np.array(points).T
+    time = np.arange(0, end + blocks.PERIOD_S / 2, 0.5e-12)
+    inp = np.interp(time, knot_t, knot_v)
+    vref = np.full(time.size, VDD / 2)
+    cycles = int(round((end - blocks.SLICER_START_S) / blocks.PERIOD_S))
+    edges = blocks.SLICER_START_S + clock_delay_s + np.arange(cycles) * blocks.PERIOD_S
+    ck = np.zeros(time.size)
+    for edge in edges:
+        ck[(time >= edge) & (time < edge + blocks.UI_S)] = VDD
+    q = np.zeros(time.size)
+    for edge in edges:
+        window = (time >= edge + sampling_s - aperture_s / 2) & (time <= edge + sampling_s + aperture_s / 2)
+        decision = inp[window].mean() - VDD / 2 > offset_v
+        q[(time >= edge + 0.3e-9) & (time < edge + 1.3e-9)] = VDD * decision
+    return {"time": time, "v(inp)": inp, "v(vref)": vref, "v(ck)": ck, "v(q)": q}
+
+
+def test_slicer_reader_finds_a_known_slicer(corner):
+    figures = blocks.slicer_figures(corner, box_slicer(4e-3, 6e-12, 30e-12))
+    assert figures["offset_v"] == pytest.approx(4e-3, abs=1.2e-3)
+    assert figures["sampling_s"] == pytest.approx(6e-12, abs=3e-12)
+    # a 100 mV excursion overturns a 10 mV decision over about 0.82 of a box
+    assert figures["aperture_s"] == pytest.approx(0.82 * 30e-12, abs=5e-12)
+
+
+def test_slicer_reader_sign_of_offset_and_instant(corner):
+    figures = blocks.slicer_figures(corner, box_slicer(-6e-3, -10e-12, 10e-12))
+    assert figures["offset_v"] == pytest.approx(-6e-3, abs=1.2e-3)
+    assert figures["sampling_s"] == pytest.approx(-10e-12, abs=3e-12)
+
+
+def test_slicer_reader_refuses_a_stuck_output(corner):
+    table = box_slicer(4e-3, 6e-12, 30e-12)
+    table["v(q)"] = np.zeros(table["time"].size)
+    with pytest.raises(spice.SimulationError):
+        blocks.slicer_figures(corner, table)
+
+
+def test_slicer_reader_refuses_a_short_record(corner):
+    table = box_slicer(4e-3, 6e-12, 30e-12)
+    keep = table["time"] < blocks.SLICER_START_S + 70 * blocks.PERIOD_S
+    with pytest.raises(spice.SimulationError):
+        blocks.slicer_figures(corner, {name: values[keep] for name, values in table.items()})
+
+
+def clock_table(insertion_s, duty_s, codes):
+    """Pad clock and ck_s, ckb_s with a known insertion and duty in every window."""
+    time = np.arange(0, blocks.QUIET_S + len(codes) * blocks.WINDOW_S, 1e-12)
+    pad = np.where((time > blocks.QUIET_S) & (((time - blocks.QUIET_S) % blocks.PERIOD_S) < blocks.UI_S), VDD, 0.0)
+    ck_s = np.zeros(time.size)
+    ckb_s = np.zeros(time.size)
+    for index, _ in enumerate(codes):
+        start = blocks.QUIET_S + index * blocks.WINDOW_S
+        inside = (time >= start) & (time < start + blocks.WINDOW_S) & (time > blocks.QUIET_S + insertion_s[index])
+        phase = (time - blocks.QUIET_S - insertion_s[index]) % blocks.PERIOD_S
+        ck_s[inside & (phase < blocks.UI_S)] = VDD
+        phase_b = (time - blocks.QUIET_S - insertion_s[index] - blocks.UI_S - duty_s[index]) % blocks.PERIOD_S
+        ckb_s[inside & (phase_b < blocks.UI_S)] = VDD
+    return {"time": time, "v(ck_pad)": pad, "v(ck_d)": ck_s, "v(ck_s)": ck_s, "v(ckb_s)": ckb_s}
+
+
+def write_table(path, table):
+    names = list(table)
+    data = np.column_stack([table[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.6e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_clock_reader_recovers_delay_duty_and_drift(corner):
+    windows = blocks.clock_windows()
+    codes = [code for code, _ in windows]
+    # 5 ps a code from 700 ps, so the line crosses a UI more than once, and duty codes add 3 ps a unit
+    insertion = [700e-12 + 5e-12 * code for code in codes]
+    duty = [2e-12 + 3e-12 * dcc for _, dcc in windows]
+    write_table(corner.folder / "clock.txt", clock_table(insertion, duty, windows))
+    drift = {"cold": 0.95, "hot": 1.05, "low": 1.1, "high": 0.92}
+    for label, scale in drift.items():
+        write_table(corner.folder / f"drift_{label}.txt",
+                    clock_table([scale * insertion[0]] * 2, [duty[0]] * 2, windows[:2]))
+    clock = blocks.clock_responses(corner, corner.folder)
+    assert list(clock["codes"]) == sorted(set(codes))
+    assert clock["delay_s"] == pytest.approx(700e-12 + 5e-12 * clock["codes"], abs=1.5e-12)
+    assert clock["duty_s"] == pytest.approx(2e-12 + 3e-12 * np.array(blocks.DUTY_CODES), abs=1.5e-12)
+    per_k, per_mv = measure.drift_coefficients(clock, corner)
+    assert per_k == pytest.approx(0.1 / 125, rel=0.02)
+    assert per_mv == pytest.approx(-0.18 / 180, rel=0.02)
+
+
+def test_clock_reader_refuses_a_lost_clock(corner):
+    windows = blocks.clock_windows()
+    insertion = [700e-12 + 5e-12 * code for code, _ in windows]
+    table = clock_table(insertion, [0.0] * len(windows), windows)
+    table["v(ck_s)"][table["time"] > blocks.QUIET_S + 20 * blocks.WINDOW_S] = 0.0
+    write_table(corner.folder / "clock.txt", table)
+    with pytest.raises(spice.SimulationError):
+        blocks.clock_responses(corner, corner.folder)
+
+
+@pytest.mark.parametrize("case", ["model_clock_garbled.txt", "model_clock_short.txt"])
+def test_clock_reader_refuses_garbled_records(corner, case):
+    shutil.copy(CASES / case, corner.folder / "clock.txt")
+    with pytest.raises((spice.SimulationError, ValueError)):
+        blocks.clock_responses(corner, corner.folder)
+
+
+def test_missing_record_fails(corner):
+    with pytest.raises(spice.SimulationError):
+        measure.read_blocks(corner, "vref_v = 0.9\ninput_noise_v = 0.002\nreceiver_threshold_v = 0.9\n")
+
+
+def test_noise_log_without_its_figures_fails(corner):
+    with pytest.raises(spice.SimulationError):
+        measure.read_blocks(corner, "vref_v = 0.9\n")
