@@ -134,3 +134,21 @@ Trimmed eye record
 
 One-bit slip between paths
    A one-bit slip on one slicer path gives the same stream as the other interleave order, so it can't be seen. The path test uses a two-bit slip.
+
+Model
+-----
+
+A serialiser too costly for a step run
+   The first data run carried the whole ``tx_ser`` in both the data lane and the forwarded clock lane, and cost 150 CPU seconds at ss for 87 ns, most of the model bench's budget. Its dividers and word flops do nothing that a step response needs. The run now drives the serialiser's retiming latches from bench sources and ties the clock lane's latches to 1 and 0 as the real serialiser does, and costs 11 CPU seconds. The reference ladder moved to the operating-point run for the same reason.
+
+Neighbour responses cut at the victim's arrival
+   The first cut of each neighbour's crosstalk step started at the victim's arrival, about 1.5 UI after the neighbour's own source edge, so the rising window held the start of the falling step. Superposed over the lane's pattern these drifted by some 20 mV a bit and the model eye closed. Each neighbour's window now starts one UI before its own source edge.
+
+Aperture sweeps on one edge
+   The first slicer run stepped from 100 mV below vref to 10 mV above it, then from 100 mV above to 10 mV below. Both sweeps find the aperture's early edge, so their difference was no aperture. The second sweep now steps from 10 mV below to 100 mV above, which finds the late edge.
+
+Offset larger than the overdrive
+   At ff the slicer's own offset is about 9 mV, so a 10 mV step about vref never won and the sweep found no change of decision. The ramp now runs first in a short run of its own, and the sweeps are centred on the offset it finds.
+
+A swallowed clock edge after a jump of code
+   Stepping the deskew code from 0 straight up to 136 moves the clock by more than a UI and swallows an edge, which left the next window with one ck_s edge. The code that follows the jump now gets a second window, and only the second is read.

@@ -20,9 +20,9 @@ def corner(tmp_path, monkeypatch):
     return blocks.Corner()
 
 
-def box_slicer(offset_v, sampling_s, aperture_s, clock_delay_s=20e-12):
+def box_slicer(offset_v, sampling_s, aperture_s, sweep_centre_v=None, clock_delay_s=20e-12):
     """A slicer that decides on the mean input over a box aperture, as a table the reader takes."""
-    points, end = blocks.slicer_input(VDD)
+    points, end = blocks.slicer_input(VDD, offset_v if sweep_centre_v is None else sweep_centre_v)
     knot_t, knot_v = np.array(points).T
     time = np.arange(0, end + blocks.PERIOD_S / 2, 0.5e-12)
     inp = np.interp(time, knot_t, knot_v)
@@ -40,32 +40,43 @@ def box_slicer(offset_v, sampling_s, aperture_s, clock_delay_s=20e-12):
     return {"time": time, "v(inp)": inp, "v(vref)": vref, "v(ck)": ck, "v(q)": q}
 
 
+def figures(corner, table):
+    return dict(offset_v=blocks.slicer_offset(corner, table), **blocks.slicer_aperture(corner, table))
+
+
 def test_slicer_reader_finds_a_known_slicer(corner):
-    figures = blocks.slicer_figures(corner, box_slicer(4e-3, 6e-12, 30e-12))
-    assert figures["offset_v"] == pytest.approx(4e-3, abs=1.2e-3)
-    assert figures["sampling_s"] == pytest.approx(6e-12, abs=3e-12)
-    # a 100 mV excursion overturns a 10 mV decision over about 0.82 of a box
-    assert figures["aperture_s"] == pytest.approx(0.82 * 30e-12, abs=5e-12)
+    found = figures(corner, box_slicer(4e-3, 6e-12, 30e-12))
+    assert found["offset_v"] == pytest.approx(4e-3, abs=1.2e-3)
+    assert found["sampling_s"] == pytest.approx(6e-12, abs=3e-12)
+    # A 100 mV excursion overturns a 10 mV decision over 0.82 of a box, widened here by the
+    # input's own 20 ps edge.
+    assert 0.8 * 30e-12 < found["aperture_s"] < 1.2 * 30e-12
 
 
 def test_slicer_reader_sign_of_offset_and_instant(corner):
-    figures = blocks.slicer_figures(corner, box_slicer(-6e-3, -10e-12, 10e-12))
-    assert figures["offset_v"] == pytest.approx(-6e-3, abs=1.2e-3)
-    assert figures["sampling_s"] == pytest.approx(-10e-12, abs=3e-12)
+    found = figures(corner, box_slicer(-6e-3, -10e-12, 10e-12))
+    assert found["offset_v"] == pytest.approx(-6e-3, abs=1.2e-3)
+    assert found["sampling_s"] == pytest.approx(-10e-12, abs=3e-12)
+
+
+def test_sweeps_off_centre_are_refused(corner):
+    # sweeps that ignore a 15 mV offset never see their 10 mV step win
+    with pytest.raises(spice.SimulationError):
+        blocks.slicer_aperture(corner, box_slicer(15e-3, 0.0, 20e-12, sweep_centre_v=0.0))
 
 
 def test_slicer_reader_refuses_a_stuck_output(corner):
     table = box_slicer(4e-3, 6e-12, 30e-12)
     table["v(q)"] = np.zeros(table["time"].size)
     with pytest.raises(spice.SimulationError):
-        blocks.slicer_figures(corner, table)
+        figures(corner, table)
 
 
 def test_slicer_reader_refuses_a_short_record(corner):
     table = box_slicer(4e-3, 6e-12, 30e-12)
     keep = table["time"] < blocks.SLICER_START_S + 70 * blocks.PERIOD_S
     with pytest.raises(spice.SimulationError):
-        blocks.slicer_figures(corner, {name: values[keep] for name, values in table.items()})
+        figures(corner, {name: values[keep] for name, values in table.items()})
 
 
 def clock_table(insertion_s, duty_s, codes):

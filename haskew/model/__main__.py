@@ -11,14 +11,13 @@ from haskew.model import blocks, link, measure
 TABLE_NAME = "link_table.txt"
 
 
-def plot_bathtub(path, rise, fall, parameters, margin):
+def plot_bathtub(path, tub, parameters, margin):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(4.2, 3.0), dpi=100)
-    for tub, label in ((rise, "rising slicer"), (fall, "falling slicer")):
-        axes.plot(tub.phase_s / parameters.ui_s, tub.log10_error, label=label, linewidth=1)
+    axes.plot(tub.phase_s / parameters.ui_s, tub.log10_error, label="each slicer", linewidth=1)
     axes.axhline(-12, color="tab:red", linewidth=0.6)
     axes.set_ylim(-30, 0)
     axes.set_xlim(0, 1)
@@ -39,16 +38,17 @@ def main():
     # is in duty_ps, so the two bathtubs are the same curve.
     rise = link.bathtub(parameters)
     fall = rise
-    margin, worse = link.worse_slicer(link.margin_ui(rise, parameters), link.margin_ui(fall, parameters))
+    margin, _ = link.worse_slicer(link.margin_ui(rise, parameters), link.margin_ui(fall, parameters))
     table = link.build_link_table(parameters, rise, fall)
     link_table.write(table, corner.folder / TABLE_NAME, "python3 -m haskew.model")
     width_ui, height_mv = link.model_eye(parameters)
-    plot_bathtub(corner.folder / "bathtub.png", rise, fall, parameters, margin)
+    plot_bathtub(corner.folder / "bathtub.png", rise, parameters, margin)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     figures = {
         "margin_ui": margin,
+        "ber_target": link.BER_TARGET,
         "sigma_rj_ps": parameters.sigma_rj_s * 1e12,
         "pj_pp_ps": parameters.pj_pp_s * 1e12,
         "dj_pp_ps": parameters.dj_pp_s * 1e12,

@@ -399,18 +399,21 @@ def clock_responses(corner, folder):
 
 # slicer
 
-def slicer_input(vdd):
-    """Corner points of the slicer input: the offset ramp, then the two step sweeps against the clock.
+def slicer_input(vdd, offset_v=0.0, sweeps=True):
+    """Corner points of the slicer input: the offset ramp, then two step sweeps against the clock.
 
-    The first sweep steps from 100 mV below vref to 10 mV above it, the second from 10 mV below to
-    100 mV above, each a little later every cycle. A decision is 1 while the step comes early enough,
-    so the first sweep finds the aperture's early edge and the second its late edge.
+    The sweeps are centred on vref plus the slicer's own offset. The first steps from 100 mV below
+    that centre to 10 mV above it, the second from 10 mV below to 100 mV above, each a little later
+    every cycle. A decision is 1 while the step comes early enough, so the first sweep finds the
+    aperture's early edge and the second its late edge.
     """
     mid = vdd / 2
     points = [(0.0, mid - RAMP_SPAN_V / 2), (SLICER_START_S - 0.5 * PERIOD_S, mid - RAMP_SPAN_V / 2),
               (SLICER_START_S + (RAMP_CYCLES - 0.5) * PERIOD_S, mid + RAMP_SPAN_V / 2)]
     cycle_index = RAMP_CYCLES
-    for low, high in ((mid - SWEEP_BIG_V, mid + SWEEP_SMALL_V), (mid - SWEEP_SMALL_V, mid + SWEEP_BIG_V)):
+    centre = mid + offset_v
+    levels = ((centre - SWEEP_BIG_V, centre + SWEEP_SMALL_V), (centre - SWEEP_SMALL_V, centre + SWEEP_BIG_V))
+    for low, high in levels if sweeps else ():
         for cycle in range(SWEEP_CYCLES):
             clock = SLICER_START_S + cycle_index * PERIOD_S
             step = clock + SWEEP_START_S + cycle * SWEEP_STEP_S
@@ -420,10 +423,10 @@ def slicer_input(vdd):
     return points, SLICER_START_S + cycle_index * PERIOD_S
 
 
-def slicer_deck(corner):
+def slicer_deck(corner, name, offset_v=0.0, sweeps=True):
     """One slicer with a deserialiser flop on each output, its clock through the clock buffer's output resistance."""
     vdd = corner.vdd
-    points, end = slicer_input(vdd)
+    points, end = slicer_input(vdd, offset_v, sweeps)
     stop = end + PERIOD_S / 2
     body = " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
     lines = corner.preamble("Haskew model: slicer offset and aperture")
@@ -437,28 +440,36 @@ def slicer_deck(corner):
               "xloadq q ckload qload vdd_rx 0 rx_des_dff", "xloadqb qb ckload qbload vdd_rx 0 rx_des_dff",
               "cwq q 0 8f", "cwqb qb 0 8f"]
     lines += [".option klu bypass=1"]
-    lines += control("save v(inp) v(vref) v(ck) v(q)", f"tran 5p {stop:.4e}", "wrdata slicer.txt v(inp) v(vref) v(ck) v(q)")
+    lines += control("save v(inp) v(vref) v(ck) v(q)", f"tran 5p {stop:.4e}", f"wrdata {name}.txt v(inp) v(vref) v(ck) v(q)")
     return "\n".join(lines) + "\n"
 
 
-def slicer_figures(corner, table):
-    """Offset from the ramp, and from the two step sweeps the sampling instant after the clock's
-    mid-rail crossing and the aperture, the window in which a 100 mV excursion overturns a 10 mV decision."""
+def slicer_decisions(corner, table, cycles):
     time = table["time"]
     level = corner.vdd / 2
     clock = spice.crossings(time, table["v(ck)"], level, +1)
     clock = clock[clock > SLICER_START_S - PERIOD_S / 2]
-    if clock.size < RAMP_CYCLES + 2 * SWEEP_CYCLES:
-        raise spice.SimulationError(f"the slicer run shows {clock.size} clock edges")
-    decisions = np.interp(clock + 0.9 * PERIOD_S, time, table["v(q)"]) > level
+    if clock.size < cycles:
+        raise spice.SimulationError(f"the slicer run shows {clock.size} clock edges, not {cycles}")
+    return clock, np.interp(clock + 0.9 * PERIOD_S, time, table["v(q)"]) > level
 
+
+def slicer_offset(corner, table):
+    """Input less vref at the ramp's one change of decision from 0 to 1."""
+    time = table["time"]
+    clock, decisions = slicer_decisions(corner, table, RAMP_CYCLES)
     ramp = decisions[:RAMP_CYCLES]
     flips = np.flatnonzero(ramp[1:] != ramp[:-1])
     if flips.size != 1 or ramp[0] or not ramp[-1]:
         raise spice.SimulationError("the slicer's decisions over the offset ramp do not turn from 0 to 1 once")
     at = clock[flips[0]:flips[0] + 2]
-    offset_v = float(np.mean(np.interp(at, time, table["v(inp)"]) - np.interp(at, time, table["v(vref)"])))
+    return float(np.mean(np.interp(at, time, table["v(inp)"]) - np.interp(at, time, table["v(vref)"])))
 
+
+def slicer_aperture(corner, table):
+    """The sampling instant after the clock's mid-rail crossing, and the aperture: the window in
+    which a 100 mV excursion overturns a 10 mV decision."""
+    clock, decisions = slicer_decisions(corner, table, RAMP_CYCLES + 2 * SWEEP_CYCLES)
     flip_times = []
     for sweep in (0, 1):
         chosen = decisions[RAMP_CYCLES + sweep * SWEEP_CYCLES:RAMP_CYCLES + (sweep + 1) * SWEEP_CYCLES]
@@ -468,11 +479,10 @@ def slicer_figures(corner, table):
         cycle = RAMP_CYCLES + sweep * SWEEP_CYCLES + change[0]
         step = SLICER_START_S + cycle * PERIOD_S + SWEEP_START_S + (change[0] + 0.5) * SWEEP_STEP_S
         flip_times.append(step - clock[cycle])
-    sampling_s = float(np.mean(flip_times))
     aperture_s = float(flip_times[1] - flip_times[0])
     if aperture_s < 0:
         raise spice.SimulationError("the slicer's aperture comes out negative")
-    return dict(offset_v=offset_v, sampling_s=sampling_s, aperture_s=aperture_s)
+    return dict(sampling_s=float(np.mean(flip_times)), aperture_s=aperture_s)
 
 
 # clock receiver noise

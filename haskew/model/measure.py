@@ -17,10 +17,12 @@ def run_blocks(corner):
     """Run the four decks in the corner's folder and read them; any failed run raises SimulationError."""
     folder = corner.folder
     noise_log = spice.run(blocks.noise_deck(corner), folder, "noise")
-    slicer_log = spice.run(blocks.slicer_deck(corner), folder, "slicer")
-    data_log = spice.run(blocks.data_deck(corner), folder, "data")
-    clock_log = spice.run(blocks.clock_deck(corner), folder, "clock")
-    del slicer_log, data_log, clock_log
+    # the sweeps centre on the slicer's own offset, so the ramp runs first and alone
+    spice.run(blocks.slicer_deck(corner, "slicer_ramp", sweeps=False), folder, "slicer_ramp")
+    offset_v = blocks.slicer_offset(corner, spice.read_table(folder / "slicer_ramp.txt"))
+    spice.run(blocks.slicer_deck(corner, "slicer", offset_v), folder, "slicer")
+    spice.run(blocks.data_deck(corner), folder, "data")
+    spice.run(blocks.clock_deck(corner), folder, "clock")
     return read_blocks(corner, noise_log)
 
 
@@ -30,7 +32,8 @@ def read_blocks(corner, noise_log):
     for name in ("vref_v", "input_noise_v", "receiver_threshold_v"):
         if name not in noise:
             raise spice.SimulationError(f"the noise run printed no {name}")
-    slicer = blocks.slicer_figures(corner, spice.read_table(folder / "slicer.txt"))
+    slicer = blocks.slicer_aperture(corner, spice.read_table(folder / "slicer.txt"))
+    slicer["offset_v"] = blocks.slicer_offset(corner, spice.read_table(folder / "slicer.txt"))
     data = blocks.data_responses(corner, spice.read_table(folder / "data.txt"), noise["vref_v"])
     clock = blocks.clock_responses(corner, folder)
     return gather(corner, noise, slicer, data, clock)
