@@ -24,8 +24,8 @@ The bench ``model`` (``python3 -m haskew.model``) runs five short decks through 
      - one ``rx_slicer`` with a deserialiser flop on each output
      - offset from a 1 mV-a-cycle ramp, then the sampling instant and aperture from two sweeps of a step against the clock, centred on that offset
    * - ``noise``
-     - ``rx_ladder`` at tap 8, and ``rx_clkrx`` biased at its own threshold (no KLU)
-     - vref, and the receiver's input-referred noise integrated from 1 MHz to 20 GHz
+     - ``rx_ladder`` at tap 8, and each stage of the clock path alone (``rx_clkrx``, the line's head and tail inverters, a full and an empty row) with its input at its own threshold and its next stage as load (no KLU)
+     - vref, and each stage's noise integrated from 1 MHz to 20 GHz
 
 The steps of the serialiser ahead of its retiming latches are left out, because their dividers cost most of a run and their outputs are static for a whole half period at the mux. The data run holds both slicers in reset as a load, because a clocked slicer's kickback is not part of a step response.
 
@@ -46,7 +46,7 @@ The two slicers are one cell with one offset at a corner, and the falling slicer
    * - Term
      - Source
    * - random jitter ``sigma_rj_ps``
-     - the clock receiver's input noise over the pad clock's slope at its threshold; the deskew line and clock buffer are not in it
+     - the stages of the clock path added in quadrature, each stage's noise over its slope in the clock run at deskew code 128 (the receiver's noise referred to the pad over the pad's slope, every inverter of the line its output noise over its output slope); the clock buffer is not in it, because its DC transfer snaps through mid-rail and leaves no operating point for a .noise run
    * - periodic jitter ``pj_pp_ps``
      - assumed, 10 ps peak-to-peak, the plan's budget for supply-borne jitter
    * - duty distortion ``residual_dcd_ps``

@@ -92,7 +92,10 @@ def clock_table(insertion_s, duty_s, codes):
         ck_s[inside & (phase < blocks.UI_S)] = VDD
         phase_b = (time - blocks.QUIET_S - insertion_s[index] - blocks.UI_S - duty_s[index]) % blocks.PERIOD_S
         ckb_s[inside & (phase_b < blocks.UI_S)] = VDD
-    return {"time": time, "v(ck_pad)": pad, "v(ck_d)": ck_s, "v(ck_s)": ck_s, "v(ckb_s)": ckb_s}
+    table = {"time": time, "v(ck_pad)": pad, "v(ck_d)": ck_s, "v(ck_s)": ck_s, "v(ckb_s)": ckb_s}
+    for node in ["ck_rx", "xdsk.head"] + [f"xdsk.row{row}" for row in range(16)]:
+        table[f"v({node})"] = ck_s
+    return table
 
 
 def write_table(path, table):
@@ -139,11 +142,45 @@ def test_clock_reader_refuses_garbled_records(corner, case):
         blocks.clock_responses(corner, corner.folder)
 
 
+def noise_log(**changes):
+    values = {"vref_v": 0.9}
+    for stage in blocks.NOISE_STAGES:
+        values[f"input_{stage}_v"] = 1e-3
+        values[f"output_{stage}_v"] = 2e-3
+    values.update(changes)
+    return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+
 def test_missing_record_fails(corner):
     with pytest.raises(spice.SimulationError):
-        measure.read_blocks(corner, "vref_v = 0.9\ninput_noise_v = 0.002\nreceiver_threshold_v = 0.9\n")
+        measure.read_blocks(corner, noise_log())
 
 
 def test_noise_log_without_its_figures_fails(corner):
     with pytest.raises(spice.SimulationError):
         measure.read_blocks(corner, "vref_v = 0.9\n")
+    with pytest.raises(spice.SimulationError):
+        measure.read_blocks(corner, noise_log().replace("output_tail_v", "output_tail"))
+
+
+def test_stage_jitter_adds_in_quadrature():
+    noise = spice.measures(noise_log(input_receiver_v=3e-3, output_full_v=4e-3, output_empty_v=0.0, output_head_v=0.0,
+                                     output_tail_v=0.0))
+    slopes = {"ck_pad": 1e10, "xdsk.head": 1e10, "ck_d": 1e10}
+    slopes.update({f"xdsk.row{row}": 2e10 for row in range(16)})
+    # 0.3 ps from the receiver, and 0.2 ps from each of the eight full rows
+    expected = np.sqrt(0.3e-12 ** 2 + 8 * 0.2e-12 ** 2)
+    assert blocks.stage_jitter(noise, slopes) == pytest.approx(expected, rel=1e-6)
+    # a slower edge at the pad gives more jitter, not less
+    slopes["ck_pad"] = 0.5e10
+    assert blocks.stage_jitter(noise, slopes) > expected * 1.2
+
+
+def test_slopes_at_crossings_of_a_known_ramp():
+    time = np.arange(0, 4e-9, 1e-12)
+    # a triangle wave of 1 ns period swinging 0 to 1.8 V: 3.6 V/ns on both edges
+    volts = 1.8 * (1 - np.abs(((time / 1e-9) % 1) * 2 - 1))
+    found = blocks.slopes_at_crossings(time, {"v(node)": volts}, ["node"], 0.9, 0.5e-9, 3.5e-9)
+    assert found["node"] == pytest.approx(3.6e9, rel=1e-3)
+    with pytest.raises(spice.SimulationError):
+        blocks.slopes_at_crossings(time, {"v(node)": np.zeros(time.size)}, ["node"], 0.9, 0.5e-9, 3.5e-9)

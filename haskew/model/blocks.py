@@ -279,7 +279,8 @@ def clock_deck(corner):
     stop = QUIET_S + len(windows) * WINDOW_S
     first = QUIET_S + 2 * WINDOW_S
     probes = "v(ck_pad) v(ck_d) v(ck_s) v(ckb_s)"
-    commands = [f"save {probes}", f"tran 20p {stop:.4e}", f"wrdata clock.txt {probes}"]
+    inner = "v(ck_rx) v(xdsk.head) " + " ".join(f"v(xdsk.row{row})" for row in range(16))
+    commands = [f"save {probes} {inner}", f"tran 20p {stop:.4e}", f"wrdata clock.txt {probes} {inner}"]
     # drift ends: the first two windows alone, with the supply or the temperature moved
     for label, (temp, vdd) in drift_conditions(corner).items():
         if (temp, vdd) == (corner.temp, corner.vdd):
@@ -373,13 +374,11 @@ def clock_responses(corner, folder):
         delays[code] = last
     codes = np.array(sorted(delays))
 
-    # pad slew at its crossing, for the receiver's jitter
-    pad = table["v(ck_pad)"]
-    rising = spice.crossings(time, pad, pad_level, +1)
-    if rising.size < 6:
-        raise spice.SimulationError("too few clock edges at the pad")
-    slopes = (np.interp(rising[2:6] + 1e-12, time, pad) - np.interp(rising[2:6] - 1e-12, time, pad)) / 2e-12
-    pad_slew = float(np.mean(slopes))
+    # each stage's input slope at code 128, for its jitter
+    begin, end = QUIET_S + WINDOW_S + SETTLE_S, QUIET_S + 2 * WINDOW_S
+    slopes = slopes_at_crossings(time, table, ["ck_pad"], pad_level, begin, end)
+    inner = ["ck_rx", "ck_d", "xdsk.head"] + [f"xdsk.row{row}" for row in range(16)]
+    slopes.update(slopes_at_crossings(time, table, inner, level, begin, end))
 
     drift = {}
     for label, (temp, vdd) in drift_conditions(corner).items():
@@ -393,7 +392,7 @@ def clock_responses(corner, folder):
         drift[label] = whole + (phase - whole + UI_S / 2) % UI_S - UI_S / 2
     return dict(codes=codes, delay_s=np.array([delays[c] for c in codes]),
                 duty_codes=np.array(DUTY_CODES), duty_s=np.array(duties[1:1 + count]),
-                line_duty_s=np.array([duty_of[c] for c in codes]), pad_slew_v_per_s=pad_slew, drift=drift,
+                line_duty_s=np.array([duty_of[c] for c in codes]), slopes=slopes, drift=drift,
                 drift_reference_s=start)
 
 
@@ -487,19 +486,70 @@ def slicer_aperture(corner, table):
 
 # clock receiver noise
 
+# Each stage of the clock path alone, its input at its own threshold and its output loaded by the
+# stage after it, because a chain biased as a whole has no stage but the first at its threshold.
+# The rows are taken as at deskew code 128: rows 0 to 7 full, 8 to 15 empty. The clock buffer is
+# left out: its DC transfer snaps through mid-rail, so it has no operating point to linearise.
+NOISE_STAGES = {
+    "receiver": ["xpad in_receiver pad_receiver vrx 0 pad_esd", "xs_receiver pad_receiver out_receiver vrx 0 rx_clkrx",
+                 "c_receiver out_receiver 0 235f", "xl_receiver out_receiver load_receiver vrx 0 rx_dsk_inv"],
+    "head": ["xs_head in_head out_head vrx 0 rx_dsk_inv", "c_head out_head 0 2f",
+             "xl_head out_head 0 0 vrx vrx vrx vrx load_head vrx 0 rx_dsk_row"],
+    "full": ["xs_full in_full 0 0 vrx vrx vrx vrx out_full vrx 0 rx_dsk_row", "c_full out_full 0 6f",
+             "xl_full out_full 0 0 vrx vrx vrx vrx load_full vrx 0 rx_dsk_row"],
+    "empty": ["xs_empty in_empty vrx vrx vrx vrx vrx vrx out_empty vrx 0 rx_dsk_row", "c_empty out_empty 0 6f",
+              "xl_empty out_empty vrx vrx vrx vrx vrx vrx load_empty vrx 0 rx_dsk_row"],
+    "tail": ["xs_tail in_tail out_tail vrx 0 rx_dsk_inv", "c_tail out_tail 0 11f",
+             "xl_tail out_tail 0 0 0 0 0 0 load_tail load_tail_b vrx 0 rx_clkbuf"],
+}
+# Each one-inverter stage's output noise is divided by its output slope. The receiver is two
+# inverters, whose output noise holds the first one's amplified by the second, so its noise is
+# referred to the pad and divided by the pad's slope.
+NOISE_SLOPES = {"receiver": ("input", "ck_pad"), "head": ("output", "xdsk.head"), "tail": ("output", "ck_d")}
+
+
 def noise_deck(corner):
-    """The reference ladder at its default tap, and the clock receiver biased at its own threshold with its input noise."""
-    lines = corner.preamble("Haskew model: reference tap and clock receiver noise")
-    lines += ["vrx vrx 0 dc {vdd}", "vin in_src 0 dc {vdd/2} ac 1", f"rin in_src in {CLOCK_RESISTANCE}",
-              "xpad in ck_pad vrx 0 pad_esd", "xclkrx ck_pad ck_rx vrx 0 rx_clkrx",
-              "c_spine ck_rx 0 160f", "c_lanes ck_rx 0 80f",
+    """The reference ladder at its default tap, and each clock path stage's input noise at its threshold."""
+    lines = corner.preamble("Haskew model: reference tap and clock path stage noise")
+    lines += ["vrx vrx 0 dc {vdd}", "vmid mid 0 dc {vdd/2}",
               "xref tap0 tap1 tap2 tap3 vref vrx 0 rx_ladder", "c_vref vref 0 12f"]
     for name, bit in code_bits("tap", TAP, 4):
         lines += sources.level(name, name, corner.vdd * bit, CODE_RESISTANCE)
-    lines += control("op", "let vref_v = v(vref)", 'echo "vref_v = $&vref_v"',
-                     f"dc vin 0 {corner.vdd} 1m",
-                     f"meas dc threshold when v(ck_rx)={corner.vdd / 2} cross=1",
-                     "alter vin dc = threshold", "let receiver_threshold_v = threshold", "print receiver_threshold_v",
-                     "noise v(ck_rx) vin dec 20 1e6 2e10",
-                     "setplot noise2", "let input_noise_v = inoise_total", 'echo "input_noise_v = $&input_noise_v"')
+    commands = ["op", "let vref_v = v(vref)", 'echo "vref_v = $&vref_v"']
+    for stage, devices in NOISE_STAGES.items():
+        lines += [f"vin_{stage} in_{stage} 0 dc {{vdd/2}} ac 1", *devices]
+        commands += [f"dc vin_{stage} 0 {corner.vdd} 2m",
+                     f"meas dc threshold_{stage} when v(out_{stage})={corner.vdd / 2} cross=1",
+                     f"alter vin_{stage} dc = threshold_{stage}"]
+    for stage in NOISE_STAGES:
+        # the integrated plot is the current one after each noise analysis
+        commands += [f"noise v(out_{stage}) vin_{stage} dec 20 1e6 2e10",
+                     f"let input_{stage}_v = inoise_total", f'echo "input_{stage}_v = $&input_{stage}_v"',
+                     f"let output_{stage}_v = onoise_total", f'echo "output_{stage}_v = $&output_{stage}_v"']
+    lines += control(*commands)
     return "\n".join(lines) + "\n"
+
+
+def stage_jitter(noise, slopes):
+    """sigma_t^2 = sum over stages of (noise at threshold / slope)^2, rows by their state at code 128."""
+    total = 0.0
+    for stage, (side, node) in NOISE_SLOPES.items():
+        total += (noise[f"{side}_{stage}_v"] / slopes[node]) ** 2
+    for row in range(16):
+        stage = "full" if row < DRIFT_CODE // 16 else "empty"
+        total += (noise[f"output_{stage}_v"] / slopes[f"xdsk.row{row}"]) ** 2
+    return float(np.sqrt(total))
+
+
+def slopes_at_crossings(time_s, table, nodes, level, begin_s, end_s):
+    """Mean absolute slope of each node at its mid-rail crossings within the window, in V/s."""
+    found = {}
+    for node in nodes:
+        volts = table[f"v({node})"]
+        crossing = spice.crossings(time_s, volts, level)
+        crossing = crossing[(crossing > begin_s) & (crossing < end_s)]
+        if crossing.size == 0:
+            raise spice.SimulationError(f"{node} never crosses mid-rail in the clock run's first window")
+        rate = (np.interp(crossing + 2e-12, time_s, volts) - np.interp(crossing - 2e-12, time_s, volts)) / 4e-12
+        found[node] = float(np.mean(np.abs(rate)))
+    return found

@@ -29,7 +29,7 @@ def run_blocks(corner):
 def read_blocks(corner, noise_log):
     folder = corner.folder
     noise = spice.measures(noise_log)
-    for name in ("vref_v", "input_noise_v", "receiver_threshold_v"):
+    for name in ["vref_v"] + [f"{side}_{stage}_v" for stage in blocks.NOISE_STAGES for side in ("input", "output")]:
         if name not in noise:
             raise spice.SimulationError(f"the noise run printed no {name}")
     slicer = blocks.slicer_aperture(corner, spice.read_table(folder / "slicer.txt"))
@@ -52,7 +52,7 @@ def drift_coefficients(clock, corner):
 def gather(corner, noise, slicer, data, clock):
     per_k, per_mv = drift_coefficients(clock, corner)
     steps = data["steps"]
-    sigma_rj_s = noise["input_noise_v"] / clock["pad_slew_v_per_s"]
+    sigma_rj_s = blocks.stage_jitter(noise, clock["slopes"])
     return CornerParameters(
         corner=corner.name,
         ui_s=blocks.UI_S,
