@@ -126,3 +126,13 @@ def test_model_eye_with_crosstalk_loses_height():
     width, height = link.model_eye(with_neighbours)
     assert height < 1000 - 20
     assert height > 1000 - 4 * 50
+
+
+def test_model_eye_takes_the_lanes_own_pattern():
+    bits = np.tile([0, 1, 1, 0, 0, 0, 1, 0], 20)
+    quiet = np.zeros(bits.size, dtype=int)
+    width, height = link.model_eye(parameters(), (bits, quiet, quiet), lead_in=8, compared=120)
+    assert width == pytest.approx(1.0, abs=0.005)
+    assert height == pytest.approx(1000, abs=1)
+    with pytest.raises(ValueError):
+        link.model_eye(parameters(), (bits[:12], quiet[:12], quiet[:12]), lead_in=8, compared=120)

@@ -161,19 +161,23 @@ def superpose(bits, rise_even, rise_odd, fall_even, fall_odd, zero_index, ui_sam
     return wave
 
 
-def model_eye(parameters):
-    """Model eye width at vref (UI) and height about vref (mV) on the lane's own pattern, without random noise."""
+def model_eye(parameters, pattern=None, lead_in=LANE_LEAD_IN, compared=LANE_COMPARED):
+    """Model eye width at vref (UI) and height about vref (mV) on the lane's pattern, without random noise.
+
+    pattern is (sent, neighbour_a, neighbour_b) as the lane bench sends them, by default its PRBS7
+    with neighbours rolled by 41 and 83 bits.
+    """
     ui = parameters.ui_samples
     zero_index = ui
-    sent, neighbour_a, neighbour_b = lane_pattern()
+    sent, neighbour_a, neighbour_b = lane_pattern() if pattern is None else pattern
     wave = superpose(sent, parameters.step_rise_even_v, parameters.step_rise_odd_v, parameters.step_fall_even_v,
                      parameters.step_fall_odd_v, zero_index, ui, parameters.low_v if sent[0] == 0 else parameters.high_v)
     for bits, rise, fall in zip((neighbour_a, neighbour_b), parameters.crosstalk_rise_v, parameters.crosstalk_fall_v):
         rise, fall = np.asarray(rise), np.asarray(fall)
         wave += superpose(bits, rise, rise, fall, fall, zero_index, ui, 0.0) - 0.0
     time = np.arange(wave.size) * parameters.step_s
-    window = slice(LANE_LEAD_IN, LANE_LEAD_IN + LANE_COMPARED)
-    first = LANE_LEAD_IN * parameters.ui_s
-    keep = (time >= first) & (time <= first + LANE_COMPARED * parameters.ui_s)
+    window = slice(lead_in, lead_in + compared)
+    first = lead_in * parameters.ui_s
+    keep = (time >= first) & (time <= first + compared * parameters.ui_s)
     figures = eye.eye_at_vref(time[keep], wave[keep], parameters.vref_v, parameters.ui_s, sent[window], first)
     return figures.width_ui, figures.height_mv
