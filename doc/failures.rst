@@ -152,3 +152,6 @@ Offset larger than the overdrive
 
 A swallowed clock edge after a jump of code
    Stepping the deskew code from 0 straight up to 136 moves the clock by more than a UI and swallows an edge, which left the next window with one ck_s edge. The code that follows the jump now gets a second window, and only the second is read.
+
+A clock path biased as a whole for its noise
+   A .noise run of the whole clock path with its input at the receiver's threshold leaves every stage after the first railed, so their noise never shows. Each stage now runs alone with its input at its own threshold and its next stage as load. The clock buffer still has no such point, because its DC transfer snaps through mid-rail, and it is left out of the random jitter.

@@ -117,3 +117,8 @@ def test_error_probability_of_two_levels():
     assert up == pytest.approx(0.5 * (statistics.q_function(1.6) + statistics.q_function(2.4)))
     # a level on the wrong side is mostly wrong
     assert statistics.error_probability(np.array([[0.2]]), np.array([1]), 0.5, 0.1)[0] > 0.99
+
+
+@pytest.mark.parametrize("curve", [[-13, -13, -5, -13, -13, -13, -5], [-13, -13, -13, -5, -13, -13, -5]])
+def test_open_width_takes_the_wider_run_in_either_order(curve):
+    assert statistics.open_width(np.array(curve, dtype=float), 1e-12, 2.0) == 6.0
