@@ -35,12 +35,13 @@ ISOLATED = ((8, +1), (16, -1))
 BEFORE_UI = 1
 AFTER_UI = 7
 
-# clock path run: one window a code, duty codes at the first deskew code
+# clock path run: one window a code, duty codes at the first deskew code. At sf a change of the
+# row code takes about 1.9 ns through the thermometer decoder, so only the window's last 2.2 ns are read.
 DRIFT_CODE = 128
 DUTY_CODES = (0, 1, 2, 4, 8, 16, 32)
 DESKEW_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 136, 144, 160, 176, 192, 208, 224, 240, 248, 255)
-WINDOW_S = 4e-9
-SETTLE_S = 1.5e-9
+WINDOW_S = 4.5e-9
+SETTLE_S = 2.3e-9
 QUIET_S = 2e-9
 DRIFT_TEMPS = (-20.0, 105.0)
 DRIFT_VDDS = (1.71, 1.89)
@@ -315,7 +316,7 @@ def window_duty(time_s, ck_s_v, ckb_s_v, level, begin_s, end_s):
     rise = rise[(rise > begin_s) & (rise < end_s)]
     if rise.size < 2:
         raise spice.SimulationError(f"ck_s rises {rise.size} times between {begin_s * 1e9:.1f} and {end_s * 1e9:.1f} ns")
-    rise_b = rise_b[(rise_b > rise[0]) & (rise_b < rise[-1] + PERIOD_S)]
+    rise_b = rise_b[(rise_b > rise[0]) & (rise_b < min(rise[-1] + PERIOD_S, end_s))]
     return duty.sampling_duty(rise, rise_b, UI_S) * UI_S
 
 
@@ -338,8 +339,9 @@ def clock_responses(corner, folder):
     windows = clock_windows()
     phases, duties = [], []
     for index, _ in enumerate(windows):
+        # the next code starts at the window's end, so its last 100 ps are left out too
         begin = QUIET_S + index * WINDOW_S + SETTLE_S
-        end = QUIET_S + (index + 1) * WINDOW_S
+        end = QUIET_S + (index + 1) * WINDOW_S - 0.1e-9
         if index + 1 < len(windows) and windows[index + 1] == windows[index]:
             phases.append(None)
             duties.append(None)
