@@ -349,7 +349,7 @@ def clock_responses(corner, folder):
         try:
             phases.append(insertion(time, table["v(ck_pad)"], table["v(ck_s)"], pad_level, level, begin, end))
             duties.append(window_duty(time, table["v(ck_s)"], table["v(ckb_s)"], level, begin, end))
-        except ValueError as error:
+        except (ValueError, spice.SimulationError) as error:
             deskew, dcc = windows[index]
             raise spice.SimulationError(f"clock path at deskew code {deskew}, duty code {dcc}: {error}") from None
 
@@ -520,7 +520,12 @@ def noise_deck(corner):
     commands = ["op", "let vref_v = v(vref)", 'echo "vref_v = $&vref_v"']
     for stage, devices in NOISE_STAGES.items():
         lines += [f"vin_{stage} in_{stage} 0 dc {{vdd/2}} ac 1", *devices]
-        commands += [f"dc vin_{stage} 0 {corner.vdd} 2m",
+        # A coarse sweep, then a fine one about its crossing: under sign-off's HSPICE compatibility
+        # mode each DC point costs ten times more, and a fine sweep of the whole rail took minutes.
+        commands += [f"dc vin_{stage} {0.3 * corner.vdd:.4f} {0.7 * corner.vdd:.4f} 10m",
+                     f"meas dc coarse_{stage} when v(out_{stage})={corner.vdd / 2} cross=1",
+                     f"let low_{stage} = coarse_{stage} - 0.008", f"let high_{stage} = coarse_{stage} + 0.008",
+                     f"dc vin_{stage} $&low_{stage} $&high_{stage} 0.25m",
                      f"meas dc threshold_{stage} when v(out_{stage})={corner.vdd / 2} cross=1",
                      f"alter vin_{stage} dc = threshold_{stage}"]
     for stage in NOISE_STAGES:

@@ -58,7 +58,10 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 | deskew_step | at most 12 ps | 7.74 ps at tt; no edge at ss above code 191 | `signoff sim ... deskew --corner tt`, 47.5 CPU min | open |
 | deskew_monotonic | smallest step at least 0 | 3.32 ps at tt | the same | open |
 | deskew_range | at least 500 ps | 1321 ps at tt | the same | open |
-| model rows, centre_drift, logic and flow rows | | not built | | open |
+| margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | see `doc/model.rst` (model estimate) | model bench, `signoff sim ... model` | printed, gates nothing; ss stops |
+| model_eye_width, model_eye_height | within 20% of transistors | model eye printed by the model bench, not yet compared by the lane bench | model bench | open |
+| centre_drift | at most 0.05 UI | the logic's drift runner is not joined to the model bench | | open |
+| logic and flow rows | | not built | | open |
 
 ## Running it
 
@@ -84,6 +87,10 @@ The bench also prints the eye at the slicer input (width at vref, height about v
 The typical lane run simulates 320 bits (40 of lead-in, 254 compared and the flush) and took 2573 CPU seconds with its clock-path probe, about 8 CPU seconds a bit, eight times the plan's estimate. Its eye at the slicer input is `doc/eye_tt.png`, made by the lane bench at tt.
 
 ![eye at tt](doc/eye_tt.png)
+
+## The model bench
+
+`python3 -m haskew.model` serves as the command bench `model`. At each corner it runs short decks of the blocks (the data path to the slicer input with the forwarded clock lane beside it, the clock path stepping its codes, the slicer, and the noise of each clock path stage), builds the statistical eye from the measured rising and falling step responses, crosstalk, jitter and noise, and prints the timing margin at an estimated 1e-12 error rate with the jitter it assumed. It writes the corner's link table for the logic bench into its run folder and gives the model eye that the lane bench will compare with the transistor eye. `doc/model.rst` describes the model and holds its figures by corner.
 
 ## Channel and pads
 
