@@ -155,3 +155,6 @@ A swallowed clock edge after a jump of code
 
 A clock path biased as a whole for its noise
    A .noise run of the whole clock path with its input at the receiver's threshold leaves every stage after the first railed, so their noise never shows. Each stage now runs alone with its input at its own threshold and its next stage as load. The clock buffer still has no such point, because its DC transfer snaps through mid-rail, and it is left out of the random jitter.
+
+Threshold sweeps under sign-off's compatibility mode
+   Sign-off starts ngspice with the HSPICE compatibility mode, under which each DC point of the noise run cost about ten times what it costs in a plain run. A 2 mV sweep over the whole rail for each stage took 73 CPU seconds at ss and over 11 CPU minutes at ff, where it was stopped. Each stage's threshold is now found by a 10 mV sweep over the middle of the rail and a 0.25 mV sweep over 16 mV about its crossing, which took 12 CPU seconds at ss in the same mode.
