@@ -136,3 +136,13 @@ def test_model_eye_takes_the_lanes_own_pattern():
     assert height == pytest.approx(1000, abs=1)
     with pytest.raises(ValueError):
         link.model_eye(parameters(), (bits[:12], quiet[:12], quiet[:12]), lead_in=8, compared=120)
+
+
+def test_crosstalk_of_two_known_neighbours():
+    # each neighbour couples +0.1 V for exactly the UI after its edge, so its pulse is +0.1 then -0.1
+    coupled = np.zeros(RECORD)
+    coupled[SAMPLES:2 * SAMPLES] = 0.1
+    known = parameters(crosstalk_rise_v=(coupled, coupled), crosstalk_fall_v=(-coupled, -coupled))
+    levels, pdf = link.crosstalk_distribution(known, 250, SAMPLES)
+    found = {round(float(level), 3): weight for level, weight in zip(levels, pdf)}
+    assert found == pytest.approx({-0.2: 1 / 16, -0.1: 4 / 16, 0.0: 6 / 16, 0.1: 4 / 16, 0.2: 1 / 16})

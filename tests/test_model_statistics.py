@@ -61,11 +61,6 @@ def test_dual_dirac_edge():
     assert statistics.open_width(statistics.bathtub_log10(spread), 1e-12, 1.0) == UI - 20
 
 
-def test_dual_dirac_margin():
-    assert statistics.dual_dirac_margin(350e-12, 2.2e-12, 30e-12, 1e-12) == pytest.approx(350e-12 - 30e-12 - 14.07 * 2.2e-12,
-                                                                                              rel=1e-3)
-
-
 def test_sinusoid_pdf_peaks_at_its_ends():
     pdf = statistics.sinusoid_pdf(10.0, 1.0)
     assert pdf.sum() == pytest.approx(1)

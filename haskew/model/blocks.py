@@ -9,7 +9,6 @@ from haskew import duty, sources, spice
 
 UI_S = 500e-12
 PERIOD_S = 2 * UI_S
-WORD_S = 8 * UI_S
 EDGE_S = 60e-12
 STEP_S = 1e-12
 CODE_RESISTANCE = 1000

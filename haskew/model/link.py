@@ -42,11 +42,8 @@ def crosstalk_distribution(parameters, phase_index, zero_index):
     for rise, fall in zip(parameters.crosstalk_rise_v, parameters.crosstalk_fall_v):
         linear = 0.5 * (np.asarray(rise) - np.asarray(fall))
         h_pulse = statistics.pulse_response(linear, ui)
-        values = []
-        for k in range(-PRE_UI, POST_UI + 1):
-            index = zero_index + phase_index - k * ui
-            if 0 <= index < h_pulse.size:
-                values.append(h_pulse[index])
+        values, main = statistics.cursors(h_pulse, ui, zero_index + phase_index)
+        values = values[max(0, main - PRE_UI):main + POST_UI + 1]
         cursor_levels, cursor_pdf = statistics.isi_pdf(values, BIN_V)
         levels, pdf = rebin((levels[:, None] + cursor_levels[None, :]).ravel(), (pdf[:, None] * cursor_pdf[None, :]).ravel(),
                             BIN_V)

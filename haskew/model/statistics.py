@@ -142,8 +142,3 @@ def open_width(log10_error, ber_target, step):
         run = run + 1 if value else 0
         best = max(best, run)
     return best * step
-
-
-def dual_dirac_margin(eye_s, sigma_rj_s, dj_s, ber_target):
-    """Timing margin = eye - DJ - 2 Q^-1(BER) sigma_RJ."""
-    return eye_s - dj_s - 2 * q_inverse(ber_target) * sigma_rj_s
