@@ -69,7 +69,7 @@ The model eye for the lane
 Results
 -------
 
-All figures are from the schematic. The model's figures are estimates from the model built on that corner's block runs, made by ``signoff sim signoff/haskew.toml model --corner CORNER``.
+All figures are from the schematic. The model's figures are estimates from the model built on that corner's block runs, each printed by ``signoff sim signoff/haskew.toml model --corner CORNER``. The drift coefficients are fractions of the clock path delay at code 128, per kelvin and per millivolt of the receiving die's supply. CPU seconds include ngspice and the model. They were measured on a machine shared with other runs and vary with its load.
 
 .. list-table::
    :header-rows: 1
@@ -77,15 +77,115 @@ All figures are from the schematic. The model's figures are estimates from the m
    * - Figure
      - tt
      - ff
+     - sf
+     - fs
    * - margin at 1e-12 (UI)
-     -
-     -
+     - 0.930
+     - 0.906
+     - 0.912
+     - 0.884
+   * - random jitter, sigma (ps)
+     - 0.66
+     - 0.38
+     - 0.71
+     - 0.62
+   * - periodic jitter, assumed (ps pp)
+     - 10.0
+     - 10.0
+     - 10.0
+     - 10.0
+   * - duty distortion not in the forwarded clock (ps pp)
+     - 9.57
+     - 16.2
+     - 14.6
+     - 10.8
+   * - deterministic jitter of the data edges (ps pp)
+     - 23.1
+     - 26.9
+     - 17.7
+     - 51.7
+   * - voltage noise, assumed (mV)
+     - 2.00
+     - 2.00
+     - 2.00
+     - 2.00
+   * - slicer offset (mV)
+     - 3.96
+     - 7.96
+     - 4.07
+     - 3.75
+   * - slicer aperture (ps)
+     - 52.0
+     - 40.0
+     - 52.0
+     - 52.0
+   * - sampling instant after the clock crossing (ps)
+     - 18.6
+     - 4.45
+     - 18.6
+     - 18.5
+   * - model eye width (UI)
+     - 0.976
+     - 0.955
+     - 0.955
+     - 0.927
+   * - model eye height (mV)
+     - 1501.7
+     - 1674.1
+     - 1422.1
+     - 1216.8
+   * - clock path delay at code 0 (ps)
+     - 1637.7
+     - 1290.2
+     - 1793.1
+     - 1606.1
+   * - deskew range (ps)
+     - 1340.8
+     - 792.7
+     - 1537.3
+     - 1213.1
+   * - data delay from the forwarded clock (ps)
+     - 13.3
+     - 9.07
+     - 11.1
+     - 19.1
+   * - duty error at code 0 (ps)
+     - 23.6
+     - 13.5
+     - 87.7
+     - -31.0
+   * - duty corrector span (ps)
+     - 270.4
+     - 224.3
+     - 296.8
+     - 252.7
+   * - drift per kelvin
+     - 0.0057 %
+     - 0.0272 %
+     - -0.0301 %
+     - 0.0306 %
+   * - drift per millivolt
+     - -0.0846 %
+     - -0.0905 %
+     - -0.0871 %
+     - -0.0774 %
+   * - CPU seconds
+     - 161
+     - 254
+     - 163
+     - 150
 
-``doc/bathtub_tt.png`` is the bathtub that the model bench drew at tt.
+At ss the bench stops in the clock run. The deskew line passes no clock at code 176 and above (the window from 98.8 to 100.9 ns holds no ck_s edge), so there is no delay table and no model at ss.
+
+Some of these figures say something about the design itself. The clock path hardly moves with temperature (0.006 %/K at tt, -0.03 %/K at sf) because the line's loads are MIM capacitors, while the plan estimated 0.16 %/K. It moves by 0.077 to 0.091 % a millivolt of supply, close to the plan's 0.12 %. The duty error of the sampling clock at duty code 0 is 88 ps at sf and -31 ps at fs, which the corrector's span covers.
+
+For a rough comparison, the first transistor lane at tt measured an eye of 0.91 UI and 1605 mV, against 0.976 UI and 1502 mV from the model here. That lane ran an older state of the design, and the lane bench does not make this comparison yet.
+
+``doc/bathtub_tt.png`` is the bathtub that the model bench drew in its tt run above.
 
 .. image:: bathtub_tt.png
 
 Open items
 ----------
 
-At ss the deskew line loses the clock at high codes, so the clock run finds no edge there and the bench stops. The drift runner of the logic bench is not joined to the model bench yet, so ``centre_error_ui`` is not printed. The lane bench does not yet call ``model_eye``.
+At ss the deskew line loses the clock from code 176 up, so the bench stops there. The drift runner of the logic bench is not joined to the model bench yet, so ``centre_error_ui`` is not printed. The lane bench does not yet call ``model_eye``.

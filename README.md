@@ -58,7 +58,7 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 | deskew_step | at most 12 ps | 7.74 ps at tt; no edge at ss above code 191 | `signoff sim ... deskew --corner tt`, 47.5 CPU min | open |
 | deskew_monotonic | smallest step at least 0 | 3.32 ps at tt | the same | open |
 | deskew_range | at least 500 ps | 1321 ps at tt | the same | open |
-| margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | see `doc/model.rst` (model estimate) | model bench, `signoff sim ... model` | printed, gates nothing; ss stops |
+| margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.884 UI worst (fs) over tt, ff, sf and fs, a model estimate with 0.4 to 0.7 ps of random and 10 ps of assumed periodic jitter | `signoff sim ... model`, each corner | printed, gates nothing; ss stops at the deskew line |
 | model_eye_width, model_eye_height | within 20% of transistors | model eye printed by the model bench, not yet compared by the lane bench | model bench | open |
 | centre_drift | at most 0.05 UI | the logic's drift runner is not joined to the model bench | | open |
 | logic and flow rows | | not built | | open |
