@@ -184,3 +184,64 @@ def test_slopes_at_crossings_of_a_known_ramp():
     assert found["node"] == pytest.approx(3.6e9, rel=1e-3)
     with pytest.raises(spice.SimulationError):
         blocks.slopes_at_crossings(time, {"v(node)": np.zeros(time.size)}, ["node"], 0.9, 0.5e-9, 3.5e-9)
+
+
+def data_table(arrival_s, clock_offset_s, even_shift_s=0.0, rise_lag_s=0.0, ramp_s=80e-12):
+    """The data run's slicer input as clean ramps at known times, with the forwarded clock at the pad."""
+    bits = blocks.data_bits()
+    time = np.arange(0, blocks.launch_time(bits.size), 1e-12)
+    rx_in = np.full(time.size, 0.0)
+    for slot in range(1, bits.size):
+        change = int(bits[slot]) - int(bits[slot - 1])
+        if change == 0:
+            continue
+        centre = blocks.launch_time(slot) + arrival_s + (even_shift_s if slot % 2 == 0 else 0.0)
+        centre += rise_lag_s if change > 0 else 0.0
+        rx_in += change * VDD * np.clip((time - centre) / ramp_s + 0.5, 0, 1)
+    # the forwarded clock crosses mid-rail at every launch, clock_offset_s before the data
+    phase = (time - blocks.launch_time(0) - arrival_s + clock_offset_s) % blocks.PERIOD_S
+    ck_pad = np.where(phase < blocks.UI_S, VDD, 0.0)
+    return {"time": time, "v(rx_in)": rx_in, "v(ck_pad)": ck_pad}
+
+
+def test_data_reader_finds_arrival_and_data_delay(corner):
+    found = blocks.data_responses(corner, data_table(700e-12, 20e-12), VDD / 2)
+    assert found["arrival_s"] == pytest.approx(700e-12, abs=1e-12)
+    assert found["data_delay_s"] == pytest.approx(20e-12, abs=1.5e-12)
+    assert found["high_v"] - found["low_v"] == pytest.approx(VDD, abs=1e-3)
+    assert abs(found["data_dcd_ui"]) < 0.002
+    # every step is a clean ramp through mid-swing at the bit start, one UI into its record
+    rise = found["steps"][("rise", "even")]
+    assert rise[blocks.BEFORE_UI * 500] == pytest.approx(VDD / 2, abs=0.03)
+    assert found["steps"][("fall", "odd")][-1] == pytest.approx(-VDD, abs=1e-3)
+    assert np.allclose(found["crosstalk"][("agg_a", "rise")], 0)
+
+
+def test_data_reader_sign_of_clock_duty_distortion(corner):
+    # even boundaries 20 ps late make the even bits short, which reads as 0.04 UI with the odd phase long
+    found = blocks.data_responses(corner, data_table(700e-12, 0.0, even_shift_s=20e-12), VDD / 2)
+    assert found["data_dcd_ui"] == pytest.approx(-0.04, abs=0.004)
+    assert found["dj_pp_s"] < 3e-12
+
+
+def test_data_reader_keeps_rise_and_fall_apart(corner):
+    # rising edges 30 ps late: data-based distortion, which is deterministic jitter and no clock duty
+    found = blocks.data_responses(corner, data_table(700e-12, 0.0, rise_lag_s=30e-12), VDD / 2)
+    assert abs(found["data_dcd_ui"]) < 0.004
+    assert found["dj_pp_s"] == pytest.approx(30e-12, abs=3e-12)
+    rise, fall = found["steps"][("rise", "even")], found["steps"][("fall", "even")]
+    assert np.argmin(np.abs(rise - VDD / 2)) - np.argmin(np.abs(fall + VDD / 2)) == pytest.approx(30, abs=2)
+
+
+def test_data_reader_refuses_a_dead_line(corner):
+    table = data_table(700e-12, 0.0)
+    table["v(rx_in)"] = 0.1 * table["v(rx_in)"]
+    with pytest.raises(spice.SimulationError):
+        blocks.data_responses(corner, table, VDD / 2)
+
+
+def test_data_reader_refuses_a_missing_clock(corner):
+    table = data_table(700e-12, 0.0)
+    table["v(ck_pad)"] = np.zeros(table["time"].size)
+    with pytest.raises(spice.SimulationError):
+        blocks.data_responses(corner, table, VDD / 2)
