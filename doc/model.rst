@@ -18,7 +18,7 @@ The bench ``model`` (``python3 -m haskew.model``) runs five short decks through 
      - the serialiser's retiming latches, ``tx_mux2``, ``tx_drv`` with six segments, pads and ``channel3`` to the slicer input, loaded by both slicers; beside it the forwarded clock lane to ``rx_clkrx`` with its spine load
      - rising and falling step responses for each launch phase, both neighbours' crosstalk steps, low and high levels, data delay from the forwarded clock edge at the receive pad, clock-based duty distortion of the data (time-interval estimator) and of the forwarded clock, deterministic jitter
    * - ``clock``
-     - clock pad, ``rx_clkrx`` with its spine, ``rx_deskew``, ``rx_clkbuf`` and both slicer clocks, one 4 ns window a code
+     - clock pad, ``rx_clkrx`` with its spine, ``rx_deskew``, ``rx_clkbuf`` and both slicer clocks, one 4.5 ns window a code of which the last 2.2 ns are read
      - delay at 20 deskew codes (every row boundary, code 255, and codes 8, 136 and 248), duty at deskew code 128 for duty code 0, each size bit and the sign bit, and the delay at code 128 at -20 and 105 C and at 1.71 and 1.89 V
    * - ``slicer_ramp``, ``slicer``
      - one ``rx_slicer`` with a deserialiser flop on each output
@@ -48,7 +48,7 @@ The two slicers are one cell with one offset at a corner, and the falling slicer
    * - random jitter ``sigma_rj_ps``
      - the stages of the clock path added in quadrature, each stage's noise over its slope in the clock run at deskew code 128 (the receiver's noise referred to the pad over the pad's slope, every inverter of the line its output noise over its output slope); the clock buffer is not in it, because its DC transfer snaps through mid-rail and leaves no operating point for a .noise run
    * - periodic jitter ``pj_pp_ps``
-     - assumed, 10 ps peak-to-peak, the plan's budget for supply-borne jitter
+     - assumed, 10 ps peak-to-peak, the figure budgeted for supply-borne jitter on the sampling clock
    * - duty distortion ``residual_dcd_ps``
      - data less forwarded clock, both from the data run
    * - voltage noise ``sigma_noise_mv``
@@ -64,7 +64,7 @@ The bench writes ``link_table.txt`` (see ``haskew/link_table.py``) in its run fo
 The model eye for the lane
 --------------------------
 
-``haskew.model.link.model_eye`` gives the eye width at vref (UI) and the height about vref (mV, twice the smaller distance from vref to the inner eye edges) that the lane bench compares with its transistor eye. It superposes the measured rising and falling steps of each launch phase over the pattern that the lane sends (PRBS7 with neighbours carrying PRBS7 rolled by 41 and 83 bits, 40 bits of lead-in and 254 compared), adds both neighbours' crosstalk the same way, and measures it with ``haskew.eye``. It carries deterministic jitter and duty distortion and no random noise, because an ngspice transient has none.
+``haskew.model.link.model_eye`` gives the eye width at vref (UI) and the height about vref (mV, twice the smaller distance from vref to the inner eye edges) for the lane bench to compare with its transistor eye. It superposes the measured rising and falling steps of each launch phase over the pattern that the lane sends (PRBS7 with neighbours carrying PRBS7 rolled by 41 and 83 bits, 40 bits of lead-in and 254 compared), adds both neighbours' crosstalk the same way, and measures it with ``haskew.eye``. It carries deterministic jitter and duty distortion and no random noise, because an ngspice transient has none.
 
 Results
 -------
@@ -177,7 +177,7 @@ All figures are from the schematic. The model's figures are estimates from the m
 
 At ss the bench stops in the clock run. The deskew line passes no clock at code 176 and above (the window from 98.8 to 100.9 ns holds no ck_s edge), so there is no delay table and no model at ss.
 
-Some of these figures say something about the design itself. The clock path hardly moves with temperature (0.006 %/K at tt, -0.03 %/K at sf) because the line's loads are MIM capacitors, while the plan estimated 0.16 %/K. It moves by 0.077 to 0.091 % a millivolt of supply, close to the plan's 0.12 %. The duty error of the sampling clock at duty code 0 is 88 ps at sf and -31 ps at fs, which the corrector's span covers.
+Some of these figures say something about the design itself. The clock path hardly moves with temperature (0.006 %/K at tt, -0.03 %/K at sf), because the line's loads are MIM capacitors. It moves by 0.077 to 0.091 % a millivolt of the receiving die's supply, so supply is the drift that the re-centring has to follow. The duty error of the sampling clock at duty code 0 is 88 ps at sf and -31 ps at fs, which the corrector's span covers.
 
 For a rough comparison, the first transistor lane at tt measured an eye of 0.91 UI and 1605 mV, against 0.976 UI and 1502 mV from the model here. That lane ran an older state of the design, and the lane bench does not make this comparison yet.
 

@@ -6,7 +6,7 @@ from haskew import spice
 from haskew.model import blocks
 from haskew.model.parameters import CornerParameters
 
-# Assumed, not measured. Periodic jitter is the plan's budget for supply-borne jitter on the
+# Assumed, not measured. Periodic jitter is the figure budgeted for supply-borne jitter on the
 # sampling clock, and voltage noise stands for the slicer's own input noise, which a .noise
 # run of a clocked comparator can't give.
 PJ_PP_S = 10e-12
