@@ -158,3 +158,6 @@ A clock path biased as a whole for its noise
 
 Threshold sweeps under sign-off's compatibility mode
    Sign-off starts ngspice with the HSPICE compatibility mode, under which each DC point of the noise run cost about ten times what it costs in a plain run. A 2 mV sweep over the whole rail for each stage took 73 CPU seconds at ss and over 11 CPU minutes at ff, where it was stopped. Each stage's threshold is now found by a 10 mV sweep over the middle of the rail and a 0.25 mV sweep over 16 mV about its crossing, which took 12 CPU seconds at ss in the same mode.
+
+Crosstalk cursors taken the wrong way round
+   The first crosstalk sum took each neighbour's cursors from one bit sent after the cursor and six sent later still, where it should have taken one after and six before, so coupling that arrives two UI or more after a neighbour's edge was left out. At tt the margin moved from 0.930 to 0.928 UI when it was mended. The cursors now come from the same cursor function as the tests use, and a test places the coupling two UI late.

@@ -146,3 +146,13 @@ def test_crosstalk_of_two_known_neighbours():
     levels, pdf = link.crosstalk_distribution(known, 250, SAMPLES)
     found = {round(float(level), 3): weight for level, weight in zip(levels, pdf)}
     assert found == pytest.approx({-0.2: 1 / 16, -0.1: 4 / 16, 0.0: 6 / 16, 0.1: 4 / 16, 0.2: 1 / 16})
+
+
+def test_crosstalk_reaches_bits_sent_before_the_cursor():
+    # coupling that arrives two UI after the neighbour's edge comes from the bits two and three before
+    late = np.zeros(RECORD)
+    late[3 * SAMPLES:4 * SAMPLES] = 0.1
+    known = parameters(crosstalk_rise_v=(late, np.zeros(RECORD)), crosstalk_fall_v=(-late, np.zeros(RECORD)))
+    levels, pdf = link.crosstalk_distribution(known, 250, SAMPLES)
+    found = {round(float(level), 3): weight for level, weight in zip(levels, pdf)}
+    assert found == pytest.approx({-0.1: 0.25, 0.0: 0.5, 0.1: 0.25})
