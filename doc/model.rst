@@ -80,7 +80,7 @@ All figures are from the schematic. The model's figures are estimates from the m
      - sf
      - fs
    * - margin at 1e-12 (UI)
-     - 0.930
+     - 0.928
      - 0.906
      - 0.912
      - 0.884
@@ -170,16 +170,16 @@ All figures are from the schematic. The model's figures are estimates from the m
      - -0.0871 %
      - -0.0774 %
    * - CPU seconds
-     - 161
+     - 167
      - 254
-     - 163
-     - 150
+     - 156
+     - 152
 
 At ss the bench stops in the clock run. The deskew line passes no clock at code 176 and above (the window from 98.8 to 100.9 ns holds no ck_s edge), so there is no delay table and no model at ss.
 
 Some of these figures say something about the design itself. The clock path hardly moves with temperature (0.006 %/K at tt, -0.03 %/K at sf), because the line's loads are MIM capacitors. It moves by 0.077 to 0.091 % a millivolt of the receiving die's supply, so supply is the drift that the re-centring has to follow. The duty error of the sampling clock at duty code 0 is 88 ps at sf and -31 ps at fs, which the corrector's span covers.
 
-For a rough comparison, the first transistor lane at tt measured an eye of 0.91 UI and 1605 mV, against 0.976 UI and 1502 mV from the model here. That lane ran an older state of the design, and the lane bench does not make this comparison yet.
+For a rough comparison, the first transistor lane at tt measured an eye of 0.91 UI and 1605 mV, against 0.976 UI and 1502 mV from the model at tt here. That lane ran an older state of the design, and the lane bench does not make this comparison yet.
 
 ``doc/bathtub_tt.png`` is the bathtub that the model bench drew in its tt run above.
 
