@@ -160,3 +160,30 @@ Constructs Icarus rejects
 
 Drift runner over its CPU budget (open)
    Four sweeps of one corner, 500 and 144 windows of 1200 words with 16 lanes, took 95 CPU seconds with the Verilator build, against about 60 in the plan. Leaving the unused half of each die out of the testbench cut a run by a third, and building the model code at -O1 instead of Verilator's -Os ran 18% faster at no cost in build time. With periods of 1100 words the call took 77 CPU seconds in one run and 62 in the last, about 39 of them in the build. Not mended further.
+
+Model
+-----
+
+A serialiser too costly for a step run
+   The first data run carried the whole ``tx_ser`` in both the data lane and the forwarded clock lane, and cost 150 CPU seconds at ss for 87 ns, most of the model bench's budget. Its dividers and word flops do nothing that a step response needs. The run now drives the serialiser's retiming latches from bench sources and ties the clock lane's latches to 1 and 0 as the real serialiser does, and costs 11 CPU seconds. The reference ladder moved to the operating-point run for the same reason.
+
+Neighbour responses cut at the victim's arrival
+   The first cut of each neighbour's crosstalk step started at the victim's arrival, about 1.5 UI after the neighbour's own source edge, so the rising window held the start of the falling step. Superposed over the lane's pattern these drifted by some 20 mV a bit and the model eye closed. Each neighbour's window now starts one UI before its own source edge.
+
+Aperture sweeps on one edge
+   The first slicer run stepped from 100 mV below vref to 10 mV above it, then from 100 mV above to 10 mV below. Both sweeps find the aperture's early edge, so their difference was no aperture. The second sweep now steps from 10 mV below to 100 mV above, which finds the late edge.
+
+Offset larger than the overdrive
+   At ff the slicer's own offset is about 9 mV, so a 10 mV step about vref never won and the sweep found no change of decision. The ramp now runs first in a short run of its own, and the sweeps are centred on the offset it finds.
+
+A swallowed clock edge after a jump of code
+   Stepping the deskew code from 0 straight up to 136 moves the clock by more than a UI and swallows an edge, which left the next window with one ck_s edge. The code that follows the jump now gets a second window, and only the second is read.
+
+A clock path biased as a whole for its noise
+   A .noise run of the whole clock path with its input at the receiver's threshold leaves every stage after the first railed, so their noise never shows. Each stage now runs alone with its input at its own threshold and its next stage as load. The clock buffer still has no such point, because its DC transfer snaps through mid-rail, and it is left out of the random jitter.
+
+Threshold sweeps under sign-off's compatibility mode
+   Sign-off starts ngspice with the HSPICE compatibility mode, under which each DC point of the noise run cost about ten times what it costs in a plain run. A 2 mV sweep over the whole rail for each stage took 73 CPU seconds at ss and over 11 CPU minutes at ff, where it was stopped. Each stage's threshold is now found by a 10 mV sweep over the middle of the rail and a 0.25 mV sweep over 16 mV about its crossing, which took 12 CPU seconds at ss in the same mode.
+
+Crosstalk cursors taken the wrong way round
+   The first crosstalk sum took each neighbour's cursors from one bit sent after the cursor and six sent later still, where it should have taken one after and six before, so coupling that arrives two UI or more after a neighbour's edge was left out. At tt the margin moved from 0.930 to 0.928 UI when it was mended. The cursors now come from the same cursor function as the tests use, and a test places the coupling two UI late.

@@ -1,0 +1,191 @@
+Statistical model
+=================
+
+The model predicts how often each slicer of a lane errs at every sampling phase, so that the logic can train on it and so that we can estimate the timing margin at error rates no transient reaches. It is a Python package, ``haskew.model``, built like a statistical eye from pulse responses. Every parameter it uses at a corner comes from ngspice runs of the blocks at that same corner, made by the model bench itself. Only the periodic jitter and the slicer's voltage noise are assumed, and the bench prints both.
+
+What it takes from transistors
+------------------------------
+
+The bench ``model`` (``python3 -m haskew.model``) runs five short decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and fills one ``CornerParameters`` from them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Parameters
+   * - ``data``
+     - the serialiser's retiming latches, ``tx_mux2``, ``tx_drv`` with six segments, pads and ``channel3`` to the slicer input, loaded by both slicers; beside it the forwarded clock lane to ``rx_clkrx`` with its spine load
+     - rising and falling step responses for each launch phase, both neighbours' crosstalk steps, low and high levels, data delay from the forwarded clock edge at the receive pad, clock-based duty distortion of the data (time-interval estimator) and of the forwarded clock, deterministic jitter
+   * - ``clock``
+     - clock pad, ``rx_clkrx`` with its spine, ``rx_deskew``, ``rx_clkbuf`` and both slicer clocks, one 4.5 ns window a code of which the last 2.2 ns are read
+     - delay at 20 deskew codes (every row boundary, code 255, and codes 8, 136 and 248), duty at deskew code 128 for duty code 0, each size bit and the sign bit, and the delay at code 128 at -20 and 105 C and at 1.71 and 1.89 V
+   * - ``slicer_ramp``, ``slicer``
+     - one ``rx_slicer`` with a deserialiser flop on each output
+     - offset from a 1 mV-a-cycle ramp, then the sampling instant and aperture from two sweeps of a step against the clock, centred on that offset
+   * - ``noise``
+     - ``rx_ladder`` at tap 8, and each stage of the clock path alone (``rx_clkrx``, the line's head and tail inverters, a full and an empty row) with its input at its own threshold and its next stage as load (no KLU)
+     - vref, and each stage's noise integrated from 1 MHz to 20 GHz
+
+The steps of the serialiser ahead of its retiming latches are left out, because their dividers cost most of a run and their outputs are static for a whole half period at the mux. The data run holds both slicers in reset as a load, because a clocked slicer's kickback is not part of a step response.
+
+Neighbour steps come from 50-ohm bench sources with 60 ps edges, as in the lane bench. Each neighbour's response is placed so that its source edge starts at the victim's bit start at the slicer input, which is close to how the lane bench launches its neighbours.
+
+The statistical eye
+-------------------
+
+Time is sampled every 1 ps, and a bit starts where the settled steps cross vref at the slicer input. Because an SST driver's rising and falling edges differ, the victim is not one pulse response. We take the level at each sampling phase for every pattern of eight bits (one after the cursor, six before it) as the sum of the rising or falling step of each transition, which is exact as long as a step has settled within six UI. Each neighbour is linear (a bench source into a linear channel), so its cursors come from its pulse response and their two-point distributions are convolved, then the two neighbours are convolved together. The slicer's aperture is applied as a moving average over the aperture time, and its offset moves the threshold from vref.
+
+For each phase the error probability is the mean over patterns and crosstalk outcomes of the Gaussian tail beyond the threshold, with the assumed voltage noise. That curve is then convolved in time with the sampling jitter: a Gaussian of the random jitter, the sinusoid of the periodic jitter, and a dual Dirac of the clock-based duty distortion that the data carries and the forwarded clock does not. Deterministic jitter from intersymbol interference needs no term of its own, because the patterns already carry it. The bathtub is that curve over one UI, and ``margin_ui`` is its widest opening at 1e-12, the smaller of the two slicers'.
+
+The two slicers are one cell with one offset at a corner, and the falling slicer's extra delay and duty are in the link table's ``duty_ps`` and ``dcc_ps``, so the two bathtubs are the same curve.
+
+.. list-table:: Jitter and noise in the estimate
+   :header-rows: 1
+
+   * - Term
+     - Source
+   * - random jitter ``sigma_rj_ps``
+     - the stages of the clock path added in quadrature, each stage's noise over its slope in the clock run at deskew code 128 (the receiver's noise referred to the pad over the pad's slope, every inverter of the line its output noise over its output slope); the clock buffer is not in it, because its DC transfer snaps through mid-rail and leaves no operating point for a .noise run
+   * - periodic jitter ``pj_pp_ps``
+     - assumed, 10 ps peak-to-peak, the figure budgeted for supply-borne jitter on the sampling clock
+   * - duty distortion ``residual_dcd_ps``
+     - data less forwarded clock, both from the data run
+   * - voltage noise ``sigma_noise_mv``
+     - assumed, 2 mV, for the slicer's own noise, which a .noise run of a clocked comparator can't give
+
+A rate from the model is an estimate that rests on these terms.
+
+The link table
+--------------
+
+The bench writes ``link_table.txt`` (see ``haskew/link_table.py``) in its run folder for the logic bench. ``delay_ps`` holds the clock path delay at all 256 codes, interpolated within a row between the measured codes, plus the slicer's sampling instant after its clock crossing. ``dcc_ps`` is built from the six bit weights, indexed by ``dcc[5:0]`` with dcc5 the sign. A code's size bits add their measured weights with dcc5 low, and with dcc5 high the same weights are subtracted from the sign bit's own step, so the negative side mirrors the positive one. ``duty_ps`` is the duty error at deskew code 128 and duty code 0. The drift coefficients scale the whole delay and come from code 128 at the two ends of each sweep, with the receiving die's supply moved and the transmitting die's held.
+
+The model eye for the lane
+--------------------------
+
+``haskew.model.link.model_eye`` gives the eye width at vref (UI) and the height about vref (mV, twice the smaller distance from vref to the inner eye edges) for the lane bench to compare with its transistor eye. It superposes the measured rising and falling steps of each launch phase over the pattern that the lane sends (PRBS7 with neighbours carrying PRBS7 rolled by 41 and 83 bits, 40 bits of lead-in and 254 compared), adds both neighbours' crosstalk the same way, and measures it with ``haskew.eye``. It carries deterministic jitter and duty distortion and no random noise, because an ngspice transient has none.
+
+Results
+-------
+
+All figures are from the schematic. The model's figures are estimates from the model built on that corner's block runs, each printed by ``signoff sim signoff/haskew.toml model --corner CORNER``. The drift coefficients are fractions of the clock path delay at code 128, per kelvin and per millivolt of the receiving die's supply. CPU seconds include ngspice and the model. They were measured on a machine shared with other runs and vary with its load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff
+     - sf
+     - fs
+   * - margin at 1e-12 (UI)
+     - 0.928
+     - 0.906
+     - 0.912
+     - 0.884
+   * - random jitter, sigma (ps)
+     - 0.66
+     - 0.38
+     - 0.71
+     - 0.62
+   * - periodic jitter, assumed (ps pp)
+     - 10.0
+     - 10.0
+     - 10.0
+     - 10.0
+   * - duty distortion not in the forwarded clock (ps pp)
+     - 9.57
+     - 16.2
+     - 14.6
+     - 10.8
+   * - deterministic jitter of the data edges (ps pp)
+     - 23.1
+     - 26.9
+     - 17.7
+     - 51.7
+   * - voltage noise, assumed (mV)
+     - 2.00
+     - 2.00
+     - 2.00
+     - 2.00
+   * - slicer offset (mV)
+     - 3.96
+     - 7.96
+     - 4.07
+     - 3.75
+   * - slicer aperture (ps)
+     - 52.0
+     - 40.0
+     - 52.0
+     - 52.0
+   * - sampling instant after the clock crossing (ps)
+     - 18.6
+     - 4.45
+     - 18.6
+     - 18.5
+   * - model eye width (UI)
+     - 0.976
+     - 0.955
+     - 0.955
+     - 0.927
+   * - model eye height (mV)
+     - 1501.7
+     - 1674.1
+     - 1422.1
+     - 1216.8
+   * - clock path delay at code 0 (ps)
+     - 1637.7
+     - 1290.2
+     - 1793.1
+     - 1606.1
+   * - deskew range (ps)
+     - 1340.8
+     - 792.7
+     - 1537.3
+     - 1213.1
+   * - data delay from the forwarded clock (ps)
+     - 13.3
+     - 9.07
+     - 11.1
+     - 19.1
+   * - duty error at code 0 (ps)
+     - 23.6
+     - 13.5
+     - 87.7
+     - -31.0
+   * - duty corrector span (ps)
+     - 270.4
+     - 224.3
+     - 296.8
+     - 252.7
+   * - drift per kelvin
+     - 0.0057 %
+     - 0.0272 %
+     - -0.0301 %
+     - 0.0306 %
+   * - drift per millivolt
+     - -0.0846 %
+     - -0.0905 %
+     - -0.0871 %
+     - -0.0774 %
+   * - CPU seconds
+     - 167
+     - 254
+     - 156
+     - 152
+
+At ss the bench stops in the clock run. The deskew line passes no clock at code 176 and above (the window from 98.8 to 100.9 ns holds no ck_s edge), so there is no delay table and no model at ss.
+
+Some of these figures say something about the design itself. The clock path hardly moves with temperature (0.006 %/K at tt, -0.03 %/K at sf), because the line's loads are MIM capacitors. It moves by 0.077 to 0.091 % a millivolt of the receiving die's supply, so supply is the drift that the re-centring has to follow. The duty error of the sampling clock at duty code 0 is 88 ps at sf and -31 ps at fs, which the corrector's span covers.
+
+For a rough comparison, the first transistor lane at tt measured an eye of 0.91 UI and 1605 mV, against 0.976 UI and 1502 mV from the model at tt here. That lane ran an older state of the design, and the lane bench does not make this comparison yet.
+
+``doc/bathtub_tt.png`` is the bathtub that the model bench drew in its tt run above.
+
+.. image:: bathtub_tt.png
+
+Open items
+----------
+
+At ss the deskew line loses the clock from code 176 up, so the bench stops there. The drift runner of the logic bench is not joined to the model bench yet, so ``centre_error_ui`` is not printed. The lane bench does not yet call ``model_eye``.

@@ -1,0 +1,247 @@
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from haskew import spice
+from haskew.model import blocks, measure
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    for name, value in dict(SIGNOFF_CORNER="tt", SIGNOFF_VDD=str(VDD), SIGNOFF_VDD_TX=str(VDD), SIGNOFF_TEMP="25",
+                            SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice").items():
+        monkeypatch.setenv(name, value)
+    return blocks.Corner()
+
+
+def box_slicer(offset_v, sampling_s, aperture_s, sweep_centre_v=None, clock_delay_s=20e-12):
+    """A slicer that decides on the mean input over a box aperture, as a table the reader takes."""
+    points, end = blocks.slicer_input(VDD, offset_v if sweep_centre_v is None else sweep_centre_v)
+    knot_t, knot_v = np.array(points).T
+    time = np.arange(0, end + blocks.PERIOD_S / 2, 0.5e-12)
+    inp = np.interp(time, knot_t, knot_v)
+    vref = np.full(time.size, VDD / 2)
+    cycles = int(round((end - blocks.SLICER_START_S) / blocks.PERIOD_S))
+    edges = blocks.SLICER_START_S + clock_delay_s + np.arange(cycles) * blocks.PERIOD_S
+    ck = np.zeros(time.size)
+    for edge in edges:
+        ck[(time >= edge) & (time < edge + blocks.UI_S)] = VDD
+    q = np.zeros(time.size)
+    for edge in edges:
+        window = (time >= edge + sampling_s - aperture_s / 2) & (time <= edge + sampling_s + aperture_s / 2)
+        decision = inp[window].mean() - VDD / 2 > offset_v
+        q[(time >= edge + 0.3e-9) & (time < edge + 1.3e-9)] = VDD * decision
+    return {"time": time, "v(inp)": inp, "v(vref)": vref, "v(ck)": ck, "v(q)": q}
+
+
+def figures(corner, table):
+    return dict(offset_v=blocks.slicer_offset(corner, table), **blocks.slicer_aperture(corner, table))
+
+
+def test_slicer_reader_finds_a_known_slicer(corner):
+    found = figures(corner, box_slicer(4e-3, 6e-12, 30e-12))
+    assert found["offset_v"] == pytest.approx(4e-3, abs=1.2e-3)
+    assert found["sampling_s"] == pytest.approx(6e-12, abs=3e-12)
+    # A 100 mV excursion overturns a 10 mV decision over 0.82 of a box, widened here by the
+    # input's own 20 ps edge.
+    assert 0.8 * 30e-12 < found["aperture_s"] < 1.2 * 30e-12
+
+
+def test_slicer_reader_sign_of_offset_and_instant(corner):
+    found = figures(corner, box_slicer(-6e-3, -10e-12, 10e-12))
+    assert found["offset_v"] == pytest.approx(-6e-3, abs=1.2e-3)
+    assert found["sampling_s"] == pytest.approx(-10e-12, abs=3e-12)
+
+
+def test_sweeps_off_centre_are_refused(corner):
+    # sweeps that ignore a 15 mV offset never see their 10 mV step win
+    with pytest.raises(spice.SimulationError):
+        blocks.slicer_aperture(corner, box_slicer(15e-3, 0.0, 20e-12, sweep_centre_v=0.0))
+
+
+def test_slicer_reader_refuses_a_stuck_output(corner):
+    table = box_slicer(4e-3, 6e-12, 30e-12)
+    table["v(q)"] = np.zeros(table["time"].size)
+    with pytest.raises(spice.SimulationError):
+        figures(corner, table)
+
+
+def test_slicer_reader_refuses_a_short_record(corner):
+    table = box_slicer(4e-3, 6e-12, 30e-12)
+    keep = table["time"] < blocks.SLICER_START_S + 70 * blocks.PERIOD_S
+    with pytest.raises(spice.SimulationError):
+        figures(corner, {name: values[keep] for name, values in table.items()})
+
+
+def clock_table(insertion_s, duty_s, codes):
+    """Pad clock and ck_s, ckb_s with a known insertion and duty in every window."""
+    time = np.arange(0, blocks.QUIET_S + len(codes) * blocks.WINDOW_S, 1e-12)
+    pad = np.where((time > blocks.QUIET_S) & (((time - blocks.QUIET_S) % blocks.PERIOD_S) < blocks.UI_S), VDD, 0.0)
+    ck_s = np.zeros(time.size)
+    ckb_s = np.zeros(time.size)
+    for index, _ in enumerate(codes):
+        start = blocks.QUIET_S + index * blocks.WINDOW_S
+        inside = (time >= start) & (time < start + blocks.WINDOW_S) & (time > blocks.QUIET_S + insertion_s[index])
+        phase = (time - blocks.QUIET_S - insertion_s[index]) % blocks.PERIOD_S
+        ck_s[inside & (phase < blocks.UI_S)] = VDD
+        phase_b = (time - blocks.QUIET_S - insertion_s[index] - blocks.UI_S - duty_s[index]) % blocks.PERIOD_S
+        ckb_s[inside & (phase_b < blocks.UI_S)] = VDD
+    table = {"time": time, "v(ck_pad)": pad, "v(ck_d)": ck_s, "v(ck_s)": ck_s, "v(ckb_s)": ckb_s}
+    for node in ["ck_rx", "xdsk.head"] + [f"xdsk.row{row}" for row in range(16)]:
+        table[f"v({node})"] = ck_s
+    return table
+
+
+def write_table(path, table):
+    names = list(table)
+    data = np.column_stack([table[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.6e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_clock_reader_recovers_delay_duty_and_drift(corner):
+    windows = blocks.clock_windows()
+    codes = [code for code, _ in windows]
+    # 5 ps a code from 700 ps, so the line crosses a UI more than once, and duty codes add 3 ps a unit
+    insertion = [700e-12 + 5e-12 * code for code in codes]
+    duty = [2e-12 + 3e-12 * dcc for _, dcc in windows]
+    write_table(corner.folder / "clock.txt", clock_table(insertion, duty, windows))
+    drift = {"cold": 0.95, "hot": 1.05, "low": 1.1, "high": 0.92}
+    for label, scale in drift.items():
+        write_table(corner.folder / f"drift_{label}.txt",
+                    clock_table([scale * insertion[0]] * 2, [duty[0]] * 2, windows[:2]))
+    clock = blocks.clock_responses(corner, corner.folder)
+    assert list(clock["codes"]) == sorted(set(codes))
+    assert clock["delay_s"] == pytest.approx(700e-12 + 5e-12 * clock["codes"], abs=1.5e-12)
+    assert clock["duty_s"] == pytest.approx(2e-12 + 3e-12 * np.array(blocks.DUTY_CODES), abs=1.5e-12)
+    per_k, per_mv = measure.drift_coefficients(clock, corner)
+    assert per_k == pytest.approx(0.1 / 125, rel=0.02)
+    assert per_mv == pytest.approx(-0.18 / 180, rel=0.02)
+
+
+def test_clock_reader_refuses_a_lost_clock(corner):
+    windows = blocks.clock_windows()
+    insertion = [700e-12 + 5e-12 * code for code, _ in windows]
+    table = clock_table(insertion, [0.0] * len(windows), windows)
+    table["v(ck_s)"][table["time"] > blocks.QUIET_S + 20 * blocks.WINDOW_S] = 0.0
+    write_table(corner.folder / "clock.txt", table)
+    with pytest.raises(spice.SimulationError):
+        blocks.clock_responses(corner, corner.folder)
+
+
+@pytest.mark.parametrize("case", ["model_clock_garbled.txt", "model_clock_short.txt"])
+def test_clock_reader_refuses_garbled_records(corner, case):
+    shutil.copy(CASES / case, corner.folder / "clock.txt")
+    with pytest.raises((spice.SimulationError, ValueError)):
+        blocks.clock_responses(corner, corner.folder)
+
+
+def noise_log(**changes):
+    values = {"vref_v": 0.9}
+    for stage in blocks.NOISE_STAGES:
+        values[f"input_{stage}_v"] = 1e-3
+        values[f"output_{stage}_v"] = 2e-3
+    values.update(changes)
+    return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+
+def test_missing_record_fails(corner):
+    with pytest.raises(spice.SimulationError):
+        measure.read_blocks(corner, noise_log())
+
+
+def test_noise_log_without_its_figures_fails(corner):
+    with pytest.raises(spice.SimulationError):
+        measure.read_blocks(corner, "vref_v = 0.9\n")
+    with pytest.raises(spice.SimulationError):
+        measure.read_blocks(corner, noise_log().replace("output_tail_v", "output_tail"))
+
+
+def test_stage_jitter_adds_in_quadrature():
+    noise = spice.measures(noise_log(input_receiver_v=3e-3, output_full_v=4e-3, output_empty_v=0.0, output_head_v=0.0,
+                                     output_tail_v=0.0))
+    slopes = {"ck_pad": 1e10, "xdsk.head": 1e10, "ck_d": 1e10}
+    slopes.update({f"xdsk.row{row}": 2e10 for row in range(16)})
+    # 0.3 ps from the receiver, and 0.2 ps from each of the eight full rows
+    expected = np.sqrt(0.3e-12 ** 2 + 8 * 0.2e-12 ** 2)
+    assert blocks.stage_jitter(noise, slopes) == pytest.approx(expected, rel=1e-6)
+    # a slower edge at the pad gives more jitter, not less
+    slopes["ck_pad"] = 0.5e10
+    assert blocks.stage_jitter(noise, slopes) > expected * 1.2
+
+
+def test_slopes_at_crossings_of_a_known_ramp():
+    time = np.arange(0, 4e-9, 1e-12)
+    # a triangle wave of 1 ns period swinging 0 to 1.8 V: 3.6 V/ns on both edges
+    volts = 1.8 * (1 - np.abs(((time / 1e-9) % 1) * 2 - 1))
+    found = blocks.slopes_at_crossings(time, {"v(node)": volts}, ["node"], 0.9, 0.5e-9, 3.5e-9)
+    assert found["node"] == pytest.approx(3.6e9, rel=1e-3)
+    with pytest.raises(spice.SimulationError):
+        blocks.slopes_at_crossings(time, {"v(node)": np.zeros(time.size)}, ["node"], 0.9, 0.5e-9, 3.5e-9)
+
+
+def data_table(arrival_s, clock_offset_s, even_shift_s=0.0, rise_lag_s=0.0, ramp_s=80e-12):
+    """The data run's slicer input as clean ramps at known times, with the forwarded clock at the pad."""
+    bits = blocks.data_bits()
+    time = np.arange(0, blocks.launch_time(bits.size), 1e-12)
+    rx_in = np.full(time.size, 0.0)
+    for slot in range(1, bits.size):
+        change = int(bits[slot]) - int(bits[slot - 1])
+        if change == 0:
+            continue
+        centre = blocks.launch_time(slot) + arrival_s + (even_shift_s if slot % 2 == 0 else 0.0)
+        centre += rise_lag_s if change > 0 else 0.0
+        rx_in += change * VDD * np.clip((time - centre) / ramp_s + 0.5, 0, 1)
+    # the forwarded clock crosses mid-rail at every launch, clock_offset_s before the data
+    phase = (time - blocks.launch_time(0) - arrival_s + clock_offset_s) % blocks.PERIOD_S
+    ck_pad = np.where(phase < blocks.UI_S, VDD, 0.0)
+    return {"time": time, "v(rx_in)": rx_in, "v(ck_pad)": ck_pad}
+
+
+def test_data_reader_finds_arrival_and_data_delay(corner):
+    found = blocks.data_responses(corner, data_table(700e-12, 20e-12), VDD / 2)
+    assert found["arrival_s"] == pytest.approx(700e-12, abs=1e-12)
+    assert found["data_delay_s"] == pytest.approx(20e-12, abs=1.5e-12)
+    assert found["high_v"] - found["low_v"] == pytest.approx(VDD, abs=1e-3)
+    assert abs(found["data_dcd_ui"]) < 0.002
+    # every step is a clean ramp through mid-swing at the bit start, one UI into its record
+    rise = found["steps"][("rise", "even")]
+    assert rise[blocks.BEFORE_UI * 500] == pytest.approx(VDD / 2, abs=0.03)
+    assert found["steps"][("fall", "odd")][-1] == pytest.approx(-VDD, abs=1e-3)
+    assert np.allclose(found["crosstalk"][("agg_a", "rise")], 0)
+
+
+def test_data_reader_sign_of_clock_duty_distortion(corner):
+    # even boundaries 20 ps late make the even bits short, which reads as 0.04 UI with the odd phase long
+    found = blocks.data_responses(corner, data_table(700e-12, 0.0, even_shift_s=20e-12), VDD / 2)
+    assert found["data_dcd_ui"] == pytest.approx(-0.04, abs=0.004)
+    assert found["dj_pp_s"] < 3e-12
+
+
+def test_data_reader_keeps_rise_and_fall_apart(corner):
+    # rising edges 30 ps late: data-based distortion, which is deterministic jitter and no clock duty
+    found = blocks.data_responses(corner, data_table(700e-12, 0.0, rise_lag_s=30e-12), VDD / 2)
+    assert abs(found["data_dcd_ui"]) < 0.004
+    assert found["dj_pp_s"] == pytest.approx(30e-12, abs=3e-12)
+    rise, fall = found["steps"][("rise", "even")], found["steps"][("fall", "even")]
+    assert np.argmin(np.abs(rise - VDD / 2)) - np.argmin(np.abs(fall + VDD / 2)) == pytest.approx(30, abs=2)
+
+
+def test_data_reader_refuses_a_dead_line(corner):
+    table = data_table(700e-12, 0.0)
+    table["v(rx_in)"] = 0.1 * table["v(rx_in)"]
+    with pytest.raises(spice.SimulationError):
+        blocks.data_responses(corner, table, VDD / 2)
+
+
+def test_data_reader_refuses_a_missing_clock(corner):
+    table = data_table(700e-12, 0.0)
+    table["v(ck_pad)"] = np.zeros(table["time"].size)
+    with pytest.raises(spice.SimulationError):
+        blocks.data_responses(corner, table, VDD / 2)
