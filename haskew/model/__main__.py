@@ -1,12 +1,12 @@
-"""Model bench: block runs at one corner, the statistical eye, its bathtubs and the link table."""
+"""Model bench: block runs at one corner, the statistical eye, its bathtubs, the link table and the drift sweeps."""
 
 import resource
 import sys
 
 import numpy as np
 
-from haskew import link_table, spice
-from haskew.model import blocks, link, measure
+from haskew import link_table, logic, spice
+from haskew.model import blocks, drift, link, measure
 
 TABLE_NAME = "link_table.txt"
 
@@ -44,6 +44,18 @@ def main():
     width_ui, height_mv = link.model_eye(parameters)
     plot_bathtub(corner.folder / "bathtub.png", rise, parameters, margin)
 
+    # drift sweeps of the logic on this corner's table
+    sweeps = drift.run(table, corner.temp, corner.vdd, corner.folder / "drift")
+    drifted = drift.figures(sweeps)
+    for (sweep, start), result in sweeps.items():
+        print(f"drift {sweep} from {start}: rise {result['centre_error_rise_ui']:.4f} UI, "
+              f"fall {result['centre_error_fall_ui']:.4f} UI, {result['hops']} hops, {result['words']} words, "
+              f"{result['failures']} failed checks")
+        for line in result["failed_checks"]:
+            print("  " + line)
+    sweep, start, slicer = drifted["worst_sweep"]
+    print(f"worst centre error in the {sweep} sweep from {start}, {slicer} slicer")
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     figures = {
@@ -70,6 +82,12 @@ def main():
         "dcc_range_ps": float(np.ptp(table.dcc_ps)),
         "vref_mv": parameters.vref_v * 1e3,
         "swing_mv": (parameters.high_v - parameters.low_v) * 1e3,
+        "centre_error_ui": drifted["centre_error_ui"],
+        "centre_error_rise_ui": drifted["centre_error_rise_ui"],
+        "centre_error_fall_ui": drifted["centre_error_fall_ui"],
+        "drift_hops": drifted["drift_hops"],
+        "drift_words": drifted["drift_words"],
+        "drift_failures": drifted["drift_failures"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -79,6 +97,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, link_table.TableError, ValueError) as error:
+    except (spice.SimulationError, link_table.TableError, logic.BenchError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

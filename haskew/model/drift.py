@@ -1,0 +1,70 @@
+"""The logic's drift sweeps on one corner's link table, and the figures the model bench takes from them."""
+
+import math
+
+from haskew import logic
+
+SWEEP_ENDS = [(sweep, start) for sweep in logic.SWEEPS for start in ("low", "high")]
+SLICERS = {"rise": "centre_error_rise_ui", "fall": "centre_error_fall_ui"}
+# the runner's own centre check repeats the centre error, which is judged as its own figure
+CENTRE_CHECK = "centre_drift"
+
+
+class DriftError(ValueError):
+    pass
+
+
+def run(table, corner_temp_c, corner_vdd, folder):
+    """Train at each end of the temperature and supply sweeps and drift to the other end."""
+    return logic.drift_sweeps(table, corner_temp_c, corner_vdd, folder)
+
+
+def worst_centre(results):
+    """The largest distance of either slicer from its eye centre over every sweep, and where it was."""
+    worst, where = -1.0, None
+    for key in SWEEP_ENDS:
+        for slicer, name in SLICERS.items():
+            value = number(results, key, name)
+            if value > worst:
+                worst, where = value, (*key, slicer)
+    return worst, where
+
+
+def stream_failures(result):
+    """Failed checks of one sweep other than its centre check: training, windows, drift steps, stream, counts."""
+    centre = sum(1 for line in result["failed_checks"] if line.split()[1:2] == [CENTRE_CHECK])
+    return result["failures"] - centre
+
+
+def number(results, key, name):
+    if key not in results:
+        raise DriftError(f"no drift result for the {key[0]} sweep from {key[1]}")
+    try:
+        value = float(results[key][name])
+    except (KeyError, TypeError, ValueError):
+        raise DriftError(f"the {key[0]} sweep from {key[1]} gave no {name}") from None
+    if not math.isfinite(value) or value < 0:
+        raise DriftError(f"the {key[0]} sweep from {key[1]} gave {name} = {value}")
+    return value
+
+
+def figures(results):
+    """centre_error_ui, its place, and the hops, user words and failed checks summed over the four sweeps."""
+    worst, where = worst_centre(results)
+    for key in SWEEP_ENDS:
+        for name in ("hops", "words", "failures"):
+            number(results, key, name)
+        if "failed_checks" not in results[key]:
+            raise DriftError(f"the {key[0]} sweep from {key[1]} gave no list of failed checks")
+    failures = [stream_failures(results[key]) for key in SWEEP_ENDS]
+    if min(failures) < 0:
+        raise DriftError("a sweep lists more failed centre checks than failures")
+    return {
+        "centre_error_ui": worst,
+        "worst_sweep": where,
+        "centre_error_rise_ui": max(number(results, key, SLICERS["rise"]) for key in SWEEP_ENDS),
+        "centre_error_fall_ui": max(number(results, key, SLICERS["fall"]) for key in SWEEP_ENDS),
+        "drift_hops": sum(int(results[key]["hops"]) for key in SWEEP_ENDS),
+        "drift_words": sum(int(results[key]["words"]) for key in SWEEP_ENDS),
+        "drift_failures": sum(failures),
+    }
