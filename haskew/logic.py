@@ -253,7 +253,8 @@ def run_drift(table, corner_temp_c, corner_vdd, sweep, start, folder, binary=Non
     """One drift sweep on a link table: train at the start end, then one recentre period's drift a window.
 
     Returns the worst distance of each slicer's sampling point from its eye centre in UI over every
-    window after training, the hops taken, the user words compared and the bench's failed checks.
+    window after training, how many times it was sampled, the hops taken, the user words compared and
+    the bench's failed checks.
     """
     if sweep not in SWEEPS or start not in ("low", "high"):
         raise BenchError(f"no sweep {sweep} from {start}")
@@ -263,8 +264,11 @@ def run_drift(table, corner_temp_c, corner_vdd, sweep, start, folder, binary=Non
                 drift_commands(table, corner_temp_c, corner_vdd, sweep, start) + ["centre 50"],
                 lanes=drift_lanes(), seed=seed)
     figures, check_lines = run_case(binary, case, folder / case.name)
+    if "centre_samples" not in figures:
+        raise BenchError(f"{case.name}: the bench printed no centre_samples")
     return {"centre_error_rise_ui": figures["centre_rise_ui"], "centre_error_fall_ui": figures["centre_fall_ui"],
-            "centre_error_ui": figures["centre_error_ui"], "hops": int(figures["hops"]),
+            "centre_error_ui": figures["centre_error_ui"], "centre_samples": int(figures["centre_samples"]),
+            "hops": int(figures["hops"]),
             "words": int(figures["words"]), "word_errors": int(figures["word_errors"]),
             "failures": int(figures["failures"]), "failed_checks": [line for line in check_lines if " FAIL " in line]}
 

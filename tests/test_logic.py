@@ -121,3 +121,26 @@ def test_reset_test_counts_an_unreset_flop(tmp_path):
     # tx_seg itself, and the register read data when the bench reads it back
     assert "unknown outputs mask 00000001001" in output
     assert "reset_unknown_outputs 2" in output
+
+
+def drift_figures(**changed):
+    figures = {"checks": 7, "failures": 0, "counts_compared": 300, "counts_wrong": 0, "words": 14601,
+               "word_errors": 0, "centre_error_ui": 0.02, "centre_rise_ui": 0.018, "centre_fall_ui": 0.02,
+               "centre_samples": 290, "hops": 2, "cycles": 200000}
+    figures.update(changed)
+    return figures
+
+
+def test_run_drift_returns_centre_samples(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic, "run_case", lambda binary, case, folder: (drift_figures(), []))
+    result = logic.run_drift(logic.synthetic_table(), 25.0, 1.8, "supply", "low", tmp_path, binary="unused")
+    assert result["centre_samples"] == 290
+    assert (result["centre_error_rise_ui"], result["centre_error_fall_ui"]) == (0.018, 0.02)
+
+
+def test_run_drift_refuses_output_without_centre_samples(monkeypatch, tmp_path):
+    figures = drift_figures()
+    del figures["centre_samples"]
+    monkeypatch.setattr(logic, "run_case", lambda binary, case, folder: (figures, []))
+    with pytest.raises(logic.BenchError, match="centre_samples"):
+        logic.run_drift(logic.synthetic_table(), 25.0, 1.8, "supply", "low", tmp_path, binary="unused")

@@ -5,9 +5,9 @@ import pytest
 from haskew.model import drift
 
 
-def sweep(rise=0.01, fall=0.01, hops=0, words=1000, failures=0, failed=()):
+def sweep(rise=0.01, fall=0.01, hops=0, words=1000, failures=0, failed=(), samples=600):
     return {"centre_error_rise_ui": rise, "centre_error_fall_ui": fall, "centre_error_ui": max(rise, fall),
-            "hops": hops, "words": words, "word_errors": 0, "failures": failures, "failed_checks": list(failed)}
+            "centre_samples": samples, "hops": hops, "words": words, "word_errors": 0, "failures": failures, "failed_checks": list(failed)}
 
 
 def four(**changed):
@@ -54,6 +54,16 @@ def test_centre_check_is_not_a_stream_failure():
     assert drift.stream_failures(sweep(failures=2, failed=failed[:1])) == 1
 
 
+def test_unsampled_sweep_counts_as_half_a_ui():
+    results = four()
+    results[("temperature", "high")] = sweep(rise=0.0, fall=0.0, samples=0, failures=6)
+    figures = drift.figures(results)
+    assert figures["centre_error_ui"] == pytest.approx(0.5)
+    assert figures["worst_sweep"][:2] == ("temperature", "high")
+    assert figures["unsampled_sweeps"] == 1
+    assert figures["centre_error_rise_ui"] == figures["centre_error_fall_ui"] == pytest.approx(0.5)
+
+
 def test_refuses_a_missing_sweep():
     results = four()
     del results[("temperature", "high")]
@@ -62,7 +72,7 @@ def test_refuses_a_missing_sweep():
 
 
 @pytest.mark.parametrize("name, value", [("centre_error_fall_ui", math.nan), ("centre_error_rise_ui", -0.01),
-                                         ("hops", "two"), ("words", None)])
+                                         ("hops", "two"), ("words", None), ("centre_samples", -1)])
 def test_refuses_a_garbled_result(name, value):
     results = four()
     results[("supply", "low")][name] = value
@@ -77,6 +87,10 @@ def test_refuses_missing_fields():
         drift.figures(results)
     results = four()
     del results[("supply", "high")]["centre_error_rise_ui"]
+    with pytest.raises(drift.DriftError):
+        drift.figures(results)
+    results = four()
+    del results[("temperature", "low")]["centre_samples"]
     with pytest.raises(drift.DriftError):
         drift.figures(results)
 

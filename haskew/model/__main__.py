@@ -50,11 +50,13 @@ def main():
     for (sweep, start), result in sweeps.items():
         print(f"drift {sweep} from {start}: rise {result['centre_error_rise_ui']:.4f} UI, "
               f"fall {result['centre_error_fall_ui']:.4f} UI, {result['hops']} hops, {result['words']} words, "
-              f"{result['failures']} failed checks")
+              f"{result['failures']} failed checks, {result['centre_samples']} centre samples")
         for line in result["failed_checks"]:
             print("  " + line)
     sweep, start, slicer = drifted["worst_sweep"]
     print(f"worst centre error in the {sweep} sweep from {start}, {slicer} slicer")
+    if drifted["unsampled_sweeps"]:
+        print(f"{drifted['unsampled_sweeps']} sweeps never reached data, each counted as {drift.UNSAMPLED_UI} UI")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

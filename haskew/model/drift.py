@@ -8,6 +8,9 @@ SWEEP_ENDS = [(sweep, start) for sweep in logic.SWEEPS for start in ("low", "hig
 SLICERS = {"rise": "centre_error_rise_ui", "fall": "centre_error_fall_ui"}
 # the runner's own centre check repeats the centre error, which is judged as its own figure
 CENTRE_CHECK = "centre_drift"
+# A sweep whose lanes never reach data is never sampled and reads zero. We take it as half a UI,
+# the largest distance a sampling point can have from a centre, so that it fails rather than passes.
+UNSAMPLED_UI = 0.5
 
 
 class DriftError(ValueError):
@@ -19,12 +22,20 @@ def run(table, corner_temp_c, corner_vdd, folder):
     return logic.drift_sweeps(table, corner_temp_c, corner_vdd, folder)
 
 
+def centre_error(results, key, slicer):
+    """One slicer's worst distance from its eye centre in one sweep, half a UI if it was never sampled."""
+    value = number(results, key, SLICERS[slicer])
+    if number(results, key, "centre_samples") == 0:
+        return UNSAMPLED_UI
+    return value
+
+
 def worst_centre(results):
     """The largest distance of either slicer from its eye centre over every sweep, and where it was."""
     worst, where = -1.0, None
     for key in SWEEP_ENDS:
-        for slicer, name in SLICERS.items():
-            value = number(results, key, name)
+        for slicer in SLICERS:
+            value = centre_error(results, key, slicer)
             if value > worst:
                 worst, where = value, (*key, slicer)
     return worst, where
@@ -62,8 +73,9 @@ def figures(results):
     return {
         "centre_error_ui": worst,
         "worst_sweep": where,
-        "centre_error_rise_ui": max(number(results, key, SLICERS["rise"]) for key in SWEEP_ENDS),
-        "centre_error_fall_ui": max(number(results, key, SLICERS["fall"]) for key in SWEEP_ENDS),
+        "centre_error_rise_ui": max(centre_error(results, key, "rise") for key in SWEEP_ENDS),
+        "centre_error_fall_ui": max(centre_error(results, key, "fall") for key in SWEEP_ENDS),
+        "unsampled_sweeps": sum(1 for key in SWEEP_ENDS if number(results, key, "centre_samples") == 0),
         "drift_hops": sum(int(results[key]["hops"]) for key in SWEEP_ENDS),
         "drift_words": sum(int(results[key]["words"]) for key in SWEEP_ENDS),
         "drift_failures": sum(failures),
