@@ -66,6 +66,33 @@ The model eye for the lane
 
 ``haskew.model.link.model_eye`` gives the eye width at vref (UI) and the height about vref (mV, twice the smaller distance from vref to the inner eye edges) for the lane bench to compare with its transistor eye. It superposes the measured rising and falling steps of each launch phase over the pattern that the lane sends (PRBS7 with neighbours carrying PRBS7 rolled by 41 and 83 bits, 40 bits of lead-in and 254 compared), adds both neighbours' crosstalk the same way, and measures it with ``haskew.eye``. It carries deterministic jitter and duty distortion and no random noise, because an ngspice transient has none.
 
+Drift sweeps
+------------
+
+Once the link table is written, the bench hands it to the logic's drift runner (``haskew.logic.drift_sweeps``) together with the corner's temperature and receiving-die supply. The runner makes four cases of the Verilator testbench, one from each end of the temperature sweep (-20 and 105 C, 1 C per ms) and of the supply sweep (1.71 and 1.89 V, 5 mV per ms). In each, the clock path is first scaled to the starting end with the table's drift coefficients, and all 16 lanes train there from reset with package skews spread over 20 ps either way. The clock path then moves by one recentre period's drift (0.25 ms) a window until it reaches the other end, which takes 500 windows for temperature and 144 for supply. A continuous user stream runs through every window and is compared as whole 256-bit words.
+
+After every window and every drift step the testbench takes each lane's rising and falling sampling instants and their circular distance from the eye centres of the table's two bathtubs (the middle of the phases below 1e-12). The bench prints these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``centre_error_ui``
+     - the largest of those distances over the four sweeps, every lane and both slicers, judged by ``centre_drift``
+   * - ``centre_error_rise_ui``, ``centre_error_fall_ui``
+     - the same for each slicer alone
+   * - ``drift_hops``
+     - one-UI hops taken by all lanes in the four sweeps
+   * - ``drift_words``
+     - user words compared in the four sweeps
+   * - ``drift_failures``
+     - failed checks other than the centre check (reaching the data state, every drift step and window taken, the stream whole, each checker's count equal to the errors injected on its slicer), judged at 0 by the project's own row ``drift_stream_failures``
+
+A line for each sweep gives its own figures and lists any failed check. A sweep whose lanes never reach the data state is never sampled, and the testbench then reads a distance of zero. The bench counts such a sweep as 0.5 UI from centre, the largest distance there is, and says so, so that a link that never trains fails ``centre_drift`` rather than meeting it.
+
+Only the clock path delay drifts in these cases. The whole delay table is scaled by one factor, taken at code 128, and the duty error, the corrector's table and the bathtubs stay as measured at the corner. The duty loop's one step a window is therefore not exercised by drift here.
+
 Results
 -------
 
