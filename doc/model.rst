@@ -93,6 +93,57 @@ A line for each sweep gives its own figures and lists any failed check. A sweep 
 
 Only the clock path delay drifts in these cases. The whole delay table is scaled by one factor, taken at code 128, and the duty error, the corrector's table and the bathtubs stay as measured at the corner. The duty loop's one step a window is therefore not exercised by drift here.
 
+Planted fault
+-------------
+
+``tests/faults/clkbuf_sizing.patch`` leaves the pfet of the ckb_s output driver in ``rx_clkbuf`` at the symbol's default width of 1 um, a quarter of the 4 um of its twin on ck_s. The rising edge of ckb_s, which clocks the falling slicer, comes late, so the sampling clock's duty error grows. Its ``[[fault]]`` entry remakes the netlists and reruns ``centre_drift`` at every corner. The runs below were made with ``signoff sim signoff/haskew.toml model --corner CORNER`` on a patched copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff
+     - sf
+     - fs
+   * - duty error at duty code 0, good buffer (ps)
+     - 23.6
+     - 13.5
+     - 87.7
+     - -31.0
+   * - duty error at duty code 0, faulty buffer (ps)
+     - 157.4
+     - 147.1
+     - 279.2
+     - 69.5
+   * - duty corrector span, faulty buffer (ps)
+     - 266.8
+     - 224.2
+     - 299.6
+     - 251.1
+   * - centre error, good buffer (UI)
+     - 0.0248
+     - 0.5
+     - 0.0405
+     - 0.0289
+   * - centre error, faulty buffer (UI)
+     - 0.0418
+     - 0.5
+     - 0.5
+     - 0.0240
+   * - failed checks in the drift sweeps, faulty buffer
+     - 0
+     - 7
+     - 20
+     - 0
+   * - CPU seconds, faulty buffer
+     - 293
+     - 377
+     - 224
+     - 276
+
+The fault is caught at sf only. There the duty error reaches 279 ps, more than the corrector's reach of about 150 ps each way and more than half a UI. The falling run nearest the rising run then belongs to the bit after the one it should take, so the deserialised bits come out of order. The duty loop ends at code 31, the end of its positive range, on every lane. No lane finds the alignment word, the receiver's alignment state times out, and no sweep reaches data, so the centre error counts as 0.5 UI. At tt and ff the duty error ends about 25 and 35 ps past the corrector's reach, which moves the centre error at tt from 0.025 to 0.042 UI but leaves it inside the row. At fs the fault moves the duty error toward zero. At ff the good buffer already fails on the short deskew range, and at ss the bench stops in its clock run either way. A pfet at the kit's minimum width of 0.42 um stops ckb_s from crossing mid-rail at tt, so the clock run fails and the bench exits without figures, which is no catch.
+
 Results
 -------
 
@@ -196,15 +247,47 @@ All figures are from the schematic. The model's figures are estimates from the m
      - -0.0905 %
      - -0.0871 %
      - -0.0774 %
-   * - CPU seconds
+   * - centre error over the drift sweeps (UI)
+     - 0.0248
+     - 0.5 (one sweep never reached data)
+     - 0.0405
+     - 0.0289
+   * - rising and falling slicer alone (UI)
+     - 0.0224, 0.0248
+     - 0.5, 0.5
+     - 0.0338, 0.0405
+     - 0.0233, 0.0289
+   * - hops in the four sweeps
+     - 2
+     - 1
+     - 16
+     - 14
+   * - user words compared
+     - 129604
+     - 113802
+     - 129604
+     - 129604
+   * - failed checks in the drift sweeps
+     - 0
+     - 7
+     - 0
+     - 0
+   * - CPU seconds without the drift sweeps
      - 167
      - 254
      - 156
      - 152
+   * - CPU seconds with the drift sweeps
+     - 214
+     - 392
+     - 262
+     - 287
 
 At ss the bench stops in the clock run. The deskew line passes no clock at code 176 and above (the window from 98.8 to 100.9 ns holds no ck_s edge), so there is no delay table and no model at ss.
 
 Some of these figures say something about the design itself. The clock path hardly moves with temperature (0.006 %/K at tt, -0.03 %/K at sf), because the line's loads are MIM capacitors. It moves by 0.077 to 0.091 % a millivolt of the receiving die's supply, so supply is the drift that the re-centring has to follow. The duty error of the sampling clock at duty code 0 is 88 ps at sf and -31 ps at fs, which the corrector's span covers.
+
+The drift sweeps hold both slicers within 0.05 UI of their centres at tt, sf and fs, with the supply sweep from 1.89 V the worst at tt and sf. Only the supply sweeps hop. At tt two lanes trained at 1.71 V took the upper eye and hopped down once each, and at sf and fs the sweep from 1.71 V took 16 and 14 hops. The temperature sweeps move the clock path by less than 4% and never hop. At ff the sweeps fail. The deskew range there is 793 ps at 1.89 V and, scaled by the supply coefficient, about 920 ps at 1.71 V, which is less than two UIs. Trained at 1.71 V, lanes 0 to 3 see their rising runs start at codes 2 to 5, find no falling eye, and report ``no_eye``, so the link never reaches data. In the sweep from 1.89 V lane 0 hops once, with the clock path 15% slower than at the start, and then reports ``no_eye`` 12 windows before the end. The plan asks for at least 1050 ps of range at ff for this reason.
 
 For a rough comparison, the first transistor lane at tt measured an eye of 0.91 UI and 1605 mV, against 0.976 UI and 1502 mV from the model at tt here. That lane ran an older state of the design, and the lane bench does not make this comparison yet.
 
@@ -215,4 +298,4 @@ For a rough comparison, the first transistor lane at tt measured an eye of 0.91 
 Open items
 ----------
 
-At ss the deskew line loses the clock from code 176 up, so the bench stops there. The drift runner of the logic bench is not joined to the model bench yet, so ``centre_error_ui`` is not printed. The lane bench does not yet call ``model_eye``.
+At ss the deskew line loses the clock from code 176 up, so the bench stops there and prints no drift figures. At ff the drift sweeps fail on the short deskew range. The lane bench does not yet call ``model_eye``.

@@ -61,7 +61,8 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | `signoff sim ... logic --corner tt`, RTL on synthetic link tables, 62 CPU s | met |
 | margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.884 UI worst (fs) over tt, ff, sf and fs, a model estimate with 0.4 to 0.7 ps of random and 10 ps of assumed periodic jitter | `signoff sim ... model`, each corner | printed, gates nothing; ss stops at the deskew line |
 | model_eye_width, model_eye_height | within 20% of transistors | model eye printed by the model bench, not yet compared by the lane bench | model bench | open |
-| centre_drift | at most 0.05 UI | the logic's drift runner is not joined to the model bench | | open |
+| centre_drift | at most 0.05 UI | 0.0405 UI worst over tt, sf and fs (sf), from the logic's four drift sweeps on each corner's model; 0.5 UI at ff, where four lanes find no eye at 1.71 V on a deskew range under two UIs | `signoff sim ... model`, each corner; ss stops in the clock run | open |
+| drift_stream_failures (own) | 0 failed checks | 0 at tt, sf and fs, 7 at ff | the same | open |
 | flow rows | | not built | | open |
 
 ## Running it
