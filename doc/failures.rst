@@ -189,4 +189,4 @@ Crosstalk cursors taken the wrong way round
    The first crosstalk sum took each neighbour's cursors from one bit sent after the cursor and six sent later still, where it should have taken one after and six before, so coupling that arrives two UI or more after a neighbour's edge was left out. At tt the margin moved from 0.930 to 0.928 UI when it was mended. The cursors now come from the same cursor function as the tests use, and a test places the coupling two UI late.
 
 A link that never trained read as centred
-   In the first run of the planted clock buffer fault at sf, no lane reached the data state in any of the four drift sweeps, because the alignment word was never found. The testbench takes no centre sample before data, so each sweep reported a worst centre error of 0.0000 UI over 0 samples, and ``centre_error_ui`` met its row while ``drift_failures`` read 20. The drift runner now returns the count of centre samples, and the model bench counts a sweep with none as 0.5 UI from centre, the largest distance there is.
+   In the first run of the planted clock buffer fault at sf, no lane reached the data state in any of the four drift sweeps, because the alignment word was never found. The testbench takes no centre sample before data, so each sweep reported a worst centre error of 0.0000 UI over 0 samples, and ``centre_error_ui`` met its row while ``drift_failures`` read 20. The drift runner now returns the count of centre samples, and the model bench counts a sweep with none, or one whose drift stopped before its last step, as 0.5 UI from centre, the largest distance there is.

@@ -89,7 +89,7 @@ After every window and every drift step the testbench takes each lane's rising a
    * - ``drift_failures``
      - failed checks other than the centre check (reaching the data state, every drift step and window taken, the stream whole, each checker's count equal to the errors injected on its slicer), judged at 0 by the project's own row ``drift_stream_failures``
 
-A line for each sweep gives its own figures and lists any failed check. A sweep whose lanes never reach the data state is never sampled, and the testbench then reads a distance of zero. The bench counts such a sweep as 0.5 UI from centre, the largest distance there is, and says so, so that a link that never trains fails ``centre_drift`` rather than meeting it.
+A line for each sweep gives its own figures and lists any failed check. A sweep whose lanes never reach the data state is never sampled, and the testbench then reads a distance of zero. One that stops before its last drift step is sampled over only part of its drift. The bench counts either as 0.5 UI from centre, the largest distance there is, and says so, so that a link that never trains or fails on the way fails ``centre_drift`` rather than meeting it.
 
 Only the clock path delay drifts in these cases. The whole delay table is scaled by one factor, taken at code 128, and the duty error, the corrector's table and the bathtubs stay as measured at the corner. The duty loop's one step a window is therefore not exercised by drift here.
 

@@ -44,6 +44,7 @@ def test_sums_hops_words_and_failures():
     assert figures["drift_hops"] == 18
     assert figures["drift_words"] == 14601 + 50201 + 2 * 1000
     assert figures["drift_failures"] == 1
+    assert figures["centre_error_ui"] == pytest.approx(0.01)
 
 
 def test_centre_check_is_not_a_stream_failure():
@@ -62,6 +63,16 @@ def test_unsampled_sweep_counts_as_half_a_ui():
     assert figures["worst_sweep"][:2] == ("temperature", "high")
     assert figures["unsampled_sweeps"] == 1
     assert figures["centre_error_rise_ui"] == figures["centre_error_fall_ui"] == pytest.approx(0.5)
+
+
+def test_sweep_stopped_early_counts_as_half_a_ui():
+    results = four()
+    stopped = ["check drift_steps FAIL 132 of 144 steps, scale 1.1494, state 10", "check windows_1 FAIL 133 windows"]
+    results[("supply", "high")] = sweep(rise=0.012, fall=0.018, samples=264, failures=2, failed=stopped)
+    figures = drift.figures(results)
+    assert figures["centre_error_ui"] == pytest.approx(0.5)
+    assert figures["worst_sweep"][:2] == ("supply", "high")
+    assert figures["drift_failures"] == 2
 
 
 def test_refuses_a_missing_sweep():

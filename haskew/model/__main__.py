@@ -56,7 +56,8 @@ def main():
     sweep, start, slicer = drifted["worst_sweep"]
     print(f"worst centre error in the {sweep} sweep from {start}, {slicer} slicer")
     if drifted["unsampled_sweeps"]:
-        print(f"{drifted['unsampled_sweeps']} sweeps never reached data, each counted as {drift.UNSAMPLED_UI} UI")
+        print(f"{drifted['unsampled_sweeps']} sweeps never reached data or stopped early, each counted as "
+              f"{drift.UNSAMPLED_UI} UI")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -8,9 +8,11 @@ SWEEP_ENDS = [(sweep, start) for sweep in logic.SWEEPS for start in ("low", "hig
 SLICERS = {"rise": "centre_error_rise_ui", "fall": "centre_error_fall_ui"}
 # the runner's own centre check repeats the centre error, which is judged as its own figure
 CENTRE_CHECK = "centre_drift"
-# A sweep whose lanes never reach data is never sampled and reads zero. We take it as half a UI,
-# the largest distance a sampling point can have from a centre, so that it fails rather than passes.
+# A sweep whose lanes never reach data is never sampled and reads zero, and one that stops early
+# is sampled over only part of its drift. We take either as half a UI, the largest distance a
+# sampling point can have from a centre, so that it fails rather than passes.
 UNSAMPLED_UI = 0.5
+DRIFT_CHECK = "drift_steps"
 
 
 class DriftError(ValueError):
@@ -22,10 +24,21 @@ def run(table, corner_temp_c, corner_vdd, folder):
     return logic.drift_sweeps(table, corner_temp_c, corner_vdd, folder)
 
 
+def failed(result, check):
+    return sum(1 for line in result["failed_checks"] if line.split()[1:2] == [check])
+
+
+def unsampled(results, key):
+    """A sweep never sampled, or one whose drift stopped before its last step."""
+    if "failed_checks" not in results.get(key, {}):
+        raise DriftError(f"the {key[0]} sweep from {key[1]} gave no list of failed checks")
+    return number(results, key, "centre_samples") == 0 or failed(results[key], DRIFT_CHECK) > 0
+
+
 def centre_error(results, key, slicer):
-    """One slicer's worst distance from its eye centre in one sweep, half a UI if it was never sampled."""
+    """One slicer's worst distance from its eye centre in one sweep, half a UI if the sweep was not sampled whole."""
     value = number(results, key, SLICERS[slicer])
-    if number(results, key, "centre_samples") == 0:
+    if unsampled(results, key):
         return UNSAMPLED_UI
     return value
 
@@ -43,8 +56,7 @@ def worst_centre(results):
 
 def stream_failures(result):
     """Failed checks of one sweep other than its centre check: training, windows, drift steps, stream, counts."""
-    centre = sum(1 for line in result["failed_checks"] if line.split()[1:2] == [CENTRE_CHECK])
-    return result["failures"] - centre
+    return result["failures"] - failed(result, CENTRE_CHECK)
 
 
 def number(results, key, name):
@@ -65,8 +77,6 @@ def figures(results):
     for key in SWEEP_ENDS:
         for name in ("hops", "words", "failures"):
             number(results, key, name)
-        if "failed_checks" not in results[key]:
-            raise DriftError(f"the {key[0]} sweep from {key[1]} gave no list of failed checks")
     failures = [stream_failures(results[key]) for key in SWEEP_ENDS]
     if min(failures) < 0:
         raise DriftError("a sweep lists more failed centre checks than failures")
@@ -75,7 +85,7 @@ def figures(results):
         "worst_sweep": where,
         "centre_error_rise_ui": max(centre_error(results, key, "rise") for key in SWEEP_ENDS),
         "centre_error_fall_ui": max(centre_error(results, key, "fall") for key in SWEEP_ENDS),
-        "unsampled_sweeps": sum(1 for key in SWEEP_ENDS if number(results, key, "centre_samples") == 0),
+        "unsampled_sweeps": sum(1 for key in SWEEP_ENDS if unsampled(results, key)),
         "drift_hops": sum(int(results[key]["hops"]) for key in SWEEP_ENDS),
         "drift_words": sum(int(results[key]["words"]) for key in SWEEP_ENDS),
         "drift_failures": sum(failures),
