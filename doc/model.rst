@@ -91,7 +91,7 @@ After every window and every drift step the testbench takes each lane's rising a
 
 A line for each sweep gives its own figures and lists any failed check. A sweep whose lanes never reach the data state is never sampled, and the testbench then reads a distance of zero. One that stops before its last drift step is sampled over only part of its drift. The bench counts either as 0.5 UI from centre, the largest distance there is, and says so, so that a link that never trains or fails on the way fails ``centre_drift`` rather than meeting it.
 
-Only the clock path delay drifts in these cases. The whole delay table is scaled by one factor, taken at code 128, and the duty error, the corrector's table and the bathtubs stay as measured at the corner. The duty loop's one step a window is therefore not exercised by drift here.
+Only the clock path delay drifts in these cases. The whole delay table is scaled by one factor, taken at code 128, and the duty error, the corrector's table and the bathtubs stay as measured at the corner. The duty loop therefore meets no drifting duty error in these cases.
 
 Planted fault
 -------------
@@ -137,12 +137,12 @@ Planted fault
      - 20
      - 0
    * - CPU seconds, faulty buffer
-     - 293
+     - 254
      - 377
      - 224
      - 276
 
-The fault is caught at sf only. There the duty error reaches 279 ps, more than the corrector's reach of about 150 ps each way and more than half a UI. The falling run nearest the rising run then belongs to the bit after the one it should take, so the deserialised bits come out of order. The duty loop ends at code 31, the end of its positive range, on every lane. No lane finds the alignment word, the receiver's alignment state times out, and no sweep reaches data, so the centre error counts as 0.5 UI. At tt and ff the duty error ends about 25 and 35 ps past the corrector's reach, which moves the centre error at tt from 0.025 to 0.042 UI but leaves it inside the row. At fs the fault moves the duty error toward zero. At ff the good buffer already fails on the short deskew range, and at ss the bench stops in its clock run either way. A pfet at the kit's minimum width of 0.42 um stops ckb_s from crossing mid-rail at tt, so the clock run fails and the bench exits without figures, which is no catch.
+The fault is caught at sf only. There the duty error reaches 279 ps, more than the corrector's reach of about 150 ps each way and more than half a UI. The falling run nearest the rising run then belongs to the bit after the one it should take, so the deserialised bits come out of order. The duty loop ends at code 31, the end of its positive range, on every lane. No lane finds the alignment word, the receiver's alignment state times out, and no sweep reaches data, so the centre error counts as 0.5 UI. At tt every lane trims to code 63, the end of the negative range (-133.7 ps), and 24 ps of duty error is left, so the falling slicer sits 0.042 UI from its centre against 0.025 UI with the good buffer, inside the row. At ff about 35 ps is left. At fs the fault moves the duty error toward zero. At ff the good buffer already fails on the short deskew range, and at ss the bench stops in its clock run either way. A pfet at the kit's minimum width of 0.42 um stops ckb_s from crossing mid-rail at tt, so the clock run fails and the bench exits without figures, which is no catch.
 
 Results
 -------
