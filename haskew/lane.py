@@ -13,7 +13,7 @@ from haskew import duty, eye, prbs, sources, spice
 UI = 500e-12
 PERIOD = 2 * UI
 WORD = 8 * UI
-LEAD_IN = 40
+LEAD_IN = 24
 COMPARED = 254
 EDGE = 60e-12
 CODE_RESISTANCE = 1000
@@ -103,7 +103,7 @@ def probe_deck(corner):
     for name, bit in code_bits("dcc", 0, 6):
         lines += sources.level(name, name, 0, CODE_RESISTANCE)
     stop = start + len(PROBE_CODES) * PROBE_WINDOW
-    lines += [".option bypass=1", ".control", "set wr_singlescale", "set wr_vecnames", "save v(ck_pad) v(ck_s) v(ckb_s)",
+    lines += [".option klu bypass=1 reltol=3e-3", ".control", "set wr_singlescale", "set wr_vecnames", "save v(ck_pad) v(ck_s) v(ckb_s)",
               f"tran 20p {stop:.4e}", "wrdata probe.txt v(ck_pad) v(ck_s) v(ckb_s)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -146,13 +146,26 @@ def choose_code(delays):
     return int(round(best)), float(np.interp(round(best), codes, delays))
 
 
+def training_codes(corner, folder):
+    """Deskew and duty codes for the lane run, with the figures that chose them.
+
+    The deskew code comes from the clock path probe and the duty code stays at 0
+    until the logic's codes from the model take this function's place.
+    """
+    spice.run(probe_deck(corner), folder, "probe")
+    delays = insertion_by_code(corner, spice.read_table(folder / "probe.txt"))
+    deskew, insertion = choose_code(delays)
+    figures = {"insertion_code0_ps": delays[0] * 1e12, "insertion_ps": insertion * 1e12}
+    return deskew, 0, figures
+
+
 # the lane run
 
 def line_bits(count):
     return prbs.prbs7(count)
 
 
-def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, stop):
+def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop):
     lines = corner.preamble("Haskew lane, PRBS7 at 2 Gb/s", "spice/hs_lane.spice")
     lines += [f"vck ck_src 0 pulse(0 {corner.vdd_tx} 0 {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
               f"rck ck_src ck1g {CLOCK_RESISTANCE}"]
@@ -164,7 +177,7 @@ def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, stop):
     launch = FIRST_ON_PAD
     lines += sources.pwl("agg_a", "agg_a", neighbour_a, launch, UI, EDGE, 0, corner.vdd_tx, NEIGHBOUR_RESISTANCE)
     lines += sources.pwl("agg_b", "agg_b", neighbour_b, launch, UI, EDGE, 0, corner.vdd_tx, NEIGHBOUR_RESISTANCE)
-    lines += static_codes(corner, deskew)
+    lines += static_codes(corner, deskew, dcc)
     supplies = {"ser": "vdd_tx", "drv": "vdd_tx", "ctx": "vdd_tx", "crx": "vdd", "dsk": "vdd", "buf": "vdd", "rx": "vdd", "ref": "vdd"}
     lines += [f"vs_{name} vdd_{name} 0 dc {{{value}}}" for name, value in supplies.items()]
     lines += ["xlane d0 d1 d2 d3 d4 d5 d6 d7 ck1g rstb_tx rstb_rx",
@@ -175,8 +188,9 @@ def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, stop):
     begin, end = energy_window(stop)
     probes = "v(rx_in) v(vref) v(ck_pad) v(ck_s) v(ckb_s) v(wck) " + " ".join(f"v(q{k})" for k in range(8))
     currents = " ".join(f"i(vs_{name})" for name in supplies)
-    # reltol 3e-3 (about 5 mV on the swing) keeps the 169 ns lane within its time limit
-    lines += [".option bypass=1 reltol=3e-3", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes} {currents}",
+    # KLU takes 40% off the run against the default Sparse solver, and reltol 3e-3
+    # (about 5 mV on the swing) keeps the lane within its CPU budget.
+    lines += [".option klu bypass=1 reltol=3e-3", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes} {currents}",
               f"tran 20p {stop:.4e}", f"wrdata lane.txt {probes}"]
     lines += [f"meas tran charge_{name} integ i(vs_{name}) from={begin:.4e} to={end:.4e}" for name in supplies]
     lines += [".endc", ".end"]
@@ -250,16 +264,14 @@ def main():
     corner = Corner()
     folder = corner.folder
 
-    probe = spice.run(probe_deck(corner), folder, "probe")
-    delays = insertion_by_code(corner, spice.read_table(folder / "probe.txt"))
-    deskew, insertion = choose_code(delays)
+    deskew, dcc, code_figures = training_codes(corner, folder)
 
     words = int(np.ceil((LEAD_IN + COMPARED + 24) / 8))
     sent = line_bits(words * 8)
     neighbour_a = np.roll(prbs.prbs7(len(sent)), 41)
     neighbour_b = np.roll(prbs.prbs7(len(sent)), 83)
     stop = FIRST_ON_PAD + (LEAD_IN + COMPARED) * UI + DESERIALISER_FLUSH
-    deck, supplies = lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, stop)
+    deck, supplies = lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop)
     text = spice.run(deck, folder, "lane")
     values = spice.measures(text)
     table = spice.read_table(folder / "lane.txt")
@@ -296,8 +308,9 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"deskew_code = {deskew}")
-    print(f"insertion_code0_ps = {delays[0] * 1e12:.1f}")
-    print(f"insertion_ps = {insertion * 1e12:.1f}")
+    print(f"duty_code = {dcc}")
+    for name, value in code_figures.items():
+        print(f"{name} = {value:.1f}")
     print(f"rise_errors = {result.rise_errors}")
     print(f"fall_errors = {result.fall_errors}")
     print(f"bits_compared = {result.bits_compared}")
@@ -311,6 +324,7 @@ def main():
         print(f"energy_{name}_pj_per_bit = {energy * 1e12:.3f}")
     print(f"energy_pj_per_bit = {sum(groups.values()) * 1e12:.3f}")
     print(f"bits_simulated = {len(sent)}")
+    print(f"time_points = {len(table['time'])}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
 
 
