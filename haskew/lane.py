@@ -15,6 +15,7 @@ PERIOD = 2 * UI
 WORD = 8 * UI
 LEAD_IN = 24
 COMPARED = 254
+PATTERN = 127
 EDGE = 60e-12
 CODE_RESISTANCE = 1000
 DATA_RESISTANCE = 200
@@ -198,7 +199,8 @@ def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop):
 
 
 def energy_window(stop):
-    return stop - 64 * UI, stop - 4 * UI
+    """One whole PRBS7 repetition, so the energy does not depend on where the window falls."""
+    return stop - (PATTERN + 4) * UI, stop - 4 * UI
 
 
 def energy_per_bit(values, supplies, corner):

@@ -90,6 +90,8 @@ def test_insertion_by_code_refuses_dead_clock():
 
 def test_energy_per_bit_known_answer():
     begin, end = lane.energy_window(1.0)
+    assert (end - begin) / lane.UI == pytest.approx(127)
+    assert end == pytest.approx(1.0 - 4 * lane.UI)
     seconds = end - begin
     supplies = {"drv": "vdd_tx", "ctx": "vdd_tx"}
     # 1 mA drawn from each supply; ngspice counts a supply's delivered current as negative
@@ -125,3 +127,36 @@ def test_arrival_finds_the_first_bit_with_uint8_bits():
     found = lane.arrival({"time": time, "v(rx_in)": volts}, sent, 0.9, 12.45e-9)
     # square bits give a flat score within the bit, and the eye code refines the phase from crossings
     assert abs(found - start) < ui / 2
+
+
+def probe_table(delay_of_code):
+    time = np.arange(0, lane.PROBE_QUIET + len(lane.PROBE_CODES) * lane.PROBE_WINDOW, 2e-12)
+    pad = square(time, 1e-9, 0.0, start=lane.PROBE_QUIET)
+    window = np.clip(((time - lane.PROBE_QUIET) // lane.PROBE_WINDOW).astype(int), 0, len(lane.PROBE_CODES) - 1)
+    delay = np.array([delay_of_code(lane.PROBE_CODES[k]) for k in window])
+    ck_s = square(time - delay, 1e-9, 0.0, start=lane.PROBE_QUIET)
+    return {"time": time, "v(ck_pad)": pad, "v(ck_s)": ck_s, "v(ckb_s)": 1.8 - ck_s}
+
+
+PROBE_CORNER = SimpleNamespace(vdd=1.8, vdd_tx=1.8, preamble=lambda title, *includes: [f"* {title}"])
+
+
+def test_training_codes_from_the_probe(monkeypatch, tmp_path):
+    table = probe_table(lambda code: 900e-12 + 3e-12 * code)
+    monkeypatch.setattr(lane.spice, "run", lambda deck, folder, name: "")
+    monkeypatch.setattr(lane.spice, "read_table", lambda path: table)
+    deskew, dcc, figures = lane.training_codes(PROBE_CORNER, tmp_path)
+    # 1250 ps sits at code 116.7, 1750 ps past the end of the range
+    assert deskew == 117
+    assert dcc == 0
+    assert figures["insertion_code0_ps"] == pytest.approx(900, abs=5)
+    assert figures["insertion_ps"] == pytest.approx(1251, abs=5)
+
+
+def test_training_codes_stop_on_a_dead_probe(monkeypatch, tmp_path):
+    table = probe_table(lambda code: 900e-12)
+    table["v(ck_s)"] = np.zeros_like(table["time"])
+    monkeypatch.setattr(lane.spice, "run", lambda deck, folder, name: "")
+    monkeypatch.setattr(lane.spice, "read_table", lambda path: table)
+    with pytest.raises(spice.SimulationError):
+        lane.training_codes(PROBE_CORNER, tmp_path)
