@@ -41,9 +41,13 @@ DESERIALISER_FLUSH = 10e-9
 DEFAULT_SEGMENTS = 6
 DEFAULT_TAP = 8
 PROBE_CODES = (0, 32, 64, 96, 128, 160, 192, 224, 255)
-PROBE_WINDOW = 5e-9
-PROBE_SETTLE = 1.5e-9
+# An edge that entered the line before a code change leaves it with a delay between the two
+# codes, so only the last edges of each window count. The window must exceed the slowest path's
+# insertion (about 4 ns at ss) by the span that is measured.
+PROBE_WINDOW = 6e-9
+PROBE_SPAN = 2.2e-9
 PROBE_QUIET = 2e-9
+SETTLED_SPREAD = 10e-12
 
 
 class Corner:
@@ -110,7 +114,11 @@ def probe_deck(corner):
 
 
 def insertion_by_code(corner, table):
-    """Insertion from each received clock edge to the next ck_s rise, unwrapped from the first edge after the quiet start."""
+    """Insertion from each received clock edge to the next ck_s rise, unwrapped from the first edge after the quiet start.
+
+    Each code's phase is the mean over the ck_s rises in the last PROBE_SPAN of its window,
+    which must run at 1 GHz and agree within SETTLED_SPREAD.
+    """
     time = table["time"]
     pad = spice.crossings(time, table["v(ck_pad)"], corner.vdd_tx / 2)
     rise = spice.crossings(time, table["v(ck_s)"], corner.vdd / 2, +1)
@@ -122,12 +130,18 @@ def insertion_by_code(corner, table):
         raise spice.SimulationError("ck_s never moves after the first received clock edge")
     first = after[0] - pad[0]
     phases = []
-    for index in range(len(PROBE_CODES)):
-        begin = PROBE_QUIET + index * PROBE_WINDOW + PROBE_SETTLE
-        chosen = rise[(rise > begin) & (rise < PROBE_QUIET + (index + 1) * PROBE_WINDOW)]
-        if len(chosen) == 0:
-            raise spice.SimulationError(f"no ck_s edge at deskew code {PROBE_CODES[index]}")
-        phases.append(np.mean([(edge - pad[pad < edge].max()) % UI for edge in chosen]))
+    for index, code in enumerate(PROBE_CODES):
+        end = PROBE_QUIET + (index + 1) * PROBE_WINDOW
+        chosen = rise[(rise > end - PROBE_SPAN) & (rise < end)]
+        if len(chosen) < 2 or np.any(np.abs(np.diff(chosen) / PERIOD - 1) > 0.1):
+            raise spice.SimulationError(f"ck_s does not run at 1 GHz at the end of the window of deskew code {code}")
+        offsets = np.array([(edge - pad[pad < edge].max()) % UI for edge in chosen])
+
+        # spread about the first offset, so a phase near a whole UI does not average to half a UI
+        spread = (offsets - offsets[0] + UI / 2) % UI - UI / 2
+        if np.ptp(spread) > SETTLED_SPREAD:
+            raise spice.SimulationError(f"ck_s has not settled at the end of the window of deskew code {code}")
+        phases.append((offsets[0] + np.mean(spread)) % UI)
 
     # the first edge fixes the whole number of UIs, the settled phases the rest
     unwrapped = [first + (phases[0] - first + UI / 2) % UI - UI / 2]

@@ -81,6 +81,70 @@ def test_insertion_by_code_recovers_delay():
     assert np.allclose(measured, [true[code] for code in lane.PROBE_CODES], atol=5e-12)
 
 
+def probe_waves(delay_at, edge=20e-12):
+    """Pad clock from the quiet start, and ck_s with each pad edge moved by delay_at(its launch time)."""
+    stop = lane.PROBE_QUIET + len(lane.PROBE_CODES) * lane.PROBE_WINDOW
+    time = np.arange(0, stop, 2e-12)
+    pad = square(time, 1e-9, 0.0, start=lane.PROBE_QUIET)
+    launches = lane.PROBE_QUIET + edge / 2 + np.arange(0, stop - lane.PROBE_QUIET, 0.5e-9)
+    arrivals = launches + delay_at(launches)
+    levels = np.arange(len(launches)) % 2 == 0
+    corners_t, corners_v = [0.0], [0.0]
+    for when, high in zip(arrivals, levels):
+        corners_t += [when - edge / 2, when + edge / 2]
+        corners_v += [0.0 if high else 1.8, 1.8 if high else 0.0]
+    ck_s = np.interp(time, corners_t, corners_v)
+    return {"time": time, "v(ck_pad)": pad, "v(ck_s)": ck_s, "v(ckb_s)": 1.8 - ck_s}
+
+
+def window_of(time):
+    return np.clip(((time - lane.PROBE_QUIET) // lane.PROBE_WINDOW).astype(int), 0, len(lane.PROBE_CODES) - 1)
+
+
+def test_insertion_by_code_skips_edges_that_crossed_a_code_change():
+    true = np.array([1300e-12 + 3e-12 * code for code in lane.PROBE_CODES])
+
+    # edges launched in the first 1.5 ns after each change still see 200 ps of the old delay
+    def delay_at(time):
+        since = (time - lane.PROBE_QUIET) % lane.PROBE_WINDOW
+        return true[window_of(time)] + np.where(since < 1.5e-9, 200e-12, 0.0)
+
+    measured = lane.insertion_by_code(CORNER, probe_waves(delay_at))
+    assert np.allclose(measured, true, atol=3e-12)
+
+
+def test_insertion_by_code_phase_near_a_whole_ui():
+    # code 0 sits 1 ps past two UIs, with edges 2 ps either way of it
+    true = np.array([1001e-12 + 3e-12 * code for code in lane.PROBE_CODES])
+
+    def delay_at(time):
+        jitter = np.where((time // 1e-9) % 2 == 0, 2e-12, -2e-12)
+        return true[window_of(time)] + jitter
+
+    measured = lane.insertion_by_code(CORNER, probe_waves(delay_at))
+    assert measured[0] == pytest.approx(1001e-12, abs=3e-12)
+    assert np.allclose(measured, true, atol=3e-12)
+
+
+def test_insertion_by_code_refuses_unsettled_or_stopped_clock():
+    true = np.array([1300e-12 + 3e-12 * code for code in lane.PROBE_CODES])
+
+    # still drifting 30 ps a period at the end of the last window
+    def drifting(time):
+        late = np.clip(time - (lane.PROBE_QUIET + 8 * lane.PROBE_WINDOW), 0, None)
+        return true[window_of(time)] + 30e-12 * (late // 1e-9)
+
+    with pytest.raises(spice.SimulationError, match="settled"):
+        lane.insertion_by_code(CORNER, probe_waves(drifting))
+
+    # stops 1.5 ns before the end of code 224's window
+    table = probe_waves(lambda time: true[window_of(time)])
+    stop = lane.PROBE_QUIET + 8 * lane.PROBE_WINDOW - 1.5e-9
+    table["v(ck_s)"] = np.where((table["time"] > stop) & (table["time"] < stop + lane.PROBE_WINDOW), 1.8, table["v(ck_s)"])
+    with pytest.raises(spice.SimulationError, match="224"):
+        lane.insertion_by_code(CORNER, table)
+
+
 def test_insertion_by_code_refuses_dead_clock():
     time = np.arange(0, 20e-9, 5e-12)
     table = {"time": time, "v(ck_pad)": square(time, 1e-9, 0.0, start=2e-9), "v(ck_s)": np.zeros_like(time)}
