@@ -132,8 +132,74 @@ The channel model loses 3.0 dB at 1 GHz between 50-ohm ends (victim 3.002 dB, cl
 Lane
 ----
 
-Lane bench at tt (``signoff sim signoff/haskew.toml lane --corner tt`` on commit 14fbe32's circuits, 320 bits simulated, 2573 CPU seconds): deskew code 120 (insertion 2250 ps, 1685 ps at code 0), duty code 0, 0 errors on each slicer path over 254 compared bits, eye width 0.91 UI at vref, vref 893.6 mV. The bench printed an eye height of -1869 mV from a fault in its arrival search (see ``doc/failures.rst``). Re-analysed offline with the corrected code, the same record gives 1605 mV about vref. Clock-based duty on the data at the slicer input -0.0094 UI, sampling clock duty +0.0205 UI.
+Lane bench (``signoff sim signoff/haskew.toml lane --corner X`` on commit 273c749, the tt run in the working tree and the others in copies of it). Each run simulates 304 bits of PRBS7 at 2 Gb/s, 24 of lead-in, 254 compared and the flush, with both neighbours switching. The deskew code comes from the bench's clock-path probe and the duty code is held at 0, so these are not the codes that training would find. All figures are from the schematic.
 
-Energy at tt by supply group, in pJ/bit: serialiser, dividers and mux 0.858; pre-driver and driver 2.761; 1/16 of the clock lane's transmit side and tx_clkdiv 0.486; 1/16 of the clock pads and receiver 0.031; deskew line 1.090; clock buffer 0.315; slicers and deserialiser 0.432; ladder 0.009. Total 5.98 pJ/bit against the limit of 25.
+.. list-table::
+   :header-rows: 1
 
-At ss the lane bench stops at its clock-path probe (CI run on fc8b063), because ck_s stops from deskew code 192 up. At fs (the same bench on a copy of the tree, 2489 CPU seconds): deskew code 139, 0 errors on each path over 254 bits, eye width 0.86 UI, energy 6.13 pJ/bit, and a sampling clock duty of -0.129 UI at duty code 0, which the training's duty loop is there to remove. The printed eye height (-1920 mV) has the same fault as at tt and was not re-analysed. The lane at ff and sf had not finished when these figures were written.
+   * - Corner
+     - tt
+     - ff
+     - sf
+     - fs
+   * - Deskew code
+     - 119
+     - 151
+     - 160
+     - 138
+   * - Clock path at code 0 (ps)
+     - 1627
+     - 1282
+     - 2278
+     - 1598
+   * - Clock path at the code used (ps)
+     - 2247
+     - 1749
+     - 3247
+     - 2248
+   * - Errors, rising and falling path, 127 bits each
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Eye width at vref (UI), row at least 0.55
+     - 0.915
+     - 0.938
+     - 0.903
+     - 0.863
+   * - Eye height about vref (mV), row at least 200
+     - 1606
+     - 1728
+     - 1511
+     - 1308
+   * - vref (mV)
+     - 893.7
+     - 933.8
+     - 849.5
+     - 941.3
+   * - Sampling clock duty at duty code 0 (UI)
+     - +0.0154
+     - -0.0096
+     - +0.1734
+     - -0.1281
+   * - Clock-based duty on the data at the slicer input (UI)
+     - +0.0094
+     - +0.0165
+     - +0.0255
+     - -0.0106
+   * - Energy (pJ/bit), row at most 25 at tt
+     - 6.489
+     - 7.189
+     - 6.731
+     - 6.617
+   * - CPU seconds, probe and lane
+     - 657
+     - 862
+     - 667
+     - 536
+
+Energy at tt by supply group over one whole PRBS7 repetition, in pJ/bit: serialiser, dividers and mux 0.933; pre-driver and driver 3.196; 1/16 of the clock lane's transmit side and tx_clkdiv 0.484; 1/16 of the clock pads and receiver 0.031; deskew line 1.085; clock buffer 0.314; slicers and deserialiser 0.435; ladder 0.009. Total 6.49 pJ/bit against the limit of 25. The earlier figure of 5.98 pJ/bit came from a 60 UI window that held fewer transitions than the pattern's average.
+
+The sampling clock's duty at duty code 0 is +0.173 UI at sf and -0.128 UI at fs. The lane bench holds the duty code at 0, so nothing trims it here. The bench saves ck_s and ckb_s but not ck_d, so it does not split this error between the deskew line and the clock buffer.
+
+At ss the lane bench stops in its clock-path probe and runs no lane. In the probe at ss on commit 273c749, with the first deskew line, ck_s has a settled high time of 520 ps at code 0, 522 at 32, 529 at 64, 543 at 96, 581 at 128 and 751 at 160, and at codes 192, 224 and 255 it stays at 1.71 V. The bench needs a running clock at every probe code.

@@ -123,6 +123,18 @@ Five-picosecond steps
 Eye height against a clean run
    At tt and fs the lane compared 254 bits with no error and measured a 0.86 to 0.91 UI opening, yet the eye height read about minus the full swing. The lane bench finds the first bit's arrival at the slicer input by correlating bit-centre samples with the sent bits, and it formed the signs as 2 * bits - 1 on uint8 bits, where 0 wraps to 255. The search then settled up to 4 UI off and the height matched samples to the wrong bits. The signs are now formed on integers, with a test on uint8 bits. Re-analysed offline with the corrected code, the tt record gives 1605 mV.
 
+Default linear solver
+   In a 40 ns slice of the typical lane ngspice's default Sparse 1.3 solver spent 66 of 180 seconds factoring and solving. With ``.option klu`` the slice took 115 CPU seconds instead of 190, and the whole 320-bit lane 548, where the slice's ratio puts Sparse at about 900, with every figure of the record unchanged (0 and 0 errors, 0.9145 UI, 1605 mV, 5.981 pJ/bit over the old window, sampling duty +0.0206 UI). Both the lane and the probe deck now use KLU.
+
+Probe phase from edges that crossed a code change
+   The probe averaged every ck_s rise from 1.5 ns after each code change, but the clock path takes 1.3 to 3.8 ns, so the first one or two edges had entered the line under the previous code. At tt the code-0 window read 1688 ps against a settled 1628 ps, and at sf the code-128 window averaged phases of 482 and 56 ps, which straddle a whole UI, to 162 ps. The windows are now 6 ns long, the phase comes from the rises in the last 2.2 ns of each window with a circular mean, and the bench stops if those rises do not run at 1 GHz or spread by more than 10 ps. The stored probe records of tt, ff, sf and fs gave the same chosen codes when re-analysed, because the middle codes were already settled.
+
+Energy over part of a pattern
+   The energy window was the last 60 UI of the run, which held 27 or 28 transitions depending on the lead-in, against 64 in 127 bits of PRBS7. With the lead-in cut from 40 to 24 bits the typical figure moved from 5.98 to 6.04 pJ/bit for that reason alone. The window is now one whole repetition of 127 UI, which gives 6.49 pJ/bit at tt.
+
+Newton iterations at ff
+   The ff lane costs about a third more CPU time than tt, because ngspice needs 5.7 Newton iterations a time point there against 4.2 at tt (40 ns slices, 3308 and 3038 time points). A 10 ps step limit (4917 points, 20215 iterations), a 40 ps limit (2908 points, 21938 iterations) and Gear integration (3755 points, 19701 iterations) each cost more than the 20 ps limit with the trapezoidal rule. Not mended.
+
 Measurement code
 ----------------
 

@@ -41,12 +41,12 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) | lane bench at tt, `signoff sim`, 320 bits simulated | met |
+| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) | lane bench at tt, `signoff sim` on 273c749, 304 bits simulated | met |
 | prbs_tt_bits, prbs_tt_path_bits | at least 254, 127 | 254, 127 | the same | met |
-| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 at tt; ss stops at the clock probe | the same, ss from the CI run on fc8b063 | open |
-| eye_width | at least 0.55 UI | 0.91 UI at tt | the same | open (ss, extracted clock buffer) |
-| eye_height | at least 200 mV | 1605 mV at tt, from the tt record re-analysed with the corrected arrival search | the same | open (ss, extracted clock buffer) |
-| energy | at most 25 pJ/bit | 5.98 pJ/bit at tt | the same | met |
+| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at tt, ff, sf and fs; ss stops at the clock probe | lane bench at each corner on 273c749 | open |
+| eye_width | at least 0.55 UI | 0.863 UI worst (fs) | the same | open (ss, extracted clock buffer) |
+| eye_height | at least 200 mV | 1308 mV worst (fs) | the same | open (ss, extracted clock buffer) |
+| energy | at most 25 pJ/bit | 6.49 pJ/bit at tt | lane bench at tt on 273c749 | met |
 | tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | `signoff sim ... txdrv`, every corner | met |
 | slicer_offset | within 30 mV, 3 sigma of 12 samples | 16.7 mV worst (ff) | `signoff sim ... slicer`, every corner | met |
 | clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | `signoff sim ... rxclk_threshold` | met |
@@ -75,15 +75,48 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 ## The lane bench
 
-`python3 -m haskew.lane` serves as the command bench `lane`. It first measures the clock path (clock pad, rx_clkrx, rx_deskew, rx_clkbuf, slicer clock loads) at nine deskew codes in one transient that steps the code, and picks the code that puts the sampling edge an odd number of half UIs after the data transitions, nearest the middle of the range. It then runs the whole transistor lane: PRBS7 at 2 Gb/s with 40 bits of lead-in, both neighbours carrying PRBS7 at other offsets from 50-ohm sources with 60 ps edges, the forwarded clock lane, the shared clock receiver with the other 15 lanes as an estimated load, and every receive block. The deserialised words are compared with the bits sent over the doubled pattern, each slicer's path apart.
+`python3 -m haskew.lane` serves as the command bench `lane`. It first measures the clock path (clock pad, rx_clkrx, rx_deskew, rx_clkbuf, slicer clock loads) at nine deskew codes in one transient that holds each code for 6 ns, takes each code's phase from the ck_s edges of the last 2.2 ns of its window, and picks the code that puts the sampling edge an odd number of half UIs after the data transitions, nearest the middle of the range. It then runs the whole transistor lane: PRBS7 at 2 Gb/s with 24 bits of lead-in, both neighbours carrying PRBS7 at other offsets from 50-ohm sources with 60 ps edges, the forwarded clock lane, the shared clock receiver with the other 15 lanes as an estimated load, and every receive block. The deserialised words are compared with the bits sent over the doubled pattern, each slicer's path apart.
 
-Until the logic trains on the model, the lane bench takes its deskew code from the insertion it has just measured and holds the duty code at 0. These codes are not the ones the real training would find, and the lane rows say nothing yet about training.
+Until the logic trains on the model, the lane bench takes its deskew code from the insertion it has just measured and holds the duty code at 0. Both come from one function, `training_codes`, which the logic's codes will replace. These codes are not the ones the real training would find, and the lane rows say nothing yet about training.
 
-The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges), the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks, and the energy of every supply group.
+The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges), the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks, the energy of every supply group over one whole PRBS7 repetition, the time points of the lane run and its CPU seconds.
 
-The typical lane run simulates 320 bits (40 of lead-in, 254 compared and the flush) and took 2573 CPU seconds with its clock-path probe, about 8 CPU seconds a bit, eight times the plan's estimate. Its eye at the slicer input is `doc/eye_tt.png`, made by the lane bench at tt.
+Every corner but ss compares 254 bits with no error on either path (`doc/datasheet.rst` has the figures). At ss the bench stops in its probe, because the deskew line loses the clock at high codes.
+
+Its eye at the slicer input is `doc/eye_tt.png`, made by the lane bench at tt on commit 273c749.
 
 ![eye at tt](doc/eye_tt.png)
+
+### CPU time
+
+A lane run simulates 304 bits (24 of lead-in, 254 compared, and the flush), 161 ns in all. The CPU time of the same deck changes with the load on the machine, because each ngspice process holds about 2.2 GB of per-device model data and the runs compete for memory bandwidth. The table gives every run of the bench on commits 08523c0 to 273c749 (`signoff sim signoff/haskew.toml lane --corner X`, the tt runs in this tree and the others in copies of it). The lane deck is the same in all three commits, the probe is 47 ns long before 273c749 and 56 ns from it, and the lane run's time points do not change between runs at one corner. The load average, read now and then during the runs, stood at 8 to 9.4 on the 8 cores during the tt, ff and sf runs on 273c749 and at about 6.5 to 8.3 during the others.
+
+| Corner | Commit | CPU s | CPU s a bit | Time points |
+|---|---|---|---|---|
+| tt | 08523c0 | 538 | 1.77 | 13318 |
+| tt | cb6b3fc | 544 | 1.79 | 13318 |
+| tt | 273c749 | 657 | 2.16 | 13318 |
+| ff | 08523c0 | 724 | 2.38 | 13863 |
+| ff | 273c749 | 862 | 2.84 | 13863 |
+| sf | 08523c0 | 565 | 1.86 | 13253 |
+| sf | 273c749 | 667 | 2.19 | 13253 |
+| fs | cb6b3fc | 525 | 1.73 | 13286 |
+| fs | 273c749 | 536 | 1.76 | 13286 |
+
+The first lane cost 8 CPU s a bit. These changes were tried on 40 ns slices of the lane (a deck cut at 40 ns with `rusage all`) and on whole runs. Whole runs of one deck differed by up to 22% in CPU time with the load (538 to 657 CPU s at tt), so the table gives the iteration and time-point counts too, which do not depend on the load.
+
+| Change | Run | Result | Kept |
+|---|---|---|---|
+| KLU in place of Sparse 1.3 | slice at tt | 190 to 115 CPU s, with 13380 and 12802 iterations; the whole lane took 548 CPU s and reproduced every figure of the earlier record | yes |
+| bypass off | slice at tt | 184 CPU s, 12837 iterations | no |
+| 50 ps step limit in place of 20 ps | slice at tt | 2219 time points and 10077 iterations against 3038 and 12802, the same 77 s of device loading, 113 CPU s | no |
+| vntol 1e-4, abstol 1e-10 | slices at tt | 12324 and 13402 iterations, no saving | no |
+| 10 ps or 40 ps step limit, Gear | slices at ff | 20215, 21938 and 19701 iterations against 18947 | no |
+| clock lane serialiser or tx_clkdiv left out, ladder as two resistors | slices at tt, copies for measurement only | 104, 125 and 115 CPU s against 115; bypass makes their static devices cheap | no, all stay in the lane |
+| lead-in of 24 bits in place of 40 | whole lane | 161 ns in place of 169 ns, 5% less CPU time | yes |
+| probe with KLU, then reltol 3e-3 and 6 ns windows | probe at tt | 40.5 CPU s with KLU alone over 47 ns (5244 time points, 19320 iterations), 24.4 CPU s for the final 56 ns probe (3888, 15477) | yes |
+
+The ff lane needs 5.7 Newton iterations a time point against 4.2 at tt, which no step limit or integration method above improved.
 
 ## Channel and pads
 
