@@ -114,6 +114,7 @@ The first lane cost 8 CPU s a bit. These changes were tried on 40 ns slices of t
 | 50 ps step limit in place of 20 ps | slice at tt | 2219 time points and 10077 iterations against 3038 and 12802, the same 77 s of device loading, 113 CPU s | no |
 | vntol 1e-4, abstol 1e-10 | slices at tt | 12324 and 13402 iterations, no saving | no |
 | 10 ps or 40 ps step limit, Gear | slices at ff | 20215, 21938 and 19701 iterations against 18947 | no |
+| pad clamps left out, to find the extra iterations at ff | slice at ff, copy for measurement only | 18388 iterations against 18947, so the pads are not the cause | no |
 | clock lane serialiser or tx_clkdiv left out, ladder as two resistors | slices at tt, copies for measurement only | 104, 125 and 115 CPU s against 115; bypass makes their static devices cheap | no, all stay in the lane |
 | lead-in of 24 bits in place of 40 | whole lane | 161 ns in place of 169 ns, 5% less CPU time | yes |
 | probe with KLU, then reltol 3e-3 and 6 ns windows | probe at tt | 40.5 CPU s with KLU alone over 47 ns (5244 time points, 19320 iterations), 24.4 CPU s for the final 56 ns probe (3888, 15477) | yes |
