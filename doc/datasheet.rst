@@ -198,7 +198,7 @@ Lane bench (``signoff sim signoff/haskew.toml lane --corner X`` on commit 273c74
      - 667
      - 536
 
-The CPU seconds depend on the load on the machine. The same bench on commit 653008a, which changes only the README, took 544 CPU seconds at tt and 712 at ff with fewer other jobs running.
+The CPU seconds depend on the load on the machine. The same bench on commit 653008a took 544 CPU seconds at tt and 712 at ff, and on dd32371 598 at sf, with fewer other jobs running. Those commits change no circuit or bench code after 273c749.
 
 Energy at tt by supply group over one whole PRBS7 repetition, in pJ/bit: serialiser, dividers and mux 0.933; pre-driver and driver 3.196; 1/16 of the clock lane's transmit side and tx_clkdiv 0.484; 1/16 of the clock pads and receiver 0.031; deskew line 1.085; clock buffer 0.314; slicers and deserialiser 0.435; ladder 0.009. Total 6.49 pJ/bit against the limit of 25. The earlier figure of 5.98 pJ/bit came from a 60 UI window that held fewer transitions than the pattern's average.
 

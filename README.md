@@ -89,7 +89,7 @@ Its eye at the slicer input is `doc/eye_tt.png`, made by the lane bench at tt on
 
 ### CPU time
 
-A lane run simulates 304 bits (24 of lead-in, 254 compared, and the flush), 161 ns in all. The plan allows 2 CPU seconds a bit. At tt the bench stayed within it in the three runs on a lighter machine (1.77 to 1.79, the last on 653008a) and missed it in one run under a heavier load (2.16). sf and fs stayed within it on the lighter machine, and ff misses it at any load, because it needs about a third more Newton iterations. The CPU time of the same deck changes with the load on the machine, because each ngspice process holds about 2.2 GB of per-device model data and the runs compete for memory bandwidth. The table gives every run of the bench on commits 08523c0 to 653008a (`signoff sim signoff/haskew.toml lane --corner X`, the tt runs in this tree and the others in copies of it). The lane deck is the same in all four commits, the probe is 47 ns long before 273c749 and 56 ns from it, and the lane run's time points do not change between runs at one corner. The load average, read now and then during the runs, stood at 8 to 9.4 on the 8 cores during the tt, ff and sf runs on 273c749 and at about 6.5 to 8.3 during the others.
+A lane run simulates 304 bits (24 of lead-in, 254 compared, and the flush), 161 ns in all. The plan allows 2 CPU seconds a bit. At tt the bench stayed within it in the three runs on a lighter machine (1.77 to 1.79, the last on 653008a) and missed it in one run under a heavier load (2.16). sf (1.86 and 1.97) and fs (1.73 and 1.76) stayed within it on the lighter machine, and ff misses it at any load, because it needs about a third more Newton iterations. The CPU time of the same deck changes with the load on the machine, because each ngspice process holds about 2.2 GB of per-device model data and the runs compete for memory bandwidth. The table gives every run of the bench on commits 08523c0 to dd32371 (`signoff sim signoff/haskew.toml lane --corner X`, the tt runs in this tree and the others in copies of it). The lane deck is the same in all five commits, the probe is 47 ns long before 273c749 and 56 ns from it, and the lane run's time points do not change between runs at one corner. The load average, read now and then during the runs, stood at 8 to 9.4 on the 8 cores during the tt, ff and sf runs on 273c749 and at about 6.5 to 8.3 during the others.
 
 | Corner | Commit | CPU s | CPU s a bit | Time points |
 |---|---|---|---|---|
@@ -102,6 +102,7 @@ A lane run simulates 304 bits (24 of lead-in, 254 compared, and the flush), 161 
 | ff | 653008a | 712 | 2.34 | 13863 |
 | sf | 08523c0 | 565 | 1.86 | 13253 |
 | sf | 273c749 | 667 | 2.19 | 13253 |
+| sf | dd32371 | 598 | 1.97 | 13253 |
 | fs | cb6b3fc | 525 | 1.73 | 13286 |
 | fs | 273c749 | 536 | 1.76 | 13286 |
 
