@@ -132,6 +132,9 @@ Probe phase from edges that crossed a code change
 Energy over part of a pattern
    The energy window was the last 60 UI of the run, which held 27 or 28 transitions depending on the lead-in, against 64 in 127 bits of PRBS7. With the lead-in cut from 40 to 24 bits the typical figure moved from 5.98 to 6.04 pJ/bit for that reason alone. The window is now one whole repetition of 127 UI, which gives 6.49 pJ/bit at tt.
 
+Probe clock unlike the forwarded clock (open)
+   The probe drives the clock pad from a bench source with 60 ps edges through 50 ohm, while the lane receives the clock lane's own serialiser, mux and driver. At tt the received clock rises in 114 ps (20 to 80%) with a 500 ps high time in the probe and in 147 ps with 492 ps in the lane, and the sampling clock's duty error at duty code 0 reads +0.046 to +0.050 UI at codes 96 and 128 in the probe against +0.015 UI at code 119 in the lane. A clock path whose duty depends on the input edge can then be placed by the probe at a code whose insertion and duty differ in the lane. Not mended. The probe should take its clock from the clock lane's transmitter, which about doubles its devices.
+
 Newton iterations at ff
    The ff lane costs about a third more CPU time than tt, because ngspice needs 5.7 Newton iterations a time point there against 4.2 at tt (40 ns slices, 3308 and 3038 time points). A 10 ps step limit (4917 points, 20215 iterations), a 40 ps limit (2908 points, 21938 iterations) and Gear integration (3755 points, 19701 iterations) each cost more than the 20 ps limit with the trapezoidal rule. A copy with the pad clamps left out still took 18388 iterations against 18947, so the pads are not the cause. Not mended.
 
