@@ -80,6 +80,8 @@ Receive clock path
 
 Clock receiver threshold from the receiver's mid-rail (bench ``rxclk_threshold``, row ``clkrx_threshold``, limit 150 mV either way): -36 mV at tt, +2 at ss, -47 at ff, -118 at sf and +62 at fs. At sf the threshold sits 208 mV from the centre of the transmitter's swing.
 
+Duty that the shared clock receiver adds to a clean 1 GHz clock with 200 ps edges, loaded by the lane's 235 fF of spine (bench ``rxclk_rx``, ``signoff sim`` at tt, sf and fs, no row): +9.6 ps of high time at tt, +28.5 ps at sf and -21.2 ps at fs.
+
 Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quantised to 12 ps, measured at the code found). The rxclk bench uses its own 16-inverter stand-in for the deskew line, so the deskew line's own duty error is not in these figures. Figures from the CI run on commit fc8b063, stopped after its rxclk runs.
 
 .. list-table::

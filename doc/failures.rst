@@ -55,7 +55,22 @@ A longer time step
    Raising the deskew bench's maximum step from 20 to 40 ps saved no CPU time and raised the code-to-code noise from about 0.3 to 1.5 ps, so it stays at 20 ps.
 
 Clock lost at high codes at ss (open)
-   In the lane bench's clock-path probe at ss (1.71 V, 105 C), ck_s still toggles at deskew code 160 but stops at codes 192 and above: with most rows full, the stage nodes slew too slowly to pass a 1 GHz clock through 16 stages, and the pulse is swallowed. The lane bench stops there at ss. Not mended yet. The stage inverters need more drive against a full row at ss, or the unit capacitor must shrink with a matching rise in the step count, and the range at ff must then be checked again.
+   In the lane bench's clock-path probe at ss (1.71 V, 105 C), ck_s still toggles at deskew code 160 but stops at codes 192 and above, and the line's own bench loses the pulse from code 243. The high time at ck_d grows with the code (509 ps at code 0, 556 ps at 200, 759 ps at 240). The cause is the load, not the drive alone. Each unit hangs on an nMOS switch, which passes a capacitor's charge only below about VDD - Vt, so a loaded node slows its rising edges far more than its falling ones. Summed over 16 stages, each of unequal slew against the next stage's threshold, the narrow phase shrinks stage by stage until a full row's slow edge no longer settles in half a period. The line in the product is still the first cut. The attempts below were each simulated on the schematic and none was adopted.
+
+Second line with pass-gate MOS loads (not adopted)
+   A second line hung each unit, a pMOS gate of 1.7 x 0.5 um with its well at VSS, on a pass gate (nMOS and pMOS switch in parallel), so that a unit loads both edges of its node, with a 3.2/10.5 um inverter for each of 16 stages and the decoder kept. Its deskew bench, one code every 4 ns, passed the clock at every code and corner (narrowest phase at ck_d 335 ps at sf) and met the range at every corner (529 ps at fs the least, 629 ps at ff), at 16 to 22 CPU minutes a corner. It was not adopted. It stepped backwards at every carry out of bit 0 (-2.2 ps at fs to -5.3 ps at sf), because bits 1 to 3 shared narrower pass gates and counted for less of their load within an edge, its largest step was 12.59 ps at sf, its own duty error at code 255 was -45 ps at ss to -137 ps at sf, changing by 63 to 156 ps over one UI of codes, and it put about 20 fF of each lane on the clock spine. In a scratch run of the lane at ss with it, the sampling clock's duty at duty code 0 was -0.207 UI and the rising path lost 64 of its 127 bits. Scaling each pass gate exactly with its units made every group count in full, but the loads grew 1.7 times, tt stepped from -8.4 to 15.3 ps and ss lost the clock from code 152.
+
+MIM loads spread with the cap corner
+   A short chain of 8 stages loaded by 1 x 1 um MIM capacitors behind nMOS switches added 84 ps a fully loaded stage at tt, 130 ps at ss and 50 ps at ff. The kit's MIM capacitance moves by 1.75 times between cap high and cap low, on top of the inverters' own spread, so a line with 1050 ps at ff would step about 11 ps at ss. The same chain with pMOS gate loads added 47 ps at ff and 61 ps at ss, because a MOS load follows the stage's drive over corners.
+
+Twelve stages
+   To bring the insertion near the 450 ps budget at tt, a chain of 12 stages with up to 24 units a node was tried. The first loaded node's high time fell to 383 ps at ff, and at tt and ss the chain lost the clock, because a full node slewed for most of half a period.
+
+Pairs of nodes loaded alike
+   A cut with 8 pairs of inverters, each row's units split over both nodes of its pair and hung on nMOS switches, put the pair outputs right to first order, but the inner nodes still carried each node's whole asymmetry. At code 255 at ss the far nodes' high time grew from 475 to 602 ps along the line and ck_d came out high for 665 ps.
+
+Insertion floor of 16 stages
+   A chain of bare 3.2/8 um inverters with 3 fF of wire takes 29 ps a stage at tt, so 16 stages cost at least 464 ps before any switch junction is added, and 12 stages do not pass the clock at ss. The plan's 450 ps for the line at tt needs another structure.
 
 Clock receiver and duty corrector
 ---------------------------------
@@ -80,6 +95,9 @@ Every code at every input
 
 Control-language details in the walk
    ``sgn()`` returns nothing in ngspice's control language, so the reading was blank, and the deck now negates the rounded magnitude. ``echo`` writes about five significant digits while the deck quantises the full value, so the post script compares its own rule with the deck's walk and fails on any disagreement.
+
+Receiver duty at the skewed corners (open)
+   In the lane at duty code 0 the sampling clock's duty error is +0.173 UI at sf and -0.128 UI at fs. The bench ``rxclk_rx`` feeds the shared receiver a clean 1 GHz clock with 200 ps edges, about what the clock line's loss leaves, and loads it with the lane's 235 fF of spine. The receiver adds +28.5 ps of high time at sf, -21.2 ps at fs and +9.6 ps at tt (``signoff sim`` at each). The first inverter switches 208 mV below the centre of the transmitter's swing at sf, and the second stage drives the spine with unequal edges. The rest of the lane's error at those corners, about 58 ps at sf, is the deskew line's own duty at its code. An AC-coupled first stage (200 fF MIM, biased through res_high_po from a replica inverter) was tried in a scratch deck and put the first threshold on the swing's mean, but with 250 fF of spine the output still came out -28 ps at sf and +18 ps at fs from the second stage, so it was not adopted. The receiver is unchanged.
 
 Slicers, reference ladder and deserialiser
 ------------------------------------------
