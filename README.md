@@ -2,7 +2,7 @@
 
 Haskew is one direction of a die-to-die data slice in the style of UCIe, on SKY130 at 1.8 V. A host die sends 16-bit words at 125 MHz on each of 16 single-ended lanes at 2 Gb/s, and a chiplet on the same organic package receives them. A seventeenth lane forwards a 1 GHz half-rate clock. The receiver trains each lane with PRBS7. Because 127 is odd, each repetition of the pattern starts on the other phase of the half-rate clock, so counting errors per slicer over two repetitions separates duty distortion of the clock from everything that depends on the data. Training uses that split to trim a duty corrector on the received clock.
 
-This repository holds the analog lane as transistor circuits, its benches, the measurement code, and the link logic in SystemVerilog with its testbench. The statistical model and the drawn clock buffer are still to come (see `signoff/pending`).
+This repository holds the analog lane as transistor circuits, its benches, the measurement code, the link logic in SystemVerilog with its testbench, and the statistical model that joins the two. The lane does not yet run on codes found by the logic, the deskew line still loses the clock at ss, and the drawn clock buffer and the logic's flow are still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -41,24 +41,24 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) | lane bench at tt, `signoff sim` on 273c749, 304 bits simulated | met |
+| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) | lane bench at tt in the CI run on 7e2c324, 304 bits simulated | met |
 | prbs_tt_bits, prbs_tt_path_bits | at least 254, 127 | 254, 127 | the same | met |
-| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at tt, ff, sf and fs; ss stops at the clock probe | lane bench at each corner on 273c749 | open |
+| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at tt, ff, sf and fs; ss stops at the clock probe | lane bench at each corner, CI run on 7e2c324 | open |
 | eye_width | at least 0.55 UI | 0.863 UI worst (fs) | the same | open (ss, extracted clock buffer) |
 | eye_height | at least 200 mV | 1308 mV worst (fs) | the same | open (ss, extracted clock buffer) |
-| energy | at most 25 pJ/bit | 6.49 pJ/bit at tt | lane bench at tt on 273c749 | met |
+| energy | at most 25 pJ/bit | 6.49 pJ/bit at tt | lane bench at tt, CI run on 7e2c324 | met |
 | tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | `signoff sim ... txdrv`, every corner | met |
 | slicer_offset | within 30 mV, 3 sigma of 12 samples | 16.7 mV worst (ff) | `signoff sim ... slicer`, every corner | met |
 | clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | `signoff sim ... rxclk_threshold` | met |
-| duty_after_trim | at most 0.03 UI, input within 0.1 UI | 0.0053 UI worst (ss) | CI run on fc8b063, 25 points | met |
-| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0060 UI worst | CI run on fc8b063 | met |
+| duty_after_trim | at most 0.03 UI, input within 0.1 UI | 0.0053 UI worst (ss) | CI run on 7e2c324, 25 points | met |
+| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0060 UI worst | CI run on 7e2c324 | met |
 | duty_after_trim_swapped_supplies (own) | at most 0.03 UI | 0.0040 UI worst (fs) | `signoff sim ... rxclk`, 8 points | met |
-| dcc_range | at least 75 ps | 110.7 ps (ff) | CI run on fc8b063 | met |
-| dcc_step | at most 10 ps | 7.04 ps (ss) | CI run on fc8b063 | met |
-| deskew_step | at most 12 ps | 7.74 ps at tt; no edge at ss above code 191 | `signoff sim ... deskew --corner tt`, 47.5 CPU min | open |
-| deskew_monotonic | smallest step at least 0 | 3.32 ps at tt | the same | open |
-| deskew_range | at least 500 ps | 1321 ps at tt | the same | open |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | `signoff sim ... logic --corner tt`, RTL on synthetic link tables, 62 CPU s | met |
+| dcc_range | at least 75 ps | 110.7 ps (ff) | CI run on 7e2c324 | met |
+| dcc_step | at most 10 ps | 7.04 ps (ss) | CI run on 7e2c324 | met |
+| deskew_step | at most 12 ps | 9.28 ps worst over tt, ff, sf and fs (sf); no settled edge at ss above code 242 | deskew bench, CI run on 7e2c324 | open |
+| deskew_monotonic | smallest step at least 0 | -0.11 ps at ff, 2.86 ps or more at tt, sf and fs; ss as above | the same | open |
+| deskew_range | at least 500 ps | 779 ps at ff, 1197 to 1545 ps at tt, sf and fs; ss as above | the same | open |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | logic bench, CI run on 7e2c324, RTL on synthetic link tables | met |
 | margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.884 UI worst (fs) over tt, ff, sf and fs, a model estimate with 0.4 to 0.7 ps of random and 10 ps of assumed periodic jitter | `signoff sim ... model`, each corner | printed, gates nothing; ss stops at the deskew line |
 | model_eye_width, model_eye_height | within 20% of transistors | model eye printed by the model bench, not yet compared by the lane bench | model bench | open |
 | centre_drift | at most 0.05 UI | 0.0405 UI worst over tt, sf and fs (sf), from the logic's four drift sweeps on each corner's model; 0.5 UI at ff, where four lanes find no eye at 1.71 V on a deskew range under two UIs | `signoff sim ... model`, each corner; ss stops in the clock run | open |
@@ -67,7 +67,9 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Verilator (the logic testbench), Icarus Verilog (the reset test) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+The CI run on 7e2c324 (`.ci/run` in a fresh clone, empty HOME, this 8-core machine) took 31.5 minutes of wall time and 199 CPU minutes, and ended in SIGNOFF OPEN with every failed item on the pending list. The whole lane cost 568 to 805 CPU seconds a corner there (304 bits simulated), the model bench 240 to 359, and the deskew bench is still the longest single run.
 
 | Command | What it does |
 |---|---|
