@@ -119,7 +119,49 @@ With the two dies' supplies exchanged at the skewed corners (own row ``duty_afte
 Deskew line
 -----------
 
-Bench ``deskew``: all 256 codes in one transient, the code stepping once a word (8 ns) under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer. At tt: largest step 7.74 ps, smallest 3.32 ps, range 1321 ps, 918 ps at code 0, 1.11 pJ/bit at mid code. The run took 47.5 CPU minutes. At ss the line stops passing the clock from code 192 up (seen in the lane bench's clock-path probe), so the deskew rows stay open.
+Bench ``deskew``: all 256 codes in one transient, the code stepping once a word (8 ns) under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer. Figures from the CI run on 7e2c324.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Largest step (ps), row at most 12
+     - 7.74
+     - no settled edge from code 243
+     - 6.51
+     - 9.28
+     - 7.00
+   * - Smallest step (ps), row at least 0
+     - 3.32
+     - as above
+     - -0.11
+     - 3.16
+     - 2.86
+   * - Range (ps), row at least 500
+     - 1321
+     - as above
+     - 779
+     - 1545
+     - 1197
+   * - Insertion at code 0 (ps)
+     - 918
+     - as above
+     - 715
+     - 1002
+     - 899
+   * - Energy at mid code (pJ/bit)
+     - 1.11
+     - 1.10
+     - 1.06
+     - 0.97
+     - 1.27
+
+At ss the line stops passing the clock at high codes (from code 192 in the lane's probe), and at ff it steps backwards once by 0.11 ps, so the three deskew rows stay open. A second line, simulated at every corner and not adopted, is described among the design failures.
 
 Slicers and reference
 ---------------------
