@@ -78,6 +78,7 @@ cws ck_s 0 5f
 cwb ckb_s 0 5f
 
 .control
+set num_threads=1
 
 * At zero input we sweep every code for range and step. Otherwise only the codes that the
 * training visits are simulated, so the table is partial and the walk's own result goes to

@@ -9,6 +9,7 @@ xrx pad ck_out VDD VSS rx_clkrx
 cspine ck_out 0 200f
 
 .control
+set num_threads=1
 dc vpad 0 2 1m
 let half = v(vdd)[0] / 2
 let centre_tx = v(centre)[0]

@@ -1,14 +1,13 @@
 """Lane bench: the whole transistor lane carrying PRBS7 through pads and channel."""
 
-import os
 import resource
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from haskew import bits as paths
 from haskew import duty, eye, prbs, sources, spice
+from haskew.bench import Corner, code_bits
 
 UI = 500e-12
 PERIOD = 2 * UI
@@ -50,30 +49,6 @@ PROBE_QUIET = 2e-9
 SETTLED_SPREAD = 10e-12
 
 
-class Corner:
-    def __init__(self):
-        env = os.environ
-        try:
-            self.name = env["SIGNOFF_CORNER"]
-            self.vdd = float(env["SIGNOFF_VDD"])
-            self.vdd_tx = float(env["SIGNOFF_VDD_TX"])
-            self.folder = Path(env["SIGNOFF_DIR"])
-            self.header = env["SIGNOFF_HEADER"]
-            self.netlist = env["SIGNOFF_NETLIST"]
-        except KeyError as missing:
-            raise SystemExit(f"lane bench: {missing} is not set; run it through signoff")
-        self.root = Path.cwd()
-
-    def preamble(self, title, *includes):
-        lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
-        lines += [f'.include "{self.root / path}"' for path in includes]
-        return lines
-
-
-def code_bits(prefix, value, width):
-    return [(f"{prefix}{k}", (value >> k) & 1) for k in range(width)]
-
-
 def static_codes(corner, deskew, dcc=0, segments=DEFAULT_SEGMENTS, tap=DEFAULT_TAP):
     lines = []
     for name, bit in code_bits("dsk", deskew, 8) + code_bits("dcc", dcc, 6) + code_bits("tap", tap, 4):
@@ -108,7 +83,7 @@ def probe_deck(corner):
     for name, bit in code_bits("dcc", 0, 6):
         lines += sources.level(name, name, 0, CODE_RESISTANCE)
     stop = start + len(PROBE_CODES) * PROBE_WINDOW
-    lines += [".option klu bypass=1 reltol=3e-3", ".control", "set wr_singlescale", "set wr_vecnames", "save v(ck_pad) v(ck_s) v(ckb_s)",
+    lines += [".option klu bypass=1 reltol=3e-3", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(ck_pad) v(ck_s) v(ckb_s)",
               f"tran 20p {stop:.4e}", "wrdata probe.txt v(ck_pad) v(ck_s) v(ckb_s)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -205,7 +180,7 @@ def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop):
     currents = " ".join(f"i(vs_{name})" for name in supplies)
     # KLU takes 40% off the run against the default Sparse solver, and reltol 3e-3
     # (about 5 mV on the swing) keeps the lane within its CPU budget.
-    lines += [".option klu bypass=1 reltol=3e-3", ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes} {currents}",
+    lines += [".option klu bypass=1 reltol=3e-3", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {probes} {currents}",
               f"tran 20p {stop:.4e}", f"wrdata lane.txt {probes}"]
     lines += [f"meas tran charge_{name} integ i(vs_{name}) from={begin:.4e} to={end:.4e}" for name in supplies]
     lines += [".endc", ".end"]
@@ -277,7 +252,7 @@ def plot_eye(path, time, volts, vref, first, title):
 
 
 def main():
-    corner = Corner()
+    corner = Corner("lane")
     folder = corner.folder
 
     deskew, dcc, code_figures = training_codes(corner, folder)

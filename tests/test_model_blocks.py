@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from haskew import spice
+from haskew import bench, spice
 from haskew.model import blocks, measure
 
 CASES = Path(__file__).parent / "cases"
@@ -17,7 +17,7 @@ def corner(tmp_path, monkeypatch):
     for name, value in dict(SIGNOFF_CORNER="tt", SIGNOFF_VDD=str(VDD), SIGNOFF_VDD_TX=str(VDD), SIGNOFF_TEMP="25",
                             SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice").items():
         monkeypatch.setenv(name, value)
-    return blocks.Corner()
+    return bench.Corner("model")
 
 
 def box_slicer(offset_v, sampling_s, aperture_s, sweep_centre_v=None, clock_delay_s=20e-12):

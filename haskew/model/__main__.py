@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from haskew import link_table, logic, spice
-from haskew.model import blocks, drift, link, measure
+from haskew import bench, link_table, logic, spice
+from haskew.model import drift, link, measure
 
 TABLE_NAME = "link_table.txt"
 
@@ -31,7 +31,7 @@ def plot_bathtub(path, tub, parameters, margin):
 
 
 def main():
-    corner = blocks.Corner()
+    corner = bench.Corner("model")
     parameters = measure.run_blocks(corner)
 
     # Both slicers are one cell with one offset at a corner, and the falling slicer's own timing

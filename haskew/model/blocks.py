@@ -1,11 +1,10 @@
 """Block runs at one corner: the decks and what the model reads from their waveforms."""
 
-import os
-from pathlib import Path
 
 import numpy as np
 
 from haskew import duty, sources, spice
+from haskew.bench import code_bits
 
 UI_S = 500e-12
 PERIOD_S = 2 * UI_S
@@ -54,31 +53,6 @@ SWEEP_STEP_S = 4e-12
 SWEEP_BIG_V = 0.1
 SWEEP_SMALL_V = 0.01
 SLICER_START_S = 1.2e-9
-
-
-class Corner:
-    def __init__(self):
-        env = os.environ
-        try:
-            self.name = env["SIGNOFF_CORNER"]
-            self.vdd = float(env["SIGNOFF_VDD"])
-            self.vdd_tx = float(env["SIGNOFF_VDD_TX"])
-            self.temp = float(env["SIGNOFF_TEMP"])
-            self.folder = Path(env["SIGNOFF_DIR"])
-            self.header = env["SIGNOFF_HEADER"]
-            self.netlist = env["SIGNOFF_NETLIST"]
-        except KeyError as missing:
-            raise SystemExit(f"model bench: {missing} is not set; run it through signoff")
-        self.root = Path.cwd()
-
-    def preamble(self, title, *includes):
-        lines = [f"* {title}", f'.include "{self.header}"', f'.include "{self.netlist}"']
-        lines += [f'.include "{self.root / path}"' for path in includes]
-        return lines
-
-
-def code_bits(prefix, value, width):
-    return [(f"{prefix}{k}", (value >> k) & 1) for k in range(width)]
 
 
 def control(*commands):
