@@ -81,7 +81,6 @@ class Case:
     lanes: list = field(default_factory=lambda: [Lane(phase=lane % 4) for lane in range(LANES)])
     seed: int = 1
     rx_clock_ps: float = 3250.0
-    expect_fail: bool = False
 
 
 def write_case(case, folder):
@@ -381,7 +380,7 @@ def reset_test(folder):
     raise BenchError("the reset test printed no reset_unknown_outputs:\n" + result.stdout[-2000:])
 
 
-def judge(case, figures):
+def judge(figures):
     """A case passes when every check passed and the checkers counted exactly what was injected."""
     return figures["failures"] == 0 and figures["checks"] > 0 and figures["counts_wrong"] == 0
 
@@ -412,7 +411,7 @@ def main(argv=None):
             crashed += 1
             ran += 1
             continue
-        passed = judge(case, figures)
+        passed = judge(figures)
         ran += 1
         failures += 0 if passed else 1
         detail = f"{int(figures['checks'])} checks, {int(figures['words'])} words, " \

@@ -93,10 +93,10 @@ FIGURES = ("tb_checks 4\ntb_failures 0\ntb_counts_compared 10\ntb_counts_wrong 0
 def test_parse_and_judge():
     figures, checks = logic.parse("check stream ok sent 5\n" + FIGURES)
     assert figures["hops"] == 2 and checks == ["check stream ok sent 5"]
-    assert logic.judge(None, figures)
-    assert not logic.judge(None, dict(figures, counts_wrong=1))
-    assert not logic.judge(None, dict(figures, failures=1))
-    assert not logic.judge(None, dict(figures, checks=0))
+    assert logic.judge(figures)
+    assert not logic.judge(dict(figures, counts_wrong=1))
+    assert not logic.judge(dict(figures, failures=1))
+    assert not logic.judge(dict(figures, checks=0))
 
 
 @pytest.mark.parametrize("text", [FIGURES.replace("tb_hops 2\n", ""), FIGURES.replace("tb_words 5", "tb_words five"), ""])
