@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIG := signoff/haskew.toml
 
-.PHONY: all deps netlists lane test unit signoff plots clean
+.PHONY: all deps netlists lane test unit signoff plots clean crossed crossed-runs
 
 all: netlists
 
@@ -33,6 +33,27 @@ signoff: deps netlists
 	signoff run $(CONFIG)
 
 test: unit signoff
+
+# Block benches at the four crossings outside the locked corners, by hand only.
+# One log a bench and crossing in build/crossed; make -k -j2 crossed runs two at once.
+CROSSED := signoff/crossed.toml
+CROSSED_CORNERS := ss_cold ff_hot_1v71 ff_passives_high ss_passives_low
+CROSSED_BENCHES := txdrv tx_mux tx_seq tx_energy channel_pad rxclk_threshold rx_ladder slicer rx_deser_order rxclk
+CROSSED_LOGS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench)@$(corner).log))
+
+crossed: netlists
+	rm -rf build/crossed
+	$(MAKE) crossed-runs
+
+crossed-runs: $(CROSSED_LOGS)
+
+# rxclk leaves out its mismatch row here, 20 trims a crossing, to keep the run short.
+build/crossed/%.log:
+	@mkdir -p $(@D)
+	/usr/bin/time -f 'cpu_s = %U user, %S system' \
+	  signoff sim $(CROSSED) $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1 \
+	  $(if $(filter rxclk@%,$*),--samples 0) --out build/crossed/$* > $@.part 2>&1; \
+	  status=$$?; cat $@.part; mv $@.part $@; exit $$status
 
 clean:
 	rm -rf build
