@@ -47,12 +47,11 @@ crossed: netlists
 
 crossed-runs: $(CROSSED_LOGS)
 
-# rxclk leaves out its mismatch row here, 20 trims a crossing, to keep the run short.
 build/crossed/%.log:
 	@mkdir -p $(@D)
 	/usr/bin/time -f 'cpu_s = %U user, %S system' \
 	  signoff sim $(CROSSED) $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1 \
-	  $(if $(filter rxclk@%,$*),--samples 0) --out build/crossed/$* > $@.part 2>&1; \
+	  --out build/crossed/$* > $@.part 2>&1; \
 	  status=$$?; cat $@.part; mv $@.part $@; exit $$status
 
 clean:

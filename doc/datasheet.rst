@@ -166,7 +166,7 @@ At ss the line stops passing the clock at high codes (from code 192 in the lane'
 Slicers and reference
 ---------------------
 
-Slicer offset over 12 fixed-seed mismatch samples at every corner (bench ``slicer``, row ``slicer_offset``, mean plus and minus three sigma within 30 mV): worst 16.7 mV at ff. Decision time for 10 mV past the offset is 192 ps at tt and 254 ps at ss at mid-rail, and 348 ps at ss with the input at 0.75 V. Kickback on the 2 pF reference is about 5 mV peak to peak. The ladder draws 10.1 uA at tt, with taps 40.0 mV apart.
+Slicer offset over 12 fixed-seed mismatch samples at every corner (bench ``slicer``, row ``slicer_offset``, mean plus and minus three sigma within 30 mV): worst 16.7 mV at ff. Decision time for 10 mV past the offset is 192 ps at tt and 254 ps at ss at mid-rail, and 348 ps at ss with the input at 0.75 V. Kickback on the 2 pF reference is about 5 mV peak to peak. The ladder draws 10.1 uA at tt, with taps 40.0 mV apart. One microsecond after a tap change vref is within 0.3 mV of its level at tt, ss, ff and fs and within 0.81 mV at sf (bench ``rx_ladder``, ``signoff sim`` at each corner on commit 3d1b3fe).
 
 Channel and pads
 ----------------

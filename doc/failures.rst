@@ -123,6 +123,9 @@ Low-threshold input pair
 Slow ladder switches
    0.5/0.3 um tap switches left vref about 40 mV low at tap 15 at sf after 1 us. They are now 1 um nfet and 2 um pfet at minimum length.
 
+Ladder read before it settled
+   At ss with both supplies at 1.71 V and -20 C, a crossing that the locked corners do not hold, the ladder bench read steps of 34.5 to 42.1 mV where its other runs at 1.71 V read 37.8 to 38.2 mV, and tap 10 came out 7.8 mV low. The tap switches near mid-rail are barely on there, so vref was still moving when the bench read it, 20 ns before the next code and 1 us after the change. A scratch copy of the deck holding codes 8 to 11 for 16 us each put tap 10 7.3 mV short of its level after 1 us, 0.96 mV after 4 us and 0.11 mV after 8 us. The tap is a register setting written before training, so the cell is unchanged. The bench now holds each code for 8 us, which reads every step at that crossing within 0.12 mV of 38 mV, and prints how far vref still had to go 1 us after a change (``settle_1us_mv``).
+
 Control-language traps
    Vectors from an earlier plot are lost after ``reset``, so the ladder sweep is one transient. The symmetric keeper latch parks at mid-rail in the operating point and draws current, so the ladder is metered on its own supply.
 

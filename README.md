@@ -77,6 +77,7 @@ The CI run on 7e2c324 (`.ci/run` in a fresh clone, empty HOME, this 8-core machi
 | `make test` | the unit tests, then `signoff run signoff/haskew.toml` over every corner |
 | `make netlists` | xschem netlists of every leaf cell |
 | `signoff sim signoff/haskew.toml BENCH --corner tt` | one bench at one corner, while designing |
+| `make -k -j2 crossed` | every block bench at the four crossings of `signoff/crossed.toml`, by hand and never in CI (`doc/datasheet.rst`, Crossed corners) |
 
 `.ci/run` installs what it uses, runs `make test` on a clean tree and prints `signoff/pending`. The Python packages are numpy, scipy, matplotlib and pytest, from PyPI.
 
