@@ -249,3 +249,188 @@ Energy at tt by supply group over one whole PRBS7 repetition, in pJ/bit: seriali
 The sampling clock's duty at duty code 0 is +0.173 UI at sf and -0.128 UI at fs. The lane bench holds the duty code at 0, so nothing trims it here. The bench saves ck_s and ckb_s but not ck_d, so it does not split this error between the deskew line and the clock buffer.
 
 At ss the lane bench stops in its clock-path probe and runs no lane. In the probe at ss on commit 273c749, with the first deskew line, ck_s has a settled high time of 520 ps at code 0, 522 at 32, 529 at 64, 543 at 96, 581 at 128 and 751 at 160, and at codes 192, 224 and 255 it stays at 1.71 V. The bench needs a running clock at every probe code.
+
+Crossed corners
+---------------
+
+The five locked corners tie process, supplies, temperature and passives together, so some combinations that the specification's ranges allow are held by none of them. ``signoff/crossed.toml`` includes ``signoff/haskew.toml`` whole and adds four crossings as corners of its own, which reads every row with its own limits there. It is run by hand (``make -k -j2 crossed``, one ``signoff sim signoff/crossed.toml BENCH --corner X -j 1`` for each block bench and crossing, logs in ``build/crossed``), never by CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Receiver supply
+     - Transmitter supply
+     - Temperature
+     - Passives
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - 1.71 V
+     - -20 C
+     - high
+   * - ff_hot_1v71
+     - ff
+     - 1.71 V
+     - 1.71 V
+     - 105 C
+     - low
+   * - ff_passives_high
+     - ff
+     - 1.89 V
+     - 1.89 V
+     - -20 C
+     - high
+   * - ss_passives_low
+     - ss
+     - 1.71 V
+     - 1.71 V
+     - 105 C
+     - low
+
+Every block bench ran once at each crossing, on the schematic, with the benches and cells of commit 3b0eaa6. The deskew line, the lane and the model were not run at the crossings, and the channel model holds no kit device, so no crossing bears on it. rxclk ran its five input duty errors, its 10 mismatch samples at -0.1 and +0.1 UI, and its row with the supplies exchanged, which at a crossing puts the transmitter at 1.71 and 1.89 V. The last column gives the locked corners for comparison, from the tables above or from ``signoff sim`` at each locked corner on commit 3b0eaa6 where it says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss_cold
+     - ff_hot_1v71
+     - ff_passives_high
+     - ss_passives_low
+     - Locked corners
+   * - ``txdrv`` pull-up (ohm), row 40 to 60
+     - 56.0
+     - 45.2
+     - 52.8
+     - 47.1
+     - 42.2 to 58.2
+   * - ``txdrv`` pull-down (ohm), row 40 to 60
+     - 54.8
+     - 45.9
+     - 53.8
+     - 45.7
+     - 41.3 to 58.9
+   * - ``tx_mux`` duty error following the clock phase (ps)
+     - -0.1
+     - +1.7
+     - +6.3
+     - -4.7
+     - -6.6 to +10.2 (signoff sim)
+   * - ``tx_mux`` duty error following the edge direction (ps)
+     - +9.6
+     - +8.9
+     - +1.0
+     - +20.5
+     - -6.0 to +25.8 (signoff sim)
+   * - ``tx_seq`` errors over 64 bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - not run here
+   * - ``tx_seq`` delay to the far end of the line (ps)
+     - 648
+     - 516
+     - 435
+     - 641
+     - not run here
+   * - ``tx_energy`` serialiser, dividers and mux (pJ/bit)
+     - 0.67
+     - 0.74
+     - 0.85
+     - 0.71
+     - 0.77 at tt
+   * - ``tx_energy`` pre-driver, driver and line (pJ/bit)
+     - 1.94
+     - 2.21
+     - 2.51
+     - 2.14
+     - 2.28 at tt
+   * - ``channel_pad`` pad capacitance at mid-rail (fF)
+     - 220.1
+     - 171.5
+     - 217.4
+     - 173.9
+     - 170.9 to 220.4 (signoff sim)
+   * - ``rxclk_threshold`` offset from mid-rail (mV), row within 150
+     - -72.1
+     - +34.0
+     - -47.5
+     - +2.1
+     - -118 to +62
+   * - ``rx_ladder`` steps (mV)
+     - 37.89 to 38.11
+     - 38.00
+     - 42.00
+     - 37.99 to 38.01
+     - 37.99 to 42.00 (signoff sim)
+   * - ``rx_ladder`` distance still to go 1 us after a tap change (mV)
+     - 7.20
+     - 0.005
+     - 0.03
+     - 0.20
+     - 0.005 to 0.81 (signoff sim)
+   * - ``rx_ladder`` current (uA)
+     - 8.9
+     - 10.8
+     - 9.2
+     - 11.2
+     - 8.4 to 12.2 (signoff sim)
+   * - ``slicer`` offset, mean less and plus three sigma over 12 samples (mV), row within 30
+     - -15.8, +7.4
+     - -16.6, +13.4
+     - -12.0, +16.7
+     - -16.6, +8.8
+     - 16.7 worst (ff)
+   * - ``slicer`` decision time 10 mV past the offset, over the samples (ps)
+     - 278 to 292
+     - 180 to 185
+     - 139 to 143
+     - 251 to 258
+     - 192 at tt, 254 at ss
+   * - ``rx_deser_order`` word errors over 5 words
+     - 0
+     - 0
+     - 0
+     - 0
+     - not run here
+   * - ``rx_deser_order`` kickback on vref (mV peak to peak)
+     - 2.5
+     - 4.4
+     - 4.3
+     - 3.9
+     - not run here
+   * - ``rxclk`` duty after trim, worst of five inputs (UI), row at most 0.03
+     - 0.0059
+     - 0.0013
+     - 0.0052
+     - 0.0036
+     - 0.0053 worst (ss)
+   * - ``rxclk`` duty after trim over 10 mismatch samples at -0.1 and +0.1 UI (UI), row at most 0.03
+     - **0.0425** (sample 8)
+     - 0.0050
+     - 0.0058
+     - **0.0490** (sample 8)
+     - 0.0060 at tt; 0.0306 at ss and 0.0197 at sf (signoff sim)
+   * - ``rxclk`` corrector range, smaller direction (ps), row at least 75
+     - 133.7
+     - 110.1
+     - 140.1
+     - 113.6
+     - 110.7 to 141.9
+   * - ``rxclk`` largest corrector step (ps), row at most 10
+     - 6.33
+     - 4.27
+     - 5.31
+     - 4.77
+     - 4.22 to 7.04
+   * - ``rxclk`` duty after trim with the transmitter at 1.71 and 1.89 V (UI), row at most 0.03
+     - 0.0042
+     - 0.0041
+     - 0.0051
+     - 0.0036
+     - 0.0040 worst (fs)
+
+Every row holds at every crossing but one. Mismatch sample 8 of the rxclk bench, with +0.1 UI at the input, leaves 0.0425 UI after trim at ss_cold and 0.0490 UI at ss_passives_low, because its untrimmed duty of +0.21 to +0.22 UI lies past what its corrector can take out. The same sample misses the row at the locked ss corner too (0.0306 UI), which CI does not see, because sign-off holds the mismatch row at tt alone. Every other trim at the crossings leaves at most 0.0071 UI. Design failures (Corrector out of range under mismatch at ss) splits that sample's duty between the stages, and the row stays on the pending list for the crossings. The ladder bench read its taps before they had settled at ss_cold. It now holds each code for 8 us (Design failures, Ladder read before it settled), and every ladder figure here comes from that bench.
