@@ -37,7 +37,7 @@ Leaf cells are xschem schematics in `cells/`, netlisted by `make netlists` into 
 
 ## Results
 
-Every figure is from the schematic in ngspice (no layout is extracted yet). "Worst" is over the five locked corners unless the row says otherwise. `doc/datasheet.rst` has the figures by corner.
+Every figure is from the schematic in ngspice (no layout is extracted yet). "Worst" is over the five locked corners unless the row says otherwise. `doc/datasheet.rst` has the figures by corner. It also gives every block bench at four crossings of process, supply, temperature and passives that the locked corners do not hold, where the duty corrector misses its mismatch row at ss with 1.71 V (see `signoff/pending`).
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -77,7 +77,7 @@ The CI run on 7e2c324 (`.ci/run` in a fresh clone, empty HOME, this 8-core machi
 | `make test` | the unit tests, then `signoff run signoff/haskew.toml` over every corner |
 | `make netlists` | xschem netlists of every leaf cell |
 | `signoff sim signoff/haskew.toml BENCH --corner tt` | one bench at one corner, while designing |
-| `make -k -j2 crossed` | every block bench at the four crossings of `signoff/crossed.toml`, by hand and never in CI (`doc/datasheet.rst`, Crossed corners) |
+| `make -k -j2 crossed` | every block bench at the four crossings of `signoff/crossed.toml`, about 72 CPU minutes, by hand and never in CI (`doc/datasheet.rst`, Crossed corners) |
 
 `.ci/run` installs what it uses, runs `make test` on a clean tree and prints `signoff/pending`. The Python packages are numpy, scipy, matplotlib and pytest, from PyPI.
 
