@@ -53,8 +53,8 @@ cpad pad 0 200f
 
 * shared clock receiver, 15 other lanes as an estimate
 xrx pad ck_out VDD VSS rx_clkrx
-* 15 more deskew inputs of about 8 fF each (rx_dsk_inv), and 130 fF of spine wire
-cspine ck_out 0 250f
+* 15 more deskew inputs of about 9 fF each (rx_dsk_head), and 130 fF of spine wire
+cspine ck_out 0 265f
 
 xdsk ck_out ck_d VDD VSS rxclk_deskew_standin
 

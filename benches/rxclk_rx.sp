@@ -13,7 +13,7 @@ cpad pad 0 200f
 
 xrx pad ck_in VDD VSS rx_clkrx
 * spine wire over 16 lanes and the other 15 deskew inputs, as in the lane
-cspine ck_in 0 235f
+cspine ck_in 0 295f
 
 .control
 set num_threads=1

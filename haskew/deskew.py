@@ -1,4 +1,4 @@
-"""Deskew line steps, range and insertion from the deskew bench's waveform record."""
+"""Deskew line steps, range, insertion and own duty from the deskew bench's waveform record."""
 
 import os
 import sys
@@ -9,13 +9,18 @@ import numpy as np
 from haskew.spice import crossings
 
 RECORD_NAME = "deskew_record.txt"
+ROWS_RECORD_NAME = "deskew_rows_record.txt"
+UI_S = 500e-12
 COLUMNS = ["time", "ck_in", "ck_d", "vdd"] + [f"dsk{k}" for k in range(8)]
 CODES = 256
 ROW = 16
+# the row bench holds code 0, then the codes either side of each row boundary, then 255
+ROW_CODES = [ROW * (word // 2) + (ROW - 1) * (word % 2) for word in range(2 * ROW)]
 
-# An edge counts for a code only if it enters the line this long after the code settled,
-# and leaves it before the next code arrives.
-SETTLE_S = 1e-9
+# An edge counts for a code if it leaves ck_d this long after the code changed and before the next
+# code arrives. Its entering edge may come earlier, because only the switch trees onward depend on
+# the code, and from a tree leaf to ck_d takes about 1 ns at ss.
+SETTLE_S = 1.5e-9
 # Shorter runs of one code are the bits' own ripple at a word boundary.
 GLITCH_S = 1e-9
 
@@ -46,8 +51,8 @@ def read_record(path):
     return {name: data[:, k] for k, name in enumerate(COLUMNS)}
 
 
-def code_words(record, level):
-    """Start and end time of each code, which must run from 0 to 255 in order."""
+def code_words(record, level, expected=tuple(range(CODES))):
+    """Start and end time of each code, which must run through the expected codes in order."""
     time = record["time"]
     code = sum((record[f"dsk{k}"] > level).astype(int) << k for k in range(8))
     edges = np.flatnonzero(code[1:] != code[:-1]) + 1
@@ -58,73 +63,165 @@ def code_words(record, level):
         if time[last] - time[first] >= GLITCH_S:
             words.append((int(code[first]), time[first], time[last]))
     found = [word[0] for word in words]
-    if found != list(range(CODES)):
+    if found != list(expected):
         shown = found[:8] + (["..."] if len(found) > 8 else [])
-        raise RecordError(f"the code does not step from 0 to 255 once each: {shown} ({len(found)} words)")
+        raise RecordError(f"the codes are not the bench's {len(expected)} in order: {shown} ({len(found)} words)")
     return words
 
 
-def delays(record):
-    """Mean insertion delay of each code, rising and falling edges apart, in seconds."""
+def delays(record, expected=tuple(range(CODES))):
+    """Insertion delay of rising and falling edges for each word of the record, in the order of the
+    expected codes, and the narrowest high and low time at ck_d in each word."""
     time = record["time"]
     level = float(np.median(record["vdd"])) / 2
     if level <= 0:
         raise RecordError("the supply in the record is not positive")
     if (record["ck_in"][0] > level) != (record["ck_d"][0] > level):
         raise RecordError("ck_d starts at the other level from ck_in, so the line inverts")
-    words = code_words(record, level)
+    words = code_words(record, level, expected)
+    count_words = len(words)
 
     result = {}
+    leaving_by_name = {}
     for name, rising in (("rise", True), ("fall", False)):
         entering = crossings(time, record["ck_in"], level, 1 if rising else -1)
         leaving = crossings(time, record["ck_d"], level, 1 if rising else -1)
 
-        # The line neither drops nor adds an edge, so the n-th edge out is the n-th edge in.
-        count = min(len(entering), len(leaving))
-        if count == 0:
+        if leaving.size == 0 or entering.size == 0:
             raise RecordError(f"no {name} edges reach ck_d")
-        entering, leaving = entering[:count], leaving[:count]
-        if np.any(leaving <= entering):
-            raise RecordError(f"a {name} edge leaves ck_d before it enters ck_in")
 
-        table = np.empty(CODES)
-        for code, start, end in words:
-            used = (entering >= start + SETTLE_S) & (leaving <= end)
-            if not np.any(used):
+        # The first code holds from the start, so there the n-th edge out is the n-th edge in. Each
+        # later settled edge out is paired with the edge in that gives the delay nearest the last
+        # code's, because code steps are far shorter than a period. An edge that a code change
+        # adds or swallows at ck_d then shifts no later pairing, and is counted as a glitch.
+        table = np.empty(count_words)
+        reference = None
+        last_index = None
+        glitches = 0
+        for place, (code, start, end) in enumerate(words):
+            used = leaving[(leaving >= start + SETTLE_S) & (leaving <= end)]
+            if used.size == 0:
                 raise RecordError(f"code {code} has no settled {name} edge")
-            table[code] = np.mean(leaving[used] - entering[used])
+            indices = []
+            if reference is None:
+                first = int(np.flatnonzero(leaving >= start + SETTLE_S)[0])
+                if first + used.size > entering.size:
+                    raise RecordError(f"ck_d has more {name} edges than ck_in")
+                indices = list(range(first, first + used.size))
+            for out in used if reference is not None else []:
+                before = np.flatnonzero(entering < out)
+                if before.size == 0:
+                    raise RecordError(f"a {name} edge leaves ck_d before any enters ck_in")
+                choices = out - entering[before]
+                pick = int(np.argmin(np.abs(choices - reference)))
+                indices.append(int(before[pick]))
+            indices = np.array(indices)
+            table[place] = float(np.mean(used - entering[indices]))
+            reference = table[place]
+            if last_index is not None:
+                between = np.count_nonzero((leaving > previous_out) & (leaving < used[0]))
+                if between != indices[0] - last_index - 1:
+                    glitches += 1
+            last_index, previous_out = indices[-1], used[-1]
+        result[f"glitches_{name}"] = glitches
         result[name] = table
+        leaving_by_name[name] = leaving
+
+    # high and low times at ck_d between two edges that both left under one settled code
+    rises, falls = leaving_by_name["rise"], leaving_by_name["fall"]
+    pulse = np.full(count_words, np.inf)
+    for place, (code, start, end) in enumerate(words):
+        first = start + SETTLE_S
+        for leading, trailing in ((rises, falls), (falls, rises)):
+            for t in leading[(leading >= first) & (leading <= end)]:
+                after = trailing[trailing > t]
+                if after.size and after[0] <= end:
+                    pulse[place] = min(pulse[place], after[0] - t)
+    if np.any(~np.isfinite(pulse)):
+        missing = expected[int(np.flatnonzero(~np.isfinite(pulse))[0])]
+        raise RecordError(f"code {missing} has no whole high or low time at ck_d")
+    result["pulse"] = pulse
     return result
+
+
+def own_duty(table):
+    """Duty error that the line adds to the clock at each code: the high time at ck_d less that at ck_in."""
+    return table["fall"] - table["rise"]
+
+
+def duty_change_over_ui(table):
+    """Largest spread of the line's own duty error over any run of codes that spans one UI of delay.
+
+    Returns None when the whole range is shorter than one UI, because no such run exists."""
+    delay = (table["rise"] + table["fall"]) / 2
+    duty = own_duty(table)
+    worst = None
+    for code in range(CODES):
+        later = np.flatnonzero(delay[code:] >= delay[code] + UI_S)
+        if later.size == 0:
+            break
+        span = duty[code:code + later[0] + 1]
+        spread = float(np.max(span) - np.min(span))
+        worst = spread if worst is None else max(worst, spread)
+    return worst
 
 
 def figures(table):
     """The bench's figures in picoseconds from the per-code delays."""
     out = {}
-    steps = {name: np.diff(values) for name, values in table.items()}
+    steps = {name: np.diff(table[name]) for name in ("rise", "fall")}
     out["step_max_ps"] = max(float(np.max(step)) for step in steps.values()) * 1e12
     out["step_min_ps"] = min(float(np.min(step)) for step in steps.values()) * 1e12
-    out["range_ps"] = min(float(values[-1] - values[0]) for values in table.values()) * 1e12
+    out["range_ps"] = min(float(table[name][-1] - table[name][0]) for name in ("rise", "fall")) * 1e12
+    out["insertion_ps"] = float(table["rise"][0] + table["fall"][0]) / 2 * 1e12
     for code in list(range(0, CODES, ROW)) + [CODES - 1]:
         out[f"ins_code{code}_ps"] = float(table["rise"][code]) * 1e12
-    out["edge_skew_max_ps"] = float(np.max(np.abs(table["fall"] - table["rise"]))) * 1e12
+    out["pulse_min_ps"] = float(np.min(table["pulse"])) * 1e12
+    out["glitches"] = table["glitches_rise"] + table["glitches_fall"]
+    duty = own_duty(table)
+    worst = int(np.argmax(np.abs(duty)))
+    out["duty_own_ps"] = float(duty[worst]) * 1e12
+    out["duty_own_max_ps"] = abs(out["duty_own_ps"])
+    out["duty_own_code"] = worst
+    change = duty_change_over_ui(table)
+    if change is not None:
+        out["duty_own_change_ps"] = change * 1e12
     return out
 
 
+def boundary_figures(table):
+    """Smallest and largest step across the 15 row boundaries, from the row bench's words."""
+    steps = np.concatenate([table[name][2::2] - table[name][1:-1:2] for name in ("rise", "fall")])
+    return {"boundary_step_min_ps": float(np.min(steps)) * 1e12,
+            "boundary_step_max_ps": float(np.max(steps)) * 1e12}
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    rows = "--rows" in argv
+    if rows:
+        argv.remove("--rows")
     if argv:
         path = Path(argv[0])
     elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / RECORD_NAME
+        path = Path(os.environ["SIGNOFF_DIR"]) / (ROWS_RECORD_NAME if rows else RECORD_NAME)
     else:
         print("deskew: give a record or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        table = delays(read_record(path))
+        table = delays(read_record(path), ROW_CODES if rows else tuple(range(CODES)))
     except RecordError as error:
         print(f"deskew: {error}", file=sys.stderr)
         return 1
-    for name, value in figures(table).items():
+    if rows:
+        for name, value in boundary_figures(table).items():
+            print(f"{name} = {value:.3f}")
+        return 0
+    values = figures(table)
+    if "duty_own_change_ps" not in values:
+        print("deskew: the range is shorter than one UI, so the duty change over one UI can't be measured",
+              file=sys.stderr)
+    for name, value in values.items():
         print(f"{name} = {value:.3f}")
     return 0
 

@@ -72,7 +72,7 @@ xcpad_rx ck_rx_pad ck_pad vdd_crx vss pad_esd
 xclkrx ck_pad ck_rx vdd_crx vss rx_clkrx
 * clock spine over 16 lanes: 800 um of metal, 160 fF, and the other 15 deskew inputs
 c_spine ck_rx vss 160f
-c_lanes ck_rx vss 75f
+c_lanes ck_rx vss 135f
 
 * lane clock path
 xdsk ck_rx dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 ck_d vdd_dsk vss rx_deskew

@@ -22,25 +22,40 @@ def ramp_points(times, start_level, edge=EDGE):
     return points
 
 
-def record(path, rise, fall, inverted=False, last_code=255):
-    """A wrdata-style record with the given per-code delays in seconds."""
-    end = FIRST + last_code * WORD
-    starts = FIRST + (np.arange(1, 256) - 1) * WORD
+def passed(t, delay, code_at):
+    """Leaving time of an edge entering at t, whose delay is set by the code in force as it passes
+    the line's last nanosecond, as in the line's switch trees."""
+    leave = t + delay[code_at(t)]
+    for _ in range(4):
+        leave = t + delay[code_at(leave - 1e-9)]
+    return leave
+
+
+def record(path, rise, fall, inverted=False, last_code=255, codes=None, runt_at=None, swallow_at=None):
+    """A wrdata-style record with the given per-code delays in seconds, the codes held one a word."""
+    codes = list(range(last_code + 1)) if codes is None else list(codes)
+    end = FIRST + (len(codes) - 1) * WORD
+    starts = FIRST + (np.arange(1, len(codes)) - 1) * WORD
 
     def code_at(t):
-        return int(np.searchsorted(starts, t, side="right"))
+        return codes[int(np.searchsorted(starts, t, side="right"))]
 
     entering, leaving = [], []
     t = 0.2e-9
     while t < end - 3.5e-9:
-        code = code_at(t)
         entering += [t, t + PERIOD / 2]
-        leaving += [t + rise[code], t + PERIOD / 2 + fall[code]]
+        leaving += [passed(t, rise, code_at), passed(t + PERIOD / 2, fall, code_at)]
         t += PERIOD
+    leaving = sorted(leaving)
+    if runt_at is not None:
+        leaving = sorted(leaving + [runt_at, runt_at + 80e-12])
+    if swallow_at is not None:
+        first = int(np.searchsorted(leaving, swallow_at))
+        leaving = leaving[:first] + leaving[first + 2:]
     columns = {"ck_in": ramp_points(entering, 0.0), "ck_d": ramp_points(leaving, VDD if inverted else 0.0)}
     for bit in range(8):
-        toggles = [s for code, s in enumerate(starts, 1) if code <= last_code
-                   and ((code >> bit) & 1) != (((code - 1) >> bit) & 1)]
+        toggles = [s for s, now, before in zip(starts, codes[1:], codes[:-1])
+                   if ((now >> bit) & 1) != ((before >> bit) & 1)]
         columns[f"dsk{bit}"] = ramp_points(toggles, 0.0, 60e-12)
     grid = np.unique(np.concatenate([[p[0] for p in pts] for pts in columns.values()] + [[end]]))
     grid = grid[grid <= end]
@@ -79,7 +94,11 @@ def test_known_steps(tmp_path, capsys):
     assert values["ins_code0_ps"] == pytest.approx(800, abs=0.05)
     assert values["ins_code16_ps"] == pytest.approx(864, abs=0.05)
     assert values["ins_code255_ps"] == pytest.approx(1820, abs=0.05)
-    assert values["edge_skew_max_ps"] == pytest.approx(20, abs=0.05)
+    assert values["insertion_ps"] == pytest.approx(810, abs=0.05)
+    assert values["duty_own_ps"] == pytest.approx(20, abs=0.05)
+    assert values["duty_own_max_ps"] == pytest.approx(20, abs=0.05)
+    assert values["pulse_min_ps"] == pytest.approx(480, abs=0.05)
+    assert values["duty_own_change_ps"] == pytest.approx(0, abs=0.05)
 
 
 def test_double_step_shows(tmp_path, capsys):
@@ -127,7 +146,8 @@ def test_backward_step_shows(tmp_path, capsys):
 def test_rise_and_fall_kept_apart(tmp_path, capsys):
     _, values = run(capsys, record(tmp_path / "r.txt", linear(700, 4), linear(900, 4)))
     assert values["ins_code0_ps"] == pytest.approx(700, abs=0.05)
-    assert values["edge_skew_max_ps"] == pytest.approx(200, abs=0.05)
+    assert values["duty_own_ps"] == pytest.approx(200, abs=0.05)
+    assert values["pulse_min_ps"] == pytest.approx(300, abs=0.05)
 
 
 def test_inverting_line_fails(tmp_path, capsys):
@@ -167,3 +187,123 @@ def test_reversed_time_fails(tmp_path, capsys):
     path.write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
     status, values = run(capsys, path)
     assert status == 1 and values == {}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_own_duty_sign(tmp_path, capsys, sign):
+    rise = linear(800, 4)
+    fall = rise + sign * 30e-12
+    _, values = run(capsys, record(tmp_path / "r.txt", rise, fall))
+    assert values["duty_own_ps"] == pytest.approx(30 * sign, abs=0.05)
+    assert values["duty_own_max_ps"] == pytest.approx(30, abs=0.05)
+    assert values["insertion_ps"] == pytest.approx(800 + 15 * sign, abs=0.05)
+    assert values["pulse_min_ps"] == pytest.approx(470, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(12, -15), (-15, 12), (15, -12), (-12, 15)])
+def test_worst_own_duty_either_order(tmp_path, capsys, first, second):
+    rise = linear(800, 4)
+    fall = rise.copy()
+    fall[50] += first * 1e-12
+    fall[200] += second * 1e-12
+    _, values = run(capsys, record(tmp_path / "r.txt", rise, fall))
+    worst = first if abs(first) > abs(second) else second
+    assert values["duty_own_ps"] == pytest.approx(worst, abs=0.05)
+    assert values["duty_own_code"] == (50 if worst == first else 200)
+
+
+def test_own_duty_change_over_one_ui(tmp_path, capsys):
+    # the mean delay grows 4.05 ps a code, so one UI spans 124 codes and the drift adds 12.4 ps
+    rise = linear(800, 4)
+    fall = rise + np.arange(256) * 0.1e-12
+    _, values = run(capsys, record(tmp_path / "r.txt", rise, fall))
+    assert values["duty_own_change_ps"] == pytest.approx(12.4, abs=0.05)
+    assert values["duty_own_ps"] == pytest.approx(25.5, abs=0.05)
+
+
+@pytest.mark.parametrize("jump", [6, -6])
+def test_own_duty_jump_within_one_ui(tmp_path, capsys, jump):
+    rise = linear(800, 4)
+    fall = rise.copy()
+    fall[100:] += jump * 1e-12
+    _, values = run(capsys, record(tmp_path / "r.txt", rise, fall))
+    assert values["duty_own_change_ps"] == pytest.approx(6, abs=0.05)
+
+
+def test_no_change_figure_under_one_ui(tmp_path, capsys):
+    path = record(tmp_path / "r.txt", linear(800, 1), linear(800, 1))
+    status = deskew.main([str(path)])
+    captured = capsys.readouterr()
+    assert status == 0
+    assert "duty_own_change_ps" not in captured.out
+    assert "shorter than one UI" in captured.err
+
+
+@pytest.mark.parametrize("longer", ["rise", "fall"])
+def test_narrow_phase_found_either_way(tmp_path, capsys, longer):
+    delays = {"rise": linear(800, 4), "fall": linear(800, 4)}
+    delays[longer][30:41] += 150e-12
+    _, values = run(capsys, record(tmp_path / "r.txt", delays["rise"], delays["fall"]))
+    assert values["pulse_min_ps"] == pytest.approx(350, abs=0.05)
+    assert values["duty_own_max_ps"] == pytest.approx(150, abs=0.05)
+
+
+def test_lost_clock_fails(tmp_path, capsys):
+    rise, fall = linear(800, 4), linear(800, 4)
+    rise[240:] += 9e-9
+    fall[240:] += 9e-9
+    status, values = run(capsys, record(tmp_path / "r.txt", rise, fall))
+    assert status == 1 and values == {}
+
+
+def run_rows(capsys, path):
+    status = deskew.main(["--rows", str(path)])
+    out = capsys.readouterr().out
+    return status, {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def test_row_boundaries_known_steps(tmp_path, capsys):
+    path = record(tmp_path / "r.txt", linear(800, 4), linear(810, 4), codes=deskew.ROW_CODES)
+    status, values = run_rows(capsys, path)
+    assert status == 0
+    assert values["boundary_step_min_ps"] == pytest.approx(4, abs=0.01)
+    assert values["boundary_step_max_ps"] == pytest.approx(4, abs=0.01)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("row", [1, 9])
+def test_row_boundary_backward_step(tmp_path, capsys, edge, row):
+    delays = {"rise": linear(800, 4), "fall": linear(800, 4)}
+    # row `row` does not go full at its boundary, so 15 units drop out there and come back a row later
+    delays[edge][16 * row:16 * (row + 1)] -= 60e-12
+    status, values = run_rows(capsys, record(tmp_path / "r.txt", delays["rise"], delays["fall"],
+                                              codes=deskew.ROW_CODES))
+    assert status == 0
+    assert values["boundary_step_min_ps"] == pytest.approx(-56, abs=0.01)
+    assert values["boundary_step_max_ps"] == pytest.approx(64, abs=0.01)
+
+
+def test_row_bench_wrong_codes_fail(tmp_path, capsys):
+    path = record(tmp_path / "r.txt", linear(800, 4), linear(800, 4))
+    status, values = run_rows(capsys, path)
+    assert status == 1 and values == {}
+
+
+def glitch_case(tmp_path, capsys, **change):
+    path = record(tmp_path / "r.txt", linear(400, 4), linear(400, 4), **change)
+    return run(capsys, path)
+
+
+def test_no_glitch_in_a_clean_record(tmp_path, capsys):
+    _, values = glitch_case(tmp_path, capsys)
+    assert values["glitches"] == 0
+
+
+@pytest.mark.parametrize("change", ["runt_at", "swallow_at"])
+def test_glitch_at_a_code_change_counted(tmp_path, capsys, change):
+    # a runt pulse, or a swallowed one, just after code 100 arrives at ck_d
+    status, values = glitch_case(tmp_path, capsys, **{change: FIRST + 99 * WORD + 0.35e-9})
+    assert status == 0
+    assert values["glitches"] == 2
+    assert values["step_max_ps"] == pytest.approx(4, abs=0.01)
+    assert values["ins_code255_ps"] == pytest.approx(400 + 4 * 255, abs=0.05)

@@ -93,7 +93,7 @@ def clock_table(insertion_s, duty_s, codes):
         phase_b = (time - blocks.QUIET_S - insertion_s[index] - blocks.UI_S - duty_s[index]) % blocks.PERIOD_S
         ckb_s[inside & (phase_b < blocks.UI_S)] = VDD
     table = {"time": time, "v(ck_pad)": pad, "v(ck_d)": ck_s, "v(ck_s)": ck_s, "v(ckb_s)": ckb_s}
-    for node in ["ck_rx", "xdsk.head"] + [f"xdsk.row{row}" for row in range(16)]:
+    for node in ["ck_rx"] + blocks.SLOPE_NODES:
         table[f"v({node})"] = ck_s
     return table
 
@@ -164,16 +164,17 @@ def test_noise_log_without_its_figures_fails(corner):
 
 
 def test_stage_jitter_adds_in_quadrature():
-    noise = spice.measures(noise_log(input_receiver_v=3e-3, output_full_v=4e-3, output_empty_v=0.0, output_head_v=0.0,
-                                     output_tail_v=0.0))
-    slopes = {"ck_pad": 1e10, "xdsk.head": 1e10, "ck_d": 1e10}
-    slopes.update({f"xdsk.row{row}": 2e10 for row in range(16)})
-    # 0.3 ps from the receiver, and 0.2 ps from each of the eight full rows
-    expected = np.sqrt(0.3e-12 ** 2 + 8 * 0.2e-12 ** 2)
+    quiet = {f"output_{stage}_v": 0.0 for stage in blocks.NOISE_STAGES}
+    quiet.update(input_receiver_v=3e-3, output_chain_v=4e-3)
+    noise = spice.measures(noise_log(**quiet))
+    slopes = {node: 1e10 for _, _, node, _ in blocks.NOISE_PATH}
+    slopes["xdsk.c32"] = 2e10
+    # 0.3 ps from the receiver, and 0.2 ps from each of the 32 chain stages before tap 16
+    expected = np.sqrt(0.3e-12 ** 2 + 32 * 0.2e-12 ** 2)
     assert blocks.stage_jitter(noise, slopes) == pytest.approx(expected, rel=1e-6)
     # a slower edge at the pad gives more jitter, not less
     slopes["ck_pad"] = 0.5e10
-    assert blocks.stage_jitter(noise, slopes) > expected * 1.2
+    assert blocks.stage_jitter(noise, slopes) == pytest.approx(np.sqrt(0.6e-12 ** 2 + 32 * 0.2e-12 ** 2), rel=1e-6)
 
 
 def test_slopes_at_crossings_of_a_known_ramp():

@@ -33,8 +33,9 @@ ISOLATED = ((8, +1), (16, -1))
 BEFORE_UI = 1
 AFTER_UI = 7
 
-# clock path run: one window a code, duty codes at the first deskew code. At sf a change of the
-# row code takes about 1.9 ns through the thermometer decoder, so only the window's last 2.2 ns are read.
+# clock path run: one window a code, duty codes at the first deskew code. Only the window's last
+# 2.2 ns are read, because a code reaches ck_s through the decoder, the switch trees and the
+# interpolator in about 1.5 ns at ss.
 DRIFT_CODE = 128
 DUTY_CODES = (0, 1, 2, 4, 8, 16, 32)
 DESKEW_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 136, 144, 160, 176, 192, 208, 224, 240, 248, 255)
@@ -117,7 +118,7 @@ def data_deck(corner):
         "xcpad_rx ck_rx_pad ck_pad vrx 0 pad_esd",
         "xclkrx ck_pad ck_rx vrx 0 rx_clkrx",
         # spine, the other 15 deskew inputs and this lane's own
-        "c_spine ck_rx 0 160f", "c_lanes ck_rx 0 80f",
+        "c_spine ck_rx 0 160f", "c_lanes ck_rx 0 135f",
     ]
     stop = launch_time(bits.size - 2)
     probes = "v(rx_in) v(ck_pad)"
@@ -237,7 +238,7 @@ def clock_deck(corner):
               "xline ck_tx_pad ck_rx_pad channel1",
               "xpad_rx ck_rx_pad ck_pad vrx 0 pad_esd",
               "xclkrx ck_pad ck_rx vrx 0 rx_clkrx",
-              "c_spine ck_rx 0 160f", "c_lanes ck_rx 0 75f",
+              "c_spine ck_rx 0 160f", "c_lanes ck_rx 0 135f",
               "xdsk ck_rx dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 ck_d vrx 0 rx_deskew",
               "xbuf ck_d dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 ck_s ckb_s vrx 0 rx_clkbuf",
               "c_ck_d ck_d 0 6f", "c_ck_s ck_s 0 12f", "c_ckb_s ckb_s 0 12f",
@@ -253,7 +254,7 @@ def clock_deck(corner):
     stop = QUIET_S + len(windows) * WINDOW_S
     first = QUIET_S + 2 * WINDOW_S
     probes = "v(ck_pad) v(ck_d) v(ck_s) v(ckb_s)"
-    inner = "v(ck_rx) v(xdsk.head) " + " ".join(f"v(xdsk.row{row})" for row in range(16))
+    inner = " ".join(f"v({node})" for node in ["ck_rx"] + SLOPE_NODES)
     commands = [f"save {probes} {inner}", f"tran 20p {stop:.4e}", f"wrdata clock.txt {probes} {inner}"]
     # drift ends: the first two windows alone, with the supply or the temperature moved
     for label, (temp, vdd) in drift_conditions(corner).items():
@@ -352,7 +353,7 @@ def clock_responses(corner, folder):
     # each stage's input slope at code 128, for its jitter
     begin, end = QUIET_S + WINDOW_S + SETTLE_S, QUIET_S + 2 * WINDOW_S
     slopes = slopes_at_crossings(time, table, ["ck_pad"], pad_level, begin, end)
-    inner = ["ck_rx", "ck_d", "xdsk.head"] + [f"xdsk.row{row}" for row in range(16)]
+    inner = ["ck_rx", "ck_d"] + SLOPE_NODES
     slopes.update(slopes_at_crossings(time, table, inner, level, begin, end))
 
     drift = {}
@@ -463,24 +464,42 @@ def slicer_aperture(corner, table):
 
 # Each stage of the clock path alone, its input at its own threshold and its output loaded by the
 # stage after it, because a chain biased as a whole has no stage but the first at its threshold.
-# The rows are taken as at deskew code 128: rows 0 to 7 full, 8 to 15 empty. The clock buffer is
-# left out: its DC transfer snaps through mid-rail, so it has no operating point to linearise.
+# The deskew line is taken at code 128: tap 16 after 32 chain stages, tree A, every slice on A.
+# The clock buffer is left out: its DC transfer snaps through mid-rail, so it has no operating
+# point to linearise.
+SLICE_ON_A = "0 0 vrx"
 NOISE_STAGES = {
     "receiver": ["xpad in_receiver pad_receiver vrx 0 pad_esd", "xs_receiver pad_receiver out_receiver vrx 0 rx_clkrx",
-                 "c_receiver out_receiver 0 235f", "xl_receiver out_receiver load_receiver vrx 0 rx_dsk_inv"],
-    "head": ["xs_head in_head out_head vrx 0 rx_dsk_inv", "c_head out_head 0 2f",
-             "xl_head out_head 0 0 vrx vrx vrx vrx load_head vrx 0 rx_dsk_row"],
-    "full": ["xs_full in_full 0 0 vrx vrx vrx vrx out_full vrx 0 rx_dsk_row", "c_full out_full 0 6f",
-             "xl_full out_full 0 0 vrx vrx vrx vrx load_full vrx 0 rx_dsk_row"],
-    "empty": ["xs_empty in_empty vrx vrx vrx vrx vrx vrx out_empty vrx 0 rx_dsk_row", "c_empty out_empty 0 6f",
-              "xl_empty out_empty vrx vrx vrx vrx vrx vrx load_empty vrx 0 rx_dsk_row"],
-    "tail": ["xs_tail in_tail out_tail vrx 0 rx_dsk_inv", "c_tail out_tail 0 11f",
+                 "c_receiver out_receiver 0 235f", "xl_receiver out_receiver load_receiver vrx 0 rx_dsk_head"],
+    "head": ["xs_head in_head out_head vrx 0 rx_dsk_head", "c_head out_head 0 0.5f",
+             "xl_head out_head load_head vrx 0 rx_dsk_chain", "xt_head out_head tap_head vrx 0 rx_dsk_tap"],
+    "chain": ["xs_chain in_chain out_chain vrx 0 rx_dsk_chain", "c_chain out_chain 0 0.5f",
+              "xl_chain out_chain load_chain vrx 0 rx_dsk_chain", "xt_chain out_chain tap_chain vrx 0 rx_dsk_tap"],
+    "tap": ["xs_tap in_tap out_tap vrx 0 rx_dsk_tap", "xg_tap out_tap leaf_tap vrx 0 vrx 0 rx_dsk_tg",
+            "xi_tap out_tap idle_tap 0 vrx vrx 0 rx_dsk_tg", "c_tap leaf_tap 0 1f", "xl_tap leaf_tap load_tap vrx 0 rx_dsk_inv"],
+    "tree": ["xs_tree in_tree out_tree vrx 0 rx_dsk_inv", "c_tree out_tree 0 2f",
+             "xg_tree out_tree leaf_tree vrx 0 vrx 0 rx_dsk_tg", "c_leaf_tree leaf_tree 0 1f",
+             "xl_tree leaf_tree load_tree vrx 0 rx_dsk_inv"],
+    "driver": ["xs_driver in_driver out_driver vrx 0 rx_dsk_drv", "c_driver out_driver 0 3f"]
+              + [f"xl{k}_driver out_driver 0 {SLICE_ON_A} load_driver vrx 0 rx_dsk_slice" for k in range(8)],
+    "interpolator": [f"xs{k}_interpolator in_interpolator 0 {SLICE_ON_A} out_interpolator vrx 0 rx_dsk_slice" for k in range(8)]
+                    + ["xl_interpolator out_interpolator vrx 0 rx_dsk_load",
+                       "xm_interpolator out_interpolator load_interpolator vrx 0 rx_dsk_mirror"],
+    "mirror": ["xs_mirror in_mirror out_mirror vrx 0 rx_dsk_mirror", "xo_mirror out_mirror load_mirror vrx 0 rx_dsk_out"]
+              + [f"xl{k}_mirror out_mirror vrx 0 rx_dsk_load" for k in range(4)],
+    "tail": ["xs_tail in_tail out_tail vrx 0 rx_dsk_out", "c_tail out_tail 0 6f",
              "xl_tail out_tail 0 0 0 0 0 0 load_tail load_tail_b vrx 0 rx_clkbuf"],
 }
-# Each one-inverter stage's output noise is divided by its output slope. The receiver is two
-# inverters, whose output noise holds the first one's amplified by the second, so its noise is
-# referred to the pad and divided by the pad's slope.
-NOISE_SLOPES = {"receiver": ("input", "ck_pad"), "head": ("output", "xdsk.head"), "tail": ("output", "ck_d")}
+# Each one-inverter stage's output noise is divided by its output slope in the clock run, as many
+# times as the stage stands in the path at code 128. The receiver is two inverters, whose output
+# noise holds the first one's amplified by the second, so its noise is referred to the pad and
+# divided by the pad's slope.
+NOISE_PATH = [("receiver", "input", "ck_pad", 1), ("head", "output", "xdsk.c0", 1),
+              ("chain", "output", "xdsk.c32", 32), ("tap", "output", "xdsk.u32", 1),
+              ("tree", "output", "xdsk.xea.g2", 1), ("tree", "output", "xdsk.ea", 1),
+              ("driver", "output", "xdsk.a", 1), ("interpolator", "output", "xdsk.pi", 1),
+              ("mirror", "output", "xdsk.po", 1), ("tail", "output", "ck_d", 1)]
+SLOPE_NODES = sorted({node for _, _, node, _ in NOISE_PATH} - {"ck_pad", "ck_d"})
 
 
 def noise_deck(corner):
@@ -511,13 +530,10 @@ def noise_deck(corner):
 
 
 def stage_jitter(noise, slopes):
-    """sigma_t^2 = sum over stages of (noise at threshold / slope)^2, rows by their state at code 128."""
+    """sigma_t^2 = sum over the stages in the path at code 128 of (noise at threshold / slope)^2."""
     total = 0.0
-    for stage, (side, node) in NOISE_SLOPES.items():
-        total += (noise[f"{side}_{stage}_v"] / slopes[node]) ** 2
-    for row in range(16):
-        stage = "full" if row < DRIFT_CODE // 16 else "empty"
-        total += (noise[f"output_{stage}_v"] / slopes[f"xdsk.row{row}"]) ** 2
+    for stage, side, node, count in NOISE_PATH:
+        total += count * (noise[f"{side}_{stage}_v"] / slopes[node]) ** 2
     return float(np.sqrt(total))
 
 
