@@ -1,6 +1,7 @@
 """Logic bench: builds the SystemVerilog testbench, writes each case's tables and commands, runs them."""
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -277,6 +278,89 @@ def drift_sweeps(table, corner_temp_c, corner_vdd, folder):
     binary = build(Path(folder) / "obj")
     return {(sweep, start): run_drift(table, corner_temp_c, corner_vdd, sweep, start, folder, binary)
             for sweep in SWEEPS for start in ("low", "high")}
+
+
+# training one lane on a corner's link table
+
+TRAIN_LANE = 0
+TRAIN_SEED = 1
+# the register defaults: 40000 training words, then alignment and marker
+TRAIN_LIMIT = 48000
+
+REPORT_LINE = re.compile(r"^lane (\d+) dsk (\d+) dcc (\d+) edges (\d+) (\d+) (\d+) (\d+) ui (\d+) offset (\d+) "
+                         r"delay (\d+) hops (\d+) flags ([01]) ([01]) ([01])$")
+RECEIVER_LINE = re.compile(r"^receiver state (\d+) expired (\d+) cycle (\d+)$")
+CODES_LINE = re.compile(r"^codes (\d+) dsk (\d+) dcc (\d+) state (\d+)$")
+
+
+@dataclass
+class Training:
+    """What one lane ended training with: codes, edges in deskew codes, one UI in codes and failure bits."""
+    lane: int
+    deskew_code: int
+    duty_code: int
+    rise_low: int
+    rise_high: int
+    fall_low: int
+    fall_high: int
+    ui_codes: int
+    no_eye: bool
+    duty_out_of_range: bool
+    timeout: bool
+    state: int
+    expired: int
+    cycles: int
+    trace: list = field(default_factory=list)
+
+
+def training_commands():
+    """Both dies enabled with their register defaults, then the receiver's state and every lane's codes."""
+    return [f"write {RX} {CTRL} 2", f"write {TX} {CTRL} 1", f"until {DATA_ST} {TRAIN_LIMIT}", "report"]
+
+
+def read_training(text, lane):
+    """The lane's report line, the receiver's line and the lane's code trace from the bench's output."""
+    reports = [match for match in map(REPORT_LINE.match, text.splitlines()) if match and int(match[1]) == lane]
+    receivers = [match for match in map(RECEIVER_LINE.match, text.splitlines()) if match]
+    if len(reports) != 1 or len(receivers) != 1:
+        raise BenchError(f"the training run printed {len(reports)} report lines for lane {lane} and "
+                         f"{len(receivers)} receiver lines, not one each")
+    values = [int(value) for value in reports[0].groups()]
+    trace = [tuple(int(value) for value in match.groups()[:3])
+             for match in map(CODES_LINE.match, text.splitlines()) if match]
+    state, expired, cycles = (int(value) for value in receivers[0].groups())
+    return Training(lane=lane, deskew_code=values[1], duty_code=values[2], rise_low=values[3], rise_high=values[4],
+                    fall_low=values[5], fall_high=values[6], ui_codes=values[7], no_eye=bool(values[11]),
+                    duty_out_of_range=bool(values[12]), timeout=bool(values[13]), state=state, expired=expired,
+                    cycles=cycles, trace=trace)
+
+
+def training_failure(training):
+    """Why the lane's codes can't be used, or an empty string when training ended in data with no flag."""
+    reasons = []
+    if training.no_eye:
+        reasons.append("no_eye")
+    if training.duty_out_of_range:
+        reasons.append(f"duty_out_of_range at duty code {training.duty_code}")
+    if training.timeout or training.expired != 0:
+        reasons.append(f"time-out in receive state {training.expired}")
+    if training.state != DATA_ST and not reasons:
+        reasons.append(f"the receiver ended in state {training.state}, not in data")
+    return ", ".join(reasons)
+
+
+def train(table, folder, lane=TRAIN_LANE, seed=TRAIN_SEED, binary=None):
+    """One training of all 16 lanes on a link table from a fixed seed; the chosen lane's result and code trace."""
+    folder = Path(folder)
+    binary = binary or build(folder / "obj")
+    case = Case("train_on_model", table, training_commands(), seed=seed)
+    write_case(case, folder / case.name)
+    result = subprocess.run([str(binary), f"+case={folder / case.name}", f"+codes={lane}"], capture_output=True,
+                            text=True)
+    (folder / case.name / "log.txt").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"training run exited {result.returncode}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return read_training(result.stdout, lane)
 
 
 def cases():

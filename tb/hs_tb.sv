@@ -272,6 +272,21 @@ module hs_tb;
   int trace_lane = -1;
   initial if (!$value$plusargs("trace=%d", trace_lane)) trace_lane = -1;
 
+  // one lane's codes at every change, with +codes=LANE
+  int codes_lane = -1;
+  initial if (!$value$plusargs("codes=%d", codes_lane)) codes_lane = -1;
+
+  logic [7:0] traced_dsk = '0;
+  logic [5:0] traced_dcc = '0;
+  always @(negedge clk_rx) begin
+    if (codes_lane >= 0 && rst_n && (rx_dsk[codes_lane] != traced_dsk || rx_dcc[codes_lane] != traced_dcc)) begin
+      traced_dsk = rx_dsk[codes_lane];
+      traced_dcc = rx_dcc[codes_lane];
+      $display("codes %0d dsk %0d dcc %0d state %0d", longint'($time) / 8000, traced_dsk, traced_dcc,
+               u_chiplet.rx_state);
+    end
+  end
+
   // offset wraps: 15 to 0 when a hop samples earlier, 0 to 15 when later
   logic [Lanes-1:0] wrapped_earlier = '0, wrapped_later = '0;
   logic [Lanes-1:0][3:0] last_offset = '0;
@@ -593,10 +608,13 @@ module hs_tb;
         check("no_words", received == 0, $sformatf("%0d words received", received));
       end else if (op == "report") begin
         for (int lane = 0; lane < Lanes; lane++)
-          $display("lane %0d dsk %0d dcc %0d edges %0d %0d %0d %0d ui %0d offset %0d delay %0d hops %0d",
+          $display("lane %0d dsk %0d dcc %0d edges %0d %0d %0d %0d ui %0d offset %0d delay %0d hops %0d flags %0d %0d %0d",
                    lane, rx_dsk[lane], rx_dcc[lane], u_chiplet.edges[lane][0], u_chiplet.edges[lane][2],
                    u_chiplet.edges[lane][1], u_chiplet.edges[lane][3], u_chiplet.ui_codes[lane],
-                   u_chiplet.offset[lane], u_chiplet.word_delay[lane], u_chiplet.hop_count[lane]);
+                   u_chiplet.offset[lane], u_chiplet.word_delay[lane], u_chiplet.hop_count[lane],
+                   u_chiplet.no_eye[lane], u_chiplet.out_of_range[lane], u_chiplet.lane_timeout[lane]);
+        $display("receiver state %0d expired %0d cycle %0d", u_chiplet.rx_state, u_chiplet.expired,
+                 longint'($time) / 8000);
       end else begin
         $fatal(1, "unknown command %s", op);
       end

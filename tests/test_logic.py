@@ -1,5 +1,6 @@
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -144,3 +145,77 @@ def test_run_drift_refuses_output_without_centre_samples(monkeypatch, tmp_path):
     monkeypatch.setattr(logic, "run_case", lambda binary, case, folder: (figures, []))
     with pytest.raises(logic.BenchError, match="centre_samples"):
         logic.run_drift(logic.synthetic_table(), 25.0, 1.8, "supply", "low", tmp_path, binary="unused")
+
+
+REPORT = Path(__file__).parent / "cases" / "training_report.txt"
+
+
+def test_read_training_known_lines():
+    training = logic.read_training(REPORT.read_text(), 0)
+    assert (training.deskew_code, training.duty_code, training.ui_codes) == (157, 40, 72)
+    # the bench prints the edges as rising low, rising high, falling low, falling high
+    assert (training.rise_low, training.rise_high, training.fall_low, training.fall_high) == (134, 181, 133, 181)
+    assert (training.state, training.expired, training.cycles) == (logic.DATA_ST, 0, 40091)
+    assert training.trace[0] == (60, 1, 0) and training.trace[-1] == (14160, 157, 40)
+    assert logic.training_failure(training) == ""
+    other = logic.read_training(REPORT.read_text(), 9)
+    assert (other.deskew_code, other.duty_code, other.fall_low) == (158, 42, 135)
+
+
+def with_line(text, prefix, new):
+    return "\n".join(new if line.startswith(prefix) else line for line in text.splitlines())
+
+
+@pytest.mark.parametrize("flags,reason", [("1 0 0", "no_eye"), ("0 1 0", "duty_out_of_range"), ("0 0 1", "time-out")])
+def test_training_failure_bits(flags, reason):
+    text = with_line(REPORT.read_text(), "lane 0 ", f"lane 0 dsk 157 dcc 63 edges 134 181 133 181 ui 72 offset 10 "
+                                                    f"delay 1 hops 0 flags {flags}")
+    assert reason in logic.training_failure(logic.read_training(text, 0))
+
+
+def test_training_failure_when_the_receiver_fails_or_times_out():
+    text = with_line(REPORT.read_text(), "receiver ", "receiver state 10 expired 0 cycle 40091")
+    assert "state 10" in logic.training_failure(logic.read_training(text, 0))
+    text = with_line(REPORT.read_text(), "receiver ", "receiver state 10 expired 2 cycle 36100")
+    assert "time-out in receive state 2" in logic.training_failure(logic.read_training(text, 0))
+
+
+@pytest.mark.parametrize("change", ["drop lane", "drop receiver", "garble flags", "twice"])
+def test_read_training_refuses_missing_or_garbled_lines(change):
+    text = REPORT.read_text()
+    if change == "drop lane":
+        text = with_line(text, "lane 0 ", "")
+    elif change == "drop receiver":
+        text = with_line(text, "receiver ", "")
+    elif change == "garble flags":
+        text = with_line(text, "lane 0 ", "lane 0 dsk 157 dcc 40 edges 134 181 133 181 ui 72 offset 10 delay 1 hops 0 "
+                                          "flags 0 x 0")
+    else:
+        text = text + "\nreceiver state 6 expired 0 cycle 40091\n"
+    with pytest.raises(logic.BenchError):
+        logic.read_training(text, 0)
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("the training tests need verilator")
+    return logic.build(tmp_path_factory.mktemp("obj"))
+
+
+def test_train_on_a_table_with_duty_error(binary, tmp_path):
+    # +30 ps of duty error against a 3.5 ps corrector step: about 8.6 steps the other way
+    training = logic.train(logic.synthetic_table(duty_ps=30.0), tmp_path, binary=binary)
+    assert logic.training_failure(training) == ""
+    assert -10 <= (-(training.duty_code & 31) if training.duty_code & 32 else training.duty_code) <= -7
+    assert training.rise_low < training.deskew_code < training.rise_high
+    assert 60 <= training.ui_codes <= 80
+    words = [word for word, _, _ in training.trace]
+    assert len(words) > 256 and words == sorted(words)
+    assert training.trace[-1][1:] == (training.deskew_code, training.duty_code)
+
+
+def test_train_reports_a_duty_error_beyond_the_corrector(binary, tmp_path):
+    training = logic.train(logic.synthetic_table(duty_ps=150.0), tmp_path, binary=binary)
+    assert training.duty_out_of_range
+    assert "duty_out_of_range" in logic.training_failure(training)
