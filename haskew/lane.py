@@ -1,13 +1,16 @@
-"""Lane bench: the whole transistor lane carrying PRBS7 through pads and channel."""
+"""Lane bench: training on the model, then the whole transistor lane carrying PRBS7 through pads and channel."""
 
+import math
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from haskew import bits as paths
-from haskew import duty, eye, prbs, sources, spice
+from haskew import duty, eye, link_table, logic, prbs, sources, spice
 from haskew.bench import Corner, code_bits
+from haskew.model import link, measure
 
 UI = 500e-12
 PERIOD = 2 * UI
@@ -39,14 +42,6 @@ DESERIALISER_FLUSH = 10e-9
 
 DEFAULT_SEGMENTS = 6
 DEFAULT_TAP = 8
-PROBE_CODES = (0, 32, 64, 96, 128, 160, 192, 224, 255)
-# An edge that entered the line before a code change leaves it with a delay between the two
-# codes, so only the last edges of each window count. The window must exceed the slowest path's
-# insertion (about 4 ns at ss) by the span that is measured.
-PROBE_WINDOW = 6e-9
-PROBE_SPAN = 2.2e-9
-PROBE_QUIET = 2e-9
-SETTLED_SPREAD = 10e-12
 
 
 def static_codes(corner, deskew, dcc=0, segments=DEFAULT_SEGMENTS, tap=DEFAULT_TAP):
@@ -58,101 +53,82 @@ def static_codes(corner, deskew, dcc=0, segments=DEFAULT_SEGMENTS, tap=DEFAULT_T
     return lines
 
 
-# clock path insertion
-
-def probe_deck(corner):
-    """The received clock through clock receiver, deskew line and clock buffer, stepping the code."""
-    lines = corner.preamble("clock path insertion against deskew code", "spice/channel.spice", "spice/rx_deskew.spice")
-    start = PROBE_QUIET
-    lines += [f"vck ck_src 0 pulse(0 {corner.vdd_tx} {start} {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
-              f"rck ck_src ck_drv {CLOCK_RESISTANCE}",
-              "vtx vtx 0 dc {vdd_tx}", "vrx vrx 0 dc {vdd}",
-              "xpad_tx ck_tx_pad ck_drv vtx 0 pad_esd",
-              "xline ck_tx_pad ck_rx_pad channel1",
-              "xpad_rx ck_rx_pad ck_pad vrx 0 pad_esd",
-              "xclkrx ck_pad ck_rx vrx 0 rx_clkrx",
-              "c_spine ck_rx 0 160f", "c_lanes ck_rx 0 75f",
-              "xdsk ck_rx dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 ck_d vrx 0 rx_deskew",
-              "xbuf ck_d dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 ck_s ckb_s vrx 0 rx_clkbuf",
-              "c_ck_s ck_s 0 12f", "c_ckb_s ckb_s 0 12f",
-              "xrise mid mid ck_s rq rqb vrx 0 rx_slicer", "xfall mid mid ckb_s fq fqb vrx 0 rx_slicer",
-              "vmid mid_src 0 dc {vdd/2}", "rmid mid_src mid 1k"]
-    for k in range(8):
-        bits = [(code >> k) & 1 for code in PROBE_CODES]
-        lines += sources.pwl(f"dsk{k}", f"dsk{k}", bits, start, PROBE_WINDOW, EDGE, 0, corner.vdd, CODE_RESISTANCE)
-    for name, bit in code_bits("dcc", 0, 6):
-        lines += sources.level(name, name, 0, CODE_RESISTANCE)
-    stop = start + len(PROBE_CODES) * PROBE_WINDOW
-    lines += [".option klu bypass=1 reltol=3e-3", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(ck_pad) v(ck_s) v(ckb_s)",
-              f"tran 20p {stop:.4e}", "wrdata probe.txt v(ck_pad) v(ck_s) v(ckb_s)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+class TrainingError(RuntimeError):
+    pass
 
 
-def insertion_by_code(corner, table):
-    """Insertion from each received clock edge to the next ck_s rise, unwrapped from the first edge after the quiet start.
-
-    Each code's phase is the mean over the ck_s rises in the last PROBE_SPAN of its window,
-    which must run at 1 GHz and agree within SETTLED_SPREAD.
-    """
-    time = table["time"]
-    pad = spice.crossings(time, table["v(ck_pad)"], corner.vdd_tx / 2)
-    rise = spice.crossings(time, table["v(ck_s)"], corner.vdd / 2, +1)
-    either = np.sort(np.concatenate([rise, spice.crossings(time, table["v(ck_s)"], corner.vdd / 2, -1)]))
-    if len(pad) < 4 or len(either) < 4:
-        raise spice.SimulationError("the clock path probe shows no clock at the pad or at ck_s")
-    after = either[either > pad[0]]
-    if len(after) == 0:
-        raise spice.SimulationError("ck_s never moves after the first received clock edge")
-    first = after[0] - pad[0]
-    phases = []
-    for index, code in enumerate(PROBE_CODES):
-        end = PROBE_QUIET + (index + 1) * PROBE_WINDOW
-        chosen = rise[(rise > end - PROBE_SPAN) & (rise < end)]
-        if len(chosen) < 2 or np.any(np.abs(np.diff(chosen) / PERIOD - 1) > 0.1):
-            raise spice.SimulationError(f"ck_s does not run at 1 GHz at the end of the window of deskew code {code}")
-        offsets = np.array([(edge - pad[pad < edge].max()) % UI for edge in chosen])
-
-        # spread about the first offset, so a phase near a whole UI does not average to half a UI
-        spread = (offsets - offsets[0] + UI / 2) % UI - UI / 2
-        if np.ptp(spread) > SETTLED_SPREAD:
-            raise spice.SimulationError(f"ck_s has not settled at the end of the window of deskew code {code}")
-        phases.append((offsets[0] + np.mean(spread)) % UI)
-
-    # the first edge fixes the whole number of UIs, the settled phases the rest
-    unwrapped = [first + (phases[0] - first + UI / 2) % UI - UI / 2]
-    for phase in phases[1:]:
-        unwrapped.append(unwrapped[-1] + (phase - unwrapped[-1]) % UI)
-    return np.array(unwrapped)
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
 
 
-def choose_code(delays):
-    """The code whose insertion is an odd number of half UIs, nearest the middle of the range."""
-    codes = np.array(PROBE_CODES, dtype=float)
-    targets = [UI / 2 + k * UI for k in range(0, 20)]
-    found = [float(np.interp(target, delays, codes)) for target in targets if delays[0] <= target <= delays[-1]]
-    if not found:
-        raise spice.SimulationError("no deskew code puts the sampling edge in the middle of a bit")
-    best = min(found, key=lambda code: abs(code - 127.5))
-    return int(round(best)), float(np.interp(round(best), codes, delays))
+# training on the model
+
+def model_codes(corner, folder):
+    """The corner's block runs and link table, then the logic's training on it; fails on any failure bit."""
+    parameters = measure.run_blocks(corner)
+    table = link.corner_table(parameters)
+    link_table.write(table, folder / "link_table.txt", "python3 -m haskew.lane")
+    training = logic.train(table, folder / "training")
+    reason = logic.training_failure(training)
+    if reason:
+        raise TrainingError(f"training on the {corner.name} model failed on lane {training.lane}: {reason}")
+    return parameters, table, training
 
 
-def training_codes(corner, folder):
-    """Deskew and duty codes for the lane run, with the figures that chose them.
+def signed_duty(code):
+    """Duty code as a signed step count: dcc5 set for negative, dcc4..0 the size."""
+    return -(code & 31) if code & 32 else code & 31
 
-    The deskew code comes from the clock path probe and the duty code stays at 0
-    until the logic's codes from the model take this function's place.
-    """
-    spice.run(probe_deck(corner), folder, "probe")
-    delays = insertion_by_code(corner, spice.read_table(folder / "probe.txt"))
-    deskew, insertion = choose_code(delays)
-    figures = {"insertion_code0_ps": delays[0] * 1e12, "insertion_ps": insertion * 1e12}
-    return deskew, 0, figures
+
+def plot_training(path, training, title):
+    """Deskew and duty codes of one lane against core words, from reset to the end of training."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    words = [0] + [word for word, _, _ in training.trace] + [training.cycles]
+    deskew = [0] + [code for _, code, _ in training.trace] + [training.deskew_code]
+    duty_steps = [0] + [signed_duty(code) for _, _, code in training.trace] + [signed_duty(training.duty_code)]
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(5.0, 3.6), dpi=100, sharex=True,
+                                            gridspec_kw={"height_ratios": [2, 1]})
+    top.step(words, deskew, where="post", linewidth=0.8)
+    top.set_ylabel("deskew code")
+    top.set_ylim(-5, 260)
+    top.set_title(title, fontsize=9)
+    bottom.step(words, duty_steps, where="post", linewidth=0.8, color="tab:orange")
+    bottom.set_ylabel("duty code")
+    bottom.set_xlabel("core words (125 MHz)")
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def eye_error_pct(model, transistor):
+    """100 |model - transistor| / transistor, for one eye figure."""
+    try:
+        model, transistor = float(model), float(transistor)
+    except (TypeError, ValueError):
+        raise ValueError(f"eye figures must be numbers, not {model!r} and {transistor!r}") from None
+    if not (math.isfinite(model) and math.isfinite(transistor)):
+        raise ValueError("an eye figure is not a finite number")
+    if transistor <= 0:
+        raise ValueError(f"the transistor eye is closed ({transistor}), so no error can be taken against it")
+    return 100.0 * abs(model - transistor) / transistor
 
 
 # the lane run
 
 def line_bits(count):
     return prbs.prbs7(count)
+
+
+def lane_pattern():
+    """The victim's PRBS7 and both neighbours', rolled by their own offsets, as the lane sends them."""
+    words = int(np.ceil((LEAD_IN + COMPARED + 24) / 8))
+    sent = line_bits(words * 8)
+    return sent, np.roll(prbs.prbs7(len(sent)), 41), np.roll(prbs.prbs7(len(sent)), 83)
 
 
 def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop):
@@ -255,12 +231,12 @@ def main():
     corner = Corner("lane")
     folder = corner.folder
 
-    deskew, dcc, code_figures = training_codes(corner, folder)
+    parameters, model_table, training = model_codes(corner, folder)
+    model_cpu = cpu_seconds()
+    deskew, dcc = training.deskew_code, training.duty_code
+    plot_training(folder / "training.png", training, f"training on the {corner.name} model, lane {training.lane}")
 
-    words = int(np.ceil((LEAD_IN + COMPARED + 24) / 8))
-    sent = line_bits(words * 8)
-    neighbour_a = np.roll(prbs.prbs7(len(sent)), 41)
-    neighbour_b = np.roll(prbs.prbs7(len(sent)), 83)
+    sent, neighbour_a, neighbour_b = lane_pattern()
     stop = FIRST_ON_PAD + (LEAD_IN + COMPARED) * UI + DESERIALISER_FLUSH
     deck, supplies = lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop)
     text = spice.run(deck, folder, "lane")
@@ -275,6 +251,7 @@ def main():
     window = slice(LEAD_IN, LEAD_IN + COMPARED)
     keep = (table["time"] >= first + LEAD_IN * UI) & (table["time"] <= first + (LEAD_IN + COMPARED) * UI)
     figures = eye.eye_at_vref(table["time"][keep], table["v(rx_in)"][keep], vref, UI, sent[window], first + LEAD_IN * UI)
+    model_width_ui, model_height_mv = link.model_eye(parameters, (sent, neighbour_a, neighbour_b), LEAD_IN, COMPARED)
 
     # The duty figures inform and no row holds them, so a record that the estimator refuses
     # leaves them out, said on stderr, rather than stopping the bench.
@@ -296,18 +273,30 @@ def main():
              f"lane at {corner.name}, {COMPARED} bits, both neighbours switching")
 
     groups = energy_per_bit(values, supplies, corner)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"deskew_code = {deskew}")
     print(f"duty_code = {dcc}")
-    for name, value in code_figures.items():
-        print(f"{name} = {value:.1f}")
+    print(f"duty_steps = {signed_duty(dcc)}")
+    print(f"model_duty_trim_ps = {model_table.dcc_ps[dcc]:.1f}")
+    print(f"ui_codes = {training.ui_codes}")
+    print(f"edge_rise_low = {training.rise_low}")
+    print(f"edge_rise_high = {training.rise_high}")
+    print(f"edge_fall_low = {training.fall_low}")
+    print(f"edge_fall_high = {training.fall_high}")
+    print(f"no_eye = {int(training.no_eye)}")
+    print(f"duty_out_of_range = {int(training.duty_out_of_range)}")
+    print(f"timeout = {int(training.timeout)}")
+    print(f"training_words = {training.cycles}")
     print(f"rise_errors = {result.rise_errors}")
     print(f"fall_errors = {result.fall_errors}")
     print(f"bits_compared = {result.bits_compared}")
     print(f"path_bits = {result.path_bits}")
     print(f"eye_width_ui = {figures.width_ui:.4f}")
     print(f"eye_height_mv = {figures.height_mv:.1f}")
+    print(f"model_eye_width_ui = {model_width_ui:.4f}")
+    print(f"model_eye_height_mv = {model_height_mv:.1f}")
+    print(f"model_width_error_pct = {eye_error_pct(model_width_ui, figures.width_ui):.2f}")
+    print(f"model_height_error_pct = {eye_error_pct(model_height_mv, figures.height_mv):.2f}")
     print(f"vref_mv = {vref * 1e3:.1f}")
     for name, value in duty_figures.items():
         print(f"{name} = {value:.4f}")
@@ -316,12 +305,34 @@ def main():
     print(f"energy_pj_per_bit = {sum(groups.values()) * 1e12:.3f}")
     print(f"bits_simulated = {len(sent)}")
     print(f"time_points = {len(table['time'])}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    total = cpu_seconds()
+    print(f"model_cpu_s = {model_cpu:.0f}")
+    print(f"lane_cpu_s = {total - model_cpu:.0f}")
+    print(f"cpu_s = {total:.0f}")
+
+
+def training_plot(table_path, png_path):
+    """Train on a link table written by the lane or model bench and plot the trained lane's codes."""
+    table = link_table.read(table_path)
+    folder = Path(png_path).resolve().parent / "training_run"
+    training = logic.train(table, folder)
+    reason = logic.training_failure(training)
+    if reason:
+        raise TrainingError(f"training on {table_path} failed on lane {training.lane}: {reason}")
+    plot_training(png_path, training, f"training on the {table.corner} model, lane {training.lane}")
+    print(f"deskew_code = {training.deskew_code}")
+    print(f"duty_code = {training.duty_code}")
+    print(f"training_words = {training.cycles}")
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
+        if sys.argv[1:2] == ["training"]:
+            if len(sys.argv) != 4:
+                raise SystemExit("usage: python3 -m haskew.lane training LINK_TABLE PNG")
+            training_plot(sys.argv[2], sys.argv[3])
+        else:
+            main()
+    except (spice.SimulationError, link_table.TableError, logic.BenchError, TrainingError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

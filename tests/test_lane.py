@@ -5,7 +5,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from haskew import lane, sources, spice
+from haskew import lane, logic, sources, spice
+from haskew.model import link
 
 CORNER = SimpleNamespace(vdd=1.8, vdd_tx=1.8)
 
@@ -58,100 +59,6 @@ def test_bit_times_and_bad_bits():
         sources.bit_times([0, 1], 0, 500e-12, 600e-12)
 
 
-def test_choose_code_nearest_middle():
-    codes = np.array(lane.PROBE_CODES, dtype=float)
-    assert lane.choose_code(400e-12 + 4e-12 * codes)[0] == 88
-    # half the slope puts the only odd half UI at code 175
-    assert lane.choose_code(400e-12 + 2e-12 * codes)[0] == 175
-    # candidates at codes 37 and 162: the upper one is nearer the middle
-    assert lane.choose_code(102e-12 + 4e-12 * codes)[0] == 162
-    with pytest.raises(spice.SimulationError):
-        lane.choose_code(800e-12 + 0.5e-12 * codes)
-
-
-def test_insertion_by_code_recovers_delay():
-    time = np.arange(0, lane.PROBE_QUIET + len(lane.PROBE_CODES) * lane.PROBE_WINDOW, 2e-12)
-    pad = square(time, 1e-9, 0.0, start=lane.PROBE_QUIET)
-    true = {code: 900e-12 + 3e-12 * code for code in lane.PROBE_CODES}
-    window = np.clip(((time - lane.PROBE_QUIET) // lane.PROBE_WINDOW).astype(int), 0, len(lane.PROBE_CODES) - 1)
-    delay = np.array([true[lane.PROBE_CODES[k]] for k in window])
-    ck_s = square(time - delay, 1e-9, 0.0, start=lane.PROBE_QUIET)
-    table = {"time": time, "v(ck_pad)": pad, "v(ck_s)": ck_s, "v(ckb_s)": 1.8 - ck_s}
-    measured = lane.insertion_by_code(CORNER, table)
-    assert np.allclose(measured, [true[code] for code in lane.PROBE_CODES], atol=5e-12)
-
-
-def probe_waves(delay_at, edge=20e-12):
-    """Pad clock from the quiet start, and ck_s with each pad edge moved by delay_at(its launch time)."""
-    stop = lane.PROBE_QUIET + len(lane.PROBE_CODES) * lane.PROBE_WINDOW
-    time = np.arange(0, stop, 2e-12)
-    pad = square(time, 1e-9, 0.0, start=lane.PROBE_QUIET)
-    launches = lane.PROBE_QUIET + edge / 2 + np.arange(0, stop - lane.PROBE_QUIET, 0.5e-9)
-    arrivals = launches + delay_at(launches)
-    levels = np.arange(len(launches)) % 2 == 0
-    corners_t, corners_v = [0.0], [0.0]
-    for when, high in zip(arrivals, levels):
-        corners_t += [when - edge / 2, when + edge / 2]
-        corners_v += [0.0 if high else 1.8, 1.8 if high else 0.0]
-    ck_s = np.interp(time, corners_t, corners_v)
-    return {"time": time, "v(ck_pad)": pad, "v(ck_s)": ck_s, "v(ckb_s)": 1.8 - ck_s}
-
-
-def window_of(time):
-    return np.clip(((time - lane.PROBE_QUIET) // lane.PROBE_WINDOW).astype(int), 0, len(lane.PROBE_CODES) - 1)
-
-
-def test_insertion_by_code_skips_edges_that_crossed_a_code_change():
-    true = np.array([1300e-12 + 3e-12 * code for code in lane.PROBE_CODES])
-
-    # edges launched in the first 1.5 ns after each change still see 200 ps of the old delay
-    def delay_at(time):
-        since = (time - lane.PROBE_QUIET) % lane.PROBE_WINDOW
-        return true[window_of(time)] + np.where(since < 1.5e-9, 200e-12, 0.0)
-
-    measured = lane.insertion_by_code(CORNER, probe_waves(delay_at))
-    assert np.allclose(measured, true, atol=3e-12)
-
-
-def test_insertion_by_code_phase_near_a_whole_ui():
-    # code 0 sits 1 ps past two UIs, with edges 2 ps either way of it
-    true = np.array([1001e-12 + 3e-12 * code for code in lane.PROBE_CODES])
-
-    def delay_at(time):
-        jitter = np.where((time // 1e-9) % 2 == 0, 2e-12, -2e-12)
-        return true[window_of(time)] + jitter
-
-    measured = lane.insertion_by_code(CORNER, probe_waves(delay_at))
-    assert measured[0] == pytest.approx(1001e-12, abs=3e-12)
-    assert np.allclose(measured, true, atol=3e-12)
-
-
-def test_insertion_by_code_refuses_unsettled_or_stopped_clock():
-    true = np.array([1300e-12 + 3e-12 * code for code in lane.PROBE_CODES])
-
-    # still drifting 30 ps a period at the end of the last window
-    def drifting(time):
-        late = np.clip(time - (lane.PROBE_QUIET + 8 * lane.PROBE_WINDOW), 0, None)
-        return true[window_of(time)] + 30e-12 * (late // 1e-9)
-
-    with pytest.raises(spice.SimulationError, match="settled"):
-        lane.insertion_by_code(CORNER, probe_waves(drifting))
-
-    # stops 1.5 ns before the end of code 224's window
-    table = probe_waves(lambda time: true[window_of(time)])
-    stop = lane.PROBE_QUIET + 8 * lane.PROBE_WINDOW - 1.5e-9
-    table["v(ck_s)"] = np.where((table["time"] > stop) & (table["time"] < stop + lane.PROBE_WINDOW), 1.8, table["v(ck_s)"])
-    with pytest.raises(spice.SimulationError, match="224"):
-        lane.insertion_by_code(CORNER, table)
-
-
-def test_insertion_by_code_refuses_dead_clock():
-    time = np.arange(0, 20e-9, 5e-12)
-    table = {"time": time, "v(ck_pad)": square(time, 1e-9, 0.0, start=2e-9), "v(ck_s)": np.zeros_like(time)}
-    with pytest.raises(spice.SimulationError):
-        lane.insertion_by_code(CORNER, table)
-
-
 def test_energy_per_bit_known_answer():
     begin, end = lane.energy_window(1.0)
     assert (end - begin) / lane.UI == pytest.approx(127)
@@ -193,34 +100,57 @@ def test_arrival_finds_the_first_bit_with_uint8_bits():
     assert abs(found - start) < ui / 2
 
 
-def probe_table(delay_of_code):
-    time = np.arange(0, lane.PROBE_QUIET + len(lane.PROBE_CODES) * lane.PROBE_WINDOW, 2e-12)
-    pad = square(time, 1e-9, 0.0, start=lane.PROBE_QUIET)
-    window = np.clip(((time - lane.PROBE_QUIET) // lane.PROBE_WINDOW).astype(int), 0, len(lane.PROBE_CODES) - 1)
-    delay = np.array([delay_of_code(lane.PROBE_CODES[k]) for k in window])
-    ck_s = square(time - delay, 1e-9, 0.0, start=lane.PROBE_QUIET)
-    return {"time": time, "v(ck_pad)": pad, "v(ck_s)": ck_s, "v(ckb_s)": 1.8 - ck_s}
+@pytest.mark.parametrize("model,transistor,expected", [(0.9, 1.0, 10.0), (1.0, 0.9, 11.111), (0.8, 0.8, 0.0),
+                                                       (1500.0, 1250.0, 20.0), (1000.0, 1250.0, 20.0)])
+def test_eye_error_against_the_transistor_eye(model, transistor, expected):
+    assert lane.eye_error_pct(model, transistor) == pytest.approx(expected, abs=1e-3)
 
 
-PROBE_CORNER = SimpleNamespace(vdd=1.8, vdd_tx=1.8, preamble=lambda title, *includes: [f"* {title}"])
+def test_eye_error_takes_the_transistor_eye_as_reference():
+    # swapping the two gives a different answer, so a swap in the bench would show
+    assert lane.eye_error_pct(0.5, 1.0) == pytest.approx(50.0)
+    assert lane.eye_error_pct(1.0, 0.5) == pytest.approx(100.0)
 
 
-def test_training_codes_from_the_probe(monkeypatch, tmp_path):
-    table = probe_table(lambda code: 900e-12 + 3e-12 * code)
-    monkeypatch.setattr(lane.spice, "run", lambda deck, folder, name: "")
-    monkeypatch.setattr(lane.spice, "read_table", lambda path: table)
-    deskew, dcc, figures = lane.training_codes(PROBE_CORNER, tmp_path)
-    # 1250 ps sits at code 116.7, 1750 ps past the end of the range
-    assert deskew == 117
-    assert dcc == 0
-    assert figures["insertion_code0_ps"] == pytest.approx(900, abs=5)
-    assert figures["insertion_ps"] == pytest.approx(1251, abs=5)
+@pytest.mark.parametrize("model,transistor", [(None, 1.0), (0.9, None), ("0.9x", 1.0), (float("nan"), 1.0),
+                                              (0.9, float("inf")), (0.9, 0.0), (0.9, -0.2)])
+def test_eye_error_refuses_missing_garbled_or_closed(model, transistor):
+    with pytest.raises(ValueError):
+        lane.eye_error_pct(model, transistor)
 
 
-def test_training_codes_stop_on_a_dead_probe(monkeypatch, tmp_path):
-    table = probe_table(lambda code: 900e-12)
-    table["v(ck_s)"] = np.zeros_like(table["time"])
-    monkeypatch.setattr(lane.spice, "run", lambda deck, folder, name: "")
-    monkeypatch.setattr(lane.spice, "read_table", lambda path: table)
-    with pytest.raises(spice.SimulationError):
-        lane.training_codes(PROBE_CORNER, tmp_path)
+def test_lane_pattern_is_the_models_default():
+    sent, neighbour_a, neighbour_b = lane.lane_pattern()
+    model_sent, model_a, model_b = link.lane_pattern()
+    assert sent.size >= lane.LEAD_IN + lane.COMPARED
+    assert (lane.LEAD_IN, lane.COMPARED) == (link.LANE_LEAD_IN, link.LANE_COMPARED)
+    assert np.array_equal(sent, model_sent)
+    assert np.array_equal(neighbour_a, model_a) and np.array_equal(neighbour_b, model_b)
+    assert not np.array_equal(neighbour_a, sent) and not np.array_equal(neighbour_a, neighbour_b)
+
+
+@pytest.mark.parametrize("code,steps", [(0, 0), (5, 5), (31, 31), (32, 0), (37, -5), (63, -31)])
+def test_signed_duty(code, steps):
+    assert lane.signed_duty(code) == steps
+
+
+def test_training_failure_stops_the_bench(monkeypatch, tmp_path):
+    failed = logic.Training(lane=0, deskew_code=200, duty_code=63, rise_low=10, rise_high=60, fall_low=12,
+                            fall_high=58, ui_codes=70, no_eye=False, duty_out_of_range=True, timeout=False,
+                            state=logic.DATA_ST, expired=0, cycles=40100)
+    monkeypatch.setattr(lane.measure, "run_blocks", lambda corner: "parameters")
+    monkeypatch.setattr(lane.link, "corner_table", lambda parameters: logic.synthetic_table())
+    monkeypatch.setattr(lane.logic, "train", lambda table, folder: failed)
+    corner = SimpleNamespace(name="tt")
+    with pytest.raises(lane.TrainingError, match="duty_out_of_range"):
+        lane.model_codes(corner, tmp_path)
+    assert (tmp_path / "link_table.txt").is_file()
+
+
+def test_training_plot_from_a_trace(tmp_path):
+    training = logic.Training(lane=0, deskew_code=120, duty_code=35, rise_low=90, rise_high=150, fall_low=92,
+                              fall_high=152, ui_codes=70, no_eye=False, duty_out_of_range=False, timeout=False,
+                              state=logic.DATA_ST, expired=0, cycles=40100,
+                              trace=[(60, 1, 0), (100, 2, 0), (9000, 2, 33), (9100, 120, 35)])
+    lane.plot_training(tmp_path / "training.png", training, "test")
+    assert (tmp_path / "training.png").stat().st_size > 1000

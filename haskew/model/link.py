@@ -14,10 +14,10 @@ BIN_V = 1e-3
 # phases computed either side of the bit, wide enough for the jitter PDF's spread
 GUARD_UI = 0.3
 
-# the lane's pattern: PRBS7, neighbours rolled by 41 and 83 bits, 40 bits of lead-in, 254 compared
-LANE_LEAD_IN = 40
+# the lane's pattern: PRBS7, neighbours rolled by 41 and 83 bits, 24 bits of lead-in, 254 compared
+LANE_LEAD_IN = 24
 LANE_COMPARED = 254
-LANE_WORDS = 40
+LANE_WORDS = 38
 NEIGHBOUR_ROLLS = (41, 83)
 
 
@@ -116,6 +116,13 @@ def duty_code_table(parameters):
         total = sum(weights[bit] for bit in range(5) if size >> bit & 1)
         table.append((sign_step - total) if negative else total)
     return np.array(table) * 1e12
+
+
+def corner_table(parameters):
+    """The corner's link table. Both slicers are one cell with one offset, and the falling slicer's own
+    timing is in duty_ps, so the two bathtubs are the same curve."""
+    tub = bathtub(parameters)
+    return build_link_table(parameters, tub, tub)
 
 
 def build_link_table(parameters, tub_rise, tub_fall):
