@@ -66,15 +66,19 @@ def cpu_seconds():
 # training on the model
 
 def model_codes(corner, folder):
-    """The corner's block runs and link table, then the logic's training on it; fails on any failure bit."""
+    """The corner's block runs and link table, then the logic's training on it; fails on any failure bit.
+
+    Returns the parameters, the table, the training and the CPU seconds spent up to the table.
+    """
     parameters = measure.run_blocks(corner)
     table = link.corner_table(parameters)
     link_table.write(table, folder / "link_table.txt", "python3 -m haskew.lane")
+    model_cpu = cpu_seconds()
     training = logic.train(table, folder / "training")
     reason = logic.training_failure(training)
     if reason:
         raise TrainingError(f"training on the {corner.name} model failed on lane {training.lane}: {reason}")
-    return parameters, table, training
+    return parameters, table, training, model_cpu
 
 
 def signed_duty(code):
@@ -88,7 +92,7 @@ def plot_training(path, training, title):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    words = [0] + [word for word, _, _ in training.trace] + [training.cycles]
+    words = np.array([0] + [word for word, _, _ in training.trace] + [training.cycles]) / 1000
     deskew = [0] + [code for _, code, _ in training.trace] + [training.deskew_code]
     duty_steps = [0] + [signed_duty(code) for _, _, code in training.trace] + [signed_duty(training.duty_code)]
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(5.0, 3.6), dpi=100, sharex=True,
@@ -99,7 +103,7 @@ def plot_training(path, training, title):
     top.set_title(title, fontsize=9)
     bottom.step(words, duty_steps, where="post", linewidth=0.8, color="tab:orange")
     bottom.set_ylabel("duty code")
-    bottom.set_xlabel("core words (125 MHz)")
+    bottom.set_xlabel("thousands of core words (8 ns each)")
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
@@ -231,8 +235,8 @@ def main():
     corner = Corner("lane")
     folder = corner.folder
 
-    parameters, model_table, training = model_codes(corner, folder)
-    model_cpu = cpu_seconds()
+    parameters, model_table, training, model_cpu = model_codes(corner, folder)
+    training_cpu = cpu_seconds() - model_cpu
     deskew, dcc = training.deskew_code, training.duty_code
     plot_training(folder / "training.png", training, f"training on the {corner.name} model, lane {training.lane}")
 
@@ -307,7 +311,8 @@ def main():
     print(f"time_points = {len(table['time'])}")
     total = cpu_seconds()
     print(f"model_cpu_s = {model_cpu:.0f}")
-    print(f"lane_cpu_s = {total - model_cpu:.0f}")
+    print(f"training_cpu_s = {training_cpu:.0f}")
+    print(f"lane_cpu_s = {total - model_cpu - training_cpu:.0f}")
     print(f"cpu_s = {total:.0f}")
 
 
