@@ -186,8 +186,9 @@ def test_slopes_at_crossings_of_a_known_ramp():
         blocks.slopes_at_crossings(time, {"v(node)": np.zeros(time.size)}, ["node"], 0.9, 0.5e-9, 3.5e-9)
 
 
-def data_table(arrival_s, clock_offset_s, even_shift_s=0.0, rise_lag_s=0.0, ramp_s=80e-12):
-    """The data run's slicer input as clean ramps at known times, with the forwarded clock at the pad."""
+def data_table(arrival_s, clock_offset_s, even_shift_s=0.0, rise_lag_s=0.0, ramp_s=80e-12, receiver_high_s=470e-12):
+    """The data run's slicer input as clean ramps at known times, with the forwarded clock at the pad and
+    at the clock receiver's output."""
     bits = blocks.data_bits()
     time = np.arange(0, blocks.launch_time(bits.size), 1e-12)
     rx_in = np.full(time.size, 0.0)
@@ -201,7 +202,8 @@ def data_table(arrival_s, clock_offset_s, even_shift_s=0.0, rise_lag_s=0.0, ramp
     # the forwarded clock crosses mid-rail at every launch, clock_offset_s before the data
     phase = (time - blocks.launch_time(0) - arrival_s + clock_offset_s) % blocks.PERIOD_S
     ck_pad = np.where(phase < blocks.UI_S, VDD, 0.0)
-    return {"time": time, "v(rx_in)": rx_in, "v(ck_pad)": ck_pad}
+    ck_rx = np.where((phase - 100e-12) % blocks.PERIOD_S < receiver_high_s, VDD, 0.0)
+    return {"time": time, "v(rx_in)": rx_in, "v(ck_pad)": ck_pad, "v(ck_rx)": ck_rx}
 
 
 def test_data_reader_finds_arrival_and_data_delay(corner):
@@ -245,3 +247,51 @@ def test_data_reader_refuses_a_missing_clock(corner):
     table["v(ck_pad)"] = np.zeros(table["time"].size)
     with pytest.raises(spice.SimulationError):
         blocks.data_responses(corner, table, VDD / 2)
+
+
+@pytest.mark.parametrize("high_s", [430e-12, 560e-12])
+def test_data_reader_takes_the_receivers_high_time(corner, high_s):
+    found = blocks.data_responses(corner, data_table(700e-12, 0.0, receiver_high_s=high_s), VDD / 2)
+    assert found["receiver_high_s"] == pytest.approx(high_s, abs=1.5e-12)
+
+
+def test_data_reader_refuses_a_missing_receiver_output(corner):
+    table = data_table(700e-12, 0.0)
+    del table["v(ck_rx)"]
+    with pytest.raises(spice.SimulationError):
+        blocks.data_responses(corner, table, VDD / 2)
+
+
+def test_high_time_known_answer_and_a_stopped_clock():
+    time = np.arange(0, 6e-9, 1e-12)
+    clock = np.where((time - 0.3e-9) % 1e-9 < 420e-12, VDD, 0.0)
+    assert blocks.high_time(time, clock, VDD / 2) == pytest.approx(420e-12, abs=1.5e-12)
+    assert blocks.high_time(time, VDD - clock, VDD / 2) == pytest.approx(580e-12, abs=1.5e-12)
+    with pytest.raises(spice.SimulationError):
+        blocks.high_time(time, np.where(time > 5.5e-9, VDD, 0.0), VDD / 2)
+
+
+def clock_run(receiver_high_s, sampling_in_phase):
+    """The clock run's receiver output and sampling clock, both at rest before the clock starts."""
+    time = np.arange(0, blocks.QUIET_S + 3 * blocks.WINDOW_S, 1e-12)
+    running = time >= blocks.QUIET_S
+    phase = (time - blocks.QUIET_S) % blocks.PERIOD_S
+    ck_rx = np.where(running & (phase < receiver_high_s), VDD, 0.0)
+    ck_s = np.where(running & ((phase - 300e-12) % blocks.PERIOD_S < 500e-12), VDD, 0.0)
+    if not sampling_in_phase:
+        ck_s = VDD - ck_s
+    return {"time": time, "v(ck_rx)": ck_rx, "v(ck_s)": ck_s}
+
+
+@pytest.mark.parametrize("in_phase,forwarded_high_s,expected_s", [(True, 450e-12, -20e-12), (True, 490e-12, 20e-12),
+                                                                    (False, 450e-12, 20e-12), (False, 490e-12, -20e-12)])
+def test_forwarded_duty_sign_and_size(corner, in_phase, forwarded_high_s, expected_s):
+    table = clock_run(470e-12, in_phase)
+    assert measure.forwarded_duty(corner, table, forwarded_high_s) == pytest.approx(expected_s, abs=1.5e-12)
+
+
+def test_forwarded_duty_refuses_a_record_without_the_receiver(corner):
+    table = clock_run(470e-12, True)
+    del table["v(ck_rx)"]
+    with pytest.raises(spice.SimulationError):
+        measure.forwarded_duty(corner, table, 470e-12)

@@ -156,3 +156,10 @@ def test_crosstalk_reaches_bits_sent_before_the_cursor():
     levels, pdf = link.crosstalk_distribution(known, 250, SAMPLES)
     found = {round(float(level), 3): weight for level, weight in zip(levels, pdf)}
     assert found == pytest.approx({-0.1: 0.25, 0.0: 0.5, 0.1: 0.25})
+
+
+def test_link_table_duty_takes_the_forwarded_clock():
+    known = parameters(duty_s=-30e-12, forwarded_duty_s=-12e-12)
+    tub = link.bathtub(known)
+    assert link.build_link_table(known, tub, tub).duty_ps == pytest.approx(-42)
+    assert link.corner_table(parameters(duty_s=-30e-12, forwarded_duty_s=7e-12)).duty_ps == pytest.approx(-23)

@@ -82,6 +82,8 @@ def main():
         "drift_per_k": parameters.drift_per_k,
         "drift_per_mv": parameters.drift_per_mv,
         "duty_ps": parameters.duty_s * 1e12,
+        "forwarded_duty_ps": parameters.forwarded_duty_s * 1e12,
+        "trained_duty_ps": parameters.trained_duty_s * 1e12,
         "dcc_range_ps": float(np.ptp(table.dcc_ps)),
         "vref_mv": parameters.vref_v * 1e3,
         "swing_mv": (parameters.high_v - parameters.low_v) * 1e3,

@@ -120,7 +120,7 @@ def data_deck(corner):
         "c_spine ck_rx 0 160f", "c_lanes ck_rx 0 80f",
     ]
     stop = launch_time(bits.size - 2)
-    probes = "v(rx_in) v(ck_pad)"
+    probes = "v(rx_in) v(ck_pad) v(ck_rx)"
     lines += [".option klu bypass=1"]
     lines += control(f"save {probes}", f"tran 20p {stop:.4e}", f"wrdata data.txt {probes}")
     return "\n".join(lines) + "\n"
@@ -210,9 +210,23 @@ def data_responses(corner, table, vref_v):
     pad_fall = spice.crossings(time[settled], table["v(ck_pad)"][settled], corner.vdd_tx / 2, -1)
     clock_dcd_ui = duty.clock_duty(pad_rise, pad_fall, PERIOD_S)
 
+    if "v(ck_rx)" not in table:
+        raise spice.SimulationError("the data run wrote no v(ck_rx)")
+    receiver_high_s = high_time(time[settled], table["v(ck_rx)"][settled], corner.vdd / 2)
+
     return dict(steps=steps, crosstalk=crosstalk, low_v=low_v, high_v=high_v, arrival_s=arrival_s,
                 data_delay_s=data_delay_s, data_dcd_ui=estimate.signed_dcd_ui, clock_dcd_ui=clock_dcd_ui, dj_pp_s=dj_pp_s,
-                edges=int(edges.size))
+                edges=int(edges.size), receiver_high_s=receiver_high_s)
+
+
+def high_time(time_s, volts, level):
+    """Mean time from each rise through level to the next fall, over the rises that have one."""
+    rise = spice.crossings(time_s, volts, level, +1)
+    fall = spice.crossings(time_s, volts, level, -1)
+    rise = rise[rise < fall.max()] if fall.size else rise[:0]
+    if rise.size < 2:
+        raise spice.SimulationError("a clock runs fewer than two whole periods")
+    return float(np.mean([fall[fall > edge][0] - edge for edge in rise]))
 
 
 # clock path

@@ -129,7 +129,7 @@ def build_link_table(parameters, tub_rise, tub_fall):
     return link_table.LinkTable(
         corner=parameters.corner,
         data_delay_ps=parameters.data_delay_s * 1e12,
-        duty_ps=parameters.duty_s * 1e12,
+        duty_ps=parameters.trained_duty_s * 1e12,
         drift_per_mv=parameters.drift_per_mv,
         drift_per_k=parameters.drift_per_k,
         delay_ps=delay_table(parameters) + parameters.sampling_s * 1e12,

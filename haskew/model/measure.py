@@ -36,7 +36,36 @@ def read_blocks(corner, noise_log):
     slicer["offset_v"] = blocks.slicer_offset(corner, spice.read_table(folder / "slicer.txt"))
     data = blocks.data_responses(corner, spice.read_table(folder / "data.txt"), noise["vref_v"])
     clock = blocks.clock_responses(corner, folder)
-    return gather(corner, noise, slicer, data, clock)
+    parameters = gather(corner, noise, slicer, data, clock)
+    parameters.forwarded_duty_s = forwarded_duty(corner, spice.read_table(folder / "clock.txt"), data["receiver_high_s"])
+    return parameters
+
+
+def forwarded_duty(corner, clock_table, forwarded_high_s):
+    """Sampling-clock duty that the clock run misses, because its pad is driven by a bench source.
+
+    The clock run drives the clock pad from a 60 ps bench edge, and the data run carries the
+    forwarded clock lane's own edges through the same pads, channel and receiver. We take the
+    difference of the receiver's high time between the two and carry it to the sampling clock,
+    with the sign of the path from ck_rx to ck_s read from their levels before the clock starts.
+    That assumes the path after the receiver adds the same duty to either input, because the
+    receiver's output edges are sharp in both runs.
+    """
+    for name in ("v(ck_rx)", "v(ck_s)"):
+        if name not in clock_table:
+            raise spice.SimulationError(f"the clock run wrote no {name}")
+    time = clock_table["time"]
+    level = corner.vdd / 2
+    quiet = time < 0.9 * blocks.QUIET_S
+    if not quiet.any():
+        raise spice.SimulationError("the clock run holds no sample before the clock starts")
+    receiver_rest = np.median(clock_table["v(ck_rx)"][quiet]) > level
+    sampling_rest = np.median(clock_table["v(ck_s)"][quiet]) > level
+    polarity = 1.0 if receiver_rest == sampling_rest else -1.0
+    # code 128 at duty code 0, where the table's duty is taken
+    window = (time > blocks.QUIET_S + blocks.WINDOW_S + blocks.SETTLE_S) & (time < blocks.QUIET_S + 2 * blocks.WINDOW_S)
+    bench_high_s = blocks.high_time(time[window], clock_table["v(ck_rx)"][window], level)
+    return polarity * (forwarded_high_s - bench_high_s)
 
 
 def drift_coefficients(clock, corner):

@@ -46,6 +46,8 @@ class CornerParameters:
     sigma_noise_v: float
     step_s: float = STEP_S
     notes: list = field(default_factory=list)
+    # sampling-clock duty from the forwarded clock lane's own edges, against the clock run's bench source
+    forwarded_duty_s: float = 0.0
 
     @property
     def ui_samples(self):
@@ -58,6 +60,11 @@ class CornerParameters:
     @property
     def step_fall_v(self):
         return 0.5 * (self.step_fall_even_v + self.step_fall_odd_v)
+
+    @property
+    def trained_duty_s(self):
+        """Duty error of the sampling clock at duty code 0 with the lane's own forwarded clock."""
+        return self.duty_s + self.forwarded_duty_s
 
     @property
     def residual_dcd_s(self):
