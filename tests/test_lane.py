@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from haskew import lane, logic, sources, spice
+from haskew import lane, link_table, logic, sources, spice
 from haskew.model import link
 
 CORNER = SimpleNamespace(vdd=1.8, vdd_tx=1.8)
@@ -154,3 +154,19 @@ def test_training_plot_from_a_trace(tmp_path):
                               trace=[(60, 1, 0), (100, 2, 0), (9000, 2, 33), (9100, 120, 35)])
     lane.plot_training(tmp_path / "training.png", training, "test")
     assert (tmp_path / "training.png").stat().st_size > 1000
+
+
+def test_training_plot_command_reads_a_table_and_fails_on_a_failed_lane(monkeypatch, tmp_path):
+    table = tmp_path / "link_table.txt"
+    link_table.write(logic.synthetic_table(), table, "tests/test_lane.py")
+    done = logic.Training(lane=0, deskew_code=120, duty_code=3, rise_low=90, rise_high=150, fall_low=90,
+                          fall_high=150, ui_codes=70, no_eye=False, duty_out_of_range=False, timeout=False,
+                          state=logic.DATA_ST, expired=0, cycles=40100, trace=[(60, 1, 0), (9100, 120, 3)])
+    monkeypatch.setattr(lane.logic, "train", lambda table, folder: done)
+    lane.training_plot(table, tmp_path / "trace.png")
+    assert (tmp_path / "trace.png").is_file()
+    done.no_eye = True
+    with pytest.raises(lane.TrainingError, match="no_eye"):
+        lane.training_plot(table, tmp_path / "again.png")
+    with pytest.raises(link_table.TableError):
+        lane.training_plot(tmp_path / "missing.txt", tmp_path / "none.png")
