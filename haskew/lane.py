@@ -3,6 +3,7 @@
 import math
 import resource
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -319,8 +320,7 @@ def main():
 def training_plot(table_path, png_path):
     """Train on a link table written by the lane or model bench and plot the trained lane's codes."""
     table = link_table.read(table_path)
-    folder = Path(png_path).resolve().parent / "training_run"
-    training = logic.train(table, folder)
+    training = logic.train(table, Path(tempfile.mkdtemp(prefix="training_")))
     reason = logic.training_failure(training)
     if reason:
         raise TrainingError(f"training on {table_path} failed on lane {training.lane}: {reason}")
