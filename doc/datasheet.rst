@@ -176,7 +176,7 @@ The channel model loses 3.0 dB at 1 GHz between 50-ohm ends (victim 3.002 dB, cl
 Lane
 ----
 
-Lane bench (``signoff sim signoff/haskew.toml lane --corner X`` on commit 273c749, the tt run in the working tree and the others in copies of it). Each run simulates 304 bits of PRBS7 at 2 Gb/s, 24 of lead-in, 254 compared and the flush, with both neighbours switching. The deskew code comes from the bench's clock-path probe and the duty code is held at 0, so these are not the codes that training would find. All figures are from the schematic.
+Lane bench (``signoff sim signoff/haskew.toml lane --corner X`` on commit 5b9bc5f, each corner in a copy of the tree). The bench first trains on the model. It runs the model's block decks at the corner, builds the link table and runs one training of all 16 lanes in the logic's Verilator testbench (register defaults, seed 1). Lane 0's codes are then applied to the transistor lane, which simulates 304 bits of PRBS7 at 2 Gb/s, 24 of lead-in, 254 compared and the flush, with both neighbours switching. Eye and error figures are from the schematic, and the model eye is the model's estimate on the same pattern. The duty code's sign bit is dcc5, so code 36 is four steps negative.
 
 .. list-table::
    :header-rows: 1
@@ -187,65 +187,115 @@ Lane bench (``signoff sim signoff/haskew.toml lane --corner X`` on commit 273c74
      - sf
      - fs
    * - Deskew code
-     - 119
-     - 151
+     - 117
+     - 150
+     - 157
+     - 137
+   * - Duty code (steps)
+     - 36 (-4)
+     - 1 (+1)
+     - 51 (-19)
+     - 14 (+14)
+   * - Duty trim in the model's corrector table (ps)
+     - -18.0
+     - +4.3
+     - -88.8
+     - +56.0
+   * - One UI in deskew codes (``ui_codes``)
+     - 94
      - 160
-     - 138
-   * - Clock path at code 0 (ps)
-     - 1627
-     - 1282
-     - 2278
-     - 1598
-   * - Clock path at the code used (ps)
-     - 2247
-     - 1749
-     - 3247
-     - 2248
+     - 83
+     - 105
+   * - Rising eye edges (codes)
+     - 73 to 161
+     - 77 to 223
+     - 118 to 195
+     - 91 to 184
+   * - Falling eye edges (codes)
+     - 73 to 162
+     - 76 to 223
+     - 119 to 196
+     - 90 to 183
    * - Errors, rising and falling path, 127 bits each
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
    * - Eye width at vref (UI), row at least 0.55
-     - 0.915
-     - 0.938
-     - 0.903
+     - 0.914
+     - 0.939
+     - 0.906
      - 0.863
    * - Eye height about vref (mV), row at least 200
      - 1606
      - 1728
-     - 1511
-     - 1308
+     - 1513
+     - 1332
+   * - Model eye width (UI)
+     - 0.976
+     - 0.955
+     - 0.955
+     - 0.927
+   * - Model eye height (mV)
+     - 1505
+     - 1674
+     - 1423
+     - 1218
+   * - Model width error (%), row at most 20
+     - 6.75
+     - 1.73
+     - 5.44
+     - 7.44
+   * - Model height error (%), row at most 20
+     - 6.34
+     - 3.11
+     - 5.97
+     - 8.57
    * - vref (mV)
-     - 893.7
+     - 894.0
      - 933.8
-     - 849.5
-     - 941.3
-   * - Sampling clock duty at duty code 0 (UI)
-     - +0.0154
-     - -0.0096
-     - +0.1734
-     - -0.1281
+     - 850.8
+     - 942.3
+   * - Sampling clock duty after trim (UI)
+     - -0.0162
+     - +0.0001
+     - +0.0211
+     - -0.0157
    * - Clock-based duty on the data at the slicer input (UI)
-     - +0.0094
-     - +0.0165
-     - +0.0255
-     - -0.0106
+     - +0.0095
+     - +0.0163
+     - +0.0254
+     - -0.0107
    * - Energy (pJ/bit), row at most 25 at tt
-     - 6.489
-     - 7.189
-     - 6.731
-     - 6.617
-   * - CPU seconds, probe and lane
-     - 657
-     - 862
-     - 667
-     - 536
+     - 6.486
+     - 7.188
+     - 6.744
+     - 6.634
+   * - CPU seconds, block runs and link table
+     - 161
+     - 202
+     - 115
+     - 104
+   * - CPU seconds, Verilator build and training
+     - 30
+     - 30
+     - 29
+     - 25
+   * - CPU seconds, transistor lane
+     - 478
+     - 610
+     - 463
+     - 436
+   * - CPU seconds in all
+     - 669
+     - 842
+     - 607
+     - 564
 
-The CPU seconds depend on the load on the machine. The same bench on commit 653008a took 544 CPU seconds at tt and 712 at ff, and on dd32371 598 at sf, with fewer other jobs running. Those commits change no circuit or bench code after 273c749.
+The CPU seconds depend on the load on the machine, which ran two of these benches and other jobs at once. The plan allows 14 CPU minutes (840 s) a corner, 3 of them for the block runs.
 
-Energy at tt by supply group over one whole PRBS7 repetition, in pJ/bit: serialiser, dividers and mux 0.933; pre-driver and driver 3.196; 1/16 of the clock lane's transmit side and tx_clkdiv 0.484; 1/16 of the clock pads and receiver 0.031; deskew line 1.085; clock buffer 0.314; slicers and deserialiser 0.435; ladder 0.009. Total 6.49 pJ/bit against the limit of 25. The earlier figure of 5.98 pJ/bit came from a 60 UI window that held fewer transitions than the pattern's average.
+Energy at tt by supply group over one whole PRBS7 repetition, in pJ/bit: serialiser, dividers and mux 0.934; pre-driver and driver 3.196; 1/16 of the clock lane's transmit side and tx_clkdiv 0.484; 1/16 of the clock pads and receiver 0.031; deskew line 1.076; clock buffer 0.320; slicers and deserialiser 0.435; ladder 0.009. Total 6.49 pJ/bit against the limit of 25.
 
-The sampling clock's duty at duty code 0 is +0.173 UI at sf and -0.128 UI at fs. The lane bench holds the duty code at 0, so nothing trims it here. The bench saves ck_s and ckb_s but not ck_d, so it does not split this error between the deskew line and the clock buffer.
+The sampling clock's duty after trim is the lane's own, measured from ck_s and ckb_s in the transistor run. Before the model's duty was corrected for the clock run's bench source, the same bench on commit 7e2050e trimmed to -0.034 UI at tt, -0.039 at ff, +0.021 at sf and -0.073 at fs (see Design failures, Duty trimmed against a bench clock). The duty corrector's own row is judged by the ``rxclk`` bench, not here.
 
-At ss the lane bench stops in its clock-path probe and runs no lane. In the probe at ss on commit 273c749, with the first deskew line, ck_s has a settled high time of 520 ps at code 0, 522 at 32, 529 at 64, 543 at 96, 581 at 128 and 751 at 160, and at codes 192, 224 and 255 it stays at 1.71 V. The bench needs a running clock at every probe code.
+At ss the lane bench runs no lane. Its block runs are the model bench's, whose clock run at ss finds no ck_s edge at deskew code 176 (CI run on 3aaeb02), so there is no link table to train on. The lane bench was not run at ss.

@@ -150,8 +150,8 @@ Probe phase from edges that crossed a code change
 Energy over part of a pattern
    The energy window was the last 60 UI of the run, which held 27 or 28 transitions depending on the lead-in, against 64 in 127 bits of PRBS7. With the lead-in cut from 40 to 24 bits the typical figure moved from 5.98 to 6.04 pJ/bit for that reason alone. The window is now one whole repetition of 127 UI, which gives 6.49 pJ/bit at tt.
 
-Probe clock unlike the forwarded clock (open)
-   The probe drives the clock pad from a bench source with 60 ps edges through 50 ohm, while the lane receives the clock lane's own serialiser, mux and driver. At tt the received clock rises in 114 ps (20 to 80%) with a 500 ps high time in the probe and in 147 ps with 492 ps in the lane, and the sampling clock's duty error at duty code 0 reads +0.046 to +0.050 UI at codes 96 and 128 in the probe against +0.015 UI at code 119 in the lane. A clock path whose duty depends on the input edge can then be placed by the probe at a code whose insertion and duty differ in the lane. Not mended. The probe should take its clock from the clock lane's transmitter, which about doubles its devices.
+Probe clock unlike the forwarded clock
+   The probe drove the clock pad from a bench source with 60 ps edges through 50 ohm, while the lane receives the clock lane's own serialiser, mux and driver. At tt the received clock rose in 114 ps (20 to 80%) with a 500 ps high time in the probe and in 147 ps with 492 ps in the lane, and the sampling clock's duty error at duty code 0 read +0.046 to +0.050 UI at codes 96 and 128 in the probe against +0.015 UI at code 119 in the lane. The probe is gone now that the lane takes its codes from training on the model. The model's clock run has the same bench source, and what that did to the trained duty code is under Model (Duty trimmed against a bench clock).
 
 Newton iterations at ff
    The ff lane costs about a third more CPU time than tt, because ngspice needs 5.7 Newton iterations a time point there against 4.2 at tt (40 ns slices, 3308 and 3038 time points). A 10 ps step limit (4917 points, 20215 iterations), a 40 ps limit (2908 points, 21938 iterations) and Gear integration (3755 points, 19701 iterations) each cost more than the 20 ps limit with the trapezoidal rule. A copy with the pad clamps left out still took 18388 iterations against 18947, so the pads are not the cause. Not mended.
@@ -223,3 +223,6 @@ Crosstalk cursors taken the wrong way round
 
 A link that never trained read as centred
    In the first run of the planted clock buffer fault at sf, no lane reached the data state in any of the four drift sweeps, because the alignment word was never found. The testbench takes no centre sample before data, so each sweep reported a worst centre error of 0.0000 UI over 0 samples, and ``centre_error_ui`` met its row while ``drift_failures`` read 20. The drift runner now returns the count of centre samples, and the model bench counts a sweep with none, or one whose drift stopped before its last step, as 0.5 UI from centre, the largest distance there is.
+
+Duty trimmed against a bench clock
+   The first lane runs with codes from training on the model left the sampling clock's duty error at -0.034 to -0.073 UI at tt, ff and fs. The link table took its duty error from the clock run, whose pad is driven by a bench source with 60 ps edges, while the lane's clock path receives the forwarded clock lane's own edges. The duty codes found and the lane's sampling-clock duty after trim (lane bench on 7e2050e, tt also on 151ce15 with the same figures) were these. At tt the model read +23.6 ps, the logic trimmed by -27.5 ps (duty code 38) and the lane read -0.034 UI, against +0.015 UI untrimmed in the earlier lane. At ff it read +13.5 ps, trimmed by -14.9 ps and the lane read -0.039 UI. At sf it read +87.7 ps, trimmed by -88.8 ps and the lane read +0.021 UI. At fs it read -31.0 ps, trimmed by +26.9 ps and the lane read -0.073 UI. Every lane still compared 254 bits without error, because the eyes are 0.86 UI or wider. The data run already carries the forwarded clock lane through the same pads, channel and clock receiver, and at fs its receiver output was high for 442.1 ps against 469.0 ps in the clock run. The model now saves that output in the data run and adds the difference of the two high times to the table's duty, with the sign of the path from the receiver to ck_s taken from their levels before the clock starts. This gives -6.5 ps at tt, -13.2 ps at ff, +2.4 ps at sf and -27.0 ps at fs. It assumes the rest of the path adds the same duty to either input, because the receiver's output edges are sharp in both runs. With the correction (lane bench on 5b9bc5f) the logic found duty codes 36 at tt, 1 at ff, 51 at sf and 14 at fs, and the lane's sampling clock read -0.016, +0.000, +0.021 and -0.016 UI after trim. The lane's duty after trim now differs from the model's own prediction (the table's duty plus the trim) by -7, -5, +9 and -6 ps at tt, ff, sf and fs, against -13, -18, +12 and -32 ps before. What is left is not explained yet. One candidate is the line's own duty, which the model takes at deskew code 128 while the lanes trained at codes 117 to 157. At sf the clock run reads 77 to 94 ps between codes 144 and 160 against 88 ps at code 128. This was not looked into further.

@@ -59,12 +59,21 @@ A rate from the model is an estimate that rests on these terms.
 The link table
 --------------
 
-The bench writes ``link_table.txt`` (see ``haskew/link_table.py``) in its run folder for the logic bench. ``delay_ps`` holds the clock path delay at all 256 codes, interpolated within a row between the measured codes, plus the slicer's sampling instant after its clock crossing. ``dcc_ps`` is built from the six bit weights, indexed by ``dcc[5:0]`` with dcc5 the sign. A code's size bits add their measured weights with dcc5 low, and with dcc5 high the same weights are subtracted from the sign bit's own step, so the negative side mirrors the positive one. ``duty_ps`` is the duty error at deskew code 128 and duty code 0. The drift coefficients scale the whole delay and come from code 128 at the two ends of each sweep, with the receiving die's supply moved and the transmitting die's held.
+The bench writes ``link_table.txt`` (see ``haskew/link_table.py``) in its run folder for the logic bench. ``delay_ps`` holds the clock path delay at all 256 codes, interpolated within a row between the measured codes, plus the slicer's sampling instant after its clock crossing. ``dcc_ps`` is built from the six bit weights, indexed by ``dcc[5:0]`` with dcc5 the sign. A code's size bits add their measured weights with dcc5 low, and with dcc5 high the same weights are subtracted from the sign bit's own step, so the negative side mirrors the positive one. ``duty_ps`` is the duty error at deskew code 128 and duty code 0, corrected for the clock run's bench source. The clock run drives the clock pad from a bench source with 60 ps edges, while the lane's clock path receives the forwarded clock lane's own edges, and the sampling clock's duty depends on them. The data run carries the forwarded clock lane through the same pads, channel and clock receiver, so we take the receiver's high time there and in the clock run, and add the difference (``forwarded_duty_ps``) to the duty. Its sign is that of the path from the receiver's output to ck_s, read from their levels before the clock starts. This assumes that the rest of the path adds the same duty to either input, because the receiver's output edges are sharp in both runs. The drift coefficients scale the whole delay and come from code 128 at the two ends of each sweep, with the receiving die's supply moved and the transmitting die's held.
 
 The model eye for the lane
 --------------------------
 
-``haskew.model.link.model_eye`` gives the eye width at vref (UI) and the height about vref (mV, twice the smaller distance from vref to the inner eye edges) for the lane bench to compare with its transistor eye. It superposes the measured rising and falling steps of each launch phase over the pattern that the lane sends (PRBS7 with neighbours carrying PRBS7 rolled by 41 and 83 bits, 40 bits of lead-in and 254 compared), adds both neighbours' crosstalk the same way, and measures it with ``haskew.eye``. It carries deterministic jitter and duty distortion and no random noise, because an ngspice transient has none.
+``haskew.model.link.model_eye`` gives the eye width at vref (UI) and the height about vref (mV, twice the smaller distance from vref to the inner eye edges). It superposes the measured rising and falling steps of each launch phase over the pattern that the lane sends (PRBS7 with neighbours carrying PRBS7 rolled by 41 and 83 bits, 24 bits of lead-in and 254 compared), adds both neighbours' crosstalk the same way, and measures it with ``haskew.eye``. It carries deterministic jitter and duty distortion and no random noise, because an ngspice transient has none. The lane bench passes its own pattern, lead-in and count to it, and a unit test holds the defaults equal to the lane's.
+
+Training the lane on the model
+------------------------------
+
+The lane bench runs the same block decks at its corner, builds the same link table and hands it to the logic's testbench for one training case (``haskew.logic.train``). All 16 lanes train from reset with the register defaults (40000 training words) and the fixed seed 1, and each lane's bit flips come from the table. Lane 0 has no package skew, like the transistor lane, and its final deskew and duty codes are the ones the transistor lane is run with. The bench prints them with lane 0's four edges, ``ui_codes`` and failure bits. A lane that ends with ``no_eye``, ``duty_out_of_range`` or a time-out, or a receiver that does not reach the data state, stops the bench with the reason. No other way of choosing codes is left in the bench.
+
+``doc/training_tt.png`` shows lane 0's codes during training on the tt model. The deskew code walks up from 0 over the whole range, the duty loop then steps the corrector while the four edges are measured again within 8 codes, and the deskew code finally settles between both centres. The receiver then waits for the end of the transmitter's training words.
+
+.. image:: training_tt.png
 
 Drift sweeps
 ------------
@@ -147,7 +156,7 @@ The fault is caught at sf only. There the duty error reaches 279 ps, more than t
 Results
 -------
 
-All figures are from the schematic. The model's figures are estimates from the model built on that corner's block runs, each printed by ``signoff sim signoff/haskew.toml model --corner CORNER``. The drift coefficients are fractions of the clock path delay at code 128, per kelvin and per millivolt of the receiving die's supply. CPU seconds include ngspice and the model. They were measured on a machine shared with other runs and vary with its load.
+All figures are from the schematic. The model's figures are estimates from the model built on that corner's block runs, each printed by ``signoff sim signoff/haskew.toml model --corner CORNER`` on commit 2bad8ee, each corner in a copy of the tree. The drift coefficients are fractions of the clock path delay at code 128, per kelvin and per millivolt of the receiving die's supply. CPU seconds include ngspice and the model. They were measured on a machine shared with other runs and vary with its load.
 
 .. list-table::
    :header-rows: 1
@@ -208,10 +217,10 @@ All figures are from the schematic. The model's figures are estimates from the m
      - 0.955
      - 0.927
    * - model eye height (mV)
-     - 1501.7
-     - 1674.1
-     - 1422.1
-     - 1216.8
+     - 1504.7
+     - 1674.0
+     - 1422.9
+     - 1217.9
    * - clock path delay at code 0 (ps)
      - 1637.7
      - 1290.2
@@ -232,6 +241,16 @@ All figures are from the schematic. The model's figures are estimates from the m
      - 13.5
      - 87.7
      - -31.0
+   * - correction for the forwarded clock's own edges (ps)
+     - -6.5
+     - -13.2
+     - +2.4
+     - -27.0
+   * - duty in the link table (ps)
+     - 17.0
+     - 0.3
+     - 90.1
+     - -58.0
    * - duty corrector span (ps)
      - 270.4
      - 224.3
@@ -248,54 +267,49 @@ All figures are from the schematic. The model's figures are estimates from the m
      - -0.0871 %
      - -0.0774 %
    * - centre error over the drift sweeps (UI)
-     - 0.0248
-     - 0.5 (one sweep never reached data)
-     - 0.0405
-     - 0.0289
+     - 0.0235
+     - 0.5 (two sweeps lost lanes)
+     - 0.0370
+     - 0.0277
    * - rising and falling slicer alone (UI)
-     - 0.0224, 0.0248
+     - 0.0205, 0.0235
      - 0.5, 0.5
-     - 0.0338, 0.0405
-     - 0.0233, 0.0289
+     - 0.0345, 0.0370
+     - 0.0227, 0.0277
    * - hops in the four sweeps
      - 2
-     - 1
+     - 10
      - 16
      - 14
    * - user words compared
      - 129604
-     - 113802
+     - 113902
      - 129604
      - 129604
    * - failed checks in the drift sweeps
      - 0
-     - 7
+     - 5
      - 0
      - 0
-   * - CPU seconds without the drift sweeps
-     - 167
-     - 254
-     - 156
-     - 152
    * - CPU seconds with the drift sweeps
-     - 214
-     - 392
-     - 262
-     - 287
+     - 255
+     - 272
+     - 196
+     - 221
 
 At ss the bench stops in the clock run. The deskew line passes no clock at code 176 and above (the window from 98.8 to 100.9 ns holds no ck_s edge), so there is no delay table and no model at ss.
 
 Some of these figures say something about the design itself. The clock path hardly moves with temperature (0.006 %/K at tt, -0.03 %/K at sf), because the line's loads are MIM capacitors. It moves by 0.077 to 0.091 % a millivolt of the receiving die's supply, so supply is the drift that the re-centring has to follow. The duty error of the sampling clock at duty code 0 is 88 ps at sf and -31 ps at fs, which the corrector's span covers.
 
-The drift sweeps hold both slicers within 0.05 UI of their centres at tt, sf and fs, with the supply sweep from 1.89 V the worst at tt and sf. Only the supply sweeps hop. At tt two lanes trained at 1.71 V took the upper eye and hopped down once each, and at sf and fs the sweep from 1.71 V took 16 and 14 hops. The temperature sweeps move the clock path by less than 4% and never hop. At ff the sweeps fail. The deskew range there is 793 ps at 1.89 V and, scaled by the supply coefficient, about 920 ps at 1.71 V, which is less than two UIs. Trained at 1.71 V, lanes 0 to 3 see their rising runs start at codes 2 to 5, find no falling eye, and report ``no_eye``, so the link never reaches data. In the sweep from 1.89 V lane 0 hops once, with the clock path 15% slower than at the start, and then reports ``no_eye`` 12 windows before the end. The plan asks for at least 1050 ps of range at ff for this reason.
+The drift sweeps hold both slicers within 0.05 UI of their centres at tt, sf and fs, with the supply sweep from 1.89 V the worst at each of them. Only the supply sweeps hop. At tt two lanes trained at 1.71 V took the upper eye and hopped down once each, and at sf and fs the sweep from 1.71 V took 16 and 14 hops. The temperature sweeps move the clock path by less than 4% and never hop. At ff the sweeps fail. The deskew range there is 793 ps at 1.89 V and, scaled by the supply coefficient, about 920 ps at 1.71 V, which is less than two UIs. Trained at 1.71 V, the link reaches data, but nine lanes hop in the first window and then report ``no_eye``, so the sweep stops after 200 user words. In the sweep from 1.89 V lane 0 hops once and reports ``no_eye`` after 131 of the 144 drift steps. Before the link table's duty took the forwarded clock's correction, four lanes found no eye at 1.71 V and the link never reached data. The plan asks for at least 1050 ps of range at ff for this reason.
 
-For a rough comparison, the first transistor lane at tt measured an eye of 0.91 UI and 1605 mV, against 0.976 UI and 1502 mV from the model at tt here. That lane ran an older state of the design, and the lane bench does not make this comparison yet.
+The lane bench compares the model eye with the transistor eye at each corner, and ``doc/datasheet.rst`` gives the figures.
 
-``doc/bathtub_tt.png`` is the bathtub that the model bench drew in its tt run above.
+``doc/bathtub_tt.png`` is the bathtub that the model bench drew at tt, committed in 44c83c3. The duty correction does not enter the bathtub, and the margin at tt is the same 0.928 UI in the run above.
 
 .. image:: bathtub_tt.png
 
 Open items
 ----------
 
-At ss the deskew line loses the clock from code 176 up, so the bench stops there and prints no drift figures. At ff the drift sweeps fail on the short deskew range. The lane bench does not yet call ``model_eye``.
+At ss the deskew line loses the clock from code 176 up, so the bench stops there and prints no drift figures. At ff the drift sweeps fail on the short deskew range.

@@ -2,7 +2,7 @@
 
 Haskew is one direction of a die-to-die data slice in the style of UCIe, on SKY130 at 1.8 V. A host die sends 16-bit words at 125 MHz on each of 16 single-ended lanes at 2 Gb/s, and a chiplet on the same organic package receives them. A seventeenth lane forwards a 1 GHz half-rate clock. The receiver trains each lane with PRBS7. Because 127 is odd, each repetition of the pattern starts on the other phase of the half-rate clock, so counting errors per slicer over two repetitions separates duty distortion of the clock from everything that depends on the data. Training uses that split to trim a duty corrector on the received clock.
 
-This repository holds the analog lane as transistor circuits, its benches, the measurement code, the link logic in SystemVerilog with its testbench, and the statistical model that joins the two. The lane does not yet run on codes found by the logic, the deskew line still loses the clock at ss, and the drawn clock buffer and the logic's flow are still to come (see `signoff/pending`).
+This repository holds the analog lane as transistor circuits, its benches, the measurement code, the link logic in SystemVerilog with its testbench, and the statistical model that joins the two. The lane runs on codes that the logic finds on the model, the deskew line still loses the clock at ss, and the drawn clock buffer and the logic's flow are still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -41,12 +41,12 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) | lane bench at tt in the CI run on 7e2c324, 304 bits simulated | met |
+| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) at the codes trained on the model | `signoff sim ... lane` at tt on 5b9bc5f, 304 bits simulated | met |
 | prbs_tt_bits, prbs_tt_path_bits | at least 254, 127 | 254, 127 | the same | met |
-| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at tt, ff, sf and fs; ss stops at the clock probe | lane bench at each corner, CI run on 7e2c324 | open |
+| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at tt, ff, sf and fs; no lane at ss, where the model's clock run loses the clock | `signoff sim ... lane` at each corner on 5b9bc5f | open |
 | eye_width | at least 0.55 UI | 0.863 UI worst (fs) | the same | open (ss, extracted clock buffer) |
-| eye_height | at least 200 mV | 1308 mV worst (fs) | the same | open (ss, extracted clock buffer) |
-| energy | at most 25 pJ/bit | 6.49 pJ/bit at tt | lane bench at tt, CI run on 7e2c324 | met |
+| eye_height | at least 200 mV | 1332 mV worst (fs) | the same | open (ss, extracted clock buffer) |
+| energy | at most 25 pJ/bit | 6.49 pJ/bit at tt | `signoff sim ... lane` at tt on 5b9bc5f | met |
 | tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | `signoff sim ... txdrv`, every corner | met |
 | slicer_offset | within 30 mV, 3 sigma of 12 samples | 16.7 mV worst (ff) | `signoff sim ... slicer`, every corner | met |
 | clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | `signoff sim ... rxclk_threshold` | met |
@@ -60,9 +60,9 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 | deskew_range | at least 500 ps | 779 ps at ff, 1197 to 1545 ps at tt, sf and fs; ss as above | the same | open |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | logic bench, CI run on 7e2c324, RTL on synthetic link tables | met |
 | margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.884 UI worst (fs) over tt, ff, sf and fs, a model estimate with 0.4 to 0.7 ps of random and 10 ps of assumed periodic jitter | `signoff sim ... model`, each corner | printed, gates nothing; ss stops at the deskew line |
-| model_eye_width, model_eye_height | within 20% of transistors | model eye printed by the model bench, not yet compared by the lane bench | model bench | open |
-| centre_drift | at most 0.05 UI | 0.0405 UI worst over tt, sf and fs (sf), from the logic's four drift sweeps on each corner's model; 0.5 UI at ff, where four lanes find no eye at 1.71 V on a deskew range under two UIs | `signoff sim ... model`, each corner; ss stops in the clock run | open |
-| drift_stream_failures (own) | 0 failed checks | 0 at tt, sf and fs, 7 at ff | the same | open |
+| model_eye_width, model_eye_height | within 20% of transistors | 7.44% and 8.57% worst (fs) over tt, ff, sf and fs | `signoff sim ... lane` at each corner on 5b9bc5f | open (ss) |
+| centre_drift | at most 0.05 UI | 0.0370 UI worst over tt, sf and fs (sf), from the logic's four drift sweeps on each corner's model; 0.5 UI at ff, where lanes lose their eyes on a deskew range under two UIs | `signoff sim ... model` on 2bad8ee, each corner; ss stops in the clock run | open |
+| drift_stream_failures (own) | 0 failed checks | 0 at tt, sf and fs, 5 at ff | the same | open |
 | flow rows | | not built | | open |
 
 ## Running it
@@ -82,21 +82,23 @@ The CI run on 7e2c324 (`.ci/run` in a fresh clone, empty HOME, this 8-core machi
 
 ## The lane bench
 
-`python3 -m haskew.lane` serves as the command bench `lane`. It first measures the clock path (clock pad, rx_clkrx, rx_deskew, rx_clkbuf, slicer clock loads) at nine deskew codes in one transient that holds each code for 6 ns, takes each code's phase from the ck_s edges of the last 2.2 ns of its window, and picks the code that puts the sampling edge an odd number of half UIs after the data transitions, nearest the middle of the range. It then runs the whole transistor lane: PRBS7 at 2 Gb/s with 24 bits of lead-in, both neighbours carrying PRBS7 at other offsets from 50-ohm sources with 60 ps edges, the forwarded clock lane, the shared clock receiver with the other 15 lanes as an estimated load, and every receive block. The deserialised words are compared with the bits sent over the doubled pattern, each slicer's path apart.
+`python3 -m haskew.lane` serves as the command bench `lane`. It first trains on the model. It runs the model's block decks at its corner (the same ones as the model bench), builds the corner's link table, and hands it to the logic's Verilator testbench for one training of all 16 lanes from reset with the register defaults and seed 1. Lane 0, which has no package skew, gives the deskew and duty codes. The bench prints them with lane 0's four eye edges, `ui_codes` and failure bits, and stops with the reason if the lane reports `no_eye`, `duty_out_of_range` or a time-out, or if the receiver does not reach the data state. It then runs the whole transistor lane with those codes: PRBS7 at 2 Gb/s with 24 bits of lead-in, both neighbours carrying PRBS7 at other offsets from 50-ohm sources with 60 ps edges, the forwarded clock lane, the shared clock receiver with the other 15 lanes as an estimated load, and every receive block. The deserialised words are compared with the bits sent over the doubled pattern, each slicer's path apart.
 
-Until the logic trains on the model, the lane bench takes its deskew code from the insertion it has just measured and holds the duty code at 0. Both come from one function, `training_codes`, which the logic's codes will replace. These codes are not the ones the real training would find, and the lane rows say nothing yet about training.
+The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges) and the model's eye on the same pattern, lead-in and compared bits, with `model_width_error_pct` and `model_height_error_pct` (100 times the difference over the transistor figure). It prints the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks after trim, the energy of every supply group over one whole PRBS7 repetition, the time points of the lane run, and the CPU seconds of the block runs, of the training and of the lane apart and in all.
 
-The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges), the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks, the energy of every supply group over one whole PRBS7 repetition, the time points of the lane run and its CPU seconds.
+tt, ff, sf and fs compare 254 bits with no error on either path at the codes that the logic found, and the model's eye is within 7.44% of the transistor eye in width and 8.57% in height at every one of them (`doc/datasheet.rst` has the figures). At ss the bench can't train, because the model's clock run loses the clock at high deskew codes there (see `signoff/pending`). It was not run at ss.
 
-Every corner but ss compares 254 bits with no error on either path (`doc/datasheet.rst` has the figures). At ss the bench stops in its probe, because the deskew line loses the clock at high codes.
+`python3 -m haskew.lane training LINK_TABLE PNG` runs the same training on a link table that the lane or model bench wrote, and draws the trained lane's codes. `doc/training_tt.png` is the plot that the lane bench drew in its run at tt on commit 5b9bc5f, and `doc/eye_tt.png` the eye of that run.
 
-Its eye at the slicer input is `doc/eye_tt.png`, made by the lane bench at tt on commit 273c749.
+![training at tt](doc/training_tt.png)
 
 ![eye at tt](doc/eye_tt.png)
 
 ### CPU time
 
-A lane run simulates 304 bits (24 of lead-in, 254 compared, and the flush), 161 ns in all. The plan allows 2 CPU seconds a bit. At tt the bench stayed within it in the three runs on a lighter machine (1.77 to 1.79, the last on 653008a) and missed it in one run under a heavier load (2.16). sf (1.86 and 1.97) and fs (1.73 and 1.76) stayed within it on the lighter machine, and ff misses it at any load, because it needs about a third more Newton iterations. The CPU time of the same deck changes with the load on the machine, because each ngspice process holds about 2.2 GB of per-device model data and the runs compete for memory bandwidth. The table gives every run of the bench on commits 08523c0 to dd32371 (`signoff sim signoff/haskew.toml lane --corner X`, the tt runs in this tree and the others in copies of it). The lane deck is the same in all five commits, the probe is 47 ns long before 273c749 and 56 ns from it, and the lane run's time points do not change between runs at one corner. The load average, read now and then during the runs, stood at 8 to 9.4 on the 8 cores during the tt, ff and sf runs on 273c749 and at about 6.5 to 8.3 during the others.
+The plan gives the lane bench 14 CPU minutes a corner, 3 of them for the block runs of the model and the rest for the transistor lane at 2 CPU seconds a bit. With training on the model, the runs on 5b9bc5f took 669, 842, 607 and 564 CPU seconds at tt, ff, sf and fs. Of that, the block runs and link table took 104 to 202, the Verilator build and training 25 to 30, and the lane 436 to 610 (1.43 to 2.01 CPU s a bit). ff is 2 s over those 14 minutes and tt, sf and fs below them, with two benches and other jobs sharing the machine. Rerun one at a time at tt beside a lane run, the block decks took 17 CPU s for the noise deck, 4 and 8 for the two slicer decks, 10 for the data deck and 127 for the clock deck. The clock deck's four reruns at the ends of temperature and supply serve only the drift coefficients, which a training at the corner itself does not use. They are about a quarter of that deck's simulated time.
+
+A lane run simulates 304 bits (24 of lead-in, 254 compared, and the flush), 161 ns in all. The plan allows 2 CPU seconds a bit. The runs below came before the training on the model, when a clock-path probe chose the codes. At tt the bench stayed within it in the three runs on a lighter machine (1.77 to 1.79, the last on 653008a) and missed it in one run under a heavier load (2.16). sf (1.86 and 1.97) and fs (1.73 and 1.76) stayed within it on the lighter machine, and ff misses it at any load, because it needs about a third more Newton iterations. The CPU time of the same deck changes with the load on the machine, because each ngspice process holds about 2.2 GB of per-device model data and the runs compete for memory bandwidth. The table gives every run of the bench on commits 08523c0 to dd32371 (`signoff sim signoff/haskew.toml lane --corner X`, the tt runs in this tree and the others in copies of it). The lane deck is the same in all five commits, the probe is 47 ns long before 273c749 and 56 ns from it, and the lane run's time points do not change between runs at one corner. The load average, read now and then during the runs, stood at 8 to 9.4 on the 8 cores during the tt, ff and sf runs on 273c749 and at about 6.5 to 8.3 during the others.
 
 | Corner | Commit | CPU s | CPU s a bit | Time points |
 |---|---|---|---|---|
@@ -131,7 +133,7 @@ The ff lane needs 5.7 Newton iterations a time point against 4.2 at tt, which no
 
 ## The model bench
 
-`python3 -m haskew.model` serves as the command bench `model`. At each corner it runs short decks of the blocks (the data path to the slicer input with the forwarded clock lane beside it, the clock path stepping its codes, the slicer, and the noise of each clock path stage), builds the statistical eye from the measured rising and falling step responses, crosstalk, jitter and noise, and prints the timing margin at an estimated 1e-12 error rate with the jitter it assumed. It writes the corner's link table for the logic bench into its run folder and gives the model eye that the lane bench will compare with the transistor eye. `doc/model.rst` describes the model and holds its figures by corner.
+`python3 -m haskew.model` serves as the command bench `model`. At each corner it runs short decks of the blocks (the data path to the slicer input with the forwarded clock lane beside it, the clock path stepping its codes, the slicer, and the noise of each clock path stage), builds the statistical eye from the measured rising and falling step responses, crosstalk, jitter and noise, and prints the timing margin at an estimated 1e-12 error rate with the jitter it assumed. It writes the corner's link table for the logic bench into its run folder and prints the model eye on the lane's pattern, which the lane bench compares with the transistor eye. `doc/model.rst` describes the model and holds its figures by corner.
 
 ## Channel and pads
 
