@@ -16,7 +16,7 @@ The bench ``model`` (``python3 -m haskew.model``) runs five short decks through 
      - Parameters
    * - ``data``
      - the serialiser's retiming latches, ``tx_mux2``, ``tx_drv`` with six segments, pads and ``channel3`` to the slicer input, loaded by both slicers; beside it the forwarded clock lane to ``rx_clkrx`` with its spine load
-     - rising and falling step responses for each launch phase, both neighbours' crosstalk steps, low and high levels, data delay from the forwarded clock edge at the receive pad, clock-based duty distortion of the data (time-interval estimator) and of the forwarded clock, deterministic jitter
+     - rising and falling step responses for each launch phase, both neighbours' crosstalk steps, low and high levels, data delay from the forwarded clock edge at the receive pad, clock-based duty distortion of the data (time-interval estimator) and of the forwarded clock, deterministic jitter, the clock receiver's high time on the forwarded clock
    * - ``clock``
      - clock pad, ``rx_clkrx`` with its spine, ``rx_deskew``, ``rx_clkbuf`` and both slicer clocks, one 4.5 ns window a code of which the last 2.2 ns are read
      - delay at 20 deskew codes (every row boundary, code 255, and codes 8, 136 and 248), duty at deskew code 128 for duty code 0, each size bit and the sign bit, and the delay at code 128 at -20 and 105 C and at 1.71 and 1.89 V
