@@ -340,4 +340,5 @@ if __name__ == "__main__":
             main()
     except (spice.SimulationError, link_table.TableError, logic.BenchError, TrainingError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
         sys.exit(1)

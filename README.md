@@ -67,7 +67,7 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Verilator (the logic testbench), Icarus Verilog (the reset test) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Verilator (the logic testbench, which the lane bench also trains in), Icarus Verilog (the reset test) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The CI run on 7e2c324 (`.ci/run` in a fresh clone, empty HOME, this 8-core machine) took 31.5 minutes of wall time and 199 CPU minutes, and ended in SIGNOFF OPEN with every failed item on the pending list. The whole lane cost 568 to 805 CPU seconds a corner there (304 bits simulated), the model bench 240 to 359, and the deskew bench is still the longest single run.
 
@@ -86,7 +86,7 @@ The CI run on 7e2c324 (`.ci/run` in a fresh clone, empty HOME, this 8-core machi
 
 The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges) and the model's eye on the same pattern, lead-in and compared bits, with `model_width_error_pct` and `model_height_error_pct` (100 times the difference over the transistor figure). It prints the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks after trim, the energy of every supply group over one whole PRBS7 repetition, the time points of the lane run, and the CPU seconds of the block runs, of the training and of the lane apart and in all.
 
-tt, ff, sf and fs compare 254 bits with no error on either path at the codes that the logic found, and the model's eye is within 7.44% of the transistor eye in width and 8.57% in height at every one of them (`doc/datasheet.rst` has the figures). At ss the bench can't train, because the model's clock run loses the clock at high deskew codes there (see `signoff/pending`). It was not run at ss.
+tt, ff, sf and fs compare 254 bits with no error on either path at the codes that the logic found, and the model's eye is within 7.44% of the transistor eye in width and 8.57% in height at every one of them (`doc/datasheet.rst` has the figures). At ss the bench stops before training, because the model's clock run loses the clock at high deskew codes there (see `signoff/pending`).
 
 `python3 -m haskew.lane training LINK_TABLE PNG` runs the same training on a link table that the lane or model bench wrote, and draws the trained lane's codes. `doc/training_tt.png` is the plot that the lane bench drew in its run at tt on commit 5b9bc5f, and `doc/eye_tt.png` the eye of that run.
 
