@@ -298,4 +298,4 @@ Energy at tt by supply group over one whole PRBS7 repetition, in pJ/bit: seriali
 
 The sampling clock's duty after trim is the lane's own, measured from ck_s and ckb_s in the transistor run. Before the model's duty was corrected for the clock run's bench source, the same bench on commit 7e2050e trimmed to -0.034 UI at tt, -0.039 at ff, +0.021 at sf and -0.073 at fs (see Design failures, Duty trimmed against a bench clock). The duty corrector's own row is judged by the ``rxclk`` bench, not here.
 
-At ss the lane bench runs no lane. On commit a070cb1 it stopped in the model's clock run, where ck_s has no edge at deskew code 176 (from 98.8 to 100.9 ns), so there is no link table to train on.
+At ss the lane bench runs no lane. On commit 21d7ab0 it stopped in the model's clock run, where ck_s has no edge at deskew code 176 (from 98.8 to 100.9 ns), so there is no link table to train on.
