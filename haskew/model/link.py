@@ -14,10 +14,10 @@ BIN_V = 1e-3
 # phases computed either side of the bit, wide enough for the jitter PDF's spread
 GUARD_UI = 0.3
 
-# the lane's pattern: PRBS7, neighbours rolled by 41 and 83 bits, 40 bits of lead-in, 254 compared
-LANE_LEAD_IN = 40
+# the lane's pattern: PRBS7, neighbours rolled by 41 and 83 bits, 24 bits of lead-in, 254 compared
+LANE_LEAD_IN = 24
 LANE_COMPARED = 254
-LANE_WORDS = 40
+LANE_WORDS = 38
 NEIGHBOUR_ROLLS = (41, 83)
 
 
@@ -118,11 +118,18 @@ def duty_code_table(parameters):
     return np.array(table) * 1e12
 
 
+def corner_table(parameters):
+    """The corner's link table. Both slicers are one cell with one offset, and the falling slicer's own
+    timing is in duty_ps, so the two bathtubs are the same curve."""
+    tub = bathtub(parameters)
+    return build_link_table(parameters, tub, tub)
+
+
 def build_link_table(parameters, tub_rise, tub_fall):
     return link_table.LinkTable(
         corner=parameters.corner,
         data_delay_ps=parameters.data_delay_s * 1e12,
-        duty_ps=parameters.duty_s * 1e12,
+        duty_ps=parameters.trained_duty_s * 1e12,
         drift_per_mv=parameters.drift_per_mv,
         drift_per_k=parameters.drift_per_k,
         delay_ps=delay_table(parameters) + parameters.sampling_s * 1e12,
