@@ -54,8 +54,8 @@ Unequal binary groups
 A longer time step
    Raising the deskew bench's maximum step from 20 to 40 ps saved no CPU time and raised the code-to-code noise from about 0.3 to 1.5 ps, so it stays at 20 ps.
 
-Clock lost at high codes at ss (open)
-   In the lane bench's clock-path probe at ss (1.71 V, 105 C), ck_s still toggles at deskew code 160 but stops at codes 192 and above, and the line's own bench loses the pulse from code 243. The high time at ck_d grows with the code (509 ps at code 0, 556 ps at 200, 759 ps at 240). The cause is the load, not the drive alone. Each unit hangs on an nMOS switch, which passes a capacitor's charge only below about VDD - Vt, so a loaded node slows its rising edges far more than its falling ones. Summed over 16 stages, each of unequal slew against the next stage's threshold, the narrow phase shrinks stage by stage until a full row's slow edge no longer settles in half a period. The line in the product is still the first cut. The attempts below were each simulated on the schematic and none was adopted.
+Clock lost at high codes at ss
+   In the lane bench's clock-path probe at ss (1.71 V, 105 C), ck_s still toggles at deskew code 160 but stops at codes 192 and above, and the line's own bench loses the pulse from code 243. The high time at ck_d grows with the code (509 ps at code 0, 556 ps at 200, 759 ps at 240). The cause is the load, not the drive alone. Each unit hangs on an nMOS switch, which passes a capacitor's charge only below about VDD - Vt, so a loaded node slows its rising edges far more than its falling ones. Summed over 16 stages, each of unequal slew against the next stage's threshold, the narrow phase shrinks stage by stage until a full row's slow edge no longer settles in half a period. The attempts below were each simulated on the schematic and none was adopted. The line was then redrawn without switched loads (Tapped chain and interpolator).
 
 Second line with pass-gate MOS loads (not adopted)
    A second line hung each unit, a pMOS gate of 1.7 x 0.5 um with its well at VSS, on a pass gate (nMOS and pMOS switch in parallel), so that a unit loads both edges of its node, with a 3.2/10.5 um inverter for each of 16 stages and the decoder kept. Its deskew bench, one code every 4 ns, passed the clock at every code and corner (narrowest phase at ck_d 335 ps at sf) and met the range at every corner (529 ps at fs the least, 629 ps at ff), at 16 to 22 CPU minutes a corner. It was not adopted. It stepped backwards at every carry out of bit 0 (-2.2 ps at fs to -5.3 ps at sf), because bits 1 to 3 shared narrower pass gates and counted for less of their load within an edge, its largest step was 12.59 ps at sf, its own duty error at code 255 was -45 ps at ss to -137 ps at sf, changing by 63 to 156 ps over one UI of codes, and it put about 20 fF of each lane on the clock spine. In a scratch run of the lane at ss with it, the sampling clock's duty at duty code 0 was -0.207 UI and the rising path lost 64 of its 127 bits. Scaling each pass gate exactly with its units made every group count in full, but the loads grew 1.7 times, tt stepped from -8.4 to 15.3 ps and ss lost the clock from code 152.
@@ -71,6 +71,24 @@ Pairs of nodes loaded alike
 
 Insertion floor of 16 stages
    A chain of bare 3.2/8 um inverters with 3 fF of wire takes 29 ps a stage at tt, so 16 stages cost at least 464 ps before any switch junction is added, and 12 stages do not pass the clock at ss. The plan's 450 ps for the line at tt needs another structure.
+
+Tapped chain and interpolator
+   The line is now a chain of 64 equal inverters with a tap buffer on every node, a 16:1 switch tree for the even taps (A) and one for the odd taps (B), and an interpolator of eight slices between A and B, followed by a mirror stage. No switched load hangs on the clock, every chain node carries the same load, so the stages cancel each other's edge asymmetry in pairs, and the mirror undoes the interpolator's. Each code step moves one slice from one tree to the other, and at a segment's end the tree with no weight on it changes taps, so the line is monotonic by construction. Its bench needs only the chain to settle once, because only the trees onward depend on the code. The scratch sizing runs used the kit's library file and ideal select lines, and their tap spacing came out 15 to 30% shorter than the product's under sign-off at tt and ff (equal at ss); the cause was not traced, and the sizes were set from the product's own runs.
+
+Loads on every other chain node
+   In a scratch chain with tap buffers on the tap nodes alone, the line's own duty drifted along the chain from -47 to -116 ps at tt, because the loaded and the bare nodes met each edge the other way round. Every chain node now carries a tap buffer, those on odd nodes drive nothing.
+
+A tree holding two copies of one tap
+   A second A tree, one even tap ahead of the first, made tree A change trees at the end of each odd segment without changing taps. But when both trees selected one tap its buffer drove two closed switches, came 15 ps late, and the odd segments stretched against the even ones. A single A tree whose index is dsk[7:4] + dsk3 keeps its tap across the end of an odd segment instead, and tap 32, which the sum reaches only in the last segment, has its own path of two switch levels.
+
+A carry named like a chain node
+   The adder's carry net out of bit 3 was named c4, the name of chain node 4, and the carry inverter held that node at 0.8 V while the chain drove it. The carries are now carry1 to carry4.
+
+Idle leaves left floating
+   The idle switch that evens out the load of a tap buffer had its far side left open. At tt and sf the code-to-code noise of the delay was about 1.5 ps and 3 ps (one sigma) against 0.3 ps at ss and fs. With the far sides tied to VSS and the second A tree gone, the noise at tt over codes 0 to 41 fell to 0.3 to 0.5 ps; the two changes were not run apart.
+
+Edges lost at a segment's end (open)
+   With two A trees both following dsk[7:4], the selected tree changed taps at the end of every odd segment while it carried 7/8 of the weight, and at ss ck_d lost an edge at codes 127 to 128 and 223 to 224. With the single A tree the index is a sum, which holds its value across the end of an odd segment while up to five code bits change. Such a change is a function hazard of the sum, so no combinational decoder can hold it steady. At ss the select of tree A's level 0 fell for 570 ps at the change from code 15 to 16, and an edge was lost; select drivers that move in about half a nanosecond (rx_dsk_slow) shorten such dips but do not remove them. A select latched while its tree carries no weight and retimed to that tree's own tap clock would remove them, and it is not built; the row deskew_glitches stays open.
 
 Clock receiver and duty corrector
 ---------------------------------

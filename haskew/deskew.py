@@ -9,18 +9,18 @@ import numpy as np
 from haskew.spice import crossings
 
 RECORD_NAME = "deskew_record.txt"
-ROWS_RECORD_NAME = "deskew_rows_record.txt"
+SHORT_RECORD_NAME = "deskew_short_record.txt"
 UI_S = 500e-12
 COLUMNS = ["time", "ck_in", "ck_d", "vdd"] + [f"dsk{k}" for k in range(8)]
 CODES = 256
 ROW = 16
-# the row bench holds code 0, then the codes either side of each row boundary, then 255
-ROW_CODES = [ROW * (word // 2) + (ROW - 1) * (word % 2) for word in range(2 * ROW)]
+# the short bench steps through the first two segments, an even one and an odd one
+SHORT_CODES = tuple(range(16))
 
 # An edge counts for a code if it leaves ck_d this long after the code changed and before the next
 # code arrives. Its entering edge may come earlier, because only the switch trees onward depend on
-# the code, and from a tree leaf to ck_d takes about 1 ns at ss.
-SETTLE_S = 1.5e-9
+# the code. The selects move in about half a nanosecond and a tree leaf to ck_d takes about 1 ns at ss.
+SETTLE_S = 2.2e-9
 # Shorter runs of one code are the bits' own ripple at a word boundary.
 GLITCH_S = 1e-9
 
@@ -189,32 +189,32 @@ def figures(table):
     return out
 
 
-def boundary_figures(table):
-    """Smallest and largest step across the 15 row boundaries, from the row bench's words."""
-    steps = np.concatenate([table[name][2::2] - table[name][1:-1:2] for name in ("rise", "fall")])
-    return {"boundary_step_min_ps": float(np.min(steps)) * 1e12,
-            "boundary_step_max_ps": float(np.max(steps)) * 1e12}
+def short_figures(table):
+    """Smallest and largest step and the glitches over the short bench's codes."""
+    steps = np.concatenate([np.diff(table[name]) for name in ("rise", "fall")])
+    return {"short_step_min_ps": float(np.min(steps)) * 1e12, "short_step_max_ps": float(np.max(steps)) * 1e12,
+            "short_glitches": table["glitches_rise"] + table["glitches_fall"]}
 
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    rows = "--rows" in argv
-    if rows:
-        argv.remove("--rows")
+    short = "--short" in argv
+    if short:
+        argv.remove("--short")
     if argv:
         path = Path(argv[0])
     elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / (ROWS_RECORD_NAME if rows else RECORD_NAME)
+        path = Path(os.environ["SIGNOFF_DIR"]) / (SHORT_RECORD_NAME if short else RECORD_NAME)
     else:
         print("deskew: give a record or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        table = delays(read_record(path), ROW_CODES if rows else tuple(range(CODES)))
+        table = delays(read_record(path), SHORT_CODES if short else tuple(range(CODES)))
     except RecordError as error:
         print(f"deskew: {error}", file=sys.stderr)
         return 1
-    if rows:
-        for name, value in boundary_figures(table).items():
+    if short:
+        for name, value in short_figures(table).items():
             print(f"{name} = {value:.3f}")
         return 0
     values = figures(table)

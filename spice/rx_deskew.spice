@@ -48,18 +48,27 @@ cg2 g2 VSS 2f
 cg3 g3 VSS 2f
 .ends rx_dsk_tree16
 
-* one-hot select of a 4:1 level from two code bits, both polarities
+* one-hot select of a 4:1 level from two code bits, both polarities. The outputs move slowly, so
+* that a hazard of the decoder, while several code bits change at once, never reaches the switches.
 .subckt rx_dsk_dec4 a b s0 s1 s2 s3 s0_n s1_n s2_n s3_n VDD VSS
 xan a a_n VDD VSS rx_dsk_inv
 xbn b b_n VDD VSS rx_dsk_inv
-x0 a b s0 VDD VSS rx_dsk_nor2
-x1 a_n b s1 VDD VSS rx_dsk_nor2
-x2 a b_n s2 VDD VSS rx_dsk_nor2
-x3 a_n b_n s3 VDD VSS rx_dsk_nor2
-x0n s0 s0_n VDD VSS rx_dsk_inv
-x1n s1 s1_n VDD VSS rx_dsk_inv
-x2n s2 s2_n VDD VSS rx_dsk_inv
-x3n s3 s3_n VDD VSS rx_dsk_inv
+x0 a b r0 VDD VSS rx_dsk_nor2
+x1 a_n b r1 VDD VSS rx_dsk_nor2
+x2 a b_n r2 VDD VSS rx_dsk_nor2
+x3 a_n b_n r3 VDD VSS rx_dsk_nor2
+x0b r0 r0_n VDD VSS rx_dsk_inv
+x1b r1 r1_n VDD VSS rx_dsk_inv
+x2b r2 r2_n VDD VSS rx_dsk_inv
+x3b r3 r3_n VDD VSS rx_dsk_inv
+x0s r0_n s0 VDD VSS rx_dsk_slow
+x1s r1_n s1 VDD VSS rx_dsk_slow
+x2s r2_n s2 VDD VSS rx_dsk_slow
+x3s r3_n s3 VDD VSS rx_dsk_slow
+x0n r0 s0_n VDD VSS rx_dsk_slow
+x1n r1 s1_n VDD VSS rx_dsk_slow
+x2n r2 s2_n VDD VSS rx_dsk_slow
+x3n r3 s3_n VDD VSS rx_dsk_slow
 .ends rx_dsk_dec4
 
 * slice select: follows tree B when (low code > slice) differs from the segment's parity
@@ -97,6 +106,8 @@ xc3 carry3_n carry3 VDD VSS rx_dsk_inv
 xe3 dsk7 d7_n carry3 carry3_n e3 e3_n VDD VSS rx_dsk_sel
 xc4n dsk7 carry3 carry4_n VDD VSS rx_dsk_nand2
 xc4 carry4_n carry4 VDD VSS rx_dsk_inv
+xas carry4_n asel VDD VSS rx_dsk_slow
+xan carry4 asel_n VDD VSS rx_dsk_slow
 xdec2 e0 e1 w0 w1 w2 w3 w0_n w1_n w2_n w3_n VDD VSS rx_dsk_dec4
 xdec3 e2 e3 v0 v1 v2 v3 v0_n v1_n v2_n v3_n VDD VSS rx_dsk_dec4
 
@@ -120,14 +131,30 @@ x5 t5_n t5 VDD VSS rx_dsk_inv
 x6n dsk2 a01 t6_n VDD VSS rx_dsk_nand2
 x6 t6_n t6 VDD VSS rx_dsk_inv
 
-* slice selects; slice 7 follows B exactly in odd segments
-xs0 t0 t0_n h h_n s0 s0_n VDD VSS rx_dsk_sel
-xs1 t1 t1_n h h_n s1 s1_n VDD VSS rx_dsk_sel
-xs2 t2 t2_n h h_n s2 s2_n VDD VSS rx_dsk_sel
-xs3 t3 t3_n h h_n s3 s3_n VDD VSS rx_dsk_sel
-xs4 t4 t4_n h h_n s4 s4_n VDD VSS rx_dsk_sel
-xs5 t5 t5_n h h_n s5 s5_n VDD VSS rx_dsk_sel
-xs6 t6 t6_n h h_n s6 s6_n VDD VSS rx_dsk_sel
+* slice selects, slowed as the tree selects; slice 7 follows B exactly in odd segments
+xs0 t0 t0_n h h_n r0 r0_n VDD VSS rx_dsk_sel
+xs1 t1 t1_n h h_n r1 r1_n VDD VSS rx_dsk_sel
+xs2 t2 t2_n h h_n r2 r2_n VDD VSS rx_dsk_sel
+xs3 t3 t3_n h h_n r3 r3_n VDD VSS rx_dsk_sel
+xs4 t4 t4_n h h_n r4 r4_n VDD VSS rx_dsk_sel
+xs5 t5 t5_n h h_n r5 r5_n VDD VSS rx_dsk_sel
+xs6 t6 t6_n h h_n r6 r6_n VDD VSS rx_dsk_sel
+xs0s r0_n s0 VDD VSS rx_dsk_slow
+xs1s r1_n s1 VDD VSS rx_dsk_slow
+xs2s r2_n s2 VDD VSS rx_dsk_slow
+xs3s r3_n s3 VDD VSS rx_dsk_slow
+xs4s r4_n s4 VDD VSS rx_dsk_slow
+xs5s r5_n s5 VDD VSS rx_dsk_slow
+xs6s r6_n s6 VDD VSS rx_dsk_slow
+xs0n r0 s0_n VDD VSS rx_dsk_slow
+xs1n r1 s1_n VDD VSS rx_dsk_slow
+xs2n r2 s2_n VDD VSS rx_dsk_slow
+xs3n r3 s3_n VDD VSS rx_dsk_slow
+xs4n r4 s4_n VDD VSS rx_dsk_slow
+xs5n r5 s5_n VDD VSS rx_dsk_slow
+xs6n r6 s6_n VDD VSS rx_dsk_slow
+xs7s h_n s7 VDD VSS rx_dsk_slow
+xs7n h s7_n VDD VSS rx_dsk_slow
 
 * input buffer and chain, 33 taps two stages apart
 xhead ck_in c0 VDD VSS rx_dsk_head
@@ -158,8 +185,8 @@ xea u0 u4 u8 u12 u16 u20 u24 u28 u32 u36 u40 u44 u48 u52 u56 u60
 xl32a u64 VSS VSS VSS VDD VSS VSS VSS VSS VDD VDD VDD g32 VDD VSS rx_dsk_mux4
 cg32 g32 VSS 2f
 xl32b g32 VSS VSS VSS VDD VSS VSS VSS VSS VDD VDD VDD e32 VDD VSS rx_dsk_mux4
-xa0 ea ma carry4_n carry4 VDD VSS rx_dsk_tg
-xa1 e32 ma carry4 carry4_n VDD VSS rx_dsk_tg
+xa0 ea ma asel_n asel VDD VSS rx_dsk_tg
+xa1 e32 ma asel asel_n VDD VSS rx_dsk_tg
 
 * tree B: the odd tap in the segment, through a closed switch and beside an open one, as A
 xo u2 u6 u10 u14 u18 u22 u26 u30 u34 u38 u42 u46 u50 u54 u58 u62
@@ -183,7 +210,7 @@ xp3 a b s3 s3_n pi VDD VSS rx_dsk_slice
 xp4 a b s4 s4_n pi VDD VSS rx_dsk_slice
 xp5 a b s5 s5_n pi VDD VSS rx_dsk_slice
 xp6 a b s6 s6_n pi VDD VSS rx_dsk_slice
-xp7 a b h h_n pi VDD VSS rx_dsk_slice
+xp7 a b s7 s7_n pi VDD VSS rx_dsk_slice
 xlpi pi VDD VSS rx_dsk_load
 
 * The mirror has the slices' edge asymmetry the other way round, and its node is loaded to match.

@@ -256,36 +256,36 @@ def test_lost_clock_fails(tmp_path, capsys):
     assert status == 1 and values == {}
 
 
-def run_rows(capsys, path):
-    status = deskew.main(["--rows", str(path)])
+def run_short(capsys, path):
+    status = deskew.main(["--short", str(path)])
     out = capsys.readouterr().out
     return status, {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
 
 
-def test_row_boundaries_known_steps(tmp_path, capsys):
-    path = record(tmp_path / "r.txt", linear(800, 4), linear(810, 4), codes=deskew.ROW_CODES)
-    status, values = run_rows(capsys, path)
+def test_short_bench_known_steps(tmp_path, capsys):
+    path = record(tmp_path / "r.txt", linear(800, 4), linear(810, 5), codes=deskew.SHORT_CODES)
+    status, values = run_short(capsys, path)
     assert status == 0
-    assert values["boundary_step_min_ps"] == pytest.approx(4, abs=0.01)
-    assert values["boundary_step_max_ps"] == pytest.approx(4, abs=0.01)
+    assert values["short_step_min_ps"] == pytest.approx(4, abs=0.01)
+    assert values["short_step_max_ps"] == pytest.approx(5, abs=0.01)
+    assert values["short_glitches"] == 0
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-@pytest.mark.parametrize("row", [1, 9])
-def test_row_boundary_backward_step(tmp_path, capsys, edge, row):
+def test_short_bench_backward_step(tmp_path, capsys, edge):
     delays = {"rise": linear(800, 4), "fall": linear(800, 4)}
-    # row `row` does not go full at its boundary, so 15 units drop out there and come back a row later
-    delays[edge][16 * row:16 * (row + 1)] -= 60e-12
-    status, values = run_rows(capsys, record(tmp_path / "r.txt", delays["rise"], delays["fall"],
-                                              codes=deskew.ROW_CODES))
+    # one slice moves the wrong way through the odd segment: back 4 ps at code 12, forward 12 ps at code 8
+    delays[edge][8:12] += 8e-12
+    status, values = run_short(capsys, record(tmp_path / "r.txt", delays["rise"], delays["fall"],
+                                               codes=deskew.SHORT_CODES))
     assert status == 0
-    assert values["boundary_step_min_ps"] == pytest.approx(-56, abs=0.01)
-    assert values["boundary_step_max_ps"] == pytest.approx(64, abs=0.01)
+    assert values["short_step_min_ps"] == pytest.approx(-4, abs=0.01)
+    assert values["short_step_max_ps"] == pytest.approx(12, abs=0.01)
 
 
-def test_row_bench_wrong_codes_fail(tmp_path, capsys):
+def test_short_bench_wrong_codes_fail(tmp_path, capsys):
     path = record(tmp_path / "r.txt", linear(800, 4), linear(800, 4))
-    status, values = run_rows(capsys, path)
+    status, values = run_short(capsys, path)
     assert status == 1 and values == {}
 
 

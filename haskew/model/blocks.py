@@ -481,7 +481,7 @@ def slicer_aperture(corner, table):
 # The deskew line is taken at code 128: tap 16 after 32 chain stages, tree A, every slice on A.
 # The clock buffer is left out: its DC transfer snaps through mid-rail, so it has no operating
 # point to linearise.
-SLICE_ON_A = "0 0 vrx"
+SLICE_ON_A = "0 vrx"
 NOISE_STAGES = {
     "receiver": ["xpad in_receiver pad_receiver vrx 0 pad_esd", "xs_receiver pad_receiver out_receiver vrx 0 rx_clkrx",
                  "c_receiver out_receiver 0 235f", "xl_receiver out_receiver load_receiver vrx 0 rx_dsk_head"],
