@@ -119,7 +119,9 @@ With the two dies' supplies exchanged at the skewed corners (own row ``duty_afte
 Deskew line
 -----------
 
-Bench ``deskew``: all 256 codes in one transient, the code stepping once a word (8 ns) under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer. Figures from the CI run on 7e2c324.
+The line is a chain of 64 inverters with a tap every two stages, a 16:1 switch tree for the even taps and one for the odd taps, and an eight-slice interpolator between the two tree outputs. dsk[7:3] picks the segment between two neighbouring taps and dsk[2:0] the eighth within it.
+
+Bench ``deskew``: all 256 codes in one transient, the code stepping once a word (4 ns) under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer. An edge counts for a code when it leaves ck_d at least 2.2 ns after the code changed. Figures from ``signoff sim`` at each corner on the schematic of the product's line. The ff run of the product's line did not finish within its 20-minute limit on a machine running 17 simulations, so the ff column comes from the run before the output stage's pfet went from 3.2 to 4.2 um; that change moved the own duty over codes 0 to 15 by +8 to +11 ps at the other corners (bench ``deskew_short``).
 
 .. list-table::
    :header-rows: 1
@@ -127,41 +129,73 @@ Bench ``deskew``: all 256 codes in one transient, the code stepping once a word 
    * - Corner
      - tt
      - ss
-     - ff
+     - ff (3.2 um)
      - sf
      - fs
    * - Largest step (ps), row at most 12
-     - 7.74
-     - no settled edge from code 243
-     - 6.51
-     - 9.28
-     - 7.00
+     - 13.31
+     - 11.53
+     - 8.42
+     - 23.16
+     - 11.15
    * - Smallest step (ps), row at least 0
-     - 3.32
-     - as above
-     - -0.11
-     - 3.16
-     - 2.86
-   * - Range (ps), row at least 500
-     - 1321
-     - as above
-     - 779
-     - 1545
-     - 1197
-   * - Insertion at code 0 (ps)
-     - 918
-     - as above
-     - 715
-     - 1002
-     - 899
+     - 0.58
+     - 1.98
+     - 2.42
+     - -6.85
+     - 3.41
+   * - Range (ps), row at least 500, own row at least 1050 at ff
+     - 2052
+     - 2582
+     - 1636
+     - 2251
+     - 2014
+   * - Insertion at code 0 (ps), own row at most 450 at tt
+     - 717
+     - 963
+     - 549
+     - 792
+     - 697
+   * - Narrowest high or low time at ck_d (ps), own row at least 175
+     - 492
+     - 492
+     - 483
+     - 480
+     - 488
+   * - Own duty error, worst code (ps), own row within 10
+     - +3.5
+     - -6.0
+     - -10.8
+     - -11.8
+     - -3.2
+   * - Largest change of own duty over one UI of codes (ps), own row at most 5
+     - 5.6
+     - 7.1
+     - 7.7
+     - 22.6
+     - 4.9
+   * - Code changes that added or lost an edge, own row 0
+     - 0
+     - 4
+     - 0
+     - 0
+     - 0
    * - Energy at mid code (pJ/bit)
-     - 1.11
-     - 1.10
-     - 1.06
-     - 0.97
-     - 1.27
+     - 4.94
+     - 4.61
+     - 5.35
+     - 4.27
+     - 5.80
+   * - CPU seconds (17 simulations on 8 cores)
+     - 785
+     - 645
+     - 842
+     - 783
+     - 811
 
-At ss the line stops passing the clock at high codes (from code 192 in the lane's probe), and at ff it steps backwards once by 0.11 ps, so the three deskew rows stay open. A second line, simulated at every corner and not adopted, is described among the design failures.
+The line passes the clock at every code and corner, and holds two UIs at ff with room to spare. At ss and fs every step lies between 2.0 and 11.6 ps. At tt and sf the steps scatter by 1.3 to 3.6 ps (one sigma) about their mean and at sf a few codes step back, while at ss and fs, the hot corners, the scatter is 0.3 to 0.5 ps; the cause is not found. At ss ck_d lost an edge at the code changes from 127 to 128 and from 223 to 224, where tree A changes trees while carrying all the weight (Design failures, Edges lost at a segment's end). The insertion is over the plan's 450 ps at tt, because the code-0 path holds the head, a tap buffer, two tree levels, the interpolator's driver, the interpolator, the mirror and the output stage. The chain runs in full at 1 GHz whatever the code, so the line costs 4 to 6 pJ/bit against the plan's 1.1, and the bench costs 11 to 14 CPU minutes a corner against the plan's 8.
+
+Bench ``deskew_short``: codes 0 to 15 (an even and an odd segment) in the same way, for the planted fault ``deskew_slice_select``. With the product's output stage its smallest and largest steps are 6.54 and 9.07 ps at tt, 8.42 and 10.90 at ss, 5.42 and 7.16 at ff, 6.70 and 11.08 at sf and 6.15 and 8.95 at fs, with no glitch, at 55 to 87 CPU seconds. Under the fault, in a run on an earlier state of the line with the same slices, the smallest step at tt was -8.76 ps.
 
 Slicers and reference
 ---------------------
@@ -175,6 +209,92 @@ The channel model loses 3.0 dB at 1 GHz between 50-ohm ends (victim 3.002 dB, cl
 
 Lane
 ----
+
+With the interpolating deskew line the lane bench runs at every corner (``signoff sim signoff/haskew.toml lane --corner X`` on the working tree, each corner in its own run folder, 17 simulations sharing the 8 cores; the ss run had the line's output pfet at 3.2 um, the others at 4.2 um as in the product). The codes are lane 0's after training on that corner's model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Deskew code
+     - 99
+     - 133
+     - 96
+     - 131
+     - 105
+   * - Duty code
+     - 40
+     - 33
+     - 35
+     - 54
+     - 13
+   * - One UI in deskew codes (``ui_codes``)
+     - 63
+     - 49
+     - 78
+     - 58
+     - 64
+   * - Errors, rising and falling path, 127 bits each
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Eye width at vref (UI), row at least 0.55
+     - 0.914
+     - 0.909
+     - 0.939
+     - 0.907
+     - 0.863
+   * - Eye height about vref (mV), row at least 200
+     - 1609
+     - 1428
+     - 1726
+     - 1516
+     - 1330
+   * - Model width error (%), row at most 20
+     - 6.76
+     - 6.59
+     - 1.54
+     - 5.25
+     - 7.39
+   * - Model height error (%), row at most 20
+     - 6.51
+     - 7.92
+     - 2.85
+     - 6.21
+     - 8.50
+   * - Sampling clock duty after trim (UI)
+     - -0.0239
+     - -0.0192
+     - -0.0085
+     - +0.0006
+     - +0.0064
+   * - Energy (pJ/bit), row at most 25
+     - 10.38
+     - 9.60
+     - 11.42
+     - 9.95
+     - 11.15
+   * - of it the deskew line (pJ/bit)
+     - 4.96
+     - 4.61
+     - 5.37
+     - 4.26
+     - 5.83
+   * - CPU seconds, 304 bits simulated
+     - 988
+     - 786
+     - 1206
+     - 977
+     - 894
+
+The figures below, down to the CPU time, come from the same bench with the first deskew line, which the bench could not train at ss.
 
 Lane bench (``signoff sim signoff/haskew.toml lane --corner X`` on commit 5b9bc5f, each corner in a copy of the tree). The bench first trains on the model. It runs the model's block decks at the corner, builds the link table and runs one training of all 16 lanes in the logic's Verilator testbench (register defaults, seed 1). Lane 0's codes are then applied to the transistor lane, which simulates 304 bits of PRBS7 at 2 Gb/s, 24 of lead-in, 254 compared and the flush, with both neighbours switching. Eye and error figures are from the schematic, and the model eye is the model's estimate on the same pattern. The duty code's sign bit is dcc5, so code 36 is four steps negative.
 

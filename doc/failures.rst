@@ -78,17 +78,20 @@ Tapped chain and interpolator
 Loads on every other chain node
    In a scratch chain with tap buffers on the tap nodes alone, the line's own duty drifted along the chain from -47 to -116 ps at tt, because the loaded and the bare nodes met each edge the other way round. Every chain node now carries a tap buffer, those on odd nodes drive nothing.
 
-A tree holding two copies of one tap
-   A second A tree, one even tap ahead of the first, made tree A change trees at the end of each odd segment without changing taps. But when both trees selected one tap its buffer drove two closed switches, came 15 ps late, and the odd segments stretched against the even ones. A single A tree whose index is dsk[7:4] + dsk3 keeps its tap across the end of an odd segment instead, and tap 32, which the sum reaches only in the last segment, has its own path of two switch levels.
+A tree holding two copies of one tap (not adopted)
+   Tree A is two trees one even tap apart, both indexed by dsk[7:4]. A variant indexed the lower one by dsk[7:4] + dsk3, so that in odd segments both trees held the tap that A keeps across the segment's end. But then that tap's buffer drove two closed switches, came 15 ps late, and the odd segments stretched against the even ones.
 
 A carry named like a chain node
-   The adder's carry net out of bit 3 was named c4, the name of chain node 4, and the carry inverter held that node at 0.8 V while the chain drove it. The carries are now carry1 to carry4.
+   In the adder of that variant the carry out of bit 3 was named c4, the name of chain node 4, and its inverter held the chain node at 0.8 V while the chain drove it. It was renamed before the variant was dropped.
 
 Idle leaves left floating
-   The idle switch that evens out the load of a tap buffer had its far side left open. At tt and sf the code-to-code noise of the delay was about 1.5 ps and 3 ps (one sigma) against 0.3 ps at ss and fs. With the far sides tied to VSS and the second A tree gone, the noise at tt over codes 0 to 41 fell to 0.3 to 0.5 ps; the two changes were not run apart.
+   The idle switch that evens out the load of a tap buffer had its far side left open, a node held only by leakage. The far sides are now tied to VSS. That did not change the scatter of the steps at tt and sf (Steps scattered at tt and sf).
+
+Steps scattered at tt and sf (open)
+   Over all 256 codes the steps scatter about their mean by 1.3 ps at tt and 2.7 to 3.6 ps at sf (one sigma), against 0.3 to 0.5 ps at ss and fs, and single codes sit 4 to 8 ps off the line of their neighbours. That gives the largest steps of 13.3 ps at tt and 23.2 ps at sf, and steps back of up to -6.9 ps at sf. The scatter moves with the state of the line and not with the bench's settling: reading each code from 2.6 ns after its change instead of 2.2 ns moved no scattered code. Over codes 0 to 41 of a variant with one A tree it was 0.3 ps at tt and 0.7 to 1.4 ps at sf. A run without device bypass was started and stopped unfinished, so the simulator's bypass is not ruled out. The cause is not found.
 
 Edges lost at a segment's end (open)
-   With two A trees both following dsk[7:4], the selected tree changed taps at the end of every odd segment while it carried 7/8 of the weight, and at ss ck_d lost an edge at codes 127 to 128 and 223 to 224. With the single A tree the index is a sum, which holds its value across the end of an odd segment while up to five code bits change. Such a change is a function hazard of the sum, so no combinational decoder can hold it steady. At ss the select of tree A's level 0 fell for 570 ps at the change from code 15 to 16, and an edge was lost; select drivers that move in about half a nanosecond (rx_dsk_slow) shorten such dips but do not remove them. A select latched while its tree carries no weight and retimed to that tree's own tap clock would remove them, and it is not built; the row deskew_glitches stays open.
+   At the start of an even segment tree A goes back from the upper to the lower tree while both trees change taps and A carries all the weight, and at ss ck_d lost an edge at codes 127 to 128 and 223 to 224. An index that holds A's tap across that end, such as the sum dsk[7:4] + dsk3 in a single tree with its own path for tap 32, stays constant while up to five code bits change, which is a function hazard, so no combinational decoder holds it steady. That variant lost edges at 14 code changes at ss (the select of level 0 fell for 570 ps at the change from code 15 to 16), and with select drivers slowed to about half a nanosecond at 16. Neither was adopted. A select latched while its tree carries no weight, and retimed to that tree's own tap clock, is the fix; it is not built, and the row deskew_glitches stays open.
 
 Clock receiver and duty corrector
 ---------------------------------

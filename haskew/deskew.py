@@ -19,7 +19,7 @@ SHORT_CODES = tuple(range(16))
 
 # An edge counts for a code if it leaves ck_d this long after the code changed and before the next
 # code arrives. Its entering edge may come earlier, because only the switch trees onward depend on
-# the code. The selects move in about half a nanosecond and a tree leaf to ck_d takes about 1 ns at ss.
+# the code, and from a code change through the decoders and a tree leaf to ck_d takes about 1.5 ns at ss.
 SETTLE_S = 2.2e-9
 # Shorter runs of one code are the bits' own ripple at a word boundary.
 GLITCH_S = 1e-9

@@ -4,8 +4,9 @@
 * Taps sit every two chain stages. Tap k goes to tree A when k is even and to tree B when k is odd,
 * so segment k runs from A to B when k is even and from B to A when k is odd, and the slices that
 * follow B are those below the low code, or above it in odd segments. At a segment's end every slice
-* follows one tree, so the other tree changes taps with no weight on it, and the line is monotonic
-* by construction.
+* follows one tree, and the other tree changes taps with no weight on it, so the line is monotonic
+* by construction. Tree A is two trees one even tap apart, the upper one taken in odd segments;
+* at the start of an even segment A goes back to the lower tree while both change taps.
 
 * one chain stage with the tap buffer on its input; every node carries one, so the stages are alike
 .subckt rx_dsk_stage in out tap VDD VSS
@@ -48,27 +49,18 @@ cg2 g2 VSS 2f
 cg3 g3 VSS 2f
 .ends rx_dsk_tree16
 
-* one-hot select of a 4:1 level from two code bits, both polarities. The outputs move slowly, so
-* that a hazard of the decoder, while several code bits change at once, never reaches the switches.
+* one-hot select of a 4:1 level from two code bits, both polarities
 .subckt rx_dsk_dec4 a b s0 s1 s2 s3 s0_n s1_n s2_n s3_n VDD VSS
 xan a a_n VDD VSS rx_dsk_inv
 xbn b b_n VDD VSS rx_dsk_inv
-x0 a b r0 VDD VSS rx_dsk_nor2
-x1 a_n b r1 VDD VSS rx_dsk_nor2
-x2 a b_n r2 VDD VSS rx_dsk_nor2
-x3 a_n b_n r3 VDD VSS rx_dsk_nor2
-x0b r0 r0_n VDD VSS rx_dsk_inv
-x1b r1 r1_n VDD VSS rx_dsk_inv
-x2b r2 r2_n VDD VSS rx_dsk_inv
-x3b r3 r3_n VDD VSS rx_dsk_inv
-x0s r0_n s0 VDD VSS rx_dsk_slow
-x1s r1_n s1 VDD VSS rx_dsk_slow
-x2s r2_n s2 VDD VSS rx_dsk_slow
-x3s r3_n s3 VDD VSS rx_dsk_slow
-x0n r0 s0_n VDD VSS rx_dsk_slow
-x1n r1 s1_n VDD VSS rx_dsk_slow
-x2n r2 s2_n VDD VSS rx_dsk_slow
-x3n r3 s3_n VDD VSS rx_dsk_slow
+x0 a b s0 VDD VSS rx_dsk_nor2
+x1 a_n b s1 VDD VSS rx_dsk_nor2
+x2 a b_n s2 VDD VSS rx_dsk_nor2
+x3 a_n b_n s3 VDD VSS rx_dsk_nor2
+x0n s0 s0_n VDD VSS rx_dsk_inv
+x1n s1 s1_n VDD VSS rx_dsk_inv
+x2n s2 s2_n VDD VSS rx_dsk_inv
+x3n s3 s3_n VDD VSS rx_dsk_inv
 .ends rx_dsk_dec4
 
 * slice select: follows tree B when (low code > slice) differs from the segment's parity
@@ -85,31 +77,9 @@ xn1 t sel_n h h_n VDD VSS rx_dsk_tg
 xh0n dsk3 h_n VDD VSS rx_dsk_inv
 xh0 h_n h VDD VSS rx_dsk_inv
 
-* tree B selects from dsk[7:4]
+* tree selects from dsk[7:4]
 xdec0 dsk4 dsk5 y0 y1 y2 y3 y0_n y1_n y2_n y3_n VDD VSS rx_dsk_dec4
 xdec1 dsk6 dsk7 z0 z1 z2 z3 z0_n z1_n z2_n z3_n VDD VSS rx_dsk_dec4
-
-* tree A selects from dsk[7:4] + dsk3, with the carry out for tap 32
-xd4n dsk4 d4_n VDD VSS rx_dsk_inv
-xd5n dsk5 d5_n VDD VSS rx_dsk_inv
-xd6n dsk6 d6_n VDD VSS rx_dsk_inv
-xd7n dsk7 d7_n VDD VSS rx_dsk_inv
-xe0 dsk4 d4_n h h_n e0 e0_n VDD VSS rx_dsk_sel
-xc1n dsk4 h carry1_n VDD VSS rx_dsk_nand2
-xc1 carry1_n carry1 VDD VSS rx_dsk_inv
-xe1 dsk5 d5_n carry1 carry1_n e1 e1_n VDD VSS rx_dsk_sel
-xc2n dsk5 carry1 carry2_n VDD VSS rx_dsk_nand2
-xc2 carry2_n carry2 VDD VSS rx_dsk_inv
-xe2 dsk6 d6_n carry2 carry2_n e2 e2_n VDD VSS rx_dsk_sel
-xc3n dsk6 carry2 carry3_n VDD VSS rx_dsk_nand2
-xc3 carry3_n carry3 VDD VSS rx_dsk_inv
-xe3 dsk7 d7_n carry3 carry3_n e3 e3_n VDD VSS rx_dsk_sel
-xc4n dsk7 carry3 carry4_n VDD VSS rx_dsk_nand2
-xc4 carry4_n carry4 VDD VSS rx_dsk_inv
-xas carry4_n asel VDD VSS rx_dsk_slow
-xan carry4 asel_n VDD VSS rx_dsk_slow
-xdec2 e0 e1 w0 w1 w2 w3 w0_n w1_n w2_n w3_n VDD VSS rx_dsk_dec4
-xdec3 e2 e3 v0 v1 v2 v3 v0_n v1_n v2_n v3_n VDD VSS rx_dsk_dec4
 
 * low code as a thermometer, t_j high when dsk[2:0] > j
 x12 dsk1 dsk2 t1_n VDD VSS rx_dsk_nor2
@@ -131,30 +101,14 @@ x5 t5_n t5 VDD VSS rx_dsk_inv
 x6n dsk2 a01 t6_n VDD VSS rx_dsk_nand2
 x6 t6_n t6 VDD VSS rx_dsk_inv
 
-* slice selects, slowed as the tree selects; slice 7 follows B exactly in odd segments
-xs0 t0 t0_n h h_n r0 r0_n VDD VSS rx_dsk_sel
-xs1 t1 t1_n h h_n r1 r1_n VDD VSS rx_dsk_sel
-xs2 t2 t2_n h h_n r2 r2_n VDD VSS rx_dsk_sel
-xs3 t3 t3_n h h_n r3 r3_n VDD VSS rx_dsk_sel
-xs4 t4 t4_n h h_n r4 r4_n VDD VSS rx_dsk_sel
-xs5 t5 t5_n h h_n r5 r5_n VDD VSS rx_dsk_sel
-xs6 t6 t6_n h h_n r6 r6_n VDD VSS rx_dsk_sel
-xs0s r0_n s0 VDD VSS rx_dsk_slow
-xs1s r1_n s1 VDD VSS rx_dsk_slow
-xs2s r2_n s2 VDD VSS rx_dsk_slow
-xs3s r3_n s3 VDD VSS rx_dsk_slow
-xs4s r4_n s4 VDD VSS rx_dsk_slow
-xs5s r5_n s5 VDD VSS rx_dsk_slow
-xs6s r6_n s6 VDD VSS rx_dsk_slow
-xs0n r0 s0_n VDD VSS rx_dsk_slow
-xs1n r1 s1_n VDD VSS rx_dsk_slow
-xs2n r2 s2_n VDD VSS rx_dsk_slow
-xs3n r3 s3_n VDD VSS rx_dsk_slow
-xs4n r4 s4_n VDD VSS rx_dsk_slow
-xs5n r5 s5_n VDD VSS rx_dsk_slow
-xs6n r6 s6_n VDD VSS rx_dsk_slow
-xs7s h_n s7 VDD VSS rx_dsk_slow
-xs7n h s7_n VDD VSS rx_dsk_slow
+* slice selects; slice 7 follows B exactly in odd segments
+xs0 t0 t0_n h h_n s0 s0_n VDD VSS rx_dsk_sel
+xs1 t1 t1_n h h_n s1 s1_n VDD VSS rx_dsk_sel
+xs2 t2 t2_n h h_n s2 s2_n VDD VSS rx_dsk_sel
+xs3 t3 t3_n h h_n s3 s3_n VDD VSS rx_dsk_sel
+xs4 t4 t4_n h h_n s4 s4_n VDD VSS rx_dsk_sel
+xs5 t5 t5_n h h_n s5 s5_n VDD VSS rx_dsk_sel
+xs6 t6 t6_n h h_n s6 s6_n VDD VSS rx_dsk_sel
 
 * input buffer and chain, 33 taps two stages apart
 xhead ck_in c0 VDD VSS rx_dsk_head
@@ -177,16 +131,35 @@ xq15 c60 c64 u60 u62 VDD VSS rx_dsk_quad
 * the last tap's node is loaded as the others
 xend c64 c65 u64 VDD VSS rx_dsk_stage
 
-* tree A: the even tap at or above the segment. Its index is dsk[7:4] + dsk3, so that A holds one
-* tap across the end of an odd segment, and only B, with no weight on it, changes taps there.
-* Tap 32 has its own path of two switch levels, taken only in the last segment.
+* Every tap drives two tree leaves. Even taps other than the ends feed both A trees,
+* so the odd taps and the two end taps get an idle leaf, open and tied off on its far side.
+xi0 u0 VSS VSS VDD VDD VSS rx_dsk_tg
+xi2 u2 VSS VSS VDD VDD VSS rx_dsk_tg
+xi6 u6 VSS VSS VDD VDD VSS rx_dsk_tg
+xi10 u10 VSS VSS VDD VDD VSS rx_dsk_tg
+xi14 u14 VSS VSS VDD VDD VSS rx_dsk_tg
+xi18 u18 VSS VSS VDD VDD VSS rx_dsk_tg
+xi22 u22 VSS VSS VDD VDD VSS rx_dsk_tg
+xi26 u26 VSS VSS VDD VDD VSS rx_dsk_tg
+xi30 u30 VSS VSS VDD VDD VSS rx_dsk_tg
+xi34 u34 VSS VSS VDD VDD VSS rx_dsk_tg
+xi38 u38 VSS VSS VDD VDD VSS rx_dsk_tg
+xi42 u42 VSS VSS VDD VDD VSS rx_dsk_tg
+xi46 u46 VSS VSS VDD VDD VSS rx_dsk_tg
+xi50 u50 VSS VSS VDD VDD VSS rx_dsk_tg
+xi54 u54 VSS VSS VDD VDD VSS rx_dsk_tg
+xi58 u58 VSS VSS VDD VDD VSS rx_dsk_tg
+xi62 u62 VSS VSS VDD VDD VSS rx_dsk_tg
+xi64 u64 VSS VSS VDD VDD VSS rx_dsk_tg
+
+* tree A: the even tap at the segment's start in even segments (lower tree) and at its end in odd
+* segments (upper tree, one even tap ahead)
 xea u0 u4 u8 u12 u16 u20 u24 u28 u32 u36 u40 u44 u48 u52 u56 u60
-+ w0 w1 w2 w3 w0_n w1_n w2_n w3_n v0 v1 v2 v3 v0_n v1_n v2_n v3_n ea VDD VSS rx_dsk_tree16
-xl32a u64 VSS VSS VSS VDD VSS VSS VSS VSS VDD VDD VDD g32 VDD VSS rx_dsk_mux4
-cg32 g32 VSS 2f
-xl32b g32 VSS VSS VSS VDD VSS VSS VSS VSS VDD VDD VDD e32 VDD VSS rx_dsk_mux4
-xa0 ea ma asel_n asel VDD VSS rx_dsk_tg
-xa1 e32 ma asel asel_n VDD VSS rx_dsk_tg
++ y0 y1 y2 y3 y0_n y1_n y2_n y3_n z0 z1 z2 z3 z0_n z1_n z2_n z3_n ea VDD VSS rx_dsk_tree16
+xeb u4 u8 u12 u16 u20 u24 u28 u32 u36 u40 u44 u48 u52 u56 u60 u64
++ y0 y1 y2 y3 y0_n y1_n y2_n y3_n z0 z1 z2 z3 z0_n z1_n z2_n z3_n eb VDD VSS rx_dsk_tree16
+xa0 ea ma h_n h VDD VSS rx_dsk_tg
+xa1 eb ma h h_n VDD VSS rx_dsk_tg
 
 * tree B: the odd tap in the segment, through a closed switch and beside an open one, as A
 xo u2 u6 u10 u14 u18 u22 u26 u30 u34 u38 u42 u46 u50 u54 u58 u62
@@ -210,7 +183,7 @@ xp3 a b s3 s3_n pi VDD VSS rx_dsk_slice
 xp4 a b s4 s4_n pi VDD VSS rx_dsk_slice
 xp5 a b s5 s5_n pi VDD VSS rx_dsk_slice
 xp6 a b s6 s6_n pi VDD VSS rx_dsk_slice
-xp7 a b s7 s7_n pi VDD VSS rx_dsk_slice
+xp7 a b h h_n pi VDD VSS rx_dsk_slice
 xlpi pi VDD VSS rx_dsk_load
 
 * The mirror has the slices' edge asymmetry the other way round, and its node is loaded to match.

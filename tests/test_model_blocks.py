@@ -296,3 +296,17 @@ def test_forwarded_duty_refuses_a_record_without_the_receiver(corner):
     del table["v(ck_rx)"]
     with pytest.raises(spice.SimulationError):
         measure.forwarded_duty(corner, table, 470e-12)
+
+
+@pytest.mark.parametrize("offset_s", [-1e-12, 1e-12])
+def test_insertion_phase_near_a_whole_ui(offset_s):
+    # ck_s rises alternate 1 ps either side of a pad crossing; the mean phase is a whole UI, not half a UI
+    time = np.arange(0, 10e-9, 0.25e-12)
+    pad = np.where((time % blocks.PERIOD_S) < blocks.UI_S, VDD, 0.0)
+    rises = np.arange(2e-9, 9e-9, blocks.PERIOD_S) + offset_s * (-1) ** np.arange(7)
+    ck_s = np.zeros(time.size)
+    for rise in rises:
+        ck_s[(time >= rise) & (time < rise + blocks.UI_S)] = VDD
+    phase = blocks.insertion(time, pad, ck_s, VDD / 2, VDD / 2, 1.5e-9, 9.5e-9)
+    distance = min(phase, blocks.UI_S - phase)
+    assert distance == pytest.approx(0.0, abs=0.3e-12)

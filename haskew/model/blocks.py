@@ -34,13 +34,13 @@ BEFORE_UI = 1
 AFTER_UI = 7
 
 # clock path run: one window a code, duty codes at the first deskew code. Only the window's last
-# 2.2 ns are read, because a code reaches ck_s through the decoder, the switch trees and the
-# interpolator in about 1.5 ns at ss.
+# 2.2 ns are read. A jump of several codes moves a tree with weight on it, and at ss ck_s loses
+# edges until about 3.7 ns after such a jump.
 DRIFT_CODE = 128
 DUTY_CODES = (0, 1, 2, 4, 8, 16, 32)
 DESKEW_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 136, 144, 160, 176, 192, 208, 224, 240, 248, 255)
-WINDOW_S = 4.5e-9
-SETTLE_S = 2.3e-9
+WINDOW_S = 6.5e-9
+SETTLE_S = 4.3e-9
 QUIET_S = 2e-9
 DRIFT_TEMPS = (-20.0, 105.0)
 DRIFT_VDDS = (1.71, 1.89)
@@ -294,8 +294,10 @@ def insertion(time_s, pad_v, ck_s_v, pad_level, level, begin_s, end_s):
     chosen = rise[(rise > begin_s) & (rise < end_s)]
     if chosen.size == 0 or pad.size == 0:
         raise spice.SimulationError(f"no ck_s edge between {begin_s * 1e9:.1f} and {end_s * 1e9:.1f} ns")
-    phases = [(edge - pad[pad < edge].max()) % UI_S for edge in chosen]
-    return float(np.mean(phases))
+    phases = np.array([(edge - pad[pad < edge].max()) % UI_S for edge in chosen])
+    # mean on the circle, so that phases either side of a whole UI do not average to half a UI
+    turn = np.angle(np.mean(np.exp(2j * np.pi * phases / UI_S)))
+    return float((turn / (2 * np.pi) * UI_S) % UI_S)
 
 
 def window_duty(time_s, ck_s_v, ckb_s_v, level, begin_s, end_s):

@@ -2,7 +2,7 @@
 
 Haskew is one direction of a die-to-die data slice in the style of UCIe, on SKY130 at 1.8 V. A host die sends 16-bit words at 125 MHz on each of 16 single-ended lanes at 2 Gb/s, and a chiplet on the same organic package receives them. A seventeenth lane forwards a 1 GHz half-rate clock. The receiver trains each lane with PRBS7. Because 127 is odd, each repetition of the pattern starts on the other phase of the half-rate clock, so counting errors per slicer over two repetitions separates duty distortion of the clock from everything that depends on the data. Training uses that split to trim a duty corrector on the received clock.
 
-This repository holds the analog lane as transistor circuits, its benches, the measurement code, the link logic in SystemVerilog with its testbench, and the statistical model that joins the two. The lane runs on codes that the logic finds on the model, the deskew line still loses the clock at ss, and the drawn clock buffer and the logic's flow are still to come (see `signoff/pending`).
+This repository holds the analog lane as transistor circuits, its benches, the measurement code, the link logic in SystemVerilog with its testbench, and the statistical model that joins the two. The lane runs on codes that the logic finds on the model. The deskew line passes the clock at every code and corner, but it still steps unevenly at tt and sf and can lose an edge when its code crosses some segment ends, and the drawn clock buffer and the logic's flow are still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -29,7 +29,7 @@ Leaf cells are xschem schematics in `cells/`, netlisted by `make netlists` into 
 | pad_esd | leaf | pad core | 195 fF at tt, MOS drain-junction clamps to both rails and a MIM plate |
 | channel3, channel1 | SPICE model | | 20 RLGC sections, 3.0 dB at 1 GHz, two neighbours |
 | rx_clkrx | leaf, shared | pad ck_out | two inverters, threshold within 150 mV of mid-rail |
-| rx_deskew | SPICE of rx_dsk cells | ck_in dsk[7:0] ck_d | 255 equal switched loads, thermometer by row |
+| rx_deskew | SPICE of rx_dsk cells | ck_in dsk[7:0] ck_d | 64-inverter chain tapped every two stages, 16:1 switch trees, 8-slice interpolator |
 | rx_clkbuf | leaf | ck_d dcc[5:0] ck_s ckb_s | duty corrector, sign (dcc5) and 5-bit size |
 | rx_ladder | leaf | tap[3:0] vref | res_high_po, 16 taps 40 mV apart, tap 8 at mid-rail |
 | rx_slicer | leaf, two a lane | inp vref ck q qb | StrongARM with an SR latch |
@@ -41,12 +41,12 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) at the codes trained on the model | `signoff sim ... lane` at tt on 5b9bc5f, 304 bits simulated | met |
+| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) at the codes trained on the model | `signoff sim ... lane` at tt on the working tree before commit, 304 bits simulated | met |
 | prbs_tt_bits, prbs_tt_path_bits | at least 254, 127 | 254, 127 | the same | met |
-| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at tt, ff, sf and fs; no lane at ss, where the model's clock run loses the clock | `signoff sim ... lane` at each corner on 5b9bc5f | open |
-| eye_width | at least 0.55 UI | 0.863 UI worst (fs) | the same | open (ss, extracted clock buffer) |
-| eye_height | at least 200 mV | 1332 mV worst (fs) | the same | open (ss, extracted clock buffer) |
-| energy | at most 25 pJ/bit | 6.49 pJ/bit at tt | `signoff sim ... lane` at tt on 5b9bc5f | met |
+| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at all five corners | `signoff sim ... lane` at each corner, see `doc/datasheet.rst` | met |
+| eye_width | at least 0.55 UI | 0.863 UI worst (fs) | the same | open (extracted clock buffer) |
+| eye_height | at least 200 mV | 1330 mV worst (fs) | the same | open (extracted clock buffer) |
+| energy | at most 25 pJ/bit | 10.38 pJ/bit at tt, 4.96 of it in the deskew line | `signoff sim ... lane` at tt | met |
 | tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | `signoff sim ... txdrv`, every corner | met |
 | slicer_offset | within 30 mV, 3 sigma of 12 samples | 16.7 mV worst (ff) | `signoff sim ... slicer`, every corner | met |
 | clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | `signoff sim ... rxclk_threshold` | met |
@@ -55,21 +55,22 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 | duty_after_trim_swapped_supplies (own) | at most 0.03 UI | 0.0040 UI worst (fs) | `signoff sim ... rxclk`, 8 points | met |
 | dcc_range | at least 75 ps | 110.7 ps (ff) | CI run on 7e2c324 | met |
 | dcc_step | at most 10 ps | 7.04 ps (ss) | CI run on 7e2c324 | met |
-| deskew_step | at most 12 ps | 9.28 ps worst over tt, ff, sf and fs (sf); no settled edge at ss above code 242 | deskew bench, CI run on 7e2c324 | open |
-| deskew_monotonic | smallest step at least 0 | -0.11 ps at ff, 2.86 ps or more at tt, sf and fs; ss as above | the same | open |
-| deskew_range | at least 500 ps | 779 ps at ff, 1197 to 1545 ps at tt, sf and fs; ss as above | the same | open |
+| deskew_step | at most 12 ps | 11.5, 8.4 and 11.2 ps at ss, ff and fs; 13.3 ps at tt and 23.2 ps at sf, where single steps scatter | `signoff sim ... deskew` at each corner | open |
+| deskew_monotonic | smallest step at least 0 | at least 0.58 ps at tt, ss, ff and fs; -6.85 ps at sf | the same | open |
+| deskew_range | at least 500 ps | 1636 ps at ff, 2014 to 2582 ps elsewhere | the same | met |
+| deskew rows of the project's own | narrowest phase at least 175 ps, own duty within 10 ps and moving at most 5 ps over one UI, no glitch, at least 1050 ps at ff, at most 450 ps at code 0 at tt | 478 ps; own duty -11.8 ps at sf; moves 4.9 to 22.6 ps; 4 glitches at ss; 1636 ps; 717 ps | the same | open, except phase and range |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | logic bench, CI run on 7e2c324, RTL on synthetic link tables | met |
-| margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.884 UI worst (fs) over tt, ff, sf and fs, a model estimate with 0.4 to 0.7 ps of random and 10 ps of assumed periodic jitter | `signoff sim ... model`, each corner | printed, gates nothing; ss stops at the deskew line |
-| model_eye_width, model_eye_height | within 20% of transistors | 7.44% and 8.57% worst (fs) over tt, ff, sf and fs | `signoff sim ... lane` at each corner on 5b9bc5f | open (ss) |
-| centre_drift | at most 0.05 UI | 0.0370 UI worst over tt, sf and fs (sf), from the logic's four drift sweeps on each corner's model; 0.5 UI at ff, where lanes lose their eyes on a deskew range under two UIs | `signoff sim ... model` on 2bad8ee, each corner; ss stops in the clock run | open |
-| drift_stream_failures (own) | 0 failed checks | 0 at tt, sf and fs, 5 at ff | the same | open |
+| margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.884 UI worst (fs), a model estimate with 0.38 to 0.92 ps of random and 10 ps of assumed periodic jitter | `signoff sim ... model`, each corner | printed, gates nothing |
+| model_eye_width, model_eye_height | within 20% of transistors | 7.39% and 8.50% worst (fs) | `signoff sim ... lane` at each corner | met |
+| centre_drift | at most 0.05 UI | 0.0345 UI worst (sf), from the logic's four drift sweeps on each corner's model | `signoff sim ... model` at each corner | met |
+| drift_stream_failures (own) | 0 failed checks | 0 at every corner | the same | met |
 | flow rows | | not built | | open |
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Verilator (the logic testbench, which the lane bench also trains in), Icarus Verilog (the reset test) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The CI run on 7e2c324 (`.ci/run` in a fresh clone, empty HOME, this 8-core machine) took 31.5 minutes of wall time and 199 CPU minutes, and ended in SIGNOFF OPEN with every failed item on the pending list. The whole lane cost 568 to 805 CPU seconds a corner there (304 bits simulated), the model bench 240 to 359, and the deskew bench is still the longest single run.
+The CI run on 7e2c324 (`.ci/run` in a fresh clone, empty HOME, this 8-core machine) took 31.5 minutes of wall time and 199 CPU minutes, and ended in SIGNOFF OPEN with every failed item on the pending list. That run had the first deskew line. The interpolating line costs the deskew bench 11 to 14 CPU minutes a corner and the lane bench 13 to 20 (see `doc/datasheet.rst`), so a whole run now takes longer; its time is given with the CI run that follows this change. The whole lane cost 568 to 805 CPU seconds a corner there (304 bits simulated), the model bench 240 to 359, and the deskew bench is still the longest single run.
 
 | Command | What it does |
 |---|---|
