@@ -13,7 +13,7 @@ SHORT_RECORD_NAME = "deskew_short_record.txt"
 UI_S = 500e-12
 COLUMNS = ["time", "ck_in", "ck_d", "vdd"] + [f"dsk{k}" for k in range(8)]
 CODES = 256
-ROW = 16
+INSERTION_EVERY = 16
 # the short bench steps through the first two segments, an even one and an odd one
 SHORT_CODES = tuple(range(16))
 
@@ -174,7 +174,7 @@ def figures(table):
     out["step_min_ps"] = min(float(np.min(step)) for step in steps.values()) * 1e12
     out["range_ps"] = min(float(table[name][-1] - table[name][0]) for name in ("rise", "fall")) * 1e12
     out["insertion_ps"] = float(table["rise"][0] + table["fall"][0]) / 2 * 1e12
-    for code in list(range(0, CODES, ROW)) + [CODES - 1]:
+    for code in list(range(0, CODES, INSERTION_EVERY)) + [CODES - 1]:
         out[f"ins_code{code}_ps"] = float(table["rise"][code]) * 1e12
     out["pulse_min_ps"] = float(np.min(table["pulse"])) * 1e12
     out["glitches"] = table["glitches_rise"] + table["glitches_fall"]
