@@ -114,6 +114,8 @@ Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quant
 
 Over 10 mismatch samples at tt the worst duty after trim is 0.0060 UI at +0.1 UI input and 0.0048 UI at -0.1 UI.
 
+With 0.12 UI of input duty error either way (own row ``duty_after_trim_0p12``, ``signoff sim signoff/haskew.toml rxclk --corner X --samples 0 --at dcd_in_ui=-0.12,0.12`` at each corner on the schematic of commit 4f55365, whose rxclk bench and cells the commit that adds the row leaves as they were) the worst duty after trim is 0.0047 UI at tt, 0.0070 at ss, 0.0040 at ff, 0.0040 at sf and 0.0022 at fs, no walk reached the end of the corrector, and the codes found run from -17 (sf, +0.12 UI) to +20 (ff, -0.12 UI) of the corrector's 31 each way. The own row ``dcc_range_ff`` holds the corrector's range at ff to the plan's 110 ps; the CI run on fc8b063 read 110.7 ps.
+
 With the two dies' supplies exchanged at the skewed corners (own row ``duty_after_trim_swapped_supplies``, transmitter at 1.71 and 1.89 V at sf and fs, input -0.1 and +0.1 UI, ``signoff sim`` on the working tree) the worst duty after trim is 0.0040 UI, at fs with the transmitter at 1.89 V and -0.1 UI input.
 
 Deskew line

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A second reading of the plan added cases 10 to 15. Nothing in this table was found by simulation unless the last column names a run. Where the part that a case concerns is not built yet, the case stands in ``signoff/pending`` under the key given.
+The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A second reading of the plan added cases 10 to 15, and the review of the first transistor lane cases 16 to 22. Nothing in this table was found by simulation unless the last column names a run. Where the part that a case concerns is not built yet, the case stands in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - Training read each centre to half a code, so the duty loop stopped with 0.035 UI left and centring missed by 14 ps.
      - serious
      - The duty loop passes through the codes that read zero and settles in their middle; deskew step at most 8 ps at ss; drift windows every 0.25 ms.
-     - bench ``rxclk`` (trim by that rule with edges quantised to 12 ps), rows ``duty_after_trim``, logic bench case ``duty_loop_middle``; ``centre_drift`` still to come
+     - bench ``rxclk`` (trim by that rule with edges quantised to 12 ps), rows ``duty_after_trim``, logic bench case ``duty_loop_middle``, and ``centre_drift`` from the model bench at every corner
    * - 6
      - A search of 4 codes around the old edges after idle finds no edge when the supply moved from 1.71 to 1.89 V during idle.
      - serious
@@ -45,7 +45,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
    * - 7
      - Five benches each rebuilding the 256-code deskew table cost 180 to 340 CPU minutes.
      - serious
-     - Only the deskew bench sweeps all codes, in one transient. The lane bench probes nine codes.
+     - Only the deskew bench sweeps all codes, in one transient. The model bench measures the line at its 16 segment boundaries and around the trained edges, and the lane bench runs the transistor lane once at the trained codes.
      - CI run time, recorded in the README
    * - 8
      - The two dies' supplies can differ by 0.18 V, so the eye can sit 90 mV off the default reference tap.
@@ -81,9 +81,44 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - The clock receiver's threshold and the split supplies can put 240 mV between threshold and swing centre (sf silicon, receiver at 1.89 V, transmitter at 1.71 V), 48 ps of duty, 108 ps in all against 90 ps. The locked sf and fs corners split the supplies the other way.
      - serious
      - Corrector sized for at least 110 ps, and the rxclk bench run at sf and fs with the supplies exchanged.
-     - bench ``rxclk`` with exchanged supplies, see the datasheet
+     - bench ``rxclk``: own rows ``duty_after_trim_swapped_supplies`` (supplies exchanged at sf and fs), ``duty_after_trim_0p12`` (0.12 UI of input duty error either way, every corner) and ``dcc_range_ff`` (110 ps at ff)
    * - 15
      - Before trim the rising eye can overlap two falling runs, and a search upward from code 0 pairs the wrong one, reading -420 ps for +80 ps.
      - serious
      - Take the falling run whose centre is nearest the rising run's centre.
      - logic bench cases ``falling_nearest_plus_80ps`` and ``falling_nearest_minus_80ps``
+   * - 16
+     - The first deskew line lost the 1 GHz clock from code 192 up at ss, because its switched loads slowed the stage nodes, and it took 918 ps at code 0.
+     - serious
+     - A chain of 64 equal inverters tapped every two stages, switch trees and an eight-slice interpolator, so that no load on the clock depends on the code; budgets of at most 450 ps at code 0 at tt, at least 1050 ps of range at ff, at most 10 ps a step at ss, and high and low times at ck_d of at least 0.35 UI at every code.
+     - deskew bench at every corner: rows ``deskew_pulse``, ``deskew_range_two_ui``, ``deskew_step``, ``deskew_monotonic`` and ``deskew_insertion``; the step, monotonic and insertion rows stay on the pending list with their figures
+   * - 17
+     - The lane cost 8 CPU seconds a bit and the deskew bench 47.5 CPU minutes a corner, so a whole run did not fit the plan's CPU time.
+     - serious
+     - KLU in the transient decks, the code stepped every 4 ns in the deskew bench, no block run that the model does not use; targets of 2 CPU seconds a bit for the lane and 8 CPU minutes a corner for the deskew bench.
+     - each command bench prints ``cpu_s``, and the README gives each bench's CPU time and the CI's wall time with the run that made them; the new line misses both per-bench targets (README, CPU time)
+   * - 18
+     - An eye fixed at training drifts off the deskew range when the die was trained at one end of temperature or supply and moves to the other.
+     - serious
+     - Train on the eye nearest the middle of the range, and hop one UI toward the middle when an eye edge comes within 8 codes of an end.
+     - logic bench cases ``drift_temperature_from_low``, ``drift_temperature_from_high``, ``drift_supply_from_low`` and ``drift_supply_from_high``, and the model bench's drift sweeps at every corner (row ``centre_drift`` and the own row ``drift_stream_failures``)
+   * - 19
+     - A hop of the training's ``ui_codes`` lands 67 ps off centre once drift has changed the size of a code.
+     - serious
+     - The hop is ``ui_codes`` scaled by the rising run's width now over its width at training, and the edge searches after a hop reach 12 codes.
+     - the same drift cases, in which every lane must hop
+   * - 20
+     - A hop and the edge measurements take about 1070 words, more than a 750-word window.
+     - serious
+     - A hop is decided in one window and made first in the next, and a window is 1000 words by default.
+     - the same drift cases, with the user stream compared word by word
+   * - 21
+     - With the latest lanes at a whole-word delay of 0, a hop that wraps a lane's bit offset from 15 to 0 needs a delay of -1, and a 4-word FIFO can't hold a delay of 3.
+     - serious
+     - The latest lane is aligned at delay 1, the delay runs from 0 to 4, and the lane FIFO holds 8 words.
+     - logic bench case ``hop_wraps_both_ways``
+   * - 22
+     - The duty code is kept across a hop while the line's own duty changes with the code: 30 ps over one UI of codes leaves 0.06 UI after a hop. The first lane's sampling clock at duty code 0 was off by +0.179 UI at sf and -0.129 UI at fs, which the rxclk bench, trimming through a duty-neutral stand-in for the line, never saw.
+     - serious
+     - The line's own duty error stays within 10 ps at every code and changes by at most 5 ps over one UI of codes.
+     - deskew bench rows of the project's own ``deskew_own_duty`` and ``deskew_own_duty_change`` at every corner, both on the pending list with their figures
