@@ -60,8 +60,9 @@ set wr_singlescale
 set wr_vecnames
 save ck_in ck_d vdd vline vline#branch dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7
 
-* At most 20 ps a step, because 40 ps raised the first line's code-to-code noise from 0.3 to 1.5 ps.
-tran 20p 1026n
+* At most 10 ps a step. With 20 ps the edges through 60 stages came out up to 15 ps apart from one
+* clock cycle to the next at a fixed code, and the finer step converges in fewer iterations.
+tran 10p 1026n
 
 * code 129 holds from 518 to 522 ns, two bits a clock cycle
 let line_power = -v(vline) * i(vline)

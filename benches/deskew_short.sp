@@ -59,7 +59,7 @@ set wr_vecnames
 save ck_in ck_d vdd dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7
 
 * At most 20 ps a step, because 40 ps raised the first line's code-to-code noise from 0.3 to 1.5 ps.
-tran 20p 66n
+tran 10p 66n
 
 wrdata deskew_short_record.txt ck_in ck_d vdd dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7
 

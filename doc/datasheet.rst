@@ -123,7 +123,7 @@ Deskew line
 
 The line is a chain of 64 inverters with a tap every two stages, a 16:1 switch tree for the even taps and one for the odd taps, and an eight-slice interpolator between the two tree outputs. dsk[7:3] picks the segment between two neighbouring taps and dsk[2:0] the eighth within it.
 
-Bench ``deskew``: all 256 codes in one transient, the code stepping once a word (4 ns) under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer. An edge counts for a code when it leaves ck_d at least 2.2 ns after the code changed. Figures from ``signoff sim`` at each corner on the schematic of the product's line. The ff run of the product's line did not finish within its 20-minute limit on a machine running 17 simulations, so the ff column comes from the run before the output stage's pfet went from 3.2 to 4.2 um; that change moved the own duty over codes 0 to 15 by +8 to +11 ps at the other corners (bench ``deskew_short``).
+Bench ``deskew``: all 256 codes in one transient, the code stepping once a word (4 ns) under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer, with at most 10 ps a time step. An edge counts for a code when it leaves ck_d at least 2.2 ns after the code changed. Figures from ``signoff sim signoff/haskew.toml deskew --corner X`` at each corner on the schematic, on commit f174f72 with the bench's time step at 10 ps, all five corners run side by side on the 2 GHz, 8-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -131,51 +131,51 @@ Bench ``deskew``: all 256 codes in one transient, the code stepping once a word 
    * - Corner
      - tt
      - ss
-     - ff (3.2 um)
+     - ff
      - sf
      - fs
    * - Largest step (ps), row at most 12
-     - 13.31
-     - 11.53
-     - 8.42
-     - 23.16
-     - 11.15
+     - 8.78
+     - 10.94
+     - 7.09
+     - 10.74
+     - 8.86
    * - Smallest step (ps), row at least 0
-     - 0.58
-     - 1.98
-     - 2.42
-     - -6.85
-     - 3.41
+     - 3.60
+     - 2.51
+     - 3.48
+     - 3.10
+     - 3.40
    * - Range (ps), row at least 500, own row at least 1050 at ff
-     - 2052
-     - 2582
-     - 1636
-     - 2251
-     - 2014
+     - 2029
+     - 2556
+     - 1626
+     - 2223
+     - 1990
    * - Insertion at code 0 (ps), own row at most 450 at tt
-     - 717
-     - 963
+     - 716
+     - 962
      - 549
-     - 792
-     - 697
+     - 790
+     - 696
    * - Narrowest high or low time at ck_d (ps), own row at least 175
+     - 493
+     - 495
      - 492
-     - 492
-     - 483
-     - 480
+     - 484
      - 488
    * - Own duty error, worst code (ps), own row within 10
-     - +3.5
-     - -6.0
-     - -10.8
-     - -11.8
-     - -3.2
+     - +3.3
+     - -5.3
+     - +4.5
+     - +7.6
+     - -3.5
    * - Largest change of own duty over one UI of codes (ps), own row at most 5
-     - 5.6
-     - 7.1
-     - 7.7
-     - 22.6
-     - 4.9
+     - 4.6
+     - 6.1
+     - 6.5
+     - 10.7
+     - 4.2
    * - Code changes that added or lost an edge, own row 0
      - 0
      - 4
@@ -183,21 +183,21 @@ Bench ``deskew``: all 256 codes in one transient, the code stepping once a word 
      - 0
      - 0
    * - Energy at mid code (pJ/bit)
-     - 4.94
-     - 4.61
-     - 5.35
-     - 4.27
-     - 5.80
-   * - CPU seconds (17 simulations on 8 cores)
-     - 785
-     - 645
-     - 842
-     - 783
-     - 811
+     - 4.93
+     - 4.60
+     - 5.32
+     - 4.26
+     - 5.77
+   * - CPU seconds
+     - 2369
+     - 2223
+     - 2578
+     - 2420
+     - 2258
 
-The line passes the clock at every code and corner, and holds two UIs at ff with room to spare. At ss and fs every step lies between 2.0 and 11.6 ps. At tt and sf the steps scatter by 1.3 to 3.6 ps (one sigma) about their mean and at sf a few codes step back, while at ss and fs, the hot corners, the scatter is 0.3 to 0.5 ps; the cause is not found. At ss ck_d lost an edge at the code changes from 127 to 128 and from 223 to 224, where tree A changes trees while carrying all the weight (Design failures, Edges lost at a segment's end). The insertion is over the plan's 450 ps at tt, because the code-0 path holds the head, a tap buffer, two tree levels, the interpolator's driver, the interpolator, the mirror and the output stage. The chain runs in full at 1 GHz whatever the code, so the line costs 4 to 6 pJ/bit against the plan's 1.1, and the bench costs 11 to 14 CPU minutes a corner against the plan's 8.
+The line passes the clock at every code and corner, holds two UIs at ff with room to spare, and steps forward by 2.5 to 10.9 ps at every code and corner. The steps scatter about their mean by 0.55 to 1.0 ps (one sigma). Before the time step went from 20 to 10 ps the same line read steps of up to 23.2 ps and down to -6.9 ps at sf, all of it simulator error (Design failures, Steps scattered by the time step). The own duty error moves by 3 to 5 ps where tree A changes branch, so its change over one UI of codes misses the 5 ps row at ss, ff and sf (Design failures, Own duty by tree branch). At ss ck_d lost an edge at the code changes from 127 to 128 and from 223 to 224, where tree A changes trees while carrying all the weight (Design failures, Edges lost at a segment's end). The insertion is over the plan's 450 ps at tt, because the code-0 path holds the head, a tap buffer, two tree levels, the interpolator's driver, the interpolator, the mirror and the output stage. The chain runs in full at 1 GHz whatever the code, so the line costs 4.3 to 5.8 pJ/bit against the plan's 1.1. The bench costs 37 to 43 CPU minutes a corner on this machine, against the plan's 8; the same bench at 20 ps took 11 to 18 CPU minutes on the faster machine of the CI run on e4bcd46 and 36 at tt here.
 
-Bench ``deskew_short``: codes 0 to 15 (an even and an odd segment) in the same way, for the planted fault ``deskew_slice_select``. With the product's output stage its smallest and largest steps are 6.54 and 9.07 ps at tt, 8.42 and 10.90 at ss, 5.42 and 7.16 at ff, 6.70 and 11.08 at sf and 6.15 and 8.95 at fs, with no glitch, at 55 to 87 CPU seconds. Under the fault, in a run on an earlier state of the line with the same slices, the smallest step at tt was -8.76 ps.
+Bench ``deskew_short``: codes 0 to 15 (an even and an odd segment) in the same way, for the planted fault ``deskew_slice_select``. With the product's output stage its smallest and largest steps are 6.54 and 9.07 ps at tt, 8.42 and 10.90 at ss, 5.42 and 7.16 at ff, 6.70 and 11.08 at sf and 6.15 and 8.95 at fs, with no glitch, at 55 to 87 CPU seconds (at 20 ps a time step, on the faster machine). Under the fault, in a run on an earlier state of the line with the same slices, the smallest step at tt was -8.76 ps.
 
 Slicers and reference
 ---------------------

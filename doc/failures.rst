@@ -52,7 +52,7 @@ Unequal binary groups
    With each group's switch between the row node and its capacitors, and every group driven from a minimum OAI21, the wide switches' gates coupled to the row node far more than the narrow ones, and the step from code 7 to 8 read +11.6 ps on the rising edge and -1.2 ps on the falling edge. Each switch now sits between its capacitor plates and VSS, and each group's gate is scaled with its switch.
 
 A longer time step
-   Raising the deskew bench's maximum step from 20 to 40 ps saved no CPU time and raised the code-to-code noise from about 0.3 to 1.5 ps, so it stays at 20 ps.
+   Raising the first line's bench step from 20 to 40 ps saved no CPU time and raised the code-to-code noise from about 0.3 to 1.5 ps. The tapped line needed a shorter step still (Steps scattered by the time step).
 
 Clock lost at high codes at ss
    In the lane bench's clock-path probe at ss (1.71 V, 105 C), ck_s still toggles at deskew code 160 but stops at codes 192 and above, and the line's own bench loses the pulse from code 243. The high time at ck_d grows with the code (509 ps at code 0, 556 ps at 200, 759 ps at 240). The cause is the load, not the drive alone. Each unit hangs on an nMOS switch, which passes a capacitor's charge only below about VDD - Vt, so a loaded node slows its rising edges far more than its falling ones. Summed over 16 stages, each of unequal slew against the next stage's threshold, the narrow phase shrinks stage by stage until a full row's slow edge no longer settles in half a period. The attempts below were each simulated on the schematic and none was adopted. The line was then redrawn without switched loads (Tapped chain and interpolator).
@@ -85,10 +85,13 @@ A carry named like a chain node
    In the adder of that variant the carry out of bit 3 was named c4, the name of chain node 4, and its inverter held the chain node at 0.8 V while the chain drove it. It was renamed before the variant was dropped.
 
 Idle leaves left floating
-   The idle switch that evens out the load of a tap buffer had its far side left open, a node held only by leakage. The far sides are now tied to VSS. That did not change the scatter of the steps at tt and sf (Steps scattered at tt and sf).
+   The idle switch that evens out the load of a tap buffer had its far side left open, a node held only by leakage. The far sides are now tied to VSS. That did not change the scatter of the steps at tt and sf (Steps scattered by the time step).
 
-Steps scattered at tt and sf (open)
-   Over all 256 codes the steps scatter about their mean by 1.3 ps at tt and 2.7 to 3.6 ps at sf (one sigma), against 0.3 to 0.5 ps at ss and fs, and single codes sit 4 to 8 ps off the line of their neighbours. That gives the largest steps of 13.3 ps at tt and 23.2 ps at sf, and steps back of up to -6.9 ps at sf. The scatter moves with the state of the line and not with the bench's settling: reading each code from 2.6 ns after its change instead of 2.2 ns moved no scattered code. Over codes 0 to 41 of a variant with one A tree it was 0.3 ps at tt and 0.7 to 1.4 ps at sf. A run without device bypass was started and stopped unfinished, so the simulator's bypass is not ruled out. The cause is not found.
+Steps scattered by the time step
+   Over all 256 codes the steps scattered about their mean by 1.3 ps at tt and 2.7 to 3.6 ps at sf (one sigma), single codes sat 4 to 8 ps off the line of their neighbours, and the bench read a largest step of 13.3 ps at tt and 23.2 ps at sf and steps back of up to -6.9 ps at sf. Reading each code later, tying the idle leaves and turning device bypass off (codes 0 to 15 at tt moved by at most 0.1 ps) changed none of it. The scatter sat at the high codes, and at a fixed code at sf successive rising edges at ck_d left up to 15 ps apart from one clock cycle to the next, which no circuit with a constant clock does. The cause was the simulator's time step. At 20 ps the step stayed at its maximum through every edge, about three points on each 55 ps edge, and the error of each of some 60 stages added up along the chain. Codes 208 to 223 at sf in a short copy of the bench stepped by -3.0 to 24.4 ps on the rising edge at 20 ps, by 6.8 to 9.3 ps at 10 ps and by 6.8 to 9.2 ps at 2 ps, and at 10 ps every delay sat within 10 ps of the 2 ps run. The 10 ps run also took less CPU time than the 20 ps one (136 against 148 CPU s), because each step needs fewer Newton iterations. Both deskew benches now run with at most 10 ps a step. The lane bench and the model's clock deck still run at 20 ps, so their clock path delays carry the same error of up to about 15 ps at the highest codes.
+
+Own duty by tree branch (open)
+   With the 10 ps time step the line's own duty error stays within 7.6 ps at every code and corner, but it moves in steps where dsk6 hands tree A from one branch of its top level to the next: at ss codes 64 to 127 sit about 4 ps below their neighbours, at ff codes 192 to 255 about 4 ps above, and at sf codes 64 to 127 and 192 to 255 about 5 ps below. At sf the two A trees also differ by about 3 ps, so the own duty alternates from one segment to the next. Over one UI of codes that moves the own duty by 6.1 ps at ss, 6.5 at ff and 10.7 at sf, against 5 ps, while tt and fs hold 4.6 and 4.2 ps (``signoff sim`` at each corner). The branches are drawn alike, so the difference must come from what hangs on each branch node (the tied idle leaves at the ends of the tree, the decoder's select levels), and it was not traced in this round.
 
 Edges lost at a segment's end (open)
    At the start of an even segment tree A goes back from the upper to the lower tree while both trees change taps and A carries all the weight, and at ss ck_d lost an edge at codes 127 to 128 and 223 to 224. An index that holds A's tap across that end, such as the sum dsk[7:4] + dsk3 in a single tree with its own path for tap 32, stays constant while up to five code bits change, which is a function hazard, so no combinational decoder holds it steady. That variant lost edges at 14 code changes at ss (the select of level 0 fell for 570 ps at the change from code 15 to 16), and with select drivers slowed to about half a nanosecond at 16. Neither was adopted. A select latched while its tree carries no weight, and retimed to that tree's own tap clock, is the fix; it is not built, and the row deskew_glitches stays open.

@@ -53,12 +53,14 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 | duty_after_trim | at most 0.03 UI, input within 0.1 UI | 0.0053 UI worst (ss) | CI run on 7e2c324, 25 points | met |
 | duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0060 UI worst | CI run on 7e2c324 | met |
 | duty_after_trim_swapped_supplies (own) | at most 0.03 UI | 0.0040 UI worst (fs) | `signoff sim ... rxclk`, 8 points | met |
+| duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0070 UI worst (ss) | `signoff sim ... rxclk --samples 0 --at dcd_in_ui=-0.12,0.12` at each corner | met |
+| dcc_range_ff (own) | at least 110 ps at ff | 110.7 ps | CI run on fc8b063 | met |
 | dcc_range | at least 75 ps | 110.7 ps (ff) | CI run on 7e2c324 | met |
 | dcc_step | at most 10 ps | 7.04 ps (ss) | CI run on 7e2c324 | met |
-| deskew_step | at most 12 ps | 11.5, 8.4 and 11.2 ps at ss, ff and fs; 13.3 ps at tt and 23.2 ps at sf, where single steps scatter | `signoff sim ... deskew` at each corner | open |
-| deskew_monotonic | smallest step at least 0 | at least 0.58 ps at tt, ss, ff and fs; -6.85 ps at sf | the same | open |
-| deskew_range | at least 500 ps | 1636 ps at ff, 2014 to 2582 ps elsewhere | the same | met |
-| deskew rows of the project's own | narrowest phase at least 175 ps, own duty within 10 ps and moving at most 5 ps over one UI, no glitch, at least 1050 ps at ff, at most 450 ps at code 0 at tt | 478 ps; own duty -11.8 ps at sf; moves 4.9 to 22.6 ps; 4 glitches at ss; 1636 ps; 717 ps | the same | open, except phase and range |
+| deskew_step | at most 12 ps | 10.94 ps worst (ss), 7.09 to 10.74 elsewhere | `signoff sim ... deskew` at each corner, 10 ps time step | met |
+| deskew_monotonic | smallest step at least 0 | 2.51 ps smallest (ss) | the same | met |
+| deskew_range | at least 500 ps | 1626 ps at ff, 1990 to 2556 ps elsewhere | the same | met |
+| deskew rows of the project's own | narrowest phase at least 175 ps, own duty within 10 ps and moving at most 5 ps over one UI, no glitch, at least 1050 ps at ff, at most 450 ps at code 0 at tt | 484 ps; own duty +7.6 ps worst (sf); moves 4.2 to 10.7 ps (misses at ss, ff and sf); 4 glitches at ss; 1626 ps; 716 ps | the same | open for the duty change, glitches and insertion |
 | logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | logic bench, CI run on 7e2c324, RTL on synthetic link tables | met |
 | margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.884 UI worst (fs), a model estimate with 0.38 to 0.92 ps of random and 10 ps of assumed periodic jitter | `signoff sim ... model`, each corner | printed, gates nothing |
 | model_eye_width, model_eye_height | within 20% of transistors | 7.39% and 8.50% worst (fs) | `signoff sim ... lane` at each corner | met |
