@@ -6,10 +6,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIG := signoff/haskew.toml
+DRAWN := signoff/rx_clkbuf.toml
 
-.PHONY: all deps netlists lane test unit signoff plots clean crossed crossed-runs
+.PHONY: all deps netlists layout lane test unit signoff plots clean crossed crossed-runs
 
-all: netlists
+all: netlists layout
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -23,14 +24,21 @@ build/cells/%.spice: cells/%.sch
 	  -o build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
-lane: deps netlists
+# the drawn clock buffer, written by Magic from its script
+layout: build/layout/rx_clkbuf.mag
+
+build/layout/%.mag: layout/%.py
+	$(PYTHON) $< build/layout
+
+lane: deps netlists layout
 	signoff sim $(CONFIG) lane --corner tt
 
 unit: deps netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlists
+signoff: deps netlists layout
 	signoff run $(CONFIG)
+	signoff run $(DRAWN)
 
 test: unit signoff
 
@@ -41,7 +49,7 @@ CROSSED_CORNERS := ss_cold ff_hot_1v71 ff_passives_high ss_passives_low
 CROSSED_BENCHES := txdrv tx_mux tx_seq tx_energy channel_pad rxclk_threshold rx_ladder slicer rx_deser_order rxclk
 CROSSED_LOGS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench)@$(corner).log))
 
-crossed: netlists
+crossed: netlists layout
 	rm -rf build/crossed
 	$(MAKE) crossed-runs
 
