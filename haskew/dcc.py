@@ -20,7 +20,7 @@ class TableError(ValueError):
     pass
 
 
-def read_table(path):
+def read_table(path, prefix="rxclk_code"):
     """Signed code to duty error in seconds, each code at most once, every code or only some."""
     path = Path(path)
     if not path.is_file():
@@ -30,7 +30,7 @@ def read_table(path):
         if not line.strip():
             continue
         fields = line.split()
-        if len(fields) != 3 or fields[0] != "rxclk_code":
+        if len(fields) != 3 or fields[0] != prefix:
             raise TableError(f"{path}:{number}: unreadable line {line!r}")
         try:
             code, duty = int(fields[1]), float(fields[2])
