@@ -8,7 +8,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIG := signoff/haskew.toml
 DRAWN := signoff/rx_clkbuf.toml
 
-.PHONY: all deps netlists layout lane test unit signoff plots clean crossed crossed-runs
+.PHONY: all deps netlists layout picture lane test unit signoff plots clean crossed crossed-runs
 
 all: netlists layout
 
@@ -29,6 +29,10 @@ layout: build/layout/rx_clkbuf.mag
 
 build/layout/%.mag: layout/%.py
 	$(PYTHON) $< build/layout
+
+# the committed picture of the drawn buffer in doc/
+picture: layout
+	$(PYTHON) layout/clkbuf_png.py build/layout/rx_clkbuf.gds doc/clkbuf_layout.png
 
 lane: deps netlists layout
 	signoff sim $(CONFIG) lane --corner tt
