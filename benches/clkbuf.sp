@@ -50,12 +50,13 @@ cwb ckb_s 0 12f
 set num_threads=1
 
 * both ends of the code and the middle; the post script takes the smaller direction
+* The first edges after start-up are 25 ps off at ss, so the reading starts at 4 ns.
 foreach value -31 0 31
   alterparam code = $value
   reset
-  tran 5p 4.9n
+  tran 5p 5.9n
   let vh = v(half)[0]
-  meas tran rise_s when v(ck_s)=$&vh td=3n rise=1
+  meas tran rise_s when v(ck_s)=$&vh td=4n rise=1
   meas tran rise_b when v(ckb_s)=$&vh td=$&rise_s rise=1
   let duty = rise_b - rise_s - 500p
   echo "clkbuf_code $value $&duty" >> clkbuf_duty.txt

@@ -111,11 +111,13 @@ let count = 0
 while count < 63
   alterparam code = $&code
   reset
-  tran 5p 4.9n
+  * With the extracted buffer at ss the first ck_s edge after 3 ns was still 25 ps off its
+  * settled duty, so the reading starts at 4 ns.
+  tran 5p 5.9n
   let vh = v(half)[0]
   let rise_s = -1
   let rise_b = -1
-  meas tran rise_s when v(ck_s)=$&vh td=3n rise=1
+  meas tran rise_s when v(ck_s)=$&vh td=4n rise=1
   meas tran rise_b when v(ckb_s)=$&vh td=$&rise_s rise=1
   let duty = rise_b - rise_s - 500p
   echo "rxclk_code $&code $&duty" >> rxclk_duty.txt
