@@ -9,7 +9,6 @@ from pathlib import Path
 
 CELL = "rx_clkbuf"
 PORTS = ["ck_d", "dcc0", "dcc1", "dcc2", "dcc3", "dcc4", "dcc5", "ck_s", "ckb_s", "VDD", "VSS"]
-SUPPLIES = ("VDD", "VSS")
 
 # Magic's internal grid is 5 nm
 GRID = 200
@@ -27,8 +26,9 @@ NWELL_BOTTOM = 0.1
 RESISTOR_Y = -1.5
 CAP_BAR_Y = -1.6
 
-# The starved stages' outputs carry the corrector's loads, so they run on one met1 bar in the gap
-# above the gate contacts instead of through a channel. Each fF of wire there costs range.
+# The starved stages' outputs carry the corrector's loads, so they run on one met1 bar in the gap,
+# below the gate contacts and off the n-well, instead of through a channel. Wire there decides
+# whether the clock survives the top codes at ss.
 BUS_NETS = ("n2", "n5")
 BUS_Y = -0.45
 
@@ -111,14 +111,11 @@ def devices():
 class Drawing:
     def __init__(self):
         self.commands = []
-        self.extent = [None, None, None, None]
 
     def paint(self, layer, x0, y0, x1, y1):
         box = [to_grid(v) for v in (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))]
         self.commands.append(f"box values {box[0]} {box[1]} {box[2]} {box[3]}")
         self.commands.append(f"paint {layer}")
-        if layer != "nwell":
-            self.grow(x0, y0, x1, y1)
 
     def square(self, layer, x, y, half_x, half_y=None):
         half_y = half_x if half_y is None else half_y
@@ -128,13 +125,6 @@ class Drawing:
         point = f"{to_grid(x)} {to_grid(y)}"
         self.commands += [f"box values {point} {point}", f"label {net} c {layer}", f"port make {index}"]
 
-    def grow(self, x0, y0, x1, y1):
-        low = [min(v for v in (self.extent[0], x0, x1) if v is not None),
-               min(v for v in (self.extent[1], y0, y1) if v is not None)]
-        high = [max(v for v in (self.extent[2], x0, x1) if v is not None),
-                max(v for v in (self.extent[3], y0, y1) if v is not None)]
-        self.extent = low + high
-
 
 def to_grid(value):
     units = round(value * GRID)
@@ -143,10 +133,9 @@ def to_grid(value):
     return units
 
 
-def via_stack(drawing, x, y, with_mcon=True):
+def via_stack(drawing, x, y):
     """li to met2 at one point."""
-    if with_mcon:
-        drawing.square("mcon", x, y, 0.085)
+    drawing.square("mcon", x, y, 0.085)
     drawing.square("m1", x, y, 0.13, 0.18)
     drawing.square("via1", x, y, 0.13)
     drawing.square("m2", x, y, 0.13, 0.18)
