@@ -118,6 +118,35 @@ With 0.12 UI of input duty error either way (own row ``duty_after_trim_0p12``, `
 
 With the two dies' supplies exchanged at the skewed corners (own row ``duty_after_trim_swapped_supplies``, transmitter at 1.71 and 1.89 V at sf and fs, input -0.1 and +0.1 UI, ``signoff sim`` on the working tree) the worst duty after trim is 0.0040 UI, at fs with the transmitter at 1.89 V and -0.1 UI input.
 
+Drawn clock buffer
+------------------
+
+rx_clkbuf is drawn in Magic by one script, ``layout/rx_clkbuf.py`` (``make layout``), device by device with the schematic's sizes. Its transistors stand in one row, pfets above nfets on shared gates, between an n-well tap row under VDD and a substrate tap row under VSS, with a p+ guard ring tied to VSS around the block. Most nets run on met1 tracks in a channel above and one below the row, reached by met2 stubs. The starved nodes n2 and n5, which carry the corrector's loads, run on a met1 bar through the row with a contact on every cap finger, so that as little wire as possible lands on the nodes that set the range. Every port is labelled on met1 in the top cell.
+
+.. image:: clkbuf_layout.png
+
+The block alone is signed off by ``signoff run signoff/rx_clkbuf.toml`` (kind analog): the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, and extraction with capacitance only, and its row ``clkbuf_dcc_range`` (at least 75 ps in the smaller direction) on the block's own bench ``clkbuf``. That bench drives ck_d from a 50-ohm source through four inverter stages, loads ck_s and ckb_s with two slicers and 12 fF of wire each, and reads the duty at codes -31, 0 and +31 from 4 ns on. The planted fault ``clkbuf_contact`` leaves one contact out of a copy of the script and must fail LVS. Figures from ``signoff run signoff/rx_clkbuf.toml`` on commit 182a955, extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Drawn buffer
+   * - Outline, including the guard ring (um)
+     - 166.6 x 20.2
+   * - Area, sign-off figure ``rx_clkbuf.area_um2`` (um2)
+     - 3412
+   * - Wiring capacitance, sign-off figure ``rx_clkbuf.wiring_fF`` (fF)
+     - 414.9
+   * - Wire on n2 and n5, the starved nodes (fF)
+     - 9.5 and 10.1
+   * - DRC, KLayout deck and Magic's full rules
+     - no violation
+   * - LVS
+     - 117 devices (parallel fingers merged) and 11 ports match
+
+On the extracted buffer the ``clkbuf`` bench reads a range of 119.9 ps at tt, 108.8 ps at ff and 123.1 ps at fs (layout of commit a5ec247). At ss and sf the buffer loses the clock at code +31, so the row has no value there and stays open, and at sf its duty at code 0 is already +72 ps while code -31 brings it only to -6.5 ps (Design failures, Clock lost at the top codes at ss and sf). For that reason ``signoff/haskew.toml`` does not give rx_clkbuf its layout yet, and every lane, rxclk and model figure in this datasheet is on the schematic buffer.
+
 Deskew line
 -----------
 

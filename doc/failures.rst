@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix. All were seen on the schematic in ngspice.
+Each entry is a failure met while designing, with its cause and the fix. All were seen on the schematic in ngspice, except those of the drawn clock buffer, which were seen on its layout and extraction.
 
 Channel and pads
 ----------------
@@ -125,6 +125,26 @@ Receiver duty at the skewed corners (open)
 
 Corrector out of range under mismatch at ss (open)
    The rxclk bench with its 10 mismatch samples was run at the four crossings of ``signoff/crossed.toml`` and, for comparison, at the locked ss and sf corners (``signoff sim`` at each, sign-off holding the mismatch row at tt alone). Sample 8 with +0.1 UI at the input starts at +0.209 UI at ss with 1.71 V and -20 C, +0.220 UI at ss with passives low, +0.223 UI at ss and +0.199 UI at sf. The walk stops at code -31 and leaves 0.0425, 0.0490, 0.0306 and 0.0197 UI, so the first three miss the 0.03 UI row. Every other trim leaves at most 0.0094 UI, and both ff crossings meet the row. We reran that sample's deck at -20 C in a scratch copy with the same seed and read the high time at each stage at code 0. Against the run without mismatch, the shared receiver moved it by -1 ps, the bench's 16-inverter stand-in for the deskew line (0.84/1.68 um stages, smaller than the line's own) by +41 ps and rx_clkbuf by +21 ps. The same sample's corrector moved ck_s by only 83 ps from code 0 to -31, against 116 ps without mismatch, with its steps shrinking from 4 ps at code -1 to 1 ps at code -31. Why that sample's steps shrink was not found. With the stand-in's stages widened to the line's 1.6/4.0 um in another scratch copy, the same sample started at +93.8 ps and its walk ended at code -31 with 3.9 ps (0.0078 UI) left, so the row then holds only at the end of the corrector's range. The clock path is not changed here. The row stays on the pending list for the two ss crossings, and at the locked ss corner no item fails, because sign-off runs the samples at tt alone.
+
+Drawn clock buffer
+------------------
+
+These were met on the layout of rx_clkbuf (``layout/rx_clkbuf.py``) and on its extraction, capacitance only.
+
+Vias drawn at the cut size
+   The first layout painted Magic's via1 as 0.15 um squares. Magic draws a via with its 0.055 um border included, so no cut reached the GDS, every met2 stub was open, and LVS found 152 nets in the layout against 63 in the schematic while DRC passed. Via1 is now painted 0.26 um square.
+
+Starved nodes routed through the channels
+   The first placement routed every net through the channels above and below the row, which gave n2 23 fF and n5 25 fF of wire. In the clkbuf bench at tt the clock was lost at code +31, and with the wire on n2 and n5 deleted from the extracted netlist the same deck read 127 ps of range. The starved nodes now run on a met1 bar in the gap with a contact on every cap finger, the cap fingers sit at 0.8 um instead of 1 um, the stages that follow each other are joined by short met1 straps in the gap, and each poly resistor meets its starved nfet's source on li. That left 9.5 fF on n2 and 10.2 fF on n5, about half of it the fringe of the 31 cap fingers' poly outside the diffusion.
+
+Poly contacts too close to the pfet diffusion
+   With the starved nodes' bar above the gate contacts, the cap fingers' poly contacts came 0.215 um from the pfet diffusion, against 0.235 um in Magic's rules (licon.9 with psdm.5a). The bar moved to 0.45 um below the gate contacts, which also takes it off the n-well and cut n2's coupling to VDD from 5.8 to 2.3 fF.
+
+First edges not settled at ss
+   The rxclk bench read the first ck_s edge after 3 ns. With the extracted buffer at ss that edge moved to the next cycle between codes -13 and -12, and the reading jumped by 28.8 ps, because the first cycle still sat 25 ps off its settled duty (-71.1 against -46.0 ps at code -13 in a scratch run to 10 ns). A walk at +0.1 UI input stopped among the unsettled readings and left 0.0308 UI. The rxclk and clkbuf benches now read from 4 ns, where the cycles agree within 0.5 ps.
+
+Clock lost at the top codes at ss and sf (open)
+   In the clkbuf bench the extracted buffer loses the clock at code +31 at ss and sf, and in the rxclk bench at ss it loses it from code +28 up (+339 ps at code +27). At code +31 the whole first bank loads n2, whose falling edge through the degenerated nfet no longer completes: n2 swings only between 0.32 and 1.74 V, and the stages after it lose the edge. The schematic at ss already reads +204 ps at code +31 in the clkbuf bench. In scratch copies of the ss deck the clock still stopped with the wire on n2 and n5 halved and the rest kept, and with the wire on n2 and n5 kept alone. Without any wire on n2 and n5 it ran, at +291 ps. Half of that wire is the fringe of the cap fingers themselves, so no placement of these devices brings the clock back. At sf the buffer also starts at +72 ps at code 0 and reaches only -6.5 ps at code -31. A fix needs a change of the corrector's design, such as a smaller top bit with the range at ff held some other way, and is not made here.
 
 Slicers, reference ladder and deserialiser
 ------------------------------------------

@@ -2,7 +2,7 @@
 
 Haskew is one direction of a die-to-die data slice in the style of UCIe, on SKY130 at 1.8 V. A host die sends 16-bit words at 125 MHz on each of 16 single-ended lanes at 2 Gb/s, and a chiplet on the same organic package receives them. A seventeenth lane forwards a 1 GHz half-rate clock. The receiver trains each lane with PRBS7. Because 127 is odd, each repetition of the pattern starts on the other phase of the half-rate clock, so counting errors per slicer over two repetitions separates duty distortion of the clock from everything that depends on the data. Training uses that split to trim a duty corrector on the received clock.
 
-This repository holds the analog lane as transistor circuits, its benches, the measurement code, the link logic in SystemVerilog with its testbench, and the statistical model that joins the two. The lane runs on codes that the logic finds on the model. The deskew line passes the clock at every code and corner, but it still steps unevenly at tt and sf and can lose an edge when its code crosses some segment ends, and the drawn clock buffer and the logic's flow are still to come (see `signoff/pending`).
+This repository holds the analog lane as transistor circuits, its benches, the measurement code, the link logic in SystemVerilog with its testbench, and the statistical model that joins the two. The lane runs on codes that the logic finds on the model. The deskew line passes the clock at every code and corner and steps forward by at most 10.9 ps, but its own duty moves with the code at ss, ff and sf, and at ss it can lose an edge when its code crosses two segment ends. The clock buffer is drawn in Magic and passes DRC and LVS, but its extraction loses the clock at the corrector's top codes at ss and sf, so the lane is still judged on its schematic. The logic's flow is still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -30,14 +30,14 @@ Leaf cells are xschem schematics in `cells/`, netlisted by `make netlists` into 
 | channel3, channel1 | SPICE model | | 20 RLGC sections, 3.0 dB at 1 GHz, two neighbours |
 | rx_clkrx | leaf, shared | pad ck_out | two inverters, threshold within 150 mV of mid-rail |
 | rx_deskew | SPICE of rx_dsk cells | ck_in dsk[7:0] ck_d | 64-inverter chain tapped every two stages, 16:1 switch trees, 8-slice interpolator |
-| rx_clkbuf | leaf | ck_d dcc[5:0] ck_s ckb_s | duty corrector, sign (dcc5) and 5-bit size |
+| rx_clkbuf | leaf, drawn | ck_d dcc[5:0] ck_s ckb_s | duty corrector, sign (dcc5) and 5-bit size, drawn by `layout/rx_clkbuf.py` |
 | rx_ladder | leaf | tap[3:0] vref | res_high_po, 16 taps 40 mV apart, tap 8 at mid-rail |
 | rx_slicer | leaf, two a lane | inp vref ck q qb | StrongARM with an SR latch |
 | rx_deser | SPICE | r f ck_s rstb q[7:0] wck | earliest bit on q0, rising slicer on the even places |
 
 ## Results
 
-Every figure is from the schematic in ngspice (no layout is extracted yet). "Worst" is over the five locked corners unless the row says otherwise. `doc/datasheet.rst` has the figures by corner. It also gives every block bench at four crossings of process, supply, temperature and passives that the locked corners do not hold, where the duty corrector misses its mismatch row at ss with 1.71 V (see `signoff/pending`).
+Every figure is from the schematic in ngspice unless it says extracted. The clock buffer is the one drawn block, and `doc/datasheet.rst` (Drawn clock buffer) gives its extracted figures. "Worst" is over the five locked corners unless the row says otherwise. `doc/datasheet.rst` has the figures by corner. It also gives every block bench at four crossings of process, supply, temperature and passives that the locked corners do not hold, where the duty corrector misses its mismatch row at ss with 1.71 V (see `signoff/pending`).
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -57,6 +57,7 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 | dcc_range_ff (own) | at least 110 ps at ff | 110.7 ps | CI run on fc8b063 | met |
 | dcc_range | at least 75 ps | 110.7 ps (ff) | CI run on 7e2c324 | met |
 | dcc_step | at most 10 ps | 7.04 ps (ss) | CI run on 7e2c324 | met |
+| clkbuf_dcc_range (drawn buffer alone) | at least 75 ps | 108.8 ps (ff), extracted; no value at ss and sf, where the clock stops at code +31 | `signoff run signoff/rx_clkbuf.toml` | open at ss and sf |
 | deskew_step | at most 12 ps | 10.94 ps worst (ss), 7.09 to 10.74 elsewhere | `signoff sim ... deskew` at each corner, 10 ps time step | met |
 | deskew_monotonic | smallest step at least 0 | 2.51 ps smallest (ss) | the same | met |
 | deskew_range | at least 500 ps | 1626 ps at ff, 1990 to 2556 ps elsewhere | the same | met |
@@ -70,15 +71,16 @@ Every figure is from the schematic in ngspice (no layout is extracted yet). "Wor
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Verilator (the logic testbench, which the lane bench also trains in), Icarus Verilog (the reset test) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Magic (the clock buffer's layout), Verilator (the logic testbench, which the lane bench also trains in), Icarus Verilog (the reset test) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The CI run on 7e2c324 (`.ci/run` in a fresh clone, empty HOME, this 8-core machine) took 31.5 minutes of wall time and 199 CPU minutes, and ended in SIGNOFF OPEN with every failed item on the pending list. That run had the first deskew line. The interpolating line costs the deskew bench 11 to 14 CPU minutes a corner and the lane bench 13 to 20 (see `doc/datasheet.rst`), so a whole run now takes longer; its time is given with the CI run that follows this change. The whole lane cost 568 to 805 CPU seconds a corner there (304 bits simulated), the model bench 240 to 359, and the deskew bench is still the longest single run.
 
 | Command | What it does |
 |---|---|
 | `make lane` | installs the Python packages, netlists the cells and runs the typical lane, printing its bits, eye and energy |
-| `make test` | the unit tests, then `signoff run signoff/haskew.toml` over every corner |
+| `make test` | the unit tests, then `signoff run` on `signoff/haskew.toml` and `signoff/rx_clkbuf.toml` over every corner |
 | `make netlists` | xschem netlists of every leaf cell |
+| `make layout` | the clock buffer's layout in `build/layout`, written by Magic from `layout/rx_clkbuf.py`; `make picture` redraws `doc/clkbuf_layout.png` |
 | `signoff sim signoff/haskew.toml BENCH --corner tt` | one bench at one corner, while designing |
 | `make -k -j2 crossed` | every block bench at the four crossings of `signoff/crossed.toml`, about 72 CPU minutes, by hand and never in CI (`doc/datasheet.rst`, Crossed corners) |
 
