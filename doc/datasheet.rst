@@ -1,7 +1,7 @@
 Haskew datasheet
 ================
 
-All figures below are from the schematic in ngspice, with the sky130A models, junction areas on every device and estimated wire loads. Nothing is extracted yet, because the clock buffer is not drawn. Each table names the bench and the run that made it. Rows that the specification asks to hold after extraction are shown here on the schematic and stay open in ``signoff/pending``.
+All figures below are from the schematic in ngspice, with the sky130A models, junction areas on every device and estimated wire loads, except those of the drawn clock buffer, which are from its extracted netlist where they say so. Each table names the bench and the run that made it. Rows that the specification asks to hold after extraction are shown here on the schematic and stay open in ``signoff/pending``.
 
 Corners
 -------
@@ -121,11 +121,11 @@ With the two dies' supplies exchanged at the skewed corners (own row ``duty_afte
 Drawn clock buffer
 ------------------
 
-rx_clkbuf is drawn in Magic by one script, ``layout/rx_clkbuf.py`` (``make layout``), device by device with the schematic's sizes. Its transistors stand in one row, pfets above nfets on shared gates, between an n-well tap row under VDD and a substrate tap row under VSS, with a p+ guard ring tied to VSS around the block. Most nets run on met1 tracks in a channel above and one below the row, reached by met2 stubs. The starved nodes n2 and n5, which carry the corrector's loads, run on a met1 bar through the row with a contact on every cap finger, so that as little wire as possible lands on the nodes that set the range. Every port is labelled on met1 in the top cell.
+rx_clkbuf is drawn in Magic by one script, ``layout/rx_clkbuf.py`` (``make layout``), device by device with the schematic's sizes. Its 168 transistors stand in one row, pfets above nfets on shared gates, between an n-well tap row under VDD and a substrate tap row under VSS, with a p+ guard ring tied to VSS around the whole block. Most nets run on met1 tracks in a channel above and one below the row, reached by met2 stubs. The starved nodes n2 and n5, which carry the corrector's loads, run instead on a met1 bar through the row with a contact on every cap finger, and stages that follow each other meet on short met1 straps, so that as little wire as possible lands on the nodes that set the range. Each res_high_po_0p35 lies flat next to its starved nfet and meets its source on li. Every port is labelled on met1 in the top cell. ``make picture`` redraws the picture below from the built GDS.
 
 .. image:: clkbuf_layout.png
 
-The block alone is signed off by ``signoff run signoff/rx_clkbuf.toml`` (kind analog): the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, and extraction with capacitance only, and its row ``clkbuf_dcc_range`` (at least 75 ps in the smaller direction) on the block's own bench ``clkbuf``. That bench drives ck_d from a 50-ohm source through four inverter stages, loads ck_s and ckb_s with two slicers and 12 fF of wire each, and reads the duty at codes -31, 0 and +31 from 4 ns on. The planted fault ``clkbuf_contact`` leaves one contact out of a copy of the script and must fail LVS. Figures from ``signoff run signoff/rx_clkbuf.toml`` on commit 182a955, extracted.
+The block alone is signed off by ``signoff run signoff/rx_clkbuf.toml`` (kind analog): the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, and extraction with capacitance only. Its row ``clkbuf_dcc_range`` holds the corrector's range in the smaller direction to at least 75 ps on the block's own bench ``clkbuf``. That bench drives ck_d from a 50-ohm source through four stages of the rxclk bench's line stand-in, loads ck_s and ckb_s with two slicers and 12 fF of wire each, and reads the duty at codes -31, 0 and +31 from 4 ns on. Figures from ``signoff run signoff/rx_clkbuf.toml -j 2`` on commit 29db2de (the layout and benches of a5ec247, which is on main), extracted, which ended in SIGNOFF OPEN with only this row open.
 
 .. list-table::
    :header-rows: 1
@@ -138,14 +138,114 @@ The block alone is signed off by ``signoff run signoff/rx_clkbuf.toml`` (kind an
      - 3412
    * - Wiring capacitance, sign-off figure ``rx_clkbuf.wiring_fF`` (fF)
      - 414.9
-   * - Wire on n2 and n5, the starved nodes (fF)
+   * - Wire on n2 and n5, the starved nodes, from the extracted netlist (fF)
      - 9.5 and 10.1
+   * - Wire on t1 and u1, before the output drivers, from the extracted netlist (fF)
+     - 7.6 and 4.6
    * - DRC, KLayout deck and Magic's full rules
      - no violation
    * - LVS
      - 117 devices (parallel fingers merged) and 11 ports match
 
-On the extracted buffer the ``clkbuf`` bench reads a range of 119.9 ps at tt, 108.8 ps at ff and 123.1 ps at fs (layout of commit a5ec247). At ss and sf the buffer loses the clock at code +31, so the row has no value there and stays open, and at sf its duty at code 0 is already +72 ps while code -31 brings it only to -6.5 ps (Design failures, Clock lost at the top codes at ss and sf). For that reason ``signoff/haskew.toml`` does not give rx_clkbuf its layout yet, and every lane, rxclk and model figure in this datasheet is on the schematic buffer.
+Bench ``clkbuf``, duty error of ck_s against ckb_s in ps at codes -31, 0 and +31, and the range in the smaller direction (row at least 75 ps). The schematic rows come from ``signoff sim signoff/rx_clkbuf.toml clkbuf --corner X --schematic`` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Duty at codes -31, 0 and +31, extracted (ps)
+     - -85.8, +34.1, +199.6
+     - -71.5, +38.4, clock lost
+     - -76.0, +32.8, +149.0
+     - -6.5, +72.1, clock lost
+     - -104.5, +18.6, +162.1
+   * - Range, extracted (ps)
+     - 119.9
+     - no value
+     - 108.8
+     - no value
+     - 123.1
+   * - Duty at codes -31, 0 and +31, schematic (ps)
+     - -105.8, +20.6, +157.9
+     - -119.2, +17.2, +204.3
+     - -89.1, +21.0, +133.5
+     - -70.0, +42.0, +190.2
+     - -113.0, +9.1, +137.9
+   * - Range, schematic (ps)
+     - 126.3
+     - 136.4
+     - 110.1
+     - 111.9
+     - 122.0
+
+At ss and sf the extracted buffer loses the clock at code +31, so the row has no value there and stays open (Design failures, Clock lost at the top codes at ss and sf). At sf its duty at code 0 is already +72 ps, and code -31 brings it only to -6.5 ps.
+
+``signoff/haskew.toml`` does not give rx_clkbuf its layout yet, so the lane, rxclk and model figures elsewhere in this datasheet are on the schematic buffer. With the layout key given in a working copy (commit 182a955), the ``rxclk`` bench (``signoff sim signoff/haskew.toml rxclk --corner X --samples 0``, reading from 4 ns) gave the figures below on the extracted buffer, beside the schematic's from the CI run on fc8b063 (reading from 3 ns). No estimated wire load in the benches stood for wiring inside the buffer. The lane and model benches were not run on the extracted buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Range, smaller direction (ps), extracted
+     - 124.8
+     - no value, clock lost from code +28
+     - 110.4
+     - 101.9
+     - 126.9
+   * - Range, schematic (ps)
+     - 128.0
+     - 141.9
+     - 110.7
+     - 120.3
+     - 123.6
+   * - Largest step (ps), extracted
+     - 6.09
+     - no value
+     - 4.54
+     - 10.17
+     - 5.38
+   * - Largest step, schematic (ps)
+     - 5.11
+     - 7.04
+     - 4.22
+     - 5.30
+     - 4.81
+   * - Duty at code 0 with no input error (UI), extracted
+     - +0.0235
+     - +0.0298
+     - -0.0058
+     - +0.0538
+     - -0.0163
+   * - Worst duty after trim, -0.1 to +0.1 UI input (UI), extracted
+     - 0.0035
+     - 0.0097 over the four walked inputs
+     - 0.0030
+     - 0.0318 at +0.1 UI, walk ended at code -31
+     - 0.0048
+   * - Worst duty after trim, schematic (UI)
+     - 0.0011
+     - 0.0053
+     - 0.0038
+     - 0.0035
+     - 0.0042
+   * - Worst duty after trim at -0.12 and +0.12 UI (UI), extracted
+     - 0.0016
+     - 0.0440 at +0.12 UI, code -31
+     - 0.0050
+     - 0.0729 at +0.12 UI, code -31
+     - 0.0011
+
+On the extracted buffer tt, ff and fs meet every rxclk row, ff holding the own 110 ps row with 110.4 ps. At ss the positive side loses the clock from code +28 up (+367 ps at code +27), so the zero-input sweep gives neither range nor step, and at +0.12 UI the negative side runs out. At sf the buffer already starts at +0.054 UI, so +0.1 UI of input takes the walk to code -31 with 0.0318 UI left, and the largest step is 10.17 ps. Those rows would miss in ``signoff/haskew.toml`` at ss and sf, so the layout key waits for a corrector that keeps the clock at its top codes (pending part ``clkbuf_in_lane``, Design failures, Clock lost at the top codes at ss and sf).
 
 Deskew line
 -----------

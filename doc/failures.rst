@@ -91,7 +91,7 @@ Steps scattered by the time step
    Over all 256 codes the steps scattered about their mean by 1.3 ps at tt and 2.7 to 3.6 ps at sf (one sigma), single codes sat 4 to 8 ps off the line of their neighbours, and the bench read a largest step of 13.3 ps at tt and 23.2 ps at sf and steps back of up to -6.9 ps at sf. Reading each code later, tying the idle leaves and turning device bypass off (codes 0 to 15 at tt moved by at most 0.1 ps) changed none of it. The scatter sat at the high codes, and at a fixed code at sf successive rising edges at ck_d left up to 15 ps apart from one clock cycle to the next, which no circuit with a constant clock does. The cause was the simulator's time step. At 20 ps the step stayed at its maximum through every edge, about three points on each 55 ps edge, and the error of each of some 60 stages added up along the chain. Codes 208 to 223 at sf in a short copy of the bench stepped by -3.0 to 24.4 ps on the rising edge at 20 ps, by 6.8 to 9.3 ps at 10 ps and by 6.8 to 9.2 ps at 2 ps, and at 10 ps every delay sat within 10 ps of the 2 ps run. The 10 ps run also took less CPU time than the 20 ps one (136 against 148 CPU s), because each step needs fewer Newton iterations. Both deskew benches now run with at most 10 ps a step. The lane bench and the model's clock deck still run at 20 ps, so their clock path delays carry the same error of up to about 15 ps at the highest codes.
 
 Own duty by tree branch (open)
-   With the 10 ps time step the line's own duty error stays within 7.6 ps at every code and corner, but it moves in steps where dsk6 hands tree A from one branch of its top level to the next: at ss codes 64 to 127 sit about 4 ps below their neighbours, at ff codes 192 to 255 about 4 ps above, and at sf codes 64 to 127 and 192 to 255 about 5 ps below. At sf the two A trees also differ by about 3 ps, so the own duty alternates from one segment to the next. Over one UI of codes that moves the own duty by 6.1 ps at ss, 6.5 at ff and 10.7 at sf, against 5 ps, while tt and fs hold 4.6 and 4.2 ps (``signoff sim`` at each corner). The branches are drawn alike, so the difference must come from what hangs on each branch node (the tied idle leaves at the ends of the tree, the decoder's select levels), and it was not traced in this round.
+   With the 10 ps time step the line's own duty error stays within 7.6 ps at every code and corner, but it moves in steps where dsk6 hands tree A from one branch of its top level to the next: at ss codes 64 to 127 sit about 4 ps below their neighbours, at ff codes 192 to 255 about 4 ps above, and at sf codes 64 to 127 and 192 to 255 about 5 ps below. At sf the two A trees also differ by about 3 ps, so the own duty alternates from one segment to the next. Over one UI of codes that moves the own duty by 6.1 ps at ss, 6.5 at ff and 10.7 at sf, against 5 ps, while tt and fs hold 4.6 and 4.2 ps (``signoff sim`` at each corner). The branches are drawn alike, and the difference comes from the branches that are not selected. Level 0 of each tree is selected by dsk[5:4] in all four branches at once, so every branch node toggles with its own tap, and those taps sit 64 codes (about half a clock period at tt) apart. Their edges reach the selected path through the open switches of level 1. In a scratch copy of the short bench at sf holding codes 64 to 79, with the leaves of the three unselected branches of every tree tied to VSS, the own duty moved from -3.7 to +1.1 ps up to +2.5 to +6.2 ps, about the level of codes 48 to 63 (2.0 to 5.6 ps in the full run). The fix is a leaf select per branch (dsk[5:4] and dsk[7:6] decoded to 16 lines) with each unselected branch node held low, so that only the selected branch toggles. It is not built yet.
 
 Edges lost at a segment's end (open)
    At the start of an even segment tree A goes back from the upper to the lower tree while both trees change taps and A carries all the weight, and at ss ck_d lost an edge at codes 127 to 128 and 223 to 224. An index that holds A's tap across that end, such as the sum dsk[7:4] + dsk3 in a single tree with its own path for tap 32, stays constant while up to five code bits change, which is a function hazard, so no combinational decoder holds it steady. That variant lost edges at 14 code changes at ss (the select of level 0 fell for 570 ps at the change from code 15 to 16), and with select drivers slowed to about half a nanosecond at 16. Neither was adopted. A select latched while its tree carries no weight, and retimed to that tree's own tap clock, is the fix; it is not built, and the row deskew_glitches stays open.
@@ -144,7 +144,7 @@ First edges not settled at ss
    The rxclk bench read the first ck_s edge after 3 ns. With the extracted buffer at ss that edge moved to the next cycle between codes -13 and -12, and the reading jumped by 28.8 ps, because the first cycle still sat 25 ps off its settled duty (-71.1 against -46.0 ps at code -13 in a scratch run to 10 ns). A walk at +0.1 UI input stopped among the unsettled readings and left 0.0308 UI. The rxclk and clkbuf benches now read from 4 ns, where the cycles agree within 0.5 ps.
 
 Clock lost at the top codes at ss and sf (open)
-   In the clkbuf bench the extracted buffer loses the clock at code +31 at ss and sf, and in the rxclk bench at ss it loses it from code +28 up (+339 ps at code +27). At code +31 the whole first bank loads n2, whose falling edge through the degenerated nfet no longer completes: n2 swings only between 0.32 and 1.74 V, and the stages after it lose the edge. The schematic at ss already reads +204 ps at code +31 in the clkbuf bench. In scratch copies of the ss deck the clock still stopped with the wire on n2 and n5 halved and the rest kept, and with the wire on n2 and n5 kept alone. Without any wire on n2 and n5 it ran, at +291 ps. Half of that wire is the fringe of the cap fingers themselves, so no placement of these devices brings the clock back. At sf the buffer also starts at +72 ps at code 0 and reaches only -6.5 ps at code -31. A fix needs a change of the corrector's design, such as a smaller top bit with the range at ff held some other way, and is not made here.
+   In the clkbuf bench the extracted buffer loses the clock at code +31 at ss and sf, and in the rxclk bench at ss it loses it from code +28 up (+339 ps at code +27). At code +31 the whole first bank loads n2, whose falling edge through the degenerated nfet no longer completes: n2 swings only between 0.32 and 1.74 V, and the stages after it lose the edge. The schematic at ss already reads +204 ps at code +31 in the clkbuf bench. In scratch copies of the ss deck the clock still stopped with the wire on n2 and n5 halved and the rest kept, and with the wire on n2 and n5 kept alone. Without any wire on n2 and n5 it ran, at +291 ps. Half of that wire is the fringe of the cap fingers themselves, so no placement of these devices brings the clock back. At sf the buffer also starts at +72 ps at code 0 and reaches only -6.5 ps at code -31. A fix needs a change of the corrector's design, such as a smaller top bit with the range at ff held some other way, and is not made here. Until it is made, ``signoff/haskew.toml`` does not give the buffer its layout, and the lane's benches keep the schematic buffer.
 
 Slicers, reference ladder and deserialiser
 ------------------------------------------

@@ -54,7 +54,7 @@ Every figure is from the schematic in ngspice unless it says extracted. The cloc
 | duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0060 UI worst | CI run on 7e2c324 | met |
 | duty_after_trim_swapped_supplies (own) | at most 0.03 UI | 0.0040 UI worst (fs) | `signoff sim ... rxclk`, 8 points | met |
 | duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0070 UI worst (ss) | `signoff sim ... rxclk --samples 0 --at dcd_in_ui=-0.12,0.12` at each corner | met |
-| dcc_range_ff (own) | at least 110 ps at ff | 110.7 ps | CI run on fc8b063 | met |
+| dcc_range_ff (own) | at least 110 ps at ff | 110.8 ps | CI run on 137792f | met |
 | dcc_range | at least 75 ps | 110.7 ps (ff) | CI run on 7e2c324 | met |
 | dcc_step | at most 10 ps | 7.04 ps (ss) | CI run on 7e2c324 | met |
 | clkbuf_dcc_range (drawn buffer alone) | at least 75 ps | 108.8 ps (ff), extracted; no value at ss and sf, where the clock stops at code +31 | `signoff run signoff/rx_clkbuf.toml` | open at ss and sf |
@@ -101,6 +101,8 @@ tt, ff, sf and fs compare 254 bits with no error on either path at the codes tha
 ![eye at tt](doc/eye_tt.png)
 
 ### CPU time
+
+The CI run on 137792f ran on a 2 GHz, 8-core machine on which the same ngspice decks take about three times the CPU time that they took on the machine of the earlier runs below, so the configuration sets `patience = 3` on sign-off's time-outs. There the lane bench took 2211 to 3326 CPU seconds a corner: 897 to 1431 for the model's block runs and link table, 79 to 83 for the Verilator build and training, and 1235 to 1813 for the transistor lane, 4.1 to 6.0 CPU seconds a bit against the plan's 2 (ff the most). The model bench took 1009 to 1424 CPU seconds a corner, and the deskew bench, 256 codes at 10 ps a time step, 2678 to 3176, against the plan's 8 CPU minutes. In that run (`.ci/run` in a fresh clone, empty HOME) the unit tests passed, the lock passed, and the spec check ended OPEN after 97 minutes of wall time with 35 of 41 items passed and every failure on the pending list; its fault reruns were still running 117 minutes after the start, so the run's whole wall time is not recorded here. Before this change the CI run on e4bcd46 took 43.0 minutes of wall time and 247 CPU minutes on the faster machine.
 
 The plan gives the lane bench 14 CPU minutes a corner, 3 of them for the block runs of the model and the rest for the transistor lane at 2 CPU seconds a bit. With training on the model, the runs on 5b9bc5f took 669, 842, 607 and 564 CPU seconds at tt, ff, sf and fs. Of that, the block runs and link table took 104 to 202, the Verilator build and training 25 to 30, and the lane 436 to 610 (1.43 to 2.01 CPU s a bit). ff is 2 s over those 14 minutes and tt, sf and fs below them, with two benches and other jobs sharing the machine. Rerun one at a time at tt beside a lane run, the block decks took 17 CPU s for the noise deck, 4 and 8 for the two slicer decks, 10 for the data deck and 127 for the clock deck. The clock deck's four reruns at the ends of temperature and supply serve only the drift coefficients, which a training at the corner itself does not use. They are about a quarter of that deck's simulated time.
 
