@@ -40,9 +40,14 @@ lane: deps netlists layout
 unit: deps netlists
 	$(PYTHON) -m pytest -q tests
 
+# The drawn buffer's run is short and runs beside the slice's, its output kept and printed after.
 signoff: deps netlists layout
-	signoff run $(CONFIG)
-	signoff run $(DRAWN)
+	@mkdir -p build
+	signoff run $(DRAWN) > build/signoff-drawn.log 2>&1 & drawn=$$!; \
+	signoff run $(CONFIG); slice=$$?; \
+	wait $$drawn; drawn_status=$$?; \
+	echo; echo "signoff run $(DRAWN), run beside it:"; cat build/signoff-drawn.log; \
+	test $$slice -eq 0 && test $$drawn_status -eq 0
 
 test: unit signoff
 

@@ -2,10 +2,9 @@ Haskew rxclk: clock receiver, deskew stand-in and duty corrector, trimmed by the
 
 * A run without an input duty error gets none from sign-off, and a later .param from sign-off wins.
 .param dcd_in_ui=0
-.param code=0
 .param dcd={dcd_in_ui}
 .csparam dcd_in={dcd}
-.param size='abs(code)' sign='code < 0 ? 1 : 0'
+.csparam vdd_code={vdd}
 .param tedge=70p
 .param thigh='0.5n + dcd * 500p'
 
@@ -58,13 +57,14 @@ cspine ck_out 0 265f
 
 xdsk ck_out ck_d VDD VSS rxclk_deskew_standin
 
-* corrector code, sign on dcc5 and size on dcc4..dcc0
-vb0 dcc0 0 {vdd * (floor(size) - 2 * floor(size / 2))}
-vb1 dcc1 0 {vdd * (floor(size / 2) - 2 * floor(size / 4))}
-vb2 dcc2 0 {vdd * (floor(size / 4) - 2 * floor(size / 8))}
-vb3 dcc3 0 {vdd * (floor(size / 8) - 2 * floor(size / 16))}
-vb4 dcc4 0 {vdd * (floor(size / 16) - 2 * floor(size / 32))}
-vb5 dcc5 0 {vdd * sign}
+* corrector code, sign on dcc5 and size on dcc4..dcc0, set by the control section before each
+* stretch of the run
+vb0 dcc0 0 0
+vb1 dcc1 0 0
+vb2 dcc2 0 0
+vb3 dcc3 0 0
+vb4 dcc4 0 0
+vb5 dcc5 0 0
 xbuf ck_d dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 ck_s ckb_s VDD VSS rx_clkbuf
 
 * both slicers as the load, inputs 100 mV either side of the reference so that neither hangs
@@ -108,20 +108,54 @@ let out_of_range = 0
 let finished = 0
 let count = 0
 
+* One transient runs through every code that the walk visits. The first reading starts at 4 ns,
+* where the extracted buffer at ss has settled from the operating point; each later code holds
+* for SETTLE and one reading window, and is set by altering the code sources while the run stops.
+let first_read = 4n
+let settle = 2.5n
+let window = 1.9n
+let t_read = first_read
+let t_stop = first_read + window
+let t_max = first_read + 64 * (settle + window)
+
 while count < 63
-  alterparam code = $&code
-  reset
-  * With the extracted buffer at ss the first ck_s edge after 3 ns was still 25 ps off its
-  * settled duty, so the reading starts at 4 ns.
-  tran 5p 5.9n
+  let size = abs(code)
+  let sign = 0
+  if code < 0
+    let sign = 1
+  end
+  let bit0 = vdd_code * (size - 2 * floor(size / 2))
+  let bit1 = vdd_code * (floor(size / 2) - 2 * floor(size / 4))
+  let bit2 = vdd_code * (floor(size / 4) - 2 * floor(size / 8))
+  let bit3 = vdd_code * (floor(size / 8) - 2 * floor(size / 16))
+  let bit4 = vdd_code * (floor(size / 16) - 2 * floor(size / 32))
+  let bit5 = vdd_code * sign
+  alter vb0 dc = $&bit0
+  alter vb1 dc = $&bit1
+  alter vb2 dc = $&bit2
+  alter vb3 dc = $&bit3
+  alter vb4 dc = $&bit4
+  alter vb5 dc = $&bit5
+  stop when time = $&t_stop
+  if count = 0
+    tran 5p $&t_max
+  else
+    resume
+  end
   let vh = v(half)[0]
   let rise_s = -1
   let rise_b = -1
-  meas tran rise_s when v(ck_s)=$&vh td=4n rise=1
+  let span = -1
+  meas tran rise_s when v(ck_s)=$&vh td=$&t_read rise=1
+  * The time of a 'when' measure keeps seven digits, 0.1 ps late in the run, so the duty comes
+  * from a trig and targ measure, whose difference keeps its precision.
   meas tran rise_b when v(ckb_s)=$&vh td=$&rise_s rise=1
-  let duty = rise_b - rise_s - 500p
+  meas tran span trig v(ck_s) val=$&vh td=$&t_read rise=1 targ v(ckb_s) val=$&vh td=$&rise_s rise=1
+  let duty = span - 500p
   echo "rxclk_code $&code $&duty" >> rxclk_duty.txt
   let count = count + 1
+  let t_read = t_stop + settle
+  let t_stop = t_read + window
 
   * reading, halves away from zero
   let reading = floor(abs(duty) / quantum + 0.5)

@@ -152,7 +152,7 @@ def replay_deck_walk(full_table, dcd_in_ui, folder):
     """Run the deck's own control loop in ngspice with each transient replaced by a table look-up."""
     deck = Path("benches/rxclk.sp").read_text()
     control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
-    simulation = re.search(r"  alterparam code.*?let duty = rise_b - rise_s - 500p\n", control, re.S)
+    simulation = re.search(r"  let size = abs\(code\).*?let duty = span - 500p\n", control, re.S)
     assert simulation, "the deck's transient and measurement lines have changed"
     lookup = "let lookup = vector(63)\n" + "".join(
         f"let lookup[{code + dcc.MAX_SIZE}] = {full_table[code]!r}\n" for code in dcc.CODES)

@@ -241,10 +241,10 @@ def clock_windows():
             + [(above[0], 0)] + [(code, 0) for code in above])
 
 
-def clock_deck(corner):
-    """Clock pad, receiver, spine, deskew line, clock buffer and slicer clocks, stepping the codes."""
+def clock_path_lines(corner, title):
+    """The clock path's netlist and code sources for every window, shared by the clock and drift decks."""
     windows = clock_windows()
-    lines = corner.preamble("Haskew model: clock path delay and duty by code", "spice/channel.spice", "spice/rx_deskew.spice")
+    lines = corner.preamble(title, "spice/channel.spice", "spice/rx_deskew.spice")
     lines += [f"vck ck_src 0 pulse(0 {corner.vdd_tx} {QUIET_S} {EDGE_S} {EDGE_S} {UI_S - EDGE_S} {PERIOD_S})",
               f"rck ck_src ck_drv {CLOCK_RESISTANCE}",
               "vtx vtx 0 dc {vdd_tx}", "vrx vrx 0 dc {vdd}",
@@ -265,18 +265,33 @@ def clock_deck(corner):
     for k in range(6):
         bits = [(dcc >> k) & 1 for _, dcc in windows]
         lines += sources.pwl(f"dcc{k}", f"dcc{k}", bits, QUIET_S, WINDOW_S, EDGE_S, 0, corner.vdd, CODE_RESISTANCE)
-    stop = QUIET_S + len(windows) * WINDOW_S
-    first = QUIET_S + 2 * WINDOW_S
-    probes = "v(ck_pad) v(ck_d) v(ck_s) v(ckb_s)"
+    lines += [".option klu bypass=1"]
+    return lines
+
+
+CLOCK_PROBES = "v(ck_pad) v(ck_d) v(ck_s) v(ckb_s)"
+
+
+def clock_deck(corner):
+    """Clock pad, receiver, spine, deskew line, clock buffer and slicer clocks, stepping the codes."""
+    lines = clock_path_lines(corner, "Haskew model: clock path delay and duty by code")
+    stop = QUIET_S + len(clock_windows()) * WINDOW_S
     inner = " ".join(f"v({node})" for node in ["ck_rx"] + SLOPE_NODES)
-    commands = [f"save {probes} {inner}", f"tran 20p {stop:.4e}", f"wrdata clock.txt {probes} {inner}"]
-    # drift ends: the first two windows alone, with the supply or the temperature moved
+    lines += control(f"save {CLOCK_PROBES} {inner}", f"tran 20p {stop:.4e}", f"wrdata clock.txt {CLOCK_PROBES} {inner}")
+    return "\n".join(lines) + "\n"
+
+
+def drift_deck(corner):
+    """The clock path's first two windows at each end of temperature and receive supply, apart from
+    the clock deck so that the two run side by side."""
+    lines = clock_path_lines(corner, "Haskew model: clock path delay at the drift ends")
+    first = QUIET_S + 2 * WINDOW_S
+    commands = [f"save {CLOCK_PROBES}"]
     for label, (temp, vdd) in drift_conditions(corner).items():
         if (temp, vdd) == (corner.temp, corner.vdd):
             continue
         commands += [f"option temp={temp}", f"alter vrx dc={vdd}", f"alter vmid dc={vdd / 2}",
-                     f"tran 20p {first:.4e}", f"wrdata drift_{label}.txt {probes}"]
-    lines += [".option klu bypass=1"]
+                     f"tran 20p {first:.4e}", f"wrdata drift_{label}.txt {CLOCK_PROBES}"]
     lines += control(*commands)
     return "\n".join(lines) + "\n"
 

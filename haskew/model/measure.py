@@ -1,5 +1,7 @@
 """The block runs of one corner, gathered into its CornerParameters."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from haskew import spice
@@ -14,16 +16,27 @@ SIGMA_NOISE_V = 2e-3
 
 
 def run_blocks(corner):
-    """Run the four decks in the corner's folder and read them; any failed run raises SimulationError."""
+    """Run the decks in the corner's folder, three at a time, and read them; any failed run raises
+    SimulationError once all have ended."""
     folder = corner.folder
-    noise_log = spice.run(blocks.noise_deck(corner), folder, "noise")
-    # the sweeps centre on the slicer's own offset, so the ramp runs first and alone
-    spice.run(blocks.slicer_deck(corner, "slicer_ramp", sweeps=False), folder, "slicer_ramp")
-    offset_v = blocks.slicer_offset(corner, spice.read_table(folder / "slicer_ramp.txt"))
-    spice.run(blocks.slicer_deck(corner, "slicer", offset_v), folder, "slicer")
-    spice.run(blocks.data_deck(corner), folder, "data")
-    spice.run(blocks.clock_deck(corner), folder, "clock")
-    return read_blocks(corner, noise_log)
+
+    def small_decks():
+        noise_log = spice.run(blocks.noise_deck(corner), folder, "noise")
+        # the sweeps centre on the slicer's own offset, so the ramp runs first and alone
+        spice.run(blocks.slicer_deck(corner, "slicer_ramp", sweeps=False), folder, "slicer_ramp")
+        offset_v = blocks.slicer_offset(corner, spice.read_table(folder / "slicer_ramp.txt"))
+        spice.run(blocks.slicer_deck(corner, "slicer", offset_v), folder, "slicer")
+        spice.run(blocks.data_deck(corner), folder, "data")
+        return noise_log
+
+    # each deck is one single-threaded ngspice run; the clock deck is the longest
+    with ThreadPoolExecutor(3) as pool:
+        clock = pool.submit(spice.run, blocks.clock_deck(corner), folder, "clock")
+        drift = pool.submit(spice.run, blocks.drift_deck(corner), folder, "drift")
+        small = pool.submit(small_decks)
+    for future in (clock, drift):
+        future.result()
+    return read_blocks(corner, small.result())
 
 
 def read_blocks(corner, noise_log):
