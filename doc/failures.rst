@@ -112,7 +112,10 @@ Untrimmed duty at tt
    Code 0 left +27 ps of duty at tt. Two fixed load units on the second starved node centre it.
 
 Code swept too fast
-   A single transient at 2 ns a code misread about 11 codes at ss by up to 36 ps. The rxclk bench runs one transient a code.
+   A single transient at 2 ns a code misread about 11 codes at ss by up to 36 ps. The rxclk bench then ran a fresh transient for each code. It now runs one transient again, which stops at each code while the code sources change, and holds each code for 2.5 ns before it reads a cycle. In its full sweep at ss, 1.0 and 1.5 ns of settling misread the carry from code -16 to -15 by 5.1 and 1.5 ps, and 2.5 ns read every code within 0.01 ps of the fresh transients.
+
+Duty rounded late in a run
+   In that single transient the duty read from two 'when' measures stepped in 0.1 ps, because ngspice keeps such a measure's time to seven digits, and 150 ns into the run that is 0.1 ps. The duty now comes from one trig and targ measure, whose difference keeps its precision.
 
 Every code at every input
    Sweeping all 63 codes at every input duty took 5 to 6 CPU minutes a run, about 320 CPU minutes over the rows that use the bench. A run with an input duty error now walks the training rule in the control loop and simulates only the codes it visits (15 at tt for +0.1 UI, 74 CPU seconds). The full sweep stays for zero input, where range and step are read.

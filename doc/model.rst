@@ -6,7 +6,7 @@ The model predicts how often each slicer of a lane errs at every sampling phase,
 What it takes from transistors
 ------------------------------
 
-The bench ``model`` (``python3 -m haskew.model``) runs five short decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and fills one ``CornerParameters`` from them.
+The bench ``model`` (``python3 -m haskew.model``) runs six short decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and fills one ``CornerParameters`` from them. The clock deck, the drift deck and the other four in turn run side by side as three ngspice processes, so that a bench takes about as long as its clock deck.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,10 @@ The bench ``model`` (``python3 -m haskew.model``) runs five short decks through 
      - rising and falling step responses for each launch phase, both neighbours' crosstalk steps, low and high levels, data delay from the forwarded clock edge at the receive pad, clock-based duty distortion of the data (time-interval estimator) and of the forwarded clock, deterministic jitter, the clock receiver's high time on the forwarded clock
    * - ``clock``
      - clock pad, ``rx_clkrx`` with its spine, ``rx_deskew``, ``rx_clkbuf`` and both slicer clocks, one 6.5 ns window a code of which the last 2.2 ns are read, because a jump of several codes moves a tree that carries weight, and at ss ck_s loses edges for up to 3.7 ns after such a jump
-     - delay at 20 deskew codes (every 16th code, code 255, and codes 8, 136 and 248), duty at deskew code 128 for duty code 0, each size bit and the sign bit, and the delay at code 128 at -20 and 105 C and at 1.71 and 1.89 V
+     - delay at 20 deskew codes (every 16th code, code 255, and codes 8, 136 and 248), duty at deskew code 128 for duty code 0, each size bit and the sign bit
+   * - ``drift``
+     - the same circuit, its first two windows alone at each end of temperature and supply
+     - the delay at code 128 at -20 and 105 C and at 1.71 and 1.89 V
    * - ``slicer_ramp``, ``slicer``
      - one ``rx_slicer`` with a deserialiser flop on each output
      - offset from a 1 mV-a-cycle ramp, then the sampling instant and aperture from two sweeps of a step against the clock, centred on that offset
