@@ -49,7 +49,14 @@ signoff: deps netlists layout
 	echo; echo "signoff run $(DRAWN), run beside it:"; cat build/signoff-drawn.log; \
 	test $$slice -eq 0 && test $$drawn_status -eq 0
 
-test: unit signoff
+# The unit tests run beside sign-off, and their output is printed after it.
+test: deps netlists layout
+	@mkdir -p build
+	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) --no-print-directory signoff; signed=$$?; \
+	wait $$unit; unit_status=$$?; \
+	echo; echo "Unit tests ($(PYTHON) -m pytest -q tests), run beside sign-off:"; cat build/unit.log; \
+	test $$signed -eq 0 && test $$unit_status -eq 0
 
 # Block benches at the four crossings outside the locked corners, by hand only.
 # One log a bench and crossing in build/crossed; make -k -j2 crossed runs two at once.

@@ -78,7 +78,7 @@ The CI run on 7e2c324 (`.ci/run` in a fresh clone, empty HOME, this 8-core machi
 | Command | What it does |
 |---|---|
 | `make lane` | installs the Python packages, netlists the cells and runs the typical lane, printing its bits, eye and energy |
-| `make test` | the unit tests, then `signoff run` on `signoff/haskew.toml` and, beside it, on `signoff/rx_clkbuf.toml`, over every corner; the second run's output is printed after the first |
+| `make test` | `signoff run` on `signoff/haskew.toml` over every corner, with the unit tests and `signoff run` on `signoff/rx_clkbuf.toml` beside it; their output is printed after the first run's |
 | `make netlists` | xschem netlists of every leaf cell |
 | `make layout` | the clock buffer's layout in `build/layout`, written by Magic from `layout/rx_clkbuf.py`; `make picture` redraws `doc/clkbuf_layout.png` |
 | `signoff sim signoff/haskew.toml BENCH --corner tt` | one bench at one corner, while designing |
