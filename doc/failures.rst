@@ -244,6 +244,20 @@ Constructs Icarus rejects
 Drift runner over its CPU budget (open)
    Four sweeps of one corner, 500 and 144 windows of 1200 words with 16 lanes, took 95 CPU seconds with the Verilator build, against about 60 in the plan. Leaving the unused half of each die out of the testbench cut a run by a third, and building the model code at -O1 instead of Verilator's -Os ran 18% faster at no cost in build time. With periods of 1100 words the call took 77 CPU seconds in one run and 62 in the last, about 39 of them in the build. Not mended further.
 
+OpenROAD flow
+-------------
+
+These were seen in the stock OpenROAD flow on sky130hd (``python3 -m haskew.flow``).
+
+No clock period for ABC
+   The flow takes ABC's delay target from the first ``-period`` in the SDC with a text pattern, which found the Tcl variable ``$core_period`` and left the target empty, so ABC mapped without one. The period is now given as ``ABC_CLOCK_PERIOD_IN_PS`` (4000, the gearbox and word clocks) in ``flow/config.mk``.
+
+Slow synthesis
+   Flat, with the flow's speed script, Yosys was still in ABC 9 minutes after the start, and flat with the area script it had not finished after 11 minutes. The SAT-based sharing pass and the full-adder extraction each took minutes on the flat design. Synthesis now keeps the hierarchy, maps with the area script and makes no full-adder extraction, and took 11.2 minutes and 660 CPU seconds. Yosys's SystemVerilog reader gives each lane's instance a module of its own, so the 16 copies of ``hs_train`` are still mapped one by one.
+
+Logic too large for the flow (open)
+   ``hs_ctrl`` came out of synthesis with 186,999 cells and 1.21 mm2 of cell area, 143,981 cells of them in the 16 ``hs_train`` instances (about 9,000 a lane), against a few thousand cells for which the flow's 30 CPU minutes were planned. At 45% utilisation the core is 2.69 mm2. The one run under ``signoff sim`` was stopped in the floorplan 22 minutes after its start, so the flow has no slack or routing figure yet. A smaller training engine, such as one ``hs_train`` shared by the lanes in turn, is not designed.
+
 Model
 -----
 

@@ -78,22 +78,6 @@ def parse_route_report(text):
     return len(lines) // 3
 
 
-def parse_router_log(text):
-    """Violations that the detailed router counted after its last iteration."""
-    counts = re.findall(r"Number of violations = (\d+)", text)
-    if not counts:
-        raise FlowError("detailed router log has no violation count")
-    return int(counts[-1])
-
-
-def parse_cell_count(text):
-    """Instance count from the final stage's cell usage report."""
-    counts = re.findall(r"^\s*Cell instance report:\s*$.*?^\s*Total\s+(\d+)", text, re.MULTILINE | re.DOTALL)
-    if not counts:
-        raise FlowError("final log has no cell usage total")
-    return int(counts[-1])
-
-
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -137,10 +121,8 @@ def main():
 
         run_flow(flow_home, work)
         reports = work / "reports" / PLATFORM / DESIGN / "base"
-        logs = work / "logs" / PLATFORM / DESIGN / "base"
         slacks = parse_corner_report(read(reports / "6_corners.rpt"))
         violations = parse_route_report(read(reports / "5_route_drc.rpt"))
-        cells = parse_cell_count(read(logs / "6_report.log"))
     except FlowError as error:
         print(f"flow failed: {error}")
         print(f"cpu_s = {cpu_seconds():.1f}")
@@ -151,7 +133,7 @@ def main():
               f"hold slack {slacks[corner]['hold_slack']:.4f} ns")
     setup, setup_corner = worst_slack(slacks, "setup_slack")
     hold, hold_corner = worst_slack(slacks, "hold_slack")
-    print(f"worst setup at the {setup_corner} corner, worst hold at the {hold_corner} corner, {cells} cells")
+    print(f"worst setup at the {setup_corner} corner, worst hold at the {hold_corner} corner")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")

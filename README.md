@@ -2,7 +2,7 @@
 
 Haskew is one direction of a die-to-die data slice in the style of UCIe, on SKY130 at 1.8 V. A host die sends 16-bit words at 125 MHz on each of 16 single-ended lanes at 2 Gb/s, and a chiplet on the same organic package receives them. A seventeenth lane forwards a 1 GHz half-rate clock. The receiver trains each lane with PRBS7. Because 127 is odd, each repetition of the pattern starts on the other phase of the half-rate clock, so counting errors per slicer over two repetitions separates duty distortion of the clock from everything that depends on the data. Training uses that split to trim a duty corrector on the received clock.
 
-This repository holds the analog lane as transistor circuits, its benches, the measurement code, the link logic in SystemVerilog with its testbench, and the statistical model that joins the two. The lane runs on codes that the logic finds on the model. The deskew line passes the clock at every code and corner and steps forward by at most 10.9 ps, but its own duty moves with the code at ss, ff and sf, and at ss it can lose an edge when its code crosses two segment ends. The clock buffer is drawn in Magic and passes DRC and LVS, but its extraction loses the clock at the corrector's top codes at ss and sf, so the lane is still judged on its schematic. The logic's flow is still to come (see `signoff/pending`).
+This repository holds the analog lane as transistor circuits, its benches, the measurement code, the link logic in SystemVerilog with its testbench, and the statistical model that joins the two. The lane runs on codes that the logic finds on the model. The deskew line passes the clock at every code and corner and steps forward by at most 10.9 ps, but its own duty moves with the code at ss, ff and sf, and at ss it can lose an edge when its code crosses two segment ends. The clock buffer is drawn in Magic and passes DRC and LVS, but its extraction loses the clock at the corrector's top codes at ss and sf, so the lane is still judged on its schematic. The logic's OpenROAD flow is written but has not finished a run, because the logic synthesises to about 187,000 cells (see `signoff/pending`).
 
 ## Block diagram
 
@@ -67,7 +67,7 @@ Every figure is from the schematic in ngspice unless it says extracted. The cloc
 | model_eye_width, model_eye_height | within 20% of transistors | 7.39% and 8.50% worst (fs) | `signoff sim ... lane` at each corner | met |
 | centre_drift | at most 0.05 UI | 0.0345 UI worst (sf), from the logic's four drift sweeps on each corner's model | `signoff sim ... model` at each corner | met |
 | drift_stream_failures (own) | 0 failed checks | 0 at every corner | the same | met |
-| flow rows | | not built | | open |
+| flow_setup, flow_hold, flow_route | no negative slack at the slow and fast corners, 0 route violations | none yet: 186,999 cells after synthesis, the run stopped in the floorplan | `signoff sim ... flow --corner tt` | open |
 
 ## Running it
 
@@ -152,6 +152,8 @@ The package channel is a model of our own (`spice/channel.spice`): 20 RLGC secti
 ## The logic
 
 The link logic is in `rtl/`, one module a file, and `doc/logic.rst` describes it with its ports and registers. `python3 -m haskew.logic` serves as the command bench `logic`: it builds the testbench `tb/hs_tb.sv` in Verilator, runs 20 cases of training, alignment, windows, hops, idle and failure on synthetic link tables, and runs the reset test `tb/hs_reset_tb.sv` in Icarus. Its drift runner, `haskew.logic.drift_sweeps`, is what the model bench calls with each corner's link table.
+
+The command bench `flow` (`python3 -m haskew.flow`) runs `hs_ctrl` through the stock OpenROAD flow of the installed tree (`$FLOW_HOME`) on sky130hd with 4 cores, from the sources in `flow/`: the flow's configuration, the SDC and a hook that writes each corner's worst slack after extraction. The flow repairs and times two corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a 5% derate early and late in the SDC. The core clock is 125 MHz, the gearbox clock 250 MHz, and each lane's word clock 250 MHz, with the FIFO crossings bounded at one word clock period. The bench prints the worse setup and hold slack of the two corners, the detailed router's violation count and its CPU seconds. The flow's own `make lvs` fails as installed, so it is left out. The logic synthesises to 186,999 cells, 143,981 of them in the 16 `hs_train` instances. Synthesis alone took 11.2 minutes and 660 CPU seconds here, and the one run was stopped in the floorplan after 22 minutes, so the flow has no figures yet (see `doc/failures.rst`, Logic too large for the flow).
 
 ## Documents
 
