@@ -8,7 +8,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIG := signoff/haskew.toml
 DRAWN := signoff/rx_clkbuf.toml
 
-.PHONY: all deps netlists layout picture lane test unit signoff plots clean crossed crossed-runs
+.PHONY: all deps netlists layout picture lane test unit signoff plots clean crossed crossed-runs flow
 
 all: netlists layout
 
@@ -57,6 +57,10 @@ test: deps netlists layout
 	wait $$unit; unit_status=$$?; \
 	echo; echo "Unit tests ($(PYTHON) -m pytest -q tests), run beside sign-off:"; cat build/unit.log; \
 	test $$signed -eq 0 && test $$unit_status -eq 0
+
+# The logic through the stock OpenROAD flow, by hand only, in build/flow
+flow:
+	$(PYTHON) -m haskew.flow
 
 # Block benches at the four crossings outside the locked corners, by hand only.
 # One log a bench and crossing in build/crossed; make -k -j2 crossed runs two at once.
