@@ -71,7 +71,8 @@ def model_codes(corner, folder):
 
     Returns the parameters, the table, the training and the CPU seconds spent up to the table.
     """
-    parameters = measure.run_blocks(corner)
+    # the training from reset at the corner uses no drift, so the drift deck is left out
+    parameters = measure.run_blocks(corner, drift=False)
     table = link.corner_table(parameters)
     link_table.write(table, folder / "link_table.txt", "python3 -m haskew.lane")
     model_cpu = cpu_seconds()

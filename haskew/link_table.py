@@ -19,6 +19,7 @@ DUTY_CODES = 64
 FLOOR = -30.0
 
 SCALARS = ("ui_ps", "data_delay_ps", "duty_ps", "drift_per_mv", "drift_per_k")
+DRIFT_SCALARS = ("drift_per_mv", "drift_per_k")
 ARRAYS = {"delay_ps": DESKEW_CODES, "dcc_ps": DUTY_CODES, "log10_error_rise": UI_PS, "log10_error_fall": UI_PS}
 
 
@@ -56,7 +57,11 @@ class LinkTable:
             if np.any(values > 0) or np.any(values < FLOOR):
                 raise TableError(f"{name} lies outside {FLOOR} to 0")
         for name in SCALARS:
-            if not np.isfinite(getattr(self, name)):
+            value = getattr(self, name)
+            # a table from the lane bench carries no drift, which its training does not use
+            if name in DRIFT_SCALARS and np.isnan(value):
+                continue
+            if not np.isfinite(value):
                 raise TableError(f"{name} is not a number")
         return self
 

@@ -189,6 +189,8 @@ def idle_and_exit(between=None):
 
 def drift_scale(table, corner_temp_c, corner_vdd, temp_c, vdd):
     """Clock path scale: 1 + drift_per_k (T - T0) + drift_per_mv (V - V0) 1000."""
+    if np.isnan(table.drift_per_k) or np.isnan(table.drift_per_mv):
+        raise link_table.TableError("the link table holds no drift coefficients")
     return 1.0 + table.drift_per_k * (temp_c - corner_temp_c) + table.drift_per_mv * (vdd - corner_vdd) * 1000.0
 
 

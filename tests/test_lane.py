@@ -138,7 +138,7 @@ def test_training_failure_stops_the_bench(monkeypatch, tmp_path):
     failed = logic.Training(lane=0, deskew_code=200, duty_code=63, rise_low=10, rise_high=60, fall_low=12,
                             fall_high=58, ui_codes=70, no_eye=False, duty_out_of_range=True, timeout=False,
                             state=logic.DATA_ST, expired=0, cycles=40100)
-    monkeypatch.setattr(lane.measure, "run_blocks", lambda corner: "parameters")
+    monkeypatch.setattr(lane.measure, "run_blocks", lambda corner, drift=True: "parameters")
     monkeypatch.setattr(lane.link, "corner_table", lambda parameters: logic.synthetic_table())
     monkeypatch.setattr(lane.logic, "train", lambda table, folder: failed)
     corner = SimpleNamespace(name="tt")

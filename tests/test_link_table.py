@@ -64,3 +64,19 @@ def test_garbled_file_refused(tmp_path):
     for name in ("missing.txt", "twice.txt", "word.txt", "absent.txt"):
         with pytest.raises(link_table.TableError):
             link_table.read(tmp_path / name)
+
+
+def test_table_without_drift_round_trips(tmp_path):
+    path = tmp_path / "lane.txt"
+    link_table.write(table(drift_per_mv=float("nan"), drift_per_k=float("nan")), path, "tests/test_link_table.py")
+    assert "drift_per_k nan" in path.read_text()
+    back = link_table.read(path)
+    assert np.isnan(back.drift_per_k) and np.isnan(back.drift_per_mv)
+    assert back.duty_ps == -35.0
+
+
+@pytest.mark.parametrize("changes", [dict(drift_per_k=float("inf")), dict(duty_ps=float("nan")),
+                                     dict(data_delay_ps=float("nan"))])
+def test_other_scalars_must_be_numbers(changes):
+    with pytest.raises(link_table.TableError):
+        table(**changes).check()

@@ -48,6 +48,14 @@ def test_drift_scale_signs():
     assert logic.drift_scale(table, 25, 1.8, 25, 1.89) == pytest.approx(0.892)
 
 
+def test_drift_needs_the_tables_coefficients():
+    table = logic.synthetic_table(drift_per_k=float("nan"), drift_per_mv=float("nan"))
+    with pytest.raises(link_table.TableError):
+        logic.drift_scale(table, 25, 1.8, 105, 1.8)
+    with pytest.raises(link_table.TableError):
+        logic.drift_commands(table, 25, 1.8, "supply", "low")
+
+
 def drift_steps(commands):
     line = next(line for line in commands if line.startswith("drift "))
     return [int(value) for value in line.split()[1:]]

@@ -125,6 +125,20 @@ def test_clock_reader_recovers_delay_duty_and_drift(corner):
     assert per_mv == pytest.approx(-0.18 / 180, rel=0.02)
 
 
+def test_clock_reader_without_the_drift_deck(corner):
+    windows = blocks.clock_windows()
+    insertion = [700e-12 + 5e-12 * code for code, _ in windows]
+    write_table(corner.folder / "clock.txt", clock_table(insertion, [2e-12] * len(windows), windows))
+    clock = blocks.clock_responses(corner, corner.folder, drift_run=False)
+    assert clock["drift"] is None
+    assert clock["delay_s"] == pytest.approx(700e-12 + 5e-12 * clock["codes"], abs=1.5e-12)
+    per_k, per_mv = measure.drift_coefficients(clock, corner)
+    assert np.isnan(per_k) and np.isnan(per_mv)
+    # with the drift deck expected, its missing files fail
+    with pytest.raises(spice.SimulationError):
+        blocks.clock_responses(corner, corner.folder)
+
+
 def test_clock_reader_refuses_a_lost_clock(corner):
     windows = blocks.clock_windows()
     insertion = [700e-12 + 5e-12 * code for code, _ in windows]

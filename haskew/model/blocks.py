@@ -337,7 +337,7 @@ def first_insertion(time_s, pad_v, ck_s_v, pad_level, level):
     return float(after[0] - pad[0])
 
 
-def clock_responses(corner, folder):
+def clock_responses(corner, folder, drift_run=True):
     table = spice.read_table(folder / "clock.txt")
     time = table["time"]
     pad_level, level = corner.vdd_tx / 2, corner.vdd / 2
@@ -387,8 +387,8 @@ def clock_responses(corner, folder):
     inner = ["ck_rx", "ck_d"] + SLOPE_NODES
     slopes.update(slopes_at_crossings(time, table, inner, level, begin, end))
 
-    drift = {}
-    for label, (temp, vdd) in drift_conditions(corner).items():
+    drift = {} if drift_run else None
+    for label, (temp, vdd) in drift_conditions(corner).items() if drift_run else ():
         if (temp, vdd) == (corner.temp, corner.vdd):
             drift[label] = start
             continue

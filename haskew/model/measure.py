@@ -15,9 +15,10 @@ PJ_PP_S = 10e-12
 SIGMA_NOISE_V = 2e-3
 
 
-def run_blocks(corner):
+def run_blocks(corner, drift=True):
     """Run the decks in the corner's folder, three at a time, and read them; any failed run raises
-    SimulationError once all have ended."""
+    SimulationError once all have ended. Without drift the drift deck is left out and the drift
+    coefficients are NaN."""
     folder = corner.folder
 
     def small_decks():
@@ -31,15 +32,16 @@ def run_blocks(corner):
 
     # each deck is one single-threaded ngspice run; the clock deck is the longest
     with ThreadPoolExecutor(3) as pool:
-        clock = pool.submit(spice.run, blocks.clock_deck(corner), folder, "clock")
-        drift = pool.submit(spice.run, blocks.drift_deck(corner), folder, "drift")
+        runs = [pool.submit(spice.run, blocks.clock_deck(corner), folder, "clock")]
+        if drift:
+            runs.append(pool.submit(spice.run, blocks.drift_deck(corner), folder, "drift"))
         small = pool.submit(small_decks)
-    for future in (clock, drift):
+    for future in runs:
         future.result()
-    return read_blocks(corner, small.result())
+    return read_blocks(corner, small.result(), drift)
 
 
-def read_blocks(corner, noise_log):
+def read_blocks(corner, noise_log, drift=True):
     folder = corner.folder
     noise = spice.measures(noise_log)
     for name in ["vref_v"] + [f"{side}_{stage}_v" for stage in blocks.NOISE_STAGES for side in ("input", "output")]:
@@ -48,7 +50,7 @@ def read_blocks(corner, noise_log):
     slicer = blocks.slicer_aperture(corner, spice.read_table(folder / "slicer.txt"))
     slicer["offset_v"] = blocks.slicer_offset(corner, spice.read_table(folder / "slicer.txt"))
     data = blocks.data_responses(corner, spice.read_table(folder / "data.txt"), noise["vref_v"])
-    clock = blocks.clock_responses(corner, folder)
+    clock = blocks.clock_responses(corner, folder, drift)
     parameters = gather(corner, noise, slicer, data, clock)
     parameters.forwarded_duty_s = forwarded_duty(corner, spice.read_table(folder / "clock.txt"), data["receiver_high_s"])
     return parameters
@@ -82,7 +84,10 @@ def forwarded_duty(corner, clock_table, forwarded_high_s):
 
 
 def drift_coefficients(clock, corner):
-    """Fractional change of the clock path delay a kelvin and a millivolt, across each sweep's two ends."""
+    """Fractional change of the clock path delay a kelvin and a millivolt, across each sweep's two ends;
+    NaN where the drift deck was not run."""
+    if clock["drift"] is None:
+        return float("nan"), float("nan")
     reference = clock["drift_reference_s"]
     cold, hot = blocks.DRIFT_TEMPS
     low, high = blocks.DRIFT_VDDS
