@@ -72,7 +72,7 @@ The model eye for the lane
 Training the lane on the model
 ------------------------------
 
-The lane bench runs the same block decks at its corner, builds the same link table and hands it to the logic's testbench for one training case (``haskew.logic.train``). All 16 lanes train from reset with the register defaults (40000 training words) and the fixed seed 1, and each lane's bit flips come from the table. Lane 0 has no package skew, like the transistor lane, and its final deskew and duty codes are the ones the transistor lane is run with. The bench prints them with lane 0's four edges, ``ui_codes`` and failure bits. A lane that ends with ``no_eye``, ``duty_out_of_range`` or a time-out, or a receiver that does not reach the data state, stops the bench with the reason. No other way of choosing codes is left in the bench.
+The lane bench runs the same block decks at its corner but the drift deck, whose coefficients a training from reset at the corner does not use, builds the same link table with no drift coefficients (NaN, which the drift sweeps refuse) and hands it to the logic's testbench for one training case (``haskew.logic.train``). All 16 lanes train from reset with the register defaults (40000 training words) and the fixed seed 1, and each lane's bit flips come from the table. Lane 0 has no package skew, like the transistor lane, and its final deskew and duty codes are the ones the transistor lane is run with. The bench prints them with lane 0's four edges, ``ui_codes`` and failure bits. A lane that ends with ``no_eye``, ``duty_out_of_range`` or a time-out, or a receiver that does not reach the data state, stops the bench with the reason. No other way of choosing codes is left in the bench.
 
 ``doc/training_tt.png`` shows lane 0's codes during training on the tt model, drawn by the lane bench in its run at tt on commit 5b9bc5f. The deskew code walks up from 0 over the whole range, the duty loop then steps the corrector while the four edges are measured again within 8 codes, and the deskew code finally settles between both centres. The receiver then waits for the end of the transmitter's training words.
 

@@ -88,7 +88,7 @@ The CI run on 7e2c324 (`.ci/run` in a fresh clone, empty HOME, this 8-core machi
 
 ## The lane bench
 
-`python3 -m haskew.lane` serves as the command bench `lane`. It first trains on the model. It runs the model's block decks at its corner (the same ones as the model bench), builds the corner's link table, and hands it to the logic's Verilator testbench for one training of all 16 lanes from reset with the register defaults and seed 1. Lane 0, which has no package skew, gives the deskew and duty codes. The bench prints them with lane 0's four eye edges, `ui_codes` and failure bits, and stops with the reason if the lane reports `no_eye`, `duty_out_of_range` or a time-out, or if the receiver does not reach the data state. It then runs the whole transistor lane with those codes: PRBS7 at 2 Gb/s with 24 bits of lead-in, both neighbours carrying PRBS7 at other offsets from 50-ohm sources with 60 ps edges, the forwarded clock lane, the shared clock receiver with the other 15 lanes as an estimated load, and every receive block. The deserialised words are compared with the bits sent over the doubled pattern, each slicer's path apart.
+`python3 -m haskew.lane` serves as the command bench `lane`. It first trains on the model. It runs the model's block decks at its corner (the same ones as the model bench, but for the drift deck, which its training does not use), builds the corner's link table, and hands it to the logic's Verilator testbench for one training of all 16 lanes from reset with the register defaults and seed 1. Lane 0, which has no package skew, gives the deskew and duty codes. The bench prints them with lane 0's four eye edges, `ui_codes` and failure bits, and stops with the reason if the lane reports `no_eye`, `duty_out_of_range` or a time-out, or if the receiver does not reach the data state. It then runs the whole transistor lane with those codes: PRBS7 at 2 Gb/s with 24 bits of lead-in, both neighbours carrying PRBS7 at other offsets from 50-ohm sources with 60 ps edges, the forwarded clock lane, the shared clock receiver with the other 15 lanes as an estimated load, and every receive block. The deserialised words are compared with the bits sent over the doubled pattern, each slicer's path apart.
 
 The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges) and the model's eye on the same pattern, lead-in and compared bits, with `model_width_error_pct` and `model_height_error_pct` (100 times the difference over the transistor figure). It prints the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks after trim, the energy of every supply group over one whole PRBS7 repetition, the time points of the lane run, and the CPU seconds of the block runs, of the training and of the lane apart and in all.
 
@@ -104,7 +104,7 @@ tt, ff, sf and fs compare 254 bits with no error on either path at the codes tha
 
 The CI run on 137792f ran on a 2 GHz, 8-core machine on which the same ngspice decks take about three times the CPU time that they took on the machine of the earlier runs below, so the configuration sets `patience = 3` on sign-off's time-outs. There the lane bench took 2211 to 3326 CPU seconds a corner: 897 to 1431 for the model's block runs and link table, 79 to 83 for the Verilator build and training, and 1235 to 1813 for the transistor lane, 4.1 to 6.0 CPU seconds a bit against the plan's 2 (ff the most). The model bench took 1009 to 1424 CPU seconds a corner, and the deskew bench, 256 codes at 10 ps a time step, 2678 to 3176, against the plan's 8 CPU minutes. In that run (`.ci/run` in a fresh clone, empty HOME) the unit tests passed, the lock passed, and the spec check ended OPEN after 97 minutes of wall time with 35 of 41 items passed and every failure on the pending list; its fault reruns were still running 117 minutes after the start, so the run's whole wall time is not recorded here. Before this change the CI run on e4bcd46 took 43.0 minutes of wall time and 247 CPU minutes on the faster machine.
 
-The plan gives the lane bench 14 CPU minutes a corner, 3 of them for the block runs of the model and the rest for the transistor lane at 2 CPU seconds a bit. With training on the model, the runs on 5b9bc5f took 669, 842, 607 and 564 CPU seconds at tt, ff, sf and fs. Of that, the block runs and link table took 104 to 202, the Verilator build and training 25 to 30, and the lane 436 to 610 (1.43 to 2.01 CPU s a bit). ff is 2 s over those 14 minutes and tt, sf and fs below them, with two benches and other jobs sharing the machine. Rerun one at a time at tt beside a lane run, the block decks took 17 CPU s for the noise deck, 4 and 8 for the two slicer decks, 10 for the data deck and 127 for the clock deck. The clock deck's four reruns at the ends of temperature and supply serve only the drift coefficients, which a training at the corner itself does not use. They are about a quarter of that deck's simulated time.
+The plan gives the lane bench 14 CPU minutes a corner, 3 of them for the block runs of the model and the rest for the transistor lane at 2 CPU seconds a bit. With training on the model, the runs on 5b9bc5f took 669, 842, 607 and 564 CPU seconds at tt, ff, sf and fs. Of that, the block runs and link table took 104 to 202, the Verilator build and training 25 to 30, and the lane 436 to 610 (1.43 to 2.01 CPU s a bit). ff is 2 s over those 14 minutes and tt, sf and fs below them, with two benches and other jobs sharing the machine. Rerun one at a time at tt beside a lane run, the block decks took 17 CPU s for the noise deck, 4 and 8 for the two slicer decks, 10 for the data deck and 127 for the clock deck. The clock deck's four reruns at the ends of temperature and supply serve only the drift coefficients, which a training at the corner itself does not use. They are about a quarter of that deck's simulated time, and the lane bench now leaves them out.
 
 A lane run simulates 304 bits (24 of lead-in, 254 compared, and the flush), 161 ns in all. The plan allows 2 CPU seconds a bit. The runs below came before the training on the model, when a clock-path probe chose the codes. At tt the bench stayed within it in the three runs on a lighter machine (1.77 to 1.79, the last on 653008a) and missed it in one run under a heavier load (2.16). sf (1.86 and 1.97) and fs (1.73 and 1.76) stayed within it on the lighter machine, and ff misses it at any load, because it needs about a third more Newton iterations. The CPU time of the same deck changes with the load on the machine, because each ngspice process holds about 2.2 GB of per-device model data and the runs compete for memory bandwidth. The table gives every run of the bench on commits 08523c0 to dd32371 (`signoff sim signoff/haskew.toml lane --corner X`, the tt runs in this tree and the others in copies of it). The lane deck is the same in all five commits, the probe is 47 ns long before 273c749 and 56 ns from it, and the lane run's time points do not change between runs at one corner. The load average, read now and then during the runs, stood at 8 to 9.4 on the 8 cores during the tt, ff and sf runs on 273c749 and at about 6.5 to 8.3 during the others.
 
