@@ -5,6 +5,8 @@ Haskew rxclk: clock receiver, deskew stand-in and duty corrector, trimmed by the
 .param dcd={dcd_in_ui}
 .csparam dcd_in={dcd}
 .csparam vdd_code={vdd}
+
+.options klu
 .param tedge=70p
 .param thigh='0.5n + dcd * 500p'
 
