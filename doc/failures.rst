@@ -93,6 +93,9 @@ Steps scattered by the time step
 Own duty by tree branch (open)
    With the 10 ps time step the line's own duty error stays within 7.6 ps at every code and corner, but it moves in steps where dsk6 hands tree A from one branch of its top level to the next: at ss codes 64 to 127 sit about 4 ps below their neighbours, at ff codes 192 to 255 about 4 ps above, and at sf codes 64 to 127 and 192 to 255 about 5 ps below. At sf the two A trees also differ by about 3 ps, so the own duty alternates from one segment to the next. Over one UI of codes that moves the own duty by 6.1 ps at ss, 6.5 at ff and 10.7 at sf, against 5 ps, while tt and fs hold 4.6 and 4.2 ps (``signoff sim`` at each corner). The branches are drawn alike, and the difference comes from the branches that are not selected. Level 0 of each tree is selected by dsk[5:4] in all four branches at once, so every branch node toggles with its own tap, and those taps sit 64 codes (about half a clock period at tt) apart. Their edges reach the selected path through the open switches of level 1. In a scratch copy of the short bench at sf holding codes 64 to 79, with the leaves of the three unselected branches of every tree tied to VSS, the own duty moved from -3.7 to +1.1 ps up to +2.5 to +6.2 ps, about the level of codes 48 to 63 (2.0 to 5.6 ps in the full run). The fix is a leaf select per branch (dsk[5:4] and dsk[7:6] decoded to 16 lines) with each unselected branch node held low, so that only the selected branch toggles. It is not built yet.
 
+Slow settling after a code change
+   In the deskew bench's record at ss (``signoff sim`` on d88234e), an edge can still leave ck_d 0.75 ps from its settled delay 2.28 ns after the code changed (the rising edge after the change to code 192) and 0.4 to 0.6 ps from it after the changes to codes 208 and 224, and at ordinary codes the delay still creeps by about 0.2 ps a nanosecond after 2 ns. A shorter word would save CPU time, but it reads more of those edges. Cutting each word of that record to 3.5 ns raised the largest step at ss from 10.94 to 11.85 ps, against the row's 12, so the bench keeps its 4 ns word and its 2.2 ns of settling.
+
 Edges lost at a segment's end (open)
    At the start of an even segment tree A goes back from the upper to the lower tree while both trees change taps and A carries all the weight, and at ss ck_d lost an edge at codes 127 to 128 and 223 to 224. An index that holds A's tap across that end, such as the sum dsk[7:4] + dsk3 in a single tree with its own path for tap 32, stays constant while up to five code bits change, which is a function hazard, so no combinational decoder holds it steady. That variant lost edges at 14 code changes at ss (the select of level 0 fell for 570 ps at the change from code 15 to 16), and with select drivers slowed to about half a nanosecond at 16. Neither was adopted. A select latched while its tree carries no weight, and retimed to that tree's own tap clock, is the fix; it is not built, and the row deskew_glitches stays open.
 
@@ -246,6 +249,12 @@ Constructs Icarus rejects
 
 Drift runner over its CPU budget (open)
    Four sweeps of one corner, 500 and 144 windows of 1200 words with 16 lanes, took 95 CPU seconds with the Verilator build, against about 60 in the plan. Leaving the unused half of each die out of the testbench cut a run by a third, and building the model code at -O1 instead of Verilator's -Os ran 18% faster at no cost in build time. With periods of 1100 words the call took 77 CPU seconds in one run and 62 in the last, about 39 of them in the build. Not mended further.
+
+CI time
+-------
+
+CI over its two hours
+   The CI run on 137792f spent 97 minutes in the spec check and had not finished its planted faults after two hours. On this machine the ngspice decks take about three times the CPU time of the earlier one, the spec check's benches add up to about 750 CPU minutes (the sum of the CPU seconds that each bench prints, estimated for the rxclk runs) on 8 cores, and sign-off gives each planted fault's rerun only its share of the cores (8 divided by the three faults of ``signoff/haskew.toml``, so two). The clock buffer fault reran the model bench at all five corners on those two, three rounds of a model run that did its decks one after another. The changes were these. The rxclk bench runs a walk in one transient and reads each code after 2.5 ns of settling instead of a fresh 5.9 ns transient (Code swept too fast), with KLU. The model's clock deck, its drift deck and its other decks run side by side. The lane bench leaves out the drift deck, which its training does not use. Each circuit fault aims at an own row that holds its locked row at the one corner where the fault shows (``centre_drift_sf``, ``deskew_segment_steps_tt``), so its rerun is one run. ``make test`` runs the unit tests and the drawn buffer's sign-off beside the slice's. The deskew bench, the largest single cost, is unchanged (Slow settling after a code change).
 
 OpenROAD flow
 -------------

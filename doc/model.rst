@@ -108,53 +108,49 @@ Only the clock path delay drifts in these cases. The whole delay table is scaled
 Planted fault
 -------------
 
-``tests/faults/clkbuf_sizing.patch`` leaves the pfet of the ckb_s output driver in ``rx_clkbuf`` at the symbol's default width of 1 um, a quarter of the 4 um of its twin on ck_s. The rising edge of ckb_s, which clocks the falling slicer, comes late, so the sampling clock's duty error grows. Its ``[[fault]]`` entry remakes the netlists and reruns ``centre_drift`` at every corner. The runs below were made with ``signoff sim signoff/haskew.toml model --corner CORNER`` on a patched copy.
+``tests/faults/clkbuf_sizing.patch`` leaves the pfet of the ckb_s output driver in ``rx_clkbuf`` at the symbol's default width of 1 um, a quarter of the 4 um of its twin on ck_s. The rising edge of ckb_s, which clocks the falling slicer, comes late, so the sampling clock's duty error grows. Its ``[[fault]]`` entry remakes the netlists and reruns the own row ``centre_drift_sf``, which holds the locked row ``centre_drift`` at sf alone. sf is the one corner where the fault shows, and a rerun at every corner took most of the CI's time (Design failures, CI over its two hours). The runs below were made with ``signoff sim signoff/haskew.toml model --corner CORNER`` on a patched copy of commit 2b00ce7 at tt and of effc82e at the other corners. With the good buffer the same bench at tt on d88234e read a duty error of 37.9 ps and a centre error of 0.029 UI.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure, faulty buffer
      - tt
+     - ss
      - ff
      - sf
      - fs
-   * - duty error at duty code 0, good buffer (ps)
-     - 23.6
-     - 13.5
-     - 87.7
-     - -31.0
-   * - duty error at duty code 0, faulty buffer (ps)
-     - 157.4
-     - 147.1
-     - 279.2
-     - 69.5
-   * - duty corrector span, faulty buffer (ps)
-     - 266.8
-     - 224.2
-     - 299.6
-     - 251.1
-   * - centre error, good buffer (UI)
-     - 0.0248
+   * - duty error at duty code 0 (ps)
+     - 169.7
+     - 177.6
+     - 155.1
+     - 287.9
+     - 82.3
+   * - duty corrector span (ps)
+     - 288.0
+     - 334.4
+     - 230.5
+     - 317.7
+     - 244.4
+   * - centre error (UI)
+     - 0.0396
+     - 0.0310
+     - 0.0464
      - 0.5
-     - 0.0405
-     - 0.0289
-   * - centre error, faulty buffer (UI)
-     - 0.0418
-     - 0.5
-     - 0.5
-     - 0.0240
-   * - failed checks in the drift sweeps, faulty buffer
+     - 0.0319
+   * - failed checks in the drift sweeps
      - 0
-     - 7
+     - 0
+     - 0
      - 20
      - 0
-   * - CPU seconds, faulty buffer
-     - 254
-     - 377
-     - 224
-     - 276
+   * - CPU seconds
+     - 1505
+     - 1317
+     - 1915
+     - 1437
+     - 1396
 
-The fault is caught at sf only. There the duty error reaches 279 ps, more than the corrector's reach of about 150 ps each way and more than half a UI. The falling run nearest the rising run then belongs to the bit after the one it should take, so the deserialised bits come out of order. The duty loop ends at code 31, the end of its positive range, on every lane. No lane finds the alignment word, the receiver's alignment state times out, and no sweep reaches data, so the centre error counts as 0.5 UI. At tt every lane trims to code 63, the end of the negative range (-133.7 ps), and 24 ps of duty error is left, so the falling slicer sits 0.042 UI from its centre against 0.025 UI with the good buffer, inside the row. At ff about 35 ps is left. At fs the fault moves the duty error toward zero. At ff the good buffer already fails on the short deskew range, and at ss the bench stops in its clock run either way. A pfet at the kit's minimum width of 0.42 um stops ckb_s from crossing mid-rail at tt, so the clock run fails and the bench exits without figures, which is no catch.
+The fault is caught at sf only. There the duty error reaches 288 ps, more than half a UI and more than the corrector can take out on one side, no drift sweep reaches data (20 failed checks), and the centre error counts as 0.5 UI. At the other corners the duty loop trims most of the error away and the centre error stays inside the row's 0.05 UI, at ff with 0.046 UI. A pfet at the kit's minimum width of 0.42 um stops ckb_s from crossing mid-rail at tt, so the clock run fails and the bench exits without figures, which is no catch.
 
 Results
 -------
