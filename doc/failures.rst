@@ -91,7 +91,11 @@ Steps scattered by the time step
    Over all 256 codes the steps scattered about their mean by 1.3 ps at tt and 2.7 to 3.6 ps at sf (one sigma), single codes sat 4 to 8 ps off the line of their neighbours, and the bench read a largest step of 13.3 ps at tt and 23.2 ps at sf and steps back of up to -6.9 ps at sf. Reading each code later, tying the idle leaves and turning device bypass off (codes 0 to 15 at tt moved by at most 0.1 ps) changed none of it. The scatter sat at the high codes, and at a fixed code at sf successive rising edges at ck_d left up to 15 ps apart from one clock cycle to the next, which no circuit with a constant clock does. The cause was the simulator's time step. At 20 ps the step stayed at its maximum through every edge, about three points on each 55 ps edge, and the error of each of some 60 stages added up along the chain. Codes 208 to 223 at sf in a short copy of the bench stepped by -3.0 to 24.4 ps on the rising edge at 20 ps, by 6.8 to 9.3 ps at 10 ps and by 6.8 to 9.2 ps at 2 ps, and at 10 ps every delay sat within 10 ps of the 2 ps run. The 10 ps run also took less CPU time than the 20 ps one (136 against 148 CPU s), because each step needs fewer Newton iterations. Both deskew benches now run with at most 10 ps a step. The lane bench and the model's clock deck still run at 20 ps, so their clock path delays carry the same error of up to about 15 ps at the highest codes.
 
 Own duty by tree branch (open)
-   With the 10 ps time step the line's own duty error stays within 7.6 ps at every code and corner, but it moves in steps where dsk6 hands tree A from one branch of its top level to the next: at ss codes 64 to 127 sit about 4 ps below their neighbours, at ff codes 192 to 255 about 4 ps above, and at sf codes 64 to 127 and 192 to 255 about 5 ps below. At sf the two A trees also differ by about 3 ps, so the own duty alternates from one segment to the next. Over one UI of codes that moves the own duty by 6.1 ps at ss, 6.5 at ff and 10.7 at sf, against 5 ps, while tt and fs hold 4.6 and 4.2 ps (``signoff sim`` at each corner). The branches are drawn alike, and the difference comes from the branches that are not selected. Level 0 of each tree is selected by dsk[5:4] in all four branches at once, so every branch node toggles with its own tap, and those taps sit 64 codes (about half a clock period at tt) apart. Their edges reach the selected path through the open switches of level 1. In a scratch copy of the short bench at sf holding codes 64 to 79, with the leaves of the three unselected branches of every tree tied to VSS, the own duty moved from -3.7 to +1.1 ps up to +2.5 to +6.2 ps, about the level of codes 48 to 63 (2.0 to 5.6 ps in the full run). The fix is a leaf select per branch (dsk[5:4] and dsk[7:6] decoded to 16 lines) with each unselected branch node held low, so that only the selected branch toggles. It is not built yet.
+   With the 10 ps time step the line's own duty error stays within 7.6 ps at every code and corner, but it moves in steps where dsk6 hands tree A from one branch of its top level to the next: at ss codes 64 to 127 sit about 4 ps below their neighbours, at ff codes 192 to 255 about 4 ps above, and at sf codes 64 to 127 and 192 to 255 about 5 ps below. At sf the two A trees also differ by about 3 ps, so the own duty alternates from one segment to the next. Over one UI of codes that moves the own duty by 6.1 ps at ss, 6.5 at ff and 10.7 at sf, against 5 ps, while tt and fs hold 4.6 and 4.2 ps (``signoff sim`` at each corner). The branches are drawn alike, and the difference comes from the branches that are not selected. Level 0 of each tree is selected by dsk[5:4] in all four branches at once, so every branch node toggles with its own tap, and those taps sit 64 codes (about half a clock period at tt) apart. Their edges reach the selected path through the open switches of level 1. In a scratch copy of the short bench at sf holding codes 64 to 79, with the leaves of the three unselected branches of every tree tied to VSS, the own duty moved from -3.7 to +1.1 ps up to +2.5 to +6.2 ps, about the level of codes 48 to 63 (2.0 to 5.6 ps in the full run). The fix is a leaf select per branch (dsk[5:4] and dsk[7:6] decoded to 16 lines) with each unselected branch node held low, so that only the selected branch toggles.
+
+   That leaf select was tried in scratch copies of the line and of the short bench (``signoff sim`` on each copy, 10 ps time step). Each of the 16 lines was a NOR of y_j_n and z_k_n with an inverter, shared by the three trees, and a tree switch to VSS on each level-0 node, gated by the branch's inverted level-1 select, held the unselected nodes low. The own duty then stayed level across the branch change. Codes 64 to 79 at sf read +3.7 to +6.0 ps against -3.7 to +1.1 ps on the present line, codes 56 to 71 at sf spread over 2.6 ps against 7.2, and codes 56 to 71 at ss over 1.8 ps against 5.6, where the present line drops by 3.7 ps from code 63 to 64. At tt codes 0 to 15 spread over 3.0 ps against 4.6, the steps were unchanged, and the insertion grew from 715.9 to 726.2 ps. With a minimum nfet in place of the tree switch it grew to 719.1 ps instead.
+
+   The change was not adopted, because ck_d lost a whole cycle at the change from code 63 to 64 at both sf and ss, where the present line only narrows one high time to 272 ps at sf and loses nothing. It widens the hazard described under Edges lost at a segment's end. In a copy of the sf deck that saved internal nodes, the upper A tree's branch was cut off 260 ps after the code changed, while the lower tree's new branch opened 360 ps after it, two gates behind its level 1. Tap 16 rose 80 ps after the change, and its high phase reached the upper tree's node for 130 ps and the lower tree's for 140 ps, so neither pulse passed the inverters that follow. Decoding each line as a NAND of y_j and z_k with an inverter, one gate faster, lost the same cycle at sf and gave a 5.2 ps own-duty spread over codes 56 to 71, which we did not explain. Before a branch select can be used, tree A must hold its tap across that change, for example with the latched select proposed for the segment's end. The full deskew bench was not run on either variant.
 
 Slow settling after a code change
    In the deskew bench's record at ss (``signoff sim`` on d88234e), an edge can still leave ck_d 0.75 ps from its settled delay 2.28 ns after the code changed (the rising edge after the change to code 192) and 0.4 to 0.6 ps from it after the changes to codes 208 and 224, and at ordinary codes the delay still creeps by about 0.2 ps a nanosecond after 2 ns. A shorter word would save CPU time, but it reads more of those edges. Cutting each word of that record to 3.5 ns raised the largest step at ss from 10.94 to 11.85 ps, against the row's 12, so the bench keeps its 4 ns word and its 2.2 ns of settling.
