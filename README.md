@@ -82,6 +82,7 @@ The CI run on 7e2c324 (`.ci/run` in a fresh clone, empty HOME, this 8-core machi
 | `make netlists` | xschem netlists of every leaf cell |
 | `make layout` | the clock buffer's layout in `build/layout`, written by Magic from `layout/rx_clkbuf.py`; `make picture` redraws `doc/clkbuf_layout.png` |
 | `signoff sim signoff/haskew.toml BENCH --corner tt` | one bench at one corner, while designing |
+| `make flow` | the logic through the stock OpenROAD flow in `build/flow`, by hand and never in CI while the logic is too large for it |
 | `make -k -j2 crossed` | every block bench at the four crossings of `signoff/crossed.toml`, about 72 CPU minutes, by hand and never in CI (`doc/datasheet.rst`, Crossed corners) |
 
 `.ci/run` installs what it uses, runs `make test` on a clean tree and prints `signoff/pending`. The Python packages are numpy, scipy, matplotlib and pytest, from PyPI.
