@@ -1,9 +1,11 @@
 Haskew rxclk: clock receiver, deskew stand-in and duty corrector, trimmed by the training rule
 
-* A run without an input duty error gets none from sign-off, and a later .param from sign-off wins.
-.param dcd_in_ui=0
-.param dcd={dcd_in_ui}
+* A run given no input duty error by sign-off keeps the value -1, which stands for a full sweep of
+* every code at zero input; a later .param from sign-off wins.
+.param dcd_in_ui=-1
+.param dcd={dcd_in_ui < -0.5 ? 0 : dcd_in_ui}
 .csparam dcd_in={dcd}
+.csparam sweep_all={dcd_in_ui < -0.5 ? 1 : 0}
 .csparam vdd_code={vdd}
 
 .options klu
@@ -82,13 +84,10 @@ cwb ckb_s 0 5f
 .control
 set num_threads=1
 
-* At zero input we sweep every code for range and step. Otherwise only the codes that the
-* training visits are simulated, so the table is partial and the walk's own result goes to
-* rxclk_walk.txt for the post script to check.
-let full = 0
-if dcd_in = 0
-  let full = 1
-end
+* Given no input we sweep every code at zero input for range and step. Otherwise only the codes
+* that the training visits are simulated, so the table is partial and the walk's own result goes
+* to rxclk_walk.txt for the post script to check.
+let full = sweep_all
 
 let polarity = 1
 let limit = 31
@@ -111,14 +110,22 @@ let finished = 0
 let count = 0
 
 * One transient runs through every code that the walk visits. The first reading starts at 4 ns,
-* where the extracted buffer at ss has settled from the operating point; each later code holds
-* for SETTLE and one reading window, and is set by altering the code sources while the run stops.
+* where the extracted buffer at ss has settled from the operating point; each later code is set by
+* altering the code sources while the run stops, settles and is read over one window. At ss a code
+* change of three bits or more (the carry from -16 to -15 the worst) needed 2.5 ns of settling to
+* read within 0.01 ps of a fresh transient, and smaller changes 1.5 ns to read within 0.1 ps.
 let first_read = 4n
-let settle = 2.5n
+let settle_short = 1.5n
+let settle_long = 2.5n
 let window = 1.9n
-let t_read = first_read
-let t_stop = first_read + window
-let t_max = first_read + 64 * (settle + window)
+let t_change = 0
+let t_max = first_read + 64 * (settle_long + window)
+let last0 = -1
+let last1 = -1
+let last2 = -1
+let last3 = -1
+let last4 = -1
+let last5 = -1
 
 while count < 63
   let size = abs(code)
@@ -138,6 +145,22 @@ while count < 63
   alter vb3 dc = $&bit3
   alter vb4 dc = $&bit4
   alter vb5 dc = $&bit5
+  * ne, not <>, which the control language reads as a redirection
+  let changed = (bit0 ne last0) + (bit1 ne last1) + (bit2 ne last2) + (bit3 ne last3) + (bit4 ne last4) + (bit5 ne last5)
+  let t_read = t_change + settle_short
+  if changed > 2
+    let t_read = t_change + settle_long
+  end
+  if count = 0
+    let t_read = first_read
+  end
+  let t_stop = t_read + window
+  let last0 = bit0
+  let last1 = bit1
+  let last2 = bit2
+  let last3 = bit3
+  let last4 = bit4
+  let last5 = bit5
   stop when time = $&t_stop
   if count = 0
     tran 5p $&t_max
@@ -153,11 +176,10 @@ while count < 63
   * from a trig and targ measure, whose difference keeps its precision.
   meas tran rise_b when v(ckb_s)=$&vh td=$&rise_s rise=1
   meas tran span trig v(ck_s) val=$&vh td=$&t_read rise=1 targ v(ckb_s) val=$&vh td=$&rise_s rise=1
+  let t_change = t_stop
   let duty = span - 500p
   echo "rxclk_code $&code $&duty" >> rxclk_duty.txt
   let count = count + 1
-  let t_read = t_stop + settle
-  let t_stop = t_read + window
 
   * reading, halves away from zero
   let reading = floor(abs(duty) / quantum + 0.5)

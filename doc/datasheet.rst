@@ -82,7 +82,7 @@ Clock receiver threshold from the receiver's mid-rail (bench ``rxclk_threshold``
 
 Duty that the shared clock receiver adds to a clean 1 GHz clock with 200 ps edges, loaded by the lane's 235 fF of spine (bench ``rxclk_rx``, ``signoff sim`` at tt, sf and fs, no row): +9.6 ps of high time at tt, +28.5 ps at sf and -21.2 ps at fs.
 
-Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quantised to 12 ps, measured at the code found). The bench runs one transient, which stops at each code while the code sources change, reads its first code from 4 ns on and every later code one cycle after 2.5 ns of settling. At ss its full sweep read every code within 0.01 ps of a fresh transient a code (``signoff sim`` at ss with zero input, commits d88234e and eb525e5). The rxclk bench uses its own 16-inverter stand-in for the deskew line, so the deskew line's own duty error is not in these figures. Figures from the CI run on commit fc8b063, stopped after its rxclk runs.
+Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quantised to 12 ps, measured at the code found). The bench runs one transient, which stops at each code while the code sources change, reads its first code from 4 ns on and every later code one cycle after 2.5 ns of settling where three or more code bits change and 1.5 ns otherwise. It sweeps every code only when sign-off gives it no input (the range and step rows), and walks as the training does at every given input, zero too. At ss its full sweep read every code within 0.06 ps of a fresh transient a code, and every walk ended on the code and, within 0.05 ps, the duty of the fixed 2.5 ns settling (``signoff sim`` at ss, commits d88234e, 60fae75 in CI and 40b0e6d with this bench). The rxclk bench uses its own 16-inverter stand-in for the deskew line, so the deskew line's own duty error is not in these figures. Figures from the CI run on commit fc8b063, stopped after its rxclk runs.
 
 .. list-table::
    :header-rows: 1

@@ -119,7 +119,7 @@ Untrimmed duty at tt
    Code 0 left +27 ps of duty at tt. Two fixed load units on the second starved node centre it.
 
 Code swept too fast
-   A single transient at 2 ns a code misread about 11 codes at ss by up to 36 ps. The rxclk bench then ran a fresh transient for each code. It now runs one transient again, which stops at each code while the code sources change, and holds each code for 2.5 ns before it reads a cycle. In its full sweep at ss, 1.0 and 1.5 ns of settling misread the carry from code -16 to -15 by 5.1 and 1.5 ps, and 2.5 ns read every code within 0.01 ps of the fresh transients.
+   A single transient at 2 ns a code misread about 11 codes at ss by up to 36 ps. The rxclk bench then ran a fresh transient for each code. It now runs one transient again, which stops at each code while the code sources change, and holds each code before it reads a cycle. In its full sweep at ss, 1.0 and 1.5 ns of settling misread the carry from code -16 to -15 by 5.1 and 1.5 ps, and 2.5 ns read every code within 0.01 ps of the fresh transients. With 1.5 ns every change of one or two bits read within 0.14 ps, so the bench settles 2.5 ns where three or more bits change and 1.5 ns otherwise, and reads within 0.06 ps.
 
 Duty rounded late in a run
    In that single transient the duty read from two 'when' measures stepped in 0.1 ps, because ngspice keeps such a measure's time to seven digits, and 150 ns into the run that is 0.1 ps. The duty now comes from one trig and targ measure, whose difference keeps its precision.

@@ -161,7 +161,9 @@ def replay_deck_walk(full_table, dcd_in_ui, folder):
 
     # Batch ngspice exits with 1 when a deck has no analysis, so the replay quits on its own.
     control = control.replace(".endc", "quit 0\n.endc")
-    (folder / "replay.sp").write_text(f"rxclk walk replay\n.csparam dcd_in={dcd_in_ui}\nr1 a 0 1k\n{control}\n.end\n")
+    # -1 is the deck's own value when sign-off gives no input, which asks for the full sweep
+    params = f".csparam dcd_in={max(dcd_in_ui, 0)}\n.csparam sweep_all={1 if dcd_in_ui < -0.5 else 0}\n"
+    (folder / "replay.sp").write_text(f"rxclk walk replay\n{params}r1 a 0 1k\n{control}\n.end\n")
     subprocess.run(["ngspice", "-b", "replay.sp"], cwd=folder, capture_output=True, timeout=120, check=True)
     return dcc.read_table(folder / dcc.TABLE_NAME), folder / dcc.WALK_NAME
 
@@ -176,10 +178,18 @@ def test_deck_walk_matches_the_rule(name, tmp_path):
     assert dcc.read_walk(walk_path) == dcc.train(full)
 
 
-def test_deck_sweeps_every_code_at_zero_input(tmp_path):
-    swept, walk_path = replay_deck_walk(table("dcc_tt_full_p10.txt"), 0, tmp_path)
+def test_deck_sweeps_every_code_when_given_no_input(tmp_path):
+    swept, walk_path = replay_deck_walk(table("dcc_tt_full_p10.txt"), -1, tmp_path)
     assert dcc.is_complete(swept)
     assert not walk_path.exists()
+
+
+def test_deck_walks_at_a_given_zero_input(tmp_path):
+    full = table("dcc_tt_full_zero.txt")
+    walk, walk_path = replay_deck_walk(full, 0.0, tmp_path)
+    assert not dcc.is_complete(walk)
+    assert set(walk) == visited(full)
+    assert dcc.read_walk(walk_path) == dcc.train(full)
 
 
 def test_saved_tt_walk_agrees_with_the_full_sweep():
