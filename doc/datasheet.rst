@@ -324,7 +324,7 @@ Bench ``deskew``: all 256 codes in one transient, the code stepping once a word 
      - 2420
      - 2258
 
-The line passes the clock at every code and corner, holds two UIs at ff with room to spare, and steps forward by 2.5 to 10.9 ps at every code and corner. The steps scatter about their mean by 0.55 to 1.0 ps (one sigma). Before the time step went from 20 to 10 ps the same line read steps of up to 23.2 ps and down to -6.9 ps at sf, all of it simulator error (Design failures, Steps scattered by the time step). The own duty error moves by 3 to 5 ps where tree A changes branch, so its change over one UI of codes misses the 5 ps row at ss, ff and sf (Design failures, Own duty by tree branch). At ss ck_d lost an edge at the code changes from 127 to 128 and from 223 to 224, where tree A changes trees while carrying all the weight (Design failures, Edges lost at a segment's end). The insertion is over the plan's 450 ps at tt, because the code-0 path holds the head, a tap buffer, two tree levels, the interpolator's driver, the interpolator, the mirror and the output stage. The chain runs in full at 1 GHz whatever the code, so the line costs 4.3 to 5.8 pJ/bit against the plan's 1.1. The bench costs 37 to 43 CPU minutes a corner on this machine, against the plan's 8; the same bench at 20 ps took 11 to 18 CPU minutes on the faster machine of the CI run on e4bcd46 and 36 at tt here.
+The line passes the clock at every code and corner, holds two UIs at ff with room to spare, and steps forward by 2.5 to 10.9 ps at every code and corner. The steps scatter about their mean by 0.55 to 1.0 ps (one sigma). Before the time step went from 20 to 10 ps the same line read steps of up to 23.2 ps and down to -6.9 ps at sf, all of it simulator error (Design failures, Steps scattered by the time step). The own duty error moves by 3 to 5 ps where tree A changes branch, so its change over one UI of codes misses the 5 ps row at ss, ff and sf (Design failures, Own duty by tree branch). At ss ck_d lost an edge at the code changes from 127 to 128 and from 223 to 224, where tree A changes trees while carrying all the weight (Design failures, Edges lost at a segment's end). The insertion is over the plan's 450 ps at tt, because the code-0 path holds the head, a tap buffer, two tree levels, the interpolator's driver, the interpolator, the mirror and the output stage. The chain runs in full at 1 GHz whatever the code, so the line costs 4.3 to 5.8 pJ/bit against the plan's 1.1. The bench cost 55 to 62 CPU minutes a corner in the CI run on 60fae75 (3305 to 3747 CPU seconds, with the same largest steps, insertion and glitches as the table), against the plan's 8; the same bench at 20 ps took 11 to 18 CPU minutes on the faster machine of the CI run on e4bcd46 and 36 at tt here.
 
 Bench ``deskew_short``: codes 0 to 15 (an even and an odd segment) in the same way, for the planted fault ``deskew_slice_select``. With the product's output stage its smallest and largest steps are 6.54 and 9.07 ps at tt, 8.42 and 10.90 at ss, 5.42 and 7.16 at ff, 6.70 and 11.08 at sf and 6.15 and 8.95 at fs, with no glitch, at 55 to 87 CPU seconds (at 20 ps a time step, on the faster machine). The fault's own row ``deskew_segment_steps_tt`` holds the row at tt alone, so that the fault reruns one short bench. Under the fault (``signoff sim`` at tt on a patched copy of effc82e) the smallest step was -8.43 ps and the largest 15.23 ps, at 256 CPU seconds on this machine.
 

@@ -103,7 +103,7 @@ tt, ff, sf and fs compare 254 bits with no error on either path at the codes tha
 
 ### CPU time
 
-The CI run on 137792f ran on a 2 GHz, 8-core machine on which the same ngspice decks take about three times the CPU time that they took on the machine of the earlier runs below, so the configuration sets `patience = 3` on sign-off's time-outs. There the lane bench took 2211 to 3326 CPU seconds a corner: 897 to 1431 for the model's block runs and link table, 79 to 83 for the Verilator build and training, and 1235 to 1813 for the transistor lane, 4.1 to 6.0 CPU seconds a bit against the plan's 2 (ff the most). The model bench took 1009 to 1424 CPU seconds a corner, and the deskew bench, 256 codes at 10 ps a time step, 2678 to 3176, against the plan's 8 CPU minutes. In that run (`.ci/run` in a fresh clone, empty HOME) the unit tests passed, the lock passed, and the spec check ended OPEN after 97 minutes of wall time with 35 of 41 items passed and every failure on the pending list; its fault reruns were still running 117 minutes after the start, so the run's whole wall time is not recorded here. Before this change the CI run on e4bcd46 took 43.0 minutes of wall time and 247 CPU minutes on the faster machine.
+The CI run on 60fae75 (`.ci/run` in a fresh clone, empty HOME, on the 8-core machine whose ngspice decks take about three times the CPU time of the earlier runs below, with scratch runs of the deskew line beside it for part of the time) took 141 minutes of wall time (8449 s), over the CI's two hours. Both configurations ended in SIGNOFF OPEN with every failed item on the pending list, the 312 unit tests passed, and all four planted faults were caught. The slice's spec check took 131 minutes and its faults 9.4. Its bench CPU seconds a corner were these. The lane bench took 2520 to 3724: 937 to 1543 for the model's block runs and link table, about 105 for the Verilator build and training, and 1471 to 2080 for the transistor lane, 4.8 to 6.8 CPU seconds a bit against the plan's 2 (ff the most). The model bench took 1292 to 1939, and the deskew bench, 256 codes at 10 ps a time step, 3305 to 3747, against the plan's 8 CPU minutes. The deskew runs could start only after the 50 rxclk runs of the locked rows, about 53 minutes in, and then ran for over an hour each, so they set the run's length. The configuration sets `patience = 3` on sign-off's time-outs for this machine. The rxclk bench changed after that run (a1cd2d2: shorter settling where at most two code bits change, and a walk at a given zero input), which turns the five zero-input full sweeps of `duty_after_trim` into walks and shortens every other code's settling by 1 ns. That change was not in the CI run, and its CPU time was not measured. The CI run on 137792f, before the changes in Design failures (CI over its two hours), spent 97 minutes in the spec check and had not finished its planted faults after two hours. Before that, the CI run on e4bcd46 took 43.0 minutes of wall time and 247 CPU minutes on the faster machine.
 
 The plan gives the lane bench 14 CPU minutes a corner, 3 of them for the block runs of the model and the rest for the transistor lane at 2 CPU seconds a bit. With training on the model, the runs on 5b9bc5f took 669, 842, 607 and 564 CPU seconds at tt, ff, sf and fs. Of that, the block runs and link table took 104 to 202, the Verilator build and training 25 to 30, and the lane 436 to 610 (1.43 to 2.01 CPU s a bit). ff is 2 s over those 14 minutes and tt, sf and fs below them, with two benches and other jobs sharing the machine. Rerun one at a time at tt beside a lane run, the block decks took 17 CPU s for the noise deck, 4 and 8 for the two slicer decks, 10 for the data deck and 127 for the clock deck. The clock deck's four reruns at the ends of temperature and supply serve only the drift coefficients, which a training at the corner itself does not use. They are about a quarter of that deck's simulated time, and the lane bench now leaves them out.
 
