@@ -169,12 +169,10 @@ while count < 63
   end
   let vh = v(half)[0]
   let rise_s = -1
-  let rise_b = -1
   let span = -1
   meas tran rise_s when v(ck_s)=$&vh td=$&t_read rise=1
   * The time of a 'when' measure keeps seven digits, 0.1 ps late in the run, so the duty comes
   * from a trig and targ measure, whose difference keeps its precision.
-  meas tran rise_b when v(ckb_s)=$&vh td=$&rise_s rise=1
   meas tran span trig v(ck_s) val=$&vh td=$&t_read rise=1 targ v(ckb_s) val=$&vh td=$&rise_s rise=1
   let t_change = t_stop
   let duty = span - 500p

@@ -387,8 +387,19 @@ def clock_responses(corner, folder, drift_run=True):
     inner = ["ck_rx", "ck_d"] + SLOPE_NODES
     slopes.update(slopes_at_crossings(time, table, inner, level, begin, end))
 
-    drift = {} if drift_run else None
-    for label, (temp, vdd) in drift_conditions(corner).items() if drift_run else ():
+    drift = drift_delays(corner, folder, start) if drift_run else None
+    return dict(codes=codes, delay_s=np.array([delays[c] for c in codes]),
+                duty_codes=np.array(DUTY_CODES), duty_s=np.array(duties[1:1 + count]),
+                line_duty_s=np.array([duty_of[c] for c in codes]), slopes=slopes, drift=drift,
+                drift_reference_s=start)
+
+
+def drift_delays(corner, folder, start):
+    """Clock path delay at code 128 at each drift end, from the drift deck's runs; the corner's own
+    condition takes the clock deck's delay."""
+    pad_level = corner.vdd_tx / 2
+    drift = {}
+    for label, (temp, vdd) in drift_conditions(corner).items():
         if (temp, vdd) == (corner.temp, corner.vdd):
             drift[label] = start
             continue
@@ -397,10 +408,7 @@ def clock_responses(corner, folder, drift_run=True):
         phase = insertion(run["time"], run["v(ck_pad)"], run["v(ck_s)"], pad_level, vdd / 2, begin, begin + WINDOW_S - SETTLE_S)
         whole = first_insertion(run["time"], run["v(ck_pad)"], run["v(ck_s)"], pad_level, vdd / 2)
         drift[label] = whole + (phase - whole + UI_S / 2) % UI_S - UI_S / 2
-    return dict(codes=codes, delay_s=np.array([delays[c] for c in codes]),
-                duty_codes=np.array(DUTY_CODES), duty_s=np.array(duties[1:1 + count]),
-                line_duty_s=np.array([duty_of[c] for c in codes]), slopes=slopes, drift=drift,
-                drift_reference_s=start)
+    return drift
 
 
 # slicer
