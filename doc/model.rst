@@ -6,7 +6,7 @@ The model predicts how often each slicer of a lane errs at every sampling phase,
 What it takes from transistors
 ------------------------------
 
-The bench ``model`` (``python3 -m haskew.model``) runs six short decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and fills one ``CornerParameters`` from them. The clock deck, the drift deck and the other four in turn run side by side as three ngspice processes, so that a bench takes about as long as its clock deck.
+The bench ``model`` (``python3 -m haskew.model``) runs six short decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and fills one ``CornerParameters`` from them. The decks run one after another in one process, because sign-off already runs benches side by side on every core, and the bench prints each deck's CPU seconds (``cpu_clock_s`` and so on).
 
 .. list-table::
    :header-rows: 1
@@ -16,13 +16,13 @@ The bench ``model`` (``python3 -m haskew.model``) runs six short decks through `
      - Parameters
    * - ``data``
      - the serialiser's retiming latches, ``tx_mux2``, ``tx_drv`` with six segments, pads and ``channel3`` to the slicer input, loaded by both slicers; beside it the forwarded clock lane to ``rx_clkrx`` with its spine load
-     - rising and falling step responses for each launch phase, both neighbours' crosstalk steps, low and high levels, data delay from the forwarded clock edge at the receive pad, clock-based duty distortion of the data (time-interval estimator) and of the forwarded clock, deterministic jitter, the clock receiver's high time on the forwarded clock
+     - rising and falling step responses for each launch phase, both neighbours' crosstalk steps, low and high levels, the victim's delay from its launching clock edge to the transmit pad and to the slicer input, data delay from the forwarded clock edge at the receive pad, clock-based duty distortion of the data (time-interval estimator) and of the forwarded clock, deterministic jitter, the clock receiver's high time on the forwarded clock
    * - ``clock``
-     - clock pad, ``rx_clkrx`` with its spine, ``rx_deskew``, ``rx_clkbuf`` and both slicer clocks, one 6.5 ns window a code of which the last 2.2 ns are read, because a jump of several codes moves a tree that carries weight, and at ss ck_s loses edges for up to 3.7 ns after such a jump
-     - delay at 20 deskew codes (every 16th code, code 255, and codes 8, 136 and 248), duty at deskew code 128 for duty code 0, each size bit and the sign bit
+     - clock pad, ``rx_clkrx`` with its spine, ``rx_deskew``, ``rx_clkbuf`` and both slicer clocks, one window a code with the deskew codes rising and the duty codes at code 128, of which the last 2.2 ns are read
+     - delay and sampling-clock duty at 20 deskew codes (every 16th code, code 255, and codes 8, 136 and 248), duty at deskew code 128 for duty code 0, each size bit and the sign bit
    * - ``drift``
-     - the same circuit, its first two windows alone at each end of temperature and supply
-     - the delay at code 128 at -20 and 105 C and at 1.71 and 1.89 V
+     - the same circuit, its first window alone at code 128, at each end of temperature and supply
+     - the delay and the sampling-clock duty at code 128 at -20 and 105 C and at 1.71 and 1.89 V
    * - ``slicer_ramp``, ``slicer``
      - one ``rx_slicer`` with a deserialiser flop on each output
      - offset from a 1 mV-a-cycle ramp, then the sampling instant and aperture from two sweeps of a step against the clock, centred on that offset
@@ -30,9 +30,11 @@ The bench ``model`` (``python3 -m haskew.model``) runs six short decks through `
      - ``rx_ladder`` at tap 8, and each stage of the clock path alone (``rx_clkrx``, and the line's head, chain stage, tap buffer, tree inverter, interpolator driver, interpolator, mirror and output stage) with its input at its own threshold and its next stage as load (no KLU)
      - vref, and each stage's noise integrated from 1 MHz to 20 GHz
 
+A window's reading starts 2.6 ns after its codes change where one or two code bits change and 4.3 ns after where three or more do. The rising order keeps every change small, and only four changes of the sweep flip three bits or more (48 to 64, 112 to 128, 176 to 192 and 248 to 255). At tt a ck_s edge that came 1.6 to 1.8 ns after a change of one bit still read up to 11 ps off, and after three bits up to 2 ns, and ss is about 30% slower. The first window settles 6.5 ns from the start of the clock, while the line fills. Both clock decks run at 10 ps a time step. At 20 ps each edge of the line had about three points, and at a fixed code the delay moved by up to 3 ps from one cycle to the next. At 10 ps it holds within 0.02 ps, and the run costs less.
+
 The steps of the serialiser ahead of its retiming latches are left out, because their dividers cost most of a run and their outputs are static for a whole half period at the mux. The data run holds both slicers in reset as a load, because a clocked slicer's kickback is not part of a step response.
 
-Neighbour steps come from 50-ohm bench sources with 60 ps edges, as in the lane bench. Each neighbour's response is placed so that its source edge starts at the victim's bit start at the slicer input, which is close to how the lane bench launches its neighbours.
+Neighbour steps come from 50-ohm bench sources with 60 ps edges, as in the lane bench. The model launches each neighbour with the victim's edge at the transmit pad, measured in the data run at its own corner. Its response is cut the victim's flight time (transmit pad to slicer input) after its own source edge and placed at the victim's bit start. The bench prints the two delays as ``launch_delay_ps`` and ``arrival_ps``.
 
 The statistical eye
 -------------------
@@ -62,7 +64,7 @@ A rate from the model is an estimate that rests on these terms.
 The link table
 --------------
 
-The bench writes ``link_table.txt`` (see ``haskew/link_table.py``) in its run folder for the logic bench. ``delay_ps`` holds the clock path delay at all 256 codes, interpolated linearly between the measured codes, plus the slicer's sampling instant after its clock crossing. ``dcc_ps`` is built from the six bit weights, indexed by ``dcc[5:0]`` with dcc5 the sign. A code's size bits add their measured weights with dcc5 low, and with dcc5 high the same weights are subtracted from the sign bit's own step, so the negative side mirrors the positive one. ``duty_ps`` is the duty error at deskew code 128 and duty code 0, corrected for the clock run's bench source. The clock run drives the clock pad from a bench source with 60 ps edges, while the lane's clock path receives the forwarded clock lane's own edges, and the sampling clock's duty depends on them. The data run carries the forwarded clock lane through the same pads, channel and clock receiver, so we take the receiver's high time there and in the clock run, and add the difference (``forwarded_duty_ps``) to the duty. Its sign is that of the path from the receiver's output to ck_s, read from their levels before the clock starts. This assumes that the rest of the path adds the same duty to either input, because the receiver's output edges are sharp in both runs. The drift coefficients scale the whole delay and come from code 128 at the two ends of each sweep, with the receiving die's supply moved and the transmitting die's held.
+The bench writes ``link_table.txt`` (see ``haskew/link_table.py``) in its run folder for the logic bench. ``delay_ps`` holds the clock path delay at all 256 codes, interpolated linearly between the measured codes, plus the slicer's sampling instant after its clock crossing. ``dcc_ps`` is built from the six bit weights, indexed by ``dcc[5:0]`` with dcc5 the sign. A code's size bits add their measured weights with dcc5 low, and with dcc5 high the same weights are subtracted from the sign bit's own step, so the negative side mirrors the positive one. ``duty_ps`` holds the sampling clock's duty error at duty code 0 for all 256 deskew codes, measured at the same codes as the delay and interpolated between them in the same way, and corrected for the clock run's bench source. The clock run drives the clock pad from a bench source with 60 ps edges, while the lane's clock path receives the forwarded clock lane's own edges, and the sampling clock's duty depends on them. The data run carries the forwarded clock lane through the same pads, channel and clock receiver, so we take the receiver's high time there and in the clock run, and add the difference (``forwarded_duty_ps``) to the duty at every code. The receiver's high time is read over every window of the clock run, because the receiver sits ahead of the line and does not see the codes. Its sign is that of the path from the receiver's output to ck_s, read from their levels before the clock starts. This assumes that the rest of the path adds the same duty to either input, because the receiver's output edges are sharp in both runs. The drift coefficients come from code 128 at the two ends of each sweep, with the receiving die's supply moved and the transmitting die's held. ``drift_per_k`` and ``drift_per_mv`` scale the whole delay, and ``duty_drift_ps_per_k`` and ``duty_drift_ps_per_mv`` move the duty error at every code by the same number of picoseconds.
 
 The model eye for the lane
 --------------------------
@@ -103,7 +105,7 @@ After every window and every drift step the testbench takes each lane's rising a
 
 A line for each sweep gives its own figures and lists any failed check. A sweep whose lanes never reach the data state is never sampled, and the testbench then reads a distance of zero. One that stops before its last drift step is sampled over only part of its drift. The bench counts either as 0.5 UI from centre, the largest distance there is, and says so, so that a link that never trains or fails on the way fails ``centre_drift`` rather than meeting it.
 
-Only the clock path delay drifts in these cases. The whole delay table is scaled by one factor, taken at code 128, and the duty error, the corrector's table and the bathtubs stay as measured at the corner. The duty loop therefore meets no drifting duty error in these cases.
+The clock path's delay and its duty error both drift in these cases. The testbench scales the whole delay table by one factor and adds one duty shift to the duty at every code, both taken at code 128 (``scale PPB DUTY_FS`` at the start end, ``drift STEP_PPB WINDOWS HALF DUTY_STEP_FS`` for each window's step). The falling slicer samples with the duty of the lane's present deskew code, so a hop or a re-centring also meets the line's own duty change over the codes it crosses. The corrector's table and the bathtubs stay as measured at the corner.
 
 Planted fault
 -------------

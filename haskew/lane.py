@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from haskew import bits as paths
-from haskew import duty, eye, link_table, logic, prbs, sources, spice
+from haskew import duty, eye, link_table, logic, prbs, sampling, sources, spice
 from haskew.bench import Corner, code_bits
 from haskew.model import link, measure
 
@@ -122,6 +122,27 @@ def eye_error_pct(model, transistor):
     if transistor <= 0:
         raise ValueError(f"the transistor eye is closed ({transistor}), so no error can be taken against it")
     return 100.0 * abs(model - transistor) / transistor
+
+
+def model_terms(parameters):
+    """The jitter and noise that the training's bathtub assumes, and each block deck's CPU seconds."""
+    figures = {"sigma_rj_ps": parameters.sigma_rj_s * 1e12, "pj_pp_ps": parameters.pj_pp_s * 1e12,
+               "sigma_noise_mv": parameters.sigma_noise_v * 1e3, "residual_dcd_ps": parameters.residual_dcd_s * 1e12}
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in parameters.deck_cpu_s.items()})
+    return figures
+
+
+def sampling_figures(corner, table, parameters, model_table, deskew, dcc, begin_s, end_s, vref_v):
+    """Each slicer's sampling offset from its eye centre in the lane and in the model at the trained
+    codes, and the worse slicer's difference (own row model_sampling)."""
+    lane_offsets = sampling.lane_offsets(table, vref_v, corner.vdd / 2, parameters.sampling_s, UI, begin_s, end_s)
+    model_offsets = sampling.model_offsets(model_table, deskew, dcc)
+    worst, _ = sampling.worse_difference(model_offsets, lane_offsets)
+    figures = {"model_sampling_ui": worst}
+    for slicer in sampling.SLICERS:
+        figures[f"lane_sampling_{slicer}_ui"] = lane_offsets[slicer]
+        figures[f"model_sampling_{slicer}_ui"] = model_offsets[slicer]
+    return figures
 
 
 # the lane run
@@ -258,6 +279,8 @@ def main():
     keep = (table["time"] >= first + LEAD_IN * UI) & (table["time"] <= first + (LEAD_IN + COMPARED) * UI)
     figures = eye.eye_at_vref(table["time"][keep], table["v(rx_in)"][keep], vref, UI, sent[window], first + LEAD_IN * UI)
     model_width_ui, model_height_mv = link.model_eye(parameters, (sent, neighbour_a, neighbour_b), LEAD_IN, COMPARED)
+    placement = sampling_figures(corner, table, parameters, model_table, deskew, dcc, first + LEAD_IN * UI,
+                                 first + (LEAD_IN + COMPARED) * UI, vref)
 
     # The duty figures inform and no row holds them, so a record that the estimator refuses
     # leaves them out, said on stderr, rather than stopping the bench.
@@ -304,6 +327,8 @@ def main():
     print(f"model_width_error_pct = {eye_error_pct(model_width_ui, figures.width_ui):.2f}")
     print(f"model_height_error_pct = {eye_error_pct(model_height_mv, figures.height_mv):.2f}")
     print(f"vref_mv = {vref * 1e3:.1f}")
+    for name, value in {**placement, **model_terms(parameters)}.items():
+        print(f"{name} = {value:.4f}")
     for name, value in duty_figures.items():
         print(f"{name} = {value:.4f}")
     for name, energy in groups.items():

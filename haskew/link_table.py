@@ -1,8 +1,9 @@
 """The link table: what the model hands the logic bench about one lane at one corner.
 
 Times are in ps from a forwarded clock edge at the receive pad. The rising slicer samples
-delay_ps[code] after that edge, and the falling slicer one UI later plus duty_ps and
-dcc_ps[duty code]. A bit launched with that edge starts at the slicer input data_delay_ps
+delay_ps[code] after that edge, and the falling slicer one UI later plus duty_ps[code] and
+dcc_ps[duty code]. Over the drift sweeps the delay scales with drift_per_k and drift_per_mv,
+and the duty moves by duty_drift_ps_per_k and duty_drift_ps_per_mv. A bit launched with that edge starts at the slicer input data_delay_ps
 after it. Each slicer's error probability is tabled against the sampling phase, the time from
 the start of the bit that it samples, in 1 ps steps over one UI.
 """
@@ -18,9 +19,10 @@ DESKEW_CODES = 256
 DUTY_CODES = 64
 FLOOR = -30.0
 
-SCALARS = ("ui_ps", "data_delay_ps", "duty_ps", "drift_per_mv", "drift_per_k")
-DRIFT_SCALARS = ("drift_per_mv", "drift_per_k")
-ARRAYS = {"delay_ps": DESKEW_CODES, "dcc_ps": DUTY_CODES, "log10_error_rise": UI_PS, "log10_error_fall": UI_PS}
+SCALARS = ("ui_ps", "data_delay_ps", "drift_per_mv", "drift_per_k", "duty_drift_ps_per_mv", "duty_drift_ps_per_k")
+DRIFT_SCALARS = ("drift_per_mv", "drift_per_k", "duty_drift_ps_per_mv", "duty_drift_ps_per_k")
+ARRAYS = {"delay_ps": DESKEW_CODES, "duty_ps": DESKEW_CODES, "dcc_ps": DUTY_CODES, "log10_error_rise": UI_PS,
+          "log10_error_fall": UI_PS}
 
 
 class TableError(ValueError):
@@ -31,7 +33,7 @@ class TableError(ValueError):
 class LinkTable:
     corner: str
     data_delay_ps: float
-    duty_ps: float
+    duty_ps: np.ndarray
     drift_per_mv: float
     drift_per_k: float
     delay_ps: np.ndarray
@@ -39,6 +41,8 @@ class LinkTable:
     log10_error_rise: np.ndarray
     log10_error_fall: np.ndarray
     ui_ps: float = UI_PS
+    duty_drift_ps_per_mv: float = 0.0
+    duty_drift_ps_per_k: float = 0.0
 
     def check(self):
         if self.ui_ps != UI_PS:

@@ -32,13 +32,17 @@ class BenchError(RuntimeError):
 
 
 def synthetic_table(step_ps=7.0, base_ps=300.0, dcc_step_ps=3.5, duty_ps=0.0, data_delay_ps=150.0,
-                    left_ps=60.0, right_ps=440.0, sigma_ps=8.0, drift_per_k=1.6e-3, drift_per_mv=-1.2e-3):
-    """A link table with a linear delay line and a Gaussian-edged eye of chosen width."""
+                    left_ps=60.0, right_ps=440.0, sigma_ps=8.0, drift_per_k=1.6e-3, drift_per_mv=-1.2e-3,
+                    duty_step_ps=0.0, duty_drift_ps_per_k=0.0, duty_drift_ps_per_mv=0.0):
+    """A link table with a linear delay line, a duty error of duty_ps at code 0 that moves by
+    duty_step_ps a code, and a Gaussian-edged eye of chosen width."""
     codes = np.arange(link_table.DUTY_CODES)
     signed = np.where(codes < 32, codes, -(codes - 32))
     curve = link_table.edge_bathtub(left_ps, right_ps, sigma_ps)
-    return link_table.LinkTable(corner="synthetic", data_delay_ps=data_delay_ps, duty_ps=duty_ps,
+    return link_table.LinkTable(corner="synthetic", data_delay_ps=data_delay_ps,
+                                duty_ps=duty_ps + duty_step_ps * np.arange(link_table.DESKEW_CODES),
                                 drift_per_mv=drift_per_mv, drift_per_k=drift_per_k,
+                                duty_drift_ps_per_mv=duty_drift_ps_per_mv, duty_drift_ps_per_k=duty_drift_ps_per_k,
                                 delay_ps=base_ps + step_ps * np.arange(link_table.DESKEW_CODES),
                                 dcc_ps=signed * dcc_step_ps, log10_error_rise=curve, log10_error_fall=curve.copy())
 
@@ -93,10 +97,11 @@ def write_case(case, folder):
         (folder / name).write_text(" ".join(str(int(value)) for value in values) + "\n")
 
     ints("delay_fs.txt", np.round(table.delay_ps * 1000))
+    ints("duty_fs.txt", np.round(table.duty_ps * 1000))
     ints("dcc_fs.txt", np.round(table.dcc_ps * 1000))
     ints("threshold_rise.txt", thresholds(table.log10_error_rise))
     ints("threshold_fall.txt", thresholds(table.log10_error_fall))
-    ints("scalars.txt", [round(table.data_delay_ps * 1000), round(table.duty_ps * 1000),
+    ints("scalars.txt", [round(table.data_delay_ps * 1000),
                          round(eye_centre_ps(table.log10_error_rise) * 1000),
                          round(eye_centre_ps(table.log10_error_fall) * 1000), case.seed, round(case.rx_clock_ps * 1000)])
     lane_values = []
@@ -194,6 +199,13 @@ def drift_scale(table, corner_temp_c, corner_vdd, temp_c, vdd):
     return 1.0 + table.drift_per_k * (temp_c - corner_temp_c) + table.drift_per_mv * (vdd - corner_vdd) * 1000.0
 
 
+def duty_shift_ps(table, corner_temp_c, corner_vdd, temp_c, vdd):
+    """Duty error change: duty_drift_ps_per_k (T - T0) + duty_drift_ps_per_mv (V - V0) 1000."""
+    if np.isnan(table.duty_drift_ps_per_k) or np.isnan(table.duty_drift_ps_per_mv):
+        raise link_table.TableError("the link table holds no duty drift")
+    return table.duty_drift_ps_per_k * (temp_c - corner_temp_c) + table.duty_drift_ps_per_mv * (vdd - corner_vdd) * 1000.0
+
+
 def ppb(scale):
     return round((scale - 1.0) * 1e9)
 
@@ -209,17 +221,18 @@ def drift_commands(table, corner_temp_c, corner_vdd, sweep, start, periods_per_w
     begin, end = (low, high) if start == "low" else (high, low)
     steps = int(round(abs(high - low) / (rate_per_ms * PERIOD_MS * periods_per_window)))
 
-    def scale_at(value):
-        if sweep == "temperature":
-            return drift_scale(table, corner_temp_c, corner_vdd, value, corner_vdd)
-        return drift_scale(table, corner_temp_c, corner_vdd, corner_temp_c, value)
+    def at(value):
+        temp_c, vdd = (value, corner_vdd) if sweep == "temperature" else (corner_temp_c, value)
+        return (drift_scale(table, corner_temp_c, corner_vdd, temp_c, vdd),
+                duty_shift_ps(table, corner_temp_c, corner_vdd, temp_c, vdd))
 
-    first, last = scale_at(begin), scale_at(end)
+    (first, first_duty), (last, last_duty) = at(begin), at(end)
     step = (last - first) / steps
+    duty_step_fs = round(1000 * (last_duty - first_duty) / steps)
     data_words = period - window
-    return ([f"scale {ppb(first)}"] + bring_up(train_words, period=period, window=window) + ["windows 1", "track 1",
-            f"drift {round(step * 1e9)} {steps} {data_words // 2}", "windows 1", "track 0", "report",
-            f"stream {words}", "counts 200"])
+    return ([f"scale {ppb(first)} {round(1000 * first_duty)}"] + bring_up(train_words, period=period, window=window)
+            + ["windows 1", "track 1", f"drift {round(step * 1e9)} {steps} {data_words // 2} {duty_step_fs}",
+               "windows 1", "track 0", "report", f"stream {words}", "counts 200"])
 
 
 def standard_checks(milli_ui=50, duty_ps=15, lanes=ALL_LANES, words=2000):
@@ -442,8 +455,8 @@ def cases():
     lanes = [Lane(skew_ps=(10.0 if lane % 2 else -10.0), phase=5) for lane in range(LANES)]
     even, odd = 0x5555, 0xAAAA
     listed.append(Case("hop_wraps_both_ways", table,
-                       bring_up(period=1200) + ["report", "windows 1", "drift -4000000 25 100",
-                                                "drift 4000000 88 100", "windows 1", "report",
+                       bring_up(period=1200) + ["report", "windows 1", "drift -4000000 25 100 0",
+                                                "drift 4000000 88 100 0", "windows 1", "report",
                                                 f"wraps {even} {even | odd}"] + standard_checks(words=5000)[3:],
                        lanes=lanes))
     return listed

@@ -26,6 +26,18 @@ def pwl(name, node, bits, t_first, ui, edge, low, high, resistance, reference="0
     return [f"v{name} {name}_src {reference} pwl(", *wrapped, "+ )", f"r{name} {name}_src {node} {resistance}"]
 
 
+def pwl_at(name, node, levels, times, edge, resistance, reference="0"):
+    """A source that holds levels[0] and moves to levels[k] over one edge time from times[k - 1]."""
+    if len(times) != len(levels) - 1 or np.any(np.diff(times) <= edge):
+        raise ValueError("each level after the first needs its own time, each more than an edge after the last")
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            points += [(times[k - 1], levels[k - 1]), (times[k - 1] + edge, levels[k])]
+    body = " ".join(f"{t:.6e} {value}" for t, value in points)
+    return [f"v{name} {name}_src {reference} pwl(", *_wrap(body), "+ )", f"r{name} {name}_src {node} {resistance}"]
+
+
 def level(name, node, value, resistance, reference="0"):
     """A static code bit through its source resistance."""
     return [f"v{name} {name}_src {reference} dc {value}", f"r{name} {name}_src {node} {resistance}"]

@@ -12,16 +12,19 @@ module hs_tb;
   // case tables
   string        folder;
   int           delay_fs [256];
+  int           duty_fs [256];
   int           dcc_fs [64];
   int unsigned  threshold_rise [500];
   int unsigned  threshold_fall [500];
   int           centre_rise_fs, centre_fall_fs;
-  int           data_delay_fs, duty_fs, seed, rx_clock_fs;
+  int           data_delay_fs, seed, rx_clock_fs;
   int           lane_skew_fs [Lanes];
   int           lane_duty_fs [Lanes];
   int           lane_closed [Lanes];
   int           lane_phase [Lanes];
   real          scale = 1.0;
+  // duty error moved by drift, added at every code
+  real          duty_shift_fs = 0.0;
 
   // results
   int failures = 0;
@@ -136,8 +139,12 @@ module hs_tb;
     return real'(delay_fs[code]) * scale / 1000.0;
   endfunction
 
-  function automatic real duty_path_ps(int lane, int dcc_code);
-    return 500.0 + real'(duty_fs + lane_duty_fs[lane] + dcc_fs[dcc_code]) / 1000.0;
+  function automatic real duty_left_fs(int lane, int dsk_code, int dcc_code);
+    return real'(duty_fs[dsk_code] + lane_duty_fs[lane] + dcc_fs[dcc_code]) + duty_shift_fs;
+  endfunction
+
+  function automatic real duty_path_ps(int lane, int dsk_code, int dcc_code);
+    return 500.0 + duty_left_fs(lane, dsk_code, dcc_code) / 1000.0;
   endfunction
 
   // one slicer decision: the bit under the instant, flipped at the table's rate
@@ -187,7 +194,7 @@ module hs_tb;
             rising_ps = real'(edge_index + j) * 1000.0 + path;
             rx_q[lane][2*j]   = slice(lane, rising_ps, 1'b1, rng, flipped);
             flip_q[lane][2*j] = flipped;
-            rx_q[lane][2*j+1] = slice(lane, rising_ps + duty_path_ps(lane, int'(rx_dcc[lane])),
+            rx_q[lane][2*j+1] = slice(lane, rising_ps + duty_path_ps(lane, int'(rx_dsk[lane]), int'(rx_dcc[lane])),
                                       1'b0, rng, flipped);
             flip_q[lane][2*j+1] = flipped;
           end
@@ -352,7 +359,7 @@ module hs_tb;
     skew_ps = real'(data_delay_fs + lane_skew_fs[lane]) / 1000.0;
     rising_ps = clock_path_ps(int'(rx_dsk[lane])) - skew_ps;
     rise_ui = circular_ui(rising_ps, real'(centre_rise_fs) / 1000.0);
-    fall_ui = circular_ui(rising_ps + duty_path_ps(lane, int'(rx_dcc[lane])),
+    fall_ui = circular_ui(rising_ps + duty_path_ps(lane, int'(rx_dsk[lane]), int'(rx_dcc[lane])),
                           real'(centre_fall_fs) / 1000.0);
     return (rise_ui > fall_ui) ? rise_ui : fall_ui;
   endfunction
@@ -384,6 +391,7 @@ module hs_tb;
   int windows_done = 0;
   int drift_left = 0, drift_half = 0, drift_count = 0, drift_done = 0;
   real drift_step = 0.0;
+  real duty_step_fs = 0.0;
   rx_state_e last_state = RxOffSt;
 
   always @(negedge clk_rx) begin
@@ -396,6 +404,7 @@ module hs_tb;
       drift_count--;
       if (drift_count == 0) begin
         scale = scale + drift_step;
+        duty_shift_fs = duty_shift_fs + duty_step_fs;
         drift_left--;
         drift_done++;
         if (track) sample_centres();
@@ -447,15 +456,17 @@ module hs_tb;
     if (!$value$plusargs("case=%s", folder)) $fatal(1, "no +case=FOLDER");
     read_ints("delay_fs.txt", values, 256);
     foreach (delay_fs[i]) delay_fs[i] = values[i];
+    read_ints("duty_fs.txt", values, 256);
+    foreach (duty_fs[i]) duty_fs[i] = values[i];
     read_ints("dcc_fs.txt", values, 64);
     foreach (dcc_fs[i]) dcc_fs[i] = values[i];
     read_ints("threshold_rise.txt", values, 500);
     foreach (threshold_rise[i]) threshold_rise[i] = values[i];
     read_ints("threshold_fall.txt", values, 500);
     foreach (threshold_fall[i]) threshold_fall[i] = values[i];
-    read_ints("scalars.txt", values, 6);
-    data_delay_fs = values[0]; duty_fs = values[1]; centre_rise_fs = values[2];
-    centre_fall_fs = values[3]; seed = values[4]; rx_clock_fs = values[5];
+    read_ints("scalars.txt", values, 5);
+    data_delay_fs = values[0]; centre_rise_fs = values[1];
+    centre_fall_fs = values[2]; seed = values[3]; rx_clock_fs = values[4];
     read_ints("lanes.txt", values, 4 * Lanes);
     for (int lane = 0; lane < Lanes; lane++) begin
       lane_skew_fs[lane] = values[4*lane];
@@ -467,7 +478,7 @@ module hs_tb;
 
   // command script
   initial begin
-    int file, status, a, b, c;
+    int file, status, a, b, c, d;
     string op, text;
     real rise_ui, fall_ui, worst;
     #1;
@@ -495,12 +506,15 @@ module hs_tb;
               $sformatf("after %0d cycles (state %0d, expired %0d)", c, u_chiplet.rx_state,
                         u_chiplet.expired));
       end else if (op == "scale") begin
-        status = $fscanf(file, "%d", a);
+        // scale PPB DUTY_FS: the clock path's scale and the duty error's shift
+        status = $fscanf(file, "%d %d", a, b);
         scale = 1.0 + real'(a) * 1.0e-9;
+        duty_shift_fs = real'(b);
       end else if (op == "drift") begin
-        // drift STEP_PPB WINDOWS HALF: one step a window, half a data period after it
-        status = $fscanf(file, "%d %d %d", a, b, c);
+        // drift STEP_PPB WINDOWS HALF DUTY_STEP_FS: one step a window, half a data period after it
+        status = $fscanf(file, "%d %d %d %d", a, b, c, d);
         drift_step = real'(a) * 1.0e-9;
+        duty_step_fs = real'(d);
         drift_half = c;
         drift_left = b;
         drift_done = 0;
@@ -524,7 +538,7 @@ module hs_tb;
           real duty_left;
           if (((c >> lane) & 1) == 0) continue;
           worst = centre_error_ui(lane, rise_ui, fall_ui);
-          duty_left = real'(duty_fs + lane_duty_fs[lane] + dcc_fs[rx_dcc[lane]]);
+          duty_left = duty_left_fs(lane, int'(rx_dsk[lane]), int'(rx_dcc[lane]));
           check($sformatf("centred_lane_%0d", lane), worst * 1000.0 <= real'(a),
                 $sformatf("dsk %0d dcc %0d rise %.4f UI fall %.4f UI duty left %.1f ps", rx_dsk[lane],
                           rx_dcc[lane], rise_ui, fall_ui, duty_left / 1000.0));

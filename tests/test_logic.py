@@ -63,27 +63,53 @@ def drift_steps(commands):
 
 def test_drift_commands_one_period_a_window():
     table = logic.synthetic_table()
-    step_up, windows, _ = drift_steps(logic.drift_commands(table, 25, 1.8, "temperature", "low"))
-    step_down, windows_down, _ = drift_steps(logic.drift_commands(table, 25, 1.8, "temperature", "high"))
+    step_up, windows, _, duty_up = drift_steps(logic.drift_commands(table, 25, 1.8, "temperature", "low"))
+    step_down, windows_down, _, _ = drift_steps(logic.drift_commands(table, 25, 1.8, "temperature", "high"))
     assert windows == windows_down == 500
     assert step_up == -step_down
     assert step_up * windows == pytest.approx(0.2e9, rel=1e-3)
-    _, supply_windows, _ = drift_steps(logic.drift_commands(table, 25, 1.8, "supply", "low"))
+    assert duty_up == 0
+    _, supply_windows, _, _ = drift_steps(logic.drift_commands(table, 25, 1.8, "supply", "low"))
     assert supply_windows == 144
+
+
+def test_drift_commands_move_the_duty():
+    # 0.04 ps a kelvin over 125 K is 5 ps, and -0.05 ps a millivolt over 180 mV is -9 ps
+    table = logic.synthetic_table(duty_drift_ps_per_k=0.04, duty_drift_ps_per_mv=-0.05)
+    commands = logic.drift_commands(table, 25, 1.8, "temperature", "low")
+    assert commands[0] == f"scale {logic.ppb(1 - 1.6e-3 * 45)} {-45 * 40}"
+    _, windows, _, duty_step = drift_steps(commands)
+    assert duty_step * windows == pytest.approx(5000, abs=windows / 2)
+    commands = logic.drift_commands(table, 25, 1.8, "supply", "high")
+    assert commands[0] == f"scale {logic.ppb(0.892)} {-90 * 50}"
+    _, windows, _, duty_step = drift_steps(commands)
+    assert duty_step * windows == pytest.approx(9000, abs=windows / 2)
+    assert logic.duty_shift_ps(table, 25, 1.8, 25, 1.71) == pytest.approx(4.5)
+    assert logic.duty_shift_ps(table, 25, 1.8, -20, 1.8) == pytest.approx(-1.8)
+
+
+def test_drift_needs_the_tables_duty_drift():
+    table = logic.synthetic_table(duty_drift_ps_per_k=float("nan"), duty_drift_ps_per_mv=float("nan"))
+    with pytest.raises(link_table.TableError):
+        logic.drift_commands(table, 25, 1.8, "temperature", "high")
 
 
 def test_drift_trains_at_its_start():
     table = logic.synthetic_table()
     first = logic.drift_commands(table, 25, 1.8, "supply", "high")[0]
-    assert first == f"scale {logic.ppb(0.892)}"
+    assert first == f"scale {logic.ppb(0.892)} 0"
 
 
 def test_case_files(tmp_path):
-    case = logic.Case("probe", logic.synthetic_table(duty_ps=12.5), ["wait 3"])
+    case = logic.Case("probe", logic.synthetic_table(duty_ps=12.5, duty_step_ps=0.25), ["wait 3"])
     folder = logic.write_case(case, tmp_path / "probe")
     scalars = [int(value) for value in (folder / "scalars.txt").read_text().split()]
-    assert scalars[1] == 12500
-    assert scalars[2] == pytest.approx(250000, abs=600)
+    assert len(scalars) == 5
+    assert scalars[0] == 150000
+    assert scalars[1] == pytest.approx(250000, abs=600)
+    duty = [int(value) for value in (folder / "duty_fs.txt").read_text().split()]
+    assert len(duty) == link_table.DESKEW_CODES
+    assert duty[0] == 12500 and duty[4] == 13500 and duty[255] == 12500 + 255 * 250
     assert len((folder / "lanes.txt").read_text().split()) == 4 * logic.LANES
     assert (folder / "commands.txt").read_text().splitlines()[-1] == "end"
 
@@ -221,6 +247,16 @@ def test_train_on_a_table_with_duty_error(binary, tmp_path):
     words = [word for word, _, _ in training.trace]
     assert len(words) > 256 and words == sorted(words)
     assert training.trace[-1][1:] == (training.deskew_code, training.duty_code)
+
+
+def test_train_trims_the_duty_of_the_trained_code(binary, tmp_path):
+    # no duty error at code 0 and 0.25 ps more a code, so the trim follows the code the lane settles on
+    table = logic.synthetic_table(duty_step_ps=0.25)
+    training = logic.train(table, tmp_path, binary=binary)
+    assert logic.training_failure(training) == ""
+    left = table.duty_ps[training.deskew_code] + table.dcc_ps[training.duty_code]
+    assert table.duty_ps[training.deskew_code] > 15
+    assert abs(left) <= 7.0
 
 
 def test_train_reports_a_duty_error_beyond_the_corrector(binary, tmp_path):

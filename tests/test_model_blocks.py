@@ -79,15 +79,16 @@ def test_slicer_reader_refuses_a_short_record(corner):
         figures(corner, {name: values[keep] for name, values in table.items()})
 
 
-def clock_table(insertion_s, duty_s, codes):
+def clock_table(insertion_s, duty_s, windows):
     """Pad clock and ck_s, ckb_s with a known insertion and duty in every window."""
-    time = np.arange(0, blocks.QUIET_S + len(codes) * blocks.WINDOW_S, 1e-12)
+    times = blocks.window_times(windows)
+    time = np.arange(0, times[-1][2], 1e-12)
     pad = np.where((time > blocks.QUIET_S) & (((time - blocks.QUIET_S) % blocks.PERIOD_S) < blocks.UI_S), VDD, 0.0)
     ck_s = np.zeros(time.size)
     ckb_s = np.zeros(time.size)
-    for index, _ in enumerate(codes):
-        start = blocks.QUIET_S + index * blocks.WINDOW_S
-        inside = (time >= start) & (time < start + blocks.WINDOW_S) & (time > blocks.QUIET_S + insertion_s[index])
+    for index, (start, _, end) in enumerate(times):
+        start = 0.0 if index == 0 else start
+        inside = (time >= start) & (time < end) & (time > blocks.QUIET_S + insertion_s[index])
         phase = (time - blocks.QUIET_S - insertion_s[index]) % blocks.PERIOD_S
         ck_s[inside & (phase < blocks.UI_S)] = VDD
         phase_b = (time - blocks.QUIET_S - insertion_s[index] - blocks.UI_S - duty_s[index]) % blocks.PERIOD_S
@@ -96,6 +97,34 @@ def clock_table(insertion_s, duty_s, codes):
     for node in ["ck_rx"] + blocks.SLOPE_NODES:
         table[f"v({node})"] = ck_s
     return table
+
+
+def test_windows_settle_long_only_where_three_code_bits_change():
+    windows = blocks.clock_windows()
+    assert len(set(windows)) == len(windows)
+    assert sorted(code for code, dcc in windows if dcc == 0) == sorted(set(blocks.DESKEW_CODES) | {blocks.DRIFT_CODE})
+    times = blocks.window_times(windows)
+    assert times[0][1] - times[0][0] == pytest.approx(blocks.SETTLE_FIRST_S)
+    for index in range(1, len(windows)):
+        change, begin, end = times[index]
+        assert change == pytest.approx(times[index - 1][2])
+        assert end - begin == pytest.approx(blocks.READ_S)
+        long = blocks.changed_bits(windows[index - 1], windows[index]) >= 3
+        assert begin - change == pytest.approx(blocks.SETTLE_LONG_S if long else blocks.SETTLE_SHORT_S)
+    # 48 to 64 flips three deskew bits, 64 to 80 one, and a sign and a size bit are two
+    assert blocks.changed_bits((48, 0), (64, 0)) == 3
+    assert blocks.changed_bits((64, 0), (80, 0)) == 1
+    assert blocks.changed_bits((128, 32), (136, 0)) == 2
+
+
+def test_code_sources_change_at_each_window_start(corner):
+    deck = blocks.clock_deck(corner)
+    times = blocks.window_times(blocks.clock_windows())
+    # dsk7 rises once, into code 128
+    rise = next(change for (change, _, _), (code, _) in zip(times, blocks.clock_windows()) if code == 128)
+    body = deck[deck.index("vdsk7 "):deck.index("rdsk7 ")]
+    assert f"{rise:.6e} 0" in body.replace(".0 ", " ")
+    assert deck.count("pwl(") == 14
 
 
 def write_table(path, table):
@@ -108,21 +137,28 @@ def write_table(path, table):
 def test_clock_reader_recovers_delay_duty_and_drift(corner):
     windows = blocks.clock_windows()
     codes = [code for code, _ in windows]
-    # 5 ps a code from 700 ps, so the line crosses a UI more than once, and duty codes add 3 ps a unit
+    # 5 ps a code from 700 ps, so the line crosses a UI more than once, duty codes add 3 ps a unit,
+    # and the line's own duty moves by 0.05 ps a code
     insertion = [700e-12 + 5e-12 * code for code in codes]
-    duty = [2e-12 + 3e-12 * dcc for _, dcc in windows]
+    duty = [2e-12 + 3e-12 * dcc + 0.05e-12 * code for code, dcc in windows]
     write_table(corner.folder / "clock.txt", clock_table(insertion, duty, windows))
     drift = {"cold": 0.95, "hot": 1.05, "low": 1.1, "high": 0.92}
+    own = 2e-12 + 0.05e-12 * blocks.DRIFT_CODE
+    drift_duty = {"cold": own - 5e-12, "hot": own + 7.5e-12, "low": own + 9e-12, "high": own}
+    reference = 700e-12 + 5e-12 * blocks.DRIFT_CODE
     for label, scale in drift.items():
         write_table(corner.folder / f"drift_{label}.txt",
-                    clock_table([scale * insertion[0]] * 2, [duty[0]] * 2, windows[:2]))
+                    clock_table([scale * reference], [drift_duty[label]], blocks.DRIFT_WINDOWS))
     clock = blocks.clock_responses(corner, corner.folder)
     assert list(clock["codes"]) == sorted(set(codes))
     assert clock["delay_s"] == pytest.approx(700e-12 + 5e-12 * clock["codes"], abs=1.5e-12)
-    assert clock["duty_s"] == pytest.approx(2e-12 + 3e-12 * np.array(blocks.DUTY_CODES), abs=1.5e-12)
-    per_k, per_mv = measure.drift_coefficients(clock, corner)
-    assert per_k == pytest.approx(0.1 / 125, rel=0.02)
-    assert per_mv == pytest.approx(-0.18 / 180, rel=0.02)
+    assert clock["duty_s"] == pytest.approx(own + 3e-12 * np.array(blocks.DUTY_CODES), abs=1.5e-12)
+    assert clock["line_duty_s"] == pytest.approx(2e-12 + 0.05e-12 * clock["codes"], abs=1.5e-12)
+    drifted = measure.drift_coefficients(clock, corner)
+    assert drifted["per_k"] == pytest.approx(0.1 / 125, rel=0.02)
+    assert drifted["per_mv"] == pytest.approx(-0.18 / 180, rel=0.02)
+    assert drifted["duty_per_k_s"] == pytest.approx(12.5e-12 / 125, rel=0.1)
+    assert drifted["duty_per_mv_s"] == pytest.approx(-9e-12 / 180, rel=0.1)
 
 
 def test_clock_reader_without_the_drift_deck(corner):
@@ -132,8 +168,7 @@ def test_clock_reader_without_the_drift_deck(corner):
     clock = blocks.clock_responses(corner, corner.folder, drift_run=False)
     assert clock["drift"] is None
     assert clock["delay_s"] == pytest.approx(700e-12 + 5e-12 * clock["codes"], abs=1.5e-12)
-    per_k, per_mv = measure.drift_coefficients(clock, corner)
-    assert np.isnan(per_k) and np.isnan(per_mv)
+    assert all(np.isnan(value) for value in measure.drift_coefficients(clock, corner).values())
     # with the drift deck expected, its missing files fail
     with pytest.raises(spice.SimulationError):
         blocks.clock_responses(corner, corner.folder)
@@ -143,7 +178,7 @@ def test_clock_reader_refuses_a_lost_clock(corner):
     windows = blocks.clock_windows()
     insertion = [700e-12 + 5e-12 * code for code, _ in windows]
     table = clock_table(insertion, [0.0] * len(windows), windows)
-    table["v(ck_s)"][table["time"] > blocks.QUIET_S + 20 * blocks.WINDOW_S] = 0.0
+    table["v(ck_s)"][table["time"] > blocks.window_times(windows)[20][0]] = 0.0
     write_table(corner.folder / "clock.txt", table)
     with pytest.raises(spice.SimulationError):
         blocks.clock_responses(corner, corner.folder)
@@ -201,12 +236,15 @@ def test_slopes_at_crossings_of_a_known_ramp():
         blocks.slopes_at_crossings(time, {"v(node)": np.zeros(time.size)}, ["node"], 0.9, 0.5e-9, 3.5e-9)
 
 
-def data_table(arrival_s, clock_offset_s, even_shift_s=0.0, rise_lag_s=0.0, ramp_s=80e-12, receiver_high_s=470e-12):
+def data_table(arrival_s, clock_offset_s, even_shift_s=0.0, rise_lag_s=0.0, ramp_s=80e-12, receiver_high_s=470e-12,
+               launch_s=300e-12, coupling_v=0.0):
     """The data run's slicer input as clean ramps at known times, with the forwarded clock at the pad and
-    at the clock receiver's output."""
+    at the clock receiver's output. The victim's steps leave the transmit pad launch_s after their
+    launch, and each neighbour edge adds coupling_v at the slicer input the victim's flight after it."""
     bits = blocks.data_bits()
     time = np.arange(0, blocks.launch_time(bits.size), 1e-12)
     rx_in = np.full(time.size, 0.0)
+    tx_pad = np.full(time.size, 0.0)
     for slot in range(1, bits.size):
         change = int(bits[slot]) - int(bits[slot - 1])
         if change == 0:
@@ -214,11 +252,16 @@ def data_table(arrival_s, clock_offset_s, even_shift_s=0.0, rise_lag_s=0.0, ramp
         centre = blocks.launch_time(slot) + arrival_s + (even_shift_s if slot % 2 == 0 else 0.0)
         centre += rise_lag_s if change > 0 else 0.0
         rx_in += change * VDD * np.clip((time - centre) / ramp_s + 0.5, 0, 1)
+        tx_pad += change * VDD * np.clip((time - blocks.launch_time(slot) - launch_s) / 40e-12 + 0.5, 0, 1)
+    for name, (rise, fall) in blocks.NEIGHBOUR_STEPS.items():
+        for slot, sign in ((rise, 1), (fall, -1)):
+            arrive = blocks.launch_time(slot) + arrival_s - launch_s
+            rx_in += sign * coupling_v * np.clip((time - arrive) / 20e-12 + 0.5, 0, 1)
     # the forwarded clock crosses mid-rail at every launch, clock_offset_s before the data
     phase = (time - blocks.launch_time(0) - arrival_s + clock_offset_s) % blocks.PERIOD_S
     ck_pad = np.where(phase < blocks.UI_S, VDD, 0.0)
     ck_rx = np.where((phase - 100e-12) % blocks.PERIOD_S < receiver_high_s, VDD, 0.0)
-    return {"time": time, "v(rx_in)": rx_in, "v(ck_pad)": ck_pad, "v(ck_rx)": ck_rx}
+    return {"time": time, "v(rx_in)": rx_in, "v(tx_pad)": tx_pad, "v(ck_pad)": ck_pad, "v(ck_rx)": ck_rx}
 
 
 def test_data_reader_finds_arrival_and_data_delay(corner):
@@ -232,6 +275,24 @@ def test_data_reader_finds_arrival_and_data_delay(corner):
     assert rise[blocks.BEFORE_UI * 500] == pytest.approx(VDD / 2, abs=0.03)
     assert found["steps"][("fall", "odd")][-1] == pytest.approx(-VDD, abs=1e-3)
     assert np.allclose(found["crosstalk"][("agg_a", "rise")], 0)
+
+
+@pytest.mark.parametrize("launch_s", [250e-12, 400e-12])
+def test_crosstalk_is_placed_by_the_victims_transmit_edge(corner, launch_s):
+    # a neighbour that leaves with the victim's transmit edge couples at the victim's bit start
+    found = blocks.data_responses(corner, data_table(700e-12, 0.0, launch_s=launch_s, coupling_v=0.05), VDD / 2)
+    assert found["launch_delay_s"] == pytest.approx(launch_s, abs=1e-12)
+    for name in blocks.NEIGHBOUR_STEPS:
+        rise, fall = found["crosstalk"][(name, "rise")], found["crosstalk"][(name, "fall")]
+        assert np.argmin(np.abs(rise - 0.025)) == pytest.approx(blocks.BEFORE_UI * 500, abs=2)
+        assert np.argmin(np.abs(fall + 0.025)) == pytest.approx(blocks.BEFORE_UI * 500, abs=2)
+
+
+def test_data_reader_refuses_a_record_without_the_transmit_pad(corner):
+    table = data_table(700e-12, 0.0)
+    del table["v(tx_pad)"]
+    with pytest.raises(spice.SimulationError):
+        blocks.data_responses(corner, table, VDD / 2)
 
 
 def test_data_reader_sign_of_clock_duty_distortion(corner):
@@ -288,7 +349,7 @@ def test_high_time_known_answer_and_a_stopped_clock():
 
 def clock_run(receiver_high_s, sampling_in_phase):
     """The clock run's receiver output and sampling clock, both at rest before the clock starts."""
-    time = np.arange(0, blocks.QUIET_S + 3 * blocks.WINDOW_S, 1e-12)
+    time = np.arange(0, blocks.window_times(blocks.clock_windows())[-1][2], 1e-12)
     running = time >= blocks.QUIET_S
     phase = (time - blocks.QUIET_S) % blocks.PERIOD_S
     ck_rx = np.where(running & (phase < receiver_high_s), VDD, 0.0)

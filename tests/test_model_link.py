@@ -27,7 +27,8 @@ def parameters(**changes):
         delay_codes=np.array([0, 16, 255]), delay_s=np.array([400e-12, 500e-12, 1800e-12]),
         duty_s=-30e-12, duty_codes=np.array([0, 1, 2, 4, 8, 16, 32]),
         duty_by_code_s=np.array([-30, -29, -28, -26, -22, -14, -33]) * 1e-12,
-        line_duty_s=np.zeros(3), drift_per_k=1e-3, drift_per_mv=-1e-3,
+        line_duty_s=np.array([-31, -30, -20]) * 1e-12, drift_per_k=1e-3, drift_per_mv=-1e-3,
+        duty_drift_per_k_s=0.02e-12, duty_drift_per_mv_s=-0.05e-12,
         slicer_offset_v=0.0, sampling_s=0.0, aperture_s=1e-12,
         sigma_rj_s=2e-12, pj_pp_s=0.0, sigma_noise_v=1e-6,
     )
@@ -99,7 +100,11 @@ def test_link_table_of_a_known_eye(tmp_path):
     link_table.write(table, tmp_path / "tt.txt", "tests/test_model_link.py")
     back = link_table.read(tmp_path / "tt.txt")
     assert back.delay_ps[0] == pytest.approx(390)
-    assert back.duty_ps == pytest.approx(-30)
+    # the line's own duty at codes 0, 16 and 255, interpolated between them
+    assert back.duty_ps[[0, 8, 16, 255]] == pytest.approx([-31, -30.5, -30, -20])
+    assert back.duty_ps[136] == pytest.approx(-30 + 10 * 120 / 239)
+    assert back.duty_drift_ps_per_k == pytest.approx(0.02)
+    assert back.duty_drift_ps_per_mv == pytest.approx(-0.05)
     assert back.data_delay_ps == pytest.approx(20)
     assert back.log10_error_rise[250] == link_table.FLOOR
     assert back.log10_error_fall[0] > -1
@@ -159,7 +164,7 @@ def test_crosstalk_reaches_bits_sent_before_the_cursor():
 
 
 def test_link_table_duty_takes_the_forwarded_clock():
-    known = parameters(duty_s=-30e-12, forwarded_duty_s=-12e-12)
+    known = parameters(forwarded_duty_s=-12e-12)
     tub = link.bathtub(known)
-    assert link.build_link_table(known, tub, tub).duty_ps == pytest.approx(-42)
-    assert link.corner_table(parameters(duty_s=-30e-12, forwarded_duty_s=7e-12)).duty_ps == pytest.approx(-23)
+    assert link.build_link_table(known, tub, tub).duty_ps[[0, 16]] == pytest.approx([-43, -42])
+    assert link.corner_table(parameters(forwarded_duty_s=7e-12)).duty_ps[[16, 255]] == pytest.approx([-23, -13])

@@ -79,8 +79,13 @@ def main():
         "insertion_code0_ps": measure.insertion_at_code(parameters, 0) * 1e12,
         "deskew_range_ps": (parameters.delay_s[-1] - parameters.delay_s[0]) * 1e12,
         "data_delay_ps": parameters.data_delay_s * 1e12,
+        "launch_delay_ps": parameters.launch_delay_s * 1e12,
+        "arrival_ps": parameters.arrival_s * 1e12,
         "drift_per_k": parameters.drift_per_k,
         "drift_per_mv": parameters.drift_per_mv,
+        "duty_drift_ps_per_k": parameters.duty_drift_per_k_s * 1e12,
+        "duty_drift_ps_per_mv": parameters.duty_drift_per_mv_s * 1e12,
+        "line_duty_spread_ps": float(np.ptp(table.duty_ps)),
         "duty_ps": parameters.duty_s * 1e12,
         "forwarded_duty_ps": parameters.forwarded_duty_s * 1e12,
         "trained_duty_ps": parameters.trained_duty_s * 1e12,
@@ -94,6 +99,7 @@ def main():
         "drift_words": drifted["drift_words"],
         "drift_failures": drifted["drift_failures"],
     }
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in parameters.deck_cpu_s.items()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.0f}")

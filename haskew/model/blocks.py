@@ -33,14 +33,19 @@ ISOLATED = ((8, +1), (16, -1))
 BEFORE_UI = 1
 AFTER_UI = 7
 
-# clock path run: one window a code, duty codes at the first deskew code. Only the window's last
-# 2.2 ns are read. A jump of several codes moves a tree with weight on it, and at ss ck_s loses
-# edges until about 3.7 ns after such a jump.
+# clock path run: one window a code, the codes rising so that no window jumps far, and the duty
+# codes at the drift code. Only each window's last 2.2 ns are read. At tt a ck_s edge up to 1.8 ns
+# after a change of one or two code bits still read up to 11 ps off, and after three or more bits
+# up to 2 ns, so with about 30% more delay at ss those windows settle 2.6 and 4.3 ns. The first
+# window settles 6.5 ns from the start of the clock, because its line is still filling.
 DRIFT_CODE = 128
 DUTY_CODES = (0, 1, 2, 4, 8, 16, 32)
 DESKEW_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 136, 144, 160, 176, 192, 208, 224, 240, 248, 255)
-WINDOW_S = 6.5e-9
-SETTLE_S = 4.3e-9
+READ_S = 2.2e-9
+SETTLE_FIRST_S = 6.5e-9
+SETTLE_LONG_S = 4.3e-9
+SETTLE_SHORT_S = 2.6e-9
+LONG_BITS = 3
 QUIET_S = 2e-9
 DRIFT_TEMPS = (-20.0, 105.0)
 DRIFT_VDDS = (1.71, 1.89)
@@ -121,7 +126,7 @@ def data_deck(corner):
         "c_spine ck_rx 0 160f", "c_lanes ck_rx 0 135f",
     ]
     stop = launch_time(bits.size - 2)
-    probes = "v(rx_in) v(ck_pad) v(ck_rx)"
+    probes = "v(rx_in) v(tx_pad) v(ck_pad) v(ck_rx)"
     lines += [".option klu bypass=1"]
     lines += control(f"save {probes}", f"tran 20p {stop:.4e}", f"wrdata data.txt {probes}")
     return "\n".join(lines) + "\n"
@@ -162,13 +167,16 @@ def data_responses(corner, table, vref_v):
     Every response is cut from one UI before the bit start at the slicer input, which is the mean
     vref crossing of the settled steps after their launch.
     """
+    for name in ("v(rx_in)", "v(tx_pad)", "v(ck_pad)"):
+        if name not in table:
+            raise spice.SimulationError(f"the data run wrote no {name}")
     time, rx_in = table["time"], table["v(rx_in)"]
 
     # arrival of the settled steps at vref, against the launch grid and the forwarded clock
     pad = spice.crossings(time, table["v(ck_pad)"], corner.vdd_tx / 2)
     if pad.size < 8:
         raise spice.SimulationError("the forwarded clock never reaches the receive pad")
-    arrivals, clock_offsets = [], []
+    arrivals, clock_offsets, launches = [], [], []
     for slot, sign, _ in isolated_slots():
         window = (time > launch_time(slot)) & (time < launch_time(slot) + 2 * UI_S)
         crossing = spice.crossings(time[window], rx_in[window], vref_v, sign)
@@ -176,18 +184,25 @@ def data_responses(corner, table, vref_v):
             raise spice.SimulationError(f"the step at slot {slot} crosses vref {crossing.size} times")
         arrivals.append(crossing[0] - launch_time(slot))
         clock_offsets.append(crossing[0] - pad[np.argmin(np.abs(pad - crossing[0]))])
+        leaving = spice.crossings(time[window], table["v(tx_pad)"][window], corner.vdd_tx / 2, sign)
+        if leaving.size != 1:
+            raise spice.SimulationError(f"the step at slot {slot} crosses mid-rail at the transmit pad {leaving.size} times")
+        launches.append(leaving[0] - launch_time(slot))
     arrival_s = float(np.mean(arrivals))
     data_delay_s = float(np.mean(clock_offsets))
+    launch_delay_s = float(np.mean(launches))
 
     steps = {}
     for slot, sign, parity in isolated_slots():
         steps[("rise" if sign > 0 else "fall", parity)] = step_window(time, rx_in, launch_time(slot) + arrival_s - BEFORE_UI * UI_S)
-    # A neighbour's edge leaves its source as the victim's bit arrives at the far end, as in the
-    # lane bench, so its response is cut from its own source edge and placed at the victim's bit start.
+    # A neighbour's edge leaves its source as the victim's edge leaves the transmit pad at this
+    # corner, so its response is cut the victim's flight from the transmit pad to the slicer input
+    # after its own source edge and placed at the victim's bit start.
+    flight_s = arrival_s - launch_delay_s
     crosstalk = {}
     for name, (rise, fall) in NEIGHBOUR_STEPS.items():
-        crosstalk[(name, "rise")] = step_window(time, rx_in, launch_time(rise) - BEFORE_UI * UI_S)
-        crosstalk[(name, "fall")] = step_window(time, rx_in, launch_time(fall) - BEFORE_UI * UI_S)
+        crosstalk[(name, "rise")] = step_window(time, rx_in, launch_time(rise) + flight_s - BEFORE_UI * UI_S)
+        crosstalk[(name, "fall")] = step_window(time, rx_in, launch_time(fall) + flight_s - BEFORE_UI * UI_S)
 
     first = LEAD_IN
     low = (time > launch_time(first + 6)) & (time < launch_time(first + 8))
@@ -216,6 +231,7 @@ def data_responses(corner, table, vref_v):
     receiver_high_s = high_time(time[settled], table["v(ck_rx)"][settled], corner.vdd / 2)
 
     return dict(steps=steps, crosstalk=crosstalk, low_v=low_v, high_v=high_v, arrival_s=arrival_s,
+                launch_delay_s=launch_delay_s,
                 data_delay_s=data_delay_s, data_dcd_ui=estimate.signed_dcd_ui, clock_dcd_ui=clock_dcd_ui, dj_pp_s=dj_pp_s,
                 edges=int(edges.size), receiver_high_s=receiver_high_s)
 
@@ -233,17 +249,41 @@ def high_time(time_s, volts, level):
 # clock path
 
 def clock_windows():
-    """(deskew code, duty code) for each window: a settling window, the duty codes at the drift code, the deskew codes."""
-    below = [code for code in DESKEW_CODES if code < DRIFT_CODE]
-    above = [code for code in DESKEW_CODES if code > DRIFT_CODE]
-    # a second window after the jump from code 0 back up, where a clock edge is swallowed
-    return ([(DRIFT_CODE, 0)] + [(DRIFT_CODE, code) for code in DUTY_CODES] + [(code, 0) for code in reversed(below)]
-            + [(above[0], 0)] + [(code, 0) for code in above])
+    """(deskew code, duty code) for each window: the deskew codes rising, with the duty codes at the drift code."""
+    below = [(code, 0) for code in DESKEW_CODES if code < DRIFT_CODE]
+    above = [(code, 0) for code in DESKEW_CODES if code > DRIFT_CODE]
+    return below + [(DRIFT_CODE, code) for code in DUTY_CODES] + above
 
 
-def clock_path_lines(corner, title):
-    """The clock path's netlist and code sources for every window, shared by the clock and drift decks."""
-    windows = clock_windows()
+def changed_bits(before, after):
+    return sum(bin(old ^ new).count("1") for old, new in zip(before, after))
+
+
+def window_times(windows):
+    """(code change, read start, read end) of each window, with its settling set by the code bits that change."""
+    times = []
+    change = QUIET_S
+    for index, window in enumerate(windows):
+        if index == 0:
+            settle = SETTLE_FIRST_S
+        elif changed_bits(windows[index - 1], window) >= LONG_BITS:
+            settle = SETTLE_LONG_S
+        else:
+            settle = SETTLE_SHORT_S
+        times.append((change, change + settle, change + settle + READ_S))
+        change += settle + READ_S
+    return times
+
+
+def read_window(windows, wanted=(DRIFT_CODE, 0)):
+    """Read start and end of the window at the given codes, less the last 100 ps before the next code."""
+    _, begin, end = window_times(windows)[windows.index(wanted)]
+    return begin, end - 0.1e-9
+
+
+def clock_path_lines(corner, title, windows):
+    """The clock path's netlist and code sources for the given windows, shared by the clock and drift decks."""
+    changes = [change for change, _, _ in window_times(windows)[1:]]
     lines = corner.preamble(title, "spice/channel.spice", "spice/rx_deskew.spice")
     lines += [f"vck ck_src 0 pulse(0 {corner.vdd_tx} {QUIET_S} {EDGE_S} {EDGE_S} {UI_S - EDGE_S} {PERIOD_S})",
               f"rck ck_src ck_drv {CLOCK_RESISTANCE}",
@@ -260,38 +300,43 @@ def clock_path_lines(corner, title):
               "c_rq rq 0 9f", "c_fq fq 0 9f",
               "vmid mid_src 0 dc {vdd/2}", "rmid mid_src mid 1k"]
     for k in range(8):
-        bits = [(deskew >> k) & 1 for deskew, _ in windows]
-        lines += sources.pwl(f"dsk{k}", f"dsk{k}", bits, QUIET_S, WINDOW_S, EDGE_S, 0, corner.vdd, CODE_RESISTANCE)
+        levels = [corner.vdd * ((deskew >> k) & 1) for deskew, _ in windows]
+        lines += sources.pwl_at(f"dsk{k}", f"dsk{k}", levels, changes, EDGE_S, CODE_RESISTANCE)
     for k in range(6):
-        bits = [(dcc >> k) & 1 for _, dcc in windows]
-        lines += sources.pwl(f"dcc{k}", f"dcc{k}", bits, QUIET_S, WINDOW_S, EDGE_S, 0, corner.vdd, CODE_RESISTANCE)
+        levels = [corner.vdd * ((dcc >> k) & 1) for _, dcc in windows]
+        lines += sources.pwl_at(f"dcc{k}", f"dcc{k}", levels, changes, EDGE_S, CODE_RESISTANCE)
     lines += [".option klu bypass=1"]
     return lines
 
 
 CLOCK_PROBES = "v(ck_pad) v(ck_d) v(ck_s) v(ckb_s)"
+DRIFT_WINDOWS = [(DRIFT_CODE, 0)]
+# At 20 ps a step the line's edges took about three points each, and at a fixed code its delay
+# moved by up to 3 ps from one cycle to the next. At 10 ps it holds within 0.02 ps and costs less.
+CLOCK_STEP = "10p"
 
 
 def clock_deck(corner):
     """Clock pad, receiver, spine, deskew line, clock buffer and slicer clocks, stepping the codes."""
-    lines = clock_path_lines(corner, "Haskew model: clock path delay and duty by code")
-    stop = QUIET_S + len(clock_windows()) * WINDOW_S
+    windows = clock_windows()
+    lines = clock_path_lines(corner, "Haskew model: clock path delay and duty by code", windows)
+    stop = window_times(windows)[-1][2]
     inner = " ".join(f"v({node})" for node in ["ck_rx"] + SLOPE_NODES)
-    lines += control(f"save {CLOCK_PROBES} {inner}", f"tran 20p {stop:.4e}", f"wrdata clock.txt {CLOCK_PROBES} {inner}")
+    lines += control(f"save {CLOCK_PROBES} {inner}", f"tran {CLOCK_STEP} {stop:.4e}",
+                     f"wrdata clock.txt {CLOCK_PROBES} {inner}")
     return "\n".join(lines) + "\n"
 
 
 def drift_deck(corner):
-    """The clock path's first two windows at each end of temperature and receive supply, apart from
-    the clock deck so that the two run side by side."""
-    lines = clock_path_lines(corner, "Haskew model: clock path delay at the drift ends")
-    first = QUIET_S + 2 * WINDOW_S
+    """The clock path's first window at code 128 alone, at each end of temperature and receive supply."""
+    lines = clock_path_lines(corner, "Haskew model: clock path delay and duty at the drift ends", DRIFT_WINDOWS)
+    stop = window_times(DRIFT_WINDOWS)[-1][2]
     commands = [f"save {CLOCK_PROBES}"]
     for label, (temp, vdd) in drift_conditions(corner).items():
         if (temp, vdd) == (corner.temp, corner.vdd):
             continue
         commands += [f"option temp={temp}", f"alter vrx dc={vdd}", f"alter vmid dc={vdd / 2}",
-                     f"tran 20p {first:.4e}", f"wrdata drift_{label}.txt {CLOCK_PROBES}"]
+                     f"tran {CLOCK_STEP} {stop:.4e}", f"wrdata drift_{label}.txt {CLOCK_PROBES}"]
     lines += control(*commands)
     return "\n".join(lines) + "\n"
 
@@ -342,73 +387,55 @@ def clock_responses(corner, folder, drift_run=True):
     time = table["time"]
     pad_level, level = corner.vdd_tx / 2, corner.vdd / 2
     windows = clock_windows()
-    phases, duties = [], []
-    for index, _ in enumerate(windows):
-        # the next code starts at the window's end, so its last 100 ps are left out too
-        begin = QUIET_S + index * WINDOW_S + SETTLE_S
-        end = QUIET_S + (index + 1) * WINDOW_S - 0.1e-9
-        if index + 1 < len(windows) and windows[index + 1] == windows[index]:
-            phases.append(None)
-            duties.append(None)
-            continue
+    phases, duties = {}, {}
+    for window, (_, begin, end) in zip(windows, window_times(windows)):
+        # the next code starts at the window's end, so its last 100 ps are left out
+        end -= 0.1e-9
         try:
-            phases.append(insertion(time, table["v(ck_pad)"], table["v(ck_s)"], pad_level, level, begin, end))
-            duties.append(window_duty(time, table["v(ck_s)"], table["v(ckb_s)"], level, begin, end))
+            phases[window] = insertion(time, table["v(ck_pad)"], table["v(ck_s)"], pad_level, level, begin, end)
+            duties[window] = window_duty(time, table["v(ck_s)"], table["v(ckb_s)"], level, begin, end)
         except (ValueError, spice.SimulationError) as error:
-            deskew, dcc = windows[index]
-            raise spice.SimulationError(f"clock path at deskew code {deskew}, duty code {dcc}: {error}") from None
+            raise spice.SimulationError(f"clock path at deskew code {window[0]}, duty code {window[1]}: {error}") from None
 
-    # the whole first insertion fixes the UI count at the drift code, then unwrap up and down from it
+    # the whole first insertion fixes the UI count at the first code, then unwrap up from it
+    codes = sorted({code for code, _ in windows})
     first = first_insertion(time, table["v(ck_pad)"], table["v(ck_s)"], pad_level, level)
-    start = first + (phases[1] - first + UI_S / 2) % UI_S - UI_S / 2
-    count = len(DUTY_CODES)
-    sweep = windows[1 + count:]
-    phase_of = {DRIFT_CODE: phases[1]}
-    duty_of = {DRIFT_CODE: duties[1]}
-    for (code, _), phase, duty_s in zip(sweep, phases[1 + count:], duties[1 + count:]):
-        if phase is None:
-            continue
-        phase_of[code] = phase
-        duty_of[code] = duty_s
-    delays = {DRIFT_CODE: start}
-    last = start
-    for code in sorted(c for c in phase_of if c > DRIFT_CODE):
-        last = last + (phase_of[code] - last) % UI_S
+    last = first + (phases[(codes[0], 0)] - first + UI_S / 2) % UI_S - UI_S / 2
+    delays = {codes[0]: last}
+    for code in codes[1:]:
+        last = last + (phases[(code, 0)] - last) % UI_S
         delays[code] = last
-    last = start
-    for code in sorted((c for c in phase_of if c < DRIFT_CODE), reverse=True):
-        last = last - (last - phase_of[code]) % UI_S
-        delays[code] = last
-    codes = np.array(sorted(delays))
 
     # each stage's input slope at code 128, for its jitter
-    begin, end = QUIET_S + WINDOW_S + SETTLE_S, QUIET_S + 2 * WINDOW_S
+    begin, end = read_window(windows)
     slopes = slopes_at_crossings(time, table, ["ck_pad"], pad_level, begin, end)
     inner = ["ck_rx", "ck_d"] + SLOPE_NODES
     slopes.update(slopes_at_crossings(time, table, inner, level, begin, end))
 
-    drift = drift_delays(corner, folder, start) if drift_run else None
-    return dict(codes=codes, delay_s=np.array([delays[c] for c in codes]),
-                duty_codes=np.array(DUTY_CODES), duty_s=np.array(duties[1:1 + count]),
-                line_duty_s=np.array([duty_of[c] for c in codes]), slopes=slopes, drift=drift,
-                drift_reference_s=start)
+    reference_s = delays[DRIFT_CODE]
+    drift = drift_ends(corner, folder, reference_s, duties[(DRIFT_CODE, 0)]) if drift_run else None
+    return dict(codes=np.array(codes), delay_s=np.array([delays[c] for c in codes]),
+                duty_codes=np.array(DUTY_CODES), duty_s=np.array([duties[(DRIFT_CODE, c)] for c in DUTY_CODES]),
+                line_duty_s=np.array([duties[(c, 0)] for c in codes]), slopes=slopes, drift=drift,
+                drift_reference_s=reference_s)
 
 
-def drift_delays(corner, folder, start):
-    """Clock path delay at code 128 at each drift end, from the drift deck's runs; the corner's own
-    condition takes the clock deck's delay."""
+def drift_ends(corner, folder, delay_s, duty_s):
+    """Clock path delay and sampling-clock duty at code 128 at each drift end, from the drift deck's
+    runs; the corner's own condition takes the clock deck's figures."""
     pad_level = corner.vdd_tx / 2
-    drift = {}
+    begin, end = read_window(DRIFT_WINDOWS)
+    delay, duty_at = {}, {}
     for label, (temp, vdd) in drift_conditions(corner).items():
         if (temp, vdd) == (corner.temp, corner.vdd):
-            drift[label] = start
+            delay[label], duty_at[label] = delay_s, duty_s
             continue
         run = spice.read_table(folder / f"drift_{label}.txt")
-        begin = QUIET_S + WINDOW_S + SETTLE_S
-        phase = insertion(run["time"], run["v(ck_pad)"], run["v(ck_s)"], pad_level, vdd / 2, begin, begin + WINDOW_S - SETTLE_S)
+        phase = insertion(run["time"], run["v(ck_pad)"], run["v(ck_s)"], pad_level, vdd / 2, begin, end)
         whole = first_insertion(run["time"], run["v(ck_pad)"], run["v(ck_s)"], pad_level, vdd / 2)
-        drift[label] = whole + (phase - whole + UI_S / 2) % UI_S - UI_S / 2
-    return drift
+        delay[label] = whole + (phase - whole + UI_S / 2) % UI_S - UI_S / 2
+        duty_at[label] = window_duty(run["time"], run["v(ck_s)"], run["v(ckb_s)"], vdd / 2, begin, end)
+    return {"delay": delay, "duty": duty_at}
 
 
 # slicer

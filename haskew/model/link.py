@@ -104,6 +104,13 @@ def delay_table(parameters):
     return np.interp(codes, parameters.delay_codes, parameters.delay_s) * 1e12
 
 
+def line_duty_table(parameters):
+    """duty_ps for every deskew code: the sampling clock's duty error at duty code 0, measured codes as
+    run and codes between them interpolated like the delay, with the forwarded clock's own correction."""
+    codes = np.arange(link_table.DESKEW_CODES)
+    return (np.interp(codes, parameters.delay_codes, parameters.line_duty_s) + parameters.forwarded_duty_s) * 1e12
+
+
 def duty_code_table(parameters):
     """dcc_ps[dcc5..dcc0]: each size bit's weight, with the sign bit's own step and the weights mirrored."""
     measured = dict(zip(parameters.duty_codes.tolist(), parameters.duty_by_code_s.tolist()))
@@ -129,9 +136,11 @@ def build_link_table(parameters, tub_rise, tub_fall):
     return link_table.LinkTable(
         corner=parameters.corner,
         data_delay_ps=parameters.data_delay_s * 1e12,
-        duty_ps=parameters.trained_duty_s * 1e12,
+        duty_ps=line_duty_table(parameters),
         drift_per_mv=parameters.drift_per_mv,
         drift_per_k=parameters.drift_per_k,
+        duty_drift_ps_per_mv=parameters.duty_drift_per_mv_s * 1e12,
+        duty_drift_ps_per_k=parameters.duty_drift_per_k_s * 1e12,
         delay_ps=delay_table(parameters) + parameters.sampling_s * 1e12,
         dcc_ps=duty_code_table(parameters),
         log10_error_rise=np.maximum(tub_rise.log10_error, link_table.FLOOR),

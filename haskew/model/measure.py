@@ -1,6 +1,6 @@
 """The block runs of one corner, gathered into its CornerParameters."""
 
-from concurrent.futures import ThreadPoolExecutor
+import resource
 
 import numpy as np
 
@@ -15,30 +15,37 @@ PJ_PP_S = 10e-12
 SIGMA_NOISE_V = 2e-3
 
 
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_blocks(corner, drift=True):
-    """Run the decks in the corner's folder, three at a time, and read them; any failed run raises
-    SimulationError once all have ended. Without drift the drift deck is left out and the drift
-    coefficients are NaN."""
+    """Run the decks in the corner's folder one after another and read them. Without drift the
+    drift deck is left out and the drift coefficients are NaN. Each deck's CPU seconds go into
+    the parameters' deck_cpu_s."""
     folder = corner.folder
+    cpu = {}
 
-    def small_decks():
-        noise_log = spice.run(blocks.noise_deck(corner), folder, "noise")
-        # the sweeps centre on the slicer's own offset, so the ramp runs first and alone
-        spice.run(blocks.slicer_deck(corner, "slicer_ramp", sweeps=False), folder, "slicer_ramp")
-        offset_v = blocks.slicer_offset(corner, spice.read_table(folder / "slicer_ramp.txt"))
-        spice.run(blocks.slicer_deck(corner, "slicer", offset_v), folder, "slicer")
-        spice.run(blocks.data_deck(corner), folder, "data")
-        return noise_log
+    def run(name, deck):
+        before = children_cpu_s()
+        text = spice.run(deck, folder, name)
+        cpu[name] = children_cpu_s() - before
+        return text
 
-    # each deck is one single-threaded ngspice run; the clock deck is the longest
-    with ThreadPoolExecutor(3) as pool:
-        runs = [pool.submit(spice.run, blocks.clock_deck(corner), folder, "clock")]
-        if drift:
-            runs.append(pool.submit(spice.run, blocks.drift_deck(corner), folder, "drift"))
-        small = pool.submit(small_decks)
-    for future in runs:
-        future.result()
-    return read_blocks(corner, small.result(), drift)
+    # Sign-off already runs benches side by side on every core, so the decks run one at a time.
+    noise_log = run("noise", blocks.noise_deck(corner))
+    # the sweeps centre on the slicer's own offset, so the ramp runs first
+    run("slicer_ramp", blocks.slicer_deck(corner, "slicer_ramp", sweeps=False))
+    offset_v = blocks.slicer_offset(corner, spice.read_table(folder / "slicer_ramp.txt"))
+    run("slicer", blocks.slicer_deck(corner, "slicer", offset_v))
+    run("data", blocks.data_deck(corner))
+    run("clock", blocks.clock_deck(corner))
+    if drift:
+        run("drift", blocks.drift_deck(corner))
+    parameters = read_blocks(corner, noise_log, drift)
+    parameters.deck_cpu_s = cpu
+    return parameters
 
 
 def read_blocks(corner, noise_log, drift=True):
@@ -77,27 +84,30 @@ def forwarded_duty(corner, clock_table, forwarded_high_s):
     receiver_rest = np.median(clock_table["v(ck_rx)"][quiet]) > level
     sampling_rest = np.median(clock_table["v(ck_s)"][quiet]) > level
     polarity = 1.0 if receiver_rest == sampling_rest else -1.0
-    # code 128 at duty code 0, where the table's duty is taken
-    window = (time > blocks.QUIET_S + blocks.WINDOW_S + blocks.SETTLE_S) & (time < blocks.QUIET_S + 2 * blocks.WINDOW_S)
+    # the receiver ahead of the line does not see the codes, so every window after the first settling is read
+    window = time > blocks.window_times(blocks.clock_windows())[0][1]
     bench_high_s = blocks.high_time(time[window], clock_table["v(ck_rx)"][window], level)
     return polarity * (forwarded_high_s - bench_high_s)
 
 
 def drift_coefficients(clock, corner):
-    """Fractional change of the clock path delay a kelvin and a millivolt, across each sweep's two ends;
+    """Fractional change of the clock path delay a kelvin and a millivolt, and the change of the
+    sampling clock's duty error in seconds a kelvin and a millivolt, across each sweep's two ends;
     NaN where the drift deck was not run."""
     if clock["drift"] is None:
-        return float("nan"), float("nan")
+        return {name: float("nan") for name in ("per_k", "per_mv", "duty_per_k_s", "duty_per_mv_s")}
     reference = clock["drift_reference_s"]
+    delay, duty_at = clock["drift"]["delay"], clock["drift"]["duty"]
     cold, hot = blocks.DRIFT_TEMPS
     low, high = blocks.DRIFT_VDDS
-    per_k = (clock["drift"]["hot"] - clock["drift"]["cold"]) / ((hot - cold) * reference)
-    per_mv = (clock["drift"]["high"] - clock["drift"]["low"]) / ((high - low) * 1e3 * reference)
-    return float(per_k), float(per_mv)
+    return {"per_k": float((delay["hot"] - delay["cold"]) / ((hot - cold) * reference)),
+            "per_mv": float((delay["high"] - delay["low"]) / ((high - low) * 1e3 * reference)),
+            "duty_per_k_s": float((duty_at["hot"] - duty_at["cold"]) / (hot - cold)),
+            "duty_per_mv_s": float((duty_at["high"] - duty_at["low"]) / ((high - low) * 1e3))}
 
 
 def gather(corner, noise, slicer, data, clock):
-    per_k, per_mv = drift_coefficients(clock, corner)
+    drift = drift_coefficients(clock, corner)
     steps = data["steps"]
     sigma_rj_s = blocks.stage_jitter(noise, clock["slopes"])
     return CornerParameters(
@@ -109,10 +119,12 @@ def gather(corner, noise, slicer, data, clock):
         crosstalk_fall_v=tuple(data["crosstalk"][(name, "fall")] for name in blocks.NEIGHBOUR_STEPS),
         low_v=data["low_v"], high_v=data["high_v"], vref_v=noise["vref_v"],
         data_delay_s=data["data_delay_s"], data_dcd_ui=data["data_dcd_ui"], clock_dcd_ui=data["clock_dcd_ui"],
+        launch_delay_s=data["launch_delay_s"], arrival_s=data["arrival_s"],
         dj_pp_s=data["dj_pp_s"],
         delay_codes=clock["codes"], delay_s=clock["delay_s"],
         duty_s=float(clock["duty_s"][0]), duty_codes=clock["duty_codes"], duty_by_code_s=clock["duty_s"],
-        line_duty_s=clock["line_duty_s"], drift_per_k=per_k, drift_per_mv=per_mv,
+        line_duty_s=clock["line_duty_s"], drift_per_k=drift["per_k"], drift_per_mv=drift["per_mv"],
+        duty_drift_per_k_s=drift["duty_per_k_s"], duty_drift_per_mv_s=drift["duty_per_mv_s"],
         slicer_offset_v=slicer["offset_v"], sampling_s=slicer["sampling_s"], aperture_s=slicer["aperture_s"],
         sigma_rj_s=float(sigma_rj_s), pj_pp_s=PJ_PP_S, sigma_noise_v=SIGMA_NOISE_V,
     )

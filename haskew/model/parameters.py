@@ -36,6 +36,9 @@ class CornerParameters:
     line_duty_s: np.ndarray
     drift_per_k: float
     drift_per_mv: float
+    # sampling-clock duty error change a kelvin and a millivolt of the receiving die's supply
+    duty_drift_per_k_s: float
+    duty_drift_per_mv_s: float
     # slicer
     slicer_offset_v: float
     sampling_s: float
@@ -48,6 +51,11 @@ class CornerParameters:
     notes: list = field(default_factory=list)
     # sampling-clock duty from the forwarded clock lane's own edges, against the clock run's bench source
     forwarded_duty_s: float = 0.0
+    # from the launching ck1g edge to the victim's step at the transmit pad and at the slicer input
+    launch_delay_s: float = float("nan")
+    arrival_s: float = float("nan")
+    # CPU seconds of each block deck, by deck name
+    deck_cpu_s: dict = field(default_factory=dict)
 
     @property
     def ui_samples(self):
