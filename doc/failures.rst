@@ -306,3 +306,9 @@ A link that never trained read as centred
 
 Duty trimmed against a bench clock
    The first lane runs with codes from training on the model left the sampling clock's duty error at -0.034 to -0.073 UI at tt, ff and fs. The link table took its duty error from the clock run, whose pad is driven by a bench source with 60 ps edges, while the lane's clock path receives the forwarded clock lane's own edges. The duty codes found and the lane's sampling-clock duty after trim (lane bench on 7e2050e, tt also on 151ce15 with the same figures) were these. At tt the model read +23.6 ps, the logic trimmed by -27.5 ps (duty code 38) and the lane read -0.034 UI, against +0.015 UI untrimmed in the earlier lane. At ff it read +13.5 ps, trimmed by -14.9 ps and the lane read -0.039 UI. At sf it read +87.7 ps, trimmed by -88.8 ps and the lane read +0.021 UI. At fs it read -31.0 ps, trimmed by +26.9 ps and the lane read -0.073 UI. Every lane still compared 254 bits without error, because the eyes are 0.86 UI or wider. The data run already carries the forwarded clock lane through the same pads, channel and clock receiver, and at fs its receiver output was high for 442.1 ps against 469.0 ps in the clock run. The model now saves that output in the data run and adds the difference of the two high times to the table's duty, with the sign of the path from the receiver to ck_s taken from their levels before the clock starts. This gives -6.5 ps at tt, -13.2 ps at ff, +2.4 ps at sf and -27.0 ps at fs. It assumes the rest of the path adds the same duty to either input, because the receiver's output edges are sharp in both runs. With the correction (lane bench on 5b9bc5f) the logic found duty codes 36 at tt, 1 at ff, 51 at sf and 14 at fs, and the lane's sampling clock read -0.016, +0.000, +0.021 and -0.016 UI after trim. The lane's duty after trim now differs from the model's own prediction (the table's duty plus the trim) by -7, -5, +9 and -6 ps at tt, ff, sf and fs, against -13, -18, +12 and -32 ps before. What is left is not explained yet. One candidate is the line's own duty, which the model takes at deskew code 128 while the lanes trained at codes 117 to 157. At sf the clock run reads 77 to 94 ps between codes 144 and 160 against 88 ps at code 128. This was not looked into further.
+
+Clock deck readings scattered by the time step
+   At 20 ps a step the clock deck's readings moved from one clock cycle to the next at a fixed code. At code 208 at tt, ten successive ck_s rises read phases of 119.2 to 122.6 ps and duty errors of 37.0 to 39.1 ps, turning device bypass off changed nothing, and at 10 ps they held within 0.02 ps (short decks of the clock path at tt, working tree). The 10 ps run took 54 CPU s against 59 for the same 16 ns at 20 ps. Its mean delay sat 12 ps below the 20 ps one and 8 ps above a 5 ps run, whose duty was 0.8 ps smaller. Both clock decks of the model now run at 10 ps. The lane deck still runs at 20 ps, so its clock path carries errors of this size, which the sampling row compares against.
+
+Short settling after a code change in the clock deck
+   The first clock deck with the codes rising settled 1.5 ns after a change of one or two code bits, as the rxclk bench does for its corrector codes. The deskew line and the corrector behind it take longer to follow a code. At 20 ps a step the ck_s edge that came 1.5 to 1.8 ns after such a change read up to 6 ps off the later ones (code 240), and in the earlier deck, which walked the codes down, up to 11 ps (codes 16 and 64). At 10 ps a step, where the cycles agree within 0.02 ps, rises up to 2.6 ns after a change of one or two bits still read up to 0.6 ps off and from 2.8 ns on within 0.05 ps, and after three or more bits 0.6 ps off at 3 ns. Those windows now settle 3.0 and 4.3 ns, at tt within about 0.1 ps. The deck's reading of the settled value at ss was not checked.

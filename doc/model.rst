@@ -18,7 +18,7 @@ The bench ``model`` (``python3 -m haskew.model``) runs six short decks through `
      - the serialiser's retiming latches, ``tx_mux2``, ``tx_drv`` with six segments, pads and ``channel3`` to the slicer input, loaded by both slicers; beside it the forwarded clock lane to ``rx_clkrx`` with its spine load
      - rising and falling step responses for each launch phase, both neighbours' crosstalk steps, low and high levels, the victim's delay from its launching clock edge to the transmit pad and to the slicer input, data delay from the forwarded clock edge at the receive pad, clock-based duty distortion of the data (time-interval estimator) and of the forwarded clock, deterministic jitter, the clock receiver's high time on the forwarded clock
    * - ``clock``
-     - clock pad, ``rx_clkrx`` with its spine, ``rx_deskew``, ``rx_clkbuf`` and both slicer clocks, one window a code with the deskew codes rising and the duty codes at code 128, of which the last 2.2 ns are read
+     - clock pad, ``rx_clkrx`` with its spine, ``rx_deskew``, ``rx_clkbuf`` and both slicer clocks, one window a code with the deskew codes rising and the duty codes at code 128, of which the last 1.2 ns are read
      - delay and sampling-clock duty at 20 deskew codes (every 16th code, code 255, and codes 8, 136 and 248), duty at deskew code 128 for duty code 0, each size bit and the sign bit
    * - ``drift``
      - the same circuit, its first window alone at code 128, at each end of temperature and supply
@@ -30,7 +30,7 @@ The bench ``model`` (``python3 -m haskew.model``) runs six short decks through `
      - ``rx_ladder`` at tap 8, and each stage of the clock path alone (``rx_clkrx``, and the line's head, chain stage, tap buffer, tree inverter, interpolator driver, interpolator, mirror and output stage) with its input at its own threshold and its next stage as load (no KLU)
      - vref, and each stage's noise integrated from 1 MHz to 20 GHz
 
-A window's reading starts 2.6 ns after its codes change where one or two code bits change and 4.3 ns after where three or more do. The rising order keeps every change small, and only four changes of the sweep flip three bits or more (48 to 64, 112 to 128, 176 to 192 and 248 to 255). At tt a ck_s edge that came 1.6 to 1.8 ns after a change of one bit still read up to 11 ps off, and after three bits up to 2 ns, and ss is about 30% slower. The first window settles 6.5 ns from the start of the clock, while the line fills. Both clock decks run at 10 ps a time step. At 20 ps each edge of the line had about three points, and at a fixed code the delay moved by up to 3 ps from one cycle to the next. At 10 ps it holds within 0.02 ps, and the run costs less.
+Each window's reading is the one ck_s rise in its last 1.2 ns and the ckb_s rise after it. The reading starts 3.0 ns after the codes change where one or two code bits change and 4.3 ns after where three or more do. The rising order keeps every change small, and only four changes of the sweep flip three bits or more (48 to 64, 112 to 128, 176 to 192 and 248 to 255). At tt a rise up to 2.6 ns after a change of one or two bits read up to 0.6 ps off its settled value and one from 2.8 ns on within 0.05 ps, while after three bits one 3 ns after still read 0.6 ps off. The first window settles 6.5 ns from the start of the clock, while the line fills. Both clock decks run at 10 ps a time step. At 20 ps each edge of the line had about three points, and at a fixed code the delay moved by up to 3 ps from one cycle to the next. At 10 ps it holds within 0.02 ps, so one rise is enough.
 
 The steps of the serialiser ahead of its retiming latches are left out, because their dividers cost most of a run and their outputs are static for a whole half period at the mux. The data run holds both slicers in reset as a load, because a clocked slicer's kickback is not part of a step response.
 
@@ -70,6 +70,29 @@ The model eye for the lane
 --------------------------
 
 ``haskew.model.link.model_eye`` gives the eye width at vref (UI) and the height about vref (mV, twice the smaller distance from vref to the inner eye edges). It superposes the measured rising and falling steps of each launch phase over the pattern that the lane sends (PRBS7 with neighbours carrying PRBS7 rolled by 41 and 83 bits, 24 bits of lead-in and 254 compared), adds both neighbours' crosstalk the same way, and measures it with ``haskew.eye``. It carries deterministic jitter and duty distortion and no random noise, because an ngspice transient has none. The lane bench passes its own pattern, lead-in and count to it, and a unit test holds the defaults equal to the lane's.
+
+Sampling point against the transistor lane
+------------------------------------------
+
+Width and height alone prove little here, because on this channel an ideal square wave at the transmitter's rails lands within 20% of the transistor eye at every corner. So the lane bench also holds where each slicer samples against where the model says it samples, at the codes that the logic trained on the model. ``haskew.sampling`` gives each slicer's offset from the centre of the eye that it samples, in UI, positive when it samples late.
+
+In the transistor lane the sampling instants are the rising mid-rail crossings of ck_s (rising slicer) and ckb_s (falling slicer) over the compared bits, each plus the slicer's own sampling instant after its clock crossing from the slicer run. The vref crossings at the slicer input are folded on two UI about the slicer's mean sampling phase. The two widest gaps between them are the eyes of the two bits of a period, and the one whose middle lies nearer the sampling phase is the slicer's own, so each slicer is held against the eye of its own bits. They differ when the data carries duty distortion.
+
+The model's offsets come from the link table at the trained codes. The rising slicer samples ``delay_ps[dsk] - data_delay_ps`` into its bit and the falling slicer one UI later plus ``duty_ps[dsk]`` and ``dcc_ps[dcc]``, each against the middle of the phases of its bathtub below 1e-12, the same centre that the drift sweeps use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``lane_sampling_rise_ui``, ``lane_sampling_fall_ui``
+     - each slicer's offset from its eye centre in the transistor lane
+   * - ``model_sampling_rise_ui``, ``model_sampling_fall_ui``
+     - the same that the model predicts at the same codes
+   * - ``model_sampling_ui``
+     - the larger of the two slicers' differences, model less lane, taken within half a UI and as an absolute value, judged at most 0.05 UI at every corner by the project's own row ``model_sampling``
+
+The lane bench also prints what the training's bathtub assumes: ``sigma_rj_ps`` (random jitter, one sigma), ``pj_pp_ps`` (periodic jitter, peak to peak), ``sigma_noise_mv`` (the slicer's voltage noise, one sigma) and ``residual_dcd_ps`` (the data's duty distortion that the forwarded clock does not carry), with each block deck's CPU seconds.
 
 Training the lane on the model
 ------------------------------

@@ -82,7 +82,7 @@ def test_slicer_reader_refuses_a_short_record(corner):
 def clock_table(insertion_s, duty_s, windows):
     """Pad clock and ck_s, ckb_s with a known insertion and duty in every window."""
     times = blocks.window_times(windows)
-    time = np.arange(0, times[-1][2], 1e-12)
+    time = np.arange(0, times[-1][2] + blocks.PERIOD_S, 1e-12)
     pad = np.where((time > blocks.QUIET_S) & (((time - blocks.QUIET_S) % blocks.PERIOD_S) < blocks.UI_S), VDD, 0.0)
     ck_s = np.zeros(time.size)
     ckb_s = np.zeros(time.size)
@@ -91,8 +91,11 @@ def clock_table(insertion_s, duty_s, windows):
         inside = (time >= start) & (time < end) & (time > blocks.QUIET_S + insertion_s[index])
         phase = (time - blocks.QUIET_S - insertion_s[index]) % blocks.PERIOD_S
         ck_s[inside & (phase < blocks.UI_S)] = VDD
+        # ckb_s follows its ck_s edge by about a UI, so its windows change a UI later
+        inside_b = (time >= start + (blocks.UI_S if index else 0.0)) & (time < end + blocks.UI_S)
+        inside_b &= time > blocks.QUIET_S + insertion_s[index]
         phase_b = (time - blocks.QUIET_S - insertion_s[index] - blocks.UI_S - duty_s[index]) % blocks.PERIOD_S
-        ckb_s[inside & (phase_b < blocks.UI_S)] = VDD
+        ckb_s[inside_b & (phase_b < blocks.UI_S)] = VDD
     table = {"time": time, "v(ck_pad)": pad, "v(ck_d)": ck_s, "v(ck_s)": ck_s, "v(ckb_s)": ckb_s}
     for node in ["ck_rx"] + blocks.SLOPE_NODES:
         table[f"v({node})"] = ck_s
@@ -385,3 +388,16 @@ def test_insertion_phase_near_a_whole_ui(offset_s):
     phase = blocks.insertion(time, pad, ck_s, VDD / 2, VDD / 2, 1.5e-9, 9.5e-9)
     distance = min(phase, blocks.UI_S - phase)
     assert distance == pytest.approx(0.0, abs=0.3e-12)
+
+
+def test_window_duty_of_one_rise_takes_the_ckb_s_rise_past_the_window():
+    time = np.arange(0, 6e-9, 0.5e-12)
+    ck_s = np.where((time - 0.2e-9) % blocks.PERIOD_S < blocks.UI_S, VDD, 0.0)
+    ckb_s = np.where((time - 0.2e-9 - blocks.UI_S - 12e-12) % blocks.PERIOD_S < blocks.UI_S, VDD, 0.0)
+    # one ck_s rise at 3.2 ns in the window, its ckb_s rise at 3.712 ns after the window's end
+    assert blocks.window_duty(time, ck_s, ckb_s, VDD / 2, 3.0e-9, 3.6e-9) == pytest.approx(12e-12, abs=1e-12)
+    assert blocks.window_duty(time, ckb_s, ck_s, VDD / 2, 3.6e-9, 4.2e-9) == pytest.approx(-12e-12, abs=1e-12)
+    with pytest.raises(spice.SimulationError):
+        blocks.window_duty(time, ck_s, np.zeros(time.size), VDD / 2, 3.0e-9, 3.6e-9)
+    with pytest.raises(spice.SimulationError):
+        blocks.window_duty(time, ck_s, ckb_s, VDD / 2, 3.3e-9, 3.9e-9)

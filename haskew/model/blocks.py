@@ -34,17 +34,18 @@ BEFORE_UI = 1
 AFTER_UI = 7
 
 # clock path run: one window a code, the codes rising so that no window jumps far, and the duty
-# codes at the drift code. Only each window's last 2.2 ns are read. At tt a ck_s edge up to 1.8 ns
-# after a change of one or two code bits still read up to 11 ps off, and after three or more bits
-# up to 2 ns, so with about 30% more delay at ss those windows settle 2.6 and 4.3 ns. The first
-# window settles 6.5 ns from the start of the clock, because its line is still filling.
+# codes at the drift code. Each window's reading takes one ck_s rise, which at 10 ps a step holds
+# within 0.02 ps from one cycle to the next. At tt a rise up to 2.6 ns after a change of one or two
+# code bits read up to 0.6 ps off its settled value and one from 2.8 ns on within 0.05 ps, and after
+# three or more bits one up to 3 ns after read 0.6 ps off. Those windows settle 3.0 and 4.3 ns. The
+# first settles 6.5 ns from the start of the clock, while the line fills.
 DRIFT_CODE = 128
 DUTY_CODES = (0, 1, 2, 4, 8, 16, 32)
 DESKEW_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 136, 144, 160, 176, 192, 208, 224, 240, 248, 255)
-READ_S = 2.2e-9
+READ_S = 1.2e-9
 SETTLE_FIRST_S = 6.5e-9
 SETTLE_LONG_S = 4.3e-9
-SETTLE_SHORT_S = 2.6e-9
+SETTLE_SHORT_S = 3.0e-9
 LONG_BITS = 3
 QUIET_S = 2e-9
 DRIFT_TEMPS = (-20.0, 105.0)
@@ -320,7 +321,8 @@ def clock_deck(corner):
     """Clock pad, receiver, spine, deskew line, clock buffer and slicer clocks, stepping the codes."""
     windows = clock_windows()
     lines = clock_path_lines(corner, "Haskew model: clock path delay and duty by code", windows)
-    stop = window_times(windows)[-1][2]
+    # one period more, for the ckb_s rise after the last reading
+    stop = window_times(windows)[-1][2] + PERIOD_S
     inner = " ".join(f"v({node})" for node in ["ck_rx"] + SLOPE_NODES)
     lines += control(f"save {CLOCK_PROBES} {inner}", f"tran {CLOCK_STEP} {stop:.4e}",
                      f"wrdata clock.txt {CLOCK_PROBES} {inner}")
@@ -330,7 +332,7 @@ def clock_deck(corner):
 def drift_deck(corner):
     """The clock path's first window at code 128 alone, at each end of temperature and receive supply."""
     lines = clock_path_lines(corner, "Haskew model: clock path delay and duty at the drift ends", DRIFT_WINDOWS)
-    stop = window_times(DRIFT_WINDOWS)[-1][2]
+    stop = window_times(DRIFT_WINDOWS)[-1][2] + PERIOD_S
     commands = [f"save {CLOCK_PROBES}"]
     for label, (temp, vdd) in drift_conditions(corner).items():
         if (temp, vdd) == (corner.temp, corner.vdd):
@@ -361,13 +363,20 @@ def insertion(time_s, pad_v, ck_s_v, pad_level, level, begin_s, end_s):
 
 
 def window_duty(time_s, ck_s_v, ckb_s_v, level, begin_s, end_s):
+    """ckb_s rise less ck_s rise less one UI, over the ck_s rises in the window. A ckb_s rise may come
+    after the window's end, because it left the line before the next code reached it."""
     rise = spice.crossings(time_s, ck_s_v, level, +1)
     rise_b = spice.crossings(time_s, ckb_s_v, level, +1)
     rise = rise[(rise > begin_s) & (rise < end_s)]
-    if rise.size < 2:
-        raise spice.SimulationError(f"ck_s rises {rise.size} times between {begin_s * 1e9:.1f} and {end_s * 1e9:.1f} ns")
-    rise_b = rise_b[(rise_b > rise[0]) & (rise_b < min(rise[-1] + PERIOD_S, end_s))]
-    return duty.sampling_duty(rise, rise_b, UI_S) * UI_S
+    if rise.size == 0:
+        raise spice.SimulationError(f"ck_s never rises between {begin_s * 1e9:.1f} and {end_s * 1e9:.1f} ns")
+    spans = []
+    for edge in rise:
+        following = rise_b[(rise_b > edge) & (rise_b < edge + PERIOD_S)]
+        if following.size != 1:
+            raise spice.SimulationError(f"ckb_s rises {following.size} times within a period of ck_s at {edge * 1e9:.2f} ns")
+        spans.append(following[0] - edge)
+    return float(np.mean(spans) - UI_S)
 
 
 def first_insertion(time_s, pad_v, ck_s_v, pad_level, level):
