@@ -4,6 +4,7 @@ import math
 import resource
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +41,13 @@ FALL_PLACES = (1, 3, 5, 7)
 
 # the deserialiser presents a word about 7.4 ns after its first decision
 DESERIALISER_FLUSH = 10e-9
+
+# The lane runs as two halves side by side. The second starts 128 bits into the stream, which is
+# 16 words and 64 clock periods, so its words, clock phase and dividers fall on the first half's
+# grid, and it has its own 24 bits of lead-in before the seam. Words after the seam are read from
+# the second half, which starts comparing at bit 152, one word later than its lead-in ends.
+HALF_SHIFT_BITS = 128
+SEAM_S = FIRST_ON_PAD + (LEAD_IN + HALF_SHIFT_BITS) * UI + DESERIALISER_FLUSH + WORD
 
 DEFAULT_SEGMENTS = 6
 DEFAULT_TAP = 8
@@ -137,7 +145,7 @@ def lane_pattern():
     return sent, np.roll(prbs.prbs7(len(sent)), 41), np.roll(prbs.prbs7(len(sent)), 83)
 
 
-def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop):
+def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop, record="lane", meter=True):
     lines = corner.preamble("Haskew lane, PRBS7 at 2 Gb/s", "spice/hs_lane.spice")
     lines += [f"vck ck_src 0 pulse(0 {corner.vdd_tx} 0 {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
               f"rck ck_src ck1g {CLOCK_RESISTANCE}"]
@@ -163,8 +171,9 @@ def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop):
     # KLU takes 40% off the run against the default Sparse solver, and reltol 3e-3
     # (about 5 mV on the swing) keeps the lane within its CPU budget.
     lines += [".option klu bypass=1 reltol=3e-3", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {probes} {currents}",
-              f"tran 20p {stop:.4e}", f"wrdata lane.txt {probes}"]
-    lines += [f"meas tran charge_{name} integ i(vs_{name}) from={begin:.4e} to={end:.4e}" for name in supplies]
+              f"tran 20p {stop:.4e}", f"wrdata {record}.txt {probes}"]
+    if meter:
+        lines += [f"meas tran charge_{name} integ i(vs_{name}) from={begin:.4e} to={end:.4e}" for name in supplies]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", supplies
 
@@ -185,6 +194,40 @@ def energy_per_bit(values, supplies, corner):
         charge = -values[f"charge_{name}"]
         groups[name] = share.get(name, 1.0) * charge * volts[rail] / bits
     return groups
+
+
+def stitch(first, second, shift_s, seam_s):
+    """One record of the whole run from its two halves: the first half before the seam, and the
+    second half, moved later by shift_s, from the seam on."""
+    if set(first) != set(second) or "time" not in first:
+        raise ValueError("the two halves of the lane run hold different waveforms")
+    later = second["time"] + shift_s
+    if first["time"][-1] < seam_s:
+        raise ValueError(f"the first half ends at {first['time'][-1]:.4e} s, before the seam at {seam_s:.4e} s")
+    if later[0] > seam_s or later[-1] <= seam_s:
+        raise ValueError("the second half does not span the seam")
+    before = first["time"] < seam_s
+    after = later >= seam_s
+    return {name: np.concatenate([first[name][before], (later if name == "time" else second[name])[after]])
+            for name in first}
+
+
+def run_halves(corner, folder, sent, neighbour_a, neighbour_b, deskew, dcc):
+    """Both halves of the lane run side by side; the energy is read from the second."""
+    shift = HALF_SHIFT_BITS
+    first_stop = SEAM_S + WORD
+    second_stop = FIRST_ON_PAD + (LEAD_IN + COMPARED) * UI + DESERIALISER_FLUSH - shift * UI
+    first, _ = lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, first_stop, "lane_first", meter=False)
+    second, supplies = lane_deck(corner, sent[shift:], neighbour_a[shift:], neighbour_b[shift:], deskew, dcc,
+                                 second_stop, "lane_second")
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(spice.run, first, folder, "lane_first"), pool.submit(spice.run, second, folder, "lane_second")]
+        texts = [run.result() for run in runs]
+    halves = [spice.read_table(folder / f"{name}.txt") for name in ("lane_first", "lane_second")]
+    table = stitch(halves[0], halves[1], shift * UI, SEAM_S)
+    points = sum(len(half["time"]) for half in halves)
+    simulated_bits = round((first_stop + second_stop) / UI)
+    return table, spice.measures(texts[1]), supplies, points, simulated_bits
 
 
 def received_words(corner, table):
@@ -244,10 +287,7 @@ def main():
 
     sent, neighbour_a, neighbour_b = lane_pattern()
     stop = FIRST_ON_PAD + (LEAD_IN + COMPARED) * UI + DESERIALISER_FLUSH
-    deck, supplies = lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop)
-    text = spice.run(deck, folder, "lane")
-    values = spice.measures(text)
-    table = spice.read_table(folder / "lane.txt")
+    table, values, supplies, points, simulated_bits = run_halves(corner, folder, sent, neighbour_a, neighbour_b, deskew, dcc)
 
     rise, fall = received_words(corner, table)
     result = paths.compare_paths(sent, rise, fall, lead_in=LEAD_IN, compared=COMPARED)
@@ -309,8 +349,8 @@ def main():
     for name, energy in groups.items():
         print(f"energy_{name}_pj_per_bit = {energy * 1e12:.3f}")
     print(f"energy_pj_per_bit = {sum(groups.values()) * 1e12:.3f}")
-    print(f"bits_simulated = {len(sent)}")
-    print(f"time_points = {len(table['time'])}")
+    print(f"bits_simulated = {simulated_bits}")
+    print(f"time_points = {points}")
     total = cpu_seconds()
     print(f"model_cpu_s = {model_cpu:.0f}")
     print(f"training_cpu_s = {training_cpu:.0f}")

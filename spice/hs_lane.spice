@@ -54,14 +54,15 @@ c_words_6 q6 vss 5f
 c_words_7 q7 vss 5f
 c_wck wck vss 5f
 
-* forwarded clock lane: serialiser inputs tied to 1 and 0
-xcser vdd_ctx vss vdd_ctx vss vdd_ctx vss vdd_ctx vss ck1g rstb_tx ck_even ck_odd vdd_ctx vss tx_ser
-xcmux ck_even ck_odd ck1g ck_q vdd_ctx vss tx_mux2
+* forwarded clock lane
+* Its serialiser's inputs are tied to 1 and 0, so its outputs are constants and the mux inputs are
+* tied to the rails here instead. The serialiser's clock inputs stay as 22 fF on ck1g, the charge of
+* one ck1g rising edge into tx_ser measured at tt.
+xcmux vdd_ctx vss ck1g ck_q vdd_ctx vss tx_mux2
+c_ck1g_ser ck1g vss 22f
 xcdrv ck_q vdd_ctx vdd_ctx vdd_ctx vdd_ctx vdd_ctx vdd_ctx vss vss ck_drv vdd_ctx vss tx_drv
 xcpad_tx ck_tx_pad ck_drv vdd_ctx vss pad_esd
 xdiv ck1g rstb_tx ck250 ck125 vdd_ctx vss tx_clkdiv
-c_ck_even ck_even vss 6f
-c_ck_odd ck_odd vss 6f
 c_ck_q ck_q vss 10f
 c_ck_drv ck_drv vss 20f
 * logic clock trees at the gearboxes, taken as 100 fF each
