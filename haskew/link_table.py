@@ -1,14 +1,14 @@
 """The link table: what the model hands the logic bench about one lane at one corner.
 
 Times are in ps from a forwarded clock edge at the receive pad. The rising slicer samples
-delay_ps[code] after that edge, and the falling slicer one UI later plus duty_ps[code] and
-dcc_ps[duty code]. Over the drift sweeps the delay scales with drift_per_k and drift_per_mv,
+delay_ps[code] plus dcc_rise_ps[duty code] after that edge, and the falling slicer one UI later
+plus duty_ps[code] and dcc_ps[duty code]. Over the drift sweeps the delay scales with drift_per_k and drift_per_mv,
 and the duty moves by duty_drift_ps_per_k and duty_drift_ps_per_mv. A bit launched with that edge starts at the slicer input data_delay_ps
 after it. Each slicer's error probability is tabled against the sampling phase, the time from
 the start of the bit that it samples, in 1 ps steps over one UI.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from math import erfc, log10, sqrt
 from pathlib import Path
 
@@ -21,8 +21,8 @@ FLOOR = -30.0
 
 SCALARS = ("ui_ps", "data_delay_ps", "drift_per_mv", "drift_per_k", "duty_drift_ps_per_mv", "duty_drift_ps_per_k")
 DRIFT_SCALARS = ("drift_per_mv", "drift_per_k", "duty_drift_ps_per_mv", "duty_drift_ps_per_k")
-ARRAYS = {"delay_ps": DESKEW_CODES, "duty_ps": DESKEW_CODES, "dcc_ps": DUTY_CODES, "log10_error_rise": UI_PS,
-          "log10_error_fall": UI_PS}
+ARRAYS = {"delay_ps": DESKEW_CODES, "duty_ps": DESKEW_CODES, "dcc_ps": DUTY_CODES, "dcc_rise_ps": DUTY_CODES,
+          "log10_error_rise": UI_PS, "log10_error_fall": UI_PS}
 
 
 class TableError(ValueError):
@@ -40,6 +40,7 @@ class LinkTable:
     dcc_ps: np.ndarray
     log10_error_rise: np.ndarray
     log10_error_fall: np.ndarray
+    dcc_rise_ps: np.ndarray = field(default_factory=lambda: np.zeros(DUTY_CODES))
     ui_ps: float = UI_PS
     duty_drift_ps_per_mv: float = 0.0
     duty_drift_ps_per_k: float = 0.0

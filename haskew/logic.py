@@ -99,6 +99,7 @@ def write_case(case, folder):
     ints("delay_fs.txt", np.round(table.delay_ps * 1000))
     ints("duty_fs.txt", np.round(table.duty_ps * 1000))
     ints("dcc_fs.txt", np.round(table.dcc_ps * 1000))
+    ints("dcc_rise_fs.txt", np.round(table.dcc_rise_ps * 1000))
     ints("threshold_rise.txt", thresholds(table.log10_error_rise))
     ints("threshold_fall.txt", thresholds(table.log10_error_fall))
     ints("scalars.txt", [round(table.data_delay_ps * 1000),

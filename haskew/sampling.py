@@ -74,14 +74,14 @@ def lane_offsets(table, vref_v, clock_level_v, sampling_s, ui_s, begin_s, end_s)
 def model_offsets(table, deskew, dcc):
     """Each slicer's offset from its eye centre that the link table predicts at the given codes, in UI.
 
-    The rising slicer samples delay_ps[deskew] after the forwarded clock edge and the bit starts
-    data_delay_ps after it. The falling slicer samples one UI later plus the duty terms.
+    The rising slicer samples delay_ps[deskew] plus dcc_rise_ps[dcc] after the forwarded clock edge
+    and the bit starts data_delay_ps after it. The falling slicer samples one UI later plus the duty terms.
     """
     table.check()
     if not (0 <= deskew < link_table.DESKEW_CODES and 0 <= dcc < link_table.DUTY_CODES):
         raise ValueError(f"codes {deskew} and {dcc} lie outside the table")
     ui = link_table.UI_PS
-    rising = table.delay_ps[deskew] - table.data_delay_ps
+    rising = table.delay_ps[deskew] + table.dcc_rise_ps[dcc] - table.data_delay_ps
     falling = rising + ui + table.duty_ps[deskew] + table.dcc_ps[dcc]
     return {"rise": wrap_ui((rising - logic.eye_centre_ps(table.log10_error_rise)) / ui),
             "fall": wrap_ui((falling - logic.eye_centre_ps(table.log10_error_fall)) / ui)}

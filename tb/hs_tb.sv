@@ -14,6 +14,7 @@ module hs_tb;
   int           delay_fs [256];
   int           duty_fs [256];
   int           dcc_fs [64];
+  int           dcc_rise_fs [64];
   int unsigned  threshold_rise [500];
   int unsigned  threshold_fall [500];
   int           centre_rise_fs, centre_fall_fs;
@@ -135,8 +136,9 @@ module hs_tb;
     return state;
   endfunction
 
-  function automatic real clock_path_ps(int code);
-    return real'(delay_fs[code]) * scale / 1000.0;
+  // the rising slicer's clock, with the duty corrector's own move of ck_s
+  function automatic real clock_path_ps(int code, int dcc_code);
+    return real'(delay_fs[code]) * scale / 1000.0 + real'(dcc_rise_fs[dcc_code]) / 1000.0;
   endfunction
 
   function automatic real duty_left_fs(int lane, int dsk_code, int dcc_code);
@@ -185,7 +187,7 @@ module hs_tb;
         end
         edge_index = longint'($time) / 1000 + 8 + phase;
         while (fwd_running) begin
-          path = clock_path_ps(int'(rx_dsk[lane]));
+          path = clock_path_ps(int'(rx_dsk[lane]), int'(rx_dcc[lane]));
           // word clock edges on a 250 ps grid, so that lanes share simulator time steps
           word_time = 250.0 * $ceil((real'(edge_index + 3) * 1000.0 + path + 2000.0) / 250.0);
           if (word_time > $realtime) #(word_time - $realtime);
@@ -357,7 +359,7 @@ module hs_tb;
   function automatic real centre_error_ui(int lane, output real rise_ui, output real fall_ui);
     real rising_ps, skew_ps;
     skew_ps = real'(data_delay_fs + lane_skew_fs[lane]) / 1000.0;
-    rising_ps = clock_path_ps(int'(rx_dsk[lane])) - skew_ps;
+    rising_ps = clock_path_ps(int'(rx_dsk[lane]), int'(rx_dcc[lane])) - skew_ps;
     rise_ui = circular_ui(rising_ps, real'(centre_rise_fs) / 1000.0);
     fall_ui = circular_ui(rising_ps + duty_path_ps(lane, int'(rx_dsk[lane]), int'(rx_dcc[lane])),
                           real'(centre_fall_fs) / 1000.0);
@@ -460,6 +462,8 @@ module hs_tb;
     foreach (duty_fs[i]) duty_fs[i] = values[i];
     read_ints("dcc_fs.txt", values, 64);
     foreach (dcc_fs[i]) dcc_fs[i] = values[i];
+    read_ints("dcc_rise_fs.txt", values, 64);
+    foreach (dcc_rise_fs[i]) dcc_rise_fs[i] = values[i];
     read_ints("threshold_rise.txt", values, 500);
     foreach (threshold_rise[i]) threshold_rise[i] = values[i];
     read_ints("threshold_fall.txt", values, 500);

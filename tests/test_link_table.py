@@ -8,6 +8,7 @@ def table(**changes):
     fields = dict(corner="tt", data_delay_ps=120.0, duty_ps=np.linspace(-35, -25, 256), drift_per_mv=-1.2e-3,
                   drift_per_k=1.6e-3, duty_drift_ps_per_mv=0.04, duty_drift_ps_per_k=-0.02,
                   delay_ps=np.linspace(300, 1800, 256), dcc_ps=np.arange(64) * 4.0 - 100,
+                  dcc_rise_ps=np.arange(64) * 0.5,
                   log10_error_rise=link_table.edge_bathtub(60, 440, 8), log10_error_fall=link_table.edge_bathtub(70, 430, 9))
     fields.update(changes)
     return link_table.LinkTable(**fields)
@@ -26,6 +27,7 @@ def test_round_trip(tmp_path):
     assert back.duty_drift_ps_per_k == pytest.approx(-0.02)
     assert back.delay_ps[255] == pytest.approx(1800)
     assert back.dcc_ps[0] == pytest.approx(-100)
+    assert back.dcc_rise_ps[63] == pytest.approx(31.5)
     assert back.log10_error_fall[250] == pytest.approx(table().log10_error_fall[250], abs=1e-5)
 
 
@@ -51,6 +53,7 @@ def test_bathtub_edges_not_swapped():
 @pytest.mark.parametrize("name,value", [("delay_ps", np.linspace(300, 1800, 255)),
                                         ("delay_ps", np.linspace(1800, 300, 256)),
                                         ("dcc_ps", np.zeros(63)),
+                                        ("dcc_rise_ps", np.zeros(65)),
                                         ("duty_ps", np.zeros(255)),
                                         ("duty_ps", np.full(256, np.inf)),
                                         ("log10_error_rise", np.full(500, 0.3)),

@@ -110,6 +110,8 @@ def test_case_files(tmp_path):
     duty = [int(value) for value in (folder / "duty_fs.txt").read_text().split()]
     assert len(duty) == link_table.DESKEW_CODES
     assert duty[0] == 12500 and duty[4] == 13500 and duty[255] == 12500 + 255 * 250
+    rise = [int(value) for value in (folder / "dcc_rise_fs.txt").read_text().split()]
+    assert rise == [0] * link_table.DUTY_CODES
     assert len((folder / "lanes.txt").read_text().split()) == 4 * logic.LANES
     assert (folder / "commands.txt").read_text().splitlines()[-1] == "end"
 

@@ -142,7 +142,8 @@ def test_clock_reader_recovers_delay_duty_and_drift(corner):
     codes = [code for code, _ in windows]
     # 5 ps a code from 700 ps, so the line crosses a UI more than once, duty codes add 3 ps a unit,
     # and the line's own duty moves by 0.05 ps a code
-    insertion = [700e-12 + 5e-12 * code for code in codes]
+    # ck_s itself moves 2 ps a duty code unit
+    insertion = [700e-12 + 5e-12 * code + 2e-12 * dcc for code, dcc in windows]
     duty = [2e-12 + 3e-12 * dcc + 0.05e-12 * code for code, dcc in windows]
     write_table(corner.folder / "clock.txt", clock_table(insertion, duty, windows))
     drift = {"cold": 0.95, "hot": 1.05, "low": 1.1, "high": 0.92}
@@ -157,6 +158,7 @@ def test_clock_reader_recovers_delay_duty_and_drift(corner):
     assert clock["delay_s"] == pytest.approx(700e-12 + 5e-12 * clock["codes"], abs=1.5e-12)
     assert clock["duty_s"] == pytest.approx(own + 3e-12 * np.array(blocks.DUTY_CODES), abs=1.5e-12)
     assert clock["line_duty_s"] == pytest.approx(2e-12 + 0.05e-12 * clock["codes"], abs=1.5e-12)
+    assert clock["rise_shift_s"] == pytest.approx(2e-12 * np.array(blocks.DUTY_CODES), abs=2.5e-12)
     drifted = measure.drift_coefficients(clock, corner)
     assert drifted["per_k"] == pytest.approx(0.1 / 125, rel=0.02)
     assert drifted["per_mv"] == pytest.approx(-0.18 / 180, rel=0.02)

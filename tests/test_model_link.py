@@ -27,6 +27,7 @@ def parameters(**changes):
         delay_codes=np.array([0, 16, 255]), delay_s=np.array([400e-12, 500e-12, 1800e-12]),
         duty_s=-30e-12, duty_codes=np.array([0, 1, 2, 4, 8, 16, 32]),
         duty_by_code_s=np.array([-30, -29, -28, -26, -22, -14, -33]) * 1e-12,
+        rise_shift_by_code_s=np.array([0, 0.25, 0.5, 1, 2, 4, -0.5]) * 1e-12,
         line_duty_s=np.array([-31, -30, -20]) * 1e-12, drift_per_k=1e-3, drift_per_mv=-1e-3,
         duty_drift_per_k_s=0.02e-12, duty_drift_per_mv_s=-0.05e-12,
         slicer_offset_v=0.0, sampling_s=0.0, aperture_s=1e-12,
@@ -168,3 +169,16 @@ def test_link_table_duty_takes_the_forwarded_clock():
     tub = link.bathtub(known)
     assert link.build_link_table(known, tub, tub).duty_ps[[0, 16]] == pytest.approx([-43, -42])
     assert link.corner_table(parameters(forwarded_duty_s=7e-12)).duty_ps[[16, 255]] == pytest.approx([-23, -13])
+
+
+def test_corrector_moves_ck_s_and_mirrors_it_on_the_negative_side():
+    duty, rise = link.corrector_tables(parameters())
+    # code 5 is bits 0 and 2: duty 1 + 4 ps, ck_s 0.25 + 1 ps later
+    assert duty[5] == pytest.approx(5) and rise[5] == pytest.approx(1.25)
+    # code 32 + 5: the sign bit's own -3 ps of duty and -0.5 ps of ck_s, then ck_s takes the
+    # size bits' ckb_s moves (1.25 + 1 and 4 + 4 ps) and the duty loses their duty weights
+    assert duty[37] == pytest.approx(-3 - 5)
+    assert rise[37] == pytest.approx(-0.5 + 1.25 + 5)
+    assert rise[0] == 0 and rise[32] == pytest.approx(-0.5)
+    table = link.corner_table(parameters())
+    assert table.dcc_rise_ps == pytest.approx(rise)

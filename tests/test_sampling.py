@@ -120,6 +120,15 @@ def test_model_offsets_take_the_duty_of_their_codes():
     assert found["fall"] - found["rise"] == pytest.approx(0.08, abs=0.004)
 
 
+def test_model_offsets_take_the_correctors_move_of_ck_s():
+    table = model_table(1320, 150, 30, -12)
+    table.dcc_rise_ps = np.full(link_table.DUTY_CODES, 25.0)
+    # 25 ps later on both slicers, because the falling slicer is timed from the rising one
+    found = sampling.model_offsets(table, 100, 5)
+    assert found["rise"] == pytest.approx(-0.11, abs=0.004)
+    assert found["fall"] == pytest.approx(-0.074, abs=0.004)
+
+
 def test_model_offsets_of_a_lopsided_eye():
     # an eye from 100 to 300 ps centres at 200, so a sample at 250 ps is 0.1 UI late
     found = sampling.model_offsets(model_table(400, 150, 0, 0, left_ps=100, right_ps=300), 0, 0)

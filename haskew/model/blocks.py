@@ -423,8 +423,12 @@ def clock_responses(corner, folder, drift_run=True):
 
     reference_s = delays[DRIFT_CODE]
     drift = drift_ends(corner, folder, reference_s, duties[(DRIFT_CODE, 0)]) if drift_run else None
+    # ck_s moves with the duty code too, so its shift from duty code 0 is kept beside the duty
+    base = phases[(DRIFT_CODE, 0)]
+    shifts = [(phases[(DRIFT_CODE, c)] - base + UI_S / 2) % UI_S - UI_S / 2 for c in DUTY_CODES]
     return dict(codes=np.array(codes), delay_s=np.array([delays[c] for c in codes]),
                 duty_codes=np.array(DUTY_CODES), duty_s=np.array([duties[(DRIFT_CODE, c)] for c in DUTY_CODES]),
+                rise_shift_s=np.array(shifts),
                 line_duty_s=np.array([duties[(c, 0)] for c in codes]), slopes=slopes, drift=drift,
                 drift_reference_s=reference_s)
 

@@ -113,16 +113,32 @@ def line_duty_table(parameters):
 
 def duty_code_table(parameters):
     """dcc_ps[dcc5..dcc0]: each size bit's weight, with the sign bit's own step and the weights mirrored."""
-    measured = dict(zip(parameters.duty_codes.tolist(), parameters.duty_by_code_s.tolist()))
-    base = measured[0]
-    weights = [measured[1 << bit] - base for bit in range(5)]
-    sign_step = measured[32] - base
-    table = []
+    return corrector_tables(parameters)[0]
+
+
+def corrector_tables(parameters):
+    """dcc_ps and dcc_rise_ps for every duty code, from the bit weights measured with dcc5 low.
+
+    With dcc5 low a size bit moves ck_s by its rise weight and ckb_s by that plus its duty weight.
+    The negative side mirrors it, so with dcc5 high the size bits move ck_s by the ckb_s weights
+    and ckb_s by the ck_s weights, on top of the sign bit's own step.
+    """
+    duty_of = dict(zip(parameters.duty_codes.tolist(), parameters.duty_by_code_s.tolist()))
+    rise_of = dict(zip(parameters.duty_codes.tolist(), parameters.rise_shift_by_code_s.tolist()))
+    duty_weights = [duty_of[1 << bit] - duty_of[0] for bit in range(5)]
+    rise_weights = [rise_of[1 << bit] - rise_of[0] for bit in range(5)]
+    sign_duty, sign_rise = duty_of[32] - duty_of[0], rise_of[32] - rise_of[0]
+    duty, rise = [], []
     for code in range(link_table.DUTY_CODES):
         size, negative = code & 31, code >> 5
-        total = sum(weights[bit] for bit in range(5) if size >> bit & 1)
-        table.append((sign_step - total) if negative else total)
-    return np.array(table) * 1e12
+        bits = [bit for bit in range(5) if size >> bit & 1]
+        if negative:
+            duty.append(sign_duty - sum(duty_weights[bit] for bit in bits))
+            rise.append(sign_rise + sum(rise_weights[bit] + duty_weights[bit] for bit in bits))
+        else:
+            duty.append(sum(duty_weights[bit] for bit in bits))
+            rise.append(sum(rise_weights[bit] for bit in bits))
+    return np.array(duty) * 1e12, np.array(rise) * 1e12
 
 
 def corner_table(parameters):
@@ -142,7 +158,8 @@ def build_link_table(parameters, tub_rise, tub_fall):
         duty_drift_ps_per_mv=parameters.duty_drift_per_mv_s * 1e12,
         duty_drift_ps_per_k=parameters.duty_drift_per_k_s * 1e12,
         delay_ps=delay_table(parameters) + parameters.sampling_s * 1e12,
-        dcc_ps=duty_code_table(parameters),
+        dcc_ps=corrector_tables(parameters)[0],
+        dcc_rise_ps=corrector_tables(parameters)[1],
         log10_error_rise=np.maximum(tub_rise.log10_error, link_table.FLOOR),
         log10_error_fall=np.maximum(tub_fall.log10_error, link_table.FLOOR),
     )

@@ -123,6 +123,7 @@ def gather(corner, noise, slicer, data, clock):
         dj_pp_s=data["dj_pp_s"],
         delay_codes=clock["codes"], delay_s=clock["delay_s"],
         duty_s=float(clock["duty_s"][0]), duty_codes=clock["duty_codes"], duty_by_code_s=clock["duty_s"],
+        rise_shift_by_code_s=clock["rise_shift_s"],
         line_duty_s=clock["line_duty_s"], drift_per_k=drift["per_k"], drift_per_mv=drift["per_mv"],
         duty_drift_per_k_s=drift["duty_per_k_s"], duty_drift_per_mv_s=drift["duty_per_mv_s"],
         slicer_offset_v=slicer["offset_v"], sampling_s=slicer["sampling_s"], aperture_s=slicer["aperture_s"],

@@ -33,6 +33,8 @@ class CornerParameters:
     duty_s: float
     duty_codes: np.ndarray
     duty_by_code_s: np.ndarray
+    # ck_s rise at each of duty_codes less its rise at duty code 0
+    rise_shift_by_code_s: np.ndarray
     line_duty_s: np.ndarray
     drift_per_k: float
     drift_per_mv: float
