@@ -312,3 +312,6 @@ Clock deck readings scattered by the time step
 
 Short settling after a code change in the clock deck
    The first clock deck with the codes rising settled 1.5 ns after a change of one or two code bits, as the rxclk bench does for its corrector codes. The deskew line and the corrector behind it take longer to follow a code. At 20 ps a step the ck_s edge that came 1.5 to 1.8 ns after such a change read up to 6 ps off the later ones (code 240), and in the earlier deck, which walked the codes down, up to 11 ps (codes 16 and 64). At 10 ps a step, where the cycles agree within 0.02 ps, rises up to 2.6 ns after a change of one or two bits still read up to 0.6 ps off and from 2.8 ns on within 0.05 ps, and after three or more bits 0.6 ps off at 3 ns. Those windows now settle 3.0 and 4.3 ns, at tt within about 0.1 ps. The deck's reading of the settled value at ss was not checked.
+
+The duty corrector moves ck_s too
+   The first lane run with the sampling measurement (``signoff sim ... lane`` at tt on the working tree just before af5d55a) trained to deskew code 99 and duty code 40, and its rising slicer sampled 0.170 UI and its falling one 0.132 UI late of their eye centres, where the model had predicted 0.006 and -0.002 UI (0.163 UI apart). The lane's ck_s rose 66 ps later after its pad crossing than the model's delay table put it. Short decks of the model's clock path at code 99 gave the parts. Duty code 40 moved ck_s itself 45.2 ps later than duty code 0, and the link table took the corrector to move only ckb_s. The lane's 20 ps time step with ``reltol=3e-3`` read another 16.5 ps later than 10 ps with the default tolerance. The deserialiser's load on ck_s, which the clock deck does not carry, added 5.8 ps and took 5.8 ps off the duty. The clock pad's edges from the forwarded clock lane rather than a bench source changed the receiver's delay by only 4 ps. The model now measures the move of ck_s at each duty code beside the duty and carries it in the link table as ``dcc_rise_ps`` (The link table, in Statistical model). The time step and the deserialiser's load are not changed. With the move of ck_s in the table (``signoff sim ... lane`` at tt on 66686e2) the lane trained to codes 94 and 39, and the row read 0.0882 UI, with the lane 0.080 and 0.053 UI late against -0.008 and -0.007 predicted, so it stays open (``signoff/pending``).

@@ -64,7 +64,7 @@ A rate from the model is an estimate that rests on these terms.
 The link table
 --------------
 
-The bench writes ``link_table.txt`` (see ``haskew/link_table.py``) in its run folder for the logic bench. ``delay_ps`` holds the clock path delay at all 256 codes, interpolated linearly between the measured codes, plus the slicer's sampling instant after its clock crossing. ``dcc_ps`` is built from the six bit weights, indexed by ``dcc[5:0]`` with dcc5 the sign. A code's size bits add their measured weights with dcc5 low, and with dcc5 high the same weights are subtracted from the sign bit's own step, so the negative side mirrors the positive one. ``duty_ps`` holds the sampling clock's duty error at duty code 0 for all 256 deskew codes, measured at the same codes as the delay and interpolated between them in the same way, and corrected for the clock run's bench source. The clock run drives the clock pad from a bench source with 60 ps edges, while the lane's clock path receives the forwarded clock lane's own edges, and the sampling clock's duty depends on them. The data run carries the forwarded clock lane through the same pads, channel and clock receiver, so we take the receiver's high time there and in the clock run, and add the difference (``forwarded_duty_ps``) to the duty at every code. The receiver's high time is read over every window of the clock run, because the receiver sits ahead of the line and does not see the codes. Its sign is that of the path from the receiver's output to ck_s, read from their levels before the clock starts. This assumes that the rest of the path adds the same duty to either input, because the receiver's output edges are sharp in both runs. The drift coefficients come from code 128 at the two ends of each sweep, with the receiving die's supply moved and the transmitting die's held. ``drift_per_k`` and ``drift_per_mv`` scale the whole delay, and ``duty_drift_ps_per_k`` and ``duty_drift_ps_per_mv`` move the duty error at every code by the same number of picoseconds.
+The bench writes ``link_table.txt`` (see ``haskew/link_table.py``) in its run folder for the logic bench. ``delay_ps`` holds the clock path delay at all 256 codes, interpolated linearly between the measured codes, plus the slicer's sampling instant after its clock crossing. ``dcc_ps`` is built from the six bit weights, indexed by ``dcc[5:0]`` with dcc5 the sign. A code's size bits add their measured weights with dcc5 low, and with dcc5 high the same weights are subtracted from the sign bit's own step, so the negative side mirrors the positive one. The corrector moves ck_s as well as ckb_s, so ``dcc_rise_ps`` holds the move of ck_s by duty code, which times the rising slicer (and through it the falling one). With dcc5 low each size bit moves ck_s by its measured rise weight and ckb_s by that plus its duty weight. With dcc5 high the two swap, so the size bits move ck_s by their ckb_s weights, on top of the sign bit's own step. At tt the weight of dcc3 is 10.7 ps on ck_s and 45.4 ps on ckb_s, and a short deck at deskew code 99 read ck_s 45.2 ps later at duty code 40 (-8 steps) than at duty code 0 against 45.4 ps predicted. ``duty_ps`` holds the sampling clock's duty error at duty code 0 for all 256 deskew codes, measured at the same codes as the delay and interpolated between them in the same way, and corrected for the clock run's bench source. The clock run drives the clock pad from a bench source with 60 ps edges, while the lane's clock path receives the forwarded clock lane's own edges, and the sampling clock's duty depends on them. The data run carries the forwarded clock lane through the same pads, channel and clock receiver, so we take the receiver's high time there and in the clock run, and add the difference (``forwarded_duty_ps``) to the duty at every code. The receiver's high time is read over every window of the clock run, because the receiver sits ahead of the line and does not see the codes. Its sign is that of the path from the receiver's output to ck_s, read from their levels before the clock starts. This assumes that the rest of the path adds the same duty to either input, because the receiver's output edges are sharp in both runs. The drift coefficients come from code 128 at the two ends of each sweep, with the receiving die's supply moved and the transmitting die's held. ``drift_per_k`` and ``drift_per_mv`` scale the whole delay, and ``duty_drift_ps_per_k`` and ``duty_drift_ps_per_mv`` move the duty error at every code by the same number of picoseconds.
 
 The model eye for the lane
 --------------------------
@@ -78,7 +78,7 @@ Width and height alone prove little here, because on this channel an ideal squar
 
 In the transistor lane the sampling instants are the rising mid-rail crossings of ck_s (rising slicer) and ckb_s (falling slicer) over the compared bits, each plus the slicer's own sampling instant after its clock crossing from the slicer run. The vref crossings at the slicer input are folded on two UI about the slicer's mean sampling phase. The two widest gaps between them are the eyes of the two bits of a period, and the one whose middle lies nearer the sampling phase is the slicer's own, so each slicer is held against the eye of its own bits. They differ when the data carries duty distortion.
 
-The model's offsets come from the link table at the trained codes. The rising slicer samples ``delay_ps[dsk] - data_delay_ps`` into its bit and the falling slicer one UI later plus ``duty_ps[dsk]`` and ``dcc_ps[dcc]``, each against the middle of the phases of its bathtub below 1e-12, the same centre that the drift sweeps use.
+The model's offsets come from the link table at the trained codes. The rising slicer samples ``delay_ps[dsk] + dcc_rise_ps[dcc] - data_delay_ps`` into its bit and the falling slicer one UI later plus ``duty_ps[dsk]`` and ``dcc_ps[dcc]``, each against the middle of the phases of its bathtub below 1e-12, the same centre that the drift sweeps use.
 
 .. list-table::
    :header-rows: 1
@@ -376,6 +376,40 @@ Some of these figures say something about the design itself. With the first line
 The drift sweeps hold both slicers within 0.05 UI of their centres at tt, sf and fs, with the supply sweep from 1.89 V the worst at each of them. Only the supply sweeps hop. At tt two lanes trained at 1.71 V took the upper eye and hopped down once each, and at sf and fs the sweep from 1.71 V took 16 and 14 hops. The temperature sweeps move the clock path by less than 4% and never hop. At ff the sweeps failed with the first line, whose range of 793 ps at 1.89 V held less than two UIs, so lanes hopped in the first window and then reported ``no_eye``. The plan asks for at least 1050 ps of range at ff for this reason, and the interpolating line has 1634 ps there.
 
 The lane bench compares the model eye with the transistor eye at each corner, and ``doc/datasheet.rst`` gives the figures.
+
+With the decks run one at a time, the clock deck described above, the line's duty by code and its drift, the corrector's move of ck_s and the neighbours launched at the victim's transmit edge, the two benches were run at tt only, on the schematic, as ``signoff sim signoff/haskew.toml model --corner tt`` and ``signoff sim signoff/haskew.toml lane --corner tt``, both on commit 66686e2. The other corners were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Value
+   * - model bench CPU seconds in all
+     - 770
+   * - of it the decks: noise, slicer ramp, slicer, data, clock, drift
+     - 119, 8, 19, 41, 306, 104
+   * - centre error over the drift sweeps, worse slicer (UI)
+     - 0.0258 (supply sweep from 1.89 V, rising slicer)
+   * - failed checks in the drift sweeps
+     - 0
+   * - duty drift (ps a kelvin, ps a millivolt)
+     - -0.108, -0.188
+   * - spread of the line's own duty over the 256 codes (ps)
+     - 3.6
+   * - victim's launch to the transmit pad and to the slicer input (ps)
+     - 563, 610
+   * - lane's trained deskew and duty codes
+     - 94, 39 (-7 steps)
+   * - sampling offset, rising slicer, lane and model (UI)
+     - 0.080, -0.008
+   * - sampling offset, falling slicer, lane and model (UI)
+     - 0.053, -0.007
+   * - ``model_sampling`` (UI), row at most 0.05
+     - 0.0882, missed
+
+Run one at a time at tt with nothing else of ours beside them, the present clock deck (20 ps a step, 6.5 ns windows, 184 ns) took 335 CPU s, the same deck at 10 ps 451, and the new deck at 10 ps (121 ns) 302. Against the deck as it was, the new one saves 33 CPU s, and against the same deck at the same step 149 (33%). Read at 10 ps, the new deck's delays are within 0.013 ps of the old windows' at every code and its duties within 0.19 ps (0.09 ps but for code 16 and duty code 16). The drift deck took 178 CPU s before (two 6.5 ns windows at each end, 20 ps) and 115 now (one window at 10 ps). The noise deck, at 119 CPU s, is now the second largest, because of the DC sweeps that sign-off's compatibility mode slows.
+
+``model_sampling`` misses at tt. The lane's ck_s rises about 30 ps later after its pad crossing than the link table puts it. Short decks of the clock path at code 99 gave 16.5 ps of that to the lane deck's 20 ps time step with ``reltol=3e-3`` and 5.8 ps to the deserialiser's load on ck_s, which the clock deck leaves out. The remaining 14 ps or so lie between the lane's eye centre for the rising slicer's own bits and the middle of the model's bathtub. Before the model carried the corrector's move of ck_s, the same bench read 0.163 UI (Design failures, The duty corrector moves ck_s too).
 
 ``doc/bathtub_tt.png`` is the bathtub that the model bench drew at tt, committed in 44c83c3. The duty correction does not enter the bathtub, and the margin at tt is the same 0.928 UI in the run above.
 

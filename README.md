@@ -66,6 +66,7 @@ Every figure is from the schematic in ngspice unless it says extracted. The cloc
 | margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.884 UI worst (fs), a model estimate with 0.38 to 0.92 ps of random and 10 ps of assumed periodic jitter | `signoff sim ... model`, each corner | printed, gates nothing |
 | model_eye_width, model_eye_height | within 20% of transistors | 7.39% and 8.50% worst (fs) | `signoff sim ... lane` at each corner | met |
 | centre_drift | at most 0.05 UI | 0.0345 UI worst (sf), from the logic's four drift sweeps on each corner's model | `signoff sim ... model` at each corner | met |
+| model_sampling (own) | each slicer's sampling offset from its eye centre, model against lane, within 0.05 UI | 0.0882 UI at tt (lane 0.080 UI late on the rising slicer, model -0.008); other corners not run | `signoff sim ... lane` at tt on 66686e2 | open, see `signoff/pending` |
 | drift_stream_failures (own) | 0 failed checks | 0 at every corner | the same | met |
 | flow_setup, flow_hold, flow_route | no negative slack at the slow and fast corners, 0 route violations | none yet: 186,999 cells after synthesis, the run stopped in the floorplan | `make flow`, by hand | open |
 
