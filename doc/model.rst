@@ -409,7 +409,7 @@ With the decks run one at a time, the clock deck described above, the line's dut
 
 Run one at a time at tt with nothing else of ours beside them, the present clock deck (20 ps a step, 6.5 ns windows, 184 ns) took 335 CPU s, the same deck at 10 ps 451, and the new deck at 10 ps (121 ns) 302. Against the deck as it was, the new one saves 33 CPU s, and against the same deck at the same step 149 (33%). Read at 10 ps, the new deck's delays are within 0.013 ps of the old windows' at every code and its duties within 0.19 ps (0.09 ps but for code 16 and duty code 16). The drift deck took 178 CPU s before (two 6.5 ns windows at each end, 20 ps) and 115 now (one window at 10 ps). The noise deck, at 119 CPU s, is now the second largest, because of the DC sweeps that sign-off's compatibility mode slows.
 
-``model_sampling`` misses at tt. The lane's ck_s rises about 30 ps later after its pad crossing than the link table puts it. Short decks of the clock path at code 99 gave 16.5 ps of that to the lane deck's 20 ps time step with ``reltol=3e-3`` and 5.8 ps to the deserialiser's load on ck_s, which the clock deck leaves out. The remaining 14 ps or so lie between the lane's eye centre for the rising slicer's own bits and the middle of the model's bathtub. Before the model carried the corrector's move of ck_s, the same bench read 0.163 UI (Design failures, The duty corrector moves ck_s too).
+``model_sampling`` misses at tt. The lane's ck_s rises about 30 ps later after its pad crossing than the link table puts it. Short decks of the clock path at code 99 gave 16.5 ps of that to the lane deck's 20 ps time step with ``reltol=3e-3`` and 5.8 ps to the deserialiser's load on ck_s, which the clock deck leaves out. The lane's forwarded clock is high for 506.9 ps and low for 493.4 ps at its pad, where the clock deck's bench clock is even, so a delay taken from pad edges of either polarity can differ by up to 7 ps. The eyes themselves agree: over the second half of the run the lane's eye centre lies 263.6 ps after a pad edge and the model's 264.8 ps. Before the model carried the corrector's move of ck_s, the same bench read 0.163 UI (Design failures, The duty corrector moves ck_s too).
 
 ``doc/bathtub_tt.png`` is the bathtub that the model bench drew at tt, committed in 44c83c3. The duty correction does not enter the bathtub, and the margin at tt is the same 0.928 UI in the run above.
 
