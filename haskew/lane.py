@@ -33,6 +33,7 @@ CLOCK_RESISTANCE = 50
 RESET_RELEASE = 4.0e-9
 WORD_LAUNCH = 6.6e-9
 FIRST_ON_PAD = 12.45e-9
+R7 = 12e-9
 
 # receive word order, from the deserialiser's own description: earliest bit at q0,
 # stable at the rising edge of wck
@@ -166,7 +167,7 @@ def lane_pattern():
     return sent, np.roll(prbs.prbs7(len(sent)), 41), np.roll(prbs.prbs7(len(sent)), 83)
 
 
-def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop, record="lane", meter=True):
+def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop, record="lane", meter=True, launch=FIRST_ON_PAD):
     lines = corner.preamble("Haskew lane, PRBS7 at 2 Gb/s", "spice/hs_lane.spice")
     lines += [f"vck ck_src 0 pulse(0 {corner.vdd_tx} 0 {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
               f"rck ck_src ck1g {CLOCK_RESISTANCE}"]
@@ -175,7 +176,6 @@ def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop, record=
     words = sent.reshape(-1, 8)
     for k in range(8):
         lines += sources.pwl(f"d{k}", f"d{k}", words[:, k], WORD_LAUNCH, WORD, EDGE, 0, corner.vdd_tx, DATA_RESISTANCE)
-    launch = FIRST_ON_PAD
     lines += sources.pwl("agg_a", "agg_a", neighbour_a, launch, UI, EDGE, 0, corner.vdd_tx, NEIGHBOUR_RESISTANCE)
     lines += sources.pwl("agg_b", "agg_b", neighbour_b, launch, UI, EDGE, 0, corner.vdd_tx, NEIGHBOUR_RESISTANCE)
     lines += static_codes(corner, deskew, dcc)
@@ -233,14 +233,16 @@ def stitch(first, second, shift_s, seam_s):
             for name in first}
 
 
-def run_halves(corner, folder, sent, neighbour_a, neighbour_b, deskew, dcc):
-    """Both halves of the lane run side by side; the energy is read from the second."""
+def run_halves(corner, folder, sent, neighbour_a, neighbour_b, deskew, dcc, launch=FIRST_ON_PAD):
+    """Both halves of the lane run side by side; the energy is read from the second. The neighbours
+    leave their sources at launch, when the victim's first bit leaves its pad."""
     shift = HALF_SHIFT_BITS
     first_stop = SEAM_S + WORD
     second_stop = FIRST_ON_PAD + (LEAD_IN + COMPARED) * UI + DESERIALISER_FLUSH - shift * UI
-    first, _ = lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, first_stop, "lane_first", meter=False)
+    first, _ = lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, first_stop, "lane_first", meter=False,
+                         launch=launch)
     second, supplies = lane_deck(corner, sent[shift:], neighbour_a[shift:], neighbour_b[shift:], deskew, dcc,
-                                 second_stop, "lane_second")
+                                 second_stop, "lane_second", launch=launch)
     with ThreadPoolExecutor(2) as pool:
         runs = [pool.submit(spice.run, first, folder, "lane_first"), pool.submit(spice.run, second, folder, "lane_second")]
         texts = [run.result() for run in runs]
@@ -308,7 +310,10 @@ def main():
 
     sent, neighbour_a, neighbour_b = lane_pattern()
     stop = FIRST_ON_PAD + (LEAD_IN + COMPARED) * UI + DESERIALISER_FLUSH
-    table, values, supplies, points, simulated_bits = run_halves(corner, folder, sent, neighbour_a, neighbour_b, deskew, dcc)
+    # the victim's first bit leaves its pad at R7 plus the launch delay that the model's data run measured
+    launch = R7 + parameters.launch_delay_s
+    table, values, supplies, points, simulated_bits = run_halves(corner, folder, sent, neighbour_a, neighbour_b, deskew, dcc,
+                                                                 launch)
 
     rise, fall = received_words(corner, table)
     result = paths.compare_paths(sent, rise, fall, lead_in=LEAD_IN, compared=COMPARED)
