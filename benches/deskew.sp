@@ -1,4 +1,5 @@
-Haskew deskew: all 256 codes of rx_deskew in one transient under a running 1 GHz clock
+Haskew deskew: rx_deskew stepping one code a word under a running 1 GHz clock
+* python3 -m haskew.deskew bench runs two copies side by side, codes 0 to 128 and 128 to 255
 
 .include spice/rx_deskew.spice
 
@@ -7,6 +8,14 @@ Haskew deskew: all 256 codes of rx_deskew in one transient under a running 1 GHz
 .param tedge=70p
 .param word=4n
 .param first=6n
+* first code and number of codes; a start of 128 holds dsk7 high
+.param start_code=0
+.param codes=256
+.param high7={start_code >= 128 ? 1 : 0}
+* code start_code + n holds from first + (n - 1) * word for one word
+.csparam stop_time={first + (codes - 1) * word}
+.csparam mid_from={first + (128 - start_code) * word + 1n}
+.csparam mid_to={first + (129 - start_code) * word}
 
 * supplies
 vdd VDD 0 {vdd}
@@ -22,7 +31,7 @@ cpad pad 0 200f
 xrx pad ck_in VDD VSS rx_clkrx
 cspine ck_in 0 265f
 
-* code counts up by one a word, code 0 until first
+* code counts up by one a word from start_code, held until first
 vbit0 bit0 0 pulse(0 {vdd} {first + 0*word} 60p 60p {1*word - 60p} {2*word})
 rbit0 bit0 dsk0 1k
 vbit1 bit1 0 pulse(0 {vdd} {first + 1*word} 60p 60p {2*word - 60p} {4*word})
@@ -37,7 +46,7 @@ vbit5 bit5 0 pulse(0 {vdd} {first + 31*word} 60p 60p {32*word - 60p} {64*word})
 rbit5 bit5 dsk5 1k
 vbit6 bit6 0 pulse(0 {vdd} {first + 63*word} 60p 60p {64*word - 60p} {128*word})
 rbit6 bit6 dsk6 1k
-vbit7 bit7 0 pulse(0 {vdd} {first + 127*word} 60p 60p {128*word - 60p} {256*word})
+vbit7 bit7 0 pulse({high7 * vdd} {vdd} {first + 127*word} 60p 60p {128*word - 60p} {256*word})
 rbit7 bit7 dsk7 1k
 
 * own supply, so that its energy at mid code can be read
@@ -62,13 +71,15 @@ save ck_in ck_d vdd vline vline#branch dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7
 
 * At most 10 ps a step. With 20 ps the edges through 60 stages came out up to 15 ps apart from one
 * clock cycle to the next at a fixed code, and the finer step converges in fewer iterations.
-tran 10p 1026n
+tran 10p $&stop_time
 
-* code 129 holds from 518 to 522 ns, two bits a clock cycle
-let line_power = -v(vline) * i(vline)
-meas tran power_mid avg line_power from=519n to=522n
-let energy = power_mid / 2e9 * 1e12
-echo "energy_mid_pj_per_bit = $&energy"
+* code 129, two bits a clock cycle, where the run holds it
+if mid_to le stop_time
+  let line_power = -v(vline) * i(vline)
+  meas tran power_mid avg line_power from=$&mid_from to=$&mid_to
+  let energy = power_mid / 2e9 * 1e12
+  echo "energy_mid_pj_per_bit = $&energy"
+end
 wrdata deskew_record.txt ck_in ck_d vdd dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7
 
 * CPU seconds of this ngspice process, read from /proc because the control language has no such vector

@@ -1,11 +1,14 @@
 """Deskew line steps, range, insertion and own duty from the deskew bench's waveform record."""
 
 import os
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from haskew import spice
 from haskew.spice import crossings
 
 RECORD_NAME = "deskew_record.txt"
@@ -23,6 +26,11 @@ SHORT_CODES = tuple(range(16))
 SETTLE_S = 2.2e-9
 # Shorter runs of one code are the bits' own ripple at a word boundary.
 GLITCH_S = 1e-9
+
+# The bench runs the deck as two halves side by side, each with the first code held from the start.
+# Code 128 ends the first half and starts the second, so every step lies within one half.
+DECK = "benches/deskew.sp"
+HALVES = (("first", 0, 129), ("second", 128, 128))
 
 
 class RecordError(ValueError):
@@ -166,10 +174,29 @@ def duty_change_over_ui(table):
     return worst
 
 
+def merge_halves(first, second):
+    """Per-code table of the whole line from the two halves' tables, codes 0 to 128 and 128 to 255.
+
+    Codes up to 127 come from the first half and the rest from the second. Steps are taken within
+    each half, the one from 127 to 128 in the first, so that no step spans two runs, and the
+    narrowest phase at code 128 is the narrower of the two halves'."""
+    if len(first["rise"]) != 129 or len(second["rise"]) != 128:
+        raise RecordError(f"the halves hold {len(first['rise'])} and {len(second['rise'])} codes, not 129 and 128")
+    merged = {}
+    for name in ("rise", "fall"):
+        merged[name] = np.concatenate([first[name][:128], second[name]])
+        merged[f"steps_{name}"] = np.concatenate([np.diff(first[name]), np.diff(second[name])])
+        merged[f"glitches_{name}"] = first[f"glitches_{name}"] + second[f"glitches_{name}"]
+    pulse = np.concatenate([first["pulse"][:128], second["pulse"]])
+    pulse[128] = min(first["pulse"][128], second["pulse"][0])
+    merged["pulse"] = pulse
+    return merged
+
+
 def figures(table):
     """The bench's figures in picoseconds from the per-code delays."""
     out = {}
-    steps = {name: np.diff(table[name]) for name in ("rise", "fall")}
+    steps = {name: table.get(f"steps_{name}", np.diff(table[name])) for name in ("rise", "fall")}
     out["step_max_ps"] = max(float(np.max(step)) for step in steps.values()) * 1e12
     out["step_min_ps"] = min(float(np.min(step)) for step in steps.values()) * 1e12
     out["range_ps"] = min(float(table[name][-1] - table[name][0]) for name in ("rise", "fall")) * 1e12
@@ -196,8 +223,62 @@ def short_figures(table):
             "short_glitches": table["glitches_rise"] + table["glitches_fall"]}
 
 
+def half_deck(template, header, netlist, root, start, codes):
+    """The bench deck for one half: the corner's header and netlist, the project's includes by their
+    full path, and the half's first code and count."""
+    lines = template.splitlines()
+    if not lines or ".param start_code=0" not in lines or ".param codes=256" not in lines:
+        raise RecordError(f"{DECK} has no start_code and codes parameters to set")
+    body = []
+    for line in lines[1:]:
+        if line.startswith(".include spice/"):
+            line = f'.include "{Path(root) / line.split()[1]}"'
+        elif line == ".param start_code=0":
+            line = f".param start_code={start}"
+        elif line == ".param codes=256":
+            line = f".param codes={codes}"
+        body.append(line)
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body]) + "\n"
+
+
+def run_bench():
+    """Both halves side by side in the run folder; prints the figures and the CPU seconds."""
+    from haskew.bench import Corner
+
+    corner = Corner("deskew")
+    template = (corner.root / DECK).read_text()
+    folders = {name: corner.folder / name for name, _, _ in HALVES}
+    with ThreadPoolExecutor(len(HALVES)) as pool:
+        runs = {}
+        for name, start, codes in HALVES:
+            folders[name].mkdir(parents=True, exist_ok=True)
+            deck = half_deck(template, corner.header, corner.netlist, corner.root, start, codes)
+            runs[name] = pool.submit(spice.run, deck, folders[name], "deskew")
+        logs = {name: run.result() for name, run in runs.items()}
+    tables = [delays(read_record(folders[name] / RECORD_NAME), tuple(range(start, start + codes)))
+              for name, start, codes in HALVES]
+    values = figures(merge_halves(*tables))
+    energy = spice.measures(logs["second"]).get("energy_mid_pj_per_bit")
+    if energy is None:
+        raise RecordError("the second half printed no energy at code 129")
+    values["energy_mid_pj_per_bit"] = energy
+    return values
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
+    if argv == ["bench"]:
+        try:
+            values = run_bench()
+        except (RecordError, spice.SimulationError) as error:
+            print(f"deskew bench failed: {error}", file=sys.stderr)
+            return 1
+        finally:
+            usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+            print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+        for name, value in values.items():
+            print(f"{name} = {value:.3f}")
+        return 0
     short = "--short" in argv
     if short:
         argv.remove("--short")
