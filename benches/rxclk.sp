@@ -111,12 +111,13 @@ let count = 0
 
 * One transient runs through every code that the walk visits. The first reading starts at 4 ns,
 * where the extracted buffer at ss has settled from the operating point; each later code is set by
-* altering the code sources while the run stops, settles and is read over one window. At ss a code
-* change of three bits or more (the carry from -16 to -15 the worst) needed 2.5 ns of settling to
-* read within 0.01 ps of a fresh transient, and smaller changes 1.5 ns to read within 0.1 ps.
+* altering the code sources while the run stops, settles and is read over one window. The edges
+* read at ck_s left the starved nodes about a nanosecond earlier, so at ss with the extracted
+* buffer a change of bit 0 alone still moved the cycle 1.5 ns after it by 9 ps and read within
+* 0.13 ps from 2.5 ns, and the carry from -16 to -15 read within 0.01 ps from 2.4 ns.
 let first_read = 4n
-let settle_short = 1.5n
-let settle_long = 2.5n
+let settle_short = 2.5n
+let settle_long = 3n
 let window = 1.9n
 let t_change = 0
 let t_max = first_read + 64 * (settle_long + window)

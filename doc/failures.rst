@@ -153,8 +153,23 @@ Poly contacts too close to the pfet diffusion
 First edges not settled at ss
    The rxclk bench read the first ck_s edge after 3 ns. With the extracted buffer at ss that edge moved to the next cycle between codes -13 and -12, and the reading jumped by 28.8 ps, because the first cycle still sat 25 ps off its settled duty (-71.1 against -46.0 ps at code -13 in a scratch run to 10 ns). A walk at +0.1 UI input stopped among the unsettled readings and left 0.0308 UI. The rxclk and clkbuf benches now read from 4 ns, where the cycles agree within 0.5 ps.
 
-Clock lost at the top codes at ss and sf (open)
-   In the clkbuf bench the extracted buffer loses the clock at code +31 at ss and sf, and in the rxclk bench at ss it loses it from code +28 up (+339 ps at code +27). At code +31 the whole first bank loads n2, whose falling edge through the degenerated nfet no longer completes: n2 swings only between 0.32 and 1.74 V, and the stages after it lose the edge. The schematic at ss already reads +204 ps at code +31 in the clkbuf bench. In scratch copies of the ss deck the clock still stopped with the wire on n2 and n5 halved and the rest kept, and with the wire on n2 and n5 kept alone. Without any wire on n2 and n5 it ran, at +291 ps. Half of that wire is the fringe of the cap fingers themselves, so no placement of these devices brings the clock back. At sf the buffer also starts at +72 ps at code 0 and reaches only -6.5 ps at code -31. A fix needs a change of the corrector's design, such as a smaller top bit with the range at ff held some other way, and is not made here. Until it is made, ``signoff/haskew.toml`` does not give the buffer its layout, and the lane's benches keep the schematic buffer.
+Clock lost at the top codes at ss and sf
+   In the first drawn buffer each sign's whole bank of 31 units loaded one starved node (n2 and n5). In the clkbuf bench the extracted buffer lost the clock at code +31 at ss and sf, and in the rxclk bench at ss from code +28 up (+339 ps at code +27). With the whole first bank on n2, n2 swung only between 0.32 and 1.74 V through the degenerated nfet, and the stages after it lost the edge. The schematic at ss already read +204 ps at code +31 in the clkbuf bench. In scratch copies of the ss deck the clock still stopped with the wire on n2 and n5 halved, and ran (+291 ps) only with none at all, and half of that wire was the fringe of the cap fingers themselves, so no placement could bring the clock back. At sf the same buffer started at +72 ps at code 0 and reached only -6.5 ps at code -31. The fix is a change of the corrector: each sign's bank is split over two starved nodes, bit k above 0 putting 2^(k-1) units on each and bit 0 on the first, so no node carries more than 16 units (the entries below).
+
+Two nodes of one sign in a row
+   The first split placed both positive nodes one after the other (s1, a low-threshold inverter, s2) and then both negative ones. On the schematic at ss the clock stopped at code +31: s2 fell only to 0.33 V, because the weak inverter that drove its starved stage followed the slow ramp of s1. With a restoring inverter and a driver between the two nodes, s2 reached 0.09 V, but the pulse after the next low-threshold inverter had shrunk to 100 ps and the clock was lost two stages later. Every starved node delays its falling edge even at code 0, so two nodes of one sign in a row take two such delays out of the same half period as well as the code's. The nodes now alternate between the signs (s1 and s3 positive, s2 and s4 negative), each followed by a low-threshold and a restoring inverter, so that a node of the other sign gives its code-0 delay back between the two. On the schematic at ss that read +167 ps at code +31 and -137 ps at code -31, with no node ramping for more than 269 ps (90 to 10%).
+
+A weaker starved pull-up (not adopted)
+   With at most 16 units on a node, 2 um starved pfets in place of 4 um cut the range at ff on the schematic from 121 to 82 ps, because the loads then slow the rising edge too and take back part of the falling edge's delay. The pfets stay at 4 um.
+
+Ramps at ss after extraction
+   With 0.45 um units and 1.09 um resistors the extracted buffer in the clkbuf bench at ss (a fresh transient a code) ramped for up to 334 ps (s4 at code -31, 90 to 10%), 67% of half a period, and stepped by up to 9.98 ps (code +30 to +31). The 6 fF of wire on each starved node added about 60 ps to those ramps. Resistors of 0.8 um with 0.5 um units carry more current for the same range, which brought the ramps to 318 ps (64%) and the largest step to 8.41 ps, with 112.8 ps each way at ff, and that is the design. On the schematic with 6 fF added to each node, 3 um starved nfets on 0.7 um resistors ramped less (286 ps) but lost range at ff faster (100.4 ps), and a lower threshold after each node (1.26 um nfet) changed neither figure by more than 2%, so neither was adopted. The ramps stay a little over the 60% of half a period that the plan names.
+
+Slow turn-off of the units
+   Each bit's line now reaches both nodes of its sign, about 25 fF of wire. In the rxclk bench at ss, which changes the code inside one transient, the extracted buffer read steps from -3.2 to +11.4 ps, alternating between neighbouring codes, while the clkbuf bench's fresh transients read 4.9 to 8.4 ps. The minimum pull-ups of bits 0 and 1 took about 1.6 ns to lift their line (byp2_0 at 1.35 V 1.1 ns after the change). They are now 1.68 um for bits 0 to 2 and 3.2 um for bits 3 and 4, with pull-downs of at least 0.84 um, and byp2_0 reaches 90% of the rail 0.6 ns after the code changes, the select gates' delay included. That left steps of -3.6 and +14.7 ps at a few codes, because the longer chain carries the edges that ck_s shows about a nanosecond after they left the starved nodes, and 1.5 ns after a change the bench still read a cycle that had passed the nodes while they switched (the cycle 1.55 ns after a change of bit 0 alone at code -30 read -162.7 ps against -153.7 ps settled). The bench now settles 2.5 ns where at most two bits change and 3 ns otherwise.
+
+Wire on the output split
+   In the first drawn buffer n7, where the two output paths parted, and t1, the far node of the transmission gate, ran through the channels and carried 8.4 and 7.6 fF. At sf that added about 29 ps of duty at code 0 and took 65 ps of the negative reach. The split node (now n9) runs on a met1 strap on the gap's centre line, t1 on one 0.45 um above it, crossing n9 without a contact, and u1 on one 0.45 um below. They now carry 2.0, 1.8 and 1.4 fF, and the extracted buffer starts at +49.6 ps at code 0 at sf against +72.1 ps before.
 
 Slicers, reference ladder and deserialiser
 ------------------------------------------

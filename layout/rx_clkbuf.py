@@ -29,20 +29,23 @@ CAP_BAR_Y = -1.6
 # The starved stages' outputs carry the corrector's loads, so they run on one met1 bar in the gap,
 # below the gate contacts and off the n-well, instead of through a channel. Wire there decides
 # whether the clock survives the top codes at ss.
-BUS_NETS = ("n2", "n5")
+STARVED_NODES = ("s1", "s2", "s3", "s4")
+BUS_NETS = STARVED_NODES
 BUS_Y = -0.45
 
-# Neighbouring stages join on a short met1 strap through the gap, and each resistor on li to its
-# starved nfet's source, so that no inner node of the signal path goes through a channel.
-LINK_NETS = ("n1", "n3", "n4", "n6")
-RESISTOR_NETS = ("r1", "r2")
+# Every other inner node of the signal path joins on a short met1 strap through the gap, at one
+# of three heights. The output split (n9) and the pass gate's far node (t1) cross each other there,
+# because wire on those two from the channels moved the duty at code 0 by about 29 ps at sf.
+STRAP_Y = {"n1": 0.0, "n2": 0.0, "n3": 0.0, "n4": 0.0, "n5": 0.0, "n6": 0.0, "n7": 0.0, "n8": 0.0,
+           "n9": 0.0, "t1": 0.45, "u1": -0.45}
+RESISTOR_NETS = ("r1", "r2", "r3", "r4")
 
 # Cap fingers have no stubs, so they sit closer than the 1 um pitch of the other strips
 CAP_PITCH = 0.8
 
 # res_high_po_0p35: Magic extracts the body's length plus 0.16 um
 RESISTOR_CONTACT = 2.16
-RESISTOR_BODY = 1.09 - 0.16
+RESISTOR_BODY = 0.8 - 0.16
 RESISTOR_WIDTH = 0.35
 
 
@@ -53,58 +56,69 @@ def fet(name, gates, length=0.15, p=None, wp=None, n=None, wn=None):
 
 def cap(name, gate, contact, fingers):
     return {"kind": "cap", "name": name, "gates": [gate] * fingers, "length": 0.5,
-            "p": None, "wp": None, "n": [contact] * (fingers + 1), "wn": 0.42}
+            "p": None, "wp": None, "n": [contact] * (fingers + 1), "wn": UNIT_WIDTH}
 
 
 def resistor(name, left, right):
     return {"kind": "res", "name": name, "left": left, "right": right}
 
 
-def bank_bit(bank, bit, enable, pulldown_width):
+def bank_bit(bank, bit, enable):
     sel, nand, gate, bypass = f"sel{bank}_{bit}", f"na{bank}_{bit}", f"and{bank}_{bit}", f"byp{bank}_{bit}"
     return [
         # MA, MB, ME (n) and MC, MD, ME (p) share one strip: NAND of the bit and the bank enable, then AND
         fet(f"MA{bank}{bit}", [f"dcc{bit}", enable, sel],
             p=["VDD", sel, "VDD", gate], wp=0.42, n=[sel, nand, "VSS", gate], wn=0.42),
-        # MF: the pull-down that grounds the bit's load is sized with its weight
-        fet(f"MF{bank}{bit}", [gate], p=["VDD", bypass], wp=0.42, n=["VSS", bypass], wn=pulldown_width),
+        # MF: sized with the bit's weight, because each line reaches both starved nodes of its sign
+        fet(f"MF{bank}{bit}", [gate], p=["VDD", bypass], wp=PULLUPS[bit], n=["VSS", bypass], wn=PULLDOWNS[bit]),
     ]
 
 
-PULLDOWNS = [0.42, 0.42, 0.84, 1.6, 3.2]
+PULLDOWNS = [0.84, 0.84, 0.84, 1.6, 3.2]
+PULLUPS = [1.68, 1.68, 1.68, 3.2, 3.2]
+UNIT_WIDTH = 0.5
+
+
+def starved_stage(stage, node, bank, first):
+    """One starved node with its share of a bank, then its low-threshold and restoring inverters."""
+    row = [
+        resistor(f"R{stage}", "VSS", f"r{stage}"),
+        fet(f"MS{stage}", [f"n{2 * stage - 1}"], p=["VDD", node], wp=4.0, n=[f"r{stage}", node], wn=2.0),
+    ]
+    for bit in range(5):
+        units = (1 if first else 0) if bit == 0 else 2 ** (bit - 1)
+        if units:
+            row.append(cap(f"MK{stage}{bit}", node, f"byp{bank}_{bit}", units))
+    if node == "s4":
+        row.append(cap("MK4c", node, "VSS", 1))
+    row += [
+        fet(f"MI{2 * stage}", [node], p=["VDD", f"n{2 * stage}"], wp=0.84, n=["VSS", f"n{2 * stage}"], wn=0.84),
+        fet(f"MI{2 * stage + 1}", [f"n{2 * stage}"], p=["VDD", f"n{2 * stage + 1}"], wp=2.52,
+            n=["VSS", f"n{2 * stage + 1}"], wn=1.26),
+    ]
+    return row
 
 
 def devices():
     row = [fet("MS0", ["dcc5"], p=["VDD", "sgnb"], wp=0.84, n=["VSS", "sgnb"], wn=0.42)]
     for bit in range(5):
-        row += bank_bit(1, bit, "sgnb", PULLDOWNS[bit])
+        row += bank_bit(1, bit, "sgnb")
+    row.append(fet("MI1", ["ck_d"], p=["VDD", "n1"], wp=2.52, n=["VSS", "n1"], wn=1.26))
+
+    # the signs alternate, so that no pulse in the chain carries two slow edges of one sign
+    for stage, (node, bank, first) in enumerate((("s1", 1, True), ("s2", 2, True),
+                                                 ("s3", 1, False), ("s4", 2, False)), 1):
+        row += starved_stage(stage, node, bank, first)
+
     row += [
-        fet("MI1", ["ck_d"], p=["VDD", "n1"], wp=2.52, n=["VSS", "n1"], wn=1.26),
-        resistor("R1", "VSS", "r1"),
-        fet("MS1", ["n1"], p=["VDD", "n2"], wp=4.0, n=["r1", "n2"], wn=2.0),
-    ]
-    for bit in range(5):
-        row.append(cap(f"MK1{bit}", "n2", f"byp1_{bit}", 2 ** bit))
-    row += [
-        fet("MI2", ["n2"], p=["VDD", "n3"], wp=0.84, n=["VSS", "n3"], wn=0.84),
-        fet("MI3", ["n3"], p=["VDD", "n4"], wp=2.52, n=["VSS", "n4"], wn=1.26),
-        resistor("R2", "VSS", "r2"),
-        fet("MS2", ["n4"], p=["VDD", "n5"], wp=4.0, n=["r2", "n5"], wn=2.0),
-    ]
-    for bit in range(5):
-        row.append(cap(f"MK2{bit}", "n5", f"byp2_{bit}", 2 ** bit))
-    row += [
-        cap("MK2c", "n5", "VSS", 2),
-        fet("MI5", ["n5"], p=["VDD", "n6"], wp=0.84, n=["VSS", "n6"], wn=0.84),
-        fet("MI7", ["n6"], p=["VDD", "n7"], wp=2.52, n=["VSS", "n7"], wn=1.26),
-        fet("MTp", ["VSS"], p=["n7", "t1"], wp=1.68),
-        fet("MTn", ["VDD"], n=["t1", "n7"], wn=0.84),
-        fet("MI6", ["n7"], p=["VDD", "u1"], wp=1.68, n=["VSS", "u1"], wn=0.84),
+        fet("MTp", ["VSS"], p=["n9", "t1"], wp=1.68),
+        fet("MTn", ["VDD"], n=["n9", "t1"], wn=0.84),
+        fet("MIc", ["n9"], p=["VDD", "u1"], wp=1.68, n=["VSS", "u1"], wn=0.84),
         fet("MO1", ["t1"], p=["VDD", "ck_s"], wp=4.0, n=["VSS", "ck_s"], wn=2.0),
         fet("MO2", ["u1"], p=["VDD", "ckb_s"], wp=4.0, n=["VSS", "ckb_s"], wn=2.0),
     ]
     for bit in range(5):
-        row += bank_bit(2, bit, "dcc5", PULLDOWNS[bit])
+        row += bank_bit(2, bit, "dcc5")
     return row
 
 
@@ -292,20 +306,30 @@ def route(row):
 
     # a lone pin of an inner net (the NAND's middle node) needs no wire
     nets = {net: pins for net, pins in nets.items() if len(pins) > 1 or net in PORTS}
+    strap_pins = {net: [(x, y) for x, y, _ in nets[net]] for net in STRAP_Y if net in nets}
 
     for net in RESISTOR_NETS:
         xs = [x for x, _, _ in nets.pop(net)]
         drawing.paint("li", min(xs) - 0.085, RESISTOR_Y - 0.085, max(xs) + 0.085, RESISTOR_Y + 0.085)
 
-    for net in LINK_NETS:
-        xs = [x for x, _, _ in nets.pop(net)]
+    # Straps: each pin is brought on li to its strap's height, where it alone has a contact.
+    straps = {net: [x for x, _, _ in nets.pop(net)] for net in STRAP_Y if net in nets}
+    for net, xs in straps.items():
+        level = STRAP_Y[net]
+        for other, other_xs in straps.items():
+            if other != net and STRAP_Y[other] == level and min(xs) < max(other_xs) + 0.5 and min(other_xs) < max(xs) + 0.5:
+                raise ValueError(f"the straps of {net} and {other} meet at {level} um")
         crossed = [other for other, pins in nets.items() for x, y, _ in pins
-                   if y == 0.0 and min(xs) < x < max(xs)]
+                   if abs(y - level) < 0.4 and min(xs) - 0.3 < x < max(xs) + 0.3]
         if crossed:
             raise ValueError(f"the strap of {net} would cross the pins of {crossed}")
-        for x in xs:
-            drawing.square("mcon", x, 0.0, 0.085)
-        drawing.paint("m1", min(xs) - 0.145, -0.115, max(xs) + 0.145, 0.115)
+    for net, xs in straps.items():
+        level = STRAP_Y[net]
+        for x, y in strap_pins[net]:
+            if abs(y - level) > 1e-9:
+                drawing.paint("li", x - 0.085, min(y, level) - 0.085, x + 0.085, max(y, level) + 0.085)
+            drawing.square("mcon", x, level, 0.085)
+        drawing.paint("m1", min(xs) - 0.145, level - 0.115, max(xs) + 0.145, level + 0.115)
 
     for net in BUS_NETS:
         xs = [x for x, _, _ in nets.pop(net)]
