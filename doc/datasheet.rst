@@ -121,11 +121,37 @@ With the two dies' supplies exchanged at the skewed corners (own row ``duty_afte
 Drawn clock buffer
 ------------------
 
-rx_clkbuf is drawn in Magic by one script, ``layout/rx_clkbuf.py`` (``make layout``), device by device with the schematic's sizes. Its 168 transistors stand in one row, pfets above nfets on shared gates, between an n-well tap row under VDD and a substrate tap row under VSS, with a p+ guard ring tied to VSS around the whole block. Most nets run on met1 tracks in a channel above and one below the row, reached by met2 stubs. The starved nodes n2 and n5, which carry the corrector's loads, run instead on a met1 bar through the row with a contact on every cap finger, and stages that follow each other meet on short met1 straps, so that as little wire as possible lands on the nodes that set the range. Each res_high_po_0p35 lies flat next to its starved nfet and meets its source on li. Every port is labelled on met1 in the top cell. ``make picture`` redraws the picture below from the built GDS.
+rx_clkbuf is a current-starved duty corrector with complementary outputs. ck_d passes an input inverter and then four starved stages. Each is an inverter whose nfet draws through a res_high_po_0p35 of about 1.8 kohm at tt, and it is followed by a low-threshold inverter and a restoring one. The starved nodes s1 and s3 slow the falling edge of ck_d and so lengthen the high phase of ck_s (positive codes, dcc5 low), and s2 and s4 slow its rising edge (negative codes). Each sign's 31 units of MOS gate load (0.5 by 0.5 um, about 2.4 fF) are split over its two nodes as in the table below, so that no node carries more than 16 units. s4 also holds one fixed unit, which centres code 0. The signs alternate along the chain, because a node of the other sign gives back the code-0 delay of a starved stage between the two nodes of one sign (Design failures, Two nodes of one sign in a row). After the last stage the clock parts at n9 into a transmission gate (t1) and an inverter (u1) of equal delay, and two drivers give ck_s and ckb_s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size bit
+     - Units on the first node of its sign (s1 or s2)
+     - Units on the second node (s3 or s4)
+   * - dcc0
+     - 1
+     - 0
+   * - dcc1
+     - 1
+     - 1
+   * - dcc2
+     - 2
+     - 2
+   * - dcc3
+     - 4
+     - 4
+   * - dcc4
+     - 8
+     - 8
+
+Each size bit drives one line (byp) to the units of both nodes of its sign, about 25 fF of wire, so its driver is sized with the bit's weight and lifts the line in about 0.3 ns at ss.
+
+The buffer is drawn in Magic by one script, ``layout/rx_clkbuf.py`` (``make layout``), device by device with the schematic's sizes. Its 179 transistors (cap fingers counted one by one) stand in one row, pfets above nfets on shared gates, between an n-well tap row under VDD and a substrate tap row under VSS, with a p+ guard ring tied to VSS around the whole block. The code lines and the outputs run on met1 tracks in a channel above and one below the row, reached by met2 stubs. Each starved node runs instead on a met1 bar through the row with a contact on every cap finger. Every other node of the clock path is a short met1 strap in the gap between the pfets and the nfets: the split node n9 on the centre line, t1 0.45 um above it, crossing n9 without a contact, and u1 0.45 um below. Each resistor lies flat next to its starved nfet and meets its source on li. Every port is labelled on met1 in the top cell. ``make picture`` redraws the picture below from the built GDS.
 
 .. image:: clkbuf_layout.png
 
-The block alone is signed off by ``signoff run signoff/rx_clkbuf.toml`` (kind analog): the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, and extraction with capacitance only. Its row ``clkbuf_dcc_range`` holds the corrector's range in the smaller direction to at least 75 ps on the block's own bench ``clkbuf``. That bench drives ck_d from a 50-ohm source through four stages of the rxclk bench's line stand-in, loads ck_s and ckb_s with two slicers and 12 fF of wire each, and reads the duty at codes -31, 0 and +31 from 4 ns on. Figures from ``signoff run signoff/rx_clkbuf.toml -j 2`` on commit 29db2de (the layout and benches of a5ec247, which is on main), extracted, which ended in SIGNOFF OPEN with only this row open.
+The block alone is signed off by ``signoff run signoff/rx_clkbuf.toml`` (kind analog): the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, and extraction with capacitance only. Its row ``clkbuf_dcc_range`` holds the corrector's range in the smaller direction to at least 75 ps on the block's own bench ``clkbuf``. That bench drives ck_d from a 50-ohm source through four stages of the rxclk bench's line stand-in, loads ck_s and ckb_s with two slicers and 12 fF of wire each, and reads the duty at codes -31, 0 and +31 from 4 ns on. Figures from ``signoff run signoff/rx_clkbuf.toml -j 1`` on the cell and layout of fe73c65, extracted. DRC, LVS, extraction, the row at every corner and the planted fault ``clkbuf_contact`` passed.
 
 .. list-table::
    :header-rows: 1
@@ -133,21 +159,23 @@ The block alone is signed off by ``signoff run signoff/rx_clkbuf.toml`` (kind an
    * - Figure
      - Drawn buffer
    * - Outline, including the guard ring (um)
-     - 166.6 x 20.2
+     - 198.6 x 20.2
    * - Area, sign-off figure ``rx_clkbuf.area_um2`` (um2)
-     - 3412
+     - 4066
    * - Wiring capacitance, sign-off figure ``rx_clkbuf.wiring_fF`` (fF)
-     - 414.9
-   * - Wire on n2 and n5, the starved nodes, from the extracted netlist (fF)
-     - 9.5 and 10.1
-   * - Wire on t1 and u1, before the output drivers, from the extracted netlist (fF)
-     - 7.6 and 4.6
+     - 520.7
+   * - Wire on s1, s2, s3 and s4, the starved nodes, from the extracted netlist (fF)
+     - 6.0, 6.0, 5.6 and 6.0
+   * - Wire on n9, t1 and u1, the output split, from the extracted netlist (fF)
+     - 2.0, 1.8 and 1.4
+   * - Wire on each code line (byp), from the extracted netlist (fF)
+     - 10 to 28
    * - DRC, KLayout deck and Magic's full rules
      - no violation
    * - LVS
-     - 117 devices (parallel fingers merged) and 11 ports match
+     - 150 devices (parallel fingers merged), 71 nets and 11 ports match
 
-Bench ``clkbuf``, duty error of ck_s against ckb_s in ps at codes -31, 0 and +31, and the range in the smaller direction (row at least 75 ps). The schematic rows come from ``signoff sim signoff/rx_clkbuf.toml clkbuf --corner X --schematic`` on the same commit.
+Bench ``clkbuf``, duty error of ck_s against ckb_s in ps at codes -31, 0 and +31, and the range in the smaller direction (row at least 75 ps). The schematic rows come from ``signoff sim signoff/rx_clkbuf.toml clkbuf --corner X --schematic`` on the same cell.
 
 .. list-table::
    :header-rows: 1
@@ -159,33 +187,87 @@ Bench ``clkbuf``, duty error of ck_s against ckb_s in ps at codes -31, 0 and +31
      - sf
      - fs
    * - Duty at codes -31, 0 and +31, extracted (ps)
-     - -85.8, +34.1, +199.6
-     - -71.5, +38.4, clock lost
-     - -76.0, +32.8, +149.0
-     - -6.5, +72.1, clock lost
-     - -104.5, +18.6, +162.1
+     - -107.8, +28.1, +162.6
+     - -137.7, +25.4, +210.6
+     - -84.7, +27.8, +142.2
+     - -78.1, +49.6, +188.4
+     - -118.2, +16.5, +148.3
    * - Range, extracted (ps)
-     - 119.9
-     - no value
-     - 108.8
-     - no value
-     - 123.1
+     - 134.5
+     - 163.0
+     - 112.6
+     - 127.7
+     - 131.8
    * - Duty at codes -31, 0 and +31, schematic (ps)
-     - -105.8, +20.6, +157.9
-     - -119.2, +17.2, +204.3
-     - -89.1, +21.0, +133.5
-     - -70.0, +42.0, +190.2
-     - -113.0, +9.1, +137.9
+     - -108.2, +25.6, +161.1
+     - -140.2, +22.1, +182.6
+     - -88.6, +25.4, +141.8
+     - -82.8, +46.8, +174.9
+     - -114.9, +13.9, +149.0
    * - Range, schematic (ps)
-     - 126.3
-     - 136.4
-     - 110.1
-     - 111.9
-     - 122.0
+     - 133.8
+     - 160.5
+     - 113.9
+     - 128.0
+     - 128.8
 
-At ss and sf the extracted buffer loses the clock at code +31, so the row has no value there and stays open (Design failures, Clock lost at the top codes at ss and sf). At sf its duty at code 0 is already +72 ps, and code -31 brings it only to -6.5 ps.
+In a scratch run of the clkbuf bench's deck at ss on the extracted netlist, a fresh transient for every code with the fall of each starved node timed from 90 to 10% of the supply, the longest ramp is 317.6 ps (64% of half a period), on s4 at code -31, and s1 reaches 312.3 ps at code +31, a little over the 60% that the plan names (Design failures, Ramps at ss after extraction). In the rxclk bench's full sweeps below, extracted, every step goes forward, from 3.96 to 4.66 ps at tt, 5.03 to 7.01 ps at ss and 3.51 to 3.80 ps at ff, and the carry from code 15 to 16 steps by 4.26, 5.32 and 3.76 ps and the one from -16 to -15 by 4.37, 5.36 and 3.74 ps. At sf and fs, where the rxclk bench made no full sweep, the clkbuf deck on the extracted netlist (a fresh transient a code) read the carry from code 15 to 16 as 4.30 and 4.48 ps and from -16 to -15 as 4.07 and 4.11 ps, with the steps beside them between 4.07 and 4.54 ps.
 
-``signoff/haskew.toml`` does not give rx_clkbuf its layout yet, so the lane, rxclk and model figures elsewhere in this datasheet are on the schematic buffer. With the layout key given in a working copy (commit 182a955), the ``rxclk`` bench (``signoff sim signoff/haskew.toml rxclk --corner X --samples 0``, reading from 4 ns) gave the figures below on the extracted buffer, beside the schematic's from the CI run on fc8b063 (reading from 3 ns). No estimated wire load in the benches stood for wiring inside the buffer. The lane and model benches were not run on the extracted buffer.
+With the layout key on rx_clkbuf in ``signoff/parts/clock.toml`` (``parasitics = "c"``), the rxclk, lane and model benches of ``signoff/haskew.toml`` simulate this extracted netlist at every corner, and no estimated wire load in the benches stands for wiring inside the buffer. The ``rxclk`` figures below come from ``signoff sim signoff/haskew.toml rxclk --corner X --samples 0 --at dcd_in_ui=-1,-0.1,0.1 --at vdd_tx=V``, with V the corner's own transmitter supply so that the row with exchanged supplies adds no runs, on the working tree of fe73c65, extracted and with ``--schematic``. At ss the extracted figures come from two such runs, one for the full sweep (dcd_in_ui=-1) and one for the two walks, and the full sweep's figures were read from its table with ``python3 -m haskew.dcc``. The lane and model benches were not run on the extracted buffer, and neither were sf and fs in the rxclk bench but for the 0.12 UI row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+   * - Range, smaller direction (ps), extracted
+     - 133.8
+     - 164.0
+     - 112.7
+   * - Range, smaller direction (ps), schematic
+     - 133.8
+     - 159.2
+     - 114.7
+   * - Largest step (ps), extracted
+     - 4.66
+     - 7.01
+     - 3.80
+   * - Largest step (ps), schematic
+     - 4.58
+     - 5.82
+     - 3.97
+   * - Duty at code 0 with no input error (UI), extracted
+     - +0.0129
+     - +0.0098
+     - -0.0155
+   * - Duty at code 0 with no input error (UI), schematic
+     - +0.0087
+     - +0.0045
+     - -0.0191
+   * - Duty after trim at -0.1 UI input (UI, code), extracted
+     - 0.0036 at +10
+     - 0.0045 at +9
+     - 0.0010 at +16
+   * - Duty after trim at -0.1 UI input (UI, code), schematic
+     - 0.0007 at +11
+     - 0.0016 at +10
+     - 0.0017 at +16
+   * - Duty after trim at +0.1 UI input (UI, code), extracted
+     - 0.0012 at -13
+     - 0.0077 at -12
+     - 0.0002 at -12
+   * - Duty after trim at +0.1 UI input (UI, code), schematic
+     - 0.00002 at -13
+     - 0.0036 at -11
+     - 0.0008 at -11
+
+On the extracted buffer every rxclk figure above meets its row. The range at ff is 112.7 ps against the own row's 110 ps (``dcc_range_ff``) and the specification's 75 ps, the largest step is 7.01 ps at ss against 10 ps, and every walk at -0.1 and +0.1 UI leaves at most 0.0077 UI against 0.03 UI. At ss the largest steps lie at the top positive codes (6.6 to 7.0 ps from code +27 up) and the smallest is 5.03 ps. The carry from code 15 to 16 steps by 5.32 ps there and the one from -16 to -15 by 5.36 ps. Extraction costs 2.0 ps of range at ff and adds 4.8 ps at ss. The rxclk bench now settles 2.5 ns where at most two code bits change and 3 ns otherwise, because the longer chain carries an edge to ck_s about a nanosecond after it leaves the starved nodes (Design failures, Slow turn-off of the units). At ff the extracted full sweep and the two walks took 614 CPU seconds together.
+
+The 10 mismatch samples at ss with +0.1 UI at the input (``signoff sim signoff/haskew.toml rxclk --corner ss --at dcd_in_ui=0.1 --samples 10``, extracted), which sign-off runs at tt alone, leave at most 0.0058 UI, and sample 8 leaves 0.0027 UI at code -17 (Design failures, Corrector out of range under mismatch at ss). CROSSED
+
+With 0.12 UI of input duty error either way (own row ``duty_after_trim_0p12``, ``signoff sim signoff/haskew.toml rxclk --corner X --samples 0 --at dcd_in_ui=-0.12,0.12 --at vdd_tx=V`` at each corner on the working tree of fe73c65, extracted) the buffer trims as below.
 
 .. list-table::
    :header-rows: 1
@@ -196,56 +278,22 @@ At ss and sf the extracted buffer loses the clock at code +31, so the row has no
      - ff
      - sf
      - fs
-   * - Range, smaller direction (ps), extracted
-     - 124.8
-     - no value, clock lost from code +28
-     - 110.4
-     - 101.9
-     - 126.9
-   * - Range, schematic (ps)
-     - 128.0
-     - 141.9
-     - 110.7
-     - 120.3
-     - 123.6
-   * - Largest step (ps), extracted
-     - 6.09
-     - no value
-     - 4.54
-     - 10.17
-     - 5.38
-   * - Largest step, schematic (ps)
-     - 5.11
-     - 7.04
-     - 4.22
-     - 5.30
-     - 4.81
-   * - Duty at code 0 with no input error (UI), extracted
-     - +0.0235
-     - +0.0298
-     - -0.0058
-     - +0.0538
-     - -0.0163
-   * - Worst duty after trim, -0.1 to +0.1 UI input (UI), extracted
-     - 0.0035
-     - 0.0097 over the four walked inputs
-     - 0.0030
-     - 0.0318 at +0.1 UI, walk ended at code -31
-     - 0.0048
-   * - Worst duty after trim, schematic (UI)
-     - 0.0011
-     - 0.0053
-     - 0.0038
-     - 0.0035
-     - 0.0042
-   * - Worst duty after trim at -0.12 and +0.12 UI (UI), extracted
-     - 0.0016
-     - 0.0440 at +0.12 UI, code -31
-     - 0.0050
-     - 0.0729 at +0.12 UI, code -31
-     - 0.0011
+   * - Duty after trim at -0.12 UI input (UI, code), extracted
+     - 0.0027 at +13
+     - 0.0058 at +11
+     - 0.0004 at +19
+     - 0.0006 at +13
+     - 0.0012 at +17
+   * - Duty after trim at +0.12 UI input (UI, code), extracted
+     - 0.0049 at -16
+     - 0.0059 at -14
+     - 0.0020 at -15
+     - 0.0020 at -17
+     - 0.0008 at -12
 
-On the extracted buffer tt, ff and fs meet every rxclk row, ff holding the own 110 ps row with 110.4 ps. At ss the positive side loses the clock from code +28 up (+367 ps at code +27), so the zero-input sweep gives neither range nor step, and at +0.12 UI the negative side runs out. At sf the buffer already starts at +0.054 UI, so +0.1 UI of input takes the walk to code -31 with 0.0318 UI left, and the largest step is 10.17 ps. Those rows would miss in ``signoff/haskew.toml`` at ss and sf, so the layout key waits for a corrector that keeps the clock at its top codes (pending part ``clkbuf_in_lane``, Design failures, Clock lost at the top codes at ss and sf).
+Every one of these trims leaves at most 0.0059 UI, and no walk goes past code 19 of the corrector's 31 either way.
+
+Under the planted fault ``clkbuf_sizing`` (the ckb_s driver's pfet at 1 um in the schematic and the layout, ``signoff sim signoff/haskew.toml rxclk --corner sf --samples 0 --at dcd_in_ui=-0.1,0.1 --at vdd_tx=1.89`` on a patched copy of fe73c65, extracted) the buffer starts at +0.419 UI with +0.1 UI at the input, the walk stops at code -31 out of range and 0.164 UI is left. With -0.1 UI at the input it starts at +0.212 UI and trims to 0.0043 UI at code -26. The model bench, whose row ``centre_drift_sf`` the fault aims at, was not run on the patched copy, because one model run costs 23 to 35 CPU minutes a corner.
 
 Deskew line
 -----------

@@ -133,13 +133,15 @@ Control-language details in the walk
 Receiver duty at the skewed corners (open)
    In the lane at duty code 0 the sampling clock's duty error is +0.173 UI at sf and -0.128 UI at fs. The bench ``rxclk_rx`` feeds the shared receiver a clean 1 GHz clock with 200 ps edges, about what the clock line's loss leaves, and loads it with the lane's 235 fF of spine. The receiver adds +28.5 ps of high time at sf, -21.2 ps at fs and +9.6 ps at tt (``signoff sim`` at each). The first inverter switches 208 mV below the centre of the transmitter's swing at sf, and the second stage drives the spine with unequal edges. The rest of the lane's error at those corners, about 58 ps at sf, is the deskew line's own duty at its code. An AC-coupled first stage (200 fF MIM, biased through res_high_po from a replica inverter) was tried in a scratch deck and put the first threshold on the swing's mean, but with 250 fF of spine the output still came out -28 ps at sf and +18 ps at fs from the second stage, so it was not adopted. The receiver is unchanged.
 
-Corrector out of range under mismatch at ss (open)
+Corrector out of range under mismatch at ss (open at the crossings)
    The rxclk bench with its 10 mismatch samples was run at the four crossings of ``signoff/crossed.toml`` and, for comparison, at the locked ss and sf corners (``signoff sim`` at each, sign-off holding the mismatch row at tt alone). Sample 8 with +0.1 UI at the input starts at +0.209 UI at ss with 1.71 V and -20 C, +0.220 UI at ss with passives low, +0.223 UI at ss and +0.199 UI at sf. The walk stops at code -31 and leaves 0.0425, 0.0490, 0.0306 and 0.0197 UI, so the first three miss the 0.03 UI row. Every other trim leaves at most 0.0094 UI, and both ff crossings meet the row. We reran that sample's deck at -20 C in a scratch copy with the same seed and read the high time at each stage at code 0. Against the run without mismatch, the shared receiver moved it by -1 ps, the bench's 16-inverter stand-in for the deskew line (0.84/1.68 um stages, smaller than the line's own) by +41 ps and rx_clkbuf by +21 ps. The same sample's corrector moved ck_s by only 83 ps from code 0 to -31, against 116 ps without mismatch, with its steps shrinking from 4 ps at code -1 to 1 ps at code -31. Why that sample's steps shrink was not found. With the stand-in's stages widened to the line's 1.6/4.0 um in another scratch copy, the same sample started at +93.8 ps and its walk ended at code -31 with 3.9 ps (0.0078 UI) left, so the row then holds only at the end of the corrector's range. The clock path is not changed here. The row stays on the pending list for the two ss crossings, and at the locked ss corner no item fails, because sign-off runs the samples at tt alone.
+
+   With each sign's bank split over two nodes and the extracted buffer in the lane's benches, the locked ss corner was run again (``signoff sim signoff/haskew.toml rxclk --corner ss --at dcd_in_ui=0.1 --samples 10`` on the working tree of fe73c65). Sample 8 now starts at +0.174 UI, and its walk ends at code -17 with 0.0027 UI left, well inside the corrector, against 0.0306 UI at code -31 before. The ten samples leave at most 0.0058 UI (sample 5) and the run without mismatch 0.0077 UI. The buffer's devices changed, so its own mismatch draws in sample 8 are not those of the earlier run, and we did not split the new start between the stages. The negative side now reaches 164 ps at ss without mismatch, against 116 ps before. CROSSINGS
 
 Drawn clock buffer
 ------------------
 
-These were met on the layout of rx_clkbuf (``layout/rx_clkbuf.py``) and on its extraction, capacitance only.
+These were met on the layout of rx_clkbuf (``layout/rx_clkbuf.py``) and on its extraction, capacitance only, except where an entry names the schematic.
 
 Vias drawn at the cut size
    The first layout painted Magic's via1 as 0.15 um squares. Magic draws a via with its 0.055 um border included, so no cut reached the GDS, every met2 stub was open, and LVS found 152 nets in the layout against 63 in the schematic while DRC passed. Via1 is now painted 0.26 um square.
@@ -157,16 +159,16 @@ Clock lost at the top codes at ss and sf
    In the first drawn buffer each sign's whole bank of 31 units loaded one starved node (n2 and n5). In the clkbuf bench the extracted buffer lost the clock at code +31 at ss and sf, and in the rxclk bench at ss from code +28 up (+339 ps at code +27). With the whole first bank on n2, n2 swung only between 0.32 and 1.74 V through the degenerated nfet, and the stages after it lost the edge. The schematic at ss already read +204 ps at code +31 in the clkbuf bench. In scratch copies of the ss deck the clock still stopped with the wire on n2 and n5 halved, and ran (+291 ps) only with none at all, and half of that wire was the fringe of the cap fingers themselves, so no placement could bring the clock back. At sf the same buffer started at +72 ps at code 0 and reached only -6.5 ps at code -31. The fix is a change of the corrector: each sign's bank is split over two starved nodes, bit k above 0 putting 2^(k-1) units on each and bit 0 on the first, so no node carries more than 16 units (the entries below).
 
 Two nodes of one sign in a row
-   The first split placed both positive nodes one after the other (s1, a low-threshold inverter, s2) and then both negative ones. On the schematic at ss the clock stopped at code +31: s2 fell only to 0.33 V, because the weak inverter that drove its starved stage followed the slow ramp of s1. With a restoring inverter and a driver between the two nodes, s2 reached 0.09 V, but the pulse after the next low-threshold inverter had shrunk to 100 ps and the clock was lost two stages later. Every starved node delays its falling edge even at code 0, so two nodes of one sign in a row take two such delays out of the same half period as well as the code's. The nodes now alternate between the signs (s1 and s3 positive, s2 and s4 negative), each followed by a low-threshold and a restoring inverter, so that a node of the other sign gives its code-0 delay back between the two. On the schematic at ss that read +167 ps at code +31 and -137 ps at code -31, with no node ramping for more than 269 ps (90 to 10%).
+   The first split, on the schematic, placed both positive nodes one after the other (s1, a low-threshold inverter, s2) and then both negative ones. On the schematic at ss the clock stopped at code +31: s2 fell only to 0.33 V, because the weak inverter that drove its starved stage followed the slow ramp of s1. With a restoring inverter and a driver between the two nodes, s2 reached 0.09 V, but the pulse after the next low-threshold inverter had shrunk to 100 ps and the clock was lost two stages later. Every starved node delays its falling edge even at code 0, so two nodes of one sign in a row take two such delays out of the same half period as well as the code's. The nodes now alternate between the signs (s1 and s3 positive, s2 and s4 negative), each followed by a low-threshold and a restoring inverter, so that a node of the other sign gives its code-0 delay back between the two. On the schematic at ss that read +167 ps at code +31 and -137 ps at code -31, with no node ramping for more than 269 ps (90 to 10%).
 
 A weaker starved pull-up (not adopted)
-   With at most 16 units on a node, 2 um starved pfets in place of 4 um cut the range at ff on the schematic from 121 to 82 ps, because the loads then slow the rising edge too and take back part of the falling edge's delay. The pfets stay at 4 um.
+   With at most 16 units on a node, 2 um starved pfets in place of 4 um cut the range at ff on the schematic from 120 to 82 ps, because the loads then slow the rising edge too and take back part of the falling edge's delay. The pfets stay at 4 um.
 
 Ramps at ss after extraction
-   With 0.45 um units and 1.09 um resistors the extracted buffer in the clkbuf bench at ss (a fresh transient a code) ramped for up to 334 ps (s4 at code -31, 90 to 10%), 67% of half a period, and stepped by up to 9.98 ps (code +30 to +31). The 6 fF of wire on each starved node added about 60 ps to those ramps. Resistors of 0.8 um with 0.5 um units carry more current for the same range, which brought the ramps to 318 ps (64%) and the largest step to 8.41 ps, with 112.8 ps each way at ff, and that is the design. On the schematic with 6 fF added to each node, 3 um starved nfets on 0.7 um resistors ramped less (286 ps) but lost range at ff faster (100.4 ps), and a lower threshold after each node (1.26 um nfet) changed neither figure by more than 2%, so neither was adopted. The ramps stay a little over the 60% of half a period that the plan names.
+   With 0.45 um units and 1.09 um resistors the extracted buffer in the clkbuf bench at ss (a fresh transient a code) ramped for up to 334 ps (s4 at code -31, 90 to 10%), 67% of half a period, and stepped by up to 9.98 ps (code +30 to +31). The 6 fF of wire on each starved node added about 60 ps to those ramps. Resistors of 0.8 um with 0.5 um units carry more current for the same range, which brought the ramps to 318 ps (64%) and the largest step to 8.41 ps, with 112.8 ps each way at ff, and that is the design. On the schematic with 6 fF added to each node, 3 um starved nfets on 0.7 um resistors ramped less (286 ps) but lost range at ff faster (100.4 ps), and a lower threshold after each node (1.26 um nfet) kept the ratio of the range at ff to the ramp at ss within 1%, so neither was adopted. The ramps stay a little over the 60% of half a period that the plan names.
 
 Slow turn-off of the units
-   Each bit's line now reaches both nodes of its sign, about 25 fF of wire. In the rxclk bench at ss, which changes the code inside one transient, the extracted buffer read steps from -3.2 to +11.4 ps, alternating between neighbouring codes, while the clkbuf bench's fresh transients read 4.9 to 8.4 ps. The minimum pull-ups of bits 0 and 1 took about 1.6 ns to lift their line (byp2_0 at 1.35 V 1.1 ns after the change). They are now 1.68 um for bits 0 to 2 and 3.2 um for bits 3 and 4, with pull-downs of at least 0.84 um, and byp2_0 reaches 90% of the rail 0.6 ns after the code changes, the select gates' delay included. That left steps of -3.6 and +14.7 ps at a few codes, because the longer chain carries the edges that ck_s shows about a nanosecond after they left the starved nodes, and 1.5 ns after a change the bench still read a cycle that had passed the nodes while they switched (the cycle 1.55 ns after a change of bit 0 alone at code -30 read -162.7 ps against -153.7 ps settled). The bench now settles 2.5 ns where at most two bits change and 3 ns otherwise.
+   Each bit's line now reaches both nodes of its sign, about 25 fF of wire. In the rxclk bench at ss, which changes the code inside one transient, the extracted buffer read steps from -3.2 to +11.4 ps, alternating between neighbouring codes, while the clkbuf bench's fresh transients read 4.9 to 8.4 ps. The minimum pull-ups of bits 0 and 1 took about 1.6 ns to lift their line (byp2_0 at 1.35 V 1.1 ns after the change). They are now 1.68 um for bits 0 to 2 and 3.2 um for bits 3 and 4, with pull-downs of at least 0.84 um, and byp2_0 reaches 90% of the rail 0.6 ns after the code changes, the select gates' delay included. That left steps of -3.6 and +14.7 ps at a few codes, because the longer chain carries the edges that ck_s shows about a nanosecond after they left the starved nodes, and 1.5 ns after a change the bench still read a cycle that had passed the nodes while they switched (the cycle 1.55 ns after a change of bit 0 alone at code -30 read -162.7 ps against -153.7 ps settled). The bench now settles 2.5 ns where at most two bits change and 3 ns otherwise, and its full sweep at ss on the extracted buffer steps forward at every code, by 5.03 to 7.01 ps. That lengthens the simulated time of each code from 3.4 to 4.4 ns where at most two bits change, and from 4.4 to 4.9 ns otherwise.
 
 Wire on the output split
    In the first drawn buffer n7, where the two output paths parted, and t1, the far node of the transmission gate, ran through the channels and carried 8.4 and 7.6 fF. At sf that added about 29 ps of duty at code 0 and took 65 ps of the negative reach. The split node (now n9) runs on a met1 strap on the gap's centre line, t1 on one 0.45 um above it, crossing n9 without a contact, and u1 on one 0.45 um below. They now carry 2.0, 1.8 and 1.4 fF, and the extracted buffer starts at +49.6 ps at code 0 at sf against +72.1 ps before.

@@ -29,8 +29,7 @@ CAP_BAR_Y = -1.6
 # The starved stages' outputs carry the corrector's loads, so they run on one met1 bar in the gap,
 # below the gate contacts and off the n-well, instead of through a channel. Wire there decides
 # whether the clock survives the top codes at ss.
-STARVED_NODES = ("s1", "s2", "s3", "s4")
-BUS_NETS = STARVED_NODES
+BUS_NETS = ("s1", "s2", "s3", "s4")
 BUS_Y = -0.45
 
 # Every other inner node of the signal path joins on a short met1 strap through the gap, at one
@@ -317,7 +316,9 @@ def route(row):
     for net, xs in straps.items():
         level = STRAP_Y[net]
         for other, other_xs in straps.items():
-            if other != net and STRAP_Y[other] == level and min(xs) < max(other_xs) + 0.5 and min(other_xs) < max(xs) + 0.5:
+            if other == net or STRAP_Y[other] != level:
+                continue
+            if min(xs) < max(other_xs) + 0.5 and min(other_xs) < max(xs) + 0.5:
                 raise ValueError(f"the straps of {net} and {other} meet at {level} um")
         crossed = [other for other, pins in nets.items() for x, y, _ in pins
                    if abs(y - level) < 0.4 and min(xs) - 0.3 < x < max(xs) + 0.3]
