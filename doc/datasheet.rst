@@ -151,7 +151,7 @@ The buffer is drawn in Magic by one script, ``layout/rx_clkbuf.py`` (``make layo
 
 .. image:: clkbuf_layout.png
 
-The block alone is signed off by ``signoff run signoff/rx_clkbuf.toml`` (kind analog): the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, and extraction with capacitance only. Its row ``clkbuf_dcc_range`` holds the corrector's range in the smaller direction to at least 75 ps on the block's own bench ``clkbuf``. That bench drives ck_d from a 50-ohm source through four stages of the rxclk bench's line stand-in, loads ck_s and ckb_s with two slicers and 12 fF of wire each, and reads the duty at codes -31, 0 and +31 from 4 ns on. Figures from ``signoff run signoff/rx_clkbuf.toml -j 1`` on the cell and layout of fe73c65, extracted. DRC, LVS, extraction, the row at every corner and the planted fault ``clkbuf_contact`` passed.
+The block alone is signed off by ``signoff run signoff/rx_clkbuf.toml`` (kind analog): the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, and extraction with capacitance only. Its row ``clkbuf_dcc_range`` holds the corrector's range in the smaller direction to at least 75 ps on the block's own bench ``clkbuf``. That bench drives ck_d from a 50-ohm source through four stages of the rxclk bench's line stand-in, loads ck_s and ckb_s with two slicers and 12 fF of wire each, and reads the duty at codes -31, 0 and +31 from 4 ns on. Figures from ``signoff run signoff/rx_clkbuf.toml -j 1`` on the cell and layout of fe73c65, extracted. DRC, LVS, extraction, the row at every corner and the planted fault ``clkbuf_contact`` passed, and the same run on 0608431 ended in SIGNOFF PASS with the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +265,7 @@ With the layout key on rx_clkbuf in ``signoff/parts/clock.toml`` (``parasitics =
 
 On the extracted buffer every rxclk figure above meets its row. The range at ff is 112.7 ps against the own row's 110 ps (``dcc_range_ff``) and the specification's 75 ps, the largest step is 7.01 ps at ss against 10 ps, and every walk at -0.1 and +0.1 UI leaves at most 0.0077 UI against 0.03 UI. At ss the largest steps lie at the top positive codes (6.6 to 7.0 ps from code +27 up) and the smallest is 5.03 ps. The carry from code 15 to 16 steps by 5.32 ps there and the one from -16 to -15 by 5.36 ps. Extraction costs 2.0 ps of range at ff and adds 4.8 ps at ss. The rxclk bench now settles 2.5 ns where at most two code bits change and 3 ns otherwise, because the longer chain carries an edge to ck_s about a nanosecond after it leaves the starved nodes (Design failures, Slow turn-off of the units). At ff the extracted full sweep and the two walks took 614 CPU seconds together.
 
-The 10 mismatch samples at ss with +0.1 UI at the input (``signoff sim signoff/haskew.toml rxclk --corner ss --at dcd_in_ui=0.1 --samples 10``, extracted), which sign-off runs at tt alone, leave at most 0.0058 UI, and sample 8 leaves 0.0027 UI at code -17 (Design failures, Corrector out of range under mismatch at ss). CROSSED
+The 10 mismatch samples at ss with +0.1 UI at the input (``signoff sim signoff/haskew.toml rxclk --corner ss --at dcd_in_ui=0.1 --samples 10``, extracted), which sign-off runs at tt alone, leave at most 0.0058 UI, and sample 8 leaves 0.0027 UI at code -17 (Design failures, Corrector out of range under mismatch at ss). At the crossings ss_cold and ss_passives_low (``signoff sim signoff/crossed.toml rxclk --corner X --at dcd_in_ui=0.1 --samples 10``, extracted) sample 8 leaves 0.0028 and 0.0035 UI, at codes -17 and -21, and no sample leaves more than 0.0062 UI. The other crossings, and -0.1 UI at the input there, were not run again on the extracted buffer.
 
 With 0.12 UI of input duty error either way (own row ``duty_after_trim_0p12``, ``signoff sim signoff/haskew.toml rxclk --corner X --samples 0 --at dcd_in_ui=-0.12,0.12 --at vdd_tx=V`` at each corner on the working tree of fe73c65, extracted) the buffer trims as below.
 

@@ -133,10 +133,10 @@ Control-language details in the walk
 Receiver duty at the skewed corners (open)
    In the lane at duty code 0 the sampling clock's duty error is +0.173 UI at sf and -0.128 UI at fs. The bench ``rxclk_rx`` feeds the shared receiver a clean 1 GHz clock with 200 ps edges, about what the clock line's loss leaves, and loads it with the lane's 235 fF of spine. The receiver adds +28.5 ps of high time at sf, -21.2 ps at fs and +9.6 ps at tt (``signoff sim`` at each). The first inverter switches 208 mV below the centre of the transmitter's swing at sf, and the second stage drives the spine with unequal edges. The rest of the lane's error at those corners, about 58 ps at sf, is the deskew line's own duty at its code. An AC-coupled first stage (200 fF MIM, biased through res_high_po from a replica inverter) was tried in a scratch deck and put the first threshold on the swing's mean, but with 250 fF of spine the output still came out -28 ps at sf and +18 ps at fs from the second stage, so it was not adopted. The receiver is unchanged.
 
-Corrector out of range under mismatch at ss (open at the crossings)
+Corrector out of range under mismatch at ss
    The rxclk bench with its 10 mismatch samples was run at the four crossings of ``signoff/crossed.toml`` and, for comparison, at the locked ss and sf corners (``signoff sim`` at each, sign-off holding the mismatch row at tt alone). Sample 8 with +0.1 UI at the input starts at +0.209 UI at ss with 1.71 V and -20 C, +0.220 UI at ss with passives low, +0.223 UI at ss and +0.199 UI at sf. The walk stops at code -31 and leaves 0.0425, 0.0490, 0.0306 and 0.0197 UI, so the first three miss the 0.03 UI row. Every other trim leaves at most 0.0094 UI, and both ff crossings meet the row. We reran that sample's deck at -20 C in a scratch copy with the same seed and read the high time at each stage at code 0. Against the run without mismatch, the shared receiver moved it by -1 ps, the bench's 16-inverter stand-in for the deskew line (0.84/1.68 um stages, smaller than the line's own) by +41 ps and rx_clkbuf by +21 ps. The same sample's corrector moved ck_s by only 83 ps from code 0 to -31, against 116 ps without mismatch, with its steps shrinking from 4 ps at code -1 to 1 ps at code -31. Why that sample's steps shrink was not found. With the stand-in's stages widened to the line's 1.6/4.0 um in another scratch copy, the same sample started at +93.8 ps and its walk ended at code -31 with 3.9 ps (0.0078 UI) left, so the row then holds only at the end of the corrector's range. The clock path is not changed here. The row stays on the pending list for the two ss crossings, and at the locked ss corner no item fails, because sign-off runs the samples at tt alone.
 
-   With each sign's bank split over two nodes and the extracted buffer in the lane's benches, the locked ss corner was run again (``signoff sim signoff/haskew.toml rxclk --corner ss --at dcd_in_ui=0.1 --samples 10`` on the working tree of fe73c65). Sample 8 now starts at +0.174 UI, and its walk ends at code -17 with 0.0027 UI left, well inside the corrector, against 0.0306 UI at code -31 before. The ten samples leave at most 0.0058 UI (sample 5) and the run without mismatch 0.0077 UI. The buffer's devices changed, so its own mismatch draws in sample 8 are not those of the earlier run, and we did not split the new start between the stages. The negative side now reaches 164 ps at ss without mismatch, against 116 ps before. CROSSINGS
+   With each sign's bank split over two nodes and the extracted buffer in the lane's benches, the locked ss corner was run again (``signoff sim signoff/haskew.toml rxclk --corner ss --at dcd_in_ui=0.1 --samples 10`` on the working tree of fe73c65). Sample 8 now starts at +0.174 UI, and its walk ends at code -17 with 0.0027 UI left, well inside the corrector, against 0.0306 UI at code -31 before. The ten samples leave at most 0.0058 UI (sample 5) and the run without mismatch 0.0077 UI. The buffer's devices changed, so its own mismatch draws in sample 8 are not those of the earlier run, and we did not split the new start between the stages. The negative side now reaches 164 ps at ss without mismatch, against 116 ps before. At the crossings ss_cold and ss_passives_low with +0.1 UI at the input (``signoff sim signoff/crossed.toml rxclk --corner X --at dcd_in_ui=0.1 --samples 10``), sample 8 starts at +0.156 and +0.176 UI and leaves 0.0028 and 0.0035 UI at codes -17 and -21, against 0.0425 and 0.0490 UI at code -31 before, and no sample there leaves more than 0.0062 UI. The row stays on the pending list until ``make crossed`` has run every input and crossing on the extracted buffer.
 
 Drawn clock buffer
 ------------------
