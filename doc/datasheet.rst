@@ -145,7 +145,7 @@ rx_clkbuf is a current-starved duty corrector with complementary outputs. ck_d p
      - 8
      - 8
 
-Each size bit drives one line (byp) to the units of both nodes of its sign, about 25 fF of wire, so its driver is sized with the bit's weight and lifts the line in about 0.3 ns at ss.
+Each size bit drives one line (byp) to its units on both nodes of its sign, 10 to 28 fF of wire, so its driver grows with the bit's weight. At ss the driver of bit 0 lifts its line from 10 to 90% in about 0.3 ns.
 
 The buffer is drawn in Magic by one script, ``layout/rx_clkbuf.py`` (``make layout``), device by device with the schematic's sizes. Its 179 transistors (cap fingers counted one by one) stand in one row, pfets above nfets on shared gates, between an n-well tap row under VDD and a substrate tap row under VSS, with a p+ guard ring tied to VSS around the whole block. The code lines and the outputs run on met1 tracks in a channel above and one below the row, reached by met2 stubs. Each starved node runs instead on a met1 bar through the row with a contact on every cap finger. Every other node of the clock path is a short met1 strap in the gap between the pfets and the nfets: the split node n9 on the centre line, t1 0.45 um above it, crossing n9 without a contact, and u1 0.45 um below. Each resistor lies flat next to its starved nfet and meets its source on li. Every port is labelled on met1 in the top cell. ``make picture`` redraws the picture below from the built GDS.
 

@@ -68,7 +68,7 @@ def bank_bit(bank, bit, enable):
         # MA, MB, ME (n) and MC, MD, ME (p) share one strip: NAND of the bit and the bank enable, then AND
         fet(f"MA{bank}{bit}", [f"dcc{bit}", enable, sel],
             p=["VDD", sel, "VDD", gate], wp=0.42, n=[sel, nand, "VSS", gate], wn=0.42),
-        # MF: sized with the bit's weight, because each line reaches both starved nodes of its sign
+        # MF: sized with the bit's weight, because the lines run along the row to both nodes of a sign
         fet(f"MF{bank}{bit}", [gate], p=["VDD", bypass], wp=PULLUPS[bit], n=["VSS", bypass], wn=PULLDOWNS[bit]),
     ]
 
