@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A second reading of the plan added cases 10 to 15, and the review of the first transistor lane cases 16 to 22. Nothing in this table was found by simulation unless the last column names a run. Where the part that a case concerns is not built yet, the case stands in ``signoff/pending`` under the key given.
+The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A second reading of the plan added cases 10 to 15, the review of the first transistor lane cases 16 to 22, and a third round, on the trained lane, the logic and the CI's cost, cases R19 to R30. Nothing in this table was found by simulation unless the last column names a run. Where the part that a case concerns is not built yet, the case stands in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,63 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - serious
      - The line's own duty error stays within 10 ps at every code and changes by at most 5 ps over one UI of codes.
      - deskew bench rows of the project's own ``deskew_own_duty`` and ``deskew_own_duty_change`` at every corner, both on the pending list with their figures
+   * - R19
+     - The deskew line is a tapped chain with an interpolator, not the specification's switched-load inverters, because the plan's 450 ps insertion is below what any switched-load line with 1050 ps of range at ff can reach.
+     - serious
+     - A line of 32 inverters with 255 unary MOS gate units of both polarities in 16 rows, and the own 450 ps row kept on the pending list.
+     - pending part ``deskew_switched_load``: the line was built and its deskew bench run at ss and ff, but 40 ns of it at a fixed code cost 238 CPU s against the tapped line's 77, which the CI's time can't hold (Design failures, Switched-load line left out for its simulation cost); the tapped line stays and is judged by the deskew rows at every corner
+   * - R20
+     - At ss the line gains or loses a ck_d edge at some code changes, the bench changes codes at one clock phase only, and nothing in the logic notices the two-bit slip that follows.
+     - serious
+     - No switch in the clock's path, code changes at four or more phases at every row boundary in the bench, and alignment words with a slip check at the end of every window.
+     - row ``deskew_glitches`` (pending at ss with the tapped line, whose bench still changes each code at one phase); the logic's slip check is pending part ``logic_realign``
+   * - R21
+     - The logic synthesises to 187,000 cells because every lane holds its own training engine with eight stored runs, so the flow can't finish.
+     - serious
+     - One engine for all lanes with a record of about 200 flops a lane.
+     - pending part ``logic_one_engine`` and the flow rows
+   * - R22
+     - A train request that arrives while a lane is busy is dropped, so recovery after a window time-out leaves a lane untrained.
+     - serious
+     - A train request restarts a lane from any state.
+     - pending part ``logic_train_restart``
+   * - R23
+     - A duty error past half a UI pairs the falling slicer two bits late, and from 392 to 608 ps the loop settles a whole UI off with no flag.
+     - serious
+     - A whole-word check after centring and in every window, and ``pair_error``.
+     - pending part ``logic_pair_error``
+   * - R24
+     - The model's eye rows pass for an ideal square wave at the rails, so they prove little, and what the logic trains on is never held against transistors.
+     - serious
+     - Each slicer's sampling offset from its eye centre, transistor lane against model, within 0.05 UI; the model launches the neighbours at the victim's measured first edge.
+     - own row ``model_sampling`` from the lane bench at every corner, on the pending list while it misses (0.069 UI at tt)
+   * - R25
+     - The model carries one duty figure for every deskew code and no duty drift.
+     - moderate
+     - The line's duty by code, interpolated as its delay is, and its drift, in the link table and the drift cases.
+     - row ``centre_drift`` and ``drift_stream_failures`` from the model bench at every corner, ``tests/test_link_table.py``
+   * - R26
+     - The drawn buffer loses the clock at code +31 at ss and sf because one starved node carries each sign's whole bank, and at sf the output split's wire adds 29 ps at code 0.
+     - serious
+     - Each sign's bank split over two starved nodes of at most 16 units, the split and the pass gate's far node on straps.
+     - ``clkbuf_dcc_range`` of ``signoff/rx_clkbuf.toml`` at every corner, and the rxclk and lane rows on the extracted buffer
+   * - R27
+     - CI took 123 minutes and 811 CPU minutes on the slower 8-core machine, over its 120.
+     - serious
+     - Decks one at a time in each bench, the lane and the deskew bench each as two halves side by side, the clock lane as its mux, merged swapped-supply runs, shorter clock-deck settling.
+     - the CI's wall time and each bench's printed CPU seconds, recorded in the README
+   * - R28
+     - A window of 1000 words can't hold a hop of about 120 codes at ff and the search after it.
+     - serious
+     - ``window_words`` of 1300 and a search that walks out from each predicted edge.
+     - pending part ``logic_window_words``
+   * - R29
+     - 40,000 cells can't hold the logic, because 43,000 of the first logic's cells lie outside the engines.
+     - serious
+     - A cell budget per module summing to 42,000 against 45,000.
+     - pending part ``logic_one_engine`` and the flow rows
+   * - R30
+     - The first CPU table sat far below the measured costs of the lane, model and deskew benches.
+     - serious
+     - Each bench's measured cost in the README beside the plan's share.
+     - the README's CPU table, from the CI run that it names

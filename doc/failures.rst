@@ -103,6 +103,24 @@ Slow settling after a code change
 Edges lost at a segment's end (open)
    At the start of an even segment tree A goes back from the upper to the lower tree while both trees change taps and A carries all the weight, and at ss ck_d lost an edge at codes 127 to 128 and 223 to 224. An index that holds A's tap across that end, such as the sum dsk[7:4] + dsk3 in a single tree with its own path for tap 32, stays constant while up to five code bits change, which is a function hazard, so no combinational decoder holds it steady. That variant lost edges at 14 code changes at ss (the select of level 0 fell for 570 ps at the change from code 15 to 16), and with select drivers slowed to about half a nanosecond at 16. Neither was adopted. A select latched while its tree carries no weight, and retimed to that tree's own tap clock, is the fix; it is not built, and the row deskew_glitches stays open.
 
+Switched-load line of MOS gate units
+   The line was redrawn as switched-load inverters: 32 inverters of 0.8/1.9 um in 16 rows of one inverter pair each, and 16 units a row, even columns on a pair's inner node and odd columns on its outer one. A unit is an AOI21 with an inverter after it and two gate loads of 0.42/0.35 um, an nfet whose channel is driven to VSS when on and VDD when off and a pfet whose channel is driven to VDD when on and VSS when off. The column and row thermometers are static 4-bit decoders. Not adopted by the time these runs ended. The deskew bench (``signoff sim signoff/haskew.toml deskew --corner X`` on the working tree before commit) ran at ss and ff only, at 4500 and 4547 CPU seconds. At ss it stepped by 4.30 to 9.83 ps over 1776 ps of range and at ff by 2.86 to 5.85 ps over 1119 ps, lost or gained no edge over the 105 code changes at the row boundaries, and kept ck_d high and low for at least 410 ps. Its own duty error runs from -7.2 ps at code 0 to -15.0 ps at code 241 at ss and from -4.6 to -12.5 ps at ff, so it misses the 10 ps row, and it moves by 5.36 and 5.33 ps over one UI of codes, just over the 5 ps row. The offset at code 0 comes from the input buffer and output stage, and the drift of about 0.5 ps a full row from the unequal slews of the rising and falling edges on a loaded node, which the inverter pair does not cancel. The insertion is 2864 ps at ss and 1838 ps at ff, and the line drew 0.94 pJ/bit at ss and 1.10 at ff at code 128. tt, sf and fs were not run in full, so the three rows of the specification are not shown at every corner.
+
+Off units heavier than planned
+   A MOS gate load that can't invert still carries its overlap and, for the nfet, the depletion charge of the well below it. Over a full swing at tt a 0.42/0.5 um nfet load measured 0.52 fF off against 1.42 fF on and the pfet 0.39 fF against 1.12 fF, so an off unit costs about 56% of what it adds when it turns on. In a scratch chain of 0.7/1.7 um pairs at tt, eight off 0.42/0.3 um units on each node took a pair from 80 to 147 ps, and turning them on took it to 234 ps. A longer load improves the ratio (about 45% at 1 um) but needs a stronger stage for the same step and more energy. The line's insertion therefore comes out at about 2.4 ns at tt rather than the 0.8 to 1.0 ns that off units adding little would give.
+
+A decoder too costly to simulate
+   In a 20 ns scratch run of the line at tt with a fixed code, the loads driven from ideal sources took 20 CPU s (2307 time points) and the same line with its 255 unit gates and decoders 115 CPU s (16277 equations). Over 8 ns the run took 55 CPU s with bypass off and 49 with it on, and abstol 1e-9 with vntol 1e-4, or reltol 3e-3, saved nothing, so ngspice evaluates the static gates at nearly every iteration. Ten devices a unit is the least for a static gate that drives both channel polarities, so the gates cost about 4.7 CPU s a simulated nanosecond, and the 585 ns bench took 4500 CPU s at ss and 4547 at ff on this machine, against the plan's 6 CPU minutes.
+
+Full rows loaded through the column lines
+   The first unit gate was on when its row was full or the row below was full and its column line high. In a full row with its column line high both pull-down paths of the AOI21 held the nfet load's channel, so each load's charge moved more freely than with one path, and the line's delay followed the column lines in every full row. At tt the short bench read a step of 0.06 ps from code 239 to 240 and 2.6 ps from 127 to 128, where every column line falls, against 5 to 6 ps elsewhere, and in a scratch deck the delay to row 7's input moved by 6 ps at a code change inside row 7. Each unit now takes a current-row line (the row below full and its own not), so a full row holds its units through one device whatever the column lines do. In the same scratch deck the delay to row 7's input then held within 0.02 ps across the change from 127 to 128, which stepped by 4.75 ps.
+
+Row lines late and racing the column lines
+   At ss the first row line crossed 0.5 ns after its code bit and the unit it turns on reached its rail 0.7 ns after it (scratch deck, code 15 to 16). At tt the row line of the change from 127 to 128 came before the column lines fell, and the units of row 8 turned on for 0.3 ns. Neither moves an edge out of the clock, but the bench reads codes next to a row boundary over 2.4 ns words from 0.8 ns after the change, and the other codes over 1.8 ns from 0.55 ns, which makes the sweep 585 ns long.
+
+Switched-load line left out for its simulation cost
+   The line above was not put into the lane. On top of the three rows it holds where it ran and the two own-duty rows it misses, the line costs three times the tapped line's CPU time in every bench that holds it. At tt with a fixed code, 40 ns of the clock receiver and the line took 238 CPU s with the switched-load line and 77 CPU s with the tapped line (``ngspice -b`` of two scratch decks side by side on this machine, ``rusage all``), because each iteration of its 2976 devices costs about four times as much although it needs fewer iterations (15815 against 21999). The lane, the model's clock deck and the deskew bench all hold the line, and with the tapped line the CI run is already at about 90 minutes of wall time on the slower machine. The specification's block (pending part ``deskew_switched_load``) needs a unit that is cheaper to simulate, or a bench that needs fewer simulated nanoseconds, before it can replace the tapped line.
+
 Clock receiver and duty corrector
 ---------------------------------
 
