@@ -82,7 +82,7 @@ Clock receiver threshold from the receiver's mid-rail (bench ``rxclk_threshold``
 
 Duty that the shared clock receiver adds to a clean 1 GHz clock with 200 ps edges, loaded by the lane's 235 fF of spine (bench ``rxclk_rx``, ``signoff sim`` at tt, sf and fs, no row): +9.6 ps of high time at tt, +28.5 ps at sf and -21.2 ps at fs.
 
-Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quantised to 12 ps, measured at the code found). The bench runs one transient, which stops at each code while the code sources change, reads its first code from 4 ns on and every later code one cycle after 2.5 ns of settling where three or more code bits change and 1.5 ns otherwise. It sweeps every code only when sign-off gives it no input (the range and step rows), and walks as the training does at every given input, zero too. At ss its full sweep read every code within 0.06 ps of a fresh transient a code, and every walk ended on the code and, within 0.05 ps, the duty of the fixed 2.5 ns settling (``signoff sim`` at ss, commits d88234e, 60fae75 in CI and 40b0e6d with this bench). The rxclk bench uses its own 16-inverter stand-in for the deskew line, so the deskew line's own duty error is not in these figures. Figures from the CI run on commit fc8b063, stopped after its rxclk runs.
+Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quantised to 12 ps, measured at the code found). The bench runs one transient, which stops at each code while the code sources change, reads its first code from 4 ns on and every later code one cycle after 3 ns of settling where three or more code bits change and 2.5 ns otherwise. It sweeps every code only when sign-off gives it no input (the range and step rows), and walks as the training does at every given input, zero too. The settling was 2.5 and 1.5 ns for the first drawn buffer. At ss that bench's full sweep read every code within 0.06 ps of a fresh transient a code (``signoff sim`` at ss, commits d88234e, 60fae75 in CI and 40b0e6d). The split corrector's longer chain still showed a disturbed cycle 1.5 ns after a code change, which read false steps of -3.6 and +14.7 ps, so the settling grew to its present values (Design failures). The rxclk bench uses its own 16-inverter stand-in for the deskew line, so the deskew line's own duty error is not in these figures. Figures from the CI run on commit fc8b063, stopped after its rxclk runs.
 
 .. list-table::
    :header-rows: 1
@@ -293,14 +293,14 @@ With 0.12 UI of input duty error either way (own row ``duty_after_trim_0p12``, `
 
 Every one of these trims leaves at most 0.0059 UI, and no walk goes past code 19 of the corrector's 31 either way.
 
-Under the planted fault ``clkbuf_sizing`` (the ckb_s driver's pfet at 1 um in the schematic and the layout, ``signoff sim signoff/haskew.toml rxclk --corner sf --samples 0 --at dcd_in_ui=-0.1,0.1 --at vdd_tx=1.89`` on a patched copy of fe73c65, extracted) the buffer starts at +0.419 UI with +0.1 UI at the input, the walk stops at code -31 out of range and 0.164 UI is left. With -0.1 UI at the input it starts at +0.212 UI and trims to 0.0043 UI at code -26. The model bench, whose row ``centre_drift_sf`` the fault aims at, was not run on the patched copy, because one model run costs 23 to 35 CPU minutes a corner.
+Under the planted fault ``clkbuf_sizing`` (the ckb_s driver's pfet at 1 um in the schematic and the layout, ``signoff sim signoff/haskew.toml rxclk --corner sf --samples 0 --at dcd_in_ui=-0.1,0.1 --at vdd_tx=1.89`` on a patched copy of fe73c65, extracted) the buffer starts at +0.419 UI with +0.1 UI at the input, the walk stops at code -31 out of range and 0.164 UI is left. With -0.1 UI at the input it starts at +0.212 UI and trims to 0.0043 UI at code -26. The fault's ``[[fault]]`` entry reruns the own row ``duty_after_trim_sf_0p1``, the duty row at sf and +0.1 UI alone, which read 0.164 UI on a patched copy of the configuration that aims it (``signoff sim signoff/haskew.toml rxclk --corner sf --samples 0 --at dcd_in_ui=0.1``) and 0.0029 UI on the product in the CI run on 3ce2574. It aimed at the model bench's ``centre_drift_sf`` before, whose rerun set the length of the CI's fault phase.
 
 Deskew line
 -----------
 
 The line is a chain of 64 inverters with a tap every two stages, a 16:1 switch tree for the even taps and one for the odd taps, and an eight-slice interpolator between the two tree outputs. dsk[7:3] picks the segment between two neighbouring taps and dsk[2:0] the eighth within it.
 
-Bench ``deskew``: all 256 codes in one transient, the code stepping once a word (4 ns) under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer, with at most 10 ps a time step. An edge counts for a code when it leaves ck_d at least 2.2 ns after the code changed. Figures from ``signoff sim signoff/haskew.toml deskew --corner X`` at each corner on the schematic, on commit f174f72 with the bench's time step at 10 ps, all five corners run side by side on the 2 GHz, 8-core machine.
+Bench ``deskew``: all 256 codes, the code stepping once a word (4 ns) under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer, with at most 10 ps a time step. An edge counts for a code when it leaves ck_d at least 2.2 ns after the code changed. The bench runs its deck as two transients side by side, codes 0 to 128 and codes 128 to 255, each holding its first code from the start as the one transient did. Every step is taken within one of them, the one from 127 to 128 in the first. At tt the two halves read the same largest and smallest step, range and insertion as the one transient of the table below (8.78, 3.60, 2029 and 716 ps) in 2286 CPU seconds and 19 minutes of wall time (``signoff sim`` at tt on 68db335). Figures from ``signoff sim signoff/haskew.toml deskew --corner X`` at each corner on the schematic, on commit f174f72 with the bench's time step at 10 ps, all five corners run side by side on the 2 GHz, 8-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -783,3 +783,134 @@ Every block bench ran once at each crossing, on the schematic, with the benches 
      - 0.0040 worst (fs)
 
 Every row holds at every crossing but one. Mismatch sample 8 of the rxclk bench, with +0.1 UI at the input, leaves 0.0425 UI after trim at ss_cold and 0.0490 UI at ss_passives_low, because its untrimmed duty of +0.21 to +0.22 UI lies past what its corrector can take out. The same sample misses the row at the locked ss corner too (0.0306 UI), which CI does not see, because sign-off holds the mismatch row at tt alone. Every other trim at the crossings leaves at most 0.0071 UI. Design failures (Corrector out of range under mismatch at ss) splits that sample's duty between the stages, and the row stays on the pending list for the crossings. The ladder bench read its taps before they had settled at ss_cold. It now holds each code for 8 us (Design failures, Ladder read before it settled), and every ladder figure here comes from that bench.
+
+Simulation cost
+---------------
+
+This record of the benches' CPU time and of the experiments that cut it was kept in the README until the CI run on 3ce2574, whose figures the README now gives. Each figure names its run.
+
+
+The CI run on 60fae75 (``.ci/run`` in a fresh clone, empty HOME, on the 8-core machine whose ngspice decks take about three times the CPU time of the earlier runs below, with scratch runs of the deskew line beside it for part of the time) took 141 minutes of wall time (8449 s), over the CI's two hours. Both configurations ended in SIGNOFF OPEN with every failed item on the pending list, the 312 unit tests passed, and all four planted faults were caught. The slice's spec check took 131 minutes and its faults 9.4. Its bench CPU seconds a corner were these. The lane bench took 2520 to 3724: 937 to 1543 for the model's block runs and link table, about 105 for the Verilator build and training, and 1471 to 2080 for the transistor lane, 4.8 to 6.8 CPU seconds a bit against the plan's 2 (ff the most). The model bench took 1292 to 1939, and the deskew bench, 256 codes at 10 ps a time step, 3305 to 3747, against the plan's 8 CPU minutes. The deskew runs could start only after the 50 rxclk runs of the locked rows, about 53 minutes in, and then ran for over an hour each, so they set the run's length. The configuration sets ``patience = 3`` on sign-off's time-outs for this machine. The rxclk bench changed after that run (a1cd2d2: shorter settling where at most two code bits change, and a walk at a given zero input), which turns the five zero-input full sweeps of ``duty_after_trim`` into walks and shortens every other code's settling by 1 ns. That change was not in the CI run, and its CPU time was not measured. The CI run on 137792f, before the changes in Design failures (CI over its two hours), spent 97 minutes in the spec check and had not finished its planted faults after two hours. Before that, the CI run on e4bcd46 took 43.0 minutes of wall time and 247 CPU minutes on the faster machine.
+
+The plan gives the lane bench 14 CPU minutes a corner, 3 of them for the block runs of the model and the rest for the transistor lane at 2 CPU seconds a bit. With training on the model, the runs on 5b9bc5f took 669, 842, 607 and 564 CPU seconds at tt, ff, sf and fs. Of that, the block runs and link table took 104 to 202, the Verilator build and training 25 to 30, and the lane 436 to 610 (1.43 to 2.01 CPU s a bit). ff is 2 s over those 14 minutes and tt, sf and fs below them, with two benches and other jobs sharing the machine. Rerun one at a time at tt beside a lane run, the block decks took 17 CPU s for the noise deck, 4 and 8 for the two slicer decks, 10 for the data deck and 127 for the clock deck. The clock deck's four reruns at the ends of temperature and supply serve only the drift coefficients, which a training at the corner itself does not use. They are about a quarter of that deck's simulated time, and the lane bench now leaves them out.
+
+A lane run simulates 304 bits (24 of lead-in, 254 compared, and the flush), 161 ns in all. The plan allows 2 CPU seconds a bit. The runs below came before the training on the model, when a clock-path probe chose the codes. At tt the bench stayed within it in the three runs on a lighter machine (1.77 to 1.79, the last on 653008a) and missed it in one run under a heavier load (2.16). sf (1.86 and 1.97) and fs (1.73 and 1.76) stayed within it on the lighter machine, and ff misses it at any load, because it needs about a third more Newton iterations. The CPU time of the same deck changes with the load on the machine, because each ngspice process holds about 2.2 GB of per-device model data and the runs compete for memory bandwidth. The table gives every run of the bench on commits 08523c0 to dd32371 (``signoff sim signoff/haskew.toml lane --corner X``, the tt runs in this tree and the others in copies of it). The lane deck is the same in all five commits, the probe is 47 ns long before 273c749 and 56 ns from it, and the lane run's time points do not change between runs at one corner. The load average, read now and then during the runs, stood at 8 to 9.4 on the 8 cores during the tt, ff and sf runs on 273c749 and at about 6.5 to 8.3 during the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Commit
+     - CPU s
+     - CPU s a bit
+     - Time points
+   * - tt
+     - 08523c0
+     - 538
+     - 1.77
+     - 13318
+   * - tt
+     - cb6b3fc
+     - 544
+     - 1.79
+     - 13318
+   * - tt
+     - 273c749
+     - 657
+     - 2.16
+     - 13318
+   * - tt
+     - 653008a
+     - 544
+     - 1.79
+     - 13318
+   * - ff
+     - 08523c0
+     - 724
+     - 2.38
+     - 13863
+   * - ff
+     - 273c749
+     - 862
+     - 2.84
+     - 13863
+   * - ff
+     - 653008a
+     - 712
+     - 2.34
+     - 13863
+   * - sf
+     - 08523c0
+     - 565
+     - 1.86
+     - 13253
+   * - sf
+     - 273c749
+     - 667
+     - 2.19
+     - 13253
+   * - sf
+     - dd32371
+     - 598
+     - 1.97
+     - 13253
+   * - fs
+     - cb6b3fc
+     - 525
+     - 1.73
+     - 13286
+   * - fs
+     - 273c749
+     - 536
+     - 1.76
+     - 13286
+
+
+The first lane cost 8 CPU s a bit. These changes were tried on 40 ns slices of the lane (a deck cut at 40 ns with ``rusage all``) and on whole runs. Whole runs of one deck differed by up to 22% in CPU time with the load (538 to 657 CPU s at tt), so the table gives the iteration and time-point counts too, which do not depend on the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run
+     - Result
+     - Kept
+   * - KLU in place of Sparse 1.3
+     - slice at tt
+     - 190 to 115 CPU s, with 13380 and 12802 iterations; the whole lane took 548 CPU s and reproduced every figure of the earlier record
+     - yes
+   * - bypass off
+     - slice at tt
+     - 184 CPU s, 12837 iterations
+     - no
+   * - 50 ps step limit in place of 20 ps
+     - slice at tt
+     - 2219 time points and 10077 iterations against 3038 and 12802, the same 77 s of device loading, 113 CPU s
+     - no
+   * - vntol 1e-4, abstol 1e-10
+     - slices at tt
+     - 12324 and 13402 iterations, no saving
+     - no
+   * - 10 ps or 40 ps step limit, Gear
+     - slices at ff
+     - 20215, 21938 and 19701 iterations against 18947
+     - no
+   * - pad clamps left out, to find the extra iterations at ff
+     - slice at ff, copy for measurement only
+     - 18388 iterations against 18947, so the pads are not the cause
+     - no
+   * - clock lane serialiser or tx_clkdiv left out, ladder as two resistors
+     - slices at tt, copies for measurement only
+     - 104, 125 and 115 CPU s against 115; bypass makes their static devices cheap
+     - no, all stay in the lane
+   * - lead-in of 24 bits in place of 40
+     - whole lane
+     - 161 ns in place of 169 ns, 5% less CPU time
+     - yes
+   * - probe with KLU, then reltol 3e-3 and 6 ns windows
+     - probe at tt
+     - 40.5 CPU s with KLU alone over 47 ns (5244 time points, 19320 iterations), 24.4 CPU s for the final 56 ns probe (3888, 15477)
+     - yes
+
+
+The ff lane needs 5.7 Newton iterations a time point against 4.2 at tt, which no step limit or integration method above improved.

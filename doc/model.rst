@@ -133,7 +133,7 @@ The clock path's delay and its duty error both drift in these cases. The testben
 Planted fault
 -------------
 
-``tests/faults/clkbuf_sizing.patch`` leaves the pfet of the ckb_s output driver in ``rx_clkbuf`` at the symbol's default width of 1 um, a quarter of the 4 um of its twin on ck_s. The rising edge of ckb_s, which clocks the falling slicer, comes late, so the sampling clock's duty error grows. Its ``[[fault]]`` entry remakes the netlists and reruns the own row ``centre_drift_sf``, which holds the locked row ``centre_drift`` at sf alone. sf is the one corner where the fault shows, and a rerun at every corner took most of the CI's time (Design failures, CI over its two hours). The runs below were made with ``signoff sim signoff/haskew.toml model --corner CORNER`` on a patched copy of commit 2b00ce7 at tt and of effc82e at the other corners. With the good buffer the same bench at tt on d88234e read a duty error of 37.9 ps and a centre error of 0.029 UI.
+``tests/faults/clkbuf_sizing.patch`` leaves the pfet of the ckb_s output driver in ``rx_clkbuf`` at the symbol's default width of 1 um, a quarter of the 4 um of its twin on ck_s. The rising edge of ckb_s, which clocks the falling slicer, comes late, so the sampling clock's duty error grows. Its ``[[fault]]`` entry remakes the netlists and the layout and reruns the own row ``duty_after_trim_sf_0p1`` of the rxclk bench, because a model run under the fault set the length of the CI's fault phase. The model shows the fault too, at sf, where the own row ``centre_drift_sf`` holds the locked row ``centre_drift`` alone, and the runs below give its figures. The runs below were made with ``signoff sim signoff/haskew.toml model --corner CORNER`` on a patched copy of commit 2b00ce7 at tt and of effc82e at the other corners. With the good buffer the same bench at tt on d88234e read a duty error of 37.9 ps and a centre error of 0.029 UI.
 
 .. list-table::
    :header-rows: 1
