@@ -389,6 +389,92 @@ The channel model loses 3.0 dB at 1 GHz between 50-ohm ends (victim 3.002 dB, cl
 Lane
 ----
 
+The lane bench in the CI run on 3ce2574 (``.ci/run`` in a fresh clone, every bench sharing the 8 cores), with the drawn clock buffer simulated from its extraction, the clock lane as its mux, the neighbours launched at the victim's own pad edge and the lane run as two halves of 408 bit times in all. Every corner compared 254 bits with no error on either path. The codes are lane 0's after training on that corner's model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Deskew code
+     - 104
+     - 129
+     - 122
+     - 119
+     - 119
+   * - Duty code (steps)
+     - 41 (-9)
+     - 37 (-5)
+     - 35 (-3)
+     - 55 (-23)
+     - 10 (+10)
+   * - Eye width (UI)
+     - 0.9502
+     - 0.9232
+     - 0.9405
+     - 0.9400
+     - 0.8959
+   * - Eye height (mV)
+     - 1534.8
+     - 1322.0
+     - 1718.8
+     - 1450.2
+     - 1247.6
+   * - Model width error (%)
+     - 2.87
+     - 5.18
+     - 1.19
+     - 1.66
+     - 3.54
+   * - Model height error (%)
+     - 0.54
+     - 1.34
+     - 0.10
+     - 0.89
+     - 0.27
+   * - Sampling clock duty after trim (UI)
+     - -0.0064
+     - -0.0024
+     - +0.0090
+     - -0.0068
+     - +0.0075
+   * - Rising slicer's offset from its eye centre, lane / model (UI)
+     - 0.053 / -0.009
+     - 0.098 / -0.002
+     - 0.059 / -0.013
+     - 0.058 / 0.006
+     - 0.083 / -0.010
+   * - Falling slicer's offset from its eye centre, lane / model (UI)
+     - 0.056 / -0.013
+     - 0.102 / 0.003
+     - 0.060 / -0.004
+     - 0.060 / 0.004
+     - 0.103 / -0.009
+   * - model_sampling (UI), row at most 0.05
+     - 0.069
+     - 0.100
+     - 0.072
+     - 0.055
+     - 0.112
+   * - Energy (pJ/bit), row at tt at most 25
+     - 10.554
+     - 9.763
+     - 11.610
+     - 10.109
+     - 11.348
+   * - CPU seconds, whole bench
+     - 2282
+     - 2127
+     - 3168
+     - 2389
+     - 2173
+
+The earlier runs below had the schematic buffer and one lane transient of 304 bits.
+
 With the interpolating deskew line the lane bench runs at every corner (``signoff sim signoff/haskew.toml lane --corner X`` on the working tree, each corner in its own run folder, 17 simulations sharing the 8 cores; the ss run had the line's output pfet at 3.2 um, the others at 4.2 um as in the product). The codes are lane 0's after training on that corner's model.
 
 .. list-table::

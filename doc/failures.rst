@@ -119,7 +119,7 @@ Row lines late and racing the column lines
    At ss the first row line crossed 0.5 ns after its code bit and the unit it turns on reached its rail 0.7 ns after it (scratch deck, code 15 to 16). At tt the row line of the change from 127 to 128 came before the column lines fell, and the units of row 8 turned on for 0.3 ns. Neither moves an edge out of the clock, but the bench reads codes next to a row boundary over 2.4 ns words from 0.8 ns after the change, and the other codes over 1.8 ns from 0.55 ns, which makes the sweep 585 ns long.
 
 Switched-load line left out for its simulation cost
-   The line above was not put into the lane. On top of the three rows it holds where it ran and the two own-duty rows it misses, the line costs three times the tapped line's CPU time in every bench that holds it. At tt with a fixed code, 40 ns of the clock receiver and the line took 238 CPU s with the switched-load line and 77 CPU s with the tapped line (``ngspice -b`` of two scratch decks side by side on this machine, ``rusage all``), because each iteration of its 2976 devices costs about four times as much although it needs fewer iterations (15815 against 21999). The lane, the model's clock deck and the deskew bench all hold the line, and with the tapped line the CI run is already at about 90 minutes of wall time on the slower machine. The specification's block (pending part ``deskew_switched_load``) needs a unit that is cheaper to simulate, or a bench that needs fewer simulated nanoseconds, before it can replace the tapped line.
+   The line above was not put into the lane. On top of the three rows it holds where it ran and the two own-duty rows it misses, the line costs three times the tapped line's CPU time in every bench that holds it. At tt with a fixed code, 40 ns of the clock receiver and the line took 238 CPU s with the switched-load line and 77 CPU s with the tapped line (``ngspice -b`` of two scratch decks side by side on this machine, ``rusage all``), because each iteration of its 2976 devices costs about four times as much although it needs fewer iterations (15815 against 21999). The lane, the model's clock deck and the deskew bench all hold the line, and with the tapped line the CI run on 3ce2574 already took 98.5 minutes of wall time on the slower machine, against the CI's 120. The specification's block (pending part ``deskew_switched_load``) needs a unit that is cheaper to simulate, or a bench that needs fewer simulated nanoseconds, before it can replace the tapped line.
 
 Clock receiver and duty corrector
 ---------------------------------
@@ -294,6 +294,9 @@ CI time
 
 CI over its two hours
    The CI run on 137792f spent 97 minutes in the spec check and had not finished its planted faults after two hours. On this machine the ngspice decks take about three times the CPU time of the earlier one, the spec check's benches add up to about 750 CPU minutes (the sum of the CPU seconds that each bench prints, estimated for the rxclk runs) on 8 cores, and sign-off gives each planted fault's rerun only its share of the cores (8 divided by the three faults of ``signoff/haskew.toml``, so two). The clock buffer fault reran the model bench at all five corners on those two, three rounds of a model run that did its decks one after another. The changes were these. The rxclk bench runs a walk in one transient and reads each code after 2.5 ns of settling instead of a fresh 5.9 ns transient (Code swept too fast), with KLU. The model's clock deck, its drift deck and its other decks run side by side. The lane bench leaves out the drift deck, which its training does not use. Each circuit fault aims at an own row that holds its locked row at the one corner where the fault shows (``centre_drift_sf``, ``deskew_segment_steps_tt``), so its rerun is one run. ``make test`` runs the unit tests and the drawn buffer's sign-off beside the slice's. The deskew bench, the largest single cost, is unchanged (Slow settling after a code change).
+
+CI over the hour
+   The CI run on 3ce2574 took 98.5 minutes on the slower 8-core machine against the plan's first bar of 60. The benches now run their decks one at a time, the lane and the deskew bench each run as two halves side by side, the clock lane is its mux, and the swapped-supply rows run only the exchanged split. The total stays near 700 CPU minutes, because the tapped deskew line costs 2770 to 3250 CPU s a corner in its own bench and about a third of each lane and clock deck, and the rxclk bench's 64 runs grew with the split corrector's longer settling. The deskew bench's halves could start only 33.5 minutes in, after the lane and the locked rxclk rows, and the model benches, whose rows come after the deskew rows, ran last. A deskew line that is cheap to simulate is the remaining large cut, and the switched-load line is not that line (Switched-load line left out for its simulation cost).
 
 OpenROAD flow
 -------------

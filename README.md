@@ -2,7 +2,7 @@
 
 Haskew is one direction of a die-to-die data slice in the style of UCIe, on SKY130 at 1.8 V. A host die sends 16-bit words at 125 MHz on each of 16 single-ended lanes at 2 Gb/s, and a chiplet on the same organic package receives them. A seventeenth lane forwards a 1 GHz half-rate clock. The receiver trains each lane with PRBS7. Because 127 is odd, each repetition of the pattern starts on the other phase of the half-rate clock, so counting errors per slicer over two repetitions separates duty distortion of the clock from everything that depends on the data. Training uses that split to trim a duty corrector on the received clock.
 
-This repository holds the analog lane as transistor circuits, its benches, the measurement code, the link logic in SystemVerilog with its testbench, and the statistical model that joins the two. The lane runs on codes that the logic finds on the model. The deskew line passes the clock at every code and corner and steps forward by at most 10.9 ps, but its own duty moves with the code at ss, ff and sf, and at ss it can lose an edge when its code crosses two segment ends. The clock buffer is drawn in Magic and passes DRC and LVS, but its extraction loses the clock at the corrector's top codes at ss and sf, so the lane is still judged on its schematic. The logic's OpenROAD flow is written but has not finished a run, because the logic synthesises to about 187,000 cells (see `signoff/pending`).
+This repository holds the analog lane as transistor circuits, its benches, the measurement code, the link logic in SystemVerilog with its testbench, and the statistical model that joins the two. The lane runs on codes that the logic finds on the model. The clock buffer with its duty corrector is drawn in Magic, passes DRC and LVS, and every bench simulates its extraction. The deskew line is still a tapped chain with an interpolator. It passes the clock at every code and corner and steps forward by at most 10.9 ps, but its own duty moves with the code at ss, ff and sf, and at ss it can lose an edge when its code crosses two segment ends. A line of switched-load inverters, as the specification names it, was built and met the three deskew rows at ss and ff, but it costs three times the tapped line's simulation time in every bench that holds it, so it is not in the lane yet. The logic's OpenROAD flow is written but has not finished a run, because the logic synthesises to about 187,000 cells. Everything still open is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -37,44 +37,44 @@ Leaf cells are xschem schematics in `cells/`, netlisted by `make netlists` into 
 
 ## Results
 
-Every figure is from the schematic in ngspice unless it says extracted. The clock buffer is the one drawn block, and `doc/datasheet.rst` (Drawn clock buffer) gives its extracted figures. "Worst" is over the five locked corners unless the row says otherwise. `doc/datasheet.rst` has the figures by corner. It also gives every block bench at four crossings of process, supply, temperature and passives that the locked corners do not hold, where the duty corrector misses its mismatch row at ss with 1.71 V (see `signoff/pending`).
+Every figure is from ngspice on the schematic, with the drawn clock buffer simulated from its extraction (capacitance only) in every bench that holds it. "Worst" is over the five locked corners unless the row says otherwise. Unless a row says so, the figures come from the CI run on 3ce2574 (`.ci/run` in a fresh clone), whose slice sign-off ended in SIGNOFF OPEN with 38 of 45 spec items met and every failing one on the pending list, all three planted faults caught, and the drawn buffer's own sign-off in SIGNOFF PASS. `doc/datasheet.rst` has the figures by corner. It also gives every block bench at four crossings of process, supply, temperature and passives that the locked corners do not hold.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) at the codes trained on the model | `signoff sim ... lane` at tt on the working tree before commit, 304 bits simulated | met |
+| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) at the codes trained on the model | CI on 3ce2574, lane at tt, 408 bit times simulated in two halves | met |
 | prbs_tt_bits, prbs_tt_path_bits | at least 254, 127 | 254, 127 | the same | met |
-| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at all five corners | `signoff sim ... lane` at each corner, see `doc/datasheet.rst` | met |
-| eye_width | at least 0.55 UI | 0.863 UI worst (fs), schematic; the extracted clock buffer is not drawn yet | the same | met on the schematic |
-| eye_height | at least 200 mV | 1330 mV worst (fs), schematic; the extracted clock buffer is not drawn yet | the same | met on the schematic |
-| energy | at most 25 pJ/bit | 10.38 pJ/bit at tt, 4.96 of it in the deskew line | `signoff sim ... lane` at tt | met |
-| tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | `signoff sim ... txdrv`, every corner | met |
-| slicer_offset | within 30 mV, 3 sigma of 12 samples | 16.7 mV worst (ff) | `signoff sim ... slicer`, every corner | met |
-| clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | `signoff sim ... rxclk_threshold` | met |
-| duty_after_trim | at most 0.03 UI, input within 0.1 UI | 0.0053 UI worst (ss) | CI run on 7e2c324, 25 points | met |
-| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0060 UI worst | CI run on 7e2c324 | met |
-| duty_after_trim_swapped_supplies (own) | at most 0.03 UI | 0.0040 UI worst (fs) | `signoff sim ... rxclk`, 8 points | met |
-| duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0070 UI worst (ss) | `signoff sim ... rxclk --samples 0 --at dcd_in_ui=-0.12,0.12` at each corner | met |
-| dcc_range_ff (own) | at least 110 ps at ff | 110.8 ps | CI run on 137792f | met |
-| dcc_range | at least 75 ps | 110.7 ps (ff) | CI run on 7e2c324 | met |
-| dcc_step | at most 10 ps | 7.04 ps (ss) | CI run on 7e2c324 | met |
-| clkbuf_dcc_range (drawn buffer alone) | at least 75 ps | 108.8 ps (ff), extracted; no value at ss and sf, where the clock stops at code +31 | `signoff run signoff/rx_clkbuf.toml` | open at ss and sf |
-| deskew_step | at most 12 ps | 10.94 ps worst (ss), 7.09 to 10.74 elsewhere | `signoff sim ... deskew` at each corner, 10 ps time step | met |
-| deskew_monotonic | smallest step at least 0 | 2.51 ps smallest (ss) | the same | met |
-| deskew_range | at least 500 ps | 1626 ps at ff, 1990 to 2556 ps elsewhere | the same | met |
-| deskew rows of the project's own | narrowest phase at least 175 ps, own duty within 10 ps and moving at most 5 ps over one UI, no glitch, at least 1050 ps at ff, at most 450 ps at code 0 at tt | 484 ps; own duty +7.6 ps worst (sf); moves 4.2 to 10.7 ps (misses at ss, ff and sf); 4 glitches at ss; 1626 ps; 716 ps | the same | open for the duty change, glitches and insertion |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | logic bench, CI run on 7e2c324, RTL on synthetic link tables | met |
-| margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.884 UI worst (fs), a model estimate with 0.38 to 0.92 ps of random and 10 ps of assumed periodic jitter | `signoff sim ... model`, each corner | printed, gates nothing |
-| model_eye_width, model_eye_height | within 20% of transistors | 7.39% and 8.50% worst (fs) | `signoff sim ... lane` at each corner | met |
-| centre_drift | at most 0.05 UI | 0.0345 UI worst (sf), from the logic's four drift sweeps on each corner's model | `signoff sim ... model` at each corner | met |
-| model_sampling (own) | each slicer's sampling offset from its eye centre, model against lane, within 0.05 UI | 0.0882 UI at tt (lane 0.080 UI late on the rising slicer, model -0.008); other corners not run | `signoff sim ... lane` at tt on 66686e2 | open, see `signoff/pending` |
-| drift_stream_failures (own) | 0 failed checks | 0 at every corner | the same | met |
+| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at all five corners, ss included | CI on 3ce2574 | met |
+| eye_width | at least 0.55 UI | 0.896 UI worst (fs) | CI on 3ce2574, extracted buffer | met |
+| eye_height | at least 200 mV | 1248 mV worst (fs) | CI on 3ce2574, extracted buffer | met |
+| energy | at most 25 pJ/bit | 10.55 pJ/bit at tt, about 5 of it in the deskew line | CI on 3ce2574 | met |
+| tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | CI on 3ce2574 | met |
+| slicer_offset | within 30 mV, 3 sigma of 12 samples | -14.7 mV | CI on 3ce2574, samples at tt | met |
+| clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | CI on 3ce2574 | met |
+| duty_after_trim | at most 0.03 UI, input within 0.1 UI | 0.0077 UI worst (ss, +0.1 UI), 25 points | CI on 3ce2574, extracted buffer | met |
+| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0055 UI worst | CI on 3ce2574, samples at tt | met |
+| duty_after_trim_swapped_supplies_sf, _fs (own) | at most 0.03 UI | 0.0040 and 0.0039 UI | CI on 3ce2574, the exchanged split only | met |
+| duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0059 UI worst (ss) | CI on 3ce2574 | met |
+| duty_after_trim_sf_0p1 (own) | at most 0.03 UI at sf and +0.1 UI | 0.0029 UI | the sf +0.1 UI run of duty_after_trim in CI on 3ce2574; the row was added after it as the buffer fault's aim | met |
+| dcc_range, dcc_range_ff (own) | at least 75 ps, at least 110 ps at ff | 112.7 ps worst (ff) | CI on 3ce2574, extracted buffer | met |
+| dcc_step | at most 10 ps | 7.01 ps worst (ss) | CI on 3ce2574 | met |
+| clkbuf_dcc_range (drawn buffer alone) | at least 75 ps | 112.6 ps worst (ff), 163.1 at ss, extracted | `signoff run signoff/rx_clkbuf.toml` in CI on 3ce2574, SIGNOFF PASS | met |
+| deskew_step | at most 12 ps | 10.98 ps worst (ss), 7.10 to 10.74 elsewhere | CI on 3ce2574, 10 ps time step | met |
+| deskew_monotonic | smallest step at least 0 | 2.47 ps smallest (ss) | the same | met |
+| deskew_range | at least 500 ps | 1626 ps at ff, up to 2556 ps at ss | the same | met |
+| deskew rows of the project's own | narrowest phase at least 175 ps, own duty within 10 ps and moving at most 5 ps over one UI, no glitch, at least 1050 ps at ff, at most 450 ps at code 0 at tt | 483 ps; own duty 9.1 ps worst (sf); moves 4.0 to 10.2 ps (misses at three corners, 10.2 at sf); 4 glitches at ss; 1626 ps; 720 ps | the same | open for the duty change, glitches and insertion |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | CI on 3ce2574, RTL on synthetic link tables | met |
+| margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.884 UI worst (fs), a model estimate with the random jitter of the clock path's .noise run (0.37 ps at ff to 0.92 ps at ss, one sigma, as the lane bench prints it for its training's bathtub), 10 ps of assumed periodic jitter peak to peak and 2 mV of assumed voltage noise | CI on 3ce2574, model bench at each corner | printed, gates nothing |
+| model_eye_width, model_eye_height | within 20% of transistors | 5.18% and 1.34% worst (ss) | CI on 3ce2574 | met |
+| model_sampling (own) | each slicer's sampling offset from its eye centre, model against lane, within 0.05 UI | 0.0552 (sf) to 0.1116 UI (fs), 0.069 at tt | CI on 3ce2574 | open at every corner, see `signoff/pending` |
+| centre_drift, centre_drift_sf (own) | at most 0.05 UI | 0.0347 UI worst (ss), 0.0321 at sf, from the logic's four drift sweeps on each corner's model | CI on 3ce2574 | met |
+| drift_stream_failures (own) | 0 failed checks | 0 at every corner | CI on 3ce2574 | met |
 | flow_setup, flow_hold, flow_route | no negative slack at the slow and fast corners, 0 route violations | none yet: 186,999 cells after synthesis, the run stopped in the floorplan | `make flow`, by hand | open |
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Magic (the clock buffer's layout), Verilator (the logic testbench, which the lane bench also trains in), Icarus Verilog (the reset test) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The CI run on 7e2c324 (`.ci/run` in a fresh clone, empty HOME, this 8-core machine) took 31.5 minutes of wall time and 199 CPU minutes, and ended in SIGNOFF OPEN with every failed item on the pending list. That run had the first deskew line. The interpolating line costs the deskew bench 11 to 14 CPU minutes a corner and the lane bench 13 to 20 (see `doc/datasheet.rst`), so a whole run now takes longer; its time is given with the CI run that follows this change. The whole lane cost 568 to 805 CPU seconds a corner there (304 bits simulated), the model bench 240 to 359, and the deskew bench is still the longest single run.
+A whole CI run takes about an hour and a half on the slower 8-core machine (CPU time, below), and would take about six hours on 2 cores, an estimate from the CPU seconds that its benches printed.
 
 | Command | What it does |
 |---|---|
@@ -90,11 +90,13 @@ The CI run on 7e2c324 (`.ci/run` in a fresh clone, empty HOME, this 8-core machi
 
 ## The lane bench
 
-`python3 -m haskew.lane` serves as the command bench `lane`. It first trains on the model. It runs the model's block decks at its corner (the same ones as the model bench, but for the drift deck, which its training does not use), builds the corner's link table, and hands it to the logic's Verilator testbench for one training of all 16 lanes from reset with the register defaults and seed 1. Lane 0, which has no package skew, gives the deskew and duty codes. The bench prints them with lane 0's four eye edges, `ui_codes` and failure bits, and stops with the reason if the lane reports `no_eye`, `duty_out_of_range` or a time-out, or if the receiver does not reach the data state. It then runs the whole transistor lane with those codes: PRBS7 at 2 Gb/s with 24 bits of lead-in, both neighbours carrying PRBS7 at other offsets from 50-ohm sources with 60 ps edges, the forwarded clock lane, the shared clock receiver with the other 15 lanes as an estimated load, and every receive block. The deserialised words are compared with the bits sent over the doubled pattern, each slicer's path apart.
+`python3 -m haskew.lane` serves as the command bench `lane`. It first trains on the model. It runs the model's block decks at its corner (the same ones as the model bench, but for the drift deck, which its training does not use), builds the corner's link table, and hands it to the logic's Verilator testbench for one training of all 16 lanes from reset with the register defaults and seed 1. Lane 0, which has no package skew, gives the deskew and duty codes. The bench prints them with lane 0's four eye edges, `ui_codes` and failure bits, and stops with the reason if the lane reports `no_eye`, `duty_out_of_range` or a time-out, or if the receiver does not reach the data state. It then runs the whole transistor lane with those codes: PRBS7 at 2 Gb/s with 24 bits of lead-in, both neighbours carrying PRBS7 at other offsets from 50-ohm sources with 60 ps edges, the forwarded clock lane, the shared clock receiver with the other 15 lanes as an estimated load, and every receive block. The deserialised words are compared with the bits sent over the doubled pattern, each slicer's path apart. The neighbours leave their sources when the victim's first bit leaves its pad, at the launch delay that the model's data run measured at the corner. The forwarded clock lane is its mux with the inputs tied to the rails, because the serialiser's inputs are tied to 1 and 0, and the serialiser's clock inputs stay on ck1g as a capacitor.
+
+The lane runs as two halves side by side. The second half starts 128 bits (16 words, 64 clock periods) into the stream, so its words, clock phase and dividers fall on the first half's grid, and it has its own 24 bits of lead-in. The bench joins the two records at a seam one word after the second half's lead-in has passed through the deserialiser, and reads the energy from the second half, which holds a whole repetition after its lead-in. The two halves simulate 408 bit times against 304 for one run, and the longest run is about two thirds as long.
 
 The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges) and the model's eye on the same pattern, lead-in and compared bits, with `model_width_error_pct` and `model_height_error_pct` (100 times the difference over the transistor figure). It prints the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks after trim, the energy of every supply group over one whole PRBS7 repetition, the time points of the lane run, and the CPU seconds of each block deck, of the block runs, of the training and of the lane apart and in all. Because width and height pass even for an ideal square wave at the rails, it also holds each slicer's sampling offset from its own eye centre, taken from the lane's ck_s and ckb_s crossings against the eye at the slicer input, against the offset that the model's link table predicts at the same codes (`lane_sampling_rise_ui`, `model_sampling_rise_ui` and the falling pair). The worse slicer's difference, `model_sampling_ui`, is judged by the project's own row `model_sampling` at 0.05 UI. With them it prints the random jitter, periodic jitter and voltage noise that the training's bathtub assumes (`sigma_rj_ps`, `pj_pp_ps`, `sigma_noise_mv`). `doc/model.rst` describes the measurement.
 
-tt, ff, sf and fs compare 254 bits with no error on either path at the codes that the logic found, and the model's eye is within 7.44% of the transistor eye in width and 8.57% in height at every one of them (`doc/datasheet.rst` has the figures). At ss the bench stops before training, because the model's clock run loses the clock at high deskew codes there (see `signoff/pending`).
+Every corner, ss included, compares 254 bits with no error on either path at the codes that the logic found on its own corner's model (CI on 3ce2574). At ss the lane trained to deskew code 129 and five duty steps down, and its eye at the slicer input was 0.923 UI wide and 1322 mV high. At every corner the model's eye is within 5.2% of the transistor eye in width and 1.4% in height, and the sampling clock's duty after trim is within 0.009 UI. Each slicer's sampling offset from its own eye centre, though, differs between the lane and the model by 0.055 to 0.112 UI, so `model_sampling` is open (`signoff/pending`).
 
 `python3 -m haskew.lane training LINK_TABLE PNG` runs the same training on a link table that the lane or model bench wrote, and draws the trained lane's codes. `doc/training_tt.png` is the plot that the lane bench drew in its run at tt on commit 5b9bc5f, and `doc/eye_tt.png` the eye of that run.
 
@@ -102,44 +104,21 @@ tt, ff, sf and fs compare 254 bits with no error on either path at the codes tha
 
 ![eye at tt](doc/eye_tt.png)
 
-### CPU time
+## CPU time
 
-The CI run on 60fae75 (`.ci/run` in a fresh clone, empty HOME, on the 8-core machine whose ngspice decks take about three times the CPU time of the earlier runs below, with scratch runs of the deskew line beside it for part of the time) took 141 minutes of wall time (8449 s), over the CI's two hours. Both configurations ended in SIGNOFF OPEN with every failed item on the pending list, the 312 unit tests passed, and all four planted faults were caught. The slice's spec check took 131 minutes and its faults 9.4. Its bench CPU seconds a corner were these. The lane bench took 2520 to 3724: 937 to 1543 for the model's block runs and link table, about 105 for the Verilator build and training, and 1471 to 2080 for the transistor lane, 4.8 to 6.8 CPU seconds a bit against the plan's 2 (ff the most). The model bench took 1292 to 1939, and the deskew bench, 256 codes at 10 ps a time step, 3305 to 3747, against the plan's 8 CPU minutes. The deskew runs could start only after the 50 rxclk runs of the locked rows, about 53 minutes in, and then ran for over an hour each, so they set the run's length. The configuration sets `patience = 3` on sign-off's time-outs for this machine. The rxclk bench changed after that run (a1cd2d2: shorter settling where at most two code bits change, and a walk at a given zero input), which turns the five zero-input full sweeps of `duty_after_trim` into walks and shortens every other code's settling by 1 ns. That change was not in the CI run, and its CPU time was not measured. The CI run on 137792f, before the changes in Design failures (CI over its two hours), spent 97 minutes in the spec check and had not finished its planted faults after two hours. Before that, the CI run on e4bcd46 took 43.0 minutes of wall time and 247 CPU minutes on the faster machine.
+The CI run on 3ce2574 (`.ci/run` in a fresh clone, empty HOME, on this 8-core machine of the slower kind, with one scratch rxclk run beside it for five minutes near its end) took 98.5 minutes of wall time (5907 s): the slice's spec check 87 minutes, its three planted faults 11, and the drawn buffer's sign-off and the unit tests beside them. That is within the CI's 120 minutes but over the plan's first bar of 60, and about three times its goal of about 30. The planted buffer fault then moved from a model run to one rxclk run (0d44154), which cuts most of the 11 minutes of the fault phase; the CI has not run since that change. The command benches printed these CPU seconds, with every bench sharing the 8 cores (load about 13 while the lane and deskew benches each ran two transients).
 
-The plan gives the lane bench 14 CPU minutes a corner, 3 of them for the block runs of the model and the rest for the transistor lane at 2 CPU seconds a bit. With training on the model, the runs on 5b9bc5f took 669, 842, 607 and 564 CPU seconds at tt, ff, sf and fs. Of that, the block runs and link table took 104 to 202, the Verilator build and training 25 to 30, and the lane 436 to 610 (1.43 to 2.01 CPU s a bit). ff is 2 s over those 14 minutes and tt, sf and fs below them, with two benches and other jobs sharing the machine. Rerun one at a time at tt beside a lane run, the block decks took 17 CPU s for the noise deck, 4 and 8 for the two slicer decks, 10 for the data deck and 127 for the clock deck. The clock deck's four reruns at the ends of temperature and supply serve only the drift coefficients, which a training at the corner itself does not use. They are about a quarter of that deck's simulated time, and the lane bench now leaves them out.
-
-A lane run simulates 304 bits (24 of lead-in, 254 compared, and the flush), 161 ns in all. The plan allows 2 CPU seconds a bit. The runs below came before the training on the model, when a clock-path probe chose the codes. At tt the bench stayed within it in the three runs on a lighter machine (1.77 to 1.79, the last on 653008a) and missed it in one run under a heavier load (2.16). sf (1.86 and 1.97) and fs (1.73 and 1.76) stayed within it on the lighter machine, and ff misses it at any load, because it needs about a third more Newton iterations. The CPU time of the same deck changes with the load on the machine, because each ngspice process holds about 2.2 GB of per-device model data and the runs compete for memory bandwidth. The table gives every run of the bench on commits 08523c0 to dd32371 (`signoff sim signoff/haskew.toml lane --corner X`, the tt runs in this tree and the others in copies of it). The lane deck is the same in all five commits, the probe is 47 ns long before 273c749 and 56 ns from it, and the lane run's time points do not change between runs at one corner. The load average, read now and then during the runs, stood at 8 to 9.4 on the 8 cores during the tt, ff and sf runs on 273c749 and at about 6.5 to 8.3 during the others.
-
-| Corner | Commit | CPU s | CPU s a bit | Time points |
-|---|---|---|---|---|
-| tt | 08523c0 | 538 | 1.77 | 13318 |
-| tt | cb6b3fc | 544 | 1.79 | 13318 |
-| tt | 273c749 | 657 | 2.16 | 13318 |
-| tt | 653008a | 544 | 1.79 | 13318 |
-| ff | 08523c0 | 724 | 2.38 | 13863 |
-| ff | 273c749 | 862 | 2.84 | 13863 |
-| ff | 653008a | 712 | 2.34 | 13863 |
-| sf | 08523c0 | 565 | 1.86 | 13253 |
-| sf | 273c749 | 667 | 2.19 | 13253 |
-| sf | dd32371 | 598 | 1.97 | 13253 |
-| fs | cb6b3fc | 525 | 1.73 | 13286 |
-| fs | 273c749 | 536 | 1.76 | 13286 |
-
-The first lane cost 8 CPU s a bit. These changes were tried on 40 ns slices of the lane (a deck cut at 40 ns with `rusage all`) and on whole runs. Whole runs of one deck differed by up to 22% in CPU time with the load (538 to 657 CPU s at tt), so the table gives the iteration and time-point counts too, which do not depend on the load.
-
-| Change | Run | Result | Kept |
+| Bench | Runs | CPU s a run in that CI | Plan's goal, CPU s a run |
 |---|---|---|---|
-| KLU in place of Sparse 1.3 | slice at tt | 190 to 115 CPU s, with 13380 and 12802 iterations; the whole lane took 548 CPU s and reproduced every figure of the earlier record | yes |
-| bypass off | slice at tt | 184 CPU s, 12837 iterations | no |
-| 50 ps step limit in place of 20 ps | slice at tt | 2219 time points and 10077 iterations against 3038 and 12802, the same 77 s of device loading, 113 CPU s | no |
-| vntol 1e-4, abstol 1e-10 | slices at tt | 12324 and 13402 iterations, no saving | no |
-| 10 ps or 40 ps step limit, Gear | slices at ff | 20215, 21938 and 19701 iterations against 18947 | no |
-| pad clamps left out, to find the extra iterations at ff | slice at ff, copy for measurement only | 18388 iterations against 18947, so the pads are not the cause | no |
-| clock lane serialiser or tx_clkdiv left out, ladder as two resistors | slices at tt, copies for measurement only | 104, 125 and 115 CPU s against 115; bypass makes their static devices cheap | no, all stay in the lane |
-| lead-in of 24 bits in place of 40 | whole lane | 161 ns in place of 169 ns, 5% less CPU time | yes |
-| probe with KLU, then reltol 3e-3 and 6 ns windows | probe at tt | 40.5 CPU s with KLU alone over 47 ns (5244 time points, 19320 iterations), 24.4 CPU s for the final 56 ns probe (3888, 15477) | yes |
+| lane: block decks, training, two lane halves of 408 bit times | 5 | 2127 to 3168 (block decks 664 to 1080, training 75 to 92, lane 1372 to 2013) | 840 |
+| model: block decks, model and the logic's drift sweeps | 5 | 861 to 1186 (clock deck 378 to 409, noise deck 155 to 439) | 420 |
+| deskew: 256 codes as two transients side by side | 5 | 2770 to 3250 | 360 |
+| deskew_short | 5 | 177 to 214 | |
+| rxclk | 64 | not printed by its deck; 156 s of wall time a run on average, 592 to 707 s for the five full sweeps | 24 |
+| logic | 1 | 164 | 120 |
+| slicer (12 samples), txdrv, rxclk_threshold | 22 | under 11 s a run of wall time | |
 
-The ff lane needs 5.7 Newton iterations a time point against 4.2 at tt, which no step limit or integration method above improved.
+The deskew bench is the longest run. Its two halves started 33.5 minutes into the run, after the lane and the locked rxclk rows, and ended 46 to 50 minutes later. The same bench took 2286 CPU s and 19 minutes at tt with the machine to itself. `doc/datasheet.rst` (Simulation cost) keeps the earlier record of CPU times and the experiments that cut them.
 
 ## The model bench
 
