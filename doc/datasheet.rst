@@ -215,6 +215,8 @@ In a scratch run of the clkbuf bench's deck at ss on the extracted netlist, a fr
 
 With the layout key on rx_clkbuf in ``signoff/parts/clock.toml`` (``parasitics = "c"``), the rxclk, lane and model benches of ``signoff/haskew.toml`` simulate this extracted netlist at every corner, and no estimated wire load in the benches stands for wiring inside the buffer. The ``rxclk`` figures below come from ``signoff sim signoff/haskew.toml rxclk --corner X --samples 0 --at dcd_in_ui=-1,-0.1,0.1 --at vdd_tx=V``, with V the corner's own transmitter supply so that the row with exchanged supplies adds no runs, on the working tree of fe73c65, extracted and with ``--schematic``. At ss the extracted figures come from two such runs, one for the full sweep (dcd_in_ui=-1) and one for the two walks, and the full sweep's figures were read from its table with ``python3 -m haskew.dcc``. The lane and model benches were not run on the extracted buffer, and neither were sf and fs in the rxclk bench but for the 0.12 UI row.
 
+In the lane, with this extracted netlist, the buffer draws 0.510 pJ/bit at tt (0.462 at ss, 0.546 at ff, 0.469 at sf and 0.587 at fs) from its own supply, against 0.326 pJ/bit for the first drawn buffer's schematic at tt and the plan's 0.3, because each sign now runs its clock through two starved nodes. These figures and the lane's eye at every corner come from the CI run on 3ce2574 (Lane, below).
+
 .. list-table::
    :header-rows: 1
 
