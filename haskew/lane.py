@@ -167,7 +167,7 @@ def lane_pattern():
     return sent, np.roll(prbs.prbs7(len(sent)), 41), np.roll(prbs.prbs7(len(sent)), 83)
 
 
-def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop, record="lane", meter=True, launch=FIRST_ON_PAD):
+def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop, launch, record="lane", meter=True):
     lines = corner.preamble("Haskew lane, PRBS7 at 2 Gb/s", "spice/hs_lane.spice")
     lines += [f"vck ck_src 0 pulse(0 {corner.vdd_tx} 0 {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
               f"rck ck_src ck1g {CLOCK_RESISTANCE}"]
@@ -233,16 +233,15 @@ def stitch(first, second, shift_s, seam_s):
             for name in first}
 
 
-def run_halves(corner, folder, sent, neighbour_a, neighbour_b, deskew, dcc, launch=FIRST_ON_PAD):
+def run_halves(corner, folder, sent, neighbour_a, neighbour_b, deskew, dcc, launch):
     """Both halves of the lane run side by side; the energy is read from the second. The neighbours
     leave their sources at launch, when the victim's first bit leaves its pad."""
     shift = HALF_SHIFT_BITS
     first_stop = SEAM_S + WORD
     second_stop = FIRST_ON_PAD + (LEAD_IN + COMPARED) * UI + DESERIALISER_FLUSH - shift * UI
-    first, _ = lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, first_stop, "lane_first", meter=False,
-                         launch=launch)
+    first, _ = lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, first_stop, launch, "lane_first", meter=False)
     second, supplies = lane_deck(corner, sent[shift:], neighbour_a[shift:], neighbour_b[shift:], deskew, dcc,
-                                 second_stop, "lane_second", launch=launch)
+                                 second_stop, launch, "lane_second")
     with ThreadPoolExecutor(2) as pool:
         runs = [pool.submit(spice.run, first, folder, "lane_first"), pool.submit(spice.run, second, folder, "lane_second")]
         texts = [run.result() for run in runs]
