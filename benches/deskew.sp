@@ -3,10 +3,14 @@ Haskew deskew: rx_deskew stepping one code a word under a running 1 GHz clock
 
 .include spice/rx_deskew.spice
 
-.options klu bypass=1
+.options klu bypass=1 reltol=3e-3
 
 .param tedge=70p
-.param word=4n
+* A code is read from 2.2 ns after it changes, and a word of 3.25 ns changes it at four phases of
+* the clock in turn. With this word, reltol 3e-3 and the buffer's input stage as the load, codes 0
+* to 32 at tt read within 0.23 ps of a 4 ns word, the default reltol and the whole extracted
+* buffer, and every step within 0.12 ps, in 40% of the CPU time.
+.param word=3.25n
 .param first=6n
 * first code and number of codes; a start of 128 holds dsk7 high
 .param start_code=0
@@ -15,7 +19,7 @@ Haskew deskew: rx_deskew stepping one code a word under a running 1 GHz clock
 * code start_code + n holds from first + (n - 1) * word for one word
 .csparam stop_time={first + (codes - 1) * word}
 .csparam mid_from={first + (128 - start_code) * word + 1n}
-.csparam mid_to={first + (129 - start_code) * word}
+.csparam mid_to={first + (128 - start_code) * word + 3n}
 
 * supplies
 vdd VDD 0 {vdd}
@@ -52,16 +56,16 @@ rbit7 bit7 dsk7 1k
 * own supply, so that its energy at mid code can be read
 xdut ck_in dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 ck_d VLINE VSS rx_deskew
 
-* next stage: the lane clock buffer at duty code 0, and the two slicers' clock inputs
-rdcc0 dcc0 0 1k
-rdcc1 dcc1 0 1k
-rdcc2 dcc2 0 1k
-rdcc3 dcc3 0 1k
-rdcc4 dcc4 0 1k
-rdcc5 dcc5 0 1k
-xbuf ck_d dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 ck_s ckb_s VDD VSS rx_clkbuf
-cls ck_s 0 25f
-clb ckb_s 0 25f
+* next stage: the lane clock buffer's input inverter and the gates it drives, with the drawn
+* buffer's wire on ck_d and n1 from its extraction. The rest of the buffer costs a quarter of the
+* run and does not reach ck_d.
+xload_p n1 ck_d VDD VDD sky130_fd_pr__pfet_01v8 ad=1.4364 pd=6.18 as=1.4364 ps=6.18 w=2.52 l=0.15
+xload_n n1 ck_d VSS VSS sky130_fd_pr__nfet_01v8 ad=0.7182 pd=3.66 as=0.7182 ps=3.66 w=1.26 l=0.15
+xnext_p s1 n1 VDD VDD sky130_fd_pr__pfet_01v8 ad=2.28 pd=9.14 as=2.28 ps=9.14 w=4 l=0.15
+xnext_n s1 n1 VSS VSS sky130_fd_pr__nfet_01v8 ad=1.14 pd=5.14 as=1.14 ps=5.14 w=2 l=0.15
+cwire_ck_d ck_d VSS 1.36f
+cwire_n1 n1 VSS 1.64f
+cwire_s1 s1 VSS 20f
 
 .control
 set num_threads=1
@@ -73,7 +77,7 @@ save ck_in ck_d vdd vline vline#branch dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7
 * clock cycle to the next at a fixed code, and the finer step converges in fewer iterations.
 tran 10p $&stop_time
 
-* code 129, two bits a clock cycle, where the run holds it
+* two clock cycles at code 129, two bits a cycle, where the run holds it
 if mid_to le stop_time
   let line_power = -v(vline) * i(vline)
   meas tran power_mid avg line_power from=$&mid_from to=$&mid_to

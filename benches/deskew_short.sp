@@ -2,10 +2,11 @@ Haskew deskew_short: codes 0 to 15 of rx_deskew, an even and an odd interpolator
 
 .include spice/rx_deskew.spice
 
-.options klu bypass=1
+* word, tolerance and load as in the deskew bench
+.options klu bypass=1 reltol=3e-3
 
 .param tedge=70p
-.param word=4n
+.param word=3.25n
 .param first=6n
 
 * supplies
@@ -41,16 +42,16 @@ rbit7 bit7 dsk7 1k
 
 xdut ck_in dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 ck_d VDD VSS rx_deskew
 
-* next stage: the lane clock buffer at duty code 0, and the two slicers' clock inputs
-rdcc0 dcc0 0 1k
-rdcc1 dcc1 0 1k
-rdcc2 dcc2 0 1k
-rdcc3 dcc3 0 1k
-rdcc4 dcc4 0 1k
-rdcc5 dcc5 0 1k
-xbuf ck_d dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 ck_s ckb_s VDD VSS rx_clkbuf
-cls ck_s 0 25f
-clb ckb_s 0 25f
+* next stage: the lane clock buffer's input inverter and the gates it drives, with the drawn
+* buffer's wire on ck_d and n1 from its extraction. The rest of the buffer costs a quarter of the
+* run and does not reach ck_d.
+xload_p n1 ck_d VDD VDD sky130_fd_pr__pfet_01v8 ad=1.4364 pd=6.18 as=1.4364 ps=6.18 w=2.52 l=0.15
+xload_n n1 ck_d VSS VSS sky130_fd_pr__nfet_01v8 ad=0.7182 pd=3.66 as=0.7182 ps=3.66 w=1.26 l=0.15
+xnext_p s1 n1 VDD VDD sky130_fd_pr__pfet_01v8 ad=2.28 pd=9.14 as=2.28 ps=9.14 w=4 l=0.15
+xnext_n s1 n1 VSS VSS sky130_fd_pr__nfet_01v8 ad=1.14 pd=5.14 as=1.14 ps=5.14 w=2 l=0.15
+cwire_ck_d ck_d VSS 1.36f
+cwire_n1 n1 VSS 1.64f
+cwire_s1 s1 VSS 20f
 
 .control
 set num_threads=1
@@ -59,7 +60,7 @@ set wr_vecnames
 save ck_in ck_d vdd dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7
 
 * At most 20 ps a step, because 40 ps raised the first line's code-to-code noise from 0.3 to 1.5 ps.
-tran 10p 66n
+tran 10p 55n
 
 wrdata deskew_short_record.txt ck_in ck_d vdd dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7
 

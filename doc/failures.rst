@@ -353,3 +353,8 @@ Short settling after a code change in the clock deck
 
 The duty corrector moves ck_s too
    The first lane run with the sampling measurement (``signoff sim ... lane`` at tt on the working tree just before af5d55a) trained to deskew code 99 and duty code 40, and its rising slicer sampled 0.170 UI and its falling one 0.132 UI late of their eye centres, where the model had predicted 0.006 and -0.002 UI (0.163 UI apart). The lane's ck_s rose 66 ps later after its pad crossing than the model's delay table put it. Short decks of the model's clock path at code 99 gave the parts. Duty code 40 moved ck_s itself 45.2 ps later than duty code 0, and the link table took the corrector to move only ckb_s. The lane's 20 ps time step with ``reltol=3e-3`` read another 16.5 ps later than 10 ps with the default tolerance. The deserialiser's load on ck_s, which the clock deck does not carry, added 5.8 ps and took 5.8 ps off the duty. The clock pad's edges from the forwarded clock lane rather than a bench source changed the receiver's delay by only 4 ps. The model now measures the move of ck_s at each duty code beside the duty and carries it in the link table as ``dcc_rise_ps`` (The link table, in Statistical model). The time step and the deserialiser's load are not changed. With the move of ck_s in the table (``signoff sim ... lane`` at tt on 66686e2) the lane trained to codes 94 and 39, and the row read 0.0882 UI, with the lane 0.080 and 0.053 UI late against -0.008 and -0.007 predicted, so it stays open (``signoff/pending``).
+
+rxclk deck at a coarser step
+----------------------------
+
+A 10 ps step with reltol 3e-3 read every code of the full sweep at tt within 0.43 ps of the 5 ps step and took 39% of its CPU time. In ``signoff sim signoff/haskew.toml rxclk --corner tt`` the trim at -0.05 UI then ended 0.037 UI from even duty against 0.03, so a reading near a 12 ps boundary of the training's quantum had crossed it. The deck keeps the 5 ps step and the default tolerance.

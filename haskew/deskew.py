@@ -199,6 +199,9 @@ def figures(table):
     steps = {name: table.get(f"steps_{name}", np.diff(table[name])) for name in ("rise", "fall")}
     out["step_max_ps"] = max(float(np.max(step)) for step in steps.values()) * 1e12
     out["step_min_ps"] = min(float(np.min(step)) for step in steps.values()) * 1e12
+    # the short bench's codes, an even and an odd interpolator segment, from the whole sweep
+    segment = len(SHORT_CODES) - 1
+    out["segment_step_min_ps"] = min(float(np.min(step[:segment])) for step in steps.values()) * 1e12
     out["range_ps"] = min(float(table[name][-1] - table[name][0]) for name in ("rise", "fall")) * 1e12
     out["insertion_ps"] = float(table["rise"][0] + table["fall"][0]) / 2 * 1e12
     for code in list(range(0, CODES, INSERTION_EVERY)) + [CODES - 1]:

@@ -1,6 +1,10 @@
 """Running ngspice from a bench script and reading what it wrote."""
 
+import fcntl
+import hashlib
+import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -29,6 +33,79 @@ def run(deck, folder, name):
         where = text[max(0, found.start() - 200):found.end() + 200] if found else text[-400:]
         raise SimulationError(f"ngspice failed on {path} (exit {done.returncode}):\n{where}")
     return text
+
+
+INCLUDE = re.compile(r'^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?', re.I | re.M)
+
+
+def deck_key(deck, folder, kit_root=None):
+    """Hash of a deck with the text of every file it includes in place of its path.
+
+    Files under the kit's root are fixed for a machine, so those count by path, size and time.
+    The run folder's own path and comment lines are left out, so equal decks in two run folders
+    share one key.
+    """
+    kit_root = Path(kit_root or os.environ.get("PDK_ROOT", "/nonexistent")).resolve()
+    digest = hashlib.sha256()
+    seen = set()
+
+    # comment lines differ between benches (sign-off names the bench atop its netlist) and simulate nothing
+    def add(text, base):
+        kept = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+        digest.update(kept.replace(str(folder), "<run>").encode())
+        for found in INCLUDE.findall(text):
+            path = Path(found) if Path(found).is_absolute() else base / found
+            path = path.resolve()
+            if path in seen:
+                continue
+            seen.add(path)
+            if not path.is_file():
+                raise SimulationError(f"the deck includes {found}, which is not a file")
+            if kit_root in path.parents:
+                stat = path.stat()
+                digest.update(f"{path} {stat.st_size} {stat.st_mtime_ns}".encode())
+            else:
+                add(path.read_text(errors="replace"), path.parent)
+
+    add(deck, Path(folder))
+    version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    digest.update(version.encode())
+    return digest.hexdigest()
+
+
+def run_shared(deck, folder, name, store):
+    """run(), unless the same deck has already run in another bench's folder on this build.
+
+    The lane and model benches run the same block decks at a corner. The first one to take the
+    deck's lock runs it and keeps its log and the files it wrote in `store`; the other copies them
+    into its own folder. Returns the log and whether it was copied.
+    """
+    folder, store = Path(folder), Path(store)
+    key = deck_key(deck, folder)
+    kept = store / key
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (kept / "done").is_file():
+            (folder / f"{name}.sp").write_text(deck)
+            for path in kept.iterdir():
+                if path.name != "done":
+                    shutil.copy2(path, folder / path.name)
+            return (folder / f"{name}.log").read_text(), True
+
+        before = {path.name: path.stat().st_mtime_ns for path in folder.iterdir() if path.is_file()}
+        text = run(deck, folder, name)
+        written = [path for path in folder.iterdir() if path.is_file() and path.name != f"{name}.sp"
+                   and before.get(path.name) != path.stat().st_mtime_ns]
+        partial = store / f"{key}.part"
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir()
+        for path in written:
+            shutil.copy2(path, partial / path.name)
+        (partial / "done").write_text(f"{name} in {folder}\n")
+        shutil.rmtree(kept, ignore_errors=True)
+        partial.rename(kept)
+        return text, False
 
 
 def measures(text):

@@ -378,3 +378,16 @@ def test_half_deck_sets_the_codes_and_includes():
     assert '.include "/root/spice/rx_deskew.spice"' in lines
     with pytest.raises(deskew.RecordError):
         deskew.half_deck(text.replace(".param codes=256", ".param codes=255"), "h", "n", "/root", 0, 129)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_segment_steps_from_the_whole_sweep(tmp_path, capsys, edge):
+    delays = {"rise": linear(800, 4), "fall": linear(800, 4)}
+    # back 4 ps from code 11 to 12, inside the first two segments
+    delays[edge][8:12] += 8e-12
+    # back 6 ps from code 39 to 40, beyond them, which deskew_monotonic holds alone
+    delays[edge][30:40] += 10e-12
+    status, values = run(capsys, record(tmp_path / "r.txt", delays["rise"], delays["fall"]))
+    assert status == 0
+    assert values["segment_step_min_ps"] == pytest.approx(-4, abs=0.01)
+    assert values["step_min_ps"] == pytest.approx(-6, abs=0.01)
