@@ -2,6 +2,7 @@ Haskew deskew: rx_deskew stepping one code a word under a running 1 GHz clock
 * python3 -m haskew.deskew bench runs two copies side by side, codes 0 to 128 and 128 to 255
 
 .include spice/rx_deskew.spice
+.include benches/clkbuf_input.spice
 
 .options klu bypass=1 reltol=3e-3
 
@@ -9,7 +10,7 @@ Haskew deskew: rx_deskew stepping one code a word under a running 1 GHz clock
 * A code is read from 2.2 ns after it changes, and a word of 3.25 ns changes it at four phases of
 * the clock in turn. With this word, reltol 3e-3 and the buffer's input stage as the load, codes 0
 * to 32 at tt read within 0.23 ps of a 4 ns word, the default reltol and the whole extracted
-* buffer, and every step within 0.12 ps, in 40% of the CPU time.
+* buffer, with the largest and smallest steps within 0.12 ps, in 40% of the CPU time.
 .param word=3.25n
 .param first=6n
 * first code and number of codes; a start of 128 holds dsk7 high
@@ -56,16 +57,8 @@ rbit7 bit7 dsk7 1k
 * own supply, so that its energy at mid code can be read
 xdut ck_in dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 ck_d VLINE VSS rx_deskew
 
-* next stage: the lane clock buffer's input inverter and the gates it drives, with the drawn
-* buffer's wire on ck_d and n1 from its extraction. The rest of the buffer costs a quarter of the
-* run and does not reach ck_d.
-xload_p n1 ck_d VDD VDD sky130_fd_pr__pfet_01v8 ad=1.4364 pd=6.18 as=1.4364 ps=6.18 w=2.52 l=0.15
-xload_n n1 ck_d VSS VSS sky130_fd_pr__nfet_01v8 ad=0.7182 pd=3.66 as=0.7182 ps=3.66 w=1.26 l=0.15
-xnext_p s1 n1 VDD VDD sky130_fd_pr__pfet_01v8 ad=2.28 pd=9.14 as=2.28 ps=9.14 w=4 l=0.15
-xnext_n s1 n1 VSS VSS sky130_fd_pr__nfet_01v8 ad=1.14 pd=5.14 as=1.14 ps=5.14 w=2 l=0.15
-cwire_ck_d ck_d VSS 1.36f
-cwire_n1 n1 VSS 1.64f
-cwire_s1 s1 VSS 20f
+* next stage: the lane clock buffer's input stage
+xload ck_d VDD VSS clkbuf_input
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 Haskew deskew_short: codes 0 to 15 of rx_deskew, an even and an odd interpolator segment, under a running 1 GHz clock
 
 .include spice/rx_deskew.spice
+.include benches/clkbuf_input.spice
 
 * word, tolerance and load as in the deskew bench
 .options klu bypass=1 reltol=3e-3
@@ -42,16 +43,8 @@ rbit7 bit7 dsk7 1k
 
 xdut ck_in dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 ck_d VDD VSS rx_deskew
 
-* next stage: the lane clock buffer's input inverter and the gates it drives, with the drawn
-* buffer's wire on ck_d and n1 from its extraction. The rest of the buffer costs a quarter of the
-* run and does not reach ck_d.
-xload_p n1 ck_d VDD VDD sky130_fd_pr__pfet_01v8 ad=1.4364 pd=6.18 as=1.4364 ps=6.18 w=2.52 l=0.15
-xload_n n1 ck_d VSS VSS sky130_fd_pr__nfet_01v8 ad=0.7182 pd=3.66 as=0.7182 ps=3.66 w=1.26 l=0.15
-xnext_p s1 n1 VDD VDD sky130_fd_pr__pfet_01v8 ad=2.28 pd=9.14 as=2.28 ps=9.14 w=4 l=0.15
-xnext_n s1 n1 VSS VSS sky130_fd_pr__nfet_01v8 ad=1.14 pd=5.14 as=1.14 ps=5.14 w=2 l=0.15
-cwire_ck_d ck_d VSS 1.36f
-cwire_n1 n1 VSS 1.64f
-cwire_s1 s1 VSS 20f
+* next stage: the lane clock buffer's input stage
+xload ck_d VDD VSS clkbuf_input
 
 .control
 set num_threads=1
@@ -59,7 +52,7 @@ set wr_singlescale
 set wr_vecnames
 save ck_in ck_d vdd dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7
 
-* At most 20 ps a step, because 40 ps raised the first line's code-to-code noise from 0.3 to 1.5 ps.
+* a 10 ps step, as in the deskew bench
 tran 10p 55n
 
 wrdata deskew_short_record.txt ck_in ck_d vdd dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7

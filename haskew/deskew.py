@@ -234,7 +234,7 @@ def half_deck(template, header, netlist, root, start, codes):
         raise RecordError(f"{DECK} has no start_code and codes parameters to set")
     body = []
     for line in lines[1:]:
-        if line.startswith(".include spice/"):
+        if line.startswith(".include ") and not line.split()[1].startswith(("/", '"')):
             line = f'.include "{Path(root) / line.split()[1]}"'
         elif line == ".param start_code=0":
             line = f".param start_code={start}"
