@@ -91,7 +91,8 @@ let full = sweep_all
 
 let polarity = 1
 let limit = 31
-let quantum = 12p
+* the training's quantum of 12 ps, in femtoseconds
+let quantum_fs = 12000
 let code = 0
 if full = 1
   let code = -limit
@@ -162,11 +163,24 @@ while count < 63
   let last3 = bit3
   let last4 = bit4
   let last5 = bit5
-  stop when time = $&t_stop
+  * A stop 'when time =' can be stepped over after a resume at a 10 ps step, and the run then goes
+  * on to its end with the code unchanged. A stop 'when time >' holds at the first point past the
+  * time; the conditions already met are deleted first, or every resume would stop at once.
+  delete all
+  stop when time > $&t_stop
+  * At 10 ps a step the full sweep read every code within 0.30 ps of a 5 ps step at tt and 0.53 ps
+  * at ss, with range and largest step within 0.2 ps, in 63% of the CPU time.
   if count = 0
-    tran 5p $&t_max
+    tran 10p $&t_max
   else
     resume
+  end
+  * A run that went past its stop would read the later codes from an unchanged circuit, so it
+  * leaves a line that the post script can't read.
+  let t_now = time[length(time) - 1]
+  if t_now > t_stop + 20p
+    echo "rxclk_error the run passed its stop at $&t_stop and reached $&t_now" >> rxclk_duty.txt
+    break
   end
   let vh = v(half)[0]
   let rise_s = -1
@@ -177,11 +191,16 @@ while count < 63
   meas tran span trig v(ck_s) val=$&vh td=$&t_read rise=1 targ v(ckb_s) val=$&vh td=$&rise_s rise=1
   let t_change = t_stop
   let duty = span - 500p
+  * The duty is kept in whole femtoseconds, which print exactly, so that the post script reads
+  * the numbers that the walk used: a duty printed with six digits can round onto a boundary of
+  * the quantum (a mismatch sample at tt read 6E-12 here and 5.99999 ps in the walk).
+  let duty_fs = floor(duty * 1e15 + 0.5)
+  let duty = duty_fs * 1e-15
   echo "rxclk_code $&code $&duty" >> rxclk_duty.txt
   let count = count + 1
 
   * reading, halves away from zero
-  let reading = floor(abs(duty) / quantum + 0.5)
+  let reading = floor((abs(duty_fs) + quantum_fs / 2) / quantum_fs)
   if duty < 0
     let reading = -reading
   end

@@ -357,4 +357,13 @@ The duty corrector moves ck_s too
 rxclk deck at a coarser step
 ----------------------------
 
-A 10 ps step with reltol 3e-3 read every code of the full sweep at tt within 0.43 ps of the 5 ps step and took 39% of its CPU time. In ``signoff sim signoff/haskew.toml rxclk --corner tt`` the trim at -0.05 UI then ended 0.037 UI from even duty against 0.03, so a reading near a 12 ps boundary of the training's quantum had crossed it. The deck keeps the 5 ps step and the default tolerance.
+A 10 ps step with reltol 3e-3 read every code of the full sweep at tt within 0.43 ps of the 5 ps step and took 39% of its CPU time. In ``signoff sim signoff/haskew.toml rxclk --corner tt`` the trim at -0.05 UI then ended 0.037 UI from even duty against 0.03. That was first put down to a reading near a 12 ps boundary of the training's quantum; its records were not kept.
+
+A later run of the same trim at 10 ps with the default tolerance showed a cause in the deck itself: from code 3 on every code read the same -10.38 ps, and the walk ran out to code +31. The deck sets each code while the transient stands at a ``stop when time = T`` condition and then resumes; at 10 ps a step the resumed run stepped over the next such time, ran on to its end with the code unchanged, and every later reading came from that one waveform. The full sweep had happened to land on its stop times.
+
+Fix: each stop is ``stop when time > T`` after ``delete all`` removes the conditions already met, and a run whose last point lies more than 20 ps past its stop writes a line that the post script can't read, so it fails. With that, 10 ps a step read every code of the full sweep within 0.30 ps of 5 ps at tt and 0.53 ps at ss, range and largest step within 0.2 ps, in 63% of the CPU time, and ``signoff sim signoff/haskew.toml rxclk --corner tt`` met every rxclk row (duty after trim at most 0.0043 UI, mismatch samples at most 0.0050 UI). The deck now runs at 10 ps with the default tolerance.
+
+Quantum boundary between deck and post script
+---------------------------------------------
+
+In a run of the mismatch samples at -0.05 UI at tt (10 ps step), the post script's check of the deck's walk failed on sample 8: the deck read code 2 as 5.99999 ps, inside the zero reading, and printed it with six digits as 6E-12, which the post script read as one quantum. Fix: the deck rounds the duty to whole femtoseconds before it quantises and prints it, and the post script quantises whole femtoseconds in integers, so both read a boundary alike (``tests/test_dcc.py``, a duty 0.4 attoseconds either side of 6 ps, replayed through the deck's own walk).

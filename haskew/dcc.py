@@ -66,8 +66,10 @@ def read_walk(path):
 
 
 def quantise(duty, quantum=QUANTUM_S):
-    """Nearest whole quantum, halves away from zero."""
-    return int(math.copysign(math.floor(abs(duty) / quantum + 0.5), duty))
+    """Nearest whole quantum, halves away from zero, on whole femtoseconds as the deck prints them,
+    so that a duty on a boundary reads the same here and in the deck's walk."""
+    duty_fs, quantum_fs = round(duty * 1e15), round(quantum * 1e15)
+    return int(math.copysign((abs(duty_fs) + quantum_fs // 2) // quantum_fs, duty))
 
 
 def train(table, quantum=QUANTUM_S, polarity=POLARITY):

@@ -1,8 +1,11 @@
 """Logic bench: builds the SystemVerilog testbench, writes each case's tables and commands, runs them."""
 
+import fcntl
+import hashlib
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -25,6 +28,10 @@ CENTRE_FLOOR = -12.0
 CTRL, TRAIN_WORDS, PERIOD, WINDOW, TO_TRAIN = 0, 3, 5, 6, 9
 # receive states
 DATA_ST, IDLE_ST, EXIT_ST, FAIL_ST = 6, 8, 9, 10
+
+
+# where the testbench binary is built, once for every bench of a build
+SHARED_BUILDS = ROOT / "build" / "shared_builds"
 
 
 class BenchError(RuntimeError):
@@ -113,19 +120,40 @@ def write_case(case, folder):
     return folder
 
 
-def build(folder):
-    """Verilate the testbench once; the cases share the binary."""
-    folder = Path(folder).resolve()
+def build(folder=None):
+    """Verilate the testbench once a build of the project, and return the binary.
+
+    The lane, model and logic benches all train on the same binary, so it is kept in folder
+    (build/shared_builds by default) under a hash of the command, every source and the Verilator
+    version, and whichever bench takes its lock first builds it for the others.
+    """
+    folder = Path(folder or SHARED_BUILDS).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     # every delay in the testbench is positive, which spares the scheduler its zero-delay checks
     # -O1 on the model code runs faster than Verilator's -Os and builds no slower
-    command = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-j", "2", "-Wno-fatal", "-Wno-lint",
+    options = ["--binary", "--timing", "--no-sched-zero-delay", "-j", "2", "-Wno-fatal", "-Wno-lint",
                "-Wno-style", "-MAKEFLAGS", "OPT_SLOW=-O0 OPT_GLOBAL=-O1 OPT_FAST=-O1",
-               "-Irtl", "--top-module", "hs_tb", "-Mdir", str(folder), *RTL, "tb/hs_tb.sv", "-o", "hs_tb"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError("verilator failed:\n" + result.stdout[-3000:] + result.stderr[-3000:])
-    return folder / "hs_tb"
+               "-Irtl", "--top-module", "hs_tb", *RTL, "tb/hs_tb.sv", "-o", "hs_tb"]
+    digest = hashlib.sha256(" ".join(options).encode())
+    for source in [*RTL, "tb/hs_tb.sv"]:
+        digest.update(source.encode() + b"\0" + (ROOT / source).read_bytes())
+    version = subprocess.run(["verilator", "--version"], capture_output=True, text=True)
+    digest.update(version.stdout.encode())
+    key = digest.hexdigest()
+    kept = folder / key
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (kept / "hs_tb").is_file():
+            return kept / "hs_tb"
+        partial = folder / f"{key}.part"
+        shutil.rmtree(partial, ignore_errors=True)
+        command = ["verilator", *options[:-2], "-Mdir", str(partial), *options[-2:]]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise BenchError("verilator failed:\n" + result.stdout[-3000:] + result.stderr[-3000:])
+        shutil.rmtree(kept, ignore_errors=True)
+        partial.rename(kept)
+    return kept / "hs_tb"
 
 
 def parse(text):
@@ -275,7 +303,7 @@ def run_drift(table, corner_temp_c, corner_vdd, sweep, start, folder, binary=Non
     if sweep not in SWEEPS or start not in ("low", "high"):
         raise BenchError(f"no sweep {sweep} from {start}")
     folder = Path(folder)
-    binary = binary or build(folder / "obj")
+    binary = binary or build()
     case = Case(f"drift_{sweep}_from_{start}", table,
                 drift_commands(table, corner_temp_c, corner_vdd, sweep, start) + ["centre 50"],
                 lanes=drift_lanes(), seed=seed)
@@ -291,7 +319,7 @@ def run_drift(table, corner_temp_c, corner_vdd, sweep, start, folder, binary=Non
 
 def drift_sweeps(table, corner_temp_c, corner_vdd, folder):
     """The four drift sweeps of one corner, from either end of temperature and of supply."""
-    binary = build(Path(folder) / "obj")
+    binary = build()
     return {(sweep, start): run_drift(table, corner_temp_c, corner_vdd, sweep, start, folder, binary)
             for sweep in SWEEPS for start in ("low", "high")}
 
@@ -368,7 +396,7 @@ def training_failure(training):
 def train(table, folder, lane=TRAIN_LANE, seed=TRAIN_SEED, binary=None):
     """One training of all 16 lanes on a link table from a fixed seed; the chosen lane's result and code trace."""
     folder = Path(folder)
-    binary = binary or build(folder / "obj")
+    binary = binary or build()
     case = Case("train_on_model", table, training_commands(), seed=seed)
     write_case(case, folder / case.name)
     result = subprocess.run([str(binary), f"+case={folder / case.name}", f"+codes={lane}"], capture_output=True,
@@ -495,7 +523,7 @@ def main(argv=None):
     drift_error = 0.0
     drift_hops = 0
     try:
-        binary = build(folder / "obj")
+        binary = build()
     except BenchError as error:
         print(f"build failed: {error}")
         print(f"cpu_s = {cpu_seconds():.1f}")

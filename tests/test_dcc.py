@@ -54,6 +54,15 @@ def test_quantiser_rounds_halves_away_from_zero():
     assert dcc.quantise(-30e-12) == -3
 
 
+def test_quantiser_reads_whole_femtoseconds_as_the_deck_prints_them():
+    # a duty a hundredth of a femtosecond from a boundary reads as the boundary, either sign
+    assert dcc.quantise(5.99999e-12) == 1
+    assert dcc.quantise(-5.99999e-12) == -1
+    assert dcc.quantise(5.9994e-12) == 0
+    assert dcc.quantise(18.0004e-12) == 2
+    assert dcc.quantise(17.9994e-12) == 1
+
+
 def test_range_is_the_smaller_direction_in_either_order():
     assert dcc.corrector_range(table("dcc_wide_negative.txt")) * 1e12 == pytest.approx(93.0)
     assert dcc.corrector_range(table("dcc_wide_positive.txt")) * 1e12 == pytest.approx(93.0)
@@ -176,6 +185,15 @@ def test_deck_walk_matches_the_rule(name, tmp_path):
     walk, walk_path = replay_deck_walk(full, 0.1, tmp_path)
     assert set(walk) == visited(full)
     assert dcc.read_walk(walk_path) == dcc.train(full)
+
+
+@pytest.mark.parametrize("edge", [5.9999996e-12, 6e-12, 6.0000004e-12, 5.9994e-12])
+def test_deck_walk_agrees_on_a_duty_at_a_quantum_boundary(edge, tmp_path):
+    # a mismatch sample read 6E-12 in the table and below it in the walk: code 2 sits on the boundary
+    full = {code: 4.3e-12 * code - 2.3e-12 for code in dcc.CODES}
+    full[2] = edge
+    walk, walk_path = replay_deck_walk(full, 0.1, tmp_path)
+    assert dcc.read_walk(walk_path) == dcc.train(walk) == dcc.train(full)
 
 
 def test_deck_sweeps_every_code_when_given_no_input(tmp_path):

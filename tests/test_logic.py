@@ -265,3 +265,21 @@ def test_train_reports_a_duty_error_beyond_the_corrector(binary, tmp_path):
     training = logic.train(logic.synthetic_table(duty_ps=150.0), tmp_path, binary=binary)
     assert training.duty_out_of_range
     assert "duty_out_of_range" in logic.training_failure(training)
+
+
+def test_build_is_shared_by_key(binary):
+    # a second build in the same folder finds the first one's binary under the same key
+    again = logic.build(binary.parent.parent)
+    assert again == binary
+    assert again.stat().st_mtime_ns == binary.stat().st_mtime_ns
+    assert len(binary.parent.name) == 64
+
+
+def test_build_of_broken_sources_fails(tmp_path, monkeypatch):
+    # the key holds the sources' text, so a broken top is built anew and its failure is raised
+    broken = tmp_path / "hs_ctrl_broken.sv"
+    broken.write_text("module hs_ctrl (input logic clk;\nendmodule\n")
+    monkeypatch.setattr(logic, "RTL", [*logic.RTL[:-1], str(broken)])
+    with pytest.raises(logic.BenchError, match="verilator failed"):
+        logic.build(tmp_path / "store")
+    assert not list((tmp_path / "store").glob("*/hs_tb"))
