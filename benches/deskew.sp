@@ -1,5 +1,6 @@
 Haskew deskew: rx_deskew stepping one code a word under a running 1 GHz clock
-* python3 -m haskew.deskew bench runs two copies side by side, codes 0 to 128 and 128 to 255
+* python3 -m haskew.deskew bench runs two copies, codes 0 to 128 and 128 to 255, the second beside
+* the first while a core is free
 
 .include spice/rx_deskew.spice
 .include benches/clkbuf_input.spice

@@ -3,12 +3,11 @@
 import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from haskew import spice
+from haskew import cores, spice
 from haskew.spice import crossings
 
 RECORD_NAME = "deskew_record.txt"
@@ -27,7 +26,8 @@ SETTLE_S = 2.2e-9
 # Shorter runs of one code are the bits' own ripple at a word boundary.
 GLITCH_S = 1e-9
 
-# The bench runs the deck as two halves side by side, each with the first code held from the start.
+# The bench runs the deck as two halves, the second beside the first while a core is free (haskew.cores),
+# each with the first code held from the start.
 # Code 128 ends the first half and starts the second, so every step lies within one half.
 DECK = "benches/deskew.sp"
 HALVES = (("first", 0, 129), ("second", 128, 128))
@@ -245,19 +245,21 @@ def half_deck(template, header, netlist, root, start, codes):
 
 
 def run_bench():
-    """Both halves side by side in the run folder; prints the figures and the CPU seconds."""
+    """Both halves in the run folder, the second beside the first while a core is free; the figures."""
     from haskew.bench import Corner
 
     corner = Corner("deskew")
     template = (corner.root / DECK).read_text()
     folders = {name: corner.folder / name for name, _, _ in HALVES}
-    with ThreadPoolExecutor(len(HALVES)) as pool:
-        runs = {}
-        for name, start, codes in HALVES:
-            folders[name].mkdir(parents=True, exist_ok=True)
-            deck = half_deck(template, corner.header, corner.netlist, corner.root, start, codes)
-            runs[name] = pool.submit(spice.run, deck, folders[name], "deskew")
-        logs = {name: run.result() for name, run in runs.items()}
+    decks = {}
+    for name, start, codes in HALVES:
+        folders[name].mkdir(parents=True, exist_ok=True)
+        decks[name] = half_deck(template, corner.header, corner.netlist, corner.root, start, codes)
+    # the second half starts on a free core, or once the first has ended
+    first, second = (name for name, _, _ in HALVES)
+    texts = cores.run_pair(lambda: spice.run(decks[first], folders[first], "deskew"),
+                           lambda: spice.run(decks[second], folders[second], "deskew"))
+    logs = dict(zip((first, second), texts))
     tables = [delays(read_record(folders[name] / RECORD_NAME), tuple(range(start, start + codes)))
               for name, start, codes in HALVES]
     values = figures(merge_halves(*tables))

@@ -1,0 +1,57 @@
+"""A bench's second process starts on a free core, or after its first.
+
+Sign-off hands each bench one core and runs as many benches as the machine has cores. A bench that
+starts a second ngspice regardless puts two processes on a core while the machine is full, and
+sharing cores costs CPU time as well as wall time: eight copies of the clock deck at once on the
+8-core machine took 125 CPU s each, as one alone did, and thirteen at once took 147. So the second
+run of a pair waits until the machine has a core that no runnable process holds, or until the
+first run ends, and the two run side by side only while cores stand idle.
+"""
+
+import os
+import threading
+from concurrent.futures import ThreadPoolExecutor
+
+POLL_S = 2.0
+# two readings in a row, because the count of runnable processes moves from one moment to the next
+READINGS = 2
+
+
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+def runnable(loadavg="/proc/loadavg"):
+    """Runnable processes on the machine now, less the one reading the count."""
+    with open(loadavg) as handle:
+        fields = handle.read().split()
+    running, _ = fields[3].split("/")
+    return int(running) - 1
+
+
+def core_free():
+    return runnable() < cores()
+
+
+def run_pair(first, second, free=core_free, poll_s=POLL_S):
+    """first() at once and second() as soon as a core is free or first() has ended; both results."""
+    finished = threading.Event()
+
+    def first_then_flag():
+        try:
+            return first()
+        finally:
+            finished.set()
+
+    def second_when_free():
+        seen = 0
+        while not finished.is_set():
+            seen = seen + 1 if free() else 0
+            if seen >= READINGS:
+                break
+            finished.wait(poll_s)
+        return second()
+
+    with ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(first_then_flag), pool.submit(second_when_free)]
+        return [run.result() for run in runs]
