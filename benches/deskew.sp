@@ -1,6 +1,6 @@
 Haskew deskew: rx_deskew stepping one code a word under a running 1 GHz clock
-* python3 -m haskew.deskew bench runs two copies, codes 0 to 128 and 128 to 255, the second beside
-* the first while a core is free
+* python3 -m haskew.deskew bench runs four copies, codes 0 to 64, 64 to 128, 128 to 192 and 192 to
+* 255, two at once while a core is free
 
 .include spice/rx_deskew.spice
 .include benches/clkbuf_input.spice
@@ -14,14 +14,19 @@ Haskew deskew: rx_deskew stepping one code a word under a running 1 GHz clock
 * buffer, with the largest and smallest steps within 0.12 ps, in 40% of the CPU time.
 .param word=3.25n
 .param first=6n
-* first code and number of codes; a start of 128 holds dsk7 high
+* first code, a multiple of 64, and number of codes; bits 6 and 7 start at the first code's values
 .param start_code=0
 .param codes=256
+.param high6={start_code == 64 || start_code == 192 ? 1 : 0}
 .param high7={start_code >= 128 ? 1 : 0}
+* bit 7 rises at code 128 in a run that starts below it
+.param rise7={start_code < 128 ? 127 - start_code : 127}
 * code start_code + n holds from first + (n - 1) * word for one word
 .csparam stop_time={first + (codes - 1) * word}
 .csparam mid_from={first + (128 - start_code) * word + 1n}
 .csparam mid_to={first + (128 - start_code) * word + 3n}
+* only the run that holds code 129 reads the energy there
+.csparam reads_mid={start_code <= 128 && start_code + codes > 129 ? 1 : 0}
 
 * supplies
 vdd VDD 0 {vdd}
@@ -50,9 +55,9 @@ vbit4 bit4 0 pulse(0 {vdd} {first + 15*word} 60p 60p {16*word - 60p} {32*word})
 rbit4 bit4 dsk4 1k
 vbit5 bit5 0 pulse(0 {vdd} {first + 31*word} 60p 60p {32*word - 60p} {64*word})
 rbit5 bit5 dsk5 1k
-vbit6 bit6 0 pulse(0 {vdd} {first + 63*word} 60p 60p {64*word - 60p} {128*word})
+vbit6 bit6 0 pulse({high6 * vdd} {(1 - high6) * vdd} {first + 63*word} 60p 60p {64*word - 60p} {128*word})
 rbit6 bit6 dsk6 1k
-vbit7 bit7 0 pulse({high7 * vdd} {vdd} {first + 127*word} 60p 60p {128*word - 60p} {256*word})
+vbit7 bit7 0 pulse({high7 * vdd} {vdd} {first + rise7*word} 60p 60p {128*word - 60p} {256*word})
 rbit7 bit7 dsk7 1k
 
 * own supply, so that its energy at mid code can be read
@@ -72,7 +77,7 @@ save ck_in ck_d vdd vline vline#branch dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7
 tran 10p $&stop_time
 
 * two clock cycles at code 129, two bits a cycle, where the run holds it
-if mid_to le stop_time
+if reads_mid = 1
   let line_power = -v(vline) * i(vline)
   meas tran power_mid avg line_power from=$&mid_from to=$&mid_to
   let energy = power_mid / 2e9 * 1e12

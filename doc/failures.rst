@@ -334,7 +334,7 @@ A clock path biased as a whole for its noise
    A .noise run of the whole clock path with its input at the receiver's threshold leaves every stage after the first railed, so their noise never shows. Each stage now runs alone with its input at its own threshold and its next stage as load. The clock buffer still has no such point, because its DC transfer snaps through mid-rail, and it is left out of the random jitter.
 
 Threshold sweeps under sign-off's compatibility mode
-   Sign-off starts ngspice with the HSPICE compatibility mode, under which each DC point of the noise run cost about ten times what it costs in a plain run. A 2 mV sweep over the whole rail for each stage took 73 CPU seconds at ss and over 11 CPU minutes at ff, where it was stopped. Each stage's threshold is now found by a 10 mV sweep over the middle of the rail and a 0.25 mV sweep over 16 mV about its crossing, which took 12 CPU seconds at ss in the same mode.
+   Sign-off starts ngspice with the HSPICE compatibility mode, under which each DC point of the noise run cost about ten times what it costs in a plain run. A 2 mV sweep over the whole rail for each stage took 73 CPU seconds at ss and over 11 CPU minutes at ff, where it was stopped. Each stage's threshold is now found by a 10 mV sweep over the middle of the rail and a 0.25 mV sweep over 16 mV about its crossing, which took 12 CPU seconds at ss in the same mode. Later, to cut the lane bench's first minutes, the sweeps became 20 mV over the middle of the rail and 1 mV over 30 mV about the crossing, interpolated: on the CI run's decks of 319a2da at tt, ss and ff every threshold moved by at most 2 microvolts and every stage noise by at most 0.7% (ff, tap output), and the tt deck took 32 CPU s against 52.
 
 Crosstalk cursors taken the wrong way round
    The first crosstalk sum took each neighbour's cursors from one bit sent after the cursor and six sent later still, where it should have taken one after and six before, so coupling that arrives two UI or more after a neighbour's edge was left out. At tt the margin moved from 0.930 to 0.928 UI when it was mended. The cursors now come from the same cursor function as the tests use, and a test places the coupling two UI late.

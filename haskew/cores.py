@@ -33,25 +33,53 @@ def core_free():
     return runnable() < cores()
 
 
-def run_pair(first, second, free=core_free, poll_s=POLL_S):
-    """first() at once and second() as soon as a core is free or first() has ended; both results."""
-    finished = threading.Event()
+def run_parts(tasks, free=core_free, poll_s=POLL_S):
+    """Every task's result, in order, from at most two runs at once: one runner takes the tasks one
+    after another from the start, and a second takes the next task only while a core is free."""
+    pending = list(enumerate(tasks))
+    results = [None] * len(pending)
+    errors = []
+    lock = threading.Lock()
+    stop = threading.Event()
 
-    def first_then_flag():
+    def take():
+        with lock:
+            return pending.pop(0) if pending else None
+
+    def run(item):
+        index, task = item
         try:
-            return first()
-        finally:
-            finished.set()
+            results[index] = task()
+        except BaseException as error:  # raised once both runners have ended
+            errors.append(error)
 
-    def second_when_free():
-        seen = 0
-        while not finished.is_set():
-            seen = seen + 1 if free() else 0
-            if seen >= READINGS:
-                break
-            finished.wait(poll_s)
-        return second()
+    def first_runner():
+        try:
+            while (item := take()) is not None:
+                run(item)
+        finally:
+            stop.set()
+
+    def second_runner():
+        while not stop.is_set():
+            seen = 0
+            while not stop.is_set() and seen < READINGS:
+                seen = seen + 1 if free() else 0
+                if seen < READINGS:
+                    stop.wait(poll_s)
+            if stop.is_set() or (item := take()) is None:
+                return
+            run(item)
 
     with ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(first_then_flag), pool.submit(second_when_free)]
-        return [run.result() for run in runs]
+        runners = [pool.submit(first_runner), pool.submit(second_runner)]
+        for runner in runners:
+            runner.result()
+    if errors:
+        raise errors[0]
+    return results
+
+
+def run_pair(first, second, free=core_free, poll_s=POLL_S):
+    """first() at once and second() as soon as a core is free or first() has ended; both results."""
+    return run_parts([first, second], free, poll_s)

@@ -26,12 +26,15 @@ SETTLE_S = 2.2e-9
 # Shorter runs of one code are the bits' own ripple at a word boundary.
 GLITCH_S = 1e-9
 
-# The bench runs the deck as two halves, the second beside the first while a core is free (haskew.cores),
-# each with the first code held from the start.
-# Code 128 ends the first half and starts the second, so every step lies within one half.
+# The bench runs the deck as four parts, each with its first code held from the start, two at once
+# while the machine has a core free and one after another while it has not (haskew.cores). Each
+# part but the last ends on the next one's first code, so every step lies within one part. Four
+# parts rather than two let a bench that starts late in a sign-off run fill the cores that the
+# other benches leave idle near its end. The part that starts at 128 holds code 129, where the
+# line's energy is read.
 DECK = "benches/deskew.sp"
-HALVES = (("first", 0, 129), ("second", 128, 128))
-
+PARTS = ((0, 65), (64, 65), (128, 65), (192, 64))
+ENERGY_PART = 2
 
 class RecordError(ValueError):
     pass
@@ -174,21 +177,28 @@ def duty_change_over_ui(table):
     return worst
 
 
-def merge_halves(first, second):
-    """Per-code table of the whole line from the two halves' tables, codes 0 to 128 and 128 to 255.
+def merge_parts(tables, parts=PARTS):
+    """Per-code table of the whole line from the parts' tables, in the order of parts.
 
-    Codes up to 127 come from the first half and the rest from the second. Steps are taken within
-    each half, the one from 127 to 128 in the first, so that no step spans two runs, and the
-    narrowest phase at code 128 is the narrower of the two halves'."""
-    if len(first["rise"]) != 129 or len(second["rise"]) != 128:
-        raise RecordError(f"the halves hold {len(first['rise'])} and {len(second['rise'])} codes, not 129 and 128")
+    Each part but the last also holds the next part's first code. Each code's delay comes from the
+    part that starts there or holds it alone, steps are taken within each part, so that no step
+    spans two runs, and the narrowest phase at a shared code is the narrower of the two parts'."""
+    expected = [count for _, count in parts]
+    found = [len(table["rise"]) for table in tables]
+    if found != expected:
+        raise RecordError(f"the parts hold {found} codes, not {expected}")
+    ends = [start for start, _ in parts[1:]] + [CODES]
+    if any(start + count != end + (end < CODES) for (start, count), end in zip(parts, ends)) or parts[0][0] != 0:
+        raise RecordError(f"the parts {parts} do not cover codes 0 to {CODES - 1} with one code shared between each two")
     merged = {}
     for name in ("rise", "fall"):
-        merged[name] = np.concatenate([first[name][:128], second[name]])
-        merged[f"steps_{name}"] = np.concatenate([np.diff(first[name]), np.diff(second[name])])
-        merged[f"glitches_{name}"] = first[f"glitches_{name}"] + second[f"glitches_{name}"]
-    pulse = np.concatenate([first["pulse"][:128], second["pulse"]])
-    pulse[128] = min(first["pulse"][128], second["pulse"][0])
+        merged[name] = np.concatenate([table[name][:end - start] for table, (start, _), end in zip(tables, parts, ends)])
+        merged[f"steps_{name}"] = np.concatenate([np.diff(table[name]) for table in tables])
+        merged[f"glitches_{name}"] = sum(table[f"glitches_{name}"] for table in tables)
+    pulse = np.concatenate([table["pulse"][:end - start] for table, (start, _), end in zip(tables, parts, ends)])
+    for table, (start, count), end in zip(tables, parts, ends):
+        if end < CODES:
+            pulse[end] = min(pulse[end], table["pulse"][count - 1])
     merged["pulse"] = pulse
     return merged
 
@@ -226,9 +236,9 @@ def short_figures(table):
             "short_glitches": table["glitches_rise"] + table["glitches_fall"]}
 
 
-def half_deck(template, header, netlist, root, start, codes):
-    """The bench deck for one half: the corner's header and netlist, the project's includes by their
-    full path, and the half's first code and count."""
+def part_deck(template, header, netlist, root, start, codes):
+    """The bench deck for one part: the corner's header and netlist, the project's includes by their
+    full path, and the part's first code and count."""
     lines = template.splitlines()
     if not lines or ".param start_code=0" not in lines or ".param codes=256" not in lines:
         raise RecordError(f"{DECK} has no start_code and codes parameters to set")
@@ -245,27 +255,23 @@ def half_deck(template, header, netlist, root, start, codes):
 
 
 def run_bench():
-    """Both halves in the run folder, the second beside the first while a core is free; the figures."""
+    """Every part in its own folder of the run folder, two at once while a core is free; the figures."""
     from haskew.bench import Corner
 
     corner = Corner("deskew")
     template = (corner.root / DECK).read_text()
-    folders = {name: corner.folder / name for name, _, _ in HALVES}
-    decks = {}
-    for name, start, codes in HALVES:
-        folders[name].mkdir(parents=True, exist_ok=True)
-        decks[name] = half_deck(template, corner.header, corner.netlist, corner.root, start, codes)
-    # the second half starts on a free core, or once the first has ended
-    first, second = (name for name, _, _ in HALVES)
-    texts = cores.run_pair(lambda: spice.run(decks[first], folders[first], "deskew"),
-                           lambda: spice.run(decks[second], folders[second], "deskew"))
-    logs = dict(zip((first, second), texts))
-    tables = [delays(read_record(folders[name] / RECORD_NAME), tuple(range(start, start + codes)))
-              for name, start, codes in HALVES]
-    values = figures(merge_halves(*tables))
-    energy = spice.measures(logs["second"]).get("energy_mid_pj_per_bit")
+    folders = [corner.folder / f"codes_{start}" for start, _ in PARTS]
+    decks = [part_deck(template, corner.header, corner.netlist, corner.root, start, codes) for start, codes in PARTS]
+    for folder in folders:
+        folder.mkdir(parents=True, exist_ok=True)
+    logs = cores.run_parts([lambda deck=deck, folder=folder: spice.run(deck, folder, "deskew")
+                            for deck, folder in zip(decks, folders)])
+    tables = [delays(read_record(folder / RECORD_NAME), tuple(range(start, start + codes)))
+              for folder, (start, codes) in zip(folders, PARTS)]
+    values = figures(merge_parts(tables))
+    energy = spice.measures(logs[ENERGY_PART]).get("energy_mid_pj_per_bit")
     if energy is None:
-        raise RecordError("the second half printed no energy at code 129")
+        raise RecordError(f"the part from code {PARTS[ENERGY_PART][0]} printed no energy at code 129")
     values["energy_mid_pj_per_bit"] = energy
     return values
 

@@ -42,10 +42,9 @@ FALL_PLACES = (1, 3, 5, 7)
 # the deserialiser presents a word about 7.4 ns after its first decision
 DESERIALISER_FLUSH = 10e-9
 
-# The lane runs as two halves, the second beside the first while a core is free (haskew.cores).
-# The second starts 128 bits into the stream, which is 16 words and 64 clock periods, so its words,
-# clock phase and dividers fall on the first half's grid, and it has its own 24 bits of lead-in
-# before the seam. Words after the seam are read from
+# The lane runs as two halves side by side. The second starts 128 bits into the stream, which is
+# 16 words and 64 clock periods, so its words, clock phase and dividers fall on the first half's
+# grid, and it has its own 24 bits of lead-in before the seam. Words after the seam are read from
 # the second half, which starts comparing at bit 152, one word later than its lead-in ends.
 HALF_SHIFT_BITS = 128
 SEAM_S = FIRST_ON_PAD + (LEAD_IN + HALF_SHIFT_BITS) * UI + DESERIALISER_FLUSH + WORD
@@ -234,17 +233,20 @@ def stitch(first, second, shift_s, seam_s):
 
 
 def run_halves(corner, folder, sent, neighbour_a, neighbour_b, deskew, dcc, launch):
-    """Both halves of the lane run, the second beside the first while a core is free; the energy is
-    read from the second. The neighbours leave their sources at launch, when the victim's first bit
-    leaves its pad."""
+    """Both halves of the lane run side by side; the energy is read from the second. The neighbours
+    leave their sources at launch, when the victim's first bit leaves its pad."""
     shift = HALF_SHIFT_BITS
     first_stop = SEAM_S + WORD
     second_stop = FIRST_ON_PAD + (LEAD_IN + COMPARED) * UI + DESERIALISER_FLUSH - shift * UI
     first, _ = lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, first_stop, launch, "lane_first", meter=False)
     second, supplies = lane_deck(corner, sent[shift:], neighbour_a[shift:], neighbour_b[shift:], deskew, dcc,
                                  second_stop, launch, "lane_second")
-    # the second half starts on a free core, or once the first has ended
-    texts = cores.run_pair(lambda: spice.run(first, folder, "lane_first"), lambda: spice.run(second, folder, "lane_second"))
+    # The halves start together, even on a full machine: sign-off starts the lane benches first, and
+    # the longest of them (ff) sets the length of the whole run. In the CI run on 319a2da, where the
+    # second half waited for a free core, the ff lane ran its halves one after the other and ended
+    # 23 minutes in, last of all the benches.
+    texts = cores.run_pair(lambda: spice.run(first, folder, "lane_first"), lambda: spice.run(second, folder, "lane_second"),
+                           free=lambda: True)
     halves = [spice.read_table(folder / f"{name}.txt") for name in ("lane_first", "lane_second")]
     table = stitch(halves[0], halves[1], shift * UI, SEAM_S)
     points = sum(len(half["time"]) for half in halves)

@@ -89,3 +89,28 @@ def test_a_failing_first_still_lets_the_second_run_and_raises():
     with pytest.raises(RuntimeError, match="ngspice failed"):
         cores.run_pair(first, second, free=lambda: False, poll_s=0.01)
     assert ran == [True]
+
+
+def test_parts_run_one_after_another_when_no_core_is_free():
+    order = []
+    tasks = [lambda k=k: order.append(k) or k * 10 for k in range(4)]
+    assert cores.run_parts(tasks, free=lambda: False, poll_s=0.01) == [0, 10, 20, 30]
+    assert order == [0, 1, 2, 3]
+
+
+def test_parts_run_at_most_two_at_once_when_cores_are_free():
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    def task(k):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return k
+
+    results = cores.run_parts([lambda k=k: task(k) for k in range(5)], free=lambda: True, poll_s=0.001)
+    assert results == [0, 1, 2, 3, 4]
+    assert most[0] == 2

@@ -309,67 +309,74 @@ def test_glitch_at_a_code_change_counted(tmp_path, capsys, change):
     assert values["ins_code255_ps"] == pytest.approx(400 + 4 * 255, abs=0.05)
 
 
-# the bench's two halves
+# the bench's four parts
 
-def half_table(start, count, rise_step, fall_step, offset=0.0, glitches=0):
+def part_table(start, count, rise_step, fall_step, offset=0.0, glitches=0):
     codes = np.arange(start, start + count)
     return {"rise": 800e-12 + offset + codes * rise_step, "fall": 805e-12 + offset + codes * fall_step,
             "pulse": np.full(count, 450e-12), "glitches_rise": glitches, "glitches_fall": 0}
 
 
-def test_halves_merge_to_the_whole_line():
-    first = half_table(0, 129, 5e-12, 6e-12)
-    second = half_table(128, 128, 5e-12, 6e-12)
-    table = deskew.merge_halves(first, second)
+def parts(rise_step=5e-12, fall_step=5e-12, offsets=(0.0, 0.0, 0.0, 0.0)):
+    return [part_table(start, count, rise_step, fall_step, offset)
+            for (start, count), offset in zip(deskew.PARTS, offsets)]
+
+
+def test_parts_merge_to_the_whole_line():
+    table = deskew.merge_parts(parts(5e-12, 6e-12))
     assert len(table["rise"]) == deskew.CODES and len(table["steps_rise"]) == deskew.CODES - 1
     values = deskew.figures(table)
     assert values["step_max_ps"] == pytest.approx(6.0)
     assert values["step_min_ps"] == pytest.approx(5.0)
     assert values["range_ps"] == pytest.approx(255 * 5.0)
     assert values["insertion_ps"] == pytest.approx(802.5)
+    assert values["ins_code128_ps"] == pytest.approx(800 + 128 * 5.0)
 
 
-def test_no_step_spans_the_two_runs():
-    # the second run reads every code 3 ps later; a step taken across the runs would read 8 ps
-    first = half_table(0, 129, 5e-12, 5e-12)
-    second = half_table(128, 128, 5e-12, 5e-12, offset=3e-12)
-    values = deskew.figures(deskew.merge_halves(first, second))
+def test_no_step_spans_two_runs():
+    # each run reads every code 3 ps later than the one before; a step across two runs would read 8 ps
+    values = deskew.figures(deskew.merge_parts(parts(offsets=(0.0, 3e-12, 6e-12, 9e-12))))
     assert values["step_max_ps"] == pytest.approx(5.0)
     assert values["step_min_ps"] == pytest.approx(5.0)
+    # a shared code takes the later run's delay
+    assert values["ins_code64_ps"] == pytest.approx(800 + 64 * 5.0 + 3.0)
 
 
-@pytest.mark.parametrize("backward_in", ["first", "second"])
-def test_backward_step_found_in_either_half(backward_in):
-    first = half_table(0, 129, 5e-12, 5e-12)
-    second = half_table(128, 128, 5e-12, 5e-12)
-    half = first if backward_in == "first" else second
-    half["fall"][40] -= 12e-12
-    values = deskew.figures(deskew.merge_halves(first, second))
+@pytest.mark.parametrize("part", range(4))
+def test_backward_step_found_in_any_part(part):
+    tables = parts()
+    tables[part]["fall"][40] -= 12e-12
+    values = deskew.figures(deskew.merge_parts(tables))
     assert values["step_min_ps"] == pytest.approx(-7.0)
     assert values["step_max_ps"] == pytest.approx(17.0)
 
 
-def test_glitches_and_narrow_phase_of_both_halves_count():
-    first = half_table(0, 129, 5e-12, 5e-12, glitches=1)
-    second = half_table(128, 128, 5e-12, 5e-12, glitches=2)
-    second["pulse"][0] = 300e-12
-    values = deskew.figures(deskew.merge_halves(first, second))
-    assert values["glitches"] == 3
+def test_glitches_and_narrow_phase_of_every_part_count():
+    tables = [part_table(start, count, 5e-12, 5e-12, glitches=k) for k, (start, count) in enumerate(deskew.PARTS)]
+    tables[2]["pulse"][0] = 300e-12
+    values = deskew.figures(deskew.merge_parts(tables))
+    assert values["glitches"] == 0 + 1 + 2 + 3
     assert values["pulse_min_ps"] == pytest.approx(300.0)
-    first["pulse"][128], second["pulse"][0] = 250e-12, 400e-12
-    assert deskew.figures(deskew.merge_halves(first, second))["pulse_min_ps"] == pytest.approx(250.0)
+    # at a shared code the narrower of the two parts' phases counts, from either part
+    tables[2]["pulse"][0], tables[1]["pulse"][64] = 400e-12, 250e-12
+    assert deskew.figures(deskew.merge_parts(tables))["pulse_min_ps"] == pytest.approx(250.0)
 
 
-def test_halves_of_the_wrong_size_fail():
+def test_parts_of_the_wrong_size_fail():
+    tables = parts()
     with pytest.raises(deskew.RecordError):
-        deskew.merge_halves(half_table(0, 128, 5e-12, 5e-12), half_table(128, 128, 5e-12, 5e-12))
+        deskew.merge_parts(tables[:3])
+    short = parts()
+    short[1] = part_table(64, 64, 5e-12, 5e-12)
     with pytest.raises(deskew.RecordError):
-        deskew.merge_halves(half_table(0, 129, 5e-12, 5e-12), half_table(129, 127, 5e-12, 5e-12))
+        deskew.merge_parts(short)
+    with pytest.raises(deskew.RecordError):
+        deskew.merge_parts(parts(), parts=((0, 65), (64, 65), (129, 64), (192, 64)))
 
 
-def test_half_deck_sets_the_codes_and_includes():
+def test_part_deck_sets_the_codes_and_includes():
     text = open(deskew.DECK).read()
-    deck = deskew.half_deck(text, "/h/header.spice", "/h/cells.spice", "/root", 128, 128)
+    deck = deskew.part_deck(text, "/h/header.spice", "/h/cells.spice", "/root", 128, 128)
     lines = deck.splitlines()
     assert lines[0] == text.splitlines()[0]
     assert lines[1:3] == ['.include "/h/header.spice"', '.include "/h/cells.spice"']
@@ -377,7 +384,7 @@ def test_half_deck_sets_the_codes_and_includes():
     assert ".param start_code=0" not in lines and ".param codes=256" not in lines
     assert '.include "/root/spice/rx_deskew.spice"' in lines
     with pytest.raises(deskew.RecordError):
-        deskew.half_deck(text.replace(".param codes=256", ".param codes=255"), "h", "n", "/root", 0, 129)
+        deskew.part_deck(text.replace(".param codes=256", ".param codes=255"), "h", "n", "/root", 0, 129)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])

@@ -595,10 +595,12 @@ def noise_deck(corner):
         lines += [f"vin_{stage} in_{stage} 0 dc {{vdd/2}} ac 1", *devices]
         # A coarse sweep, then a fine one about its crossing: under sign-off's HSPICE compatibility
         # mode each DC point costs ten times more, and a fine sweep of the whole rail took minutes.
-        commands += [f"dc vin_{stage} {0.3 * corner.vdd:.4f} {0.7 * corner.vdd:.4f} 10m",
+        # The coarse crossing lies within half a step of the true one, inside the fine sweep, and the
+        # fine crossing is interpolated between points 1 mV apart.
+        commands += [f"dc vin_{stage} {0.3 * corner.vdd:.4f} {0.7 * corner.vdd:.4f} 20m",
                      f"meas dc coarse_{stage} when v(out_{stage})={corner.vdd / 2} cross=1",
-                     f"let low_{stage} = coarse_{stage} - 0.008", f"let high_{stage} = coarse_{stage} + 0.008",
-                     f"dc vin_{stage} $&low_{stage} $&high_{stage} 0.25m",
+                     f"let low_{stage} = coarse_{stage} - 0.015", f"let high_{stage} = coarse_{stage} + 0.015",
+                     f"dc vin_{stage} $&low_{stage} $&high_{stage} 1m",
                      f"meas dc threshold_{stage} when v(out_{stage})={corner.vdd / 2} cross=1",
                      f"alter vin_{stage} dc = threshold_{stage}"]
     for stage in NOISE_STAGES:
