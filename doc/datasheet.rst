@@ -302,7 +302,7 @@ Deskew line
 
 The line is a chain of 64 inverters with a tap every two stages, a 16:1 switch tree for the even taps and one for the odd taps, and an eight-slice interpolator between the two tree outputs. dsk[7:3] picks the segment between two neighbouring taps and dsk[2:0] the eighth within it.
 
-Bench ``deskew``: all 256 codes, the code stepping once a word (4 ns) under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer, with at most 10 ps a time step. An edge counts for a code when it leaves ck_d at least 2.2 ns after the code changed. The bench runs its deck as two transients side by side, codes 0 to 128 and codes 128 to 255, each holding its first code from the start as the one transient did. Every step is taken within one of them, the one from 127 to 128 in the first. At tt the two halves read the same largest and smallest step, range and insertion as the one transient of the table below (8.78, 3.60, 2029 and 716 ps) in 2286 CPU seconds and 19 minutes of wall time (``signoff sim`` at tt on 68db335). Figures from ``signoff sim signoff/haskew.toml deskew --corner X`` at each corner on the schematic, on commit f174f72 with the bench's time step at 10 ps, all five corners run side by side on the 2 GHz, 8-core machine.
+Bench ``deskew``: all 256 codes, the code stepping once a word (4 ns) under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer, with at most 10 ps a time step. An edge counts for a code when it leaves ck_d at least 2.2 ns after the code changed. The bench runs its deck as two transients side by side, codes 0 to 128 and codes 128 to 255, each holding its first code from the start as the one transient did. Every step is taken within one of them, the one from 127 to 128 in the first. At tt the two halves read the same largest and smallest step, range and insertion as the one transient of the table below (8.78, 3.60, 2029 and 716 ps) in 2286 CPU seconds and 19 minutes of wall time (``signoff sim`` at tt on 68db335). The bench now runs four parts, codes 0 to 64, 64 to 128, 128 to 192 and 192 to 255, two at once while the machine has a core free, each holding its first code from the start; each code change falls at the same phase of the clock as in one transient, because four 3.25 ns words make a whole 13 ns. At tt on e0348ab the four parts read the same figures as the two halves of the CI run on 319a2da within 0.007 ps (largest step 8.983 against 8.990 ps, smallest 3.637 against 3.635, range 2029.335 against 2029.334, own duty change 5.028 in both) in 639 CPU s and 6.2 minutes (``signoff sim`` at tt). Figures from ``signoff sim signoff/haskew.toml deskew --corner X`` at each corner on the schematic, on commit f174f72 with the bench's time step at 10 ps, all five corners run side by side on the 2 GHz, 8-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -876,6 +876,8 @@ Simulation cost
 ---------------
 
 This record of the benches' CPU time and of the experiments that cut it was kept in the README until the CI run on 3ce2574, whose figures the README now gives. Each figure names its run.
+
+The CI runs here on 8 cores, on a machine that ran the CI of f9ecc5a 2.65 times faster than the slower one that landed it (1616 s against 4281 s), took these times. f9ecc5a: 1616 s, with the lane and deskew benches each running two transients side by side, so that up to thirteen ngspice runs shared the 8 cores, and the rxclk runs at 5 ps a step summing 3122 s of wall time. 319a2da (rxclk at 10 ps, the Verilator build shared, and the second half of both the lane and the deskew bench waiting for a free core): 1503 s; the rxclk runs summed 1472 s, but the ff lane then ran its halves one after the other and ended last, 23 minutes in. e0348ab (the lane's halves side by side again, the deskew bench in four parts two at once while a core is free, and fewer DC points in the noise deck): 1263 s, the figures of the README. Under sign-off's ``.spiceinit`` (HSPICE compatibility mode), the tt noise deck took 52 CPU s alone, 46 of them in its DC sweeps, and 32 with the new sweeps; the clock deck took 122 CPU s alone, and the lane bench printed 162 to 172 for it in the CI run on f9ecc5a, 145 to 181 on 319a2da and 116 to 125 on e0348ab; what makes the same deck cost more in some runs than in others was not found. Eight copies of the tt clock deck at once (without that ``.spiceinit``) took 125 CPU s each, as one alone did, and thirteen at once 147, which is what the second run's wait for a free core saves.
 
 
 The CI run on 60fae75 (``.ci/run`` in a fresh clone, empty HOME, on the 8-core machine whose ngspice decks take about three times the CPU time of the earlier runs below, with scratch runs of the deskew line beside it for part of the time) took 141 minutes of wall time (8449 s), over the CI's two hours. Both configurations ended in SIGNOFF OPEN with every failed item on the pending list, the 312 unit tests passed, and all four planted faults were caught. The slice's spec check took 131 minutes and its faults 9.4. Its bench CPU seconds a corner were these. The lane bench took 2520 to 3724: 937 to 1543 for the model's block runs and link table, about 105 for the Verilator build and training, and 1471 to 2080 for the transistor lane, 4.8 to 6.8 CPU seconds a bit against the plan's 2 (ff the most). The model bench took 1292 to 1939, and the deskew bench, 256 codes at 10 ps a time step, 3305 to 3747, against the plan's 8 CPU minutes. The deskew runs could start only after the 50 rxclk runs of the locked rows, about 53 minutes in, and then ran for over an hour each, so they set the run's length. The configuration sets ``patience = 3`` on sign-off's time-outs for this machine. The rxclk bench changed after that run (a1cd2d2: shorter settling where at most two code bits change, and a walk at a given zero input), which turns the five zero-input full sweeps of ``duty_after_trim`` into walks and shortens every other code's settling by 1 ns. That change was not in the CI run, and its CPU time was not measured. The CI run on 137792f, before the changes in Design failures (CI over its two hours), spent 97 minutes in the spec check and had not finished its planted faults after two hours. Before that, the CI run on e4bcd46 took 43.0 minutes of wall time and 247 CPU minutes on the faster machine.

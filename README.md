@@ -2,7 +2,7 @@
 
 Haskew is one direction of a die-to-die data slice in the style of UCIe, on SKY130 at 1.8 V. A host die sends 16-bit words at 125 MHz on each of 16 single-ended lanes at 2 Gb/s, and a chiplet on the same organic package receives them. A seventeenth lane forwards a 1 GHz half-rate clock. The receiver trains each lane with PRBS7. Because 127 is odd, each repetition of the pattern starts on the other phase of the half-rate clock, so counting errors per slicer over two repetitions separates duty distortion of the clock from everything that depends on the data. Training uses that split to trim a duty corrector on the received clock.
 
-This repository holds the analog lane as transistor circuits, its benches, the measurement code, the link logic in SystemVerilog with its testbench, and the statistical model that joins the two. The lane runs on codes that the logic finds on the model. The clock buffer with its duty corrector is drawn in Magic, passes DRC and LVS, and every bench simulates its extraction. The deskew line is still a tapped chain with an interpolator. It passes the clock at every code and corner and steps forward by at most 10.9 ps, but its own duty moves with the code at ss, ff and sf, and at ss it can lose an edge when its code crosses two segment ends. A line of switched-load inverters, as the specification names it, was built and met the three deskew rows at ss and ff, but it costs three times the tapped line's simulation time in every bench that holds it, so it is not in the lane yet. The logic's OpenROAD flow is written but has not finished a run, because the logic synthesises to about 187,000 cells. Everything still open is listed in `signoff/pending`.
+This repository holds the analog lane as transistor circuits, its benches, the measurement code, the link logic in SystemVerilog with its testbench, and the statistical model that joins the two. The lane runs on codes that the logic finds on the model. The clock buffer with its duty corrector is drawn in Magic, passes DRC and LVS, and every bench simulates its extraction. The deskew line is still a tapped chain with an interpolator. It passes the clock at every code and corner and steps forward by at most 11.2 ps, but its own duty moves with the code at every corner but fs, and at ss and sf it can gain or lose an edge at a code change onto a multiple of 32. A line of switched-load inverters, as the specification names it, was built and met the three deskew rows at ss and ff, but it costs three times the tapped line's simulation time in every bench that holds it, so it is not in the lane yet. The logic's OpenROAD flow is written but has not finished a run, because the logic synthesises to about 187,000 cells. Everything still open is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -37,44 +37,44 @@ Leaf cells are xschem schematics in `cells/`, netlisted by `make netlists` into 
 
 ## Results
 
-Every figure is from ngspice on the schematic, with the drawn clock buffer simulated from its extraction (capacitance only) in every bench that holds it. "Worst" is over the five locked corners unless the row says otherwise. Unless a row says so, the figures come from the CI run on 3ce2574 (`.ci/run` in a fresh clone), whose slice sign-off ended in SIGNOFF OPEN with 38 of 45 spec items met and every failing one on the pending list, all three planted faults caught, and the drawn buffer's own sign-off in SIGNOFF PASS. `doc/datasheet.rst` has the figures by corner. It also gives every block bench at four crossings of process, supply, temperature and passives that the locked corners do not hold.
+Every figure is from ngspice on the schematic, with the drawn clock buffer simulated from its extraction (capacitance only) in every bench that holds it. "Worst" is over the five locked corners unless the row says otherwise. Unless a row says so, the figures come from the CI run on e0348ab (`.ci/run` in a fresh clone), whose slice sign-off ended in SIGNOFF OPEN with 39 of 46 spec items met and every failing one on the pending list, all three planted faults caught, and the drawn buffer's own sign-off in SIGNOFF PASS. `doc/datasheet.rst` has the figures by corner. It also gives every block bench at four crossings of process, supply, temperature and passives that the locked corners do not hold.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) at the codes trained on the model | CI on 3ce2574, lane at tt, 408 bit times simulated in two halves | met |
+| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) at the codes trained on the model | CI on e0348ab, lane at tt, 408 bit times simulated in two halves | met |
 | prbs_tt_bits, prbs_tt_path_bits | at least 254, 127 | 254, 127 | the same | met |
-| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at all five corners, ss included | CI on 3ce2574 | met |
-| eye_width | at least 0.55 UI | 0.896 UI worst (fs) | CI on 3ce2574, extracted buffer | met |
-| eye_height | at least 200 mV | 1248 mV worst (fs) | CI on 3ce2574, extracted buffer | met |
-| energy | at most 25 pJ/bit | 10.55 pJ/bit at tt, about 5 of it in the deskew line | CI on 3ce2574 | met |
-| tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | CI on 3ce2574 | met |
-| slicer_offset | within 30 mV, 3 sigma of 12 samples | -14.7 mV | CI on 3ce2574, samples at tt | met |
-| clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | CI on 3ce2574 | met |
-| duty_after_trim | at most 0.03 UI, input within 0.1 UI | 0.0077 UI worst (ss, +0.1 UI), 25 points | CI on 3ce2574, extracted buffer | met |
-| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0055 UI worst | CI on 3ce2574, samples at tt | met |
-| duty_after_trim_swapped_supplies_sf, _fs (own) | at most 0.03 UI | 0.0040 and 0.0039 UI | CI on 3ce2574, the exchanged split only | met |
-| duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0059 UI worst (ss) | CI on 3ce2574 | met |
-| duty_after_trim_sf_0p1 (own) | at most 0.03 UI at sf and +0.1 UI | 0.0029 UI | the sf +0.1 UI run of duty_after_trim in CI on 3ce2574; the row was added after it as the buffer fault's aim | met |
-| dcc_range, dcc_range_ff (own) | at least 75 ps, at least 110 ps at ff | 112.7 ps worst (ff) | CI on 3ce2574, extracted buffer | met |
-| dcc_step | at most 10 ps | 7.01 ps worst (ss) | CI on 3ce2574 | met |
-| clkbuf_dcc_range (drawn buffer alone) | at least 75 ps | 112.6 ps worst (ff), 163.1 at ss, extracted | `signoff run signoff/rx_clkbuf.toml` in CI on 3ce2574, SIGNOFF PASS | met |
-| deskew_step | at most 12 ps | 10.98 ps worst (ss), 7.10 to 10.74 elsewhere | CI on 3ce2574, 10 ps time step | met |
-| deskew_monotonic | smallest step at least 0 | 2.47 ps smallest (ss) | the same | met |
+| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at all five corners, ss included | CI on e0348ab | met |
+| eye_width | at least 0.55 UI | 0.896 UI worst (fs) | CI on e0348ab, extracted buffer | met |
+| eye_height | at least 200 mV | 1248 mV worst (fs) | CI on e0348ab, extracted buffer | met |
+| energy | at most 25 pJ/bit | 10.55 pJ/bit at tt, about 5 of it in the deskew line | CI on e0348ab | met |
+| tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | CI on e0348ab | met |
+| slicer_offset | within 30 mV, 3 sigma of 12 samples | -14.7 mV | CI on e0348ab, samples at tt | met |
+| clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | CI on e0348ab | met |
+| duty_after_trim | at most 0.03 UI, input within 0.1 UI | 0.0062 UI worst (ss, +0.1 UI), 25 points | CI on e0348ab, extracted buffer | met |
+| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0050 UI worst | CI on e0348ab, samples at tt | met |
+| duty_after_trim_swapped_supplies_sf, _fs (own) | at most 0.03 UI | 0.0038 and 0.0040 UI | CI on e0348ab, the exchanged split only | met |
+| duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0058 UI worst (ss) | CI on e0348ab | met |
+| duty_after_trim_sf_0p1 (own) | at most 0.03 UI at sf and +0.1 UI | 0.0032 UI | CI on e0348ab, the sf +0.1 UI run that duty_after_trim shares; the planted buffer fault reads 0.164 UI there | met |
+| dcc_range, dcc_range_ff (own) | at least 75 ps, at least 110 ps at ff | 112.0 ps worst (ff) | CI on e0348ab, extracted buffer | met |
+| dcc_step | at most 10 ps | 7.01 ps worst (ss) | CI on e0348ab | met |
+| clkbuf_dcc_range (drawn buffer alone) | at least 75 ps | 112.6 ps worst (ff), 163.0 at ss, extracted | `signoff run signoff/rx_clkbuf.toml` in CI on e0348ab, SIGNOFF PASS | met |
+| deskew_step | at most 12 ps | 11.20 ps worst (ss), 7.14 to 10.68 elsewhere | CI on e0348ab, 10 ps time step | met |
+| deskew_monotonic | smallest step at least 0 | 2.49 ps smallest (ss) | the same | met |
 | deskew_range | at least 500 ps | 1626 ps at ff, up to 2556 ps at ss | the same | met |
-| deskew rows of the project's own | narrowest phase at least 175 ps, own duty within 10 ps and moving at most 5 ps over one UI, no glitch, at least 1050 ps at ff, at most 450 ps at code 0 at tt | 483 ps; own duty 9.1 ps worst (sf); moves 4.0 to 10.2 ps (misses at three corners, 10.2 at sf); 4 glitches at ss; 1626 ps; 720 ps | the same | open for the duty change, glitches and insertion |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | CI on 3ce2574, RTL on synthetic link tables | met |
-| margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.884 UI worst (fs), a model estimate with the random jitter of the clock path's .noise run (0.37 ps at ff to 0.92 ps at ss, one sigma, as the lane bench prints it for its training's bathtub), 10 ps of assumed periodic jitter peak to peak and 2 mV of assumed voltage noise | CI on 3ce2574, model bench at each corner | printed, gates nothing |
-| model_eye_width, model_eye_height | within 20% of transistors | 5.18% and 1.34% worst (ss) | CI on 3ce2574 | met |
-| model_sampling (own) | each slicer's sampling offset from its eye centre, model against lane, within 0.05 UI | 0.0552 (sf) to 0.1116 UI (fs), 0.069 at tt | CI on 3ce2574 | open at every corner, see `signoff/pending` |
-| centre_drift, centre_drift_sf (own) | at most 0.05 UI | 0.0347 UI worst (ss), 0.0321 at sf, from the logic's four drift sweeps on each corner's model | CI on 3ce2574 | met |
-| drift_stream_failures (own) | 0 failed checks | 0 at every corner | CI on 3ce2574 | met |
+| deskew rows of the project's own | narrowest phase at least 175 ps, own duty within 10 ps and moving at most 5 ps over one UI, no glitch, at least 1050 ps at ff, at most 450 ps at code 0 at tt | 483 ps; own duty 8.9 ps worst (sf); moves 4.1 to 9.4 ps (misses at four corners, 9.4 at sf, 5.03 at tt); 4 glitches at ss and 2 at sf; 1626 ps; 720 ps | the same | open for the duty change, glitches and insertion |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | CI on e0348ab, RTL on synthetic link tables | met |
+| margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.884 UI worst (fs), a model estimate with the random jitter of the clock path's .noise run (0.37 ps at ff to 0.92 ps at ss, one sigma, as the lane bench prints it for its training's bathtub), 10 ps of assumed periodic jitter peak to peak and 2 mV of assumed voltage noise | CI on e0348ab, model bench at each corner | printed, gates nothing |
+| model_eye_width, model_eye_height | within 20% of transistors | 5.18% and 1.34% worst (ss) | CI on e0348ab | met |
+| model_sampling (own) | each slicer's sampling offset from its eye centre, model against lane, within 0.05 UI | 0.0552 (sf) to 0.1116 UI (fs), 0.069 at tt | CI on e0348ab | open at every corner, see `signoff/pending` |
+| centre_drift, centre_drift_sf (own) | at most 0.05 UI | 0.0347 UI worst (ss), 0.0321 at sf, from the logic's four drift sweeps on each corner's model | CI on e0348ab | met |
+| drift_stream_failures (own) | 0 failed checks | 0 at every corner | CI on e0348ab | met |
 | flow_setup, flow_hold, flow_route | no negative slack at the slow and fast corners, 0 route violations | none yet: 186,999 cells after synthesis, the run stopped in the floorplan | `make flow`, by hand | open |
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Magic (the clock buffer's layout), Verilator (the logic testbench, which the lane bench also trains in), Icarus Verilog (the reset test) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A whole CI run takes about an hour and a half on the slower 8-core machine (CPU time, below), and would take about six hours on 2 cores, an estimate from the CPU seconds that its benches printed.
+A whole CI run takes 21 minutes on this 8-core machine, which stands for about 56 minutes on the slower kind by the CI time of one commit on both, or 91 by the plan's reference deck (CPU time, below), and would take about three and a quarter hours on 2 cores of the slower kind, an estimate from the CPU seconds that its benches printed.
 
 | Command | What it does |
 |---|---|
@@ -96,7 +96,7 @@ The lane runs as two halves side by side. The second half starts 128 bits (16 wo
 
 The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges) and the model's eye on the same pattern, lead-in and compared bits, with `model_width_error_pct` and `model_height_error_pct` (100 times the difference over the transistor figure). It prints the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks after trim, the energy of every supply group over one whole PRBS7 repetition, the time points of the lane run, and the CPU seconds of each block deck, of the block runs, of the training and of the lane apart and in all. Because width and height pass even for an ideal square wave at the rails, it also holds each slicer's sampling offset from its own eye centre, taken from the lane's ck_s and ckb_s crossings against the eye at the slicer input, against the offset that the model's link table predicts at the same codes (`lane_sampling_rise_ui`, `model_sampling_rise_ui` and the falling pair). The worse slicer's difference, `model_sampling_ui`, is judged by the project's own row `model_sampling` at 0.05 UI. With them it prints the random jitter, periodic jitter and voltage noise that the training's bathtub assumes (`sigma_rj_ps`, `pj_pp_ps`, `sigma_noise_mv`). `doc/model.rst` describes the measurement.
 
-Every corner, ss included, compares 254 bits with no error on either path at the codes that the logic found on its own corner's model (CI on 3ce2574). At ss the lane trained to deskew code 129 and five duty steps down, and its eye at the slicer input was 0.923 UI wide and 1322 mV high. At every corner the model's eye is within 5.2% of the transistor eye in width and 1.4% in height, and the sampling clock's duty after trim is within 0.009 UI. Each slicer's sampling offset from its own eye centre, though, differs between the lane and the model by 0.055 to 0.112 UI, so `model_sampling` is open (`signoff/pending`).
+Every corner, ss included, compares 254 bits with no error on either path at the codes that the logic found on its own corner's model (CI on e0348ab, the same figures as in the run on 3ce2574). At ss the lane trained to deskew code 129 and five duty steps down, and its eye at the slicer input was 0.923 UI wide and 1322 mV high. At every corner the model's eye is within 5.2% of the transistor eye in width and 1.4% in height, and the sampling clock's duty after trim is within 0.009 UI. Each slicer's sampling offset from its own eye centre, though, differs between the lane and the model by 0.055 to 0.112 UI, so `model_sampling` is open (`signoff/pending`).
 
 `python3 -m haskew.lane training LINK_TABLE PNG` runs the same training on a link table that the lane or model bench wrote, and draws the trained lane's codes. `doc/training_tt.png` is the plot that the lane bench drew in its run at tt on commit 5b9bc5f, and `doc/eye_tt.png` the eye of that run.
 
@@ -106,19 +106,21 @@ Every corner, ss included, compares 254 bits with no error on either path at the
 
 ## CPU time
 
-The CI run on 3ce2574 (`.ci/run` in a fresh clone, empty HOME, on this 8-core machine of the slower kind, with one scratch rxclk run beside it for five minutes near its end) took 98.5 minutes of wall time (5907 s): the slice's spec check 87 minutes, its three planted faults 11, and the drawn buffer's sign-off and the unit tests beside them. That is within the CI's 120 minutes but over the plan's first bar of 60, and about three times its goal of about 30. The planted buffer fault then moved from a model run to one rxclk run (0d44154), which cuts most of the 11 minutes of the fault phase; the CI has not run since that change. The command benches printed these CPU seconds, with every bench sharing the 8 cores (load about 13 while the lane and deskew benches each ran two transients).
+The CI run on e0348ab (`.ci/run` in a fresh clone, empty HOME, on this 8-core machine, nothing else running) took 21.1 minutes of wall time (1263 s): the slice's spec check 20.0 minutes, its three planted faults 0.9, and the drawn buffer's sign-off and the 381 unit tests beside them. This machine is faster than the slower kind on which the plan's bar of 60 minutes is set. The same commit f9ecc5a took 71.4 minutes (4281 s) in the CI that landed it and 26.9 minutes (1616 s) here, a factor of 2.65, by which this run stands for about 56 minutes on the slower kind. The tt deskew bench of e2defa4, which the plan names as the measure (about 3900 CPU s on the slower kind, in its CI), took 889 CPU s here on its own (`signoff sim` on a worktree of e2defa4) and 905 CPU s beside eleven other ngspice runs, a factor of 4.3, by which this run would take about 91 minutes there. The two factors disagree: by the deck, f9ecc5a would have taken about 116 minutes in the CI that landed it, not 71, so that machine's loaded CI cost more CPU time a deck than this one's does, and which factor holds for the next CI is not known. The run is within the hour on the slower kind by the first and not by the second. The plan's goal is 200 CPU minutes, about 30 minutes on the slower kind; the benches below add up to about 150 CPU minutes here, which the factor of 2.65 makes about 390 there, so the run is about twice its goal. On a 2-core machine of the slower kind it would take about three and a quarter hours, over the CI's 120 minutes.
+
+The command benches printed these CPU seconds in that run. The rxclk deck prints none, so its row gives wall time.
 
 | Bench | Runs | CPU s a run in that CI | Plan's goal, CPU s a run |
 |---|---|---|---|
-| lane: block decks, training, two lane halves of 408 bit times | 5 | 2127 to 3168 (block decks 664 to 1080, training 75 to 92, lane 1372 to 2013) | 840 |
-| model: block decks, model and the logic's drift sweeps | 5 | 861 to 1186 (clock deck 378 to 409, noise deck 155 to 439) | 420 |
-| deskew: 256 codes as two transients side by side | 5 | 2770 to 3250 | 360 |
-| deskew_short | 5 | 177 to 214 | |
-| rxclk | 64 | not printed by its deck; 156 s of wall time a run on average, 592 to 707 s for the five full sweeps | 24 |
-| logic | 1 | 164 | 120 |
-| slicer (12 samples), txdrv, rxclk_threshold | 22 | under 11 s a run of wall time | |
+| lane: block decks, training, two lane halves of 408 bit times side by side | 5 | 816 to 1099 (block decks 167 to 221, of which the clock deck 116 to 125 and the noise deck 24 to 65; training 1 to 31; lane 637 to 876) | 840 |
+| model: drift deck, model and the logic's drift sweeps; its other block decks are copied from the lane bench's | 5 | 57 to 97 (drift deck 21 to 53) | 420 |
+| deskew: 256 codes in four parts, two at once while a core is free | 5 | 486 to 588 | 360 |
+| deskew_short (tt only) | 1 | 31 | |
+| rxclk | 64 | not printed by its deck; 1695 s of wall time for all 64 runs, about 26 s a run | 24 |
+| logic | 1 | 35 | 120 |
+| slicer (12 samples), txdrv, rxclk_threshold | 22 | 58 s of wall time for all 22 | |
 
-The deskew bench is the longest run. Its two halves started 33.5 minutes into the run, after the lane and the locked rxclk rows, and ended 46 to 50 minutes later. The same bench took 2286 CPU s and 19 minutes at tt with the machine to itself. `doc/datasheet.rst` (Simulation cost) keeps the earlier record of CPU times and the experiments that cut them.
+The cuts from the run on f9ecc5a (1616 s here) were these. The rxclk deck runs at 10 ps a step with stops that a resumed run can't step over (`doc/failures.rst`, rxclk deck at a coarser step), which took its runs from 3122 to 1695 s of summed wall time. The Verilator testbench is built once a build and shared by the five lane benches, the five model benches and the logic bench. The noise deck finds each stage's threshold with fewer DC points. The deskew bench runs in four parts, and its second run starts only on a free core (`haskew/cores.py`), so that it never puts two processes on a core while the machine is full: thirteen copies of the clock deck at once on the 8 cores took 147 CPU s each, eight at once 125, as one alone. The lane's halves start together, because the ff lane is the longest bench and sign-off starts the lanes first; with its second half waiting for a free core (319a2da) the ff lane ended last, 23 minutes in, and the run took 25.1 minutes. In the run on e0348ab the lanes ended 15.3 minutes in and the deskew benches, which sign-off starts after the 50 locked rxclk runs, 20.0 minutes in. `doc/datasheet.rst` (Simulation cost) keeps the earlier record of CPU times and the experiments that cut them.
 
 ## The model bench
 
