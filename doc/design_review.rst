@@ -166,7 +166,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - CI took 123 minutes and 811 CPU minutes on the slower 8-core machine, over its 120.
      - serious
      - Decks one at a time in each bench, the lane as two halves side by side and the deskew bench in four parts two at once while a core is free, the clock lane as its mux, merged swapped-supply runs, shorter clock-deck settling, block decks and the Verilator build shared between benches, rxclk at 10 ps a step.
-     - the CI's wall time and each bench's printed CPU seconds, recorded in the README: 21.1 minutes on e0348ab on this machine, about 56 on the slower kind by the factor of the CI on f9ecc5a and 91 by the e2defa4 deskew deck, so not yet shown within the hour
+     - the CI's wall time and each bench's printed CPU seconds, recorded in the README: 21.1 and 22.7 minutes on e0348ab and 953b1e7 on this machine, 56 and 60 on the slower kind by the factor of the CI on f9ecc5a and 91 and 98 by the e2defa4 deskew deck, so not yet shown within the hour
    * - R28
      - A window of 1000 words can't hold a hop of about 120 codes at ff and the search after it.
      - serious

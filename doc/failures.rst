@@ -298,7 +298,7 @@ CI over its two hours
 CI over the hour
    The CI run on 3ce2574 took 98.5 minutes on the slower 8-core machine against the plan's first bar of 60. The benches now run their decks one at a time, the lane and the deskew bench each run as two halves side by side, the clock lane is its mux, and the swapped-supply rows run only the exchanged split. The total stays near 700 CPU minutes, because the tapped deskew line costs 2770 to 3250 CPU s a corner in its own bench and about a third of each lane and clock deck, and the rxclk bench's 64 runs grew with the split corrector's longer settling. The deskew bench's halves could start only 33.5 minutes in, after the lane and the locked rxclk rows, and the model benches, whose rows come after the deskew rows, ran last. A deskew line that is cheap to simulate is the remaining large cut, and the switched-load line is not that line (Switched-load line left out for its simulation cost).
 
-   The CI that landed f9ecc5a (block decks shared between the lane and model benches, the deskew bench at a 3.25 ns word) took 71.4 minutes on the slower machine, still over 60. The same commit took 26.9 minutes in a fresh-clone CI on a faster 8-core machine, a factor of 2.65. There the rxclk runs at 5 ps a step took 3122 s of summed wall time, the eleven Verilator builds about 390 CPU s, and the lane and deskew benches put up to thirteen ngspice runs on the 8 cores, which costs CPU time as well as wall time. The fixes are in the README's CPU time section: rxclk at 10 ps with stops that can't be stepped over, one shared Verilator build, fewer DC points in the noise deck, and a deskew bench of four parts that runs its second part only on a free core. A first try that also held the lane's second half back for a free core made the ff lane the last bench to end (25.1 minutes, 319a2da), so the lane's halves start together again. The CI run on e0348ab took 21.1 minutes on the faster machine, about 56 on the slower one by the factor of f9ecc5a, with the rows, corners and planted faults unchanged. By the plan's reference, the tt deskew deck of e2defa4 (889 CPU s here alone, 905 beside eleven other runs, against about 3900 there), it stands for 91 minutes, so the hour is not shown until a CI on the slower machine reads it (open).
+   The CI that landed f9ecc5a (block decks shared between the lane and model benches, the deskew bench at a 3.25 ns word) took 71.4 minutes on the slower machine, still over 60. The same commit took 26.9 minutes in a fresh-clone CI on a faster 8-core machine, a factor of 2.65. There the rxclk runs at 5 ps a step took 3122 s of summed wall time, the eleven Verilator builds about 390 CPU s, and the lane and deskew benches put up to thirteen ngspice runs on the 8 cores, which costs CPU time as well as wall time. The fixes are in the README's CPU time section: rxclk at 10 ps with stops that can't be stepped over, one shared Verilator build, fewer DC points in the noise deck, and a deskew bench of four parts that runs its second part only on a free core. A first try that also held the lane's second half back for a free core made the ff lane the last bench to end (25.1 minutes, 319a2da), so the lane's halves start together again. The CI run on e0348ab took 21.1 minutes on the faster machine, about 56 on the slower one by the factor of f9ecc5a, with the rows, corners and planted faults unchanged. By the plan's reference, the tt deskew deck of e2defa4 (889 CPU s here alone, 905 beside eleven other runs, against about 3900 there), it stands for 91 minutes. A second run, on 953b1e7, took 22.7 minutes (60 and 98 by the two factors), so the hour is not shown until a CI on the slower machine reads it (open).
 
 OpenROAD flow
 -------------

@@ -74,7 +74,7 @@ Every figure is from ngspice on the schematic, with the drawn clock buffer simul
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Magic (the clock buffer's layout), Verilator (the logic testbench, which the lane bench also trains in), Icarus Verilog (the reset test) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A whole CI run takes 21 minutes on this 8-core machine, which stands for about 56 minutes on the slower kind by the CI time of one commit on both, or 91 by the plan's reference deck (CPU time, below), and would take about three and a quarter hours on 2 cores of the slower kind, an estimate from the CPU seconds that its benches printed.
+A whole CI run takes 21 minutes on this 8-core machine, which stands for 56 to 60 minutes on the slower kind by the CI time of one commit on both, or 91 to 98 by the plan's reference deck (CPU time, below), and would take about three and a quarter hours on 2 cores of the slower kind, an estimate from the CPU seconds that its benches printed.
 
 | Command | What it does |
 |---|---|
@@ -106,7 +106,7 @@ Every corner, ss included, compares 254 bits with no error on either path at the
 
 ## CPU time
 
-The CI run on e0348ab (`.ci/run` in a fresh clone, empty HOME, on this 8-core machine, nothing else running) took 21.1 minutes of wall time (1263 s): the slice's spec check 20.0 minutes, its three planted faults 0.9, and the drawn buffer's sign-off and the 381 unit tests beside them. This machine is faster than the slower kind on which the plan's bar of 60 minutes is set. The same commit f9ecc5a took 71.4 minutes (4281 s) in the CI that landed it and 26.9 minutes (1616 s) here, a factor of 2.65, by which this run stands for about 56 minutes on the slower kind. The tt deskew bench of e2defa4, which the plan names as the measure (about 3900 CPU s on the slower kind, in its CI), took 889 CPU s here on its own (`signoff sim` on a worktree of e2defa4) and 905 CPU s beside eleven other ngspice runs, a factor of 4.3, by which this run would take about 91 minutes there. The two factors disagree: by the deck, f9ecc5a would have taken about 116 minutes in the CI that landed it, not 71, so that machine's loaded CI cost more CPU time a deck than this one's does, and which factor holds for the next CI is not known. The run is within the hour on the slower kind by the first and not by the second. The plan's goal is 200 CPU minutes, about 30 minutes on the slower kind; the benches below add up to about 150 CPU minutes here, which the factor of 2.65 makes about 390 there, so the run is about twice its goal. On a 2-core machine of the slower kind it would take about three and a quarter hours, over the CI's 120 minutes.
+The CI run on e0348ab (`.ci/run` in a fresh clone, empty HOME, on this 8-core machine, nothing else running) took 21.1 minutes of wall time (1263 s): the slice's spec check 20.0 minutes, its three planted faults 0.9, and the drawn buffer's sign-off and the 381 unit tests beside them. This machine is faster than the slower kind on which the plan's bar of 60 minutes is set. The same commit f9ecc5a took 71.4 minutes (4281 s) in the CI that landed it and 26.9 minutes (1616 s) here, a factor of 2.65, by which this run stands for about 56 minutes on the slower kind. The tt deskew bench of e2defa4, which the plan names as the measure (about 3900 CPU s on the slower kind, in its CI), took 889 CPU s here on its own (`signoff sim` on a worktree of e2defa4) and 905 CPU s beside eleven other ngspice runs, a factor of 4.3, by which this run would take about 91 minutes there. The two factors disagree: by the deck, f9ecc5a would have taken about 116 minutes in the CI that landed it, not 71, so that machine's loaded CI cost more CPU time a deck than this one's does, and which factor holds for the next CI is not known. A second fresh-clone run, on 953b1e7, which changed only documents, took 22.7 minutes (1362 s) with the same figures in every row; its deskew benches started earlier, beside the lanes' halves, and took 630 to 725 CPU s against 486 to 588. The run's length thus moves by about 1.5 minutes from one run to the next, and by the first factor the two runs stand for 56 and 60 minutes on the slower kind: at the hour, not safely within it, and over it by the second factor. The plan's goal is 200 CPU minutes, about 30 minutes on the slower kind; the benches below add up to about 150 CPU minutes here, which the factor of 2.65 makes about 390 there, so the run is about twice its goal. On a 2-core machine of the slower kind it would take about three and a quarter hours, over the CI's 120 minutes.
 
 The command benches printed these CPU seconds in that run. The rxclk deck prints none, so its row gives wall time.
 
