@@ -36,6 +36,7 @@ DECK = "benches/deskew.sp"
 PARTS = ((0, 65), (64, 65), (128, 65), (192, 64))
 ENERGY_PART = 2
 
+
 class RecordError(ValueError):
     pass
 

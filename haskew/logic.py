@@ -1,11 +1,9 @@
 """Logic bench: builds the SystemVerilog testbench, writes each case's tables and commands, runs them."""
 
-import fcntl
 import hashlib
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -14,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from haskew import link_table
+from haskew import link_table, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rtl/hs_pkg.sv", "rtl/hs_reset_sync.sv", "rtl/hs_prbs7_gen.sv", "rtl/hs_tx_gearbox.sv", "rtl/hs_tx_seq.sv",
@@ -128,7 +126,6 @@ def build(folder=None):
     version, and whichever bench takes its lock first builds it for the others.
     """
     folder = Path(folder or SHARED_BUILDS).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     # every delay in the testbench is positive, which spares the scheduler its zero-delay checks
     # -O1 on the model code runs faster than Verilator's -Os and builds no slower
     options = ["--binary", "--timing", "--no-sched-zero-delay", "-j", "2", "-Wno-fatal", "-Wno-lint",
@@ -139,20 +136,14 @@ def build(folder=None):
         digest.update(source.encode() + b"\0" + (ROOT / source).read_bytes())
     version = subprocess.run(["verilator", "--version"], capture_output=True, text=True)
     digest.update(version.stdout.encode())
-    key = digest.hexdigest()
-    kept = folder / key
-    with open(folder / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (kept / "hs_tb").is_file():
-            return kept / "hs_tb"
-        partial = folder / f"{key}.part"
-        shutil.rmtree(partial, ignore_errors=True)
+
+    def verilate(partial):
         command = ["verilator", *options[:-2], "-Mdir", str(partial), *options[-2:]]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         if result.returncode != 0:
             raise BenchError("verilator failed:\n" + result.stdout[-3000:] + result.stderr[-3000:])
-        shutil.rmtree(kept, ignore_errors=True)
-        partial.rename(kept)
+
+    kept, _ = spice.keep_once(folder, digest.hexdigest(), verilate)
     return kept / "hs_tb"
 
 

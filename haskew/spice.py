@@ -73,6 +73,27 @@ def deck_key(deck, folder, kit_root=None):
     return digest.hexdigest()
 
 
+def keep_once(store, key, make):
+    """The folder store/key, made by make(folder) under the key's lock by whichever caller comes
+    first; later callers wait for the lock and find it made. Returns the folder and whether this
+    call made it. A make() that raises leaves nothing under the key."""
+    store = Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    kept = store / key
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (kept / "done").is_file():
+            return kept, False
+        partial = store / f"{key}.part"
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir()
+        make(partial)
+        (partial / "done").write_text(f"{key}\n")
+        shutil.rmtree(kept, ignore_errors=True)
+        partial.rename(kept)
+        return kept, True
+
+
 def run_shared(deck, folder, name, store):
     """run(), unless the same deck has already run in another bench's folder on this build.
 
@@ -80,32 +101,25 @@ def run_shared(deck, folder, name, store):
     deck's lock runs it and keeps its log and the files it wrote in `store`; the other copies them
     into its own folder. Returns the log and whether it was copied.
     """
-    folder, store = Path(folder), Path(store)
-    key = deck_key(deck, folder)
-    kept = store / key
-    store.mkdir(parents=True, exist_ok=True)
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (kept / "done").is_file():
-            (folder / f"{name}.sp").write_text(deck)
-            for path in kept.iterdir():
-                if path.name != "done":
-                    shutil.copy2(path, folder / path.name)
-            return (folder / f"{name}.log").read_text(), True
+    folder = Path(folder)
+    text = None
 
+    def make(partial):
+        nonlocal text
         before = {path.name: path.stat().st_mtime_ns for path in folder.iterdir() if path.is_file()}
         text = run(deck, folder, name)
-        written = [path for path in folder.iterdir() if path.is_file() and path.name != f"{name}.sp"
-                   and before.get(path.name) != path.stat().st_mtime_ns]
-        partial = store / f"{key}.part"
-        shutil.rmtree(partial, ignore_errors=True)
-        partial.mkdir()
-        for path in written:
-            shutil.copy2(path, partial / path.name)
-        (partial / "done").write_text(f"{name} in {folder}\n")
-        shutil.rmtree(kept, ignore_errors=True)
-        partial.rename(kept)
+        for path in folder.iterdir():
+            if path.is_file() and path.name != f"{name}.sp" and before.get(path.name) != path.stat().st_mtime_ns:
+                shutil.copy2(path, partial / path.name)
+
+    kept, made = keep_once(store, deck_key(deck, folder), make)
+    if made:
         return text, False
+    (folder / f"{name}.sp").write_text(deck)
+    for path in kept.iterdir():
+        if path.name != "done":
+            shutil.copy2(path, folder / path.name)
+    return (folder / f"{name}.log").read_text(), True
 
 
 def measures(text):

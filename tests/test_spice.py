@@ -91,3 +91,26 @@ def test_a_missing_include_fails(tmp_path):
     (folder / "cells.spice").unlink()
     with pytest.raises(spice.SimulationError, match="not a file"):
         spice.deck_key(deck, folder)
+
+
+def test_keep_once_makes_a_key_once_and_keeps_nothing_from_a_failure(tmp_path):
+    calls = []
+
+    def make(folder):
+        calls.append(folder)
+        (folder / "out.txt").write_text("made")
+
+    first, made = spice.keep_once(tmp_path, "key", make)
+    again, made_again = spice.keep_once(tmp_path, "key", make)
+    assert (made, made_again) == (True, False)
+    assert first == again and (again / "out.txt").read_text() == "made" and len(calls) == 1
+
+    def broken(folder):
+        (folder / "half.txt").write_text("half")
+        raise RuntimeError("tool failed")
+
+    with pytest.raises(RuntimeError):
+        spice.keep_once(tmp_path, "other", broken)
+    assert not (tmp_path / "other").exists()
+    # a later call makes it anew
+    assert spice.keep_once(tmp_path, "other", make)[1] is True
