@@ -1,6 +1,6 @@
-Haskew deskew: rx_deskew stepping one code a word under a running 1 GHz clock
-* python3 -m haskew.deskew bench runs four copies, codes 0 to 64, 64 to 128, 128 to 192 and 192 to
-* 255, two at once while a core is free
+Haskew deskew: rx_deskew under a running 1 GHz clock, its code stepped by the bench's sequence
+* python3 -m haskew.deskew bench writes the code bits and the run's times into four copies of this
+* deck, codes 0 to 64, 64 to 128, 128 to 192 and 192 to 255, and reads every chain node.
 
 .include spice/rx_deskew.spice
 .include benches/clkbuf_input.spice
@@ -8,25 +8,10 @@ Haskew deskew: rx_deskew stepping one code a word under a running 1 GHz clock
 .options klu bypass=1 reltol=3e-3
 
 .param tedge=70p
-* A code is read from 2.2 ns after it changes, and a word of 3.25 ns changes it at four phases of
-* the clock in turn. With this word, reltol 3e-3 and the buffer's input stage as the load, codes 0
-* to 32 at tt read within 0.23 ps of a 4 ns word, the default reltol and the whole extracted
-* buffer, with the largest and smallest steps within 0.12 ps, in 40% of the CPU time.
-.param word=3.25n
-.param first=6n
-* first code, a multiple of 64, and number of codes; bits 6 and 7 start at the first code's values
-.param start_code=0
-.param codes=256
-.param high6={start_code == 64 || start_code == 192 ? 1 : 0}
-.param high7={start_code >= 128 ? 1 : 0}
-* bit 7 rises at code 128 in a run that starts below it
-.param rise7={start_code < 128 ? 127 - start_code : 127}
-* code start_code + n holds from first + (n - 1) * word for one word
-.csparam stop_time={first + (codes - 1) * word}
-.csparam mid_from={first + (128 - start_code) * word + 1n}
-.csparam mid_to={first + (128 - start_code) * word + 3n}
-* only the run that holds code 129 reads the energy there
-.csparam reads_mid={start_code <= 128 && start_code + codes > 129 ? 1 : 0}
+.csparam stop_time=100n
+.csparam mid_from=0
+.csparam mid_to=0
+.csparam reads_mid=0
 
 * supplies
 vdd VDD 0 {vdd}
@@ -42,23 +27,8 @@ cpad pad 0 200f
 xrx pad ck_in VDD VSS rx_clkrx
 cspine ck_in 0 265f
 
-* code counts up by one a word from start_code, held until first
-vbit0 bit0 0 pulse(0 {vdd} {first + 0*word} 60p 60p {1*word - 60p} {2*word})
-rbit0 bit0 dsk0 1k
-vbit1 bit1 0 pulse(0 {vdd} {first + 1*word} 60p 60p {2*word - 60p} {4*word})
-rbit1 bit1 dsk1 1k
-vbit2 bit2 0 pulse(0 {vdd} {first + 3*word} 60p 60p {4*word - 60p} {8*word})
-rbit2 bit2 dsk2 1k
-vbit3 bit3 0 pulse(0 {vdd} {first + 7*word} 60p 60p {8*word - 60p} {16*word})
-rbit3 bit3 dsk3 1k
-vbit4 bit4 0 pulse(0 {vdd} {first + 15*word} 60p 60p {16*word - 60p} {32*word})
-rbit4 bit4 dsk4 1k
-vbit5 bit5 0 pulse(0 {vdd} {first + 31*word} 60p 60p {32*word - 60p} {64*word})
-rbit5 bit5 dsk5 1k
-vbit6 bit6 0 pulse({high6 * vdd} {(1 - high6) * vdd} {first + 63*word} 60p 60p {64*word - 60p} {128*word})
-rbit6 bit6 dsk6 1k
-vbit7 bit7 0 pulse({high7 * vdd} {vdd} {first + rise7*word} 60p 60p {128*word - 60p} {256*word})
-rbit7 bit7 dsk7 1k
+* code bits, 60 ps edges through 1 kohm, written by the bench
+* bits
 
 * own supply, so that its energy at mid code can be read
 xdut ck_in dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 ck_d VLINE VSS rx_deskew
@@ -70,20 +40,20 @@ xload ck_d VDD VSS clkbuf_input
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save ck_in ck_d vdd vline vline#branch dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7
+save ck_in ck_d vdd vline vline#branch dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 xdut.x0 xdut.m0 xdut.x1 xdut.m1 xdut.x2 xdut.m2 xdut.x3 xdut.m3 xdut.x4 xdut.m4 xdut.x5 xdut.m5 xdut.x6 xdut.m6 xdut.x7 xdut.m7 xdut.x8 xdut.m8 xdut.x9 xdut.m9 xdut.x10 xdut.m10 xdut.x11 xdut.m11 xdut.x12 xdut.m12 xdut.x13 xdut.m13 xdut.x14 xdut.m14 xdut.x15 xdut.m15 xdut.x16 xdut.m16 xdut.x17 xdut.m17 xdut.x18 xdut.m18 xdut.x19 xdut.m19 xdut.x20 xdut.m20 xdut.x21 xdut.m21 xdut.x22 xdut.m22 xdut.x23 xdut.m23 xdut.x24 xdut.m24 xdut.x25 xdut.m25 xdut.x26 xdut.m26 xdut.x27 xdut.m27 xdut.x28 xdut.m28 xdut.x29 xdut.m29 xdut.x30 xdut.m30 xdut.x31 xdut.m31 xdut.x32
 
-* At most 10 ps a step. With 20 ps the edges through 60 stages came out up to 15 ps apart from one
-* clock cycle to the next at a fixed code, and the finer step converges in fewer iterations.
+* At most 10 ps a step. With 20 ps the edges through 60 stages of the earlier tapped line came out
+* up to 15 ps apart from one clock cycle to the next at a fixed code.
 tran 10p $&stop_time
 
-* two clock cycles at code 129, two bits a cycle, where the run holds it
+* two clock cycles at mid code, two bits a cycle, where the run holds it
 if reads_mid = 1
   let line_power = -v(vline) * i(vline)
   meas tran power_mid avg line_power from=$&mid_from to=$&mid_to
   let energy = power_mid / 2e9 * 1e12
   echo "energy_mid_pj_per_bit = $&energy"
 end
-wrdata deskew_record.txt ck_in ck_d vdd dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7
+wrdata deskew_record.txt ck_in ck_d vdd dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 xdut.x0 xdut.m0 xdut.x1 xdut.m1 xdut.x2 xdut.m2 xdut.x3 xdut.m3 xdut.x4 xdut.m4 xdut.x5 xdut.m5 xdut.x6 xdut.m6 xdut.x7 xdut.m7 xdut.x8 xdut.m8 xdut.x9 xdut.m9 xdut.x10 xdut.m10 xdut.x11 xdut.m11 xdut.x12 xdut.m12 xdut.x13 xdut.m13 xdut.x14 xdut.m14 xdut.x15 xdut.m15 xdut.x16 xdut.m16 xdut.x17 xdut.m17 xdut.x18 xdut.m18 xdut.x19 xdut.m19 xdut.x20 xdut.m20 xdut.x21 xdut.m21 xdut.x22 xdut.m22 xdut.x23 xdut.m23 xdut.x24 xdut.m24 xdut.x25 xdut.m25 xdut.x26 xdut.m26 xdut.x27 xdut.m27 xdut.x28 xdut.m28 xdut.x29 xdut.m29 xdut.x30 xdut.m30 xdut.x31 xdut.m31 xdut.x32
 
 * CPU seconds of this ngspice process, read from /proc because the control language has no such vector
 shell python3 -c "import os; tick = os.sysconf('SC_CLK_TCK'); pid = os.getppid(); stat = open('/proc/%d/stat' % pid).read(); pid = pid if 'ngspice' in stat.split()[1] else int(stat.split()[3]); stat = open('/proc/%d/stat' % pid).read().split(); print('%scpu_s %s %.1f' % (chr(10), chr(61), (int(stat[13]) + int(stat[14])) / tick))"

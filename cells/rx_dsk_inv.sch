@@ -17,7 +17,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {restores the edge after a tree level; also the decoder inverters} 340 120 0 0 0.2 0.2 {}
+T {decoder inverter; its 0.84 um nfet drives the 16-pair line driver of rx_dsk_ldrv} 340 120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 120 0 0 {name=l5 lab=out}
 C {devices/lab_pin.sym} 280 150 0 1 {name=l6 lab=in}
 C {devices/lab_pin.sym} 320 180 0 0 {name=l7 lab=VSS}

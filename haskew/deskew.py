@@ -1,6 +1,11 @@
-"""Deskew line steps, range, insertion and own duty from the deskew bench's waveform record."""
+"""Deskew line steps, range, insertion, own duty and glitches from the deskew bench's node records.
 
-import os
+The line's insertion (about 2.8 to 6.4 ns) is longer than a code's word, so an edge that leaves ck_d
+soon after a change has crossed part of the line under the old code. Each code's delay is therefore
+the sum of the delays of the line's stages (the head, every inverter pair and the last stage), each
+read from edges that entered and left that stage while the code lines had settled under this code.
+"""
+
 import resource
 import sys
 from pathlib import Path
@@ -11,149 +16,256 @@ from haskew import cores, spice
 from haskew.spice import crossings
 
 RECORD_NAME = "deskew_record.txt"
-SHORT_RECORD_NAME = "deskew_short_record.txt"
-UI_S = 500e-12
-COLUMNS = ["time", "ck_in", "ck_d", "vdd"] + [f"dsk{k}" for k in range(8)]
+PAIRS = 32
+NODES = ["ck_in"] + [f"xdut.{kind}{k}" for k in range(PAIRS) for kind in "xm"] + [f"xdut.x{PAIRS}", "ck_d"]
+COLUMNS = ["time", "ck_in", "ck_d", "vdd"] + [f"dsk{k}" for k in range(8)] + NODES[1:-1]
 CODES = 256
+ROW = 16
+PERIOD_S = 1e-9
+UI_S = 500e-12
 INSERTION_EVERY = 16
-# the short bench steps through the first two segments, an even one and an odd one
-SHORT_CODES = tuple(range(16))
+EDGE_S = 60e-12
 
-# An edge counts for a code if it leaves ck_d this long after the code changed and before the next
-# code arrives. Its entering edge may come earlier, because only the switch trees onward depend on
-# the code, and from a code change through the decoders and a tree leaf to ck_d takes about 1.5 ns at ss.
-SETTLE_S = 2.2e-9
-# Shorter runs of one code are the bits' own ripple at a word boundary.
-GLITCH_S = 1e-9
+# The first code is held from the start, long enough for an edge to cross the whole line at ss.
+FIRST_S = 7.5e-9
+# At ss a coarse line crosses 90% of its swing 0.56 ns after its bit changes, and its units are
+# within 0.1 ps of their settled weight 0.75 ns after it. An edge in flight while the lines switch
+# can move by up to about 0.12 ns, and no inverter of the chain takes more than about 0.15 ns, so a
+# word of 2 ns leaves every inverter an edge of each kind that enters and leaves it between SETTLE_S
+# and the word's end.
+WORD_S = 2.0e-9
+SETTLE_S = 0.75e-9
+# At every row boundary the code steps 16m-1, 16m, 16m-1, ... four times up and three times down
+# in 0.375 ns words, which puts the four rising changes at four phases of the clock.
+DITHER_S = 0.375e-9
+DITHER_UPS = 4
 
-# The bench runs the deck as four parts, each with its first code held from the start, two at once
-# while the machine has a core free and one after another while it has not (haskew.cores). Each
-# part but the last ends on the next one's first code, so every step lies within one part. Four
-# parts rather than two let a bench that starts late in a sign-off run fill the cores that the
-# other benches leave idle near its end. The part that starts at 128 holds code 129, where the
-# line's energy is read.
 DECK = "benches/deskew.sp"
+# Four runs, each with its first code held from the start; each but the last ends on the next one's
+# first code. The run from 128 holds code 129, where the line's energy is read over one clock cycle.
 PARTS = ((0, 65), (64, 65), (128, 65), (192, 64))
-ENERGY_PART = 2
+ENERGY_CODE = 129
+SHORT_CODES = tuple(code for m in range(1, CODES // ROW) for code in (ROW * m - 1, ROW * m))
 
 
 class RecordError(ValueError):
     pass
 
 
-def read_record(path):
-    """Columns of the bench's wrdata record, checked for names, shape and order."""
+def sequence(codes, dither=True):
+    """Words of the run as (code, start, end, read): the codes in order, the first held from time 0,
+    with the boundary dither before each row's first code when dither is set."""
+    words = []
+    time = 0.0
+    for place, code in enumerate(codes):
+        if dither and place > 0 and code % ROW == 0 and codes[place - 1] == code - 1:
+            for up in range(DITHER_UPS - 1):
+                for value in (code, code - 1):
+                    words.append((value, time, time + DITHER_S, False))
+                    time += DITHER_S
+        length = FIRST_S if place == 0 else WORD_S
+        words.append((code, time, time + length, True))
+        time += length
+    return words
+
+
+def bit_sources(words, vdd):
+    """PWL sources for the eight code bits of a run, 60 ps edges, each through 1 kohm."""
+    lines = []
+    for bit in range(8):
+        level = (words[0][0] >> bit) & 1
+        points = [(0.0, level)]
+        for code, start, _, _ in words[1:]:
+            new = (code >> bit) & 1
+            if new != level:
+                points += [(start, level), (start + EDGE_S, new)]
+                level = new
+        text = " ".join(f"{t * 1e9:.4f}n {value * vdd:.4f}" for t, value in points)
+        lines.append(f"vbit{bit} bit{bit} 0 pwl({text})")
+        lines.append(f"rbit{bit} bit{bit} dsk{bit} 1k")
+    return lines
+
+
+def part_deck(template, header, netlist, root, words, vdd, energy_code=None):
+    """The bench deck for one run: the corner's header and netlist, the project's includes by their
+    full path, the code bits and the run's times."""
+    lines = template.splitlines()
+    if "* bits" not in lines or not any(line.startswith(".csparam stop_time=") for line in lines):
+        raise RecordError(f"{DECK} has no place for the code bits or the stop time")
+    stop = words[-1][2]
+    mid = [word for word in words if word[3] and word[0] == energy_code]
+    body = []
+    for line in lines[1:]:
+        if line.startswith(".include ") and not line.split()[1].startswith(("/", '"')):
+            line = f'.include "{Path(root) / line.split()[1]}"'
+        elif line == "* bits":
+            body += bit_sources(words, vdd)
+            continue
+        elif line.startswith(".csparam stop_time="):
+            line = f".csparam stop_time={stop * 1e9:.4f}n"
+        elif line.startswith(".csparam mid_from=") and mid:
+            line = f".csparam mid_from={(mid[0][1] + SETTLE_S) * 1e9:.4f}n"
+        elif line.startswith(".csparam mid_to=") and mid:
+            line = f".csparam mid_to={(mid[0][1] + SETTLE_S + PERIOD_S) * 1e9:.4f}n"
+        elif line.startswith(".csparam reads_mid=") and mid:
+            line = ".csparam reads_mid=1"
+        body.append(line)
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body]) + "\n"
+
+
+def read_record(path, columns=COLUMNS):
+    """Columns of a wrdata record, checked for names, shape and order."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"no deskew record at {path}")
     with path.open() as handle:
-        header = handle.readline().split()
-        if [name.lower() for name in header] != COLUMNS:
-            raise RecordError(f"{path}: header {header} is not {COLUMNS}")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise RecordError(f"{path}: unreadable data ({error})") from None
-    if data.shape[0] < 3 or data.shape[1] != len(COLUMNS):
-        raise RecordError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
+        header = [name.lower() for name in handle.readline().split()]
+        if header != list(columns):
+            raise RecordError(f"{path}: header {header[:6]}... is not the bench's {len(columns)} columns")
+        text = handle.read()
+    data = np.array(text.split(), dtype=object)
+    try:
+        data = data.astype(float)
+    except ValueError:
+        raise RecordError(f"{path}: holds a value that is not a number") from None
+    if data.size % len(columns) or data.size < 3 * len(columns):
+        raise RecordError(f"{path}: {data.size} values do not fill rows of {len(columns)} columns")
+    data = data.reshape(-1, len(columns))
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path}: holds values that are not numbers")
     if np.any(np.diff(data[:, 0]) < 0):
         raise RecordError(f"{path}: time runs backwards")
-    return {name: data[:, k] for k, name in enumerate(COLUMNS)}
+    return {name: data[:, k] for k, name in enumerate(columns)}
 
 
-def code_words(record, level, expected=tuple(range(CODES))):
-    """Start and end time of each code, which must run through the expected codes in order."""
-    time = record["time"]
-    code = sum((record[f"dsk{k}"] > level).astype(int) << k for k in range(8))
-    edges = np.flatnonzero(code[1:] != code[:-1]) + 1
-    starts = np.concatenate([[0], edges])
-    ends = np.concatenate([edges, [len(time) - 1]])
-    words = []
-    for first, last in zip(starts, ends):
-        if time[last] - time[first] >= GLITCH_S:
-            words.append((int(code[first]), time[first], time[last]))
-    found = [word[0] for word in words]
-    if found != list(expected):
-        shown = found[:8] + (["..."] if len(found) > 8 else [])
-        raise RecordError(f"the codes are not the bench's {len(expected)} in order: {shown} ({len(found)} words)")
-    return words
-
-
-def delays(record, expected=tuple(range(CODES))):
-    """Insertion delay of rising and falling edges for each word of the record, in the order of the
-    expected codes, and the narrowest high and low time at ck_d in each word."""
-    time = record["time"]
+def supply_level(record):
     level = float(np.median(record["vdd"])) / 2
     if level <= 0:
         raise RecordError("the supply in the record is not positive")
+    return level
+
+
+def check_codes(record, words, level):
+    """Every word's code, read from the bits at its middle, must be the one the bench wrote."""
+    time = record["time"]
+    for code, start, end, _ in words:
+        middle = int(np.searchsorted(time, (start + end) / 2))
+        if middle >= len(time):
+            raise RecordError(f"the record ends before the word of code {code} at {start * 1e9:.3f} ns")
+        found = sum(int(record[f"dsk{k}"][middle] > level) << k for k in range(8))
+        if found != code:
+            raise RecordError(f"code {found} in the record at {time[middle] * 1e9:.3f} ns, where the bench put {code}")
+
+
+def stage_edges(time, entering, leaving, level, inverting):
+    """For each kind of entering edge (+1 rising, -1 falling), the entering times and each one's
+    delay to the next edge that leaves the stage. A pairing over half a period is dropped, because the
+    edge it stands for was lost or gained at a change, which the glitch count covers."""
+    out = {}
+    for direction in (1, -1):
+        starts = crossings(time, entering, level, direction)
+        ends = crossings(time, leaving, level, -direction if inverting else direction)
+        after = np.searchsorted(ends, starts)
+        keep = after < ends.size
+        starts, after = starts[keep], after[keep]
+        delay = ends[after] - starts
+        short = delay < PERIOD_S / 2
+        out[direction] = (starts[short], delay[short])
+    return out
+
+
+def stages():
+    """The line's inverters as (entering node, leaving node, inverting): the head, the chain and the last stage."""
+    return [(NODES[k], NODES[k + 1], True) for k in range(len(NODES) - 1)]
+
+
+def settled_delays(record, words, level):
+    """Rising and falling delay of ck_in to ck_d for each read word, as sums over the stages, each
+    stage read from edges that entered it SETTLE_S after the word began and left it before the end."""
+    time = record["time"]
+    edges = [stage_edges(time, record[a], record[b], level, inverting) for a, b, inverting in stages()]
+    read = [word for word in words if word[3]]
+    table = {"code": np.array([word[0] for word in read]), "rise": np.zeros(len(read)), "fall": np.zeros(len(read))}
+    for place, (code, start, end, _) in enumerate(read):
+        for name, first in (("rise", 1), ("fall", -1)):
+            direction = first
+            total = 0.0
+            for index, ((a, b, inverting), stage) in enumerate(zip(stages(), edges)):
+                starts, delay = stage[direction]
+                used = (starts >= start + SETTLE_S) & (starts + delay <= end)
+                if not np.any(used):
+                    raise RecordError(f"code {code}: no settled {'rising' if direction > 0 else 'falling'} "
+                                      f"edge crossed stage {index} ({a} to {b})")
+                total += float(np.mean(delay[used]))
+                if inverting:
+                    direction = -direction
+            table[name][place] = total
+    return table
+
+
+def glitches(record, level):
+    """Edges gained or lost at ck_d: the n-th edge out belongs to the n-th edge in, so an edge gained
+    or lost makes the delay of that pairing jump by a period. Rising and falling edges apart."""
+    time = record["time"]
     if (record["ck_in"][0] > level) != (record["ck_d"][0] > level):
         raise RecordError("ck_d starts at the other level from ck_in, so the line inverts")
-    words = code_words(record, level, expected)
-    count_words = len(words)
+    count = 0
+    for direction in (1, -1):
+        entering = crossings(time, record["ck_in"], level, direction)
+        leaving = crossings(time, record["ck_d"], level, direction)
+        if leaving.size < 2:
+            raise RecordError(f"fewer than two {'rising' if direction > 0 else 'falling'} edges at ck_d")
+        if leaving.size > entering.size:
+            count += leaving.size - entering.size
+            leaving = leaving[:entering.size]
+        delay = leaving - entering[:leaving.size]
+        if delay[0] <= 0:
+            raise RecordError("the first edge leaves ck_d before it enters ck_in")
+        count += int(np.count_nonzero(np.abs(np.diff(delay)) > PERIOD_S / 4))
+    return count
 
-    result = {}
-    leaving_by_name = {}
-    for name, rising in (("rise", True), ("fall", False)):
-        entering = crossings(time, record["ck_in"], level, 1 if rising else -1)
-        leaving = crossings(time, record["ck_d"], level, 1 if rising else -1)
 
-        if leaving.size == 0 or entering.size == 0:
-            raise RecordError(f"no {name} edges reach ck_d")
+def narrowest_phase(record, level):
+    """Narrowest high or low time at ck_d over the whole record, changes included."""
+    edges = np.sort(np.concatenate([crossings(record["time"], record["ck_d"], level, d) for d in (1, -1)]))
+    if edges.size < 3:
+        raise RecordError("ck_d holds no whole high or low time")
+    return float(np.min(np.diff(edges)))
 
-        # The first code holds from the start, so there the n-th edge out is the n-th edge in. Each
-        # later settled edge out is paired with the edge in that gives the delay nearest the last
-        # code's, because code steps are far shorter than a period. An edge that a code change
-        # adds or swallows at ck_d then shifts no later pairing, and is counted as a glitch.
-        table = np.empty(count_words)
-        reference = None
-        last_index = None
-        glitches = 0
-        for place, (code, start, end) in enumerate(words):
-            used = leaving[(leaving >= start + SETTLE_S) & (leaving <= end)]
-            if used.size == 0:
-                raise RecordError(f"code {code} has no settled {name} edge")
-            indices = []
-            if reference is None:
-                first = int(np.flatnonzero(leaving >= start + SETTLE_S)[0])
-                if first + used.size > entering.size:
-                    raise RecordError(f"ck_d has more {name} edges than ck_in")
-                indices = list(range(first, first + used.size))
-            for out in used if reference is not None else []:
-                before = np.flatnonzero(entering < out)
-                if before.size == 0:
-                    raise RecordError(f"a {name} edge leaves ck_d before any enters ck_in")
-                choices = out - entering[before]
-                pick = int(np.argmin(np.abs(choices - reference)))
-                indices.append(int(before[pick]))
-            indices = np.array(indices)
-            table[place] = float(np.mean(used - entering[indices]))
-            reference = table[place]
-            if last_index is not None:
-                between = np.count_nonzero((leaving > previous_out) & (leaving < used[0]))
-                if between != indices[0] - last_index - 1:
-                    glitches += 1
-            last_index, previous_out = indices[-1], used[-1]
-        result[f"glitches_{name}"] = glitches
-        result[name] = table
-        leaving_by_name[name] = leaving
 
-    # high and low times at ck_d between two edges that both left under one settled code
-    rises, falls = leaving_by_name["rise"], leaving_by_name["fall"]
-    pulse = np.full(count_words, np.inf)
-    for place, (code, start, end) in enumerate(words):
-        first = start + SETTLE_S
-        for leading, trailing in ((rises, falls), (falls, rises)):
-            for t in leading[(leading >= first) & (leading <= end)]:
-                after = trailing[trailing > t]
-                if after.size and after[0] <= end:
-                    pulse[place] = min(pulse[place], after[0] - t)
-    if np.any(~np.isfinite(pulse)):
-        missing = expected[int(np.flatnonzero(~np.isfinite(pulse))[0])]
-        raise RecordError(f"code {missing} has no whole high or low time at ck_d")
-    result["pulse"] = pulse
-    return result
+def input_high_time(record, level):
+    time = record["time"]
+    rises = crossings(time, record["ck_in"], level, 1)
+    falls = crossings(time, record["ck_in"], level, -1)
+    highs = [falls[falls > t][0] - t for t in rises if np.any(falls > t)]
+    if not highs:
+        raise RecordError("ck_in holds no whole high time")
+    return float(np.mean(highs))
+
+
+def read_run(record, words):
+    """Settled delays, glitches and narrowest phases of one run."""
+    level = supply_level(record)
+    check_codes(record, words, level)
+    count = glitches(record, level)
+    table = settled_delays(record, words, level)
+    table["glitches"] = count
+    table["narrowest"] = narrowest_phase(record, level)
+    table["high_in"] = input_high_time(record, level)
+    return table
+
+
+def merge(tables):
+    """One table over all codes from the runs' tables; a code read in two runs keeps its first reading."""
+    codes = np.concatenate([table["code"] for table in tables])
+    first = np.unique(codes, return_index=True)[1]
+    merged = {name: np.concatenate([table[name] for table in tables])[first] for name in ("code", "rise", "fall")}
+    if list(merged["code"]) != list(range(CODES)):
+        raise RecordError(f"the runs read {len(merged['code'])} of the {CODES} codes")
+    merged["glitches"] = sum(table["glitches"] for table in tables)
+    merged["narrowest"] = min(table["narrowest"] for table in tables)
+    merged["high_in"] = float(np.mean([table["high_in"] for table in tables]))
+    return merged
 
 
 def own_duty(table):
@@ -168,7 +280,7 @@ def duty_change_over_ui(table):
     delay = (table["rise"] + table["fall"]) / 2
     duty = own_duty(table)
     worst = None
-    for code in range(CODES):
+    for code in range(len(delay)):
         later = np.flatnonzero(delay[code:] >= delay[code] + UI_S)
         if later.size == 0:
             break
@@ -178,48 +290,42 @@ def duty_change_over_ui(table):
     return worst
 
 
-def merge_parts(tables, parts=PARTS):
-    """Per-code table of the whole line from the parts' tables, in the order of parts.
-
-    Each part but the last also holds the next part's first code. Each code's delay comes from the
-    part that starts there or holds it alone, steps are taken within each part, so that no step
-    spans two runs, and the narrowest phase at a shared code is the narrower of the two parts'."""
-    expected = [count for _, count in parts]
-    found = [len(table["rise"]) for table in tables]
-    if found != expected:
-        raise RecordError(f"the parts hold {found} codes, not {expected}")
-    ends = [start for start, _ in parts[1:]] + [CODES]
-    if any(start + count != end + (end < CODES) for (start, count), end in zip(parts, ends)) or parts[0][0] != 0:
-        raise RecordError(f"the parts {parts} do not cover codes 0 to {CODES - 1} with one code shared between each two")
-    merged = {}
+def group_weights(table):
+    """Each coarse group's weight against 16 fine units of the row below it, in percent over 16, for
+    rising and falling edges: the carry step plus the row's 15 fine steps, over 16 mean fine steps."""
+    weights = []
     for name in ("rise", "fall"):
-        merged[name] = np.concatenate([table[name][:end - start] for table, (start, _), end in zip(tables, parts, ends)])
-        merged[f"steps_{name}"] = np.concatenate([np.diff(table[name]) for table in tables])
-        merged[f"glitches_{name}"] = sum(table[f"glitches_{name}"] for table in tables)
-    pulse = np.concatenate([table["pulse"][:end - start] for table, (start, _), end in zip(tables, parts, ends)])
-    for table, (start, count), end in zip(tables, parts, ends):
-        if end < CODES:
-            pulse[end] = min(pulse[end], table["pulse"][count - 1])
-    merged["pulse"] = pulse
-    return merged
+        delay = table[name]
+        for m in range(1, CODES // ROW):
+            fine = (delay[ROW * m - 1] - delay[ROW * (m - 1)]) / (ROW - 1)
+            if fine <= 0:
+                raise RecordError(f"the fine steps of row {m - 1} add up to {fine * 1e12:.2f} ps, not a positive step")
+            carry = delay[ROW * m] - delay[ROW * m - 1]
+            weights.append(((carry + (ROW - 1) * fine) / (ROW * fine) - 1) * 100)
+    return weights
 
 
 def figures(table):
     """The bench's figures in picoseconds from the per-code delays."""
     out = {}
-    steps = {name: table.get(f"steps_{name}", np.diff(table[name])) for name in ("rise", "fall")}
-    out["step_max_ps"] = max(float(np.max(step)) for step in steps.values()) * 1e12
-    out["step_min_ps"] = min(float(np.min(step)) for step in steps.values()) * 1e12
-    # the short bench's codes, an even and an odd interpolator segment, from the whole sweep
-    segment = len(SHORT_CODES) - 1
-    out["segment_step_min_ps"] = min(float(np.min(step[:segment])) for step in steps.values()) * 1e12
+    steps = [np.diff(table[name]) for name in ("rise", "fall")]
+    out["step_max_ps"] = max(float(np.max(step)) for step in steps) * 1e12
+    out["step_min_ps"] = min(float(np.min(step)) for step in steps) * 1e12
+    boundary = [step[ROW - 1::ROW] for step in steps]
+    out["boundary_step_min_ps"] = min(float(np.min(step)) for step in boundary) * 1e12
+    weights = group_weights(table)
+    out["group_weight_min_pct"] = min(weights)
+    out["group_weight_max_pct"] = max(weights)
     out["range_ps"] = min(float(table[name][-1] - table[name][0]) for name in ("rise", "fall")) * 1e12
     out["insertion_ps"] = float(table["rise"][0] + table["fall"][0]) / 2 * 1e12
     for code in list(range(0, CODES, INSERTION_EVERY)) + [CODES - 1]:
         out[f"ins_code{code}_ps"] = float(table["rise"][code]) * 1e12
-    out["pulse_min_ps"] = float(np.min(table["pulse"])) * 1e12
-    out["glitches"] = table["glitches_rise"] + table["glitches_fall"]
     duty = own_duty(table)
+    high = table["high_in"] + duty
+    settled = float(min(np.min(high), np.min(PERIOD_S - high)))
+    out["pulse_min_settled_ps"] = settled * 1e12
+    out["pulse_min_ps"] = min(settled, table["narrowest"]) * 1e12
+    out["glitches"] = table["glitches"]
     worst = int(np.argmax(np.abs(duty)))
     out["duty_own_ps"] = float(duty[worst]) * 1e12
     out["duty_own_max_ps"] = abs(out["duty_own_ps"])
@@ -231,89 +337,64 @@ def figures(table):
 
 
 def short_figures(table):
-    """Smallest and largest step and the glitches over the short bench's codes."""
-    steps = np.concatenate([np.diff(table[name]) for name in ("rise", "fall")])
+    """Smallest and largest step at the row boundaries and the glitches of the short run."""
+    steps = np.concatenate([np.diff(table[name])[0::2] for name in ("rise", "fall")])
     return {"short_step_min_ps": float(np.min(steps)) * 1e12, "short_step_max_ps": float(np.max(steps)) * 1e12,
-            "short_glitches": table["glitches_rise"] + table["glitches_fall"]}
+            "short_glitches": table["glitches"]}
 
 
-def part_deck(template, header, netlist, root, start, codes):
-    """The bench deck for one part: the corner's header and netlist, the project's includes by their
-    full path, and the part's first code and count."""
-    lines = template.splitlines()
-    if not lines or ".param start_code=0" not in lines or ".param codes=256" not in lines:
-        raise RecordError(f"{DECK} has no start_code and codes parameters to set")
-    body = []
-    for line in lines[1:]:
-        if line.startswith(".include ") and not line.split()[1].startswith(("/", '"')):
-            line = f'.include "{Path(root) / line.split()[1]}"'
-        elif line == ".param start_code=0":
-            line = f".param start_code={start}"
-        elif line == ".param codes=256":
-            line = f".param codes={codes}"
-        body.append(line)
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body]) + "\n"
+def run_words(corner, template, folder, codes, dither, energy_code=None):
+    words = sequence(codes, dither)
+    deck = part_deck(template, corner.header, corner.netlist, corner.root, words, corner.vdd, energy_code)
+    folder.mkdir(parents=True, exist_ok=True)
+    return words, lambda: spice.run(deck, folder, "deskew")
 
 
 def run_bench():
-    """Every part in its own folder of the run folder, two at once while a core is free; the figures."""
+    """Every run in its own folder of the run folder, two at once while a core is free; the figures."""
     from haskew.bench import Corner
 
     corner = Corner("deskew")
     template = (corner.root / DECK).read_text()
     folders = [corner.folder / f"codes_{start}" for start, _ in PARTS]
-    decks = [part_deck(template, corner.header, corner.netlist, corner.root, start, codes) for start, codes in PARTS]
-    for folder in folders:
-        folder.mkdir(parents=True, exist_ok=True)
-    logs = cores.run_parts([lambda deck=deck, folder=folder: spice.run(deck, folder, "deskew")
-                            for deck, folder in zip(decks, folders)])
-    tables = [delays(read_record(folder / RECORD_NAME), tuple(range(start, start + codes)))
-              for folder, (start, codes) in zip(folders, PARTS)]
-    values = figures(merge_parts(tables))
-    energy = spice.measures(logs[ENERGY_PART]).get("energy_mid_pj_per_bit")
-    if energy is None:
-        raise RecordError(f"the part from code {PARTS[ENERGY_PART][0]} printed no energy at code 129")
-    values["energy_mid_pj_per_bit"] = energy
+    runs = [run_words(corner, template, folder, tuple(range(start, start + count)), True, ENERGY_CODE)
+            for folder, (start, count) in zip(folders, PARTS)]
+    logs = cores.run_parts([task for _, task in runs])
+    tables = [read_run(read_record(folder / RECORD_NAME), words) for folder, (words, _) in zip(folders, runs)]
+    values = figures(merge(tables))
+    energies = [spice.measures(log).get("energy_mid_pj_per_bit") for log in logs]
+    energy = [value for value in energies if value is not None]
+    if len(energy) != 1:
+        raise RecordError(f"{len(energy)} runs printed the energy at code {ENERGY_CODE}, not one")
+    values["energy_mid_pj_per_bit"] = energy[0]
     return values
+
+
+def run_short():
+    """The row boundaries alone, each code held for one word, in one run."""
+    from haskew.bench import Corner
+
+    corner = Corner("deskew_short")
+    template = (corner.root / DECK).read_text()
+    words, task = run_words(corner, template, corner.folder / "boundaries", SHORT_CODES, False)
+    task()
+    table = read_run(read_record(corner.folder / "boundaries" / RECORD_NAME), words)
+    return short_figures(table)
 
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    if argv == ["bench"]:
-        try:
-            values = run_bench()
-        except (RecordError, spice.SimulationError) as error:
-            print(f"deskew bench failed: {error}", file=sys.stderr)
-            return 1
-        finally:
-            usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-            print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
-        for name, value in values.items():
-            print(f"{name} = {value:.3f}")
-        return 0
-    short = "--short" in argv
-    if short:
-        argv.remove("--short")
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / (SHORT_RECORD_NAME if short else RECORD_NAME)
-    else:
-        print("deskew: give a record or set SIGNOFF_DIR", file=sys.stderr)
+    if argv not in (["bench"], ["short"]):
+        print("usage: python3 -m haskew.deskew bench|short", file=sys.stderr)
         return 2
     try:
-        table = delays(read_record(path), SHORT_CODES if short else tuple(range(CODES)))
-    except RecordError as error:
-        print(f"deskew: {error}", file=sys.stderr)
+        values = run_bench() if argv == ["bench"] else run_short()
+    except (RecordError, spice.SimulationError) as error:
+        print(f"deskew bench failed: {error}", file=sys.stderr)
         return 1
-    if short:
-        for name, value in short_figures(table).items():
-            print(f"{name} = {value:.3f}")
-        return 0
-    values = figures(table)
-    if "duty_own_change_ps" not in values:
-        print("deskew: the range is shorter than one UI, so the duty change over one UI can't be measured",
-              file=sys.stderr)
+    finally:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     for name, value in values.items():
         print(f"{name} = {value:.3f}")
     return 0

@@ -4,397 +4,330 @@ import pytest
 from haskew import deskew
 
 VDD = 1.8
-WORD = 8e-9
-FIRST = 10e-9
-PERIOD = 1e-9
-EDGE = 50e-12
+RAMP = 40e-12
 CASES = "tests/cases"
+STAGES = len(deskew.NODES) - 1
 
 
-def ramp_points(times, start_level, edge=EDGE):
-    """Breakpoints of a waveform that toggles at the given times with linear edges."""
-    points = [(0.0, start_level)]
-    level = start_level
-    for t in times:
-        points.append((t, level))
-        level = VDD - level
-        points.append((t + edge, level))
-    return points
+def flat(code, direction):
+    return 20e-12
 
 
-def passed(t, delay, code_at):
-    """Leaving time of an edge entering at t, whose delay is set by the code in force as it passes
-    the line's last nanosecond, as in the line's switch trees."""
-    leave = t + delay[code_at(t)]
-    for _ in range(4):
-        leave = t + delay[code_at(leave - 1e-9)]
-    return leave
+def one_loaded_stage(code, direction, stage, unit=5e-12, skew=0.0):
+    """Every stage 20 ps, stage 10 adds a unit a code, and falling inputs take skew more there."""
+    extra = code * unit + (skew if direction < 0 else 0.0)
+    return 20e-12 + (extra if stage == 10 else 0.0)
 
 
-def record(path, rise, fall, inverted=False, last_code=255, codes=None, runt_at=None, swallow_at=None):
-    """A wrdata-style record with the given per-code delays in seconds, the codes held one a word."""
-    codes = list(range(last_code + 1)) if codes is None else list(codes)
-    end = FIRST + (len(codes) - 1) * WORD
-    starts = FIRST + (np.arange(1, len(codes)) - 1) * WORD
+def code_at(words, t):
+    for code, start, end, _ in words:
+        if start <= t < end:
+            return code
+    return words[-1][0]
 
-    def code_at(t):
-        return codes[int(np.searchsorted(starts, t, side="right"))]
 
-    entering, leaving = [], []
-    t = 0.2e-9
-    while t < end - 3.5e-9:
-        entering += [t, t + PERIOD / 2]
-        leaving += [passed(t, rise, code_at), passed(t + PERIOD / 2, fall, code_at)]
-        t += PERIOD
-    leaving = sorted(leaving)
-    if runt_at is not None:
-        leaving = sorted(leaving + [runt_at, runt_at + 80e-12])
-    if swallow_at is not None:
-        first = int(np.searchsorted(leaving, swallow_at))
-        leaving = leaving[:first] + leaving[first + 2:]
-    columns = {"ck_in": ramp_points(entering, 0.0), "ck_d": ramp_points(leaving, VDD if inverted else 0.0)}
+def ramps(crossings, start_high, grid):
+    """A waveform on the grid that toggles at each crossing with a linear edge through mid-rail."""
+    volts = np.full(grid.size, VDD if start_high else 0.0)
+    level = start_high
+    for t in crossings:
+        target = 0.0 if level else VDD
+        inside = (grid > t - RAMP / 2) & (grid < t + RAMP / 2)
+        after = grid >= t + RAMP / 2
+        fraction = (grid[inside] - (t - RAMP / 2)) / RAMP
+        volts[inside] = (VDD - target) + (2 * target - VDD) * fraction
+        volts[after] = target
+        level = not level
+    return volts
+
+
+def write_record(path, words, delay, drop_edge_at=None, extra_pulse_at=None, invert_out=False, bits=None):
+    """A record of the bench's columns: the clock from 0.2 ns, each stage passing every edge with the
+    delay of the code in force as the edge enters it."""
+    end = words[-1][2]
+    grid = np.arange(0.0, end, 5e-12)
+    edges = [(0.2e-9 + k * 0.5e-9, 1 if k % 2 == 0 else -1) for k in range(int((end - 0.2e-9 - RAMP) / 0.5e-9) + 1)]
+    columns = {}
+    waves = [edges]
+    for stage in range(STAGES):
+        out = []
+        for t, direction in waves[-1]:
+            out.append((t + delay(code_at(words, t), direction, stage, t), -direction))
+        waves.append([(t, d) for t, d in out if t < end - RAMP])
+    for index, (name, wave) in enumerate(zip(deskew.NODES, waves)):
+        times = [t for t, _ in wave]
+        if name == "ck_d":
+            if drop_edge_at is not None:
+                first = int(np.searchsorted(times, drop_edge_at))
+                times = times[:first] + times[first + 2:]
+            if extra_pulse_at is not None:
+                times = sorted(times + [extra_pulse_at, extra_pulse_at + 100e-12])
+        start_high = index % 2 == 1
+        if name == "ck_d" and invert_out:
+            start_high = not start_high
+        columns[name] = ramps(times, start_high, grid)
+    columns["vdd"] = np.full(grid.size, VDD)
     for bit in range(8):
-        toggles = [s for s, now, before in zip(starts, codes[1:], codes[:-1])
-                   if ((now >> bit) & 1) != ((before >> bit) & 1)]
-        columns[f"dsk{bit}"] = ramp_points(toggles, 0.0, 60e-12)
-    grid = np.unique(np.concatenate([[p[0] for p in pts] for pts in columns.values()] + [[end]]))
-    grid = grid[grid <= end]
-    table = [grid]
-    for name in deskew.COLUMNS[1:]:
-        if name == "vdd":
-            table.append(np.full_like(grid, VDD))
-            continue
-        pts = columns[name]
-        table.append(np.interp(grid, [p[0] for p in pts], [p[1] for p in pts]))
-    np.savetxt(path, np.column_stack(table), header=" ".join(deskew.COLUMNS), comments="")
+        values = np.zeros(grid.size)
+        for code, start, stop, _ in words:
+            value = ((code if bits is None else bits(code)) >> bit) & 1
+            values[(grid >= start) & (grid < stop)] = value * VDD
+        columns[f"dsk{bit}"] = values
+    table = [grid] + [columns[name] for name in deskew.COLUMNS[1:]]
+    np.savetxt(path, np.column_stack(table), header=" ".join(deskew.COLUMNS), comments="", fmt="%.6g")
     return path
 
 
-def linear(start_ps, step_ps):
-    return (start_ps + step_ps * np.arange(256)) * 1e-12
+def read(path, words):
+    return deskew.read_run(deskew.read_record(path), words)
 
 
-def run(capsys, path):
-    status = deskew.main([str(path)])
-    out = capsys.readouterr().out
-    values = {}
-    for line in out.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return status, values
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    words = deskew.sequence((14, 15, 16, 17), dither=True)
+    path = write_record(tmp_path_factory.mktemp("clean") / "record.txt", words,
+                        lambda code, direction, stage, t: one_loaded_stage(code, direction, stage, skew=3e-12))
+    return words, read(path, words)
 
 
-def test_known_steps(tmp_path, capsys):
-    path = record(tmp_path / "r.txt", linear(800, 4), linear(820, 4))
-    status, values = run(capsys, path)
-    assert status == 0
-    assert values["step_max_ps"] == pytest.approx(4, abs=0.01)
-    assert values["step_min_ps"] == pytest.approx(4, abs=0.01)
-    assert values["range_ps"] == pytest.approx(1020, abs=0.05)
-    assert values["ins_code0_ps"] == pytest.approx(800, abs=0.05)
-    assert values["ins_code16_ps"] == pytest.approx(864, abs=0.05)
-    assert values["ins_code255_ps"] == pytest.approx(1820, abs=0.05)
-    assert values["insertion_ps"] == pytest.approx(810, abs=0.05)
-    assert values["duty_own_ps"] == pytest.approx(20, abs=0.05)
-    assert values["duty_own_max_ps"] == pytest.approx(20, abs=0.05)
-    assert values["pulse_min_ps"] == pytest.approx(480, abs=0.05)
-    assert values["duty_own_change_ps"] == pytest.approx(0, abs=0.05)
+def test_known_delays(clean):
+    words, table = clean
+    assert list(table["code"]) == [14, 15, 16, 17]
+    for code, rise, fall in zip(table["code"], table["rise"], table["fall"]):
+        base = STAGES * 20e-12 + code * 5e-12
+        # stage 10 takes a falling input on the line's falling edge
+        assert fall - base == pytest.approx(3e-12, abs=0.1e-12)
+        assert rise == pytest.approx(base, abs=0.1e-12)
+    assert table["glitches"] == 0
 
 
-def test_double_step_shows(tmp_path, capsys):
-    path = record(tmp_path / "r.txt", linear(800, 8), linear(800, 8))
-    _, values = run(capsys, path)
-    assert values["step_max_ps"] == pytest.approx(8, abs=0.01)
-    assert values["range_ps"] == pytest.approx(2040, abs=0.05)
+def test_own_duty_sign(clean):
+    _, table = clean
+    assert np.all(deskew.own_duty(table) > 2.5e-12)
 
 
-def test_delay_beyond_a_period(tmp_path, capsys):
-    path = record(tmp_path / "r.txt", linear(2300, 4), linear(2300, 4))
-    _, values = run(capsys, path)
-    assert values["ins_code0_ps"] == pytest.approx(2300, abs=0.05)
-    assert values["step_min_ps"] == pytest.approx(4, abs=0.01)
+def test_own_duty_sign_reversed(tmp_path):
+    words = deskew.sequence((3, 4), dither=False)
+    path = write_record(tmp_path / "record.txt", words,
+                        lambda code, direction, stage, t: one_loaded_stage(code, direction, stage, skew=-4e-12))
+    table = read(path, words)
+    assert np.all(deskew.own_duty(table) < -3.5e-12)
 
 
-@pytest.mark.parametrize("worse", ["rise", "fall"])
-def test_worst_step_taken_from_either_edge(tmp_path, capsys, worse):
-    delays = {"rise": linear(800, 4), "fall": linear(800, 4)}
-    delays[worse][100:] += 7e-12
-    delays[worse][200:] -= 6e-12
-    _, values = run(capsys, record(tmp_path / "r.txt", delays["rise"], delays["fall"]))
-    assert values["step_max_ps"] == pytest.approx(11, abs=0.01)
-    assert values["step_min_ps"] == pytest.approx(-2, abs=0.01)
-    assert values["range_ps"] == pytest.approx(1020, abs=0.05)
+def test_a_stage_read_only_after_the_lines_settle(tmp_path):
+    """Edges that enter a stage before SETTLE_S carry a wrong delay there and must be left out."""
+    words = deskew.sequence((40, 41), dither=False)
+    change = words[1][1]
+
+    def unsettled(code, direction, stage, t):
+        settled = 20e-12 + (30e-12 if stage == 5 and code == 41 else 0.0)
+        return settled + (60e-12 if stage == 5 and change <= t < change + deskew.SETTLE_S else 0.0)
+
+    path = write_record(tmp_path / "record.txt", words, unsettled)
+    table = read(path, words)
+    assert table["rise"][1] - table["rise"][0] == pytest.approx(30e-12, abs=0.1e-12)
+    assert table["fall"][1] - table["fall"][0] == pytest.approx(30e-12, abs=0.1e-12)
 
 
-@pytest.mark.parametrize("shorter", ["rise", "fall"])
-def test_smaller_range_taken(tmp_path, capsys, shorter):
-    delays = {"rise": linear(800, 4), "fall": linear(800, 4)}
-    delays[shorter] = linear(800, 3)
-    _, values = run(capsys, record(tmp_path / "r.txt", delays["rise"], delays["fall"]))
-    assert values["range_ps"] == pytest.approx(765, abs=0.05)
-    assert values["step_max_ps"] == pytest.approx(4, abs=0.01)
+def test_inverting_line_fails(tmp_path):
+    words = deskew.sequence((0, 1), dither=False)
+    path = write_record(tmp_path / "record.txt", words, lambda code, direction, stage, t: flat(code, direction),
+                        invert_out=True)
+    with pytest.raises(deskew.RecordError, match="inverts"):
+        read(path, words)
 
 
-def test_backward_step_shows(tmp_path, capsys):
-    rise = linear(800, 4)
-    rise[77] = rise[76] - 1e-12
-    _, values = run(capsys, record(tmp_path / "r.txt", rise, linear(800, 4)))
-    assert values["step_min_ps"] == pytest.approx(-1, abs=0.01)
-    assert values["step_max_ps"] == pytest.approx(9, abs=0.01)
+def test_lost_edge_counted(tmp_path):
+    words = deskew.sequence((15, 16), dither=True)
+    path = write_record(tmp_path / "record.txt", words, lambda code, direction, stage, t: flat(code, direction),
+                        drop_edge_at=words[2][1] + 1.4e-9)
+    assert read(path, words)["glitches"] >= 1
 
 
-def test_rise_and_fall_kept_apart(tmp_path, capsys):
-    _, values = run(capsys, record(tmp_path / "r.txt", linear(700, 4), linear(900, 4)))
-    assert values["ins_code0_ps"] == pytest.approx(700, abs=0.05)
-    assert values["duty_own_ps"] == pytest.approx(200, abs=0.05)
-    assert values["pulse_min_ps"] == pytest.approx(300, abs=0.05)
+def test_gained_edge_counted(tmp_path):
+    words = deskew.sequence((15, 16), dither=True)
+    path = write_record(tmp_path / "record.txt", words, lambda code, direction, stage, t: flat(code, direction),
+                        extra_pulse_at=words[4][1] + 1.7e-9 + 0.13e-9)
+    assert read(path, words)["glitches"] >= 1
 
 
-def test_inverting_line_fails(tmp_path, capsys):
-    path = record(tmp_path / "r.txt", linear(800, 4), linear(800, 4), inverted=True)
-    status, values = run(capsys, path)
-    assert status == 1 and values == {}
+def test_wrong_code_in_the_record_fails(tmp_path):
+    words = deskew.sequence((7, 8), dither=False)
+    path = write_record(tmp_path / "record.txt", words, lambda code, direction, stage, t: flat(code, direction),
+                        bits=lambda code: code ^ 2)
+    with pytest.raises(deskew.RecordError, match="where the bench put"):
+        read(path, words)
 
 
-def test_short_record_fails(tmp_path, capsys):
-    path = record(tmp_path / "r.txt", linear(800, 4), linear(800, 4), last_code=200)
-    status, values = run(capsys, path)
-    assert status == 1 and values == {}
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(deskew.RecordError, match="no deskew record"):
+        deskew.read_record(tmp_path / "none.txt")
 
 
 @pytest.mark.parametrize("name", ["deskew_garbled.txt", "deskew_header.txt"])
-def test_bad_record_fails(capsys, name):
-    status, values = run(capsys, f"{CASES}/{name}")
-    assert status == 1 and values == {}
+def test_bad_record_fails(name):
+    with pytest.raises(deskew.RecordError):
+        deskew.read_record(f"{CASES}/{name}")
 
 
-def test_missing_record_fails(tmp_path, capsys):
-    status, values = run(capsys, tmp_path / "none.txt")
-    assert status == 1 and values == {}
+def test_record_too_short_for_a_word_fails(tmp_path):
+    words = deskew.sequence((0, 1), dither=False)
+    path = write_record(tmp_path / "record.txt", words, lambda code, direction, stage, t: flat(code, direction))
+    longer = words + [(2, words[-1][2], words[-1][2] + deskew.WORD_S, True)]
+    with pytest.raises(deskew.RecordError):
+        read(path, longer)
 
 
-def test_signoff_dir(tmp_path, capsys, monkeypatch):
-    record(tmp_path / deskew.RECORD_NAME, linear(800, 4), linear(800, 4))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    status = deskew.main([])
-    assert status == 0
-    assert "step_max_ps = 4.000" in capsys.readouterr().out
+def test_sequence_dithers_at_four_phases():
+    words = deskew.sequence((31, 32, 33), dither=True)
+    codes = [code for code, _, _, _ in words]
+    assert codes == [31, 32, 31, 32, 31, 32, 31, 32, 33]
+    ups = [start for (code, start, _, _), (before, _, _, _) in zip(words[1:], words) if code > before and code == 32]
+    assert len(ups) == 4
+    assert len({round((t % 1e-9) * 1e12) for t in ups}) == 4
+    assert [read for _, _, _, read in words] == [True] + [False] * 6 + [True, True]
 
 
-def test_reversed_time_fails(tmp_path, capsys):
-    path = record(tmp_path / "r.txt", linear(800, 4), linear(800, 4))
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
-    status, values = run(capsys, path)
-    assert status == 1 and values == {}
+def test_every_boundary_changes_at_four_phases():
+    words = deskew.sequence(tuple(range(0, 65)), dither=True)
+    for boundary in (16, 32, 48, 64):
+        ups = [start for (code, start, _, _), (before, _, _, _) in zip(words[1:], words)
+               if code == boundary and before == boundary - 1]
+        assert len({round((t % 1e-9) * 1e12) for t in ups}) == 4
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_own_duty_sign(tmp_path, capsys, sign):
-    rise = linear(800, 4)
-    fall = rise + sign * 30e-12
-    _, values = run(capsys, record(tmp_path / "r.txt", rise, fall))
-    assert values["duty_own_ps"] == pytest.approx(30 * sign, abs=0.05)
-    assert values["duty_own_max_ps"] == pytest.approx(30, abs=0.05)
-    assert values["insertion_ps"] == pytest.approx(800 + 15 * sign, abs=0.05)
-    assert values["pulse_min_ps"] == pytest.approx(470, abs=0.05)
+def test_bit_sources_follow_the_words():
+    words = deskew.sequence((1, 2), dither=False)
+    lines = deskew.bit_sources(words, 1.8)
+    assert lines[0].startswith("vbit0 bit0 0 pwl(0.0000n 1.8000")
+    assert "7.5000n 1.8000 7.5600n 0.0000" in lines[0]
+    assert lines[2].startswith("vbit1 bit1 0 pwl(0.0000n 0.0000")
+    assert "7.5600n 1.8000" in lines[2]
 
 
-@pytest.mark.parametrize("first, second", [(12, -15), (-15, 12), (15, -12), (-12, 15)])
-def test_worst_own_duty_either_order(tmp_path, capsys, first, second):
-    rise = linear(800, 4)
-    fall = rise.copy()
-    fall[50] += first * 1e-12
-    fall[200] += second * 1e-12
-    _, values = run(capsys, record(tmp_path / "r.txt", rise, fall))
-    worst = first if abs(first) > abs(second) else second
-    assert values["duty_own_ps"] == pytest.approx(worst, abs=0.05)
-    assert values["duty_own_code"] == (50 if worst == first else 200)
+def table_of(rise_ps, fall_ps, high_in=500e-12, narrowest=480e-12, glitches=0):
+    return {"rise": np.asarray(rise_ps, float) * 1e-12, "fall": np.asarray(fall_ps, float) * 1e-12,
+            "high_in": high_in, "narrowest": narrowest, "glitches": glitches}
 
 
-def test_own_duty_change_over_one_ui(tmp_path, capsys):
-    # the mean delay grows 4.05 ps a code, so one UI spans 124 codes and the drift adds 12.4 ps
-    rise = linear(800, 4)
-    fall = rise + np.arange(256) * 0.1e-12
-    _, values = run(capsys, record(tmp_path / "r.txt", rise, fall))
-    assert values["duty_own_change_ps"] == pytest.approx(12.4, abs=0.05)
-    assert values["duty_own_ps"] == pytest.approx(25.5, abs=0.05)
+def linear(start_ps, step_ps):
+    return start_ps + step_ps * np.arange(deskew.CODES)
 
 
-@pytest.mark.parametrize("jump", [6, -6])
-def test_own_duty_jump_within_one_ui(tmp_path, capsys, jump):
-    rise = linear(800, 4)
-    fall = rise.copy()
-    fall[100:] += jump * 1e-12
-    _, values = run(capsys, record(tmp_path / "r.txt", rise, fall))
-    assert values["duty_own_change_ps"] == pytest.approx(6, abs=0.05)
-
-
-def test_no_change_figure_under_one_ui(tmp_path, capsys):
-    path = record(tmp_path / "r.txt", linear(800, 1), linear(800, 1))
-    status = deskew.main([str(path)])
-    captured = capsys.readouterr()
-    assert status == 0
-    assert "duty_own_change_ps" not in captured.out
-    assert "shorter than one UI" in captured.err
-
-
-@pytest.mark.parametrize("longer", ["rise", "fall"])
-def test_narrow_phase_found_either_way(tmp_path, capsys, longer):
-    delays = {"rise": linear(800, 4), "fall": linear(800, 4)}
-    delays[longer][30:41] += 150e-12
-    _, values = run(capsys, record(tmp_path / "r.txt", delays["rise"], delays["fall"]))
-    assert values["pulse_min_ps"] == pytest.approx(350, abs=0.05)
-    assert values["duty_own_max_ps"] == pytest.approx(150, abs=0.05)
-
-
-def test_lost_clock_fails(tmp_path, capsys):
-    rise, fall = linear(800, 4), linear(800, 4)
-    rise[240:] += 9e-9
-    fall[240:] += 9e-9
-    status, values = run(capsys, record(tmp_path / "r.txt", rise, fall))
-    assert status == 1 and values == {}
-
-
-def run_short(capsys, path):
-    status = deskew.main(["--short", str(path)])
-    out = capsys.readouterr().out
-    return status, {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
-
-
-def test_short_bench_known_steps(tmp_path, capsys):
-    path = record(tmp_path / "r.txt", linear(800, 4), linear(810, 5), codes=deskew.SHORT_CODES)
-    status, values = run_short(capsys, path)
-    assert status == 0
-    assert values["short_step_min_ps"] == pytest.approx(4, abs=0.01)
-    assert values["short_step_max_ps"] == pytest.approx(5, abs=0.01)
-    assert values["short_glitches"] == 0
+def test_figures_known_answer():
+    values = deskew.figures(table_of(linear(3000, 5), linear(3002, 5)))
+    assert values["step_max_ps"] == pytest.approx(5)
+    assert values["step_min_ps"] == pytest.approx(5)
+    assert values["range_ps"] == pytest.approx(1275)
+    assert values["insertion_ps"] == pytest.approx(3001)
+    assert values["duty_own_ps"] == pytest.approx(2)
+    assert values["group_weight_min_pct"] == pytest.approx(0)
+    assert values["pulse_min_ps"] == pytest.approx(480)
+    assert values["pulse_min_settled_ps"] == pytest.approx(498)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_short_bench_backward_step(tmp_path, capsys, edge):
-    delays = {"rise": linear(800, 4), "fall": linear(800, 4)}
-    # one slice moves the wrong way through the odd segment: back 4 ps at code 12, forward 12 ps at code 8
-    delays[edge][8:12] += 8e-12
-    status, values = run_short(capsys, record(tmp_path / "r.txt", delays["rise"], delays["fall"],
-                                               codes=deskew.SHORT_CODES))
-    assert status == 0
-    assert values["short_step_min_ps"] == pytest.approx(-4, abs=0.01)
-    assert values["short_step_max_ps"] == pytest.approx(12, abs=0.01)
+def test_worst_step_from_either_edge(edge):
+    rise, fall = linear(3000, 5), linear(3000, 5)
+    chosen = rise if edge == "rise" else fall
+    chosen[100:] += 4
+    chosen[200:] -= 7
+    values = deskew.figures(table_of(rise, fall))
+    assert values["step_max_ps"] == pytest.approx(9)
+    assert values["step_min_ps"] == pytest.approx(-2)
 
 
-def test_short_bench_wrong_codes_fail(tmp_path, capsys):
-    path = record(tmp_path / "r.txt", linear(800, 4), linear(800, 4))
-    status, values = run_short(capsys, path)
-    assert status == 1 and values == {}
+@pytest.mark.parametrize("heavy_first", [True, False])
+def test_group_weights_either_order(heavy_first):
+    rise = linear(3000, 5).astype(float)
+    heavy, light = (48, 112) if heavy_first else (112, 48)
+    rise[heavy:] += 4
+    rise[light:] -= 3
+    values = deskew.figures(table_of(rise, rise.copy()))
+    assert values["group_weight_max_pct"] == pytest.approx(4 / 80 * 100)
+    assert values["group_weight_min_pct"] == pytest.approx(-3 / 80 * 100)
+    assert values["boundary_step_min_ps"] == pytest.approx(2)
 
 
-def glitch_case(tmp_path, capsys, **change):
-    path = record(tmp_path / "r.txt", linear(400, 4), linear(400, 4), **change)
-    return run(capsys, path)
+def test_group_weight_of_a_dead_row_fails():
+    rise = np.full(deskew.CODES, 3000.0)
+    with pytest.raises(deskew.RecordError, match="not a positive step"):
+        deskew.figures(table_of(rise, rise))
 
 
-def test_no_glitch_in_a_clean_record(tmp_path, capsys):
-    _, values = glitch_case(tmp_path, capsys)
-    assert values["glitches"] == 0
+@pytest.mark.parametrize("first, second", [(6, -9), (-9, 6)])
+def test_worst_own_duty_either_order(first, second):
+    fall = linear(3000, 5).astype(float)
+    fall[10] += first
+    fall[200] += second
+    values = deskew.figures(table_of(linear(3000, 5), fall))
+    assert values["duty_own_max_ps"] == pytest.approx(9)
+    assert values["duty_own_ps"] == pytest.approx(-9)
 
 
-@pytest.mark.parametrize("change", ["runt_at", "swallow_at"])
-def test_glitch_at_a_code_change_counted(tmp_path, capsys, change):
-    # a runt pulse, or a swallowed one, just after code 100 arrives at ck_d
-    status, values = glitch_case(tmp_path, capsys, **{change: FIRST + 99 * WORD + 0.35e-9})
-    assert status == 0
-    assert values["glitches"] == 2
-    assert values["step_max_ps"] == pytest.approx(4, abs=0.01)
-    assert values["ins_code255_ps"] == pytest.approx(400 + 4 * 255, abs=0.05)
+def test_own_duty_change_over_one_ui():
+    rise = linear(3000, 5)
+    fall = rise + np.linspace(0, 10, deskew.CODES)
+    values = deskew.figures(table_of(rise, fall))
+    # one UI is 100 codes at 5 ps, over which the duty moves by 100 / 255 of 10 ps
+    assert values["duty_own_change_ps"] == pytest.approx(100 / 255 * 10, abs=0.05)
 
 
-# the bench's four parts
-
-def part_table(start, count, rise_step, fall_step, offset=0.0, glitches=0):
-    codes = np.arange(start, start + count)
-    return {"rise": 800e-12 + offset + codes * rise_step, "fall": 805e-12 + offset + codes * fall_step,
-            "pulse": np.full(count, 450e-12), "glitches_rise": glitches, "glitches_fall": 0}
+def test_no_change_figure_under_one_ui():
+    values = deskew.figures(table_of(linear(3000, 1), linear(3000, 1)))
+    assert "duty_own_change_ps" not in values
 
 
-def parts(rise_step=5e-12, fall_step=5e-12, offsets=(0.0, 0.0, 0.0, 0.0)):
-    return [part_table(start, count, rise_step, fall_step, offset)
-            for (start, count), offset in zip(deskew.PARTS, offsets)]
-
-
-def test_parts_merge_to_the_whole_line():
-    table = deskew.merge_parts(parts(5e-12, 6e-12))
-    assert len(table["rise"]) == deskew.CODES and len(table["steps_rise"]) == deskew.CODES - 1
+@pytest.mark.parametrize("narrow", ["settled", "record"])
+def test_narrowest_phase_either_source(narrow):
+    fall = linear(3000, 5).astype(float)
+    if narrow == "settled":
+        fall[50] += 300
+    table = table_of(linear(3000, 5), fall, narrowest=300e-12 if narrow == "record" else 480e-12)
     values = deskew.figures(table)
-    assert values["step_max_ps"] == pytest.approx(6.0)
-    assert values["step_min_ps"] == pytest.approx(5.0)
-    assert values["range_ps"] == pytest.approx(255 * 5.0)
-    assert values["insertion_ps"] == pytest.approx(802.5)
-    assert values["ins_code128_ps"] == pytest.approx(800 + 128 * 5.0)
+    assert values["pulse_min_ps"] == pytest.approx(200 if narrow == "settled" else 300)
 
 
-def test_no_step_spans_two_runs():
-    # each run reads every code 3 ps later than the one before; a step across two runs would read 8 ps
-    values = deskew.figures(deskew.merge_parts(parts(offsets=(0.0, 3e-12, 6e-12, 9e-12))))
-    assert values["step_max_ps"] == pytest.approx(5.0)
-    assert values["step_min_ps"] == pytest.approx(5.0)
-    # a shared code takes the later run's delay
-    assert values["ins_code64_ps"] == pytest.approx(800 + 64 * 5.0 + 3.0)
+def test_merge_keeps_every_code_once():
+    tables = []
+    for start, count in deskew.PARTS:
+        codes = np.arange(start, start + count)
+        tables.append({"code": codes, "rise": codes * 1e-12, "fall": codes * 2e-12, "glitches": 1,
+                       "narrowest": 400e-12 + start * 1e-12, "high_in": 0.5e-9})
+    merged = deskew.merge(tables)
+    assert list(merged["code"]) == list(range(deskew.CODES))
+    assert merged["fall"][200] == pytest.approx(400e-12)
+    assert merged["glitches"] == len(deskew.PARTS)
+    assert merged["narrowest"] == pytest.approx(400e-12)
 
 
-@pytest.mark.parametrize("part", range(4))
-def test_backward_step_found_in_any_part(part):
-    tables = parts()
-    tables[part]["fall"][40] -= 12e-12
-    values = deskew.figures(deskew.merge_parts(tables))
-    assert values["step_min_ps"] == pytest.approx(-7.0)
-    assert values["step_max_ps"] == pytest.approx(17.0)
-
-
-def test_glitches_and_narrow_phase_of_every_part_count():
-    tables = [part_table(start, count, 5e-12, 5e-12, glitches=k) for k, (start, count) in enumerate(deskew.PARTS)]
-    tables[2]["pulse"][0] = 300e-12
-    values = deskew.figures(deskew.merge_parts(tables))
-    assert values["glitches"] == 0 + 1 + 2 + 3
-    assert values["pulse_min_ps"] == pytest.approx(300.0)
-    # at a shared code the narrower of the two parts' phases counts, from either part
-    tables[2]["pulse"][0], tables[1]["pulse"][64] = 400e-12, 250e-12
-    assert deskew.figures(deskew.merge_parts(tables))["pulse_min_ps"] == pytest.approx(250.0)
-
-
-def test_parts_of_the_wrong_size_fail():
-    tables = parts()
+def test_merge_with_a_code_missing_fails():
+    codes = np.arange(0, 255)
     with pytest.raises(deskew.RecordError):
-        deskew.merge_parts(tables[:3])
-    short = parts()
-    short[1] = part_table(64, 64, 5e-12, 5e-12)
-    with pytest.raises(deskew.RecordError):
-        deskew.merge_parts(short)
-    with pytest.raises(deskew.RecordError):
-        deskew.merge_parts(parts(), parts=((0, 65), (64, 65), (129, 64), (192, 64)))
-
-
-def test_part_deck_sets_the_codes_and_includes():
-    text = open(deskew.DECK).read()
-    deck = deskew.part_deck(text, "/h/header.spice", "/h/cells.spice", "/root", 128, 128)
-    lines = deck.splitlines()
-    assert lines[0] == text.splitlines()[0]
-    assert lines[1:3] == ['.include "/h/header.spice"', '.include "/h/cells.spice"']
-    assert ".param start_code=128" in lines and ".param codes=128" in lines
-    assert ".param start_code=0" not in lines and ".param codes=256" not in lines
-    assert '.include "/root/spice/rx_deskew.spice"' in lines
-    with pytest.raises(deskew.RecordError):
-        deskew.part_deck(text.replace(".param codes=256", ".param codes=255"), "h", "n", "/root", 0, 129)
+        deskew.merge([{"code": codes, "rise": codes * 1e-12, "fall": codes * 1e-12, "glitches": 0,
+                       "narrowest": 4e-10, "high_in": 5e-10}])
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_segment_steps_from_the_whole_sweep(tmp_path, capsys, edge):
-    delays = {"rise": linear(800, 4), "fall": linear(800, 4)}
-    # back 4 ps from code 11 to 12, inside the first two segments
-    delays[edge][8:12] += 8e-12
-    # back 6 ps from code 39 to 40, beyond them, which deskew_monotonic holds alone
-    delays[edge][30:40] += 10e-12
-    status, values = run(capsys, record(tmp_path / "r.txt", delays["rise"], delays["fall"]))
-    assert status == 0
-    assert values["segment_step_min_ps"] == pytest.approx(-4, abs=0.01)
-    assert values["step_min_ps"] == pytest.approx(-6, abs=0.01)
+def test_short_figures_backward_boundary(edge):
+    count = len(deskew.SHORT_CODES)
+    rise = np.arange(count) * 5e-12
+    fall = rise.copy()
+    (rise if edge == "rise" else fall)[5] -= 8e-12
+    values = deskew.short_figures({"rise": rise, "fall": fall, "glitches": 0})
+    assert values["short_step_min_ps"] == pytest.approx(-3)
+    assert values["short_step_max_ps"] == pytest.approx(5)
+
+
+def test_part_deck_places_bits_and_times():
+    template = (
+        "title\n.include spice/rx_deskew.spice\n.csparam stop_time=100n\n.csparam mid_from=0\n"
+        ".csparam mid_to=0\n.csparam reads_mid=0\n* bits\n.end\n")
+    words = deskew.sequence((128, 129, 130), dither=True)
+    deck = deskew.part_deck(template, "/h.spice", "/n.spice", "/root", words, 1.8, energy_code=129)
+    assert '.include "/root/spice/rx_deskew.spice"' in deck
+    assert f".csparam stop_time={words[-1][2] * 1e9:.4f}n" in deck
+    assert ".csparam reads_mid=1" in deck
+    assert deck.count("pwl(") == 8
+    with pytest.raises(deskew.RecordError):
+        deskew.part_deck("title\n.end\n", "/h", "/n", "/root", words, 1.8)

@@ -102,7 +102,7 @@ def clock_table(insertion_s, duty_s, windows):
     return table
 
 
-def test_windows_settle_long_only_where_three_code_bits_change():
+def test_windows_settle_long_wherever_the_deskew_code_changes():
     windows = blocks.clock_windows()
     assert len(set(windows)) == len(windows)
     assert sorted(code for code, dcc in windows if dcc == 0) == sorted(set(blocks.DESKEW_CODES) | {blocks.DRIFT_CODE})
@@ -112,12 +112,11 @@ def test_windows_settle_long_only_where_three_code_bits_change():
         change, begin, end = times[index]
         assert change == pytest.approx(times[index - 1][2])
         assert end - begin == pytest.approx(blocks.READ_S)
-        long = blocks.changed_bits(windows[index - 1], windows[index]) >= 3
+        long = windows[index - 1][0] != windows[index][0]
         assert begin - change == pytest.approx(blocks.SETTLE_LONG_S if long else blocks.SETTLE_SHORT_S)
-    # 48 to 64 flips three deskew bits, 64 to 80 one, and a sign and a size bit are two
-    assert blocks.changed_bits((48, 0), (64, 0)) == 3
-    assert blocks.changed_bits((64, 0), (80, 0)) == 1
-    assert blocks.changed_bits((128, 32), (136, 0)) == 2
+    # the line's insertion at the top code at ss, and its code lines' settling
+    assert blocks.SETTLE_LONG_S > 6.3e-9 + 0.75e-9
+    assert blocks.SETTLE_SHORT_S < blocks.SETTLE_LONG_S
 
 
 def test_code_sources_change_at_each_window_start(corner):
@@ -222,13 +221,13 @@ def test_stage_jitter_adds_in_quadrature():
     quiet.update(input_receiver_v=3e-3, output_chain_v=4e-3)
     noise = spice.measures(noise_log(**quiet))
     slopes = {node: 1e10 for _, _, node, _ in blocks.NOISE_PATH}
-    slopes["xdsk.c32"] = 2e10
-    # 0.3 ps from the receiver, and 0.2 ps from each of the 32 chain stages before tap 16
-    expected = np.sqrt(0.3e-12 ** 2 + 32 * 0.2e-12 ** 2)
+    slopes["xdsk.x17"] = 2e10
+    # 0.3 ps from the receiver, and 0.2 ps from each of the 68 chain inverters
+    expected = np.sqrt(0.3e-12 ** 2 + 68 * 0.2e-12 ** 2)
     assert blocks.stage_jitter(noise, slopes) == pytest.approx(expected, rel=1e-6)
     # a slower edge at the pad gives more jitter, not less
     slopes["ck_pad"] = 0.5e10
-    assert blocks.stage_jitter(noise, slopes) == pytest.approx(np.sqrt(0.6e-12 ** 2 + 32 * 0.2e-12 ** 2), rel=1e-6)
+    assert blocks.stage_jitter(noise, slopes) == pytest.approx(np.sqrt(0.6e-12 ** 2 + 68 * 0.2e-12 ** 2), rel=1e-6)
 
 
 def test_slopes_at_crossings_of_a_known_ramp():

@@ -35,18 +35,18 @@ AFTER_UI = 7
 
 # clock path run: one window a code, the codes rising so that no window jumps far, and the duty
 # codes at the drift code. Each window's reading takes one ck_s rise, which at 10 ps a step holds
-# within 0.02 ps from one cycle to the next. At tt a rise up to 2.6 ns after a change of one or two
-# code bits read up to 0.6 ps off its settled value and one from 2.8 ns on within 0.05 ps, and after
-# three or more bits one up to 3 ns after read 0.6 ps off. Those windows settle 3.0 and 4.3 ns. The
-# first settles 6.5 ns from the start of the clock, while the line fills.
+# within 0.02 ps from one cycle to the next. The line's insertion is 6.3 ns at ss at the top code,
+# and its code lines take 0.75 ns to settle there, so a ck_s rise read sooner after a deskew code
+# change left part of the line under the old code. Windows after a deskew change therefore settle
+# 7.8 ns, as the first does while the line fills; a change of the duty code alone moves only the
+# clock buffer and settles 3.0 ns.
 DRIFT_CODE = 128
 DUTY_CODES = (0, 1, 2, 4, 8, 16, 32)
 DESKEW_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 136, 144, 160, 176, 192, 208, 224, 240, 248, 255)
 READ_S = 1.2e-9
-SETTLE_FIRST_S = 6.5e-9
-SETTLE_LONG_S = 4.3e-9
+SETTLE_FIRST_S = 7.8e-9
+SETTLE_LONG_S = 7.8e-9
 SETTLE_SHORT_S = 3.0e-9
-LONG_BITS = 3
 QUIET_S = 2e-9
 DRIFT_TEMPS = (-20.0, 105.0)
 DRIFT_VDDS = (1.71, 1.89)
@@ -256,18 +256,14 @@ def clock_windows():
     return below + [(DRIFT_CODE, code) for code in DUTY_CODES] + above
 
 
-def changed_bits(before, after):
-    return sum(bin(old ^ new).count("1") for old, new in zip(before, after))
-
-
 def window_times(windows):
-    """(code change, read start, read end) of each window, with its settling set by the code bits that change."""
+    """(code change, read start, read end) of each window, settling long wherever the deskew code changes."""
     times = []
     change = QUIET_S
     for index, window in enumerate(windows):
         if index == 0:
             settle = SETTLE_FIRST_S
-        elif changed_bits(windows[index - 1], window) >= LONG_BITS:
+        elif windows[index - 1][0] != window[0]:
             settle = SETTLE_LONG_S
         else:
             settle = SETTLE_SHORT_S
@@ -545,41 +541,25 @@ def slicer_aperture(corner, table):
 
 # Each stage of the clock path alone, its input at its own threshold and its output loaded by the
 # stage after it, because a chain biased as a whole has no stage but the first at its threshold.
-# The deskew line is taken at code 128: tap 16 after 32 chain stages, tree A, every slice on A.
-# The clock buffer is left out: its DC transfer snaps through mid-rail, so it has no operating
-# point to linearise.
-SLICE_ON_A = "0 vrx"
+# The deskew line is taken at code 128: 68 chain inverters alike, each node with a group of four
+# units, on or off, the stage's own noise taken with one group on. The clock buffer is left out:
+# its DC transfer snaps through mid-rail, so it has no operating point to linearise.
 NOISE_STAGES = {
     "receiver": ["xpad in_receiver pad_receiver vrx 0 pad_esd", "xs_receiver pad_receiver out_receiver vrx 0 rx_clkrx",
                  "c_receiver out_receiver 0 235f", "xl_receiver out_receiver load_receiver vrx 0 rx_dsk_head"],
-    "head": ["xs_head in_head out_head vrx 0 rx_dsk_head", "c_head out_head 0 0.5f",
-             "xl_head out_head load_head vrx 0 rx_dsk_chain", "xt_head out_head tap_head vrx 0 rx_dsk_tap"],
-    "chain": ["xs_chain in_chain out_chain vrx 0 rx_dsk_chain", "c_chain out_chain 0 0.5f",
-              "xl_chain out_chain load_chain vrx 0 rx_dsk_chain", "xt_chain out_chain tap_chain vrx 0 rx_dsk_tap"],
-    "tap": ["xs_tap in_tap out_tap vrx 0 rx_dsk_tap", "xg_tap out_tap leaf_tap vrx 0 vrx 0 rx_dsk_tg",
-            "xi_tap out_tap idle_tap 0 vrx vrx 0 rx_dsk_tg", "c_tap leaf_tap 0 1f", "xl_tap leaf_tap load_tap vrx 0 rx_dsk_inv"],
-    "tree": ["xs_tree in_tree out_tree vrx 0 rx_dsk_inv", "c_tree out_tree 0 2f",
-             "xg_tree out_tree leaf_tree vrx 0 vrx 0 rx_dsk_tg", "c_leaf_tree leaf_tree 0 1f",
-             "xl_tree leaf_tree load_tree vrx 0 rx_dsk_inv"],
-    "driver": ["xs_driver in_driver out_driver vrx 0 rx_dsk_drv", "c_driver out_driver 0 3f"]
-              + [f"xl{k}_driver out_driver 0 {SLICE_ON_A} load_driver vrx 0 rx_dsk_slice" for k in range(8)],
-    "interpolator": [f"xs{k}_interpolator in_interpolator 0 {SLICE_ON_A} out_interpolator vrx 0 rx_dsk_slice" for k in range(8)]
-                    + ["xl_interpolator out_interpolator vrx 0 rx_dsk_load",
-                       "xm_interpolator out_interpolator load_interpolator vrx 0 rx_dsk_mirror"],
-    "mirror": ["xs_mirror in_mirror out_mirror vrx 0 rx_dsk_mirror", "xo_mirror out_mirror load_mirror vrx 0 rx_dsk_out"]
-              + [f"xl{k}_mirror out_mirror vrx 0 rx_dsk_load" for k in range(4)],
-    "tail": ["xs_tail in_tail out_tail vrx 0 rx_dsk_out", "c_tail out_tail 0 6f",
+    "head": ["xs_head in_head out_head vrx 0 rx_dsk_head",
+             "xl_head out_head mid_head load_head vrx 0 rx_dsk_pair_a"],
+    "chain": ["xs_chain in_chain out_chain load_chain vrx 0 rx_dsk_pair_a", "c_chain out_chain 0 1.8f",
+              "xg_chain out_chain vrx 0 vrx 0 rx_dsk_group"],
+    "tail": ["xs_tail in_tail out_tail vrx 0 rx_dsk_last", "c_tail out_tail 0 6f",
              "xl_tail out_tail 0 0 0 0 0 0 load_tail load_tail_b vrx 0 rx_clkbuf"],
 }
 # Each one-inverter stage's output noise is divided by its output slope in the clock run, as many
 # times as the stage stands in the path at code 128. The receiver is two inverters, whose output
 # noise holds the first one's amplified by the second, so its noise is referred to the pad and
 # divided by the pad's slope.
-NOISE_PATH = [("receiver", "input", "ck_pad", 1), ("head", "output", "xdsk.c0", 1),
-              ("chain", "output", "xdsk.c32", 32), ("tap", "output", "xdsk.u32", 1),
-              ("tree", "output", "xdsk.xea.g2", 1), ("tree", "output", "xdsk.ea", 1),
-              ("driver", "output", "xdsk.a", 1), ("interpolator", "output", "xdsk.pi", 1),
-              ("mirror", "output", "xdsk.po", 1), ("tail", "output", "ck_d", 1)]
+NOISE_PATH = [("receiver", "input", "ck_pad", 1), ("head", "output", "xdsk.x0", 1),
+              ("chain", "output", "xdsk.x17", 68), ("tail", "output", "ck_d", 1)]
 SLOPE_NODES = sorted({node for _, _, node, _ in NOISE_PATH} - {"ck_pad", "ck_d"})
 
 

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=M1 L=0.15 W=2.8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=M1 L=0.15 W=3.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {2.8 times the nfet, even edges} 40 -180 0 0 0.2 0.2 {}
+T {3.2 times the nfet sets the own duty at code 0 near zero at tt} 40 -180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -180 0 0 {name=l1 lab=out}
 C {devices/lab_pin.sym} -20 -150 0 1 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 -120 0 0 {name=l3 lab=VDD}
@@ -17,7 +17,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=M2 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {drives one input of all eight interpolator slices} 340 120 0 0 0.2 0.2 {}
+T {output stage into the clock buffer} 340 120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 120 0 0 {name=l5 lab=out}
 C {devices/lab_pin.sym} 280 150 0 1 {name=l6 lab=in}
 C {devices/lab_pin.sym} 320 180 0 0 {name=l7 lab=VSS}

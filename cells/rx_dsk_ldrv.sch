@@ -1,0 +1,47 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {16 minimum pairs for a coarse line's 16 units; a fine line gets the same, because its one unit's charge is not cancelled by a unit on the opposite edge} 40 -180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -180 0 0 {name=l1 lab=on}
+C {devices/lab_pin.sym} -20 -150 0 1 {name=l2 lab=in_n}
+C {devices/lab_pin.sym} 20 -120 0 0 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 20 -150 0 0 {name=l4 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as the pfet, 16 times minimum} 340 120 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 120 0 0 {name=l5 lab=on}
+C {devices/lab_pin.sym} 280 150 0 1 {name=l6 lab=in_n}
+C {devices/lab_pin.sym} 320 180 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 320 150 0 0 {name=l8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {the nMOS loads' line, one inverter after the pMOS loads' line} 640 -180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 -180 0 0 {name=l9 lab=on_n}
+C {devices/lab_pin.sym} 580 -150 0 1 {name=l10 lab=on}
+C {devices/lab_pin.sym} 620 -120 0 0 {name=l11 lab=VDD}
+C {devices/lab_pin.sym} 620 -150 0 0 {name=l12 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as the pfet, 16 times minimum} 940 120 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 120 0 0 {name=l13 lab=on_n}
+C {devices/lab_pin.sym} 880 150 0 1 {name=l14 lab=on}
+C {devices/lab_pin.sym} 920 180 0 0 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 920 150 0 0 {name=l16 lab=VSS}
+C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=in_n}
+C {devices/opin.sym} -400 -360 0 0 {name=p2 lab=on}
+C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=on_n}
+C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=VSS}

@@ -1,46 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=M1 L=0.15 W=1.0 nf=1 mult=8
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {eight stacks as in the slices, so its edge asymmetry undoes the interpolator's} 40 -180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 -180 0 0 {name=l1 lab=x}
-C {devices/lab_pin.sym} -20 -150 0 1 {name=l2 lab=in}
-C {devices/lab_pin.sym} 20 -120 0 0 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} 20 -150 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=M2 L=0.15 W=1.0 nf=1 mult=8
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {always on, as an enabled slice} 340 -180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 -180 0 0 {name=l5 lab=out}
-C {devices/lab_pin.sym} 280 -150 0 1 {name=l6 lab=VSS}
-C {devices/lab_pin.sym} 320 -120 0 0 {name=l7 lab=x}
-C {devices/lab_pin.sym} 320 -150 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=8
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {always on, as an enabled slice} 640 120 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 120 0 0 {name=l9 lab=out}
-C {devices/lab_pin.sym} 580 150 0 1 {name=l10 lab=VDD}
-C {devices/lab_pin.sym} 620 180 0 0 {name=l11 lab=y}
-C {devices/lab_pin.sym} 620 150 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=8
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {eight stacks as in the slices} 940 120 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 120 0 0 {name=l13 lab=y}
-C {devices/lab_pin.sym} 880 150 0 1 {name=l14 lab=in}
-C {devices/lab_pin.sym} 920 180 0 0 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 920 150 0 0 {name=l16 lab=VSS}
-C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=in}
-C {devices/opin.sym} -400 -360 0 0 {name=p2 lab=out}
-C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=VDD}
-C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=VSS}
