@@ -300,9 +300,11 @@ Under the planted fault ``clkbuf_sizing`` (the ckb_s driver's pfet at 1 um in th
 Deskew line
 -----------
 
-The line is a chain of 64 inverters with a tap every two stages, a 16:1 switch tree for the even taps and one for the odd taps, and an eight-slice interpolator between the two tree outputs. dsk[7:3] picks the segment between two neighbouring taps and dsk[2:0] the eighth within it.
+The line is a chain of 64 inverters whose code changes only the MOS gate capacitance hung on its nodes, so no switch stands in the clock's path. An input buffer (rx_dsk_head) drives 32 inverter pairs, and an output stage (rx_dsk_last, pfet 3.2 um over an nfet of 1.0 um) drives the clock buffer. The chain's inverters have 0.8 um nfets. Kind A pairs (rx_dsk_pair_a) have pfets of 2.05 and 1.75 um and kind B pairs (rx_dsk_pair_b) the same the other way round, and the two kinds alternate along the chain. A unit is an nfet and a pfet of 0.42/0.35 um with their gates on a chain node and their channels on a thermometer line. An nMOS unit loads the node when its channel is at VSS and a pMOS unit when its channel is at VDD, and at the other rail neither can invert.
 
-Bench ``deskew``: all 256 codes, the code stepping once a word (4 ns) under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer, with at most 10 ps a time step. An edge counts for a code when it leaves ck_d at least 2.2 ns after the code changed. The bench runs its deck as two transients side by side, codes 0 to 128 and codes 128 to 255, each holding its first code from the start as the one transient did. Every step is taken within one of them, the one from 127 to 128 in the first. At tt the two halves read the same largest and smallest step, range and insertion as the one transient of the table below (8.78, 3.60, 2029 and 716 ps) in 2286 CPU seconds and 19 minutes of wall time (``signoff sim`` at tt on 68db335). The bench now runs four parts, codes 0 to 64, 64 to 128, 128 to 192 and 192 to 255, two at once while the machine has a core free, each holding its first code from the start; each code change falls at the same phase of the clock as in one transient, because four 3.25 ns words make a whole 13 ns. At tt on e0348ab the four parts read the same figures as the two halves of the CI run on 319a2da within 0.007 ps (largest step 8.983 against 8.990 ps, smallest 3.637 against 3.635, range 2029.335 against 2029.334, own duty change 5.028 in both) in 639 CPU s and 6.2 minutes (``signoff sim`` at tt). Figures from ``signoff sim signoff/haskew.toml deskew --corner X`` at each corner on the schematic, on commit f174f72 with the bench's time step at 10 ps, all five corners run side by side on the 2 GHz, 8-core machine.
+The code is decoded once for the line. dsk[7:4] drives 15 coarse lines and dsk[3:0] 15 fine lines through two 4-bit thermometer decoders of NAND2, NOR2 and inverters (rx_dsk_therm), every output three gates from the bits. Every line, coarse or fine, has the same driver (rx_dsk_ldrv, 16 minimum inverter pairs), which drives the pMOS units' line and, one inverter later, the nMOS units' line. Coarse group r holds 16 units as four devices of four (rx_dsk_group), one on each node of pair 2r (kind A) and pair 2r - 1 (kind B). Fine unit j (rx_dsk_unit) sits on one node of group j, the inner and outer nodes of the A and B pair in turn. Code 16r + c thus has r groups and c fine units on, and at a carry 15 fine units give way to 16 coarse ones on the same kinds of node. Pairs 0 and 31 carry four off units on each node and no group. The line holds 610 transistors, against 708 in the tapped line.
+
+Bench ``deskew``: all 256 codes under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer's input stage, at most 10 ps a time step, in four runs (codes 0 to 64, 64 to 128, 128 to 192 and 192 to 255), each holding its first code from the start for 7.5 ns. The code steps once every 2 ns. At every row boundary it goes from 16m - 1 to 16m four times and back three times in 0.375 ns words, which puts the four rising changes at four phases of the clock. The line's insertion is longer than a word, so an edge leaving ck_d soon after a change has crossed part of the line under the old code. The bench therefore records every chain node and takes each code's rising and falling delay as the sum of the delays of the line's 66 inverters, each read from edges that entered it at least 0.75 ns after the change and left it before the next. In a scratch copy of the bench on an earlier cut of the line (34 pairs), codes 126 to 129 at ss read that way came within 0.6 ps of runs that held each code from the start. The high time at ck_d is the input's high time plus the line's own duty error. ``glitches`` counts the places where the delay from the n-th edge at ck_in to the n-th edge at ck_d jumps by more than a quarter period, which an edge gained or lost at ck_d makes. ``group_weight_min_pct`` and ``group_weight_max_pct`` give each coarse group's weight against 16 mean fine steps of the row below it. Figures from ``signoff sim signoff/haskew.toml deskew --corner X`` at each corner on the working tree that became b93d411 (schematic), on this machine with other runs beside them.
 
 .. list-table::
    :header-rows: 1
@@ -314,69 +316,81 @@ Bench ``deskew``: all 256 codes, the code stepping once a word (4 ns) under a ru
      - sf
      - fs
    * - Largest step (ps), row at most 12
-     - 8.78
-     - 10.94
-     - 7.09
-     - 10.74
-     - 8.86
+     - 8.51
+     - 10.96
+     - 6.19
+     - 9.46
+     - 7.95
    * - Smallest step (ps), row at least 0
-     - 3.60
-     - 2.51
-     - 3.48
-     - 3.10
-     - 3.40
+     - 3.78
+     - 4.98
+     - 2.73
+     - 3.11
+     - 4.58
+   * - Coarse groups against 16 fine units (%), own rows -3 to +7
+     - -2.1 to +3.4
+     - -0.2 to +3.2
+     - -0.7 to +2.4
+     - -0.3 to +4.2
+     - -0.3 to +2.3
    * - Range (ps), row at least 500, own row at least 1050 at ff
-     - 2029
-     - 2556
-     - 1626
-     - 2223
-     - 1990
+     - 1440
+     - 1874
+     - 1165
+     - 1490
+     - 1509
    * - Insertion at code 0 (ps), own row at most 450 at tt
-     - 716
-     - 962
-     - 549
-     - 790
-     - 696
-   * - Narrowest high or low time at ck_d (ps), own row at least 175
-     - 493
-     - 495
+     - 3521
+     - 4478
+     - 2842
+     - 3967
+     - 3378
+   * - Narrowest high or low time at ck_d, code changes included (ps), own row at least 175
+     - 420
+     - 433
+     - 437
+     - 414
+     - 413
+   * - Narrowest settled high or low time (ps)
      - 492
-     - 484
-     - 488
+     - 494
+     - 492
+     - 485
+     - 485
    * - Own duty error, worst code (ps), own row within 10
-     - +3.3
-     - -5.3
-     - +4.5
-     - +7.6
-     - -3.5
+     - +3.8
+     - -2.1
+     - +2.9
+     - +7.5
+     - -5.8
    * - Largest change of own duty over one UI of codes (ps), own row at most 5
-     - 4.6
-     - 6.1
-     - 6.5
-     - 10.7
-     - 4.2
+     - 4.59
+     - 3.66
+     - 5.21
+     - 8.78
+     - 3.50
    * - Code changes that added or lost an edge, own row 0
      - 0
-     - 4
      - 0
      - 0
      - 0
-   * - Energy at mid code (pJ/bit)
-     - 4.93
-     - 4.60
-     - 5.32
-     - 4.26
-     - 5.77
+     - 0
+   * - Energy at code 129 (pJ/bit)
+     - 1.39
+     - 1.27
+     - 1.53
+     - 1.22
+     - 1.63
    * - CPU seconds
-     - 2369
-     - 2223
-     - 2578
-     - 2420
-     - 2258
+     - 414
+     - 345
+     - 360
+     - 386
+     - 383
 
-The line passes the clock at every code and corner, holds two UIs at ff with room to spare, and steps forward by 2.5 to 10.9 ps at every code and corner. The steps scatter about their mean by 0.55 to 1.0 ps (one sigma). Before the time step went from 20 to 10 ps the same line read steps of up to 23.2 ps and down to -6.9 ps at sf, all of it simulator error (Design failures, Steps scattered by the time step). The own duty error moves by 3 to 5 ps where tree A changes branch, so its change over one UI of codes misses the 5 ps row at ss, ff and sf (Design failures, Own duty by tree branch). At ss ck_d lost an edge at the code changes from 127 to 128 and from 223 to 224, where tree A changes trees while carrying all the weight (Design failures, Edges lost at a segment's end). The insertion is over the plan's 450 ps at tt, because the code-0 path holds the head, a tap buffer, two tree levels, the interpolator's driver, the interpolator, the mirror and the output stage. The chain runs in full at 1 GHz whatever the code, so the line costs 4.3 to 5.8 pJ/bit against the plan's 1.1. The bench cost 55 to 62 CPU minutes a corner in the CI run on 60fae75 (3305 to 3747 CPU seconds, with the same largest steps, insertion and glitches as the table), against the plan's 8; the same bench at 20 ps took 11 to 18 CPU minutes on the faster machine of the CI run on e4bcd46 and 36 at tt here.
+The line passes the clock at every code and corner with no edge gained or lost, steps forward by 2.7 to 11.0 ps and holds two UIs at ff with 115 ps to spare. Fine steps run from about 4.3 ps at ff to 7.3 ps at ss, and a carry adds 0.7 to 1.7 fine steps, because the coarse groups weigh from 2% less to 4% more than 16 fine units. The own duty error stays within 7.5 ps, but it rises through the first row (codes 0 to 15) at sf and ff and drops at the carry to 16, so its change over one UI misses the 5 ps row there (Design failures, Own duty in the first row). The insertion is 3.5 ns at tt, far over the 450 ps row. The line draws 1.2 to 1.6 pJ/bit at code 129 against the plan's 1.1 pJ/bit at tt, and the tapped line drew 4.3 to 5.8. The bench cost 345 to 414 CPU s a corner, while the tapped line's bench took 1176 CPU s at tt on this machine in the same hour (``signoff sim`` at tt on a copy of 1e9e6dd). In 40 ns of the clock receiver and the line at tt with code 128 held, the line took 30.2 CPU s against 39.0 for the tapped line (``ngspice -b`` of two scratch decks side by side, ``rusage all``).
 
-Bench ``deskew_short``: codes 0 to 15 (an even and an odd segment) in the same way, for the planted fault ``deskew_slice_select``. With the product's output stage its smallest and largest steps are 6.54 and 9.07 ps at tt, 8.42 and 10.90 at ss, 5.42 and 7.16 at ff, 6.70 and 11.08 at sf and 6.15 and 8.95 at fs, with no glitch, at 55 to 87 CPU seconds (at 20 ps a time step, on the faster machine). The fault's own row ``deskew_segment_steps_tt`` holds the row at tt alone, so that the fault reruns one short bench. Under the fault (``signoff sim`` at tt on a patched copy of effc82e) the smallest step was -8.43 ps and the largest 15.23 ps, at 256 CPU seconds on this machine.
+Bench ``deskew_short``: the 15 row boundaries alone at tt, codes 15, 16, 31, 32 and so on, each held for one 2 ns word after the first, read as in the full bench, for the planted fault ``deskew_wrong_line``. Its smallest step is 3.63 ps and its largest 8.86 ps, with no glitch, at 57 CPU s (``signoff sim`` at tt on the working tree that became b93d411). Under the fault (four units of group 5 on group 6's line, ``signoff sim`` at tt on a patched copy of that tree) the smallest step is -16.29 ps and the largest 30.10 ps, at 54 CPU s, so its own row ``deskew_boundary_steps_tt`` fails.
 
 Slicers and reference
 ---------------------
