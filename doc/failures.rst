@@ -125,10 +125,10 @@ Decoder at every unit, again measured
    The second switched-load line decodes its code once for the whole line (two 4-bit thermometers, 15 coarse lines of 16 units and 15 fine lines of one) and drives each line's unit channels straight from its driver, so a unit is two MOS gates and no gate, and the line holds 610 transistors. In 40 ns of the clock receiver and line at tt with code 128 held (``ngspice -b`` of two scratch decks side by side, ``rusage all``), the line as built took 30.2 CPU s and 16637 iterations against 39.0 CPU s and 20984 iterations for the tapped line. An earlier cut with 34 pairs took 43.4 against 60.9 CPU s in the same decks while the machine carried more runs. Its deskew bench took 345 to 414 CPU s a corner, against 1176 CPU s for the tapped line's bench at tt in the same hour (``signoff sim`` on a copy of 1e9e6dd).
 
 Two groups on one pair at ss (not adopted)
-   The first scratch cut of the second line had 16 pairs of 0.8/1.9 um inverters (32 loaded stages), each coarse group on one pair of each kind, so most pairs held two groups. With ideal code sources its own duty drifted by -16 ps over the range at sf and +6 ps at fs with no skew. Skewing each pair's two inverters oppositely (pfet 15% up in the first and down in the second, the next pair the other way round) cut the drift at sf to -4.5 ps, but at ss the own duty rose from -0.5 ps at code 128 to +12.9 ps at code 255, as each pair's second group turned on: a node with eight units on took about 140 ps a stage at ss, and the residual of the unequal slews grew faster than the load. Skewing both inverters of a pair the same way (pfet 30% up in A pairs and down in B pairs) instead shifted the code-0 duty by +31 to +50 ps at every corner. The line now has 32 pairs (64 loaded stages) with at most one group a pair. With the opposite skew at 8% its scratch copy held the own duty within 9 ps of zero at every corner and code tried (0, 128 and 255), and its insertion rose from 2.4 to 3.4 ns at tt.
+   The first scratch cut of the second line had 16 pairs of 0.8/1.9 um inverters (32 loaded stages), each coarse group on one pair of each kind, so most pairs held two groups. With ideal code sources its own duty drifted by -16 ps over the range at sf and +6 ps at fs with no skew. Skewing each pair's two inverters oppositely (pfet 15% up in the first and down in the second, the next pair the other way round) cut the drift at sf to -4.5 ps, but at ss the own duty rose from -0.5 ps at code 128 to +12.9 ps at code 255, as each pair's second group turned on: a node with eight units on took about 140 ps a stage at ss, and the residual of the unequal slews grew faster than the load. Skewing both inverters of a pair the same way (pfet 30% up in A pairs and down in B pairs) instead shifted the code-0 duty to between +21 and +50 ps at tt, sf, fs and ff, with either sign of the skew. The line now has 32 pairs (64 loaded stages) with at most one group a pair. With the opposite skew at 8% its scratch copy held the own duty within 9 ps of zero at every corner and code tried (0, 128 and 255), and its insertion rose from 2.4 to 3.4 ns at tt.
 
 Light groups next to the head and the last stage
-   In that scratch copy at ss the group on the last pair weighed about 4% less than the others, and the carry from 239 to 240 stepped by 2.2 ps against fine steps of about 7.3 ps. The group on the first pair, next to the input buffer, was light too (6.3 ps). Each end of the chain now has a pair of its own that carries four off units on each node and no group, after which every carry at ss read 5.2 to 6.4 ps in the scratch runs.
+   In that scratch copy at ss the group on the last pair weighed about 4% less than the others, and the carry from 239 to 240 stepped by 2.2 ps against fine steps of about 7.3 ps. The group on the first pair, next to the input buffer, was light too (6.3 ps). Each end of the chain now has a pair of its own that carries four off units on each node and no group, after which the carries into codes 16, 128 and 240 at ss read 5.4 to 6.7 ps in the scratch runs.
 
 Code lines still settling when read
    In a scratch copy of the deskew bench at ss (1.75 ns words, each stage read from 0.4 ns after the change) code 128 read 3.7 ps short of a fixed-code run. The coarse line's driver input is 16 minimum inverters on a minimum decoder gate, and at ss the line crossed 90% of its swing 0.56 ns after its bit changed. Read from 0.75 ns, every code of codes 126 to 129 came within 0.6 ps of its fixed-code run, so the bench reads each stage from 0.75 ns after a change.
@@ -137,10 +137,10 @@ Edges pushed in flight by the code lines
    When a line switches, the charge of its units' channels kicks the chain nodes under them, and edges in flight move. In a scratch copy of the bench at ss the end-to-end delay of edges that crossed the line during the boundary dither from 127 to 128 ran from 5541 to 5626 ps against 5572 settled, while ck_d kept every edge. The first full run at ss (1.875 ns words read from 0.75 ns, ``signoff sim`` on the working tree) stopped at code 16: chain inverter 10 saw no falling edge both enter after 0.75 ns and leave before the word's end, because an edge pushed 0.12 ns early had entered before 0.75 ns. The words are now 2 ns. The normal code changes then fall at one phase of the clock, and the dither at every row boundary still changes the code at four.
 
 Fine units lighter than a sixteenth of a group
-   With every driver sized to its load (16 minimum inverter pairs for a coarse line, one for a fine line), every coarse group weighed 1.5 to 5.4% more than 16 fine units of the row below it at ss (``signoff sim`` on the working tree), and the carries stepped by up to 13.2 ps at ss against the row's 12. The same at tt and ff read carries of 6.9 to 9.5 ps and 6.0 to 8.1 ps, about 1.25 to 1.8 fine steps. Moving the fine units from a pair of their own onto the groups' nodes, so that both segments share their nodes, did not help (groups 3.6 to 7.4% heavy, carries up to 15.1 ps at ss). In fixed-code runs at ss 8 fF more wire on every fine line changed nothing, while fine drivers 8 and 16 times stronger raised the row's 15 fine steps from 103.8 to 107.3 and 107.7 ps and cut the carry from 127 to 128 from 13.0 to 9.6 and 9.1 ps. A fine line holds one unit on one node, and that node's edges pull the line through the unit's gate, while a coarse line's units sit on both nodes of two pairs, whose opposite edges cancel. Every line now has the coarse line's driver, and the groups weigh -0.2 to +3.2% of 16 fine units at ss and -0.7 to +2.4% at ff.
+   With every driver sized to its load (16 minimum inverter pairs for a coarse line, one for a fine line), every coarse group weighed 1.5 to 5.4% more than 16 fine units of the row below it at ss (``signoff sim`` on the working tree), and the carries stepped by up to 13.2 ps at ss against the row's 12. The same at tt and ff read carries of 6.9 to 9.5 ps and 6.0 to 8.1 ps, about 1.25 to 1.8 fine steps. Moving the fine units from a pair of their own onto the groups' nodes, so that both segments share their nodes, did not help (groups 3.6 to 7.4% heavy, carries up to 15.1 ps at ss). In fixed-code runs at ss 8 fF more wire on every fine line of the 34-pair cut changed nothing, while fine drivers 8 and 16 times stronger raised the row's 15 fine steps from 103.8 to 107.3 and 107.7 ps and cut the carry from 127 to 128 from 13.0 to 9.6 and 9.1 ps. A fine line holds one unit on one node, and that node's edges pull the line through the unit's gate, while a coarse line's units sit on both nodes of two pairs, whose opposite edges cancel. Every line now has the coarse line's driver, and the groups weigh -0.2 to +3.2% of 16 fine units at ss and -0.7 to +2.4% at ff.
 
 Own duty in the first row (open)
-   In the full bench at every corner (``signoff sim`` on the working tree that became b93d411), the own duty error rises through codes 0 to 15, from +3.1 to +7.5 ps at sf and from 0.1 to 2.9 ps at ff, falls at the carry to code 16 and then stays within a band of about 3.5 ps up to code 255. The change over one UI of codes therefore reads 8.78 ps at sf and 5.21 ps at ff against the row's 5, while tt, ss and fs read 4.59, 3.66 and 3.50 ps. Within a row the fine units alternate between the four kinds of node and the duty zigzags by about 2 ps from one code to the next, but only in the first row, where no group is on, does each set of four units leave it higher. The cause was not traced, and the row stays open.
+   In the full bench at every corner (``signoff sim`` on the working tree that became b93d411), the own duty error rises through codes 0 to 15, from +3.1 to +7.5 ps at sf and from 0.1 to 2.9 ps at ff, falls at the carry to code 16 and then stays within a band of about 3.5 ps up to code 255. The change over one UI of codes therefore reads 8.78 ps at sf and 5.21 ps at ff against the row's 5, while tt, ss and fs read 4.59, 3.66 and 3.50 ps. Within a row the fine units alternate between the four kinds of node and the duty zigzags by about 2 ps from one code to the next, but only in the first rows, where the groups under the fine units are off, does each set of four units leave it higher (about 0.7 ps at sf), while in the last rows, where they are on, it comes back level. A fine unit thus moves the own duty by an amount that depends on the load already on its node, which the skew of the pairs, set at 8%, does not cancel on lightly loaded nodes. 20 fF more wire on every fine line left codes 0, 14 and 16 at sf within 0.2 ps (fixed-code scratch runs, 3.13, 7.39 and 0.35 ps against 3.17, 7.61 and 0.28), so the lines' own bounce is not the cause. The row stays open.
 
 Clock receiver and duty corrector
 ---------------------------------
