@@ -304,7 +304,7 @@ The line is a chain of 64 inverters whose code changes only the MOS gate capacit
 
 The code is decoded once for the line. dsk[7:4] drives 15 coarse lines and dsk[3:0] 15 fine lines through two 4-bit thermometer decoders of NAND2, NOR2 and inverters (rx_dsk_therm), every output three gates from the bits. Every line, coarse or fine, has the same driver (rx_dsk_ldrv, 16 minimum inverter pairs), which drives the pMOS units' line and, one inverter later, the nMOS units' line. Coarse group r holds 16 units as four devices of four (rx_dsk_group), one on each node of pair 2r (kind A) and pair 2r - 1 (kind B). Fine unit j (rx_dsk_unit) sits on one node of group j, the inner and outer nodes of the A and B pair in turn. Code 16r + c thus has r groups and c fine units on, and at a carry 15 fine units give way to 16 coarse ones on the same kinds of node. Pairs 0 and 31 carry four off units on each node and no group. The line holds 610 transistors, against 708 in the tapped line.
 
-Bench ``deskew``: all 256 codes under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer's input stage, at most 10 ps a time step, in four runs (codes 0 to 64, 64 to 128, 128 to 192 and 192 to 255), each holding its first code from the start for 7.5 ns. The code steps once every 2 ns. At every row boundary it goes from 16m - 1 to 16m four times and back three times in 0.375 ns words, which puts the four rising changes at four phases of the clock. The line's insertion is longer than a word, so an edge leaving ck_d soon after a change has crossed part of the line under the old code. The bench therefore records every chain node and takes each code's rising and falling delay as the sum of the delays of the line's 66 inverters, each read from edges that entered it at least 0.75 ns after the change and left it before the next. In a scratch copy of the bench on an earlier cut of the line (34 pairs), codes 126 to 129 at ss read that way came within 0.6 ps of runs that held each code from the start. The high time at ck_d is the input's high time plus the line's own duty error. ``glitches`` counts the places where the delay from the n-th edge at ck_in to the n-th edge at ck_d jumps by more than a quarter period, which an edge gained or lost at ck_d makes. ``group_weight_min_pct`` and ``group_weight_max_pct`` give each coarse group's weight against 16 mean fine steps of the row below it. Figures from ``signoff sim signoff/haskew.toml deskew --corner X`` at each corner on the working tree that became b93d411 (schematic), on this machine with other runs beside them.
+Bench ``deskew``: all 256 codes under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer's input stage, at most 10 ps a time step, in four runs (codes 0 to 64, 64 to 128, 128 to 192 and 192 to 255), each holding its first code from the start for 7.5 ns. The code steps once every 2 ns. At every row boundary it goes from 16m - 1 to 16m four times and back three times in 0.375 ns words, which puts the four rising changes at four phases of the clock. The line's insertion is longer than a word, so an edge leaving ck_d soon after a change has crossed part of the line under the old code. The bench therefore records every chain node and takes each code's rising and falling delay as the sum of the delays of the line's 66 inverters, each read from edges that entered it at least 0.75 ns after the change and left it before the next. In a scratch copy of the bench on an earlier cut of the line (34 pairs), codes 126 to 129 at ss read that way came within 0.6 ps of runs that held each code from the start. The high time at ck_d is the input's high time plus the line's own duty error. ``glitches`` counts the places where the delay from the n-th edge at ck_in to the n-th edge at ck_d jumps by more than a quarter period, which an edge gained or lost at ck_d makes. ``group_weight_min_pct`` and ``group_weight_max_pct`` give each coarse group's weight against 16 mean fine steps of the row below it. At sf, five codes read up to 1.7 ps off runs that held each code from the start at the same time step, which is the simulator's error on single edges (Design failures, Stage sums scattered by the time step). Figures from ``signoff sim signoff/haskew.toml deskew --corner X`` at each corner on the working tree that became b93d411 (schematic), on this machine with other runs beside them.
 
 .. list-table::
    :header-rows: 1
@@ -389,6 +389,8 @@ Bench ``deskew``: all 256 codes under a running 1 GHz clock from the real clock 
      - 383
 
 The line passes the clock at every code and corner with no edge gained or lost, steps forward by 2.7 to 11.0 ps and holds two UIs at ff with 115 ps to spare. Fine steps run from about 4.3 ps at ff to 7.3 ps at ss, and a carry adds 0.7 to 1.7 fine steps, because the coarse groups weigh from 2% less to 4% more than 16 fine units. The own duty error stays within 7.5 ps, but it rises through the first row (codes 0 to 15) at sf and ff and drops at the carry to 16, so its change over one UI misses the 5 ps row there (Design failures, Own duty in the first row). The insertion is 3.5 ns at tt, far over the 450 ps row. The line draws 1.2 to 1.6 pJ/bit at code 129 against the plan's 1.1 pJ/bit at tt, and the tapped line drew 4.3 to 5.8. The bench cost 345 to 414 CPU s a corner, while the tapped line's bench took 1176 CPU s at tt on this machine in the same hour (``signoff sim`` at tt on a copy of 1e9e6dd). In 40 ns of the clock receiver and the line at tt with code 128 held, the line took 30.2 CPU s against 39.0 for the tapped line (``ngspice -b`` of two scratch decks side by side, ``rusage all``).
+
+With this line the lane bench at tt (``signoff sim signoff/haskew.toml lane --corner tt`` on b93d411, schematic) trained to deskew code 96 and duty code 38, with ``ui_codes`` 89, and compared 254 bits with no error on either path. Its eye at the slicer input was 0.950 UI wide and 1536 mV high, the model's within 2.89% and 0.46%, and ``model_sampling_ui`` read 0.0744. The lane drew 6.94 pJ/bit, 1.345 of it in the deskew line. The bench took 1048 CPU s: 305 for the model's block decks (267 of them the clock deck, whose windows now settle 7.8 ns after each deskew code change), 29 for the training and 714 for the two lane halves.
 
 Bench ``deskew_short``: the 15 row boundaries alone at tt, codes 15, 16, 31, 32 and so on, each held for one 2 ns word after the first, read as in the full bench, for the planted fault ``deskew_wrong_line``. Its smallest step is 3.63 ps and its largest 8.86 ps, with no glitch, at 57 CPU s (``signoff sim`` at tt on the working tree that became b93d411). Under the fault (four units of group 5 on group 6's line, ``signoff sim`` at tt on a patched copy of that tree) the smallest step is -16.29 ps and the largest 30.10 ps, at 54 CPU s, so its own row ``deskew_boundary_steps_tt`` fails.
 

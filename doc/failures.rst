@@ -139,6 +139,9 @@ Edges pushed in flight by the code lines
 Fine units lighter than a sixteenth of a group
    With every driver sized to its load (16 minimum inverter pairs for a coarse line, one for a fine line), every coarse group weighed 1.5 to 5.4% more than 16 fine units of the row below it at ss (``signoff sim`` on the working tree), and the carries stepped by up to 13.2 ps at ss against the row's 12. The same at tt and ff read carries of 6.9 to 9.5 ps and 6.0 to 8.1 ps, about 1.25 to 1.8 fine steps. Moving the fine units from a pair of their own onto the groups' nodes, so that both segments share their nodes, did not help (groups 3.6 to 7.4% heavy, carries up to 15.1 ps at ss). In fixed-code runs at ss 8 fF more wire on every fine line of the 34-pair cut changed nothing, while fine drivers 8 and 16 times stronger raised the row's 15 fine steps from 103.8 to 107.3 and 107.7 ps and cut the carry from 127 to 128 from 13.0 to 9.6 and 9.1 ps. A fine line holds one unit on one node, and that node's edges pull the line through the unit's gate, while a coarse line's units sit on both nodes of two pairs, whose opposite edges cancel. Every line now has the coarse line's driver, and the groups weigh -0.2 to +3.2% of 16 fine units at ss and -0.7 to +2.4% at ff.
 
+Stage sums scattered by the time step
+   Each stage of a 2 ns word is read from one or two edges, and the simulator's error on an edge changes with where its time steps fall, which differs from word to word. At sf the bench's codes 15, 16, 17, 32 and 33 (``signoff sim`` on the working tree that became b93d411) read 0.0 to 1.7 ps off fixed-code runs at the same 10 ps step, the falling delay of code 16 the most (+1.70 ps). Reading from 0.6 to 0.85 ns after the change, or finding each crossing on a cubic through four points rather than a line through two, moved no code by more than 0.3 ps. In a scratch copy at a 5 ps step, codes 33 and 34 read within 0.8 ps of fixed-code runs at 5 ps, and a fixed-code run took 2.4 times the CPU. The bench keeps 10 ps, so a step it prints can be up to about 2 ps off, and the own duty about 1.7 ps.
+
 Own duty in the first row (open)
    In the full bench at every corner (``signoff sim`` on the working tree that became b93d411), the own duty error rises through codes 0 to 15, from +3.1 to +7.5 ps at sf and from 0.1 to 2.9 ps at ff, falls at the carry to code 16 and then stays within a band of about 3.5 ps up to code 255. The change over one UI of codes therefore reads 8.78 ps at sf and 5.21 ps at ff against the row's 5, while tt, ss and fs read 4.59, 3.66 and 3.50 ps. Within a row the fine units alternate between the four kinds of node and the duty zigzags by about 2 ps from one code to the next, but only in the first rows, where the groups under the fine units are off, does each set of four units leave it higher (about 0.7 ps at sf), while in the last rows, where they are on, it comes back level. A fine unit thus moves the own duty by an amount that depends on the load already on its node, which the skew of the pairs, set at 8%, does not cancel on lightly loaded nodes. 20 fF more wire on every fine line left codes 0, 14 and 16 at sf within 0.2 ps (fixed-code scratch runs, 3.13, 7.39 and 0.35 ps against 3.17, 7.61 and 0.28), so the lines' own bounce is not the cause. The row stays open.
 
