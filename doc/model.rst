@@ -30,7 +30,7 @@ The bench ``model`` (``python3 -m haskew.model``) runs six short decks through `
      - ``rx_ladder`` at tap 8, and each stage of the clock path alone (``rx_clkrx``, and the line's head, chain stage, tap buffer, tree inverter, interpolator driver, interpolator, mirror and output stage) with its input at its own threshold and its next stage as load (no KLU)
      - vref, and each stage's noise integrated from 1 MHz to 20 GHz
 
-Each window's reading is the one ck_s rise in its last 1.2 ns and the ckb_s rise after it. The reading starts 3.0 ns after the codes change where one or two code bits change and 4.3 ns after where three or more do. The rising order keeps every change small, and only four changes of the sweep flip three bits or more (48 to 64, 112 to 128, 176 to 192 and 248 to 255). At tt a rise up to 2.6 ns after a change of one or two bits read up to 0.6 ps off its settled value and one from 2.8 ns on within 0.05 ps, while after three bits one 3 ns after still read 0.6 ps off. The first window settles 6.5 ns from the start of the clock, while the line fills. Both clock decks run at 10 ps a time step. At 20 ps each edge of the line had about three points, and at a fixed code the delay moved by up to 3 ps from one cycle to the next. At 10 ps it holds within 0.02 ps, so one rise is enough.
+Each window's reading is the one ck_s rise in its last 1.2 ns and the ckb_s rise after it. The reading starts 7.8 ns after a change of the deskew code, and 3.0 ns after a change of the duty code alone. The switched-load line's insertion is 6.3 ns at ss at the top code and its code lines settle within 0.75 ns, so a ck_s rise read sooner would have crossed part of the line under the old code and would blend two codes. The first window also settles 7.8 ns from the start of the clock, while the line fills. Both clock decks run at 10 ps a time step. At 20 ps each edge of the line had about three points, and at a fixed code the delay moved by up to 3 ps from one cycle to the next. At 10 ps it holds within 0.02 ps, so one rise is enough.
 
 The steps of the serialiser ahead of its retiming latches are left out, because their dividers cost most of a run and their outputs are static for a whole half period at the mux. The data run holds both slicers in reset as a load, because a clocked slicer's kickback is not part of a step response.
 
