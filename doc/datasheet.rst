@@ -302,7 +302,7 @@ Deskew line
 
 The line is a chain of 64 inverters whose code changes only the MOS gate capacitance hung on its nodes, so no switch stands in the clock's path. An input buffer (rx_dsk_head) drives 32 inverter pairs, and an output stage (rx_dsk_last, pfet 3.2 um over an nfet of 1.0 um) drives the clock buffer. The chain's inverters have 0.8 um nfets. Kind A pairs (rx_dsk_pair_a) have pfets of 2.05 and 1.75 um and kind B pairs (rx_dsk_pair_b) the same the other way round, and the two kinds alternate along the chain. A unit is an nfet and a pfet of 0.42/0.35 um with their gates on a chain node and their channels on a thermometer line. An nMOS unit loads the node when its channel is at VSS and a pMOS unit when its channel is at VDD, and at the other rail neither can invert.
 
-The code is decoded once for the line. dsk[7:4] drives 15 coarse lines and dsk[3:0] 15 fine lines through two 4-bit thermometer decoders of NAND2, NOR2 and inverters (rx_dsk_therm), every output three gates from the bits, so that the bits that rise and those that fall at a change reach each output gate together. In a scratch deck of the line alone at ss with the code stepped from 127 to 128, where every fine line and coarse line 8 switch, the coarse lines 7 and 9, which stay put, moved by less than 3 mV, and fine line 9 went over once with 50 mV of undershoot. Every line, coarse or fine, has the same driver (rx_dsk_ldrv, 16 minimum inverter pairs), which drives the pMOS units' line and, one inverter later, the nMOS units' line. Coarse group r holds 16 units as four devices of four (rx_dsk_group), one on each node of pair 2r (kind A) and pair 2r - 1 (kind B). Fine unit j (rx_dsk_unit) sits on one node of group j, the inner and outer nodes of the A and B pair in turn. Code 16r + c thus has r groups and c fine units on, and at a carry 15 fine units give way to 16 coarse ones on the same kinds of node. Pairs 0 and 31 carry four off units on each node and no group. The line holds 610 transistors, against 708 in the tapped line.
+The code is decoded once for the line. dsk[7:4] drives 15 coarse lines and dsk[3:0] 15 fine lines through two 4-bit thermometer decoders of NAND2, NOR2 and inverters (rx_dsk_therm), every output three gates from the bits, so that the bits that rise and those that fall at a change reach each output gate together. In a scratch deck of the line alone at ss with the code stepped from 127 to 128, where every fine line and coarse line 8 switch, the coarse lines 7 and 9, which stay put, moved by less than 3 mV, and fine line 9's nMOS line dipped 50 mV below VSS before it rose. Every line, coarse or fine, has the same driver (rx_dsk_ldrv, 16 minimum inverter pairs), which drives the pMOS units' line and, one inverter later, the nMOS units' line. Coarse group r holds 16 units as four devices of four (rx_dsk_group), one on each node of pair 2r (kind A) and pair 2r - 1 (kind B). Fine unit j (rx_dsk_unit) sits on one node of group j, the inner and outer nodes of the A and B pair in turn. Code 16r + c thus has r groups and c fine units on, and at a carry 15 fine units give way to 16 coarse ones on the same kinds of node. Pairs 0 and 31 carry four off units on each node and no group. The line holds 610 transistors, against 708 in the tapped line.
 
 Bench ``deskew``: all 256 codes under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer's input stage, at most 10 ps a time step, in four runs (codes 0 to 64, 64 to 128, 128 to 192 and 192 to 255), each holding its first code from the start for 7.5 ns. The code steps once every 2 ns. At every row boundary it goes from 16m - 1 to 16m four times and back three times in 0.375 ns words, which puts the four rising changes at four phases of the clock. The line's insertion is longer than a word, so an edge leaving ck_d soon after a change has crossed part of the line under the old code. The bench therefore records every chain node and takes each code's rising and falling delay as the sum of the delays of the line's 66 inverters, each read from edges that entered it at least 0.75 ns after the change and left it before the next. In a scratch copy of the bench on an earlier cut of the line (34 pairs), codes 126 to 129 at ss read that way came within 0.6 ps of runs that held each code from the start. The high time at ck_d is the input's high time plus the line's own duty error. ``glitches`` counts the places where the delay from the n-th edge at ck_in to the n-th edge at ck_d jumps by more than a quarter period, which an edge gained or lost at ck_d makes. ``group_weight_min_pct`` and ``group_weight_max_pct`` give each coarse group's weight against 16 mean fine steps of the row below it. At sf, five codes read up to 1.7 ps off runs that held each code from the start at the same time step, which is the simulator's error on single edges (Design failures, Stage sums scattered by the time step). Figures from ``signoff sim signoff/haskew.toml deskew --corner X`` at each corner on the working tree that became b93d411 (schematic), on this machine with other runs beside them.
 
