@@ -390,7 +390,7 @@ Bench ``deskew``: all 256 codes under a running 1 GHz clock from the real clock 
 
 The line passes the clock at every code and corner with no edge gained or lost, steps forward by 2.7 to 11.0 ps and holds two UIs at ff with 115 ps to spare. Fine steps run from about 4.3 ps at ff to 7.3 ps at ss, and a carry adds 0.7 to 1.7 fine steps, because the coarse groups weigh from 2% less to 4% more than 16 fine units. The own duty error stays within 7.5 ps, but it rises through the first row (codes 0 to 15) at sf and ff and drops at the carry to 16, so its change over one UI misses the 5 ps row there (Design failures, Own duty in the first row). The insertion is 3.5 ns at tt, far over the 450 ps row. The line draws 1.2 to 1.6 pJ/bit at code 129 against the plan's 1.1 pJ/bit at tt, and the tapped line drew 4.3 to 5.8. The bench cost 345 to 414 CPU s a corner, while the tapped line's bench took 1176 CPU s at tt on this machine in the same hour (``signoff sim`` at tt on a copy of 1e9e6dd). In 40 ns of the clock receiver and the line at tt with code 128 held, the line took 30.2 CPU s against 39.0 for the tapped line (``ngspice -b`` of two scratch decks side by side, ``rusage all``).
 
-With this line the lane bench at tt (``signoff sim signoff/haskew.toml lane --corner tt`` on b93d411, schematic) trained to deskew code 96 and duty code 38, with ``ui_codes`` 89, and compared 254 bits with no error on either path. Its eye at the slicer input was 0.950 UI wide and 1536 mV high, the model's within 2.89% and 0.46%, and ``model_sampling_ui`` read 0.0744. The lane drew 6.94 pJ/bit, 1.345 of it in the deskew line. The bench took 1048 CPU s: 305 for the model's block decks (267 of them the clock deck, whose windows now settle 7.8 ns after each deskew code change), 29 for the training and 714 for the two lane halves.
+With this line the lane bench at tt (``signoff sim signoff/haskew.toml lane --corner tt`` on b93d411, schematic) trained to deskew code 96 and duty code 38, with ``ui_codes`` 89, and compared 254 bits with no error on either path. Its eye at the slicer input was 0.950 UI wide and 1536 mV high, the model's within 2.89% and 0.46%, and ``model_sampling_ui`` read 0.0744. The lane drew 6.94 pJ/bit, 1.345 of it in the deskew line. The bench took 1048 CPU s: 305 for the model's block decks (267 of them the clock deck, whose windows now settle 7.8 ns after each deskew code change), 29 for the training and 714 for the two lane halves. The same bench on a copy of 1e9e6dd with the tapped line, run at tt in the same hour, took 1241 CPU s (block decks 326 with the clock deck at 233 and the noise deck at 56, training 41, lane halves 875), drew 10.55 pJ/bit with 4.96 in the line, and read ``model_sampling_ui`` 0.0690. The clock deck is the one deck that costs more with the new line, because its windows settle longer.
 
 Bench ``deskew_short``: the 15 row boundaries alone at tt, codes 15, 16, 31, 32 and so on, each held for one 2 ns word after the first, read as in the full bench, for the planted fault ``deskew_wrong_line``. Its smallest step is 3.63 ps and its largest 8.86 ps, with no glitch, at 57 CPU s (``signoff sim`` at tt on the working tree that became b93d411). Under the fault (four units of group 5 on group 6's line, ``signoff sim`` at tt on a patched copy of that tree) the smallest step is -16.29 ps and the largest 30.10 ps, at 54 CPU s, so its own row ``deskew_boundary_steps_tt`` fails.
 
