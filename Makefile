@@ -8,9 +8,9 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIG := signoff/haskew.toml
 DRAWN := signoff/rx_clkbuf.toml
 
-.PHONY: all deps netlists layout picture lane test unit signoff plots clean crossed crossed-runs flow
+.PHONY: all deps netlists layout tb picture lane test unit signoff plots clean crossed crossed-runs flow
 
-all: netlists layout
+all: netlists layout tb
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -24,6 +24,20 @@ build/cells/%.spice: cells/%.sch
 	  -o build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
+# The logic's Verilator testbench, which the lane, model and logic benches run. Every delay in it
+# is positive, which spares the scheduler its zero-delay checks, and -O1 on the model code runs
+# faster than Verilator's -Os and builds no slower.
+RTL := rtl/hs_pkg.sv $(filter-out rtl/hs_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+TB_OPTIONS := --binary --timing --no-sched-zero-delay -j 2 -Wno-fatal -Wno-lint -Wno-style \
+  -MAKEFLAGS "OPT_SLOW=-O0 OPT_GLOBAL=-O1 OPT_FAST=-O1" -Irtl --top-module hs_tb
+
+tb: build/tb/hs_tb
+
+build/tb/hs_tb: $(RTL) tb/hs_tb.sv
+	@mkdir -p build
+	rm -rf build/tb
+	verilator $(TB_OPTIONS) -Mdir build/tb $(RTL) tb/hs_tb.sv -o hs_tb > build/tb.log 2>&1 || { cat build/tb.log; exit 1; }
+
 # the drawn clock buffer, written by Magic from its script
 layout: build/layout/rx_clkbuf.mag
 
@@ -34,14 +48,14 @@ build/layout/%.mag: layout/%.py
 picture: layout
 	$(PYTHON) layout/clkbuf_png.py build/layout/rx_clkbuf.gds doc/clkbuf_layout.png
 
-lane: deps netlists layout
+lane: deps netlists layout tb
 	signoff sim $(CONFIG) lane --corner tt
 
-unit: deps netlists
+unit: deps netlists tb
 	$(PYTHON) -m pytest -q tests
 
 # The drawn buffer's run is short and runs beside the slice's, its output kept and printed after.
-signoff: deps netlists layout
+signoff: deps netlists layout tb
 	@mkdir -p build
 	signoff run $(DRAWN) > build/signoff-drawn.log 2>&1 & drawn=$$!; \
 	signoff run $(CONFIG); slice=$$?; \
@@ -50,7 +64,7 @@ signoff: deps netlists layout
 	test $$slice -eq 0 && test $$drawn_status -eq 0
 
 # The unit tests run beside sign-off, and their output is printed after it.
-test: deps netlists layout
+test: deps netlists layout tb
 	@mkdir -p build
 	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
 	$(MAKE) --no-print-directory signoff; signed=$$?; \

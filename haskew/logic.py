@@ -1,6 +1,5 @@
 """Logic bench: builds the SystemVerilog testbench, writes each case's tables and commands, runs them."""
 
-import hashlib
 import os
 import re
 import resource
@@ -12,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from haskew import link_table, spice
+from haskew import link_table
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rtl/hs_pkg.sv", "rtl/hs_reset_sync.sv", "rtl/hs_prbs7_gen.sv", "rtl/hs_tx_gearbox.sv", "rtl/hs_tx_seq.sv",
@@ -28,8 +27,8 @@ CTRL, TRAIN_WORDS, PERIOD, WINDOW, TO_TRAIN = 0, 3, 5, 6, 9
 DATA_ST, IDLE_ST, EXIT_ST, FAIL_ST = 6, 8, 9, 10
 
 
-# where the testbench binary is built, once for every bench of a build
-SHARED_BUILDS = ROOT / "build" / "shared_builds"
+# built by make tb
+TESTBENCH = ROOT / "build" / "tb" / "hs_tb"
 
 
 class BenchError(RuntimeError):
@@ -118,33 +117,12 @@ def write_case(case, folder):
     return folder
 
 
-def build(folder=None):
-    """Verilate the testbench once a build of the project, and return the binary.
-
-    The lane, model and logic benches all train on the same binary, so it is kept in folder
-    (build/shared_builds by default) under a hash of the command, every source and the Verilator
-    version, and whichever bench takes its lock first builds it for the others.
-    """
-    folder = Path(folder or SHARED_BUILDS).resolve()
-    # every delay in the testbench is positive, which spares the scheduler its zero-delay checks
-    # -O1 on the model code runs faster than Verilator's -Os and builds no slower
-    options = ["--binary", "--timing", "--no-sched-zero-delay", "-j", "2", "-Wno-fatal", "-Wno-lint",
-               "-Wno-style", "-MAKEFLAGS", "OPT_SLOW=-O0 OPT_GLOBAL=-O1 OPT_FAST=-O1",
-               "-Irtl", "--top-module", "hs_tb", *RTL, "tb/hs_tb.sv", "-o", "hs_tb"]
-    digest = hashlib.sha256(" ".join(options).encode())
-    for source in [*RTL, "tb/hs_tb.sv"]:
-        digest.update(source.encode() + b"\0" + (ROOT / source).read_bytes())
-    version = subprocess.run(["verilator", "--version"], capture_output=True, text=True)
-    digest.update(version.stdout.encode())
-
-    def verilate(partial):
-        command = ["verilator", *options[:-2], "-Mdir", str(partial), *options[-2:]]
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise BenchError("verilator failed:\n" + result.stdout[-3000:] + result.stderr[-3000:])
-
-    kept, _ = spice.keep_once(folder, digest.hexdigest(), verilate)
-    return kept / "hs_tb"
+def build(binary=None):
+    """The Verilator testbench that `make tb` builds from the sources; a missing one is an error."""
+    binary = Path(binary or TESTBENCH)
+    if not binary.is_file():
+        raise BenchError(f"no testbench at {binary}; run make tb first")
+    return binary
 
 
 def parse(text):

@@ -1,10 +1,7 @@
 """Running ngspice from a bench script and reading what it wrote."""
 
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -22,104 +19,26 @@ class SimulationError(RuntimeError):
 
 def run(deck, folder, name):
     """Run one deck in batch mode; any error line in its log is a failure."""
+    return run_measured(deck, folder, name)[0]
+
+
+def run_measured(deck, folder, name):
+    """run(), with the CPU seconds that the ngspice process itself used."""
     folder = Path(folder)
     path, log = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0 or FAILURE.search(text):
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        # wait4 gives this child's own usage, which RUSAGE_CHILDREN can't while runs overlap
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    if process.returncode != 0 or FAILURE.search(text):
         found = FAILURE.search(text)
         where = text[max(0, found.start() - 200):found.end() + 200] if found else text[-400:]
-        raise SimulationError(f"ngspice failed on {path} (exit {done.returncode}):\n{where}")
-    return text
-
-
-INCLUDE = re.compile(r'^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?', re.I | re.M)
-
-
-def deck_key(deck, folder, kit_root=None):
-    """Hash of a deck with the text of every file it includes in place of its path.
-
-    Files under the kit's root are fixed for a machine, so those count by path, size and time.
-    The run folder's own path and comment lines are left out, so equal decks in two run folders
-    share one key.
-    """
-    kit_root = Path(kit_root or os.environ.get("PDK_ROOT", "/nonexistent")).resolve()
-    digest = hashlib.sha256()
-    seen = set()
-
-    # comment lines differ between benches (sign-off names the bench atop its netlist) and simulate nothing
-    def add(text, base):
-        kept = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
-        digest.update(kept.replace(str(folder), "<run>").encode())
-        for found in INCLUDE.findall(text):
-            path = Path(found) if Path(found).is_absolute() else base / found
-            path = path.resolve()
-            if path in seen:
-                continue
-            seen.add(path)
-            if not path.is_file():
-                raise SimulationError(f"the deck includes {found}, which is not a file")
-            if kit_root in path.parents:
-                stat = path.stat()
-                digest.update(f"{path} {stat.st_size} {stat.st_mtime_ns}".encode())
-            else:
-                add(path.read_text(errors="replace"), path.parent)
-
-    add(deck, Path(folder))
-    version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    digest.update(version.encode())
-    return digest.hexdigest()
-
-
-def keep_once(store, key, make):
-    """The folder store/key, made by make(folder) under the key's lock by whichever caller comes
-    first; later callers wait for the lock and find it made. Returns the folder and whether this
-    call made it. A make() that raises leaves nothing under the key."""
-    store = Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-    kept = store / key
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (kept / "done").is_file():
-            return kept, False
-        partial = store / f"{key}.part"
-        shutil.rmtree(partial, ignore_errors=True)
-        partial.mkdir()
-        make(partial)
-        (partial / "done").write_text(f"{key}\n")
-        shutil.rmtree(kept, ignore_errors=True)
-        partial.rename(kept)
-        return kept, True
-
-
-def run_shared(deck, folder, name, store):
-    """run(), unless the same deck has already run in another bench's folder on this build.
-
-    The lane and model benches run the same block decks at a corner. The first one to take the
-    deck's lock runs it and keeps its log and the files it wrote in `store`; the other copies them
-    into its own folder. Returns the log and whether it was copied.
-    """
-    folder = Path(folder)
-    text = None
-
-    def make(partial):
-        nonlocal text
-        before = {path.name: path.stat().st_mtime_ns for path in folder.iterdir() if path.is_file()}
-        text = run(deck, folder, name)
-        for path in folder.iterdir():
-            if path.is_file() and path.name != f"{name}.sp" and before.get(path.name) != path.stat().st_mtime_ns:
-                shutil.copy2(path, partial / path.name)
-
-    kept, made = keep_once(store, deck_key(deck, folder), make)
-    if made:
-        return text, False
-    (folder / f"{name}.sp").write_text(deck)
-    for path in kept.iterdir():
-        if path.name != "done":
-            shutil.copy2(path, folder / path.name)
-    return (folder / f"{name}.log").read_text(), True
+        raise SimulationError(f"ngspice failed on {path} (exit {process.returncode}):\n{where}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def measures(text):

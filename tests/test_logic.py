@@ -233,10 +233,9 @@ def test_read_training_refuses_missing_or_garbled_lines(change):
 
 
 @pytest.fixture(scope="module")
-def binary(tmp_path_factory):
-    if shutil.which("verilator") is None:
-        pytest.fail("the training tests need verilator")
-    return logic.build(tmp_path_factory.mktemp("obj"))
+def binary():
+    # make unit builds it first
+    return logic.build()
 
 
 def test_train_on_a_table_with_duty_error(binary, tmp_path):
@@ -267,19 +266,10 @@ def test_train_reports_a_duty_error_beyond_the_corrector(binary, tmp_path):
     assert "duty_out_of_range" in logic.training_failure(training)
 
 
-def test_build_is_shared_by_key(binary):
-    # a second build in the same folder finds the first one's binary under the same key
-    again = logic.build(binary.parent.parent)
-    assert again == binary
-    assert again.stat().st_mtime_ns == binary.stat().st_mtime_ns
-    assert len(binary.parent.name) == 64
+def test_build_finds_the_made_testbench(binary):
+    assert binary == logic.TESTBENCH and binary.is_file()
 
 
-def test_build_of_broken_sources_fails(tmp_path, monkeypatch):
-    # the key holds the sources' text, so a broken top is built anew and its failure is raised
-    broken = tmp_path / "hs_ctrl_broken.sv"
-    broken.write_text("module hs_ctrl (input logic clk;\nendmodule\n")
-    monkeypatch.setattr(logic, "RTL", [*logic.RTL[:-1], str(broken)])
-    with pytest.raises(logic.BenchError, match="verilator failed"):
-        logic.build(tmp_path / "store")
-    assert not list((tmp_path / "store").glob("*/hs_tb"))
+def test_a_missing_testbench_fails_plainly(tmp_path):
+    with pytest.raises(logic.BenchError, match="make tb"):
+        logic.build(tmp_path / "hs_tb")

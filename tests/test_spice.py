@@ -9,6 +9,9 @@ DECK = """* rc step
 v1 in 0 pulse(0 1 1n 10p 10p 5n 10n)
 x1 in out rc
 .control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 10p 3n
 meas tran vout find v(out) at=2n
 wrdata step.txt v(out)
@@ -26,91 +29,51 @@ c1 out 0 1p
 def folder_with(tmp_path, name, resistance):
     folder = tmp_path / name
     folder.mkdir()
-    (folder / "cells.spice").write_text(f"* The cells of bench {name}\n" + NET.format(r=resistance))
+    (folder / "cells.spice").write_text(NET.format(r=resistance))
     return folder, DECK.format(net=folder / "cells.spice")
 
 
-def test_equal_decks_in_two_folders_run_once(tmp_path):
-    store = tmp_path / "store"
-    first, deck_first = folder_with(tmp_path, "lane", 1000)
-    second, deck_second = folder_with(tmp_path, "model", 1000)
-
-    text, copied = spice.run_shared(deck_first, first, "step", store)
-    assert not copied
+def test_a_run_gives_its_log_and_its_own_cpu_seconds(tmp_path):
+    folder, deck = folder_with(tmp_path, "lane", 1000)
+    text, cpu = spice.run_measured(deck, folder, "step")
     # 1 - exp(-1 ns / 1 ns)
     assert spice.measures(text)["vout"] == pytest.approx(0.632, abs=0.01)
-
-    text, copied = spice.run_shared(deck_second, second, "step", store)
-    assert copied
-    assert spice.measures(text)["vout"] == pytest.approx(0.632, abs=0.01)
-    assert (second / "step.txt").read_text() == (first / "step.txt").read_text()
-    assert (second / "step.sp").read_text() == deck_second
+    assert (folder / "step.log").read_text() == text
+    assert spice.read_table(folder / "step.txt")["v(out)"].size > 10
+    assert 0 < cpu < 30
 
 
-def test_a_changed_netlist_runs_again(tmp_path):
-    store = tmp_path / "store"
-    first, deck_first = folder_with(tmp_path, "lane", 1000)
-    second, deck_second = folder_with(tmp_path, "model", 2000)
-    spice.run_shared(deck_first, first, "step", store)
-
-    text, copied = spice.run_shared(deck_second, second, "step", store)
-    assert not copied
+def test_the_resistor_sets_the_answer(tmp_path):
+    folder, deck = folder_with(tmp_path, "model", 2000)
     # 1 - exp(-1 ns / 2 ns)
-    assert spice.measures(text)["vout"] == pytest.approx(0.393, abs=0.01)
+    assert spice.measures(spice.run(deck, folder, "step"))["vout"] == pytest.approx(0.393, abs=0.01)
 
 
-def test_two_benches_at_once_share_one_run(tmp_path):
-    store = tmp_path / "store"
-    folders = [folder_with(tmp_path, name, 1000) for name in ("lane", "model")]
+def test_two_runs_at_once_each_count_their_own_cpu(tmp_path):
+    # a longer run beside a short one: each figure is its own process's, not the pair's
+    folders = [folder_with(tmp_path, name, 1000) for name in ("short", "long")]
+    decks = [folders[0][1], folders[1][1].replace("tran 10p 3n", "tran 0.1p 3n")]
     results = [None, None]
 
     def bench(index):
-        folder, deck = folders[index]
-        results[index] = spice.run_shared(deck, folder, "step", store)
+        results[index] = spice.run_measured(decks[index], folders[index][0], "step")
 
     threads = [threading.Thread(target=bench, args=(index,)) for index in range(2)]
     for thread in threads:
         thread.start()
     for thread in threads:
         thread.join()
-    assert sorted(copied for _, copied in results) == [False, True]
+    assert results[1][1] > 3 * results[0][1]
 
 
-def test_a_failed_deck_is_not_kept(tmp_path):
-    store = tmp_path / "store"
+def test_a_failed_deck_raises(tmp_path):
     folder, deck = folder_with(tmp_path, "lane", 1000)
-    broken = deck.replace("x1 in out rc", "x1 in out nosuchcell")
     with pytest.raises(spice.SimulationError):
-        spice.run_shared(broken, folder, "step", store)
-    with pytest.raises(spice.SimulationError):
-        spice.run_shared(broken, folder, "step", store)
+        spice.run_measured(deck.replace("x1 in out rc", "x1 in out nosuchcell"), folder, "step")
 
 
 def test_a_missing_include_fails(tmp_path):
     folder, deck = folder_with(tmp_path, "lane", 1000)
     (folder / "cells.spice").unlink()
-    with pytest.raises(spice.SimulationError, match="not a file"):
-        spice.deck_key(deck, folder)
-
-
-def test_keep_once_makes_a_key_once_and_keeps_nothing_from_a_failure(tmp_path):
-    calls = []
-
-    def make(folder):
-        calls.append(folder)
-        (folder / "out.txt").write_text("made")
-
-    first, made = spice.keep_once(tmp_path, "key", make)
-    again, made_again = spice.keep_once(tmp_path, "key", make)
-    assert (made, made_again) == (True, False)
-    assert first == again and (again / "out.txt").read_text() == "made" and len(calls) == 1
-
-    def broken(folder):
-        (folder / "half.txt").write_text("half")
-        raise RuntimeError("tool failed")
-
-    with pytest.raises(RuntimeError):
-        spice.keep_once(tmp_path, "other", broken)
-    assert not (tmp_path / "other").exists()
-    # a later call makes it anew
-    assert spice.keep_once(tmp_path, "other", make)[1] is True
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, folder, "step")

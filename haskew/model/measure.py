@@ -1,7 +1,5 @@
 """The block runs of one corner, gathered into its CornerParameters."""
 
-import resource
-
 import numpy as np
 
 from haskew import spice
@@ -14,13 +12,6 @@ from haskew.model.parameters import CornerParameters
 PJ_PP_S = 10e-12
 SIGMA_NOISE_V = 2e-3
 
-SHARED_DECKS = "build/shared_decks"
-
-
-def children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def run_blocks(corner, drift=True):
     """Run the decks in the corner's folder one after another and read them. Without drift the
@@ -29,13 +20,8 @@ def run_blocks(corner, drift=True):
     folder = corner.folder
     cpu = {}
 
-    # The lane bench runs the same decks at the corner, so whichever bench comes second copies them.
     def run(name, deck):
-        before = children_cpu_s()
-        text, copied = spice.run_shared(deck, folder, name, corner.root / SHARED_DECKS)
-        cpu[name] = children_cpu_s() - before
-        if copied:
-            print(f"{name} deck: copied from an earlier run of the same deck and netlists on this build")
+        text, cpu[name] = spice.run_measured(deck, folder, name)
         return text
 
     # Sign-off already runs benches side by side on every core, so the decks run one at a time.
