@@ -49,6 +49,12 @@ DESERIALISER_FLUSH = 10e-9
 HALF_SHIFT_BITS = 128
 SEAM_S = FIRST_ON_PAD + (LEAD_IN + HALF_SHIFT_BITS) * UI + DESERIALISER_FLUSH + WORD
 
+# KLU takes 40% off the run against the default Sparse solver, and reltol 3e-3 (about 5 mV on the
+# swing) keeps the lane within its CPU budget. At this step the pad and slicer input cross within
+# 2 ps of a 2 ps step, but ck_s crosses about 25 ps late, so the clock path is timed on its own deck.
+LANE_STEP = "20p"
+LANE_TOLERANCE = "reltol=3e-3"
+
 DEFAULT_SEGMENTS = 6
 DEFAULT_TAP = 8
 
@@ -140,17 +146,118 @@ def model_terms(parameters):
     return figures
 
 
-def sampling_figures(corner, table, parameters, model_table, deskew, dcc, begin_s, end_s, vref_v):
+def sampling_figures(corner, table, parameters, model_table, deskew, dcc, clock_path_s, begin_s, end_s, vref_v):
     """Each slicer's sampling offset from its eye centre in the lane and in the model at the trained
-    codes, and the worse slicer's difference (own row model_sampling)."""
-    lane_offsets = sampling.lane_offsets(table, vref_v, corner.vdd / 2, parameters.sampling_s, UI, begin_s, end_s)
+    codes, and the worse slicer's difference (own row model_sampling).
+
+    The lane's offset is taken in two parts: ck_s or ckb_s less the clock pad from the clock path
+    deck, and the pad less the eye centre from the lane, whose pad and slicer input hold their timing
+    at the lane's step. The offset from the lane's own sampling clocks is printed beside it.
+    """
+    lane_offsets, pad_eye = sampling.lane_offsets_in_parts(table, vref_v, corner.vdd_tx / 2, clock_path_s,
+                                                           parameters.sampling_s, UI, begin_s, end_s)
+    coarse = sampling.lane_offsets(table, vref_v, corner.vdd / 2, parameters.sampling_s, UI, begin_s, end_s)
     model_offsets = sampling.model_offsets(model_table, deskew, dcc)
     worst, _ = sampling.worse_difference(model_offsets, lane_offsets)
-    figures = {"model_sampling_ui": worst}
+    figures = {"model_sampling_ui": worst, "slicer_sampling_ps": parameters.sampling_s * 1e12}
     for slicer in sampling.SLICERS:
+        figures[f"clock_path_{slicer}_ps"] = clock_path_s[slicer] * 1e12
+        figures[f"pad_eye_{slicer}_ps"] = pad_eye[slicer] * 1e12
         figures[f"lane_sampling_{slicer}_ui"] = lane_offsets[slicer]
+        figures[f"lane_sampling_{slicer}_lane_step_ui"] = coarse[slicer]
         figures[f"model_sampling_{slicer}_ui"] = model_offsets[slicer]
     return figures
+
+
+# the lane's clock path on its own deck
+
+# The lane's elements from the forwarded clock's mux to the slicers, and the deserialiser's clock
+# input. The transmit divider and the data lane's own loads on ck1g are left out, because they only
+# shape ck1g, and the clock path is timed from the receiving pad.
+CLOCK_PATH = ("xcmux", "c_ck1g_ser", "xcdrv", "xcpad_tx", "c_ck_q", "c_ck_drv", "xcline", "xcpad_rx", "xclkrx",
+              "c_spine", "c_lanes", "xdsk", "xbuf", "c_ck_d", "c_ck_s", "c_ckb_s", "xrise", "xfall", "c_rise",
+              "c_fall", "xdes")
+DESERIALISER_CLOCK = ("xckn", "xdiv5a", "xdiv5b")
+# A 2 ps step with ngspice's default reltol puts ck_s within 0.4 ps of a 1 ps step at tt, where
+# 5 ps with reltol 3e-3 is 2.5 ps late and 20 ps 27 ps late.
+CLOCK_STEP = "2p"
+CLOCK_TOLERANCE = ""
+# At tt ck_s holds its phase within 0.4 ps from 4.3 ns on. The window holds an even count of
+# rises, because alternate rises differ by 0.2 ps.
+CLOCK_FROM_S = 7e-9
+CLOCK_STOP_S = 11e-9
+
+
+def logical_lines(text):
+    """SPICE lines with their continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def cut_subckt(text, name, new_name, keep, rename=None):
+    """A copy of subcircuit name under new_name with its ports and only the elements in keep, each
+    subcircuit instance's cell renamed through rename. Fails if an element in keep is missing."""
+    rename = rename or {}
+    lines = logical_lines(text)
+    heads = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name.lower()]]
+    if len(heads) != 1:
+        raise ValueError(f"{len(heads)} definitions of {name}, not one")
+    head = heads[0]
+    ends = [k for k in range(head + 1, len(lines)) if lines[k].lower().startswith(".ends")]
+    if not ends:
+        raise ValueError(f"{name} has no .ends")
+    kept = []
+    for line in lines[head + 1:ends[0]]:
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].lower() not in keep:
+            continue
+        if words[0].lower().startswith("x") and words[-1] in rename:
+            words[-1] = rename[words[-1]]
+        kept.append(" ".join(words))
+    missing = set(keep) - {line.split()[0].lower() for line in kept}
+    if missing:
+        raise ValueError(f"{name} holds no {', '.join(sorted(missing))}")
+    ports = lines[head].split()[2:]
+    return [f".subckt {new_name} {' '.join(ports)}", *kept, f".ends {new_name}"]
+
+
+def clock_path_deck(corner, deskew, dcc, record="clock_path", step=CLOCK_STEP, tolerance=CLOCK_TOLERANCE):
+    """The lane's clock path cut from its own netlist, at the codes, with the lane's clock and reset
+    and a pattern at the slicers that makes each of them toggle."""
+    lines = corner.preamble("Haskew lane clock path", "spice/hs_lane.spice")
+    lines += cut_subckt((corner.root / "spice/rx_deser.spice").read_text(), "rx_deser", "hs_deser_clock",
+                        DESERIALISER_CLOCK)
+    lines += cut_subckt((corner.root / "spice/hs_lane.spice").read_text(), "hs_lane", "hs_lane_clock", CLOCK_PATH,
+                        {"rx_deser": "hs_deser_clock"})
+    lines += [f"vck ck_src 0 pulse(0 {corner.vdd_tx} 0 {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
+              f"rck ck_src ck1g {CLOCK_RESISTANCE}"]
+    lines += sources.pwl("rstb_rx", "rstb_rx", [0, 1], 0, RESET_RELEASE, EDGE, 0, corner.vdd, DATA_RESISTANCE)
+    lines += static_codes(corner, deskew, dcc)
+    lines += [f"vrx_in rx_in_src 0 pulse(0 {corner.vdd_tx} {UI / 4} {EDGE} {EDGE} {2 * UI - EDGE} {4 * UI})",
+              f"rrx_in rx_in_src rx_in {DATA_RESISTANCE}", f"vvref vref 0 dc {corner.vdd / 2}"]
+    supplies = {"ser": "vdd_tx", "drv": "vdd_tx", "ctx": "vdd_tx", "crx": "vdd", "dsk": "vdd", "buf": "vdd",
+                "rx": "vdd", "ref": "vdd"}
+    lines += [f"vs_{name} vdd_{name} 0 dc {{{value}}}" for name, value in supplies.items()]
+    lines += ["xlane d0 d1 d2 d3 d4 d5 d6 d7 ck1g rstb_tx rstb_rx",
+              "+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7",
+              "+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 tap0 tap1 tap2 tap3",
+              "+ agg_a agg_b rx_in vref ck_pad ck_s ckb_s q0 q1 q2 q3 q4 q5 q6 q7 wck",
+              "+ vdd_ser vdd_drv vdd_ctx vdd_crx vdd_dsk vdd_buf vdd_rx vdd_ref 0 hs_lane_clock"]
+    probes = "v(ck_pad) v(ck_s) v(ckb_s)"
+    lines += [f".option klu bypass=1 {tolerance}".rstrip(), ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", f"save {probes}", f"tran {step} {CLOCK_STOP_S:.4e}", f"wrdata {record}.txt {probes}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def clock_path_offsets(corner, table):
+    """ck_s and ckb_s rising less the clock pad rising in a clock path run, modulo one period."""
+    return sampling.clock_path_delays(table, corner.vdd_tx / 2, corner.vdd / 2, PERIOD, CLOCK_FROM_S, CLOCK_STOP_S)
 
 
 # the lane run
@@ -166,7 +273,8 @@ def lane_pattern():
     return sent, np.roll(prbs.prbs7(len(sent)), 41), np.roll(prbs.prbs7(len(sent)), 83)
 
 
-def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop, launch, record="lane", meter=True):
+def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop, launch, record="lane", meter=True,
+              step=LANE_STEP, tolerance=LANE_TOLERANCE):
     lines = corner.preamble("Haskew lane, PRBS7 at 2 Gb/s", "spice/hs_lane.spice")
     lines += [f"vck ck_src 0 pulse(0 {corner.vdd_tx} 0 {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
               f"rck ck_src ck1g {CLOCK_RESISTANCE}"]
@@ -188,10 +296,8 @@ def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop, launch,
     begin, end = energy_window(stop)
     probes = "v(rx_in) v(vref) v(ck_pad) v(ck_s) v(ckb_s) v(wck) " + " ".join(f"v(q{k})" for k in range(8))
     currents = " ".join(f"i(vs_{name})" for name in supplies)
-    # KLU takes 40% off the run against the default Sparse solver, and reltol 3e-3
-    # (about 5 mV on the swing) keeps the lane within its CPU budget.
-    lines += [".option klu bypass=1 reltol=3e-3", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {probes} {currents}",
-              f"tran 20p {stop:.4e}", f"wrdata {record}.txt {probes}"]
+    lines += [f".option klu bypass=1 {tolerance}".rstrip(), ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", f"save {probes} {currents}", f"tran {step} {stop:.4e}", f"wrdata {record}.txt {probes}"]
     if meter:
         lines += [f"meas tran charge_{name} integ i(vs_{name}) from={begin:.4e} to={end:.4e}" for name in supplies]
     lines += [".endc", ".end"]
@@ -309,6 +415,10 @@ def main():
     deskew, dcc = training.deskew_code, training.duty_code
     plot_training(folder / "training.png", training, f"training on the {corner.name} model, lane {training.lane}")
 
+    # the sampling clocks' timing from the clock pad, at a step fine enough for the clock path
+    _, clock_path_cpu = spice.run_measured(clock_path_deck(corner, deskew, dcc), folder, "clock_path")
+    clock_path_s = clock_path_offsets(corner, spice.read_table(folder / "clock_path.txt"))
+
     sent, neighbour_a, neighbour_b = lane_pattern()
     stop = FIRST_ON_PAD + (LEAD_IN + COMPARED) * UI + DESERIALISER_FLUSH
     # the victim's first bit leaves its pad at R7 plus the launch delay that the model's data run measured
@@ -325,8 +435,8 @@ def main():
     keep = (table["time"] >= first + LEAD_IN * UI) & (table["time"] <= first + (LEAD_IN + COMPARED) * UI)
     figures = eye.eye_at_vref(table["time"][keep], table["v(rx_in)"][keep], vref, UI, sent[window], first + LEAD_IN * UI)
     model_width_ui, model_height_mv = link.model_eye(parameters, (sent, neighbour_a, neighbour_b), LEAD_IN, COMPARED)
-    placement = sampling_figures(corner, table, parameters, model_table, deskew, dcc, first + LEAD_IN * UI,
-                                 first + (LEAD_IN + COMPARED) * UI, vref)
+    placement = sampling_figures(corner, table, parameters, model_table, deskew, dcc, clock_path_s,
+                                 first + LEAD_IN * UI, first + (LEAD_IN + COMPARED) * UI, vref)
 
     # The duty figures inform and no row holds them, so a record that the estimator refuses
     # leaves them out, said on stderr, rather than stopping the bench.
@@ -385,7 +495,8 @@ def main():
     total = cpu_seconds()
     print(f"model_cpu_s = {model_cpu:.0f}")
     print(f"training_cpu_s = {training_cpu:.0f}")
-    print(f"lane_cpu_s = {total - model_cpu - training_cpu:.0f}")
+    print(f"clock_path_cpu_s = {clock_path_cpu:.0f}")
+    print(f"lane_cpu_s = {total - model_cpu - training_cpu - clock_path_cpu:.0f}")
     print(f"cpu_s = {total:.0f}")
 
 

@@ -9,6 +9,9 @@ from haskew import link_table, logic, spice
 SLICERS = ("rise", "fall")
 # an eye narrower than this on the two-UI fold is taken for a gap inside a crossing cluster
 MIN_EYE_UI = 0.2
+CLOCKS = {"rise": "v(ck_s)", "fall": "v(ckb_s)"}
+# a clock path whose edges wander more than this from cycle to cycle has not settled
+SETTLED_S = 2e-12
 
 
 def wrap_ui(value):
@@ -69,6 +72,64 @@ def lane_offsets(table, vref_v, clock_level_v, sampling_s, ui_s, begin_s, end_s)
         rises = spice.crossings(time[keep], table[clock][keep], clock_level_v, +1)
         offsets[slicer] = eye_offset_ui(crossings, rises + sampling_s, ui_s)
     return offsets
+
+
+def phase_spread(times_s, period_s):
+    """Largest distance of any time from the circular mean phase, in seconds."""
+    mean = circular_mean(times_s, period_s)
+    return float(np.max(np.abs((np.asarray(times_s) - mean + period_s / 2) % period_s - period_s / 2)))
+
+
+def clock_path_delays(table, pad_level_v, clock_level_v, period_s, begin_s, end_s):
+    """ck_s and ckb_s rising less the clock pad rising, modulo one clock period, from a clock path
+    run; fails where the pad or a sampling clock has not settled in the window."""
+    for name in ("time", "v(ck_pad)", *CLOCKS.values()):
+        if name not in table:
+            raise ValueError(f"the clock path record holds no {name}")
+    time = table["time"]
+    if not (period_s > 0 and end_s > begin_s):
+        raise ValueError("the period and window must be positive")
+    if not np.all(np.isfinite(time)) or time[-1] < end_s:
+        raise ValueError(f"the clock path record ends before {end_s * 1e9:.2f} ns or holds a garbled time")
+    keep = (time >= begin_s) & (time <= end_s)
+
+    def rises(name, level):
+        found = spice.crossings(time[keep], table[name][keep], level, +1)
+        if found.size < 2:
+            raise ValueError(f"{name} rises {found.size} times in the window")
+        if phase_spread(found, period_s) > SETTLED_S:
+            raise ValueError(f"{name} rises {phase_spread(found, period_s) * 1e12:.1f} ps off its mean phase")
+        return found
+
+    pad = circular_mean(rises("v(ck_pad)", pad_level_v), period_s)
+    return {slicer: float((circular_mean(rises(clock, clock_level_v), period_s) - pad) % period_s)
+            for slicer, clock in CLOCKS.items()}
+
+
+def lane_offsets_in_parts(table, vref_v, pad_level_v, clock_path_s, sampling_s, ui_s, begin_s, end_s):
+    """Each slicer's offset from its eye centre, with its sampling clock timed from the lane's clock
+    pad by clock_path_s (ck_s or ckb_s rising less the pad rising, from a clock path run at a fine
+    step) and the slicer's own sampling delay. Returns the offsets in UI and, for each slicer, the
+    pad's rising edge less the centre of that slicer's eye in seconds, within one UI either way."""
+    for name in ("time", "v(rx_in)", "v(ck_pad)"):
+        if name not in table:
+            raise ValueError(f"the lane record holds no {name}")
+    time = table["time"]
+    keep = (time >= begin_s) & (time <= end_s)
+    crossings = spice.crossings(time[keep], table["v(rx_in)"][keep], vref_v)
+    pad = spice.crossings(time[keep], table["v(ck_pad)"][keep], pad_level_v, +1)
+    offsets, pad_eye = {}, {}
+    for slicer in SLICERS:
+        try:
+            delay = float(clock_path_s[slicer])
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"no clock path delay for the {slicer} slicer") from None
+        if not math.isfinite(delay):
+            raise ValueError(f"the {slicer} slicer's clock path delay is not a number")
+        offsets[slicer] = eye_offset_ui(crossings, pad + delay + sampling_s, ui_s)
+        # taken modulo the clock period, which is two UI
+        pad_eye[slicer] = wrap_two(offsets[slicer] - (delay + sampling_s) / ui_s) * ui_s
+    return offsets, pad_eye
 
 
 def model_offsets(table, deskew, dcc):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from haskew import link_table, logic, prbs, sampling
+from haskew import link_table, logic, prbs, sampling, spice
 
 UI = 500e-12
 VDD = 1.8
@@ -157,3 +157,101 @@ def test_worse_difference_takes_the_larger_in_either_order(model, lane, expected
 def test_worse_difference_refuses_missing_or_garbled_offsets(lane):
     with pytest.raises(ValueError):
         sampling.worse_difference({"rise": 0.0, "fall": 0.0}, lane)
+
+
+PERIOD = 2 * UI
+
+
+def clock_record(rise_delay_s, fall_delay_s, pad_jitter_s=0.0, high_ui=1.0, stop=14e-9):
+    """A clock pad rising every period from 0.3 ns and ck_s and ckb_s rising the given delays later."""
+    time = np.arange(0, stop, 1e-12)
+    pad_rises = 0.3e-9 + np.arange(0, stop / PERIOD + 1) * PERIOD
+    pad_rises[8] += pad_jitter_s
+
+    def square(rises, level):
+        phase = np.full(time.size, np.inf)
+        for rise in rises:
+            phase = np.where(time >= rise, time - rise, phase)
+        return np.where(phase < high_ui * UI, level, 0.0)
+
+    return {"time": time, "v(ck_pad)": square(pad_rises, 1.8), "v(ck_s)": square(pad_rises + rise_delay_s, VDD),
+            "v(ckb_s)": square(pad_rises + fall_delay_s, VDD)}
+
+
+def clock_delays(record):
+    return sampling.clock_path_delays(record, 0.9, VDD / 2, PERIOD, 4e-9, 13.5e-9)
+
+
+def test_clock_path_delays_known_answer_modulo_a_period():
+    # 3.3 ns of insertion reads 0.3 ns on the period; ckb_s one UI later
+    found = clock_delays(clock_record(3.3e-9, 3.8e-9))
+    assert found["rise"] == pytest.approx(0.3e-9, abs=1e-12)
+    assert found["fall"] == pytest.approx(0.8e-9, abs=1e-12)
+
+
+def test_clock_path_delays_keep_each_clock_apart_and_read_rising_edges():
+    found = clock_delays(clock_record(3.8e-9, 3.3e-9, high_ui=0.6))
+    assert found["rise"] == pytest.approx(0.8e-9, abs=1e-12)
+    assert found["fall"] == pytest.approx(0.3e-9, abs=1e-12)
+
+
+def test_clock_path_delays_refuse_unsettled_missing_or_garbled_records():
+    with pytest.raises(ValueError, match="off its mean"):
+        clock_delays(clock_record(3.3e-9, 3.8e-9, pad_jitter_s=10e-12))
+    record = clock_record(3.3e-9, 3.8e-9)
+    del record["v(ck_pad)"]
+    with pytest.raises(ValueError):
+        clock_delays(record)
+    record = clock_record(3.3e-9, 3.8e-9)
+    record["v(ckb_s)"] = np.zeros(record["time"].size)
+    with pytest.raises(ValueError, match="rises 0 times"):
+        clock_delays(record)
+    with pytest.raises(ValueError, match="ends before"):
+        clock_delays(clock_record(3.3e-9, 3.8e-9, stop=10e-9))
+
+
+def lane_with_pad(rise_ui, fall_ui, pad_lead_s):
+    """The lane record of lane_record with a clock pad rising pad_lead_s before each ck_s rise."""
+    record = lane_record(rise_ui, fall_ui)
+    rises = spice.crossings(record["time"], record["v(ck_s)"], VDD / 2, +1)
+    phase = (record["time"] - (rises[0] - pad_lead_s)) % PERIOD
+    record["v(ck_pad)"] = np.where(phase < UI, 1.8, 0.0)
+    return record
+
+
+def parts(record, delays):
+    return sampling.lane_offsets_in_parts(record, 0.9, 0.9, delays, SAMPLING, UI, START + 8 * UI,
+                                          START + (BITS - 4) * UI)
+
+
+def test_offsets_in_parts_agree_with_the_lanes_own_clocks():
+    # ck_s 3.25 ns after the pad, ckb_s one UI less 0.14 UI after ck_s
+    record = lane_with_pad(0.1, -0.04, 3.25e-9)
+    offsets, pad_eye = parts(record, {"rise": 0.25e-9, "fall": 0.25e-9 + 0.86 * UI})
+    assert offsets["rise"] == pytest.approx(0.1, abs=0.003)
+    assert offsets["fall"] == pytest.approx(-0.04, abs=0.003)
+    # the pad rises 0.25 ns and the sampling delay before the rising slicer's instant
+    assert pad_eye["rise"] == pytest.approx(0.1 * UI - 0.25e-9 - SAMPLING, abs=2e-12)
+
+
+def test_offsets_in_parts_move_with_the_clock_path_and_keep_the_slicers_apart():
+    record = lane_with_pad(0.0, 0.0, 0.25e-9)
+    offsets, _ = parts(record, {"rise": 0.25e-9 + 20e-12, "fall": 0.75e-9 - 30e-12})
+    assert offsets["rise"] == pytest.approx(0.04, abs=0.003)
+    assert offsets["fall"] == pytest.approx(-0.06, abs=0.003)
+    offsets, _ = parts(record, {"rise": 0.75e-9 - 30e-12, "fall": 0.25e-9 + 20e-12})
+    assert offsets["rise"] == pytest.approx(-0.06, abs=0.003)
+    assert offsets["fall"] == pytest.approx(0.04, abs=0.003)
+
+
+def test_offsets_in_parts_refuse_missing_or_garbled_input():
+    record = lane_with_pad(0.0, 0.0, 0.25e-9)
+    with pytest.raises(ValueError):
+        parts(record, {"rise": 0.25e-9})
+    with pytest.raises(ValueError):
+        parts(record, {"rise": 0.25e-9, "fall": float("nan")})
+    with pytest.raises(ValueError):
+        parts(record, {"rise": 0.25e-9, "fall": "late"})
+    del record["v(ck_pad)"]
+    with pytest.raises(ValueError):
+        parts(record, {"rise": 0.25e-9, "fall": 0.75e-9})
