@@ -251,6 +251,9 @@ Probe clock unlike the forwarded clock
 Newton iterations at ff
    The ff lane costs about a third more CPU time than tt, because ngspice needs 5.7 Newton iterations a time point there against 4.2 at tt (40 ns slices, 3308 and 3038 time points). A 10 ps step limit (4917 points, 20215 iterations), a 40 ps limit (2908 points, 21938 iterations) and Gear integration (3755 points, 19701 iterations) each cost more than the 20 ps limit with the trapezoidal rule. A copy with the pad clamps left out still took 18388 iterations against 18947, so the pads are not the cause. Not mended.
 
+Sampling clocks late at the lane's step
+   The lane reads each slicer's sampling offset from its eye centre, which ``model_sampling`` compares with the model. In the first 30 ns of the lane deck at tt (``signoff sim signoff/haskew.toml lane_step --corner tt`` on 57bb888, codes 104 and 41), ck_s crossed 27.0 ps late on average (30.5 at most) at the lane's 20 ps step with reltol 3e-3 against a 2 ps step with the default reltol, and ckb_s 27.5 ps, while the clock pad and the slicer input moved by 3.2 and 2.8 ps. The sampling clocks pass about 70 inverters after the pad, and each loses about 0.4 ps at the coarse step. The offset is now taken in two parts: ck_s and ckb_s less the clock pad from the lane's own clock path, cut from its netlist and run for 11 ns at a 2 ps step with the default reltol (within 0.4 ps of a 1 ps step at tt and ss), and the pad less the eye centre from the lane, where the pad and the slicer input move together. A 5 ps step came within 2.2 ps at twice the CPU of the 20 ps step in the same 30 ns. At tt the lane bench now reads each slicer 0.0053 and 0.0060 UI from its eye centre, against 0.0527 and 0.0564 UI from the lane's own sampling clocks, and ``model_sampling`` 0.0186 UI (``signoff sim`` at tt on 57bb888, Lane time step in the datasheet).
+
 Measurement code
 ----------------
 
@@ -262,6 +265,9 @@ Trimmed eye record
 
 One-bit slip between paths
    A one-bit slip on one slicer path gives the same stream as the other interleave order, so it can't be seen. The path test uses a two-bit slip.
+
+No CPU time from the rxclk deck's log
+   The rxclk bench is a deck with a post script, so the script can't time the ngspice process, and the deck's log holds no CPU time. ngspice's ``rusage all`` on this build prints no CPU figure, and its "Total analysis time" read 2.65 s against 2.28 CPU s of the process on a test deck, so it follows the wall clock. A ``shell`` line in the control section can't name the ngspice process either, because the control language takes every ``$`` for one of its own variables and strips the quotes. The rxclk bench still prints no ``cpu_s`` (open).
 
 Logic
 -----
@@ -299,6 +305,9 @@ CI over the hour
    The CI run on 3ce2574 took 98.5 minutes on the slower 8-core machine against the plan's first bar of 60. The benches now run their decks one at a time, the lane and the deskew bench each run as two halves side by side, the clock lane is its mux, and the swapped-supply rows run only the exchanged split. The total stays near 700 CPU minutes, because the tapped deskew line costs 2770 to 3250 CPU s a corner in its own bench and about a third of each lane and clock deck, and the rxclk bench's 64 runs grew with the split corrector's longer settling. The deskew bench's halves could start only 33.5 minutes in, after the lane and the locked rxclk rows, and the model benches, whose rows come after the deskew rows, ran last. A deskew line that is cheap to simulate is the remaining large cut, and the switched-load line is not that line (Switched-load line left out for its simulation cost).
 
    The CI that landed f9ecc5a (block decks shared between the lane and model benches, the deskew bench at a 3.25 ns word) took 71.4 minutes on the slower machine, still over 60. The same commit took 26.9 minutes in a fresh-clone CI on a faster 8-core machine, a factor of 2.65. There the rxclk runs at 5 ps a step took 3122 s of summed wall time, the eleven Verilator builds about 390 CPU s, and the lane and deskew benches put up to thirteen ngspice runs on the 8 cores, which costs CPU time as well as wall time. The fixes are in the README's CPU time section: rxclk at 10 ps with stops that can't be stepped over, one shared Verilator build, fewer DC points in the noise deck, and a deskew bench of four parts that runs its second part only on a free core. A first try that also held the lane's second half back for a free core made the ff lane the last bench to end (25.1 minutes, 319a2da), so the lane's halves start together again. The CI run on e0348ab took 21.1 minutes on the faster machine, about 56 on the slower one by the factor of f9ecc5a, with the rows, corners and planted faults unchanged. By the plan's reference, the tt deskew deck of e2defa4 (889 CPU s here alone, 905 beside eleven other runs, against about 3900 there), it stands for 91 minutes. A second run, on 953b1e7, took 22.7 minutes (60 and 98 by the two factors), so the hour is not shown until a CI on the slower machine reads it (open).
+
+Block decks shared through a store
+   The lane and model benches shared their block decks at a corner, and the lane, model and logic benches a Verilator build, through a store under a lock in ``build``. Benches share no results and keep no cache, so the store is gone. Each bench runs its own decks in its own run folder, and ``make tb`` builds the testbench from source before the unit tests and sign-off, as ``make netlists`` does the cells. The model bench at sf now runs its own block decks in 496 CPU s of its 558 (``signoff sim signoff/haskew.toml model --corner sf`` on 9111fdc), on a machine where its clock deck took 302 CPU s against 116 to 125 in the CI run on e0348ab. That run read 57 to 97 CPU s for the whole model bench while it copied the decks. ``make tb`` took 39 CPU s.
 
 OpenROAD flow
 -------------

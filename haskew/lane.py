@@ -50,8 +50,9 @@ HALF_SHIFT_BITS = 128
 SEAM_S = FIRST_ON_PAD + (LEAD_IN + HALF_SHIFT_BITS) * UI + DESERIALISER_FLUSH + WORD
 
 # KLU takes 40% off the run against the default Sparse solver, and reltol 3e-3 (about 5 mV on the
-# swing) keeps the lane within its CPU budget. At this step the pad and slicer input cross within
-# 2 ps of a 2 ps step, but ck_s crosses about 25 ps late, so the clock path is timed on its own deck.
+# swing) keeps the lane within its CPU budget. At this step the pad and the slicer input cross about
+# 3 ps later than at a 2 ps step, together, but ck_s crosses 27 ps late, so the sampling clocks are
+# timed from the pad on their own deck.
 LANE_STEP = "20p"
 LANE_TOLERANCE = "reltol=3e-3"
 
@@ -173,7 +174,8 @@ def sampling_figures(corner, table, parameters, model_table, deskew, dcc, clock_
 
 # The lane's elements from the forwarded clock's mux to the slicers, and the deserialiser's clock
 # input. The transmit divider and the data lane's own loads on ck1g are left out, because they only
-# shape ck1g, and the clock path is timed from the receiving pad.
+# shape ck1g, and the clock path is timed from the receiving pad. At 2 ps the cut puts ck_s and ckb_s
+# within 0.12 ps of the whole lane's at tt.
 CLOCK_PATH = ("xcmux", "c_ck1g_ser", "xcdrv", "xcpad_tx", "c_ck_q", "c_ck_drv", "xcline", "xcpad_rx", "xclkrx",
               "c_spine", "c_lanes", "xdsk", "xbuf", "c_ck_d", "c_ck_s", "c_ckb_s", "xrise", "xfall", "c_rise",
               "c_fall", "xdes")
