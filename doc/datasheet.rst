@@ -872,6 +872,152 @@ Every block bench ran once at each crossing, on the schematic, with the benches 
 
 Every row holds at every crossing but one. Mismatch sample 8 of the rxclk bench, with +0.1 UI at the input, leaves 0.0425 UI after trim at ss_cold and 0.0490 UI at ss_passives_low, because its untrimmed duty of +0.21 to +0.22 UI lies past what its corrector can take out. The same sample misses the row at the locked ss corner too (0.0306 UI), which CI does not see, because sign-off holds the mismatch row at tt alone. Every other trim at the crossings leaves at most 0.0071 UI. Design failures (Corrector out of range under mismatch at ss) splits that sample's duty between the stages, and the row stays on the pending list for the crossings. The ladder bench read its taps before they had settled at ss_cold. It now holds each code for 8 us (Design failures, Ladder read before it settled), and every ladder figure here comes from that bench.
 
+Lane time step
+--------------
+
+The lane deck runs at a 20 ps step with reltol 3e-3, which holds its CPU time. At that step the clock pad and the slicer input keep their timing within a few picoseconds, but the sampling clocks, about 70 inverters after the pad, come late. The table compares the first 30 ns of the lane deck at fixed codes with the same deck at a 2 ps step and ngspice's default reltol, over every crossing from 10 to 30 ns (``signoff sim signoff/haskew.toml lane_step --corner X``, bench ``lane_step`` of commit 57bb888, on the schematic with the drawn buffer's extraction). The codes are lane 0's in the CI run on 3ce2574, deskew 104 and duty 41 at tt, 129 and 37 at ss. Each cell gives the mean and the largest difference in ps, positive where the coarser run crosses later. The CPU seconds are each ngspice run's own, with two runs at once, on a machine where the model's clock deck took about 2.5 times its CPU time in the CI run on e0348ab.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, step, reltol
+     - CPU s
+     - ck_pad
+     - rx_in
+     - ck_s
+     - ckb_s
+   * - tt, 20 ps, 3e-3
+     - 130
+     - +3.2, +4.2
+     - +2.8, +4.0
+     - +27.0, +30.5
+     - +27.5, +30.3
+   * - tt, 10 ps, 3e-3
+     - 183
+     - +0.9, +1.1
+     - +0.8, +1.1
+     - +7.5, +7.7
+     - +7.6, +8.1
+   * - tt, 5 ps, 3e-3
+     - 264
+     - +0.1, +0.2
+     - +0.1, +0.1
+     - +1.7, +2.2
+     - +1.7, +2.2
+   * - tt, 2 ps, default
+     - 592
+     - reference
+     - reference
+     - reference
+     - reference
+   * - ss, 20 ps, 3e-3
+     - 90
+     - +2.1, +3.1
+     - +2.2, +3.7
+     - +26.8, +34.5
+     - +26.8, +34.4
+   * - ss, 10 ps, 3e-3
+     - 126
+     - +0.4, +0.6
+     - +0.4, +0.7
+     - +8.2, +9.8
+     - +8.2, +9.9
+   * - ss, 5 ps, 3e-3
+     - 229
+     - -0.1, -0.4
+     - -0.1, -0.3
+     - +1.7, +2.6
+     - +1.7, +2.7
+   * - ss, 2 ps, default
+     - 443
+     - reference
+     - reference
+     - reference
+     - reference
+
+A 5 ps step would put the whole lane's sampling clocks within 2.7 ps, at 2.0 (tt) and 2.6 (ss) times the CPU time of the 20 ps step in these slices. Instead the lane bench takes each slicer's sampling offset in two parts. ck_s and ckb_s less the clock pad come from the lane's own clock path, cut from its netlist by ``haskew.lane.cut_subckt``: the forwarded clock's mux and driver, both pads and the clock channel, the clock receiver with the spine, the deskew line and the clock buffer at the trained codes, both slicers and the deserialiser's clock input. It runs for 11 ns and reads the rising edges from 7 to 11 ns. The pad less each slicer's eye centre comes from the lane at its own step, where the pad and the slicer input move together (their mean shifts at 20 ps differ by 0.4 ps at tt and 0.2 ps at ss). With the full lane at 2 ps, the cut deck gives ck_s and ckb_s 741.33 and 236.85 ps after a pad rise (modulo the 1 ns period) at tt, against 741.45 and 236.94 ps in the lane, so the parts of the lane left out of the cut do not move the sampling clocks.
+
+The cut deck at each setting against a 1 ps step with the default reltol (``signoff sim signoff/haskew.toml clock_step --corner X``, bench ``clock_step`` of commit 57bb888). ck_s and ckb_s less the clock pad, in ps, modulo one period. The tt runs were 14 ns long and read the rising edges from 8 to 14 ns, which gives the same delays within 0.02 ps as the bench's 7 to 11 ns. The ss runs are the bench's own 11 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, step, reltol
+     - CPU s
+     - ck_s less pad (error)
+     - ckb_s less pad (error)
+   * - tt, 20 ps, 3e-3
+     - 32.1
+     - 767.77 (+26.83)
+     - 262.94 (+25.99)
+   * - tt, 5 ps, 3e-3
+     - 64.4
+     - 743.46 (+2.53)
+     - 238.15 (+1.19)
+   * - tt, 2 ps, 3e-3
+     - 126.6
+     - 740.57 (-0.37)
+     - 236.60 (-0.36)
+   * - tt, 2 ps, default
+     - 126.5
+     - 741.33 (+0.40)
+     - 236.85 (-0.11)
+   * - tt, 1 ps, default
+     - 199.2
+     - 740.94
+     - 236.96
+   * - ss, 20 ps, 3e-3
+     - 15.3
+     - 774.34 (+23.46)
+     - 276.44 (+24.90)
+   * - ss, 5 ps, 3e-3
+     - 34.5
+     - 753.51 (+2.62)
+     - 252.63 (+1.09)
+   * - ss, 2 ps, 3e-3
+     - 67.1
+     - 750.81 (-0.08)
+     - 251.76 (+0.23)
+   * - ss, 2 ps, default
+     - 71.4
+     - 750.68 (-0.20)
+     - 251.20 (-0.33)
+   * - ss, 1 ps, default
+     - 151.5
+     - 750.88
+     - 251.54
+
+The bench runs the cut deck at 2 ps with the default reltol, within 0.4 ps of the 1 ps step at both corners. 5 ps with reltol 3e-3 leaves up to 2.6 ps, over the 2 ps that the lane's reference allows.
+
+The lane bench at tt (``signoff sim signoff/haskew.toml lane --corner tt`` on 57bb888, the schematic with the drawn buffer's extraction) trained to the same codes, 104 and 41, and read these offsets from each slicer's eye centre. The cut deck took 72 CPU s of the bench's 995 (block decks 283, training 1, lane halves 639).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Rising slicer (ck_s)
+     - Falling slicer (ckb_s)
+   * - Sampling clock less pad, cut deck (ps)
+     - 741.32
+     - 236.85
+   * - Pad less eye centre, lane (ps)
+     - 242.75
+     - -252.40
+   * - Slicer's own sampling delay, model's slicer deck (ps)
+     - 18.56
+     - 18.56
+   * - Offset from the eye centre, in two parts (UI)
+     - +0.0053
+     - +0.0060
+   * - Offset from the lane's own sampling clocks at 20 ps (UI)
+     - +0.0527
+     - +0.0564
+   * - Offset that the model's link table predicts (UI)
+     - -0.0088
+     - -0.0126
+
+The worse slicer's difference, ``model_sampling``, is 0.0186 UI at tt against 0.069 UI in the CI run on e0348ab, which took the lane's own sampling clocks.
+
 Simulation cost
 ---------------
 
