@@ -252,7 +252,7 @@ Newton iterations at ff
    The ff lane costs about a third more CPU time than tt, because ngspice needs 5.7 Newton iterations a time point there against 4.2 at tt (40 ns slices, 3308 and 3038 time points). A 10 ps step limit (4917 points, 20215 iterations), a 40 ps limit (2908 points, 21938 iterations) and Gear integration (3755 points, 19701 iterations) each cost more than the 20 ps limit with the trapezoidal rule. A copy with the pad clamps left out still took 18388 iterations against 18947, so the pads are not the cause. Not mended.
 
 Sampling clocks late at the lane's step
-   The lane reads each slicer's sampling offset from its eye centre, which ``model_sampling`` compares with the model. In the first 30 ns of the lane deck at tt (``signoff sim signoff/haskew.toml lane_step --corner tt`` on 57bb888, codes 104 and 41), ck_s crossed 27.0 ps late on average (30.5 at most) at the lane's 20 ps step with reltol 3e-3 against a 2 ps step with the default reltol, and ckb_s 27.5 ps, while the clock pad and the slicer input moved by 3.2 and 2.8 ps. The sampling clocks pass about 70 inverters after the pad, and each loses about 0.4 ps at the coarse step. The offset is now taken in two parts: ck_s and ckb_s less the clock pad from the lane's own clock path, cut from its netlist and run for 11 ns at a 2 ps step with the default reltol (within 0.4 ps of a 1 ps step at tt and ss), and the pad less the eye centre from the lane, where the pad and the slicer input move together. A 5 ps step came within 2.2 ps at twice the CPU of the 20 ps step in the same 30 ns. At tt the lane bench now reads each slicer 0.0053 and 0.0060 UI from its eye centre, against 0.0527 and 0.0564 UI from the lane's own sampling clocks, and ``model_sampling`` 0.0186 UI (``signoff sim`` at tt on 57bb888, Lane time step in the datasheet).
+   The lane reads each slicer's sampling offset from its eye centre, which ``model_sampling`` compares with the model. In the first 30 ns of the lane deck at tt (``signoff sim signoff/haskew.toml lane_step --corner tt`` on 57bb888, codes 104 and 41), ck_s crossed 27.0 ps late on average (30.5 at most) at the lane's 20 ps step with reltol 3e-3 against a 2 ps step with the default reltol, and ckb_s 27.5 ps, while the clock pad and the slicer input moved by 3.2 and 2.8 ps. At ss (codes 129 and 37) ck_s came 26.8 ps late on average and 34.5 at most, and the pad and the slicer input 2.1 and 2.3 ps. The sampling clocks pass about 70 inverters after the pad, and each loses about 0.4 ps at the coarse step. The offset is now taken in two parts: ck_s and ckb_s less the clock pad from the lane's own clock path, cut from its netlist and run for 11 ns at a 2 ps step with the default reltol (within 0.4 ps of a 1 ps step at tt and ss), and the pad less the eye centre from the lane, where the pad and the slicer input move together. A 5 ps step came within 2.2 ps at twice the CPU of the 20 ps step in the same 30 ns. At tt the lane bench now reads each slicer 0.0053 and 0.0060 UI from its eye centre, against 0.0527 and 0.0564 UI from the lane's own sampling clocks, and ``model_sampling`` 0.0186 UI (``signoff sim`` at tt on 57bb888, Lane time step in the datasheet).
 
 Measurement code
 ----------------
