@@ -29,6 +29,8 @@ def crossing_shift(reference_s, other_s, begin_s, end_s, match_s=MATCH_S):
     other = np.asarray(other_s, dtype=float)
     if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(other))):
         raise ValueError("a crossing time is not a number")
+    if reference.size == 0:
+        raise ValueError("the reference has no crossing")
     chosen = other[(other >= begin_s) & (other <= end_s)]
     wanted = reference[(reference >= begin_s) & (reference <= end_s)]
     if chosen.size == 0:
@@ -36,8 +38,6 @@ def crossing_shift(reference_s, other_s, begin_s, end_s, match_s=MATCH_S):
     if abs(chosen.size - wanted.size) > 1:
         raise ValueError(f"{chosen.size} crossings in the window against {wanted.size} in the reference")
     index = np.clip(np.searchsorted(reference, chosen), 1, max(reference.size - 1, 1))
-    if reference.size == 0:
-        raise ValueError("the reference has no crossing")
     below, above = reference[index - 1], reference[np.minimum(index, reference.size - 1)]
     nearest = np.where(np.abs(chosen - below) <= np.abs(chosen - above), below, above)
     shift = chosen - nearest

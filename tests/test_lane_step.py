@@ -72,3 +72,8 @@ def test_compare_gives_the_largest_shift_with_its_sign():
     assert largest == pytest.approx(50, abs=1.5)
     mean, largest = lane_step.compare(late, square(0.0), {"v(ck_s)": 0.9}, 5e-9, 18e-9)["v(ck_s)"]
     assert largest == pytest.approx(-50, abs=1.5)
+
+
+def test_crossing_shift_refuses_an_empty_reference():
+    with pytest.raises(ValueError, match="no crossing"):
+        lane_step.crossing_shift([], [3e-9], 2e-9, 15e-9)
