@@ -989,34 +989,48 @@ The cut deck at each setting against a 1 ps step with the default reltol (``sign
 
 The bench runs the cut deck at 2 ps with the default reltol, within 0.4 ps of the 1 ps step at both corners. 5 ps with reltol 3e-3 leaves up to 2.6 ps, over the 2 ps that the lane's reference allows.
 
-The lane bench at tt (``signoff sim signoff/haskew.toml lane --corner tt`` on 57bb888, the schematic with the drawn buffer's extraction) trained to the same codes, 104 and 41, and read these offsets from each slicer's eye centre. The cut deck took 72 CPU s of the bench's 995 (block decks 283, training 1, lane halves 639).
+The lane bench at tt and ss (``signoff sim signoff/haskew.toml lane --corner X`` on 57bb888 at tt and a596c26 at ss, whose lane code differs only in comments, on the schematic with the drawn buffer's extraction) trained to the same codes as the table above and read these offsets from each slicer's eye centre, rising slicer (ck_s) and falling slicer (ckb_s). The cut deck took 72 CPU s of the bench's 995 at tt (block decks 283, training 1, lane halves 639) and 85 of 1150 at ss (block decks 320, training 2, lane halves 743).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Rising slicer (ck_s)
-     - Falling slicer (ckb_s)
+     - tt, rising
+     - tt, falling
+     - ss, rising
+     - ss, falling
    * - Sampling clock less pad, cut deck (ps)
      - 741.32
      - 236.85
+     - 750.68
+     - 251.20
    * - Pad less eye centre, lane (ps)
      - 242.75
      - -252.40
+     - 239.44
+     - -257.54
    * - Slicer's own sampling delay, model's slicer deck (ps)
      - 18.56
      - 18.56
+     - 34.61
+     - 34.61
    * - Offset from the eye centre, in two parts (UI)
      - +0.0053
      - +0.0060
+     - +0.0494
+     - +0.0566
    * - Offset from the lane's own sampling clocks at 20 ps (UI)
      - +0.0527
      - +0.0564
+     - +0.0979
+     - +0.1022
    * - Offset that the model's link table predicts (UI)
      - -0.0088
      - -0.0126
+     - -0.0016
+     - +0.0025
 
-The worse slicer's difference, ``model_sampling``, is 0.0186 UI at tt against 0.069 UI in the CI run on e0348ab, which took the lane's own sampling clocks.
+The worse slicer's difference, ``model_sampling``, is 0.0186 UI at tt and 0.0541 UI at ss, against 0.069 and 0.100 UI in the CI run on 3ce2574 (Lane, above), which took the lane's own sampling clocks. At ss the lane samples 0.049 and 0.057 UI late of its eye centres, where the model predicts them within 0.003 UI, so the row stays open there. Each of the lane's two parts is within 0.4 ps of its fine-step reference, so what is left at ss lies in the model's prediction.
 
 Simulation cost
 ---------------
