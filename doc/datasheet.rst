@@ -1030,7 +1030,7 @@ The lane bench at tt and ss (``signoff sim signoff/haskew.toml lane --corner X``
      - -0.0016
      - +0.0025
 
-The worse slicer's difference, ``model_sampling``, is 0.0186 UI at tt and 0.0541 UI at ss, against 0.069 and 0.100 UI in the CI run on 3ce2574 (Lane, above), which took the lane's own sampling clocks. At ss the lane samples 0.049 and 0.057 UI late of its eye centres, where the model predicts them within 0.003 UI, so the row stays open there. Each of the lane's two parts is within 0.4 ps of its fine-step reference, so what is left at ss lies in the model's prediction.
+The worse slicer's difference, ``model_sampling``, is 0.0186 UI at tt and 0.0541 UI at ss, against 0.069 and 0.100 UI in the CI run on 3ce2574 (Lane, above), which took the lane's own sampling clocks. At ss the lane samples 0.049 and 0.057 UI late of its eye centres, where the model predicts them within 0.003 UI, so the row stays open there. The clock part is within 0.4 ps of a 1 ps step, and the pad and the slicer input move together within 0.2 ps at ss, so the lane's time step no longer accounts for what is left there.
 
 Simulation cost
 ---------------
