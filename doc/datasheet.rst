@@ -1030,7 +1030,7 @@ The lane bench at tt and ss (``signoff sim signoff/haskew.toml lane --corner X``
      - -0.0016
      - +0.0025
 
-The worse slicer's difference, ``model_sampling``, is 0.0186 UI at tt and 0.0541 UI at ss, against 0.069 and 0.100 UI in the CI run on 3ce2574 (Lane, above), which took the lane's own sampling clocks. At ss the lane samples 0.049 and 0.057 UI late of its eye centres, where the model predicts them within 0.003 UI, so the row stays open there. The clock part is within 0.4 ps of a 1 ps step, and the pad and the slicer input move together within 0.2 ps at ss, so the lane's time step no longer accounts for what is left there.
+The worse slicer's difference, ``model_sampling``, is 0.0186 UI at tt and 0.0541 UI at ss, against 0.069 and 0.100 UI in the CI run on 3ce2574 (Lane, above), which took the lane's own sampling clocks. At ss the lane samples 0.049 and 0.057 UI late of its eye centres, where the model predicts them within 0.003 UI, so the row stays open there. The clock part is within 0.4 ps of a 1 ps step, and the pad and the slicer input move together within 0.2 ps at ss, so the lane's time step no longer accounts for what is left there. At fs (the same bench on 3b4ab7b, codes 119 and 10) the two parts gave +0.0285 and +0.0421 UI (ck_s and ckb_s 751.96 and 252.52 ps after the pad, the pad 243.77 and -250.00 ps from the eye centres, 18.51 ps of slicer delay) against +0.0828 and +0.1031 UI from the lane's own clocks and -0.0104 and -0.0085 UI in the model, so ``model_sampling`` read 0.0506 UI against 0.112 in the CI run on 3ce2574. The bench took 1430 CPU s there, 117 of them in the cut deck.
 
 Simulation cost
 ---------------
