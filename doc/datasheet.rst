@@ -987,7 +987,7 @@ The cut deck at each setting against a 1 ps step with the default reltol (``sign
      - 750.88
      - 251.54
 
-The bench runs the cut deck at 2 ps with the default reltol, within 0.4 ps of the 1 ps step at both corners. 5 ps with reltol 3e-3 leaves up to 2.6 ps, over the 2 ps that the lane's reference allows.
+The bench runs the cut deck at 2 ps with the default reltol, within 0.4 ps of the 1 ps step at both corners. 5 ps with reltol 3e-3 leaves up to 2.6 ps, over the 2 ps that the lane's reference allows. At fs (the same bench on 3b4ab7b, codes 119 and 10) 2 ps with the default reltol came within 0.57 ps of 1 ps in 93 CPU s (1 ps took 180), 5 ps with reltol 3e-3 within 2.5 ps, and 20 ps put ck_s and ckb_s 29.2 and 35.7 ps late.
 
 The lane bench at tt and ss (``signoff sim signoff/haskew.toml lane --corner X`` on 57bb888 at tt and a596c26 at ss, whose lane code differs only in comments, on the schematic with the drawn buffer's extraction) trained to the same codes as the table above and read these offsets from each slicer's eye centre, rising slicer (ck_s) and falling slicer (ckb_s). The cut deck took 72 CPU s of the bench's 995 at tt (block decks 283, training 1, lane halves 639) and 85 of 1150 at ss (block decks 320, training 2, lane halves 743).
 
