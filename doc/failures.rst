@@ -254,6 +254,9 @@ Newton iterations at ff
 Sampling clocks late at the lane's step
    The lane reads each slicer's sampling offset from its eye centre, which ``model_sampling`` compares with the model. In the first 30 ns of the lane deck at tt (``signoff sim signoff/haskew.toml lane_step --corner tt`` on 57bb888, codes 104 and 41), ck_s crossed 27.0 ps late on average (30.5 at most) at the lane's 20 ps step with reltol 3e-3 against a 2 ps step with the default reltol, and ckb_s 27.5 ps, while the clock pad and the slicer input moved by 3.2 and 2.8 ps. At ss (codes 129 and 37) ck_s came 26.8 ps late on average and 34.5 at most, and the pad and the slicer input 2.1 and 2.3 ps. The sampling clocks pass about 70 inverters after the pad, and each loses about 0.4 ps at the coarse step. The offset is now taken in two parts: ck_s and ckb_s less the clock pad from the lane's own clock path, cut from its netlist and run for 11 ns at a 2 ps step with the default reltol (within 0.4 ps of a 1 ps step at tt and ss), and the pad less the eye centre from the lane, where the pad and the slicer input move together. A 5 ps step came within 2.2 ps at twice the CPU of the 20 ps step in the same 30 ns. At tt the lane bench now reads each slicer 0.0053 and 0.0060 UI from its eye centre, against 0.0527 and 0.0564 UI from the lane's own sampling clocks, and ``model_sampling`` 0.0186 UI (``signoff sim`` at tt on 57bb888, Lane time step in the datasheet).
 
+Model sampling still open at ss and fs
+   With the sampling clocks timed on the cut deck, ``model_sampling`` read 0.0186 UI at tt, 0.0541 at ss and 0.0506 at fs (``signoff sim signoff/haskew.toml lane --corner X`` on 57bb888, a596c26 and 3b4ab7b), against 0.069, 0.100 and 0.112 UI in the CI run on 3ce2574. At ss the lane samples 0.049 and 0.057 UI late of its eye centres and the model predicts -0.002 and +0.003 UI, and at fs 0.029 and 0.042 UI against -0.010 and -0.009 UI. The lane's time step no longer accounts for this, so the model's prediction is what is left to mend. The model's clock deck runs at 10 ps, which put ck_s 7.5 to 8.2 ps late in the lane's time-step slices, and that deck was not compared with a finer step here. Open.
+
 Measurement code
 ----------------
 
