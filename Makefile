@@ -96,5 +96,11 @@ build/crossed/%.log:
 	  --out build/crossed/$* > $@.part 2>&1; \
 	  status=$$?; cat $@.part; mv $@.part $@; exit $$status
 
+# The lane's time step against a fine reference, by hand only (make steps STEP_CORNER=ss)
+STEP_CORNER ?= tt
+steps: deps netlists layout tb
+	signoff sim signoff/steps.toml lane_step --corner $(STEP_CORNER) --out build/steps/lane_$(STEP_CORNER)
+	signoff sim signoff/steps.toml clock_step --corner $(STEP_CORNER) --out build/steps/clock_$(STEP_CORNER)
+
 clean:
 	rm -rf build
