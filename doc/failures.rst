@@ -145,6 +145,20 @@ Stage sums scattered by the time step
 Own duty in the first row (open)
    In the full bench at every corner (``signoff sim`` on the working tree that became b93d411), the own duty error rises through codes 0 to 15, from +3.1 to +7.5 ps at sf and from 0.1 to 2.9 ps at ff, falls at the carry to code 16 and then stays within a band of about 3.5 ps up to code 255. The change over one UI of codes therefore reads 8.78 ps at sf and 5.21 ps at ff against the row's 5, while tt, ss and fs read 4.59, 3.66 and 3.50 ps. Within a row the fine units alternate between the four kinds of node and the duty zigzags by about 2 ps from one code to the next, but only in the first rows, where the groups under the fine units are off, does each set of four units leave it higher (about 0.7 ps at sf), while in the last rows, where they are on, it comes back level. A fine unit thus moves the own duty by an amount that depends on the load already on its node, which the skew of the pairs, set at 8%, does not cancel on lightly loaded nodes. 20 fF more wire on every fine line left codes 0, 14 and 16 at sf within 0.2 ps (fixed-code scratch runs, 3.13, 7.39 and 0.35 ps against 3.17, 7.61 and 0.28), so the lines' own bounce is not the cause. The row stays open.
 
+   The tables of that bench show more than the first row. From code 16 up alone, the change over one UI still reads 6.52 ps at sf and 3.56 ps at ff, because the zigzag and a slow fall of the duty over the rows (about -0.16 ps a group at sf, fitted to the row means from row 1 up) take most of the 5 ps. Split by kind of node, a fine unit at sf moves the own duty by -1.6 ps on the inner node of an A pair and +1.4 to +1.8 ps on the outer node of a B pair, against +2.8 ps on the outer node of an A pair and -2.1 to -2.3 ps on the inner node of a B pair, and it weighs 5.29 and 5.41 ps on the first two against 5.99 and 6.25 ps on the others. The first two kinds weigh less at every corner, and at tt and ff they also move the duty less, while at ss and fs no kind moves it by much more than 0.8 ps. The figures at tt and fs were read from the records of that bench. The attempts below were run on the schematic. The fixed-code runs hold codes 0 to 17 in one transient of the bench's deck at the corner, read with the bench's own reader. On the present line they read codes 0 to 15 at sf within 0.6 ps of the bench, and code 16, which they reach without the bench's dither, 1.2 ps higher.
+
+   1. Fine unit j moved to the inner node of group j's A pair for odd j and to the outer node of its B pair for even j, with the units unchanged (fixed-code run at sf, 35 CPU s, and each fixed-code run below took 22 to 36 CPU s). The first row then reads 2.00, 0.15, 1.76, 2.81, 2.94, 2.73, 2.43 and 1.04 ps at codes 0, 1, 2, 4, 8, 12, 14 and 15, against 3.14 to 7.59 ps for the present line in the same deck. The fine units weigh about 7% less there than the mean over the four kinds, and group 1 came out 6.8% over 16 of them, against -0.2% on the present line, which leaves too little room under the +7% row.
+
+   2. The coarse groups moved to the same two kinds of node as well, eight units on each (fixed-code run at sf). The off units no longer balance the two edges, and the own duty reads +84 ps at code 0 and +101 ps at code 32 at sf. Rejected.
+
+   3. Attempt 1 with fine units of 0.42/0.38 um (fixed-code runs at sf, ff and ss). Group 1 weighs -3.3%, -3.7% and -2.5% against 16 of them, which is too heavy a fine unit. The first row spans 0.32 to 2.95 ps at sf and -0.88 to 0.04 ps at ff.
+
+   4. Attempt 1 with fine units of 0.42/0.37 um, in the full bench at sf and ff (``signoff sim signoff/haskew.toml deskew --corner X`` on a working tree of 1931568 with that change, 607 and 600 CPU s with the two corners side by side). The change over one UI reads 6.55 ps at sf and 3.58 ps at ff, so ff meets the row and sf still misses it. Every other row is met at both corners: steps of 3.40 to 9.08 ps at sf and 3.07 to 6.07 ps at ff, groups at -1.1% to +3.7% and -1.6% to +2.2%, ranges of 1490 and 1166 ps, narrowest pulses of 419 and 437 ps, own duty within 4.7 and 4.2 ps and no glitch. At sf the worst run goes from +3.04 ps at code 12 to -3.51 ps at code 61. The even codes of the first row average +2.4 ps against -1.2 ps over the other rows, and from code 16 up the change reads 4.97 ps. Rows with an odd number of groups on sit about 0.4 ps below the others, because a fine unit on a loaded inner node of an A pair lowers the duty more than one on a light node (3.1 ps for unit 1 in row 1, against 2.1 ps in the first row). tt, ss and fs were not run, and the planted fault was not tried on this wiring.
+
+   5. Every fine unit on the end pairs' nodes, which carry no group (odd units on the inner node of pair 0, even units on the outer node of pair 31), with 0.37 and 0.40 um units (fixed-code runs at sf and ss). The units there weigh so little that group 1 comes out 16% and 7.4% over 16 of them at sf, and with 0.37 um units the own duty drifts across the row by -4.0 ps at sf and +4.6 ps at ss. Rejected.
+
+   No attempt met the row at sf, so the line is unchanged. Attempt 4 takes out most of the zigzag and of the rise within the first row, but the first row as a whole still sits about 3.5 ps above the other rows at sf, and that alone keeps sf over the row.
+
 Clock receiver and duty corrector
 ---------------------------------
 
