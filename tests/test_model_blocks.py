@@ -79,11 +79,11 @@ def test_slicer_reader_refuses_a_short_record(corner):
         figures(corner, {name: values[keep] for name, values in table.items()})
 
 
-def clock_table(insertion_s, duty_s, windows):
-    """Pad clock and ck_s, ckb_s with a known insertion and duty in every window."""
+def clock_table(insertion_s, duty_s, windows, pad_high_s=500e-12):
+    """Pad clock and ck_s, ckb_s with a known insertion from the rising pad edge and duty in every window."""
     times = blocks.window_times(windows)
     time = np.arange(0, times[-1][2] + blocks.PERIOD_S, 1e-12)
-    pad = np.where((time > blocks.QUIET_S) & (((time - blocks.QUIET_S) % blocks.PERIOD_S) < blocks.UI_S), VDD, 0.0)
+    pad = np.where((time > blocks.QUIET_S) & (((time - blocks.QUIET_S) % blocks.PERIOD_S) < pad_high_s), VDD, 0.0)
     ck_s = np.zeros(time.size)
     ckb_s = np.zeros(time.size)
     for index, (start, _, end) in enumerate(times):
@@ -166,6 +166,17 @@ def test_clock_reader_recovers_delay_duty_and_drift(corner):
     assert drifted["duty_per_mv_s"] == pytest.approx(-9e-12 / 180, rel=0.1)
 
 
+@pytest.mark.parametrize("pad_high_s", [460e-12, 540e-12])
+def test_clock_reader_times_ck_s_from_the_rising_pad_edge(corner, pad_high_s):
+    # The pad's falling edge is 40 ps off the middle of the period. A delay taken from it would be
+    # 40 ps off wherever ck_s comes after it, which the codes from 0 to 60 here reach.
+    windows = blocks.clock_windows()
+    insertion = [900e-12 + 5e-12 * code for code, _ in windows]
+    write_table(corner.folder / "clock.txt", clock_table(insertion, [2e-12] * len(windows), windows, pad_high_s))
+    clock = blocks.clock_responses(corner, corner.folder, drift_run=False)
+    assert clock["delay_s"] == pytest.approx(900e-12 + 5e-12 * clock["codes"], abs=1.5e-12)
+
+
 def test_clock_reader_without_the_drift_deck(corner):
     windows = blocks.clock_windows()
     insertion = [700e-12 + 5e-12 * code for code, _ in windows]
@@ -241,11 +252,11 @@ def test_slopes_at_crossings_of_a_known_ramp():
         blocks.slopes_at_crossings(time, {"v(node)": np.zeros(time.size)}, ["node"], 0.9, 0.5e-9, 3.5e-9)
 
 
-def data_table(arrival_s, clock_offset_s, even_shift_s=0.0, rise_lag_s=0.0, ramp_s=80e-12, receiver_high_s=470e-12,
+def data_table(arrival_s, clock_offset_s, even_shift_s=0.0, rise_lag_s=0.0, ramp_s=80e-12, pad_high_s=500e-12,
                launch_s=300e-12, coupling_v=0.0):
-    """The data run's slicer input as clean ramps at known times, with the forwarded clock at the pad and
-    at the clock receiver's output. The victim's steps leave the transmit pad launch_s after their
-    launch, and each neighbour edge adds coupling_v at the slicer input the victim's flight after it."""
+    """The data run's slicer input as clean ramps at known times, with the forwarded clock at the pad.
+    The victim's steps leave the transmit pad launch_s after their launch, and each neighbour edge
+    adds coupling_v at the slicer input the victim's flight after it."""
     bits = blocks.data_bits()
     time = np.arange(0, blocks.launch_time(bits.size), 1e-12)
     rx_in = np.full(time.size, 0.0)
@@ -262,11 +273,10 @@ def data_table(arrival_s, clock_offset_s, even_shift_s=0.0, rise_lag_s=0.0, ramp
         for slot, sign in ((rise, 1), (fall, -1)):
             arrive = blocks.launch_time(slot) + arrival_s - launch_s
             rx_in += sign * coupling_v * np.clip((time - arrive) / 20e-12 + 0.5, 0, 1)
-    # the forwarded clock crosses mid-rail at every launch, clock_offset_s before the data
+    # the forwarded clock rises at every even launch, clock_offset_s before the data, and is high for pad_high_s
     phase = (time - blocks.launch_time(0) - arrival_s + clock_offset_s) % blocks.PERIOD_S
-    ck_pad = np.where(phase < blocks.UI_S, VDD, 0.0)
-    ck_rx = np.where((phase - 100e-12) % blocks.PERIOD_S < receiver_high_s, VDD, 0.0)
-    return {"time": time, "v(rx_in)": rx_in, "v(tx_pad)": tx_pad, "v(ck_pad)": ck_pad, "v(ck_rx)": ck_rx}
+    ck_pad = np.where(phase < pad_high_s, VDD, 0.0)
+    return {"time": time, "v(rx_in)": rx_in, "v(tx_pad)": tx_pad, "v(ck_pad)": ck_pad}
 
 
 def test_data_reader_finds_arrival_and_data_delay(corner):
@@ -330,17 +340,31 @@ def test_data_reader_refuses_a_missing_clock(corner):
         blocks.data_responses(corner, table, VDD / 2)
 
 
-@pytest.mark.parametrize("high_s", [430e-12, 560e-12])
-def test_data_reader_takes_the_receivers_high_time(corner, high_s):
-    found = blocks.data_responses(corner, data_table(700e-12, 0.0, receiver_high_s=high_s), VDD / 2)
-    assert found["receiver_high_s"] == pytest.approx(high_s, abs=1.5e-12)
+@pytest.mark.parametrize("pad_high_s", [470e-12, 530e-12])
+def test_data_delay_is_taken_from_the_rising_pad_edges(corner, pad_high_s):
+    # Odd bits start one UI after a rising pad edge, 30 ps from the falling edge, which would
+    # move a delay taken from the nearest edge of either polarity by 15 ps.
+    found = blocks.data_responses(corner, data_table(700e-12, 20e-12, pad_high_s=pad_high_s), VDD / 2)
+    assert found["data_delay_s"] == pytest.approx(20e-12, abs=1.5e-12)
+    assert found["pad_high_s"] == pytest.approx(pad_high_s, abs=1.5e-12)
 
 
-def test_data_reader_refuses_a_missing_receiver_output(corner):
-    table = data_table(700e-12, 0.0)
-    del table["v(ck_rx)"]
+@pytest.mark.parametrize("clock_offset_s", [-248e-12, 248e-12])
+def test_data_delay_near_half_a_ui_is_not_averaged_to_zero(corner, clock_offset_s):
+    # rising steps 6 ps late put half the crossings either side of half a UI from the pad's grid
+    found = blocks.data_responses(corner, data_table(700e-12, clock_offset_s, rise_lag_s=6e-12), VDD / 2)
+    distance = (found["data_delay_s"] - clock_offset_s - 3e-12 + blocks.UI_S / 2) % blocks.UI_S - blocks.UI_S / 2
+    assert distance == pytest.approx(0.0, abs=1.5e-12)
+
+
+def test_clock_offset_known_answers_and_no_edge_before():
+    rises = np.array([1e-9, 2e-9, 3e-9])
+    assert blocks.clock_offset(2.02e-9, rises) == pytest.approx(20e-12)
+    assert blocks.clock_offset(2.52e-9, rises) == pytest.approx(20e-12)
+    assert blocks.clock_offset(2.98e-9, rises) == pytest.approx(-20e-12)
+    assert blocks.clock_offset(2.48e-9, rises) == pytest.approx(-20e-12)
     with pytest.raises(spice.SimulationError):
-        blocks.data_responses(corner, table, VDD / 2)
+        blocks.clock_offset(0.9e-9, rises)
 
 
 def test_high_time_known_answer_and_a_stopped_clock():
@@ -352,30 +376,31 @@ def test_high_time_known_answer_and_a_stopped_clock():
         blocks.high_time(time, np.where(time > 5.5e-9, VDD, 0.0), VDD / 2)
 
 
-def clock_run(receiver_high_s, sampling_in_phase):
-    """The clock run's receiver output and sampling clock, both at rest before the clock starts."""
+def clock_pad(pad_high_s):
+    """The clock run's pad, at rest until the clock starts."""
     time = np.arange(0, blocks.window_times(blocks.clock_windows())[-1][2], 1e-12)
-    running = time >= blocks.QUIET_S
     phase = (time - blocks.QUIET_S) % blocks.PERIOD_S
-    ck_rx = np.where(running & (phase < receiver_high_s), VDD, 0.0)
-    ck_s = np.where(running & ((phase - 300e-12) % blocks.PERIOD_S < 500e-12), VDD, 0.0)
-    if not sampling_in_phase:
-        ck_s = VDD - ck_s
-    return {"time": time, "v(ck_rx)": ck_rx, "v(ck_s)": ck_s}
+    return {"time": time, "v(ck_pad)": np.where((time >= blocks.QUIET_S) & (phase < pad_high_s), VDD, 0.0)}
 
 
-@pytest.mark.parametrize("in_phase,forwarded_high_s,expected_s", [(True, 450e-12, -20e-12), (True, 490e-12, 20e-12),
-                                                                    (False, 450e-12, 20e-12), (False, 490e-12, -20e-12)])
-def test_forwarded_duty_sign_and_size(corner, in_phase, forwarded_high_s, expected_s):
-    table = clock_run(470e-12, in_phase)
-    assert measure.forwarded_duty(corner, table, forwarded_high_s) == pytest.approx(expected_s, abs=1.5e-12)
+@pytest.mark.parametrize("clock_high_s,data_high_s,expected_s", [(480e-12, 482e-12, -2e-12), (484e-12, 482e-12, 2e-12)])
+def test_forwarded_pad_mismatch_sign_and_size(corner, clock_high_s, data_high_s, expected_s):
+    found = measure.forwarded_pad_mismatch(corner, clock_pad(clock_high_s), data_high_s)
+    assert found == pytest.approx(expected_s, abs=0.3e-12)
 
 
-def test_forwarded_duty_refuses_a_record_without_the_receiver(corner):
-    table = clock_run(470e-12, True)
-    del table["v(ck_rx)"]
+@pytest.mark.parametrize("clock_high_s", [500e-12, 470e-12])
+def test_forwarded_pad_mismatch_refuses_a_clock_run_with_another_clock(corner, clock_high_s):
+    # an even bench clock against a forwarded clock high for 482 ps, and the other way
     with pytest.raises(spice.SimulationError):
-        measure.forwarded_duty(corner, table, 470e-12)
+        measure.forwarded_pad_mismatch(corner, clock_pad(clock_high_s), 482e-12)
+
+
+def test_forwarded_pad_mismatch_refuses_a_record_without_the_pad(corner):
+    with pytest.raises(spice.SimulationError):
+        measure.forwarded_pad_mismatch(corner, {"time": clock_pad(482e-12)["time"]}, 482e-12)
+    with pytest.raises(spice.SimulationError):
+        measure.forwarded_pad_mismatch(corner, clock_pad(482e-12), float("nan"))
 
 
 @pytest.mark.parametrize("offset_s", [-1e-12, 1e-12])

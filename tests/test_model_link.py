@@ -164,11 +164,10 @@ def test_crosstalk_reaches_bits_sent_before_the_cursor():
     assert found == pytest.approx({-0.1: 0.25, 0.0: 0.5, 0.1: 0.25})
 
 
-def test_link_table_duty_takes_the_forwarded_clock():
-    known = parameters(forwarded_duty_s=-12e-12)
+def test_link_table_duty_is_the_clock_runs_own():
+    known = parameters()
     tub = link.bathtub(known)
-    assert link.build_link_table(known, tub, tub).duty_ps[[0, 16]] == pytest.approx([-43, -42])
-    assert link.corner_table(parameters(forwarded_duty_s=7e-12)).duty_ps[[16, 255]] == pytest.approx([-23, -13])
+    assert link.build_link_table(known, tub, tub).duty_ps[[0, 16, 255]] == pytest.approx([-31, -30, -20])
 
 
 def test_corrector_moves_ck_s_and_mirrors_it_on_the_negative_side():

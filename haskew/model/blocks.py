@@ -127,7 +127,7 @@ def data_deck(corner):
         "c_spine ck_rx 0 160f", "c_lanes ck_rx 0 135f",
     ]
     stop = launch_time(bits.size - 2)
-    probes = "v(rx_in) v(tx_pad) v(ck_pad) v(ck_rx)"
+    probes = "v(rx_in) v(tx_pad) v(ck_pad)"
     lines += [".option klu bypass=1"]
     lines += control(f"save {probes}", f"tran 20p {stop:.4e}", f"wrdata data.txt {probes}")
     return "\n".join(lines) + "\n"
@@ -173,9 +173,10 @@ def data_responses(corner, table, vref_v):
             raise spice.SimulationError(f"the data run wrote no {name}")
     time, rx_in = table["time"], table["v(rx_in)"]
 
-    # arrival of the settled steps at vref, against the launch grid and the forwarded clock
-    pad = spice.crossings(time, table["v(ck_pad)"], corner.vdd_tx / 2)
-    if pad.size < 8:
+    # Arrival of the settled steps at vref, against the launch grid and against the forwarded clock's
+    # rising pad edges every UI. Its falling edges are left out, because its high time is not one UI.
+    pad = spice.crossings(time, table["v(ck_pad)"], corner.vdd_tx / 2, +1)
+    if pad.size < 4:
         raise spice.SimulationError("the forwarded clock never reaches the receive pad")
     arrivals, clock_offsets, launches = [], [], []
     for slot, sign, _ in isolated_slots():
@@ -184,13 +185,13 @@ def data_responses(corner, table, vref_v):
         if crossing.size != 1:
             raise spice.SimulationError(f"the step at slot {slot} crosses vref {crossing.size} times")
         arrivals.append(crossing[0] - launch_time(slot))
-        clock_offsets.append(crossing[0] - pad[np.argmin(np.abs(pad - crossing[0]))])
+        clock_offsets.append(clock_offset(crossing[0], pad))
         leaving = spice.crossings(time[window], table["v(tx_pad)"][window], corner.vdd_tx / 2, sign)
         if leaving.size != 1:
             raise spice.SimulationError(f"the step at slot {slot} crosses mid-rail at the transmit pad {leaving.size} times")
         launches.append(leaving[0] - launch_time(slot))
     arrival_s = float(np.mean(arrivals))
-    data_delay_s = float(np.mean(clock_offsets))
+    data_delay_s = (circular_mean(clock_offsets, UI_S) + UI_S / 2) % UI_S - UI_S / 2
     launch_delay_s = float(np.mean(launches))
 
     steps = {}
@@ -227,14 +228,26 @@ def data_responses(corner, table, vref_v):
     pad_fall = spice.crossings(time[settled], table["v(ck_pad)"][settled], corner.vdd_tx / 2, -1)
     clock_dcd_ui = duty.clock_duty(pad_rise, pad_fall, PERIOD_S)
 
-    if "v(ck_rx)" not in table:
-        raise spice.SimulationError("the data run wrote no v(ck_rx)")
-    receiver_high_s = high_time(time[settled], table["v(ck_rx)"][settled], corner.vdd / 2)
+    pad_high_s = high_time(time[settled], table["v(ck_pad)"][settled], corner.vdd_tx / 2)
 
     return dict(steps=steps, crosstalk=crosstalk, low_v=low_v, high_v=high_v, arrival_s=arrival_s,
                 launch_delay_s=launch_delay_s,
                 data_delay_s=data_delay_s, data_dcd_ui=estimate.signed_dcd_ui, clock_dcd_ui=clock_dcd_ui, dj_pp_s=dj_pp_s,
-                edges=int(edges.size), receiver_high_s=receiver_high_s)
+                edges=int(edges.size), pad_high_s=pad_high_s)
+
+
+def circular_mean(times_s, period_s):
+    """Mean phase of times on a circle of one period, in [0, period)."""
+    turn = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(times_s) / period_s)))
+    return float((turn / (2 * np.pi) * period_s) % period_s)
+
+
+def clock_offset(time_s, pad_rises_s):
+    """Time from the nearest point of the rising pad edges' one-UI grid, in [-UI / 2, UI / 2)."""
+    before = pad_rises_s[pad_rises_s <= time_s]
+    if before.size == 0:
+        raise spice.SimulationError(f"no rising pad edge before {time_s * 1e9:.3f} ns")
+    return float((time_s - before.max() + UI_S / 2) % UI_S - UI_S / 2)
 
 
 def high_time(time_s, volts, level):
@@ -285,10 +298,15 @@ def read_window(windows, wanted=(DRIFT_CODE, 0)):
 def clock_path_lines(corner, title, windows):
     """The clock path's netlist and code sources for the given windows, shared by the clock and drift decks."""
     changes = [change for change, _, _ in window_times(windows)[1:]]
-    lines = corner.preamble(title, "spice/channel.spice", "spice/rx_deskew.spice")
+    lines = corner.preamble(title, "spice/tx_drv.spice", "spice/channel.spice", "spice/rx_deskew.spice")
     lines += [f"vck ck_src 0 pulse(0 {corner.vdd_tx} {QUIET_S} {EDGE_S} {EDGE_S} {UI_S - EDGE_S} {PERIOD_S})",
-              f"rck ck_src ck_drv {CLOCK_RESISTANCE}",
+              f"rck ck_src ck1g {CLOCK_RESISTANCE}",
               "vtx vtx 0 dc {vdd_tx}", "vrx vrx 0 dc {vdd}",
+              # The forwarded clock lane as the lane has it, because its pad's duty and edges set the
+              # receiver's delay. Its mux inputs are tied to the rails and the serialiser is a load on ck1g.
+              "xcmux vtx 0 ck1g ck_q vtx 0 tx_mux2", "c_ck1g_ser ck1g 0 22f",
+              "xcdrv ck_q vtx vtx vtx vtx vtx vtx 0 0 ck_drv vtx 0 tx_drv",
+              "c_ck_q ck_q 0 10f", "c_ck_drv ck_drv 0 20f",
               "xpad_tx ck_tx_pad ck_drv vtx 0 pad_esd",
               "xline ck_tx_pad ck_rx_pad channel1",
               "xpad_rx ck_rx_pad ck_pad vrx 0 pad_esd",
@@ -314,9 +332,9 @@ def clock_path_lines(corner, title, windows):
 
 CLOCK_PROBES = "v(ck_pad) v(ck_d) v(ck_s) v(ckb_s)"
 DRIFT_WINDOWS = [(DRIFT_CODE, 0)]
-# At 20 ps a step the line's edges took about three points each, and at a fixed code its delay
-# moved by up to 3 ps from one cycle to the next. At 10 ps it holds within 0.02 ps and costs less.
-CLOCK_STEP = "10p"
+# At code 128 a 10 ps step put ck_s 8.6 ps (tt) and 7.0 ps (ss) later than a 2 ps step, and 3 ps
+# is within 1.5 ps of the finest run at both (doc/model.rst, Time step of the clock decks).
+CLOCK_STEP = "3p"
 
 
 def clock_deck(corner):
@@ -352,16 +370,19 @@ def drift_conditions(corner):
 
 
 def insertion(time_s, pad_v, ck_s_v, pad_level, level, begin_s, end_s):
-    """Mean time from a pad crossing to the next ck_s rise, modulo one UI, over ck_s rises in the window."""
-    pad = spice.crossings(time_s, pad_v, pad_level)
+    """Mean time from a rising pad crossing to the next ck_s rise, modulo one UI, over ck_s rises in the window.
+
+    The forwarded clock's high time is not half its period, so a falling pad crossing is no
+    whole UI from a rising one, and only the rising crossings are taken.
+    """
+    pad = spice.crossings(time_s, pad_v, pad_level, +1)
     rise = spice.crossings(time_s, ck_s_v, level, +1)
     chosen = rise[(rise > begin_s) & (rise < end_s)]
-    if chosen.size == 0 or pad.size == 0:
-        raise spice.SimulationError(f"no ck_s edge between {begin_s * 1e9:.1f} and {end_s * 1e9:.1f} ns")
+    if pad.size == 0 or not chosen.size or chosen.min() <= pad.min():
+        raise spice.SimulationError(f"no ck_s rise after a pad rise between {begin_s * 1e9:.1f} and {end_s * 1e9:.1f} ns")
     phases = np.array([(edge - pad[pad < edge].max()) % UI_S for edge in chosen])
     # mean on the circle, so that phases either side of a whole UI do not average to half a UI
-    turn = np.angle(np.mean(np.exp(2j * np.pi * phases / UI_S)))
-    return float((turn / (2 * np.pi) * UI_S) % UI_S)
+    return circular_mean(phases, UI_S)
 
 
 def window_duty(time_s, ck_s_v, ckb_s_v, level, begin_s, end_s):
@@ -382,10 +403,10 @@ def window_duty(time_s, ck_s_v, ckb_s_v, level, begin_s, end_s):
 
 
 def first_insertion(time_s, pad_v, ck_s_v, pad_level, level):
-    """Whole insertion of the first window: first ck_s change after the first pad edge fixes the UI count."""
-    pad = spice.crossings(time_s, pad_v, pad_level)
+    """Whole insertion of the first window: first ck_s change after the first rising pad edge fixes the UI count."""
+    pad = spice.crossings(time_s, pad_v, pad_level, +1)
     either = np.sort(np.concatenate([spice.crossings(time_s, ck_s_v, level, +1), spice.crossings(time_s, ck_s_v, level, -1)]))
-    if pad.size < 4:
+    if pad.size < 2:
         raise spice.SimulationError("the clock path shows no clock at the pad")
     after = either[either > pad[0]]
     if after.size == 0:

@@ -106,9 +106,9 @@ def delay_table(parameters):
 
 def line_duty_table(parameters):
     """duty_ps for every deskew code: the sampling clock's duty error at duty code 0, measured codes as
-    run and codes between them interpolated like the delay, with the forwarded clock's own correction."""
+    run and codes between them interpolated like the delay."""
     codes = np.arange(link_table.DESKEW_CODES)
-    return (np.interp(codes, parameters.delay_codes, parameters.line_duty_s) + parameters.forwarded_duty_s) * 1e12
+    return np.interp(codes, parameters.delay_codes, parameters.line_duty_s) * 1e12
 
 
 def duty_code_table(parameters):

@@ -64,35 +64,30 @@ def read_blocks(corner, noise_log, drift=True):
     data = blocks.data_responses(corner, spice.read_table(folder / "data.txt"), noise["vref_v"])
     clock = blocks.clock_responses(corner, folder, drift)
     parameters = gather(corner, noise, slicer, data, clock)
-    parameters.forwarded_duty_s = forwarded_duty(corner, spice.read_table(folder / "clock.txt"), data["receiver_high_s"])
+    parameters.pad_high_s = data["pad_high_s"]
+    parameters.pad_mismatch_s = forwarded_pad_mismatch(corner, spice.read_table(folder / "clock.txt"), data["pad_high_s"])
     return parameters
 
 
-def forwarded_duty(corner, clock_table, forwarded_high_s):
-    """Sampling-clock duty that the clock run misses, because its pad is driven by a bench source.
+MAX_PAD_MISMATCH_S = 5e-12
 
-    The clock run drives the clock pad from a 60 ps bench edge, and the data run carries the
-    forwarded clock lane's own edges through the same pads, channel and receiver. We take the
-    difference of the receiver's high time between the two and carry it to the sampling clock,
-    with the sign of the path from ck_rx to ck_s read from their levels before the clock starts.
-    That assumes the path after the receiver adds the same duty to either input, because the
-    receiver's output edges are sharp in both runs.
+
+def forwarded_pad_mismatch(corner, clock_table, data_pad_high_s):
+    """The clock run's pad high time less the data run's, both the forwarded clock lane's own.
+
+    The clock run carries the forwarded clock lane from ck1g to the pad, so the sampling clock's
+    delay and duty come with the forwarded clock's own duty and edges. The data run carries the
+    same lane beside the data, and more than MAX_PAD_MISMATCH_S between the two fails the run.
     """
-    for name in ("v(ck_rx)", "v(ck_s)"):
-        if name not in clock_table:
-            raise spice.SimulationError(f"the clock run wrote no {name}")
+    if "v(ck_pad)" not in clock_table:
+        raise spice.SimulationError("the clock run wrote no v(ck_pad)")
     time = clock_table["time"]
-    level = corner.vdd / 2
-    quiet = time < 0.9 * blocks.QUIET_S
-    if not quiet.any():
-        raise spice.SimulationError("the clock run holds no sample before the clock starts")
-    receiver_rest = np.median(clock_table["v(ck_rx)"][quiet]) > level
-    sampling_rest = np.median(clock_table["v(ck_s)"][quiet]) > level
-    polarity = 1.0 if receiver_rest == sampling_rest else -1.0
-    # the receiver ahead of the line does not see the codes, so every window after the first settling is read
     window = time > blocks.window_times(blocks.clock_windows())[0][1]
-    bench_high_s = blocks.high_time(time[window], clock_table["v(ck_rx)"][window], level)
-    return polarity * (forwarded_high_s - bench_high_s)
+    mismatch = blocks.high_time(time[window], clock_table["v(ck_pad)"][window], corner.vdd_tx / 2) - data_pad_high_s
+    if not abs(mismatch) <= MAX_PAD_MISMATCH_S:
+        raise spice.SimulationError(f"the forwarded clock's pad is high {mismatch * 1e12:+.1f} ps longer in the clock run "
+                                    f"than in the data run")
+    return float(mismatch)
 
 
 def drift_coefficients(clock, corner):

@@ -51,8 +51,9 @@ class CornerParameters:
     sigma_noise_v: float
     step_s: float = STEP_S
     notes: list = field(default_factory=list)
-    # sampling-clock duty from the forwarded clock lane's own edges, against the clock run's bench source
-    forwarded_duty_s: float = 0.0
+    # the forwarded clock's high time at the receive pad in the data run, and the clock run's less it
+    pad_high_s: float = float("nan")
+    pad_mismatch_s: float = float("nan")
     # from the launching ck1g edge to the victim's step at the transmit pad and at the slicer input
     launch_delay_s: float = float("nan")
     arrival_s: float = float("nan")
@@ -70,11 +71,6 @@ class CornerParameters:
     @property
     def step_fall_v(self):
         return 0.5 * (self.step_fall_even_v + self.step_fall_odd_v)
-
-    @property
-    def trained_duty_s(self):
-        """Duty error of the sampling clock at duty code 0 with the lane's own forwarded clock."""
-        return self.duty_s + self.forwarded_duty_s
 
     @property
     def residual_dcd_s(self):
