@@ -16,9 +16,9 @@ The bench ``model`` (``python3 -m haskew.model``) runs six short decks through `
      - Parameters
    * - ``data``
      - the serialiser's retiming latches, ``tx_mux2``, ``tx_drv`` with six segments, pads and ``channel3`` to the slicer input, loaded by both slicers; beside it the forwarded clock lane to ``rx_clkrx`` with its spine load
-     - rising and falling step responses for each launch phase, both neighbours' crosstalk steps, low and high levels, the victim's delay from its launching clock edge to the transmit pad and to the slicer input, data delay from the forwarded clock edge at the receive pad, clock-based duty distortion of the data (time-interval estimator) and of the forwarded clock, deterministic jitter, the clock receiver's high time on the forwarded clock
+     - rising and falling step responses for each launch phase, both neighbours' crosstalk steps, low and high levels, the victim's delay from its launching clock edge to the transmit pad and to the slicer input, data delay from the forwarded clock's rising edges at the receive pad, clock-based duty distortion of the data (time-interval estimator) and of the forwarded clock, deterministic jitter, the forwarded clock's high time at the receive pad
    * - ``clock``
-     - clock pad, ``rx_clkrx`` with its spine, ``rx_deskew``, ``rx_clkbuf`` and both slicer clocks, one window a code with the deskew codes rising and the duty codes at code 128, of which the last 1.2 ns are read
+     - the forwarded clock lane as the lane has it (``tx_mux2`` with its inputs at the rails, ``tx_drv`` with six segments, pads and ``channel1``), ``rx_clkrx`` with its spine, ``rx_deskew``, ``rx_clkbuf`` and both slicer clocks, one window a code with the deskew codes rising and the duty codes at code 128, of which the last 1.2 ns are read
      - delay and sampling-clock duty at 20 deskew codes (every 16th code, code 255, and codes 8, 136 and 248), duty at deskew code 128 for duty code 0, each size bit and the sign bit
    * - ``drift``
      - the same circuit, its first window alone at code 128, at each end of temperature and supply
@@ -30,7 +30,7 @@ The bench ``model`` (``python3 -m haskew.model``) runs six short decks through `
      - ``rx_ladder`` at tap 8, and each stage of the clock path alone (``rx_clkrx``, and the line's head, chain stage, tap buffer, tree inverter, interpolator driver, interpolator, mirror and output stage) with its input at its own threshold and its next stage as load (no KLU)
      - vref, and each stage's noise integrated from 1 MHz to 20 GHz
 
-Each window's reading is the one ck_s rise in its last 1.2 ns and the ckb_s rise after it. The reading starts 3.0 ns after the codes change where one or two code bits change and 4.3 ns after where three or more do. The rising order keeps every change small, and only four changes of the sweep flip three bits or more (48 to 64, 112 to 128, 176 to 192 and 248 to 255). At tt a rise up to 2.6 ns after a change of one or two bits read up to 0.6 ps off its settled value and one from 2.8 ns on within 0.05 ps, while after three bits one 3 ns after still read 0.6 ps off. The first window settles 6.5 ns from the start of the clock, while the line fills. Both clock decks run at 10 ps a time step. At 20 ps each edge of the line had about three points, and at a fixed code the delay moved by up to 3 ps from one cycle to the next. At 10 ps it holds within 0.02 ps, so one rise is enough.
+Each window's reading is the one ck_s rise in its last 1.2 ns and the ckb_s rise after it. The reading starts 3.0 ns after the codes change where one or two code bits change and 4.3 ns after where three or more do. The rising order keeps every change small, and only four changes of the sweep flip three bits or more (48 to 64, 112 to 128, 176 to 192 and 248 to 255). At tt a rise up to 2.6 ns after a change of one or two bits read up to 0.6 ps off its settled value and one from 2.8 ns on within 0.05 ps, while after three bits one 3 ns after still read 0.6 ps off. The first window settles 6.5 ns from the start of the clock, while the line fills. Both clock decks run at 3 ps a time step, where a cycle reads like the next, so one rise is enough (Time step of the clock decks, below).
 
 The steps of the serialiser ahead of its retiming latches are left out, because their dividers cost most of a run and their outputs are static for a whole half period at the mux. The data run holds both slicers in reset as a load, because a clocked slicer's kickback is not part of a step response.
 
@@ -64,7 +64,9 @@ A rate from the model is an estimate that rests on these terms.
 The link table
 --------------
 
-The bench writes ``link_table.txt`` (see ``haskew/link_table.py``) in its run folder for the logic bench. ``delay_ps`` holds the clock path delay at all 256 codes, interpolated linearly between the measured codes, plus the slicer's sampling instant after its clock crossing. ``dcc_ps`` is built from the six bit weights, indexed by ``dcc[5:0]`` with dcc5 the sign. A code's size bits add their measured weights with dcc5 low, and with dcc5 high the same weights are subtracted from the sign bit's own step, so the negative side mirrors the positive one. The corrector moves ck_s as well as ckb_s, so ``dcc_rise_ps`` holds the move of ck_s by duty code, which times the rising slicer (and through it the falling one). With dcc5 low each size bit moves ck_s by its measured rise weight and ckb_s by that plus its duty weight. With dcc5 high the two swap, so the size bits move ck_s by their ckb_s weights, on top of the sign bit's own step. At tt the weight of dcc3 is 10.7 ps on ck_s and 45.4 ps on ckb_s, and a short deck at deskew code 99 read ck_s 45.2 ps later at duty code 40 (-8 steps) than at duty code 0 against 45.4 ps predicted. ``duty_ps`` holds the sampling clock's duty error at duty code 0 for all 256 deskew codes, measured at the same codes as the delay and interpolated between them in the same way, and corrected for the clock run's bench source. The clock run drives the clock pad from a bench source with 60 ps edges, while the lane's clock path receives the forwarded clock lane's own edges, and the sampling clock's duty depends on them. The data run carries the forwarded clock lane through the same pads, channel and clock receiver, so we take the receiver's high time there and in the clock run, and add the difference (``forwarded_duty_ps``) to the duty at every code. The receiver's high time is read over every window of the clock run, because the receiver sits ahead of the line and does not see the codes. Its sign is that of the path from the receiver's output to ck_s, read from their levels before the clock starts. This assumes that the rest of the path adds the same duty to either input, because the receiver's output edges are sharp in both runs. The drift coefficients come from code 128 at the two ends of each sweep, with the receiving die's supply moved and the transmitting die's held. ``drift_per_k`` and ``drift_per_mv`` scale the whole delay, and ``duty_drift_ps_per_k`` and ``duty_drift_ps_per_mv`` move the duty error at every code by the same number of picoseconds.
+The bench writes ``link_table.txt`` (see ``haskew/link_table.py``) in its run folder for the logic bench. ``delay_ps`` holds the clock path delay at all 256 codes, interpolated linearly between the measured codes, plus the slicer's sampling instant after its clock crossing. ``dcc_ps`` is built from the six bit weights, indexed by ``dcc[5:0]`` with dcc5 the sign. A code's size bits add their measured weights with dcc5 low, and with dcc5 high the same weights are subtracted from the sign bit's own step, so the negative side mirrors the positive one. The corrector moves ck_s as well as ckb_s, so ``dcc_rise_ps`` holds the move of ck_s by duty code, which times the rising slicer (and through it the falling one). With dcc5 low each size bit moves ck_s by its measured rise weight and ckb_s by that plus its duty weight. With dcc5 high the two swap, so the size bits move ck_s by their ckb_s weights, on top of the sign bit's own step. At tt the weight of dcc3 is 10.7 ps on ck_s and 45.4 ps on ckb_s, and a short deck at deskew code 99 read ck_s 45.2 ps later at duty code 40 (-8 steps) than at duty code 0 against 45.4 ps predicted. ``duty_ps`` holds the sampling clock's duty error at duty code 0 for all 256 deskew codes, measured at the same codes as the delay and interpolated between them in the same way.
+
+Every time in the table is taken from the forwarded clock's rising edges at the receive pad and the points one UI after them. The clock deck drives its pad through the forwarded clock lane itself, from ``ck1g`` through ``tx_mux2`` and ``tx_drv``, so the receiver sees the lane's own pad duty and edges. That clock is not high for half its period: at the receive pad it is high for 492 ps at tt and 480 ps at fs, because the driver's rising and falling edges differ. A falling pad edge therefore lies no whole UI from a rising one, and a time taken from the nearest edge of either polarity moves by half that difference. ``delay_ps`` is the time from a rising pad crossing to the ck_s rise, modulo one UI and unwrapped from the first window, and ``data_delay_ps`` is the mean vref crossing of the data run's settled steps, each taken from the nearest point of the rising edges' one-UI grid. The data run carries the same forwarded clock lane beside the data, and the bench prints its pad high time (``pad_high_ps``) and the clock run's less it (``pad_mismatch_ps``). A mismatch over 5 ps fails the bench, because it means the two runs are not timed from the same clock. The drift coefficients come from code 128 at the two ends of each sweep, with the receiving die's supply moved and the transmitting die's held. ``drift_per_k`` and ``drift_per_mv`` scale the whole delay, and ``duty_drift_ps_per_k`` and ``duty_drift_ps_per_mv`` move the duty error at every code by the same number of picoseconds.
 
 The model eye for the lane
 --------------------------

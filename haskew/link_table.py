@@ -1,8 +1,9 @@
 """The link table: what the model hands the logic bench about one lane at one corner.
 
-Times are in ps from a forwarded clock edge at the receive pad. The rising slicer samples
-delay_ps[code] plus dcc_rise_ps[duty code] after that edge, and the falling slicer one UI later
-plus duty_ps[code] and dcc_ps[duty code]. Over the drift sweeps the delay scales with drift_per_k and drift_per_mv,
+Times are in ps from a rising edge of the forwarded clock at the receive pad, or a whole number
+of UI after it. The clock's high time need not be one UI, so its falling edges are no reference.
+The rising slicer samples delay_ps[code] plus dcc_rise_ps[duty code] after that edge, and the
+falling slicer one UI later plus duty_ps[code] and dcc_ps[duty code]. Over the drift sweeps the delay scales with drift_per_k and drift_per_mv,
 and the duty moves by duty_drift_ps_per_k and duty_drift_ps_per_mv. A bit launched with that edge starts at the slicer input data_delay_ps
 after it. Each slicer's error probability is tabled against the sampling phase, the time from
 the start of the bit that it samples, in 1 ps steps over one UI.

@@ -253,7 +253,7 @@ def test_slopes_at_crossings_of_a_known_ramp():
 
 
 def data_table(arrival_s, clock_offset_s, even_shift_s=0.0, rise_lag_s=0.0, ramp_s=80e-12, pad_high_s=500e-12,
-               launch_s=300e-12, coupling_v=0.0):
+               launch_s=300e-12, coupling_v=0.0, single_shift_s=(0.0, 0.0)):
     """The data run's slicer input as clean ramps at known times, with the forwarded clock at the pad.
     The victim's steps leave the transmit pad launch_s after their launch, and each neighbour edge
     adds coupling_v at the slicer input the victim's flight after it."""
@@ -267,6 +267,8 @@ def data_table(arrival_s, clock_offset_s, even_shift_s=0.0, rise_lag_s=0.0, ramp
             continue
         centre = blocks.launch_time(slot) + arrival_s + (even_shift_s if slot % 2 == 0 else 0.0)
         centre += rise_lag_s if change > 0 else 0.0
+        if slot >= 2 and bits[slot - 1] != bits[slot - 2]:
+            centre += single_shift_s[0] if change > 0 else single_shift_s[1]
         rx_in += change * VDD * np.clip((time - centre) / ramp_s + 0.5, 0, 1)
         tx_pad += change * VDD * np.clip((time - blocks.launch_time(slot) - launch_s) / 40e-12 + 0.5, 0, 1)
     for name, (rise, fall) in blocks.NEIGHBOUR_STEPS.items():
@@ -428,3 +430,21 @@ def test_window_duty_of_one_rise_takes_the_ckb_s_rise_past_the_window():
         blocks.window_duty(time, ck_s, np.zeros(time.size), VDD / 2, 3.0e-9, 3.6e-9)
     with pytest.raises(spice.SimulationError):
         blocks.window_duty(time, ck_s, ckb_s, VDD / 2, 3.3e-9, 3.9e-9)
+
+
+@pytest.mark.parametrize("shift_s", [(-8e-12, -15e-12), (-15e-12, -8e-12), (6e-12, 0.0)])
+def test_data_reader_finds_the_shift_after_a_single_bit(corner, shift_s):
+    found = blocks.data_responses(corner, data_table(700e-12, 20e-12, single_shift_s=shift_s), VDD / 2)
+    assert found["single_shift_s"]["rise"] == pytest.approx(shift_s[0], abs=1e-12)
+    assert found["single_shift_s"]["fall"] == pytest.approx(shift_s[1], abs=1e-12)
+    # the settled steps, and with them the bit start, do not move
+    assert found["arrival_s"] == pytest.approx(700e-12, abs=1e-12)
+
+
+def test_data_reader_refuses_a_single_bit_that_never_crosses(corner):
+    table = data_table(700e-12, 0.0)
+    slot = blocks.single_slots()[0][0]
+    hold = (table["time"] > blocks.launch_time(slot - 1)) & (table["time"] < blocks.launch_time(slot + 2))
+    table["v(rx_in)"][hold] = 0.0
+    with pytest.raises(spice.SimulationError):
+        blocks.data_responses(corner, table, VDD / 2)

@@ -181,3 +181,17 @@ def test_corrector_moves_ck_s_and_mirrors_it_on_the_negative_side():
     assert rise[0] == 0 and rise[32] == pytest.approx(-0.5)
     table = link.corner_table(parameters())
     assert table.dcc_rise_ps == pytest.approx(rise)
+
+
+@pytest.mark.parametrize("shift", [(-6, -14), (-14, -6)])
+def test_superpose_moves_only_the_transitions_that_end_a_single_bit(shift):
+    step = np.clip((np.arange(600) - 100) / 40 + 0.5, 0, 1)
+    bits = [0, 0, 0, 1, 0, 1, 1, 0, 0, 0]
+    wave = link.superpose(bits, step, step, -step, -step, 100, 100, 0.0, shift)
+    time = np.arange(wave.size)
+    rising = time[1:][(wave[1:] >= 0.5) & (wave[:-1] < 0.5)]
+    falling = time[1:][(wave[1:] < 0.5) & (wave[:-1] >= 0.5)]
+    # the rise at bit 3 follows three zeros, the fall at bit 4 ends a single one, the rise at bit 5
+    # a single zero, the fall at bit 7 two ones
+    assert list(rising) == pytest.approx([300, 500 + shift[0]], abs=1)
+    assert list(falling) == pytest.approx([400 + shift[1], 700], abs=1)

@@ -117,3 +117,26 @@ def test_error_probability_of_two_levels():
 @pytest.mark.parametrize("curve", [[-13, -13, -5, -13, -13, -13, -5], [-13, -13, -13, -5, -13, -13, -5]])
 def test_open_width_takes_the_wider_run_in_either_order(curve):
     assert statistics.open_width(np.array(curve, dtype=float), 1e-12, 2.0) == 6.0
+
+
+@pytest.mark.parametrize("shift", [(-5, -12), (-12, -5)])
+def test_transitions_that_end_a_single_bit_are_shifted(shift):
+    # ramps of 40 samples, each crossing half its swing 20 samples after its transition
+    rise = np.clip(np.arange(400) / 40, 0, 1)
+    fall = -rise
+    levels, _ = statistics.edge_levels(rise, fall, UI, [20], post_ui=3, pre_ui=0, initial_v=0.0, swing_v=1.0,
+                                       single_shift=shift)
+    patterns = [tuple(int(b) for b in format(index, "04b")) for index in range(16)]
+
+    def at(pattern):
+        return float(levels[patterns.index(pattern), 0])
+
+    # the cursor's fall ends a single one (0 1 0) and its rise a single zero (1 0 1)
+    assert at((0, 0, 1, 0)) == pytest.approx(1 - (20 - shift[1]) / 40)
+    assert at((1, 1, 0, 1)) == pytest.approx((20 - shift[0]) / 40)
+    # after two bits alike the steps are as measured
+    assert at((0, 1, 1, 0)) == pytest.approx(0.5)
+    assert at((1, 0, 0, 1)) == pytest.approx(0.5)
+    # none shifted without single bits
+    plain, _ = statistics.edge_levels(rise, fall, UI, [20], post_ui=3, pre_ui=0, initial_v=0.0, swing_v=1.0)
+    assert plain[patterns.index((0, 0, 1, 0)), 0] == pytest.approx(0.5)

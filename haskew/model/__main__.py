@@ -79,6 +79,8 @@ def main():
         "insertion_code0_ps": measure.insertion_at_code(parameters, 0) * 1e12,
         "deskew_range_ps": (parameters.delay_s[-1] - parameters.delay_s[0]) * 1e12,
         "data_delay_ps": parameters.data_delay_s * 1e12,
+        "single_shift_rise_ps": parameters.single_shift_rise_s * 1e12,
+        "single_shift_fall_ps": parameters.single_shift_fall_s * 1e12,
         "launch_delay_ps": parameters.launch_delay_s * 1e12,
         "arrival_ps": parameters.arrival_s * 1e12,
         "drift_per_k": parameters.drift_per_k,

@@ -191,6 +191,7 @@ def data_responses(corner, table, vref_v):
             raise spice.SimulationError(f"the step at slot {slot} crosses mid-rail at the transmit pad {leaving.size} times")
         launches.append(leaving[0] - launch_time(slot))
     arrival_s = float(np.mean(arrivals))
+    settled_at = {(sign, parity): arrival for (_, sign, parity), arrival in zip(isolated_slots(), arrivals)}
     data_delay_s = (circular_mean(clock_offsets, UI_S) + UI_S / 2) % UI_S - UI_S / 2
     launch_delay_s = float(np.mean(launches))
 
@@ -205,6 +206,8 @@ def data_responses(corner, table, vref_v):
     for name, (rise, fall) in NEIGHBOUR_STEPS.items():
         crosstalk[(name, "rise")] = step_window(time, rx_in, launch_time(rise) + flight_s - BEFORE_UI * UI_S)
         crosstalk[(name, "fall")] = step_window(time, rx_in, launch_time(fall) + flight_s - BEFORE_UI * UI_S)
+
+    single_shift_s = single_shifts(time, rx_in, vref_v, settled_at)
 
     first = LEAD_IN
     low = (time > launch_time(first + 6)) & (time < launch_time(first + 8))
@@ -233,7 +236,34 @@ def data_responses(corner, table, vref_v):
     return dict(steps=steps, crosstalk=crosstalk, low_v=low_v, high_v=high_v, arrival_s=arrival_s,
                 launch_delay_s=launch_delay_s,
                 data_delay_s=data_delay_s, data_dcd_ui=estimate.signed_dcd_ui, clock_dcd_ui=clock_dcd_ui, dj_pp_s=dj_pp_s,
-                edges=int(edges.size), pad_high_s=pad_high_s)
+                edges=int(edges.size), pad_high_s=pad_high_s, single_shift_s=single_shift_s)
+
+
+def single_slots():
+    """(slot, direction, launch phase) of every transition in the repetitions that ends a single bit."""
+    bits = data_bits()
+    found = []
+    for slot in range(LEAD_IN + 2, LEAD_IN + REPEATS * len(PATTERN)):
+        if bits[slot] != bits[slot - 1] and bits[slot - 1] != bits[slot - 2]:
+            found.append((slot, 1 if bits[slot] else -1, "even" if slot % 2 == 0 else "odd"))
+    return found
+
+
+def single_shifts(time, rx_in, vref_v, settled_at):
+    """Mean vref crossing of the transitions that end a single bit, less the settled step's of the same
+    direction and launch phase, for rising and falling transitions.
+
+    A driver that has not finished one transition when the next begins makes these cross earlier
+    than the settled steps put together would.
+    """
+    shifts = {1: [], -1: []}
+    for slot, sign, parity in single_slots():
+        window = (time > launch_time(slot)) & (time < launch_time(slot) + 2 * UI_S)
+        crossing = spice.crossings(time[window], rx_in[window], vref_v, sign)
+        if crossing.size != 1:
+            raise spice.SimulationError(f"the transition at slot {slot} after a single bit crosses vref {crossing.size} times")
+        shifts[sign].append(crossing[0] - launch_time(slot) - settled_at[(sign, parity)])
+    return {"rise": float(np.mean(shifts[1])), "fall": float(np.mean(shifts[-1]))}
 
 
 def circular_mean(times_s, period_s):

@@ -68,7 +68,7 @@ def voltage_error(parameters, offset_v=0.0):
     phases = np.arange(-guard, ui + guard)
     threshold = parameters.vref_v + parameters.slicer_offset_v + offset_v
     levels, bits = statistics.edge_levels(rise, fall, ui, phases, POST_UI, PRE_UI, parameters.low_v,
-                                          parameters.high_v - parameters.low_v, zero_index)
+                                          parameters.high_v - parameters.low_v, zero_index, single_shift(parameters))
     error = np.empty(phases.size)
     for column, phase in enumerate(phases):
         xt_levels, xt_pdf = crosstalk_distribution(parameters, phase, zero_index)
@@ -172,8 +172,14 @@ def lane_pattern():
     return sent, np.roll(prbs.prbs7(sent.size), NEIGHBOUR_ROLLS[0]), np.roll(prbs.prbs7(sent.size), NEIGHBOUR_ROLLS[1])
 
 
-def superpose(bits, rise_even, rise_odd, fall_even, fall_odd, zero_index, ui_samples, initial_v):
-    """v(t) = v_0 + sum over transitions of the rising or falling step of their launch phase."""
+def single_shift(parameters):
+    """Shift in samples of a rising and of a falling transition that ends a single bit."""
+    return (parameters.single_shift_rise_s / parameters.step_s, parameters.single_shift_fall_s / parameters.step_s)
+
+
+def superpose(bits, rise_even, rise_odd, fall_even, fall_odd, zero_index, ui_samples, initial_v, shift=(0, 0)):
+    """v(t) = v_0 + sum over transitions of the rising or falling step of their launch phase, those
+    that end a single bit moved by shift samples, rising and falling."""
     bits = np.asarray(bits, dtype=int)
     length = bits.size * ui_samples + rise_even.size
     wave = np.full(length, float(initial_v))
@@ -183,6 +189,8 @@ def superpose(bits, rise_even, rise_odd, fall_even, fall_odd, zero_index, ui_sam
             continue
         step = (rise_even if k % 2 == 0 else rise_odd) if change > 0 else (fall_even if k % 2 == 0 else fall_odd)
         start = k * ui_samples - zero_index
+        if k >= 2 and bits[k - 1] != bits[k - 2]:
+            start += int(round(shift[0] if change > 0 else shift[1]))
         segment = step if start >= 0 else step[-start:]
         start = max(start, 0)
         end = min(length, start + segment.size)
@@ -201,7 +209,8 @@ def model_eye(parameters, pattern=None, lead_in=LANE_LEAD_IN, compared=LANE_COMP
     zero_index = ui
     sent, neighbour_a, neighbour_b = lane_pattern() if pattern is None else pattern
     wave = superpose(sent, parameters.step_rise_even_v, parameters.step_rise_odd_v, parameters.step_fall_even_v,
-                     parameters.step_fall_odd_v, zero_index, ui, parameters.low_v if sent[0] == 0 else parameters.high_v)
+                     parameters.step_fall_odd_v, zero_index, ui, parameters.low_v if sent[0] == 0 else parameters.high_v,
+                     single_shift(parameters))
     for bits, rise, fall in zip((neighbour_a, neighbour_b), parameters.crosstalk_rise_v, parameters.crosstalk_fall_v):
         rise, fall = np.asarray(rise), np.asarray(fall)
         wave += superpose(bits, rise, rise, fall, fall, zero_index, ui, 0.0) - 0.0

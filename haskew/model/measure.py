@@ -120,6 +120,7 @@ def gather(corner, noise, slicer, data, clock):
         low_v=data["low_v"], high_v=data["high_v"], vref_v=noise["vref_v"],
         data_delay_s=data["data_delay_s"], data_dcd_ui=data["data_dcd_ui"], clock_dcd_ui=data["clock_dcd_ui"],
         launch_delay_s=data["launch_delay_s"], arrival_s=data["arrival_s"],
+        single_shift_rise_s=data["single_shift_s"]["rise"], single_shift_fall_s=data["single_shift_s"]["fall"],
         dj_pp_s=data["dj_pp_s"],
         delay_codes=clock["codes"], delay_s=clock["delay_s"],
         duty_s=float(clock["duty_s"][0]), duty_codes=clock["duty_codes"], duty_by_code_s=clock["duty_s"],

@@ -57,6 +57,9 @@ class CornerParameters:
     # from the launching ck1g edge to the victim's step at the transmit pad and at the slicer input
     launch_delay_s: float = float("nan")
     arrival_s: float = float("nan")
+    # vref crossing of a rising and a falling transition that ends a single bit, less a settled one's
+    single_shift_rise_s: float = 0.0
+    single_shift_fall_s: float = 0.0
     # CPU seconds of each block deck, by deck name
     deck_cpu_s: dict = field(default_factory=dict)
 

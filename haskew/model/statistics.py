@@ -50,26 +50,33 @@ def isi_pdf(cursors_v, bin_v):
     return levels_v, pdf
 
 
-def edge_levels(step_rise_v, step_fall_v, ui_samples, phase_index, post_ui, pre_ui, initial_v, swing_v, zero_index=0):
+def edge_levels(step_rise_v, step_fall_v, ui_samples, phase_index, post_ui, pre_ui, initial_v, swing_v, zero_index=0,
+                single_shift=(0, 0)):
     """v(t) = v_0 + sum_k [b_k > b_k-1] s_rise(t - kT) + [b_k < b_k-1] s_fall(t - kT), for every pattern.
 
     Index zero_index of each response is its transition, and phase_index is the time from the start
     of the cursor bit b_0. Patterns run over b_-post .. b_pre, and the level before b_-post has
-    settled. Returns (levels_v, cursor_bits), one row a pattern and one column a phase.
+    settled. A transition that ends a single bit (b_k-2 != b_k-1) comes single_shift samples later,
+    rising and falling, which the settled steps do not hold. Returns (levels_v, cursor_bits), one
+    row a pattern and one column a phase.
     """
     rise = np.asarray(step_rise_v, dtype=float)
     fall = np.asarray(step_fall_v, dtype=float)
     phases = np.atleast_1d(phase_index)
     patterns = np.array(list(product((0, 1), repeat=post_ui + pre_ui + 1)), dtype=int)
     levels = initial_v + swing_v * patterns[:, :1] * np.ones((1, phases.size))
+
+    def at(step, index):
+        return np.where(index < 0, 0.0, step[np.clip(index, 0, step.size - 1)])
+
     for column in range(1, patterns.shape[1]):
         k = column - post_ui
         index = zero_index + phases - k * ui_samples
-        inside = np.clip(index, 0, rise.size - 1)
-        rise_at = np.where(index < 0, 0.0, rise[inside])
-        fall_at = np.where(index < 0, 0.0, fall[inside])
         change = patterns[:, column] - patterns[:, column - 1]
-        levels = levels + np.outer(change == 1, rise_at) + np.outer(change == -1, fall_at)
+        single = patterns[:, column - 1] != patterns[:, column - 2] if column >= 2 else np.zeros(len(patterns), bool)
+        for sign, step, shift in ((1, rise, single_shift[0]), (-1, fall, single_shift[1])):
+            levels = levels + np.outer((change == sign) & ~single, at(step, index))
+            levels = levels + np.outer((change == sign) & single, at(step, index - int(round(shift))))
     return levels, patterns[:, post_ui]
 
 
