@@ -356,6 +356,18 @@ Short settling after a code change in the clock deck
 The duty corrector moves ck_s too
    The first lane run with the sampling measurement (``signoff sim ... lane`` at tt on the working tree just before af5d55a) trained to deskew code 99 and duty code 40, and its rising slicer sampled 0.170 UI and its falling one 0.132 UI late of their eye centres, where the model had predicted 0.006 and -0.002 UI (0.163 UI apart). The lane's ck_s rose 66 ps later after its pad crossing than the model's delay table put it. Short decks of the model's clock path at code 99 gave the parts. Duty code 40 moved ck_s itself 45.2 ps later than duty code 0, and the link table took the corrector to move only ckb_s. The lane's 20 ps time step with ``reltol=3e-3`` read another 16.5 ps later than 10 ps with the default tolerance. The deserialiser's load on ck_s, which the clock deck does not carry, added 5.8 ps and took 5.8 ps off the duty. The clock pad's edges from the forwarded clock lane rather than a bench source changed the receiver's delay by only 4 ps. The model now measures the move of ck_s at each duty code beside the duty and carries it in the link table as ``dcc_rise_ps`` (The link table, in Statistical model). The time step and the deserialiser's load are not changed. With the move of ck_s in the table (``signoff sim ... lane`` at tt on 66686e2) the lane trained to codes 94 and 39, and the row read 0.0882 UI, with the lane 0.080 and 0.053 UI late against -0.008 and -0.007 predicted, so it stays open (``signoff/pending``).
 
+Data delay from either pad edge of an uneven clock
+   The link table took ``data_delay_ps`` as the mean time from the nearest forwarded clock edge at the receive pad, of either polarity, to the settled steps' vref crossings. The forwarded clock is high for 482 ps at fs, not 500, because the driver's rising and falling edges differ, while the data's bits are 500 ps apart. Bits launched with a falling edge were thus timed from an edge 18 ps early, and the table put the bit start at 19.2 ps where the rising edges' one-UI grid puts it at 9.9 ps (lane bench at fs on 1e9e6dd and on 57f8561, schematic). The clock deck's delay was also taken from the last pad crossing of either polarity, which mattered nothing while its pad was driven at even duty. Both are now taken from the rising pad edges only.
+
+Clock deck driven from a bench source
+   The clock deck drove its pad from a 60 ps bench edge through 50 ohm, while the lane's clock receiver sees the forwarded clock lane's own edges, which rise more slowly. At fs the receiver's output rose 235.9 ps after the pad's rising crossing in the data run and 226.1 ps in the clock deck, 9.8 ps apart, while the falls were 0.9 ps apart (lane bench at fs on 1e9e6dd, data and clock decks). The model corrected the sampling clock's duty for this from the receiver's high time, but not the time of ck_s itself, so the table put ck_s 9.8 ps early. The clock deck now carries the forwarded clock lane from ``ck1g`` through ``tx_mux2`` and ``tx_drv``, as the lane has it, and the duty correction is gone. The two runs' pad high times agree within 0.5 ps at fs.
+
+Clock deck at 10 ps a step
+   A short deck of the clock path at code 128 put ck_s 9.95 ps later at 10 ps a step than at 1 ps at tt, and 8.34 ps later at ss, under sign-off's compatibility mode (short decks by hand on 57f8561). The clock decks now run at 3 ps, which is within 1.5 ps of 1 ps at both (Time step of the clock decks, in Statistical model). At fs the whole clock deck took 549 CPU s against 215 at 10 ps.
+
+Settled steps that miss the single-bit interference
+   In the lane at fs the vref crossings of transitions that end a single bit came 11 ps (rising) and 15 to 17 ps (falling) earlier than those after two bits alike or more, which all lay within 1 ps of each other. The data run shows the same, 11.0 and 17.4 ps, but the model's superposition of the settled steps put every crossing within 2 ps of the settled one. Its eye was 16 ps wider than the lane's (0.928 UI against 0.896) and its centre 8 ps late. The model now moves the step of every transition that ends a single bit by the shift that the data run measures, and at fs its eye on the lane's pattern is 0.893 UI wide (lane bench at fs on 1e9e6dd and the model read from the run on 57f8561, schematic).
+
 rxclk deck at a coarser step
 ----------------------------
 

@@ -39,7 +39,7 @@ Neighbour steps come from 50-ohm bench sources with 60 ps edges, as in the lane 
 The statistical eye
 -------------------
 
-Time is sampled every 1 ps, and a bit starts where the settled steps cross vref at the slicer input. Because an SST driver's rising and falling edges differ, the victim is not one pulse response. We take the level at each sampling phase for every pattern of eight bits (one after the cursor, six before it) as the sum of the rising or falling step of each transition, which is exact as long as a step has settled within six UI. Each neighbour is linear (a bench source into a linear channel), so its cursors come from its pulse response and their two-point distributions are convolved, then the two neighbours are convolved together. The slicer's aperture is applied as a moving average over the aperture time, and its offset moves the threshold from vref.
+Time is sampled every 1 ps, and a bit starts where the settled steps cross vref at the slicer input. Because an SST driver's rising and falling edges differ, the victim is not one pulse response. We take the level at each sampling phase for every pattern of eight bits (one after the cursor, six before it) as the sum of the rising or falling step of each transition, which is exact as long as a step has settled within six UI and the transmitter adds steps like a linear circuit. It does not quite: a transition that ends a single bit crosses vref earlier than the settled steps put together say, by 11.0 ps rising and 17.4 ps falling at fs, while after two bits alike it crosses as a settled step does. The data run's repetitions hold six such transitions, both directions at both launch phases, and the model moves the step of every transition that ends a single bit by their mean shift from the settled step (``single_shift_rise_ps``, ``single_shift_fall_ps``), in the bathtub and in the model eye alike. Each neighbour is linear (a bench source into a linear channel), so its cursors come from its pulse response and their two-point distributions are convolved, then the two neighbours are convolved together. The slicer's aperture is applied as a moving average over the aperture time, and its offset moves the threshold from vref.
 
 For each phase the error probability is the mean over patterns and crosstalk outcomes of the Gaussian tail beyond the threshold, with the assumed voltage noise. That curve is then convolved in time with the sampling jitter: a Gaussian of the random jitter, the sinusoid of the periodic jitter, and a dual Dirac of the clock-based duty distortion that the data carries and the forwarded clock does not. Deterministic jitter from intersymbol interference needs no term of its own, because the patterns already carry it. The bathtub is that curve over one UI, and ``margin_ui`` is its widest opening at 1e-12, the smaller of the two slicers'.
 
@@ -96,6 +96,64 @@ The model's offsets come from the link table at the trained codes. The rising sl
 
 The lane bench also prints what the training's bathtub assumes: ``sigma_rj_ps`` (random jitter, one sigma), ``pj_pp_ps`` (periodic jitter, peak to peak), ``sigma_noise_mv`` (the slicer's voltage noise, one sigma) and ``residual_dcd_ps`` (the data's duty distortion that the forwarded clock does not carry), with each block deck's CPU seconds.
 
+Because the logic trains on the model, the model's own offsets stay within a code step of zero, so the row in effect holds the lane's offsets at the codes that the model chose. At fs we split the difference into the eye centre and the sampling clocks, each timed from the forwarded clock's rising pad edges modulo one UI, from the lane bench's records and link table (``signoff sim signoff/haskew.toml lane --corner fs``, schematic). The first column is the model as it was, the second has the clock deck and the data delay of The link table above, and the third adds the single-bit shift of The statistical eye.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at fs
+     - 1e9e6dd
+     - 57f8561
+     - db7e877
+   * - trained deskew and duty codes
+     - 119, 10
+     - 118, 9
+     - 117, 9
+   * - ``data_delay_ps``
+     - 19.2
+     - 9.9
+     - 9.9
+   * - model eye centre after the bit start (ps)
+     - 251.5
+     - 251.5
+     - 243.0
+   * - model eye centre after the rising pad edge (ps)
+     - 270.7
+     - 261.4
+     - 252.9
+   * - lane eye centre after the rising pad edge, bits launched with the rising and with the falling edge (ps)
+     - 250.5, 256.7
+     - 250.3, 256.6
+     - 250.3, 256.6
+   * - ck_s after the rising pad edge, lane and model (ps)
+     - 279.1, 246.9
+     - 270.0, 240.3
+     - 262.0, 232.6
+   * - ckb_s after the rising pad edge less one UI, lane and model (ps)
+     - 283.0, 247.9
+     - 269.3, 237.2
+     - 261.6, 229.5
+   * - ``lane_sampling_rise_ui``, ``lane_sampling_fall_ui``
+     - 0.0828, 0.1031
+     - 0.0647, 0.0756
+     - 0.0484, 0.0604
+   * - ``model_sampling_rise_ui``, ``model_sampling_fall_ui``
+     - -0.0104, -0.0085
+     - -0.0052, -0.0115
+     - -0.0037, -0.0099
+   * - ``model_sampling_ui``
+     - 0.1116
+     - 0.0871
+     - 0.0703
+   * - ``model_width_error_pct``
+     - 3.54
+     - 3.56
+     - 0.25
+
+The model's eye centre sat 14 to 20 ps after the lane's. Three causes were looked at. The first was the data delay, taken from the nearest pad edge of either polarity while the pad is high for 482 ps, which put the bit start 9.2 ps late. The second was the error table's centre. Rising against falling steps and vref against mid-swing are no cause, because both the lane and the model time the data at vref and the model's steps rise and fall apart. The superposed settled steps, though, missed the earlier crossings of transitions that end a single bit, which set the eye's right edge, so the centre sat 8.5 ps late. The third candidate, two centres of different kinds, is not a cause. The lane's centre is the middle of the widest gap between vref crossings, and the model's is the middle of the phases below 1e-12, which at fs lies within 0.5 ps of the middle of the phases where the voltage alone errs (no timing jitter). With both mends the model's centre lies 3.7 ps before the lane's eye of the bits launched with the falling edge, which the rising slicer samples here, and 2.6 ps after the eye that the falling slicer samples. The two eyes are 6.3 ps apart in the lane, because the data's falling transitions come 11.4 ps earlier after a falling clock edge than after a rising one, and the model keeps one bathtub for both at their mean.
+
+What is left is the sampling clocks. The lane's ck_s and ckb_s come 29.4 and 32.2 ps later after the rising pad edge than the table puts them. Most of that is the lane deck's own 20 ps step with ``reltol=3e-3``. The clock path alone at code 128 read ck_s 9.9 ps late at 10 ps a step against 1 ps at tt (Time step of the clock decks, below), and an earlier deck at code 99 read another 16.5 ps between 20 ps with that tolerance and 10 ps with the default (Design failures, The duty corrector moves ck_s too). The lane deck's step is not changed here.
+
 Training the lane on the model
 ------------------------------
 
@@ -131,6 +189,42 @@ After every window and every drift step the testbench takes each lane's rising a
 A line for each sweep gives its own figures and lists any failed check. A sweep whose lanes never reach the data state is never sampled, and the testbench then reads a distance of zero. One that stops before its last drift step is sampled over only part of its drift. The bench counts either as 0.5 UI from centre, the largest distance there is, and says so, so that a link that never trains or fails on the way fails ``centre_drift`` rather than meeting it.
 
 The clock path's delay and its duty error both drift in these cases. The testbench scales the whole delay table by one factor and adds one duty shift to the duty at every code, both taken at code 128 (``scale PPB DUTY_FS`` at the start end, ``drift STEP_PPB WINDOWS HALF DUTY_STEP_FS`` for each window's step). The falling slicer samples with the duty of the lane's present deskew code, so a hop or a re-centring also meets the line's own duty change over the codes it crosses. The corrector's table and the bathtubs stay as measured at the corner.
+
+Time step of the clock decks
+----------------------------
+
+The clock path's delay is held to a step test: a short deck of the clock path (the drift deck's single window at deskew code 128, 9.6 ns) must put ck_s within 2 ps of the same deck at 1 ps, with ngspice's default tolerance, at tt and ss. The decks were run with the forwarded clock lane at the pad, the clock deck's options (KLU, device bypass) and sign-off's HSPICE compatibility mode, each alone on a core. A 10 ps step, which the clock decks used before, puts ck_s 9.95 ps late at tt and 8.34 ps late at ss. The coarsest step that passes at both is 3 ps, which both clock decks now use. The duty (ckb_s rise less ck_s rise less one UI) moves by less than 0.7 ps between any two of these steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - ck_s less the 1 ps run, tt (ps)
+     - CPU s, tt
+     - ck_s less the 1 ps run, ss (ps)
+     - CPU s, ss
+   * - 1 ps
+     - 0
+     - 125.9
+     - 0
+     - 121.8
+   * - 3 ps
+     - +1.46
+     - 47.6
+     - +1.24
+     - 45.7
+   * - 4 ps
+     - +2.32
+     - 36.2
+     - +1.96
+     - 41.7
+   * - 10 ps
+     - +9.95
+     - 18.9
+     - +8.34
+     - 15.3
+
+Without the compatibility mode, a first set of the same decks with the bench clock at the pad read alike: 10 ps was 9.10 ps late at tt and 6.84 ps at ss, 4 ps 2.25 ps at tt, and ``reltol=1e-4`` or ``trtol=1`` at 10 ps still left 3.7 and 4.4 ps at tt for more CPU time than 3 ps. At fs the whole clock deck took 549 CPU s at 3 ps in the lane bench on 57f8561, against 215 at 10 ps on 1e9e6dd.
 
 Planted fault
 -------------
