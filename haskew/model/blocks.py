@@ -362,8 +362,8 @@ def clock_path_lines(corner, title, windows):
 
 CLOCK_PROBES = "v(ck_pad) v(ck_d) v(ck_s) v(ckb_s)"
 DRIFT_WINDOWS = [(DRIFT_CODE, 0)]
-# At code 128 a 10 ps step put ck_s 8.6 ps (tt) and 7.0 ps (ss) later than a 2 ps step, and 3 ps
-# is within 1.5 ps of the finest run at both (doc/model.rst, Time step of the clock decks).
+# At code 128 a 10 ps step put ck_s 9.9 ps (tt) and 8.3 ps (ss) later than a 1 ps step, and 4 ps
+# 2.3 ps at tt. At 3 ps it is within 1.5 ps at both (Statistical model, Time step of the clock decks).
 CLOCK_STEP = "3p"
 
 
