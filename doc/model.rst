@@ -66,7 +66,7 @@ The link table
 
 The bench writes ``link_table.txt`` (see ``haskew/link_table.py``) in its run folder for the logic bench. ``delay_ps`` holds the clock path delay at all 256 codes, interpolated linearly between the measured codes, plus the slicer's sampling instant after its clock crossing. ``dcc_ps`` is built from the six bit weights, indexed by ``dcc[5:0]`` with dcc5 the sign. A code's size bits add their measured weights with dcc5 low, and with dcc5 high the same weights are subtracted from the sign bit's own step, so the negative side mirrors the positive one. The corrector moves ck_s as well as ckb_s, so ``dcc_rise_ps`` holds the move of ck_s by duty code, which times the rising slicer (and through it the falling one). With dcc5 low each size bit moves ck_s by its measured rise weight and ckb_s by that plus its duty weight. With dcc5 high the two swap, so the size bits move ck_s by their ckb_s weights, on top of the sign bit's own step. At tt the weight of dcc3 is 10.7 ps on ck_s and 45.4 ps on ckb_s, and a short deck at deskew code 99 read ck_s 45.2 ps later at duty code 40 (-8 steps) than at duty code 0 against 45.4 ps predicted. ``duty_ps`` holds the sampling clock's duty error at duty code 0 for all 256 deskew codes, measured at the same codes as the delay and interpolated between them in the same way.
 
-Every time in the table is taken from the forwarded clock's rising edges at the receive pad and the points one UI after them. The clock deck drives its pad through the forwarded clock lane itself, from ``ck1g`` through ``tx_mux2`` and ``tx_drv``, so the receiver sees the lane's own pad duty and edges. That clock is not high for half its period: at the receive pad it is high for 492 ps at tt and 480 ps at fs, because the driver's rising and falling edges differ. A falling pad edge therefore lies no whole UI from a rising one, and a time taken from the nearest edge of either polarity moves by half that difference. ``delay_ps`` is the time from a rising pad crossing to the ck_s rise, modulo one UI and unwrapped from the first window, and ``data_delay_ps`` is the mean vref crossing of the data run's settled steps, each taken from the nearest point of the rising edges' one-UI grid. The data run carries the same forwarded clock lane beside the data, and the bench prints its pad high time (``pad_high_ps``) and the clock run's less it (``pad_mismatch_ps``). A mismatch over 5 ps fails the bench, because it means the two runs are not timed from the same clock. The drift coefficients come from code 128 at the two ends of each sweep, with the receiving die's supply moved and the transmitting die's held. ``drift_per_k`` and ``drift_per_mv`` scale the whole delay, and ``duty_drift_ps_per_k`` and ``duty_drift_ps_per_mv`` move the duty error at every code by the same number of picoseconds.
+Every time in the table is taken from the forwarded clock's rising edges at the receive pad and the points one UI after them. The clock deck drives its pad through the forwarded clock lane itself, from ``ck1g`` through ``tx_mux2`` and ``tx_drv``, so the receiver sees the lane's own pad duty and edges. That clock is not high for half its period: at the receive pad it is high for 492 ps at tt, 489 ps at ss and 482 ps at fs, because the driver's rising and falling edges differ. A falling pad edge therefore lies no whole UI from a rising one, and a time taken from the nearest edge of either polarity moves by half that difference. ``delay_ps`` is the time from a rising pad crossing to the ck_s rise, modulo one UI and unwrapped from the first window, and ``data_delay_ps`` is the mean vref crossing of the data run's settled steps, each taken from the nearest point of the rising edges' one-UI grid. The data run carries the same forwarded clock lane beside the data, and the bench prints its pad high time (``pad_high_ps``) and the clock run's less it (``pad_mismatch_ps``). A mismatch over 5 ps fails the bench, because it means the two runs are not timed from the same clock. The drift coefficients come from code 128 at the two ends of each sweep, with the receiving die's supply moved and the transmitting die's held. ``drift_per_k`` and ``drift_per_mv`` scale the whole delay, and ``duty_drift_ps_per_k`` and ``duty_drift_ps_per_mv`` move the duty error at every code by the same number of picoseconds.
 
 The model eye for the lane
 --------------------------
@@ -153,6 +153,40 @@ Because the logic trains on the model, the model's own offsets stay within a cod
 The model's eye centre sat 14 to 20 ps after the lane's. Three causes were looked at. The first was the data delay, taken from the nearest pad edge of either polarity while the pad is high for 482 ps, which put the bit start 9.2 ps late. The second was the error table's centre. Rising against falling steps and vref against mid-swing are no cause, because both the lane and the model time the data at vref and the model's steps rise and fall apart. The superposed settled steps, though, missed the earlier crossings of transitions that end a single bit, which set the eye's right edge, so the centre sat 8.5 ps late. The third candidate, two centres of different kinds, is not a cause. The lane's centre is the middle of the widest gap between vref crossings, and the model's is the middle of the phases below 1e-12, which at fs lies within 0.5 ps of the middle of the phases where the voltage alone errs (no timing jitter). With both mends the model's centre lies 3.7 ps before the lane's eye of the bits launched with the falling edge, which the rising slicer samples here, and 2.6 ps after the eye that the falling slicer samples. The two eyes are 6.3 ps apart in the lane, because the data's falling transitions come 11.4 ps earlier after a falling clock edge than after a rising one, and the model keeps one bathtub for both at their mean.
 
 What is left is the sampling clocks. The lane's ck_s and ckb_s come 29.4 and 32.2 ps later after the rising pad edge than the table puts them. Most of that is the lane deck's own 20 ps step with ``reltol=3e-3``. The clock path alone at code 128 read ck_s 9.9 ps late at 10 ps a step against 1 ps at tt (Time step of the clock decks, below), and an earlier deck at code 99 read another 16.5 ps between 20 ps with that tolerance and 10 ps with the default (Design failures, The duty corrector moves ck_s too). The lane deck's step is not changed here.
+
+At ss the same lane bench on db7e877 met the row. Before the mends the CI run on e0348ab had read the lane 0.098 and 0.102 UI late against -0.002 and 0.003 predicted (0.100 UI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss, db7e877
+     - Value
+   * - trained deskew and duty codes
+     - 127, 36 (-4 steps)
+   * - ``data_delay_ps``, model eye centre after the bit start (ps)
+     - 18.0, 240.0
+   * - single-bit shift, rising and falling (ps)
+     - -14.2, -24.3
+   * - model eye centre after the rising pad edge (ps)
+     - 258.0
+   * - lane eye centre after the rising pad edge, bits launched with the rising and with the falling edge (ps)
+     - 257.2, 260.4
+   * - ck_s after the rising pad edge, lane and model (ps)
+     - 250.0, 224.6
+   * - ckb_s after the rising pad edge less one UI, lane and model (ps)
+     - 251.7, 229.4
+   * - ``lane_sampling_rise_ui``, ``lane_sampling_fall_ui``
+     - 0.0484, 0.0581
+   * - ``model_sampling_rise_ui``, ``model_sampling_fall_ui``
+     - 0.0024, 0.0120
+   * - ``model_sampling_ui``
+     - 0.0461
+   * - ``model_width_error_pct``, ``model_height_error_pct``
+     - 0.39, 0.30
+   * - forwarded clock's pad high time, data run, and the clock run's less it (ps)
+     - 488.5, +0.9
+
+The eye centres agree within 2.4 ps, and the 22 to 25 ps left lies again between the lane's sampling clocks and the table's.
 
 Training the lane on the model
 ------------------------------
