@@ -258,7 +258,7 @@ The clock path's delay is held to a step test: a short deck of the clock path (t
      - +8.34
      - 15.3
 
-Without the compatibility mode, a first set of the same decks with the bench clock at the pad read alike: 10 ps was 9.10 ps late at tt and 6.84 ps at ss, 4 ps 2.25 ps at tt, and ``reltol=1e-4`` or ``trtol=1`` at 10 ps still left 3.7 and 4.4 ps at tt for more CPU time than 3 ps. At fs the whole clock deck took 549 CPU s at 3 ps in the lane bench on 57f8561, against 215 at 10 ps on 1e9e6dd.
+Without the compatibility mode, a first set of the same decks with the bench clock at the pad read alike: 10 ps was 9.10 ps late at tt and 6.84 ps at ss, 4 ps 2.25 ps at tt, and ``reltol=1e-4`` or ``trtol=1`` at 10 ps still left 3.7 and 4.4 ps at tt for more CPU time than 3 ps. At fs the whole clock deck took 549 CPU s at 3 ps in the lane bench on 57f8561, against 215 at 10 ps on 1e9e6dd, and at ss 618 CPU s on db7e877, where the lane bench's block decks took 714 CPU s in all. The model bench at fs on db7e877 took 188 CPU s with the drift deck at 3 ps (127 CPU s), its other five decks copied from the lane bench's run of the same decks, so that a bench that runs them all itself would take about 790 CPU s.
 
 Planted fault
 -------------
