@@ -66,7 +66,9 @@ The link table
 
 The bench writes ``link_table.txt`` (see ``haskew/link_table.py``) in its run folder for the logic bench. ``delay_ps`` holds the clock path delay at all 256 codes, interpolated linearly between the measured codes, plus the slicer's sampling instant after its clock crossing. ``dcc_ps`` is built from the six bit weights, indexed by ``dcc[5:0]`` with dcc5 the sign. A code's size bits add their measured weights with dcc5 low, and with dcc5 high the same weights are subtracted from the sign bit's own step, so the negative side mirrors the positive one. The corrector moves ck_s as well as ckb_s, so ``dcc_rise_ps`` holds the move of ck_s by duty code, which times the rising slicer (and through it the falling one). With dcc5 low each size bit moves ck_s by its measured rise weight and ckb_s by that plus its duty weight. With dcc5 high the two swap, so the size bits move ck_s by their ckb_s weights, on top of the sign bit's own step. At tt the weight of dcc3 is 10.7 ps on ck_s and 45.4 ps on ckb_s, and a short deck at deskew code 99 read ck_s 45.2 ps later at duty code 40 (-8 steps) than at duty code 0 against 45.4 ps predicted. ``duty_ps`` holds the sampling clock's duty error at duty code 0 for all 256 deskew codes, measured at the same codes as the delay and interpolated between them in the same way.
 
-Every time in the table is taken from the forwarded clock's rising edges at the receive pad and the points one UI after them. The clock deck drives its pad through the forwarded clock lane itself, from ``ck1g`` through ``tx_mux2`` and ``tx_drv``, so the receiver sees the lane's own pad duty and edges. That clock is not high for half its period: at the receive pad it is high for 492 ps at tt, 489 ps at ss and 482 ps at fs, because the driver's rising and falling edges differ. A falling pad edge therefore lies no whole UI from a rising one, and a time taken from the nearest edge of either polarity moves by half that difference. ``delay_ps`` is the time from a rising pad crossing to the ck_s rise, modulo one UI and unwrapped from the first window, and ``data_delay_ps`` is the mean vref crossing of the data run's settled steps, each taken from the nearest point of the rising edges' one-UI grid. The data run carries the same forwarded clock lane beside the data, and the bench prints its pad high time (``pad_high_ps``) and the clock run's less it (``pad_mismatch_ps``). A mismatch over 5 ps fails the bench, because it means the two runs are not timed from the same clock. The drift coefficients come from code 128 at the two ends of each sweep, with the receiving die's supply moved and the transmitting die's held. ``drift_per_k`` and ``drift_per_mv`` scale the whole delay, and ``duty_drift_ps_per_k`` and ``duty_drift_ps_per_mv`` move the duty error at every code by the same number of picoseconds.
+Every time in the table is taken from the forwarded clock's rising edges at the receive pad and the points one UI after them. The clock deck drives its pad through the forwarded clock lane itself, from ``ck1g`` through ``tx_mux2`` and ``tx_drv``, so the receiver sees the lane's own pad duty and edges. That clock is not high for half its period: at the receive pad it is high for 492 ps at tt, 489 ps at ss and 482 ps at fs, because the driver's rising and falling edges differ. A falling pad edge therefore lies no whole UI from a rising one, and a time taken from the nearest edge of either polarity moves by half that difference. ``delay_ps`` is the time from a rising pad crossing to the ck_s rise, modulo one UI and unwrapped from the first window, and ``data_delay_ps`` is the mean vref crossing of the data run's settled steps, each taken from the nearest point of the rising edges' one-UI grid. The data run carries the same forwarded clock lane beside the data, and the bench prints its pad high time (``pad_high_ps``) and the clock run's less it (``pad_mismatch_ps``). A mismatch over 5 ps fails the bench, because it means the two runs are not timed from the same clock.
+
+The drift coefficients come from code 128 at the two ends of each sweep, with the receiving die's supply moved and the transmitting die's held. ``drift_per_k`` and ``drift_per_mv`` scale the whole delay, and ``duty_drift_ps_per_k`` and ``duty_drift_ps_per_mv`` move the duty error at every code by the same number of picoseconds.
 
 The model eye for the lane
 --------------------------
