@@ -16,9 +16,9 @@ The bench ``model`` (``python3 -m haskew.model``) runs six short decks through `
      - Parameters
    * - ``data``
      - the serialiser's retiming latches, ``tx_mux2``, ``tx_drv`` with six segments, pads and ``channel3`` to the slicer input, loaded by both slicers; beside it the forwarded clock lane to ``rx_clkrx`` with its spine load
-     - rising and falling step responses for each launch phase, both neighbours' crosstalk steps, low and high levels, the victim's delay from its launching clock edge to the transmit pad and to the slicer input, data delay from the forwarded clock edge at the receive pad, clock-based duty distortion of the data (time-interval estimator) and of the forwarded clock, deterministic jitter, the clock receiver's high time on the forwarded clock
+     - rising and falling step responses for each launch phase, both neighbours' crosstalk steps, low and high levels, the victim's delay from its launching clock edge to the transmit pad and to the slicer input, data delay from the forwarded clock's rising edges at the receive pad, clock-based duty distortion of the data (time-interval estimator) and of the forwarded clock, deterministic jitter, the forwarded clock's high time at the receive pad
    * - ``clock``
-     - clock pad, ``rx_clkrx`` with its spine, ``rx_deskew``, ``rx_clkbuf`` and both slicer clocks, one window a code with the deskew codes rising and the duty codes at code 128, of which the last 1.2 ns are read
+     - the forwarded clock lane as the lane has it (``tx_mux2`` with its inputs at the rails, ``tx_drv`` with six segments, pads and ``channel1``), ``rx_clkrx`` with its spine, ``rx_deskew``, ``rx_clkbuf`` and both slicer clocks, one window a code with the deskew codes rising and the duty codes at code 128, of which the last 1.2 ns are read
      - delay and sampling-clock duty at 20 deskew codes (every 16th code, code 255, and codes 8, 136 and 248), duty at deskew code 128 for duty code 0, each size bit and the sign bit
    * - ``drift``
      - the same circuit, its first window alone at code 128, at each end of temperature and supply
@@ -30,7 +30,7 @@ The bench ``model`` (``python3 -m haskew.model``) runs six short decks through `
      - ``rx_ladder`` at tap 8, and each stage of the clock path alone (``rx_clkrx``, and the line's head, chain stage, tap buffer, tree inverter, interpolator driver, interpolator, mirror and output stage) with its input at its own threshold and its next stage as load (no KLU)
      - vref, and each stage's noise integrated from 1 MHz to 20 GHz
 
-Each window's reading is the one ck_s rise in its last 1.2 ns and the ckb_s rise after it. The reading starts 7.8 ns after a change of the deskew code, and 3.0 ns after a change of the duty code alone. The switched-load line's insertion is 6.3 ns at ss at the top code and its code lines settle within 0.75 ns, so a ck_s rise read sooner would have crossed part of the line under the old code and would blend two codes. The first window also settles 7.8 ns from the start of the clock, while the line fills. Both clock decks run at 10 ps a time step. At 20 ps each edge of the line had about three points, and at a fixed code the delay moved by up to 3 ps from one cycle to the next. At 10 ps it holds within 0.02 ps, so one rise is enough.
+Each window's reading is the one ck_s rise in its last 1.2 ns and the ckb_s rise after it. The reading starts 7.8 ns after a change of the deskew code, and 3.0 ns after a change of the duty code alone. The switched-load line's insertion is 6.3 ns at ss at the top code and its code lines settle within 0.75 ns, so a ck_s rise read sooner would have crossed part of the line under the old code and would blend two codes. The first window also settles 7.8 ns from the start of the clock, while the line fills. Both clock decks run at 3 ps a time step, where a cycle reads like the next, so one rise is enough (Time step of the clock decks, below).
 
 The steps of the serialiser ahead of its retiming latches are left out, because their dividers cost most of a run and their outputs are static for a whole half period at the mux. The data run holds both slicers in reset as a load, because a clocked slicer's kickback is not part of a step response.
 
@@ -39,7 +39,7 @@ Neighbour steps come from 50-ohm bench sources with 60 ps edges, as in the lane 
 The statistical eye
 -------------------
 
-Time is sampled every 1 ps, and a bit starts where the settled steps cross vref at the slicer input. Because an SST driver's rising and falling edges differ, the victim is not one pulse response. We take the level at each sampling phase for every pattern of eight bits (one after the cursor, six before it) as the sum of the rising or falling step of each transition, which is exact as long as a step has settled within six UI. Each neighbour is linear (a bench source into a linear channel), so its cursors come from its pulse response and their two-point distributions are convolved, then the two neighbours are convolved together. The slicer's aperture is applied as a moving average over the aperture time, and its offset moves the threshold from vref.
+Time is sampled every 1 ps, and a bit starts where the settled steps cross vref at the slicer input. Because an SST driver's rising and falling edges differ, the victim is not one pulse response. We take the level at each sampling phase for every pattern of eight bits (one after the cursor, six before it) as the sum of the rising or falling step of each transition, which is exact as long as a step has settled within six UI and the transmitter adds steps like a linear circuit. It does not quite: a transition that ends a single bit crosses vref earlier than the settled steps put together say, by 11.0 ps rising and 17.4 ps falling at fs, while after two bits alike it crosses as a settled step does. The data run's repetitions hold six such transitions, both directions at both launch phases, and the model moves the step of every transition that ends a single bit by their mean shift from the settled step (``single_shift_rise_ps``, ``single_shift_fall_ps``), in the bathtub and in the model eye alike. Each neighbour is linear (a bench source into a linear channel), so its cursors come from its pulse response and their two-point distributions are convolved, then the two neighbours are convolved together. The slicer's aperture is applied as a moving average over the aperture time, and its offset moves the threshold from vref.
 
 For each phase the error probability is the mean over patterns and crosstalk outcomes of the Gaussian tail beyond the threshold, with the assumed voltage noise. That curve is then convolved in time with the sampling jitter: a Gaussian of the random jitter, the sinusoid of the periodic jitter, and a dual Dirac of the clock-based duty distortion that the data carries and the forwarded clock does not. Deterministic jitter from intersymbol interference needs no term of its own, because the patterns already carry it. The bathtub is that curve over one UI, and ``margin_ui`` is its widest opening at 1e-12, the smaller of the two slicers'.
 
@@ -64,7 +64,11 @@ A rate from the model is an estimate that rests on these terms.
 The link table
 --------------
 
-The bench writes ``link_table.txt`` (see ``haskew/link_table.py``) in its run folder for the logic bench. ``delay_ps`` holds the clock path delay at all 256 codes, interpolated linearly between the measured codes, plus the slicer's sampling instant after its clock crossing. ``dcc_ps`` is built from the six bit weights, indexed by ``dcc[5:0]`` with dcc5 the sign. A code's size bits add their measured weights with dcc5 low, and with dcc5 high the same weights are subtracted from the sign bit's own step, so the negative side mirrors the positive one. The corrector moves ck_s as well as ckb_s, so ``dcc_rise_ps`` holds the move of ck_s by duty code, which times the rising slicer (and through it the falling one). With dcc5 low each size bit moves ck_s by its measured rise weight and ckb_s by that plus its duty weight. With dcc5 high the two swap, so the size bits move ck_s by their ckb_s weights, on top of the sign bit's own step. At tt the weight of dcc3 is 10.7 ps on ck_s and 45.4 ps on ckb_s, and a short deck at deskew code 99 read ck_s 45.2 ps later at duty code 40 (-8 steps) than at duty code 0 against 45.4 ps predicted. ``duty_ps`` holds the sampling clock's duty error at duty code 0 for all 256 deskew codes, measured at the same codes as the delay and interpolated between them in the same way, and corrected for the clock run's bench source. The clock run drives the clock pad from a bench source with 60 ps edges, while the lane's clock path receives the forwarded clock lane's own edges, and the sampling clock's duty depends on them. The data run carries the forwarded clock lane through the same pads, channel and clock receiver, so we take the receiver's high time there and in the clock run, and add the difference (``forwarded_duty_ps``) to the duty at every code. The receiver's high time is read over every window of the clock run, because the receiver sits ahead of the line and does not see the codes. Its sign is that of the path from the receiver's output to ck_s, read from their levels before the clock starts. This assumes that the rest of the path adds the same duty to either input, because the receiver's output edges are sharp in both runs. The drift coefficients come from code 128 at the two ends of each sweep, with the receiving die's supply moved and the transmitting die's held. ``drift_per_k`` and ``drift_per_mv`` scale the whole delay, and ``duty_drift_ps_per_k`` and ``duty_drift_ps_per_mv`` move the duty error at every code by the same number of picoseconds.
+The bench writes ``link_table.txt`` (see ``haskew/link_table.py``) in its run folder for the logic bench. ``delay_ps`` holds the clock path delay at all 256 codes, interpolated linearly between the measured codes, plus the slicer's sampling instant after its clock crossing. ``dcc_ps`` is built from the six bit weights, indexed by ``dcc[5:0]`` with dcc5 the sign. A code's size bits add their measured weights with dcc5 low, and with dcc5 high the same weights are subtracted from the sign bit's own step, so the negative side mirrors the positive one. The corrector moves ck_s as well as ckb_s, so ``dcc_rise_ps`` holds the move of ck_s by duty code, which times the rising slicer (and through it the falling one). With dcc5 low each size bit moves ck_s by its measured rise weight and ckb_s by that plus its duty weight. With dcc5 high the two swap, so the size bits move ck_s by their ckb_s weights, on top of the sign bit's own step. At tt the weight of dcc3 is 10.7 ps on ck_s and 45.4 ps on ckb_s, and a short deck at deskew code 99 read ck_s 45.2 ps later at duty code 40 (-8 steps) than at duty code 0 against 45.4 ps predicted. ``duty_ps`` holds the sampling clock's duty error at duty code 0 for all 256 deskew codes, measured at the same codes as the delay and interpolated between them in the same way.
+
+Every time in the table is taken from the forwarded clock's rising edges at the receive pad and the points one UI after them. The clock deck drives its pad through the forwarded clock lane itself, from ``ck1g`` through ``tx_mux2`` and ``tx_drv``, so the receiver sees the lane's own pad duty and edges. That clock is not high for half its period: at the receive pad it is high for 492 ps at tt, 489 ps at ss and 482 ps at fs, because the driver's rising and falling edges differ. A falling pad edge therefore lies no whole UI from a rising one, and a time taken from the nearest edge of either polarity moves by half that difference. ``delay_ps`` is the time from a rising pad crossing to the ck_s rise, modulo one UI and unwrapped from the first window, and ``data_delay_ps`` is the mean vref crossing of the data run's settled steps, each taken from the nearest point of the rising edges' one-UI grid. The data run carries the same forwarded clock lane beside the data, and the bench prints its pad high time (``pad_high_ps``) and the clock run's less it (``pad_mismatch_ps``). A mismatch over 5 ps fails the bench, because it means the two runs are not timed from the same clock.
+
+The drift coefficients come from code 128 at the two ends of each sweep, with the receiving die's supply moved and the transmitting die's held. ``drift_per_k`` and ``drift_per_mv`` scale the whole delay, and ``duty_drift_ps_per_k`` and ``duty_drift_ps_per_mv`` move the duty error at every code by the same number of picoseconds.
 
 The model eye for the lane
 --------------------------
@@ -93,6 +97,98 @@ The model's offsets come from the link table at the trained codes. The rising sl
      - the larger of the two slicers' differences, model less lane, taken within half a UI and as an absolute value, judged at most 0.05 UI at every corner by the project's own row ``model_sampling``
 
 The lane bench also prints what the training's bathtub assumes: ``sigma_rj_ps`` (random jitter, one sigma), ``pj_pp_ps`` (periodic jitter, peak to peak), ``sigma_noise_mv`` (the slicer's voltage noise, one sigma) and ``residual_dcd_ps`` (the data's duty distortion that the forwarded clock does not carry), with each block deck's CPU seconds.
+
+Because the logic trains on the model, the model's own offsets stay within a code step of zero, so the row in effect holds the lane's offsets at the codes that the model chose. At fs we split the difference into the eye centre and the sampling clocks, each timed from the forwarded clock's rising pad edges modulo one UI, from the lane bench's records and link table (``signoff sim signoff/haskew.toml lane --corner fs``, schematic). The first column is the model as it was, the second has the clock deck and the data delay of The link table above, and the third adds the single-bit shift of The statistical eye.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at fs
+     - 1e9e6dd
+     - 57f8561
+     - db7e877
+   * - trained deskew and duty codes
+     - 119, 10
+     - 118, 9
+     - 117, 9
+   * - ``data_delay_ps``
+     - 19.2
+     - 9.9
+     - 9.9
+   * - model eye centre after the bit start (ps)
+     - 251.5
+     - 251.5
+     - 243.0
+   * - model eye centre after the rising pad edge (ps)
+     - 270.7
+     - 261.4
+     - 252.9
+   * - lane eye centre after the rising pad edge, bits launched with the rising and with the falling edge (ps)
+     - 250.5, 256.7
+     - 250.3, 256.6
+     - 250.3, 256.6
+   * - ck_s after the rising pad edge, lane and model (ps)
+     - 279.1, 246.9
+     - 270.0, 240.3
+     - 262.0, 232.6
+   * - ckb_s after the rising pad edge less one UI, lane and model (ps)
+     - 283.0, 247.9
+     - 269.3, 237.2
+     - 261.6, 229.5
+   * - ``lane_sampling_rise_ui``, ``lane_sampling_fall_ui``
+     - 0.0828, 0.1031
+     - 0.0647, 0.0756
+     - 0.0484, 0.0604
+   * - ``model_sampling_rise_ui``, ``model_sampling_fall_ui``
+     - -0.0104, -0.0085
+     - -0.0052, -0.0115
+     - -0.0037, -0.0099
+   * - ``model_sampling_ui``
+     - 0.1116
+     - 0.0871
+     - 0.0703
+   * - ``model_width_error_pct``
+     - 3.54
+     - 3.56
+     - 0.25
+
+The model's eye centre sat 14 to 20 ps after the lane's. Three causes were looked at. The first was the data delay, taken from the nearest pad edge of either polarity while the pad is high for 482 ps, which put the bit start 9.2 ps late. The second was the error table's centre. Rising against falling steps and vref against mid-swing are no cause, because both the lane and the model time the data at vref and the model's steps rise and fall apart. The superposed settled steps, though, missed the earlier crossings of transitions that end a single bit, which set the eye's right edge, so the centre sat 8.5 ps late. The third candidate, two centres of different kinds, is not a cause. The lane's centre is the middle of the widest gap between vref crossings, and the model's is the middle of the phases below 1e-12, which at fs lies within 0.5 ps of the middle of the phases where the voltage alone errs (no timing jitter). With both mends the model's centre lies 3.7 ps before the lane's eye of the bits launched with the falling edge, which the rising slicer samples here, and 2.6 ps after the eye that the falling slicer samples. The two eyes are 6.3 ps apart in the lane, because the data's falling transitions come 11.4 ps earlier after a falling clock edge than after a rising one, and the model keeps one bathtub for both at their mean.
+
+What is left is the sampling clocks. The lane's ck_s and ckb_s come 29.4 and 32.2 ps later after the rising pad edge than the table puts them. Most of that is the lane deck's own 20 ps step with ``reltol=3e-3``. The clock path alone at code 128 read ck_s 9.9 ps late at 10 ps a step against 1 ps at tt (Time step of the clock decks, below), and an earlier deck at code 99 read another 16.5 ps between 20 ps with that tolerance and 10 ps with the default (Design failures, The duty corrector moves ck_s too). The lane deck's step is not changed here.
+
+At ss the same lane bench on db7e877 met the row. Before the mends the CI run on e0348ab had read the lane 0.098 and 0.102 UI late against -0.002 and 0.003 predicted (0.100 UI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss, db7e877
+     - Value
+   * - trained deskew and duty codes
+     - 127, 36 (-4 steps)
+   * - ``data_delay_ps``, model eye centre after the bit start (ps)
+     - 18.0, 240.0
+   * - single-bit shift, rising and falling (ps)
+     - -14.2, -24.3
+   * - model eye centre after the rising pad edge (ps)
+     - 258.0
+   * - lane eye centre after the rising pad edge, bits launched with the rising and with the falling edge (ps)
+     - 257.2, 260.4
+   * - ck_s after the rising pad edge, lane and model (ps)
+     - 250.0, 224.6
+   * - ckb_s after the rising pad edge less one UI, lane and model (ps)
+     - 251.7, 229.4
+   * - ``lane_sampling_rise_ui``, ``lane_sampling_fall_ui``
+     - 0.0484, 0.0581
+   * - ``model_sampling_rise_ui``, ``model_sampling_fall_ui``
+     - 0.0024, 0.0120
+   * - ``model_sampling_ui``
+     - 0.0461
+   * - ``model_width_error_pct``, ``model_height_error_pct``
+     - 0.39, 0.30
+   * - forwarded clock's pad high time, data run, and the clock run's less it (ps)
+     - 488.5, +0.9
+
+The eye centres agree within 2.4 ps, and the 22 to 25 ps left lies again between the lane's sampling clocks and the table's.
 
 Training the lane on the model
 ------------------------------
@@ -129,6 +225,42 @@ After every window and every drift step the testbench takes each lane's rising a
 A line for each sweep gives its own figures and lists any failed check. A sweep whose lanes never reach the data state is never sampled, and the testbench then reads a distance of zero. One that stops before its last drift step is sampled over only part of its drift. The bench counts either as 0.5 UI from centre, the largest distance there is, and says so, so that a link that never trains or fails on the way fails ``centre_drift`` rather than meeting it.
 
 The clock path's delay and its duty error both drift in these cases. The testbench scales the whole delay table by one factor and adds one duty shift to the duty at every code, both taken at code 128 (``scale PPB DUTY_FS`` at the start end, ``drift STEP_PPB WINDOWS HALF DUTY_STEP_FS`` for each window's step). The falling slicer samples with the duty of the lane's present deskew code, so a hop or a re-centring also meets the line's own duty change over the codes it crosses. The corrector's table and the bathtubs stay as measured at the corner.
+
+Time step of the clock decks
+----------------------------
+
+The clock path's delay is held to a step test: a short deck of the clock path (the drift deck's single window at deskew code 128, 9.6 ns) must put ck_s within 2 ps of the same deck at 1 ps, with ngspice's default tolerance, at tt and ss. The decks were run with the forwarded clock lane at the pad, the clock deck's options (KLU, device bypass) and sign-off's HSPICE compatibility mode, each alone on a core. A 10 ps step, which the clock decks used before, puts ck_s 9.95 ps late at tt and 8.34 ps late at ss. The coarsest step that passes at both is 3 ps, which both clock decks now use. The duty (ckb_s rise less ck_s rise less one UI) moves by less than 0.7 ps between any two of these steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - ck_s less the 1 ps run, tt (ps)
+     - CPU s, tt
+     - ck_s less the 1 ps run, ss (ps)
+     - CPU s, ss
+   * - 1 ps
+     - 0
+     - 125.9
+     - 0
+     - 121.8
+   * - 3 ps
+     - +1.46
+     - 47.6
+     - +1.24
+     - 45.7
+   * - 4 ps
+     - +2.32
+     - 36.2
+     - +1.96
+     - 41.7
+   * - 10 ps
+     - +9.95
+     - 18.9
+     - +8.34
+     - 15.3
+
+Without the compatibility mode, a first set of the same decks with the bench clock at the pad read alike: 10 ps was 9.10 ps late at tt and 6.84 ps at ss, 4 ps 2.25 ps at tt, and ``reltol=1e-4`` or ``trtol=1`` at 10 ps still left 3.7 and 4.4 ps at tt for more CPU time than 3 ps. At fs the whole clock deck took 549 CPU s at 3 ps in the lane bench on 57f8561, against 215 at 10 ps on 1e9e6dd, and at ss 618 CPU s on db7e877, where the lane bench's block decks took 714 CPU s in all. The model bench at fs on db7e877 took 188 CPU s with the drift deck at 3 ps (127 CPU s), its other five decks copied from the lane bench's run of the same decks, so that a bench that runs them all itself would take about 790 CPU s.
 
 Planted fault
 -------------

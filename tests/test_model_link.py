@@ -164,11 +164,10 @@ def test_crosstalk_reaches_bits_sent_before_the_cursor():
     assert found == pytest.approx({-0.1: 0.25, 0.0: 0.5, 0.1: 0.25})
 
 
-def test_link_table_duty_takes_the_forwarded_clock():
-    known = parameters(forwarded_duty_s=-12e-12)
+def test_link_table_duty_is_the_clock_runs_own():
+    known = parameters()
     tub = link.bathtub(known)
-    assert link.build_link_table(known, tub, tub).duty_ps[[0, 16]] == pytest.approx([-43, -42])
-    assert link.corner_table(parameters(forwarded_duty_s=7e-12)).duty_ps[[16, 255]] == pytest.approx([-23, -13])
+    assert link.build_link_table(known, tub, tub).duty_ps[[0, 16, 255]] == pytest.approx([-31, -30, -20])
 
 
 def test_corrector_moves_ck_s_and_mirrors_it_on_the_negative_side():
@@ -182,3 +181,17 @@ def test_corrector_moves_ck_s_and_mirrors_it_on_the_negative_side():
     assert rise[0] == 0 and rise[32] == pytest.approx(-0.5)
     table = link.corner_table(parameters())
     assert table.dcc_rise_ps == pytest.approx(rise)
+
+
+@pytest.mark.parametrize("shift", [(-6, -14), (-14, -6)])
+def test_superpose_moves_only_the_transitions_that_end_a_single_bit(shift):
+    step = np.clip((np.arange(600) - 100) / 40 + 0.5, 0, 1)
+    bits = [0, 0, 0, 1, 0, 1, 1, 0, 0, 0]
+    wave = link.superpose(bits, step, step, -step, -step, 100, 100, 0.0, shift)
+    time = np.arange(wave.size)
+    rising = time[1:][(wave[1:] >= 0.5) & (wave[:-1] < 0.5)]
+    falling = time[1:][(wave[1:] < 0.5) & (wave[:-1] >= 0.5)]
+    # the rise at bit 3 follows three zeros, the fall at bit 4 ends a single one, the rise at bit 5
+    # a single zero, the fall at bit 7 two ones
+    assert list(rising) == pytest.approx([300, 500 + shift[0]], abs=1)
+    assert list(falling) == pytest.approx([400 + shift[1], 700], abs=1)
