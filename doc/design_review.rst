@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A second reading of the plan added cases 10 to 15, the review of the first transistor lane cases 16 to 22, and a third round, on the trained lane, the logic and the CI's cost, cases R19 to R30. Nothing in this table was found by simulation unless the last column names a run. Where the part that a case concerns is not built yet, the case stands in ``signoff/pending`` under the key given.
+The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A second reading of the plan added cases 10 to 15, the review of the first transistor lane cases 16 to 22, a third round, on the trained lane, the logic and the CI's cost, cases R19 to R30, and a fourth, on the switched-load line's decode and benches that share nothing, cases R31 to R40. Nothing in this table was found by simulation unless the last column names a run. Where the part that a case concerns is not built yet, the case stands in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,53 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - serious
      - Each bench's measured cost in the README beside the plan's share.
      - the README's CPU table, from the CI run that it names
+   * - R31
+     - A switched-load line with a decode gate at every unit holds 2976 devices and costs three times the tapped line's simulation time, so it was left out of the lane.
+     - serious
+     - Two unary segments decoded once for the line, 15 coarse lines of 16 units and 15 fine lines of one, each line driving its units' channels from its own driver, units of one line on one node one device. The line holds 610 transistors.
+     - rows ``deskew_step``, ``deskew_monotonic``, ``deskew_range`` and ``deskew_glitches`` at every corner, met in ``signoff sim`` on b93d411; 40 ns of clock receiver and line at tt took 30.2 CPU s against 39.0 for the tapped line (Deskew line in the datasheet)
+   * - R32
+     - A deskew bench that reads each code soon after it changes, against 2.4 to 4.6 ns of insertion, blends two codes and can hide a backward carry or a unit on the wrong line.
+     - serious
+     - Each code's delay and high and low times as the sum over the line's 66 inverters, each read from edges that entered it at least 0.75 ns after the code lines changed; four rising code changes at four clock phases at every row boundary, with the edge count at ck_d.
+     - the deskew rows at every corner, and the planted fault ``deskew_wrong_line`` on the short bench of the row boundaries (own row ``deskew_boundary_steps_tt``, -16.29 ps under the fault)
+   * - R33
+     - The lane deck's 20 ps step puts ck_s and ckb_s about 27 ps late against a 2 ps step, so the reference for ``model_sampling`` is a twentieth of a UI off.
+     - serious
+     - The offset taken in two parts: the sampling clocks less the clock pad from the lane's own clock path cut from its netlist and run at 2 ps with the default reltol (within 0.4 ps of a 1 ps step at tt, ss and fs), the pad less the eye centre from the lane at 20 ps; the model's clock deck at 3 ps, and its data delay and single-bit transitions mended.
+     - own row ``model_sampling`` at every corner from the lane bench; the step study under Lane time step in the datasheet (``make steps``)
+   * - R34
+     - Units of both polarities alternating within an inverter pair leave the drift of the line's own duty from unequal slews, -7.2 to -15.0 ps along the first line at ss.
+     - serious
+     - Inverter pairs of two kinds skewed oppositely, alternating along the chain, each group spread over one pair of each kind. The own duty now stays within 7.5 ps at every code and corner, but it still changes by 8.78 ps over one UI at sf and 5.21 at ff, in the first row, after five recorded attempts at the fine units' placement and size.
+     - own rows ``deskew_own_duty`` (met) and ``deskew_own_duty_change``, on the pending list at ff and sf
+   * - R35
+     - The lane and model benches share block runs, and three benches a Verilator build, through a store under a lock.
+     - serious
+     - The store is removed. Every bench runs its own decks in its own run folder, and ``make tb`` builds the testbench from source before sign-off; the logic fault's entry rebuilds it.
+     - each bench's printed CPU seconds and the CI's wall time in the README
+   * - R36
+     - No planted circuit fault moves a row of the model.
+     - serious
+     - The clock buffer fault aimed at ``centre_drift_sf`` again, with the model bench at sf running its own block decks.
+     - ``[[fault]] clkbuf_sizing`` in CI; on a patched copy the model bench at sf read 0.5 UI against 0.032 on the product
+   * - R37
+     - At a carry the fine lines can fall before the coarse line rises, so an edge in flight comes out a few steps early.
+     - minor
+     - Both decoders put every output three gates from the bits, and every line has the same driver.
+     - ``deskew_glitches`` at every corner, with four rising changes at each row boundary
+   * - R38
+     - A carry holds only while a coarse group weighs 16 fine units within about -3% and +7%.
+     - minor
+     - Every line, coarse or fine, has the same driver, which held the groups within -2.1% and +4.2% at every corner; drivers sized per unit left them 1.5 to 5.4% heavy, with a carry of 13.2 ps at ss, so the same strength per unit was not kept (Design failures).
+     - own rows ``deskew_group_weight_low`` and ``deskew_group_weight_high`` at every corner
+   * - R39
+     - The plan's slew limit allows fewer than the 32 loaded stages that passed at ss.
+     - minor
+     - 32 loaded inverter pairs, 64 stages.
+     - ``deskew_pulse`` at every corner (narrowest phase 413 ps, fs)
+   * - R40
+     - The margin's 10 ps of periodic jitter holds only about 2 mV of supply ripple on the clock path, and every bench has ideal supplies.
+     - minor
+     - A clock-path deck with a stated ripple through a real supply impedance; not built.
+     - not covered; the stretch row ``margin_1e12`` still assumes 10 ps

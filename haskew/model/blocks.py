@@ -34,8 +34,8 @@ BEFORE_UI = 1
 AFTER_UI = 7
 
 # clock path run: one window a code, the codes rising so that no window jumps far, and the duty
-# codes at the drift code. Each window's reading takes one ck_s rise, which at 10 ps a step holds
-# within 0.02 ps from one cycle to the next. The line's insertion is 6.3 ns at ss at the top code,
+# codes at the drift code. Each window's reading takes one ck_s rise, which at the clock deck's
+# 3 ps step holds from one cycle to the next. The line's insertion is 6.3 ns at ss at the top code,
 # and its code lines take 0.75 ns to settle there, so a ck_s rise read sooner after a deskew code
 # change left part of the line under the old code. Windows after a deskew change therefore settle
 # 7.8 ns, as the first does while the line fills; a change of the duty code alone moves only the
