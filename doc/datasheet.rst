@@ -295,7 +295,7 @@ With 0.12 UI of input duty error either way (own row ``duty_after_trim_0p12``, `
 
 Every one of these trims leaves at most 0.0059 UI, and no walk goes past code 19 of the corrector's 31 either way.
 
-Under the planted fault ``clkbuf_sizing`` (the ckb_s driver's pfet at 1 um in the schematic and the layout, ``signoff sim signoff/haskew.toml rxclk --corner sf --samples 0 --at dcd_in_ui=-0.1,0.1 --at vdd_tx=1.89`` on a patched copy of fe73c65, extracted) the buffer starts at +0.419 UI with +0.1 UI at the input, the walk stops at code -31 out of range and 0.164 UI is left. With -0.1 UI at the input it starts at +0.212 UI and trims to 0.0043 UI at code -26. The fault's ``[[fault]]`` entry reruns the own row ``duty_after_trim_sf_0p1``, the duty row at sf and +0.1 UI alone, which read 0.164 UI on a patched copy of the configuration that aims it (``signoff sim signoff/haskew.toml rxclk --corner sf --samples 0 --at dcd_in_ui=0.1``) and 0.0029 UI on the product in the CI run on 3ce2574. It aimed at the model bench's ``centre_drift_sf`` before, whose rerun set the length of the CI's fault phase.
+Under the planted fault ``clkbuf_sizing`` (the ckb_s driver's pfet at 1 um in the schematic and the layout, ``signoff sim signoff/haskew.toml rxclk --corner sf --samples 0 --at dcd_in_ui=-0.1,0.1 --at vdd_tx=1.89`` on a patched copy of fe73c65, extracted) the buffer starts at +0.419 UI with +0.1 UI at the input, the walk stops at code -31 out of range and 0.164 UI is left. With -0.1 UI at the input it starts at +0.212 UI and trims to 0.0043 UI at code -26. The fault's ``[[fault]]`` entry reruns the model bench's own row ``centre_drift_sf``, so that the fault moves a row of the model. On a patched copy of 9111fdc the model bench at sf, running its own block decks, read a centre error of 0.5 UI with 10 failed checks in its drift sweeps, where two sweeps never reached data, against 0.032 UI on the product (``signoff sim signoff/haskew.toml model --corner sf``, 484 and 558 CPU s). The own row ``duty_after_trim_sf_0p1`` still holds the duty at sf and +0.1 UI, where the fault reads 0.164 UI, and shares its run with ``duty_after_trim``.
 
 Deskew line
 -----------

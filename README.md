@@ -2,7 +2,7 @@
 
 Haskew is one direction of a die-to-die data slice in the style of UCIe, on SKY130 at 1.8 V. A host die sends 16-bit words at 125 MHz on each of 16 single-ended lanes at 2 Gb/s, and a chiplet on the same organic package receives them. A seventeenth lane forwards a 1 GHz half-rate clock. The receiver trains each lane with PRBS7. Because 127 is odd, each repetition of the pattern starts on the other phase of the half-rate clock, so counting errors per slicer over two repetitions separates duty distortion of the clock from everything that depends on the data. Training uses that split to trim a duty corrector on the received clock.
 
-This repository holds the analog lane as transistor circuits, its benches, the measurement code, the link logic in SystemVerilog with its testbench, and the statistical model that joins the two. The lane runs on codes that the logic finds on the model. The clock buffer with its duty corrector is drawn in Magic, passes DRC and LVS, and every bench simulates its extraction. The deskew line is still a tapped chain with an interpolator. It passes the clock at every code and corner and steps forward by at most 11.2 ps, but its own duty moves with the code at every corner but fs, and at ss and sf it can gain or lose an edge at a code change onto a multiple of 32. A line of switched-load inverters, as the specification names it, was built and met the three deskew rows at ss and ff, but it costs three times the tapped line's simulation time in every bench that holds it, so it is not in the lane yet. The logic's OpenROAD flow is written but has not finished a run, because the logic synthesises to about 187,000 cells. Everything still open is listed in `signoff/pending`.
+This repository holds the analog lane as transistor circuits, its benches, the measurement code, the link logic in SystemVerilog with its testbench, and the statistical model that joins the two. The lane runs on codes that the logic finds on the model. The clock buffer with its duty corrector is drawn in Magic, passes DRC and LVS, and every bench simulates its extraction. The deskew line is the specification's line of switched-load inverters: a chain of 64 inverters whose code only switches MOS gate loads on its nodes, decoded once for the line into 15 coarse and 15 fine thermometer lines. It steps forward at every code and corner and gains or loses no edge at any tested code change, but its insertion is 3.5 ns at tt and its own duty moves by more than 5 ps over one UI of codes at ff and sf. The logic's OpenROAD flow is written but has not finished a run, because the logic synthesises to about 187,000 cells. Everything still open is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -29,7 +29,7 @@ Leaf cells are xschem schematics in `cells/`, netlisted by `make netlists` into 
 | pad_esd | leaf | pad core | 195 fF at tt, MOS drain-junction clamps to both rails and a MIM plate |
 | channel3, channel1 | SPICE model | | 20 RLGC sections, 3.0 dB at 1 GHz, two neighbours |
 | rx_clkrx | leaf, shared | pad ck_out | two inverters, threshold within 150 mV of mid-rail |
-| rx_deskew | SPICE of rx_dsk cells | ck_in dsk[7:0] ck_d | 64-inverter chain tapped every two stages, 16:1 switch trees, 8-slice interpolator |
+| rx_deskew | SPICE of rx_dsk cells | ck_in dsk[7:0] ck_d | 32 inverter pairs of two skews, 15 coarse groups of 16 MOS gate units and 15 fine units, two thermometer decoders, one driver a line |
 | rx_clkbuf | leaf, drawn | ck_d dcc[5:0] ck_s ckb_s | duty corrector, sign (dcc5) and 5-bit size, drawn by `layout/rx_clkbuf.py` |
 | rx_ladder | leaf | tap[3:0] vref | res_high_po, 16 taps 40 mV apart, tap 8 at mid-rail |
 | rx_slicer | leaf, two a lane | inp vref ck q qb | StrongARM with an SR latch |
@@ -81,20 +81,22 @@ A whole CI run takes 21 minutes on this 8-core machine, which stands for 56 to 6
 | `make lane` | installs the Python packages, netlists the cells and runs the typical lane, printing its bits, eye and energy |
 | `make test` | `signoff run` on `signoff/haskew.toml` over every corner, with the unit tests and `signoff run` on `signoff/rx_clkbuf.toml` beside it; their output is printed after the first run's |
 | `make netlists` | xschem netlists of every leaf cell |
+| `make tb` | the logic's Verilator testbench in `build/tb`, from `rtl/` and `tb/hs_tb.sv`, which the lane, model and logic benches run |
 | `make layout` | the clock buffer's layout in `build/layout`, written by Magic from `layout/rx_clkbuf.py`; `make picture` redraws `doc/clkbuf_layout.png` |
 | `signoff sim signoff/haskew.toml BENCH --corner tt` | one bench at one corner, while designing |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, by hand and never in CI while the logic is too large for it |
+| `make steps STEP_CORNER=tt` | the lane deck's and the clock path deck's time steps against a fine reference at one corner (`signoff/steps.toml`), by hand and never in CI (`doc/datasheet.rst`, Lane time step) |
 | `make -k -j2 crossed` | every block bench at the four crossings of `signoff/crossed.toml`, about 72 CPU minutes, by hand and never in CI (`doc/datasheet.rst`, Crossed corners) |
 
 `.ci/run` installs what it uses, runs `make test` on a clean tree and prints `signoff/pending`. The Python packages are numpy, scipy, matplotlib and pytest, from PyPI.
 
 ## The lane bench
 
-`python3 -m haskew.lane` serves as the command bench `lane`. It first trains on the model. It runs the model's block decks at its corner (the same ones as the model bench, but for the drift deck, which its training does not use), builds the corner's link table, and hands it to the logic's Verilator testbench for one training of all 16 lanes from reset with the register defaults and seed 1. Lane 0, which has no package skew, gives the deskew and duty codes. The bench prints them with lane 0's four eye edges, `ui_codes` and failure bits, and stops with the reason if the lane reports `no_eye`, `duty_out_of_range` or a time-out, or if the receiver does not reach the data state. It then runs the whole transistor lane with those codes: PRBS7 at 2 Gb/s with 24 bits of lead-in, both neighbours carrying PRBS7 at other offsets from 50-ohm sources with 60 ps edges, the forwarded clock lane, the shared clock receiver with the other 15 lanes as an estimated load, and every receive block. The deserialised words are compared with the bits sent over the doubled pattern, each slicer's path apart. The neighbours leave their sources when the victim's first bit leaves its pad, at the launch delay that the model's data run measured at the corner. The forwarded clock lane is its mux with the inputs tied to the rails, because the serialiser's inputs are tied to 1 and 0, and the serialiser's clock inputs stay on ck1g as a capacitor.
+`python3 -m haskew.lane` serves as the command bench `lane`. It first trains on the model. It runs the model's block decks at its corner (the same decks as the model bench, run again in its own folder, but for the drift deck, which its training does not use), builds the corner's link table, and hands it to the logic's Verilator testbench for one training of all 16 lanes from reset with the register defaults and seed 1. Lane 0, which has no package skew, gives the deskew and duty codes. The bench prints them with lane 0's four eye edges, `ui_codes` and failure bits, and stops with the reason if the lane reports `no_eye`, `duty_out_of_range` or a time-out, or if the receiver does not reach the data state. It then runs the whole transistor lane with those codes: PRBS7 at 2 Gb/s with 24 bits of lead-in, both neighbours carrying PRBS7 at other offsets from 50-ohm sources with 60 ps edges, the forwarded clock lane, the shared clock receiver with the other 15 lanes as an estimated load, and every receive block. The deserialised words are compared with the bits sent over the doubled pattern, each slicer's path apart. The neighbours leave their sources when the victim's first bit leaves its pad, at the launch delay that the model's data run measured at the corner. The forwarded clock lane is its mux with the inputs tied to the rails, because the serialiser's inputs are tied to 1 and 0, and the serialiser's clock inputs stay on ck1g as a capacitor.
 
 The lane runs as two halves side by side. The second half starts 128 bits (16 words, 64 clock periods) into the stream, so its words, clock phase and dividers fall on the first half's grid, and it has its own 24 bits of lead-in. The bench joins the two records at a seam one word after the second half's lead-in has passed through the deserialiser, and reads the energy from the second half, which holds a whole repetition after its lead-in. The two halves simulate 408 bit times against 304 for one run, and the longest run is about two thirds as long.
 
-The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges) and the model's eye on the same pattern, lead-in and compared bits, with `model_width_error_pct` and `model_height_error_pct` (100 times the difference over the transistor figure). It prints the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks after trim, the energy of every supply group over one whole PRBS7 repetition, the time points of the lane run, and the CPU seconds of each block deck, of the block runs, of the training and of the lane apart and in all. Because width and height pass even for an ideal square wave at the rails, it also holds each slicer's sampling offset from its own eye centre, taken from the lane's ck_s and ckb_s crossings against the eye at the slicer input, against the offset that the model's link table predicts at the same codes (`lane_sampling_rise_ui`, `model_sampling_rise_ui` and the falling pair). The worse slicer's difference, `model_sampling_ui`, is judged by the project's own row `model_sampling` at 0.05 UI. With them it prints the random jitter, periodic jitter and voltage noise that the training's bathtub assumes (`sigma_rj_ps`, `pj_pp_ps`, `sigma_noise_mv`). `doc/model.rst` describes the measurement.
+The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges) and the model's eye on the same pattern, lead-in and compared bits, with `model_width_error_pct` and `model_height_error_pct` (100 times the difference over the transistor figure). It prints the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks after trim, the energy of every supply group over one whole PRBS7 repetition, the time points of the lane run, and the CPU seconds of each block deck, of the block runs, of the training and of the lane apart and in all. Because width and height pass even for an ideal square wave at the rails, it also holds each slicer's sampling offset from its own eye centre against the offset that the model's link table predicts at the same codes (`lane_sampling_rise_ui`, `model_sampling_rise_ui` and the falling pair). The lane's 20 ps time step puts ck_s and ckb_s about 27 ps late against a 2 ps step, while the clock pad and the slicer input move together, so the lane's offset is taken in two parts. The sampling clocks less the clock pad come from the lane's own clock path, cut from its netlist and run for 11 ns at a 2 ps step with the default reltol (within 0.4 ps of a 1 ps step at tt, ss and fs), and the pad less each slicer's eye centre from the lane itself. The datasheet (Lane time step) gives the study, which `make steps` runs again. The worse slicer's difference, `model_sampling_ui`, is judged by the project's own row `model_sampling` at 0.05 UI. With them it prints the random jitter, periodic jitter and voltage noise that the training's bathtub assumes (`sigma_rj_ps`, `pj_pp_ps`, `sigma_noise_mv`). `doc/model.rst` describes the measurement.
 
 Every corner, ss included, compares 254 bits with no error on either path at the codes that the logic found on its own corner's model (CI on e0348ab, the same figures as in the run on 3ce2574). At ss the lane trained to deskew code 129 and five duty steps down, and its eye at the slicer input was 0.923 UI wide and 1322 mV high. At every corner the model's eye is within 5.2% of the transistor eye in width and 1.4% in height, and the sampling clock's duty after trim is within 0.009 UI. Each slicer's sampling offset from its own eye centre, though, differs between the lane and the model by 0.055 to 0.112 UI, so `model_sampling` is open (`signoff/pending`).
 
@@ -124,7 +126,7 @@ The cuts from the run on f9ecc5a (1616 s here) were these. The rxclk deck runs a
 
 ## The model bench
 
-`python3 -m haskew.model` serves as the command bench `model`. At each corner it runs short decks of the blocks (the data path to the slicer input with the forwarded clock lane beside it, the clock path stepping its codes, the slicer, and the noise of each clock path stage), builds the statistical eye from the measured rising and falling step responses, crosstalk, jitter and noise, and prints the timing margin at an estimated 1e-12 error rate with the jitter it assumed. It writes the corner's link table for the logic bench into its run folder and prints the model eye on the lane's pattern, which the lane bench compares with the transistor eye. The block decks run one after another, and the bench prints each one's CPU seconds. `doc/model.rst` describes the model and holds its figures by corner.
+`python3 -m haskew.model` serves as the command bench `model`. At each corner it runs short decks of the blocks (the data path to the slicer input with the forwarded clock lane beside it, the clock path stepping its codes, the slicer, and the noise of each clock path stage), builds the statistical eye from the measured rising and falling step responses, crosstalk, jitter and noise, and prints the timing margin at an estimated 1e-12 error rate with the jitter it assumed. It writes the corner's link table for the logic bench into its run folder and prints the model eye on the lane's pattern, which the lane bench compares with the transistor eye. The block decks run one after another in the bench's own folder, and the bench prints each one's CPU seconds. The clock and drift decks run at a 3 ps time step, which puts ck_s within 1.5 ps of a 1 ps step at tt and ss, and the clock deck drives its pad through the forwarded clock lane itself, so that the clock path sees the lane's own pad duty. `doc/model.rst` describes the model and holds its figures by corner.
 
 ## Channel and pads
 
@@ -134,7 +136,7 @@ The package channel is a model of our own (`spice/channel.spice`): 20 RLGC secti
 
 ## The logic
 
-The link logic is in `rtl/`, one module a file, and `doc/logic.rst` describes it with its ports and registers. `python3 -m haskew.logic` serves as the command bench `logic`: it builds the testbench `tb/hs_tb.sv` in Verilator, runs 20 cases of training, alignment, windows, hops, idle and failure on synthetic link tables, and runs the reset test `tb/hs_reset_tb.sv` in Icarus. Its drift runner, `haskew.logic.drift_sweeps`, is what the model bench calls with each corner's link table.
+The link logic is in `rtl/`, one module a file, and `doc/logic.rst` describes it with its ports and registers. `python3 -m haskew.logic` serves as the command bench `logic`: it runs the testbench `tb/hs_tb.sv`, which `make tb` builds in Verilator from the sources before sign-off (the lane and model benches train on the same binary), through 20 cases of training, alignment, windows, hops, idle and failure on synthetic link tables, and runs the reset test `tb/hs_reset_tb.sv` in Icarus. Its drift runner, `haskew.logic.drift_sweeps`, is what the model bench calls with each corner's link table.
 
 The flow script (`python3 -m haskew.flow`, or `make flow`) runs `hs_ctrl` through the stock OpenROAD flow of the installed tree (`$FLOW_HOME`) on sky130hd with 4 cores, from the sources in `flow/`: the flow's configuration, the SDC and a hook that writes each corner's worst slack after extraction. The flow repairs and times two corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a 5% derate early and late in the SDC. The core clock is 125 MHz, the gearbox clock 250 MHz, and each lane's word clock 250 MHz, with the FIFO crossings bounded at one word clock period. It prints the worse setup and hold slack of the two corners, the detailed router's violation count and its CPU seconds. The flow's own `make lvs` fails as installed, so it is left out. The logic synthesises to 186,999 cells, 143,981 of them in the 16 `hs_train` instances. Synthesis alone took 11.2 minutes and 660 CPU seconds here, and the one run was stopped in the floorplan after 22 minutes, so the flow has no figures yet (see `doc/failures.rst`, Logic too large for the flow). Until the logic is smaller, `signoff/haskew.toml` leaves the flow out, because one run would take far longer than the CI's time, and the three flow rows stand in `signoff/pending`.
 
