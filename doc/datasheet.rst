@@ -951,7 +951,7 @@ The lane deck runs at a 20 ps step with reltol 3e-3, which holds its CPU time. A
      - reference
      - reference
 
-A 5 ps step would put the whole lane's sampling clocks within 2.7 ps, at 2.0 (tt) and 2.6 (ss) times the CPU time of the 20 ps step in these slices. Instead the lane bench takes each slicer's sampling offset in two parts. ck_s and ckb_s less the clock pad come from the lane's own clock path, cut from its netlist by ``haskew.lane.cut_subckt``: the forwarded clock's mux and driver, both pads and the clock channel, the clock receiver with the spine, the deskew line and the clock buffer at the trained codes, both slicers and the deserialiser's clock input. It runs for 11 ns and reads the rising edges from 7 to 11 ns. The pad less each slicer's eye centre comes from the lane at its own step, where the pad and the slicer input move together (their mean shifts at 20 ps differ by 0.4 ps at tt and 0.2 ps at ss). With the full lane at 2 ps, the cut deck gives ck_s and ckb_s 741.33 and 236.85 ps after a pad rise (modulo the 1 ns period) at tt, against 741.45 and 236.94 ps in the lane, so the parts of the lane left out of the cut do not move the sampling clocks.
+A 5 ps step would put the whole lane's sampling clocks within 2.7 ps, at 2.0 (tt) and 2.6 (ss) times the CPU time of the 20 ps step in these slices. Instead the lane bench takes each slicer's sampling offset in two parts. ck_s and ckb_s less the clock pad come from the lane's own clock path, cut from its netlist by ``haskew.lane.cut_subckt``: the forwarded clock's mux and driver, both pads and the clock channel, the clock receiver with the spine, the deskew line and the clock buffer at the trained codes, both slicers and the deserialiser's clock input. It runs for 11 ns and reads the rising edges from 7 to 11 ns. With the switched-load line it runs for 15 ns and reads from 11 ns on, because at ss the line's first edge reaches ck_s only 7.5 ns after the start and comes 15 ps early (CI run on e18ef68, where the 7 ns start failed the ss lane). The pad less each slicer's eye centre comes from the lane at its own step, where the pad and the slicer input move together (their mean shifts at 20 ps differ by 0.4 ps at tt and 0.2 ps at ss). With the full lane at 2 ps, the cut deck gives ck_s and ckb_s 741.33 and 236.85 ps after a pad rise (modulo the 1 ns period) at tt, against 741.45 and 236.94 ps in the lane, so the parts of the lane left out of the cut do not move the sampling clocks.
 
 The cut deck at each setting against a 1 ps step with the default reltol (``signoff sim signoff/haskew.toml clock_step --corner X``, bench ``clock_step`` of commit 57bb888). ck_s and ckb_s less the clock pad, in ps, modulo one period. The tt runs were 14 ns long and read the rising edges from 8 to 14 ns, which gives the same delays within 0.02 ps as the bench's 7 to 11 ns. The ss runs are the bench's own 11 ns.
 

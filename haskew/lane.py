@@ -184,10 +184,12 @@ DESERIALISER_CLOCK = ("xckn", "xdiv5a", "xdiv5b")
 # 5 ps with reltol 3e-3 is 2.5 ps late and 20 ps 27 ps late.
 CLOCK_STEP = "2p"
 CLOCK_TOLERANCE = ""
-# At tt ck_s holds its phase within 0.4 ps from 4.3 ns on. The window holds an even count of
-# rises, because alternate rises differ by 0.2 ps.
-CLOCK_FROM_S = 7e-9
-CLOCK_STOP_S = 11e-9
+# The first ck_s rise through the switched-load line leaves 7.5 ns after the start at ss at deskew
+# code 129, and up to about a nanosecond later at the top code, and it comes 15 ps early. Later rises
+# hold their phase within 0.8 ps. The window holds an even count of rises, because alternate rises
+# differ by 0.2 ps.
+CLOCK_FROM_S = 11e-9
+CLOCK_STOP_S = 15e-9
 
 
 def logical_lines(text):

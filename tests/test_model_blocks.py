@@ -81,8 +81,9 @@ def test_slicer_reader_refuses_a_short_record(corner):
 
 def clock_table(insertion_s, duty_s, windows, pad_high_s=500e-12):
     """Pad clock and ck_s, ckb_s with a known insertion from the rising pad edge and duty in every window."""
-    times = blocks.window_times(windows)
-    time = np.arange(0, times[-1][2] + blocks.PERIOD_S, 1e-12)
+    # window edges on the whole picosecond grid, so that no edge falls a rounding error off a sample
+    times = [tuple(round(value * 1e12) * 1e-12 for value in window) for window in blocks.window_times(windows)]
+    time = np.arange(round((times[-1][2] + blocks.PERIOD_S) * 1e12)) * 1e-12
     pad = np.where((time > blocks.QUIET_S) & (((time - blocks.QUIET_S) % blocks.PERIOD_S) < pad_high_s), VDD, 0.0)
     ck_s = np.zeros(time.size)
     ckb_s = np.zeros(time.size)
@@ -447,3 +448,37 @@ def test_data_reader_refuses_a_single_bit_that_never_crosses(corner):
     table["v(rx_in)"][hold] = 0.0
     with pytest.raises(spice.SimulationError):
         blocks.data_responses(corner, table, VDD / 2)
+
+
+def started_clock(insertion_s, glitches_s=()):
+    """A pad clock from QUIET_S and ck_s following it insertion_s later, with extra ck_s pulses from
+    an unsettled operating point at the given times."""
+    time = np.arange(0, blocks.QUIET_S + 8e-9, 1e-12)
+    pad_phase = (time - blocks.QUIET_S) % blocks.PERIOD_S
+    pad = np.where((time >= blocks.QUIET_S) & (pad_phase < blocks.UI_S), VDD, 0.0)
+    start = blocks.QUIET_S + insertion_s
+    ck_phase = (time - start) % blocks.PERIOD_S
+    ck_s = np.where((time >= start) & (ck_phase < blocks.UI_S), VDD, 0.0)
+    for glitch in glitches_s:
+        ck_s = np.where((time >= glitch) & (time < glitch + 30e-12), VDD - ck_s, ck_s)
+    return time, pad, ck_s
+
+
+@pytest.mark.parametrize("insertion_s", [3.3e-9, 6.6e-9])
+def test_first_insertion_takes_the_whole_delay_of_a_settled_start(insertion_s):
+    time, pad, ck_s = started_clock(insertion_s)
+    found = blocks.first_insertion(time, pad, ck_s, VDD / 2, VDD / 2)
+    assert found == pytest.approx(insertion_s, abs=2e-12)
+
+
+def test_first_insertion_refuses_a_ck_s_still_settling_after_the_clock_starts():
+    # ck_s moving 80 ps after the first pad edge, as at ff from a part-way operating point
+    time, pad, ck_s = started_clock(3.3e-9, glitches_s=(blocks.QUIET_S + 80e-12,))
+    with pytest.raises(spice.SimulationError, match="still settling"):
+        blocks.first_insertion(time, pad, ck_s, VDD / 2, VDD / 2)
+
+
+def test_first_insertion_refuses_a_ck_s_that_never_moves():
+    time, pad, _ = started_clock(3.3e-9)
+    with pytest.raises(spice.SimulationError, match="never moves"):
+        blocks.first_insertion(time, pad, np.zeros_like(time), VDD / 2, VDD / 2)

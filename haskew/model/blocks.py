@@ -47,7 +47,10 @@ READ_S = 1.2e-9
 SETTLE_FIRST_S = 7.8e-9
 SETTLE_LONG_S = 7.8e-9
 SETTLE_SHORT_S = 3.0e-9
-QUIET_S = 2e-9
+# The clock starts after 9 ns of quiet. At ff and -20 C the operating point leaves the forwarded
+# clock's pad and the line part way between the rails, and what settles from there reached ck_s
+# after the first pad edge when the clock started at 2 ns, which took a whole UI count from it.
+QUIET_S = 9e-9
 DRIFT_TEMPS = (-20.0, 105.0)
 DRIFT_VDDS = (1.71, 1.89)
 
@@ -435,8 +438,11 @@ def first_insertion(time_s, pad_v, ck_s_v, pad_level, level):
     if pad.size < 2:
         raise spice.SimulationError("the clock path shows no clock at the pad")
     after = either[either > pad[0]]
-    if after.size == 0:
+    if after.size < 2:
         raise spice.SimulationError("ck_s never moves after the first received clock edge")
+    # the first two changes of a settled start lie a high or low time apart
+    if not 0.6 * UI_S < after[1] - after[0] < 1.4 * UI_S:
+        raise spice.SimulationError("ck_s was still settling from its operating point when the clock started")
     return float(after[0] - pad[0])
 
 

@@ -96,7 +96,7 @@ A whole CI run takes 21 minutes on this 8-core machine, which stands for 56 to 6
 
 The lane runs as two halves side by side. The second half starts 128 bits (16 words, 64 clock periods) into the stream, so its words, clock phase and dividers fall on the first half's grid, and it has its own 24 bits of lead-in. The bench joins the two records at a seam one word after the second half's lead-in has passed through the deserialiser, and reads the energy from the second half, which holds a whole repetition after its lead-in. The two halves simulate 408 bit times against 304 for one run, and the longest run is about two thirds as long.
 
-The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges) and the model's eye on the same pattern, lead-in and compared bits, with `model_width_error_pct` and `model_height_error_pct` (100 times the difference over the transistor figure). It prints the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks after trim, the energy of every supply group over one whole PRBS7 repetition, the time points of the lane run, and the CPU seconds of each block deck, of the block runs, of the training and of the lane apart and in all. Because width and height pass even for an ideal square wave at the rails, it also holds each slicer's sampling offset from its own eye centre against the offset that the model's link table predicts at the same codes (`lane_sampling_rise_ui`, `model_sampling_rise_ui` and the falling pair). The lane's 20 ps time step puts ck_s and ckb_s about 27 ps late against a 2 ps step, while the clock pad and the slicer input move together, so the lane's offset is taken in two parts. The sampling clocks less the clock pad come from the lane's own clock path, cut from its netlist and run for 11 ns at a 2 ps step with the default reltol (within 0.4 ps of a 1 ps step at tt, ss and fs), and the pad less each slicer's eye centre from the lane itself. The datasheet (Lane time step) gives the study, which `make steps` runs again. The worse slicer's difference, `model_sampling_ui`, is judged by the project's own row `model_sampling` at 0.05 UI. With them it prints the random jitter, periodic jitter and voltage noise that the training's bathtub assumes (`sigma_rj_ps`, `pj_pp_ps`, `sigma_noise_mv`). `doc/model.rst` describes the measurement.
+The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges) and the model's eye on the same pattern, lead-in and compared bits, with `model_width_error_pct` and `model_height_error_pct` (100 times the difference over the transistor figure). It prints the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks after trim, the energy of every supply group over one whole PRBS7 repetition, the time points of the lane run, and the CPU seconds of each block deck, of the block runs, of the training and of the lane apart and in all. Because width and height pass even for an ideal square wave at the rails, it also holds each slicer's sampling offset from its own eye centre against the offset that the model's link table predicts at the same codes (`lane_sampling_rise_ui`, `model_sampling_rise_ui` and the falling pair). The lane's 20 ps time step puts ck_s and ckb_s about 27 ps late against a 2 ps step, while the clock pad and the slicer input move together, so the lane's offset is taken in two parts. The sampling clocks less the clock pad come from the lane's own clock path, cut from its netlist and run for 15 ns at a 2 ps step with the default reltol, reading its last 4 ns (within 0.4 ps of a 1 ps step at tt, ss and fs), and the pad less each slicer's eye centre from the lane itself. The datasheet (Lane time step) gives the study, which `make steps` runs again. The worse slicer's difference, `model_sampling_ui`, is judged by the project's own row `model_sampling` at 0.05 UI. With them it prints the random jitter, periodic jitter and voltage noise that the training's bathtub assumes (`sigma_rj_ps`, `pj_pp_ps`, `sigma_noise_mv`). `doc/model.rst` describes the measurement.
 
 Every corner, ss included, compares 254 bits with no error on either path at the codes that the logic found on its own corner's model (CI on e0348ab, the same figures as in the run on 3ce2574). At ss the lane trained to deskew code 129 and five duty steps down, and its eye at the slicer input was 0.923 UI wide and 1322 mV high. At every corner the model's eye is within 5.2% of the transistor eye in width and 1.4% in height, and the sampling clock's duty after trim is within 0.009 UI. Each slicer's sampling offset from its own eye centre, though, differs between the lane and the model by 0.055 to 0.112 UI, so `model_sampling` is open (`signoff/pending`).
 
