@@ -295,6 +295,9 @@ Sampling clocks late at the lane's step
 Model sampling still open at ss and fs
    With the sampling clocks timed on the cut deck, ``model_sampling`` read 0.0186 UI at tt, 0.0541 at ss and 0.0506 at fs (``signoff sim signoff/haskew.toml lane --corner X`` on 57bb888, a596c26 and 3b4ab7b), against 0.069, 0.100 and 0.112 UI in the CI run on 3ce2574. At ss the lane samples 0.049 and 0.057 UI late of its eye centres and the model predicts -0.002 and +0.003 UI, and at fs 0.029 and 0.042 UI against -0.010 and -0.009 UI. The lane's time step no longer accounts for this, so the model's prediction is what is left to mend. The model's clock deck runs at 10 ps, which put ck_s 7.5 to 8.2 ps late in the lane's time-step slices, and that deck was not compared with a finer step here. Open.
 
+Clock path deck read before the line filled
+   In the CI run on e18ef68 the lane bench at ss stopped with "v(ck_s) rises 11.4 ps off its mean phase". The clock path deck cut from the lane read ck_s from 7 to 11 ns, which held on the tapped line, but through the switched-load line at deskew code 129 the first ck_s rise leaves 7.46 ns after the start and comes 15 ps early, while the later rises hold within 0.8 ps. The deck now runs for 15 ns and reads from 11 ns on.
+
 Measurement code
 ----------------
 
@@ -417,6 +420,9 @@ Clock deck at 10 ps a step
 
 Settled steps that miss the single-bit interference
    In the lane at fs the vref crossings of transitions that end a single bit came 11 ps (rising) and 15 to 17 ps (falling) earlier than those after two bits alike or more, which all lay within 1 ps of each other. The data run shows the same, 11.0 and 17.4 ps, but the model's superposition of the settled steps put every crossing within 2 ps of the settled one. Its eye was 16 ps wider than the lane's (0.928 UI against 0.896) and its centre 8 ps late. The model now moves the step of every transition that ends a single bit by the shift that the data run measures, and at fs its eye on the lane's pattern is 0.893 UI wide (lane bench at fs on 1e9e6dd and the model read from the run on 57f8561, schematic).
+
+Operating point at ff took a UI count from the insertion
+   In the CI run on e18ef68 the model bench at ff read ``drift_per_k`` 0.0357, about twenty times the other corners, and its drift sweeps failed 9 checks with a centre error of 0.5 UI. At ff and -20 C the operating point left the forwarded clock's pad and the line part way between the rails, so the pad fell at 0.21 ns and ck_s moved several times before the clock started at 2 ns. The whole insertion, taken from the first ck_s change after the first rising pad edge, then counted a disturbance still in flight and came out six UIs short, while the hot end, which started cleanly, counted them all. The clock started at 2 ns in both decks. It now starts after 9 ns of quiet, longer than the line's insertion at ss, and the reading refuses a start whose first two ck_s changes after the first pad edge are not a high or low time apart.
 
 rxclk deck at a coarser step
 ----------------------------
