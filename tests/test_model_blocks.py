@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from haskew import bench, spice
+from haskew import bench, deskew, spice
 from haskew.model import blocks, measure
 
 CASES = Path(__file__).parent / "cases"
@@ -97,68 +97,127 @@ def clock_table(insertion_s, duty_s, windows, pad_high_s=500e-12):
         inside_b &= time > blocks.QUIET_S + insertion_s[index]
         phase_b = (time - blocks.QUIET_S - insertion_s[index] - blocks.UI_S - duty_s[index]) % blocks.PERIOD_S
         ckb_s[inside_b & (phase_b < blocks.UI_S)] = VDD
-    table = {"time": time, "v(ck_pad)": pad, "v(ck_d)": ck_s, "v(ck_s)": ck_s, "v(ckb_s)": ckb_s}
-    for node in ["ck_rx"] + blocks.SLOPE_NODES:
-        table[f"v({node})"] = ck_s
+    return {"time": time, "v(ck_pad)": pad, "v(ck_d)": ck_s, "v(ck_s)": ck_s, "v(ckb_s)": ckb_s}
+
+
+RAMP_S = 20e-12
+
+
+def wave(edges, start_level, time):
+    """Samples of a clock that toggles at each edge time with a linear ramp of RAMP_S."""
+    points, level = [(0.0, start_level)], start_level
+    for edge in edges:
+        points += [(edge - RAMP_S / 2, level), (edge + RAMP_S / 2, VDD - level)]
+        level = VDD - level
+    knot_t, knot_v = np.array(points).T
+    return np.interp(time, knot_t, knot_v)
+
+
+def line_run(windows, receiver_s, line_s, buffer_s, pad_high_s=492e-12):
+    """A clock run with known parts: the receiver, the line and the clock buffer. line_s gives the
+    line's (rise, fall) delay and buffer_s the delay to ck_s and to ckb_s at each window. An edge
+    takes each stage's delay at the window in which it enters that stage, so ck_d edges that cross
+    a code change blend two codes as the line does."""
+    times = blocks.window_times(windows)
+    changes = np.array([change for change, _, _ in times])
+    stop = times[-1][2] + blocks.PERIOD_S
+    rises = blocks.QUIET_S + np.arange(int((stop - blocks.QUIET_S) / blocks.PERIOD_S) + 1) * blocks.PERIOD_S
+    edges = sorted([(t, +1) for t in rises] + [(t + pad_high_s, -1) for t in rises])
+
+    def window_at(t):
+        return max(int(np.searchsorted(changes, t, side="right")) - 1, 0)
+
+    time = np.arange(0.0, stop, 5e-12)
+    table = {"time": time, "v(ck_pad)": wave([t for t, _ in edges], 0.0, time)}
+    at = [(t + receiver_s, d) for t, d in edges]
+    stages = len(blocks.LINE_NODES) - 1
+    for index, node in enumerate(blocks.LINE_NODES):
+        table[f"v({node})"] = wave([t for t, _ in at], 0.0 if index % 2 == 0 else VDD, time)
+        if index < stages:
+            at = [(t + line_s[window_at(t)][0 if d > 0 else 1] / stages, d) for t, d in at]
+    table["v(ck_s)"] = wave([t + buffer_s[window_at(t)][0] for t, _ in at], 0.0, time)
+    table["v(ckb_s)"] = wave([t + buffer_s[window_at(t)][1] for t, _ in at], VDD, time)
     return table
 
 
-def test_windows_settle_long_wherever_the_deskew_code_changes():
+def write_table(path, table):
+    names = list(table)
+    np.savetxt(path, np.column_stack([table[name] for name in names]), fmt="%.9e", header=" ".join(names), comments="")
+
+
+def test_windows_read_the_duty_codes_first_and_then_the_deskew_codes_rising():
     windows = blocks.clock_windows()
     assert len(set(windows)) == len(windows)
+    assert windows[:len(blocks.DUTY_CODES)] == [(blocks.DRIFT_CODE, code) for code in blocks.DUTY_CODES]
+    rest = [code for code, _ in windows[len(blocks.DUTY_CODES):]]
+    assert rest == sorted(rest) and blocks.DRIFT_CODE not in rest
     assert sorted(code for code, dcc in windows if dcc == 0) == sorted(set(blocks.DESKEW_CODES) | {blocks.DRIFT_CODE})
     times = blocks.window_times(windows)
+    assert times[0][0] == blocks.QUIET_S
     assert times[0][1] - times[0][0] == pytest.approx(blocks.SETTLE_FIRST_S)
     for index in range(1, len(windows)):
         change, begin, end = times[index]
         assert change == pytest.approx(times[index - 1][2])
         assert end - begin == pytest.approx(blocks.READ_S)
-        long = windows[index - 1][0] != windows[index][0]
-        assert begin - change == pytest.approx(blocks.SETTLE_LONG_S if long else blocks.SETTLE_SHORT_S)
-    # the line's insertion at the top code at ss, and its code lines' settling
-    assert blocks.SETTLE_LONG_S > 6.3e-9 + 0.75e-9
-    assert blocks.SETTLE_SHORT_S < blocks.SETTLE_LONG_S
+        duty_only = windows[index - 1][0] == windows[index][0]
+        assert begin - change == pytest.approx(blocks.SETTLE_BUFFER_S if duty_only else blocks.SETTLE_LINE_S)
+    # the line read as the deskew bench reads it, with at least its settling and a word of at least 2 ns
+    assert blocks.SETTLE_LINE_S >= deskew.SETTLE_S
+    assert blocks.SETTLE_LINE_S + blocks.READ_S >= deskew.WORD_S
+    # the first window holds the whole insertion at ss and a reading after it
+    assert blocks.SETTLE_FIRST_S > 6.3e-9 + 0.75e-9
 
 
 def test_code_sources_change_at_each_window_start(corner):
     deck = blocks.clock_deck(corner)
     times = blocks.window_times(blocks.clock_windows())
-    # dsk7 rises once, into code 128
-    rise = next(change for (change, _, _), (code, _) in zip(times, blocks.clock_windows()) if code == 128)
-    body = deck[deck.index("vdsk7 "):deck.index("rdsk7 ")]
-    assert f"{rise:.6e} 0" in body.replace(".0 ", " ")
+    # dsk7 starts high at code 128, falls into code 0 and rises again into code 136
+    fall = next(change for (change, _, _), window in zip(times, blocks.clock_windows()) if window == (0, 0))
+    rise = next(change for (change, _, _), window in zip(times, blocks.clock_windows()) if window == (136, 0))
+    body = deck[deck.index("vdsk7 "):deck.index("rdsk7 ")].replace(".0 ", " ")
+    assert "0.000000e+00 1.8" in body
+    assert f"{fall:.6e} 1.8" in body and f"{rise:.6e} 0" in body
     assert deck.count("pwl(") == 14
 
 
-def write_table(path, table):
-    names = list(table)
-    data = np.column_stack([table[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.6e}" for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
+def test_clock_deck_saves_every_stage_of_the_line(corner):
+    saved = next(line for line in blocks.clock_deck(corner).splitlines() if line.startswith("save "))
+    for node in blocks.LINE_NODES + blocks.SLOPE_NODES:
+        assert f"v({node})" in saved.split()
+    assert len(blocks.LINE_NODES) == 67
+
+
+def known_line(windows):
+    """Receiver, line and buffer delays by window, and the delay and duty that they make."""
+    receiver = 170e-12
+    line = [(2.5e-9 + 6e-12 * code, 2.503e-9 + 6.02e-12 * code) for code, _ in windows]
+    # the buffer takes most of a period, and ckb_s moves more than ck_s with the duty code
+    buffer = [(750e-12 + 2e-12 * dcc, 760e-12 + 5e-12 * dcc) for _, dcc in windows]
+    delay = {w: receiver + rise + b for w, (rise, _), (b, _) in zip(windows, line, buffer)}
+    duty = {w: 492e-12 + fall - rise + b_b - b - blocks.UI_S for w, (rise, fall), (b, b_b) in zip(windows, line, buffer)}
+    return receiver, line, buffer, delay, duty
 
 
 def test_clock_reader_recovers_delay_duty_and_drift(corner):
     windows = blocks.clock_windows()
-    codes = [code for code, _ in windows]
-    # 5 ps a code from 700 ps, so the line crosses a UI more than once, duty codes add 3 ps a unit,
-    # and the line's own duty moves by 0.05 ps a code
-    # ck_s itself moves 2 ps a duty code unit
-    insertion = [700e-12 + 5e-12 * code + 2e-12 * dcc for code, dcc in windows]
-    duty = [2e-12 + 3e-12 * dcc + 0.05e-12 * code for code, dcc in windows]
-    write_table(corner.folder / "clock.txt", clock_table(insertion, duty, windows))
+    receiver, line, buffer, delay, duty = known_line(windows)
+    write_table(corner.folder / "clock.txt", line_run(windows, receiver, line, buffer))
     drift = {"cold": 0.95, "hot": 1.05, "low": 1.1, "high": 0.92}
-    own = 2e-12 + 0.05e-12 * blocks.DRIFT_CODE
+    own = duty[(blocks.DRIFT_CODE, 0)]
     drift_duty = {"cold": own - 5e-12, "hot": own + 7.5e-12, "low": own + 9e-12, "high": own}
-    reference = 700e-12 + 5e-12 * blocks.DRIFT_CODE
+    reference = delay[(blocks.DRIFT_CODE, 0)]
     for label, scale in drift.items():
         write_table(corner.folder / f"drift_{label}.txt",
                     clock_table([scale * reference], [drift_duty[label]], blocks.DRIFT_WINDOWS))
     clock = blocks.clock_responses(corner, corner.folder)
-    assert list(clock["codes"]) == sorted(set(codes))
-    assert clock["delay_s"] == pytest.approx(700e-12 + 5e-12 * clock["codes"], abs=1.5e-12)
-    assert clock["duty_s"] == pytest.approx(own + 3e-12 * np.array(blocks.DUTY_CODES), abs=1.5e-12)
-    assert clock["line_duty_s"] == pytest.approx(2e-12 + 0.05e-12 * clock["codes"], abs=1.5e-12)
-    assert clock["rise_shift_s"] == pytest.approx(2e-12 * np.array(blocks.DUTY_CODES), abs=2.5e-12)
+    codes = sorted({code for code, _ in windows})
+    assert list(clock["codes"]) == codes
+    # the whole insertion, several UIs, with no UI lost or gained
+    assert clock["delay_s"] == pytest.approx([delay[(code, 0)] for code in codes], abs=0.2e-12)
+    assert clock["line_duty_s"] == pytest.approx([duty[(code, 0)] for code in codes], abs=0.2e-12)
+    assert clock["duty_s"] == pytest.approx([duty[(blocks.DRIFT_CODE, c)] for c in blocks.DUTY_CODES], abs=0.2e-12)
+    assert clock["rise_shift_s"] == pytest.approx(2e-12 * np.array(blocks.DUTY_CODES), abs=0.2e-12)
+    assert clock["drift_reference_s"] == pytest.approx(reference, abs=0.2e-12)
     drifted = measure.drift_coefficients(clock, corner)
     assert drifted["per_k"] == pytest.approx(0.1 / 125, rel=0.02)
     assert drifted["per_mv"] == pytest.approx(-0.18 / 180, rel=0.02)
@@ -166,38 +225,65 @@ def test_clock_reader_recovers_delay_duty_and_drift(corner):
     assert drifted["duty_per_mv_s"] == pytest.approx(-9e-12 / 180, rel=0.1)
 
 
+def test_clock_reader_ignores_ck_s_edges_that_crossed_a_code_change(corner):
+    # ck_s rises early in each window have crossed part of the line under the old code, so the
+    # time from a pad rise to a ck_s rise there is no code's own delay
+    windows = blocks.clock_windows()
+    receiver, line, buffer, delay, _ = known_line(windows)
+    table = line_run(windows, receiver, line, buffer)
+    place = windows.index((144, 0))
+    change, _, _ = blocks.window_times(windows)[place]
+    pad = spice.crossings(table["time"], table["v(ck_pad)"], VDD / 2, +1)
+    rise = spice.crossings(table["time"], table["v(ck_s)"], VDD / 2, +1)
+    early = rise[(rise > change) & (rise < change + blocks.PERIOD_S)][0]
+    blended = early - pad[pad < early - delay[(136, 0)] + blocks.UI_S].max()
+    assert abs(blended - delay[(144, 0)]) > 10e-12
+    write_table(corner.folder / "clock.txt", table)
+    clock = blocks.clock_responses(corner, corner.folder, drift_run=False)
+    assert clock["delay_s"][list(clock["codes"]).index(144)] == pytest.approx(delay[(144, 0)], abs=0.2e-12)
+
+
 @pytest.mark.parametrize("pad_high_s", [460e-12, 540e-12])
 def test_clock_reader_times_ck_s_from_the_rising_pad_edge(corner, pad_high_s):
-    # The pad's falling edge is 40 ps off the middle of the period. A delay taken from it would be
-    # 40 ps off wherever ck_s comes after it, which the codes from 0 to 60 here reach.
     windows = blocks.clock_windows()
-    insertion = [900e-12 + 5e-12 * code for code, _ in windows]
-    write_table(corner.folder / "clock.txt", clock_table(insertion, [2e-12] * len(windows), windows, pad_high_s))
+    receiver, line, buffer, delay, _ = known_line(windows)
+    write_table(corner.folder / "clock.txt", line_run(windows, receiver, line, buffer, pad_high_s))
     clock = blocks.clock_responses(corner, corner.folder, drift_run=False)
-    assert clock["delay_s"] == pytest.approx(900e-12 + 5e-12 * clock["codes"], abs=1.5e-12)
+    assert clock["delay_s"] == pytest.approx([delay[(code, 0)] for code in clock["codes"]], abs=0.2e-12)
+    assert clock["line_duty_s"][0] == pytest.approx(known_line(windows)[4][(0, 0)] + pad_high_s - 492e-12, abs=0.2e-12)
 
 
 def test_clock_reader_without_the_drift_deck(corner):
     windows = blocks.clock_windows()
-    insertion = [700e-12 + 5e-12 * code for code, _ in windows]
-    write_table(corner.folder / "clock.txt", clock_table(insertion, [2e-12] * len(windows), windows))
+    receiver, line, buffer, delay, _ = known_line(windows)
+    write_table(corner.folder / "clock.txt", line_run(windows, receiver, line, buffer))
     clock = blocks.clock_responses(corner, corner.folder, drift_run=False)
     assert clock["drift"] is None
-    assert clock["delay_s"] == pytest.approx(700e-12 + 5e-12 * clock["codes"], abs=1.5e-12)
     assert all(np.isnan(value) for value in measure.drift_coefficients(clock, corner).values())
     # with the drift deck expected, its missing files fail
     with pytest.raises(spice.SimulationError):
         blocks.clock_responses(corner, corner.folder)
 
 
-def test_clock_reader_refuses_a_lost_clock(corner):
+@pytest.mark.parametrize("node", ["ck_s", "ckb_s", "xdsk.m20"])
+def test_clock_reader_refuses_a_lost_clock(corner, node):
     windows = blocks.clock_windows()
-    insertion = [700e-12 + 5e-12 * code for code, _ in windows]
-    table = clock_table(insertion, [0.0] * len(windows), windows)
-    table["v(ck_s)"][table["time"] > blocks.window_times(windows)[20][0]] = 0.0
+    receiver, line, buffer, _, _ = known_line(windows)
+    table = line_run(windows, receiver, line, buffer)
+    table[f"v({node})"][table["time"] > blocks.window_times(windows)[20][0]] = 0.0
     write_table(corner.folder / "clock.txt", table)
     with pytest.raises(spice.SimulationError):
-        blocks.clock_responses(corner, corner.folder)
+        blocks.clock_responses(corner, corner.folder, drift_run=False)
+
+
+def test_clock_reader_refuses_a_run_without_the_line_nodes(corner):
+    windows = blocks.clock_windows()
+    receiver, line, buffer, _, _ = known_line(windows)
+    table = line_run(windows, receiver, line, buffer)
+    del table["v(xdsk.x9)"]
+    write_table(corner.folder / "clock.txt", table)
+    with pytest.raises(spice.SimulationError, match="xdsk.x9"):
+        blocks.clock_responses(corner, corner.folder, drift_run=False)
 
 
 @pytest.mark.parametrize("case", ["model_clock_garbled.txt", "model_clock_short.txt"])
@@ -205,6 +291,47 @@ def test_clock_reader_refuses_garbled_records(corner, case):
     shutil.copy(CASES / case, corner.folder / "clock.txt")
     with pytest.raises((spice.SimulationError, ValueError)):
         blocks.clock_responses(corner, corner.folder)
+
+
+@pytest.mark.parametrize("delay_s", [300e-12, 800e-12, 1300e-12])
+def test_buffer_delay_pairs_each_rise_with_its_own_edge(delay_s):
+    time = np.arange(0, 12e-9, 1e-12)
+    ck_d = np.where(time % blocks.PERIOD_S < blocks.UI_S, VDD, 0.0)
+    out = np.where((time - delay_s) % blocks.PERIOD_S < blocks.UI_S, VDD, 0.0)
+    # an estimate 60 ps off still finds the same edge
+    found = blocks.buffer_delay(time, ck_d, out, VDD / 2, +1, delay_s + 60e-12, 5e-9, 9e-9)
+    assert found == pytest.approx(delay_s, abs=1.5e-12)
+    found = blocks.buffer_delay(time, ck_d, VDD - out, VDD / 2, -1, delay_s - 60e-12, 5e-9, 9e-9)
+    assert found == pytest.approx(delay_s, abs=1.5e-12)
+
+
+def test_buffer_delay_refuses_an_estimate_a_quarter_period_off_and_an_empty_window():
+    time = np.arange(0, 12e-9, 1e-12)
+    ck_d = np.where(time % blocks.PERIOD_S < blocks.UI_S, VDD, 0.0)
+    out = np.where((time - 800e-12) % blocks.PERIOD_S < blocks.UI_S, VDD, 0.0)
+    with pytest.raises(spice.SimulationError):
+        blocks.buffer_delay(time, ck_d, out, VDD / 2, +1, 500e-12, 5e-9, 9e-9)
+    with pytest.raises(spice.SimulationError):
+        blocks.buffer_delay(time, ck_d, out, VDD / 2, +1, 800e-12, 13e-9, 14e-9)
+
+
+def test_receiver_delay_takes_the_pad_at_its_own_level():
+    time = np.arange(0, 6e-9, 1e-12)
+    # a pad swinging to 1.2 V and ck_rx to 1.8 V, ck_rx 170 ps after the pad's mid-swing
+    pad = 1.2 * np.clip(((time % blocks.PERIOD_S) - 0.2e-9) / 100e-12, 0, 1) * ((time % blocks.PERIOD_S) < 0.7e-9)
+    rx = np.interp(time - 170e-12, time, pad) * VDD / 1.2
+    found = blocks.receiver_delay(time, pad, rx, 0.6, VDD / 2, 1e-9, 5e-9)
+    assert found == pytest.approx(170e-12, abs=1e-12)
+    with pytest.raises(spice.SimulationError):
+        blocks.receiver_delay(time, pad, rx, 0.6, VDD / 2, 5.5e-9, 5.6e-9)
+
+
+def test_window_high_time_known_answer_and_an_empty_window():
+    time = np.arange(0, 6e-9, 1e-12)
+    clock = np.where((time - 0.3e-9) % 1e-9 < 520e-12, VDD, 0.0)
+    assert blocks.window_high_time(time, clock, VDD / 2, 1e-9, 2.5e-9) == pytest.approx(520e-12, abs=1.5e-12)
+    with pytest.raises(spice.SimulationError):
+        blocks.window_high_time(time, clock, VDD / 2, 1.4e-9, 2.2e-9)
 
 
 def noise_log(**changes):

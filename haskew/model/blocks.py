@@ -3,7 +3,7 @@
 
 import numpy as np
 
-from haskew import duty, sources, spice
+from haskew import deskew, duty, sources, spice
 from haskew.bench import code_bits
 
 UI_S = 500e-12
@@ -33,20 +33,23 @@ ISOLATED = ((8, +1), (16, -1))
 BEFORE_UI = 1
 AFTER_UI = 7
 
-# clock path run: one window a code, the codes rising so that no window jumps far, and the duty
-# codes at the drift code. Each window's reading takes one ck_s rise, which at the clock deck's
-# 3 ps step holds from one cycle to the next. The line's insertion is 6.3 ns at ss at the top code,
-# and its code lines take 0.75 ns to settle there, so a ck_s rise read sooner after a deskew code
-# change left part of the line under the old code. Windows after a deskew change therefore settle
-# 7.8 ns, as the first does while the line fills; a change of the duty code alone moves only the
-# clock buffer and settles 3.0 ns.
+# clock path run: the duty codes at the drift code first, then one window a deskew code with the
+# codes rising. The line's insertion (6.3 ns at ss at the top code) is far longer than a window, so
+# we read the line as the deskew bench does, as a sum over its stages of edges that entered each
+# stage after the code lines settled, and the receiver from edges in the same read span. The line
+# settles 1.0 ns, not the deskew bench's 0.75 ns, because of the carries at ss.
 DRIFT_CODE = 128
 DUTY_CODES = (0, 1, 2, 4, 8, 16, 32)
 DESKEW_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 136, 144, 160, 176, 192, 208, 224, 240, 248, 255)
-READ_S = 1.2e-9
-SETTLE_FIRST_S = 7.8e-9
-SETTLE_LONG_S = 7.8e-9
-SETTLE_SHORT_S = 3.0e-9
+READ_S = 1.5e-9
+SETTLE_LINE_S = 1.0e-9
+# The clock buffer's delay depends on ck_d's high and low times before each edge, which are uneven
+# while the line follows a deskew change, so the buffer is read only at the drift code: in the first
+# window, which settles while the line fills, and after each duty change, once an edge that entered
+# the buffer after the code lines settled has reached ck_s (Design failures, Clock buffer read while
+# the line followed a code).
+SETTLE_FIRST_S = 8.5e-9
+SETTLE_BUFFER_S = 3.0e-9
 # The clock starts after 9 ns of quiet. At ff and -20 C the operating point leaves the forwarded
 # clock's pad and the line part way between the rails, and what settles from there reached ck_s
 # after the first pad edge when the clock started at 2 ns, which took a whole UI count from it.
@@ -296,23 +299,21 @@ def high_time(time_s, volts, level):
 # clock path
 
 def clock_windows():
-    """(deskew code, duty code) for each window: the deskew codes rising, with the duty codes at the drift code."""
-    below = [(code, 0) for code in DESKEW_CODES if code < DRIFT_CODE]
-    above = [(code, 0) for code in DESKEW_CODES if code > DRIFT_CODE]
-    return below + [(DRIFT_CODE, code) for code in DUTY_CODES] + above
+    """(deskew code, duty code) for each window: the duty codes at the drift code, then the other deskew codes rising."""
+    return [(DRIFT_CODE, code) for code in DUTY_CODES] + [(code, 0) for code in DESKEW_CODES if code != DRIFT_CODE]
 
 
 def window_times(windows):
-    """(code change, read start, read end) of each window, settling long wherever the deskew code changes."""
+    """(code change, read start, read end) of each window, settling for the buffer where the duty code changes alone."""
     times = []
     change = QUIET_S
     for index, window in enumerate(windows):
         if index == 0:
             settle = SETTLE_FIRST_S
-        elif windows[index - 1][0] != window[0]:
-            settle = SETTLE_LONG_S
+        elif windows[index - 1][0] == window[0]:
+            settle = SETTLE_BUFFER_S
         else:
-            settle = SETTLE_SHORT_S
+            settle = SETTLE_LINE_S
         times.append((change, change + settle, change + settle + READ_S))
         change += settle + READ_S
     return times
@@ -360,6 +361,8 @@ def clock_path_lines(corner, title, windows):
 
 
 CLOCK_PROBES = "v(ck_pad) v(ck_d) v(ck_s) v(ckb_s)"
+# the line's nodes from ck_rx to ck_d, in the order of the deskew bench's names for them
+LINE_NODES = ["ck_rx"] + [node.replace("xdut.", "xdsk.", 1) for node in deskew.NODES[1:-1]] + ["ck_d"]
 DRIFT_WINDOWS = [(DRIFT_CODE, 0)]
 # At code 128 a 10 ps step put ck_s 9.9 ps (tt) and 8.3 ps (ss) later than a 1 ps step, and 4 ps
 # 2.3 ps at tt. At 3 ps it is within 1.5 ps at both (Statistical model, Time step of the clock decks).
@@ -372,7 +375,7 @@ def clock_deck(corner):
     lines = clock_path_lines(corner, "Haskew model: clock path delay and duty by code", windows)
     # one period more, for the ckb_s rise after the last reading
     stop = window_times(windows)[-1][2] + PERIOD_S
-    inner = " ".join(f"v({node})" for node in ["ck_rx"] + SLOPE_NODES)
+    inner = " ".join(f"v({node})" for node in LINE_NODES[:-1])
     lines += control(f"save {CLOCK_PROBES} {inner}", f"tran {CLOCK_STEP} {stop:.4e}",
                      f"wrdata clock.txt {CLOCK_PROBES} {inner}")
     return "\n".join(lines) + "\n"
@@ -446,29 +449,101 @@ def first_insertion(time_s, pad_v, ck_s_v, pad_level, level):
     return float(after[0] - pad[0])
 
 
+def line_record(table):
+    """The clock run's line nodes under the deskew bench's names, for its stage reader."""
+    record = {"time": table["time"]}
+    for name, node in zip(deskew.NODES, LINE_NODES):
+        if f"v({node})" not in table:
+            raise spice.SimulationError(f"the clock run wrote no v({node})")
+        record[name] = table[f"v({node})"]
+    return record
+
+
+def receiver_delay(time_s, pad_v, ck_rx_v, pad_level, level, begin_s, end_s):
+    """Mean time from a rising pad crossing at or after begin to the ck_rx rise it causes, before end."""
+    # the pad moved onto the receiver's level, so that one level serves both
+    starts, delay = deskew.stage_edges(time_s, pad_v - pad_level + level, ck_rx_v, level, False)[1]
+    used = (starts >= begin_s) & (starts + delay <= end_s)
+    if not np.any(used):
+        raise spice.SimulationError(f"no pad rise reached ck_rx between {begin_s * 1e9:.2f} and {end_s * 1e9:.2f} ns")
+    return float(np.mean(delay[used]))
+
+
+def window_high_time(time_s, volts, level, begin_s, end_s):
+    """Mean time from each rise in the window to the next fall, wherever that falls."""
+    rise = spice.crossings(time_s, volts, level, +1)
+    fall = spice.crossings(time_s, volts, level, -1)
+    rise = rise[(rise >= begin_s) & (rise < end_s)]
+    spans = [fall[fall > edge][0] - edge for edge in rise if np.any(fall > edge)]
+    if not spans:
+        raise spice.SimulationError(f"no whole high time begins between {begin_s * 1e9:.2f} and {end_s * 1e9:.2f} ns")
+    return float(np.mean(spans))
+
+
+def buffer_delay(time_s, ck_d_v, out_v, level, direction, estimate_s, begin_s, end_s):
+    """Mean time from a ck_d edge (+1 rising, -1 falling) to the rise of out that it causes, over
+    the rises of out in the window.
+
+    The clock buffer takes most of a period, so each rise is paired with the ck_d edge nearest to
+    one estimated delay before it, not with the last ck_d edge before it.
+    """
+    source = spice.crossings(time_s, ck_d_v, level, direction)
+    rise = spice.crossings(time_s, out_v, level, +1)
+    rise = rise[(rise >= begin_s) & (rise < end_s)]
+    if rise.size == 0 or source.size == 0:
+        raise spice.SimulationError(f"no buffer output rise between {begin_s * 1e9:.2f} and {end_s * 1e9:.2f} ns")
+    nearest = source[np.argmin(np.abs(source[None, :] - (rise - estimate_s)[:, None]), axis=1)]
+    delay = rise - nearest
+    if np.any(np.abs(delay - estimate_s) > PERIOD_S / 4):
+        raise spice.SimulationError(f"a buffer output rise lies over a quarter period from its ck_d edge "
+                                    f"between {begin_s * 1e9:.2f} and {end_s * 1e9:.2f} ns")
+    return float(np.mean(delay))
+
+
 def clock_responses(corner, folder, drift_run=True):
     table = spice.read_table(folder / "clock.txt")
+    for name in ("v(ck_pad)", "v(ck_s)", "v(ckb_s)"):
+        if name not in table:
+            raise spice.SimulationError(f"the clock run wrote no {name}")
     time = table["time"]
+    pad, ck_s, ckb_s = table["v(ck_pad)"], table["v(ck_s)"], table["v(ckb_s)"]
     pad_level, level = corner.vdd_tx / 2, corner.vdd / 2
     windows = clock_windows()
-    phases, duties = {}, {}
-    for window, (_, begin, end) in zip(windows, window_times(windows)):
-        # the next code starts at the window's end, so its last 100 ps are left out
-        end -= 0.1e-9
+    times = window_times(windows)
+
+    # the line from ck_rx to ck_d, stage by stage as the deskew bench reads it
+    record = line_record(table)
+    words = [(code, begin - deskew.SETTLE_S, end, True) for (code, _), (_, begin, end) in zip(windows, times)]
+    try:
+        line = deskew.settled_delays(record, words, level)
+    except (ValueError, deskew.RecordError) as error:
+        raise spice.SimulationError(f"clock path line: {error}") from None
+
+    # The whole first insertion fixes the UI count. Less the receiver and the line, it leaves the
+    # clock buffer's delay, which pairs each ck_s rise with its own ck_d edge.
+    first = first_insertion(time, pad, ck_s, pad_level, level)
+    estimate = first - line["rise"][0] - receiver_delay(time, pad, record["ck_in"], pad_level, level, *times[0][1:])
+
+    # the buffer is read at the drift code alone, but both slicer clocks must run in every window
+    outputs = {name: spice.crossings(time, volts, level, +1) for name, volts in (("ck_s", ck_s), ("ckb_s", ckb_s))}
+    buffer, delays, duties = {}, {}, {}
+    for place, (window, (_, begin, end)) in enumerate(zip(windows, times)):
         try:
-            phases[window] = insertion(time, table["v(ck_pad)"], table["v(ck_s)"], pad_level, level, begin, end)
-            duties[window] = window_duty(time, table["v(ck_s)"], table["v(ckb_s)"], level, begin, end)
+            for name, rises in outputs.items():
+                if not np.any((rises >= begin) & (rises < end)):
+                    raise spice.SimulationError(f"{name} never rises between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+            if window[0] == DRIFT_CODE:
+                buffer[window[1]] = (buffer_delay(time, record["ck_d"], ck_s, level, +1, estimate, begin, end),
+                                     buffer_delay(time, record["ck_d"], ckb_s, level, -1, estimate, begin, end))
+            rise, rise_b = buffer[window[1]]
+            receiver = receiver_delay(time, pad, record["ck_in"], pad_level, level, begin, end)
+            high = window_high_time(time, record["ck_in"], level, begin, end)
         except (ValueError, spice.SimulationError) as error:
             raise spice.SimulationError(f"clock path at deskew code {window[0]}, duty code {window[1]}: {error}") from None
-
-    # the whole first insertion fixes the UI count at the first code, then unwrap up from it
+        delays[window] = receiver + line["rise"][place] + rise
+        # ckb_s rise less ck_s rise, from the high time at ck_rx through the line and the buffer
+        duties[window] = high + line["fall"][place] - line["rise"][place] + rise_b - rise - UI_S
     codes = sorted({code for code, _ in windows})
-    first = first_insertion(time, table["v(ck_pad)"], table["v(ck_s)"], pad_level, level)
-    last = first + (phases[(codes[0], 0)] - first + UI_S / 2) % UI_S - UI_S / 2
-    delays = {codes[0]: last}
-    for code in codes[1:]:
-        last = last + (phases[(code, 0)] - last) % UI_S
-        delays[code] = last
 
     # each stage's input slope at code 128, for its jitter
     begin, end = read_window(windows)
@@ -476,12 +551,11 @@ def clock_responses(corner, folder, drift_run=True):
     inner = ["ck_rx", "ck_d"] + SLOPE_NODES
     slopes.update(slopes_at_crossings(time, table, inner, level, begin, end))
 
-    reference_s = delays[DRIFT_CODE]
+    reference_s = delays[(DRIFT_CODE, 0)]
     drift = drift_ends(corner, folder, reference_s, duties[(DRIFT_CODE, 0)]) if drift_run else None
     # ck_s moves with the duty code too, so its shift from duty code 0 is kept beside the duty
-    base = phases[(DRIFT_CODE, 0)]
-    shifts = [(phases[(DRIFT_CODE, c)] - base + UI_S / 2) % UI_S - UI_S / 2 for c in DUTY_CODES]
-    return dict(codes=np.array(codes), delay_s=np.array([delays[c] for c in codes]),
+    shifts = [delays[(DRIFT_CODE, c)] - reference_s for c in DUTY_CODES]
+    return dict(codes=np.array(codes), delay_s=np.array([delays[(c, 0)] for c in codes]),
                 duty_codes=np.array(DUTY_CODES), duty_s=np.array([duties[(DRIFT_CODE, c)] for c in DUTY_CODES]),
                 rise_shift_s=np.array(shifts),
                 line_duty_s=np.array([duties[(c, 0)] for c in codes]), slopes=slopes, drift=drift,
