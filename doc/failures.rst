@@ -350,6 +350,9 @@ CI over the hour
 
    The CI that landed f9ecc5a (block decks shared between the lane and model benches, the deskew bench at a 3.25 ns word) took 71.4 minutes on the slower machine, still over 60. The same commit took 26.9 minutes in a fresh-clone CI on a faster 8-core machine, a factor of 2.65. There the rxclk runs at 5 ps a step took 3122 s of summed wall time, the eleven Verilator builds about 390 CPU s, and the lane and deskew benches put up to thirteen ngspice runs on the 8 cores, which costs CPU time as well as wall time. The fixes are in the README's CPU time section: rxclk at 10 ps with stops that can't be stepped over, one shared Verilator build, fewer DC points in the noise deck, and a deskew bench of four parts that runs its second part only on a free core. A first try that also held the lane's second half back for a free core made the ff lane the last bench to end (25.1 minutes, 319a2da), so the lane's halves start together again. The CI run on e0348ab took 21.1 minutes on the faster machine, about 56 on the slower one by the factor of f9ecc5a, with the rows, corners and planted faults unchanged. By the plan's reference, the tt deskew deck of e2defa4 (889 CPU s here alone, 905 beside eleven other runs, against about 3900 there), it stands for 91 minutes. A second run, on 953b1e7, took 22.7 minutes (60 and 98 by the two factors), so the hour is not shown until a CI on the slower machine reads it (open).
 
+Clock deck windows a whole insertion long
+   The model's clock deck waited 7.8 ns after every deskew change, a whole insertion of the switched-load line at ss, before it read one ck_s rise, so its 26 windows took 205.2 ns at 3 ps a step. It took 872 to 993 CPU s a corner in the CI run on e18ef68 (``cpu_clock_s``), in the lane and the model bench at every corner and again under the planted fault. The deck now reads the clock path in parts, the line as a sum over its stages, and its windows after a deskew change are 2.5 ns long (Statistical model, What it takes from transistors). Its windows now take 93.5 ns, and it took 375 to 478 CPU s a corner in the model bench and 435 at tt in the lane bench, with the link tables within 0.88 ps of delay and 0.82 ps of duty of the earlier deck's at every corner (Statistical model, Clock deck read in parts).
+
 Block decks shared through a store
    The lane and model benches shared their block decks at a corner, and the lane, model and logic benches a Verilator build, through a store under a lock in ``build``. Benches share no results and keep no cache, so the store is gone. Each bench runs its own decks in its own run folder, and ``make tb`` builds the testbench from source before the unit tests and sign-off, as ``make netlists`` does the cells. The model bench at sf now runs its own block decks in 496 CPU s of its 558 (``signoff sim signoff/haskew.toml model --corner sf`` on 9111fdc), on a machine where its clock deck took 302 CPU s against 116 to 125 in the CI run on e0348ab. That run read 57 to 97 CPU s for the whole model bench while it copied the decks. ``make tb`` took 39 CPU s.
 
@@ -423,6 +426,9 @@ Settled steps that miss the single-bit interference
 
 Operating point at ff took a UI count from the insertion
    In the CI run on e18ef68 the model bench at ff read ``drift_per_k`` 0.0357, about twenty times the other corners, and its drift sweeps failed 9 checks with a centre error of 0.5 UI. At ff and -20 C the operating point left the forwarded clock's pad and the line part way between the rails, so the pad fell at 0.21 ns and ck_s moved several times before the clock started at 2 ns. The whole insertion, taken from the first ck_s change after the first rising pad edge, then counted a disturbance still in flight and came out six UIs short, while the hot end, which started cleanly, counted them all. The clock started at 2 ns in both decks. It now starts after 9 ns of quiet, longer than the line's insertion at ss, and the reading refuses a start whose first two ck_s changes after the first pad edge are not a high or low time apart.
+
+Clock buffer read while the line followed a code
+   The first clock deck read in parts took the clock buffer's delay in every window and let the line settle 0.75 ns, as the deskew bench does. At ss (``signoff sim signoff/haskew.toml model --corner ss``, schematic, working tree) its delays and duties differed from the deck with whole-insertion windows by up to 1.35 and 1.40 ps, with the two errors of each code opposite in sign. Two causes were found. While the line follows a deskew change, its in-flight edges leave ck_d with periods of 980 to 1120 ps and high times up to 609 ps, and the starved buffer's delay to ck_s moved by up to 1.6 ps with the low time before each edge. The carry from code 8 to code 16 read the line 1.6 ps short with 0.75 ns of settling and within 0.1 ps of later readings with 1.0 ns. The buffer is now read only at code 128, in the first window and in the duty code windows, where ck_d is steady, and the line settles 1.0 ns. The deskew bench's own 2 ns words with 0.75 ns of settling were not checked against this.
 
 rxclk deck at a coarser step
 ----------------------------

@@ -18,7 +18,7 @@ The bench ``model`` (``python3 -m haskew.model``) runs six short decks through `
      - the serialiser's retiming latches, ``tx_mux2``, ``tx_drv`` with six segments, pads and ``channel3`` to the slicer input, loaded by both slicers; beside it the forwarded clock lane to ``rx_clkrx`` with its spine load
      - rising and falling step responses for each launch phase, both neighbours' crosstalk steps, low and high levels, the victim's delay from its launching clock edge to the transmit pad and to the slicer input, data delay from the forwarded clock's rising edges at the receive pad, clock-based duty distortion of the data (time-interval estimator) and of the forwarded clock, deterministic jitter, the forwarded clock's high time at the receive pad
    * - ``clock``
-     - the forwarded clock lane as the lane has it (``tx_mux2`` with its inputs at the rails, ``tx_drv`` with six segments, pads and ``channel1``), ``rx_clkrx`` with its spine, ``rx_deskew``, ``rx_clkbuf`` and both slicer clocks, one window a code with the deskew codes rising and the duty codes at code 128, of which the last 1.2 ns are read
+     - the forwarded clock lane as the lane has it (``tx_mux2`` with its inputs at the rails, ``tx_drv`` with six segments, pads and ``channel1``), ``rx_clkrx`` with its spine, ``rx_deskew``, ``rx_clkbuf`` and both slicer clocks, first the duty codes at code 128, then one window a deskew code with the codes rising, each read over its last 1.5 ns
      - delay and sampling-clock duty at 20 deskew codes (every 16th code, code 255, and codes 8, 136 and 248), duty at deskew code 128 for duty code 0, each size bit and the sign bit
    * - ``drift``
      - the same circuit, its first window alone at code 128, at each end of temperature and supply
@@ -30,7 +30,23 @@ The bench ``model`` (``python3 -m haskew.model``) runs six short decks through `
      - ``rx_ladder`` at tap 8, and each stage of the clock path alone (``rx_clkrx``, and the line's head, chain stage, tap buffer, tree inverter, interpolator driver, interpolator, mirror and output stage) with its input at its own threshold and its next stage as load (no KLU)
      - vref, and each stage's noise integrated from 1 MHz to 20 GHz
 
-Each window's reading is the one ck_s rise in its last 1.2 ns and the ckb_s rise after it. The reading starts 7.8 ns after a change of the deskew code, and 3.0 ns after a change of the duty code alone. The switched-load line's insertion is 6.3 ns at ss at the top code and its code lines settle within 0.75 ns, so a ck_s rise read sooner would have crossed part of the line under the old code and would blend two codes. The first window also settles 7.8 ns from the start of the clock, while the line fills. Both clock decks run at 3 ps a time step, where a cycle reads like the next, so one rise is enough (Time step of the clock decks, below).
+The switched-load line's insertion is 6.3 ns at ss at the top code, far longer than a window, so a ck_s rise read soon after a deskew change has crossed part of the line under the old code and blends two codes. The clock deck therefore reads the path in parts, each from its own edges in the window's last 1.5 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Reading
+   * - pad to ck_rx
+     - time from each rising pad crossing to the ck_rx rise it causes, and the ck_rx high time, in every window
+   * - ck_rx to ck_d
+     - the rising and falling delay of the line as the sum over its 66 inverters, each read from edges that entered it after the read span began and left it before the window's end, by the deskew bench's own functions (Deskew line, in the datasheet)
+   * - ck_d to ck_s and ckb_s
+     - time from a ck_d rise to the ck_s rise and from a ck_d fall to the ckb_s rise, in the windows at code 128 only
+
+The delay at a code is the sum of the three rising delays, and the sampling clock's duty error is the ck_rx high time plus the line's and the buffer's falling less rising delays, less one UI. The first ck_s edge after the first pad edge fixes the UI count. The buffer takes 0.72 ns at ff and 1.17 ns at ss (the model bench's clock decks, schematic), more than half a period, so each ck_s rise is paired with the ck_d edge nearest to one such delay before it.
+
+A window after a deskew change settles 1.0 ns and one after a change of the duty code alone 3.0 ns. The first window, at code 128 and duty code 0, settles 8.5 ns from the start of the clock while the line fills. The buffer is read only at code 128, because its delay depends on the high and low times of ck_d before each edge, and ck_d is steady only where the deskew code has not changed since the line filled. The line settles longer than the deskew bench's 0.75 ns because of the carries at ss (Design failures, Clock buffer read while the line followed a code). Both clock decks run at 3 ps a time step (Time step of the clock decks, below).
 
 The steps of the serialiser ahead of its retiming latches are left out, because their dividers cost most of a run and their outputs are static for a whole half period at the mux. The data run holds both slicers in reset as a load, because a clocked slicer's kickback is not part of a step response.
 
@@ -66,7 +82,7 @@ The link table
 
 The bench writes ``link_table.txt`` (see ``haskew/link_table.py``) in its run folder for the logic bench. ``delay_ps`` holds the clock path delay at all 256 codes, interpolated linearly between the measured codes, plus the slicer's sampling instant after its clock crossing. ``dcc_ps`` is built from the six bit weights, indexed by ``dcc[5:0]`` with dcc5 the sign. A code's size bits add their measured weights with dcc5 low, and with dcc5 high the same weights are subtracted from the sign bit's own step, so the negative side mirrors the positive one. The corrector moves ck_s as well as ckb_s, so ``dcc_rise_ps`` holds the move of ck_s by duty code, which times the rising slicer (and through it the falling one). With dcc5 low each size bit moves ck_s by its measured rise weight and ckb_s by that plus its duty weight. With dcc5 high the two swap, so the size bits move ck_s by their ckb_s weights, on top of the sign bit's own step. At tt the weight of dcc3 is 10.7 ps on ck_s and 45.4 ps on ckb_s, and a short deck at deskew code 99 read ck_s 45.2 ps later at duty code 40 (-8 steps) than at duty code 0 against 45.4 ps predicted. ``duty_ps`` holds the sampling clock's duty error at duty code 0 for all 256 deskew codes, measured at the same codes as the delay and interpolated between them in the same way.
 
-Every time in the table is taken from the forwarded clock's rising edges at the receive pad and the points one UI after them. The clock deck drives its pad through the forwarded clock lane itself, from ``ck1g`` through ``tx_mux2`` and ``tx_drv``, so the receiver sees the lane's own pad duty and edges. That clock is not high for half its period: at the receive pad it is high for 492 ps at tt, 489 ps at ss and 482 ps at fs, because the driver's rising and falling edges differ. A falling pad edge therefore lies no whole UI from a rising one, and a time taken from the nearest edge of either polarity moves by half that difference. ``delay_ps`` is the time from a rising pad crossing to the ck_s rise, modulo one UI and unwrapped from the first window, and ``data_delay_ps`` is the mean vref crossing of the data run's settled steps, each taken from the nearest point of the rising edges' one-UI grid. The data run carries the same forwarded clock lane beside the data, and the bench prints its pad high time (``pad_high_ps``) and the clock run's less it (``pad_mismatch_ps``). A mismatch over 5 ps fails the bench, because it means the two runs are not timed from the same clock.
+Every time in the table is taken from the forwarded clock's rising edges at the receive pad and the points one UI after them. The clock deck drives its pad through the forwarded clock lane itself, from ``ck1g`` through ``tx_mux2`` and ``tx_drv``, so the receiver sees the lane's own pad duty and edges. That clock is not high for half its period: at the receive pad it is high for 492 ps at tt, 489 ps at ss and 482 ps at fs, because the driver's rising and falling edges differ. A falling pad edge therefore lies no whole UI from a rising one, and a time taken from the nearest edge of either polarity moves by half that difference. ``delay_ps`` is the time from a rising pad crossing to the ck_s rise, summed over the parts of the clock path, and ``data_delay_ps`` is the mean vref crossing of the data run's settled steps, each taken from the nearest point of the rising edges' one-UI grid. The data run carries the same forwarded clock lane beside the data, and the bench prints its pad high time (``pad_high_ps``) and the clock run's less it (``pad_mismatch_ps``). A mismatch over 5 ps fails the bench, because it means the two runs are not timed from the same clock.
 
 The drift coefficients come from code 128 at the two ends of each sweep, with the receiving die's supply moved and the transmitting die's held. ``drift_per_k`` and ``drift_per_mv`` scale the whole delay, and ``duty_drift_ps_per_k`` and ``duty_drift_ps_per_mv`` move the duty error at every code by the same number of picoseconds.
 
@@ -261,6 +277,59 @@ The clock path's delay is held to a step test: a short deck of the clock path (t
      - 15.3
 
 Without the compatibility mode, a first set of the same decks with the bench clock at the pad read alike: 10 ps was 9.10 ps late at tt and 6.84 ps at ss, 4 ps 2.25 ps at tt, and ``reltol=1e-4`` or ``trtol=1`` at 10 ps still left 3.7 and 4.4 ps at tt for more CPU time than 3 ps. At fs the whole clock deck took 549 CPU s at 3 ps in the lane bench on 57f8561, against 215 at 10 ps on 1e9e6dd, and at ss 618 CPU s on db7e877, where the lane bench's block decks took 714 CPU s in all. The model bench at fs on db7e877 took 188 CPU s with the drift deck at 3 ps (127 CPU s), its other five decks copied from the lane bench's run of the same decks, so that a bench that runs them all itself would take about 790 CPU s.
+
+Clock deck read in parts
+------------------------
+
+The clock deck read in parts was checked against the deck with whole-insertion windows, which waited 7.8 ns after every deskew change and read one ck_s rise. Each corner ran ``signoff sim signoff/haskew.toml model --corner CORNER`` on the schematic, and its link table was compared with that of the earlier deck at the same corner (the model bench at ff on 5f18250, and the CI run on e18ef68 at the other corners, whose clock deck differs only in its quiet start). The table gives the largest difference at any code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``delay_ps`` (ps)
+     - ``duty_ps`` (ps)
+     - ``dcc_rise_ps`` (ps)
+     - ``dcc_ps`` (ps)
+     - ``cpu_clock_s``, in parts
+     - ``cpu_clock_s``, before
+   * - tt
+     - 0.16
+     - 0.21
+     - 0.39
+     - 0.58
+     - 478
+     - 993
+   * - ss
+     - 0.40
+     - 0.82
+     - 0.54
+     - 0.74
+     - 475
+     - 981
+   * - ff
+     - 0.25
+     - 0.26
+     - 0.10
+     - 0.10
+     - 474
+     - 885
+   * - sf
+     - 0.88
+     - 0.56
+     - 0.58
+     - 0.36
+     - 375
+     - 872
+   * - fs
+     - 0.18
+     - 0.48
+     - 0.89
+     - 0.51
+     - 390
+     - 887
+
+The whole insertion is the same at every code, with no UI gained or lost. The largest delay and duty differences at ss and sf lie at code 0, whose window follows the jump down from code 128. The delay's drift coefficients moved by less than 5e-7 a kelvin and 2e-7 a millivolt, and the duty's by up to 3.4 fs a kelvin and 0.6 fs a millivolt (both at ss). The drift sweeps' worst centre errors were 0.0398, 0.0402, 0.0298, 0.0448 and 0.0345 UI at tt, ss, ff, sf and fs (0.0396, 0.0406, 0.0309, 0.0461 and 0.0386 before), with no failed check. The lane bench at tt (``signoff sim signoff/haskew.toml lane --corner tt``, schematic) trained on the new table to deskew code 95 and duty code 37 and sent 254 bits with no error on either slicer, with ``model_sampling_ui`` at 0.0091 (0.0100 in the CI run on e18ef68). Its clock deck took 435 CPU s (879 before) and the whole bench 1253 (1803). The deck's windows end at 93.5 ns against 205.2 ns before. The new runs shared the machine with four other ngspice runs of ours and the earlier ones with the rest of CI, so their CPU seconds compare only roughly.
 
 Planted fault
 -------------
