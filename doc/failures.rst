@@ -430,6 +430,12 @@ Operating point at ff took a UI count from the insertion
 Clock buffer read while the line followed a code
    The first clock deck read in parts took the clock buffer's delay in every window and let the line settle 0.75 ns, as the deskew bench does. At ss (``signoff sim signoff/haskew.toml model --corner ss``, schematic, working tree) its delays and duties differed from the deck with whole-insertion windows by up to 1.35 and 1.40 ps, with the two errors of each code opposite in sign. Two causes were found. While the line follows a deskew change, its in-flight edges leave ck_d with periods of 980 to 1120 ps and high times up to 609 ps, and the starved buffer's delay to ck_s moved by up to 1.6 ps with the low time before each edge. The carry from code 8 to code 16 read the line 1.6 ps short with 0.75 ns of settling and within 0.1 ps of later readings with 1.0 ns. The buffer is now read only at code 128, in the first window and in the duty code windows, where ck_d is steady, and the line settles 1.0 ns. The deskew bench's own 2 ns words with 0.75 ns of settling were not checked against this.
 
+Clock buffer fault read as a crash
+   In the CI run on afff02c the planted clock buffer fault (the ckb_s driver's pfet at a quarter of its width) was not caught: the model bench at sf stopped with "a buffer output rise lies over a quarter period from its ck_d edge" instead of printing a centre error, so ``centre_drift_sf`` had no value to go from pass to fail. The reader paired each ckb_s rise with a ck_d fall using ck_s's estimated delay, and the weak driver put ckb_s about 290 ps later than that. ckb_s's estimate is now ck_s's, moved by the span from a ck_s rise to the next ckb_s rise less ck_d's high time (``falling_estimate``). The patched copy then stopped at the next window: ckb_s did not rise between 49.5 and 51.0 ns at code 8. The deck jumped from code 128, where the duty codes were read first, down to code 0, and while the line followed the jump its in-flight edges came 0.72 to 0.83 ns apart at ck_d, too short for the weak driver to bring ckb_s through mid-rail (it reached 1.16 V at most in that stretch). The deck now steps the deskew codes only upwards, from code 0, with the duty codes read at code 128 on the way, so that a code change only stretches the clock's high and low times, and the window entered at code 128 settles as long as the first window (8.5 ns). A first try settled it 4.0 ns, the line's settling and then the buffer's, and at ss the one ck_s rise in its read span came 1.1 ps early against the settled edges, because pulses that were in the line at the change from code 112 reach ck_d up to one insertion (about 5.4 ns there) later with high times of up to 573 ps; the corrector's range then moved by 8 ps, from 334.3 to 342.1, since every bit's weight is taken from that reading. With the 4.0 ns window the patched copy read a centre error of 0.5 UI and 14 failed checks at sf (``signoff sim signoff/haskew.toml model --corner sf`` on the working tree, schematic).
+
+Stage slopes tilted by the window's mix of edges
+   Between the two clean runs at sf above, the model's random jitter moved from 1.45 to 1.70 ps a sigma, and the worst centre error in the drift sweeps from 0.0448 to 0.0499 UI, though the clock path's delays and duties moved by less than 1 ps. Each stage's slope was the mean over every mid-rail crossing in a read window of 1.4 ns, which holds three edges, two of one kind and one of the other, and which kind has two depends on the window's phase. A chain node rises and falls at different slopes (1.70 and 1.45 times 10^10 V/s means at sf in the two windows), and the chain stage counts 68 times in the sum. The slope is now the mean of the rising edges' mean and the falling edges' mean, and a window without both fails. Read that way, both runs' records give the same slopes within 0.1% at sf and ss.
+
 rxclk deck at a coarser step
 ----------------------------
 

@@ -1,6 +1,7 @@
 import os
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -145,12 +146,14 @@ def write_table(path, table):
     np.savetxt(path, np.column_stack([table[name] for name in names]), fmt="%.9e", header=" ".join(names), comments="")
 
 
-def test_windows_read_the_duty_codes_first_and_then_the_deskew_codes_rising():
+def test_windows_read_the_deskew_codes_rising_with_the_duty_codes_at_the_drift_code():
     windows = blocks.clock_windows()
     assert len(set(windows)) == len(windows)
-    assert windows[:len(blocks.DUTY_CODES)] == [(blocks.DRIFT_CODE, code) for code in blocks.DUTY_CODES]
-    rest = [code for code, _ in windows[len(blocks.DUTY_CODES):]]
-    assert rest == sorted(rest) and blocks.DRIFT_CODE not in rest
+    codes = [code for code, _ in windows]
+    # the codes only rise, so that no code change shortens the clock's high or low times
+    assert codes == sorted(codes)
+    at_drift = [dcc for code, dcc in windows if code == blocks.DRIFT_CODE]
+    assert at_drift == list(blocks.DUTY_CODES)
     assert sorted(code for code, dcc in windows if dcc == 0) == sorted(set(blocks.DESKEW_CODES) | {blocks.DRIFT_CODE})
     times = blocks.window_times(windows)
     assert times[0][0] == blocks.QUIET_S
@@ -160,7 +163,10 @@ def test_windows_read_the_duty_codes_first_and_then_the_deskew_codes_rising():
         assert change == pytest.approx(times[index - 1][2])
         assert end - begin == pytest.approx(blocks.READ_S)
         duty_only = windows[index - 1][0] == windows[index][0]
-        assert begin - change == pytest.approx(blocks.SETTLE_BUFFER_S if duty_only else blocks.SETTLE_LINE_S)
+        into_drift = not duty_only and windows[index][0] == blocks.DRIFT_CODE
+        settle = (blocks.SETTLE_BUFFER_S if duty_only else
+                  blocks.SETTLE_FIRST_S if into_drift else blocks.SETTLE_LINE_S)
+        assert begin - change == pytest.approx(settle)
     # the line read as the deskew bench reads it, with at least its settling and a word of at least 2 ns
     assert blocks.SETTLE_LINE_S >= deskew.SETTLE_S
     assert blocks.SETTLE_LINE_S + blocks.READ_S >= deskew.WORD_S
@@ -171,12 +177,17 @@ def test_windows_read_the_duty_codes_first_and_then_the_deskew_codes_rising():
 def test_code_sources_change_at_each_window_start(corner):
     deck = blocks.clock_deck(corner)
     times = blocks.window_times(blocks.clock_windows())
-    # dsk7 starts high at code 128, falls into code 0 and rises again into code 136
-    fall = next(change for (change, _, _), window in zip(times, blocks.clock_windows()) if window == (0, 0))
-    rise = next(change for (change, _, _), window in zip(times, blocks.clock_windows()) if window == (136, 0))
-    body = deck[deck.index("vdsk7 "):deck.index("rdsk7 ")].replace(".0 ", " ")
-    assert "0.000000e+00 1.8" in body
-    assert f"{fall:.6e} 1.8" in body and f"{rise:.6e} 0" in body
+    # dsk7 starts low at code 0 and rises into code 128 once; dsk3 rises into code 8 and falls into code 16
+    def body(name):
+        text = deck[deck.index(f"v{name} "):deck.index(f"r{name} ")]
+        words = text.replace(".0 ", " ").split()
+        return " ".join(word for word in words[3:] if word not in ("+", "pwl(", ")"))
+    rise = next(change for (change, _, _), window in zip(times, blocks.clock_windows()) if window == (128, 0))
+    assert body("dsk7") == f"0.000000e+00 0 {rise:.6e} 0 {rise + blocks.EDGE_S:.6e} 1.8"
+    eight = next(change for (change, _, _), window in zip(times, blocks.clock_windows()) if window == (8, 0))
+    sixteen = next(change for (change, _, _), window in zip(times, blocks.clock_windows()) if window == (16, 0))
+    assert f"{eight:.6e} 0 {eight + blocks.EDGE_S:.6e} 1.8" in body("dsk3")
+    assert f"{sixteen:.6e} 1.8 {sixteen + blocks.EDGE_S:.6e} 0" in body("dsk3")
     assert deck.count("pwl(") == 14
 
 
@@ -313,6 +324,38 @@ def test_buffer_delay_refuses_an_estimate_a_quarter_period_off_and_an_empty_wind
         blocks.buffer_delay(time, ck_d, out, VDD / 2, +1, 500e-12, 5e-9, 9e-9)
     with pytest.raises(spice.SimulationError):
         blocks.buffer_delay(time, ck_d, out, VDD / 2, +1, 800e-12, 13e-9, 14e-9)
+
+
+@pytest.mark.parametrize("late_s", [-200e-12, 0.0, 400e-12])
+def test_falling_estimate_pairs_a_late_ckb_s_with_its_own_fall(late_s):
+    # ck_d high 470 ps; ck_s 800 ps after a ck_d rise, ckb_s 800 ps plus late_s after a ck_d fall
+    time = np.arange(0, 12e-9, 1e-12)
+    high_s, delay_s = 470e-12, 800e-12
+    ck_d = np.where(time % blocks.PERIOD_S < high_s, VDD, 0.0)
+    ck_s = np.where((time - delay_s) % blocks.PERIOD_S < blocks.UI_S, VDD, 0.0)
+    ckb_s = np.where((time - delay_s - high_s - late_s) % blocks.PERIOD_S < blocks.UI_S, VDD, 0.0)
+    estimate = blocks.falling_estimate(time, ck_d, ck_s, ckb_s, VDD / 2, delay_s + 30e-12, 5e-9, 9e-9)
+    assert estimate == pytest.approx(delay_s + late_s + 30e-12, abs=2e-12)
+    found = blocks.buffer_delay(time, ck_d, ckb_s, VDD / 2, -1, estimate, 5e-9, 9e-9)
+    assert found == pytest.approx(delay_s + late_s, abs=1.5e-12)
+    # ck_s's own estimate misses a ckb_s 400 ps late by over a quarter period
+    if late_s > blocks.PERIOD_S / 4:
+        with pytest.raises(spice.SimulationError):
+            blocks.buffer_delay(time, ck_d, ckb_s, VDD / 2, -1, delay_s, 5e-9, 9e-9)
+
+
+@pytest.mark.parametrize("begin_s", [0.2e-9, 0.6e-9])
+def test_slopes_weigh_rises_and_falls_alike_whatever_the_window_holds(begin_s):
+    # rises at 3.6 V/ns over 0.5 ns and falls at 7.2 V/ns over 0.25 ns, period 0.75 ns
+    time = np.arange(0, 4e-9, 0.5e-12)
+    phase = time % 0.75e-9
+    volts = np.where(phase < 0.5e-9, 3.6e9 * phase, 1.8 - 7.2e9 * (phase - 0.5e-9))
+    # each window holds two edges of one kind and one of the other, in either order
+    found = blocks.slopes_at_crossings(time, {"v(node)": volts}, ["node"], 0.9, begin_s, begin_s + 1.1e-9)
+    assert found["node"] == pytest.approx((3.6e9 + 7.2e9) / 2, rel=2e-3)
+    # a window with rises alone fails rather than giving the rising slope
+    with pytest.raises(spice.SimulationError, match="falls"):
+        blocks.slopes_at_crossings(time, {"v(node)": volts}, ["node"], 0.9, 0.2e-9, 0.5e-9)
 
 
 def test_receiver_delay_takes_the_pad_at_its_own_level():
@@ -609,3 +652,42 @@ def test_first_insertion_refuses_a_ck_s_that_never_moves():
     time, pad, _ = started_clock(3.3e-9)
     with pytest.raises(spice.SimulationError, match="never moves"):
         blocks.first_insertion(time, pad, np.zeros_like(time), VDD / 2, VDD / 2)
+
+
+def fake_decks(monkeypatch, failing):
+    """Deck builders and runs replaced, so that run_blocks runs no ngspice; the named deck fails."""
+    started = []
+
+    def run_measured(deck, folder, name):
+        started.append(name)
+        if name == failing:
+            raise spice.SimulationError(f"{name} failed")
+        return "", 1.0
+
+    for builder in ("noise_deck", "data_deck", "clock_deck", "drift_deck"):
+        monkeypatch.setattr(blocks, builder, lambda corner: "deck")
+    monkeypatch.setattr(blocks, "slicer_deck", lambda corner, name, offset_v=0.0, sweeps=True: "deck")
+    monkeypatch.setattr(blocks, "slicer_offset", lambda corner, table: 0.0)
+    monkeypatch.setattr(spice, "read_table", lambda path: {})
+    monkeypatch.setattr(spice, "run_measured", run_measured)
+    monkeypatch.setattr(measure, "read_blocks", lambda corner, noise_log, drift=True: SimpleNamespace())
+    return started
+
+
+@pytest.mark.parametrize("failing", ["clock", "data", "drift"])
+def test_run_blocks_raises_the_failure_of_either_worker(monkeypatch, tmp_path, failing):
+    started = fake_decks(monkeypatch, failing)
+    with pytest.raises(spice.SimulationError, match=f"{failing} failed"):
+        measure.run_blocks(SimpleNamespace(folder=tmp_path))
+    # the clock deck runs beside the others, and a failure of one waits for the other's end
+    assert "clock" in started and "noise" in started
+
+
+def test_run_blocks_runs_every_deck_once_and_drift_only_when_asked(monkeypatch, tmp_path):
+    started = fake_decks(monkeypatch, None)
+    parameters = measure.run_blocks(SimpleNamespace(folder=tmp_path))
+    assert sorted(started) == ["clock", "data", "drift", "noise", "slicer", "slicer_ramp"]
+    assert parameters.deck_cpu_s == {name: 1.0 for name in started}
+    started.clear()
+    measure.run_blocks(SimpleNamespace(folder=tmp_path), drift=False)
+    assert "drift" not in started and len(started) == 5

@@ -33,21 +33,24 @@ ISOLATED = ((8, +1), (16, -1))
 BEFORE_UI = 1
 AFTER_UI = 7
 
-# clock path run: the duty codes at the drift code first, then one window a deskew code with the
-# codes rising. The line's insertion (6.3 ns at ss at the top code) is far longer than a window, so
-# we read the line as the deskew bench does, as a sum over its stages of edges that entered each
-# stage after the code lines settled, and the receiver from edges in the same read span. The line
-# settles 1.0 ns, not the deskew bench's 0.75 ns, because of the carries at ss.
+# clock path run: one window a deskew code with the codes rising, and the duty codes at the drift
+# code among them. The codes only rise, so that a code change only stretches the clock's high and low
+# times while the line follows it: a jump down from the drift code to code 0 cut them to about 0.36 ns
+# at sf, where a weak ckb_s driver then did not cross mid-rail at all (Design failures, Clock lost to
+# the clock deck's code jump). The line's insertion (6.3 ns at ss at the top code) is far longer than
+# a window, so we read the line as the deskew bench does, as a sum over its stages of edges that
+# entered each stage after the code lines settled, and the receiver from edges in the same read span.
+# The line settles 1.0 ns, not the deskew bench's 0.75 ns, because of the carries at ss.
 DRIFT_CODE = 128
 DUTY_CODES = (0, 1, 2, 4, 8, 16, 32)
 DESKEW_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 136, 144, 160, 176, 192, 208, 224, 240, 248, 255)
 READ_S = 1.5e-9
 SETTLE_LINE_S = 1.0e-9
 # The clock buffer's delay depends on ck_d's high and low times before each edge, which are uneven
-# while the line follows a deskew change, so the buffer is read only at the drift code: in the first
-# window, which settles while the line fills, and after each duty change, once an edge that entered
-# the buffer after the code lines settled has reached ck_s (Design failures, Clock buffer read while
-# the line followed a code).
+# while the line follows a deskew change, so the buffer is read only at the drift code: once every
+# pulse that was in the line at the change into it has left, as long as the first window settles,
+# and after each duty change, once an edge that entered the buffer after the code lines settled has
+# reached ck_s (Design failures, Clock buffer read while the line followed a code).
 SETTLE_FIRST_S = 8.5e-9
 SETTLE_BUFFER_S = 3.0e-9
 # The clock starts after 9 ns of quiet. At ff and -20 C the operating point leaves the forwarded
@@ -299,12 +302,17 @@ def high_time(time_s, volts, level):
 # clock path
 
 def clock_windows():
-    """(deskew code, duty code) for each window: the duty codes at the drift code, then the other deskew codes rising."""
-    return [(DRIFT_CODE, code) for code in DUTY_CODES] + [(code, 0) for code in DESKEW_CODES if code != DRIFT_CODE]
+    """(deskew code, duty code) for each window: the deskew codes rising, with the duty codes at the drift code."""
+    below = [(code, 0) for code in DESKEW_CODES if code < DRIFT_CODE]
+    above = [(code, 0) for code in DESKEW_CODES if code > DRIFT_CODE]
+    return below + [(DRIFT_CODE, code) for code in DUTY_CODES] + above
 
 
 def window_times(windows):
-    """(code change, read start, read end) of each window, settling for the buffer where the duty code changes alone."""
+    """(code change, read start, read end) of each window. The first settles while the line fills, a
+    duty change alone settles the buffer, and any other deskew change the line. A deskew change into
+    the drift code settles as long as the first window, because the buffer is read there: pulses that
+    were in the line at the change reach ck_d up to one insertion later with their high times uneven."""
     times = []
     change = QUIET_S
     for index, window in enumerate(windows):
@@ -312,6 +320,8 @@ def window_times(windows):
             settle = SETTLE_FIRST_S
         elif windows[index - 1][0] == window[0]:
             settle = SETTLE_BUFFER_S
+        elif window[0] == DRIFT_CODE:
+            settle = SETTLE_FIRST_S
         else:
             settle = SETTLE_LINE_S
         times.append((change, change + settle, change + settle + READ_S))
@@ -500,6 +510,15 @@ def buffer_delay(time_s, ck_d_v, out_v, level, direction, estimate_s, begin_s, e
     return float(np.mean(delay))
 
 
+def falling_estimate(time_s, ck_d_v, ck_s_v, ckb_s_v, level, estimate_s, begin_s, end_s):
+    """Estimated delay from a ck_d fall to the ckb_s rise it causes, from ck_s's estimated delay from
+    a ck_d rise: moved by the span from a ck_s rise to the next ckb_s rise, less ck_d's high time.
+    A ckb_s that comes a quarter period later than ck_s (a weak output stage) then still pairs with
+    its own ck_d fall."""
+    span = window_duty(time_s, ck_s_v, ckb_s_v, level, begin_s, end_s) + UI_S
+    return estimate_s + span - window_high_time(time_s, ck_d_v, level, begin_s, end_s)
+
+
 def clock_responses(corner, folder, drift_run=True):
     table = spice.read_table(folder / "clock.txt")
     for name in ("v(ck_pad)", "v(ck_s)", "v(ckb_s)"):
@@ -524,17 +543,24 @@ def clock_responses(corner, folder, drift_run=True):
     first = first_insertion(time, pad, ck_s, pad_level, level)
     estimate = first - line["rise"][0] - receiver_delay(time, pad, record["ck_in"], pad_level, level, *times[0][1:])
 
-    # the buffer is read at the drift code alone, but both slicer clocks must run in every window
+    # the buffer is read at the drift code alone, and serves every window at its duty code; both
+    # slicer clocks must run in every window
     outputs = {name: spice.crossings(time, volts, level, +1) for name, volts in (("ck_s", ck_s), ("ckb_s", ckb_s))}
     buffer, delays, duties = {}, {}, {}
+    for window, (_, begin, end) in zip(windows, times):
+        if window[0] != DRIFT_CODE:
+            continue
+        try:
+            estimate_b = falling_estimate(time, record["ck_d"], ck_s, ckb_s, level, estimate, begin, end)
+            buffer[window[1]] = (buffer_delay(time, record["ck_d"], ck_s, level, +1, estimate, begin, end),
+                                 buffer_delay(time, record["ck_d"], ckb_s, level, -1, estimate_b, begin, end))
+        except (ValueError, spice.SimulationError) as error:
+            raise spice.SimulationError(f"clock buffer at duty code {window[1]}: {error}") from None
     for place, (window, (_, begin, end)) in enumerate(zip(windows, times)):
         try:
             for name, rises in outputs.items():
                 if not np.any((rises >= begin) & (rises < end)):
                     raise spice.SimulationError(f"{name} never rises between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
-            if window[0] == DRIFT_CODE:
-                buffer[window[1]] = (buffer_delay(time, record["ck_d"], ck_s, level, +1, estimate, begin, end),
-                                     buffer_delay(time, record["ck_d"], ckb_s, level, -1, estimate, begin, end))
             rise, rise_b = buffer[window[1]]
             receiver = receiver_delay(time, pad, record["ck_in"], pad_level, level, begin, end)
             high = window_high_time(time, record["ck_in"], level, begin, end)
@@ -732,14 +758,19 @@ def stage_jitter(noise, slopes):
 
 
 def slopes_at_crossings(time_s, table, nodes, level, begin_s, end_s):
-    """Mean absolute slope of each node at its mid-rail crossings within the window, in V/s."""
+    """Each node's slope at its mid-rail crossings within the window, in V/s: the mean of its rising
+    edges' mean and its falling edges' mean, so that a window holding one more edge of one kind does
+    not tilt the figure towards that kind's slope."""
     found = {}
     for node in nodes:
         volts = table[f"v({node})"]
-        crossing = spice.crossings(time_s, volts, level)
-        crossing = crossing[(crossing > begin_s) & (crossing < end_s)]
-        if crossing.size == 0:
-            raise spice.SimulationError(f"{node} never crosses mid-rail in the clock run's first window")
-        rate = (np.interp(crossing + 2e-12, time_s, volts) - np.interp(crossing - 2e-12, time_s, volts)) / 4e-12
-        found[node] = float(np.mean(np.abs(rate)))
+        means = []
+        for direction, kind in ((+1, "rises"), (-1, "falls")):
+            crossing = spice.crossings(time_s, volts, level, direction)
+            crossing = crossing[(crossing > begin_s) & (crossing < end_s)]
+            if crossing.size == 0:
+                raise spice.SimulationError(f"{node} never {kind} through mid-rail in the clock run's window at code 128")
+            rate = (np.interp(crossing + 2e-12, time_s, volts) - np.interp(crossing - 2e-12, time_s, volts)) / 4e-12
+            means.append(np.mean(np.abs(rate)))
+        found[node] = float(np.mean(means))
     return found

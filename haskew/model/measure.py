@@ -1,5 +1,7 @@
 """The block runs of one corner, gathered into its CornerParameters."""
 
+from concurrent.futures import ThreadPoolExecutor, wait
+
 import numpy as np
 
 from haskew import spice
@@ -14,9 +16,9 @@ SIGMA_NOISE_V = 2e-3
 
 
 def run_blocks(corner, drift=True):
-    """Run the decks in the corner's folder one after another and read them. Without drift the
-    drift deck is left out and the drift coefficients are NaN. Each deck's CPU seconds go into
-    the parameters' deck_cpu_s."""
+    """Run the decks in the corner's folder and read them. Without drift the drift deck is left
+    out and the drift coefficients are NaN. Each deck's CPU seconds go into the parameters'
+    deck_cpu_s."""
     folder = corner.folder
     cpu = {}
 
@@ -24,16 +26,25 @@ def run_blocks(corner, drift=True):
         text, cpu[name] = spice.run_measured(deck, folder, name)
         return text
 
-    # Sign-off already runs benches side by side on every core, so the decks run one at a time.
-    noise_log = run("noise", blocks.noise_deck(corner))
-    # the sweeps centre on the slicer's own offset, so the ramp runs first
-    run("slicer_ramp", blocks.slicer_deck(corner, "slicer_ramp", sweeps=False))
-    offset_v = blocks.slicer_offset(corner, spice.read_table(folder / "slicer_ramp.txt"))
-    run("slicer", blocks.slicer_deck(corner, "slicer", offset_v))
-    run("data", blocks.data_deck(corner))
-    run("clock", blocks.clock_deck(corner))
-    if drift:
-        run("drift", blocks.drift_deck(corner))
+    # Sign-off already runs benches side by side on every core, so the bench runs two decks at a
+    # time at most: the clock deck, about two thirds of the bench's CPU, beside the others one
+    # after another. None of them reads another's results.
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        clock = beside.submit(run, "clock", blocks.clock_deck(corner))
+        try:
+            noise_log = run("noise", blocks.noise_deck(corner))
+            # the sweeps centre on the slicer's own offset, so the ramp runs first
+            run("slicer_ramp", blocks.slicer_deck(corner, "slicer_ramp", sweeps=False))
+            offset_v = blocks.slicer_offset(corner, spice.read_table(folder / "slicer_ramp.txt"))
+            run("slicer", blocks.slicer_deck(corner, "slicer", offset_v))
+            run("data", blocks.data_deck(corner))
+            if drift:
+                run("drift", blocks.drift_deck(corner))
+        except BaseException:
+            # the first failure is the one reported, once the clock deck has ended
+            wait([clock])
+            raise
+        clock.result()
     parameters = read_blocks(corner, noise_log, drift)
     parameters.deck_cpu_s = cpu
     return parameters
