@@ -151,7 +151,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - The model's eye rows pass for an ideal square wave at the rails, so they prove little, and what the logic trains on is never held against transistors.
      - serious
      - Each slicer's sampling offset from its eye centre, transistor lane against model, within 0.05 UI; the model launches the neighbours at the victim's measured first edge.
-     - own row ``model_sampling`` from the lane bench at every corner, on the pending list while it misses (0.069 UI at tt)
+     - own row ``model_sampling`` from the lane bench at every corner, met in the CI run on 6f3766b (0.0119 UI worst, fs)
    * - R25
      - The model carries one duty figure for every deskew code and no duty drift.
      - moderate
@@ -166,7 +166,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - CI took 123 minutes and 811 CPU minutes on the slower 8-core machine, over its 120.
      - serious
      - Decks one at a time in each bench, the lane as two halves side by side and the deskew bench in four parts two at once while a core is free, the clock lane as its mux, merged swapped-supply runs, shorter clock-deck settling, block decks and the Verilator build shared between benches, rxclk at 10 ps a step.
-     - the CI's wall time and each bench's printed CPU seconds, recorded in the README: 21.1 and 22.7 minutes on e0348ab and 953b1e7 on this machine, 56 and 60 on the slower kind by the factor of the CI on f9ecc5a and 91 and 98 by the e2defa4 deskew deck, so not yet shown within the hour
+     - the CI's wall time and each bench's printed CPU seconds, recorded in the README: 39.5 minutes for the fresh-clone CI run on 6f3766b on this 8-core machine, scaled in the README to the two kinds by the e2defa4 deskew deck
    * - R28
      - A window of 1000 words can't hold a hop of about 120 codes at ff and the search after it.
      - serious
@@ -186,7 +186,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - A switched-load line with a decode gate at every unit holds 2976 devices and costs three times the tapped line's simulation time, so it was left out of the lane.
      - serious
      - Two unary segments decoded once for the line, 15 coarse lines of 16 units and 15 fine lines of one, each line driving its units' channels from its own driver, units of one line on one node one device. The line holds 610 transistors.
-     - rows ``deskew_step``, ``deskew_monotonic``, ``deskew_range`` and ``deskew_glitches`` at every corner, met in ``signoff sim`` on b93d411; 40 ns of clock receiver and line at tt took 30.2 CPU s against 39.0 for the tapped line (Deskew line in the datasheet)
+     - rows ``deskew_step``, ``deskew_monotonic``, ``deskew_range`` and ``deskew_glitches`` at every corner, met in ``signoff sim`` on b93d411 and in the CI run on 6f3766b; 40 ns of clock receiver and line at tt took 30.2 CPU s against 39.0 for the tapped line (Deskew line in the datasheet)
    * - R32
      - A deskew bench that reads each code soon after it changes, against 2.4 to 4.6 ns of insertion, blends two codes and can hide a backward carry or a unit on the wrong line.
      - serious
@@ -196,7 +196,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - The lane deck's 20 ps step puts ck_s and ckb_s about 27 ps late against a 2 ps step, so the reference for ``model_sampling`` is a twentieth of a UI off.
      - serious
      - The offset taken in two parts: the sampling clocks less the clock pad from the lane's own clock path cut from its netlist and run at 2 ps with the default reltol (within 0.4 ps of a 1 ps step at tt, ss and fs), the pad less the eye centre from the lane at 20 ps; the model's clock deck at 3 ps, and its data delay and single-bit transitions mended.
-     - own row ``model_sampling`` at every corner from the lane bench; the step study under Lane time step in the datasheet (``make steps``)
+     - own row ``model_sampling`` at every corner from the lane bench, met in the CI run on 6f3766b (0.0028 to 0.0119 UI); the step study under Lane time step in the datasheet (``make steps``)
    * - R34
      - Units of both polarities alternating within an inverter pair leave the drift of the line's own duty from unequal slews, -7.2 to -15.0 ps along the first line at ss.
      - serious
@@ -206,12 +206,12 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - The lane and model benches share block runs, and three benches a Verilator build, through a store under a lock.
      - serious
      - The store is removed. Every bench runs its own decks in its own run folder, and ``make tb`` builds the testbench from source before sign-off; the logic fault's entry rebuilds it.
-     - each bench's printed CPU seconds and the CI's wall time in the README
+     - each bench's printed CPU seconds and the CI's wall time in the README, from the CI run on 6f3766b
    * - R36
      - No planted circuit fault moves a row of the model.
      - serious
      - The clock buffer fault aimed at ``centre_drift_sf`` again, with the model bench at sf running its own block decks.
-     - ``[[fault]] clkbuf_sizing`` in CI; on a patched copy the model bench at sf read 0.5 UI against 0.032 on the product
+     - ``[[fault]] clkbuf_sizing``, caught in the CI run on 6f3766b: the model bench on the patched copy at sf read a centre error of 0.5 UI and 14 failed checks, against 0.0477 UI on the product
    * - R37
      - At a carry the fine lines can fall before the coarse line rises, so an edge in flight comes out a few steps early.
      - minor

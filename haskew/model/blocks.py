@@ -36,8 +36,8 @@ AFTER_UI = 7
 # clock path run: one window a deskew code with the codes rising, and the duty codes at the drift
 # code among them. The codes only rise, so that a code change only stretches the clock's high and low
 # times while the line follows it: a jump down from the drift code to code 0 cut them to about 0.36 ns
-# at sf, where a weak ckb_s driver then did not cross mid-rail at all (Design failures, Clock lost to
-# the clock deck's code jump). The line's insertion (6.3 ns at ss at the top code) is far longer than
+# at sf, where a weak ckb_s driver then did not cross mid-rail at all (Design failures, Clock buffer
+# fault read as a crash). The line's insertion (6.3 ns at ss at the top code) is far longer than
 # a window, so we read the line as the deskew bench does, as a sum over its stages of edges that
 # entered each stage after the code lines settled, and the receiver from edges in the same read span.
 # The line settles 1.0 ns, not the deskew bench's 0.75 ns, because of the carries at ss.
