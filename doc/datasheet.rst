@@ -407,7 +407,91 @@ The channel model loses 3.0 dB at 1 GHz between 50-ohm ends (victim 3.002 dB, cl
 Lane
 ----
 
-The lane bench in the CI run on 3ce2574 (``.ci/run`` in a fresh clone, every bench sharing the 8 cores), with the drawn clock buffer simulated from its extraction, the clock lane as its mux, the neighbours launched at the victim's own pad edge and the lane run as two halves of 408 bit times in all. Every corner compared 254 bits with no error on either path. The codes are lane 0's after training on that corner's model.
+The lane bench in the fresh-clone CI run on 6f3766b, with the switched-load deskew line, the drawn clock buffer simulated from its extraction and the lane run as two halves of 408 bit times in all. Every corner compared 254 bits with no error on either path, at lane 0's codes after training on that corner's own model. A duty code above 31 is negative, its size in the low five bits (38 is -6). The sampling offsets are each slicer's sampling instant less its eye centre, from the lane's clock path at a 2 ps step and its eye at the slicer input, and from the model's link table at the same codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff
+     - ss
+     - sf
+     - fs
+   * - deskew code, duty code
+     - 94, 38
+     - 109, 33
+     - 104, 35
+     - 64, 51
+     - 124, 12
+   * - errors, rising and falling slicer
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - eye width at the slicer input, UI
+     - 0.9493
+     - 0.9392
+     - 0.9247
+     - 0.9382
+     - 0.8954
+   * - eye height, mV
+     - 1532
+     - 1719
+     - 1310
+     - 1452
+     - 1246
+   * - model eye width and height error, %
+     - 0.25, 0.02
+     - 0.23, 0.11
+     - 0.28, 0.58
+     - 0.80, 0.62
+     - 0.24, 0.83
+   * - rising slicer's sampling offset, lane and model, UI
+     - -0.0138, -0.0111
+     - -0.0033, -0.0041
+     - -0.0148, -0.0040
+     - -0.0077, -0.0053
+     - 0.0043, 0.0048
+   * - falling slicer's sampling offset, lane and model, UI
+     - -0.0214, -0.0114
+     - -0.0094, -0.0020
+     - -0.0031, -0.0021
+     - -0.0049, -0.0077
+     - -0.0051, 0.0068
+   * - ``model_sampling``, the worse slicer's difference, UI
+     - 0.0100
+     - 0.0074
+     - 0.0108
+     - 0.0028
+     - 0.0119
+   * - sampling-clock duty after trim, UI
+     - 0.0049
+     - 0.0107
+     - 0.0034
+     - 0.0052
+     - 0.0077
+   * - random jitter in the training's bathtub, ps
+     - 1.52
+     - 1.06
+     - 2.34
+     - 1.56
+     - 1.49
+   * - energy, pJ/bit
+     - 6.936
+     - 7.745
+     - 6.386
+     - 6.973
+     - 7.158
+   * - CPU s, lane halves and whole bench
+     - 802, 1411
+     - 1055, 1757
+     - 758, 1354
+     - 797, 1402
+     - 768, 1371
+
+Earlier, the lane bench in the CI run on 3ce2574 (``.ci/run`` in a fresh clone, every bench sharing the 8 cores), with the tapped deskew line and the drawn clock buffer simulated from its extraction, the clock lane as its mux, the neighbours launched at the victim's own pad edge and the lane run as two halves of 408 bit times in all. Every corner compared 254 bits with no error on either path. The codes are lane 0's after training on that corner's model.
 
 .. list-table::
    :header-rows: 1
