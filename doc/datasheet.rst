@@ -826,7 +826,7 @@ The five locked corners tie process, supplies, temperature and passives together
      - 105 C
      - low
 
-Every block bench ran once at each crossing, on the schematic, with the benches and cells of commit 3b0eaa6. The deskew line, the lane and the model were not run at the crossings, and the channel model holds no kit device, so no crossing bears on it. rxclk ran its five input duty errors, its 10 mismatch samples at -0.1 and +0.1 UI, and its row with the supplies exchanged, which at a crossing puts the transmitter at 1.71 and 1.89 V. The last column gives the locked corners for comparison, from the tables above or from ``signoff sim`` at each locked corner on commit 3b0eaa6 where it says so.
+Every block bench ran once at each crossing, on the schematic, with the benches and cells of commit 3b0eaa6. The lane and the model were not run at the crossings, the deskew line was run there later on its own (below), and the channel model holds no kit device, so no crossing bears on it. rxclk ran its five input duty errors, its 10 mismatch samples at -0.1 and +0.1 UI, and its row with the supplies exchanged, which at a crossing puts the transmitter at 1.71 and 1.89 V. The last column gives the locked corners for comparison, from the tables above or from ``signoff sim`` at each locked corner on commit 3b0eaa6 where it says so.
 
 .. list-table::
    :header-rows: 1
@@ -971,6 +971,69 @@ Every block bench ran once at each crossing, on the schematic, with the benches 
      - 0.0040 worst (fs)
 
 Every row holds at every crossing but one. Mismatch sample 8 of the rxclk bench, with +0.1 UI at the input, leaves 0.0425 UI after trim at ss_cold and 0.0490 UI at ss_passives_low, because its untrimmed duty of +0.21 to +0.22 UI lies past what its corrector can take out. The same sample misses the row at the locked ss corner too (0.0306 UI), which CI does not see, because sign-off holds the mismatch row at tt alone. Every other trim at the crossings leaves at most 0.0071 UI. Design failures (Corrector out of range under mismatch at ss) splits that sample's duty between the stages, and the row stays on the pending list for the crossings. The ladder bench read its taps before they had settled at ss_cold. It now holds each code for 8 us (Design failures, Ladder read before it settled), and every ladder figure here comes from that bench.
+
+The switched-load deskew line was run at the four crossings once it replaced the tapped line (``signoff sim signoff/crossed.toml deskew --corner X`` on 6f3766b, schematic, by hand). The line holds no passive device, so ff_passives_high and ss_passives_low give the locked ff and ss corners' figures exactly, and only ss_cold (ss, 1.71 V, -20 C) and ff_hot_1v71 (ff, 1.71 V, 105 C) are new.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_1v71
+     - locked ss
+     - locked ff
+   * - largest step, ps
+     - 9.97
+     - 8.33
+     - 10.96
+     - 6.19
+   * - smallest step, ps
+     - 3.87
+     - 4.20
+     - 4.98
+     - 2.73
+   * - range, ps
+     - 1682
+     - 1428
+     - 1874
+     - 1165
+   * - narrowest high or low time at ck_d, ps
+     - 439
+     - 420
+     - 433
+     - 437
+   * - edges gained or lost
+     - 0
+     - 0
+     - 0
+     - 0
+   * - own duty, largest, ps
+     - 5.06
+     - 8.14
+     - 2.08
+     - 2.87
+   * - own duty change over one UI of codes, ps
+     - 5.89
+     - 3.63
+     - 3.66
+     - 5.21
+   * - insertion at code 0, ps
+     - 4540
+     - 3350
+     - 4478
+     - 2842
+   * - energy at code 129, pJ/bit
+     - 1.218
+     - 1.325
+     - 1.271
+     - 1.534
+   * - CPU s
+     - 342
+     - 377
+     - 599
+     - 621
+
+The specification's three deskew rows and the line's own step, pulse, glitch and group weight rows hold at both new crossings. The own duty change misses at ss_cold by 0.89 ps, as it misses at the locked sf and ff corners, and stays on the pending list for the crossings. The insertion and energy rows are budgeted at tt and miss there too. The locked corners' CPU seconds come from the CI run, with the machine full.
 
 Lane time step
 --------------
