@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=M1 L=0.15 W=1.75 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=M1 L=0.15 W=1.40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -13,7 +13,7 @@ C {devices/lab_pin.sym} 20 -180 0 0 {name=l1 lab=mid}
 C {devices/lab_pin.sym} -20 -150 0 1 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 -120 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=M2 L=0.15 W=0.8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=M2 L=0.15 W=0.64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 320 120 0 0 {name=l5 lab=mid}
 C {devices/lab_pin.sym} 280 150 0 1 {name=l6 lab=in}
 C {devices/lab_pin.sym} 320 180 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 150 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=M3 L=0.15 W=2.05 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=M3 L=0.15 W=1.64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 620 -180 0 0 {name=l9 lab=out}
 C {devices/lab_pin.sym} 580 -150 0 1 {name=l10 lab=mid}
 C {devices/lab_pin.sym} 620 -120 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 620 -150 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=M4 L=0.15 W=0.8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=M4 L=0.15 W=0.64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
