@@ -300,11 +300,11 @@ Under the planted fault ``clkbuf_sizing`` (the ckb_s driver's pfet at 1 um in th
 Deskew line
 -----------
 
-The line is a chain of 64 inverters whose code changes only the MOS gate capacitance hung on its nodes, so no switch stands in the clock's path. An input buffer (rx_dsk_head) drives 32 inverter pairs, and an output stage (rx_dsk_last, pfet 3.2 um over an nfet of 1.0 um) drives the clock buffer. The chain's inverters have 0.8 um nfets. Kind A pairs (rx_dsk_pair_a) have pfets of 2.05 and 1.75 um and kind B pairs (rx_dsk_pair_b) the same the other way round, and the two kinds alternate along the chain. A unit is an nfet and a pfet of 0.42/0.35 um with their gates on a chain node and their channels on a thermometer line. An nMOS unit loads the node when its channel is at VSS and a pMOS unit when its channel is at VDD, and at the other rail neither can invert.
+The line is a chain of 64 inverters whose code changes only the MOS gate capacitance hung on its nodes, so no switch stands in the clock's path. An input buffer (rx_dsk_head) drives 32 inverter pairs, and an output stage (rx_dsk_last, pfet 3.2 um over an nfet of 1.0 um) drives the clock buffer. The chain's inverters have 0.64 um nfets. Kind A pairs (rx_dsk_pair_a) have pfets of 1.64 and 1.40 um and kind B pairs (rx_dsk_pair_b) the same the other way round, and the two kinds alternate along the chain. A fine unit is an nfet and a pfet of 0.42/0.265 um with their gates on a chain node and their channels on a thermometer line. A coarse line's four units on a node are an nfet and a pfet of 0.42/0.505 um with m = 2, which load the node as much as four fine units when on and about a third less when off, because an off device's overlap and fringe don't shrink with its length. An nMOS unit loads the node when its channel is at VSS and a pMOS unit when its channel is at VDD, and at the other rail neither can invert.
 
-The code is decoded once for the line. dsk[7:4] drives 15 coarse lines and dsk[3:0] 15 fine lines through two 4-bit thermometer decoders of NAND2, NOR2 and inverters (rx_dsk_therm), every output three gates from the bits, so that the bits that rise and those that fall at a change reach each output gate together. In a scratch deck of the line alone at ss with the code stepped from 127 to 128, where every fine line and coarse line 8 switch, the coarse lines 7 and 9, which stay put, moved by less than 3 mV, and fine line 9's nMOS line dipped 50 mV below VSS before it rose. Every line, coarse or fine, has the same driver (rx_dsk_ldrv, 16 minimum inverter pairs), which drives the pMOS units' line and, one inverter later, the nMOS units' line. Coarse group r holds 16 units as four devices of four (rx_dsk_group), one on each node of pair 2r (kind A) and pair 2r - 1 (kind B). Fine unit j (rx_dsk_unit) sits on one node of group j, the inner and outer nodes of the A and B pair in turn. Code 16r + c thus has r groups and c fine units on, and at a carry 15 fine units give way to 16 coarse ones on the same kinds of node. Pairs 0 and 31 carry four off units on each node and no group. The line holds 610 transistors, against 708 in the tapped line.
+The code is decoded once for the line. dsk[7:4] drives 15 coarse lines and dsk[3:0] 15 fine lines through two 4-bit thermometer decoders of NAND2, NOR2 and inverters (rx_dsk_therm), every output three gates from the bits, so that the bits that rise and those that fall at a change reach each output gate together. In a scratch deck of the line alone at ss with the code stepped from 127 to 128, where every fine line and coarse line 8 switch, the coarse lines 7 and 9, which stay put, moved by less than 3 mV, and fine line 9's nMOS line dipped 50 mV below VSS before it rose. Every line, coarse or fine, has the same driver (rx_dsk_ldrv, 16 minimum inverter pairs), which drives the pMOS units' line and, one inverter later, the nMOS units' line. Coarse group r holds 16 units as four such pairs of devices (rx_dsk_group), one on each node of pair 2r (kind A) and pair 2r - 1 (kind B). Fine unit j (rx_dsk_unit) sits on one node of group j, the inner and outer nodes of the A and B pair in turn. Code 16r + c thus has r groups and c fine units on, and at a carry 15 fine units give way to 16 coarse ones on the same kinds of node. Pairs 0 and 31 carry four off units on each node and no group. The line holds 610 transistors, against 708 in the tapped line.
 
-Bench ``deskew``: all 256 codes under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer's input stage, at most 10 ps a time step, in four runs (codes 0 to 64, 64 to 128, 128 to 192 and 192 to 255), each holding its first code from the start for 7.5 ns. The code steps once every 2 ns. At every row boundary it goes from 16m - 1 to 16m four times and back three times in 0.375 ns words, which puts the four rising changes at four phases of the clock. The line's insertion is longer than a word, so an edge leaving ck_d soon after a change has crossed part of the line under the old code. The bench therefore records every chain node and takes each code's rising and falling delay as the sum of the delays of the line's 66 inverters, each read from edges that entered it at least 0.75 ns after the change and left it before the next. In a scratch copy of the bench on an earlier cut of the line (34 pairs), codes 126 to 129 at ss read that way came within 0.6 ps of runs that held each code from the start. The high time at ck_d is the input's high time plus the line's own duty error. ``glitches`` counts the places where the delay from the n-th edge at ck_in to the n-th edge at ck_d jumps by more than a quarter period, which an edge gained or lost at ck_d makes. ``group_weight_min_pct`` and ``group_weight_max_pct`` give each coarse group's weight against 16 mean fine steps of the row below it. At sf, five codes read up to 1.7 ps off runs that held each code from the start at the same time step, which is the simulator's error on single edges (Design failures, Stage sums scattered by the time step). Figures from ``signoff sim signoff/haskew.toml deskew --corner X`` at each corner on the working tree that became b93d411 (schematic), on this machine with other runs beside them.
+Bench ``deskew``: all 256 codes under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer's input stage, at most 10 ps a time step, in four runs (codes 0 to 64, 64 to 128, 128 to 192 and 192 to 255), each holding its first code from the start for 7.5 ns. The code steps once every 2 ns. At every row boundary it goes from 16m - 1 to 16m four times and back three times in 0.375 ns words, which puts the four rising changes at four phases of the clock. The line's insertion is longer than a word, so an edge leaving ck_d soon after a change has crossed part of the line under the old code. The bench therefore records every chain node and takes each code's rising and falling delay as the sum of the delays of the line's 66 inverters, each read from edges that entered it at least 0.75 ns after the change and left it before the next. In a scratch copy of the bench on an earlier cut of the line (34 pairs), codes 126 to 129 at ss read that way came within 0.6 ps of runs that held each code from the start. The high time at ck_d is the input's high time plus the line's own duty error. ``glitches`` counts the places where the delay from the n-th edge at ck_in to the n-th edge at ck_d jumps by more than a quarter period, which an edge gained or lost at ck_d makes. ``group_weight_min_pct`` and ``group_weight_max_pct`` give each coarse group's weight against 16 mean fine steps of the row below it. At sf, five codes read up to 1.7 ps off runs that held each code from the start at the same time step, which is the simulator's error on single edges (Design failures, Stage sums scattered by the time step). Figures from ``signoff sim signoff/haskew.toml deskew --corner X`` at each corner on the working tree that became e29577f (schematic), on this machine with three benches side by side.
 
 .. list-table::
    :header-rows: 1
@@ -316,83 +316,83 @@ Bench ``deskew``: all 256 codes under a running 1 GHz clock from the real clock 
      - sf
      - fs
    * - Largest step (ps), row at most 12
-     - 8.51
-     - 10.96
-     - 6.19
-     - 9.46
-     - 7.95
+     - 7.27
+     - 8.33
+     - 7.27
+     - 8.88
+     - 6.84
    * - Smallest step (ps), row at least 0
-     - 3.78
-     - 4.98
-     - 2.73
-     - 3.11
-     - 4.58
+     - 4.22
+     - 4.36
+     - 2.98
+     - 2.98
+     - 4.25
    * - Coarse groups against 16 fine units (%), own rows -3 to +7
-     - -2.1 to +3.4
-     - -0.2 to +3.2
-     - -0.7 to +2.4
-     - -0.3 to +4.2
-     - -0.3 to +2.3
+     - -0.1 to +2.4
+     - -2.4 to +0.9
+     - +1.7 to +4.7
+     - +1.8 to +4.1
+     - -1.1 to +1.5
    * - Range (ps), row at least 500, own row at least 1050 at ff
-     - 1440
-     - 1874
-     - 1165
-     - 1490
-     - 1509
+     - 1356
+     - 1754
+     - 1101
+     - 1403
+     - 1422
    * - Insertion at code 0 (ps), own row at most 450 at tt
-     - 3521
-     - 4478
-     - 2842
-     - 3967
-     - 3378
+     - 3490
+     - 4496
+     - 2769
+     - 3901
+     - 3376
    * - Narrowest high or low time at ck_d, code changes included (ps), own row at least 175
-     - 420
-     - 433
-     - 437
-     - 414
-     - 413
+     - 418
+     - 431
+     - 431
+     - 417
+     - 405
    * - Narrowest settled high or low time (ps)
-     - 492
-     - 494
-     - 492
-     - 485
-     - 485
+     - 493
+     - 496
+     - 493
+     - 486
+     - 484
    * - Own duty error, worst code (ps), own row within 10
-     - +3.8
-     - -2.1
-     - +2.9
-     - +7.5
-     - -5.8
+     - +2.5
+     - -2.6
+     - +2.8
+     - +5.6
+     - -7.0
    * - Largest change of own duty over one UI of codes (ps), own row at most 5
-     - 4.59
-     - 3.66
-     - 5.21
-     - 8.78
-     - 3.50
+     - 2.73
+     - 2.44
+     - 3.97
+     - 5.34
+     - 2.69
    * - Code changes that added or lost an edge, own row 0
      - 0
      - 0
      - 0
      - 0
      - 0
-   * - Energy at code 129 (pJ/bit)
-     - 1.39
-     - 1.27
-     - 1.53
-     - 1.22
-     - 1.63
+   * - Energy at code 129 (pJ/bit), own row at most 1.1 at tt
+     - 1.076
+     - 0.990
+     - 1.183
+     - 0.943
+     - 1.263
    * - CPU seconds
-     - 414
-     - 345
-     - 360
-     - 386
-     - 383
+     - 333
+     - 327
+     - 330
+     - 456
+     - 447
 
-The line passes the clock at every code and corner with no edge gained or lost, steps forward by 2.7 to 11.0 ps and holds two UIs at ff with 115 ps to spare. Fine steps run from about 4.3 ps at ff to 7.3 ps at ss, and a carry adds 0.7 to 1.7 fine steps, because the coarse groups weigh from 2% less to 4% more than 16 fine units. The own duty error stays within 7.5 ps, but it rises through the first row (codes 0 to 15) at sf and ff and drops at the carry to 16, so its change over one UI misses the 5 ps row there (Design failures, Own duty in the first row). The insertion is 3.5 ns at tt, far over the 450 ps row. The line draws 1.2 to 1.6 pJ/bit at code 129 against the plan's 1.1 pJ/bit at tt, and the tapped line drew 4.3 to 5.8. The bench cost 345 to 414 CPU s a corner, while the tapped line's bench took 1176 CPU s at tt on this machine in the same hour (``signoff sim`` at tt on a copy of 1e9e6dd). In 40 ns of the clock receiver and the line at tt with code 128 held, the line took 30.2 CPU s against 39.0 for the tapped line (``ngspice -b`` of two scratch decks side by side, ``rusage all``).
+The line passes the clock at every code and corner with no edge gained or lost, steps forward by 3.0 to 8.9 ps and holds two UIs at ff with 51 ps to spare. Fine steps run from about 4.3 ps at ff to 6.9 ps at ss, and a carry adds 0.6 to 1.8 fine steps, because the coarse groups weigh from 2.4% less to 4.7% more than 16 fine units. The own duty error stays within 7.0 ps, and its change over one UI meets the 5 ps row at every corner but sf, where it reads 5.34 ps with the worst own duty at code 14, in the first row (Design failures, Own duty in the first row). The insertion is 3.5 ns at tt, far over the 450 ps row. The line draws 1.076 pJ/bit at code 129 at tt, under the plan's 1.1 pJ/bit, and 0.94 to 1.26 pJ/bit at the other corners (Design failures, Energy of the line), while the tapped line drew 4.3 to 5.8. The bench cost 327 to 456 CPU s a corner, and the tapped line's bench took 1176 CPU s at tt on this machine (``signoff sim`` at tt on a copy of 1e9e6dd). In 40 ns of the clock receiver and the line at tt with code 128 held, the line at its earlier sizes took 30.2 CPU s against 39.0 for the tapped line (``ngspice -b`` of two scratch decks side by side, ``rusage all``).
 
-With this line the lane bench at tt (``signoff sim signoff/haskew.toml lane --corner tt`` on b93d411, schematic) trained to deskew code 96 and duty code 38, with ``ui_codes`` 89, and compared 254 bits with no error on either path. Its eye at the slicer input was 0.950 UI wide and 1536 mV high, the model's within 2.89% and 0.46%, and ``model_sampling_ui`` read 0.0744. The lane drew 6.94 pJ/bit, 1.345 of it in the deskew line. The bench took 1048 CPU s: 305 for the model's block decks (267 of them the clock deck, whose windows now settle 7.8 ns after each deskew code change), 29 for the training and 714 for the two lane halves. The same bench on a copy of 1e9e6dd with the tapped line, run at tt in the same hour, took 1241 CPU s (block decks 326 with the clock deck at 233 and the noise deck at 56, training 41, lane halves 875), drew 10.55 pJ/bit with 4.96 in the line, and read ``model_sampling_ui`` 0.0690. The clock deck is the one deck that costs more with the new line, because its windows settle longer.
+With this line the lane bench at tt (``signoff sim signoff/haskew.toml lane --corner tt`` on the working tree that became e29577f, schematic) trained to deskew code 106 and duty code 39, with ``ui_codes`` 94, and compared 254 bits with no error on either path. Its eye at the slicer input was 0.950 UI wide and 1534 mV high, the model's within 0.22% and 0.11%, and ``model_sampling_ui`` read 0.0078. The lane drew 6.66 pJ/bit, 1.059 of it in the deskew line at code 106. The bench took 1091 CPU s: 368 for the model's block decks (323 of them the clock deck), 1 for the training, 85 for the clock-path deck and 636 for the two lane halves. At the line's earlier sizes the same bench on b93d411 trained to code 96, drew 6.94 pJ/bit with 1.345 in the line, read ``model_sampling_ui`` 0.0744 and took 1048 CPU s. On a copy of 1e9e6dd with the tapped line, run at tt in the same hour as that one, it took 1241 CPU s (block decks 326 with the clock deck at 233 and the noise deck at 56, training 41, lane halves 875), drew 10.55 pJ/bit with 4.96 in the line, and read ``model_sampling_ui`` 0.0690. The clock deck is the one deck that costs more with the switched-load line, because its windows settle longer.
 
-Bench ``deskew_short``: the 15 row boundaries alone at tt, codes 15, 16, 31, 32 and so on, each held for one 2 ns word after the first, read as in the full bench, for the planted fault ``deskew_wrong_line``. Its smallest step is 3.63 ps and its largest 8.86 ps, with no glitch, at 57 CPU s (``signoff sim`` at tt on the working tree that became b93d411). Under the fault (four units of group 5 on group 6's line, ``signoff sim`` at tt on a patched copy of that tree) the smallest step is -16.29 ps and the largest 30.10 ps, at 54 CPU s, so its own row ``deskew_boundary_steps_tt`` fails.
+Bench ``deskew_short``: the 15 row boundaries alone at tt, codes 15, 16, 31, 32 and so on, each held for one 2 ns word after the first, read as in the full bench, for the planted fault ``deskew_wrong_line``. Its smallest step is 5.37 ps and its largest 7.13 ps, with no glitch, at 48 CPU s (``signoff sim`` at tt on the working tree that became e29577f). Under the fault (four units of group 5 on group 6's line, ``signoff sim`` at tt on a patched copy of that tree) the smallest step is -14.71 ps and the largest 28.92 ps, at 41 CPU s, so its own row ``deskew_boundary_steps_tt`` fails.
 
 Slicers and reference
 ---------------------

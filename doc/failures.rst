@@ -159,6 +159,103 @@ Own duty in the first row (open)
 
    No attempt met the row at sf, so the line is unchanged. Attempt 4 takes out most of the zigzag and of the rise within the first row, but the first row as a whole still sits about 3.5 ps above the other rows at sf, and that alone keeps sf over the row.
 
+Energy of the line
+   At code 129 at tt the line drew 1.392 pJ/bit in the CI run on 6f3766b, against the plan's 1.1. To see where it goes, we ran the clock receiver and the line alone with code 129 held, with every chain inverter, the input buffer, the output stage, the line drivers, the decoders and the units' wells on supplies of their own, and read two clock cycles from 12 ns (scratch decks at tt, ``ngspice -b``, cells of 6f3766b). They drew 1.384 pJ/bit, which removing the units and then the wire split as below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part, code 129 at tt
+        - pJ/bit
+      * - 64 chain inverters, their own gates and junctions
+        - 0.592
+      * - chain wire, 1 fF a node
+        - 0.103
+      * - unit wire, 0.2 fF a unit
+        - 0.088
+      * - 129 units on, 1.89 fF each
+        - 0.395
+      * - 142 units off, 16 of them on the end pairs, 0.78 fF each
+        - 0.182
+      * - input buffer
+        - 0.012
+      * - output stage, 0.010 of it the clock buffer's input stage
+        - 0.015
+      * - line drivers and decoders at a held code
+        - below 0.002
+
+   The unit figures come from codes 0 and 255, which drew 0.91 pJ a cycle apart. The chain wire drew 3.2 fJ a cycle for each fF, its ideal CV², and added 5.0 ps a node for each fF, so the crowbar current of the loaded edges is small and the energy is the switched capacitance. The same decks split the insertion at code 0 (3521 ps) into 1883 ps for the bare chain, 321 for its wire, 271 for the units' wire and 1046 for the 271 off units.
+
+   Scaling the chain and the units' weight together keeps the range, but it buys little at a held insertion. The wire stays, and an off unit keeps a floor of about 0.45 fF of overlap and fringe at any length. Units of 0.42/0.30 um held 0.74 fF off and 0.93 fF between off and on, and units of 0.42/0.25 um 0.69 and 0.76 fF (scratch decks at codes 0 and 255). By that split, a chain at 0.85 of its size with 0.30 um units keeps the range but takes about 3740 ps at code 0 for about 1.24 pJ/bit. Folding the chain's devices into two fingers that share a drain did not help, because the junctions are a small part of a node. With two-finger pfets the line took 3599 ps at code 0 and drew 1.397 pJ/bit at code 129. The floor belongs to each device, though, so a coarse line's four units on a node can be two devices twice as long, with the same difference between off and on and about a third less load when off. That frees the insertion to shrink the chain.
+
+   Attempt 1 (adopted). The chain pairs at 0.8 of their size (pfets of 1.64 and 1.40 um over 0.64 um nfets) and the input buffer with them (3.36/1.2 um), each coarse node's four units as two devices of 0.42/0.505 um, and fine units of 0.42/0.265 um, which weigh half a group device. The output stage, line drivers, decoders, wire and placement are unchanged. Figures from ``signoff sim signoff/haskew.toml deskew --corner X`` at each corner on the working tree that became e29577f, three benches side by side.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - tt
+        - ss
+        - ff
+        - sf
+        - fs
+      * - Energy at code 129 (pJ/bit), own row at most 1.1 at tt
+        - 1.076
+        - 0.990
+        - 1.183
+        - 0.943
+        - 1.263
+      * - Smallest and largest step (ps)
+        - 4.22, 7.27
+        - 4.36, 8.33
+        - 2.98, 7.27
+        - 2.98, 8.88
+        - 4.25, 6.84
+      * - Coarse groups against 16 fine units (%)
+        - -0.1 to +2.4
+        - -2.4 to +0.9
+        - +1.7 to +4.7
+        - +1.8 to +4.1
+        - -1.1 to +1.5
+      * - Range (ps)
+        - 1356
+        - 1754
+        - 1101
+        - 1403
+        - 1422
+      * - Insertion at code 0 (ps)
+        - 3490
+        - 4496
+        - 2769
+        - 3901
+        - 3376
+      * - Narrowest high or low time, changes included (ps)
+        - 418
+        - 431
+        - 431
+        - 417
+        - 405
+      * - Own duty error, worst code (ps)
+        - +2.5
+        - -2.6
+        - +2.8
+        - +5.6
+        - -7.0
+      * - Change of own duty over one UI of codes (ps)
+        - 2.73
+        - 2.44
+        - 3.97
+        - 5.34
+        - 2.69
+      * - Glitches
+        - 0
+        - 0
+        - 0
+        - 0
+        - 0
+
+   Every row is met at every corner but the own duty's change at sf, which drops from 8.78 to 5.34 ps against 5, and ff now meets that row (3.97 against 5.21 ps). The short bench at tt steps by 5.37 to 7.13 ps, and under the planted fault ``deskew_wrong_line`` (a patched copy of the same tree) by -14.71 to 28.92 ps, so the fault is still caught. The range shrank by about 6% at every corner with the lighter units, so ff keeps 51 ps over two UIs, and the largest step at ss fell from 10.96 to 8.33 ps. The insertion at tt is 31 ps shorter. The groups now weigh more than before at the cold corners (ff, sf) and less at the hot ones (ss, fs), and at ss the lightest sits 0.6% from its row. The lane bench at tt (``signoff sim signoff/haskew.toml lane --corner tt`` on the same tree) trained to deskew code 106, compared 254 bits with no error on either path, and read an eye 0.950 UI wide, ``model_sampling_ui`` 0.0078 and 6.66 pJ/bit for the lane, 1.059 of it in the line at that code.
+
 Clock receiver and duty corrector
 ---------------------------------
 
