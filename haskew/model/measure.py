@@ -1,6 +1,6 @@
 """The block runs of one corner, gathered into its CornerParameters."""
 
-from concurrent.futures import ThreadPoolExecutor, wait
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -29,21 +29,17 @@ def run_blocks(corner, drift=True):
     # Sign-off already runs benches side by side on every core, so the bench runs two decks at a
     # time at most: the clock deck, about two thirds of the bench's CPU, beside the others one
     # after another. None of them reads another's results.
+    # A failure here is raised once the clock deck has ended, as the executor waits for it.
     with ThreadPoolExecutor(max_workers=1) as beside:
         clock = beside.submit(run, "clock", blocks.clock_deck(corner))
-        try:
-            noise_log = run("noise", blocks.noise_deck(corner))
-            # the sweeps centre on the slicer's own offset, so the ramp runs first
-            run("slicer_ramp", blocks.slicer_deck(corner, "slicer_ramp", sweeps=False))
-            offset_v = blocks.slicer_offset(corner, spice.read_table(folder / "slicer_ramp.txt"))
-            run("slicer", blocks.slicer_deck(corner, "slicer", offset_v))
-            run("data", blocks.data_deck(corner))
-            if drift:
-                run("drift", blocks.drift_deck(corner))
-        except BaseException:
-            # the first failure is the one reported, once the clock deck has ended
-            wait([clock])
-            raise
+        noise_log = run("noise", blocks.noise_deck(corner))
+        # the sweeps centre on the slicer's own offset, so the ramp runs first
+        run("slicer_ramp", blocks.slicer_deck(corner, "slicer_ramp", sweeps=False))
+        offset_v = blocks.slicer_offset(corner, spice.read_table(folder / "slicer_ramp.txt"))
+        run("slicer", blocks.slicer_deck(corner, "slicer", offset_v))
+        run("data", blocks.data_deck(corner))
+        if drift:
+            run("drift", blocks.drift_deck(corner))
         clock.result()
     parameters = read_blocks(corner, noise_log, drift)
     parameters.deck_cpu_s = cpu
