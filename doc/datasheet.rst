@@ -407,7 +407,7 @@ The channel model loses 3.0 dB at 1 GHz between 50-ohm ends (victim 3.002 dB, cl
 Lane
 ----
 
-The lane bench in the fresh-clone CI run on 6f3766b, with the switched-load deskew line, the drawn clock buffer simulated from its extraction and the lane run as two halves of 408 bit times in all. Every corner compared 254 bits with no error on either path, at lane 0's codes after training on that corner's own model. A duty code above 31 is negative, its size in the low five bits (38 is -6). The sampling offsets are each slicer's sampling instant less its eye centre, from the lane's clock path at a 2 ps step and its eye at the slicer input, and from the model's link table at the same codes.
+The lane bench in the fresh-clone CI run on a50fd9c, with the switched-load deskew line at its present sizes, the drawn clock buffer simulated from its extraction and the lane run as two halves of 408 bit times in all. Every corner compared 254 bits with no error on either path, at lane 0's codes after training on that corner's own model. A duty code above 31 is negative, its size in the low five bits (39 is -7). The sampling offsets are each slicer's sampling instant less its eye centre, from the lane's clock path at a 2 ps step and its eye at the slicer input, and from the model's link table at the same codes. The CI run on 6f3766b, with the line's earlier sizes, gave the same pass at every corner, with a worst eye of 0.8954 UI and 1246 mV at fs and 6.936 pJ/bit at tt.
 
 .. list-table::
    :header-rows: 1
@@ -419,11 +419,11 @@ The lane bench in the fresh-clone CI run on 6f3766b, with the switched-load desk
      - sf
      - fs
    * - deskew code, duty code
-     - 94, 38
-     - 109, 33
-     - 104, 35
-     - 64, 51
-     - 124, 12
+     - 106, 39
+     - 132, 34
+     - 109, 35
+     - 80, 51
+     - 131, 12
    * - errors, rising and falling slicer
      - 0, 0
      - 0, 0
@@ -431,65 +431,65 @@ The lane bench in the fresh-clone CI run on 6f3766b, with the switched-load desk
      - 0, 0
      - 0, 0
    * - eye width at the slicer input, UI
-     - 0.9493
-     - 0.9392
-     - 0.9247
-     - 0.9382
-     - 0.8954
+     - 0.9495
+     - 0.9389
+     - 0.9241
+     - 0.9383
+     - 0.8953
    * - eye height, mV
-     - 1532
-     - 1719
-     - 1310
+     - 1534
+     - 1718
+     - 1313
      - 1452
-     - 1246
+     - 1245
    * - model eye width and height error, %
-     - 0.25, 0.02
-     - 0.23, 0.11
-     - 0.28, 0.58
-     - 0.80, 0.62
-     - 0.24, 0.83
+     - 0.22, 0.11
+     - 0.19, 0.07
+     - 0.21, 0.36
+     - 0.78, 0.62
+     - 0.23, 0.76
    * - rising slicer's sampling offset, lane and model, UI
-     - -0.0138, -0.0111
-     - -0.0033, -0.0041
-     - -0.0148, -0.0040
-     - -0.0077, -0.0053
-     - 0.0043, 0.0048
+     - 0.0037, 0.0034
+     - 0.0015, -0.0008
+     - -0.0072, 0.0035
+     - -0.0098, -0.0075
+     - 0.0001, -0.0011
    * - falling slicer's sampling offset, lane and model, UI
-     - -0.0214, -0.0114
-     - -0.0094, -0.0020
-     - -0.0031, -0.0021
-     - -0.0049, -0.0077
-     - -0.0051, 0.0068
+     - -0.0142, -0.0064
+     - -0.0075, -0.0033
+     - 0.0013, 0.0016
+     - -0.0035, -0.0056
+     - -0.0122, -0.0031
    * - ``model_sampling``, the worse slicer's difference, UI
-     - 0.0100
-     - 0.0074
+     - 0.0078
+     - 0.0042
      - 0.0108
-     - 0.0028
-     - 0.0119
+     - 0.0023
+     - 0.0092
    * - sampling-clock duty after trim, UI
-     - 0.0049
-     - 0.0107
-     - 0.0034
+     - -0.0037
+     - 0.0040
+     - 0.0026
+     - 0.0080
      - 0.0052
-     - 0.0077
    * - random jitter in the training's bathtub, ps
-     - 1.52
-     - 1.06
-     - 2.34
-     - 1.56
-     - 1.49
+     - 1.66
+     - 1.16
+     - 2.57
+     - 1.72
+     - 1.65
    * - energy, pJ/bit
-     - 6.936
-     - 7.745
-     - 6.386
-     - 6.973
-     - 7.158
+     - 6.655
+     - 7.437
+     - 6.122
+     - 6.737
+     - 6.809
    * - CPU s, lane halves and whole bench
-     - 802, 1411
-     - 1055, 1757
-     - 758, 1354
-     - 797, 1402
-     - 768, 1371
+     - 726, 1357
+     - 968, 1705
+     - 702, 1320
+     - 731, 1380
+     - 697, 1323
 
 Earlier, the lane bench in the CI run on 3ce2574 (``.ci/run`` in a fresh clone, every bench sharing the 8 cores), with the tapped deskew line and the drawn clock buffer simulated from its extraction, the clock lane as its mux, the neighbours launched at the victim's own pad edge and the lane run as two halves of 408 bit times in all. Every corner compared 254 bits with no error on either path. The codes are lane 0's after training on that corner's model.
 
@@ -972,7 +972,7 @@ Every block bench ran once at each crossing, on the schematic, with the benches 
 
 Every row holds at every crossing but one. Mismatch sample 8 of the rxclk bench, with +0.1 UI at the input, leaves 0.0425 UI after trim at ss_cold and 0.0490 UI at ss_passives_low, because its untrimmed duty of +0.21 to +0.22 UI lies past what its corrector can take out. The same sample misses the row at the locked ss corner too (0.0306 UI), which CI does not see, because sign-off holds the mismatch row at tt alone. Every other trim at the crossings leaves at most 0.0071 UI. Design failures (Corrector out of range under mismatch at ss) splits that sample's duty between the stages, and the row stays on the pending list for the crossings. The ladder bench read its taps before they had settled at ss_cold. It now holds each code for 8 us (Design failures, Ladder read before it settled), and every ladder figure here comes from that bench.
 
-The switched-load deskew line was run at the four crossings once it replaced the tapped line (``signoff sim signoff/crossed.toml deskew --corner X`` on 6f3766b, schematic, by hand). The line holds no passive device, so ff_passives_high and ss_passives_low give the locked ff and ss corners' figures exactly, and only ss_cold (ss, 1.71 V, -20 C) and ff_hot_1v71 (ff, 1.71 V, 105 C) are new.
+The switched-load deskew line was run at the four crossings at its present sizes (``signoff sim signoff/crossed.toml deskew --corner X`` on a50fd9c, schematic, by hand, the four side by side). The line holds no passive device, so ff_passives_high and ss_passives_low give the locked ff and ss corners' figures exactly, and only ss_cold (ss, 1.71 V, -20 C) and ff_hot_1v71 (ff, 1.71 V, 105 C) are new. The locked corners' figures and CPU seconds come from the CI run on a50fd9c, with the machine full.
 
 .. list-table::
    :header-rows: 1
@@ -983,57 +983,62 @@ The switched-load deskew line was run at the four crossings once it replaced the
      - locked ss
      - locked ff
    * - largest step, ps
-     - 9.97
+     - 8.93
+     - 7.18
      - 8.33
-     - 10.96
-     - 6.19
+     - 7.27
    * - smallest step, ps
-     - 3.87
-     - 4.20
-     - 4.98
-     - 2.73
+     - 3.12
+     - 4.10
+     - 4.36
+     - 2.98
    * - range, ps
-     - 1682
-     - 1428
-     - 1874
-     - 1165
+     - 1591
+     - 1322
+     - 1754
+     - 1101
    * - narrowest high or low time at ck_d, ps
-     - 439
-     - 420
-     - 433
-     - 437
+     - 446
+     - 428
+     - 431
+     - 431
    * - edges gained or lost
      - 0
      - 0
      - 0
      - 0
+   * - lightest and heaviest coarse group, %
+     - -3.19, +2.56
+     - +0.68, +2.63
+     - -2.39, +0.95
+     - +1.72, +4.66
    * - own duty, largest, ps
-     - 5.06
-     - 8.14
-     - 2.08
-     - 2.87
+     - 5.17
+     - 6.47
+     - 2.64
+     - 2.76
    * - own duty change over one UI of codes, ps
-     - 5.89
-     - 3.63
-     - 3.66
-     - 5.21
+     - 4.78
+     - 3.18
+     - 2.44
+     - 3.97
    * - insertion at code 0, ps
-     - 4540
-     - 3350
-     - 4478
-     - 2842
+     - 4563
+     - 3240
+     - 4496
+     - 2769
    * - energy at code 129, pJ/bit
-     - 1.218
-     - 1.325
-     - 1.271
-     - 1.534
+     - 0.949
+     - 1.025
+     - 0.990
+     - 1.183
    * - CPU s
-     - 342
-     - 377
-     - 599
-     - 621
+     - 320
+     - 321
+     - 539
+     - 575
 
-The specification's three deskew rows and the line's own step, pulse, glitch and group weight rows hold at both new crossings. The own duty change misses at ss_cold by 0.89 ps, as it misses at the locked sf and ff corners, and stays on the pending list for the crossings. The insertion and energy rows are budgeted at tt and miss there too. The locked corners' CPU seconds come from the CI run, with the machine full.
+The specification's three deskew rows and the line's own step, pulse, glitch and duty rows hold at both new crossings. At ss_cold the lightest coarse group weighs 3.19% less than 16 fine units of the row below it, against the own row's -3%, though its carry still steps forward by 3.12 ps, and that case stays on the pending list for the crossings. The insertion row is budgeted at tt and misses there too. The line at its earlier sizes (the same runs on 6f3766b) held every row at both new crossings but the own duty change at ss_cold (5.89 ps), with groups from -1.30% to +3.33%.
 
 Lane time step
 --------------

@@ -151,7 +151,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - The model's eye rows pass for an ideal square wave at the rails, so they prove little, and what the logic trains on is never held against transistors.
      - serious
      - Each slicer's sampling offset from its eye centre, transistor lane against model, within 0.05 UI; the model launches the neighbours at the victim's measured first edge.
-     - own row ``model_sampling`` from the lane bench at every corner, met in the CI run on 6f3766b (0.0119 UI worst, fs)
+     - own row ``model_sampling`` from the lane bench at every corner, met in the CI run on a50fd9c (0.0108 UI worst, ss)
    * - R25
      - The model carries one duty figure for every deskew code and no duty drift.
      - moderate
@@ -166,7 +166,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - CI took 123 minutes and 811 CPU minutes on the slower 8-core machine, over its 120.
      - serious
      - Decks one at a time in each bench, the lane as two halves side by side and the deskew bench in four parts two at once while a core is free, the clock lane as its mux, merged swapped-supply runs, shorter clock-deck settling, block decks and the Verilator build shared between benches, rxclk at 10 ps a step.
-     - the CI's wall time and each bench's printed CPU seconds, recorded in the README: 39.5 minutes for the fresh-clone CI run on 6f3766b on this 8-core machine, scaled in the README to the two kinds by the e2defa4 deskew deck
+     - the CI's wall time and each bench's printed CPU seconds, recorded in the README: 39.0 minutes for the fresh-clone CI run on a50fd9c on this 8-core machine, scaled in the README to the two kinds by the e2defa4 deskew deck
    * - R28
      - A window of 1000 words can't hold a hop of about 120 codes at ff and the search after it.
      - serious
@@ -186,7 +186,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - A switched-load line with a decode gate at every unit holds 2976 devices and costs three times the tapped line's simulation time, so it was left out of the lane.
      - serious
      - Two unary segments decoded once for the line, 15 coarse lines of 16 units and 15 fine lines of one, each line driving its units' channels from its own driver, units of one line on one node one device. The line holds 610 transistors.
-     - rows ``deskew_step``, ``deskew_monotonic``, ``deskew_range`` and ``deskew_glitches`` at every corner, met in ``signoff sim`` on b93d411 and in the CI run on 6f3766b; 40 ns of clock receiver and line at tt took 30.2 CPU s against 39.0 for the tapped line (Deskew line in the datasheet)
+     - rows ``deskew_step``, ``deskew_monotonic``, ``deskew_range`` and ``deskew_glitches`` at every corner, met in ``signoff sim`` on b93d411 and in the CI run on a50fd9c at the line's present sizes; 40 ns of clock receiver and line at tt took 30.2 CPU s against 39.0 for the tapped line (Deskew line in the datasheet)
    * - R32
      - A deskew bench that reads each code soon after it changes, against 2.4 to 4.6 ns of insertion, blends two codes and can hide a backward carry or a unit on the wrong line.
      - serious
@@ -196,22 +196,22 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - The lane deck's 20 ps step puts ck_s and ckb_s about 27 ps late against a 2 ps step, so the reference for ``model_sampling`` is a twentieth of a UI off.
      - serious
      - The offset taken in two parts: the sampling clocks less the clock pad from the lane's own clock path cut from its netlist and run at 2 ps with the default reltol (within 0.4 ps of a 1 ps step at tt, ss and fs), the pad less the eye centre from the lane at 20 ps; the model's clock deck at 3 ps, and its data delay and single-bit transitions mended.
-     - own row ``model_sampling`` at every corner from the lane bench, met in the CI run on 6f3766b (0.0028 to 0.0119 UI); the step study under Lane time step in the datasheet (``make steps``)
+     - own row ``model_sampling`` at every corner from the lane bench, met in the CI run on a50fd9c (0.0023 to 0.0108 UI); the step study under Lane time step in the datasheet (``make steps``)
    * - R34
      - Units of both polarities alternating within an inverter pair leave the drift of the line's own duty from unequal slews, -7.2 to -15.0 ps along the first line at ss.
      - serious
-     - Inverter pairs of two kinds skewed oppositely, alternating along the chain, each group spread over one pair of each kind. The own duty now stays within 7.5 ps at every code and corner, but it still changes by 8.78 ps over one UI at sf and 5.21 at ff, in the first row, after five recorded attempts at the fine units' placement and size.
-     - own rows ``deskew_own_duty`` (met) and ``deskew_own_duty_change``, on the pending list at ff and sf
+     - Inverter pairs of two kinds skewed oppositely, alternating along the chain, each group spread over one pair of each kind. The own duty now stays within 7.1 ps at every code and corner. After five recorded attempts at the fine units' placement and size it still changed by 8.78 ps over one UI at sf and 5.21 at ff, in the first row; with the line resized for its energy (Design failures, Energy of the line) it changes by 5.34 ps at sf and meets the row elsewhere.
+     - own rows ``deskew_own_duty`` (met) and ``deskew_own_duty_change``, on the pending list at sf (CI run on a50fd9c)
    * - R35
      - The lane and model benches share block runs, and three benches a Verilator build, through a store under a lock.
      - serious
      - The store is removed. Every bench runs its own decks in its own run folder, and ``make tb`` builds the testbench from source before sign-off; the logic fault's entry rebuilds it.
-     - each bench's printed CPU seconds and the CI's wall time in the README, from the CI run on 6f3766b
+     - each bench's printed CPU seconds and the CI's wall time in the README, from the CI run on a50fd9c
    * - R36
      - No planted circuit fault moves a row of the model.
      - serious
      - The clock buffer fault aimed at ``centre_drift_sf`` again, with the model bench at sf running its own block decks.
-     - ``[[fault]] clkbuf_sizing``, caught in the CI run on 6f3766b: the model bench on the patched copy at sf read a centre error of 0.5 UI and 14 failed checks, against 0.0477 UI on the product
+     - ``[[fault]] clkbuf_sizing``, caught in the CI run on a50fd9c: the model bench on the patched copy at sf read a centre error of 0.5 UI and 17 failed checks, against 0.0483 UI on the product
    * - R37
      - At a carry the fine lines can fall before the coarse line rises, so an edge in flight comes out a few steps early.
      - minor
@@ -220,13 +220,13 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
    * - R38
      - A carry holds only while a coarse group weighs 16 fine units within about -3% and +7%.
      - minor
-     - Every line, coarse or fine, has the same driver, which held the groups within -2.1% and +4.2% at every corner; drivers sized per unit left them 1.5 to 5.4% heavy, with a carry of 13.2 ps at ss, so the same strength per unit was not kept (Design failures).
+     - Every line, coarse or fine, has the same driver, which held the groups within -2.4% and +4.7% at every corner in the CI run on a50fd9c; drivers sized per unit left them 1.5 to 5.4% heavy, with a carry of 13.2 ps at ss, so the same strength per unit was not kept (Design failures).
      - own rows ``deskew_group_weight_low`` and ``deskew_group_weight_high`` at every corner
    * - R39
      - The plan's slew limit allows fewer than the 32 loaded stages that passed at ss.
      - minor
      - 32 loaded inverter pairs, 64 stages.
-     - ``deskew_pulse`` at every corner (narrowest phase 413 ps, fs)
+     - ``deskew_pulse`` at every corner (narrowest phase 405 ps, fs, in the CI run on a50fd9c)
    * - R40
      - The margin's 10 ps of periodic jitter holds only about 2 mV of supply ripple on the clock path, and every bench has ideal supplies.
      - minor

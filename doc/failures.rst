@@ -256,6 +256,8 @@ Energy of the line
 
    Every row is met at every corner but the own duty's change at sf, which drops from 8.78 to 5.34 ps against 5, and ff now meets that row (3.97 against 5.21 ps). The short bench at tt steps by 5.37 to 7.13 ps, and under the planted fault ``deskew_wrong_line`` (a patched copy of the same tree) by -14.71 to 28.92 ps, so the fault is still caught. The range shrank by about 6% at every corner with the lighter units, so ff keeps 51 ps over two UIs, and the largest step at ss fell from 10.96 to 8.33 ps. The insertion at tt is 31 ps shorter. The groups now weigh more than before at the cold corners (ff, sf) and less at the hot ones (ss, fs), and at ss the lightest sits 0.6% from its row. The lane bench at tt (``signoff sim signoff/haskew.toml lane --corner tt`` on the same tree) trained to deskew code 106, compared 254 bits with no error on either path, and read an eye 0.950 UI wide, ``model_sampling_ui`` 0.0078 and 6.66 pJ/bit for the lane, 1.059 of it in the line at that code.
 
+   At the crossings (``signoff sim signoff/crossed.toml deskew --corner X`` on a50fd9c) the resized line holds every row but one: at ss_cold (ss, 1.71 V, -20 C) its lightest coarse group weighs 3.19% less than 16 fine units of the row below it, against -3%, with the carry still 3.12 ps forward. Why the group weight moves further there than at the locked corners (-2.39% at ss) was not looked into. The group devices and the fine units now differ in length, which they did not before. It was not mended, and the case is listed for the crossings.
+
 Clock receiver and duty corrector
 ---------------------------------
 
@@ -454,7 +456,7 @@ Block decks shared through a store
    The lane and model benches shared their block decks at a corner, and the lane, model and logic benches a Verilator build, through a store under a lock in ``build``. Benches share no results and keep no cache, so the store is gone. Each bench runs its own decks in its own run folder, and ``make tb`` builds the testbench from source before the unit tests and sign-off, as ``make netlists`` does the cells. The model bench at sf now runs its own block decks in 496 CPU s of its 558 (``signoff sim signoff/haskew.toml model --corner sf`` on 9111fdc), on a machine where its clock deck took 302 CPU s against 116 to 125 in the CI run on e0348ab. That run read 57 to 97 CPU s for the whole model bench while it copied the decks. ``make tb`` took 39 CPU s.
 
 CI over the faster kind's bar
-   The fresh-clone CI run on 6f3766b took 39.5 minutes on this 8-core machine, with the model benches' clock decks beside their other decks and the switched-load line in every bench. The tt deskew bench of e2defa4, the plan's reference deck, took 1272 CPU s here alone against about 900 on the faster kind and 3900 on the slower, which puts the run at about 28 minutes on the faster kind against 25, and about 121 on the slower against 60. The spec check was CPU-bound (about 16,000 CPU s on 8 cores in 33.8 minutes), so ordering the benches differently can't bring it under. The remaining cost lies in the lane's transistor halves, the ten clock decks that the lane and model benches each run for themselves, the deskew bench and the 64 rxclk runs. No further cut was made after that run.
+   The fresh-clone CI runs on 6f3766b and a50fd9c took 39.5 and 39.0 minutes on this 8-core machine, with the model benches' clock decks beside their other decks and the switched-load line in every bench. The tt deskew bench of e2defa4, the plan's reference deck, took 1272 CPU s here alone against about 900 on the faster kind and 3900 on the slower, which puts the run at about 28 minutes on the faster kind against 25, and about 120 on the slower against 60. The spec check was CPU-bound (about 16,000 CPU s on 8 cores in 33.8 minutes on 6f3766b), so ordering the benches differently can't bring it under. The remaining cost lies in the lane's transistor halves, the ten clock decks that the lane and model benches each run for themselves, the deskew bench and the 64 rxclk runs. No further cut was made after that run.
 
 OpenROAD flow
 -------------

@@ -211,7 +211,7 @@ Training the lane on the model
 
 The lane bench runs the same block decks at its corner but the drift deck, whose coefficients a training from reset at the corner does not use, builds the same link table with no drift coefficients (NaN, which the drift sweeps refuse) and hands it to the logic's testbench for one training case (``haskew.logic.train``). All 16 lanes train from reset with the register defaults (40000 training words) and the fixed seed 1, and each lane's bit flips come from the table. Lane 0 has no package skew, like the transistor lane, and its final deskew and duty codes are the ones the transistor lane is run with. The bench prints them with lane 0's four edges, ``ui_codes`` and failure bits. A lane that ends with ``no_eye``, ``duty_out_of_range`` or a time-out, or a receiver that does not reach the data state, stops the bench with the reason. No other way of choosing codes is left in the bench.
 
-``doc/training_tt.png`` shows lane 0's codes during training on the tt model, drawn by the lane bench at tt in the fresh-clone CI run on 6f3766b. The deskew code walks up from 0 over the whole range, the duty loop then steps the corrector while the four edges are measured again within 8 codes, and the deskew code finally settles between both centres. The receiver then waits for the end of the transmitter's training words.
+``doc/training_tt.png`` shows lane 0's codes during training on the tt model, drawn by the lane bench at tt in the fresh-clone CI run on a50fd9c. The deskew code walks up from 0 over the whole range, the duty loop then steps the corrector while the four edges are measured again within 8 codes, and the deskew code finally settles between both centres. The receiver then waits for the end of the transmitter's training words.
 
 .. image:: training_tt.png
 
@@ -612,7 +612,7 @@ Run one at a time at tt with nothing else of ours beside them, the present clock
 
 ``model_sampling`` misses at tt. The lane's ck_s rises about 30 ps later after its pad crossing than the link table puts it. Short decks of the clock path at code 99 gave 16.5 ps of that to the lane deck's 20 ps time step with ``reltol=3e-3`` and 5.8 ps to the deserialiser's load on ck_s, which the clock deck leaves out. The lane's forwarded clock is high for 506.9 ps and low for 493.4 ps at its pad, where the clock deck's bench clock is even, so a delay taken from pad edges of either polarity can differ by up to 7 ps. The eyes themselves agree: over the second half of the run the lane's eye centre lies 263.6 ps after a pad edge and the model's 264.8 ps. Before the model carried the corrector's move of ck_s, the same bench read 0.163 UI (Design failures, The duty corrector moves ck_s too).
 
-``doc/bathtub_tt.png`` is the bathtub that the model bench drew at tt in the fresh-clone CI run on 6f3766b, where the margin at tt is 0.884 UI. The duty correction does not enter the bathtub.
+``doc/bathtub_tt.png`` is the bathtub that the model bench drew at tt in the fresh-clone CI run on a50fd9c, where the margin at tt is 0.882 UI. The duty correction does not enter the bathtub.
 
 .. image:: bathtub_tt.png
 
