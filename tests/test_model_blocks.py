@@ -1,5 +1,6 @@
 import os
 import shutil
+from time import sleep
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -660,8 +661,13 @@ def fake_decks(monkeypatch, failing):
 
     def run_measured(deck, folder, name):
         started.append(name)
+        if name == "clock":
+            # long enough that a failure of the other decks comes first
+            sleep(0.2)
         if name == failing:
             raise spice.SimulationError(f"{name} failed")
+        if name == "clock":
+            started.append("clock ended")
         return "", 1.0
 
     for builder in ("noise_deck", "data_deck", "clock_deck", "drift_deck"):
@@ -679,15 +685,17 @@ def test_run_blocks_raises_the_failure_of_either_worker(monkeypatch, tmp_path, f
     started = fake_decks(monkeypatch, failing)
     with pytest.raises(spice.SimulationError, match=f"{failing} failed"):
         measure.run_blocks(SimpleNamespace(folder=tmp_path))
-    # the clock deck runs beside the others, and a failure of one waits for the other's end
+    # the clock deck runs beside the others, and a failure of theirs is raised after it has ended
     assert "clock" in started and "noise" in started
+    if failing != "clock":
+        assert "clock ended" in started
 
 
 def test_run_blocks_runs_every_deck_once_and_drift_only_when_asked(monkeypatch, tmp_path):
     started = fake_decks(monkeypatch, None)
     parameters = measure.run_blocks(SimpleNamespace(folder=tmp_path))
-    assert sorted(started) == ["clock", "data", "drift", "noise", "slicer", "slicer_ramp"]
-    assert parameters.deck_cpu_s == {name: 1.0 for name in started}
+    assert sorted(started) == ["clock", "clock ended", "data", "drift", "noise", "slicer", "slicer_ramp"]
+    assert parameters.deck_cpu_s == {name: 1.0 for name in started if name != "clock ended"}
     started.clear()
     measure.run_blocks(SimpleNamespace(folder=tmp_path), drift=False)
-    assert "drift" not in started and len(started) == 5
+    assert "drift" not in started and len(started) == 6
