@@ -166,7 +166,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - CI took 123 minutes and 811 CPU minutes on the slower 8-core machine, over its 120.
      - serious
      - Decks one at a time in each bench, the lane as two halves side by side and the deskew bench in four parts two at once while a core is free, the clock lane as its mux, merged swapped-supply runs, shorter clock-deck settling, block decks and the Verilator build shared between benches, rxclk at 10 ps a step.
-     - the CI's wall time and each bench's printed CPU seconds, recorded in the README: 39.0 minutes for the fresh-clone CI run on a50fd9c on this 8-core machine, scaled in the README to the two kinds by the e2defa4 deskew deck
+     - the CI's wall time and each bench's printed CPU seconds, recorded in the README: 39.0 and 28.4 minutes for the fresh-clone CI runs on a50fd9c and 174efd7 on this 8-core machine, with the same figures, scaled in the README to the two kinds by the e2defa4 deskew deck
    * - R28
      - A window of 1000 words can't hold a hop of about 120 codes at ff and the search after it.
      - serious

@@ -456,7 +456,7 @@ Block decks shared through a store
    The lane and model benches shared their block decks at a corner, and the lane, model and logic benches a Verilator build, through a store under a lock in ``build``. Benches share no results and keep no cache, so the store is gone. Each bench runs its own decks in its own run folder, and ``make tb`` builds the testbench from source before the unit tests and sign-off, as ``make netlists`` does the cells. The model bench at sf now runs its own block decks in 496 CPU s of its 558 (``signoff sim signoff/haskew.toml model --corner sf`` on 9111fdc), on a machine where its clock deck took 302 CPU s against 116 to 125 in the CI run on e0348ab. That run read 57 to 97 CPU s for the whole model bench while it copied the decks. ``make tb`` took 39 CPU s.
 
 CI over the faster kind's bar
-   The fresh-clone CI runs on 6f3766b and a50fd9c took 39.5 and 39.0 minutes on this 8-core machine, with the model benches' clock decks beside their other decks and the switched-load line in every bench. The tt deskew bench of e2defa4, the plan's reference deck, took 1272 CPU s here alone against about 900 on the faster kind and 3900 on the slower, which puts the run at about 28 minutes on the faster kind against 25, and about 120 on the slower against 60. The spec check was CPU-bound (about 16,000 CPU s on 8 cores in 33.8 minutes on 6f3766b), so ordering the benches differently can't bring it under. The remaining cost lies in the lane's transistor halves, the ten clock decks that the lane and model benches each run for themselves, the deskew bench and the 64 rxclk runs. No further cut was made after that run.
+   The fresh-clone CI runs on 6f3766b and a50fd9c took 39.5 and 39.0 minutes on this 8-core machine, with the model benches' clock decks beside their other decks and the switched-load line in every bench. The tt deskew bench of e2defa4, the plan's reference deck, took 1272 CPU s here alone against about 900 on the faster kind and 3900 on the slower, which puts the run at about 28 minutes on the faster kind against 25, and about 120 on the slower against 60. The spec check was CPU-bound (about 16,000 CPU s on 8 cores in 33.8 minutes on 6f3766b), so ordering the benches differently can't bring it under. The remaining cost lies in the lane's transistor halves, the ten clock decks that the lane and model benches each run for themselves, the deskew bench and the 64 rxclk runs. No further cut was made after that run. A later fresh-clone run on 174efd7, with the same code but for a unit test, took 28.4 minutes with the same figures and about 28% less CPU time in every bench, about 20 minutes on the faster kind by the same factor, so the machine's own speed moves the result across the bar.
 
 OpenROAD flow
 -------------

@@ -76,7 +76,7 @@ The planted faults were all caught in that run: the deskew unit on the wrong lin
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Magic (the clock buffer's layout), Verilator (the logic testbench, which the lane bench also trains in), Icarus Verilog (the reset test) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A whole CI run took 39.0 minutes on this 8-core machine (CI on a50fd9c, CPU time below), which stands for about 28 minutes on the faster kind of machine and about 2 hours on the slower kind by the plan's reference deck.
+A whole CI run took 39.0 minutes on this 8-core machine on a50fd9c and 28.4 minutes on 174efd7, with the same code and figures (CPU time, below), which stands for about 20 to 28 minutes on the faster kind of machine and about 1.5 to 2 hours on the slower kind by the plan's reference deck.
 
 | Command | What it does |
 |---|---|
@@ -110,9 +110,9 @@ Every corner, ss included, compares 254 bits with no error on either path at the
 
 ## CPU time
 
-The CI run on a50fd9c (`.ci/run` in a fresh clone, empty HOME, on this 8-core machine, nothing else running) took 39.0 minutes of wall time (2338 s): the slice's spec check 33.6 minutes (2017 s), its three planted faults 4.9 minutes (291 s), and the drawn buffer's sign-off and the 415 unit tests beside them. The lanes started first and ended 20.1 to 23.8 minutes in, the deskew benches ran from 9 to 32 minutes in, and the model benches, whose rows come last, started as the lanes ended and ended 33.6 minutes in. The benches printed about 15,800 CPU seconds (263 CPU minutes) in the spec check, so the 8 cores were busy for nearly all of it. The run before it, on 6f3766b with the earlier sizes of the deskew line, took 39.5 minutes.
+The CI run on a50fd9c (`.ci/run` in a fresh clone, empty HOME, on this 8-core machine, nothing else running) took 39.0 minutes of wall time (2338 s): the slice's spec check 33.6 minutes (2017 s), its three planted faults 4.9 minutes (291 s), and the drawn buffer's sign-off and the 415 unit tests beside them. The lanes started first and ended 20.1 to 23.8 minutes in, the deskew benches ran from 9 to 32 minutes in, and the model benches, whose rows come last, started as the lanes ended and ended 33.6 minutes in. The benches printed about 15,800 CPU seconds (263 CPU minutes) in the spec check, so the 8 cores were busy for nearly all of it. The run before it, on 6f3766b with the earlier sizes of the deskew line, took 39.5 minutes. A third fresh-clone run, on 174efd7, which changed only a unit test, took 28.4 minutes (1702 s, spec check 1450 s, faults 233 s) with the same figure in every row of the table, while the command benches printed 9,800 CPU seconds against 13,500 for the same benches on a50fd9c. The machine's speed thus moved by about a third between two runs an hour apart, and the figures below, taken on a50fd9c, are the slower of the two.
 
-The plan sets its bars by the tt deskew bench of e2defa4, which takes about 900 CPU s on the faster kind of machine and about 3900 on the slower. Run alone here (`signoff sim signoff/haskew.toml deskew --corner tt` on a worktree of e2defa4) it took 1272 CPU s, so this machine is 1.41 times slower than the faster kind and 3.07 times faster than the slower one. By that factor the run stands for about 28 minutes on the faster kind, against the bar of 25, and about 120 minutes on the slower kind, against 60 and at the CI's limit of 120. The factor is a loose one, because the CPU time of a deck grows with the load here: the model bench at sf took 440 CPU s in the planted-fault run, with little else running, and 671 CPU s in the spec check beside seven other benches. The CI run of afff02c on the machine that ran the project's CI spent 2164 s in the spec check against 2162 s for the same commit here, so that machine is of this speed. The plan's goal is 200 CPU minutes on the slower kind. The benches printed about 272 CPU minutes here, spec check and faults together, which the factor makes about 835 there, so the run is about four times its goal, and on 2 cores of the slower kind it would not finish within the CI's 120 minutes.
+The plan sets its bars by the tt deskew bench of e2defa4, which takes about 900 CPU s on the faster kind of machine and about 3900 on the slower. Run alone here (`signoff sim signoff/haskew.toml deskew --corner tt` on a worktree of e2defa4) it took 1272 CPU s, so this machine is 1.41 times slower than the faster kind and 3.07 times faster than the slower one. By that factor the run on a50fd9c stands for about 28 minutes on the faster kind, against the bar of 25, and about 120 minutes on the slower kind, against 60 and at the CI's limit of 120; the run on 174efd7 stands for about 20 and 87. Which of the two the reference deck's run matches is not known, so the bar of 25 minutes is not shown met. The factor is a loose one, because the CPU time of a deck grows with the load here: the model bench at sf took 440 CPU s in the planted-fault run, with little else running, and 671 CPU s in the spec check beside seven other benches. The CI run of afff02c on the machine that ran the project's CI spent 2164 s in the spec check against 2162 s for the same commit here, so that machine is of this speed. The plan's goal is 200 CPU minutes on the slower kind. The benches printed about 272 CPU minutes here, spec check and faults together, which the factor makes about 835 there, so the run is about four times its goal, and on 2 cores of the slower kind it would not finish within the CI's 120 minutes.
 
 The command benches printed these CPU seconds in that run. The rxclk deck prints none, so its row gives summed wall time.
 
