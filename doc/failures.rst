@@ -538,6 +538,9 @@ Clock buffer fault read as a crash
 Stage slopes tilted by the window's mix of edges
    Between the two clean runs at sf above, the model's random jitter moved from 1.45 to 1.70 ps a sigma, and the worst centre error in the drift sweeps from 0.0448 to 0.0499 UI, though the clock path's delays and duties moved by less than 1 ps. Each stage's slope was the mean over every mid-rail crossing in a read window of 1.4 ns, which holds three edges, two of one kind and one of the other, and which kind has two depends on the window's phase. A chain node rises and falls at different slopes (1.70 and 1.45 times 10^10 V/s means at sf in the two windows), and the chain stage counts 68 times in the sum. The slope is now the mean of the rising edges' mean and the falling edges' mean, and a window without both fails. Read that way, both runs' records give the same slopes within 0.1% at sf and ss.
 
+Clock deck's operating point at ff
+   The clock and drift decks wait 9 ns before the forwarded clock starts, and at 3 ps a step those 9 ns cost as much as 9 ns of running clock (3008 time points and 24 s of ngspice's transient time in a deck of the first 9 ns at tt alone), about a fifth of the clock deck and almost half of each drift run. The wait is there because at ff and -20 C ngspice's gmin stepping leaves the forwarded clock lane in an operating point part way between the rails: ck1g at 66 mV with 1.3 mA flowing back through its 50 ohm source, ck_q at 1.04 V, and the pad, ck_rx and the line near 0.9 V. Setting ``.nodeset`` on the mux's clock latch (c low, cb high) left that point unchanged. With ``gminsteps=0`` ngspice used source stepping and found the rails at ff (ck1g at 0.2 nV), so the clock could start after 1 ns; but in ``signoff sim signoff/haskew.toml model --corner tt`` the clock deck then stopped with "source stepping failed" and "Transient op failed, timestep too small", while the drift deck at tt converged. The attempt was dropped, the decks keep gmin stepping and the 9 ns, and the line deck, which has no mux, starts after 1 ns.
+
 rxclk deck at a coarser step
 ----------------------------
 

@@ -18,8 +18,11 @@ The bench ``model`` (``python3 -m haskew.model``) runs six short decks through `
      - the serialiser's retiming latches, ``tx_mux2``, ``tx_drv`` with six segments, pads and ``channel3`` to the slicer input, loaded by both slicers; beside it the forwarded clock lane to ``rx_clkrx`` with its spine load
      - rising and falling step responses for each launch phase, both neighbours' crosstalk steps, low and high levels, the victim's delay from its launching clock edge to the transmit pad and to the slicer input, data delay from the forwarded clock's rising edges at the receive pad, clock-based duty distortion of the data (time-interval estimator) and of the forwarded clock, deterministic jitter, the forwarded clock's high time at the receive pad
    * - ``clock``
-     - the forwarded clock lane as the lane has it (``tx_mux2`` with its inputs at the rails, ``tx_drv`` with six segments, pads and ``channel1``), ``rx_clkrx`` with its spine, ``rx_deskew``, ``rx_clkbuf`` and both slicer clocks, one window a deskew code with the codes rising from code 0, and the duty codes at code 128 on the way, each read over its last 1.5 ns
-     - delay and sampling-clock duty at 20 deskew codes (every 16th code, code 255, and codes 8, 136 and 248), duty at deskew code 128 for duty code 0, each size bit and the sign bit; each clock path stage's slope at code 128
+     - the forwarded clock lane as the lane has it (``tx_mux2`` with its inputs at the rails, ``tx_drv`` with six segments, pads and ``channel1``), ``rx_clkrx`` with its spine, ``rx_deskew`` held at code 128, ``rx_clkbuf`` and both slicer clocks, one window a duty code, each read over its last 1.5 ns; 47 ns at 3 ps a step
+     - delay and sampling-clock duty at deskew code 128 for duty code 0, each size bit and the sign bit; each clock path stage's slope at code 128
+   * - ``line``
+     - ``rx_clkrx`` with its spine from an ideal forwarded clock (50 ohm, 200 fF, 70 ps edges, as in the deskew bench), and ``rx_deskew`` loaded by the clock buffer's input stage, one window a deskew code with the codes rising from code 0, each read over its last 1.5 ns; 59.5 ns at 3 ps a step
+     - the line's rising delay and its fall less rise at 20 deskew codes (every 16th code, code 255, and codes 8, 136 and 248), each less its value at code 128
    * - ``drift``
      - the same circuit, its first window alone at code 128, at each end of temperature and supply
      - the delay and the sampling-clock duty at code 128 at -20 and 105 C and at 1.71 and 1.89 V
@@ -30,7 +33,7 @@ The bench ``model`` (``python3 -m haskew.model``) runs six short decks through `
      - ``rx_ladder`` at tap 8, and each stage of the clock path alone (``rx_clkrx`` behind its pad, and the line's head, chain stage with a coarse group on its node, and last stage) with its input at its own threshold and its next stage as load (no KLU)
      - vref, and each stage's noise integrated from 1 MHz to 20 GHz
 
-The switched-load line's insertion is 6.3 ns at ss at the top code, far longer than a window, so a ck_s rise read soon after a deskew change has crossed part of the line under the old code and blends two codes. The clock deck therefore reads the path in parts, each from its own edges in the window's last 1.5 ns:
+The switched-load line's insertion is 6.3 ns at ss at the top code, far longer than a window, so a ck_s rise read soon after a deskew change has crossed part of the line under the old code and blends two codes. The clock path decks therefore read the path in parts, each from its own edges in the window's last 1.5 ns:
 
 .. list-table::
    :header-rows: 1
@@ -42,11 +45,11 @@ The switched-load line's insertion is 6.3 ns at ss at the top code, far longer t
    * - ck_rx to ck_d
      - the rising and falling delay of the line as the sum over its 66 inverters, each read from edges that entered it after the read span began and left it before the window's end, by the deskew bench's own functions (Deskew line, in the datasheet)
    * - ck_d to ck_s and ckb_s
-     - time from a ck_d rise to the ck_s rise and from a ck_d fall to the ckb_s rise, in the windows at code 128 only
+     - time from a ck_d rise to the ck_s rise and from a ck_d fall to the ckb_s rise, in the clock deck
 
 The delay at a code is the sum of the three rising delays, and the sampling clock's duty error is the ck_rx high time plus the line's and the buffer's falling less rising delays, less one UI. The first ck_s edge after the first pad edge fixes the UI count. The buffer takes 0.72 ns at ff and 1.17 ns at ss (the model bench's clock decks, schematic), more than half a period, so each ck_s rise is paired with the ck_d edge nearest to one such delay before it.
 
-A window after a deskew change settles 1.0 ns, one after a change of the duty code alone 3.0 ns, and the window entered at code 128 from code 112 8.5 ns, as long as the first, because pulses that were in the line at that change reach ck_d up to one insertion later with uneven high times, and the buffer is read there. The first window, at code 0 and duty code 0, settles 8.5 ns from the start of the clock while the line fills. The buffer is read only at code 128, because its delay depends on the high and low times of ck_d before each edge, which are uneven while the line follows a deskew change. The codes only rise, so that a code change stretches the clock's high and low times and never cuts them (Design failures, Clock buffer fault read as a crash). The line settles longer than the deskew bench's 0.75 ns because of the carries at ss (Design failures, Clock buffer read while the line followed a code). Both clock decks run at 3 ps a time step (Time step of the clock decks, below).
+The delay and duty at a deskew code are the clock deck's at code 128, moved by the line's own change from code 128 in the line deck (Clock and line decks, below). A window after a deskew change settles 1.0 ns and one after a change of the duty code alone 3.0 ns. The first window of each deck settles 8.5 ns from the start of the clock while the line fills. The buffer is read in the clock deck alone, which holds code 128 throughout, because the buffer's delay depends on the high and low times of ck_d before each edge, which are uneven while the line follows a deskew change. In the line deck the codes only rise, so that a code change stretches the clock's high and low times and never cuts them (Design failures, Clock buffer fault read as a crash). The line settles longer than the deskew bench's 0.75 ns because of the carries at ss (Design failures, Clock buffer read while the line followed a code). The clock deck's forwarded clock starts after 9 ns of quiet, for the operating point at ff (Design failures, Clock deck's operating point at ff), and the line deck's after 1 ns. All three clock path decks run at 3 ps a time step (Time step of the clock decks, below).
 
 The steps of the serialiser ahead of its retiming latches are left out, because their dividers cost most of a run and their outputs are static for a whole half period at the mux. The data run holds both slicers in reset as a load, because a clocked slicer's kickback is not part of a step response.
 

@@ -115,15 +115,15 @@ def wave(edges, start_level, time):
     return np.interp(time, knot_t, knot_v)
 
 
-def line_run(windows, receiver_s, line_s, buffer_s, pad_high_s=492e-12):
-    """A clock run with known parts: the receiver, the line and the clock buffer. line_s gives the
-    line's (rise, fall) delay and buffer_s the delay to ck_s and to ckb_s at each window. An edge
-    takes each stage's delay at the window in which it enters that stage, so ck_d edges that cross
-    a code change blend two codes as the line does."""
-    times = blocks.window_times(windows)
+def line_run(windows, receiver_s, line_s, buffer_s, pad_high_s=492e-12, quiet_s=blocks.QUIET_S):
+    """A clock or line run with known parts: the receiver, the line and the clock buffer. line_s
+    gives the line's (rise, fall) delay and buffer_s the delay to ck_s and to ckb_s at each window.
+    An edge takes each stage's delay at the window in which it enters that stage, so ck_d edges that
+    cross a code change blend two codes as the line does."""
+    times = blocks.window_times(windows, quiet_s)
     changes = np.array([change for change, _, _ in times])
     stop = times[-1][2] + blocks.PERIOD_S
-    rises = blocks.QUIET_S + np.arange(int((stop - blocks.QUIET_S) / blocks.PERIOD_S) + 1) * blocks.PERIOD_S
+    rises = quiet_s + np.arange(int((stop - quiet_s) / blocks.PERIOD_S) + 1) * blocks.PERIOD_S
     edges = sorted([(t, +1) for t in rises] + [(t + pad_high_s, -1) for t in rises])
 
     def window_at(t):
@@ -147,87 +147,141 @@ def write_table(path, table):
     np.savetxt(path, np.column_stack([table[name] for name in names]), fmt="%.9e", header=" ".join(names), comments="")
 
 
-def test_windows_read_the_deskew_codes_rising_with_the_duty_codes_at_the_drift_code():
+def test_clock_deck_steps_the_duty_codes_at_the_drift_code():
     windows = blocks.clock_windows()
-    assert len(set(windows)) == len(windows)
-    codes = [code for code, _ in windows]
-    # the codes only rise, so that no code change shortens the clock's high or low times
-    assert codes == sorted(codes)
-    at_drift = [dcc for code, dcc in windows if code == blocks.DRIFT_CODE]
-    assert at_drift == list(blocks.DUTY_CODES)
-    assert sorted(code for code, dcc in windows if dcc == 0) == sorted(set(blocks.DESKEW_CODES) | {blocks.DRIFT_CODE})
+    assert windows == [(blocks.DRIFT_CODE, code) for code in blocks.DUTY_CODES]
     times = blocks.window_times(windows)
     assert times[0][0] == blocks.QUIET_S
     assert times[0][1] - times[0][0] == pytest.approx(blocks.SETTLE_FIRST_S)
     for index in range(1, len(windows)):
         change, begin, end = times[index]
         assert change == pytest.approx(times[index - 1][2])
+        assert begin - change == pytest.approx(blocks.SETTLE_BUFFER_S)
         assert end - begin == pytest.approx(blocks.READ_S)
-        duty_only = windows[index - 1][0] == windows[index][0]
-        into_drift = not duty_only and windows[index][0] == blocks.DRIFT_CODE
-        settle = (blocks.SETTLE_BUFFER_S if duty_only else
-                  blocks.SETTLE_FIRST_S if into_drift else blocks.SETTLE_LINE_S)
-        assert begin - change == pytest.approx(settle)
-    # the line read as the deskew bench reads it, with at least its settling and a word of at least 2 ns
-    assert blocks.SETTLE_LINE_S >= deskew.SETTLE_S
-    assert blocks.SETTLE_LINE_S + blocks.READ_S >= deskew.WORD_S
     # the first window holds the whole insertion at ss and a reading after it
     assert blocks.SETTLE_FIRST_S > 6.3e-9 + 0.75e-9
 
 
+def test_line_deck_steps_the_deskew_codes_rising_through_the_drift_code():
+    windows = blocks.line_windows()
+    codes = [code for code, _ in windows]
+    # the codes only rise, so that no code change shortens the clock's high or low times
+    assert codes == sorted(set(codes)) and blocks.DRIFT_CODE in codes
+    assert codes[0] == 0 and codes[-1] == 255
+    assert all(dcc == 0 for _, dcc in windows)
+    times = blocks.line_times()
+    assert times[0][0] == blocks.LINE_QUIET_S
+    assert times[0][1] - times[0][0] == pytest.approx(blocks.SETTLE_FIRST_S)
+    for index in range(1, len(windows)):
+        change, begin, end = times[index]
+        assert change == pytest.approx(times[index - 1][2])
+        assert begin - change == pytest.approx(blocks.SETTLE_LINE_S)
+        assert end - begin == pytest.approx(blocks.READ_S)
+    # the line read as the deskew bench reads it, with at least its settling and a word of at least 2 ns
+    assert blocks.SETTLE_LINE_S >= deskew.SETTLE_S
+    assert blocks.SETTLE_LINE_S + blocks.READ_S >= deskew.WORD_S
+
+
+def source_body(deck, name):
+    text = deck[deck.index(f"v{name} "):deck.index(f"r{name} ")]
+    words = text.replace(".0 ", " ").split()
+    return " ".join(word for word in words[3:] if word not in ("+", "pwl(", ")"))
+
+
 def test_code_sources_change_at_each_window_start(corner):
-    deck = blocks.clock_deck(corner)
-    times = blocks.window_times(blocks.clock_windows())
+    deck = blocks.line_deck(corner)
+    windows, times = blocks.line_windows(), blocks.line_times()
     # dsk7 starts low at code 0 and rises into code 128 once; dsk3 rises into code 8 and falls into code 16
-    def body(name):
-        text = deck[deck.index(f"v{name} "):deck.index(f"r{name} ")]
-        words = text.replace(".0 ", " ").split()
-        return " ".join(word for word in words[3:] if word not in ("+", "pwl(", ")"))
-    rise = next(change for (change, _, _), window in zip(times, blocks.clock_windows()) if window == (128, 0))
-    assert body("dsk7") == f"0.000000e+00 0 {rise:.6e} 0 {rise + blocks.EDGE_S:.6e} 1.8"
-    eight = next(change for (change, _, _), window in zip(times, blocks.clock_windows()) if window == (8, 0))
-    sixteen = next(change for (change, _, _), window in zip(times, blocks.clock_windows()) if window == (16, 0))
-    assert f"{eight:.6e} 0 {eight + blocks.EDGE_S:.6e} 1.8" in body("dsk3")
-    assert f"{sixteen:.6e} 1.8 {sixteen + blocks.EDGE_S:.6e} 0" in body("dsk3")
+    def change_into(code):
+        return next(change for (change, _, _), window in zip(times, windows) if window == (code, 0))
+    rise = change_into(128)
+    assert source_body(deck, "dsk7") == f"0.000000e+00 0 {rise:.6e} 0 {rise + blocks.EDGE_S:.6e} 1.8"
+    eight, sixteen = change_into(8), change_into(16)
+    assert f"{eight:.6e} 0 {eight + blocks.EDGE_S:.6e} 1.8" in source_body(deck, "dsk3")
+    assert f"{sixteen:.6e} 1.8 {sixteen + blocks.EDGE_S:.6e} 0" in source_body(deck, "dsk3")
+    assert deck.count("pwl(") == 8 and "rx_clkbuf" not in deck and "clkbuf_input" in deck
+    # the clock deck holds the drift code and steps the duty bits: dcc0 high for duty code 1 alone
+    deck = blocks.clock_deck(corner)
+    assert source_body(deck, "dsk7") == "0.000000e+00 1.8"
+    assert source_body(deck, "dsk0") == "0.000000e+00 0"
+    first, second = blocks.window_times(blocks.clock_windows())[1:3]
+    assert source_body(deck, "dcc0") == (f"0.000000e+00 0 {first[0]:.6e} 0 {first[0] + blocks.EDGE_S:.6e} 1.8 "
+                                         f"{second[0]:.6e} 1.8 {second[0] + blocks.EDGE_S:.6e} 0")
     assert deck.count("pwl(") == 14
 
 
-def test_clock_deck_saves_every_stage_of_the_line(corner):
-    saved = next(line for line in blocks.clock_deck(corner).splitlines() if line.startswith("save "))
-    for node in blocks.LINE_NODES + blocks.SLOPE_NODES:
-        assert f"v({node})" in saved.split()
+def test_clock_and_line_decks_save_every_stage_of_the_line(corner):
+    for builder, extra in ((blocks.clock_deck, blocks.SLOPE_NODES), (blocks.line_deck, [])):
+        saved = next(line for line in builder(corner).splitlines() if line.startswith("save "))
+        for node in blocks.LINE_NODES + extra:
+            assert f"v({node})" in saved.split()
     assert len(blocks.LINE_NODES) == 67
 
 
-def known_line(windows):
-    """Receiver, line and buffer delays by window, and the delay and duty that they make."""
-    receiver = 170e-12
-    line = [(2.5e-9 + 6e-12 * code, 2.503e-9 + 6.02e-12 * code) for code, _ in windows]
+def test_clock_decks_start_after_their_quiet(corner):
+    for deck, quiet in ((blocks.clock_deck(corner), blocks.QUIET_S), (blocks.drift_deck(corner), blocks.QUIET_S),
+                        (blocks.line_deck(corner), blocks.LINE_QUIET_S)):
+        clock = next(line for line in deck.splitlines() if line.startswith("vck "))
+        assert f"pulse(0 {VDD} {quiet} " in clock
+
+
+RECEIVER_S = 170e-12
+
+
+def line_delay(code):
+    return 2.5e-9 + 6e-12 * code, 2.503e-9 + 6.02e-12 * code
+
+
+def buffer_delay(dcc):
     # the buffer takes most of a period, and ckb_s moves more than ck_s with the duty code
-    buffer = [(750e-12 + 2e-12 * dcc, 760e-12 + 5e-12 * dcc) for _, dcc in windows]
-    delay = {w: receiver + rise + b for w, (rise, _), (b, _) in zip(windows, line, buffer)}
-    duty = {w: 492e-12 + fall - rise + b_b - b - blocks.UI_S for w, (rise, fall), (b, b_b) in zip(windows, line, buffer)}
-    return receiver, line, buffer, delay, duty
+    return 750e-12 + 2e-12 * dcc, 760e-12 + 5e-12 * dcc
 
 
-def test_clock_reader_recovers_delay_duty_and_drift(corner):
-    windows = blocks.clock_windows()
-    receiver, line, buffer, delay, duty = known_line(windows)
-    write_table(corner.folder / "clock.txt", line_run(windows, receiver, line, buffer))
+def expected_delay(code, dcc=0):
+    return RECEIVER_S + line_delay(code)[0] + buffer_delay(dcc)[0]
+
+
+def expected_duty(code, dcc=0, pad_high_s=492e-12):
+    rise, fall = line_delay(code)
+    return pad_high_s + fall - rise + buffer_delay(dcc)[1] - buffer_delay(dcc)[0] - blocks.UI_S
+
+
+def clock_and_line_runs(line_offset_s=0.0, pad_high_s=492e-12):
+    """The clock deck's run and the line deck's, both from the known parts. The line deck's line is
+    line_offset_s slower at every code, as a line read from an ideal pad may be."""
+    clock = blocks.clock_windows()
+    clock_run = line_run(clock, RECEIVER_S, [line_delay(code) for code, _ in clock],
+                         [buffer_delay(dcc) for _, dcc in clock], pad_high_s)
+    line = blocks.line_windows()
+    line_only = line_run(line, 90e-12, [tuple(d + line_offset_s for d in line_delay(code)) for code, _ in line],
+                         [buffer_delay(0) for _ in line], 500e-12, blocks.LINE_QUIET_S)
+    return clock_run, line_only
+
+
+def write_runs(corner, line_offset_s=0.0, pad_high_s=492e-12):
+    clock_run, line_only = clock_and_line_runs(line_offset_s, pad_high_s)
+    write_table(corner.folder / "clock.txt", clock_run)
+    write_table(corner.folder / "line.txt", line_only)
+
+
+@pytest.mark.parametrize("line_offset_s", [0.0, 40e-12])
+def test_clock_reader_recovers_delay_duty_and_drift(corner, line_offset_s):
+    # the line deck's own insertion drops out: each code takes its change from the drift code alone
+    write_runs(corner, line_offset_s)
     drift = {"cold": 0.95, "hot": 1.05, "low": 1.1, "high": 0.92}
-    own = duty[(blocks.DRIFT_CODE, 0)]
+    own = expected_duty(blocks.DRIFT_CODE)
     drift_duty = {"cold": own - 5e-12, "hot": own + 7.5e-12, "low": own + 9e-12, "high": own}
-    reference = delay[(blocks.DRIFT_CODE, 0)]
+    reference = expected_delay(blocks.DRIFT_CODE)
     for label, scale in drift.items():
         write_table(corner.folder / f"drift_{label}.txt",
                     clock_table([scale * reference], [drift_duty[label]], blocks.DRIFT_WINDOWS))
     clock = blocks.clock_responses(corner, corner.folder)
-    codes = sorted({code for code, _ in windows})
+    codes = list(blocks.DESKEW_CODES)
     assert list(clock["codes"]) == codes
     # the whole insertion, several UIs, with no UI lost or gained
-    assert clock["delay_s"] == pytest.approx([delay[(code, 0)] for code in codes], abs=0.2e-12)
-    assert clock["line_duty_s"] == pytest.approx([duty[(code, 0)] for code in codes], abs=0.2e-12)
-    assert clock["duty_s"] == pytest.approx([duty[(blocks.DRIFT_CODE, c)] for c in blocks.DUTY_CODES], abs=0.2e-12)
+    assert clock["delay_s"] == pytest.approx([expected_delay(code) for code in codes], abs=0.2e-12)
+    assert clock["line_duty_s"] == pytest.approx([expected_duty(code) for code in codes], abs=0.2e-12)
+    assert clock["duty_s"] == pytest.approx([expected_duty(blocks.DRIFT_CODE, c) for c in blocks.DUTY_CODES], abs=0.2e-12)
     assert clock["rise_shift_s"] == pytest.approx(2e-12 * np.array(blocks.DUTY_CODES), abs=0.2e-12)
     assert clock["drift_reference_s"] == pytest.approx(reference, abs=0.2e-12)
     drifted = measure.drift_coefficients(clock, corner)
@@ -237,38 +291,32 @@ def test_clock_reader_recovers_delay_duty_and_drift(corner):
     assert drifted["duty_per_mv_s"] == pytest.approx(-9e-12 / 180, rel=0.1)
 
 
-def test_clock_reader_ignores_ck_s_edges_that_crossed_a_code_change(corner):
-    # ck_s rises early in each window have crossed part of the line under the old code, so the
-    # time from a pad rise to a ck_s rise there is no code's own delay
-    windows = blocks.clock_windows()
-    receiver, line, buffer, delay, _ = known_line(windows)
-    table = line_run(windows, receiver, line, buffer)
-    place = windows.index((144, 0))
-    change, _, _ = blocks.window_times(windows)[place]
-    pad = spice.crossings(table["time"], table["v(ck_pad)"], VDD / 2, +1)
-    rise = spice.crossings(table["time"], table["v(ck_s)"], VDD / 2, +1)
-    early = rise[(rise > change) & (rise < change + blocks.PERIOD_S)][0]
-    blended = early - pad[pad < early - delay[(136, 0)] + blocks.UI_S].max()
-    assert abs(blended - delay[(144, 0)]) > 10e-12
-    write_table(corner.folder / "clock.txt", table)
+def test_line_reader_ignores_edges_that_crossed_a_code_change(corner):
+    # ck_d edges early in each window have crossed part of the line under the old code, so the
+    # time from a ck_rx edge to a ck_d edge there is no code's own delay
+    _, line_only = clock_and_line_runs()
+    windows, times = blocks.line_windows(), blocks.line_times()
+    change, _, _ = times[windows.index((144, 0))]
+    entering = spice.crossings(line_only["time"], line_only["v(ck_rx)"], VDD / 2, +1)
+    leaving = spice.crossings(line_only["time"], line_only["v(ck_d)"], VDD / 2, +1)
+    early = leaving[(leaving > change) & (leaving < change + blocks.PERIOD_S)][0]
+    blended = early - entering[entering < early - line_delay(136)[0] + blocks.UI_S].max()
+    assert abs(blended - line_delay(144)[0]) > 10e-12
+    write_runs(corner)
     clock = blocks.clock_responses(corner, corner.folder, drift_run=False)
-    assert clock["delay_s"][list(clock["codes"]).index(144)] == pytest.approx(delay[(144, 0)], abs=0.2e-12)
+    assert clock["delay_s"][list(clock["codes"]).index(144)] == pytest.approx(expected_delay(144), abs=0.2e-12)
 
 
 @pytest.mark.parametrize("pad_high_s", [460e-12, 540e-12])
 def test_clock_reader_times_ck_s_from_the_rising_pad_edge(corner, pad_high_s):
-    windows = blocks.clock_windows()
-    receiver, line, buffer, delay, _ = known_line(windows)
-    write_table(corner.folder / "clock.txt", line_run(windows, receiver, line, buffer, pad_high_s))
+    write_runs(corner, pad_high_s=pad_high_s)
     clock = blocks.clock_responses(corner, corner.folder, drift_run=False)
-    assert clock["delay_s"] == pytest.approx([delay[(code, 0)] for code in clock["codes"]], abs=0.2e-12)
-    assert clock["line_duty_s"][0] == pytest.approx(known_line(windows)[4][(0, 0)] + pad_high_s - 492e-12, abs=0.2e-12)
+    assert clock["delay_s"] == pytest.approx([expected_delay(code) for code in clock["codes"]], abs=0.2e-12)
+    assert clock["line_duty_s"][0] == pytest.approx(expected_duty(0, pad_high_s=pad_high_s), abs=0.2e-12)
 
 
 def test_clock_reader_without_the_drift_deck(corner):
-    windows = blocks.clock_windows()
-    receiver, line, buffer, delay, _ = known_line(windows)
-    write_table(corner.folder / "clock.txt", line_run(windows, receiver, line, buffer))
+    write_runs(corner)
     clock = blocks.clock_responses(corner, corner.folder, drift_run=False)
     assert clock["drift"] is None
     assert all(np.isnan(value) for value in measure.drift_coefficients(clock, corner).values())
@@ -277,32 +325,42 @@ def test_clock_reader_without_the_drift_deck(corner):
         blocks.clock_responses(corner, corner.folder)
 
 
-@pytest.mark.parametrize("node", ["ck_s", "ckb_s", "xdsk.m20"])
-def test_clock_reader_refuses_a_lost_clock(corner, node):
-    windows = blocks.clock_windows()
-    receiver, line, buffer, _, _ = known_line(windows)
-    table = line_run(windows, receiver, line, buffer)
-    table[f"v({node})"][table["time"] > blocks.window_times(windows)[20][0]] = 0.0
-    write_table(corner.folder / "clock.txt", table)
+@pytest.mark.parametrize("record,node", [("clock", "ck_s"), ("clock", "ckb_s"), ("clock", "xdsk.m20"), ("line", "xdsk.m20")])
+def test_clock_reader_refuses_a_lost_clock(corner, record, node):
+    runs = dict(zip(("clock", "line"), clock_and_line_runs()))
+    times = blocks.window_times(blocks.clock_windows()) if record == "clock" else blocks.line_times()
+    runs[record][f"v({node})"][runs[record]["time"] > times[3][0]] = 0.0
+    for name, table in runs.items():
+        write_table(corner.folder / f"{name}.txt", table)
     with pytest.raises(spice.SimulationError):
         blocks.clock_responses(corner, corner.folder, drift_run=False)
 
 
-def test_clock_reader_refuses_a_run_without_the_line_nodes(corner):
-    windows = blocks.clock_windows()
-    receiver, line, buffer, _, _ = known_line(windows)
-    table = line_run(windows, receiver, line, buffer)
-    del table["v(xdsk.x9)"]
-    write_table(corner.folder / "clock.txt", table)
+@pytest.mark.parametrize("record", ["clock", "line"])
+def test_clock_reader_refuses_a_run_without_the_line_nodes(corner, record):
+    runs = dict(zip(("clock", "line"), clock_and_line_runs()))
+    del runs[record]["v(xdsk.x9)"]
+    for name, table in runs.items():
+        write_table(corner.folder / f"{name}.txt", table)
     with pytest.raises(spice.SimulationError, match="xdsk.x9"):
         blocks.clock_responses(corner, corner.folder, drift_run=False)
 
 
+def test_clock_reader_refuses_a_missing_line_run(corner):
+    write_runs(corner)
+    (corner.folder / "line.txt").unlink()
+    with pytest.raises(spice.SimulationError, match="line.txt"):
+        blocks.clock_responses(corner, corner.folder, drift_run=False)
+
+
+@pytest.mark.parametrize("record", ["clock", "line"])
 @pytest.mark.parametrize("case", ["model_clock_garbled.txt", "model_clock_short.txt"])
-def test_clock_reader_refuses_garbled_records(corner, case):
-    shutil.copy(CASES / case, corner.folder / "clock.txt")
+def test_clock_reader_refuses_garbled_records(corner, case, record):
+    # the other record is whole, so the failure is the garbled one's
+    write_runs(corner)
+    shutil.copy(CASES / case, corner.folder / f"{record}.txt")
     with pytest.raises((spice.SimulationError, ValueError)):
-        blocks.clock_responses(corner, corner.folder)
+        blocks.clock_responses(corner, corner.folder, drift_run=False)
 
 
 @pytest.mark.parametrize("delay_s", [300e-12, 800e-12, 1300e-12])
@@ -670,7 +728,7 @@ def fake_decks(monkeypatch, failing):
             started.append("clock ended")
         return "", 1.0
 
-    for builder in ("noise_deck", "data_deck", "clock_deck", "drift_deck"):
+    for builder in ("noise_deck", "data_deck", "clock_deck", "line_deck", "drift_deck"):
         monkeypatch.setattr(blocks, builder, lambda corner: "deck")
     monkeypatch.setattr(blocks, "slicer_deck", lambda corner, name, offset_v=0.0, sweeps=True: "deck")
     monkeypatch.setattr(blocks, "slicer_offset", lambda corner, table: 0.0)
@@ -680,7 +738,7 @@ def fake_decks(monkeypatch, failing):
     return started
 
 
-@pytest.mark.parametrize("failing", ["clock", "data", "drift"])
+@pytest.mark.parametrize("failing", ["clock", "line", "data", "drift"])
 def test_run_blocks_raises_the_failure_of_either_worker(monkeypatch, tmp_path, failing):
     started = fake_decks(monkeypatch, failing)
     with pytest.raises(spice.SimulationError, match=f"{failing} failed"):
@@ -694,8 +752,12 @@ def test_run_blocks_raises_the_failure_of_either_worker(monkeypatch, tmp_path, f
 def test_run_blocks_runs_every_deck_once_and_drift_only_when_asked(monkeypatch, tmp_path):
     started = fake_decks(monkeypatch, None)
     parameters = measure.run_blocks(SimpleNamespace(folder=tmp_path))
-    assert sorted(started) == ["clock", "clock ended", "data", "drift", "noise", "slicer", "slicer_ramp"]
+    assert sorted(started) == ["clock", "clock ended", "data", "drift", "line", "noise", "slicer", "slicer_ramp"]
     assert parameters.deck_cpu_s == {name: 1.0 for name in started if name != "clock ended"}
+    # with the drift deck, the line deck follows the clock deck beside the others
+    assert started.index("line") > started.index("clock ended")
     started.clear()
     measure.run_blocks(SimpleNamespace(folder=tmp_path), drift=False)
-    assert "drift" not in started and len(started) == 6
+    assert "drift" not in started and len(started) == 7
+    # without it, the line deck runs last on the other side
+    assert started[-1] == "line" or started[-2:] == ["line", "clock ended"]

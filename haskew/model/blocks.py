@@ -33,30 +33,42 @@ ISOLATED = ((8, +1), (16, -1))
 BEFORE_UI = 1
 AFTER_UI = 7
 
-# clock path run: one window a deskew code with the codes rising, and the duty codes at the drift
-# code among them. The codes only rise, so that a code change only stretches the clock's high and low
-# times while the line follows it: a jump down from the drift code to code 0 cut them to about 0.36 ns
-# at sf, where a weak ckb_s driver then did not cross mid-rail at all (Design failures, Clock buffer
-# fault read as a crash). The line's insertion (6.3 ns at ss at the top code) is far longer than
-# a window, so we read the line as the deskew bench does, as a sum over its stages of edges that
-# entered each stage after the code lines settled, and the receiver from edges in the same read span.
-# The line settles 1.0 ns, not the deskew bench's 0.75 ns, because of the carries at ss.
+# Clock path runs. The clock deck carries the whole clock path from the forwarded clock lane to the
+# slicer clocks, held at the drift code, with one window at each duty code; the line deck carries
+# the clock receiver and the deskew line alone, from an ideal forwarded clock, with one window a
+# deskew code and the codes rising. Each code's delay and duty are the clock deck's at the drift
+# code, moved by the line's change from the drift code in the line deck. The line's insertion (6.3 ns
+# at ss at the top code) is far longer than a window, so both decks read the line as the deskew bench
+# does, as a sum over its stages of edges that entered each stage after the code lines settled, and
+# the receiver from edges in the same read span. The line settles 1.0 ns, not the deskew bench's
+# 0.75 ns, because of the carries at ss. With the clock deck stepping every code itself, the line's
+# change from the drift code read within 0.41 ps of the line deck's at ss and 0.27 ps at tt, its duty
+# change within 0.69 and 0.26 ps, and the whole path cost about twice as much CPU a nanosecond as the
+# receiver and line alone (Statistical model, Clock path runs).
 DRIFT_CODE = 128
 DUTY_CODES = (0, 1, 2, 4, 8, 16, 32)
-DESKEW_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 136, 144, 160, 176, 192, 208, 224, 240, 248, 255)
+DESKEW_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 128, 136, 144, 160, 176, 192, 208, 224, 240, 248, 255)
 READ_S = 1.5e-9
 SETTLE_LINE_S = 1.0e-9
 # The clock buffer's delay depends on ck_d's high and low times before each edge, which are uneven
-# while the line follows a deskew change, so the buffer is read only at the drift code: once every
-# pulse that was in the line at the change into it has left, as long as the first window settles,
-# and after each duty change, once an edge that entered the buffer after the code lines settled has
-# reached ck_s (Design failures, Clock buffer read while the line followed a code).
+# while the line follows a deskew change, so the buffer is read in the clock deck alone, which holds
+# the drift code: in its first window once the line has filled, and after each duty change once an
+# edge that entered the buffer after the code lines settled has reached ck_s (Design failures, Clock
+# buffer read while the line followed a code). The first window of either deck holds the whole
+# insertion at ss and a reading after it.
 SETTLE_FIRST_S = 8.5e-9
 SETTLE_BUFFER_S = 3.0e-9
-# The clock starts after 9 ns of quiet. At ff and -20 C the operating point leaves the forwarded
-# clock's pad and the line part way between the rails, and what settles from there reached ck_s
-# after the first pad edge when the clock started at 2 ns, which took a whole UI count from it.
+# The clock starts after 9 ns of quiet. At ff and -20 C ngspice's gmin stepping settles the
+# operating point with the forwarded clock's mux, pad and line part way between the rails (ck1g at
+# 66 mV with 1.3 mA through its 50 ohm source), and what settles from there reached ck_s after the
+# first pad edge when the clock started at 2 ns, which took a whole UI count from it. Source
+# stepping found the rails there, but failed outright in the clock deck at tt (Design failures,
+# Clock deck's operating point at ff). The line deck, with no mux, starts after 1 ns.
 QUIET_S = 9e-9
+LINE_QUIET_S = 1e-9
+# The line deck's forwarded clock is an ideal source at rest at 0 V, through the pad's 50 ohm and
+# 200 fF, with 70 ps edges, as in the deskew bench.
+LINE_EDGE_S = 70e-12
 DRIFT_TEMPS = (-20.0, 105.0)
 DRIFT_VDDS = (1.71, 1.89)
 
@@ -302,31 +314,34 @@ def high_time(time_s, volts, level):
 # clock path
 
 def clock_windows():
-    """(deskew code, duty code) for each window: the deskew codes rising, with the duty codes at the drift code."""
-    below = [(code, 0) for code in DESKEW_CODES if code < DRIFT_CODE]
-    above = [(code, 0) for code in DESKEW_CODES if code > DRIFT_CODE]
-    return below + [(DRIFT_CODE, code) for code in DUTY_CODES] + above
+    """(deskew code, duty code) for each window of the clock deck: the duty codes rising at the drift code."""
+    return [(DRIFT_CODE, code) for code in DUTY_CODES]
 
 
-def window_times(windows):
-    """(code change, read start, read end) of each window. The first settles while the line fills, a
-    duty change alone settles the buffer, and any other deskew change the line. A deskew change into
-    the drift code settles as long as the first window, because the buffer is read there: pulses that
-    were in the line at the change reach ck_d up to one insertion later with their high times uneven."""
+def line_windows():
+    """(deskew code, duty code) for each window of the line deck: the deskew codes rising."""
+    return [(code, 0) for code in DESKEW_CODES]
+
+
+def window_times(windows, quiet_s=QUIET_S):
+    """(code change, read start, read end) of each window. The first settles while the line fills,
+    a duty change alone settles the buffer, and a deskew change the line."""
     times = []
-    change = QUIET_S
+    change = quiet_s
     for index, window in enumerate(windows):
         if index == 0:
             settle = SETTLE_FIRST_S
         elif windows[index - 1][0] == window[0]:
             settle = SETTLE_BUFFER_S
-        elif window[0] == DRIFT_CODE:
-            settle = SETTLE_FIRST_S
         else:
             settle = SETTLE_LINE_S
         times.append((change, change + settle, change + settle + READ_S))
         change += settle + READ_S
     return times
+
+
+def line_times():
+    return window_times(line_windows(), LINE_QUIET_S)
 
 
 def read_window(windows, wanted=(DRIFT_CODE, 0)):
@@ -380,14 +395,40 @@ CLOCK_STEP = "3p"
 
 
 def clock_deck(corner):
-    """Clock pad, receiver, spine, deskew line, clock buffer and slicer clocks, stepping the codes."""
+    """Clock pad, receiver, spine, deskew line, clock buffer and slicer clocks at the drift code,
+    stepping the duty codes."""
     windows = clock_windows()
-    lines = clock_path_lines(corner, "Haskew model: clock path delay and duty by code", windows)
+    lines = clock_path_lines(corner, "Haskew model: clock path delay and duty by duty code", windows)
     # one period more, for the ckb_s rise after the last reading
     stop = window_times(windows)[-1][2] + PERIOD_S
     inner = " ".join(f"v({node})" for node in LINE_NODES[:-1])
     lines += control(f"save {CLOCK_PROBES} {inner}", f"tran {CLOCK_STEP} {stop:.4e}",
                      f"wrdata clock.txt {CLOCK_PROBES} {inner}")
+    return "\n".join(lines) + "\n"
+
+
+def line_deck(corner):
+    """Clock receiver, spine and deskew line from an ideal forwarded clock, loaded by the clock
+    buffer's input stage, stepping the deskew codes."""
+    windows = line_windows()
+    times = line_times()
+    changes = [change for change, _, _ in times[1:]]
+    lines = corner.preamble("Haskew model: deskew line delay and duty by code", "spice/rx_deskew.spice",
+                            "benches/clkbuf_input.spice")
+    lines += [f"vck ck_src 0 pulse(0 {corner.vdd_tx} {LINE_QUIET_S} {LINE_EDGE_S} {LINE_EDGE_S} "
+              f"{UI_S - LINE_EDGE_S} {PERIOD_S})",
+              f"rck ck_src ck_pad {CLOCK_RESISTANCE}", "c_ck_pad ck_pad 0 200f",
+              "vrx vrx 0 dc {vdd}",
+              "xclkrx ck_pad ck_rx vrx 0 rx_clkrx",
+              "c_spine ck_rx 0 160f", "c_lanes ck_rx 0 135f",
+              "xdsk ck_rx dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 ck_d vrx 0 rx_deskew",
+              "c_ck_d ck_d 0 6f", "xload ck_d vrx 0 clkbuf_input"]
+    for k in range(8):
+        levels = [corner.vdd * ((deskew_code >> k) & 1) for deskew_code, _ in windows]
+        lines += sources.pwl_at(f"dsk{k}", f"dsk{k}", levels, changes, EDGE_S, CODE_RESISTANCE)
+    lines += [".option klu bypass=1"]
+    nodes = " ".join(f"v({node})" for node in LINE_NODES)
+    lines += control(f"save {nodes}", f"tran {CLOCK_STEP} {times[-1][2] + PERIOD_S:.4e}", f"wrdata line.txt {nodes}")
     return "\n".join(lines) + "\n"
 
 
@@ -519,6 +560,21 @@ def falling_estimate(time_s, ck_d_v, ck_s_v, ckb_s_v, level, estimate_s, begin_s
     return estimate_s + span - window_high_time(time_s, ck_d_v, level, begin_s, end_s)
 
 
+def line_changes(folder, level):
+    """The line's rising delay and its fall less rise at each deskew code of the line deck, less
+    their values at the drift code."""
+    record = line_record(spice.read_table(folder / "line.txt"))
+    windows = line_windows()
+    words = [(code, begin - deskew.SETTLE_S, end, True) for (code, _), (_, begin, end) in zip(windows, line_times())]
+    try:
+        line = deskew.settled_delays(record, words, level)
+    except (ValueError, deskew.RecordError) as error:
+        raise spice.SimulationError(f"line run: {error}") from None
+    drift = DESKEW_CODES.index(DRIFT_CODE)
+    spread = line["fall"] - line["rise"]
+    return line["rise"] - line["rise"][drift], spread - spread[drift]
+
+
 def clock_responses(corner, folder, drift_run=True):
     table = spice.read_table(folder / "clock.txt")
     for name in ("v(ck_pad)", "v(ck_s)", "v(ckb_s)"):
@@ -543,33 +599,30 @@ def clock_responses(corner, folder, drift_run=True):
     first = first_insertion(time, pad, ck_s, pad_level, level)
     estimate = first - line["rise"][0] - receiver_delay(time, pad, record["ck_in"], pad_level, level, *times[0][1:])
 
-    # the buffer is read at the drift code alone, and serves every window at its duty code; both
-    # slicer clocks must run in every window
+    # the buffer is read at each duty code; both slicer clocks must run in every window
     outputs = {name: spice.crossings(time, volts, level, +1) for name, volts in (("ck_s", ck_s), ("ckb_s", ckb_s))}
-    buffer, delays, duties = {}, {}, {}
-    for window, (_, begin, end) in zip(windows, times):
-        if window[0] != DRIFT_CODE:
-            continue
+    delays, duties = {}, {}
+    for place, (window, (_, begin, end)) in enumerate(zip(windows, times)):
         try:
             estimate_b = falling_estimate(time, record["ck_d"], ck_s, ckb_s, level, estimate, begin, end)
-            buffer[window[1]] = (buffer_delay(time, record["ck_d"], ck_s, level, +1, estimate, begin, end),
-                                 buffer_delay(time, record["ck_d"], ckb_s, level, -1, estimate_b, begin, end))
+            rise = buffer_delay(time, record["ck_d"], ck_s, level, +1, estimate, begin, end)
+            rise_b = buffer_delay(time, record["ck_d"], ckb_s, level, -1, estimate_b, begin, end)
         except (ValueError, spice.SimulationError) as error:
             raise spice.SimulationError(f"clock buffer at duty code {window[1]}: {error}") from None
-    for place, (window, (_, begin, end)) in enumerate(zip(windows, times)):
         try:
             for name, rises in outputs.items():
                 if not np.any((rises >= begin) & (rises < end)):
                     raise spice.SimulationError(f"{name} never rises between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
-            rise, rise_b = buffer[window[1]]
             receiver = receiver_delay(time, pad, record["ck_in"], pad_level, level, begin, end)
             high = window_high_time(time, record["ck_in"], level, begin, end)
         except (ValueError, spice.SimulationError) as error:
-            raise spice.SimulationError(f"clock path at deskew code {window[0]}, duty code {window[1]}: {error}") from None
-        delays[window] = receiver + line["rise"][place] + rise
+            raise spice.SimulationError(f"clock path at duty code {window[1]}: {error}") from None
+        delays[window[1]] = receiver + line["rise"][place] + rise
         # ckb_s rise less ck_s rise, from the high time at ck_rx through the line and the buffer
-        duties[window] = high + line["fall"][place] - line["rise"][place] + rise_b - rise - UI_S
-    codes = sorted({code for code, _ in windows})
+        duties[window[1]] = high + line["fall"][place] - line["rise"][place] + rise_b - rise - UI_S
+
+    # each deskew code: the whole path at the drift code, moved by the line's own change from it
+    rise_change, spread_change = line_changes(folder, level)
 
     # each stage's input slope at code 128, for its jitter
     begin, end = read_window(windows)
@@ -577,14 +630,13 @@ def clock_responses(corner, folder, drift_run=True):
     inner = ["ck_rx", "ck_d"] + SLOPE_NODES
     slopes.update(slopes_at_crossings(time, table, inner, level, begin, end))
 
-    reference_s = delays[(DRIFT_CODE, 0)]
-    drift = drift_ends(corner, folder, reference_s, duties[(DRIFT_CODE, 0)]) if drift_run else None
+    reference_s = delays[0]
+    drift = drift_ends(corner, folder, reference_s, duties[0]) if drift_run else None
     # ck_s moves with the duty code too, so its shift from duty code 0 is kept beside the duty
-    shifts = [delays[(DRIFT_CODE, c)] - reference_s for c in DUTY_CODES]
-    return dict(codes=np.array(codes), delay_s=np.array([delays[(c, 0)] for c in codes]),
-                duty_codes=np.array(DUTY_CODES), duty_s=np.array([duties[(DRIFT_CODE, c)] for c in DUTY_CODES]),
-                rise_shift_s=np.array(shifts),
-                line_duty_s=np.array([duties[(c, 0)] for c in codes]), slopes=slopes, drift=drift,
+    shifts = [delays[c] - reference_s for c in DUTY_CODES]
+    return dict(codes=np.array(DESKEW_CODES), delay_s=reference_s + rise_change,
+                duty_codes=np.array(DUTY_CODES), duty_s=np.array([duties[c] for c in DUTY_CODES]),
+                rise_shift_s=np.array(shifts), line_duty_s=duties[0] + spread_change, slopes=slopes, drift=drift,
                 drift_reference_s=reference_s)
 
 

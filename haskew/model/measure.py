@@ -27,11 +27,14 @@ def run_blocks(corner, drift=True):
         return text
 
     # Sign-off already runs benches side by side on every core, so the bench runs two decks at a
-    # time at most: the clock deck, about two thirds of the bench's CPU, beside the others one
-    # after another. None of them reads another's results.
-    # A failure here is raised once the clock deck has ended, as the executor waits for it.
+    # time at most: the clock deck, the largest, beside the others one after another, and the line
+    # deck after the clock deck when the drift deck, the next largest, runs on the other side.
+    # None of them reads another's results. A failure here is raised once the decks beside have
+    # ended, as the executor waits for them.
     with ThreadPoolExecutor(max_workers=1) as beside:
-        clock = beside.submit(run, "clock", blocks.clock_deck(corner))
+        later = [beside.submit(run, "clock", blocks.clock_deck(corner))]
+        if drift:
+            later.append(beside.submit(run, "line", blocks.line_deck(corner)))
         noise_log = run("noise", blocks.noise_deck(corner))
         # the sweeps centre on the slicer's own offset, so the ramp runs first
         run("slicer_ramp", blocks.slicer_deck(corner, "slicer_ramp", sweeps=False))
@@ -40,7 +43,10 @@ def run_blocks(corner, drift=True):
         run("data", blocks.data_deck(corner))
         if drift:
             run("drift", blocks.drift_deck(corner))
-        clock.result()
+        else:
+            run("line", blocks.line_deck(corner))
+        for future in later:
+            future.result()
     parameters = read_blocks(corner, noise_log, drift)
     parameters.deck_cpu_s = cpu
     return parameters
