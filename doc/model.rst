@@ -334,6 +334,75 @@ The clock deck read in parts was checked against the deck with whole-insertion w
 
 The whole insertion is the same at every code, with no UI gained or lost. The largest delay and duty differences at ss and sf lie at code 0, whose window follows the jump down from code 128. The delay's drift coefficients moved by less than 5e-7 a kelvin and 2e-7 a millivolt, and the duty's by up to 3.4 fs a kelvin and 0.6 fs a millivolt (both at ss). The drift sweeps' worst centre errors were 0.0398, 0.0402, 0.0298, 0.0448 and 0.0345 UI at tt, ss, ff, sf and fs (0.0396, 0.0406, 0.0309, 0.0461 and 0.0386 before), with no failed check. The lane bench at tt (``signoff sim signoff/haskew.toml lane --corner tt``, schematic) trained on the new table to deskew code 95 and duty code 37 and sent 254 bits with no error on either slicer, with ``model_sampling_ui`` at 0.0091 (0.0100 in the CI run on e18ef68). Its clock deck took 435 CPU s (879 before) and the whole bench 1253 (1803). The deck's windows end at 93.5 ns against 205.2 ns before. The new runs shared the machine with four other ngspice runs of ours and the earlier ones with the rest of CI, so their CPU seconds compare only roughly.
 
+Clock and line decks
+--------------------
+
+The clock path is run as two decks. The clock deck holds deskew code 128 and steps the duty codes, so the clock buffer is read at a steady code, and the line deck steps the deskew codes through the clock receiver and the line alone. The whole path costs about one and a half times as much CPU a nanosecond as the receiver and the line (the first 30 ns of the tt clock deck, 64 CPU s, against 34 CPU s without the forwarded clock lane, the clock buffer and the slicers, each alone on a core), and the clock deck's windows now end at 46 ns against 93.5 ns.
+
+The line read from an ideal forwarded clock was first checked against the line inside the whole clock deck, at the same 20 deskew codes. A scratch script ran the line deck at tt and ss and read both decks' lines with the clock deck's own reader, taking each code's rising delay and its fall less rise less their values at code 128 (the whole clock deck from the CI run on 174efd7). At 3 ps a step the line deck's changes agree within 0.27 ps (delay) and 0.26 ps (fall less rise) at tt and 0.41 and 0.69 ps at ss, and its absolute line delay at code 128 within 0.4 ps. A 5 ps step left 1.30 ps and 0.60 ps at ss, and 10 ps with reltol 3e-3 left 1.98 ps at tt, so the line deck keeps the clock decks' 3 ps step.
+
+Each corner then ran ``signoff sim signoff/haskew.toml model --corner CORNER`` on the two decks (the working tree that became the two-deck commit, schematic), and its link table was compared with that of the CI run on 174efd7. The table gives the largest difference at any code, and each run's CPU seconds. The runs shared the machine with up to nine other ngspice runs, and their data deck, which did not change, took 0.7 to 1.7 times as long as in the CI run, so their CPU seconds compare only roughly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``delay_ps`` (ps)
+     - ``duty_ps`` (ps)
+     - ``dcc_rise_ps`` (ps)
+     - ``dcc_ps`` (ps)
+     - ``cpu_clock_s`` and ``cpu_line_s``
+     - ``cpu_clock_s`` before
+     - ``cpu_data_s``, now and before
+     - worst centre error (UI), now and before
+   * - tt
+     - 0.34
+     - 0.34
+     - 0.29
+     - 0.29
+     - 206 and 101
+     - 319
+     - 28.1 and 18.1
+     - 0.0416 and 0.0421
+   * - ss
+     - 0.36
+     - 0.74
+     - 0.40
+     - 0.38
+     - 204 and 101
+     - 315
+     - 29.8 and 14.5
+     - 0.0494 and 0.0482
+   * - ff
+     - 0.20
+     - 0.21
+     - 0.10
+     - 0.17
+     - 164 and 132
+     - 322
+     - 20.4 and 21.4
+     - 0.0320 and 0.0349
+   * - sf
+     - 0.40
+     - 0.43
+     - 0.23
+     - 0.14
+     - 201 and 104
+     - 313
+     - 29.7 and 17.6
+     - 0.0466 and 0.0483
+   * - fs
+     - 0.20
+     - 0.33
+     - 0.28
+     - 0.15
+     - 157 and 121
+     - 309
+     - 14.9 and 16.1
+     - 0.0348 and 0.0341
+
+No drift sweep failed a check, and ``margin_ui`` was unchanged at every corner. At ff and fs, where the data deck ran at about its speed in the CI run, the two decks took 296 and 278 CPU s against 322 and 309 for the one, so the saving is nearer a tenth than the half that the decks' lengths suggest: the line deck is 59.5 ns long, with its own filling of the line, and the clock deck keeps its 9 ns of quiet and its 8.5 ns first window. The worst centre errors moved by up to 0.0029 UI, about a third of a deskew code at ss, as the small changes of the tables moved the trained codes.
+
 Planted fault
 -------------
 

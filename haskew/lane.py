@@ -42,13 +42,9 @@ FALL_PLACES = (1, 3, 5, 7)
 # the deserialiser presents a word about 7.4 ns after its first decision
 DESERIALISER_FLUSH = 10e-9
 
-# The lane runs as two halves side by side. The second starts 128 bits into the stream, which is
-# 16 words and 64 clock periods, so its words, clock phase and dividers fall on the first half's
-# grid, and it has its own 24 bits of lead-in before the seam. Words after the seam are read from
-# the second half, which starts comparing at bit 152, one word later than its lead-in ends.
-HALF_SHIFT_BITS = 128
-SEAM_S = FIRST_ON_PAD + (LEAD_IN + HALF_SHIFT_BITS) * UI + DESERIALISER_FLUSH + WORD
-
+# The lane runs as one transient. Two halves side by side, which kept the lane bench off the end of
+# a CI run when it was the longest bench, simulated 408 bit times against 304 for one run, because
+# each half had its own lead-in (Design failures, Lane halves).
 # KLU takes 40% off the run against the default Sparse solver, and reltol 3e-3 (about 5 mV on the
 # swing) keeps the lane within its CPU budget. At this step the pad and the slicer input cross about
 # 3 ps later than at a 2 ps step, together, but ck_s crosses 27 ps late, so the sampling clocks are
@@ -326,42 +322,13 @@ def energy_per_bit(values, supplies, corner):
     return groups
 
 
-def stitch(first, second, shift_s, seam_s):
-    """One record of the whole run from its two halves: the first half before the seam, and the
-    second half, moved later by shift_s, from the seam on."""
-    if set(first) != set(second) or "time" not in first:
-        raise ValueError("the two halves of the lane run hold different waveforms")
-    later = second["time"] + shift_s
-    if first["time"][-1] < seam_s:
-        raise ValueError(f"the first half ends at {first['time'][-1]:.4e} s, before the seam at {seam_s:.4e} s")
-    if later[0] > seam_s or later[-1] <= seam_s:
-        raise ValueError("the second half does not span the seam")
-    before = first["time"] < seam_s
-    after = later >= seam_s
-    return {name: np.concatenate([first[name][before], (later if name == "time" else second[name])[after]])
-            for name in first}
-
-
-def run_halves(corner, folder, sent, neighbour_a, neighbour_b, deskew, dcc, launch):
-    """Both halves of the lane run side by side; the energy is read from the second. The neighbours
+def run_lane(corner, folder, sent, neighbour_a, neighbour_b, deskew, dcc, stop, launch):
+    """The whole lane in one run, its energy read over its last whole repetition. The neighbours
     leave their sources at launch, when the victim's first bit leaves its pad."""
-    shift = HALF_SHIFT_BITS
-    first_stop = SEAM_S + WORD
-    second_stop = FIRST_ON_PAD + (LEAD_IN + COMPARED) * UI + DESERIALISER_FLUSH - shift * UI
-    first, _ = lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, first_stop, launch, "lane_first", meter=False)
-    second, supplies = lane_deck(corner, sent[shift:], neighbour_a[shift:], neighbour_b[shift:], deskew, dcc,
-                                 second_stop, launch, "lane_second")
-    # The halves start together, even on a full machine: sign-off starts the lane benches first, and
-    # the longest of them (ff) sets the length of the whole run. In the CI run on 319a2da, where the
-    # second half waited for a free core, the ff lane ran its halves one after the other and ended
-    # 23 minutes in, last of all the benches.
-    texts = cores.run_pair(lambda: spice.run(first, folder, "lane_first"), lambda: spice.run(second, folder, "lane_second"),
-                           free=lambda: True)
-    halves = [spice.read_table(folder / f"{name}.txt") for name in ("lane_first", "lane_second")]
-    table = stitch(halves[0], halves[1], shift * UI, SEAM_S)
-    points = sum(len(half["time"]) for half in halves)
-    simulated_bits = round((first_stop + second_stop) / UI)
-    return table, spice.measures(texts[1]), supplies, points, simulated_bits
+    deck, supplies = lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop, launch)
+    text = spice.run(deck, folder, "lane")
+    table = spice.read_table(folder / "lane.txt")
+    return table, spice.measures(text), supplies, len(table["time"]), round(stop / UI)
 
 
 def received_words(corner, table):
@@ -427,8 +394,8 @@ def main():
     stop = FIRST_ON_PAD + (LEAD_IN + COMPARED) * UI + DESERIALISER_FLUSH
     # the victim's first bit leaves its pad at R7 plus the launch delay that the model's data run measured
     launch = R7 + parameters.launch_delay_s
-    table, values, supplies, points, simulated_bits = run_halves(corner, folder, sent, neighbour_a, neighbour_b, deskew, dcc,
-                                                                 launch)
+    table, values, supplies, points, simulated_bits = run_lane(corner, folder, sent, neighbour_a, neighbour_b, deskew, dcc,
+                                                               stop, launch)
 
     rise, fall = received_words(corner, table)
     result = paths.compare_paths(sent, rise, fall, lead_in=LEAD_IN, compared=COMPARED)

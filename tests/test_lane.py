@@ -172,62 +172,26 @@ def test_training_plot_command_reads_a_table_and_fails_on_a_failed_lane(monkeypa
         lane.training_plot(tmp_path / "missing.txt", tmp_path / "none.png")
 
 
-# the lane run in two halves
+# the lane run
 
-def halves_of(wave, time, shift, first_stop):
-    """The two halves that a run of wave over time would give, the second starting shift later."""
-    first = time <= first_stop
-    second = time >= shift
-    return ({"time": time[first], "v(a)": wave(time[first])},
-            {"time": time[second] - shift, "v(a)": wave(time[second])})
+def test_lane_runs_once_to_its_stop_with_the_energy_meter(monkeypatch, tmp_path):
+    decks = []
 
+    def run(deck, folder, name):
+        decks.append((deck, name))
+        return "charge_ser = -1e-12\n"
 
-def test_stitch_gives_back_the_whole_record():
-    time = np.linspace(0, 160e-9, 16001)
-    wave = lambda t: np.sin(2 * np.pi * t / 7e-9) + t / 1e-7
-    first, second = halves_of(wave, time, 64e-9, 106e-9)
-    table = lane.stitch(first, second, 64e-9, 100e-9)
-    assert np.all(np.diff(table["time"]) > 0)
-    assert table["time"][0] == 0.0 and abs(table["time"][-1] - 160e-9) < 1e-15
-    assert np.allclose(table["v(a)"], wave(table["time"]), atol=1e-12)
-    # values before the seam come from the first half, after it from the second
-    marked = dict(second, **{"v(a)": second["v(a)"] + 10.0})
-    table = lane.stitch(first, marked, 64e-9, 100e-9)
-    assert np.all(table["v(a)"][table["time"] < 100e-9] < 5) and np.all(table["v(a)"][table["time"] >= 100e-9] > 5)
-
-
-def test_stitch_moves_the_second_half_by_the_shift_and_not_twice():
-    time = np.linspace(0, 160e-9, 16001)
-    ramp = lambda t: t * 1e9
-    first, second = halves_of(ramp, time, 64e-9, 106e-9)
-    table = lane.stitch(first, second, 64e-9, 100e-9)
-    after = table["time"] >= 100e-9
-    assert np.allclose(table["v(a)"][after], table["time"][after] * 1e9)
-    # half the shift puts every later value 32 ns early
-    table = lane.stitch(first, second, 32e-9, 100e-9)
-    after = table["time"] >= 100e-9
-    assert np.allclose(table["v(a)"][after] - table["time"][after] * 1e9, 32.0)
-
-
-def test_stitch_refuses_halves_that_miss_the_seam_or_differ():
-    time = np.linspace(0, 160e-9, 1601)
-    wave = lambda t: np.cos(t / 1e-9)
-    first, second = halves_of(wave, time, 64e-9, 90e-9)
-    with pytest.raises(ValueError):
-        lane.stitch(first, second, 64e-9, 100e-9)
-    first, second = halves_of(wave, time, 64e-9, 106e-9)
-    with pytest.raises(ValueError):
-        lane.stitch(first, second, 120e-9, 100e-9)
-    with pytest.raises(ValueError):
-        lane.stitch(first, {"time": second["time"], "v(b)": second["v(a)"]}, 64e-9, 100e-9)
-
-
-def test_halves_share_the_grid_and_cover_the_compared_bits():
-    # whole words, whole clock periods and an even bit count, so both slicers keep their bits
-    assert lane.HALF_SHIFT_BITS % 8 == 0
-    assert (lane.HALF_SHIFT_BITS * lane.UI / lane.PERIOD) % 1 == 0
-    # the second half's own lead-in ends before any word that is read from it
-    second_first_compared = lane.FIRST_ON_PAD + (lane.LEAD_IN + lane.HALF_SHIFT_BITS) * lane.UI
-    assert lane.SEAM_S - lane.DESERIALISER_FLUSH - lane.WORD >= second_first_compared - 1e-15
-    # the seam falls inside the compared bits
-    assert lane.SEAM_S < lane.FIRST_ON_PAD + (lane.LEAD_IN + lane.COMPARED) * lane.UI
+    monkeypatch.setattr(lane.spice, "run", run)
+    monkeypatch.setattr(lane.spice, "read_table", lambda path: {"time": np.arange(5.0), "v(rx_in)": np.zeros(5)})
+    corner = SimpleNamespace(vdd=1.8, vdd_tx=1.8, preamble=lambda title, *includes: [f"* {title}"])
+    sent, neighbour_a, neighbour_b = lane.lane_pattern()
+    stop = lane.FIRST_ON_PAD + (lane.LEAD_IN + lane.COMPARED) * lane.UI + lane.DESERIALISER_FLUSH
+    table, values, supplies, points, bits = lane.run_lane(corner, tmp_path, sent, neighbour_a, neighbour_b, 100, 0, stop, 12.4e-9)
+    assert len(decks) == 1 and decks[0][1] == "lane"
+    deck = decks[0][0]
+    assert f"tran {lane.LANE_STEP} {stop:.4e}" in deck
+    begin, end = lane.energy_window(stop)
+    assert f"from={begin:.4e} to={end:.4e}" in deck
+    assert sum(line.startswith("meas tran charge_") for line in deck.splitlines()) == len(supplies)
+    assert values == {"charge_ser": -1e-12}
+    assert points == 5 and bits == round(stop / lane.UI) == 323
