@@ -3,8 +3,8 @@
 Sign-off hands each bench one core and runs as many benches as the machine has cores. A bench that
 starts a second ngspice regardless puts two processes on a core while the machine is full, and
 sharing cores costs CPU time as well as wall time: eight copies of the clock deck at once on the
-8-core machine took 125 CPU s each, as one alone did, and thirteen at once took 147. So the second
-run of a pair waits until the machine has a core that no runnable process holds, or until the
+8-core machine took 125 CPU s each, as one alone did, and thirteen at once took 147. So a bench's second
+run waits until the machine has a core that no runnable process holds, or until the
 first run ends, and the two run side by side only while cores stand idle.
 """
 
@@ -79,7 +79,3 @@ def run_parts(tasks, free=core_free, poll_s=POLL_S):
         raise errors[0]
     return results
 
-
-def run_pair(first, second, free=core_free, poll_s=POLL_S):
-    """first() at once and second() as soon as a core is free or first() has ended; both results."""
-    return run_parts([first, second], free, poll_s)

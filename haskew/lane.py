@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from haskew import bits as paths
-from haskew import cores, duty, eye, link_table, logic, prbs, sampling, sources, spice
+from haskew import duty, eye, link_table, logic, prbs, sampling, sources, spice
 from haskew.bench import Corner, code_bits
 from haskew.model import link, measure
 

@@ -40,7 +40,7 @@ def test_second_waits_for_the_first_when_no_core_is_free():
         gate.set()  # let the first end once the second has looked
         return False
 
-    assert cores.run_pair(first, second, free=never_free, poll_s=0.01) == [1, 2]
+    assert cores.run_parts([first, second], free=never_free, poll_s=0.01) == [1, 2]
     assert order == ["first starts", "first ends", "second starts"]
 
 
@@ -55,7 +55,7 @@ def test_second_runs_beside_the_first_when_a_core_is_free():
         both.wait()
         return "b"
 
-    assert cores.run_pair(first, second, free=lambda: True, poll_s=0.01) == ["a", "b"]
+    assert cores.run_parts([first, second], free=lambda: True, poll_s=0.01) == ["a", "b"]
 
 
 def test_one_free_reading_alone_does_not_start_the_second():
@@ -72,7 +72,7 @@ def test_one_free_reading_alone_does_not_start_the_second():
         started.append(("second starts", time.monotonic()))
         return 0
 
-    cores.run_pair(first, second, free=lambda: next(readings), poll_s=0.01)
+    cores.run_parts([first, second], free=lambda: next(readings), poll_s=0.01)
     assert [name for name, _ in started] == ["first ends", "second starts"]
 
 
@@ -87,7 +87,7 @@ def test_a_failing_first_still_lets_the_second_run_and_raises():
         return 2
 
     with pytest.raises(RuntimeError, match="ngspice failed"):
-        cores.run_pair(first, second, free=lambda: False, poll_s=0.01)
+        cores.run_parts([first, second], free=lambda: False, poll_s=0.01)
     assert ran == [True]
 
 
