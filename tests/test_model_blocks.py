@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from haskew import bench, deskew, spice
+from haskew import bench, cores, deskew, spice
 from haskew.model import blocks, measure
 
 CASES = Path(__file__).parent / "cases"
@@ -713,8 +713,9 @@ def test_first_insertion_refuses_a_ck_s_that_never_moves():
         blocks.first_insertion(time, pad, np.zeros_like(time), VDD / 2, VDD / 2)
 
 
-def fake_decks(monkeypatch, failing):
-    """Deck builders and runs replaced, so that run_blocks runs no ngspice; the named deck fails."""
+def fake_decks(monkeypatch, failing, free=True):
+    """Deck builders and runs replaced, so that run_blocks runs no ngspice; the named deck fails,
+    and a core is free or not."""
     started = []
 
     def run_measured(deck, folder, name):
@@ -734,16 +735,19 @@ def fake_decks(monkeypatch, failing):
     monkeypatch.setattr(blocks, "slicer_offset", lambda corner, table: 0.0)
     monkeypatch.setattr(spice, "read_table", lambda path: {})
     monkeypatch.setattr(spice, "run_measured", run_measured)
-    monkeypatch.setattr(measure, "read_blocks", lambda corner, noise_log, drift=True: SimpleNamespace())
+    monkeypatch.setattr(measure, "read_blocks", lambda corner, noise_log, drift=True: SimpleNamespace(noise_log=noise_log))
+    run_parts = cores.run_parts
+    monkeypatch.setattr(cores, "run_parts", lambda tasks, free: run_parts(tasks, free=free, poll_s=0.01))
+    monkeypatch.setattr(cores, "core_free", lambda: free)
     return started
 
 
 @pytest.mark.parametrize("failing", ["clock", "line", "data", "drift"])
-def test_run_blocks_raises_the_failure_of_either_worker(monkeypatch, tmp_path, failing):
+def test_run_blocks_raises_the_failure_of_either_runner(monkeypatch, tmp_path, failing):
     started = fake_decks(monkeypatch, failing)
     with pytest.raises(spice.SimulationError, match=f"{failing} failed"):
         measure.run_blocks(SimpleNamespace(folder=tmp_path))
-    # the clock deck runs beside the others, and a failure of theirs is raised after it has ended
+    # a failure is raised once both runners have ended
     assert "clock" in started and "noise" in started
     if failing != "clock":
         assert "clock ended" in started
@@ -754,10 +758,16 @@ def test_run_blocks_runs_every_deck_once_and_drift_only_when_asked(monkeypatch, 
     parameters = measure.run_blocks(SimpleNamespace(folder=tmp_path))
     assert sorted(started) == ["clock", "clock ended", "data", "drift", "line", "noise", "slicer", "slicer_ramp"]
     assert parameters.deck_cpu_s == {name: 1.0 for name in started if name != "clock ended"}
-    # with the drift deck, the line deck follows the clock deck beside the others
-    assert started.index("line") > started.index("clock ended")
+    # the noise deck's log reaches the reader
+    assert parameters.noise_log == ""
+    # with a core free, the small decks run beside the clock deck
+    assert started.index("noise") < started.index("clock ended")
     started.clear()
     measure.run_blocks(SimpleNamespace(folder=tmp_path), drift=False)
     assert "drift" not in started and len(started) == 7
-    # without it, the line deck runs last on the other side
-    assert started[-1] == "line" or started[-2:] == ["line", "clock ended"]
+
+
+def test_run_blocks_runs_one_deck_at_a_time_on_a_full_machine(monkeypatch, tmp_path):
+    started = fake_decks(monkeypatch, None, free=False)
+    measure.run_blocks(SimpleNamespace(folder=tmp_path))
+    assert started == ["clock", "clock ended", "noise", "slicer_ramp", "slicer", "data", "drift", "line"]

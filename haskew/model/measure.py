@@ -1,10 +1,8 @@
 """The block runs of one corner, gathered into its CornerParameters."""
 
-from concurrent.futures import ThreadPoolExecutor
-
 import numpy as np
 
-from haskew import spice
+from haskew import cores, spice
 from haskew.model import blocks
 from haskew.model.parameters import CornerParameters
 
@@ -26,27 +24,23 @@ def run_blocks(corner, drift=True):
         text, cpu[name] = spice.run_measured(deck, folder, name)
         return text
 
-    # Sign-off already runs benches side by side on every core, so the bench runs two decks at a
-    # time at most: the clock deck, the largest, beside the others one after another, and the line
-    # deck after the clock deck when the drift deck, the next largest, runs on the other side.
-    # None of them reads another's results. A failure here is raised once the decks beside have
-    # ended, as the executor waits for them.
-    with ThreadPoolExecutor(max_workers=1) as beside:
-        later = [beside.submit(run, "clock", blocks.clock_deck(corner))]
-        if drift:
-            later.append(beside.submit(run, "line", blocks.line_deck(corner)))
+    def small_decks():
         noise_log = run("noise", blocks.noise_deck(corner))
         # the sweeps centre on the slicer's own offset, so the ramp runs first
         run("slicer_ramp", blocks.slicer_deck(corner, "slicer_ramp", sweeps=False))
         offset_v = blocks.slicer_offset(corner, spice.read_table(folder / "slicer_ramp.txt"))
         run("slicer", blocks.slicer_deck(corner, "slicer", offset_v))
         run("data", blocks.data_deck(corner))
-        if drift:
-            run("drift", blocks.drift_deck(corner))
-        else:
-            run("line", blocks.line_deck(corner))
-        for future in later:
-            future.result()
+        return noise_log
+
+    # Two decks at a time at most, the second only while a core is free, because sign-off already
+    # runs benches side by side on every core. None of them reads another's results, and a failure
+    # is raised once both runners have ended.
+    tasks = [lambda: run("clock", blocks.clock_deck(corner)), small_decks]
+    if drift:
+        tasks.append(lambda: run("drift", blocks.drift_deck(corner)))
+    tasks.append(lambda: run("line", blocks.line_deck(corner)))
+    noise_log = cores.run_parts(tasks, free=cores.core_free)[1]
     parameters = read_blocks(corner, noise_log, drift)
     parameters.deck_cpu_s = cpu
     return parameters
