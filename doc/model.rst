@@ -6,7 +6,7 @@ The model predicts how often each slicer of a lane errs at every sampling phase,
 What it takes from transistors
 ------------------------------
 
-The bench ``model`` (``python3 -m haskew.model``) runs seven short decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and fills one ``CornerParameters`` from them. Sign-off already runs benches side by side on every core, so the bench runs two decks at a time at most, the second only while the machine has a free core, as the deskew bench does: one runner takes the clock deck, the slicer, noise and data decks, the drift deck and the line deck in that order, and a second takes the next of them whenever a core is free. No deck reads another's results, and the bench prints each deck's CPU seconds (``cpu_clock_s`` and so on).
+The bench ``model`` (``python3 -m haskew.model``) runs seven short decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and fills one ``CornerParameters`` from them. Sign-off already runs benches side by side on every core, so the bench runs two decks at a time at most, the second only while the machine has a free core, as the deskew bench does: one runner takes the clock deck, the drift deck, the line deck and then the noise, slicer and data decks in that order, and a second takes the next of them whenever a core is free, so that with both runners the clock deck and the small decks take about as long as the drift and line decks. No deck reads another's results, and the bench prints each deck's CPU seconds (``cpu_clock_s`` and so on).
 
 .. list-table::
    :header-rows: 1

@@ -760,8 +760,8 @@ def test_run_blocks_runs_every_deck_once_and_drift_only_when_asked(monkeypatch, 
     assert parameters.deck_cpu_s == {name: 1.0 for name in started if name != "clock ended"}
     # the noise deck's log reaches the reader
     assert parameters.noise_log == ""
-    # with a core free, the small decks run beside the clock deck
-    assert started.index("noise") < started.index("clock ended")
+    # with a core free, the drift deck runs beside the clock deck
+    assert started.index("drift") < started.index("clock ended")
     started.clear()
     measure.run_blocks(SimpleNamespace(folder=tmp_path), drift=False)
     assert "drift" not in started and len(started) == 7
@@ -770,4 +770,4 @@ def test_run_blocks_runs_every_deck_once_and_drift_only_when_asked(monkeypatch, 
 def test_run_blocks_runs_one_deck_at_a_time_on_a_full_machine(monkeypatch, tmp_path):
     started = fake_decks(monkeypatch, None, free=False)
     measure.run_blocks(SimpleNamespace(folder=tmp_path))
-    assert started == ["clock", "clock ended", "noise", "slicer_ramp", "slicer", "data", "drift", "line"]
+    assert started == ["clock", "clock ended", "drift", "line", "noise", "slicer_ramp", "slicer", "data"]

@@ -34,13 +34,14 @@ def run_blocks(corner, drift=True):
         return noise_log
 
     # Two decks at a time at most, the second only while a core is free, because sign-off already
-    # runs benches side by side on every core. None of them reads another's results, and a failure
-    # is raised once both runners have ended.
-    tasks = [lambda: run("clock", blocks.clock_deck(corner)), small_decks]
+    # runs benches side by side on every core. With both runners, the clock deck and the small decks
+    # take about as long as the drift and line decks. None of them reads another's results, and a
+    # failure is raised once both runners have ended.
+    tasks = [lambda: run("clock", blocks.clock_deck(corner))]
     if drift:
         tasks.append(lambda: run("drift", blocks.drift_deck(corner)))
-    tasks.append(lambda: run("line", blocks.line_deck(corner)))
-    noise_log = cores.run_parts(tasks, free=cores.core_free)[1]
+    tasks += [lambda: run("line", blocks.line_deck(corner)), small_decks]
+    noise_log = cores.run_parts(tasks, free=cores.core_free)[-1]
     parameters = read_blocks(corner, noise_log, drift)
     parameters.deck_cpu_s = cpu
     return parameters
