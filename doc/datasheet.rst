@@ -972,6 +972,8 @@ Every block bench ran once at each crossing, on the schematic, with the benches 
 
 Every row holds at every crossing but one. Mismatch sample 8 of the rxclk bench, with +0.1 UI at the input, leaves 0.0425 UI after trim at ss_cold and 0.0490 UI at ss_passives_low, because its untrimmed duty of +0.21 to +0.22 UI lies past what its corrector can take out. The same sample misses the row at the locked ss corner too (0.0306 UI), which CI does not see, because sign-off holds the mismatch row at tt alone. Every other trim at the crossings leaves at most 0.0071 UI. Design failures (Corrector out of range under mismatch at ss) splits that sample's duty between the stages, and the row stays on the pending list for the crossings. The ladder bench read its taps before they had settled at ss_cold. It now holds each code for 8 us (Design failures, Ladder read before it settled), and every ladder figure here comes from that bench.
 
+The mismatch row was run again at all four crossings on the split corrector and its extraction (``signoff sim signoff/crossed.toml rxclk --corner X --at dcd_in_ui=-0.1,0.1 --samples 10 -j 2`` on a9f9f41, two crossings at a time). Every one of the 20 trims at each crossing met the row, the worst leaving 0.0066 UI at ss_cold (sample 2, +0.1 UI), 0.0050 at ff_hot_1v71 (sample 9, +0.1 UI), 0.0062 at ff_passives_high (sample 2, +0.1 UI) and 0.0047 at ss_passives_low (sample 8, +0.1 UI). The same runs trimmed the two unmismatched inputs to within 0.0065, 0.0011, 0.0025 and 0.0042 UI. The row is no longer pending for the crossings.
+
 The switched-load deskew line was run at the four crossings at its present sizes (``signoff sim signoff/crossed.toml deskew --corner X`` on a50fd9c, schematic, by hand, the four side by side). The line holds no passive device, so ff_passives_high and ss_passives_low give the locked ff and ss corners' figures exactly, and only ss_cold (ss, 1.71 V, -20 C) and ff_hot_1v71 (ff, 1.71 V, 105 C) are new. The locked corners' figures and CPU seconds come from the CI run on a50fd9c, with the machine full.
 
 .. list-table::
