@@ -30,7 +30,7 @@ The bench ``model`` (``python3 -m haskew.model``) runs seven short decks through
      - one ``rx_slicer`` with a deserialiser flop on each output
      - offset from a 1 mV-a-cycle ramp, then the sampling instant and aperture from two sweeps of a step against the clock, centred on that offset
    * - ``noise``
-     - ``rx_ladder`` at tap 8, and each stage of the clock path alone (``rx_clkrx`` behind its pad, and the line's head, chain stage with a coarse group on its node, and last stage) with its input at its own threshold and its next stage as load (no KLU)
+     - ``rx_ladder`` at tap 8, and each stage of the clock path alone (``rx_clkrx`` behind its pad, and the line's head, chain stage with a coarse group on its node, and last stage) with its input at its own threshold and its next stage as load, the clock buffer's input stage for the last (no KLU)
      - vref, and each stage's noise integrated from 1 MHz to 20 GHz
 
 The switched-load line's insertion is 6.3 ns at ss at the top code, far longer than a window, so a ck_s rise read soon after a deskew change has crossed part of the line under the old code and blends two codes. The clock path decks therefore read the path in parts, each from its own edges in the window's last 1.5 ns:

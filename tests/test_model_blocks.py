@@ -225,6 +225,13 @@ def test_clock_decks_start_after_their_quiet(corner):
         assert f"pulse(0 {VDD} {quiet} " in clock
 
 
+def test_noise_deck_loads_the_tail_with_the_buffer_input_stage(corner):
+    deck = blocks.noise_deck(corner)
+    assert "benches/clkbuf_input.spice" in deck
+    assert "xl_tail out_tail vrx 0 clkbuf_input" in deck.splitlines()
+    assert "rx_clkbuf" not in deck
+
+
 RECEIVER_S = 170e-12
 
 

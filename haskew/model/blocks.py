@@ -761,8 +761,11 @@ NOISE_STAGES = {
     "chain": ["xs_chain in_chain out_chain load_chain vrx 0 rx_dsk_pair_a", "c_chain out_chain 0 1.8f",
               "xg_chain out_chain vrx 0 vrx 0 rx_dsk_group"],
     "tail": ["xs_tail in_tail out_tail vrx 0 rx_dsk_last", "c_tail out_tail 0 6f",
-             "xl_tail out_tail 0 0 0 0 0 0 load_tail load_tail_b vrx 0 rx_clkbuf"],
+             "xl_tail out_tail vrx 0 clkbuf_input"],
 }
+# The tail's load is the clock buffer's input stage with its drawn wire, as in the line deck. The
+# whole extracted buffer put ngspice into gmin stepping at every DC point at ff, 55 CPU s against 7,
+# for 1.2% of the tail's output noise.
 # Each one-inverter stage's output noise is divided by its output slope in the clock run, as many
 # times as the stage stands in the path at code 128. The receiver is two inverters, whose output
 # noise holds the first one's amplified by the second, so its noise is referred to the pad and
@@ -774,7 +777,7 @@ SLOPE_NODES = sorted({node for _, _, node, _ in NOISE_PATH} - {"ck_pad", "ck_d"}
 
 def noise_deck(corner):
     """The reference ladder at its default tap, and each clock path stage's input noise at its threshold."""
-    lines = corner.preamble("Haskew model: reference tap and clock path stage noise")
+    lines = corner.preamble("Haskew model: reference tap and clock path stage noise", "benches/clkbuf_input.spice")
     lines += ["vrx vrx 0 dc {vdd}", "vmid mid 0 dc {vdd/2}",
               "xref tap0 tap1 tap2 tap3 vref vrx 0 rx_ladder", "c_vref vref 0 12f"]
     for name, bit in code_bits("tap", TAP, 4):
