@@ -166,7 +166,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - CI took 123 minutes and 811 CPU minutes on the slower 8-core machine, over its 120.
      - serious
      - Decks one at a time in each bench, the lane as two halves side by side and the deskew bench in four parts two at once while a core is free, the clock lane as its mux, merged swapped-supply runs, shorter clock-deck settling, block decks and the Verilator build shared between benches, rxclk at 10 ps a step.
-     - the CI's wall time and each bench's printed CPU seconds, recorded in the README: 39.0 and 28.4 minutes for the fresh-clone CI runs on a50fd9c and 174efd7 on this 8-core machine, with the same figures, scaled in the README to the two kinds by the e2defa4 deskew deck
+     - the CI's wall time and each bench's printed CPU seconds, recorded in the README: 25.9 minutes for the fresh-clone CI run on f49973b on this 8-core machine, about 27.6 minutes on the faster kind and 120 on the slower by the e2defa4 deskew deck run here the same hour, so the bar of 60 minutes on the slower kind is not met
    * - R28
      - A window of 1000 words can't hold a hop of about 120 codes at ff and the search after it.
      - serious
@@ -195,8 +195,8 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
    * - R33
      - The lane deck's 20 ps step puts ck_s and ckb_s about 27 ps late against a 2 ps step, so the reference for ``model_sampling`` is a twentieth of a UI off.
      - serious
-     - The offset taken in two parts: the sampling clocks less the clock pad from the lane's own clock path cut from its netlist and run at 2 ps with the default reltol (within 0.4 ps of a 1 ps step at tt, ss and fs), the pad less the eye centre from the lane at 20 ps; the model's clock deck at 3 ps, and its data delay and single-bit transitions mended.
-     - own row ``model_sampling`` at every corner from the lane bench, met in the CI run on a50fd9c (0.0023 to 0.0108 UI); the step study under Lane time step in the datasheet (``make steps``)
+     - The offset taken in two parts: the sampling clocks less the clock pad from the lane's own clock path cut from its netlist and run at 2 ps with the default reltol (within 0.4 ps of a 1 ps step at tt, ss and fs), the pad less the eye centre from the lane at 20 ps; the model's clock and line decks at 3 ps, and its data delay and single-bit transitions mended.
+     - own row ``model_sampling`` at every corner from the lane bench, met in the CI run on f49973b (0.0022 to 0.0099 UI); the step study under Lane time step in the datasheet (``make steps``)
    * - R34
      - Units of both polarities alternating within an inverter pair leave the drift of the line's own duty from unequal slews, -7.2 to -15.0 ps along the first line at ss.
      - serious
@@ -206,12 +206,12 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - The lane and model benches share block runs, and three benches a Verilator build, through a store under a lock.
      - serious
      - The store is removed. Every bench runs its own decks in its own run folder, and ``make tb`` builds the testbench from source before sign-off; the logic fault's entry rebuilds it.
-     - each bench's printed CPU seconds and the CI's wall time in the README, from the CI run on a50fd9c
+     - each bench's printed CPU seconds and the CI's wall time in the README, from the CI run on f49973b
    * - R36
      - No planted circuit fault moves a row of the model.
      - serious
      - The clock buffer fault aimed at ``centre_drift_sf`` again, with the model bench at sf running its own block decks.
-     - ``[[fault]] clkbuf_sizing``, caught in the CI run on a50fd9c: the model bench on the patched copy at sf read a centre error of 0.5 UI and 17 failed checks, against 0.0483 UI on the product
+     - ``[[fault]] clkbuf_sizing``, caught in the CI run on f49973b: the model bench on the patched copy at sf read a centre error of 0.5 UI and 17 failed checks, against 0.0466 UI on the product
    * - R37
      - At a carry the fine lines can fall before the coarse line rises, so an edge in flight comes out a few steps early.
      - minor
