@@ -165,7 +165,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
    * - R27
      - CI took 123 minutes and 811 CPU minutes on the slower 8-core machine, over its 120.
      - serious
-     - Decks one at a time in each bench, the lane as two halves side by side and the deskew bench in four parts two at once while a core is free, the clock lane as its mux, merged swapped-supply runs, shorter clock-deck settling, block decks and the Verilator build shared between benches, rxclk at 10 ps a step.
+     - Decks one at a time in each bench, or two while a core is free (the deskew bench's four parts and the model's block decks), the lane in one run, the model's clock path as a deck held at code 128 and a deck of the receiver and line alone, the clock lane as its mux, merged swapped-supply runs, shorter clock-deck settling, block decks and the Verilator build shared between benches, rxclk at 10 ps a step.
      - the CI's wall time and each bench's printed CPU seconds, recorded in the README: 25.9 minutes for the fresh-clone CI run on f49973b on this 8-core machine, about 27.6 minutes on the faster kind and 120 on the slower by the e2defa4 deskew deck run here the same hour, so the bar of 60 minutes on the slower kind is not met
    * - R28
      - A window of 1000 words can't hold a hop of about 120 codes at ff and the search after it.
