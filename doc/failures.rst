@@ -461,6 +461,8 @@ Block decks shared through a store
 CI over the faster kind's bar
    The fresh-clone CI runs on 6f3766b and a50fd9c took 39.5 and 39.0 minutes on this 8-core machine, with the model benches' clock decks beside their other decks and the switched-load line in every bench. The tt deskew bench of e2defa4, the plan's reference deck, took 1272 CPU s here alone against about 900 on the faster kind and 3900 on the slower, which puts the run at about 28 minutes on the faster kind against 25, and about 120 on the slower against 60. The spec check was CPU-bound (about 16,000 CPU s on 8 cores in 33.8 minutes on 6f3766b), so ordering the benches differently can't bring it under. The remaining cost lies in the lane's transistor halves, the ten clock decks that the lane and model benches each run for themselves, the deskew bench and the 64 rxclk runs. No further cut was made after that run. A later fresh-clone run on 174efd7, with the same code but for a unit test, took 28.4 minutes with the same figures and about 28% less CPU time in every bench, about 20 minutes on the faster kind by the same factor, so the machine's own speed moves the result across the bar.
 
+   The fresh-clone CI run on f49973b, after the changes to the model's clock path, the lane's single run and the noise deck's load, took 25.9 minutes (1556 s), with about 10,100 CPU s in the spec check, 95% of its 8 cores. The reference deck, run alone here just before it, took 845.5 CPU s, so the machine was faster that day than the faster kind's 900, and the run stands for about 27.6 minutes there, still over 25, and about 120 minutes on the slower kind. The largest costs left are the lane runs, the ten clock and line decks and the deskew bench, each held by a step test or a settling time that a shorter run would break.
+
 OpenROAD flow
 -------------
 
