@@ -398,7 +398,7 @@ Clock path deck read before the line filled
    In the CI run on e18ef68 the lane bench at ss stopped with "v(ck_s) rises 11.4 ps off its mean phase". The clock path deck cut from the lane read ck_s from 7 to 11 ns, which held on the tapped line, but through the switched-load line at deskew code 129 the first ck_s rise leaves 7.46 ns after the start and comes 15 ps early, while the later rises hold within 0.8 ps. The deck now runs for 15 ns and reads from 11 ns on.
 
 Lane halves
-   The lane ran as two halves side by side, the second starting 128 bits into the stream with its own lead-in, so that the longest lane bench (ff) no longer ended last in a CI run. Each half simulated its own start, the first transmitted bit's 12.45 ns and the 24 bits of lead-in, and the first ran one word past the seam, so the halves held 408 bit times against 323 for one run, a quarter more CPU time. Since the clock path decks were split and the other benches shortened, the lane bench is no longer the longest part of a CI run, and the lane runs as one transient again. At fs (``signoff sim signoff/haskew.toml lane --corner fs`` on the working tree, schematic) the lane took 419 CPU s and the whole bench 802, against 513 and 969 in the CI run on 174efd7, with the same trained codes, the eye 0.8961 UI wide against 0.8953, the energy 6.807 pJ/bit against 6.809 and ``model_sampling_ui`` 0.0096 against 0.0092. At ff the lane took 538 CPU s and the bench 991 (709 and 1238), with 7.439 pJ/bit (7.437) and 0.0053 UI (0.0042). Both corners compared 254 bits with no error on either path. The bench took 826 s of wall time at ff beside up to nine other ngspice runs.
+   The lane ran as two halves side by side, the second starting 128 bits into the stream with its own lead-in, so that the longest lane bench (ff) no longer ended last in a CI run. Each half simulated its own start, the first transmitted bit's 12.45 ns and the 24 bits of lead-in, and the first ran one word past the seam, so the halves held 408 bit times against 323 for one run, a quarter more CPU time. Since the clock path decks were split and the other benches shortened, the lane bench is no longer the longest part of a CI run, and the lane runs as one transient again. At fs (``signoff sim signoff/haskew.toml lane --corner fs`` on the working tree that became 1ca5cd0, schematic) the lane took 419 CPU s and the whole bench 802, against 513 and 969 in the CI run on 174efd7, with the same trained codes, the eye 0.8961 UI wide against 0.8953, the energy 6.807 pJ/bit against 6.809 and ``model_sampling_ui`` 0.0096 against 0.0092. At ff the lane took 538 CPU s and the bench 991 (709 and 1238), with 7.439 pJ/bit (7.437) and 0.0053 UI (0.0042). Both corners compared 254 bits with no error on either path. The bench took 826 s of wall time at ff beside up to nine other ngspice runs.
 
 Measurement code
 ----------------

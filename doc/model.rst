@@ -341,7 +341,7 @@ The clock path is run as two decks. The clock deck holds deskew code 128 and ste
 
 The line read from an ideal forwarded clock was first checked against the line inside the whole clock deck, at the same 20 deskew codes. A scratch script ran the line deck at tt and ss and read both decks' lines with the clock deck's own reader, taking each code's rising delay and its fall less rise less their values at code 128 (the whole clock deck from the CI run on 174efd7). At 3 ps a step the line deck's changes agree within 0.27 ps (delay) and 0.26 ps (fall less rise) at tt and 0.41 and 0.69 ps at ss, and its absolute line delay at code 128 within 0.4 ps. A 5 ps step left 1.30 ps and 0.60 ps at ss, and 10 ps with reltol 3e-3 left 1.98 ps at tt, so the line deck keeps the clock decks' 3 ps step.
 
-Each corner then ran ``signoff sim signoff/haskew.toml model --corner CORNER`` on the two decks (the working tree that became the two-deck commit, schematic), and its link table was compared with that of the CI run on 174efd7. The table gives the largest difference at any code, and each run's CPU seconds. The runs shared the machine with up to nine other ngspice runs, and their data deck, which did not change, took 0.7 to 1.7 times as long as in the CI run, so their CPU seconds compare only roughly.
+Each corner then ran ``signoff sim signoff/haskew.toml model --corner CORNER`` on the two decks (the working tree that became abd1378, schematic), and its link table was compared with that of the CI run on 174efd7. The table gives the largest difference at any code, and each run's CPU seconds. The runs shared the machine with up to nine other ngspice runs, and their data deck, which did not change, took 0.7 to 1.7 times as long as in the CI run, so their CPU seconds compare only roughly.
 
 .. list-table::
    :header-rows: 1
