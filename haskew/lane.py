@@ -43,7 +43,7 @@ FALL_PLACES = (1, 3, 5, 7)
 DESERIALISER_FLUSH = 10e-9
 
 # The lane runs as one transient. Two halves side by side, which kept the lane bench off the end of
-# a CI run when it was the longest bench, simulated 408 bit times against 304 for one run, because
+# a CI run when it was the longest bench, simulated 408 bit times against 323 for one run, because
 # each half had its own lead-in (Design failures, Lane halves).
 # KLU takes 40% off the run against the default Sparse solver, and reltol 3e-3 (about 5 mV on the
 # swing) keeps the lane within its CPU budget. At this step the pad and the slicer input cross about

@@ -43,8 +43,8 @@ AFTER_UI = 7
 # the receiver from edges in the same read span. The line settles 1.0 ns, not the deskew bench's
 # 0.75 ns, because of the carries at ss. With the clock deck stepping every code itself, the line's
 # change from the drift code read within 0.41 ps of the line deck's at ss and 0.27 ps at tt, its duty
-# change within 0.69 and 0.26 ps, and the whole path cost about twice as much CPU a nanosecond as the
-# receiver and line alone (Statistical model, Clock path runs).
+# change within 0.69 and 0.26 ps, and the whole path cost about one and a half times as much CPU a
+# nanosecond as the receiver and line alone (Statistical model, Clock and line decks).
 DRIFT_CODE = 128
 DUTY_CODES = (0, 1, 2, 4, 8, 16, 32)
 DESKEW_CODES = (0, 8, 16, 32, 48, 64, 80, 96, 112, 128, 136, 144, 160, 176, 192, 208, 224, 240, 248, 255)
