@@ -546,6 +546,8 @@ Stage slopes tilted by the window's mix of edges
 Clock deck's operating point at ff
    The clock and drift decks wait 9 ns before the forwarded clock starts, and at 3 ps a step those 9 ns cost as much as 9 ns of running clock (3008 time points and 24 s of ngspice's transient time in a deck of the first 9 ns at tt alone), about a fifth of the clock deck and almost half of each drift run. The wait is there because at ff and -20 C ngspice's gmin stepping leaves the forwarded clock lane in an operating point part way between the rails: ck1g at 66 mV with 1.3 mA flowing back through its 50 ohm source, ck_q at 1.04 V, and the pad, ck_rx and the line near 0.9 V. Setting ``.nodeset`` on the mux's clock latch (c low, cb high) left that point unchanged. With ``gminsteps=0`` ngspice used source stepping and found the rails at ff (ck1g at 0.2 nV), so the clock could start after 1 ns; but in ``signoff sim signoff/haskew.toml model --corner tt`` the clock deck then stopped with "source stepping failed" and "Transient op failed, timestep too small", while the drift deck at tt converged. The attempt was dropped, the decks keep gmin stepping and the 9 ns, and the line deck, which has no mux, starts after 1 ns.
 
+   A scratch run of the operating point alone at each corner and drift end (the clock deck's netlist with each corner's models, 17 conditions) found the state part way between the rails only at ff and -20 C, at the corner itself and at its low-supply end; everywhere else ck_q sat within 0.13 mV of 0 V and ck_s at the rail. ``.nodeset v(ck_q)=0`` left the ff point as it was, but ``.ic v(ck_q)=0``, which holds the node only while the transient's operating point is found, put ck_q at 0 V, ck_d at 0.4 uV and ckb_s at 1.89 V there, and the circuit stayed at rest over the next 2 ns. The clock and drift decks now hold ck_q that way and start the clock after 1 ns. At ff, with both old and new decks side by side on the machine, the clock deck took 130.8 CPU s against 146.8 (13,490 time points against 16,158) and the drift deck 85.6 against 126.9 (4,148 points a drift end against 6,814). The lane had the same fault at ff, with both transmit muxes' outputs near 1.05 V and rx_in at 1.02 V at its operating point, so the lane and its clock path deck hold both mux outputs the same way; in the first 30 ns of the ff lane that took 2.5% fewer iterations.
+
 Noise deck under gmin stepping at ff
    The noise deck took 56 to 64 CPU s at ff in the lane and model benches against 7 to 12 at the other corners, and its log showed ngspice's gmin stepping 245 times, once for nearly every DC point of the threshold sweeps, though none of those sweeps is of the buffer. A copy of the ff deck from the CI run on 174efd7 ran in 55 CPU s as it was, 58 with ``gminsteps=0`` and 23 with the reference ladder taken out, but in 8 CPU s without the tail stage's load, the whole extracted clock buffer, whose DC point at ff and -20 C ngspice could not reach directly. The tail is now loaded by the buffer's input stage with its drawn wire (``benches/clkbuf_input.spice``), as in the deskew bench and the line deck: that copy ran in 6.8 CPU s, with every figure the same but the tail's output noise, 2.325 mV against 2.298. In the model bench at ff (``signoff sim signoff/haskew.toml model --corner ff`` on dfd72fb, schematic) the noise deck then took 7.8 CPU s, the random jitter moved from 1.15704 to 1.15709 ps a sigma, and the worst centre error stayed at 0.0320 UI.
 

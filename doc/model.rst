@@ -49,7 +49,7 @@ The switched-load line's insertion is 6.3 ns at ss at the top code, far longer t
 
 The delay at a code is the sum of the three rising delays, and the sampling clock's duty error is the ck_rx high time plus the line's and the buffer's falling less rising delays, less one UI. The first ck_s edge after the first pad edge fixes the UI count. The buffer takes 0.72 ns at ff and 1.17 ns at ss (the model bench's clock decks, schematic), more than half a period, so each ck_s rise is paired with the ck_d edge nearest to one such delay before it.
 
-The delay and duty at a deskew code are the clock deck's at code 128, moved by the line's own change from code 128 in the line deck (Clock and line decks, below). A window after a deskew change settles 1.0 ns and one after a change of the duty code alone 3.0 ns. The first window of each deck settles 8.5 ns from the start of the clock while the line fills. The buffer is read in the clock deck alone, which holds code 128 throughout, because the buffer's delay depends on the high and low times of ck_d before each edge, which are uneven while the line follows a deskew change. In the line deck the codes only rise, so that a code change stretches the clock's high and low times and never cuts them (Design failures, Clock buffer fault read as a crash). The line settles longer than the deskew bench's 0.75 ns because of the carries at ss (Design failures, Clock buffer read while the line followed a code). The clock deck's forwarded clock starts after 9 ns of quiet, for the operating point at ff (Design failures, Clock deck's operating point at ff), and the line deck's after 1 ns. All three clock path decks run at 3 ps a time step (Time step of the clock decks, below).
+The delay and duty at a deskew code are the clock deck's at code 128, moved by the line's own change from code 128 in the line deck (Clock and line decks, below). A window after a deskew change settles 1.0 ns and one after a change of the duty code alone 2.5 ns. The first window of each deck settles 8.5 ns from the start of the clock while the line fills. The buffer is read in the clock deck alone, which holds code 128 throughout, because the buffer's delay depends on the high and low times of ck_d before each edge, which are uneven while the line follows a deskew change. In the line deck the codes only rise, so that a code change stretches the clock's high and low times and never cuts them (Design failures, Clock buffer fault read as a crash). The line settles longer than the deskew bench's 0.75 ns because of the carries at ss (Design failures, Clock buffer read while the line followed a code). The clock and drift decks hold the forwarded clock's mux output ck_q at 0 V while the transient's operating point is found, because gmin stepping leaves it part way between the rails at ff (Design failures, Clock deck's operating point at ff), and every clock path deck starts its forwarded clock after 1 ns. The clock and drift decks run at 3 ps a time step (Time step of the clock decks, below) and the line deck at 5 ps (Clock and line decks, below).
 
 The steps of the serialiser ahead of its retiming latches are left out, because their dividers cost most of a run and their outputs are static for a whole half period at the mux. The data run holds both slicers in reset as a load, because a clocked slicer's kickback is not part of a step response.
 
@@ -92,7 +92,7 @@ The drift coefficients come from code 128 at the two ends of each sweep, with th
 The model eye for the lane
 --------------------------
 
-``haskew.model.link.model_eye`` gives the eye width at vref (UI) and the height about vref (mV, twice the smaller distance from vref to the inner eye edges). It superposes the measured rising and falling steps of each launch phase over the pattern that the lane sends (PRBS7 with neighbours carrying PRBS7 rolled by 41 and 83 bits, 24 bits of lead-in and 254 compared), adds both neighbours' crosstalk the same way, and measures it with ``haskew.eye``. It carries deterministic jitter and duty distortion and no random noise, because an ngspice transient has none. The lane bench passes its own pattern, lead-in and count to it, and a unit test holds the defaults equal to the lane's.
+``haskew.model.link.model_eye`` gives the eye width at vref (UI) and the height about vref (mV, twice the smaller distance from vref to the inner eye edges). It superposes the measured rising and falling steps of each launch phase over the pattern that the lane sends (PRBS7 with neighbours carrying PRBS7 rolled by 41 and 83 bits, 8 bits of lead-in and 254 compared), adds both neighbours' crosstalk the same way, and measures it with ``haskew.eye``. It carries deterministic jitter and duty distortion and no random noise, because an ngspice transient has none. The lane bench passes its own pattern, lead-in and count to it, and a unit test holds the defaults equal to the lane's.
 
 Sampling point against the transistor lane
 ------------------------------------------
@@ -402,6 +402,12 @@ Each corner then ran ``signoff sim signoff/haskew.toml model --corner CORNER`` o
      - 0.0348 and 0.0341
 
 No drift sweep failed a check, and ``margin_ui`` was unchanged at every corner. At ff and fs, where the data deck ran at about its speed in the CI run, the two decks took 296 and 278 CPU s against 322 and 309 for the one, so the saving is nearer a tenth than the half that the decks' lengths suggest: the line deck is 59.5 ns long, with its own filling of the line, and the clock deck keeps its 9 ns of quiet and its 8.5 ns first window. The worst centre errors moved by up to 0.0029 UI, about a third of a deskew code at ss, as the small changes of the tables moved the trained codes.
+
+Three later cuts shortened the decks. Each was tried on copies of one corner's decks run side by side on the machine, so that both saw the same load, because the CPU time of one deck moved by up to a third with the load in these runs.
+
+- The clock and drift decks start the forwarded clock after 1 ns in place of 9 ns, with ck_q held at 0 V for the operating point (Design failures, Clock deck's operating point at ff). At ff the clock deck took 130.8 CPU s against 146.8 and the drift deck 85.6 against 126.9.
+- A window after a duty change settles 2.5 ns in place of 3.0 ns. Two clock decks at ss, the slowest buffer, built by a scratch script from the ss run's header with each settling, read every duty code's duty within 0.13 ps and its ck_s rise within 0.09 ps of each other, in 87.2 against 101.1 CPU s. With 2.0 ns the duty at code 32 moved by 2.5 ps and the rise by 2.5 ps, so 2.5 ns was kept.
+- The line deck runs at 5 ps in place of 3 ps. The earlier check above had kept 3 ps, because a 5 ps step read 1.30 ps off the line inside the whole clock deck at ss. Here the line deck of the model bench at ss (``signoff sim signoff/haskew.toml model --corner ss`` on the working tree, schematic) was run again at 3 and at 4 ps by hand: the 5 ps changes from code 128 came within 1.24 ps of the 3 ps ones and the 4 ps within 0.87 ps, both largest at code 0 and 16, against a range of 1756 ps, and within 0.2 ps from code 80 to code 176; fall less rise came within 0.43 ps. Pairs built from the tt lane bench's line deck, at tt and with the ss models written into its header by hand, read 0.38 and 0.51 ps at tt and 1.23 and 0.39 ps at ss, and took 59.3 and 59.6 CPU s at 5 ps against 83.0 and 96.6 at 3 ps, each pair side by side. The 5 ps deck has 12,667 time points against 20,523 at 3 ps and 15,869 at 4 ps. The clock deck, which pins the delay at code 128, keeps 3 ps, so the comparison of the clock decks' step below still holds at that code; at the ends of the range the line adds up to about 1.2 ps (0.0025 UI) to it.
 
 Planted fault
 -------------

@@ -1,16 +1,15 @@
-"""A bench's second process starts on a free core, or after its first.
+"""A bench's further processes start on a free core, or after its first.
 
 Sign-off hands each bench one core and runs as many benches as the machine has cores. A bench that
 starts a second ngspice regardless puts two processes on a core while the machine is full, and
 sharing cores costs CPU time as well as wall time: eight copies of the clock deck at once on the
-8-core machine took 125 CPU s each, as one alone did, and thirteen at once took 147. So a bench's second
-run waits until the machine has a core that no runnable process holds, or until the
-first run ends, and the two run side by side only while cores stand idle.
+8-core machine took 125 CPU s each, as one alone did, and thirteen at once took 147. So a bench's further
+runs wait until the machine has a core that no runnable process holds, or until the
+first run ends, and they run side by side only while cores stand idle.
 """
 
 import os
 import threading
-from concurrent.futures import ThreadPoolExecutor
 
 POLL_S = 2.0
 # two readings in a row, because the count of runnable processes moves from one moment to the next
@@ -33,14 +32,16 @@ def core_free():
     return runnable() < cores()
 
 
-def run_parts(tasks, free=core_free, poll_s=POLL_S):
-    """Every task's result, in order, from at most two runs at once: one runner takes the tasks one
-    after another from the start, and a second takes the next task only while a core is free."""
+def run_parts(tasks, free=core_free, poll_s=POLL_S, width=2):
+    """Every task's result, in order, from at most width runs at once: one runner takes the tasks one
+    after another from the start, and each further run takes the next task only while a core is
+    free, one start at a time, so that each new process is counted before the next reading."""
     pending = list(enumerate(tasks))
     results = [None] * len(pending)
     errors = []
     lock = threading.Lock()
     stop = threading.Event()
+    extras = []
 
     def take():
         with lock:
@@ -50,7 +51,7 @@ def run_parts(tasks, free=core_free, poll_s=POLL_S):
         index, task = item
         try:
             results[index] = task()
-        except BaseException as error:  # raised once both runners have ended
+        except BaseException as error:  # raised once every run has ended
             errors.append(error)
 
     def first_runner():
@@ -60,22 +61,29 @@ def run_parts(tasks, free=core_free, poll_s=POLL_S):
         finally:
             stop.set()
 
-    def second_runner():
+    def dispatcher():
+        seen = 0
         while not stop.is_set():
-            seen = 0
-            while not stop.is_set() and seen < READINGS:
-                seen = seen + 1 if free() else 0
-                if seen < READINGS:
-                    stop.wait(poll_s)
-            if stop.is_set() or (item := take()) is None:
-                return
-            run(item)
+            if sum(extra.is_alive() for extra in extras) < width - 1 and free():
+                seen += 1
+            else:
+                seen = 0
+            if seen >= READINGS:
+                seen = 0
+                if (item := take()) is None:
+                    return
+                extra = threading.Thread(target=run, args=(item,))
+                extras.append(extra)
+                extra.start()
+            stop.wait(poll_s)
 
-    with ThreadPoolExecutor(2) as pool:
-        runners = [pool.submit(first_runner), pool.submit(second_runner)]
-        for runner in runners:
-            runner.result()
+    runners = [threading.Thread(target=first_runner), threading.Thread(target=dispatcher)]
+    for runner in runners:
+        runner.start()
+    for runner in runners:
+        runner.join()
+    for extra in extras:
+        extra.join()
     if errors:
         raise errors[0]
     return results
-

@@ -16,7 +16,7 @@ from haskew.model import link, measure
 UI = 500e-12
 PERIOD = 2 * UI
 WORD = 8 * UI
-LEAD_IN = 24
+LEAD_IN = 8
 COMPARED = 254
 PATTERN = 127
 EDGE = 60e-12
@@ -26,13 +26,16 @@ NEIGHBOUR_RESISTANCE = 50
 CLOCK_RESISTANCE = 50
 
 # Transmit timing, from the serialiser's own description. The reset rises 0.5 ns before a
-# ck1g falling edge, so R0 (the next rising edge) is at 5 ns. Words change at R1 + 4k plus the
+# ck1g falling edge, so R0 (the next rising edge) is at 3 ns. Words change at R1 + 4k plus the
 # divider's lag (0.6 ns at tt), midway between captures, and the word taken after R3 leaves
-# the driver from R7 plus about 0.45 ns.
-RESET_RELEASE = 4.0e-9
-WORD_LAUNCH = 6.6e-9
-FIRST_ON_PAD = 12.45e-9
-R7 = 12e-9
+# the driver from R7 plus about 0.45 ns. Both dies leave reset at 2 ns, while the first ck_s rise
+# comes 7.5 to 8.5 ns after the start at ss and its phase holds within 0.8 ps from 11 ns (the clock
+# path deck below), so the first of the lead-in bits reaches the slicers at about 10.6 ns and the
+# first compared bit at about 14.6 ns.
+RESET_RELEASE = 2.0e-9
+WORD_LAUNCH = 4.6e-9
+FIRST_ON_PAD = 10.45e-9
+R7 = 10e-9
 
 # receive word order, from the deserialiser's own description: earliest bit at q0,
 # stable at the rising edge of wck
@@ -51,6 +54,14 @@ DESERIALISER_FLUSH = 10e-9
 # timed from the pad on their own deck.
 LANE_STEP = "20p"
 LANE_TOLERANCE = "reltol=3e-3"
+
+# At ff and -20 C ngspice's gmin stepping leaves both transmit muxes part way between the rails at
+# the operating point (ck_q at 1.05 V, q at 1.05 V, rx_in at 1.02 V), as in the model's clock deck,
+# and the lane then starts from that state. Both mux outputs are held at 0 V, their value at rest at
+# the other corners, while the transient's operating point is found. In the first 30 ns at ff that
+# took 2.5% fewer iterations (Design failures, Clock deck's operating point at ff).
+OPERATING_POINT = ".ic v(xlane.ck_q)=0 v(xlane.q)=0"
+CLOCK_OPERATING_POINT = ".ic v(xlane.ck_q)=0"
 
 DEFAULT_SEGMENTS = 6
 DEFAULT_TAP = 8
@@ -247,7 +258,8 @@ def clock_path_deck(corner, deskew, dcc, record="clock_path", step=CLOCK_STEP, t
               "+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7",
               "+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 tap0 tap1 tap2 tap3",
               "+ agg_a agg_b rx_in vref ck_pad ck_s ckb_s q0 q1 q2 q3 q4 q5 q6 q7 wck",
-              "+ vdd_ser vdd_drv vdd_ctx vdd_crx vdd_dsk vdd_buf vdd_rx vdd_ref 0 hs_lane_clock"]
+              "+ vdd_ser vdd_drv vdd_ctx vdd_crx vdd_dsk vdd_buf vdd_rx vdd_ref 0 hs_lane_clock",
+              CLOCK_OPERATING_POINT]
     probes = "v(ck_pad) v(ck_s) v(ckb_s)"
     lines += [f".option klu bypass=1 {tolerance}".rstrip(), ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", f"save {probes}", f"tran {step} {CLOCK_STOP_S:.4e}", f"wrdata {record}.txt {probes}",
@@ -292,7 +304,8 @@ def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop, launch,
               "+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7",
               "+ dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 tap0 tap1 tap2 tap3",
               "+ agg_a agg_b rx_in vref ck_pad ck_s ckb_s q0 q1 q2 q3 q4 q5 q6 q7 wck",
-              "+ vdd_ser vdd_drv vdd_ctx vdd_crx vdd_dsk vdd_buf vdd_rx vdd_ref 0 hs_lane"]
+              "+ vdd_ser vdd_drv vdd_ctx vdd_crx vdd_dsk vdd_buf vdd_rx vdd_ref 0 hs_lane",
+              OPERATING_POINT]
     begin, end = energy_window(stop)
     probes = "v(rx_in) v(vref) v(ck_pad) v(ck_s) v(ckb_s) v(wck) " + " ".join(f"v(q{k})" for k in range(8))
     currents = " ".join(f"i(vs_{name})" for name in supplies)

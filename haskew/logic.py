@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from haskew import link_table
+from haskew import cores, link_table
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rtl/hs_pkg.sv", "rtl/hs_reset_sync.sv", "rtl/hs_prbs7_gen.sv", "rtl/hs_tx_gearbox.sv", "rtl/hs_tx_seq.sv",
@@ -287,10 +287,13 @@ def run_drift(table, corner_temp_c, corner_vdd, sweep, start, folder, binary=Non
 
 
 def drift_sweeps(table, corner_temp_c, corner_vdd, folder):
-    """The four drift sweeps of one corner, from either end of temperature and of supply."""
+    """The four drift sweeps of one corner, from either end of temperature and of supply, each in
+    its own folder: one after another on a full machine, side by side while cores are free."""
     binary = build()
-    return {(sweep, start): run_drift(table, corner_temp_c, corner_vdd, sweep, start, folder, binary)
-            for sweep in SWEEPS for start in ("low", "high")}
+    keys = [(sweep, start) for sweep in SWEEPS for start in ("low", "high")]
+    tasks = [lambda sweep=sweep, start=start: run_drift(table, corner_temp_c, corner_vdd, sweep, start, folder, binary)
+             for sweep, start in keys]
+    return dict(zip(keys, cores.run_parts(tasks, free=cores.core_free, width=len(tasks))))
 
 
 # training one lane on a corner's link table

@@ -114,3 +114,40 @@ def test_parts_run_at_most_two_at_once_when_cores_are_free():
     results = cores.run_parts([lambda k=k: task(k) for k in range(5)], free=lambda: True, poll_s=0.001)
     assert results == [0, 1, 2, 3, 4]
     assert most[0] == 2
+
+
+def test_parts_run_at_most_width_at_once_when_cores_are_free():
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    def task(k):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.1)
+        with lock:
+            running[0] -= 1
+        return k
+
+    results = cores.run_parts([lambda k=k: task(k) for k in range(6)], free=lambda: True, poll_s=0.001, width=3)
+    assert results == [0, 1, 2, 3, 4, 5]
+    assert most[0] == 3
+
+
+def test_further_runs_start_one_at_a_time():
+    # each start needs its own two free readings, so that a new process is counted before the next
+    readings = []
+    starts = []
+
+    def free():
+        readings.append(len(starts))
+        return True
+
+    def task(k):
+        starts.append((k, len(readings)))
+        time.sleep(0.2)
+        return k
+
+    cores.run_parts([lambda k=k: task(k) for k in range(3)], free=free, poll_s=0.01, width=3)
+    extra = [seen for k, seen in starts if k > 0]
+    assert len(extra) == 2 and extra[1] - extra[0] >= cores.READINGS

@@ -194,4 +194,4 @@ def test_lane_runs_once_to_its_stop_with_the_energy_meter(monkeypatch, tmp_path)
     assert f"from={begin:.4e} to={end:.4e}" in deck
     assert sum(line.startswith("meas tran charge_") for line in deck.splitlines()) == len(supplies)
     assert values == {"charge_ser": -1e-12}
-    assert points == 5 and bits == round(stop / lane.UI) == 323
+    assert points == 5 and bits == round(stop / lane.UI) == 303

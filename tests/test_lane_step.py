@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from haskew import lane, lane_step
+from haskew import bench, lane, lane_step
 
 NETLIST = """* two cells
 .subckt outer a b c vdd vss
@@ -77,3 +77,18 @@ def test_compare_gives_the_largest_shift_with_its_sign():
 def test_crossing_shift_refuses_an_empty_reference():
     with pytest.raises(ValueError, match="no crossing"):
         lane_step.crossing_shift([], [3e-9], 2e-9, 15e-9)
+
+
+def test_lane_decks_hold_the_mux_outputs_for_the_operating_point_alone(tmp_path, monkeypatch):
+    for name, value in dict(SIGNOFF_CORNER="ff", SIGNOFF_VDD="1.89", SIGNOFF_VDD_TX="1.89", SIGNOFF_TEMP="-20",
+                            SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice").items():
+        monkeypatch.setenv(name, value)
+    corner = bench.Corner("lane")
+    sent, neighbour_a, neighbour_b = lane.lane_pattern()
+    deck, _ = lane.lane_deck(corner, sent, neighbour_a, neighbour_b, 128, 0, 20e-9, lane.R7)
+    assert deck.splitlines().count(".ic v(xlane.ck_q)=0 v(xlane.q)=0") == 1
+    clock = lane.clock_path_deck(corner, 128, 0).splitlines()
+    # the clock path's cut holds the clock mux but not the data mux
+    assert clock.count(".ic v(xlane.ck_q)=0") == 1
+    assert "uic" not in deck + "\n".join(clock)
+

@@ -273,3 +273,18 @@ def test_build_finds_the_made_testbench(binary):
 def test_a_missing_testbench_fails_plainly(tmp_path):
     with pytest.raises(logic.BenchError, match="make tb"):
         logic.build(tmp_path / "hs_tb")
+
+
+def test_drift_sweeps_key_each_result_by_its_own_sweep_and_end(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic, "build", lambda binary=None: "unused")
+    monkeypatch.setattr(logic.cores, "core_free", lambda: True)
+
+    def fake_run(table, temp, vdd, sweep, start, folder, binary):
+        import time
+        time.sleep(0.05 if (sweep, start) == ("temperature", "low") else 0.0)
+        return f"{sweep} from {start}"
+
+    monkeypatch.setattr(logic, "run_drift", fake_run)
+    results = logic.drift_sweeps(logic.synthetic_table(), 25.0, 1.8, tmp_path)
+    assert len(results) == 2 * len(logic.SWEEPS)
+    assert all(value == f"{sweep} from {start}" for (sweep, start), value in results.items())

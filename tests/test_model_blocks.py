@@ -225,6 +225,14 @@ def test_clock_decks_start_after_their_quiet(corner):
         assert f"pulse(0 {VDD} {quiet} " in clock
 
 
+def test_clock_decks_hold_the_clock_mux_output_for_the_operating_point_alone(corner):
+    # the clock and drift decks carry the forwarded clock's mux, the line deck does not
+    for deck in (blocks.clock_deck(corner), blocks.drift_deck(corner)):
+        assert deck.splitlines().count(".ic v(ck_q)=0") == 1
+        assert " uic" not in deck
+    assert ".ic" not in blocks.line_deck(corner)
+
+
 def test_noise_deck_loads_the_tail_with_the_buffer_input_stage(corner):
     deck = blocks.noise_deck(corner)
     assert "benches/clkbuf_input.spice" in deck
@@ -744,7 +752,7 @@ def fake_decks(monkeypatch, failing, free=True):
     monkeypatch.setattr(spice, "run_measured", run_measured)
     monkeypatch.setattr(measure, "read_blocks", lambda corner, noise_log, drift=True: SimpleNamespace(noise_log=noise_log))
     run_parts = cores.run_parts
-    monkeypatch.setattr(cores, "run_parts", lambda tasks, free: run_parts(tasks, free=free, poll_s=0.01))
+    monkeypatch.setattr(cores, "run_parts", lambda tasks, free, width: run_parts(tasks, free=free, poll_s=0.01, width=width))
     monkeypatch.setattr(cores, "core_free", lambda: free)
     return started
 

@@ -57,14 +57,18 @@ SETTLE_LINE_S = 1.0e-9
 # buffer read while the line followed a code). The first window of either deck holds the whole
 # insertion at ss and a reading after it.
 SETTLE_FIRST_S = 8.5e-9
-SETTLE_BUFFER_S = 3.0e-9
-# The clock starts after 9 ns of quiet. At ff and -20 C ngspice's gmin stepping settles the
-# operating point with the forwarded clock's mux, pad and line part way between the rails (ck1g at
-# 66 mV with 1.3 mA through its 50 ohm source), and what settles from there reached ck_s after the
-# first pad edge when the clock started at 2 ns, which took a whole UI count from it. Source
-# stepping found the rails there, but failed outright in the clock deck at tt (Design failures,
-# Clock deck's operating point at ff). The line deck, with no mux, starts after 1 ns.
-QUIET_S = 9e-9
+# A duty change settles 2.5 ns: at ss, the slowest buffer, each duty code's duty read within 0.13 ps
+# and its rise within 0.09 ps of a 3.0 ns settling, where 2.0 ns was 2.5 ps off at code 32 (Statistical
+# model, Clock and line decks).
+SETTLE_BUFFER_S = 2.5e-9
+# At ff and -20 C ngspice's gmin stepping settles the operating point with the forwarded clock's
+# mux, pad and line part way between the rails (ck1g at 66 mV with 1.3 mA through its 50 ohm source,
+# ck_q at 1.04 V), and what settles from there reached ck_s after the first pad edge, which took a
+# whole UI count from it. The decks therefore hold ck_q at 0 V, its value at rest at every other
+# corner and drift end (at most 0.13 mV), while the transient's operating point is found, and the
+# clock starts after 1 ns, as in the line deck, in place of the 9 ns of quiet that the decks waited
+# before (Design failures, Clock deck's operating point at ff).
+QUIET_S = 1e-9
 LINE_QUIET_S = 1e-9
 # The line deck's forwarded clock is an ideal source at rest at 0 V, through the pad's 50 ohm and
 # 200 fF, with 70 ps edges, as in the deskew bench.
@@ -374,7 +378,9 @@ def clock_path_lines(corner, title, windows):
               "c_deser ck_s 0 4.1f",
               "xrise mid mid ck_s rq rqb vrx 0 rx_slicer", "xfall mid mid ckb_s fq fqb vrx 0 rx_slicer",
               "c_rq rq 0 9f", "c_fq fq 0 9f",
-              "vmid mid_src 0 dc {vdd/2}", "rmid mid_src mid 1k"]
+              "vmid mid_src 0 dc {vdd/2}", "rmid mid_src mid 1k",
+              # held only while the operating point is found (QUIET_S)
+              ".ic v(ck_q)=0"]
     for k in range(8):
         levels = [corner.vdd * ((deskew >> k) & 1) for deskew, _ in windows]
         lines += sources.pwl_at(f"dsk{k}", f"dsk{k}", levels, changes, EDGE_S, CODE_RESISTANCE)
@@ -392,6 +398,11 @@ DRIFT_WINDOWS = [(DRIFT_CODE, 0)]
 # At code 128 a 10 ps step put ck_s 9.9 ps (tt) and 8.3 ps (ss) later than a 1 ps step, and 4 ps
 # 2.3 ps at tt. At 3 ps it is within 1.5 ps at both (Statistical model, Time step of the clock decks).
 CLOCK_STEP = "3p"
+# The line deck reads only each code's change from the drift code, which the clock deck pins. At 5 ps
+# those changes came within 1.24 ps of a 3 ps step at ss (at codes 0 and 16, against a range of
+# 1756 ps, and within 0.2 ps from code 80 to 176) and 0.38 ps at tt, fall less rise within 0.43 and
+# 0.51 ps, in 62% and 71% of the CPU time (Statistical model, Clock and line decks).
+LINE_STEP = "5p"
 
 
 def clock_deck(corner):
@@ -428,7 +439,7 @@ def line_deck(corner):
         lines += sources.pwl_at(f"dsk{k}", f"dsk{k}", levels, changes, EDGE_S, CODE_RESISTANCE)
     lines += [".option klu bypass=1"]
     nodes = " ".join(f"v({node})" for node in LINE_NODES)
-    lines += control(f"save {nodes}", f"tran {CLOCK_STEP} {times[-1][2] + PERIOD_S:.4e}", f"wrdata line.txt {nodes}")
+    lines += control(f"save {nodes}", f"tran {LINE_STEP} {times[-1][2] + PERIOD_S:.4e}", f"wrdata line.txt {nodes}")
     return "\n".join(lines) + "\n"
 
 

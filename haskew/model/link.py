@@ -14,10 +14,10 @@ BIN_V = 1e-3
 # phases computed either side of the bit, wide enough for the jitter PDF's spread
 GUARD_UI = 0.3
 
-# the lane's pattern: PRBS7, neighbours rolled by 41 and 83 bits, 24 bits of lead-in, 254 compared
-LANE_LEAD_IN = 24
+# the lane's pattern: PRBS7, neighbours rolled by 41 and 83 bits, 8 bits of lead-in, 254 compared
+LANE_LEAD_IN = 8
 LANE_COMPARED = 254
-LANE_WORDS = 38
+LANE_WORDS = 36
 NEIGHBOUR_ROLLS = (41, 83)
 
 

@@ -11,6 +11,7 @@ from haskew.model.parameters import CornerParameters
 # run of a clocked comparator can't give.
 PJ_PP_S = 10e-12
 SIGMA_NOISE_V = 2e-3
+RUNS_AT_ONCE = 3
 
 
 def run_blocks(corner, drift=True):
@@ -33,15 +34,16 @@ def run_blocks(corner, drift=True):
         run("data", blocks.data_deck(corner))
         return noise_log
 
-    # Two decks at a time at most, the second only while a core is free, because sign-off already
-    # runs benches side by side on every core. With both runners, the clock deck and the small decks
-    # take about as long as the drift and line decks. None of them reads another's results, and a
-    # failure is raised once both runners have ended.
+    # Three decks at a time at most, the second and third each started only while a core is free,
+    # because sign-off already runs benches side by side on every core: on a full machine they run
+    # one after another, and on an idle one (a planted fault's run) the clock, drift and line decks
+    # run together. None of them reads another's results, and a failure is raised once every run
+    # has ended.
     tasks = [lambda: run("clock", blocks.clock_deck(corner))]
     if drift:
         tasks.append(lambda: run("drift", blocks.drift_deck(corner)))
     tasks += [lambda: run("line", blocks.line_deck(corner)), small_decks]
-    noise_log = cores.run_parts(tasks, free=cores.core_free)[-1]
+    noise_log = cores.run_parts(tasks, free=cores.core_free, width=RUNS_AT_ONCE)[-1]
     parameters = read_blocks(corner, noise_log, drift)
     parameters.deck_cpu_s = cpu
     return parameters
