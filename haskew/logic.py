@@ -327,6 +327,7 @@ class Training:
     expired: int
     cycles: int
     trace: list = field(default_factory=list)
+    flagged_lanes: tuple = ()
 
 
 def training_commands():
@@ -336,11 +337,17 @@ def training_commands():
 
 def read_training(text, lane):
     """The lane's report line, the receiver's line and the lane's code trace from the bench's output."""
-    reports = [match for match in map(REPORT_LINE.match, text.splitlines()) if match and int(match[1]) == lane]
+    every = [match for match in map(REPORT_LINE.match, text.splitlines()) if match]
+    reports = [match for match in every if int(match[1]) == lane]
     receivers = [match for match in map(RECEIVER_LINE.match, text.splitlines()) if match]
     if len(reports) != 1 or len(receivers) != 1:
         raise BenchError(f"the training run printed {len(reports)} report lines for lane {lane} and "
                          f"{len(receivers)} receiver lines, not one each")
+    if sorted(int(match[1]) for match in every) != list(range(LANES)):
+        raise BenchError(f"the training run printed report lines for lanes "
+                         f"{sorted(int(match[1]) for match in every)}, not one for each of the {LANES}")
+    # the other lanes with a failure flag, so that one lane's codes are not taken from a failed training
+    flagged = tuple(int(match[1]) for match in every if int(match[1]) != lane and "1" in match.groups()[11:14])
     values = [int(value) for value in reports[0].groups()]
     trace = [tuple(int(value) for value in match.groups()[:3])
              for match in map(CODES_LINE.match, text.splitlines()) if match]
@@ -348,11 +355,12 @@ def read_training(text, lane):
     return Training(lane=lane, deskew_code=values[1], duty_code=values[2], rise_low=values[3], rise_high=values[4],
                     fall_low=values[5], fall_high=values[6], ui_codes=values[7], no_eye=bool(values[11]),
                     duty_out_of_range=bool(values[12]), timeout=bool(values[13]), state=state, expired=expired,
-                    cycles=cycles, trace=trace)
+                    cycles=cycles, trace=trace, flagged_lanes=flagged)
 
 
 def training_failure(training):
-    """Why the lane's codes can't be used, or an empty string when training ended in data with no flag."""
+    """Why the lane's codes can't be used, or an empty string when training ended in data with no flag
+    on any lane."""
     reasons = []
     if training.no_eye:
         reasons.append("no_eye")
@@ -362,6 +370,8 @@ def training_failure(training):
         reasons.append(f"time-out in receive state {training.expired}")
     if training.state != DATA_ST and not reasons:
         reasons.append(f"the receiver ended in state {training.state}, not in data")
+    if training.flagged_lanes:
+        reasons.append(f"lanes {', '.join(map(str, training.flagged_lanes))} ended with a failure flag")
     return ", ".join(reasons)
 
 

@@ -209,6 +209,22 @@ def test_training_failure_bits(flags, reason):
     assert reason in logic.training_failure(logic.read_training(text, 0))
 
 
+@pytest.mark.parametrize("flags", ["1 0 0", "0 1 0", "0 0 1"])
+def test_training_failure_names_another_lane_with_a_flag(flags):
+    text = with_line(REPORT.read_text(), "lane 9 ", f"lane 9 dsk 158 dcc 42 edges 134 181 135 181 ui 72 offset 3 "
+                                                    f"delay 1 hops 0 flags {flags}")
+    training = logic.read_training(text, 0)
+    assert training.flagged_lanes == (9,)
+    assert logic.training_failure(training) == "lanes 9 ended with a failure flag"
+    # the lane read is judged on its own flags, not on its own line twice
+    assert "lanes" not in logic.training_failure(logic.read_training(text, 9))
+
+
+def test_read_training_refuses_a_missing_lane():
+    with pytest.raises(logic.BenchError, match="not one for each"):
+        logic.read_training(with_line(REPORT.read_text(), "lane 15 ", ""), 0)
+
+
 def test_training_failure_when_the_receiver_fails_or_times_out():
     text = with_line(REPORT.read_text(), "receiver ", "receiver state 10 expired 0 cycle 40091")
     assert "state 10" in logic.training_failure(logic.read_training(text, 0))
