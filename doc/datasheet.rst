@@ -1207,6 +1207,8 @@ Simulation cost
 
 This record of the benches' CPU time and of the experiments that cut it was kept in the README until the CI run on 3ce2574, whose figures the README now gives. Each figure names its run.
 
+The CI run on f49973b (fresh clone, empty HOME, 8 cores, nothing else running) took 25.9 minutes: 1334 s for the spec check and 201 s for the planted faults, on a day when the reference deck took 845.5 CPU s. The lane bench printed 814 to 999 CPU s a corner (block decks 303 to 317, of which the clock deck 181 to 188 and the line deck 90 to 92; the clock path deck 79 to 87; the lane of 323 bit times 427 to 594), the model bench 440 to 575 (the drift deck 126 to 245), the model bench under the buffer fault 348, the deskew bench 348 to 376, deskew_short 41 and logic 36.9, and the 64 rxclk runs summed 1419 s of wall time. The README gives the CI run on bd81a69 that followed.
+
 The fresh-clone CI runs on 6f3766b, a50fd9c and 174efd7 took 39.5, 39.0 and 28.4 minutes of wall time on the 8-core machine that runs them now, with the model benches' clock decks beside their other decks and the lane run as two halves side by side. On a50fd9c the spec check took 2017 s and the planted faults 291 s, and the benches printed about 15,800 CPU seconds; 174efd7 changed only a unit test and its benches printed 9,800 CPU seconds against 13,500 for the same benches on a50fd9c, the spread of this machine's speed from one hour to the next. On a50fd9c the lane bench took 1320 to 1705 CPU s a corner (block decks 516 to 616, of which the clock deck 451 to 464, and the two halves 697 to 968), the model bench 657 to 859 (clock deck 400 to 429), the deskew bench 496 to 582, and the 64 rxclk runs 2207 s of wall time.
 
 The CI runs here on 8 cores, on a machine that ran the CI of f9ecc5a 2.65 times faster than the slower one that landed it (1616 s against 4281 s), took these times. f9ecc5a: 1616 s, with the lane and deskew benches each running two transients side by side, so that up to thirteen ngspice runs shared the 8 cores, and the rxclk runs at 5 ps a step summing 3122 s of wall time. 319a2da (rxclk at 10 ps, the Verilator build shared, and the second half of both the lane and the deskew bench waiting for a free core): 1503 s; the rxclk runs summed 1472 s, but the ff lane then ran its halves one after the other and ended last, 23 minutes in. e0348ab (the lane's halves side by side again, the deskew bench in four parts two at once while a core is free, and fewer DC points in the noise deck): 1263 s, the figures of the README. Under sign-off's ``.spiceinit`` (HSPICE compatibility mode), the tt noise deck took 52 CPU s alone, 46 of them in its DC sweeps, and 32 with the new sweeps; the clock deck took 122 CPU s alone, and the lane bench printed 162 to 172 for it in the CI run on f9ecc5a, 145 to 181 on 319a2da and 116 to 125 on e0348ab; what makes the same deck cost more in some runs than in others was not found. Eight copies of the tt clock deck at once (without that ``.spiceinit``) took 125 CPU s each, as one alone did, and thirteen at once 147, which is what the second run's wait for a free core saves.

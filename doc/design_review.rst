@@ -165,8 +165,8 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
    * - R27
      - CI took 123 minutes and 811 CPU minutes on the slower 8-core machine, over its 120.
      - serious
-     - Decks one at a time in each bench, or two while a core is free (the deskew bench's four parts and the model's block decks), the lane in one run, the model's clock path as a deck held at code 128 and a deck of the receiver and line alone, the clock lane as its mux, merged swapped-supply runs, shorter clock-deck settling, block decks and the Verilator build shared between benches, rxclk at 10 ps a step.
-     - the CI's wall time and each bench's printed CPU seconds, recorded in the README: 25.9 minutes for the fresh-clone CI run on f49973b on this 8-core machine, about 27.6 minutes on the faster kind and 120 on the slower by the e2defa4 deskew deck run here the same hour, so the bar of 60 minutes on the slower kind is not met
+     - Decks one at a time in each bench, further ones only while a core is free (the deskew bench's four parts, up to three of the model's block decks, the four drift sweeps), the lane in one run of 303 bit times from a reset at 2 ns, the model's clock path as a deck held at code 128 and a deck of the receiver and line alone at 5 ps, the clock decks' operating point held at ff so that the clock starts after 1 ns, duty changes settled 2.5 ns, the clock lane as its mux, merged swapped-supply runs, rxclk at 10 ps a step; the block decks and the Verilator build that benches once shared are now run or built by each bench (R35).
+     - the CI's wall time and each bench's printed CPU seconds, recorded in the README: 21.0 minutes for the fresh-clone CI run on bd81a69 on this 8-core machine, about 23.3 minutes on the faster kind and 100 on the slower by the e2defa4 deskew deck run here just before it (809.2 CPU s), so the faster kind's bar of 25 minutes is met and the slower kind's 60 is not
    * - R28
      - A window of 1000 words can't hold a hop of about 120 codes at ff and the search after it.
      - serious
@@ -196,7 +196,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - The lane deck's 20 ps step puts ck_s and ckb_s about 27 ps late against a 2 ps step, so the reference for ``model_sampling`` is a twentieth of a UI off.
      - serious
      - The offset taken in two parts: the sampling clocks less the clock pad from the lane's own clock path cut from its netlist and run at 2 ps with the default reltol (within 0.4 ps of a 1 ps step at tt, ss and fs), the pad less the eye centre from the lane at 20 ps; the model's clock and line decks at 3 ps, and its data delay and single-bit transitions mended.
-     - own row ``model_sampling`` at every corner from the lane bench, met in the CI run on f49973b (0.0022 to 0.0099 UI); the step study under Lane time step in the datasheet (``make steps``)
+     - own row ``model_sampling`` at every corner from the lane bench, met in the CI run on bd81a69 (0.0037 to 0.0107 UI); the step study under Lane time step in the datasheet (``make steps``)
    * - R34
      - Units of both polarities alternating within an inverter pair leave the drift of the line's own duty from unequal slews, -7.2 to -15.0 ps along the first line at ss.
      - serious
@@ -206,12 +206,12 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - The lane and model benches share block runs, and three benches a Verilator build, through a store under a lock.
      - serious
      - The store is removed. Every bench runs its own decks in its own run folder, and ``make tb`` builds the testbench from source before sign-off; the logic fault's entry rebuilds it.
-     - each bench's printed CPU seconds and the CI's wall time in the README, from the CI run on f49973b
+     - each bench's printed CPU seconds and the CI's wall time in the README, from the CI run on bd81a69
    * - R36
      - No planted circuit fault moves a row of the model.
      - serious
      - The clock buffer fault aimed at ``centre_drift_sf`` again, with the model bench at sf running its own block decks.
-     - ``[[fault]] clkbuf_sizing``, caught in the CI run on f49973b: the model bench on the patched copy at sf read a centre error of 0.5 UI and 17 failed checks, against 0.0466 UI on the product
+     - ``[[fault]] clkbuf_sizing``, caught in the CI run on bd81a69: the model bench on the patched copy at sf read a centre error of 0.5 UI and 17 failed checks, against 0.0467 UI on the product
    * - R37
      - At a carry the fine lines can fall before the coarse line rises, so an edge in flight comes out a few steps early.
      - minor

@@ -463,6 +463,8 @@ CI over the faster kind's bar
 
    The fresh-clone CI run on f49973b, after the changes to the model's clock path, the lane's single run and the noise deck's load, took 25.9 minutes (1556 s), with about 10,100 CPU s in the spec check, 95% of its 8 cores. The reference deck, run alone here just before it, took 845.5 CPU s, so the machine was faster that day than the faster kind's 900, and the run stands for about 27.6 minutes there, still over 25, and about 120 minutes on the slower kind. The largest costs left are the lane runs, the ten clock and line decks and the deskew bench, each held by a step test or a settling time that a shorter run would break.
 
+   The fresh-clone CI run on bd81a69 took 21.0 minutes (1257 s): 1095 s for the spec check, with about 8,500 CPU s, and 127 s for the planted faults. Four changes made the difference: the clock decks' operating point held at ff, so that the clock starts after 1 ns in place of 9 (Clock deck's operating point at ff, above), duty changes settled 2.5 ns, the line deck at 5 ps, and the lane started from a reset at 2 ns with 8 bits of lead-in; the model's block decks and drift sweeps also run side by side while cores are free, which shortened the fault phase. The reference deck, run alone just before it, took 809.2 CPU s, so the run stands for about 23.3 minutes on the faster kind, within its bar of 25, and about 100 minutes on the slower kind, still over its 60.
+
 OpenROAD flow
 -------------
 

@@ -37,46 +37,46 @@ Leaf cells are xschem schematics in `cells/`, netlisted by `make netlists` into 
 
 ## Results
 
-Every figure is from ngspice on the schematic, with the drawn clock buffer simulated from its extraction (capacitance only) in every bench that holds it. "Worst" is over the five locked corners unless the row says otherwise. Unless a row says so, the figures come from the CI run on f49973b (`.ci/run` in a fresh clone with an empty HOME, on this 8-core machine), whose slice sign-off ended in SIGNOFF OPEN with 43 of 48 spec items met and every failing one on the pending list, all three planted faults caught, 423 unit tests passing, and the drawn buffer's own sign-off in SIGNOFF PASS. `doc/datasheet.rst` has the figures by corner. It also gives every block bench at four crossings of process, supply, temperature and passives that the locked corners do not hold.
+Every figure is from ngspice on the schematic, with the drawn clock buffer simulated from its extraction (capacitance only) in every bench that holds it. "Worst" is over the five locked corners unless the row says otherwise. Unless a row says so, the figures come from the CI run on bd81a69 (`.ci/run` in a fresh clone with an empty HOME, on this 8-core machine), whose slice sign-off ended in SIGNOFF OPEN with 43 of 48 spec items met and every failing one on the pending list, all three planted faults caught, 432 unit tests passing, and the drawn buffer's own sign-off in SIGNOFF PASS. `doc/datasheet.rst` has the figures by corner. It also gives every block bench at four crossings of process, supply, temperature and passives that the locked corners do not hold.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) at the codes trained on the model (deskew 106, duty 39) | CI on f49973b, lane at tt, 323 bit times in one run | met |
+| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) at the codes trained on the model (deskew 106, duty 39) | CI on bd81a69, lane at tt, 303 bit times in one run | met |
 | prbs_tt_bits, prbs_tt_path_bits | at least 254, 127 | 254, 127 | the same | met |
-| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at all five corners, 254 bits each | CI on f49973b | met |
-| eye_width | at least 0.55 UI | 0.8961 UI worst (fs), 0.9500 at tt | CI on f49973b, extracted buffer | met |
-| eye_height | at least 200 mV | 1245 mV worst (fs), 1536 at tt | CI on f49973b, extracted buffer | met |
-| energy | at most 25 pJ/bit | 6.655 pJ/bit at tt | CI on f49973b, lane at tt over one whole PRBS7 repetition | met |
-| tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | CI on f49973b | met |
-| slicer_offset | within 30 mV, 3 sigma of 12 samples | -14.7 mV | CI on f49973b, samples at tt | met |
-| clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | CI on f49973b | met |
-| duty_after_trim | at most 0.03 UI, input within 0.1 UI | 0.0062 UI worst (ss, +0.1 UI), 25 points | CI on f49973b, extracted buffer | met |
-| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0050 UI worst | CI on f49973b, samples at tt | met |
-| duty_after_trim_swapped_supplies_sf, _fs (own) | at most 0.03 UI | 0.0038 and 0.0040 UI | CI on f49973b, the exchanged split only | met |
-| duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0058 UI worst (ss) | CI on f49973b | met |
-| duty_after_trim_sf_0p1 (own) | at most 0.03 UI at sf and +0.1 UI | 0.0032 UI | CI on f49973b, the sf +0.1 UI run that duty_after_trim shares | met |
-| dcc_range, dcc_range_ff (own) | at least 75 ps, at least 110 ps at ff | 112.0 ps worst (ff) | CI on f49973b, extracted buffer | met |
-| dcc_step | at most 10 ps | 7.01 ps worst (ss) | CI on f49973b | met |
-| clkbuf_dcc_range (drawn buffer alone) | at least 75 ps | 112.6 ps worst (ff), 163.1 at most, extracted | `signoff run signoff/rx_clkbuf.toml` in CI on f49973b, SIGNOFF PASS | met |
-| deskew_step | at most 12 ps | 8.88 ps worst (sf), 8.33 at ss | CI on f49973b, switched-load line, 10 ps time step | met |
+| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at all five corners, 254 bits each | CI on bd81a69 | met |
+| eye_width | at least 0.55 UI | 0.8960 UI worst (fs), 0.9494 at tt | CI on bd81a69, extracted buffer | met |
+| eye_height | at least 200 mV | 1247 mV worst (fs), 1536 at tt | CI on bd81a69, extracted buffer | met |
+| energy | at most 25 pJ/bit | 6.655 pJ/bit at tt | CI on bd81a69, lane at tt over one whole PRBS7 repetition | met |
+| tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | CI on bd81a69 | met |
+| slicer_offset | within 30 mV, 3 sigma of 12 samples | -14.7 mV | CI on bd81a69, samples at tt | met |
+| clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | CI on bd81a69 | met |
+| duty_after_trim | at most 0.03 UI, input within 0.1 UI | 0.0062 UI worst (ss, +0.1 UI), 25 points | CI on bd81a69, extracted buffer | met |
+| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0050 UI worst | CI on bd81a69, samples at tt | met |
+| duty_after_trim_swapped_supplies_sf, _fs (own) | at most 0.03 UI | 0.0038 and 0.0040 UI | CI on bd81a69, the exchanged split only | met |
+| duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0058 UI worst (ss) | CI on bd81a69 | met |
+| duty_after_trim_sf_0p1 (own) | at most 0.03 UI at sf and +0.1 UI | 0.0032 UI | CI on bd81a69, the sf +0.1 UI run that duty_after_trim shares | met |
+| dcc_range, dcc_range_ff (own) | at least 75 ps, at least 110 ps at ff | 112.0 ps worst (ff) | CI on bd81a69, extracted buffer | met |
+| dcc_step | at most 10 ps | 7.01 ps worst (ss) | CI on bd81a69 | met |
+| clkbuf_dcc_range (drawn buffer alone) | at least 75 ps | 112.6 ps worst (ff), 163.1 at most, extracted | `signoff run signoff/rx_clkbuf.toml` in CI on bd81a69, SIGNOFF PASS | met |
+| deskew_step | at most 12 ps | 8.88 ps worst (sf), 8.33 at ss | CI on bd81a69, switched-load line, 10 ps time step | met |
 | deskew_monotonic | smallest step at least 0 | 2.98 ps smallest (ff) | the same | met |
 | deskew_range | at least 500 ps | 1101 ps at ff, up to 1754 ps at ss | the same | met |
 | deskew rows of the project's own | narrowest phase at least 175 ps, own duty within 10 ps and moving at most 5 ps over one UI, no glitch, at least 1050 ps at ff, at most 450 ps at code 0 at tt, coarse groups within -3% and +7% of 16 fine units, the line at most 1.1 pJ/bit at tt | 405 ps (fs); own duty 7.05 ps worst (fs); moves 2.44 to 5.34 ps (misses at sf only); 0 glitches; 1101 ps; 3490 ps; -2.39% to +4.66%; 1.076 pJ/bit | the same | open for the duty change at sf and the insertion, see `signoff/pending` |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | CI on f49973b, RTL on synthetic link tables | met |
-| margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.824 UI worst (fs), a model estimate with the random jitter of the clock path's .noise run (1.16 ps at ff to 2.57 ps at ss, one sigma, as the lane bench prints it for its training's bathtub), 10 ps of assumed periodic jitter peak to peak and 2 mV of assumed voltage noise | CI on f49973b, model bench at each corner | printed, gates nothing |
-| model_eye_width, model_eye_height | within 20% of transistors | 0.85% and 0.83% worst (sf) | CI on f49973b | met |
-| model_sampling (own) | each slicer's sampling offset from its eye centre, model against lane, within 0.05 UI | 0.0099 UI worst (ss), 0.0022 to 0.0096 elsewhere | CI on f49973b, the lane's clock path at a 2 ps step | met |
-| centre_drift, centre_drift_sf (own) | at most 0.05 UI | 0.0494 UI worst (ss), 0.0466 at sf, 0.0320 to 0.0416 elsewhere, from the logic's four drift sweeps on each corner's model | CI on f49973b | met, with 0.0007 UI to spare at ss |
-| drift_stream_failures (own) | 0 failed checks | 0 at every corner | CI on f49973b | met |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | CI on bd81a69, RTL on synthetic link tables | met |
+| margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.824 UI worst (fs), a model estimate with the random jitter of the clock path's .noise run (1.16 ps at ff to 2.57 ps at ss, one sigma, as the lane bench prints it for its training's bathtub), 10 ps of assumed periodic jitter peak to peak and 2 mV of assumed voltage noise | CI on bd81a69, model bench at each corner | printed, gates nothing |
+| model_eye_width, model_eye_height | within 20% of transistors | 0.74% (sf) and 0.92% (fs) worst | CI on bd81a69 | met |
+| model_sampling (own) | each slicer's sampling offset from its eye centre, model against lane, within 0.05 UI | 0.0107 UI worst (ss), 0.0037 to 0.0094 elsewhere | CI on bd81a69, the lane's clock path at a 2 ps step | met |
+| centre_drift, centre_drift_sf (own) | at most 0.05 UI | 0.0467 UI worst (sf), 0.0335 to 0.0419 elsewhere (0.0414 at ss), from the logic's four drift sweeps on each corner's model | CI on bd81a69 | met, with 0.0033 UI to spare at sf |
+| drift_stream_failures (own) | 0 failed checks | 0 at every corner | CI on bd81a69 | met |
 | flow_setup, flow_hold, flow_route | no negative slack at the slow and fast corners, 0 route violations | none yet: 186,999 cells after synthesis, the run stopped in the floorplan | `make flow`, by hand | open |
 
-The planted faults were all caught in that run: the deskew unit on the wrong line moved `deskew_boundary_steps_tt` (-14.71 ps against 5.37 on the product), the mixed seed moved `logic_bench` (20 failures), and the weak ckb_s driver of the clock buffer moved `centre_drift_sf` (the model bench on the patched copy at sf read a centre error of 0.5 UI and 17 failed checks, against 0.0466 UI on the product).
+The planted faults were all caught in that run: the deskew unit on the wrong line moved `deskew_boundary_steps_tt` (-14.71 ps against 5.37 on the product), the mixed seed moved `logic_bench` (20 failures), and the weak ckb_s driver of the clock buffer moved `centre_drift_sf` (the model bench on the patched copy at sf read a centre error of 0.5 UI and 17 failed checks, against 0.0467 UI on the product).
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Magic (the clock buffer's layout), Verilator (the logic testbench, which the lane bench also trains in), Icarus Verilog (the reset test) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A whole CI run took 25.9 minutes on this 8-core machine on f49973b (CPU time, below), which stands for about 28 minutes on the faster kind of machine and about 2 hours on the slower kind by the plan's reference deck, run here just before it.
+A whole CI run took 21.0 minutes on this 8-core machine on bd81a69 (CPU time, below), which stands for about 23 minutes on the faster kind of machine and about 100 minutes on the slower kind by the plan's reference deck, run here just before it.
 
 | Command | What it does |
 |---|---|
@@ -100,7 +100,7 @@ The lane runs as one transient of 303 bit times: both dies leave reset at 2 ns, 
 
 The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges) and the model's eye on the same pattern, lead-in and compared bits, with `model_width_error_pct` and `model_height_error_pct` (100 times the difference over the transistor figure). It prints the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks after trim, the energy of every supply group over one whole PRBS7 repetition, the time points of the lane run, and the CPU seconds of each block deck, of the block runs, of the training and of the lane apart and in all. Because width and height pass even for an ideal square wave at the rails, it also holds each slicer's sampling offset from its own eye centre against the offset that the model's link table predicts at the same codes (`lane_sampling_rise_ui`, `model_sampling_rise_ui` and the falling pair). The lane's 20 ps time step puts ck_s and ckb_s about 27 ps late against a 2 ps step, while the clock pad and the slicer input move together, so the lane's offset is taken in two parts. The sampling clocks less the clock pad come from the lane's own clock path, cut from its netlist and run for 15 ns at a 2 ps step with the default reltol, reading its last 4 ns (within 0.4 ps of a 1 ps step at tt, ss and fs), and the pad less each slicer's eye centre from the lane itself. The datasheet (Lane time step) gives the study, which `make steps` runs again. The worse slicer's difference, `model_sampling_ui`, is judged by the project's own row `model_sampling` at 0.05 UI. With them it prints the random jitter, periodic jitter and voltage noise that the training's bathtub assumes (`sigma_rj_ps`, `pj_pp_ps`, `sigma_noise_mv`). `doc/model.rst` describes the measurement.
 
-Every corner, ss included, compares 254 bits with no error on either path at the codes that the logic found on its own corner's model (CI on f49973b). At ss the lane trained to deskew code 109 and duty code 35, and its eye at the slicer input was 0.926 UI wide and 1313 mV high. At every corner the model's eye is within 0.85% of the transistor eye in width and 0.83% in height, the sampling clock's duty after trim in the lane is within 0.0084 UI (sf), and each slicer's sampling offset from its own eye centre agrees between the lane and the model within 0.0099 UI (ss). The lane runs cost 1.32 (ss) to 1.84 (ff) CPU s a bit, against the plan's 2.
+Every corner, ss included, compares 254 bits with no error on either path at the codes that the logic found on its own corner's model (CI on bd81a69). At ss the lane trained to deskew code 109 and duty code 35, and its eye at the slicer input was 0.925 UI wide and 1312 mV high. At every corner the model's eye is within 0.74% of the transistor eye in width and 0.92% in height, the sampling clock's duty after trim in the lane is within 0.0152 UI (fs, against 0.0084 UI at sf in the CI run on f49973b, read at the lane's 20 ps step and judged by no row; the rxclk rows hold the trimmed duty), and each slicer's sampling offset from its own eye centre agrees between the lane and the model within 0.0107 UI (ss). The lane runs cost 1.42 (ss) to 1.94 (ff) CPU s a bit, against the plan's 2.
 
 `python3 -m haskew.lane training LINK_TABLE PNG` runs the same training on a link table that the lane or model bench wrote, and draws the trained lane's codes. `doc/training_tt.png` is the plot that the lane bench drew at tt in the CI run on a50fd9c, and `doc/eye_tt.png` the eye of that run.
 
@@ -110,24 +110,31 @@ Every corner, ss included, compares 254 bits with no error on either path at the
 
 ## CPU time
 
-The CI run on f49973b (`.ci/run` in a fresh clone, empty HOME, on this 8-core machine, nothing else running) took 25.9 minutes of wall time (1556 s): the slice's spec check 22.2 minutes (1334 s), its three planted faults 3.4 minutes (201 s), and the drawn buffer's sign-off and the 423 unit tests beside them. The lanes started first and ended 13.8 to 16.9 minutes in, the deskew benches ran from 6 to 19 minutes in, and the model benches started as the lanes ended and ended 22.2 minutes in. The command benches printed about 8,600 CPU seconds and the rxclk runs took 1419 s of wall time, so the 8 cores were busy for about 95% of the spec check.
+The CI run on bd81a69 (`.ci/run` in a fresh clone, empty HOME, on this 8-core machine, nothing else running) took 21.0 minutes of wall time (1257 s): the slice's spec check 18.3 minutes (1095 s), its three planted faults 2.1 minutes (127 s), and the drawn buffer's sign-off and the 432 unit tests beside them. The benches printed about 8,500 CPU seconds in the spec check, so the 8 cores were busy for about 97% of it.
 
-The plan sets its bars by the tt deskew bench of e2defa4, which takes about 900 CPU s on the faster kind of machine and about 3900 on the slower. Run alone here just before that CI (`signoff sim signoff/haskew.toml deskew --corner tt` on a worktree of e2defa4), it took 845.5 CPU s, against 1272 CPU s a day earlier, so this machine's speed moves by about half from one day to the next. By that day's factor the run stands for about 27.6 minutes on the faster kind, against the bar of 25, and about 120 minutes on the slower kind, against 60 and at the CI's limit of 120, so neither bar is met. The plan's goal is 200 CPU minutes on the slower kind, and the benches' 168 CPU minutes here are about 775 there.
+The plan sets its bars by the tt deskew bench of e2defa4, which takes about 900 CPU s on the faster kind of machine and about 3900 on the slower. Run alone here just before that CI (`signoff sim signoff/haskew.toml deskew --corner tt` on a worktree of e2defa4), it took 809.2 CPU s, against 845.5 before the CI run on f49973b a day earlier. By that factor the run stands for about 23.3 minutes on the faster kind, against the bar of 25, and about 100 minutes on the slower kind, against 60, so the faster kind's bar is met and the slower kind's is not. The plan's goal is 200 CPU minutes on the slower kind, and the benches' 141 CPU minutes here are about 680 there.
 
-The command benches printed these CPU seconds in that run. The rxclk deck prints none, so its row gives summed wall time.
+The command benches and the rxclk deck printed these CPU seconds in that run.
 
 | Bench | Runs | CPU s a run in that CI | Plan's goal, CPU s a run on the slower kind |
 |---|---|---|---|
-| lane: block decks, training, the lane's clock path at 2 ps, the lane in one run of 323 bit times | 5 | 814 to 999 (block decks 303 to 317, of which the clock deck 181 to 188 and the line deck 90 to 92; training 1; clock path 79 to 87; lane 427 to 594, 1.32 to 1.84 CPU s a bit) | 840 |
-| model: its own block decks, the model and the logic's drift sweeps | 5 | 440 to 575 (clock deck 145 to 161, line deck 87 to 91, drift deck 126 to 245, the last at tt with four drift ends) | 420 |
-| model under the planted buffer fault, at sf | 1 | 348 | 420 |
-| deskew: 256 codes in four parts, two at once while a core is free | 5 | 348 to 376 | 360 |
-| deskew_short (tt only) | 1 | 41 | 120 |
-| rxclk | 64 | not printed by its deck; 1419 s of wall time for all 64 runs, about 22 s a run | 24 |
-| logic | 1 | 36.9 | 120 |
-| slicer (12 samples), txdrv, rxclk_threshold | 22 | 51 s of wall time for all 22 | |
+| lane: block decks, training, the lane's clock path at 2 ps, the lane in one run of 303 bit times | 5 | 727 to 928 (block decks 216 to 245, of which the clock deck 120 to 135 and the line deck 55 to 60; clock path 80 to 95; lane 430 to 587, 1.42 to 1.94 CPU s a bit) | 840 |
+| model: its own block decks, the model and the logic's drift sweeps | 5 | 280 to 339 (clock deck 78 to 99, line deck 45 to 56, drift deck 61 to 132, the last at tt with four drift ends) | 420 |
+| model under the planted buffer fault, at sf | 1 | 278 | 420 |
+| deskew: 256 codes in four parts, two at once while a core is free | 5 | 269 to 315 | 360 |
+| deskew_short (tt only, and under its planted fault) | 2 | 32 and 33 | 120 |
+| rxclk | 64 | 6.5 to 87.4, 1470 in all | 24 |
+| logic (and under its planted fault) | 2 | 40.7 and 49.6 | 120 |
+| slicer (12 samples), txdrv, rxclk_threshold | 22 | not printed by their decks | |
 
-Against the CI run on 174efd7 (28.4 minutes here, on a day of unknown speed), the lane bench printed 15 to 19% less CPU time at tt and ff and the model bench 11 to 16% less, from four changes. The model's clock path runs as two decks: the whole path held at deskew code 128 stepping the duty codes, and the receiver and line alone stepping the deskew codes (Statistical model, Clock and line decks). The lane runs as one transient rather than two halves with a lead-in each (Design failures, Lane halves). The noise deck loads the line's last stage with the clock buffer's input stage, which ended ngspice's gmin stepping at ff (Design failures, Noise deck under gmin stepping at ff). The model's block decks run two at a time only while a core is free. The larger costs are now the lane runs (about 2,350 CPU s in all), the ten clock and line decks (about 2,600), the deskew bench (about 1,800) and the 64 rxclk runs (about 1,400). `doc/datasheet.rst` (Simulation cost) keeps the earlier record of CPU times and the experiments that cut them.
+Against the CI run on f49973b (25.9 minutes, on a day when the reference deck took 845.5 CPU s), the lane bench printed 727 to 928 CPU s a corner against 814 to 999, the model bench 280 to 339 against 440 to 575, and the deskew bench, which did not change, 269 to 315 against 348 to 376, so about a tenth of the change is the day's speed; the 64 rxclk runs printed 1470 CPU s, against 1419 s of summed wall time then, and the planted faults took 127 s against 201. The changes:
+
+- The clock and drift decks hold the forwarded clock's mux output at 0 V while the operating point is found and start the clock after 1 ns in place of 9 (Design failures, Clock deck's operating point at ff).
+- A window after a duty change settles 2.5 ns in place of 3.0, and the line deck runs at 5 ps in place of 3 (Statistical model, Clock and line decks).
+- The lane leaves reset at 2 ns in place of 4 with 8 bits of lead-in in place of 24, so it runs 303 bit times in place of 323.
+- The model's block decks run up to three at a time and its four drift sweeps side by side, each further run only while a core is free. That shortened the planted buffer fault's run, on a machine with idle cores.
+
+`doc/datasheet.rst` (Simulation cost) keeps the earlier record of CPU times and the experiments that cut them.
 
 ## The model bench
 
