@@ -379,7 +379,7 @@ def clock_path_lines(corner, title, windows):
               "xrise mid mid ck_s rq rqb vrx 0 rx_slicer", "xfall mid mid ckb_s fq fqb vrx 0 rx_slicer",
               "c_rq rq 0 9f", "c_fq fq 0 9f",
               "vmid mid_src 0 dc {vdd/2}", "rmid mid_src mid 1k",
-              # held only while the operating point is found (QUIET_S)
+              # held only while the transient's operating point is found (see QUIET_S)
               ".ic v(ck_q)=0"]
     for k in range(8):
         levels = [corner.vdd * ((deskew >> k) & 1) for deskew, _ in windows]

@@ -138,7 +138,7 @@ Against the CI run on f49973b (25.9 minutes, on a day when the reference deck to
 
 ## The model bench
 
-`python3 -m haskew.model` serves as the command bench `model`. At each corner it runs short decks of the blocks (the data path to the slicer input with the forwarded clock lane beside it, the whole clock path at deskew code 128 stepping the duty codes, the clock receiver and the deskew line stepping the deskew codes, the slicer, and the noise of each clock path stage), builds the statistical eye from the measured rising and falling step responses, crosstalk, jitter and noise, and prints the timing margin at an estimated 1e-12 error rate with the jitter it assumed. It writes the corner's link table for the logic bench into its run folder and prints the model eye on the lane's pattern, which the lane bench compares with the transistor eye. The block decks run in the bench's own folder, two at a time while the machine has a free core and one after another when it has none, and the bench prints each one's CPU seconds. The clock, line and drift decks run at a 3 ps time step, which puts ck_s within 1.5 ps of a 1 ps step at tt and ss, and the clock deck drives its pad through the forwarded clock lane itself, so that the clock path sees the lane's own pad duty. `doc/model.rst` describes the model and holds its figures by corner.
+`python3 -m haskew.model` serves as the command bench `model`. At each corner it runs short decks of the blocks (the data path to the slicer input with the forwarded clock lane beside it, the whole clock path at deskew code 128 stepping the duty codes, the clock receiver and the deskew line stepping the deskew codes, the slicer, and the noise of each clock path stage), builds the statistical eye from the measured rising and falling step responses, crosstalk, jitter and noise, and prints the timing margin at an estimated 1e-12 error rate with the jitter it assumed. It writes the corner's link table for the logic bench into its run folder and prints the model eye on the lane's pattern, which the lane bench compares with the transistor eye. The block decks run in the bench's own folder, up to three at a time while the machine has a free core and one after another when it has none, and the bench prints each one's CPU seconds; the four drift sweeps of the logic run the same way. The clock and drift decks run at a 3 ps time step, which puts ck_s within 1.5 ps of a 1 ps step at tt and ss, and the line deck, which gives only each code's change from code 128, at 5 ps, and the clock deck drives its pad through the forwarded clock lane itself, so that the clock path sees the lane's own pad duty. `doc/model.rst` describes the model and holds its figures by corner.
 
 ## Channel and pads
 
