@@ -55,8 +55,8 @@ if reads_mid = 1
 end
 wrdata deskew_record.txt ck_in ck_d vdd dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 xdut.x0 xdut.m0 xdut.x1 xdut.m1 xdut.x2 xdut.m2 xdut.x3 xdut.m3 xdut.x4 xdut.m4 xdut.x5 xdut.m5 xdut.x6 xdut.m6 xdut.x7 xdut.m7 xdut.x8 xdut.m8 xdut.x9 xdut.m9 xdut.x10 xdut.m10 xdut.x11 xdut.m11 xdut.x12 xdut.m12 xdut.x13 xdut.m13 xdut.x14 xdut.m14 xdut.x15 xdut.m15 xdut.x16 xdut.m16 xdut.x17 xdut.m17 xdut.x18 xdut.m18 xdut.x19 xdut.m19 xdut.x20 xdut.m20 xdut.x21 xdut.m21 xdut.x22 xdut.m22 xdut.x23 xdut.m23 xdut.x24 xdut.m24 xdut.x25 xdut.m25 xdut.x26 xdut.m26 xdut.x27 xdut.m27 xdut.x28 xdut.m28 xdut.x29 xdut.m29 xdut.x30 xdut.m30 xdut.x31 xdut.m31 xdut.x32
 
-* CPU seconds of this ngspice process, read from /proc because the control language has no such vector
-shell python3 -c "import os; tick = os.sysconf('SC_CLK_TCK'); pid = os.getppid(); stat = open('/proc/%d/stat' % pid).read(); pid = pid if 'ngspice' in stat.split()[1] else int(stat.split()[3]); stat = open('/proc/%d/stat' % pid).read().split(); print('%scpu_s %s %.1f' % (chr(10), chr(61), (int(stat[13]) + int(stat[14])) / tick))"
+* CPU seconds of this ngspice process (benches/cpu_seconds.py)
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 
 .end

@@ -310,6 +310,6 @@ end
 if full = 0 & finished = 1
   echo "rxclk_walk $&result $&out_of_range" > rxclk_walk.txt
 end
-* CPU seconds of this ngspice process, read from /proc because the control language has no such vector
-shell python3 -c "import os; tick = os.sysconf('SC_CLK_TCK'); pid = os.getppid(); stat = open('/proc/%d/stat' % pid).read(); pid = pid if 'ngspice' in stat.split()[1] else int(stat.split()[3]); stat = open('/proc/%d/stat' % pid).read().split(); print('%scpu_s %s %.1f' % (chr(10), chr(61), (int(stat[13]) + int(stat[14])) / tick))"
+* CPU seconds of this ngspice process (benches/cpu_seconds.py)
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc

@@ -87,8 +87,8 @@ def bit_sources(words, vdd):
 
 
 def part_deck(template, header, netlist, root, words, vdd, energy_code=None):
-    """The bench deck for one run: the corner's header and netlist, the project's includes by their
-    full path, the code bits and the run's times."""
+    """The bench deck for one run: the corner's header and netlist, the project's includes and
+    scripts by their full path, the code bits and the run's times."""
     lines = template.splitlines()
     if "* bits" not in lines or not any(line.startswith(".csparam stop_time=") for line in lines):
         raise RecordError(f"{DECK} has no place for the code bits or the stop time")
@@ -101,6 +101,9 @@ def part_deck(template, header, netlist, root, words, vdd, energy_code=None):
         elif line == "* bits":
             body += bit_sources(words, vdd)
             continue
+        elif "$ROOT" in line:
+            # as sign-off does for its own decks
+            line = line.replace("$ROOT", str(root))
         elif line.startswith(".csparam stop_time="):
             line = f".csparam stop_time={stop * 1e9:.4f}n"
         elif line.startswith(".csparam mid_from=") and mid:

@@ -322,10 +322,11 @@ def test_short_figures_backward_boundary(edge):
 def test_part_deck_places_bits_and_times():
     template = (
         "title\n.include spice/rx_deskew.spice\n.csparam stop_time=100n\n.csparam mid_from=0\n"
-        ".csparam mid_to=0\n.csparam reads_mid=0\n* bits\n.end\n")
+        ".csparam mid_to=0\n.csparam reads_mid=0\n* bits\nshell python3 $ROOT/benches/cpu_seconds.py\n.end\n")
     words = deskew.sequence((128, 129, 130), dither=True)
     deck = deskew.part_deck(template, "/h.spice", "/n.spice", "/root", words, 1.8, energy_code=129)
     assert '.include "/root/spice/rx_deskew.spice"' in deck
+    assert "shell python3 /root/benches/cpu_seconds.py" in deck.splitlines()
     assert f".csparam stop_time={words[-1][2] * 1e9:.4f}n" in deck
     assert ".csparam reads_mid=1" in deck
     assert deck.count("pwl(") == 8

@@ -1,5 +1,6 @@
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -216,7 +217,7 @@ def test_training_failure_names_another_lane_with_a_flag(flags):
     training = logic.read_training(text, 0)
     assert training.flagged_lanes == (9,)
     assert logic.training_failure(training) == "lanes 9 ended with a failure flag"
-    # the lane read is judged on its own flags, not on its own line twice
+    # a flag on the lane read is that lane's own reason, not another lane's
     assert "lanes" not in logic.training_failure(logic.read_training(text, 9))
 
 
@@ -296,7 +297,7 @@ def test_drift_sweeps_key_each_result_by_its_own_sweep_and_end(monkeypatch, tmp_
     monkeypatch.setattr(logic.cores, "core_free", lambda: True)
 
     def fake_run(table, temp, vdd, sweep, start, folder, binary):
-        import time
+        # the first sweep ends last, so that a result placed by its order of ending would be wrong
         time.sleep(0.05 if (sweep, start) == ("temperature", "low") else 0.0)
         return f"{sweep} from {start}"
 
