@@ -112,16 +112,17 @@ let count = 0
 
 * One transient runs through every code that the walk visits. The first reading starts at 4 ns,
 * where the extracted buffer at ss has settled from the operating point; each later code is set by
-* altering the code sources while the run stops, settles and is read over one window. The edges
-* read at ck_s left the starved nodes about a nanosecond earlier, so at ss with the extracted
-* buffer a change of bit 0 alone still moved the cycle 1.5 ns after it by 9 ps and read within
-* 0.13 ps from 2.5 ns, and the carry from -16 to -15 read within 0.01 ps from 2.4 ns.
+* altering the code sources while the run stops, and is read from the first rise of ck_s at least
+* its settling time after the change. The edges read at ck_s left the starved nodes about a
+* nanosecond earlier, so at ss with the extracted buffer a change of bit 0 alone still moved the
+* cycle 1.5 ns after it by 9 ps and read within 0.13 ps from 2.5 ns, and the carry from -16 to -15
+* read within 0.01 ps from 2.4 ns.
 let first_read = 4n
 let settle_short = 2.5n
 let settle_long = 3n
-let window = 1.9n
+let vh = vdd_code / 2
 let t_change = 0
-let t_max = first_read + 64 * (settle_long + window)
+let t_max = first_read + 64 * (settle_long + 2n)
 let last0 = -1
 let last1 = -1
 let last2 = -1
@@ -156,18 +157,18 @@ while count < 63
   if count = 0
     let t_read = first_read
   end
-  let t_stop = t_read + window
   let last0 = bit0
   let last1 = bit1
   let last2 = bit2
   let last3 = bit3
   let last4 = bit4
   let last5 = bit5
-  * A stop 'when time =' can be stepped over after a resume at a 10 ps step, and the run then goes
-  * on to its end with the code unchanged. A stop 'when time >' holds at the first point past the
-  * time; the conditions already met are deleted first, or every resume would stop at once.
+  * The run stops where ck_s is low from t_read on, again just past the rise of ck_s that follows,
+  * and last just past the next rise of ckb_s, where the reading is complete and the next code is
+  * set at once. A fixed window after t_read left most of a nanosecond unread. The conditions of one
+  * stop must all hold; those already met are deleted first, or every resume would stop at once.
   delete all
-  stop when time > $&t_stop
+  stop when time > $&t_read when v(ck_s) < $&vh
   * At 10 ps a step the full sweep read every code within 0.30 ps of a 5 ps step at tt and 0.53 ps
   * at ss, with range and largest step within 0.2 ps, in 63% of the CPU time.
   if count = 0
@@ -175,21 +176,31 @@ while count < 63
   else
     resume
   end
-  * A run that went past its stop would read the later codes from an unchanged circuit, so it
-  * leaves a line that the post script can't read.
+  delete all
+  stop when v(ck_s) > $&vh
+  resume
+  delete all
+  if v(ckb_s)[length(time) - 1] > vh
+    stop when v(ckb_s) < $&vh
+    resume
+    delete all
+  end
+  stop when v(ckb_s) > $&vh
+  resume
+  * A run that reached its end without those edges would read the later codes from a stopped
+  * clock, so it leaves a line that the post script can't read.
   let t_now = time[length(time) - 1]
-  if t_now > t_stop + 20p
-    echo "rxclk_error the run passed its stop at $&t_stop and reached $&t_now" >> rxclk_duty.txt
+  if t_now > t_max - 10p
+    echo "rxclk_error the run ended at $&t_now before the edges of code $&code" >> rxclk_duty.txt
     break
   end
-  let vh = v(half)[0]
   let rise_s = -1
   let span = -1
   meas tran rise_s when v(ck_s)=$&vh td=$&t_read rise=1
   * The time of a 'when' measure keeps seven digits, 0.1 ps late in the run, so the duty comes
   * from a trig and targ measure, whose difference keeps its precision.
   meas tran span trig v(ck_s) val=$&vh td=$&t_read rise=1 targ v(ckb_s) val=$&vh td=$&rise_s rise=1
-  let t_change = t_stop
+  let t_change = t_now
   let duty = span - 500p
   * The duty is kept in whole femtoseconds, which print exactly, so that the post script reads
   * the numbers that the walk used: a duty printed with six digits can round onto a boundary of

@@ -73,7 +73,7 @@ def test_step_is_the_largest_on_either_side():
     assert dcc.largest_step(table("dcc_big_step_negative.txt")) * 1e12 == pytest.approx(10.0)
 
 
-@pytest.mark.parametrize("name", ["dcc_garbled.txt", "dcc_failed_measure.txt", "dcc_absent.txt"])
+@pytest.mark.parametrize("name", ["dcc_garbled.txt", "dcc_failed_measure.txt", "dcc_absent.txt", "dcc_run_ended.txt"])
 def test_bad_tables_fail(name):
     with pytest.raises(dcc.TableError):
         table(name)
