@@ -186,7 +186,7 @@ def sampling_figures(corner, table, parameters, model_table, deskew, dcc, clock_
 CLOCK_PATH = ("xcmux", "c_ck1g_ser", "xcdrv", "xcpad_tx", "c_ck_q", "c_ck_drv", "xcline", "xcpad_rx", "xclkrx",
               "c_spine", "c_lanes", "xdsk", "xbuf", "c_ck_d", "c_ck_s", "c_ckb_s", "xrise", "xfall", "c_rise",
               "c_fall", "xdes")
-DESERIALISER_CLOCK = ("xckn", "xdiv5a", "xdiv5b")
+DESERIALISER_CLOCK = ("xdiv5", "xrt")
 # A 2 ps step with ngspice's default reltol puts ck_s within 0.4 ps of a 1 ps step at tt, where
 # 5 ps with reltol 3e-3 is 2.5 ps late and 20 ps 27 ps late.
 CLOCK_STEP = "2p"

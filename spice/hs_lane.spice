@@ -38,7 +38,7 @@ xpad_rx rx_pad rx_in vdd_rx vss pad_esd
 xref tap0 tap1 tap2 tap3 vref vdd_ref vss rx_ladder
 xrise rx_in vref ck_s rise_q rise_qb vdd_rx vss rx_slicer
 xfall rx_in vref ckb_s fall_q fall_qb vdd_rx vss rx_slicer
-xdes rise_q fall_q ck_s rstb_rx q0 q1 q2 q3 q4 q5 q6 q7 wck vdd_rx vss rx_deser
+xdes rise_q fall_q ck_s ckb_s rstb_rx q0 q1 q2 q3 q4 q5 q6 q7 wck vdd_rx vss rx_deser
 * 100 um from the bump to both slicer inputs, 60 um of reference route
 c_rx_in rx_in vss 20f
 c_vref vref vss 12f

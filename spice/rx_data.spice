@@ -5,7 +5,7 @@
 xladder tap0 tap1 tap2 tap3 vref VDD VSS rx_ladder
 xrise inp vref ck_s r rb VDD VSS rx_slicer
 xfall inp vref ckb_s f fb VDD VSS rx_slicer
-xdeser r f ck_s rstb q0 q1 q2 q3 q4 q5 q6 q7 wck VDD VSS rx_deser
+xdeser r f ck_s ckb_s rstb q0 q1 q2 q3 q4 q5 q6 q7 wck VDD VSS rx_deser
 
 * wire loads, metal 2 at about 0.15 fF/um
 * inp: 100 um from the pad core to both slicers

@@ -38,6 +38,15 @@ def test_the_lane_holds_every_element_of_its_clock_path():
     assert not any(line.startswith(("xser ", "xdrv ", "xref ")) for line in cut)
 
 
+def test_the_deserialiser_clock_cut_holds_every_load_of_the_sampling_clocks():
+    text = (Path(lane.__file__).parent.parent / "spice/rx_deser.spice").read_text()
+    loads = {line.split()[0].lower() for line in lane.logical_lines(text)
+             if line.lower().startswith("x") and {"ck_s", "ckb_s"} & set(line.split()[1:-1])}
+    assert loads == set(lane.DESERIALISER_CLOCK)
+    cut = lane.cut_subckt(text, "rx_deser", "hs_deser_clock", lane.DESERIALISER_CLOCK)
+    assert {line.split()[0] for line in cut[1:-1]} == loads
+
+
 def test_crossing_shift_known_answer_and_sign():
     reference = np.arange(20) * 1e-9
     shift = lane_step.crossing_shift(reference, reference + 25e-12, 2e-9, 15e-9)

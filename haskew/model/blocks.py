@@ -374,8 +374,8 @@ def clock_path_lines(corner, title, windows):
               "xdsk ck_rx dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 ck_d vrx 0 rx_deskew",
               "xbuf ck_d dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 ck_s ckb_s vrx 0 rx_clkbuf",
               "c_ck_d ck_d 0 6f", "c_ck_s ck_s 0 12f", "c_ckb_s ckb_s 0 12f",
-              # the deserialiser's clock input, 4.1 fF of charge on a ck_s rising edge at tt
-              "c_deser ck_s 0 4.1f",
+              # the deserialiser's clock inputs, 1.4 fF of charge on a rising edge of each at tt
+              "c_deser ck_s 0 1.4f", "c_deser_b ckb_s 0 1.4f",
               "xrise mid mid ck_s rq rqb vrx 0 rx_slicer", "xfall mid mid ckb_s fq fqb vrx 0 rx_slicer",
               "c_rq rq 0 9f", "c_fq fq 0 9f",
               "vmid mid_src 0 dc {vdd/2}", "rmid mid_src mid 1k",
