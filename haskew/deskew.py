@@ -35,6 +35,15 @@ FIRST_S = 7.5e-9
 # and the word's end.
 WORD_S = 2.0e-9
 SETTLE_S = 0.75e-9
+READ_S = WORD_S - SETTLE_S
+# A change of one fine line and no coarse line pushes edges in flight by about a sixteenth of what
+# a coarse line does, so the word after it needs little more than a period and the slowest stage
+# (0.11 ns at ss) past its settling.
+FINE_READ_S = 1.175e-9
+# No line moves until 0.25 ns after its bit changes at ff (0.35 ns at ss), so an edge that leaves a
+# stage within LAG_S of a change still crossed it under the old code. Every word but the last of a
+# run is therefore read until LAG_S past its end and shortened by as much.
+LAG_S = 0.2e-9
 # At every row boundary the code steps 16m-1, 16m, 16m-1, ... four times up and three times down
 # in 0.375 ns words, which puts the four rising changes at four phases of the clock.
 DITHER_S = 0.375e-9
@@ -52,9 +61,25 @@ class RecordError(ValueError):
     pass
 
 
-def sequence(codes, dither=True):
+def fine_step(before, after):
+    """True when a code change moves one fine line and no coarse line."""
+    return before // ROW == after // ROW and abs(after % ROW - before % ROW) == 1
+
+
+def read_time(before, code):
+    """How long a word's stages are read after its settling, by the change into it."""
+    return FINE_READ_S if before is not None and fine_step(before, code) else READ_S
+
+
+def lag_time(after):
+    """How long past a word's end its stages are still read: the lag of the next change, if any."""
+    return 0.0 if after is None else LAG_S
+
+
+def sequence(codes, dither=True, whole=()):
     """Words of the run as (code, start, end, read): the codes in order, the first held from time 0,
-    with the boundary dither before each row's first code when dither is set."""
+    with the boundary dither before each row's first code when dither is set. A word lasts its
+    settling and the read time, less the lag after it; the codes in whole keep a word of WORD_S."""
     words = []
     time = 0.0
     for place, code in enumerate(codes):
@@ -63,7 +88,13 @@ def sequence(codes, dither=True):
                 for value in (code, code - 1):
                     words.append((value, time, time + DITHER_S, False))
                     time += DITHER_S
-        length = FIRST_S if place == 0 else WORD_S
+        after = codes[place + 1] if place + 1 < len(codes) else None
+        if place == 0:
+            length = FIRST_S
+        elif code in whole:
+            length = WORD_S
+        else:
+            length = SETTLE_S + read_time(codes[place - 1], code) - lag_time(after)
         words.append((code, time, time + length, True))
         time += length
     return words
@@ -94,6 +125,8 @@ def part_deck(template, header, netlist, root, words, vdd, energy_code=None):
         raise RecordError(f"{DECK} has no place for the code bits or the stop time")
     stop = words[-1][2]
     mid = [word for word in words if word[3] and word[0] == energy_code]
+    if mid and mid[0][1] + SETTLE_S + PERIOD_S > mid[0][2]:
+        raise RecordError(f"the word of code {energy_code} ends before its cycle of energy is read")
     body = []
     for line in lines[1:]:
         if line.startswith(".include ") and not line.split()[1].startswith(("/", '"')):
@@ -182,27 +215,38 @@ def stages():
     return [(NODES[k], NODES[k + 1], True) for k in range(len(NODES) - 1)]
 
 
+def read_window(words, place):
+    """Earliest entry and latest exit of the edges that a word's stages are read from."""
+    _, start, end, _ = words[place]
+    after = words[place + 1][0] if place + 1 < len(words) else None
+    return start + SETTLE_S, end + lag_time(after)
+
+
 def settled_delays(record, words, level):
     """Rising and falling delay of ck_in to ck_d for each read word, as sums over the stages, each
-    stage read from edges that entered it SETTLE_S after the word began and left it before the end."""
+    stage read from edges that entered it once the word's code had settled and left it before the
+    next change reached the lines."""
     time = record["time"]
     edges = [stage_edges(time, record[a], record[b], level, inverting) for a, b, inverting in stages()]
-    read = [word for word in words if word[3]]
-    table = {"code": np.array([word[0] for word in read]), "rise": np.zeros(len(read)), "fall": np.zeros(len(read))}
-    for place, (code, start, end, _) in enumerate(read):
+    read = [place for place, word in enumerate(words) if word[3]]
+    table = {"code": np.array([words[place][0] for place in read]), "rise": np.zeros(len(read)),
+             "fall": np.zeros(len(read))}
+    for row, place in enumerate(read):
+        code = words[place][0]
+        earliest, latest = read_window(words, place)
         for name, first in (("rise", 1), ("fall", -1)):
             direction = first
             total = 0.0
             for index, ((a, b, inverting), stage) in enumerate(zip(stages(), edges)):
                 starts, delay = stage[direction]
-                used = (starts >= start + SETTLE_S) & (starts + delay <= end)
+                used = (starts >= earliest) & (starts + delay <= latest)
                 if not np.any(used):
                     raise RecordError(f"code {code}: no settled {'rising' if direction > 0 else 'falling'} "
                                       f"edge crossed stage {index} ({a} to {b})")
                 total += float(np.mean(delay[used]))
                 if inverting:
                     direction = -direction
-            table[name][place] = total
+            table[name][row] = total
     return table
 
 
@@ -347,7 +391,7 @@ def short_figures(table):
 
 
 def run_words(corner, template, folder, codes, dither, energy_code=None):
-    words = sequence(codes, dither)
+    words = sequence(codes, dither, () if energy_code is None else (energy_code,))
     deck = part_deck(template, corner.header, corner.netlist, corner.root, words, corner.vdd, energy_code)
     folder.mkdir(parents=True, exist_ok=True)
     return words, lambda: spice.run(deck, folder, "deskew")
@@ -396,8 +440,9 @@ def main(argv=None):
         print(f"deskew bench failed: {error}", file=sys.stderr)
         return 1
     finally:
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+        # ngspice runs and the reading of their records alike
+        runs, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+        print(f"cpu_s = {runs.ru_utime + runs.ru_stime + own.ru_utime + own.ru_stime:.0f}")
     for name, value in values.items():
         print(f"{name} = {value:.3f}")
     return 0

@@ -114,19 +114,70 @@ def test_own_duty_sign_reversed(tmp_path):
     assert np.all(deskew.own_duty(table) < -3.5e-12)
 
 
-def test_a_stage_read_only_after_the_lines_settle(tmp_path):
-    """Edges that enter a stage before SETTLE_S carry a wrong delay there and must be left out."""
-    words = deskew.sequence((40, 41), dither=False)
+@pytest.mark.parametrize("codes", [(40, 41), (47, 48), (41, 40)])
+def test_a_stage_read_only_after_the_lines_settle(tmp_path, codes):
+    """Edges that enter a stage before SETTLE_S carry a wrong delay there and must be left out,
+    after a change of one fine line as after a coarse one."""
+    words = deskew.sequence(codes, dither=False)
     change = words[1][1]
 
     def unsettled(code, direction, stage, t):
-        settled = 20e-12 + (30e-12 if stage == 5 and code == 41 else 0.0)
+        settled = 20e-12 + (30e-12 if stage == 5 and code == codes[1] else 0.0)
         return settled + (60e-12 if stage == 5 and change <= t < change + deskew.SETTLE_S else 0.0)
 
     path = write_record(tmp_path / "record.txt", words, unsettled)
     table = read(path, words)
     assert table["rise"][1] - table["rise"][0] == pytest.approx(30e-12, abs=0.1e-12)
     assert table["fall"][1] - table["fall"][0] == pytest.approx(30e-12, abs=0.1e-12)
+
+
+def test_an_edge_that_the_next_change_reaches_is_left_out(tmp_path):
+    """An edge that enters a stage before a change and leaves it after the lag has crossed it
+    partly under the next code."""
+    # a long word, so that each stage takes several edges of each kind in it
+    words = [(40, 0.0, 7.5e-9, True), (41, 7.5e-9, 10.5e-9, True), (42, 10.5e-9, 12.5e-9, True)]
+    # every stage takes 20 ps, so the last edge into stage 10 before the change enters at 10.4 ns
+    entry, end = 10.4e-9, words[1][2]
+
+    def late(code, direction, stage, t):
+        return end - t + deskew.LAG_S + 30e-12 if stage == 10 and abs(t - entry) < 1e-12 else 20e-12
+
+    path = write_record(tmp_path / "record.txt", words, late)
+    table = read(path, words)
+    assert table["rise"][1] == pytest.approx(STAGES * 20e-12, abs=0.1e-12)
+    assert table["fall"][1] == pytest.approx(STAGES * 20e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("codes, place, read_s, lag", [
+    ((40, 41, 42), 1, deskew.FINE_READ_S, deskew.LAG_S),
+    ((42, 41, 40), 1, deskew.FINE_READ_S, deskew.LAG_S),
+    ((14, 15, 16), 1, deskew.FINE_READ_S, deskew.LAG_S),
+    ((15, 16, 17), 1, deskew.READ_S, deskew.LAG_S),
+    ((40, 42, 43), 1, deskew.READ_S, deskew.LAG_S),
+    ((40, 41), 0, None, deskew.LAG_S),
+    ((40, 41), 1, deskew.FINE_READ_S, 0.0),
+    ((47, 48), 1, deskew.READ_S, 0.0),
+])
+def test_read_window_follows_the_changes(codes, place, read_s, lag):
+    words = deskew.sequence(codes, dither=False)
+    _, start, end, _ = words[place]
+    earliest, latest = deskew.read_window(words, place)
+    assert earliest - start == pytest.approx(deskew.SETTLE_S)
+    assert latest - end == pytest.approx(lag)
+    if read_s is not None:
+        assert end - start == pytest.approx(deskew.SETTLE_S + read_s - lag)
+
+
+def test_word_lengths_along_a_row():
+    words = deskew.sequence((13, 14, 15, 16, 17, 18, 129, 130), dither=True, whole=(129,))
+    lengths = {code: end - start for code, start, end, read in words if read}
+    assert lengths[14] == pytest.approx(1.725e-9)
+    assert lengths[15] == pytest.approx(1.725e-9)
+    assert lengths[16] == pytest.approx(1.8e-9)
+    assert lengths[17] == pytest.approx(1.725e-9)
+    assert lengths[18] == pytest.approx(1.725e-9)
+    assert lengths[129] == pytest.approx(deskew.WORD_S)
+    assert lengths[130] == pytest.approx(deskew.SETTLE_S + deskew.FINE_READ_S)
 
 
 def test_inverting_line_fails(tmp_path):
@@ -323,7 +374,7 @@ def test_part_deck_places_bits_and_times():
     template = (
         "title\n.include spice/rx_deskew.spice\n.csparam stop_time=100n\n.csparam mid_from=0\n"
         ".csparam mid_to=0\n.csparam reads_mid=0\n* bits\nshell python3 $ROOT/benches/cpu_seconds.py\n.end\n")
-    words = deskew.sequence((128, 129, 130), dither=True)
+    words = deskew.sequence((128, 129, 130), dither=True, whole=(129,))
     deck = deskew.part_deck(template, "/h.spice", "/n.spice", "/root", words, 1.8, energy_code=129)
     assert '.include "/root/spice/rx_deskew.spice"' in deck
     assert "shell python3 /root/benches/cpu_seconds.py" in deck.splitlines()
@@ -332,3 +383,10 @@ def test_part_deck_places_bits_and_times():
     assert deck.count("pwl(") == 8
     with pytest.raises(deskew.RecordError):
         deskew.part_deck("title\n.end\n", "/h", "/n", "/root", words, 1.8)
+
+
+def test_energy_read_past_its_word_fails():
+    template = "title\n.csparam stop_time=100n\n* bits\n.end\n"
+    words = deskew.sequence((128, 129, 130), dither=True)
+    with pytest.raises(deskew.RecordError):
+        deskew.part_deck(template, "/h.spice", "/n.spice", "/root", words, 1.8, energy_code=129)
