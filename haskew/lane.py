@@ -29,9 +29,9 @@ CLOCK_RESISTANCE = 50
 # ck1g falling edge, so R0 (the next rising edge) is at 3 ns. Words change at R1 + 4k plus the
 # divider's lag (0.6 ns at tt), midway between captures, and the word taken after R3 leaves
 # the driver from R7 plus about 0.45 ns. Both dies leave reset at 2 ns, while the first ck_s rise
-# comes 7.5 to 8.5 ns after the start at ss and its phase holds within 0.8 ps from 11 ns (the clock
-# path deck below), so the first of the lead-in bits reaches the slicers at about 10.6 ns and the
-# first compared bit at about 14.6 ns.
+# comes 7.5 to 8.5 ns after the start at ss and its phase holds within 0.8 ps from the second rise
+# (the clock path deck below), so the first of the lead-in bits reaches the slicers at about 10.6 ns
+# and the first compared bit at about 14.6 ns.
 RESET_RELEASE = 2.0e-9
 WORD_LAUNCH = 4.6e-9
 FIRST_ON_PAD = 10.45e-9
@@ -191,12 +191,13 @@ DESERIALISER_CLOCK = ("xdiv5", "xrt")
 # 5 ps with reltol 3e-3 is 2.5 ps late and 20 ps 27 ps late.
 CLOCK_STEP = "2p"
 CLOCK_TOLERANCE = ""
-# The first ck_s rise through the switched-load line leaves 7.5 ns after the start at ss at deskew
-# code 129, and up to about a nanosecond later at the top code, and it comes 15 ps early. Later rises
-# hold their phase within 0.8 ps. The window holds an even count of rises, because alternate rises
-# differ by 0.2 ps.
-CLOCK_FROM_S = 11e-9
-CLOCK_STOP_S = 15e-9
+# At ss the first ck_s rise through the switched-load line comes 7.6 ns after the start at deskew
+# code 129 and 8.4 ns at code 255, 15 ps off the later rises' phase, and the second is within
+# 0.8 ps of them. From 10 ns the window holds the third and fourth rises at the top code, within
+# 0.05 ps of a window from 11 to 15 ns there and 0.2 ps at tt. It holds an even count of rises,
+# because alternate rises differ by 0.2 ps.
+CLOCK_FROM_S = 10e-9
+CLOCK_STOP_S = 12e-9
 
 
 def logical_lines(text):
@@ -245,8 +246,7 @@ def clock_path_deck(corner, deskew, dcc, record="clock_path", step=CLOCK_STEP, t
                         DESERIALISER_CLOCK)
     lines += cut_subckt((corner.root / "spice/hs_lane.spice").read_text(), "hs_lane", "hs_lane_clock", CLOCK_PATH,
                         {"rx_deser": "hs_deser_clock"})
-    lines += [f"vck ck_src 0 pulse(0 {corner.vdd_tx} 0 {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
-              f"rck ck_src ck1g {CLOCK_RESISTANCE}"]
+    lines += sources.clock("ck", "ck1g", 0, corner.vdd_tx, PERIOD, EDGE, CLOCK_RESISTANCE)
     lines += sources.pwl("rstb_rx", "rstb_rx", [0, 1], 0, RESET_RELEASE, EDGE, 0, corner.vdd, DATA_RESISTANCE)
     lines += static_codes(corner, deskew, dcc)
     lines += [f"vrx_in rx_in_src 0 pulse(0 {corner.vdd_tx} {UI / 4} {EDGE} {EDGE} {2 * UI - EDGE} {4 * UI})",
@@ -288,15 +288,17 @@ def lane_pattern():
 def lane_deck(corner, sent, neighbour_a, neighbour_b, deskew, dcc, stop, launch, record="lane", meter=True,
               step=LANE_STEP, tolerance=LANE_TOLERANCE):
     lines = corner.preamble("Haskew lane, PRBS7 at 2 Gb/s", "spice/hs_lane.spice")
-    lines += [f"vck ck_src 0 pulse(0 {corner.vdd_tx} 0 {EDGE} {EDGE} {UI - EDGE} {PERIOD})",
-              f"rck ck_src ck1g {CLOCK_RESISTANCE}"]
+    # The clock, the words and the neighbours are behavioural sources with the same corners, because
+    # the step cuts after a pulse or pwl source's breakpoints took a third of the lane's time points.
+    lines += sources.clock("ck", "ck1g", 0, corner.vdd_tx, PERIOD, EDGE, CLOCK_RESISTANCE, breakpoints=False)
     lines += sources.pwl("rstb_tx", "rstb_tx", [0, 1], 0, RESET_RELEASE, EDGE, 0, corner.vdd_tx, DATA_RESISTANCE)
     lines += sources.pwl("rstb_rx", "rstb_rx", [0, 1], 0, RESET_RELEASE, EDGE, 0, corner.vdd, DATA_RESISTANCE)
     words = sent.reshape(-1, 8)
     for k in range(8):
-        lines += sources.pwl(f"d{k}", f"d{k}", words[:, k], WORD_LAUNCH, WORD, EDGE, 0, corner.vdd_tx, DATA_RESISTANCE)
-    lines += sources.pwl("agg_a", "agg_a", neighbour_a, launch, UI, EDGE, 0, corner.vdd_tx, NEIGHBOUR_RESISTANCE)
-    lines += sources.pwl("agg_b", "agg_b", neighbour_b, launch, UI, EDGE, 0, corner.vdd_tx, NEIGHBOUR_RESISTANCE)
+        lines += sources.pwl(f"d{k}", f"d{k}", words[:, k], WORD_LAUNCH, WORD, EDGE, 0, corner.vdd_tx, DATA_RESISTANCE,
+                             breakpoints=False)
+    for name, bits in (("agg_a", neighbour_a), ("agg_b", neighbour_b)):
+        lines += sources.pwl(name, name, bits, launch, UI, EDGE, 0, corner.vdd_tx, NEIGHBOUR_RESISTANCE, breakpoints=False)
     lines += static_codes(corner, deskew, dcc)
     supplies = {"ser": "vdd_tx", "drv": "vdd_tx", "ctx": "vdd_tx", "crx": "vdd", "dsk": "vdd", "buf": "vdd", "rx": "vdd", "ref": "vdd"}
     lines += [f"vs_{name} vdd_{name} 0 dc {{{value}}}" for name, value in supplies.items()]

@@ -2,6 +2,12 @@
 
 import numpy as np
 
+# A pwl or pulse source sets a breakpoint at each corner of every edge, and ngspice cuts its step to
+# a tenth of the gap to the next breakpoint after each one, so the sources of a long deck can be
+# given as behavioural sources, which set none. Their pwl() extends its last segment past its last
+# point, so each ends on a level held to HOLD_S.
+HOLD_S = 1.0
+
 
 def bit_times(bits, t_first, ui, edge):
     """Corner points of an NRZ waveform: each change starts at its bit boundary and takes one edge time."""
@@ -18,12 +24,38 @@ def bit_times(bits, t_first, ui, edge):
     return points
 
 
-def pwl(name, node, bits, t_first, ui, edge, low, high, resistance, reference="0"):
-    """A voltage source with a series resistor, as ngspice lines."""
-    points = bit_times(bits, t_first, ui, edge)
-    body = " ".join(f"{t:.6e} {low if level == 0 else high}" for t, level in points)
-    wrapped = _wrap(body)
-    return [f"v{name} {name}_src {reference} pwl(", *wrapped, "+ )", f"r{name} {name}_src {node} {resistance}"]
+def pwl(name, node, bits, t_first, ui, edge, low, high, resistance, reference="0", breakpoints=True):
+    """A voltage source with a series resistor, as ngspice lines; without breakpoints a behavioural
+    source with the same corners."""
+    points = [(t, low if level == 0 else high) for t, level in bit_times(bits, t_first, ui, edge)]
+    if not breakpoints:
+        return behavioural(name, node, points, resistance, reference)
+    body = " ".join(f"{t:.6e} {value}" for t, value in points)
+    return [f"v{name} {name}_src {reference} pwl(", *_wrap(body), "+ )", f"r{name} {name}_src {node} {resistance}"]
+
+
+def behavioural(name, node, points, resistance, reference="0"):
+    """A behavioural source through the given (time, value) corners, then its last value held."""
+    times = [t for t, _ in points]
+    if not points or np.any(np.diff(times) <= 0) or times[-1] >= HOLD_S:
+        raise ValueError(f"the corners of {name} must rise in time and end before {HOLD_S} s")
+    corners = [*points, (HOLD_S, points[-1][1])]
+    body = ", ".join(f"{t:.6e},{value}" for t, value in corners)
+    return [f"b{name} {name}_src {reference} v = pwl(time,", *_wrap(body), "+ )", f"r{name} {name}_src {node} {resistance}"]
+
+
+def clock(name, node, low, high, period, edge, resistance, reference="0", breakpoints=True):
+    """A square clock from low, rising at every whole period and falling half a period later, each
+    edge one edge time long; without breakpoints a behavioural source on the time within the period."""
+    if not 0 < edge < period / 2:
+        raise ValueError("the edge time must lie between 0 and half a period")
+    if breakpoints:
+        return [f"v{name} {name}_src {reference} pulse({low} {high} 0 {edge} {edge} {period / 2 - edge} {period})",
+                f"r{name} {name}_src {node} {resistance}"]
+    corners = ((0, low), (edge, high), (period / 2, high), (period / 2 + edge, low), (period, low))
+    body = ", ".join(f"{t:.6e},{value}" for t, value in corners)
+    return [f"b{name} {name}_src {reference} v = pwl(time - {period:.6e} * floor(time / {period:.6e}), {body})",
+            f"r{name} {name}_src {node} {resistance}"]
 
 
 def pwl_at(name, node, levels, times, edge, resistance, reference="0"):

@@ -59,6 +59,50 @@ def test_bit_times_and_bad_bits():
         sources.bit_times([0, 1], 0, 500e-12, 600e-12)
 
 
+def behavioural_corners(lines):
+    """The (time, value) corners of a behavioural source's pwl(), and the time expression it reads."""
+    text = " ".join(line.lstrip("+ ") for line in lines[:-1])
+    argument, body = text.split("pwl(", 1)[1].rsplit(")", 1)[0].split(",", 1)
+    numbers = [float(word) for word in body.replace(",", " ").split()]
+    return argument.strip(), np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_behavioural_pwl_matches_its_source_and_holds():
+    bits = [0, 1, 1, 0, 1]
+    held = sources.pwl("agg_a", "agg_a", bits, 10e-9, 500e-12, 60e-12, 0, 1.7, 50)
+    free = sources.pwl("agg_a", "agg_a", bits, 10e-9, 500e-12, 60e-12, 0, 1.7, 50, breakpoints=False)
+    assert free[0].startswith("bagg_a agg_a_src 0 v = pwl(time,") and free[-1] == "ragg_a agg_a_src agg_a 50"
+    numbers = [float(word) for line in held[1:-2] for word in line.lstrip("+ ").split()]
+    argument, times, values = behavioural_corners(free)
+    assert argument == "time"
+    assert np.allclose(times[:-1], numbers[0::2], rtol=0, atol=1e-18) and np.array_equal(values[:-1], numbers[1::2])
+    # the last segment is flat to the hold time, so pwl() can't run away past the last edge
+    assert times[-1] == sources.HOLD_S and values[-1] == values[-2] == 1.7
+    assert np.interp(11.53e-9, times, values) == pytest.approx(1.7 / 2)
+
+
+def test_behavioural_clock_matches_its_pulse():
+    pulse = sources.clock("ck", "ck1g", 0, 1.8, 1e-9, 60e-12, 50)
+    assert pulse[0] == "vck ck_src 0 pulse(0 1.8 0 6e-11 6e-11 4.4000000000000003e-10 1e-09)"
+    free = sources.clock("ck", "ck1g", 0, 1.8, 1e-9, 60e-12, 50, breakpoints=False)
+    argument, times, values = behavioural_corners(free)
+    assert argument == "time - 1.000000e-09 * floor(time / 1.000000e-09)"
+    time = np.arange(0, 3e-9, 1e-12)
+    wave = np.interp(time - 1e-9 * np.floor(time / 1e-9), times, values)
+    assert np.allclose(wave, square(time, 1e-9, 0.0, edge=60e-12), atol=1e-9)
+
+
+def test_behavioural_sources_refuse_bad_corners():
+    with pytest.raises(ValueError):
+        sources.behavioural("x", "x", [(0.0, 0), (1e-9, 1), (1e-9, 0)], 50)
+    with pytest.raises(ValueError):
+        sources.behavioural("x", "x", [(0.0, 0), (2.0, 1)], 50)
+    with pytest.raises(ValueError):
+        sources.behavioural("x", "x", [], 50)
+    with pytest.raises(ValueError):
+        sources.clock("ck", "ck1g", 0, 1.8, 1e-9, 500e-12, 50, breakpoints=False)
+
+
 def test_energy_per_bit_known_answer():
     begin, end = lane.energy_window(1.0)
     assert (end - begin) / lane.UI == pytest.approx(127)
