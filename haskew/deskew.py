@@ -50,9 +50,12 @@ DITHER_S = 0.375e-9
 DITHER_UPS = 4
 
 DECK = "benches/deskew.sp"
-# Four runs, each with its first code held from the start; each but the last ends on the next one's
-# first code. The run from 128 holds code 129, where the line's energy is read over one clock cycle.
-PARTS = ((0, 65), (64, 65), (128, 65), (192, 64))
+# Four runs, each with its first code held from the start. Each but the first starts on the last
+# code of the run before it, so that every row boundary and its dither lie inside a run, with more
+# than the line's insertion after them for the edge count; a run that ended on the boundary's own
+# word would stop before the edges that crossed the line during its changes reach ck_d. The run
+# from 127 holds code 129, where the line's energy is read over one clock cycle.
+PARTS = ((0, 64), (63, 65), (127, 65), (191, 65))
 ENERGY_CODE = 129
 SHORT_CODES = tuple(code for m in range(1, CODES // ROW) for code in (ROW * m - 1, ROW * m))
 

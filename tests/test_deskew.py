@@ -247,6 +247,20 @@ def test_every_boundary_changes_at_four_phases():
         assert len({round((t % 1e-9) * 1e12) for t in ups}) == 4
 
 
+def test_every_boundary_lies_inside_a_run():
+    """Each change at a row boundary is followed, within its run, by more than the line's longest
+    insertion, so that an edge gained or lost there reaches ck_d before the run ends."""
+    covered = set()
+    for start, count in deskew.PARTS:
+        words = deskew.sequence(tuple(range(start, start + count)), dither=True, whole=(deskew.ENERGY_CODE,))
+        end = words[-1][2]
+        for (code, change, _, _), (before, _, _, _) in zip(words[1:], words):
+            if code % deskew.ROW == 0 and before == code - 1:
+                assert end - change > deskew.FIRST_S
+                covered.add(code)
+    assert covered == set(range(deskew.ROW, deskew.CODES, deskew.ROW))
+
+
 def test_bit_sources_follow_the_words():
     words = deskew.sequence((1, 2), dither=False)
     lines = deskew.bit_sources(words, 1.8)
