@@ -85,8 +85,8 @@ rdata data_src inp 50
 cpad inp 0 200f
 c_rx_in inp 0 20f
 
-* An ideal mid-rail reference behind the ladder's 2 pF stands in for the ladder, whose 217 devices
-* would cost about as much as the clock buffer.
+* An ideal mid-rail reference behind the ladder's 2 pF stands in for the ladder, which only sets
+* vref here. The slicers kick it by a few millivolts (rx_deser_order), nothing beside 625 mV.
 vvref vref_src 0 {vdd/2}
 rvref vref_src vref 5k
 c_vref vref 0 2p
