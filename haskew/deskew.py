@@ -44,6 +44,12 @@ FINE_READ_S = 1.175e-9
 # stage within LAG_S of a change still crossed it under the old code. Every word but the last of a
 # run is therefore read until LAG_S past its end and shortened by as much.
 LAG_S = 0.2e-9
+# The line's supply current at a new code still carries the tail of the changes before it. When code
+# 128 had come through its row boundary's dither 1.8 ns before the change to 129, the first cycle
+# from 0.75 ns after that change drew 0.4% more than the settled cycles at tt and 0.6% more at sf,
+# and the third cycle was within 0.1% at both, so the energy is read over the third cycle.
+ENERGY_FROM_S = SETTLE_S + 2 * PERIOD_S
+ENERGY_WORD_S = 4.0e-9
 # At every row boundary the code steps 16m-1, 16m, 16m-1, ... four times up and three times down
 # in 0.375 ns words, which puts the four rising changes at four phases of the clock.
 DITHER_S = 0.375e-9
@@ -82,7 +88,8 @@ def lag_time(after):
 def sequence(codes, dither=True, whole=()):
     """Words of the run as (code, start, end, read): the codes in order, the first held from time 0,
     with the boundary dither before each row's first code when dither is set. A word lasts its
-    settling and the read time, less the lag after it; the codes in whole keep a word of WORD_S."""
+    settling and the read time, less the lag after it; the codes in whole, where the energy is read,
+    keep a word of ENERGY_WORD_S."""
     words = []
     time = 0.0
     for place, code in enumerate(codes):
@@ -95,7 +102,7 @@ def sequence(codes, dither=True, whole=()):
         if place == 0:
             length = FIRST_S
         elif code in whole:
-            length = WORD_S
+            length = ENERGY_WORD_S
         else:
             length = SETTLE_S + read_time(codes[place - 1], code) - lag_time(after)
         words.append((code, time, time + length, True))
@@ -128,7 +135,7 @@ def part_deck(template, header, netlist, root, words, vdd, energy_code=None):
         raise RecordError(f"{DECK} has no place for the code bits or the stop time")
     stop = words[-1][2]
     mid = [word for word in words if word[3] and word[0] == energy_code]
-    if mid and mid[0][1] + SETTLE_S + PERIOD_S > mid[0][2]:
+    if mid and mid[0][1] + ENERGY_FROM_S + PERIOD_S > mid[0][2]:
         raise RecordError(f"the word of code {energy_code} ends before its cycle of energy is read")
     body = []
     for line in lines[1:]:
@@ -143,9 +150,9 @@ def part_deck(template, header, netlist, root, words, vdd, energy_code=None):
         elif line.startswith(".csparam stop_time="):
             line = f".csparam stop_time={stop * 1e9:.4f}n"
         elif line.startswith(".csparam mid_from=") and mid:
-            line = f".csparam mid_from={(mid[0][1] + SETTLE_S) * 1e9:.4f}n"
+            line = f".csparam mid_from={(mid[0][1] + ENERGY_FROM_S) * 1e9:.4f}n"
         elif line.startswith(".csparam mid_to=") and mid:
-            line = f".csparam mid_to={(mid[0][1] + SETTLE_S + PERIOD_S) * 1e9:.4f}n"
+            line = f".csparam mid_to={(mid[0][1] + ENERGY_FROM_S + PERIOD_S) * 1e9:.4f}n"
         elif line.startswith(".csparam reads_mid=") and mid:
             line = ".csparam reads_mid=1"
         body.append(line)

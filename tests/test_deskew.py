@@ -176,7 +176,7 @@ def test_word_lengths_along_a_row():
     assert lengths[16] == pytest.approx(1.8e-9)
     assert lengths[17] == pytest.approx(1.725e-9)
     assert lengths[18] == pytest.approx(1.725e-9)
-    assert lengths[129] == pytest.approx(deskew.WORD_S)
+    assert lengths[129] == pytest.approx(deskew.ENERGY_WORD_S)
     assert lengths[130] == pytest.approx(deskew.SETTLE_S + deskew.FINE_READ_S)
 
 
@@ -394,6 +394,9 @@ def test_part_deck_places_bits_and_times():
     assert "shell python3 /root/benches/cpu_seconds.py" in deck.splitlines()
     assert f".csparam stop_time={words[-1][2] * 1e9:.4f}n" in deck
     assert ".csparam reads_mid=1" in deck
+    start = [word for word in words if word[0] == 129][0][1]
+    assert f".csparam mid_from={(start + 2.75e-9) * 1e9:.4f}n" in deck
+    assert f".csparam mid_to={(start + 3.75e-9) * 1e9:.4f}n" in deck
     assert deck.count("pwl(") == 8
     with pytest.raises(deskew.RecordError):
         deskew.part_deck("title\n.end\n", "/h", "/n", "/root", words, 1.8)
