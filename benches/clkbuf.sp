@@ -61,4 +61,7 @@ foreach value -31 0 31
   let duty = rise_b - rise_s - 500p
   echo "clkbuf_code $value $&duty" >> clkbuf_duty.txt
 end
+
+* CPU seconds of this ngspice process (benches/cpu_seconds.py)
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc

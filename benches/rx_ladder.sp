@@ -61,5 +61,8 @@ let ladder_ua = -1e6 * iladder
 echo "ladder_ua = $&ladder_ua"
 let ladder_pj_bit = ladder_ua * 1e-6 * v(VDD)[0] * 0.5e-9 * 1e12
 echo "ladder_pj_bit = $&ladder_pj_bit"
+
+* CPU seconds of this ngspice process (benches/cpu_seconds.py)
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

@@ -24,5 +24,8 @@ meas tran pad_high trig v(pad) val=$&centre rise=50 targ v(pad) val=$&centre fal
 meas tran out_high trig v(ck_in) val=$&half rise=50 targ v(ck_in) val=$&half fall=50
 let added = (out_high - pad_high) * 1e12
 echo "clkrx_duty_ps = $&added"
+
+* CPU seconds of this ngspice process (benches/cpu_seconds.py)
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

@@ -18,4 +18,7 @@ let offset = (threshold - half) * 1000
 let swing_offset = (threshold - centre_tx) * 1000
 echo "threshold_offset_mv = $&offset"
 echo "swing_offset_mv = $&swing_offset"
+
+* CPU seconds of this ngspice process (benches/cpu_seconds.py)
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc

@@ -65,5 +65,8 @@ meas tran vrefmax max v(vref) from=4.2n to=6.2n
 meas tran vrefmin min v(vref) from=4.2n to=6.2n
 let kickback_mv = 1000 * (vrefmax - vrefmin)
 echo "kickback_mv = $&kickback_mv"
+
+* CPU seconds of this ngspice process (benches/cpu_seconds.py)
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

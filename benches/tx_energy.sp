@@ -66,5 +66,8 @@ let tx_ser_pj_per_bit = -qser * mean(v(vdd)) / 64 * 1e12
 let tx_mux_pj_per_bit = -qmux * mean(v(vdd)) / 64 * 1e12
 let tx_drv_pj_per_bit = -qdrv * mean(v(vdd)) / 64 * 1e12
 print tx_ser_pj_per_bit tx_mux_pj_per_bit tx_drv_pj_per_bit
+
+* CPU seconds of this ngspice process (benches/cpu_seconds.py)
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

@@ -60,5 +60,8 @@ let tx_mux_edge_error_ps = (tx_mux_duty_ps - tx_mux_duty_inv_ps) / 2
 print tx_mux_phase_error_ps tx_mux_edge_error_ps
 print tx_mux_duty_ps tx_line_duty_ps tx_mux_duty_inv_ps tx_line_duty_inv_ps
 print tx_mux_delay_ps tx_line_delay_ps
+
+* CPU seconds of this ngspice process (benches/cpu_seconds.py)
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

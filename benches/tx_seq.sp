@@ -96,5 +96,8 @@ while k < 64
 end
 print tx_seq_bits
 print tx_seq_errors
+
+* CPU seconds of this ngspice process (benches/cpu_seconds.py)
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end

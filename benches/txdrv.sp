@@ -37,5 +37,8 @@ let rout_ohm = rpar * 50 / (50 - rpar)
 let vpad_pd = (v(pad)[1] + v(pad)[0]) / 2
 print rout_ohm
 print vpad_pd
+
+* CPU seconds of this ngspice process (benches/cpu_seconds.py)
+shell python3 $ROOT/benches/cpu_seconds.py
 .endc
 .end
