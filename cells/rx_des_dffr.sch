@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 620 720 0 0 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 580 750 0 0 {name=l70 lab=n3}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l71 lab=q}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l72 lab=VDD}
-T {one pull-up, not a series pair, so q rises as fast as it falls in the cold (series pair: 0.7 ns at ss, -20 C)} 640 710 0 0 0.2 0.2 {}
+T {one pull-up in place of a series pair, which took up to 0.84 ns to raise q at ss and -20 C} 640 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MOn L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
