@@ -83,7 +83,7 @@ CROSSED_CORNERS := ss_cold ff_hot_1v71 ff_passives_high ss_passives_low
 CROSSED_BENCHES := txdrv tx_mux tx_seq tx_energy channel_pad rxclk_threshold rx_ladder slicer rx_deser_order rx_capture rxclk deskew lane
 CROSSED_LOGS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench)@$(corner).log))
 
-crossed: netlists layout
+crossed: netlists layout tb
 	rm -rf build/crossed
 	$(MAKE) crossed-runs
 
