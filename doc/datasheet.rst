@@ -399,6 +399,51 @@ Slicers and reference
 
 Slicer offset over 12 fixed-seed mismatch samples at every corner (bench ``slicer``, row ``slicer_offset``, mean plus and minus three sigma within 30 mV): worst 16.7 mV at ff. Decision time for 10 mV past the offset is 192 ps at tt and 254 ps at ss at mid-rail, and 348 ps at ss with the input at 0.75 V. Kickback on the 2 pF reference is about 5 mV peak to peak. The ladder draws 10.1 uA at tt, with taps 40.0 mV apart. One microsecond after a tap change vref is within 0.3 mV of its level at tt, ss, ff and fs and within 0.81 mV at sf (bench ``rx_ladder``, ``signoff sim`` at each corner on commit 3d1b3fe).
 
+Deserialiser
+------------
+
+The deserialiser turns the two slicers' 1 Gb/s outputs into 8-bit words at 250 MHz with the earliest bit at q0 and the rising slicer's bits on the even places. The rising slicer's output is first retimed on ckb_s, half a period after it settles, and the falling slicer's output passes two inverters, so both streams change just after a ckb_s edge. One divider of ck_s (c5) then takes both streams into 1:2 stages on c5 and its inverse, half a period after they change, and a second divider (c25) takes the pairs into the 2:4 stages. Because the divider flop and the retiming flop are alike, their delays track over corners and every capture stays near the middle of its window. Each sampling clock carries one flop input, 1.4 fF of charge on a rising edge at tt. The words change just after wck falls and are taken by the logic on its rising edge.
+
+Bench ``rx_capture`` measures the setup and hold margin of every capture from the slicer outputs to the word outputs over a PRBS7 stream at a 5 ps step with ngspice's default tolerance: every flop of the deserialiser against its own clock pin, the dividers' own feedback among them, and q[7:0] against the wck rising edge. The margin of a capture is the time from the last change of its input (a crossing of half the supply at the cell's pin) to its clock's rising edge, and from that edge to the next change. The clock comes from a source with 100 ps ramps through 500 ohm into the deskew line's output stage and the drawn buffer's extraction at corrector code 0, whose duty the deck takes out at the source so that ckb_s rises half a period after ck_s, as in the trained lane. The data come from 50 ohm with 120 ps ramps into the pad's and the wire's 220 fF, centred on the sampling edges, 140 bits swinging 1.25 V about the reference (the smallest eye of the lane over the corners, where the slicers decide slowest) and 140 bits swinging 1.54 V (the largest, where they decide fastest). An ideal mid-rail reference behind the ladder's 2 pF stands in for the ladder. The deck also compares 256 of the bits in the words with those sent. The own row ``rx_capture_margin`` holds the smallest margin to at least 150 ps at every corner.
+
+Figures from ``signoff sim signoff/haskew.toml rx_capture --corner X`` on a0581a4 (schematic, the clock buffer extracted), on a shared machine. Every run compared 256 bits with no error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Smallest margin (ps)
+     - Worst capture
+     - Smallest margin of a data capture (ps)
+     - CPU s
+   * - tt
+     - 268.6
+     - divider c5, hold of its own feedback
+     - 340.7
+     - 168
+   * - ss
+     - 277.5
+     - rising slicer's retiming flop, setup
+     - 277.5
+     - 163
+   * - ff
+     - 201.8
+     - divider c5, hold of its own feedback
+     - 381.4
+     - 164
+   * - sf
+     - 292.6
+     - divider c5, hold of its own feedback
+     - 318.1
+     - 159
+   * - fs
+     - 263.5
+     - divider c5, hold of its own feedback
+     - 341.0
+     - 170
+
+At ss_cold the rising slicer's output changes 187 to 266 ps after ck_s rises, the retimed stream 289 to 309 ps after ckb_s rises and c5 327 to 329 ps after ck_s rises, and at ff the same three are 102 to 110, 158 to 159 and 182 ps. The figures at the crossings are under Crossed corners. Bench ``rx_deser_order`` (ideal 30 ps clocks, the ladder, five words) reads 0 word errors at every corner and 0.435 pJ/bit at tt for the ladder, slicers and deserialiser, against 0.438 for the earlier deserialiser (``signoff sim`` at each corner on a0581a4).
+
 Channel and pads
 ----------------
 
@@ -1042,6 +1087,62 @@ The switched-load deskew line was run at the four crossings at its present sizes
 
 The specification's three deskew rows and the line's own step, pulse, glitch and duty rows hold at both new crossings. At ss_cold the lightest coarse group weighs 3.19% less than 16 fine units of the row below it, against the own row's -3%, though its carry still steps forward by 3.12 ps, and that case stays on the pending list for the crossings. The insertion row is budgeted at tt and misses there too. The line at its earlier sizes (the same runs on 6f3766b) held every row at both new crossings but the own duty change at ss_cold (5.89 ps), with groups from -1.30% to +3.33%.
 
+The receive path's capture deck and the whole lane were run at the four crossings by ``make -k -j4 crossed CROSSED_BENCHES="rx_capture lane"`` in a fresh clone of 70db276 (schematic, the clock buffer extracted, logs in ``build/crossed``), after the deserialiser was retimed (Deserialiser, above). The lane trained on each crossing's own model and compared 254 bits, 127 on each slicer path, at the bench's 20 ps step. On cc359ce, before the retiming, the lane at ss_cold lost 2 of 127 rising-path bits at the bench's step and 36 at a 5 ps step with the default tolerance. The same lane deck of ss_cold at a 5 ps step with the default tolerance, run by hand on a0581a4 (the retimed deserialiser with the earlier lane sources, codes 93 and 46), compared 254 bits with no error on either path in 1071 CPU s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_1v71
+     - ff_passives_high
+     - ss_passives_low
+   * - ``rx_capture`` smallest margin (ps), own row at least 150
+     - 233.7 (rising retiming flop, setup)
+     - 237.0 (divider c5, hold)
+     - 201.8 (divider c5, hold)
+     - 278.1 (rising retiming flop, setup)
+   * - ``rx_capture`` smallest margin of a data capture (ps)
+     - 233.7
+     - 346.6
+     - 381.5
+     - 278.1
+   * - ``rx_capture`` bits compared, errors
+     - 256, 0
+     - 256, 0
+     - 256, 0
+     - 256, 0
+   * - lane deskew and duty codes
+     - 93, 46
+     - 83, 2
+     - 119, 36
+     - 117, 36
+   * - lane errors, rising and falling path
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - lane eye width (UI) and height (mV)
+     - 0.9106, 1362.1
+     - 0.9266, 1509.2
+     - 0.9415, 1533.0
+     - 0.9348, 1466.8
+   * - lane energy (pJ/bit)
+     - 5.735
+     - 6.293
+     - 7.343
+     - 6.149
+   * - ``model_sampling`` (UI)
+     - 0.0085
+     - 0.0065
+     - 0.0066
+     - 0.0105
+   * - CPU s, ``rx_capture`` and lane bench
+     - 146, 531
+     - 148, 550
+     - 144, 668
+     - 132, 521
+
 Lane time step
 --------------
 
@@ -1105,7 +1206,7 @@ The lane deck runs at a 20 ps step with reltol 3e-3, which holds its CPU time. A
      - reference
      - reference
 
-A 5 ps step would put the whole lane's sampling clocks within 2.7 ps, at 2.0 (tt) and 2.6 (ss) times the CPU time of the 20 ps step in these slices. Instead the lane bench takes each slicer's sampling offset in two parts. ck_s and ckb_s less the clock pad come from the lane's own clock path, cut from its netlist by ``haskew.lane.cut_subckt``: the forwarded clock's mux and driver, both pads and the clock channel, the clock receiver with the spine, the deskew line and the clock buffer at the trained codes, both slicers and the deserialiser's clock input. It runs for 11 ns and reads the rising edges from 7 to 11 ns. With the switched-load line it runs for 15 ns and reads from 11 ns on, because at ss the line's first edge reaches ck_s only 7.5 ns after the start and comes 15 ps early (CI run on e18ef68, where the 7 ns start failed the ss lane). The pad less each slicer's eye centre comes from the lane at its own step, where the pad and the slicer input move together (their mean shifts at 20 ps differ by 0.4 ps at tt and 0.2 ps at ss). With the full lane at 2 ps, the cut deck gives ck_s and ckb_s 741.33 and 236.85 ps after a pad rise (modulo the 1 ns period) at tt, against 741.45 and 236.94 ps in the lane, so the parts of the lane left out of the cut do not move the sampling clocks.
+A 5 ps step would put the whole lane's sampling clocks within 2.7 ps, at 2.0 (tt) and 2.6 (ss) times the CPU time of the 20 ps step in these slices. Instead the lane bench takes each slicer's sampling offset in two parts. ck_s and ckb_s less the clock pad come from the lane's own clock path, cut from its netlist by ``haskew.lane.cut_subckt``: the forwarded clock's mux and driver, both pads and the clock channel, the clock receiver with the spine, the deskew line and the clock buffer at the trained codes, both slicers and the deserialiser's clock input. It runs for 11 ns and reads the rising edges from 7 to 11 ns. With the switched-load line it runs for 15 ns and reads from 11 ns on, because at ss the line's first edge reaches ck_s only 7.5 ns after the start and comes 15 ps early (CI run on e18ef68, where the 7 ns start failed the ss lane). It now runs for 12 ns and reads from 10 ns on: at ss and deskew code 255 the first ck_s rise comes at 8.45 ns, 15 ps off, the second 0.8 ps off and the later ones within 0.1 ps, and the window from 10 to 12 ns gives the delays of the window from 11 to 15 ns within 0.04 ps there and within 0.2 ps at tt (scratch runs against a 1 ps step on 114dde4). The pad less each slicer's eye centre comes from the lane at its own step, where the pad and the slicer input move together (their mean shifts at 20 ps differ by 0.4 ps at tt and 0.2 ps at ss). With the full lane at 2 ps, the cut deck gives ck_s and ckb_s 741.33 and 236.85 ps after a pad rise (modulo the 1 ns period) at tt, against 741.45 and 236.94 ps in the lane, so the parts of the lane left out of the cut do not move the sampling clocks.
 
 The cut deck at each setting against a 1 ps step with the default reltol (``signoff sim signoff/haskew.toml clock_step --corner X``, bench ``clock_step`` of commit 57bb888). ck_s and ckb_s less the clock pad, in ps, modulo one period. The tt runs were 14 ns long and read the rising edges from 8 to 14 ns, which gives the same delays within 0.02 ps as the bench's 7 to 11 ns. The ss runs are the bench's own 11 ns.
 

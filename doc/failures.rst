@@ -258,6 +258,12 @@ Energy of the line
 
    At the crossings (``signoff sim signoff/crossed.toml deskew --corner X`` on a50fd9c) the resized line holds every row but one: at ss_cold (ss, 1.71 V, -20 C) its lightest coarse group weighs 3.19% less than 16 fine units of the row below it, against -3%, with the carry still 3.12 ps forward. Why the group weight moves further there than at the locked corners (-2.39% at ss) was not looked into. The group devices and the fine units now differ in length, which they did not before. It was not mended, and the case is listed for the crossings.
 
+Row boundaries at the ends of the bench's runs
+   The deskew bench runs its 256 codes in four transients. The runs from codes 0, 64 and 128 each ended 2 ns after their last change, the row boundary at 64, 128 or 192 with its dither, while the line's insertion is 2.8 to 6.4 ns, so an edge gained or lost at those three changes never reached ck_d before the run stopped, and ``deskew_glitches`` could not see it. Each run after the first now starts on the last code of the run before, so every boundary and its dither lie inside a run with the line's whole insertion after them, at no extra simulated time. A test fails on the old split. With that split the first cycle at code 129 still carried the tail of the dither at 128 and read the line's energy 0.4% high at tt (1.0816 against 1.0777 pJ/bit settled) and 0.6% at sf, so the energy is read over the third cycle after the change, in a 4 ns word.
+
+Shorter deskew words
+   To cut the bench's CPU time each word is now read until 0.2 ns past the next change, before any line moves (no line moves within 0.25 ns of a change at ff or 0.35 ns at ss), and a word after a change of one fine line is read 1.175 ns past its settling in place of 1.25, so a run simulates 127.4 ns in place of 144.5 and takes about 11% fewer iterations. Every code's delay came within 1.35 ps and its own duty within 1.54 ps of the earlier bench at ss, ff and sf, inside the scatter that the stage-sum study accepted. The code changes now fall at eight phases of the clock in place of one, which about doubles the code-to-code scatter of the own duty (0.48 ps one sigma against the earlier bench, where shifting its whole timeline by 10 ps gave 0.20). The own duty's change over one UI of codes moved from 2.73 to 3.20 ps at tt, 2.44 to 3.30 at ss and 5.34 to 6.54 at sf, where that row was already missed; the earlier bench with its timeline shifted by 10 ps read 5.53 there. Settling a fine change for 0.6 ns read code 53 at ss 2.44 ps low, a behavioural clock source scattered the codes by 0.5 ps in place of 0.3 and shifted them by 0.2 ps, behavioural code bits read two codes at sf 85 ps short for a cause not found, two runs in place of four saved nothing, and reltol 5e-3 or vntol 1e-5 saved 2 to 6% of the iterations on a 40 ns slice. None of these was kept.
+
 Clock receiver and duty corrector
 ---------------------------------
 
@@ -292,6 +298,9 @@ Corrector out of range under mismatch at ss
    The rxclk bench with its 10 mismatch samples was run at the four crossings of ``signoff/crossed.toml`` and, for comparison, at the locked ss and sf corners (``signoff sim`` at each, sign-off holding the mismatch row at tt alone). Sample 8 with +0.1 UI at the input starts at +0.209 UI at ss with 1.71 V and -20 C, +0.220 UI at ss with passives low, +0.223 UI at ss and +0.199 UI at sf. The walk stops at code -31 and leaves 0.0425, 0.0490, 0.0306 and 0.0197 UI, so the first three miss the 0.03 UI row. Every other trim leaves at most 0.0094 UI, and both ff crossings meet the row. We reran that sample's deck at -20 C in a scratch copy with the same seed and read the high time at each stage at code 0. Against the run without mismatch, the shared receiver moved it by -1 ps, the bench's 16-inverter stand-in for the deskew line (0.84/1.68 um stages, smaller than the line's own) by +41 ps and rx_clkbuf by +21 ps. The same sample's corrector moved ck_s by only 83 ps from code 0 to -31, against 116 ps without mismatch, with its steps shrinking from 4 ps at code -1 to 1 ps at code -31. Why that sample's steps shrink was not found. With the stand-in's stages widened to the line's 1.6/4.0 um in another scratch copy, the same sample started at +93.8 ps and its walk ended at code -31 with 3.9 ps (0.0078 UI) left, so the row then holds only at the end of the corrector's range. The clock path is not changed here. The row stays on the pending list for the two ss crossings, and at the locked ss corner no item fails, because sign-off runs the samples at tt alone.
 
    With each sign's bank split over two nodes and the extracted buffer in the lane's benches, the locked ss corner was run again (``signoff sim signoff/haskew.toml rxclk --corner ss --at dcd_in_ui=0.1 --samples 10`` on the working tree of fe73c65). Sample 8 now starts at +0.174 UI, and its walk ends at code -17 with 0.0027 UI left, well inside the corrector, against 0.0306 UI at code -31 before. The ten samples leave at most 0.0058 UI (sample 5) and the run without mismatch 0.0077 UI. The buffer's devices changed, so its own mismatch draws in sample 8 are not those of the earlier run, and we did not split the new start between the stages. The negative side now reaches 164 ps at ss without mismatch, against 116 ps before. At the crossings ss_cold and ss_passives_low with +0.1 UI at the input (``signoff sim signoff/crossed.toml rxclk --corner X --at dcd_in_ui=0.1 --samples 10``), sample 8 starts at +0.156 and +0.176 UI and leaves 0.0028 and 0.0035 UI at codes -17 and -21, against 0.0425 and 0.0490 UI at code -31 before, and no sample there leaves more than 0.0062 UI. The row stays on the pending list until ``make crossed`` has run every input and crossing on the extracted buffer.
+
+Code read before it settled at ss
+   The rxclk deck read each code through a fixed 1.9 ns window after its settling. At ss with +0.1 UI at the input, code -12 read -3.081 ps, where long holds of that code settle at -3.932 ps. The deck now stops at the first ck_s rise at least 2.5 ns (3 ns where three or more bits change) after the code change, reads the ckb_s rise that follows and changes the code at once, which reads -3.947 ps there and takes about 19% less CPU time. The settling is never shorter than before, and a run whose clock stops writes a line that the post script refuses. ``duty_after_trim`` at ss and +0.1 UI now reads 0.0079 UI, the settled figure, against 0.0062. Against a 5 ps reference the full sweep at tt came within 0.37 ps a code (0.30 before) and its range within 0.31 ps, a little over the 0.2 ps that the earlier study accepted. ``bypass=1`` (12% less CPU, 0.70 ps off the reference), reltol 3e-3 (no saving), a behavioural clock source (20% less CPU, 0.44 ps off with a 0.17 ps bias), reading the ckb_s to ck_s pair when the duty is positive (pairs up to 3 ps off at 2.5 ns at ss) and a 2.0 ns settling (0.28 ps off at ss against the 0.13 ps accepted) were tried and not kept.
 
 Drawn clock buffer
 ------------------
@@ -358,6 +367,11 @@ Ladder read before it settled
 Control-language traps
    Vectors from an earlier plot are lost after ``reset``, so the ladder sweep is one transient. The symmetric keeper latch parks at mid-rail in the operating point and draws current, so the ladder is metered on its own supply.
 
+Deserialiser race at ss and -20 C
+   At ss with both supplies at 1.71 V, -20 C and passives high, a crossing that the locked corners do not hold, the lane of cc359ce lost 2 of 127 rising-path bits as the lane bench runs it, and 36 when the same deck ran at a 5 ps step with ngspice's default tolerance, while every slicer decision was right (``signoff sim signoff/crossed.toml lane --corner ss_cold``). The rising slicer's output went straight into a 1:2 stage clocked by c5b, which a divider flop made from c5a on the falling ck_s edge. That flop pulled its output up through two pfets in series, whose threshold rises in the cold, and it raised c5b 670 to 840 ps after the falling edge with a 325 ps edge, so c5b rose 170 to 340 ps after the next ck_s rise, just where the rising slicer's output changes (185 to 273 ps after it). At the locked ss corner c5b rose 387 to 394 ps after the falling edge and the lane carried both paths. The lane's 20 ps step had hidden 34 of the 36 errors. The old circuit in the new ``rx_capture`` deck, with the buffer's duty left untrimmed, read 124.4 ps of setup for the c5b flop at ss_cold and 229.3 ps at tt, and with the duty trimmed at the source c5b never toggled at ss_cold.
+
+   The capture instant now no longer rides on a divider's delay. The rising slicer's output is retimed on ckb_s by a flop of its own, half a period after it settles, so both streams change just after a ckb_s edge. One divider of ck_s (c5) takes both 1:2 stages on c5 and its inverse, half a period after the streams change, and its delay tracks the retiming flop's over corners. The divider flop has one output pull-up in place of the series pair, and its reset holds the slave node through a pfet. A first version without anything on the falling slicer's path held every capture at least 201.8 ps clear at every corner and crossing, but the falling stream's hold at its first 1:2 flop was only 181.6 ps at ss_cold, because the falling slicer settles sooner than the retiming flop. Two inverters now delay that stream, which brings the hold there to 264 ps. Each sampling clock carries one flop input, 1.4 fF of charge on a rising edge at tt, against 4.1 fF on ck_s alone before. Every capture is now at least 201.8 ps clear at the five corners and the four crossings on a 5 ps step (own row ``rx_capture_margin``), and the lane carries both paths with no error at ss_cold at the bench's step and at 5 ps.
+
 Lane bench
 ----------
 
@@ -397,6 +411,9 @@ Model sampling still open at ss and fs
 Clock path deck read before the line filled
    In the CI run on e18ef68 the lane bench at ss stopped with "v(ck_s) rises 11.4 ps off its mean phase". The clock path deck cut from the lane read ck_s from 7 to 11 ns, which held on the tapped line, but through the switched-load line at deskew code 129 the first ck_s rise leaves 7.46 ns after the start and comes 15 ps early, while the later rises hold within 0.8 ps. The deck now runs for 15 ns and reads from 11 ns on.
 
+Time points after the sources' breakpoints
+   The lane deck took about 75 time points a nanosecond against the 50 that its 20 ps step gives. ngspice cuts its step to a tenth after every breakpoint of an independent source and regrows it by doubling, and the clock, the eight data words and both neighbours each set two breakpoints an edge. At tt the neighbours' edges began 3.4 ps after the clock's edge corners, and 206 of the 1088 breakpoint gaps in a 40 ns slice were 2 to 5 ps. ``.option minbreak`` at 5 ps, 10 ps, 50 ps and 1 ns changed nothing (3146 time points each). The clock, the words and the neighbours are now behavioural sources with the same corners through the same resistors, which set no breakpoints, so the lane takes about a third fewer time points (12943 to 9200 at tt) with the same trained codes, no error and the eye, energy and sampling offsets within a few tenths of a percent. A behavioural ``pwl`` keeps ramping past its last point, and a reset written that way rose to 300 V in a scratch slice and stopped the word clock, so each behavioural source holds its last level to 1 s and the resets stay ordinary sources. Against the same deck at 5 ps, the pad less the falling eye centre at ff moved from 0.50 to 1.73 ps off, inside the 2 ps that the lane's reference allows. A looser reltol of 5e-3 saved 17.5% more time points and put the pad 0.8 ps off, so it was not kept.
+
 Lane halves
    The lane ran as two halves side by side, the second starting 128 bits into the stream with its own lead-in, so that the longest lane bench (ff) no longer ended last in a CI run. Each half simulated its own start, the first transmitted bit's 12.45 ns and the 24 bits of lead-in, and the first ran one word past the seam, so the halves held 408 bit times against 323 for one run, a quarter more CPU time. Since the clock path decks were split and the other benches shortened, the lane bench is no longer the longest part of a CI run, and the lane runs as one transient again. At fs (``signoff sim signoff/haskew.toml lane --corner fs`` on the working tree that became 1ca5cd0, schematic) the lane took 419 CPU s and the whole bench 802, against 513 and 969 in the CI run on 174efd7, with the same trained codes, the eye 0.8961 UI wide against 0.8953, the energy 6.807 pJ/bit against 6.809 and ``model_sampling_ui`` 0.0096 against 0.0092. At ff the lane took 538 CPU s and the bench 991 (709 and 1238), with 7.439 pJ/bit (7.437) and 0.0053 UI (0.0042). Both corners compared 254 bits with no error on either path. The bench took 826 s of wall time at ff beside up to nine other ngspice runs.
 
@@ -413,7 +430,7 @@ One-bit slip between paths
    A one-bit slip on one slicer path gives the same stream as the other interleave order, so it can't be seen. The path test uses a two-bit slip.
 
 No CPU time from the rxclk deck's log
-   The rxclk bench is a deck with a post script, so the script can't time the ngspice process, and the deck's log holds no CPU time. ngspice's ``rusage all`` on this build prints no CPU figure, and its "Total analysis time" read 2.65 s against 2.28 CPU s of the process on a test deck, so it follows the wall clock. A ``shell`` line in the control section can't name the ngspice process either, because the control language takes every ``$`` for one of its own variables and strips the quotes. The rxclk bench still prints no ``cpu_s`` (open).
+   The rxclk bench is a deck with a post script, so the script can't time the ngspice process, and the deck's log holds no CPU time. ngspice's ``rusage all`` on this build prints no CPU figure, and its "Total analysis time" read 2.65 s against 2.28 CPU s of the process on a test deck, so it follows the wall clock. A ``shell`` line in the control section can't name the ngspice process either, because the control language takes every ``$`` for one of its own variables and strips the quotes. The rxclk and deskew decks now run ``benches/cpu_seconds.py`` from a ``shell`` line, which reads the CPU time of the ngspice process that started it from ``/proc``, and every deck bench does the same.
 
 Logic
 -----

@@ -33,7 +33,7 @@ Leaf cells are xschem schematics in `cells/`, netlisted by `make netlists` into 
 | rx_clkbuf | leaf, drawn | ck_d dcc[5:0] ck_s ckb_s | duty corrector, sign (dcc5) and 5-bit size, drawn by `layout/rx_clkbuf.py` |
 | rx_ladder | leaf | tap[3:0] vref | res_high_po, 16 taps 40 mV apart, tap 8 at mid-rail |
 | rx_slicer | leaf, two a lane | inp vref ck q qb | StrongARM with an SR latch |
-| rx_deser | SPICE | r f ck_s rstb q[7:0] wck | earliest bit on q0, rising slicer on the even places |
+| rx_deser | SPICE | r f ck_s ckb_s rstb q[7:0] wck | rising slicer retimed on ckb_s, one divider of ck_s for both 1:2 stages; earliest bit on q0, rising slicer on the even places |
 
 ## Results
 
@@ -88,17 +88,17 @@ A whole CI run took 21.0 minutes on this 8-core machine on bd81a69 (CPU time, be
 | `signoff sim signoff/haskew.toml BENCH --corner tt` | one bench at one corner, while designing |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, by hand and never in CI while the logic is too large for it |
 | `make steps STEP_CORNER=tt` | the lane deck's and the clock path deck's time steps against a fine reference at one corner (`signoff/steps.toml`), by hand and never in CI (`doc/datasheet.rst`, Lane time step) |
-| `make -k -j2 crossed` | every block bench at the four crossings of `signoff/crossed.toml`, about 95 CPU minutes, by hand and never in CI (`doc/datasheet.rst`, Crossed corners) |
+| `make -k -j2 crossed` | every block bench, the receive path's capture deck and the whole lane at the four crossings of `signoff/crossed.toml`, about 140 CPU minutes, by hand and never in CI (`doc/datasheet.rst`, Crossed corners); `CROSSED_BENCHES="rx_capture lane"` runs those two alone |
 
 `.ci/run` installs what it uses, runs `make test` on a clean tree and prints `signoff/pending`. The Python packages are numpy, scipy, matplotlib and pytest, from PyPI.
 
 ## The lane bench
 
-`python3 -m haskew.lane` serves as the command bench `lane`. It first trains on the model. It runs the model's block decks at its corner (the same decks as the model bench, run again in its own folder, but for the drift deck, which its training does not use), builds the corner's link table, and hands it to the logic's Verilator testbench for one training of all 16 lanes from reset with the register defaults and seed 1. Lane 0, which has no package skew, gives the deskew and duty codes. The bench prints them with lane 0's four eye edges, `ui_codes` and failure bits, and stops with the reason if the lane reports `no_eye`, `duty_out_of_range` or a time-out, if any of the other 15 lanes ends training with one of those flags, or if the receiver does not reach the data state. It then runs the whole transistor lane with those codes: PRBS7 at 2 Gb/s with 24 bits of lead-in, both neighbours carrying PRBS7 at other offsets from 50-ohm sources with 60 ps edges, the forwarded clock lane, the shared clock receiver with the other 15 lanes as an estimated load, and every receive block. The deserialised words are compared with the bits sent over the doubled pattern, each slicer's path apart. The neighbours leave their sources when the victim's first bit leaves its pad, at the launch delay that the model's data run measured at the corner. The forwarded clock lane is its mux with the inputs tied to the rails, because the serialiser's inputs are tied to 1 and 0, and the serialiser's clock inputs stay on ck1g as a capacitor.
+`python3 -m haskew.lane` serves as the command bench `lane`. It first trains on the model. It runs the model's block decks at its corner (the same decks as the model bench, run again in its own folder, but for the drift deck, which its training does not use), builds the corner's link table, and hands it to the logic's Verilator testbench for one training of all 16 lanes from reset with the register defaults and seed 1. Lane 0, which has no package skew, gives the deskew and duty codes. The bench prints them with lane 0's four eye edges, `ui_codes` and failure bits, and stops with the reason if the lane reports `no_eye`, `duty_out_of_range` or a time-out, if any of the other 15 lanes ends training with one of those flags, or if the receiver does not reach the data state. It then runs the whole transistor lane with those codes: PRBS7 at 2 Gb/s with 8 bits of lead-in, both neighbours carrying PRBS7 at other offsets from 50-ohm sources with 60 ps edges, the forwarded clock lane, the shared clock receiver with the other 15 lanes as an estimated load, and every receive block. The deserialised words are compared with the bits sent over the doubled pattern, each slicer's path apart. The neighbours leave their sources when the victim's first bit leaves its pad, at the launch delay that the model's data run measured at the corner. The forwarded clock lane is its mux with the inputs tied to the rails, because the serialiser's inputs are tied to 1 and 0, and the serialiser's clock inputs stay on ck1g as a capacitor.
 
-The lane runs as one transient of 303 bit times: both dies leave reset at 2 ns, the first bit leaves its pad at 10.45 ns, then come 8 bits of lead-in, the 254 compared bits, and 10 ns for the last of them to leave the deserialiser. The first compared bit reaches the slicers at about 14.6 ns, after the sampling clocks hold their phase (from 11 ns at ss in the lane's clock path deck). The energy is read over the last whole PRBS7 repetition. Both transmit muxes' outputs are held at 0 V while the transient's operating point is found, because at ff gmin stepping leaves them part way between the rails (Design failures, Clock deck's operating point at ff). Until the CI run on f49973b the lane ran 323 bit times, with the reset at 4 ns and 24 bits of lead-in.
+The lane runs as one transient of 303 bit times: both dies leave reset at 2 ns, the first bit leaves its pad at 10.45 ns, then come 8 bits of lead-in, the 254 compared bits, and 10 ns for the last of them to leave the deserialiser. The first compared bit reaches the slicers at about 14.6 ns, after the sampling clocks hold their phase (from 10 ns at ss in the lane's clock path deck). The forwarded clock, the eight data words and the two neighbours are behavioural sources with the same corners through the same source resistors, because an independent source sets two breakpoints at every edge and ngspice cuts its step to a tenth after each, which cost the lane a third more time points (Design failures, Time points after the sources' breakpoints). The energy is read over the last whole PRBS7 repetition. Both transmit muxes' outputs are held at 0 V while the transient's operating point is found, because at ff gmin stepping leaves them part way between the rails (Design failures, Clock deck's operating point at ff). Until the CI run on f49973b the lane ran 323 bit times, with the reset at 4 ns and 24 bits of lead-in.
 
-The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges) and the model's eye on the same pattern, lead-in and compared bits, with `model_width_error_pct` and `model_height_error_pct` (100 times the difference over the transistor figure). It prints the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks after trim, the energy of every supply group over one whole PRBS7 repetition, the time points of the lane run, and the CPU seconds of each block deck, of the block runs, of the training and of the lane apart and in all. Because width and height pass even for an ideal square wave at the rails, it also holds each slicer's sampling offset from its own eye centre against the offset that the model's link table predicts at the same codes (`lane_sampling_rise_ui`, `model_sampling_rise_ui` and the falling pair). The lane's 20 ps time step puts ck_s and ckb_s about 27 ps late against a 2 ps step, while the clock pad and the slicer input move together, so the lane's offset is taken in two parts. The sampling clocks less the clock pad come from the lane's own clock path, cut from its netlist and run for 15 ns at a 2 ps step with the default reltol, reading its last 4 ns (within 0.4 ps of a 1 ps step at tt, ss and fs), and the pad less each slicer's eye centre from the lane itself. The datasheet (Lane time step) gives the study, which `make steps` runs again. The worse slicer's difference, `model_sampling_ui`, is judged by the project's own row `model_sampling` at 0.05 UI. With them it prints the random jitter, periodic jitter and voltage noise that the training's bathtub assumes (`sigma_rj_ps`, `pj_pp_ps`, `sigma_noise_mv`). `doc/model.rst` describes the measurement.
+The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges) and the model's eye on the same pattern, lead-in and compared bits, with `model_width_error_pct` and `model_height_error_pct` (100 times the difference over the transistor figure). It prints the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks after trim, the energy of every supply group over one whole PRBS7 repetition, the time points of the lane run, and the CPU seconds of each block deck, of the block runs, of the training and of the lane apart and in all. Because width and height pass even for an ideal square wave at the rails, it also holds each slicer's sampling offset from its own eye centre against the offset that the model's link table predicts at the same codes (`lane_sampling_rise_ui`, `model_sampling_rise_ui` and the falling pair). The lane's 20 ps time step puts ck_s and ckb_s about 27 ps late against a 2 ps step, while the clock pad and the slicer input move together, so the lane's offset is taken in two parts. The sampling clocks less the clock pad come from the lane's own clock path, cut from its netlist and run for 12 ns at a 2 ps step with the default reltol, reading its last 2 ns (within 0.4 ps of a 1 ps step at tt, ss and fs), and the pad less each slicer's eye centre from the lane itself. The datasheet (Lane time step) gives the study, which `make steps` runs again. The worse slicer's difference, `model_sampling_ui`, is judged by the project's own row `model_sampling` at 0.05 UI. With them it prints the random jitter, periodic jitter and voltage noise that the training's bathtub assumes (`sigma_rj_ps`, `pj_pp_ps`, `sigma_noise_mv`). `doc/model.rst` describes the measurement.
 
 Every corner, ss included, compares 254 bits with no error on either path at the codes that the logic found on its own corner's model (CI on bd81a69). At ss the lane trained to deskew code 109 and duty code 35, and its eye at the slicer input was 0.925 UI wide and 1312 mV high. At every corner the model's eye is within 0.74% of the transistor eye in width and 0.92% in height, the sampling clock's duty after trim in the lane is within 0.0152 UI (fs, against 0.0084 UI at sf in the CI run on f49973b, read at the lane's 20 ps step and judged by no row; the rxclk rows hold the trimmed duty), and each slicer's sampling offset from its own eye centre agrees between the lane and the model within 0.0107 UI (ss). The lane runs cost 1.42 (ss) to 1.94 (ff) CPU s a bit, against the plan's 2.
 
