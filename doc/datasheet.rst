@@ -82,7 +82,7 @@ Clock receiver threshold from the receiver's mid-rail (bench ``rxclk_threshold``
 
 Duty that the shared clock receiver adds to a clean 1 GHz clock with 200 ps edges, loaded by the lane's 235 fF of spine (bench ``rxclk_rx``, ``signoff sim`` at tt, sf and fs, no row): +9.6 ps of high time at tt, +28.5 ps at sf and -21.2 ps at fs.
 
-Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quantised to 12 ps, measured at the code found). The bench runs one transient, which stops at each code while the code sources change, reads its first code from 4 ns on and every later code one cycle after 3 ns of settling where three or more code bits change and 2.5 ns otherwise. It sweeps every code only when sign-off gives it no input (the range and step rows), and walks as the training does at every given input, zero too. The settling was 2.5 and 1.5 ns for the first drawn buffer. At ss that bench's full sweep read every code within 0.06 ps of a fresh transient a code (``signoff sim`` at ss, commits d88234e, 60fae75 in CI and 40b0e6d). The split corrector's longer chain still showed a disturbed cycle 1.5 ns after a code change, which read false steps of -3.6 and +14.7 ps, so the settling grew to its present values (Design failures). The rxclk bench uses its own 16-inverter stand-in for the deskew line, so the deskew line's own duty error is not in these figures. Figures from the CI run on commit fc8b063, stopped after its rxclk runs.
+Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quantised to 12 ps, measured at the code found). The bench runs one transient, which stops at each code while the code sources change, reads its first code from 4 ns on and every later code from the first ck_s rise at least 3 ns after the change where three or more code bits change and 2.5 ns otherwise, with the ckb_s rise that follows, and then changes the code at once (until 9be79d7 each code was read through a fixed window, Design failures, Code read before it settled at ss). It sweeps every code only when sign-off gives it no input (the range and step rows), and walks as the training does at every given input, zero too. The settling was 2.5 and 1.5 ns for the first drawn buffer. At ss that bench's full sweep read every code within 0.06 ps of a fresh transient a code (``signoff sim`` at ss, commits d88234e, 60fae75 in CI and 40b0e6d). The split corrector's longer chain still showed a disturbed cycle 1.5 ns after a code change, which read false steps of -3.6 and +14.7 ps, so the settling grew to its present values (Design failures). The rxclk bench uses its own 16-inverter stand-in for the deskew line, so the deskew line's own duty error is not in these figures. Figures from the CI run on commit fc8b063, stopped after its rxclk runs.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +304,7 @@ The line is a chain of 64 inverters whose code changes only the MOS gate capacit
 
 The code is decoded once for the line. dsk[7:4] drives 15 coarse lines and dsk[3:0] 15 fine lines through two 4-bit thermometer decoders of NAND2, NOR2 and inverters (rx_dsk_therm), every output three gates from the bits, so that the bits that rise and those that fall at a change reach each output gate together. In a scratch deck of the line alone at ss with the code stepped from 127 to 128, where every fine line and coarse line 8 switch, the coarse lines 7 and 9, which stay put, moved by less than 3 mV, and fine line 9's nMOS line dipped 50 mV below VSS before it rose. Every line, coarse or fine, has the same driver (rx_dsk_ldrv, 16 minimum inverter pairs), which drives the pMOS units' line and, one inverter later, the nMOS units' line. Coarse group r holds 16 units as four such pairs of devices (rx_dsk_group), one on each node of pair 2r (kind A) and pair 2r - 1 (kind B). Fine unit j (rx_dsk_unit) sits on one node of group j, the inner and outer nodes of the A and B pair in turn. Code 16r + c thus has r groups and c fine units on, and at a carry 15 fine units give way to 16 coarse ones on the same kinds of node. Pairs 0 and 31 carry four off units on each node and no group. The line holds 610 transistors, against 708 in the tapped line.
 
-Bench ``deskew``: all 256 codes under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer's input stage, at most 10 ps a time step, in four runs (codes 0 to 64, 64 to 128, 128 to 192 and 192 to 255), each holding its first code from the start for 7.5 ns. The code steps once every 2 ns. At every row boundary it goes from 16m - 1 to 16m four times and back three times in 0.375 ns words, which puts the four rising changes at four phases of the clock. The line's insertion is longer than a word, so an edge leaving ck_d soon after a change has crossed part of the line under the old code. The bench therefore records every chain node and takes each code's rising and falling delay as the sum of the delays of the line's 66 inverters, each read from edges that entered it at least 0.75 ns after the change and left it before the next. In a scratch copy of the bench on an earlier cut of the line (34 pairs), codes 126 to 129 at ss read that way came within 0.6 ps of runs that held each code from the start. The high time at ck_d is the input's high time plus the line's own duty error. ``glitches`` counts the places where the delay from the n-th edge at ck_in to the n-th edge at ck_d jumps by more than a quarter period, which an edge gained or lost at ck_d makes. ``group_weight_min_pct`` and ``group_weight_max_pct`` give each coarse group's weight against 16 mean fine steps of the row below it. At sf, five codes read up to 1.7 ps off runs that held each code from the start at the same time step, which is the simulator's error on single edges (Design failures, Stage sums scattered by the time step). Figures from ``signoff sim signoff/haskew.toml deskew --corner X`` at each corner on the working tree that became e29577f (schematic), on this machine with three benches side by side.
+Bench ``deskew``: all 256 codes under a running 1 GHz clock from the real clock receiver, loaded by the clock buffer's input stage, at most 10 ps a time step, in four runs (codes 0 to 64, 63 to 128, 127 to 192 and 191 to 255), each holding its first code from the start for 7.5 ns, so that every row boundary and its dither lie inside a run with the line's whole insertion after them. The code steps about once every 1.8 ns: each word is read until 0.2 ns past the next change, before any line moves, a word after a change of one fine line is read 1.175 ns past its settling, and the line's energy at code 129 is read over the third cycle in a 4 ns word. Until 1661982 the words were 2 ns long and the runs from codes 0, 64 and 128 ended 2 ns after their boundary, before its edges reached ck_d (Design failures, Row boundaries at the ends of the bench's runs, and Shorter deskew words). At every row boundary it goes from 16m - 1 to 16m four times and back three times in 0.375 ns words, which puts the four rising changes at four phases of the clock. The line's insertion is longer than a word, so an edge leaving ck_d soon after a change has crossed part of the line under the old code. The bench therefore records every chain node and takes each code's rising and falling delay as the sum of the delays of the line's 66 inverters, each read from edges that entered it at least 0.75 ns after the change and left it before the next. In a scratch copy of the bench on an earlier cut of the line (34 pairs), codes 126 to 129 at ss read that way came within 0.6 ps of runs that held each code from the start. The high time at ck_d is the input's high time plus the line's own duty error. ``glitches`` counts the places where the delay from the n-th edge at ck_in to the n-th edge at ck_d jumps by more than a quarter period, which an edge gained or lost at ck_d makes. ``group_weight_min_pct`` and ``group_weight_max_pct`` give each coarse group's weight against 16 mean fine steps of the row below it. At sf, five codes read up to 1.7 ps off runs that held each code from the start at the same time step, which is the simulator's error on single edges (Design failures, Stage sums scattered by the time step). Figures from ``signoff sim signoff/haskew.toml deskew --corner X`` at each corner on the working tree that became e29577f (schematic), on this machine with three benches side by side.
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +406,7 @@ The deserialiser turns the two slicers' 1 Gb/s outputs into 8-bit words at 250 M
 
 Bench ``rx_capture`` measures the setup and hold margin of every capture from the slicer outputs to the word outputs over a PRBS7 stream at a 5 ps step with ngspice's default tolerance: every flop of the deserialiser against its own clock pin, the dividers' own feedback among them, and q[7:0] against the wck rising edge. The margin of a capture is the time from the last change of its input (a crossing of half the supply at the cell's pin) to its clock's rising edge, and from that edge to the next change. The clock comes from a source with 100 ps ramps through 500 ohm into the deskew line's output stage and the drawn buffer's extraction at corrector code 0, whose duty the deck takes out at the source so that ckb_s rises half a period after ck_s, as in the trained lane. The data come from 50 ohm with 120 ps ramps into the pad's and the wire's 220 fF, centred on the sampling edges, 140 bits swinging 1.25 V about the reference (the smallest eye of the lane over the corners, where the slicers decide slowest) and 140 bits swinging 1.54 V (the largest, where they decide fastest). An ideal mid-rail reference behind the ladder's 2 pF stands in for the ladder. The deck also compares 256 of the bits in the words with those sent. The own row ``rx_capture_margin`` holds the smallest margin to at least 150 ps at every corner.
 
-Figures from ``signoff sim signoff/haskew.toml rx_capture --corner X`` on a0581a4 (schematic, the clock buffer extracted), on a shared machine. Every run compared 256 bits with no error.
+Figures from ``signoff sim signoff/haskew.toml rx_capture --corner X`` on a0581a4 (schematic, the clock buffer extracted), on a shared machine. Every run compared 256 bits with no error. The fresh-clone CI run on b42621d read the same margins (268.6, 277.5, 201.8, 292.6 and 263.5 ps) in 141 to 158 CPU s a corner.
 
 .. list-table::
    :header-rows: 1
@@ -831,6 +831,54 @@ Energy at tt by supply group over one whole PRBS7 repetition, in pJ/bit: seriali
 The sampling clock's duty after trim is the lane's own, measured from ck_s and ckb_s in the transistor run. Before the model's duty was corrected for the clock run's bench source, the same bench on commit 7e2050e trimmed to -0.034 UI at tt, -0.039 at ff, +0.021 at sf and -0.073 at fs (see Design failures, Duty trimmed against a bench clock). The duty corrector's own row is judged by the ``rxclk`` bench, not here.
 
 At ss the lane bench runs no lane. On commit 21d7ab0 it stopped in the model's clock run, where ck_s has no edge at deskew code 176 (from 98.8 to 100.9 ns), so there is no link table to train on.
+
+The fresh-clone CI run on b42621d, after the deserialiser was retimed and the lane's sources made behavioural, with the same line and buffer. Every corner compared 254 bits with no error on either path, at lane 0's codes after training on that corner's own model. A duty code above 31 is negative.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - deskew and duty codes
+     - 106, 40
+     - 108, 36
+     - 131, 35
+     - 79, 53
+     - 132, 11
+   * - eye width (UI) and height (mV)
+     - 0.9468, 1532.1
+     - 0.9276, 1308.4
+     - 0.9295, 1728.4
+     - 0.9388, 1460.3
+     - 0.8902, 1238.7
+   * - energy (pJ/bit)
+     - 6.636
+     - 6.104
+     - 7.417
+     - 6.727
+     - 6.784
+   * - ``model_sampling`` (UI)
+     - 0.0063
+     - 0.0095
+     - 0.0054
+     - 0.0021
+     - 0.0114
+   * - ``centre_drift`` (UI), model bench
+     - 0.0385
+     - 0.0492
+     - 0.0338
+     - 0.0475
+     - 0.0328
+   * - lane time points, CPU s of the lane run and of the bench
+     - 8377, 289, 523
+     - 8057, 265, 491
+     - 8842, 369, 601
+     - 8567, 311, 543
+     - 8337, 249, 470
 
 Crossed corners
 ---------------
@@ -1307,6 +1355,8 @@ Simulation cost
 ---------------
 
 This record of the benches' CPU time and of the experiments that cut it was kept in the README until the CI run on 3ce2574, whose figures the README now gives. Each figure names its run.
+
+The fresh-clone CI run on bd81a69 took 21.0 minutes of wall time (1257 s): 1095 s for the spec check, whose benches printed about 8,500 CPU s, and 127 s for the planted faults, on a day when the reference deck took 809.2 CPU s. The lane bench printed 727 to 928 CPU s a corner (block decks 216 to 245, of which the clock deck 120 to 135 and the line deck 55 to 60; the clock path deck 80 to 95; the lane of 303 bit times 430 to 587), the model bench 280 to 339 (clock deck 78 to 99, line deck 45 to 56, drift deck 61 to 132), the model bench under the buffer fault 278, the deskew bench 269 to 315, deskew_short 32 and 33, logic 40.7 and 49.6, and the 64 rxclk runs 1470 s in all. The README gives the CI run on b42621d that followed, after the deserialiser was retimed and the lane, deskew and rxclk benches were cut.
 
 The CI run on f49973b (fresh clone, empty HOME, 8 cores, nothing else running) took 25.9 minutes: 1334 s for the spec check and 201 s for the planted faults, on a day when the reference deck took 845.5 CPU s. The lane bench printed 814 to 999 CPU s a corner (block decks 303 to 317, of which the clock deck 181 to 188 and the line deck 90 to 92; the clock path deck 79 to 87; the lane of 323 bit times 427 to 594), the model bench 440 to 575 (the drift deck 126 to 245), the model bench under the buffer fault 348, the deskew bench 348 to 376, deskew_short 41 and logic 36.9, and the 64 rxclk runs summed 1419 s of wall time. The README gives the CI run on bd81a69 that followed.
 

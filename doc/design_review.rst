@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A second reading of the plan added cases 10 to 15, the review of the first transistor lane cases 16 to 22, a third round, on the trained lane, the logic and the CI's cost, cases R19 to R30, and a fourth, on the switched-load line's decode and benches that share nothing, cases R31 to R40. Nothing in this table was found by simulation unless the last column names a run. Where the part that a case concerns is not built yet, the case stands in ``signoff/pending`` under the key given.
+The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A second reading of the plan added cases 10 to 15, the review of the first transistor lane cases 16 to 22, a third round, on the trained lane, the logic and the CI's cost, cases R19 to R30, a fourth, on the switched-load line's decode and benches that share nothing, cases R31 to R40, and a fifth, on the logic in the stock flow, the receive path at a crossing and the CI's cost with the flow, cases R41 to R58. The fifth round ran the stock flow on scratch copies of the logic and the transistor lane at the four crossings, and its last seven cases come from one reviewer's reading of the change that they prompted. Nothing in this table was found by simulation unless the last column names a run. Where the part that a case concerns is not built yet, the case stands in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +232,93 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - minor
      - A clock-path deck with a stated ripple through a real supply impedance; not built.
      - not covered; the stretch row ``margin_1e12`` still assumes 10 ps
+   * - R41
+     - Each lane's training engine holds a 23 ns path at the slow corner, from its edge registers through the run table and a multiplier back to them, so the logic cut to 4 lanes missed its 8 ns core period by 12.75 ns in a scratch flow.
+     - serious
+     - An engine per lane whose arithmetic works on registered operands, one add or shift a core cycle, with runs picked on the fly and no table of runs.
+     - pending part ``logic_one_engine`` and the flow rows ``flow_setup``, ``flow_hold`` and ``flow_route``
+   * - R42
+     - ``rst_ni`` resets ck250 and word-clock flops directly and missed their recovery checks by 2.75 and 3.44 ns, and ``tx_d_o`` has half a ck250 period (-0.90 ns).
+     - serious
+     - A reset synchroniser for each clock domain, ``rst_ni`` into those alone with its exception in the SDC, and a whole ck250 period for ``tx_d_o``.
+     - pending flow rows ``flow_setup`` and ``flow_hold``
+   * - R43
+     - At ss, 1.71 V and -20 C with passives high the lane lost 2 of 127 rising-path bits with every slicer decision right, because the divider flop that makes c5b raised its output 670 to 840 ps after the falling ck_s edge, where the rising slicer's output changes.
+     - serious
+     - The rising slicer's output retimed on ckb_s by a flop of its own, both 1:2 stages taken on one divider of ck_s whose edges come half a period after both streams change and whose delay tracks the retiming flop's, the falling stream delayed by two inverters, and the divider flop with one output pull-up in place of the series pair (Design failures, Deserialiser race at ss and -20 C).
+     - own row ``rx_capture_margin`` at every corner, 201.8 ps worst (ff) at the five corners and the four crossings in ``signoff sim`` on a0581a4; ``make crossed``, where the lane at each of the four crossings compares 254 bits with no error on either path, and the lane at ss_cold at a 5 ps step with the default tolerance did the same (1071 CPU s, on a0581a4)
+   * - R44
+     - The lane deck's 20 ps step showed 2 of those errors where a 5 ps step with the default tolerance showed 36, so the lane's PRBS rows can't stand on a step coarser than the receive path's margins.
+     - serious
+     - Every capture's setup and hold margin measured at 5 ps with the default tolerance on a short deck, held to at least 150 ps, which no step error of the lane deck can eat.
+     - own row ``rx_capture_margin``, bench ``rx_capture`` at 5 ps with the default tolerance over 280 bits of PRBS7, every flop of the deserialiser and the words at wck
+   * - R45
+     - At one add a cycle in one shared unit, 16 lanes need 112 cycles after a window's last edge and 512 more when all hop in the same window, past the window at ff.
+     - serious
+     - Each edge goes into its lane's running sums as it is found, hop lengths are computed in the data period after the deciding window, and each lane has its own engine.
+     - pending part ``logic_one_engine`` (the window case at ff with all 16 lanes hopping)
+   * - R46
+     - With the flow, CI stands for more than 110 minutes on the slower kind, against its limit of 120.
+     - serious
+     - The flow bench listed first so that it starts at once, within 45 CPU minutes, and the whole ``.ci/run`` within 145 CPU minutes and 22 minutes of wall time on the faster kind, the rest within 100 CPU minutes and 18 minutes.
+     - the README's CI record with each bench's CPU seconds: the fresh-clone CI run on b42621d took 129.7 CPU minutes and 18.7 minutes here, about 138 CPU minutes and 19.9 minutes on the faster kind by the reference deck (752.8 CPU s here), so the 100 CPU minutes and 18 minutes are not met; the flow bench's first place in ``signoff/haskew.toml`` is kept for it (``signoff/parts/flow.toml``)
+   * - R47
+     - The cell table gave 30,000 cells outside the engines, where the flow counts about 43,000.
+     - moderate
+     - The measured counts went into the plan, whose cell budget is now one for each lane block and one for the top (R49).
+     - pending: the flow bench's cell counts, with part ``logic_one_engine``
+   * - R48
+     - ``centre_drift`` at sf is 0.0467 UI against 0.05, from the supply sweeps with two hops a lane.
+     - moderate
+     - The drift trace as a plot, and the centre error at sf taken apart into its terms in the model's notes.
+     - row ``centre_drift`` at every corner (met, 0.0467 UI at sf in the CI run on bd81a69); the plot and the split are pending with part ``logic_one_engine``
+   * - R49
+     - The stock flow costs about 0.3 CPU s a cell, so the 16-lane logic flat would take about 250 CPU minutes.
+     - serious
+     - The lane logic as two blocks of the stock flow, hardened once and placed 16 times, within 4,100 and 300 cells, and the top within 2,500 outside them.
+     - pending parts ``flow`` and ``logic_one_engine``
+   * - R50
+     - The register block's read multiplexer gathers 2,048 status wires into 5,787 cells, and global routing fails with congestion there.
+     - serious
+     - Each lane block selects its own registered status word, and the top reads a registered multiplexer of the 16 words.
+     - pending flow row ``flow_route``
+   * - R51
+     - A 20-bit time-out compared with its register misses the core period by 0.29 ns at the slow corner.
+     - moderate
+     - Time-outs count down to zero from the value loaded at the start of their state.
+     - pending flow row ``flow_setup``
+   * - R52
+     - The Budgets table's bench lines lay 33 CPU minutes under what the benches measured on cc359ce, which the plan did not say, so the flow's 45 minutes seemed to fit.
+     - moderate
+     - The plan says so, and the cuts are made in the decks before the flow joins CI.
+     - the README's CPU table against the plan's lines, from the CI run on b42621d: the lane bench within its line here (43.8 CPU minutes), the model bench, the rxclk runs and the deskew bench 9.0, 7.5 and 4.5 CPU minutes over theirs on the faster kind, and the receive path's new capture deck 13.1 (Design failures, CI over the plan's CPU budget)
+   * - R53
+     - A window that loses an edge leaves the lane where its search stopped, in the crossing, with ``rx_valid`` high again.
+     - serious
+     - The lane goes back to its code from the window's start, marks ``edge_lost``, keeps a wider reach for its next window and runs the whole-word check there; a lane that fails it keeps ``rx_valid`` low.
+     - pending part ``logic_one_engine`` (a logic case at ss with a 10 mV supply step between windows)
+   * - R54
+     - Port buffers add about 1,250 cells to the flow, and 20 minutes of flow stand for up to 100 on the slower kind.
+     - moderate
+     - The flow within 45 CPU minutes and 15 minutes of wall time with its port buffers, the two blocks as concurrent make jobs.
+     - pending part ``flow`` (the flow bench's CPU seconds and wall time)
+   * - R55
+     - The top's 5,000 cells could not hold the receive sequencer as measured with the register block.
+     - moderate
+     - The lane's part of the receive sequencing moves into the receive lane block (4,100 cells), and the top's budget becomes 2,500.
+     - pending part ``logic_one_engine`` (the flow bench's cell counts)
+   * - R56
+     - On sky130hd the top reads no block model at the slow and fast corners, so every path into or out of a block would go untimed.
+     - serious
+     - The top's configuration appends the block models to both corner lists, and the flow bench fails where a block instance has no model at a corner or an endpoint is unconstrained.
+     - pending part ``flow``
+   * - R57
+     - The core to ck250 transfer inside the transmit lane block is timed only at the block's own run, against ideal clock pins.
+     - moderate
+     - The transmit lane runs on ck250 alone with a word enable, so the transfer lies at the block's pins, where the top times it.
+     - pending flow rows ``flow_setup`` and ``flow_hold``
+   * - R58
+     - One hardened transmit lane carries one PRBS7 seed, so every lane would train in phase with its neighbours.
+     - minor
+     - A seed input on the transmit lane block, tied for each instance in the top.
+     - pending part ``logic_one_engine`` (the lane model's check of each lane's own seed)

@@ -482,6 +482,17 @@ CI over the faster kind's bar
 
    The fresh-clone CI run on bd81a69 took 21.0 minutes (1257 s): 1095 s for the spec check, with about 8,500 CPU s, and 127 s for the planted faults. Four changes made the difference: the clock decks' operating point held at ff, so that the clock starts after 1 ns in place of 9 (Clock deck's operating point at ff, above), duty changes settled 2.5 ns, the line deck at 5 ps, and the lane started from a reset at 2 ns with 8 bits of lead-in; the model's block decks and drift sweeps also run side by side while cores are free, which shortened the fault phase. The reference deck, run alone just before it, took 809.2 CPU s, so the run stands for about 23.3 minutes on the faster kind, within its bar of 25, and about 100 minutes on the slower kind, still over its 60.
 
+CI over the plan's CPU budget
+   The flow joins CI next, so everything else must fit in 100 CPU minutes and 18 minutes of wall time on the faster kind. The fresh-clone CI run on b42621d took 129.7 CPU minutes and 18.7 minutes here, with the reference deck at 752.8 CPU s, about 138 CPU minutes and 19.9 minutes on the faster kind (README, CPU time). The lane bench came within its line after its sources stopped setting breakpoints, and the rxclk and deskew benches lost about a fifth and a tenth of their CPU time, but the receive path's capture deck added 12.3 CPU minutes. These attempts on the model bench's decks were made and not kept, each on scratch copies at one or two corners:
+
+   - The lane's clock path deck at 2.5 and 3 ps with the default reltol put ck_s 2.0 and 2.4 ps off a 1 ps step at tt (1.2 at 2 ps), over the 2 ps that the lane's reference allows, and 3 ps with reltol 3e-3 and Gear at 3 and 5 ps were worse.
+   - The drift deck at 5 ps moved the per-kelvin drift coefficient by 17% at ss and 1.2% at sf, where the corner's own end still comes from the clock deck at 3 ps, so the step error does not cancel, and ``centre_drift`` at sf rose from 0.0468 to 0.0472 UI.
+   - The line deck at 7 and 10 ps came within 1.10 and 0.51 ps of a 3 ps run (0.29 at 5 ps) and trained to the same codes, but ``centre_drift`` at tt rose from 0.0419 to 0.0426 and 0.0436 UI, with that row 0.0008 UI from its limit at ss.
+   - The clock deck's first window can't start earlier: at ss its first ck_s rise comes at 8.57 ns, 15 ps off, and the second at 9.56 ns, 0.5 ps off.
+   - The testbench built at -O2 took 55 CPU s for the tt drift sweeps against 59 at -O1, within the machine's load noise, and cutting the lane's flush would save about 1%.
+
+   The model bench, the rxclk runs, the deskew bench and the capture deck stand 9.0, 7.5, 4.5 and 13.1 CPU minutes over their lines on the faster kind, and the smaller benches and the faults within theirs but for the capture deck (open).
+
 OpenROAD flow
 -------------
 

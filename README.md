@@ -37,46 +37,49 @@ Leaf cells are xschem schematics in `cells/`, netlisted by `make netlists` into 
 
 ## Results
 
-Every figure is from ngspice on the schematic, with the drawn clock buffer simulated from its extraction (capacitance only) in every bench that holds it. "Worst" is over the five locked corners unless the row says otherwise. Unless a row says so, the figures come from the CI run on bd81a69 (`.ci/run` in a fresh clone with an empty HOME, on this 8-core machine), whose slice sign-off ended in SIGNOFF OPEN with 43 of 48 spec items met and every failing one on the pending list, all three planted faults caught, 432 unit tests passing, and the drawn buffer's own sign-off in SIGNOFF PASS. `doc/datasheet.rst` has the figures by corner. It also gives every block bench at four crossings of process, supply, temperature and passives that the locked corners do not hold.
+Every figure is from ngspice on the schematic, with the drawn clock buffer simulated from its extraction (capacitance only) in every bench that holds it. "Worst" is over the five locked corners unless the row says otherwise. Unless a row says so, the figures come from the CI run on b42621d (`.ci/run` in a fresh clone with an empty HOME, on this 8-core machine), whose slice sign-off ended in SIGNOFF OPEN with 44 of 49 spec items met and every failing one on the pending list, all three planted faults caught, 469 unit tests passing, and the drawn buffer's own sign-off in SIGNOFF PASS. `doc/datasheet.rst` has the figures by corner. It also gives every block bench, the receive path's capture deck and the whole lane at four crossings of process, supply, temperature and passives that the locked corners do not hold.
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) at the codes trained on the model (deskew 106, duty 39) | CI on bd81a69, lane at tt, 303 bit times in one run | met |
+| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) at the codes trained on the model (deskew 106, duty 40) | CI on b42621d, lane at tt, 303 bit times in one run | met |
 | prbs_tt_bits, prbs_tt_path_bits | at least 254, 127 | 254, 127 | the same | met |
-| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at all five corners, 254 bits each | CI on bd81a69 | met |
-| eye_width | at least 0.55 UI | 0.8960 UI worst (fs), 0.9494 at tt | CI on bd81a69, extracted buffer | met |
-| eye_height | at least 200 mV | 1247 mV worst (fs), 1536 at tt | CI on bd81a69, extracted buffer | met |
-| energy | at most 25 pJ/bit | 6.655 pJ/bit at tt | CI on bd81a69, lane at tt over one whole PRBS7 repetition | met |
-| tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | CI on bd81a69 | met |
-| slicer_offset | within 30 mV, 3 sigma of 12 samples | -14.7 mV | CI on bd81a69, samples at tt | met |
-| clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | CI on bd81a69 | met |
-| duty_after_trim | at most 0.03 UI, input within 0.1 UI | 0.0062 UI worst (ss, +0.1 UI), 25 points | CI on bd81a69, extracted buffer | met |
-| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0050 UI worst | CI on bd81a69, samples at tt | met |
-| duty_after_trim_swapped_supplies_sf, _fs (own) | at most 0.03 UI | 0.0038 and 0.0040 UI | CI on bd81a69, the exchanged split only | met |
-| duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0058 UI worst (ss) | CI on bd81a69 | met |
-| duty_after_trim_sf_0p1 (own) | at most 0.03 UI at sf and +0.1 UI | 0.0032 UI | CI on bd81a69, the sf +0.1 UI run that duty_after_trim shares | met |
-| dcc_range, dcc_range_ff (own) | at least 75 ps, at least 110 ps at ff | 112.0 ps worst (ff) | CI on bd81a69, extracted buffer | met |
-| dcc_step | at most 10 ps | 7.01 ps worst (ss) | CI on bd81a69 | met |
-| clkbuf_dcc_range (drawn buffer alone) | at least 75 ps | 112.6 ps worst (ff), 163.1 at most, extracted | `signoff run signoff/rx_clkbuf.toml` in CI on bd81a69, SIGNOFF PASS | met |
-| deskew_step | at most 12 ps | 8.88 ps worst (sf), 8.33 at ss | CI on bd81a69, switched-load line, 10 ps time step | met |
-| deskew_monotonic | smallest step at least 0 | 2.98 ps smallest (ff) | the same | met |
-| deskew_range | at least 500 ps | 1101 ps at ff, up to 1754 ps at ss | the same | met |
-| deskew rows of the project's own | narrowest phase at least 175 ps, own duty within 10 ps and moving at most 5 ps over one UI, no glitch, at least 1050 ps at ff, at most 450 ps at code 0 at tt, coarse groups within -3% and +7% of 16 fine units, the line at most 1.1 pJ/bit at tt | 405 ps (fs); own duty 7.05 ps worst (fs); moves 2.44 to 5.34 ps (misses at sf only); 0 glitches; 1101 ps; 3490 ps; -2.39% to +4.66%; 1.076 pJ/bit | the same | open for the duty change at sf and the insertion, see `signoff/pending` |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | CI on bd81a69, RTL on synthetic link tables | met |
-| margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.824 UI worst (fs), a model estimate with the random jitter of the clock path's .noise run (1.16 ps at ff to 2.57 ps at ss, one sigma, as the lane bench prints it for its training's bathtub), 10 ps of assumed periodic jitter peak to peak and 2 mV of assumed voltage noise | CI on bd81a69, model bench at each corner | printed, gates nothing |
-| model_eye_width, model_eye_height | within 20% of transistors | 0.74% (sf) and 0.92% (fs) worst | CI on bd81a69 | met |
-| model_sampling (own) | each slicer's sampling offset from its eye centre, model against lane, within 0.05 UI | 0.0107 UI worst (ss), 0.0037 to 0.0094 elsewhere | CI on bd81a69, the lane's clock path at a 2 ps step | met |
-| centre_drift, centre_drift_sf (own) | at most 0.05 UI | 0.0467 UI worst (sf), 0.0335 to 0.0419 elsewhere (0.0414 at ss), from the logic's four drift sweeps on each corner's model | CI on bd81a69 | met, with 0.0033 UI to spare at sf |
-| drift_stream_failures (own) | 0 failed checks | 0 at every corner | CI on bd81a69 | met |
+| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at all five corners, 254 bits each; also at the four crossings | CI on b42621d; `make crossed` on 70db276 | met |
+| rx_capture_margin (own) | every capture at least 150 ps clear of its input's change, 5 ps step | 201.8 ps worst (ff, the divider's own feedback), 263.5 to 292.6 elsewhere; 201.8 to 278.1 at the crossings; 256 bits with no error in every run | CI on b42621d; `make crossed` on 70db276 | met |
+| eye_width | at least 0.55 UI | 0.8902 UI worst (fs), 0.9468 at tt | CI on b42621d, extracted buffer | met |
+| eye_height | at least 200 mV | 1238.7 mV worst (fs), 1532.1 at tt | CI on b42621d, extracted buffer | met |
+| energy | at most 25 pJ/bit | 6.636 pJ/bit at tt | CI on b42621d, lane at tt over one whole PRBS7 repetition | met |
+| tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | CI on b42621d | met |
+| slicer_offset | within 30 mV, 3 sigma of 12 samples | -14.7 mV | CI on b42621d, samples at tt | met |
+| clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | CI on b42621d | met |
+| duty_after_trim | at most 0.03 UI, input within 0.1 UI | 0.0079 UI worst (ss, +0.1 UI), 25 points | CI on b42621d, extracted buffer | met |
+| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0046 UI worst | CI on b42621d, samples at tt | met |
+| duty_after_trim_swapped_supplies_sf, _fs (own) | at most 0.03 UI | 0.0042 and 0.0040 UI | CI on b42621d, the exchanged split only | met |
+| duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0057 UI worst (ss) | CI on b42621d | met |
+| duty_after_trim_sf_0p1 (own) | at most 0.03 UI at sf and +0.1 UI | 0.0030 UI | CI on b42621d, the sf +0.1 UI run that duty_after_trim shares | met |
+| dcc_range, dcc_range_ff (own) | at least 75 ps, at least 110 ps at ff | 112.15 ps worst (ff) | CI on b42621d, extracted buffer | met |
+| dcc_step | at most 10 ps | 7.00 ps worst (ss) | CI on b42621d | met |
+| clkbuf_dcc_range (drawn buffer alone) | at least 75 ps | 112.6 ps worst (ff), extracted | `signoff run signoff/rx_clkbuf.toml` in CI on b42621d, SIGNOFF PASS | met |
+| deskew_step | at most 12 ps | 8.88 ps worst (sf) | CI on b42621d, switched-load line, 10 ps time step | met |
+| deskew_monotonic | smallest step at least 0 | 2.82 ps smallest (sf) | the same | met |
+| deskew_range | at least 500 ps | 1100.7 ps at ff, up to 1753.9 ps at ss | the same | met |
+| deskew rows of the project's own | narrowest phase at least 175 ps, own duty within 10 ps and moving at most 5 ps over one UI, no glitch, at least 1050 ps at ff, at most 450 ps at code 0 at tt, coarse groups within -3% and +7% of 16 fine units, the line at most 1.1 pJ/bit at tt | 399 ps (fs); own duty 7.00 ps worst (fs); moves 2.64 to 6.54 ps (misses at sf only); 0 glitches; 1100.7 ps; 3490 ps; -2.12% to +5.49%; 1.077 pJ/bit | the same | open for the duty change at sf and the insertion, see `signoff/pending` |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | CI on b42621d, RTL on synthetic link tables | met |
+| margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.824 UI worst (fs), a model estimate with the random jitter of the clock path's .noise run (as the lane bench prints it for its training's bathtub), 10 ps of assumed periodic jitter peak to peak and 2 mV of assumed voltage noise | CI on b42621d, model bench at each corner | printed, gates nothing |
+| model_eye_width, model_eye_height | within 20% of transistors | 0.82% (ff) and 0.68% (ss) worst | CI on b42621d | met |
+| model_sampling (own) | each slicer's sampling offset from its eye centre, model against lane, within 0.05 UI | 0.0114 UI worst (fs), 0.0021 to 0.0095 elsewhere | CI on b42621d, the lane's clock path at a 2 ps step | met |
+| centre_drift, centre_drift_sf (own) | at most 0.05 UI | 0.0492 UI worst (ss), 0.0475 at sf, 0.0328 to 0.0385 elsewhere, from the logic's four drift sweeps on each corner's model | CI on b42621d | met, with 0.0008 UI to spare at ss |
+| drift_stream_failures (own) | 0 failed checks | 0 at every corner | CI on b42621d | met |
 | flow_setup, flow_hold, flow_route | no negative slack at the slow and fast corners, 0 route violations | none yet: 186,999 cells after synthesis, the run stopped in the floorplan | `make flow`, by hand | open |
 
-The planted faults were all caught in that run: the deskew unit on the wrong line moved `deskew_boundary_steps_tt` (-14.71 ps against 5.37 on the product), the mixed seed moved `logic_bench` (20 failures), and the weak ckb_s driver of the clock buffer moved `centre_drift_sf` (the model bench on the patched copy at sf read a centre error of 0.5 UI and 17 failed checks, against 0.0467 UI on the product).
+The planted faults were all caught in that run: the deskew unit on the wrong line moved `deskew_boundary_steps_tt` (-14.55 ps against 4.92 on the product), the mixed seed moved `logic_bench` (20 failures), and the weak ckb_s driver of the clock buffer moved `centre_drift_sf` (the model bench on the patched copy at sf read a centre error of 0.5 UI and 17 failed checks, against 0.0475 UI on the product).
+
+`centre_drift` at ss rose from 0.0414 UI in the CI run on bd81a69 to 0.0492 here. The retimed deserialiser loads each sampling clock with one flop input (1.4 fF of charge on a rising edge at tt) where ck_s carried 4.1 fF before, and at ss that moved the model's clock path by -4.6 ps of delay and +6.9 ps of duty, the only change to the model bench's decks (its readers' change in 49fd9cf moves the line's figures by at most 0.19 ps). The row is met, but with little to spare.
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Magic (the clock buffer's layout), Verilator (the logic testbench, which the lane bench also trains in), Icarus Verilog (the reset test) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A whole CI run took 21.0 minutes on this 8-core machine on bd81a69 (CPU time, below), which stands for about 23 minutes on the faster kind of machine and about 100 minutes on the slower kind by the plan's reference deck, run here just before it.
+A whole CI run took 18.7 minutes of wall time and 129.7 CPU minutes on this 8-core machine on b42621d (CPU time, below), which by the plan's reference deck, run here alone just before it, stands for about 19.9 minutes and 138 CPU minutes on the faster kind of machine.
 
 | Command | What it does |
 |---|---|
@@ -100,7 +103,7 @@ The lane runs as one transient of 303 bit times: both dies leave reset at 2 ns, 
 
 The bench also prints the eye at the slicer input (width at vref, height about vref as twice the smaller distance from vref to the inner eye edges) and the model's eye on the same pattern, lead-in and compared bits, with `model_width_error_pct` and `model_height_error_pct` (100 times the difference over the transistor figure). It prints the clock-based duty distortion that the time-interval estimator finds on the data at the slicer input, the duty of the sampling clocks after trim, the energy of every supply group over one whole PRBS7 repetition, the time points of the lane run, and the CPU seconds of each block deck, of the block runs, of the training and of the lane apart and in all. Because width and height pass even for an ideal square wave at the rails, it also holds each slicer's sampling offset from its own eye centre against the offset that the model's link table predicts at the same codes (`lane_sampling_rise_ui`, `model_sampling_rise_ui` and the falling pair). The lane's 20 ps time step puts ck_s and ckb_s about 27 ps late against a 2 ps step, while the clock pad and the slicer input move together, so the lane's offset is taken in two parts. The sampling clocks less the clock pad come from the lane's own clock path, cut from its netlist and run for 12 ns at a 2 ps step with the default reltol, reading its last 2 ns (within 0.4 ps of a 1 ps step at tt, ss and fs), and the pad less each slicer's eye centre from the lane itself. The datasheet (Lane time step) gives the study, which `make steps` runs again. The worse slicer's difference, `model_sampling_ui`, is judged by the project's own row `model_sampling` at 0.05 UI. With them it prints the random jitter, periodic jitter and voltage noise that the training's bathtub assumes (`sigma_rj_ps`, `pj_pp_ps`, `sigma_noise_mv`). `doc/model.rst` describes the measurement.
 
-Every corner, ss included, compares 254 bits with no error on either path at the codes that the logic found on its own corner's model (CI on bd81a69). At ss the lane trained to deskew code 109 and duty code 35, and its eye at the slicer input was 0.925 UI wide and 1312 mV high. At every corner the model's eye is within 0.74% of the transistor eye in width and 0.92% in height, the sampling clock's duty after trim in the lane is within 0.0152 UI (fs, against 0.0084 UI at sf in the CI run on f49973b, read at the lane's 20 ps step and judged by no row; the rxclk rows hold the trimmed duty), and each slicer's sampling offset from its own eye centre agrees between the lane and the model within 0.0107 UI (ss). The lane runs cost 1.42 (ss) to 1.94 (ff) CPU s a bit, against the plan's 2.
+Every corner, ss included, compares 254 bits with no error on either path at the codes that the logic found on its own corner's model (CI on b42621d), and so does every crossing of `signoff/crossed.toml` (`make crossed` on 70db276, Crossed corners in the datasheet). At ss the lane trained to deskew code 108 and duty code 36, and its eye at the slicer input was 0.9276 UI wide and 1308 mV high. At every corner the model's eye is within 0.82% of the transistor eye in width and 0.68% in height, the sampling clock's duty after trim in the lane is within 0.0108 UI (sf, read at the lane's 20 ps step and judged by no row; the rxclk rows hold the trimmed duty), and each slicer's sampling offset from its own eye centre agrees between the lane and the model within 0.0114 UI (fs). The lane runs cost 0.82 (fs) to 1.22 (ff) CPU s a bit, against the plan's 2. The lane's PRBS rows stand on the receive path's capture margins, which the own row `rx_capture_margin` holds to at least 150 ps on a 5 ps step, because the lane's 20 ps step can hide a race there (Design failures, Deserialiser race at ss and -20 C).
 
 `python3 -m haskew.lane training LINK_TABLE PNG` runs the same training on a link table that the lane or model bench wrote, and draws the trained lane's codes. `doc/training_tt.png` is the plot that the lane bench drew at tt in the CI run on a50fd9c, and `doc/eye_tt.png` the eye of that run.
 
@@ -110,31 +113,33 @@ Every corner, ss included, compares 254 bits with no error on either path at the
 
 ## CPU time
 
-The CI run on bd81a69 (`.ci/run` in a fresh clone, empty HOME, on this 8-core machine, nothing else running) took 21.0 minutes of wall time (1257 s): the slice's spec check 18.3 minutes (1095 s), its three planted faults 2.1 minutes (127 s), and the drawn buffer's sign-off and the 432 unit tests beside them. The benches printed about 8,500 CPU seconds in the spec check, so the 8 cores were busy for about 97% of it.
+The CI run on b42621d (`.ci/run` under `/usr/bin/time -v` in a fresh clone, empty HOME, `../shared` beside it, on this 8-core machine with nothing else running) took 18.7 minutes of wall time (1124 s) and 129.7 CPU minutes (7677 s user and 106 s system): the slice's spec check 16.4 minutes (984 s), its three planted faults 2.0 minutes (117 s), and the drawn buffer's sign-off and the 469 unit tests beside them. The plan measures against the tt deskew bench of e2defa4, which takes about 800 CPU s on the faster kind of machine and 3,900 on the slower. Run alone here just before that CI (`signoff sim signoff/haskew.toml deskew --corner tt` on a worktree of e2defa4), it took 752.8 CPU s, so the run stands for about 138 CPU minutes and 19.9 minutes of wall time on the faster kind.
 
-The plan sets its bars by the tt deskew bench of e2defa4, which takes about 900 CPU s on the faster kind of machine and about 3900 on the slower. Run alone here just before that CI (`signoff sim signoff/haskew.toml deskew --corner tt` on a worktree of e2defa4), it took 809.2 CPU s, against 845.5 before the CI run on f49973b a day earlier. By that factor the run stands for about 23.3 minutes on the faster kind, against the bar of 25, and about 100 minutes on the slower kind, against 60, so the faster kind's bar is met and the slower kind's is not. The plan's goal is 200 CPU minutes on the slower kind, and the benches' 141 CPU minutes here are about 680 there.
+The plan's budget before the flow joins CI is 100 CPU minutes and 18 minutes of wall time on the faster kind, so that the flow's 45 CPU minutes fit in 145 and about 105 minutes on the slower kind. It is not met. The table gives each bench's CPU seconds as the benches printed them in that run, in all and scaled to the faster kind by the reference deck, against the plan's line.
 
-The command benches and the rxclk deck printed these CPU seconds in that run.
+| Bench | Runs | CPU s a run | CPU minutes in all, here and on the faster kind | Plan's line, CPU minutes |
+|---|---|---|---|---|
+| lane: block decks, training, the lane's clock path at 2 ps, the lane in one run of 303 bit times | 5 | 470 to 601 (block decks 179 to 195, clock path 36 to 46, lane 249 to 369) | 43.8, 46.6 | 45 |
+| model: its own block decks, the model and the logic's drift sweeps | 5 | 273 to 333 | 24.5, 26.0 | 17 |
+| deskew: 256 codes in four parts, two at once while a core is free | 5 | 222 to 239 | 19.3, 20.5 | 16 |
+| rxclk | 64 | 1103 in all | 18.4, 19.5 | 12 |
+| rx_capture, the receive path's capture deck at 5 ps | 5 | 141 to 158 | 12.3, 13.1 | |
+| deskew_short, logic, slicer (12 samples), txdrv, rxclk_threshold | 24 | 30, 42.5, 4.3 to 5.1, 0.3 to 0.7, 0.3 to 3.2 | 2.3, 2.4 | |
+| planted faults: model at sf under the buffer fault, deskew_short, logic | 3 | 265, 28, 48 | 5.7, 6.0 | |
+| other block benches, logic bench and faults together | | | 20.3, 21.5 | 9 |
+| builds, unit tests and the drawn buffer's sign-off | | | 3.5, 3.7 | 1, for the drawn buffer's sign-off |
+| total | | | 129.7, 137.9 | 100 |
 
-| Bench | Runs | CPU s a run in that CI | Plan's goal, CPU s a run on the slower kind |
-|---|---|---|---|
-| lane: block decks, training, the lane's clock path at 2 ps, the lane in one run of 303 bit times | 5 | 727 to 928 (block decks 216 to 245, of which the clock deck 120 to 135 and the line deck 55 to 60; clock path 80 to 95; lane 430 to 587, 1.42 to 1.94 CPU s a bit) | 840 |
-| model: its own block decks, the model and the logic's drift sweeps | 5 | 280 to 339 (clock deck 78 to 99, line deck 45 to 56, drift deck 61 to 132, the last at tt with four drift ends) | 420 |
-| model under the planted buffer fault, at sf | 1 | 278 | 420 |
-| deskew: 256 codes in four parts, two at once while a core is free | 5 | 269 to 315 | 360 |
-| deskew_short (tt only, and under its planted fault) | 2 | 32 and 33 | 120 |
-| rxclk | 64 | 6.5 to 87.4, 1470 in all | 24 |
-| logic (and under its planted fault) | 2 | 40.7 and 49.6 | 120 |
-| slicer (12 samples), txdrv, rxclk_threshold | 22 | not printed by their decks | |
+The benches that hold the budget back are the model bench (9.0 CPU minutes over its line on the faster kind), the rxclk runs (7.5 over), the deskew bench (4.5 over) and the new capture deck, which alone takes 13.1 CPU minutes of the 9 that the plan left for every smaller bench and the faults. The lane bench is 1.6 CPU minutes over its line on the faster kind and within it here. The wall time stands about 1.9 minutes over its 18.
 
-Against the CI run on f49973b (25.9 minutes, on a day when the reference deck took 845.5 CPU s), the lane bench printed 727 to 928 CPU s a corner against 814 to 999, the model bench 280 to 339 against 440 to 575, and the deskew bench, which did not change, 269 to 315 against 348 to 376, so about a tenth of the change is the day's speed; the 64 rxclk runs printed 1470 CPU s, against 1419 s of summed wall time then, and the planted faults took 127 s against 201. The changes:
+Against the CI run on bd81a69, whose reference deck took 809.2 CPU s, the cuts were these (Design failures, Time points after the sources' breakpoints, Code read before it settled at ss, Shorter deskew words, and CI over the plan's CPU budget):
 
-- The clock and drift decks hold the forwarded clock's mux output at 0 V while the operating point is found and start the clock after 1 ns in place of 9 (Design failures, Clock deck's operating point at ff).
-- A window after a duty change settles 2.5 ns in place of 3.0, and the line deck runs at 5 ps in place of 3 (Statistical model, Clock and line decks).
-- The lane leaves reset at 2 ns in place of 4 with 8 bits of lead-in in place of 24, so it runs 303 bit times in place of 323.
-- The model's block decks run up to three at a time and its four drift sweeps side by side, each further run only while a core is free. That shortened the planted buffer fault's run, on a machine with idle cores.
+- The lane deck's clock, words and neighbours are behavioural sources, which set no breakpoints, so the lane takes about a third fewer time points (12943 to 8377 at tt); the lane part fell from 430 to 587 CPU s a corner to 249 to 369. The lane's clock path deck runs 12 ns in place of 15 (80 to 95 CPU s to 36 to 46).
+- The rxclk deck reads each code from the first clock edges after its settling and changes the code at once, in place of a fixed window (1470 to 1103 CPU s in all).
+- The deskew bench reads each word until 0.2 ns past the next change and a fine change 1.175 ns past its settling (269 to 315 CPU s a corner to 222 to 239).
+- The model bench is unchanged: every cut that was tried there moved a figure that a row rests on.
 
-`doc/datasheet.rst` (Simulation cost) keeps the earlier record of CPU times and the experiments that cut them.
+The receive path's capture deck, which the specification's PRBS rows now stand on, adds 12.3 CPU minutes. `doc/datasheet.rst` (Simulation cost) keeps the earlier records of CPU times and the experiments that cut them.
 
 ## The model bench
 
