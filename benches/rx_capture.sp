@@ -32,6 +32,8 @@ c_ckb_s ckb_s 0 12f
 * (the setup side), and the rest 1.54 V, where they decide fastest (the hold side), so each swing
 * carries one whole repetition. The control block centres bit 2k on ck_s rising edge k and bit
 * 2k + 1 on the ckb_s edge after it.
+* The corners below are written by haskew.capture.pwl_text(prbs.prbs7(280)), and tests/test_capture.py
+* reads them back as PRBS7.
 vdata data_src 0 pwl(
 + 0p {vlow} 2940p {vlow} 3060p {vhigh} 3440p {vhigh} 3560p {vlow} 5940p {vlow}
 + 6060p {vhigh} 6940p {vhigh} 7060p {vlow} 8940p {vlow} 9060p {vhigh} 9440p {vhigh}
