@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from haskew import prbs
-from haskew.spice import crossings
+from haskew.spice import SimulationError, crossings, logical_lines, read_table
 
 RECORD_NAME = "rx_capture.txt"
 NETLIST = "spice/rx_deser.spice"
@@ -95,13 +95,7 @@ def pwl_text(bits, ui=UI_S, ramp=RAMP_S, wide_from=WIDE_FROM, per_line=6):
 
 def read_pwl(deck_text, source="vdata"):
     """(times, level names) of a PWL source in a deck, as written."""
-    lines = []
-    for line in deck_text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
+    for line in logical_lines(deck_text):
         words = line.split()
         if words and words[0].lower() == source:
             found = re.search(r"pwl\s*\(([^)]*)\)", line, re.I)
@@ -142,12 +136,7 @@ def captures(netlist_text, subckt=SUBCKT, instance=INSTANCE):
     """Every flop of the subcircuit, with its D and clock nets named as the deck records them:
     ports keep their names (the deck wires them to nets of the same names) and inner nets get
     the instance path. Fails on a cell it does not know."""
-    lines = []
-    for line in netlist_text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = logical_lines(netlist_text)
     heads = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", subckt]]
     if len(heads) != 1:
         raise CaptureError(f"{len(heads)} definitions of {subckt}, not one")
@@ -188,23 +177,17 @@ def output_captures(clock="wck"):
 # the record
 
 def read_record(path):
-    """A wrdata file written with wr_singlescale and wr_vecnames, as a dict of columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise CaptureError(f"{path} was not written")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise CaptureError(f"{path} holds no data")
-    names = [name.lower() for name in lines[0].split()]
+    """The deck's wrdata record as a dict of columns, checked for numbers and rising time."""
     try:
-        data = np.loadtxt(lines[1:], ndmin=2)
+        table = read_table(path)
+    except SimulationError as error:
+        raise CaptureError(str(error)) from None
     except ValueError as error:
         raise CaptureError(f"{path}: unreadable data ({error})") from None
-    if data.shape[1] != len(names) or "time" not in names:
-        raise CaptureError(f"{path}: {data.shape[1]} columns for the names {names[:4]}...")
-    if not np.isfinite(data).all():
+    if "time" not in table:
+        raise CaptureError(f"{path} holds no time column")
+    if not all(np.isfinite(values).all() for values in table.values()):
         raise CaptureError(f"{path} holds a value that is not a number")
-    table = {name: data[:, k] for k, name in enumerate(names)}
     if np.any(np.diff(table["time"]) <= 0):
         raise CaptureError(f"{path}: time does not rise")
     return table

@@ -225,14 +225,14 @@ def stages():
     return [(NODES[k], NODES[k + 1], True) for k in range(len(NODES) - 1)]
 
 
-def read_window(words, place):
-    """Earliest entry and latest exit of the edges that a word's stages are read from."""
+def read_window(words, place, lag_s=LAG_S):
+    """Earliest entry and latest exit of the edges that a word's stages are read from: from its
+    settling until lag_s past its end, where a later word follows."""
     _, start, end, _ = words[place]
-    after = words[place + 1][0] if place + 1 < len(words) else None
-    return start + SETTLE_S, end + lag_time(after)
+    return start + SETTLE_S, end + (lag_s if place + 1 < len(words) else 0.0)
 
 
-def settled_delays(record, words, level):
+def settled_delays(record, words, level, lag_s=LAG_S):
     """Rising and falling delay of ck_in to ck_d for each read word, as sums over the stages, each
     stage read from edges that entered it once the word's code had settled and left it before the
     next change reached the lines."""
@@ -243,7 +243,7 @@ def settled_delays(record, words, level):
              "fall": np.zeros(len(read))}
     for row, place in enumerate(read):
         code = words[place][0]
-        earliest, latest = read_window(words, place)
+        earliest, latest = read_window(words, place, lag_s)
         for name, first in (("rise", 1), ("fall", -1)):
             direction = first
             total = 0.0

@@ -10,6 +10,7 @@ import numpy as np
 
 from haskew import bits as paths
 from haskew import duty, eye, link_table, logic, prbs, sampling, sources, spice
+from haskew.spice import logical_lines
 from haskew.bench import Corner, code_bits
 from haskew.model import link, measure
 
@@ -198,17 +199,6 @@ CLOCK_TOLERANCE = ""
 # because alternate rises differ by 0.2 ps.
 CLOCK_FROM_S = 10e-9
 CLOCK_STOP_S = 12e-9
-
-
-def logical_lines(text):
-    """SPICE lines with their continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
 
 
 def cut_subckt(text, name, new_name, keep, rename=None):

@@ -41,6 +41,17 @@ def run_measured(deck, folder, name):
     return text, usage.ru_utime + usage.ru_stime
 
 
+def logical_lines(text):
+    """SPICE lines with their continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
 def measures(text):
     """Values printed as 'name = number' by meas or echo."""
     return {name.lower(): float(value) for name, value in VALUE.findall(text)}

@@ -571,15 +571,6 @@ def falling_estimate(time_s, ck_d_v, ck_s_v, ckb_s_v, level, estimate_s, begin_s
     return estimate_s + span - window_high_time(time_s, ck_d_v, level, begin_s, end_s)
 
 
-def window_delays(record, words, level):
-    """The line's rising and falling delays in each window, as the deskew bench reads a word.
-
-    Each window is read on its own, because the deskew bench reads a word on past the next change
-    and a window here ends where the next code begins."""
-    tables = [deskew.settled_delays(record, [word], level) for word in words]
-    return {name: np.concatenate([table[name] for table in tables]) for name in ("code", "rise", "fall")}
-
-
 def line_changes(folder, level):
     """The line's rising delay and its fall less rise at each deskew code of the line deck, less
     their values at the drift code."""
@@ -587,7 +578,8 @@ def line_changes(folder, level):
     windows = line_windows()
     words = [(code, begin - deskew.SETTLE_S, end, True) for (code, _), (_, begin, end) in zip(windows, line_times())]
     try:
-        line = window_delays(record, words, level)
+        # each window ends where the next code begins, so no edge is read past it
+        line = deskew.settled_delays(record, words, level, lag_s=0.0)
     except (ValueError, deskew.RecordError) as error:
         raise spice.SimulationError(f"line run: {error}") from None
     drift = DESKEW_CODES.index(DRIFT_CODE)
@@ -610,7 +602,8 @@ def clock_responses(corner, folder, drift_run=True):
     record = line_record(table)
     words = [(code, begin - deskew.SETTLE_S, end, True) for (code, _), (_, begin, end) in zip(windows, times)]
     try:
-        line = window_delays(record, words, level)
+        # each window ends where the next code begins, so no edge is read past it
+        line = deskew.settled_delays(record, words, level, lag_s=0.0)
     except (ValueError, deskew.RecordError) as error:
         raise spice.SimulationError(f"clock path line: {error}") from None
 
