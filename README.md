@@ -79,7 +79,7 @@ The planted faults were all caught in that run: the deskew unit on the wrong lin
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Magic (the clock buffer's layout), Verilator (the logic testbench, which the lane bench also trains in), Icarus Verilog (the reset test) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A whole CI run took 18.7 minutes of wall time and 129.7 CPU minutes on this 8-core machine on b42621d (CPU time, below), which by the plan's reference deck, run here alone just before it, stands for about 19.9 minutes and 138 CPU minutes on the faster kind of machine.
+A whole CI run took 18.7 minutes of wall time and 129.7 CPU minutes on this 8-core machine on b42621d (CPU time, below), which by the plan's reference deck, run here alone just before it, stands for about 19.9 minutes and 138 CPU minutes on the faster kind of machine. The CI run on c0fcf87, with the same decks, took 27.7 minutes and 198.9 CPU minutes on a day when this machine ran slower, about 22.7 minutes and 163 CPU minutes on the faster kind by the same deck.
 
 | Command | What it does |
 |---|---|
@@ -131,6 +131,8 @@ The plan's budget before the flow joins CI is 100 CPU minutes and 18 minutes of 
 | total | | | 129.7, 137.9 | 100 |
 
 The benches that hold the budget back are the model bench (9.0 CPU minutes over its line on the faster kind), the rxclk runs (7.5 over), the deskew bench (4.5 over) and the new capture deck, which alone takes 13.1 CPU minutes of the 9 that the plan left for every smaller bench and the faults. The lane bench is 1.6 CPU minutes over its line on the faster kind and within it here. The wall time stands about 1.9 minutes over its 18.
+
+The fresh-clone CI run on c0fcf87 (measured the same way) ran the decks of b42621d unchanged, since only the record readers, comments and docs had changed, and printed every row's figure as that run did. It took 27.7 minutes of wall time (1662 s) and 198.9 CPU minutes (11799 s user and 137 s system): the spec check 1478 s and the planted faults 139 s. The reference deck, run alone here just before it, took 977.2 CPU s, so by it the run stands for about 22.7 minutes and 163 CPU minutes on the faster kind. The benches' printed CPU seconds rose against b42621d by unequal factors: the lane 775 to 1055 a corner, the model 418 to 579 and the deskew bench 376 to 503 (1.5 to 2.1 times), the capture deck 171 to 185 and the rxclk runs 1302 in all (1.2 times), while the reference deck rose 1.3 times. With all 8 cores busy the machine was slower that day than one deck run alone shows, so the reference deck's scale understates such a run, and neither run shows the 18 minutes and 100 CPU minutes met.
 
 Against the CI run on bd81a69, whose reference deck took 809.2 CPU s, the cuts were these (Design failures, Time points after the sources' breakpoints, Code read before it settled at ss, Shorter deskew words, and CI over the plan's CPU budget):
 
