@@ -10,7 +10,6 @@ import numpy as np
 
 from haskew import bits as paths
 from haskew import duty, eye, link_table, logic, prbs, sampling, sources, spice
-from haskew.spice import logical_lines
 from haskew.bench import Corner, code_bits
 from haskew.model import link, measure
 
@@ -205,7 +204,7 @@ def cut_subckt(text, name, new_name, keep, rename=None):
     """A copy of subcircuit name under new_name with its ports and only the elements in keep, each
     subcircuit instance's cell renamed through rename. Fails if an element in keep is missing."""
     rename = rename or {}
-    lines = logical_lines(text)
+    lines = spice.logical_lines(text)
     heads = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name.lower()]]
     if len(heads) != 1:
         raise ValueError(f"{len(heads)} definitions of {name}, not one")

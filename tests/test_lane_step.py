@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from haskew import bench, lane, lane_step
+from haskew import bench, lane, lane_step, spice
 
 NETLIST = """* two cells
 .subckt outer a b c vdd vss
@@ -40,7 +40,7 @@ def test_the_lane_holds_every_element_of_its_clock_path():
 
 def test_the_deserialiser_clock_cut_holds_every_load_of_the_sampling_clocks():
     text = (Path(lane.__file__).parent.parent / "spice/rx_deser.spice").read_text()
-    loads = {line.split()[0].lower() for line in lane.logical_lines(text)
+    loads = {line.split()[0].lower() for line in spice.logical_lines(text)
              if line.lower().startswith("x") and {"ck_s", "ckb_s"} & set(line.split()[1:-1])}
     assert loads == set(lane.DESERIALISER_CLOCK)
     cut = lane.cut_subckt(text, "rx_deser", "hs_deser_clock", lane.DESERIALISER_CLOCK)

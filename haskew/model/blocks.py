@@ -571,17 +571,21 @@ def falling_estimate(time_s, ck_d_v, ck_s_v, ckb_s_v, level, estimate_s, begin_s
     return estimate_s + span - window_high_time(time_s, ck_d_v, level, begin_s, end_s)
 
 
+def window_delays(record, windows, times, level, run):
+    """The line's rising and falling delays in each window of a block deck, read as the deskew
+    bench reads a word, but with no lag past the window's end, where the next code begins."""
+    words = [(code, begin - deskew.SETTLE_S, end, True) for (code, _), (_, begin, end) in zip(windows, times)]
+    try:
+        return deskew.settled_delays(record, words, level, lag_s=0.0)
+    except (ValueError, deskew.RecordError) as error:
+        raise spice.SimulationError(f"{run}: {error}") from None
+
+
 def line_changes(folder, level):
     """The line's rising delay and its fall less rise at each deskew code of the line deck, less
     their values at the drift code."""
     record = line_record(spice.read_table(folder / "line.txt"))
-    windows = line_windows()
-    words = [(code, begin - deskew.SETTLE_S, end, True) for (code, _), (_, begin, end) in zip(windows, line_times())]
-    try:
-        # each window ends where the next code begins, so no edge is read past it
-        line = deskew.settled_delays(record, words, level, lag_s=0.0)
-    except (ValueError, deskew.RecordError) as error:
-        raise spice.SimulationError(f"line run: {error}") from None
+    line = window_delays(record, line_windows(), line_times(), level, "line run")
     drift = DESKEW_CODES.index(DRIFT_CODE)
     spread = line["fall"] - line["rise"]
     return line["rise"] - line["rise"][drift], spread - spread[drift]
@@ -600,12 +604,7 @@ def clock_responses(corner, folder, drift_run=True):
 
     # the line from ck_rx to ck_d, stage by stage as the deskew bench reads it
     record = line_record(table)
-    words = [(code, begin - deskew.SETTLE_S, end, True) for (code, _), (_, begin, end) in zip(windows, times)]
-    try:
-        # each window ends where the next code begins, so no edge is read past it
-        line = deskew.settled_delays(record, words, level, lag_s=0.0)
-    except (ValueError, deskew.RecordError) as error:
-        raise spice.SimulationError(f"clock path line: {error}") from None
+    line = window_delays(record, windows, times, level, "clock path line")
 
     # The whole first insertion fixes the UI count. Less the receiver and the line, it leaves the
     # clock buffer's delay, which pairs each ck_s rise with its own ck_d edge.
