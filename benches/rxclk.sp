@@ -1,4 +1,8 @@
-Haskew rxclk: clock receiver, deskew stand-in and duty corrector, trimmed by the training rule
+Haskew rxclk: the forwarded clock lane, channel, clock receiver, deskew line and duty corrector, trimmed by the training rule
+
+.include spice/tx_drv.spice
+.include spice/channel.spice
+.include spice/rx_deskew.spice
 
 * A run given no input duty error by sign-off keeps the value -1, which stands for a full sweep of
 * every code at zero input; a later .param from sign-off wins.
@@ -7,59 +11,51 @@ Haskew rxclk: clock receiver, deskew stand-in and duty corrector, trimmed by the
 .csparam dcd_in={dcd}
 .csparam sweep_all={dcd_in_ui < -0.5 ? 1 : 0}
 .csparam vdd_code={vdd}
+.csparam vdd_pad={vdd_tx}
 
-.options klu
-.param tedge=70p
-.param thigh='0.5n + dcd * 500p'
+.options klu bypass=1 reltol=3e-3
+.param tedge=60p
 
-* Stand-in for rx_deskew: 16 inverters with a share of the switched loads at a mid code.
-* The real line is not used yet because its leaf cells are not declared to sign-off.
-.subckt rxclk_deskew_standin ck_in ck_d VDD VSS
-xn1 n1 ck_in VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.6 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78 nrd=0.18 nrs=0.18 sa=0 sb=0 sd=0
-xp1 n1 ck_in VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0
-c1 n1 VSS 10f
-xs2 n1 ck_d VDD VSS rxclk_pair15
-.ends
-.subckt rxclk_stage in out VDD VSS
-xn out in VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0
-xp out in VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17 sa=0 sb=0 sd=0
-c out VSS 10f
-.ends
-
-.subckt rxclk_pair15 in out VDD VSS
-x1 in a1 VDD VSS rxclk_stage
-x2 a1 a2 VDD VSS rxclk_stage
-x3 a2 a3 VDD VSS rxclk_stage
-x4 a3 a4 VDD VSS rxclk_stage
-x5 a4 a5 VDD VSS rxclk_stage
-x6 a5 a6 VDD VSS rxclk_stage
-x7 a6 a7 VDD VSS rxclk_stage
-x8 a7 a8 VDD VSS rxclk_stage
-x9 a8 a9 VDD VSS rxclk_stage
-x10 a9 a10 VDD VSS rxclk_stage
-x11 a10 a11 VDD VSS rxclk_stage
-x12 a11 a12 VDD VSS rxclk_stage
-x13 a12 a13 VDD VSS rxclk_stage
-x14 a13 a14 VDD VSS rxclk_stage
-x15 a14 out VDD VSS rxclk_stage
-.ends
-
-* supplies
+* supplies: the transmitting die's clock lane on vtx, the receiving die on VDD
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vhalf half 0 {vdd/2}
+vtx VTX 0 {vdd_tx}
 
-* forwarded clock from the transmitting die, 50 ohm source, into the pad
-vck src 0 pulse(0 {vdd_tx} 200p {tedge} {tedge} {thigh - tedge} 1n)
-rsrc src pad 50
-cpad pad 0 200f
+* ck1g, 50 ohm source, 60 ps edges. Its high time is v(thigh) in ns, which the control section
+* trims once so that the receive pad carries the input duty error.
+vthigh thigh 0 {0.5 + dcd * 0.5}
+bck ck_src 0 v = {vdd_tx} * max(0, min(1, min((time - 1n * floor(time / 1n)) / {tedge},
++ (v(thigh) * 1n + {tedge} - (time - 1n * floor(time / 1n))) / {tedge})))
+rck ck_src ck1g 50
 
-* shared clock receiver, 15 other lanes as an estimate
-xrx pad ck_out VDD VSS rx_clkrx
-* 15 more deskew inputs of about 9 fF each (rx_dsk_head), and 130 fF of spine wire
-cspine ck_out 0 265f
+* forwarded clock lane as in hs_lane, its serialiser a load on ck1g
+xcmux VTX VSS ck1g ck_q VTX VSS tx_mux2
+c_ck1g_ser ck1g VSS 22f
+xcdrv ck_q VTX VTX VTX VTX VTX VTX VSS VSS ck_drv VTX VSS tx_drv
+xcpad_tx ck_tx_pad ck_drv VTX VSS pad_esd
+c_ck_q ck_q VSS 10f
+c_ck_drv ck_drv VSS 20f
+xcline ck_tx_pad ck_rx_pad channel1
+xcpad_rx ck_rx_pad ck_pad VDD VSS pad_esd
+* held at rest only while the operating point is found, as in the lane
+.ic v(ck_q)=0
 
-xdsk ck_out ck_d VDD VSS rxclk_deskew_standin
+* shared clock receiver, spine over 16 lanes and the other 15 deskew inputs
+xclkrx ck_pad ck_rx VDD VSS rx_clkrx
+c_spine ck_rx VSS 160f
+c_lanes ck_rx VSS 135f
+
+* deskew line at code 128
+vd0 dsk0 0 0
+vd1 dsk1 0 0
+vd2 dsk2 0 0
+vd3 dsk3 0 0
+vd4 dsk4 0 0
+vd5 dsk5 0 0
+vd6 dsk6 0 0
+vd7 dsk7 0 {vdd}
+xdsk ck_rx dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 ck_d VDD VSS rx_deskew
+c_ck_d ck_d VSS 6f
 
 * corrector code, sign on dcc5 and size on dcc4..dcc0, set by the control section before each
 * stretch of the run
@@ -70,16 +66,22 @@ vb3 dcc3 0 0
 vb4 dcc4 0 0
 vb5 dcc5 0 0
 xbuf ck_d dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 ck_s ckb_s VDD VSS rx_clkbuf
+c_ck_s ck_s VSS 12f
+c_ckb_s ckb_s VSS 12f
 
-* both slicers as the load, inputs 100 mV either side of the reference so that neither hangs
+* both slicers, inputs 100 mV either side of the reference so that neither hangs
 vref vref 0 {vdd / 2}
 vhigh in_high 0 {vdd / 2 + 0.1}
 vlow in_low 0 {vdd / 2 - 0.1}
 xrise in_high vref ck_s rise_q rise_qb VDD VSS rx_slicer
 xfall in_low vref ckb_s fall_q fall_qb VDD VSS rx_slicer
-* about 30 um of wire to each slicer
-cws ck_s 0 5f
-cwb ckb_s 0 5f
+c_rise rise_q VSS 4f
+c_fall fall_q VSS 4f
+
+* the deserialiser's clock inputs: its divider flop on ck_s and the retiming flop on ckb_s
+vrstb rstb 0 {vdd}
+xdiv5 c5_b ck_s rstb c5 c5_b VDD VSS rx_des_dffr
+xrt rise_q ckb_s rr VDD VSS rx_des_dff
 
 .control
 set num_threads=1
@@ -110,19 +112,54 @@ let out_of_range = 0
 let finished = 0
 let count = 0
 
-* One transient runs through every code that the walk visits. The first reading starts at 4 ns,
-* where the extracted buffer at ss has settled from the operating point; each later code is set by
-* altering the code sources while the run stops, and is read from the first rise of ck_s at least
-* its settling time after the change. The edges read at ck_s left the starved nodes about a
-* nanosecond earlier, so at ss with the extracted buffer a change of bit 0 alone still moved the
-* cycle 1.5 ns after it by 9 ps and read within 0.13 ps from 2.5 ns, and the carry from -16 to -15
-* read within 0.01 ps from 2.4 ns.
-let first_read = 4n
+* One transient runs through every code that the walk visits. The receive pad's high time is read
+* over its second period and the source's high time moved by its error at 2.9 ns, while ck1g is low,
+* then read again and moved by a secant step at 4.9 ns; the first period differs from the later ones
+* by up to 9 ps, the second by 0.02 ps, and one step left up to 1.7 ps at ss, where the transmit
+* lane passes a change of high time 1.1 times over. The first code is read at 14 ns: at ss an edge
+* reaches ck_s about 7.8 ns after it leaves the source, and from a start the pair's duty holds
+* within 0.1 ps from the third rise of ck_s. Each later code is set by altering the code sources
+* while the run stops, and is read from the first rise of ck_s at least its settling time after the
+* change. The edges read at ck_s left the starved nodes about a nanosecond earlier, so at ss with
+* the extracted buffer a change of bit 0 alone still moved the cycle 1.5 ns after it by 9 ps and
+* read within 0.13 ps from 2.5 ns, and the carry from -16 to -15 read within 0.01 ps from 2.4 ns.
+let t_trim = 2.9n
+let t_trim2 = 4.9n
+let t_check = 6.2n
+let first_read = 14n
 let settle_short = 2.5n
 let settle_long = 3n
 let vh = vdd_code / 2
+let vh_pad = vdd_pad / 2
+let high_wanted = 500p + dcd_in * 500p
 let t_change = 0
 let t_max = first_read + 64 * (settle_long + 2n)
+
+* input duty error at the receive pad
+stop when time > $&t_trim
+* At 10 ps a step with reltol 3e-3 the pair's duty at code 0 read within 0.02 ps of a 2 ps step
+* with the default tolerance at sf and at ss, -20 C, with the supplies split as at sf; 15 ps was up
+* to 0.9 ps off and 20 ps up to 2.7 ps.
+tran 10p $&t_max
+let pad_rise = -1
+let pad_high = -1
+meas tran pad_rise when v(ck_pad)=$&vh_pad rise=1 td=1.2n
+meas tran pad_high trig v(ck_pad) val=$&vh_pad td=1.2n rise=1 targ v(ck_pad) val=$&vh_pad td=$&pad_rise fall=1
+let source_first = @vthigh[dc]
+let source_high = source_first + (high_wanted - pad_high) / 1n
+alter vthigh dc = $&source_high
+delete all
+stop when time > $&t_trim2
+resume
+let pad_once = -1
+meas tran pad_rise when v(ck_pad)=$&vh_pad rise=1 td=3.2n
+meas tran pad_once trig v(ck_pad) val=$&vh_pad td=3.2n rise=1 targ v(ck_pad) val=$&vh_pad td=$&pad_rise fall=1
+if abs(pad_once - pad_high) > 0.1p
+  let source_high = source_high + (high_wanted - pad_once) * (source_high - source_first) / (pad_once - pad_high)
+  alter vthigh dc = $&source_high
+end
+delete all
+
 let last0 = -1
 let last1 = -1
 let last2 = -1
@@ -169,13 +206,7 @@ while count < 63
   * stop must all hold; those already met are deleted first, or every resume would stop at once.
   delete all
   stop when time > $&t_read when v(ck_s) < $&vh
-  * At 10 ps a step the full sweep read every code within 0.30 ps of a 5 ps step at tt and 0.53 ps
-  * at ss, with range and largest step within 0.2 ps, in 63% of the CPU time.
-  if count = 0
-    tran 10p $&t_max
-  else
-    resume
-  end
+  resume
   delete all
   stop when v(ck_s) > $&vh
   resume
@@ -201,6 +232,13 @@ while count < 63
   * from a trig and targ measure, whose difference keeps its precision.
   meas tran span trig v(ck_s) val=$&vh td=$&t_read rise=1 targ v(ckb_s) val=$&vh td=$&rise_s rise=1
   let t_change = t_now
+  * the pad's high time once the trimmed source has reached it, read with the first code
+  if count = 0
+    let pad_trimmed = -1
+    meas tran pad_rise when v(ck_pad)=$&vh_pad rise=1 td=$&t_check
+    meas tran pad_trimmed trig v(ck_pad) val=$&vh_pad td=$&t_check rise=1 targ v(ck_pad) val=$&vh_pad td=$&pad_rise fall=1
+    echo "rxclk_pad $&high_wanted $&pad_trimmed $&pad_high" > rxclk_pad.txt
+  end
   let duty = span - 500p
   * The duty is kept in whole femtoseconds, which print exactly, so that the post script reads
   * the numbers that the walk used: a duty printed with six digits can round onto a boundary of

@@ -1,4 +1,5 @@
-"""Duty corrector trim by the training rule, applied to the rxclk bench's duty table."""
+"""Duty corrector trim by the training rule, applied to the rxclk bench's duty table, and the input
+duty error that the bench put on the receive pad."""
 
 import math
 import os
@@ -10,6 +11,10 @@ QUANTUM_S = 12e-12
 MAX_SIZE = 31
 TABLE_NAME = "rxclk_duty.txt"
 WALK_NAME = "rxclk_walk.txt"
+PAD_NAME = "rxclk_pad.txt"
+# The deck trims ck1g once so that the receive pad carries the input duty error. One trim lands
+# within about 0.1 ps, so a pad more than 1 ps off means the trim failed.
+PAD_TOLERANCE_S = 1e-12
 CODES = range(-MAX_SIZE, MAX_SIZE + 1)
 
 # A positive signed code (dcc5 low) lengthens the high phase of ck_s, so it raises the duty error.
@@ -63,6 +68,30 @@ def read_walk(path):
         return int(fields[1]), fields[2] == "1"
     except ValueError:
         raise TableError(f"unreadable walk result in {path}: {fields!r}") from None
+
+
+def read_pad(path):
+    """The receive pad's high time wanted and read after the trim, in seconds."""
+    path = Path(path)
+    fields = path.read_text().split() if path.is_file() else []
+    try:
+        if len(fields) != 4 or fields[0] != "rxclk_pad":
+            raise ValueError
+        wanted, trimmed = float(fields[1]), float(fields[2])
+    except ValueError:
+        raise TableError(f"unreadable pad reading in {path}: {fields!r}") from None
+    # a failed measure keeps -1
+    if not (0 < wanted < 2 * UI_S and 0 < trimmed < 2 * UI_S):
+        raise TableError(f"{path}: the pad's high time {trimmed} s is not a measured edge")
+    return wanted, trimmed
+
+
+def pad_figures(wanted, trimmed, tolerance=PAD_TOLERANCE_S):
+    """Input duty error at the receive pad in UI, the high time less one UI."""
+    if abs(trimmed - wanted) > tolerance:
+        raise TableError(f"the receive pad's high time is {trimmed * 1e12:.2f} ps, not the "
+                         f"{wanted * 1e12:.2f} ps that the input error asks for")
+    return {"pad_dcd_ui": (trimmed - UI_S) / UI_S}
 
 
 def quantise(duty, quantum=QUANTUM_S):
@@ -154,7 +183,8 @@ def main(argv):
         walk_path = path.with_name(WALK_NAME)
         if walk_path.exists():
             check_walk(table, read_walk(walk_path))
-        values = figures(table)
+        values = pad_figures(*read_pad(path.with_name(PAD_NAME)))
+        values.update(figures(table))
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -13,6 +13,14 @@ def table(name):
     return dcc.read_table(f"{CASES}/{name}")
 
 
+def bench_folder(folder, name, pad="rxclk_pad 5.5E-10 5.50063E-10 5.48189E-10\n"):
+    """A run folder holding a case's table as the deck names it, and a pad reading."""
+    (folder / dcc.TABLE_NAME).write_text(Path(f"{CASES}/{name}").read_text())
+    if pad is not None:
+        (folder / dcc.PAD_NAME).write_text(pad)
+    return str(folder / dcc.TABLE_NAME)
+
+
 def test_monotonic_table_lands_on_true_zero():
     assert dcc.train(table("dcc_monotonic.txt")) == (-10, False)
     values = dcc.figures(table("dcc_monotonic.txt"))
@@ -84,11 +92,35 @@ def test_command_fails_on_bad_table(capsys):
     assert "duty_error_ui" not in capsys.readouterr().out
 
 
-def test_command_prints_figures(capsys):
-    assert dcc.main(["dcc", f"{CASES}/dcc_monotonic.txt"]) == 0
+def test_command_prints_figures(tmp_path, capsys):
+    assert dcc.main(["dcc", bench_folder(tmp_path, "dcc_monotonic.txt")]) == 0
     out = capsys.readouterr().out
     assert "dcc_code = -10" in out
     assert "dcc_step_ps = 4" in out
+    assert "pad_dcd_ui = 0.100126" in out
+
+
+@pytest.mark.parametrize("line, dcd", [("rxclk_pad 5.5E-10 5.50063E-10 5.48189E-10", 0.100126),
+                                       ("rxclk_pad 4.5E-10 4.4991E-10 4.6302E-10", -0.10018),
+                                       ("rxclk_pad 5E-10 5.0002E-10 4.913E-10", 0.00004)])
+def test_pad_reads_the_trimmed_high_time_with_its_sign(line, dcd, tmp_path):
+    (tmp_path / dcc.PAD_NAME).write_text(line + "\n")
+    values = dcc.pad_figures(*dcc.read_pad(tmp_path / dcc.PAD_NAME))
+    assert values["pad_dcd_ui"] == pytest.approx(dcd, abs=1e-6)
+
+
+@pytest.mark.parametrize("line", ["rxclk_pad 5.5E-10 5.52E-10 5.48E-10", "rxclk_pad 5.5E-10 5.48E-10 5.52E-10"])
+def test_pad_off_its_input_error_fails_either_way(line, tmp_path, capsys):
+    folder = bench_folder(tmp_path, "dcc_monotonic.txt", pad=line + "\n")
+    assert dcc.main(["dcc", folder]) == 1
+    assert "pad" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("pad", [None, "", "rxclk_pad 5.5E-10 -1\n", "rxclk_pad 5.5E-10 -1 5.48E-10\n",
+                                 "rxclk_pad 5.5E-10 x 5.48E-10\n", "rxclk_code 5.5E-10 5.5E-10 5.5E-10\n"])
+def test_missing_or_garbled_pad_fails(pad, tmp_path, capsys):
+    assert dcc.main(["dcc", bench_folder(tmp_path, "dcc_monotonic.txt", pad=pad)]) == 1
+    assert "=" not in capsys.readouterr().out
 
 
 class Recorder(dict):
@@ -147,7 +179,7 @@ def test_complete_table_gives_range_and_step():
 
 
 def test_deck_walk_result_is_checked(tmp_path, capsys):
-    (tmp_path / dcc.TABLE_NAME).write_text(Path(f"{CASES}/dcc_walk_positive_input.txt").read_text())
+    bench_folder(tmp_path, "dcc_walk_positive_input.txt")
     (tmp_path / dcc.WALK_NAME).write_text("rxclk_walk -15 0\n")
     assert dcc.main(["dcc", str(tmp_path / dcc.TABLE_NAME)]) == 0
     assert "dcc_code = -15" in capsys.readouterr().out
@@ -161,6 +193,9 @@ def replay_deck_walk(full_table, dcd_in_ui, folder):
     """Run the deck's own control loop in ngspice with each transient replaced by a table look-up."""
     deck = Path("benches/rxclk.sp").read_text()
     control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
+    trim = re.search(r"\* input duty error at the receive pad\n.*?delete all\n", control, re.S)
+    assert trim, "the deck's pad trim has changed"
+    control = control.replace(trim.group(0), "")
     simulation = re.search(r"  let size = abs\(code\).*?let duty = span - 500p\n", control, re.S)
     assert simulation, "the deck's transient and measurement lines have changed"
     lookup = "let lookup = vector(63)\n" + "".join(
