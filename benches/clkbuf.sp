@@ -9,8 +9,8 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 vhalf half 0 {vdd/2}
 
-* 1 GHz clock at 50% through a 50 ohm source and four stages of the rxclk bench's line stand-in,
-* so that its edges reach the buffer as the line's do and no stage adds its own duty
+* 1 GHz clock at 50% through a 50 ohm source and four inverters of 0.84/1.68 um with 10 fF each,
+* so that its edges reach the buffer with about the slope of the deskew line's
 vck src 0 pulse(0 {vdd} 200p {tedge} {tedge} {500p - tedge} 1n)
 rsrc src ck_in 50
 xn1 ck_1 ck_in VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35 sa=0 sb=0 sd=0

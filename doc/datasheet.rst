@@ -82,7 +82,7 @@ Clock receiver threshold from the receiver's mid-rail (bench ``rxclk_threshold``
 
 Duty that the shared clock receiver adds to a clean 1 GHz clock with 200 ps edges, loaded by the lane's 235 fF of spine (bench ``rxclk_rx``, ``signoff sim`` at tt, sf and fs, no row): +9.6 ps of high time at tt, +28.5 ps at sf and -21.2 ps at fs.
 
-Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quantised to 12 ps, measured at the code found). The bench runs one transient, which stops at each code while the code sources change, reads its first code from 4 ns on and every later code from the first ck_s rise at least 3 ns after the change where three or more code bits change and 2.5 ns otherwise, with the ckb_s rise that follows, and then changes the code at once (until 9be79d7 each code was read through a fixed window, Design failures, Code read before it settled at ss). It sweeps every code only when sign-off gives it no input (the range and step rows), and walks as the training does at every given input, zero too. The settling was 2.5 and 1.5 ns for the first drawn buffer. At ss that bench's full sweep read every code within 0.06 ps of a fresh transient a code (``signoff sim`` at ss, commits d88234e, 60fae75 in CI and 40b0e6d). The split corrector's longer chain still showed a disturbed cycle 1.5 ns after a code change, which read false steps of -3.6 and +14.7 ps, so the settling grew to its present values (Design failures). The rxclk bench uses its own 16-inverter stand-in for the deskew line, so the deskew line's own duty error is not in these figures. Figures from the CI run on commit fc8b063, stopped after its rxclk runs.
+Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quantised to 12 ps, measured at the code found). The bench runs the forwarded clock path as the lane wires it: ck1g from a 50-ohm source with 60 ps edges, the clock lane's mux and driver on the transmitting die's supply, both pads and the clock's channel, the shared clock receiver with the spine and the other lanes' inputs, the deskew line at code 128, the extracted buffer, and both slicers and the deserialiser's two clock flops as its load. The input duty error is the forwarded clock's at the receive clock pad, read at half the transmitting die's supply. The bench reads the pad's high time at 1.2 ns and again at 3.2 ns, and moves ck1g's high time after each reading, so that the pad carries the input error within 0.6 ps (the post script fails a run whose pad is more than 1 ps off, and prints the pad's error as ``pad_dcd_ui``). It then runs one transient, which stops at each code while the code sources change. It reads its first code at 14 ns and every later code from the first ck_s rise at least 3 ns after the change where three or more code bits change and 2.5 ns otherwise, with the ckb_s rise that follows, and then changes the code at once. It sweeps every code only when sign-off gives it no input (the range and step rows), and walks as the training does at every given input, zero too. The figures below come from ``signoff sim signoff/haskew.toml rxclk -j 8`` on the bench of 1d488d3 with the buffer of the next commit (extracted, every row's corners and inputs, 66 runs in 22.3 minutes and 160 CPU minutes on this 8-core machine). Until 1d488d3 the bench drove the pad from a 50-ohm source with 70 ps edges and passed the clock through a 16-inverter stand-in for the line, which hid about 0.19 UI of the path's own duty at sf (Design failures, Duty of the real clock path with the receiving die low and the transmitting die high).
 
 .. list-table::
    :header-rows: 1
@@ -94,34 +94,58 @@ Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quant
      - sf
      - fs
    * - Range, smaller direction (ps), row at least 75
-     - 128.0
-     - 141.9
-     - 110.7
-     - 120.3
-     - 123.6
+     - 136.8
+     - 164.2
+     - 112.8
+     - 126.9
+     - 133.5
    * - Largest step (ps), row at most 10
-     - 5.11
-     - 7.04
-     - 4.22
-     - 5.30
-     - 4.81
-   * - Worst duty after trim over -0.1 to +0.1 UI input (UI), row at most 0.03
-     - 0.0011
-     - 0.0053
-     - 0.0038
-     - 0.0035
-     - 0.0042
+     - 5.75
+     - 11.73 (code +30 to +31)
+     - 5.25
+     - 7.11
+     - 5.03
+   * - Duty at code 0 with no input error (UI)
+     - +0.029
+     - +0.000
+     - +0.007
+     - +0.144
+     - -0.098
+   * - Duty after trim at -0.1 UI input (UI, code)
+     - 0.0045 at +8
+     - 0.0011 at +11
+     - 0.0050 at +12
+     - 0.0015 at -4
+     - 0.0029 at +23
+   * - Duty after trim at +0.1 UI input (UI, code)
+     - 0.0010 at -15
+     - 0.0033 at -11
+     - 0.0002 at -15
+     - 0.0255 at -31, out of range
+     - 0.0025 at -1
+   * - Worst duty after trim over -0.1 to +0.1 UI input, five points (UI), row at most 0.03
+     - 0.0054
+     - 0.0099
+     - 0.0050
+     - 0.0255
+     - 0.0055
+   * - Duty after trim at -0.12 and +0.12 UI input (UI), own row at most 0.03
+     - 0.0008, 0.0022
+     - 0.0008, 0.0038
+     - 0.0024, 0.0028
+     - 0.0022, 0.0593
+     - 0.0059, 0.0007
 
-Over 10 mismatch samples at tt the worst duty after trim is 0.0060 UI at +0.1 UI input and 0.0048 UI at -0.1 UI.
+At sf with +0.1 UI at the pad the walk reaches code -31 with the pair still 12.8 ps long, and the corrector reports ``duty_out_of_range``. The row is met there with 0.0045 UI to spare, and at +0.12 UI (0.0593 UI) the own row ``duty_after_trim_0p12`` is not, which stays on the pending list. At ss the largest step lies at the top positive code, where the long high phase leaves the negative nodes a short pull-up, and ``dcc_step`` is pending there. The codes found at the other corners run from -18 (ff, +0.12 UI) to +25 (fs, -0.12 UI).
 
-With 0.12 UI of input duty error either way (own row ``duty_after_trim_0p12``, ``signoff sim signoff/haskew.toml rxclk --corner X --samples 0 --at dcd_in_ui=-0.12,0.12`` at each corner on the schematic of commit 4f55365, whose rxclk bench and cells the commit that adds the row leaves as they were) the worst duty after trim is 0.0047 UI at tt, 0.0070 at ss, 0.0040 at ff, 0.0040 at sf and 0.0022 at fs, no walk reached the end of the corrector, and the codes found run from -17 (sf, +0.12 UI) to +20 (ff, -0.12 UI) of the corrector's 31 each way. The own row ``dcc_range_ff`` holds the corrector's range at ff to the plan's 110 ps; the CI run on fc8b063 read 110.7 ps.
+Over 10 mismatch samples at tt the worst duty after trim is 0.0058 UI at +0.1 UI input (sample 8) and 0.0043 UI at -0.1 UI, with codes from -27 to +20. The own row ``dcc_range_ff`` holds the corrector's range at ff to the plan's 110 ps (112.8 ps).
 
-With the two dies' supplies exchanged at the skewed corners (own row ``duty_after_trim_swapped_supplies``, transmitter at 1.71 and 1.89 V at sf and fs, input -0.1 and +0.1 UI, ``signoff sim`` on the working tree) the worst duty after trim is 0.0040 UI, at fs with the transmitter at 1.89 V and -0.1 UI input.
+With the two dies' supplies exchanged at the skewed corners (own rows ``duty_after_trim_swapped_supplies_sf`` and ``_fs``, transmitter at 1.71 V at sf and 1.89 V at fs, input -0.1 and +0.1 UI) the worst duty after trim is 0.0054 UI, at fs with -0.1 UI. At ss with -20 C and the transmitter at 1.89 V (own row ``duty_after_trim_ss_cold_split``) the path starts at +0.285 UI with +0.1 UI at the pad, and the walk ends at code -31 with 0.0751 UI left, against the row's 0.03 UI; with -0.1 UI it trims to 0.0020 UI at code -2. That row stays on the pending list.
 
 Drawn clock buffer
 ------------------
 
-rx_clkbuf is a current-starved duty corrector with complementary outputs. ck_d passes an input inverter and then four starved stages. Each is an inverter whose nfet draws through a res_high_po_0p35 of about 1.8 kohm at tt, and it is followed by a low-threshold inverter and a restoring one. The starved nodes s1 and s3 slow the falling edge of ck_d and so lengthen the high phase of ck_s (positive codes, dcc5 low), and s2 and s4 slow its rising edge (negative codes). Each sign's 31 units of MOS gate load (0.5 by 0.5 um, about 2.4 fF) are split over its two nodes as in the table below, so that no node carries more than 16 units. s4 also holds one fixed unit, which centres code 0. The signs alternate along the chain, because a node of the other sign gives back the code-0 delay of a starved stage between the two nodes of one sign (Design failures, Two nodes of one sign in a row). After the last stage the clock parts at n9 into a transmission gate (t1) and an inverter (u1) of equal delay, and two drivers give ck_s and ckb_s.
+rx_clkbuf is a current-starved duty corrector with complementary outputs. ck_d passes an input inverter and then four starved stages. Each is an inverter whose nfet draws through a res_high_po_0p35 of about 1.8 kohm at tt, and it is followed by a low-threshold inverter and a restoring one. The starved nodes s1 and s3 slow the falling edge of ck_d and so lengthen the high phase of ck_s (positive codes, dcc5 low), and s2 and s4 slow its rising edge (negative codes). Each sign's 31 units of MOS gate load (0.5 by 0.5 um, about 2.4 fF) are split over its two nodes as in the table below, so that no node carries more than 16 units. s4 also holds one fixed unit, which centres code 0. The signs alternate along the chain, because a node of the other sign gives back the code-0 delay of a starved stage between the two nodes of one sign (Design failures, Two nodes of one sign in a row). After the last stage the clock parts at n9 into a transmission gate (t1) and an inverter (u1), the gate the slower of the two so that code 0 sits near the middle of what the clock path needs, and two drivers give ck_s and ckb_s.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +175,7 @@ The buffer is drawn in Magic by one script, ``layout/rx_clkbuf.py`` (``make layo
 
 .. image:: clkbuf_layout.png
 
-The block alone is signed off by ``signoff run signoff/rx_clkbuf.toml`` (kind analog): the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, and extraction with capacitance only. Its row ``clkbuf_dcc_range`` holds the corrector's range in the smaller direction to at least 75 ps on the block's own bench ``clkbuf``. That bench drives ck_d from a 50-ohm source through four stages of the rxclk bench's line stand-in, loads ck_s and ckb_s with two slicers and 12 fF of wire each, and reads the duty at codes -31, 0 and +31 from 4 ns on. Figures from ``signoff run signoff/rx_clkbuf.toml -j 1`` on the cell and layout of fe73c65, extracted. DRC, LVS, extraction, the row at every corner and the planted fault ``clkbuf_contact`` passed, and the same run on 0608431 ended in SIGNOFF PASS with the same figures.
+The block alone is signed off by ``signoff run signoff/rx_clkbuf.toml`` (kind analog): the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen, and extraction with capacitance only. Its row ``clkbuf_dcc_range`` holds the corrector's range in the smaller direction to at least 75 ps on the block's own bench ``clkbuf``. That bench drives ck_d from a 50-ohm source through four inverters of 0.84/1.68 um with 10 fF each, loads ck_s and ckb_s with two slicers and 12 fF of wire each, and reads the duty at codes -31, 0 and +31 from 4 ns on. Figures from ``signoff run signoff/rx_clkbuf.toml -j 5`` on the cell and layout with the output pass gate at 1.0 and 0.5 um (the commit after 1d488d3), extracted. DRC, LVS, extraction, the row at every corner and the planted fault ``clkbuf_contact`` passed, and the run ended in SIGNOFF PASS. The pass gate is narrower than the inverter beside it, so the ck_s path is the slower of the two and code 0 sits 23 to 46 ps lower than with the pass gate at 1.68 and 0.84 um, which the rxclk bench's real clock path needs (Design failures, Duty of the real clock path with the receiving die low and the transmitting die high).
 
 .. list-table::
    :header-rows: 1
@@ -187,115 +211,37 @@ Bench ``clkbuf``, duty error of ck_s against ckb_s in ps at codes -31, 0 and +31
      - sf
      - fs
    * - Duty at codes -31, 0 and +31, extracted (ps)
-     - -107.8, +28.1, +162.6
-     - -137.7, +25.4, +210.6
-     - -84.7, +27.8, +142.2
-     - -78.1, +49.6, +188.4
-     - -118.2, +16.5, +148.3
+     - -132.4, +3.4, +138.6
+     - -172.4, -8.5, +179.2
+     - -103.3, +9.1, +123.6
+     - -102.1, +26.1, +165.9
+     - -141.2, -6.5, +125.7
    * - Range, extracted (ps)
-     - 134.5
-     - 163.0
-     - 112.6
-     - 127.7
-     - 131.8
+     - 135.1
+     - 164.0
+     - 112.4
+     - 128.2
+     - 132.2
    * - Duty at codes -31, 0 and +31, schematic (ps)
-     - -108.2, +25.6, +161.1
-     - -140.2, +22.1, +182.6
-     - -88.6, +25.4, +141.8
-     - -82.8, +46.8, +174.9
-     - -114.9, +13.9, +149.0
+     - -129.9, +3.8, +139.7
+     - -170.1, -7.2, +154.7
+     - -105.4, +8.3, +124.8
+     - -104.1, +25.7, +154.4
+     - -135.2, -6.5, +128.7
    * - Range, schematic (ps)
-     - 133.8
-     - 160.5
-     - 113.9
-     - 128.0
-     - 128.8
+     - 133.7
+     - 161.9
+     - 113.7
+     - 128.7
+     - 128.7
 
-In a scratch run of the clkbuf bench's deck at ss on the extracted netlist, a fresh transient for every code with the fall of each starved node timed from 90 to 10% of the supply, the longest ramp is 317.6 ps (64% of half a period), on s4 at code -31, and s1 reaches 312.3 ps at code +31, a little over the 60% that the plan names (Design failures, Ramps at ss after extraction). In the rxclk bench's full sweeps below, extracted, every step goes forward, from 3.96 to 4.66 ps at tt, 5.03 to 7.01 ps at ss and 3.51 to 3.80 ps at ff, and the carry from code 15 to 16 steps by 4.26, 5.32 and 3.76 ps and the one from -16 to -15 by 4.37, 5.36 and 3.74 ps. At sf and fs, where the rxclk bench made no full sweep, the clkbuf deck on the extracted netlist (a fresh transient a code) read the carry from code 15 to 16 as 4.30 and 4.48 ps and from -16 to -15 as 4.07 and 4.11 ps, with the steps beside them between 4.07 and 4.54 ps.
+In a scratch run of the clkbuf bench's deck at ss on the extracted netlist, a fresh transient for every code with the fall of each starved node timed from 90 to 10% of the supply, the longest ramp is 317.6 ps (64% of half a period), on s4 at code -31, and s1 reaches 312.3 ps at code +31, a little over the 60% that the plan names (Design failures, Ramps at ss after extraction).
 
-With the layout key on rx_clkbuf in ``signoff/parts/clock.toml`` (``parasitics = "c"``), the rxclk, lane and model benches of ``signoff/haskew.toml`` simulate this extracted netlist at every corner, and no estimated wire load in the benches stands for wiring inside the buffer. The ``rxclk`` figures below come from ``signoff sim signoff/haskew.toml rxclk --corner X --samples 0 --at dcd_in_ui=-1,-0.1,0.1 --at vdd_tx=V``, with V the corner's own transmitter supply so that the row with exchanged supplies adds no runs, on the working tree of fe73c65, extracted and with ``--schematic``. At ss the extracted figures come from two such runs, one for the full sweep (dcd_in_ui=-1) and one for the two walks, and the full sweep's figures were read from its table with ``python3 -m haskew.dcc``. The lane and model benches were not run on the extracted buffer, and neither were sf and fs in the rxclk bench but for the 0.12 UI row.
+With the layout key on rx_clkbuf in ``signoff/parts/clock.toml`` (``parasitics = "c"``), the rxclk, lane and model benches of ``signoff/haskew.toml`` simulate the extracted netlist at every corner, and no estimated wire load in the benches stands for wiring inside the buffer.
 
 In the lane, with this extracted netlist, the buffer draws 0.510 pJ/bit at tt (0.462 at ss, 0.546 at ff, 0.469 at sf and 0.587 at fs) from its own supply, against 0.326 pJ/bit for the first drawn buffer's schematic at tt and the plan's 0.3, because each sign now runs its clock through two starved nodes. These figures and the lane's eye at every corner come from the CI run on 3ce2574 (Lane, below).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - tt
-     - ss
-     - ff
-   * - Range, smaller direction (ps), extracted
-     - 133.8
-     - 164.0
-     - 112.7
-   * - Range, smaller direction (ps), schematic
-     - 133.8
-     - 159.2
-     - 114.7
-   * - Largest step (ps), extracted
-     - 4.66
-     - 7.01
-     - 3.80
-   * - Largest step (ps), schematic
-     - 4.58
-     - 5.82
-     - 3.97
-   * - Duty at code 0 with no input error (UI), extracted
-     - +0.0129
-     - +0.0098
-     - -0.0155
-   * - Duty at code 0 with no input error (UI), schematic
-     - +0.0087
-     - +0.0045
-     - -0.0191
-   * - Duty after trim at -0.1 UI input (UI, code), extracted
-     - 0.0036 at +10
-     - 0.0045 at +9
-     - 0.0010 at +16
-   * - Duty after trim at -0.1 UI input (UI, code), schematic
-     - 0.0007 at +11
-     - 0.0016 at +10
-     - 0.0017 at +16
-   * - Duty after trim at +0.1 UI input (UI, code), extracted
-     - 0.0012 at -13
-     - 0.0077 at -12
-     - 0.0002 at -12
-   * - Duty after trim at +0.1 UI input (UI, code), schematic
-     - 0.00002 at -13
-     - 0.0036 at -11
-     - 0.0008 at -11
-
-On the extracted buffer every rxclk figure above meets its row. The range at ff is 112.7 ps against the own row's 110 ps (``dcc_range_ff``) and the specification's 75 ps, the largest step is 7.01 ps at ss against 10 ps, and every walk at -0.1 and +0.1 UI leaves at most 0.0077 UI against 0.03 UI. At ss the largest steps lie at the top positive codes (6.6 to 7.0 ps from code +27 up) and the smallest is 5.03 ps. The carry from code 15 to 16 steps by 5.32 ps there and the one from -16 to -15 by 5.36 ps. Extraction costs 2.0 ps of range at ff and adds 4.8 ps at ss. The rxclk bench now settles 2.5 ns where at most two code bits change and 3 ns otherwise, because the longer chain carries an edge to ck_s about a nanosecond after it leaves the starved nodes (Design failures, Slow turn-off of the units). At ff the extracted full sweep and the two walks took 614 CPU seconds together.
-
-The 10 mismatch samples at ss with +0.1 UI at the input (``signoff sim signoff/haskew.toml rxclk --corner ss --at dcd_in_ui=0.1 --samples 10``, extracted), which sign-off runs at tt alone, leave at most 0.0058 UI, and sample 8 leaves 0.0027 UI at code -17 (Design failures, Corrector out of range under mismatch at ss). At the crossings ss_cold and ss_passives_low (``signoff sim signoff/crossed.toml rxclk --corner X --at dcd_in_ui=0.1 --samples 10``, extracted) sample 8 leaves 0.0028 and 0.0035 UI, at codes -17 and -21, and no sample leaves more than 0.0062 UI. The other crossings, and -0.1 UI at the input there, were not run again on the extracted buffer.
-
-With 0.12 UI of input duty error either way (own row ``duty_after_trim_0p12``, ``signoff sim signoff/haskew.toml rxclk --corner X --samples 0 --at dcd_in_ui=-0.12,0.12 --at vdd_tx=V`` at each corner on the working tree of fe73c65, extracted) the buffer trims as below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - tt
-     - ss
-     - ff
-     - sf
-     - fs
-   * - Duty after trim at -0.12 UI input (UI, code), extracted
-     - 0.0027 at +13
-     - 0.0058 at +11
-     - 0.0004 at +19
-     - 0.0006 at +13
-     - 0.0012 at +17
-   * - Duty after trim at +0.12 UI input (UI, code), extracted
-     - 0.0049 at -16
-     - 0.0059 at -14
-     - 0.0020 at -15
-     - 0.0020 at -17
-     - 0.0008 at -12
-
-Every one of these trims leaves at most 0.0059 UI, and no walk goes past code 19 of the corrector's 31 either way.
-
-Under the planted fault ``clkbuf_sizing`` (the ckb_s driver's pfet at 1 um in the schematic and the layout, ``signoff sim signoff/haskew.toml rxclk --corner sf --samples 0 --at dcd_in_ui=-0.1,0.1 --at vdd_tx=1.89`` on a patched copy of fe73c65, extracted) the buffer starts at +0.419 UI with +0.1 UI at the input, the walk stops at code -31 out of range and 0.164 UI is left. With -0.1 UI at the input it starts at +0.212 UI and trims to 0.0043 UI at code -26. The fault's ``[[fault]]`` entry reruns the model bench's own row ``centre_drift_sf``, so that the fault moves a row of the model. On a patched copy of 9111fdc the model bench at sf, running its own block decks, read a centre error of 0.5 UI with 10 failed checks in its drift sweeps, where two sweeps never reached data, against 0.032 UI on the product (``signoff sim signoff/haskew.toml model --corner sf``, 484 and 558 CPU s). The own row ``duty_after_trim_sf_0p1`` still holds the duty at sf and +0.1 UI, where the fault reads 0.164 UI, and shares its run with ``duty_after_trim``.
+Under the planted fault ``clkbuf_sizing`` (the ckb_s driver's pfet at 1 um in the schematic and the layout, ``signoff sim signoff/haskew.toml rxclk --corner sf --samples 0 --at dcd_in_ui=-0.1,0.1 --at vdd_tx=1.89`` on a patched copy of fe73c65, extracted, with the bench's earlier fast pad source and stand-in line) the buffer starts at +0.419 UI with +0.1 UI at the input, the walk stops at code -31 out of range and 0.164 UI is left. With -0.1 UI at the input it starts at +0.212 UI and trims to 0.0043 UI at code -26. The fault's ``[[fault]]`` entry reruns the model bench's own row ``centre_drift_sf``, so that the fault moves a row of the model. On a patched copy of 9111fdc the model bench at sf, running its own block decks, read a centre error of 0.5 UI with 10 failed checks in its drift sweeps, where two sweeps never reached data, against 0.032 UI on the product (``signoff sim signoff/haskew.toml model --corner sf``, 484 and 558 CPU s). The own row ``duty_after_trim_sf_0p1`` holds the duty at sf and +0.1 UI and shares its run with ``duty_after_trim``.
 
 Deskew line
 -----------

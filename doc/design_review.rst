@@ -322,3 +322,8 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - minor
      - A seed input on the transmit lane block, tied for each instance in the top.
      - pending part ``logic_one_engine`` (the lane model's check of each lane's own seed)
+   * - R59
+     - A fast pad source and stand-in line hid 0.19 UI of the path's duty; sf and ss at -20 C stay untrimmed at +0.1 UI.
+     - serious
+     - The rxclk bench drives the real path.
+     - rxclk bench runs, pending rows

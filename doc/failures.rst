@@ -302,6 +302,20 @@ Corrector out of range under mismatch at ss
 Code read before it settled at ss
    The rxclk deck read each code through a fixed 1.9 ns window after its settling. At ss with +0.1 UI at the input, code -12 read -3.081 ps, where long holds of that code settle at -3.932 ps. The deck now stops at the first ck_s rise at least 2.5 ns (3 ns where three or more bits change) after the code change, reads the ckb_s rise that follows and changes the code at once, which reads -3.947 ps there and takes about 19% less CPU time. The settling is never shorter than before, and a run whose clock stops writes a line that the post script refuses. ``duty_after_trim`` at ss and +0.1 UI now reads 0.0079 UI, the settled figure, against 0.0062. Against a 5 ps reference the full sweep at tt came within 0.37 ps a code (0.30 before) and its range within 0.31 ps, a little over the 0.2 ps that the earlier study accepted. ``bypass=1`` (12% less CPU, 0.70 ps off the reference), reltol 3e-3 (no saving), a behavioural clock source (20% less CPU, 0.44 ps off with a 0.17 ps bias), reading the ckb_s to ck_s pair when the duty is positive (pairs up to 3 ps off at 2.5 ns at ss) and a 2.0 ns settling (0.28 ps off at ss against the 0.13 ps accepted) were tried and not kept.
 
+Duty of the real clock path with the receiving die low and the transmitting die high (open)
+   The rxclk bench drove the clock pad from a 50-ohm source with 70 ps edges and passed the received clock through a 16-inverter stand-in for the deskew line, which carried about -40 ps of duty of its own. It now drives the pad through the forwarded clock lane and its channel, with the real line at code 128, and trims ck1g so that the pad carries the input error. In a scratch deck of that path at sf, code 0 and no input error, on the extracted buffer of 5ca6172, the pad's high time was 3 ps short of 500 ps, the clock receiver added 51 ps, the line 5 ps and the buffer 39 ps, so the sampling pair started at +91.5 ps. Over thirteen crossings of process, supplies and temperature the buffer alone added +14 to +41 ps at code 0, and ck_d ran from -62 ps (fs) to +65 ps (ss, -20 C, receiver at 1.71 V and transmitter at 1.89 V).
+
+   At that ss crossing with +0.1 UI at ck1g the pair read +183.5 ps at code 0, +126.9 ps at -14 and +85.0 ps at -31, against a reach of 136 ps with no input error. The first negative node, s2, is pulled up only while n3 is low, and with the high phase already long and s1's own delay added there that is 207 ps. At code -31 s2 reaches about 1.55 V before its starved fall begins, so its loads hold less charge and the negative codes lose most of their effect.
+
+   Four changes to the buffer were tried. Each was judged on the rxclk path in scratch decks with the input error applied at ck1g, except where a bench is named.
+
+   1. Each starved pull-up doubled to two 4 um pfets, on the schematic with 6 fF on each starved node: with +0.1 UI at the ss crossing code -31 read -3.4 ps against +51.3 ps for the schematic as built, but the step at ss from code 30 to 31 grew from 6.7 to 11.5 ps. With 6 um it read +8.8 ps and stepped 8.3 ps.
+   2. Two 4 um pull-ups, 0.6 um resistors and the output pass gate at three quarters of its width: on the schematic -13.9 ps there, -21.7 ps at sf, and 122.9 ps each way at ff. Drawn and extracted (DRC and LVS clean), the same case read +45.5 ps, the steps at ss from code 29 up were 16.8 and 41 ps, and the clkbuf bench read 396 ps at code +31 at ss, so it was not kept.
+   3. The output pass gate at 1.0 and 0.5 um in place of 1.68 and 0.84 um, which makes the ck_s path slower than the ckb_s path and moves code 0 by -23 to -46 ps (tt +0.029 UI against +0.080, sf +0.144 against +0.190, in the bench's full sweeps). Drawn and extracted, the block's own sign-off passed. In the rxclk bench at every corner (``signoff sim signoff/haskew.toml rxclk -j 8``, the bench of 1d488d3) ``duty_after_trim`` now leaves at most 0.0255 UI (sf, +0.1 UI, at code -31 with the walk out of range) against 0.0712 UI for the buffer as built, and the ss crossing 0.075 UI against 0.146. The sf full sweep, which stopped at +253 ps at code +31 and gave no range or step, now reads 126.9 ps and 7.1 ps. The largest step at ss grew from 9.7 to 11.7 ps, from code 30 to 31, where the long high phase leaves the negative nodes a short pull-up. This change is kept.
+   4. On top of the buffer as built, the inverter of the ckb_s path at twice its width, which moves code 0 by about -16 ps: extracted, sf with +0.1 UI read +19.2 ps (0.038 UI) at code -31. Three times its width needs a pfet taller than the row, which failed DRC.
+
+   ``dcc_step`` at ss, ``duty_after_trim_0p12`` at sf (0.059 UI at +0.12 UI) and ``duty_after_trim_ss_cold_split`` (0.075 UI at +0.1 UI) stay on the pending list. The attempts show that each starved stage's own delay at code 0 is about as large as its range, so the pulses inside the chain move far from half a period wherever the path starts with a long high phase, and a node of either sign then loses reach. Closing the rows needs that code-0 delay reduced against the range, or less duty from the clock receiver under split supplies.
+
 Drawn clock buffer
 ------------------
 

@@ -110,8 +110,8 @@ def devices():
         row += starved_stage(stage, node, bank, first)
 
     row += [
-        fet("MTp", ["VSS"], p=["n9", "t1"], wp=1.68),
-        fet("MTn", ["VDD"], n=["n9", "t1"], wn=0.84),
+        fet("MTp", ["VSS"], p=["n9", "t1"], wp=1.0),
+        fet("MTn", ["VDD"], n=["n9", "t1"], wn=0.5),
         fet("MIc", ["n9"], p=["VDD", "u1"], wp=1.68, n=["VSS", "u1"], wn=0.84),
         fet("MO1", ["t1"], p=["VDD", "ck_s"], wp=4.0, n=["VSS", "ck_s"], wn=2.0),
         fet("MO2", ["u1"], p=["VDD", "ckb_s"], wp=4.0, n=["VSS", "ckb_s"], wn=2.0),

@@ -51,14 +51,15 @@ Every figure is from ngspice on the schematic, with the drawn clock buffer simul
 | tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | CI on b42621d | met |
 | slicer_offset | within 30 mV, 3 sigma of 12 samples | -14.7 mV | CI on b42621d, samples at tt | met |
 | clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | CI on b42621d | met |
-| duty_after_trim | at most 0.03 UI, input within 0.1 UI | 0.0079 UI worst (ss, +0.1 UI), 25 points | CI on b42621d, extracted buffer | met |
-| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0046 UI worst | CI on b42621d, samples at tt | met |
-| duty_after_trim_swapped_supplies_sf, _fs (own) | at most 0.03 UI | 0.0042 and 0.0040 UI | CI on b42621d, the exchanged split only | met |
-| duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0057 UI worst (ss) | CI on b42621d | met |
-| duty_after_trim_sf_0p1 (own) | at most 0.03 UI at sf and +0.1 UI | 0.0030 UI | CI on b42621d, the sf +0.1 UI run that duty_after_trim shares | met |
-| dcc_range, dcc_range_ff (own) | at least 75 ps, at least 110 ps at ff | 112.15 ps worst (ff) | CI on b42621d, extracted buffer | met |
-| dcc_step | at most 10 ps | 7.00 ps worst (ss) | CI on b42621d | met |
-| clkbuf_dcc_range (drawn buffer alone) | at least 75 ps | 112.6 ps worst (ff), extracted | `signoff run signoff/rx_clkbuf.toml` in CI on b42621d, SIGNOFF PASS | met |
+| duty_after_trim | at most 0.03 UI, input within 0.1 UI at the receive clock pad | 0.0255 UI worst (sf, +0.1 UI, the walk at code -31 out of range), 25 points, the real clock path from ck1g to the slicers | `signoff sim signoff/haskew.toml rxclk -j 8` on the bench of 1d488d3 with this buffer, extracted, pad trimmed to the input error | met, with 0.0045 UI to spare at sf |
+| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0058 UI worst | the same, samples at tt | met |
+| duty_after_trim_swapped_supplies_sf, _fs (own) | at most 0.03 UI | 0.0031 and 0.0054 UI | the same, the exchanged split only | met |
+| duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0593 UI at sf and +0.12 UI (code -31, out of range); 0.0059 UI worst elsewhere | the same | open, see `signoff/pending` |
+| duty_after_trim_sf_0p1 (own) | at most 0.03 UI at sf and +0.1 UI | 0.0255 UI | the same, the sf +0.1 UI run that duty_after_trim shares | met |
+| duty_after_trim_ss_cold_split (own) | at most 0.03 UI at ss, -20 C, transmitter at 1.89 V | 0.0751 UI at +0.1 UI (code -31, out of range), 0.0020 at -0.1 UI | the same | open, see `signoff/pending` |
+| dcc_range, dcc_range_ff (own) | at least 75 ps, at least 110 ps at ff | 112.78 ps worst (ff) | the same | met |
+| dcc_step | at most 10 ps | 11.73 ps at ss (code +30 to +31); 7.11 ps worst elsewhere (sf) | the same | open, see `signoff/pending` |
+| clkbuf_dcc_range (drawn buffer alone) | at least 75 ps | 112.4 ps worst (ff), extracted | `signoff run signoff/rx_clkbuf.toml` on this buffer, SIGNOFF PASS | met |
 | deskew_step | at most 12 ps | 8.88 ps worst (sf) | CI on b42621d, switched-load line, 10 ps time step | met |
 | deskew_monotonic | smallest step at least 0 | 2.82 ps smallest (sf) | the same | met |
 | deskew_range | at least 500 ps | 1100.7 ps at ff, up to 1753.9 ps at ss | the same | met |
