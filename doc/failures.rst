@@ -497,7 +497,7 @@ CI over the faster kind's bar
    The fresh-clone CI run on bd81a69 took 21.0 minutes (1257 s): 1095 s for the spec check, with about 8,500 CPU s, and 127 s for the planted faults. Four changes made the difference: the clock decks' operating point held at ff, so that the clock starts after 1 ns in place of 9 (Clock deck's operating point at ff, above), duty changes settled 2.5 ns, the line deck at 5 ps, and the lane started from a reset at 2 ns with 8 bits of lead-in; the model's block decks and drift sweeps also run side by side while cores are free, which shortened the fault phase. The reference deck, run alone just before it, took 809.2 CPU s, so the run stands for about 23.3 minutes on the faster kind, within its bar of 25, and about 100 minutes on the slower kind, still over its 60.
 
 CI over the plan's CPU budget
-   The flow joins CI next, so everything else must fit in 100 CPU minutes and 18 minutes of wall time on the faster kind. The fresh-clone CI run on b42621d took 129.7 CPU minutes and 18.7 minutes here, with the reference deck at 752.8 CPU s, about 138 CPU minutes and 19.9 minutes on the faster kind (README, CPU time). The lane bench came within its line after its sources stopped setting breakpoints, and the rxclk and deskew benches lost about a fifth and a tenth of their CPU time, but the receive path's capture deck added 12.3 CPU minutes. These attempts on the model bench's decks were made and not kept, each on scratch copies at one or two corners:
+   The flow joins CI next, so everything else must fit in 100 CPU minutes and 18 minutes of wall time on the faster kind. The fresh-clone CI run on b42621d took 129.7 CPU minutes and 18.7 minutes here, with the reference deck at 752.8 CPU s, about 138 CPU minutes and 19.9 minutes on the faster kind (README, CPU time). The lane bench came within its line after its sources stopped setting breakpoints, and the rxclk and deskew benches lost about a fifth and a tenth of their CPU time, but the receive path's capture deck added 12.3 CPU minutes. These attempts on the model bench's decks were made and not kept, each on scratch copies at one or two corners: The rxclk bench then moved to the real clock path, with the forwarded clock lane, the channel and the deskew line, so that its duty rows see the path's own duty, and its 66 runs rose from 1302 to 7599 CPU s, which took the fresh-clone CI run on fb66bd7 to 275.9 CPU minutes and 37.8 minutes here. About 29 CPU s of each run is ngspice expanding the kit's device subcircuits, which grows with the square of the device count, and no cut of the bench's own was made beyond a 10 ps step with reltol 3e-3 (15 ps moved the pair's duty by up to 0.9 ps).
 
    - The lane's clock path deck at 2.5 and 3 ps with the default reltol put ck_s 2.0 and 2.4 ps off a 1 ps step at tt (1.2 at 2 ps), over the 2 ps that the lane's reference allows, and 3 ps with reltol 3e-3 and Gear at 3 and 5 ps were worse.
    - The drift deck at 5 ps moved the per-kelvin drift coefficient by 17% at ss and 1.2% at sf, where the corner's own end still comes from the clock deck at 3 ps, so the step error does not cancel, and ``centre_drift`` at sf rose from 0.0468 to 0.0472 UI.

@@ -51,7 +51,7 @@ Every figure is from ngspice on the schematic, with the drawn clock buffer simul
 | tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | CI on b42621d | met |
 | slicer_offset | within 30 mV, 3 sigma of 12 samples | -14.7 mV | CI on b42621d, samples at tt | met |
 | clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | CI on b42621d | met |
-| duty_after_trim | at most 0.03 UI, input within 0.1 UI at the receive clock pad | 0.0255 UI worst (sf, +0.1 UI, the walk at code -31 out of range), 25 points, the real clock path from ck1g to the slicers | `signoff sim signoff/haskew.toml rxclk -j 8` on the bench of 1d488d3 with this buffer, extracted, pad trimmed to the input error | met, with 0.0045 UI to spare at sf |
+| duty_after_trim | at most 0.03 UI, input within 0.1 UI at the receive clock pad | 0.0255 UI worst (sf, +0.1 UI, the walk at code -31 out of range), 25 points, the real clock path from ck1g to the slicers | CI on fb66bd7, extracted buffer, real clock path, pad trimmed to the input error | met, with 0.0045 UI to spare at sf |
 | duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0058 UI worst | the same, samples at tt | met |
 | duty_after_trim_swapped_supplies_sf, _fs (own) | at most 0.03 UI | 0.0031 and 0.0054 UI | the same, the exchanged split only | met |
 | duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0593 UI at sf and +0.12 UI (code -31, out of range); 0.0059 UI worst elsewhere | the same | open, see `signoff/pending` |
@@ -59,7 +59,7 @@ Every figure is from ngspice on the schematic, with the drawn clock buffer simul
 | duty_after_trim_ss_cold_split (own) | at most 0.03 UI at ss, -20 C, transmitter at 1.89 V | 0.0751 UI at +0.1 UI (code -31, out of range), 0.0020 at -0.1 UI | the same | open, see `signoff/pending` |
 | dcc_range, dcc_range_ff (own) | at least 75 ps, at least 110 ps at ff | 112.78 ps worst (ff) | the same | met |
 | dcc_step | at most 10 ps | 11.73 ps at ss (code +30 to +31); 7.11 ps worst elsewhere (sf) | the same | open, see `signoff/pending` |
-| clkbuf_dcc_range (drawn buffer alone) | at least 75 ps | 112.4 ps worst (ff), extracted | `signoff run signoff/rx_clkbuf.toml` on this buffer, SIGNOFF PASS | met |
+| clkbuf_dcc_range (drawn buffer alone) | at least 75 ps | 112.4 ps worst (ff), extracted | `signoff run signoff/rx_clkbuf.toml` in CI on fb66bd7, SIGNOFF PASS | met |
 | deskew_step | at most 12 ps | 8.88 ps worst (sf) | CI on b42621d, switched-load line, 10 ps time step | met |
 | deskew_monotonic | smallest step at least 0 | 2.82 ps smallest (sf) | the same | met |
 | deskew_range | at least 500 ps | 1100.7 ps at ff, up to 1753.9 ps at ss | the same | met |
@@ -80,7 +80,7 @@ The planted faults were all caught in that run: the deskew unit on the wrong lin
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Magic (the clock buffer's layout), Verilator (the logic testbench, which the lane bench also trains in), Icarus Verilog (the reset test) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A whole CI run took 18.7 minutes of wall time and 129.7 CPU minutes on this 8-core machine on b42621d (CPU time, below), which by the plan's reference deck, run here alone just before it, stands for about 19.9 minutes and 138 CPU minutes on the faster kind of machine. The CI run on c0fcf87, with the same decks, took 27.7 minutes and 198.9 CPU minutes on a day when this machine ran slower, about 22.7 minutes and 163 CPU minutes on the faster kind by the same deck.
+A whole CI run took 18.7 minutes of wall time and 129.7 CPU minutes on this 8-core machine on b42621d (CPU time, below), which by the plan's reference deck, run here alone just before it, stands for about 19.9 minutes and 138 CPU minutes on the faster kind of machine. The CI run on c0fcf87, with the same decks, took 27.7 minutes and 198.9 CPU minutes on a day when this machine ran slower, about 22.7 minutes and 163 CPU minutes on the faster kind by the same deck. The CI run on fb66bd7, whose rxclk bench runs the real clock path, took 37.8 minutes and 275.9 CPU minutes here, over the plan's budget (CPU time, below).
 
 | Command | What it does |
 |---|---|
@@ -123,7 +123,7 @@ The plan's budget before the flow joins CI is 100 CPU minutes and 18 minutes of 
 | lane: block decks, training, the lane's clock path at 2 ps, the lane in one run of 303 bit times | 5 | 470 to 601 (block decks 179 to 195, clock path 36 to 46, lane 249 to 369) | 43.8, 46.6 | 45 |
 | model: its own block decks, the model and the logic's drift sweeps | 5 | 273 to 333 | 24.5, 26.0 | 17 |
 | deskew: 256 codes in four parts, two at once while a core is free | 5 | 222 to 239 | 19.3, 20.5 | 16 |
-| rxclk | 64 | 1103 in all | 18.4, 19.5 | 12 |
+| rxclk (the stand-in path until 1d488d3; 66 runs and 7599 CPU s in all on fb66bd7) | 64 | 1103 in all | 18.4, 19.5 | 12 |
 | rx_capture, the receive path's capture deck at 5 ps | 5 | 141 to 158 | 12.3, 13.1 | |
 | deskew_short, logic, slicer (12 samples), txdrv, rxclk_threshold | 24 | 30, 42.5, 4.3 to 5.1, 0.3 to 0.7, 0.3 to 3.2 | 2.3, 2.4 | |
 | planted faults: model at sf under the buffer fault, deskew_short, logic | 3 | 265, 28, 48 | 5.7, 6.0 | |
@@ -134,6 +134,8 @@ The plan's budget before the flow joins CI is 100 CPU minutes and 18 minutes of 
 The benches that hold the budget back are the model bench (9.0 CPU minutes over its line on the faster kind), the rxclk runs (7.5 over), the deskew bench (4.5 over) and the new capture deck, which alone takes 13.1 CPU minutes of the 9 that the plan left for every smaller bench and the faults. The lane bench is 1.6 CPU minutes over its line on the faster kind and within it here. The wall time stands about 1.9 minutes over its 18.
 
 The fresh-clone CI run on c0fcf87 (measured the same way) ran the decks of b42621d unchanged, since only the record readers, comments and docs had changed, and printed every row's figure as that run did. It took 27.7 minutes of wall time (1662 s) and 198.9 CPU minutes (11799 s user and 137 s system): the spec check 1478 s and the planted faults 139 s. The reference deck, run alone here just before it, took 977.2 CPU s, so by it the run stands for about 22.7 minutes and 163 CPU minutes on the faster kind. The benches' printed CPU seconds rose against b42621d by unequal factors: the lane 775 to 1055 a corner, the model 418 to 579 and the deskew bench 376 to 503 (1.5 to 2.1 times), the capture deck 171 to 185 and the rxclk runs 1302 in all (1.2 times), while the reference deck rose 1.3 times. With all 8 cores busy the machine was slower that day than one deck run alone shows, so the reference deck's scale understates such a run, and neither run shows the 18 minutes and 100 CPU minutes met.
+
+The fresh-clone CI run on fb66bd7, measured the same way, took 37.8 minutes of wall time (2267 s) and 275.9 CPU minutes (16435 s user and 124 s system): the spec check 2107 s and the planted faults 137 s. It ended in SIGNOFF OPEN with 42 of 50 spec items met and every failing one on the pending list, all three planted faults caught, the drawn buffer's sign-off in SIGNOFF PASS and 480 unit tests passing. The reference deck was not run beside it, so it is not scaled to the faster kind. The rxclk bench alone printed 7599 CPU s over its 66 runs (126.7 CPU minutes, 46 to 488 CPU s a run), against 1302 on c0fcf87, because it now runs the real clock path: the forwarded clock lane, the channel and the deskew line, about 1,100 transistors where the stand-in path had 280. About 29 CPU s of each run go to ngspice's expansion of the kit's device subcircuits, which grows with the square of the device count (12 s for one deskew line alone, 42 s for two and 152 s for four), and the rest to about 1.9 CPU s a simulated nanosecond at sf. The CI run is about twice the plan's CPU budget, and on the slower kind it would take more than 120 minutes.
 
 Against the CI run on bd81a69, whose reference deck took 809.2 CPU s, the cuts were these (Design failures, Time points after the sources' breakpoints, Code read before it settled at ss, Shorter deskew words, and CI over the plan's CPU budget):
 
