@@ -22,7 +22,7 @@ vss VSS 0 0
 vtx VTX 0 {vdd_tx}
 
 * ck1g, 50 ohm source, 60 ps edges. Its high time is v(thigh) in ns, which the control section
-* trims once so that the receive pad carries the input duty error.
+* trims so that the receive pad carries the input duty error.
 vthigh thigh 0 {0.5 + dcd * 0.5}
 bck ck_src 0 v = {vdd_tx} * max(0, min(1, min((time - 1n * floor(time / 1n)) / {tedge},
 + (v(thigh) * 1n + {tedge} - (time - 1n * floor(time / 1n))) / {tedge})))
@@ -114,18 +114,20 @@ let count = 0
 
 * One transient runs through every code that the walk visits. The receive pad's high time is read
 * over its second period and the source's high time moved by its error at 2.9 ns, while ck1g is low,
-* then read again and moved by a secant step at 4.9 ns; the first period differs from the later ones
-* by up to 9 ps, the second by 0.02 ps, and one step left up to 1.7 ps at ss, where the transmit
-* lane passes a change of high time 1.1 times over. The first code is read at 14 ns: at ss an edge
-* reaches ck_s about 7.8 ns after it leaves the source, and from a start the pair's duty holds
-* within 0.1 ps from the third rise of ck_s. Each later code is set by altering the code sources
-* while the run stops, and is read from the first rise of ck_s at least its settling time after the
-* change. The edges read at ck_s left the starved nodes about a nanosecond earlier, so at ss with
-* the extracted buffer a change of bit 0 alone still moved the cycle 1.5 ns after it by 9 ps and
-* read within 0.13 ps from 2.5 ns, and the carry from -16 to -15 read within 0.01 ps from 2.4 ns.
+* then read again and moved by a secant step at 4.9 ns, and read once more from 6.2 ns for the post
+* script; the first period differs from the later ones by up to 9 ps, the second by 0.02 ps, and one
+* step left up to 1.7 ps at ss, where the transmit lane passes a change of high time 1.1 times over.
+* The first code is read at 14 ns: at ss an edge reaches ck_s about 7.8 ns after it leaves the
+* source, and from a start the pair's duty holds within 0.1 ps from the third rise of ck_s. Each
+* later code is set by altering the code sources while the run stops, and is read from the first
+* rise of ck_s at least its settling time after the change. The edges read at ck_s left the starved
+* nodes about a nanosecond earlier, so at ss with the extracted buffer a change of bit 0 alone still
+* moved the cycle 1.5 ns after it by 9 ps and read within 0.13 ps from 2.5 ns, and the carry from
+* -16 to -15 read within 0.01 ps from 2.4 ns.
 let t_trim = 2.9n
 let t_trim2 = 4.9n
 let t_check = 6.2n
+let t_check_end = 7.9n
 let first_read = 14n
 let settle_short = 2.5n
 let settle_long = 3n
@@ -159,6 +161,14 @@ if abs(pad_once - pad_high) > 0.1p
   alter vthigh dc = $&source_high
 end
 delete all
+stop when time > $&t_check_end
+resume
+let pad_trimmed = -1
+meas tran pad_rise when v(ck_pad)=$&vh_pad rise=1 td=$&t_check
+meas tran pad_trimmed trig v(ck_pad) val=$&vh_pad td=$&t_check rise=1 targ v(ck_pad) val=$&vh_pad td=$&pad_rise fall=1
+echo "rxclk_pad $&high_wanted $&pad_trimmed $&pad_high" > rxclk_pad.txt
+delete all
+* end of the pad trim
 
 let last0 = -1
 let last1 = -1
@@ -232,13 +242,6 @@ while count < 63
   * from a trig and targ measure, whose difference keeps its precision.
   meas tran span trig v(ck_s) val=$&vh td=$&t_read rise=1 targ v(ckb_s) val=$&vh td=$&rise_s rise=1
   let t_change = t_now
-  * the pad's high time once the trimmed source has reached it, read with the first code
-  if count = 0
-    let pad_trimmed = -1
-    meas tran pad_rise when v(ck_pad)=$&vh_pad rise=1 td=$&t_check
-    meas tran pad_trimmed trig v(ck_pad) val=$&vh_pad td=$&t_check rise=1 targ v(ck_pad) val=$&vh_pad td=$&pad_rise fall=1
-    echo "rxclk_pad $&high_wanted $&pad_trimmed $&pad_high" > rxclk_pad.txt
-  end
   let duty = span - 500p
   * The duty is kept in whole femtoseconds, which print exactly, so that the post script reads
   * the numbers that the walk used: a duty printed with six digits can round onto a boundary of

@@ -12,8 +12,8 @@ MAX_SIZE = 31
 TABLE_NAME = "rxclk_duty.txt"
 WALK_NAME = "rxclk_walk.txt"
 PAD_NAME = "rxclk_pad.txt"
-# The deck trims ck1g once so that the receive pad carries the input duty error. One trim lands
-# within about 0.1 ps, so a pad more than 1 ps off means the trim failed.
+# The deck trims ck1g twice so that the receive pad carries the input duty error. The trims land
+# within 0.6 ps, so a pad more than 1 ps off means they failed.
 PAD_TOLERANCE_S = 1e-12
 CODES = range(-MAX_SIZE, MAX_SIZE + 1)
 

@@ -193,7 +193,7 @@ def replay_deck_walk(full_table, dcd_in_ui, folder):
     """Run the deck's own control loop in ngspice with each transient replaced by a table look-up."""
     deck = Path("benches/rxclk.sp").read_text()
     control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
-    trim = re.search(r"\* input duty error at the receive pad\n.*?delete all\n", control, re.S)
+    trim = re.search(r"\* input duty error at the receive pad\n.*?\* end of the pad trim\n", control, re.S)
     assert trim, "the deck's pad trim has changed"
     control = control.replace(trim.group(0), "")
     simulation = re.search(r"  let size = abs\(code\).*?let duty = span - 500p\n", control, re.S)
