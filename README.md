@@ -137,6 +137,8 @@ The fresh-clone CI run on c0fcf87 (measured the same way) ran the decks of b4262
 
 The fresh-clone CI run on fb66bd7, measured the same way, took 37.8 minutes of wall time (2267 s) and 275.9 CPU minutes (16435 s user and 124 s system): the spec check 2107 s and the planted faults 137 s. It ended in SIGNOFF OPEN with 42 of 50 spec items met and every failing one on the pending list, all three planted faults caught, the drawn buffer's sign-off in SIGNOFF PASS and 480 unit tests passing. The reference deck was not run beside it, so it is not scaled to the faster kind. The rxclk bench alone printed 7599 CPU s over its 66 runs (126.7 CPU minutes, 46 to 488 CPU s a run), against 1302 on c0fcf87, because it now runs the real clock path: the forwarded clock lane, the channel and the deskew line, about 1,100 transistors where the stand-in path had 280. About 29 CPU s of each run go to ngspice's expansion of the kit's device subcircuits, which grows with the square of the device count (12 s for one deskew line alone, 42 s for two and 152 s for four), and the rest to about 1.9 CPU s a simulated nanosecond at sf. The CI run is about twice the plan's CPU budget, and on the slower kind it would take more than 120 minutes.
 
+The fresh-clone CI run on 7a395a5, whose rxclk deck reads the trimmed pad before its walk in place of inside it, took 41.1 minutes (2465 s) and 299.4 CPU minutes (17829 s user and 135 s system), the rxclk bench 9022 CPU s, with the same verdicts: 42 of 50 spec items met, every failing one pending, three planted faults caught, the drawn buffer in SIGNOFF PASS and 480 unit tests passing. The extra stop in the deck moved the duty figures by up to 2.5 ps (`duty_after_trim` 0.0230 UI at sf, `dcc_step` 11.69 ps at ss). The figures in the results table are those of fb66bd7.
+
 Against the CI run on bd81a69, whose reference deck took 809.2 CPU s, the cuts were these (Design failures, Time points after the sources' breakpoints, Code read before it settled at ss, Shorter deskew words, and CI over the plan's CPU budget):
 
 - The lane deck's clock, words and neighbours are behavioural sources, which set no breakpoints, so the lane takes about a third fewer time points (12943 to 8377 at tt); the lane part fell from 430 to 587 CPU s a corner to 249 to 369. The lane's clock path deck runs 12 ns in place of 15 (80 to 95 CPU s to 36 to 46).
