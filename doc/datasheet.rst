@@ -82,7 +82,7 @@ Clock receiver threshold from the receiver's mid-rail (bench ``rxclk_threshold``
 
 Duty that the shared clock receiver adds to a clean 1 GHz clock with 200 ps edges, loaded by the lane's 235 fF of spine (bench ``rxclk_rx``, ``signoff sim`` at tt, sf and fs, no row): +9.6 ps of high time at tt, +28.5 ps at sf and -21.2 ps at fs.
 
-Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quantised to 12 ps, measured at the code found). The bench runs the forwarded clock path as the lane wires it: ck1g from a 50-ohm source with 60 ps edges, the clock lane's mux and driver on the transmitting die's supply, both pads and the clock's channel, the shared clock receiver with the spine and the other lanes' inputs, the deskew line at code 128, the extracted buffer, and both slicers and the deserialiser's two clock flops as its load. The input duty error is the forwarded clock's at the receive clock pad, read at half the transmitting die's supply. The bench reads the pad's high time at 1.2 ns and again at 3.2 ns, and moves ck1g's high time after each reading, so that the pad carries the input error within 0.6 ps (the post script fails a run whose pad is more than 1 ps off, and prints the pad's error as ``pad_dcd_ui``). It then runs one transient, which stops at each code while the code sources change. It reads its first code at 14 ns and every later code from the first ck_s rise at least 3 ns after the change where three or more code bits change and 2.5 ns otherwise, with the ckb_s rise that follows, and then changes the code at once. It sweeps every code only when sign-off gives it no input (the range and step rows), and walks as the training does at every given input, zero too. The figures below come from ``signoff sim signoff/haskew.toml rxclk -j 8`` on the bench of 1d488d3 with the buffer of the next commit (extracted, every row's corners and inputs, 66 runs in 22.3 minutes and 160 CPU minutes on this 8-core machine). Until 1d488d3 the bench drove the pad from a 50-ohm source with 70 ps edges and passed the clock through a 16-inverter stand-in for the line, which hid about 0.19 UI of the path's own duty at sf (Design failures, Duty of the real clock path with the receiving die low and the transmitting die high).
+Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quantised to 12 ps, measured at the code found). The bench runs the forwarded clock path as the lane wires it: ck1g from a 50-ohm source with 60 ps edges, the clock lane's mux and driver on the transmitting die's supply, both pads and the clock's channel, the shared clock receiver with the spine and the other lanes' inputs, the deskew line at code 128, the extracted buffer, and both slicers and the deserialiser's two clock flops as its load. The input duty error is the forwarded clock's at the receive clock pad, read at half the transmitting die's supply. The forwarded clock lane's mux and driver add to the error of the clock at ck1g (the mux alone up to 10.2 ps at sf, Transmitter above), so the -0.1 to +0.1 UI of the rows below is the error that reaches the pad, not the error of the transmitting die's clock. The bench reads the pad's high time at 1.2 ns and again at 3.2 ns, and moves ck1g's high time after each reading, so that the pad carries the input error within 0.6 ps (the post script fails a run whose pad is more than 1 ps off, and prints the pad's error as ``pad_dcd_ui``). It then runs one transient, which stops at each code while the code sources change. It reads its first code at 14 ns and every later code from the first ck_s rise at least 3 ns after the change where three or more code bits change and 2.5 ns otherwise, with the ckb_s rise that follows, and then changes the code at once. It sweeps every code only when sign-off gives it no input (the range and step rows), and walks as the training does at every given input, zero too. The figures below come from ``signoff sim signoff/haskew.toml rxclk -j 8`` on the bench of 1d488d3 with the buffer of the next commit (extracted, every row's corners and inputs, 66 runs in 22.3 minutes and 160 CPU minutes on this 8-core machine). Until 1d488d3 the bench drove the pad from a 50-ohm source with 70 ps edges and passed the clock through a 16-inverter stand-in for the line, which hid about 0.19 UI of the path's own duty at sf (Design failures, Duty of the real clock path with the receiving die low and the transmitting die high).
 
 .. list-table::
    :header-rows: 1
@@ -825,6 +825,8 @@ The fresh-clone CI run on b42621d, after the deserialiser was retimed and the la
      - 8842, 369, 601
      - 8567, 311, 543
      - 8337, 249, 470
+
+The sampling point holds within 0.05 UI of the eye centre (``centre_drift`` above) while the receiving die's supply drifts by up to 5 mV/ms and the temperature by up to 1 C/ms at the default ``recentre_period``, the rates of the model bench's drift sweeps. The receive clock path follows the receiving die's supply with nothing in the data path to match it, so faster supply drift can move the eye out of a window's reach, and the lane then reports ``no_eye`` and stays in its fail state until it is trained again.
 
 Crossed corners
 ---------------

@@ -169,7 +169,7 @@ Addresses are word addresses. The per-lane block of lane n starts at ``0x100 + 4
      - RECENTRE_PERIOD
      - 19:0
      - 31250
-     - words from one window to the next (0.25 ms)
+     - words from one window to the next (0.25 ms). The sampling point holds within 0.05 UI of the eye centre while the receiving die's supply drifts by up to 5 mV/ms and the temperature by up to 1 C/ms at the default ``recentre_period``. Faster supply drift can move the eye out of a window's reach, and the lane then reports ``no_eye`` until it is trained again
    * - 0x006
      - WINDOW_WORDS
      - 15:0

@@ -68,7 +68,7 @@ Every figure is from ngspice on the schematic, with the drawn clock buffer simul
 | margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.824 UI worst (fs), a model estimate with the random jitter of the clock path's .noise run (as the lane bench prints it for its training's bathtub), 10 ps of assumed periodic jitter peak to peak and 2 mV of assumed voltage noise | CI on b42621d, model bench at each corner | printed, gates nothing |
 | model_eye_width, model_eye_height | within 20% of transistors | 0.82% (ff) and 0.68% (ss) worst | CI on b42621d | met |
 | model_sampling (own) | each slicer's sampling offset from its eye centre, model against lane, within 0.05 UI | 0.0114 UI worst (fs), 0.0021 to 0.0095 elsewhere | CI on b42621d, the lane's clock path at a 2 ps step | met |
-| centre_drift, centre_drift_sf (own) | at most 0.05 UI | 0.0492 UI worst (ss), 0.0475 at sf, 0.0328 to 0.0385 elsewhere, from the logic's four drift sweeps on each corner's model | CI on b42621d | met, with 0.0008 UI to spare at ss |
+| centre_drift, centre_drift_sf (own) | at most 0.05 UI | 0.0492 UI worst (ss), 0.0475 at sf, 0.0328 to 0.0385 elsewhere, from the logic's four drift sweeps on each corner's model. The sampling point holds within 0.05 UI of the eye centre while the receiving die's supply drifts by up to 5 mV/ms and the temperature by up to 1 C/ms at the default `recentre_period`. Faster supply drift can move the eye out of a window's reach, and the lane then reports `no_eye` until it is trained again | CI on b42621d | met, with 0.0008 UI to spare at ss |
 | drift_stream_failures (own) | 0 failed checks | 0 at every corner | CI on b42621d | met |
 | flow_setup, flow_hold, flow_route | no negative slack at the slow and fast corners, 0 route violations | none yet: 186,999 cells after synthesis, the run stopped in the floorplan | `make flow`, by hand | open |
 
