@@ -8,7 +8,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIG := signoff/haskew.toml
 DRAWN := signoff/rx_clkbuf.toml
 
-.PHONY: all deps netlists layout tb picture lane test unit signoff plots clean crossed crossed-runs flow
+.PHONY: all deps netlists layout tb picture lane test unit signoff plots clean crossed crossed-runs flow steps rxclk-steps
 
 all: netlists layout tb
 
@@ -101,6 +101,13 @@ STEP_CORNER ?= tt
 steps: deps netlists layout tb
 	signoff sim signoff/steps.toml lane_step --corner $(STEP_CORNER) --out build/steps/lane_$(STEP_CORNER)
 	signoff sim signoff/steps.toml clock_step --corner $(STEP_CORNER) --out build/steps/clock_$(STEP_CORNER)
+
+# The rxclk bench's step and tolerance against a fine reference at ss and sf, by hand only, the two
+# corners side by side (each runs its two decks at once)
+rxclk-steps: deps netlists layout
+	signoff sim signoff/steps.toml rxclk_step --corner ss --samples 0 --out build/steps/rxclk_ss > build/steps-rxclk-ss.log 2>&1 & ss=$$!; \
+	signoff sim signoff/steps.toml rxclk_step --corner sf --samples 0 --out build/steps/rxclk_sf; sf=$$?; \
+	wait $$ss; status=$$?; cat build/steps-rxclk-ss.log; [ $$sf -eq 0 ] && [ $$status -eq 0 ]
 
 clean:
 	rm -rf build

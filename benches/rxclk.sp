@@ -13,7 +13,7 @@ Haskew rxclk: the forwarded clock lane, channel, clock receiver, deskew line and
 .csparam vdd_code={vdd}
 .csparam vdd_pad={vdd_tx}
 
-.options klu bypass=1 reltol=3e-3
+.options klu
 .param tedge=60p
 
 * supplies: the transmitting die's clock lane on vtx, the receiving die on VDD
@@ -139,10 +139,11 @@ let t_max = first_read + 64 * (settle_long + 2n)
 
 * input duty error at the receive pad
 stop when time > $&t_trim
-* At 10 ps a step with reltol 3e-3 the pair's duty at code 0 read within 0.02 ps of a 2 ps step
-* with the default tolerance at sf and at ss, -20 C, with the supplies split as at sf; 15 ps was up
-* to 0.9 ps off and 20 ps up to 2.7 ps.
-tran 10p $&t_max
+* At 5 ps a step with ngspice's default tolerance and no device bypass the pair's duty read within
+* 0.12 ps of a 2.5 ps step at every code at ss, and within 0.14 ps at code -31 at sf with +0.1 UI
+* (make rxclk-steps); at ss 7 and 10 ps read up to 0.32 and 0.66 ps off, and 10 ps with bypass=1 and
+* reltol=3e-3 up to 3.7 ps.
+tran 5p $&t_max
 let pad_rise = -1
 let pad_high = -1
 meas tran pad_rise when v(ck_pad)=$&vh_pad rise=1 td=1.2n
