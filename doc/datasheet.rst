@@ -82,7 +82,7 @@ Clock receiver threshold from the receiver's mid-rail (bench ``rxclk_threshold``
 
 Duty that the shared clock receiver adds to a clean 1 GHz clock with 200 ps edges, loaded by the lane's 235 fF of spine (bench ``rxclk_rx``, ``signoff sim`` at tt, sf and fs, no row): +9.6 ps of high time at tt, +28.5 ps at sf and -21.2 ps at fs.
 
-Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quantised to 12 ps, measured at the code found). The bench runs the forwarded clock path as the lane wires it: ck1g from a 50-ohm source with 60 ps edges, the clock lane's mux and driver on the transmitting die's supply, both pads and the clock's channel, the shared clock receiver with the spine and the other lanes' inputs, the deskew line at code 128, the extracted buffer, and both slicers and the deserialiser's two clock flops as its load. The input duty error is the forwarded clock's at the receive clock pad, read at half the transmitting die's supply. The forwarded clock lane's mux and driver add to the error of the clock at ck1g (the mux alone up to 10.2 ps at sf, Transmitter above), so the -0.1 to +0.1 UI of the rows below is the error that reaches the pad, not the error of the transmitting die's clock. The bench reads the pad's high time at 1.2 ns and again at 3.2 ns, and moves ck1g's high time after each reading, so that the pad carries the input error within 0.6 ps (the post script fails a run whose pad is more than 1 ps off, and prints the pad's error as ``pad_dcd_ui``). It then runs one transient, which stops at each code while the code sources change. It reads its first code at 14 ns and every later code from the first ck_s rise at least 3 ns after the change where three or more code bits change and 2.5 ns otherwise, with the ckb_s rise that follows, and then changes the code at once. It sweeps every code only when sign-off gives it no input (the range and step rows), and walks as the training does at every given input, zero too. The figures below come from ``signoff sim signoff/haskew.toml rxclk -j 8`` on the bench of 1d488d3 with the buffer of the next commit (extracted, every row's corners and inputs, 66 runs in 22.3 minutes and 160 CPU minutes on this 8-core machine). Until 1d488d3 the bench drove the pad from a 50-ohm source with 70 ps edges and passed the clock through a 16-inverter stand-in for the line, which hid about 0.19 UI of the path's own duty at sf (Design failures, Duty of the real clock path with the receiving die low and the transmitting die high).
+Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quantised to 12 ps, measured at the code found). The bench runs the forwarded clock path as the lane wires it: ck1g from a 50-ohm source with 60 ps edges, the clock lane's mux and driver on the transmitting die's supply, both pads and the clock's channel, the shared clock receiver with the spine and the other lanes' inputs, the deskew line at code 128, the extracted buffer, and both slicers and the deserialiser's two clock flops as its load. The input duty error is the forwarded clock's at the receive clock pad, read at half the transmitting die's supply. The forwarded clock lane's mux and driver add to the error of the clock at ck1g (the mux alone up to 10.2 ps at sf, Transmitter above), so the -0.1 to +0.1 UI of the rows below is the error that reaches the pad, not the error of the transmitting die's clock. The bench reads the pad's high time at 1.2 ns and again at 3.2 ns, and moves ck1g's high time after each reading, so that the pad carries the input error within 0.6 ps (the post script fails a run whose pad is more than 1 ps off, and prints the pad's error as ``pad_dcd_ui``). It then runs one transient, which stops at each code while the code sources change. It reads its first code at 14 ns and every later code from the first ck_s rise at least 3 ns after the change where three or more code bits change and 2.5 ns otherwise, with the ckb_s rise that follows, and then changes the code at once. It sweeps every code only when sign-off gives it no input (the range and step rows), and walks as the training does at every given input, zero too. The deck runs at a 5 ps step with ngspice's default tolerance and no device bypass, which reads within 0.2 ps of a 2.5 ps step where the rows lie nearest their limits (below). The figures below come from ``signoff sim signoff/haskew.toml rxclk -j 6`` on 1c69794 (extracted, every row's corners and inputs, 66 runs in 98 minutes and 548 CPU minutes on this 8-core machine, beside the bench's two step studies). Until 1d488d3 the bench drove the pad from a 50-ohm source with 70 ps edges and passed the clock through a 16-inverter stand-in for the line, which hid about 0.19 UI of the path's own duty at sf (Design failures, Duty of the real clock path with the receiving die low and the transmitting die high).
 
 .. list-table::
    :header-rows: 1
@@ -94,53 +94,85 @@ Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quant
      - sf
      - fs
    * - Range, smaller direction (ps), row at least 75
-     - 136.8
-     - 164.2
-     - 112.8
-     - 126.9
-     - 133.5
+     - 136.0
+     - 163.4
+     - 112.3
+     - 125.4
+     - 132.3
    * - Largest step (ps), row at most 10
-     - 5.75
-     - 11.73 (code +30 to +31)
-     - 5.25
-     - 7.11
-     - 5.03
+     - 5.01
+     - 9.70 (code +30 to +31)
+     - 3.86
+     - 8.00
+     - 4.66
    * - Duty at code 0 with no input error (UI)
      - +0.029
-     - +0.000
+     - +0.002
      - +0.007
-     - +0.144
-     - -0.098
+     - +0.143
+     - -0.099
    * - Duty after trim at -0.1 UI input (UI, code)
-     - 0.0045 at +8
-     - 0.0011 at +11
-     - 0.0050 at +12
-     - 0.0015 at -4
-     - 0.0029 at +23
+     - 0.0015 at +9
+     - 0.0003 at +11
+     - 0.0005 at +13
+     - 0.0021 at -4
+     - 0.0015 at +24
    * - Duty after trim at +0.1 UI input (UI, code)
-     - 0.0010 at -15
-     - 0.0033 at -11
+     - 0.0007 at -15
+     - 0.0069 at -12
      - 0.0002 at -15
-     - 0.0255 at -31, out of range
-     - 0.0025 at -1
+     - 0.0294 at -31, out of range
+     - 0.0043 at -1
    * - Worst duty after trim over -0.1 to +0.1 UI input, five points (UI), row at most 0.03
-     - 0.0054
-     - 0.0099
-     - 0.0050
-     - 0.0255
-     - 0.0055
+     - 0.0051
+     - 0.0088
+     - 0.0010
+     - 0.0294
+     - 0.0043
    * - Duty after trim at -0.12 and +0.12 UI input (UI), own row at most 0.03
-     - 0.0008, 0.0022
-     - 0.0008, 0.0038
-     - 0.0024, 0.0028
-     - 0.0022, 0.0593
-     - 0.0059, 0.0007
+     - 0.0018, 0.0049
+     - 0.0024, 0.0012
+     - 0.0021, 0.0026
+     - 0.0020, 0.0646
+     - 0.0009, 0.0007
 
-At sf with +0.1 UI at the pad the walk reaches code -31 with the pair still 12.8 ps long, and the corrector reports ``duty_out_of_range``. The row is met there with 0.0045 UI to spare, and at +0.12 UI (0.0593 UI) the own row ``duty_after_trim_0p12`` is not, which stays on the pending list. At ss the largest step lies at the top positive code, where the long high phase leaves the negative nodes a short pull-up, and ``dcc_step`` is pending there. The codes found at the other corners run from -18 (ff, +0.12 UI) to +25 (fs, -0.12 UI).
+At sf with +0.1 UI at the pad the walk reaches code -31 with the pair still 14.70 ps long (0.0294 UI), and the corrector reports ``duty_out_of_range``. The row is met there with 0.0006 UI to spare, at the end of the corrector's range, and at +0.12 UI (0.0646 UI) the own row ``duty_after_trim_0p12`` is not, which stays on the pending list. The largest step at ss, 9.70 ps, lies at the top positive code, where the long high phase leaves the negative nodes a short pull-up. The codes found at the other corners run from -18 (tt and ff, +0.12 UI) to +26 (fs, -0.12 UI).
 
-Over 10 mismatch samples at tt the worst duty after trim is 0.0058 UI at +0.1 UI input (sample 8) and 0.0043 UI at -0.1 UI, with codes from -27 to +20. The own row ``dcc_range_ff`` holds the corrector's range at ff to the plan's 110 ps (112.8 ps).
+Over 10 mismatch samples at tt the worst duty after trim is 0.0046 UI at +0.1 UI input (sample 8) and 0.0040 UI at -0.1 UI (sample 9), with codes from -27 to +21. The own row ``dcc_range_ff`` holds the corrector's range at ff to the plan's 110 ps (112.3 ps).
 
-With the two dies' supplies exchanged at the skewed corners (own rows ``duty_after_trim_swapped_supplies_sf`` and ``_fs``, transmitter at 1.71 V at sf and 1.89 V at fs, input -0.1 and +0.1 UI) the worst duty after trim is 0.0054 UI, at fs with -0.1 UI. At ss with -20 C and the transmitter at 1.89 V (own row ``duty_after_trim_ss_cold_split``) the path starts at +0.285 UI with +0.1 UI at the pad, and the walk ends at code -31 with 0.0751 UI left, against the row's 0.03 UI; with -0.1 UI it trims to 0.0020 UI at code -2. That row stays on the pending list.
+With the two dies' supplies exchanged at the skewed corners (own rows ``duty_after_trim_swapped_supplies_sf`` and ``_fs``, transmitter at 1.71 V at sf and 1.89 V at fs, input -0.1 and +0.1 UI) the worst duty after trim is 0.0040 UI, at fs with +0.1 UI. At ss with -20 C and the transmitter at 1.89 V (own row ``duty_after_trim_ss_cold_split``) the path starts at +0.288 UI with +0.1 UI at the pad, and the walk ends at code -31 with 0.0841 UI left, against the row's 0.03 UI; with -0.1 UI it trims to 0.0067 UI at code -3. That row stays on the pending list.
+
+The bench's time step is held against a fine reference by ``make rxclk-steps``, which runs the deck as committed and the same deck at a 2.5 ps step with ngspice's default tolerance, side by side at ss (every code, no input) and at sf (+0.1 UI at the pad), and compares the codes where the duty rows lie nearest their limits. Its last run, on 1c69794, extracted, with two other sets of ngspice runs beside it (``signoff sim signoff/steps.toml rxclk_step --corner C``), read these figures, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and code
+     - Bench, 5 ps
+     - Reference, 2.5 ps
+     - Difference
+   * - ss, +28
+     - 167.56
+     - 167.49
+     - +0.07
+   * - ss, +29
+     - 175.82
+     - 175.88
+     - -0.06
+   * - ss, +30
+     - 184.67
+     - 184.59
+     - +0.08
+   * - ss, +31
+     - 194.37
+     - 194.33
+     - +0.04
+   * - sf, -31 (+0.1 UI)
+     - 14.701
+     - 14.841
+     - -0.140
+
+Over every code that both runs read, the largest difference was -0.125 ps at ss (code +24) and +0.171 ps at sf (code -30). The bench's runs took 1479 and 959 CPU s and the reference's 2492 and 1545. The 0.2 ps that the comparison accepts is a fiftieth of the largest step that ``dcc_step`` allows. Design failures (Readings scattered by the step, the tolerance and device bypass) gives the settings tried.
 
 Drawn clock buffer
 ------------------

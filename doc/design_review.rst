@@ -327,3 +327,8 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - serious
      - The rxclk bench drives the real path.
      - rxclk bench runs, pending rows
+   * - R60
+     - The rxclk bench's 10 ps step, reltol 3e-3 and device bypass scattered readings by up to 3.7 ps.
+     - serious
+     - 5 ps, default tolerance, within 0.2 ps of 2.5 ps.
+     - ``make rxclk-steps``

@@ -314,7 +314,7 @@ Duty of the real clock path with the receiving die low and the transmitting die 
    3. The output pass gate at 1.0 and 0.5 um in place of 1.68 and 0.84 um, which makes the ck_s path slower than the ckb_s path and moves code 0 by -23 to -46 ps (tt +0.029 UI against +0.080, sf +0.144 against +0.190, in the bench's full sweeps). Drawn and extracted, the block's own sign-off passed. In the rxclk bench at every corner (``signoff sim signoff/haskew.toml rxclk -j 8``, the bench of 1d488d3) ``duty_after_trim`` now leaves at most 0.0255 UI (sf, +0.1 UI, at code -31 with the walk out of range) against 0.0712 UI for the buffer as built, and the ss crossing 0.075 UI against 0.146. The sf full sweep, which stopped at +253 ps at code +31 and gave no range or step, now reads 126.9 ps and 7.1 ps. The largest step at ss grew from 9.7 to 11.7 ps, from code 30 to 31, where the long high phase leaves the negative nodes a short pull-up. This change is kept.
    4. On top of the buffer as built, the inverter of the ckb_s path at twice its width, which moves code 0 by about -16 ps: extracted, sf with +0.1 UI read +19.2 ps (0.038 UI) at code -31. Three times its width needs a pfet taller than the row, which failed DRC.
 
-   ``dcc_step`` at ss, ``duty_after_trim_0p12`` at sf (0.059 UI at +0.12 UI) and ``duty_after_trim_ss_cold_split`` (0.075 UI at +0.1 UI) stay on the pending list. The attempts show that each starved stage's own delay at code 0 is about as large as its range, so the pulses inside the chain move far from half a period wherever the path starts with a long high phase, and a node of either sign then loses reach. Closing the rows needs that code-0 delay reduced against the range, or less duty from the clock receiver under split supplies.
+   The figures above were read at the bench's earlier 10 ps step with reltol 3e-3 and device bypass. At its 5 ps step with the default tolerance (Readings scattered by the step, the tolerance and device bypass) the largest step at ss is 9.70 ps, from code +30 to +31, and ``dcc_step`` is met, while ``duty_after_trim_0p12`` at sf (0.0646 UI at +0.12 UI) and ``duty_after_trim_ss_cold_split`` (0.0841 UI at +0.1 UI) stay on the pending list. The attempts show that each starved stage's own delay at code 0 is about as large as its range, so the pulses inside the chain move far from half a period wherever the path starts with a long high phase, and a node of either sign then loses reach. Closing the rows needs that code-0 delay reduced against the range, or less duty from the clock receiver under split supplies.
 
 Drawn clock buffer
 ------------------
@@ -602,7 +602,84 @@ A 10 ps step with reltol 3e-3 read every code of the full sweep at tt within 0.4
 
 A later run of the same trim at 10 ps with the default tolerance showed a cause in the deck itself: from code 3 on every code read the same -10.38 ps, and the walk ran out to code +31. The deck sets each code while the transient stands at a ``stop when time = T`` condition and then resumes; at 10 ps a step the resumed run stepped over the next such time, ran on to its end with the code unchanged, and every later reading came from that one waveform. The full sweep had happened to land on its stop times.
 
-Fix: each stop is ``stop when time > T`` after ``delete all`` removes the conditions already met, and a run whose last point lies more than 20 ps past its stop writes a line that the post script can't read, so it fails. With that, 10 ps a step read every code of the full sweep within 0.30 ps of 5 ps at tt and 0.53 ps at ss, range and largest step within 0.2 ps, in 63% of the CPU time, and ``signoff sim signoff/haskew.toml rxclk --corner tt`` met every rxclk row (duty after trim at most 0.0043 UI, mismatch samples at most 0.0050 UI). The deck now runs at 10 ps with the default tolerance.
+Fix: each stop is ``stop when time > T`` after ``delete all`` removes the conditions already met, and a run whose last point lies more than 20 ps past its stop writes a line that the post script can't read, so it fails. With that, 10 ps a step read every code of the full sweep within 0.30 ps of 5 ps at tt and 0.53 ps at ss, range and largest step within 0.2 ps, in 63% of the CPU time, and ``signoff sim signoff/haskew.toml rxclk --corner tt`` met every rxclk row (duty after trim at most 0.0043 UI, mismatch samples at most 0.0050 UI). The deck then ran at 10 ps with the default tolerance, until the entry below.
+
+Readings scattered by the step, the tolerance and device bypass
+   When the rxclk deck took the real clock path (1d488d3) it ran at 10 ps with reltol 3e-3 and ``bypass=1``, to save CPU time. Its single readings then scattered by 1 to 2 ps from code to code at ss and read about 3 ps low at the end of the negative codes at sf. In the full sweep at ss codes +28 to +31 read 169.07, 179.33, 186.34 and 198.03 ps, and the step from +30 to +31 11.69 ps, over the ``dcc_step`` row, and at sf with +0.1 UI at the pad code -31 read 11.52 ps (0.0230 UI). The same deck at a 2.5 ps step with ngspice's default tolerance and no bypass read 167.48, 175.88, 184.58 and 194.33 ps at ss, a largest step of 9.75 ps, and 14.84 ps (0.0297 UI) at sf, so the bench had shown ss over its row and sf with 0.0070 UI to spare where it has 0.0003.
+
+   The deck was run once at ss (every code, no input) and once at sf (+0.1 UI) at each setting below, each ``signoff sim signoff/haskew.toml rxclk --corner C --samples 0`` with the corner's own supplies and temperature in a scratch copy of c227f07, extracted, eight runs on the eight cores at once. The table gives the largest distance from the 2.5 ps reference over the 63 codes at ss, their standard deviation, the largest step at ss, code -31 at sf less the reference, and the CPU seconds of the two runs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step and options
+        - ss, largest (ps)
+        - ss, deviation (ps)
+        - ss, largest step (ps)
+        - sf, code -31 (ps)
+        - CPU s, ss and sf
+      * - 10 ps, reltol 3e-3, bypass
+        - 3.70
+        - 1.86
+        - 11.69
+        - -3.32
+        - 529, 317
+      * - 5 ps, reltol 3e-3, bypass
+        - 2.56
+        - 1.47
+        - 9.31
+        - -2.94
+        - 1068, 644
+      * - 10 ps, bypass
+        - 1.43
+        - 0.88
+        - 9.75
+        - -0.89
+        - 645, 367
+      * - 7 ps, bypass
+        - 2.16
+        - 1.12
+        - 10.32
+        - -0.70
+        - 771, 481
+      * - 5 ps, bypass
+        - 1.62
+        - 1.13
+        - 10.06
+        - -2.08
+        - 955, 616
+      * - 10 ps
+        - 0.66
+        - 0.26
+        - 9.32
+        - -0.27
+        - 680, 425
+      * - 8 ps
+        - 0.62
+        - 0.28
+        - 9.73
+        - +0.01
+        - 810, 463
+      * - 7 ps
+        - 0.32
+        - 0.13
+        - 9.96
+        - -0.00
+        - 857, 595
+      * - 5 ps
+        - 0.12
+        - 0.04
+        - 9.70
+        - -0.14
+        - 1235, 757
+      * - 2.5 ps, the reference
+        - 0
+        - 0
+        - 9.75
+        - 0
+        - 2180, 1343
+
+   Device bypass moved the readings most, more than the step: 5 ps with it scattered more than 10 ps without it. Only 5 ps with the default tolerance read within 0.2 ps of the reference at ss codes +28 to +31 and at sf code -31, and the deck now runs so. It costs about 2.4 times the CPU of the earlier setting. ``make rxclk-steps`` runs the deck as committed against the reference at both corners (Duty corrector in the datasheet gives its last run). The setting of 1d488d3 had been judged at code 0 alone, at sf and at ss with -20 C and the supplies split, where it read within 0.02 ps of a 2 ps step; the scatter lies at the codes away from 0.
 
 Quantum boundary between deck and post script
 ---------------------------------------------

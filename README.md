@@ -51,14 +51,14 @@ Every figure is from ngspice on the schematic, with the drawn clock buffer simul
 | tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | CI on b42621d | met |
 | slicer_offset | within 30 mV, 3 sigma of 12 samples | -14.7 mV | CI on b42621d, samples at tt | met |
 | clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | CI on b42621d | met |
-| duty_after_trim | at most 0.03 UI, input within 0.1 UI at the receive clock pad | 0.0255 UI worst (sf, +0.1 UI, the walk at code -31 out of range), 25 points, the real clock path from ck1g to the slicers | CI on fb66bd7, extracted buffer, real clock path, pad trimmed to the input error | met, with 0.0045 UI to spare at sf |
-| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0058 UI worst | the same, samples at tt | met |
-| duty_after_trim_swapped_supplies_sf, _fs (own) | at most 0.03 UI | 0.0031 and 0.0054 UI | the same, the exchanged split only | met |
-| duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0593 UI at sf and +0.12 UI (code -31, out of range); 0.0059 UI worst elsewhere | the same | open, see `signoff/pending` |
-| duty_after_trim_sf_0p1 (own) | at most 0.03 UI at sf and +0.1 UI | 0.0255 UI | the same, the sf +0.1 UI run that duty_after_trim shares | met |
-| duty_after_trim_ss_cold_split (own) | at most 0.03 UI at ss, -20 C, transmitter at 1.89 V | 0.0751 UI at +0.1 UI (code -31, out of range), 0.0020 at -0.1 UI | the same | open, see `signoff/pending` |
-| dcc_range, dcc_range_ff (own) | at least 75 ps, at least 110 ps at ff | 112.78 ps worst (ff) | the same | met |
-| dcc_step | at most 10 ps | 11.73 ps at ss (code +30 to +31); 7.11 ps worst elsewhere (sf) | the same | open, see `signoff/pending` |
+| duty_after_trim | at most 0.03 UI, input within 0.1 UI at the receive clock pad | 0.0294 UI worst (sf, +0.1 UI, the walk at code -31 out of range), 0.0088 worst elsewhere (ss, no input), 25 points, the real clock path from ck1g to the slicers | `signoff sim signoff/haskew.toml rxclk -j 6` on 1c69794, extracted buffer, real clock path, pad trimmed to the input error, 5 ps step with the default tolerance | met, with 0.0006 UI to spare at sf, where the corrector is at code -31 and reports `duty_out_of_range` |
+| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0046 UI worst | the same, samples at tt | met |
+| duty_after_trim_swapped_supplies_sf, _fs (own) | at most 0.03 UI | 0.0034 and 0.0040 UI | the same, the exchanged split only | met |
+| duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0646 UI at sf and +0.12 UI (code -31, out of range); 0.0049 UI worst elsewhere | the same | open, see `signoff/pending` |
+| duty_after_trim_sf_0p1 (own) | at most 0.03 UI at sf and +0.1 UI | 0.0294 UI | the same, the sf +0.1 UI run that duty_after_trim shares | met, with 0.0006 UI to spare |
+| duty_after_trim_ss_cold_split (own) | at most 0.03 UI at ss, -20 C, transmitter at 1.89 V | 0.0841 UI at +0.1 UI (code -31, out of range), 0.0067 at -0.1 UI | the same | open, see `signoff/pending` |
+| dcc_range, dcc_range_ff (own) | at least 75 ps, at least 110 ps at ff | 112.28 ps worst (ff) | the same | met |
+| dcc_step | at most 10 ps | 9.70 ps worst (ss, code +30 to +31), 8.00 at sf, 3.86 to 5.01 elsewhere | the same | met |
 | clkbuf_dcc_range (drawn buffer alone) | at least 75 ps | 112.4 ps worst (ff), extracted | `signoff run signoff/rx_clkbuf.toml` in CI on fb66bd7, SIGNOFF PASS | met |
 | deskew_step | at most 12 ps | 8.88 ps worst (sf) | CI on b42621d, switched-load line, 10 ps time step | met |
 | deskew_monotonic | smallest step at least 0 | 2.82 ps smallest (sf) | the same | met |
@@ -92,6 +92,7 @@ A whole CI run took 18.7 minutes of wall time and 129.7 CPU minutes on this 8-co
 | `signoff sim signoff/haskew.toml BENCH --corner tt` | one bench at one corner, while designing |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, by hand and never in CI while the logic is too large for it |
 | `make steps STEP_CORNER=tt` | the lane deck's and the clock path deck's time steps against a fine reference at one corner (`signoff/steps.toml`), by hand and never in CI (`doc/datasheet.rst`, Lane time step) |
+| `make rxclk-steps` | the rxclk deck as committed against a 2.5 ps step with ngspice's default tolerance at ss (every code) and sf (+0.1 UI), about 100 CPU minutes, by hand and never in CI (`doc/datasheet.rst`, Duty corrector) |
 | `make -k -j2 crossed` | every block bench, the receive path's capture deck and the whole lane at the four crossings of `signoff/crossed.toml`, about 140 CPU minutes, by hand and never in CI (`doc/datasheet.rst`, Crossed corners); `CROSSED_BENCHES="rx_capture lane"` runs those two alone |
 
 `.ci/run` installs what it uses, runs `make test` on a clean tree and prints `signoff/pending`. The Python packages are numpy, scipy, matplotlib and pytest, from PyPI.
