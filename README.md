@@ -80,7 +80,7 @@ The planted faults were all caught in that run: the deskew unit on the wrong lin
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem, Magic (the clock buffer's layout), Verilator (the logic testbench, which the lane bench also trains in), Icarus Verilog (the reset test) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A whole CI run took 18.7 minutes of wall time and 129.7 CPU minutes on this 8-core machine on b42621d (CPU time, below), which by the plan's reference deck, run here alone just before it, stands for about 19.9 minutes and 138 CPU minutes on the faster kind of machine. The CI run on c0fcf87, with the same decks, took 27.7 minutes and 198.9 CPU minutes on a day when this machine ran slower, about 22.7 minutes and 163 CPU minutes on the faster kind by the same deck. The CI run on fb66bd7, whose rxclk bench runs the real clock path, took 37.8 minutes and 275.9 CPU minutes here, over the plan's budget (CPU time, below).
+A whole CI run took 18.7 minutes of wall time and 129.7 CPU minutes on this 8-core machine on b42621d (CPU time, below), which by the plan's reference deck, run here alone just before it, stands for about 19.9 minutes and 138 CPU minutes on the faster kind of machine. The CI run on c0fcf87, with the same decks, took 27.7 minutes and 198.9 CPU minutes on a day when this machine ran slower, about 22.7 minutes and 163 CPU minutes on the faster kind by the same deck. The CI run on fb66bd7, whose rxclk bench runs the real clock path, took 37.8 minutes and 275.9 CPU minutes here, over the plan's budget (CPU time, below). The CI run on c7f060b, with the rxclk deck at its finer step, took 103.5 minutes and 759.3 CPU minutes.
 
 | Command | What it does |
 |---|---|
@@ -138,7 +138,9 @@ The fresh-clone CI run on c0fcf87 (measured the same way) ran the decks of b4262
 
 The fresh-clone CI run on fb66bd7, measured the same way, took 37.8 minutes of wall time (2267 s) and 275.9 CPU minutes (16435 s user and 124 s system): the spec check 2107 s and the planted faults 137 s. It ended in SIGNOFF OPEN with 42 of 50 spec items met and every failing one on the pending list, all three planted faults caught, the drawn buffer's sign-off in SIGNOFF PASS and 480 unit tests passing. The reference deck was not run beside it, so it is not scaled to the faster kind. The rxclk bench alone printed 7599 CPU s over its 66 runs (126.7 CPU minutes, 46 to 488 CPU s a run), against 1302 on c0fcf87, because it now runs the real clock path: the forwarded clock lane, the channel and the deskew line, about 1,100 transistors where the stand-in path had 280. About 29 CPU s of each run go to ngspice's expansion of the kit's device subcircuits, which grows with the square of the device count (12 s for one deskew line alone, 42 s for two and 152 s for four), and the rest to about 1.9 CPU s a simulated nanosecond at sf. The CI run is about twice the plan's CPU budget, and on the slower kind it would take more than 120 minutes.
 
-The fresh-clone CI run on 7a395a5, whose rxclk deck reads the trimmed pad before its walk in place of inside it, took 41.1 minutes (2465 s) and 299.4 CPU minutes (17829 s user and 135 s system), the rxclk bench 9022 CPU s, with the same verdicts: 42 of 50 spec items met, every failing one pending, three planted faults caught, the drawn buffer in SIGNOFF PASS and 480 unit tests passing. The extra stop in the deck moved the duty figures by up to 2.5 ps (`duty_after_trim` 0.0230 UI at sf, `dcc_step` 11.69 ps at ss). The figures in the results table are those of fb66bd7.
+The fresh-clone CI run on 7a395a5, whose rxclk deck reads the trimmed pad before its walk in place of inside it, took 41.1 minutes (2465 s) and 299.4 CPU minutes (17829 s user and 135 s system), the rxclk bench 9022 CPU s, with the same verdicts: 42 of 50 spec items met, every failing one pending, three planted faults caught, the drawn buffer in SIGNOFF PASS and 480 unit tests passing. The extra stop in the deck moved the duty figures by up to 2.5 ps (`duty_after_trim` 0.0230 UI at sf, `dcc_step` 11.69 ps at ss). The results table's rxclk rows now come from the bench at its 5 ps step (1c69794, below).
+
+The fresh-clone CI run on c7f060b, whose rxclk deck runs at a 5 ps step with ngspice's default tolerance and no device bypass (1c69794), took 103.5 minutes of wall time (6207 s) and 759.3 CPU minutes (45265 s user and 292 s system): the spec check 5898 s and the planted faults 261 s. It ended in SIGNOFF OPEN with 43 of 50 spec items met and every failing one on the pending list, all three planted faults caught, the drawn buffer in SIGNOFF PASS and 488 unit tests passing, and every rxclk duty table equal, code for code, to the `signoff sim` run on 1c69794 that the results table gives. The rxclk bench's 66 runs printed 29247 CPU s, 3.2 times the 9022 of 7a395a5, for the finer step and the runs without device bypass (Design failures, Readings scattered by the step, the tolerance and device bypass). The reference deck was not run beside it, so it is not scaled to the faster kind; at this machine's speed the run is about five times the plan's 145 CPU minutes, its wall time lies within 17 minutes of the CI's 120 here, and on the slower kind it would take far more than 120 minutes.
 
 Against the CI run on bd81a69, whose reference deck took 809.2 CPU s, the cuts were these (Design failures, Time points after the sources' breakpoints, Code read before it settled at ss, Shorter deskew words, and CI over the plan's CPU budget):
 
