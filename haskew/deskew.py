@@ -139,14 +139,10 @@ def part_deck(template, header, netlist, root, words, vdd, energy_code=None):
         raise RecordError(f"the word of code {energy_code} ends before its cycle of energy is read")
     body = []
     for line in lines[1:]:
-        if line.startswith(".include ") and not line.split()[1].startswith(("/", '"')):
-            line = f'.include "{Path(root) / line.split()[1]}"'
-        elif line == "* bits":
+        line = spice.project_path_line(line, root)
+        if line == "* bits":
             body += bit_sources(words, vdd)
             continue
-        elif "$ROOT" in line:
-            # as sign-off does for its own decks
-            line = line.replace("$ROOT", str(root))
         elif line.startswith(".csparam stop_time="):
             line = f".csparam stop_time={stop * 1e9:.4f}n"
         elif line.startswith(".csparam mid_from=") and mid:

@@ -35,12 +35,8 @@ def study_deck(template, header, netlist, root, dcd_in_ui, options=None, step=No
                          f"not {len(option_lines)} and {len(tran_lines)}")
     body = []
     for number, line in enumerate(lines[1:], 1):
-        if line.startswith(".include ") and not line.split()[1].startswith(("/", '"')):
-            line = f'.include "{Path(root) / line.split()[1]}"'
-        elif "$ROOT" in line:
-            # as sign-off does for its own decks
-            line = line.replace("$ROOT", str(root))
-        elif number == option_lines[0] and options is not None:
+        line = spice.project_path_line(line, root)
+        if number == option_lines[0] and options is not None:
             line = options
         elif number == tran_lines[0] and step is not None:
             line = f"tran {step} $&t_max"

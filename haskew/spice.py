@@ -41,6 +41,14 @@ def run_measured(deck, folder, name):
     return text, usage.ru_utime + usage.ru_stime
 
 
+def project_path_line(line, root):
+    """A deck line with the project's relative .include and $ROOT given by full path, as sign-off
+    does for its own decks, so that a bench script's deck runs from its own folder."""
+    if line.startswith(".include ") and not line.split()[1].startswith(("/", '"')):
+        return f'.include "{Path(root) / line.split()[1]}"'
+    return line.replace("$ROOT", str(root))
+
+
 def logical_lines(text):
     """SPICE lines with their continuations joined."""
     lines = []

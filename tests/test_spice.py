@@ -77,3 +77,12 @@ def test_a_missing_include_fails(tmp_path):
     (folder / "cells.spice").unlink()
     with pytest.raises(spice.SimulationError):
         spice.run(deck, folder, "step")
+
+
+def test_project_paths_are_made_full_and_others_kept():
+    assert spice.project_path_line(".include spice/tx_drv.spice", "/root") == '.include "/root/spice/tx_drv.spice"'
+    assert spice.project_path_line('.include "/abs/x.spice"', "/root") == '.include "/abs/x.spice"'
+    assert spice.project_path_line(".include /abs/x.spice", "/root") == ".include /abs/x.spice"
+    assert spice.project_path_line("shell python3 $ROOT/benches/cpu_seconds.py", "/root") == \
+        "shell python3 /root/benches/cpu_seconds.py"
+    assert spice.project_path_line("vdd VDD 0 {vdd}", "/root") == "vdd VDD 0 {vdd}"
