@@ -102,8 +102,8 @@ steps: deps netlists layout tb
 	signoff sim signoff/steps.toml lane_step --corner $(STEP_CORNER) --out build/steps/lane_$(STEP_CORNER)
 	signoff sim signoff/steps.toml clock_step --corner $(STEP_CORNER) --out build/steps/clock_$(STEP_CORNER)
 
-# The rxclk bench's step and tolerance against a fine reference at ss and sf, by hand only, the two
-# corners side by side (each runs its two decks at once)
+# The rxclk bench against the whole path in one transient at a finer step, at ss and sf, by hand
+# only, the two corners side by side (each runs the bench, then the reference)
 rxclk-steps: deps netlists layout
 	signoff sim signoff/steps.toml rxclk_step --corner ss --samples 0 --out build/steps/rxclk_ss > build/steps-rxclk-ss.log 2>&1 & ss=$$!; \
 	signoff sim signoff/steps.toml rxclk_step --corner sf --samples 0 --out build/steps/rxclk_sf; sf=$$?; \

@@ -15,6 +15,8 @@ class Corner:
             self.folder = Path(env["SIGNOFF_DIR"])
             self.header = env["SIGNOFF_HEADER"]
             self.netlist = env["SIGNOFF_NETLIST"]
+            # sign-off gives a mismatch sample's seed, and an empty one to a run without mismatch
+            self.seed = int(env["SIGNOFF_SEED"]) if env.get("SIGNOFF_SEED", "").strip() else None
         except KeyError as missing:
             raise SystemExit(f"{bench} bench: {missing} is not set; run it through signoff")
         self.root = Path.cwd()

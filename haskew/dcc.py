@@ -12,8 +12,8 @@ MAX_SIZE = 31
 TABLE_NAME = "rxclk_duty.txt"
 WALK_NAME = "rxclk_walk.txt"
 PAD_NAME = "rxclk_pad.txt"
-# The deck trims ck1g twice so that the receive pad carries the input duty error. The trims land
-# within 0.6 ps, so a pad more than 1 ps off means they failed.
+# The pad deck trims ck1g three times so that the receive pad carries the input duty error. The
+# trims land within 0.01 ps, so a pad more than 1 ps off means they failed.
 PAD_TOLERANCE_S = 1e-12
 CODES = range(-MAX_SIZE, MAX_SIZE + 1)
 
@@ -170,6 +170,20 @@ def check_walk(table, walk):
         raise TableError(f"the deck's walk gave {walk}, the training rule gives {train(table)}")
 
 
+def run_figures(path):
+    """The figures of one run from the duty table at path and the walk and pad files beside it."""
+    path = Path(path)
+    table = read_table(path)
+    walk_path = path.with_name(WALK_NAME)
+    if walk_path.exists():
+        check_walk(table, read_walk(walk_path))
+    elif not is_complete(table):
+        raise TableError(f"{path}: a partial duty table with no walk result")
+    values = pad_figures(*read_pad(path.with_name(PAD_NAME)))
+    values.update(figures(table))
+    return values
+
+
 def main(argv):
     if len(argv) > 1:
         path = Path(argv[1])
@@ -179,12 +193,7 @@ def main(argv):
         print("usage: python3 -m haskew.dcc [TABLE]  (or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        table = read_table(path)
-        walk_path = path.with_name(WALK_NAME)
-        if walk_path.exists():
-            check_walk(table, read_walk(walk_path))
-        values = pad_figures(*read_pad(path.with_name(PAD_NAME)))
-        values.update(figures(table))
+        values = run_figures(path)
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

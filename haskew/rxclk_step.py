@@ -1,16 +1,19 @@
-"""The rxclk bench's time step and tolerance against a fine reference: its own deck run twice at one
-corner, once as committed and once at a 2.5 ps step with ngspice's default tolerance, and the duty
-read at the corrector codes where the duty rows sit closest to their limits."""
+"""The rxclk bench against a reference of one transient at a finer step: the bench's three decks at
+one corner as committed, then the reference, which trims ck1g with the bench's pad deck at the
+reference's step and runs the whole path from ck1g to the sampling clocks in one transient at that
+step, 2.5 ps with ngspice's default tolerance; and the duty read at the corrector codes where the
+duty rows sit closest to their limits. The comparison holds the bench's replayed periods and its
+step together."""
 
+import re
 import sys
 from pathlib import Path
 
-from haskew import cores, dcc, spice
+from haskew import dcc, rxclk, spice
 from haskew.bench import Corner
 from haskew.lane import cpu_seconds
 
-DECK = Path("benches/rxclk.sp")
-REFERENCE_OPTIONS = ".options klu"
+REFERENCE_DECK = Path("benches/rxclk_full.sp")
 REFERENCE_STEP = "2.5p"
 # Each corner's input duty error at the receive pad (-1 for the bench's full sweep at zero input)
 # and the codes compared: the top positive codes at ss, where the largest step lies, and the end
@@ -18,32 +21,30 @@ REFERENCE_STEP = "2.5p"
 CASES = {"ss": (-1, (28, 29, 30, 31)), "sf": (0.1, (-31,))}
 # the bench is to read within this of the reference at every compared code
 TOLERANCE_S = 0.2e-12
+SOURCE_HIGH = re.compile(r"^source_high\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 class StudyError(ValueError):
     pass
 
 
-def study_deck(template, header, netlist, root, dcd_in_ui, options=None, step=None):
-    """The bench deck with the corner's header and netlist, the project's includes by their full
-    path, the run's input duty error, and the options line and transient step replaced if given."""
-    lines = template.splitlines()
-    option_lines = [n for n, line in enumerate(lines) if line.startswith(".options ")]
-    tran_lines = [n for n, line in enumerate(lines) if line.startswith("tran ") and line.endswith(" $&t_max")]
-    if len(option_lines) != 1 or len(tran_lines) != 1:
-        raise StudyError(f"{DECK} must hold one .options line and one 'tran STEP $&t_max' line, "
-                         f"not {len(option_lines)} and {len(tran_lines)}")
-    body = []
-    for number, line in enumerate(lines[1:], 1):
-        line = spice.project_path_line(line, root)
-        if number == option_lines[0] and options is not None:
-            line = options
-        elif number == tran_lines[0] and step is not None:
-            line = f"tran {step} $&t_max"
-        body.append(line)
-    # a later .param wins over the deck's own default
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body,
-                      f".param dcd_in_ui={dcd_in_ui}"]) + "\n"
+def source_high_ns(log_text):
+    """ck1g's last high time in ns, as the pad deck printed it."""
+    found = SOURCE_HIGH.findall(log_text)
+    if len(found) != 1:
+        raise StudyError(f"the pad deck's log holds {len(found)} lines of source_high, not one")
+    value = float(found[0])
+    if not 0.3 < value < 0.7:
+        raise StudyError(f"ck1g's high time of {value} ns is no trimmed high time")
+    return value
+
+
+def reference_deck(template, corner, root, high_ns, sweep_all, step=REFERENCE_STEP):
+    """The reference deck at the study's step, with ck1g's high time and the sweep given."""
+    if template.count("tran 5p $&t_max") != 1:
+        raise StudyError(f"{REFERENCE_DECK} must hold one 'tran 5p $&t_max' line")
+    text = template.replace("tran 5p $&t_max", f"tran {step} $&t_max")
+    return rxclk.compose(text, corner, root, {"source_high_ns": f"{high_ns:.7f}", "sweep_all": sweep_all})
 
 
 def compare(table, reference, codes):
@@ -70,22 +71,35 @@ def code_name(code):
     return f"code_{'m' if code < 0 else 'p'}{abs(code)}"
 
 
-def run_case(corner, root, dcd_in_ui):
-    """Both runs, two at once, each in a folder of its own; the duty tables and CPU seconds."""
-    template = (root / DECK).read_text()
+class Folder:
+    """The corner with a folder of its own for one of the study's runs."""
 
-    def task(name, options, step):
-        folder = corner.folder / name
+    def __init__(self, corner, folder):
+        self.__dict__.update(corner.__dict__)
+        self.folder = folder
         folder.mkdir(parents=True, exist_ok=True)
-        deck = study_deck(template, corner.header, corner.netlist, root, dcd_in_ui, options, step)
-        _, cpu = spice.run_measured(deck, folder, name)
-        # a run that stopped before a code's edges leaves a line that the table reader refuses
-        return dcc.read_table(folder / dcc.TABLE_NAME), cpu
 
-    # the reference is the longer run, so it starts first
-    tasks = [lambda: task("reference", REFERENCE_OPTIONS, REFERENCE_STEP), lambda: task("bench", None, None)]
-    (reference, reference_cpu), (table, table_cpu) = cores.run_parts(tasks)
-    return table, reference, table_cpu, reference_cpu
+
+def run_case(corner, root, dcd_in_ui):
+    """The bench, then the reference: the bench's pad deck at the study's step, which trims ck1g for
+    the reference's own step, and the whole path from that ck1g. The duty tables and CPU seconds."""
+    bench = Folder(corner, corner.folder / "bench")
+    cpu = rxclk.run_chain(bench, root, dcd_in_ui)
+    table = dcc.read_table(bench.folder / dcc.TABLE_NAME)
+    reference = Folder(corner, corner.folder / "reference")
+    pad = (root / rxclk.PAD_DECK).read_text()
+    if pad.count("tran 2.5p $&t_end") != 1:
+        raise StudyError(f"{rxclk.PAD_DECK} must hold one 'tran 2.5p $&t_end' line")
+    pad = pad.replace("tran 2.5p $&t_end", f"tran {REFERENCE_STEP} $&t_end")
+    dcd = 0.0 if dcd_in_ui < -0.5 else dcd_in_ui
+    log, pad_cpu = spice.run_measured(rxclk.compose(pad, reference, root, {"dcd_in_ui": dcd}), reference.folder, "pad")
+    dcc.pad_figures(*dcc.read_pad(reference.folder / dcc.PAD_NAME))
+    high_ns = source_high_ns(log)
+    deck = reference_deck((root / REFERENCE_DECK).read_text(), reference, root, high_ns, int(dcd_in_ui < -0.5))
+    _, reference_cpu = spice.run_measured(deck, reference.folder, "reference")
+    # a run that stopped before a code's edges leaves a line that the table reader refuses
+    return (table, dcc.read_table(reference.folder / dcc.TABLE_NAME), sum(cpu.values()),
+            pad_cpu + reference_cpu)
 
 
 def main():
@@ -115,6 +129,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, dcc.TableError, StudyError, OSError) as error:
+    except (spice.SimulationError, dcc.TableError, rxclk.ReplayError, StudyError, OSError) as error:
         print(f"rxclk step study failed: {error!r}", file=sys.stderr)
         sys.exit(1)

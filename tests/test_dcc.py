@@ -190,23 +190,21 @@ def test_deck_walk_result_is_checked(tmp_path, capsys):
 
 
 def replay_deck_walk(full_table, dcd_in_ui, folder):
-    """Run the deck's own control loop in ngspice with each transient replaced by a table look-up."""
+    """Run the decks' own control loop in ngspice with each transient replaced by a table look-up."""
     deck = Path("benches/rxclk.sp").read_text()
-    control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
-    trim = re.search(r"\* input duty error at the receive pad\n.*?\* end of the pad trim\n", control, re.S)
-    assert trim, "the deck's pad trim has changed"
-    control = control.replace(trim.group(0), "")
+    assert ".include benches/rxclk_walk.spice\n" in deck, "the corrector deck no longer includes the walk"
+    control = ".control\n" + Path("benches/rxclk_walk.spice").read_text() + ".endc"
     simulation = re.search(r"  let size = abs\(code\).*?let duty = span - 500p\n", control, re.S)
     assert simulation, "the deck's transient and measurement lines have changed"
     lookup = "let lookup = vector(63)\n" + "".join(
         f"let lookup[{code + dcc.MAX_SIZE}] = {full_table[code]!r}\n" for code in dcc.CODES)
     control = control.replace(simulation.group(0), "  let duty = lookup[code + 31]\n")
-    control = control.replace(".control\n", ".control\n" + lookup, 1)
+    control = control.replace(".control\n", ".control\nlet first_read = 5n\nlet t_max = 325n\n" + lookup, 1)
 
     # Batch ngspice exits with 1 when a deck has no analysis, so the replay quits on its own.
     control = control.replace(".endc", "quit 0\n.endc")
-    # -1 is the deck's own value when sign-off gives no input, which asks for the full sweep
-    params = f".csparam dcd_in={max(dcd_in_ui, 0)}\n.csparam sweep_all={1 if dcd_in_ui < -0.5 else 0}\n"
+    # -1 stands for a run that sign-off gives no input, which the bench makes a full sweep
+    params = f".csparam full={1 if dcd_in_ui < -0.5 else 0}\n"
     (folder / "replay.sp").write_text(f"rxclk walk replay\n{params}r1 a 0 1k\n{control}\n.end\n")
     subprocess.run(["ngspice", "-b", "replay.sp"], cwd=folder, capture_output=True, timeout=120, check=True)
     return dcc.read_table(folder / dcc.TABLE_NAME), folder / dcc.WALK_NAME

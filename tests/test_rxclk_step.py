@@ -6,49 +6,53 @@ from haskew import dcc, rxclk_step
 
 ROOT = Path(rxclk_step.__file__).resolve().parents[1]
 
+class Corner:
+    header, netlist, seed = "/h/header.spice", "/h/netlist.spice", None
+
+
 TEMPLATE = """Title line
 .include spice/tx_drv.spice
-.param dcd_in_ui=-1
-.options klu reltol=1e-3
+.param source_high_ns=0.5
 vdd VDD 0 {vdd}
 .control
 tran 5p $&t_max
-shell python3 $ROOT/benches/cpu_seconds.py
+.include benches/rxclk_walk.spice
 .endc
 """
 
 
-def deck_lines(**changes):
-    deck = rxclk_step.study_deck(TEMPLATE, "/h/header.spice", "/h/netlist.spice", "/root", 0.1, **changes)
-    return deck.splitlines()
+def test_the_reference_runs_at_its_step_from_the_trimmed_source():
+    lines = rxclk_step.reference_deck(TEMPLATE, Corner(), "/root", 0.5114225, 1).splitlines()
+    assert lines[:3] == ["Title line", '.include "/h/header.spice"', '.include "/h/netlist.spice"']
+    assert "tran 2.5p $&t_max" in lines and "tran 5p $&t_max" not in lines
+    # the study's .param comes after the deck's default, so that it wins
+    assert lines.index(".param source_high_ns=0.5") < lines.index(".param source_high_ns=0.5114225")
+    assert lines.index(".param sweep_all=1") < lines.index(".control")
+    assert '.include "/root/benches/rxclk_walk.spice"' in lines
 
 
-def test_the_reference_deck_changes_only_the_options_and_the_step():
-    bench = deck_lines()
-    reference = deck_lines(options=".options klu", step="2.5p")
-    assert bench[:3] == ["Title line", '.include "/h/header.spice"', '.include "/h/netlist.spice"']
-    assert '.include "/root/spice/tx_drv.spice"' in bench
-    assert "shell python3 /root/benches/cpu_seconds.py" in bench
-    # sign-off's .param comes after the deck's default, as here
-    assert bench[-1] == ".param dcd_in_ui=0.1"
-    assert ".options klu reltol=1e-3" in bench and "tran 5p $&t_max" in bench
-    assert ".options klu" in reference and "tran 2.5p $&t_max" in reference
-    changed = [(a, b) for a, b in zip(bench, reference) if a != b]
-    assert changed == [(".options klu reltol=1e-3", ".options klu"), ("tran 5p $&t_max", "tran 2.5p $&t_max")]
-
-
-def test_the_committed_deck_has_one_options_line_and_one_transient():
-    deck = rxclk_step.study_deck((ROOT / rxclk_step.DECK).read_text(), "h", "n", ROOT, -1,
-                                 options=rxclk_step.REFERENCE_OPTIONS, step=rxclk_step.REFERENCE_STEP)
-    assert deck.count("\n.options klu\n") == 1
+def test_the_committed_reference_deck_has_one_transient():
+    deck = rxclk_step.reference_deck((ROOT / rxclk_step.REFERENCE_DECK).read_text(), Corner(), ROOT, 0.5, 0)
     assert deck.count("tran 2.5p $&t_max") == 1
+    assert deck.count("\n.options klu\n") == 1
 
 
-def test_a_deck_without_its_options_or_transient_fails():
-    with pytest.raises(rxclk_step.StudyError, match="one .options line"):
-        rxclk_step.study_deck(TEMPLATE.replace(".options klu reltol=1e-3\n", ""), "h", "n", "/r", 0)
-    with pytest.raises(rxclk_step.StudyError, match="one .options line"):
-        rxclk_step.study_deck(TEMPLATE.replace("tran 5p", "tran 5p $&t_max\ntran 5p"), "h", "n", "/r", 0)
+def test_a_reference_without_its_transient_fails():
+    with pytest.raises(rxclk_step.StudyError, match="one 'tran 5p"):
+        rxclk_step.reference_deck(TEMPLATE.replace("tran 5p", "tran 10p"), Corner(), "/r", 0.5, 0)
+
+
+@pytest.mark.parametrize("text, value", [("x\nsource_high = 5.114225e-01\ny\n", 0.5114225),
+                                         ("source_high = 4.487e-01\n", 0.4487)])
+def test_the_trimmed_source_is_read_from_the_pad_log(text, value):
+    assert rxclk_step.source_high_ns(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "source_high = 5.1e-01\nsource_high = 5.2e-01\n", "source_high = 1.0e+09\n",
+                                  "source_high = x\n"])
+def test_a_missing_repeated_or_wild_source_fails(text):
+    with pytest.raises(rxclk_step.StudyError):
+        rxclk_step.source_high_ns(text)
 
 
 def test_difference_known_answer_and_sign():

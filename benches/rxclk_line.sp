@@ -1,0 +1,47 @@
+Haskew rxclk, second deck: the clock receiver and the deskew line at code 128, fed with the pad's steady period
+
+* The rxclk bench (haskew.rxclk) runs this deck after the pad deck. A behavioural source, which
+* the bench puts before the control section, replays one period of the trimmed receive pad on
+* ck_pad, repeated every nanosecond. The run writes x31, the input of the line's last pair, from
+* which the corrector deck replays one steady period into that pair, the line's last stage and the
+* corrector.
+
+.include spice/rx_deskew.spice
+
+.options klu
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+
+* shared clock receiver, spine over 16 lanes and the other 15 deskew inputs
+xclkrx ck_pad ck_rx VDD VSS rx_clkrx
+c_spine ck_rx VSS 160f
+c_lanes ck_rx VSS 135f
+
+* deskew line at code 128
+vd0 dsk0 0 0
+vd1 dsk1 0 0
+vd2 dsk2 0 0
+vd3 dsk3 0 0
+vd4 dsk4 0 0
+vd5 dsk5 0 0
+vd6 dsk6 0 0
+vd7 dsk7 0 {vdd}
+xdsk ck_rx dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 ck_d VDD VSS rx_deskew
+c_ck_d ck_d VSS 6f
+* The corrector's input inverter, 2.52 and 1.26 um of gate at 0.15 um, with 1.5 fF of its drawn
+* wire; the corrector deck holds the corrector itself. It loads the line's last stage, whose input
+* x32 is what this deck writes, only through that stage's gate to drain overlap.
+c_buf_in ck_d VSS 7f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* The same step and tolerance as the corrector deck (haskew.rxclk). At ss an edge takes 4.8 ns from
+* ck_rx to x32, and x32's second period from its first edge repeats the later ones within 0.01 ps;
+* the bench replays the period from 8 to 9 ns and checks it against the one before.
+tran 5p 9n
+wrdata rxclk_line_wave.txt v(xdsk.x31) v(xdsk.x32) v(ck_d)
+.endc
+.end
