@@ -62,10 +62,11 @@ set num_threads=1
 * read within 5 ns of the one before.
 let first_read = 5n
 let t_max = first_read + 64 * 5n
-* At 5 ps a step with ngspice's default tolerance and no device bypass the pair's duty read within
-* 0.12 ps of a 2.5 ps step at every code at ss, and within 0.14 ps at code -31 at sf with +0.1 UI
-* (make rxclk-steps); at ss 7 and 10 ps read up to 0.32 and 0.66 ps off, and 10 ps with bypass=1 and
-* reltol=3e-3 up to 3.7 ps.
+* At 5 ps a step with ngspice's default tolerance and no device bypass, fed from the pad deck at
+* 2.5 ps and the line deck at 5 ps, the pair's duty read within 0.04 ps of one transient of the whole
+* path at 2.5 ps at ss codes +28 to +31 and 0.15 ps low at sf code -31 with +0.1 UI (make
+* rxclk-steps); in one transient of the whole path, 10 ps with bypass=1 and reltol=3e-3 read up to
+* 3.7 ps off.
 stop when time > 50p
 tran 5p $&t_max
 .include benches/rxclk_walk.spice

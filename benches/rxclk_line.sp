@@ -38,9 +38,10 @@ c_buf_in ck_d VSS 7f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* The same step and tolerance as the corrector deck (haskew.rxclk). At ss an edge takes 4.8 ns from
-* ck_rx to x32, and x32's second period from its first edge repeats the later ones within 0.01 ps;
-* the bench replays the period from 8 to 9 ns and checks it against the one before.
+* The same step and tolerance as the corrector deck (haskew.rxclk). In a run by hand at ss an edge
+* took 4.8 ns from ck_rx to the line's end, and the second period there from its first edge repeated
+* the later ones within 0.01 ps; the bench replays x31's period from 8 to 9 ns and checks it against
+* the one before.
 tran 5p 9n
 wrdata rxclk_line_wave.txt v(xdsk.x31) v(xdsk.x32) v(ck_d)
 .endc

@@ -66,8 +66,8 @@ let vh_pad = vdd_pad / 2
 let high_wanted = 500p + dcd_in * 500p
 
 stop when time > 2.9n
-* At 5 ps a step the same source gave the pad 0.07 ps less high time than at 2.5 ps at sf, and the
-* deck is cheap beside the other two, so it runs at 2.5 ps with ngspice's default tolerance.
+* In runs by hand at sf the same source gave the pad 0.07 ps less high time at 5 ps than at 2.5 ps,
+* and the deck is cheap beside the other two, so it runs at 2.5 ps with ngspice's default tolerance.
 tran 2.5p $&t_end
 let pad_rise = -1
 let pad_high = -1

@@ -82,7 +82,7 @@ Clock receiver threshold from the receiver's mid-rail (bench ``rxclk_threshold``
 
 Duty that the shared clock receiver adds to a clean 1 GHz clock with 200 ps edges, loaded by the lane's 235 fF of spine (bench ``rxclk_rx``, ``signoff sim`` at tt, sf and fs, no row): +9.6 ps of high time at tt, +28.5 ps at sf and -21.2 ps at fs.
 
-Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quantised to 12 ps, measured at the code found). The bench runs the forwarded clock path as the lane wires it: ck1g from a 50-ohm source with 60 ps edges, the clock lane's mux and driver on the transmitting die's supply, both pads and the clock's channel, the shared clock receiver with the spine and the other lanes' inputs, the deskew line at code 128, the extracted buffer, and both slicers and the deserialiser's two clock flops as its load. The input duty error is the forwarded clock's at the receive clock pad, read at half the transmitting die's supply. The forwarded clock lane's mux and driver add to the error of the clock at ck1g (the mux alone up to 10.2 ps at sf, Transmitter above), so the -0.1 to +0.1 UI of the rows below is the error that reaches the pad, not the error of the transmitting die's clock. The bench reads the pad's high time at 1.2 ns and again at 3.2 ns, and moves ck1g's high time after each reading, so that the pad carries the input error within 0.6 ps (the post script fails a run whose pad is more than 1 ps off, and prints the pad's error as ``pad_dcd_ui``). It then runs one transient, which stops at each code while the code sources change. It reads its first code at 14 ns and every later code from the first ck_s rise at least 3 ns after the change where three or more code bits change and 2.5 ns otherwise, with the ckb_s rise that follows, and then changes the code at once. It sweeps every code only when sign-off gives it no input (the range and step rows), and walks as the training does at every given input, zero too. The deck runs at a 5 ps step with ngspice's default tolerance and no device bypass, which reads within 0.2 ps of a 2.5 ps step where the rows lie nearest their limits (below). The figures below come from ``signoff sim signoff/haskew.toml rxclk -j 6`` on 1c69794 (extracted, every row's corners and inputs, 66 runs in 98 minutes and 548 CPU minutes on this 8-core machine, beside the bench's two step studies). Until 1d488d3 the bench drove the pad from a 50-ohm source with 70 ps edges and passed the clock through a 16-inverter stand-in for the line, which hid about 0.19 UI of the path's own duty at sf (Design failures, Duty of the real clock path with the receiving die low and the transmitting die high).
+Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quantised to 12 ps, measured at the code found). The bench runs the forwarded clock path as the lane wires it: ck1g from a 50-ohm source with 60 ps edges, the clock lane's mux and driver on the transmitting die's supply, both pads and the clock's channel, the shared clock receiver with the spine and the other lanes' inputs, the deskew line at code 128, the extracted buffer, and both slicers and the deserialiser's two clock flops as its load. The input duty error is the forwarded clock's at the receive clock pad, read at half the transmitting die's supply. The forwarded clock lane's mux and driver add to the error of the clock at ck1g (the mux alone up to 10.2 ps at sf, Transmitter above), so the -0.1 to +0.1 UI of the rows below is the error that reaches the pad, not the error of the transmitting die's clock. The bench (``haskew.rxclk``) runs the path as three decks in turn, each fed with one steady period of the node where the one before it ends, repeated every nanosecond by a behavioural source; a period that moves by more than 0.05 ps against the one before it fails the run. The pad deck (``benches/rxclk_pad.sp``) holds ck1g, the clock lane, both pads and the channel, with the clock receiver, its spine and the deskew head as the pad's load; it reads the pad's high time at 1.2 ns and in the second period after each change, moves ck1g's high time at 2.9, 5.9 and 8.9 ns so that the pad carries the input error within 0.01 ps (the bench fails a run whose pad is more than 1 ps off, and prints the pad's error as ``pad_dcd_ui``), and writes the pad's period from 12 to 13 ns. The line deck (``benches/rxclk_line.sp``) holds the clock receiver, its spine and the whole deskew line at code 128, fed with that period, and writes x31, the input of the line's last pair, from 8 to 9 ns. The corrector deck (``benches/rxclk.sp``) holds that last pair and the line's last stage again, the buffer and its loads, fed with x31's period; it runs one transient, which stops at each code while the code sources change, reads its first code at 5 ns and every later code from the first ck_s rise at least 3 ns after the change where three or more code bits change and 2.5 ns otherwise, with the ckb_s rise that follows, and then changes the code at once. It sweeps every code only when sign-off gives it no input (the range and step rows), and walks as the training does at every given input, zero too (``benches/rxclk_walk.spice``). The pad deck runs at a 2.5 ps step and the other two at 5 ps, all with ngspice's default tolerance and no device bypass. The figures below come from ``signoff sim signoff/haskew.toml rxclk -j 5`` on e33c7fa (extracted, every row's corners and inputs, 66 runs and 7,904 CPU s on this 8-core machine, beside the bench's step study). Until 1d488d3 the bench drove the pad from a 50-ohm source with 70 ps edges and passed the clock through a 16-inverter stand-in for the line, which hid about 0.19 UI of the path's own duty at sf (Design failures, Duty of the real clock path with the receiving die low and the transmitting die high).
 
 .. list-table::
    :header-rows: 1
@@ -94,85 +94,85 @@ Duty corrector (bench ``rxclk``, trimmed by the training's rule with edges quant
      - sf
      - fs
    * - Range, smaller direction (ps), row at least 75
-     - 136.0
+     - 135.9
      - 163.4
-     - 112.3
+     - 112.4
      - 125.4
-     - 132.3
+     - 132.2
    * - Largest step (ps), row at most 10
-     - 5.01
+     - 4.94
      - 9.70 (code +30 to +31)
-     - 3.86
-     - 8.00
-     - 4.66
+     - 3.94
+     - 7.77
+     - 4.58
    * - Duty at code 0 with no input error (UI)
      - +0.029
-     - +0.002
+     - +0.001
      - +0.007
      - +0.143
-     - -0.099
+     - -0.100
    * - Duty after trim at -0.1 UI input (UI, code)
-     - 0.0015 at +9
-     - 0.0003 at +11
-     - 0.0005 at +13
-     - 0.0021 at -4
-     - 0.0015 at +24
+     - 0.0013 at +9
+     - 0.0009 at +11
+     - 0.0004 at +13
+     - 0.0022 at -4
+     - 0.0009 at +24
    * - Duty after trim at +0.1 UI input (UI, code)
-     - 0.0007 at -15
-     - 0.0069 at -12
-     - 0.0002 at -15
-     - 0.0294 at -31, out of range
-     - 0.0043 at -1
+     - 0.0004 at -15
+     - 0.0077 at -12
+     - 0.0006 at -15
+     - 0.0293 at -31, out of range
+     - 0.0032 at 0
    * - Worst duty after trim over -0.1 to +0.1 UI input, five points (UI), row at most 0.03
-     - 0.0051
-     - 0.0088
-     - 0.0010
-     - 0.0294
-     - 0.0043
+     - 0.0032
+     - 0.0077
+     - 0.0009
+     - 0.0293
+     - 0.0032
    * - Duty after trim at -0.12 and +0.12 UI input (UI), own row at most 0.03
-     - 0.0018, 0.0049
-     - 0.0024, 0.0012
-     - 0.0021, 0.0026
-     - 0.0020, 0.0646
-     - 0.0009, 0.0007
+     - 0.0022, 0.0052
+     - 0.0038, 0.0021
+     - 0.0019, 0.0027
+     - 0.0018, 0.0639
+     - 0.0018, 0.0019
 
-At sf with +0.1 UI at the pad the walk reaches code -31 with the pair still 14.70 ps long (0.0294 UI), and the corrector reports ``duty_out_of_range``. The row is met there with 0.0006 UI to spare, at the end of the corrector's range, and at +0.12 UI (0.0646 UI) the own row ``duty_after_trim_0p12`` is not, which stays on the pending list. The largest step at ss, 9.70 ps, lies at the top positive code, where the long high phase leaves the negative nodes a short pull-up. The codes found at the other corners run from -18 (tt and ff, +0.12 UI) to +26 (fs, -0.12 UI).
+At sf with +0.1 UI at the pad the walk reaches code -31 with the pair still 14.65 ps long (0.0293 UI), and the corrector reports ``duty_out_of_range``. The row is met there with 0.0007 UI to spare, at the end of the corrector's range; the reference of one transient at 2.5 ps (below) reads 14.80 ps there, 0.0296 UI, with 0.0004 UI to spare. At +0.12 UI (0.0639 UI) the own row ``duty_after_trim_0p12`` is not met, and it stays on the pending list. The largest step at ss, 9.70 ps, lies at the top positive code, where the long high phase leaves the negative nodes a short pull-up. The codes found at the other corners run from -18 (tt and ff, +0.12 UI) to +26 (fs, -0.12 UI).
 
-Over 10 mismatch samples at tt the worst duty after trim is 0.0046 UI at +0.1 UI input (sample 8) and 0.0040 UI at -0.1 UI (sample 9), with codes from -27 to +21. The own row ``dcc_range_ff`` holds the corrector's range at ff to the plan's 110 ps (112.3 ps).
+Over 10 mismatch samples at tt the worst duty after trim is 0.0050 UI at +0.1 UI input (sample 8) and 0.0029 UI at -0.1 UI (samples 3 and 4), with codes from -31 to +23. Each of the bench's three decks draws its mismatch from a seed of its own, the sample's seed times three plus the deck's place, so that no device repeats another's draws. The own row ``dcc_range_ff`` holds the corrector's range at ff to the plan's 110 ps (112.4 ps).
 
-With the two dies' supplies exchanged at the skewed corners (own rows ``duty_after_trim_swapped_supplies_sf`` and ``_fs``, transmitter at 1.71 V at sf and 1.89 V at fs, input -0.1 and +0.1 UI) the worst duty after trim is 0.0040 UI, at fs with +0.1 UI. At ss with -20 C and the transmitter at 1.89 V (own row ``duty_after_trim_ss_cold_split``) the path starts at +0.288 UI with +0.1 UI at the pad, and the walk ends at code -31 with 0.0841 UI left, against the row's 0.03 UI; with -0.1 UI it trims to 0.0067 UI at code -3. That row stays on the pending list.
+With the two dies' supplies exchanged at the skewed corners (own rows ``duty_after_trim_swapped_supplies_sf`` and ``_fs``, transmitter at 1.71 V at sf and 1.89 V at fs, input -0.1 and +0.1 UI) the worst duty after trim is 0.0049 UI, at fs with +0.1 UI. At ss with -20 C and the transmitter at 1.89 V (own row ``duty_after_trim_ss_cold_split``) the path starts at +0.288 UI with +0.1 UI at the pad, and the walk ends at code -31 with 0.0843 UI left, against the row's 0.03 UI; with -0.1 UI it trims to 0.0069 UI at code -3. That row stays on the pending list.
 
-The bench's time step is held against a fine reference by ``make rxclk-steps``, which runs the deck as committed and the same deck at a 2.5 ps step with ngspice's default tolerance, side by side at ss (every code, no input) and at sf (+0.1 UI at the pad), and compares the codes where the duty rows lie nearest their limits. Its last run, on 1c69794, extracted, with two other sets of ngspice runs beside it (``signoff sim signoff/steps.toml rxclk_step --corner C``), read these figures, in ps:
+The bench is held against a reference by ``make rxclk-steps``, which runs the bench as committed and then the whole path from ck1g to the sampling clocks in one transient (``benches/rxclk_full.sp``) at a 2.5 ps step with ngspice's default tolerance, from the ck1g that the pad deck trims at that step, at ss (every code, no input) and at sf (+0.1 UI at the pad), and compares the codes where the duty rows lie nearest their limits. The comparison holds the bench's replayed periods and its step together. Its last run, on e33c7fa, extracted, the two corners side by side with the bench's 66 runs beside them (``signoff sim signoff/steps.toml rxclk_step --corner C``), read these figures, in ps:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner and code
-     - Bench, 5 ps
-     - Reference, 2.5 ps
+     - Bench
+     - Reference, one transient at 2.5 ps
      - Difference
    * - ss, +28
-     - 167.56
-     - 167.49
-     - +0.07
+     - 166.818
+     - 166.810
+     - +0.008
    * - ss, +29
-     - 175.82
-     - 175.88
-     - -0.06
+     - 175.172
+     - 175.174
+     - -0.002
    * - ss, +30
-     - 184.67
-     - 184.59
-     - +0.08
+     - 183.800
+     - 183.839
+     - -0.039
    * - ss, +31
-     - 194.37
-     - 194.33
-     - +0.04
+     - 193.496
+     - 193.487
+     - +0.009
    * - sf, -31 (+0.1 UI)
-     - 14.701
-     - 14.841
-     - -0.140
+     - 14.649
+     - 14.799
+     - -0.150
 
-Over every code that both runs read, the largest difference was -0.125 ps at ss (code +24) and +0.171 ps at sf (code -30). The bench's runs took 1479 and 959 CPU s and the reference's 2492 and 1545. The 0.2 ps that the comparison accepts is a fiftieth of the largest step that ``dcc_step`` allows. Design failures (Readings scattered by the step, the tolerance and device bypass) gives the settings tried.
+Over every code that both runs read, the largest difference was +0.079 ps at ss (code +1) and -0.232 ps at sf (code -27). The largest step at ss read 9.70 ps on the bench and 9.65 ps on the reference. The bench's runs took 253 and 176 CPU s and the reference's 2169 and 1429. The 0.2 ps that the comparison accepts at the compared codes is a fiftieth of the largest step that ``dcc_step`` allows. Design failures (Readings scattered by the step, the tolerance and device bypass; CI past two hours on the rxclk bench) gives the settings and the splits tried.
 
 Drawn clock buffer
 ------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A second reading of the plan added cases 10 to 15, the review of the first transistor lane cases 16 to 22, a third round, on the trained lane, the logic and the CI's cost, cases R19 to R30, a fourth, on the switched-load line's decode and benches that share nothing, cases R31 to R40, and a fifth, on the logic in the stock flow, the receive path at a crossing and the CI's cost with the flow, cases R41 to R58. The fifth round ran the stock flow on scratch copies of the logic and the transistor lane at the four crossings, and its last seven cases come from one reviewer's reading of the change that they prompted. Nothing in this table was found by simulation unless the last column names a run. Where the part that a case concerns is not built yet, the case stands in ``signoff/pending`` under the key given.
+The plan was read by reviewers who had no part in it, working concrete cases through it by hand. A second reading of the plan added cases 10 to 15, the review of the first transistor lane cases 16 to 22, a third round, on the trained lane, the logic and the CI's cost, cases R19 to R30, a fourth, on the switched-load line's decode and benches that share nothing, cases R31 to R40, and a fifth, on the logic in the stock flow, the receive path at a crossing and the CI's cost with the flow, cases R41 to R58. The fifth round ran the stock flow on scratch copies of the logic and the transistor lane at the four crossings, and its last seven cases come from one reviewer's reading of the change that they prompted. Cases R59 to R61 come from runs of the rxclk bench and from CI's time. Nothing in this table was found by simulation unless the last column names a run. Where the part that a case concerns is not built yet, the case stands in ``signoff/pending`` under the key given.
 
 .. list-table::
    :header-rows: 1
@@ -332,3 +332,8 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - serious
      - 5 ps, default tolerance, within 0.2 ps of 2.5 ps.
      - ``make rxclk-steps``
+   * - R61
+     - The rxclk bench simulated the whole clock path again for every corrector code, 29,247 CPU s, and CI ran past 120 minutes.
+     - serious
+     - Three decks, each fed with the steady period of the one before.
+     - rxclk bench runs, ``make rxclk-steps``

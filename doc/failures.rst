@@ -507,6 +507,15 @@ CI over the plan's CPU budget
 
    The model bench, the rxclk runs, the deskew bench and the capture deck stand 9.0, 7.5, 4.5 and 13.1 CPU minutes over their lines on the faster kind, and the smaller benches and the faults within theirs but for the capture deck (open).
 
+CI past two hours on the rxclk bench
+   The CI run of 7260691 had not finished after CI's 120 minutes, and the fresh-clone run of c7f060b took 103.5 minutes and 759.3 CPU minutes here, 29,247 CPU s of them in the rxclk bench's 66 runs. The bench ran the whole clock path, about 1,100 transistors, in one transient at a 5 ps step with no device bypass, and every corrector code that a run read cost 19 CPU s, with about 110 CPU s a run before its first code, some 30 of them in ngspice's expansion of the kit's device subcircuits, which grows with the square of the device count. Only the corrector changes from code to code, so the periodic clock upstream of it was simulated again for every code. On this machine the plan's reference deck took 2,598 CPU s with other runs beside it, against about 850 on the faster kind.
+
+   Fix: the bench (``haskew.rxclk``) runs the path as three decks in turn, each fed with one steady period of the node where the one before it ends, repeated every nanosecond by a behavioural source, and each period must repeat the one before it within 0.05 ps or the run fails: the pad deck (ck1g to the receive pad, with the clock receiver and its spine as the pad's load), the line deck (the clock receiver and the deskew line at code 128) and the corrector deck (the line's last pair and stage, the buffer, the slicers and the clock flops). The 66 runs printed 7,904 CPU s in ``signoff sim signoff/haskew.toml rxclk -j 5`` on the working tree, 3.7 times less.
+
+   The runs by hand below, at sf with +0.1 UI at the pad, ran ngspice without the .spiceinit that sign-off gives its runs (``ngbehavior=hsa``, among others), so their figures compare the decks with each other and differ from sign-off's by a few tenths of a picosecond. The first split fed the corrector deck at x32, the input of the line's last stage, from a line deck that held a 7 fF capacitor for the corrector's input. At sf with +0.1 UI at the pad, code -31 read 15.29, 14.63 and 14.23 ps with 0, 7 and 14 fF there, because x32 carries the kick of the last stage's gate to drain capacitance from ck_d, and that kick was recorded under the stand-in load and replayed against the real one. With the last pair and stage in the corrector deck as well and x31 replayed, the three loads read 14.80 ps each. A 20 fF load in place of the 5 fF that stands for the first pair on the deskew head's output in the pad deck read the same, to 0.001 ps.
+
+   The pad deck first trimmed ck1g at 5 ps a step. At sf with +0.1 UI the 552.444 ps of high time that it gave ck1g put 550.00 ps on the pad at 5 ps, and 550.07 to 550.08 ps at 2.5 ps, in the pad deck with ck1g held from the start and in one transient of the whole path alike; and the old deck's two trims read the first period after each change, which passes it on 1.1 times over at ss. The pad deck now runs at 2.5 ps, reads the second period after each of its three changes and lands within 0.01 ps of the wanted high time. Against the whole path in one transient at 2.5 ps, from the ck1g that the pad deck finds at 2.5 ps (``make rxclk-steps`` on e33c7fa), the bench read within 0.04 ps at ss codes +28 to +31 and 0.150 ps low at sf code -31 (14.649 against 14.799 ps, 0.0293 against 0.0296 UI), and within 0.08 and 0.23 ps over every code that both runs read; the reference's two runs took 3,598 CPU s, the bench's 429.
+
 OpenROAD flow
 -------------
 

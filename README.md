@@ -51,14 +51,14 @@ Every figure is from ngspice on the schematic, with the drawn clock buffer simul
 | tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | CI on b42621d | met |
 | slicer_offset | within 30 mV, 3 sigma of 12 samples | -14.7 mV | CI on b42621d, samples at tt | met |
 | clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | CI on b42621d | met |
-| duty_after_trim | at most 0.03 UI, input within 0.1 UI at the receive clock pad | 0.0294 UI worst (sf, +0.1 UI, the walk at code -31 out of range), 0.0088 worst elsewhere (ss, no input), 25 points, the real clock path from ck1g to the slicers | `signoff sim signoff/haskew.toml rxclk -j 6` on 1c69794, extracted buffer, real clock path, pad trimmed to the input error, 5 ps step with the default tolerance | met, with 0.0006 UI to spare at sf, where the corrector is at code -31 and reports `duty_out_of_range` |
-| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0046 UI worst | the same, samples at tt | met |
-| duty_after_trim_swapped_supplies_sf, _fs (own) | at most 0.03 UI | 0.0034 and 0.0040 UI | the same, the exchanged split only | met |
-| duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0646 UI at sf and +0.12 UI (code -31, out of range); 0.0049 UI worst elsewhere | the same | open, see `signoff/pending` |
-| duty_after_trim_sf_0p1 (own) | at most 0.03 UI at sf and +0.1 UI | 0.0294 UI | the same, the sf +0.1 UI run that duty_after_trim shares | met, with 0.0006 UI to spare |
-| duty_after_trim_ss_cold_split (own) | at most 0.03 UI at ss, -20 C, transmitter at 1.89 V | 0.0841 UI at +0.1 UI (code -31, out of range), 0.0067 at -0.1 UI | the same | open, see `signoff/pending` |
-| dcc_range, dcc_range_ff (own) | at least 75 ps, at least 110 ps at ff | 112.28 ps worst (ff) | the same | met |
-| dcc_step | at most 10 ps | 9.70 ps worst (ss, code +30 to +31), 8.00 at sf, 3.86 to 5.01 elsewhere | the same | met |
+| duty_after_trim | at most 0.03 UI, input within 0.1 UI at the receive clock pad | 0.0293 UI worst (sf, +0.1 UI, the walk at code -31 out of range), 0.0077 worst elsewhere (ss, +0.1 UI), 25 points, the real clock path from ck1g to the slicers; 0.0296 UI at sf, +0.1 UI, in one transient of the whole path at 2.5 ps (`make rxclk-steps`) | `signoff sim signoff/haskew.toml rxclk -j 5` on e33c7fa, extracted buffer, real clock path as three decks, pad trimmed to the input error at 2.5 ps, the line and corrector at 5 ps, default tolerance | met, with 0.0007 UI to spare at sf (0.0004 by the reference), where the corrector is at code -31 and reports `duty_out_of_range` |
+| duty_after_trim_mismatch | at most 0.03 UI, 10 samples | 0.0050 UI worst | the same, samples at tt | met |
+| duty_after_trim_swapped_supplies_sf, _fs (own) | at most 0.03 UI | 0.0035 and 0.0049 UI | the same, the exchanged split only | met |
+| duty_after_trim_0p12 (own) | at most 0.03 UI, input 0.12 UI either way | 0.0639 UI at sf and +0.12 UI (code -31, out of range); 0.0052 UI worst elsewhere | the same | open, see `signoff/pending` |
+| duty_after_trim_sf_0p1 (own) | at most 0.03 UI at sf and +0.1 UI | 0.0293 UI | the same, the sf +0.1 UI run that duty_after_trim shares | met, with 0.0007 UI to spare |
+| duty_after_trim_ss_cold_split (own) | at most 0.03 UI at ss, -20 C, transmitter at 1.89 V | 0.0843 UI at +0.1 UI (code -31, out of range), 0.0069 at -0.1 UI | the same | open, see `signoff/pending` |
+| dcc_range, dcc_range_ff (own) | at least 75 ps, at least 110 ps at ff | 112.38 ps worst (ff) | the same | met |
+| dcc_step | at most 10 ps | 9.70 ps worst (ss, code +30 to +31), 7.77 at sf, 3.94 to 4.94 elsewhere | the same | met |
 | clkbuf_dcc_range (drawn buffer alone) | at least 75 ps | 112.4 ps worst (ff), extracted | `signoff run signoff/rx_clkbuf.toml` in CI on fb66bd7, SIGNOFF PASS | met |
 | deskew_step | at most 12 ps | 8.88 ps worst (sf) | CI on b42621d, switched-load line, 10 ps time step | met |
 | deskew_monotonic | smallest step at least 0 | 2.82 ps smallest (sf) | the same | met |
@@ -92,7 +92,7 @@ A whole CI run took 18.7 minutes of wall time and 129.7 CPU minutes on this 8-co
 | `signoff sim signoff/haskew.toml BENCH --corner tt` | one bench at one corner, while designing |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, by hand and never in CI while the logic is too large for it |
 | `make steps STEP_CORNER=tt` | the lane deck's and the clock path deck's time steps against a fine reference at one corner (`signoff/steps.toml`), by hand and never in CI (`doc/datasheet.rst`, Lane time step) |
-| `make rxclk-steps` | the rxclk deck as committed against a 2.5 ps step with ngspice's default tolerance at ss (every code) and sf (+0.1 UI), about 100 CPU minutes, by hand and never in CI (`doc/datasheet.rst`, Duty corrector) |
+| `make rxclk-steps` | the rxclk bench as committed against one transient of the whole clock path at a 2.5 ps step with ngspice's default tolerance, from the ck1g that the pad deck trims at that step, at ss (every code) and sf (+0.1 UI), about 70 CPU minutes, by hand and never in CI (`doc/datasheet.rst`, Duty corrector) |
 | `make -k -j2 crossed` | every block bench, the receive path's capture deck and the whole lane at the four crossings of `signoff/crossed.toml`, about 140 CPU minutes, by hand and never in CI (`doc/datasheet.rst`, Crossed corners); `CROSSED_BENCHES="rx_capture lane"` runs those two alone |
 
 `.ci/run` installs what it uses, runs `make test` on a clean tree and prints `signoff/pending`. The Python packages are numpy, scipy, matplotlib and pytest, from PyPI.
@@ -141,6 +141,8 @@ The fresh-clone CI run on fb66bd7, measured the same way, took 37.8 minutes of w
 The fresh-clone CI run on 7a395a5, whose rxclk deck reads the trimmed pad before its walk in place of inside it, took 41.1 minutes (2465 s) and 299.4 CPU minutes (17829 s user and 135 s system), the rxclk bench 9022 CPU s, with the same verdicts: 42 of 50 spec items met, every failing one pending, three planted faults caught, the drawn buffer in SIGNOFF PASS and 480 unit tests passing. The extra stop in the deck moved the duty figures by up to 2.5 ps (`duty_after_trim` 0.0230 UI at sf, `dcc_step` 11.69 ps at ss). The results table's rxclk rows now come from the bench at its 5 ps step (1c69794, below).
 
 The fresh-clone CI run on c7f060b, whose rxclk deck runs at a 5 ps step with ngspice's default tolerance and no device bypass (1c69794), took 103.5 minutes of wall time (6207 s) and 759.3 CPU minutes (45265 s user and 292 s system): the spec check 5898 s and the planted faults 261 s. It ended in SIGNOFF OPEN with 43 of 50 spec items met and every failing one on the pending list, all three planted faults caught, the drawn buffer in SIGNOFF PASS and 488 unit tests passing, and every rxclk duty table equal, code for code, to the `signoff sim` run on 1c69794 that the results table gives. The rxclk bench's 66 runs printed 29247 CPU s, 3.2 times the 9022 of 7a395a5, for the finer step and the runs without device bypass (Design failures, Readings scattered by the step, the tolerance and device bypass). The reference deck was not run beside it, so it is not scaled to the faster kind; at this machine's speed the run is about five times the plan's 145 CPU minutes, its wall time lies within 17 minutes of the CI's 120 here, and on the slower kind it would take far more than 120 minutes.
+
+The CI run on 7260691, with the same decks, did not finish within CI's 120 minutes. The rxclk bench now runs the clock path as three decks in turn, each fed with one steady period of the one before it, so that the deskew line's 610 transistors run for 9 ns a run in place of every code's (Design failures, CI past two hours on the rxclk bench). In `signoff sim signoff/haskew.toml rxclk -j 5` on e33c7fa, with the step study's two runs beside it, its 66 runs printed 7,904 CPU s (52 to 297 a run), 3.7 times less than on c7f060b. The plan's reference deck, run here that day beside other runs, took 2,598 CPU s, between the faster kind's 850 and the slower kind's 3,900, so a CPU minute here stands for about a third of one on the faster kind.
 
 Against the CI run on bd81a69, whose reference deck took 809.2 CPU s, the cuts were these (Design failures, Time points after the sources' breakpoints, Code read before it settled at ss, Shorter deskew words, and CI over the plan's CPU budget):
 
