@@ -1,7 +1,7 @@
 """The rxclk bench against a reference of one transient at a finer step: the bench's three decks at
-one corner as committed, then the reference, which trims ck1g with the bench's pad deck at the
-reference's step and runs the whole path from ck1g to the sampling clocks in one transient at that
-step, 2.5 ps with ngspice's default tolerance; and the duty read at the corrector codes where the
+one corner as committed, then the reference, which runs the whole path from ck1g to the sampling
+clocks in one transient at 2.5 ps with ngspice's default tolerance, from the ck1g that the bench's
+pad deck trims at that same step; and the duty read at the corrector codes where the
 duty rows sit closest to their limits. The comparison holds the bench's replayed periods and its
 step together."""
 
@@ -81,25 +81,20 @@ class Folder:
 
 
 def run_case(corner, root, dcd_in_ui):
-    """The bench, then the reference: the bench's pad deck at the study's step, which trims ck1g for
-    the reference's own step, and the whole path from that ck1g. The duty tables and CPU seconds."""
+    """The bench, then the reference: the whole path from the ck1g that the bench's pad deck trimmed
+    at the reference's step. The duty tables and CPU seconds."""
+    pad = (root / rxclk.PAD_DECK).read_text()
+    if pad.count(f"tran {REFERENCE_STEP} $&t_end") != 1:
+        raise StudyError(f"{rxclk.PAD_DECK} must trim ck1g at the reference's step, {REFERENCE_STEP}")
     bench = Folder(corner, corner.folder / "bench")
     cpu = rxclk.run_chain(bench, root, dcd_in_ui)
     table = dcc.read_table(bench.folder / dcc.TABLE_NAME)
+    high_ns = source_high_ns((bench.folder / "pad.log").read_text())
     reference = Folder(corner, corner.folder / "reference")
-    pad = (root / rxclk.PAD_DECK).read_text()
-    if pad.count("tran 2.5p $&t_end") != 1:
-        raise StudyError(f"{rxclk.PAD_DECK} must hold one 'tran 2.5p $&t_end' line")
-    pad = pad.replace("tran 2.5p $&t_end", f"tran {REFERENCE_STEP} $&t_end")
-    dcd = 0.0 if dcd_in_ui < -0.5 else dcd_in_ui
-    log, pad_cpu = spice.run_measured(rxclk.compose(pad, reference, root, {"dcd_in_ui": dcd}), reference.folder, "pad")
-    dcc.pad_figures(*dcc.read_pad(reference.folder / dcc.PAD_NAME))
-    high_ns = source_high_ns(log)
     deck = reference_deck((root / REFERENCE_DECK).read_text(), reference, root, high_ns, int(dcd_in_ui < -0.5))
     _, reference_cpu = spice.run_measured(deck, reference.folder, "reference")
     # a run that stopped before a code's edges leaves a line that the table reader refuses
-    return (table, dcc.read_table(reference.folder / dcc.TABLE_NAME), sum(cpu.values()),
-            pad_cpu + reference_cpu)
+    return table, dcc.read_table(reference.folder / dcc.TABLE_NAME), sum(cpu.values()), reference_cpu
 
 
 def main():

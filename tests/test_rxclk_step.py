@@ -94,3 +94,9 @@ def test_code_names_keep_the_sign():
     assert rxclk_step.code_name(-31) == "code_m31"
     assert rxclk_step.code_name(0) == "code_p0"
 
+
+
+def test_the_pad_deck_trims_at_the_reference_step():
+    # the reference takes its ck1g from the bench's own pad deck, so that deck must run at its step
+    pad = (ROOT / rxclk_step.rxclk.PAD_DECK).read_text()
+    assert pad.count(f"tran {rxclk_step.REFERENCE_STEP} $&t_end") == 1
