@@ -30,8 +30,9 @@ vd7 dsk7 0 {vdd}
 xdsk ck_rx dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 dsk6 dsk7 ck_d VDD VSS rx_deskew
 c_ck_d ck_d VSS 6f
 * The corrector's input inverter, 2.52 and 1.26 um of gate at 0.15 um, with 1.5 fF of its drawn
-* wire; the corrector deck holds the corrector itself. It loads the line's last stage, whose input
-* x32 is what this deck writes, only through that stage's gate to drain overlap.
+* wire; the corrector deck holds the corrector itself, with the line's last pair and stage. Its
+* load reaches x31, which this deck writes for the bench, only through those two stages' gate to
+* drain overlaps. x32 and ck_d are written beside it for reading by hand.
 c_buf_in ck_d VSS 7f
 
 .control
