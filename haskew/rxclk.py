@@ -7,14 +7,15 @@ before it ends, repeated every nanosecond:
    receiver and its spine as the pad's load; it trims ck1g until the pad carries the run's input
    duty error and writes the pad's waveform;
 2. the line deck: the clock receiver and the whole deskew line at code 128, fed with the pad's
-   period; it writes the line's last inner node, x32;
-3. the corrector deck: the line's last stage, the duty corrector and the slicers and flops that it
-   drives, fed with x32's period; it walks the corrector codes as the training does, or sweeps
-   every code when the run has no input duty error.
+   period; it writes x31, the input of the line's last pair;
+3. the corrector deck: the line's last pair and stage again, the duty corrector and the slicers and
+   flops that it drives, fed with x31's period; it walks the corrector codes as the training does,
+   or sweeps every code when the run has no input duty error.
 
 The clock is periodic once each deck has settled, so a period taken at a deck's end stands for
-every later one, and each device is simulated in one deck alone, with only as many nanoseconds as
-its own part needs. In one transient through all three parts, every code of a sweep cost the
+every later one, and each part runs only as many nanoseconds as its own deck needs. The clock
+receiver and the line's last pair and stage run in two decks, as the load at the end of one and
+the driver at the start of the next. In one transient through all three parts, every code of a sweep cost the
 deskew line's 610 transistors as well.
 """
 
