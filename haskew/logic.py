@@ -23,8 +23,10 @@ CENTRE_FLOOR = -12.0
 
 # register addresses
 CTRL, TRAIN_WORDS, PERIOD, WINDOW, TO_TRAIN = 0, 3, 5, 6, 9
+# register defaults of the window and its alignment words
+WINDOW_DEFAULT, REALIGN_DEFAULT = 1300, 16
 # receive states
-DATA_ST, IDLE_ST, EXIT_ST, FAIL_ST = 6, 8, 9, 10
+DATA_ST, WINDOW_ST, IDLE_ST, EXIT_ST, FAIL_ST = 6, 7, 8, 9, 10
 
 
 # built by make tb
@@ -139,7 +141,7 @@ def parse(text):
         elif line.startswith("check "):
             check_lines.append(line)
     needed = ("checks", "failures", "counts_compared", "counts_wrong", "words", "word_errors",
-              "centre_error_ui", "centre_rise_ui", "centre_fall_ui", "hops", "cycles")
+              "centre_error_ui", "centre_rise_ui", "centre_fall_ui", "hops", "window_words", "cycles")
     missing = [name for name in needed if name not in figures]
     if missing:
         raise BenchError(f"bench output lacks {missing}")
@@ -166,12 +168,13 @@ RX, TX = "rx", "tx"
 
 
 def setup(train_words=24000, period=4000, window=1000, timeout_train=None):
-    """Register writes that bring both dies up."""
+    """Register writes that bring both dies up; a window of None keeps the register's default."""
     timeout_train = timeout_train or train_words - 1000
     commands = []
     for die in (TX, RX):
-        commands += [f"write {die} {TRAIN_WORDS} {train_words}", f"write {die} {PERIOD} {period}",
-                     f"write {die} {WINDOW} {window}"]
+        commands += [f"write {die} {TRAIN_WORDS} {train_words}", f"write {die} {PERIOD} {period}"]
+        if window is not None:
+            commands.append(f"write {die} {WINDOW} {window}")
     commands += [f"write {RX} {TO_TRAIN} {timeout_train}", f"write {RX} {CTRL} 2", f"write {TX} {CTRL} 1"]
     return commands
 
@@ -460,6 +463,41 @@ def cases():
             listed.append(Case(f"drift_{sweep}_from_{start}", table,
                                drift_commands(table, 25.0, 1.8, sweep, start, periods_per_window=periods)
                                + ["centre 50", "hops 16"]))
+
+    # every lane loses or gains one forwarded clock edge at a code change in a window, and the
+    # window's alignment words and marker put its bit offset and word delay right again
+    commands = bring_up(period=2000) + ["windows 1"]
+    commands += [f"slip {lane} {1 if lane < LANES // 2 else -1}" for lane in range(LANES)]
+    commands += ["windows 2"] + [f"slips {lane} 1" for lane in range(LANES)] + standard_checks(words=3000)
+    listed.append(Case("edge_slip_in_window", slow, commands))
+
+    # 450 ps of duty error pairs the rising eye with the falling eye of the bit after next,
+    # which the split checkers can't see and the whole-word check can
+    lanes = [Lane(phase=lane % 4) for lane in range(LANES)]
+    lanes[3].duty_ps = 450.0
+    listed.append(Case("pair_error_450ps", slow, setup() + [f"until {FAIL_ST} 30000", f"pair_error {1 << 3}",
+                                                            "flags 0 0", "expired 0", "no_words"], lanes=lanes))
+
+    # a window too short for the engines times out with every lane busy; the host restarts both
+    # dies, and every lane trains again from its full sweep
+    restart = [f"write {die} {WINDOW} 60" for die in (TX, RX)] + [f"until {FAIL_ST} 8000", f"expired {WINDOW_ST}"]
+    restart += [f"write {die} {WINDOW} 1000" for die in (TX, RX)]
+    restart += [f"write {RX} {CTRL} 0", f"write {TX} {CTRL} 0", "wait 20", "unswept", f"write {RX} {CTRL} 2",
+                f"write {TX} {CTRL} 1", "resync", f"until {DATA_ST} 28000"]
+    listed.append(Case("retrain_after_window_timeout", slow,
+                       bring_up() + ["wait 200"] + restart + [f"swept {lane}" for lane in range(LANES)]
+                       + standard_checks()))
+
+    # at ff one UI is about 121 codes: the drift carries the eye to the top of the range, and the
+    # window after the decision hops about 120 codes, searches the edges, checks the whole word and
+    # realigns within the default window
+    table = synthetic_table(base_ps=1000.0, step_ps=500.0 / 121, dcc_step_ps=4.0)
+    table.data_delay_ps = float((table.delay_ps[182] - 250.0) % link_table.UI_PS)
+    listed.append(Case("hop_at_ff", table,
+                       bring_up(period=1500, window=None) + ["windows 1", "drift -2000000 45 100 0", "windows 1",
+                                                             "report", "hops 16",
+                                                             f"window_words {WINDOW_DEFAULT - REALIGN_DEFAULT - 3}"]
+                       + standard_checks(words=3000)[3:], lanes=drift_lanes()))
 
     # lanes at bit offsets 15 (upper eyes) and 0 (lower eyes) hop one way and then the other
     table = synthetic_table(base_ps=1200.0, step_ps=5.0, data_delay_ps=337.5)

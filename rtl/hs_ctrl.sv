@@ -39,7 +39,7 @@ module hs_ctrl
   // registers
   logic        tx_enable, rx_enable, tx_idle, rx_idle, manual;
   logic [19:0] train_words, recentre_period;
-  logic [15:0] align_words, window_words;
+  logic [15:0] align_words, window_words, realign_words;
   logic [7:0]  count_words;
   logic [19:0] timeout_wait, timeout_train, timeout_align, timeout_marker, timeout_exit;
   logic [7:0]  manual_dsk;
@@ -48,13 +48,13 @@ module hs_ctrl
   rx_state_e   rx_state, expired;
 
   // lanes
-  logic [Lanes-1:0]           running, hold, skip, train_busy, no_eye, out_of_range;
+  logic [Lanes-1:0]           running, hold, skip, train_busy, no_eye, out_of_range, pair_error;
   logic [Lanes-1:0]           slip_later, slip_earlier, lane_timeout;
   logic [Lanes-1:0][15:0]     raw_word, slip_word, align_hit;
   logic [Lanes-1:0][3:0]      offset;
   logic [Lanes-1:0][2:0]      word_delay;
   logic [Lanes-1:0][3:0][7:0] edges;
-  logic [Lanes-1:0][7:0]      ui_codes, width, hop_count;
+  logic [Lanes-1:0][7:0]      ui_codes, width, hop_count, slips;
   logic [Lanes-1:0][15:0]     errors_rise, errors_fall;
   logic                       flush, run, train, window;
 
@@ -76,6 +76,7 @@ module hs_ctrl
     .align_words_o       (align_words),
     .recentre_period_o   (recentre_period),
     .window_words_o      (window_words),
+    .realign_words_o     (realign_words),
     .count_words_o       (count_words),
     .timeout_wait_o      (timeout_wait),
     .timeout_train_o     (timeout_train),
@@ -99,6 +100,8 @@ module hs_ctrl
     .errors_fall_i       (errors_fall),
     .no_eye_i            (no_eye),
     .duty_out_of_range_i (out_of_range),
+    .pair_error_i        (pair_error),
+    .slips_i             (slips),
     .lane_timeout_i      (lane_timeout)
   );
 
@@ -115,6 +118,7 @@ module hs_ctrl
       .align_words_i     (align_words),
       .recentre_period_i (recentre_period),
       .window_words_i    (window_words),
+      .realign_words_i   (realign_words),
       .sel_o             (tx_sel),
       .tx_ready_o        (tx_ready_o),
       .fwd_clk_en_o      (fwd_clk_en_o),
@@ -156,6 +160,7 @@ module hs_ctrl
       .train_words_i     (train_words),
       .recentre_period_i (recentre_period),
       .window_words_i    (window_words),
+      .realign_words_i   (realign_words),
       .timeout_wait_i    (timeout_wait),
       .timeout_train_i   (timeout_train),
       .timeout_align_i   (timeout_align),
@@ -166,6 +171,7 @@ module hs_ctrl
       .align_hit_i       (align_hit),
       .train_busy_i      (train_busy),
       .no_eye_i          (no_eye),
+      .pair_error_i      (pair_error),
       .slip_later_i      (slip_later),
       .slip_earlier_i    (slip_earlier),
       .flush_o           (flush),
@@ -174,6 +180,7 @@ module hs_ctrl
       .skip_o            (skip),
       .offset_o          (offset),
       .word_delay_o      (word_delay),
+      .slips_o           (slips),
       .train_o           (train),
       .window_o          (window),
       .rx_valid_o        (rx_valid_o),
@@ -183,7 +190,7 @@ module hs_ctrl
     );
 
     for (genvar lane = 0; lane < Lanes; lane++) begin : gen_rx_lane
-      logic check_start, check_done;
+      logic check_start, check_whole, check_done;
 
       hs_rx_fifo u_fifo (
         .wck_i     (wck_i[lane]),
@@ -213,6 +220,7 @@ module hs_ctrl
         .rst_ni        (rst_ni),
         .word_i        (raw_word[lane]),
         .start_i       (check_start),
+        .whole_i       (check_whole),
         .count_words_i (count_words),
         .done_o        (check_done),
         .errors_rise_o (errors_rise[lane]),
@@ -228,6 +236,7 @@ module hs_ctrl
         .manual_dsk_i        (manual_dsk),
         .manual_dcc_i        (manual_dcc),
         .check_start_o       (check_start),
+        .check_whole_o       (check_whole),
         .check_done_i        (check_done),
         .errors_rise_i       (errors_rise[lane]),
         .errors_fall_i       (errors_fall[lane]),
@@ -236,6 +245,7 @@ module hs_ctrl
         .busy_o              (train_busy[lane]),
         .no_eye_o            (no_eye[lane]),
         .duty_out_of_range_o (out_of_range[lane]),
+        .pair_error_o        (pair_error[lane]),
         .edges_o             (edges[lane]),
         .ui_codes_o          (ui_codes[lane]),
         .width_o             (width[lane]),
@@ -263,6 +273,8 @@ module hs_ctrl
     assign errors_fall  = '0;
     assign no_eye       = '0;
     assign out_of_range = '0;
+    assign pair_error   = '0;
+    assign slips        = '0;
     assign flush        = 1'b0;
     assign run          = 1'b0;
     assign hold         = '0;

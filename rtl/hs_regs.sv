@@ -22,6 +22,7 @@ module hs_regs
   output logic [15:0]            align_words_o,
   output logic [19:0]            recentre_period_o,
   output logic [15:0]            window_words_o,
+  output logic [15:0]            realign_words_o,
   output logic [7:0]             count_words_o,
   output logic [19:0]            timeout_wait_o,
   output logic [19:0]            timeout_train_o,
@@ -46,6 +47,8 @@ module hs_regs
   input  logic [Lanes-1:0][15:0] errors_fall_i,
   input  logic [Lanes-1:0]       no_eye_i,
   input  logic [Lanes-1:0]       duty_out_of_range_i,
+  input  logic [Lanes-1:0]       pair_error_i,
+  input  logic [Lanes-1:0][7:0]  slips_i,
   input  logic [Lanes-1:0]       lane_timeout_i
 );
 
@@ -64,15 +67,17 @@ module hs_regs
   localparam logic [9:0] AddrToMarker  = 10'h00B;
   localparam logic [9:0] AddrToExit    = 10'h00C;
   localparam logic [9:0] AddrManual    = 10'h00D;
+  localparam logic [9:0] AddrRealign   = 10'h00E;
   localparam logic [9:0] AddrStatus    = 10'h010;
   localparam logic [9:0] AddrFlags     = 10'h011;
   localparam logic [9:0] AddrTimeouts  = 10'h012;
+  localparam logic [9:0] AddrPairs     = 10'h013;
 
   logic [4:0]  ctrl_q;
   logic [7:0]  tx_seg_q;
   logic [3:0]  ref_tap_q;
   logic [19:0] train_q, period_q, to_wait_q, to_train_q, to_align_q, to_marker_q, to_exit_q;
-  logic [15:0] align_q, window_q;
+  logic [15:0] align_q, window_q, realign_q;
   logic [7:0]  count_q;
   logic [13:0] manual_q;
   logic [31:0] rdata_q, rdata_d;
@@ -85,7 +90,8 @@ module hs_regs
       train_q     <= 20'd40000;
       align_q     <= 16'd64;
       period_q    <= 20'd31250;
-      window_q    <= 16'd1000;
+      window_q    <= 16'd1300;
+      realign_q   <= 16'd16;
       count_q     <= 8'd20;
       to_wait_q   <= 20'd4096;
       to_train_q  <= 20'd36000;
@@ -110,6 +116,7 @@ module hs_regs
         AddrToMarker: to_marker_q <= wdata_i[19:0];
         AddrToExit:   to_exit_q   <= wdata_i[19:0];
         AddrManual:   manual_q    <= wdata_i[13:0];
+        AddrRealign:  realign_q   <= wdata_i[15:0];
         default: ;
       endcase
     end
@@ -128,7 +135,7 @@ module hs_regs
                          2'b0, dcc_i[lane], dsk_i[lane]};
         2'd1: rdata_d = {lane_edges[3], lane_edges[1], lane_edges[2], lane_edges[0]};
         2'd2: rdata_d = {errors_fall_i[lane], errors_rise_i[lane]};
-        default: rdata_d = {8'd0, width_i[lane], 5'd0, lane_timeout_i[lane],
+        default: rdata_d = {slips_i[lane], width_i[lane], 4'd0, pair_error_i[lane], lane_timeout_i[lane],
                             duty_out_of_range_i[lane], no_eye_i[lane], hop_count_i[lane]};
       endcase
     end else begin
@@ -147,9 +154,11 @@ module hs_regs
         AddrToMarker: rdata_d = {12'd0, to_marker_q};
         AddrToExit:   rdata_d = {12'd0, to_exit_q};
         AddrManual:   rdata_d = {18'd0, manual_q};
+        AddrRealign:  rdata_d = {16'd0, realign_q};
         AddrStatus:   rdata_d = {20'd0, expired_i, 1'b0, tx_state_i, rx_state_i};
         AddrFlags:    rdata_d = {16'(duty_out_of_range_i), 16'(no_eye_i)};
         AddrTimeouts: rdata_d = {16'd0, 16'(lane_timeout_i)};
+        AddrPairs:    rdata_d = {16'd0, 16'(pair_error_i)};
         default:      rdata_d = '0;
       endcase
     end
@@ -172,6 +181,7 @@ module hs_regs
   assign align_words_o     = align_q;
   assign recentre_period_o = period_q;
   assign window_words_o    = window_q;
+  assign realign_words_o   = realign_q;
   assign count_words_o     = count_q;
   assign timeout_wait_o    = to_wait_q;
   assign timeout_train_o   = to_train_q;

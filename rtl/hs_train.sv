@@ -3,6 +3,8 @@
 // run nearest that, walks the duty code through zero difference of the two centres and
 // centres the deskew code. A window measures the four edges again near their last place,
 // moves one duty step, re-centres, and hops one UI when the rising run nears an end.
+// Both end with a whole-word check at the final code, and a train request restarts the
+// engine from any state.
 module hs_train (
   input  logic              clk_i,
   input  logic              rst_ni,
@@ -13,6 +15,7 @@ module hs_train (
   input  logic [5:0]        manual_dcc_i,
   // checker
   output logic              check_start_o,
+  output logic              check_whole_o,
   input  logic              check_done_i,
   input  logic [15:0]       errors_rise_i,
   input  logic [15:0]       errors_fall_i,
@@ -22,6 +25,7 @@ module hs_train (
   output logic              busy_o,
   output logic              no_eye_o,
   output logic              duty_out_of_range_o,
+  output logic              pair_error_o,
   output logic [3:0][7:0]   edges_o,
   output logic [7:0]        ui_codes_o,
   output logic [7:0]        width_o,
@@ -125,7 +129,8 @@ module hs_train (
 
   // results
   logic [7:0]  ui_q, ui_d, width_q, width_d, hop_count_q, hop_count_d;
-  logic        no_eye_q, no_eye_d, out_of_range_q, out_of_range_d;
+  logic        no_eye_q, no_eye_d, out_of_range_q, out_of_range_d, pair_error_q, pair_error_d;
+  logic        whole_q, whole_d;
   logic        hop_pending_q, hop_pending_d, hop_up_q, hop_up_d;
   logic        widen_q, widen_d, restore_q, restore_d;
   logic [7:0]  start_q, start_d;
@@ -217,6 +222,8 @@ module hs_train (
     hop_count_d    = hop_count_q;
     no_eye_d       = no_eye_q;
     out_of_range_d = out_of_range_q;
+    pair_error_d   = pair_error_q;
+    whole_d        = whole_q;
     hop_pending_d  = hop_pending_q;
     widen_d        = widen_q;
     restore_d      = restore_q;
@@ -253,26 +260,7 @@ module hs_train (
 
     unique case (state_q)
       IdleSt: begin
-        if (train_i) begin
-          no_eye_d       = 1'b0;
-          out_of_range_d = 1'b0;
-          hop_pending_d  = 1'b0;
-          widen_d        = 1'b0;
-          restore_d      = 1'b0;
-          if (manual_i) begin
-            target_d      = manual_dsk_i;
-            duty_target_d = manual_dcc_i[5] ? -$signed({2'b0, manual_dcc_i[4:0]})
-                                            : $signed({2'b0, manual_dcc_i[4:0]});
-            state_d       = ManualSt;
-          end else begin
-            job_d       = JobSweep;
-            rise_runs_d = '0;
-            fall_runs_d = '0;
-            rise_in_d   = 1'b0;
-            fall_in_d   = 1'b0;
-            state_d     = HomeSt;
-          end
-        end else if (window_i && !manual_i && !no_eye_q) begin
+        if (window_i && !manual_i && !no_eye_q && !pair_error_q) begin
           job_d     = JobWindow;
           start_d   = code_q;
           restore_d = 1'b0;
@@ -329,7 +317,15 @@ module hs_train (
       end
       CheckSt: state_d = WaitSt;
       WaitSt: begin
-        if (check_done_i) begin
+        if (check_done_i && whole_q) begin
+          // the whole word fails: paired eyes a bit apart if the falling slicer alone reads clean
+          whole_d = 1'b0;
+          if (errors_rise_i != 16'd0) begin
+            if (errors_fall_i == 16'd0) pair_error_d = 1'b1;
+            else                        no_eye_d     = 1'b1;
+          end
+          state_d = IdleSt;
+        end else if (check_done_i) begin
           rise_pass_d = (errors_rise_i == 16'd0);
           fall_pass_d = (errors_fall_i == 16'd0);
           if (in_cache) begin
@@ -587,8 +583,13 @@ module hs_train (
         sum      = {2'b0, edge_q[0]} + {2'b0, edge_q[1]} + {2'b0, edge_q[2]} + {2'b0, edge_q[3]} + 10'd2;
         target_d = restore_q ? start_q : sum[9:2];
         if (job_q != JobWindow) width_d = edge_q[RiseHigh] - edge_q[RiseLow];
-        if (code_q == target_d) state_d = IdleSt;
-        else code_d = (code_q < target_d) ? code_q + 8'd1 : code_q - 8'd1;
+        if (code_q == target_d) begin
+          whole_d  = 1'b1;
+          settle_d = '0;
+          state_d  = SettleSt;
+        end else begin
+          code_d = (code_q < target_d) ? code_q + 8'd1 : code_q - 8'd1;
+        end
       end
 
       // one UI toward the middle, then search the edges where the hop put them
@@ -635,6 +636,33 @@ module hs_train (
 
       default: state_d = IdleSt;
     endcase
+
+    // a request to train restarts the lane from any state
+    if (train_i) begin
+      no_eye_d       = 1'b0;
+      out_of_range_d = 1'b0;
+      pair_error_d   = 1'b0;
+      hop_pending_d  = 1'b0;
+      widen_d        = 1'b0;
+      restore_d      = 1'b0;
+      whole_d        = 1'b0;
+      slip_later_d   = 1'b0;
+      slip_earlier_d = 1'b0;
+      check_start_d  = 1'b0;
+      if (manual_i) begin
+        target_d      = manual_dsk_i;
+        duty_target_d = manual_dcc_i[5] ? -$signed({2'b0, manual_dcc_i[4:0]})
+                                        : $signed({2'b0, manual_dcc_i[4:0]});
+        state_d       = ManualSt;
+      end else begin
+        job_d       = JobSweep;
+        rise_runs_d = '0;
+        fall_runs_d = '0;
+        rise_in_d   = 1'b0;
+        fall_in_d   = 1'b0;
+        state_d     = HomeSt;
+      end
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -681,6 +709,8 @@ module hs_train (
       hop_count_q    <= '0;
       no_eye_q       <= 1'b0;
       out_of_range_q <= 1'b0;
+      pair_error_q   <= 1'b0;
+      whole_q        <= 1'b0;
       hop_pending_q  <= 1'b0;
       widen_q        <= 1'b0;
       restore_q      <= 1'b0;
@@ -739,6 +769,8 @@ module hs_train (
       hop_count_q    <= hop_count_d;
       no_eye_q       <= no_eye_d;
       out_of_range_q <= out_of_range_d;
+      pair_error_q   <= pair_error_d;
+      whole_q        <= whole_d;
       hop_pending_q  <= hop_pending_d;
       widen_q        <= widen_d;
       restore_q      <= restore_d;
@@ -762,6 +794,8 @@ module hs_train (
   assign busy_o              = (state_q != IdleSt);
   assign no_eye_o            = no_eye_q;
   assign duty_out_of_range_o = out_of_range_q;
+  assign pair_error_o        = pair_error_q;
+  assign check_whole_o       = whole_q;
   assign edges_o             = edge_q;
   assign ui_codes_o          = ui_q;
   assign width_o             = width_q;

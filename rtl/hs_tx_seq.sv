@@ -1,8 +1,9 @@
 // Transmit sequencer. It walks the timeline that both dies share, counted in core
 // words: PRBS7 for training, the alignment word, one marker, then user data with a
-// PRBS7 window every recentre period. Idle is entered in place of a window, holds
-// the word and stops the forwarded clock; leaving it restarts the clock and trains
-// again. Every state ends on its own count, so none can hang.
+// PRBS7 window every recentre period, which ends with realign_words alignment words
+// and a marker. Idle is entered in place of a window, holds the word and stops the
+// forwarded clock; leaving it restarts the clock and trains again. Every state ends on
+// its own count, so none can hang.
 module hs_tx_seq
   import hs_pkg::*;
 (
@@ -14,6 +15,7 @@ module hs_tx_seq
   input  logic [15:0] align_words_i,
   input  logic [19:0] recentre_period_i,
   input  logic [15:0] window_words_i,
+  input  logic [15:0] realign_words_i,
   output tx_sel_e     sel_o,
   output logic        tx_ready_o,
   output logic        fwd_clk_en_o,
@@ -95,6 +97,14 @@ module hs_tx_seq
       TxAlignSt:  sel_o = SelAlign;
       TxMarkerSt: sel_o = SelMarker;
       TxDataSt:   sel_o = SelData;
+      TxWindowSt: begin
+        if (count_q + 20'd1 >= {4'd0, window_words_i})
+          sel_o = SelMarker;
+        else if (count_q + 20'd1 + {4'd0, realign_words_i} >= {4'd0, window_words_i})
+          sel_o = SelAlign;
+        else
+          sel_o = SelPrbs;
+      end
       TxIdleSt:   sel_o = SelHold;
       default:    sel_o = SelPrbs;
     endcase

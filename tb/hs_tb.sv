@@ -68,7 +68,7 @@ module hs_tb;
   logic [3:0]             ref_tap, unused_tap;
   logic                   fwd_clk_en, unused_fwd;
   logic [Lanes-1:0]       wck = '0;
-  logic [Lanes-1:0][7:0]  rx_q = '0, flip_q = '0;
+  logic [Lanes-1:0][7:0]  rx_q = '0, flip_q = '0, unpaired_q = '0;
 
   hs_ctrl #(.Receive(1'b0)) u_host (
     .clk_i        (clk_tx),
@@ -149,6 +149,11 @@ module hs_tb;
     return 500.0 + duty_left_fs(lane, dsk_code, dcc_code) / 1000.0;
   endfunction
 
+  // the transmitted bit under a slicer's sampling instant
+  function automatic longint bit_index(int lane, real instant_ps);
+    return longint'($floor((instant_ps - real'(data_delay_fs + lane_skew_fs[lane]) / 1000.0) / 500.0));
+  endfunction
+
   // one slicer decision: the bit under the instant, flipped at the table's rate
   function automatic logic slice(int lane, real instant_ps, logic rising, inout int unsigned rng,
                                  output logic flipped);
@@ -167,9 +172,15 @@ module hs_tb;
     return tx_bits[lane][int'(index % BitBuffer)] ^ flipped;
   endfunction
 
+  // forwarded clock edges that a lane loses (or gains, if negative) at its next deskew code change
+  int slip_edges [Lanes];
+  int slipped_edges = 0;
+  initial foreach (slip_edges[i]) slip_edges[i] = 0;
+
   // lanes: four forwarded clock edges a word, word clock after the last sample
   for (genvar lane = 0; lane < Lanes; lane++) begin : gen_lane
     int unsigned rng;
+    logic [7:0] last_code = '0;
     initial begin
       longint edge_index;
       real    word_time, path;
@@ -187,18 +198,27 @@ module hs_tb;
         end
         edge_index = longint'($time) / 1000 + 8 + phase;
         while (fwd_running) begin
+          if (slip_edges[lane] != 0 && rx_dsk[lane] != last_code) begin
+            edge_index += slip_edges[lane];
+            slipped_edges++;
+            slip_edges[lane] = 0;
+          end
+          last_code = rx_dsk[lane];
           path = clock_path_ps(int'(rx_dsk[lane]), int'(rx_dcc[lane]));
           // word clock edges on a 250 ps grid, so that lanes share simulator time steps
           word_time = 250.0 * $ceil((real'(edge_index + 3) * 1000.0 + path + 2000.0) / 250.0);
           if (word_time > $realtime) #(word_time - $realtime);
           for (int j = 0; j < 4; j++) begin
-            real rising_ps;
+            real rising_ps, falling_ps;
             rising_ps = real'(edge_index + j) * 1000.0 + path;
+            falling_ps = rising_ps + duty_path_ps(lane, int'(rx_dsk[lane]), int'(rx_dcc[lane]));
             rx_q[lane][2*j]   = slice(lane, rising_ps, 1'b1, rng, flipped);
             flip_q[lane][2*j] = flipped;
-            rx_q[lane][2*j+1] = slice(lane, rising_ps + duty_path_ps(lane, int'(rx_dsk[lane]), int'(rx_dcc[lane])),
-                                      1'b0, rng, flipped);
+            rx_q[lane][2*j+1] = slice(lane, falling_ps, 1'b0, rng, flipped);
             flip_q[lane][2*j+1] = flipped;
+            // the falling slicer took a bit other than the one after the rising slicer's
+            unpaired_q[lane][2*j]   = 1'b0;
+            unpaired_q[lane][2*j+1] = (bit_index(lane, falling_ps) != bit_index(lane, rising_ps) + 1);
           end
           wck[lane] = 1'b1;
           #2000 wck[lane] = 1'b0;
@@ -220,7 +240,7 @@ module hs_tb;
   end
 
   // shadow FIFOs carry the flip masks beside the data, driven by the same controls
-  logic [Lanes-1:0][15:0] flip_word;
+  logic [Lanes-1:0][15:0] flip_word, unpaired_word;
 
   for (genvar lane = 0; lane < Lanes; lane++) begin : gen_shadow
     hs_rx_fifo u_flip (
@@ -236,14 +256,31 @@ module hs_tb;
       .word_o    (flip_word[lane])
     );
 
-    // each checker's count must equal the flips on its own slicer's bits
+    hs_rx_fifo u_unpaired (
+      .wck_i     (wck[lane]),
+      .clk_i     (clk_rx),
+      .rst_ni    (rst_n),
+      .q_i       (unpaired_q[lane]),
+      .flush_i   (u_chiplet.flush),
+      .run_i     (u_chiplet.run),
+      .hold_i    (u_chiplet.hold[lane]),
+      .skip_i    (u_chiplet.skip[lane]),
+      .running_o (),
+      .word_o    (unpaired_word[lane])
+    );
+
+    // each checker's count must equal the flips on its own slicer's bits, and in whole-word
+    // mode the flips on both, wherever the two slicers took neighbouring bits
     int  injected_rise, injected_fall;
-    logic clean_rise, clean_fall;
+    logic clean_rise, clean_fall, whole;
     always @(negedge clk_rx) begin
       logic [15:0] flips;
+      int expected;
       flips = flip_word[lane];
       if (u_chiplet.gen_receive.gen_rx_lane[lane].u_check.state_q == 2'd1) begin
-        clean_rise = (flips[14:2] & 13'b1010101010101) == '0;
+        whole = u_chiplet.gen_receive.gen_rx_lane[lane].u_check.whole_q;
+        clean_rise = whole ? (flips[15:9] == '0 && unpaired_word[lane][15:9] == '0)
+                           : (flips[14:2] & 13'b1010101010101) == '0;
         clean_fall = (flips[15:3] & 13'b1010101010101) == '0;
         injected_rise = 0;
         injected_fall = 0;
@@ -253,15 +290,22 @@ module hs_tb;
           injected_rise += int'(flips[2*i]);
           injected_fall += int'(flips[2*i+1]);
         end
+        if (whole && unpaired_word[lane] != '0) clean_rise = 1'b0;
+        // words held in a FIFO that stopped are no PRBS7, and the engine that counts them is restarted
+        if (!u_chiplet.gen_receive.gen_rx_lane[lane].u_fifo.running_q) begin
+          clean_rise = 1'b0;
+          clean_fall = 1'b0;
+        end
       end
       if (u_chiplet.gen_receive.gen_rx_lane[lane].u_check.done_q) begin
+        expected = whole ? injected_rise + injected_fall : injected_rise;
         if (clean_rise) begin
           counts_compared++;
-          if (int'(u_chiplet.gen_receive.gen_rx_lane[lane].u_check.errors_rise_q) != injected_rise) begin
+          if (int'(u_chiplet.gen_receive.gen_rx_lane[lane].u_check.errors_rise_q) != expected) begin
             counts_wrong++;
             if (counts_wrong <= 5)
-              $display("count lane %0d rising: checker %0d, injected %0d", lane,
-                       u_chiplet.gen_receive.gen_rx_lane[lane].u_check.errors_rise_q, injected_rise);
+              $display("count lane %0d %s: checker %0d, injected %0d", lane, whole ? "whole word" : "rising",
+                       u_chiplet.gen_receive.gen_rx_lane[lane].u_check.errors_rise_q, expected);
           end
         end else seeds_skipped++;
         if (clean_fall) begin
@@ -388,6 +432,23 @@ module hs_tb;
     end
     centre_samples++;
   endtask
+
+  // words into each window at which every engine was done, the worst window kept
+  int window_words_used = 0, window_count = 0;
+  logic window_open = 1'b0;
+  always @(negedge clk_rx) begin
+    if (u_chiplet.rx_state == RxWindowSt) begin
+      if (u_chiplet.window) begin
+        window_open = 1'b1;
+        window_count = 0;
+      end
+      window_count++;
+      if (window_open && !(|u_chiplet.train_busy) && !u_chiplet.window) begin
+        if (window_count > window_words_used) window_words_used = window_count;
+        window_open = 1'b0;
+      end
+    end
+  end
 
   // windows and drift
   int windows_done = 0;
@@ -622,6 +683,29 @@ module hs_tb;
               $sformatf("lanes %h wrapped 15 to 0, expected at least %h", wrapped_earlier, a));
         check("wraps_later", (int'(wrapped_later) & b) == b,
               $sformatf("lanes %h wrapped 0 to 15, expected at least %h", wrapped_later, b));
+      end else if (op == "slip") begin
+        // slip LANE EDGES: the lane loses EDGES forwarded clock edges (gains, if negative) at its next code change
+        status = $fscanf(file, "%d %d", a, b);
+        slip_edges[a] = b;
+      end else if (op == "slips") begin
+        // slips LANE COUNT: the lane's slip register
+        status = $fscanf(file, "%d %d", a, b);
+        check($sformatf("slips_lane_%0d", a), int'(u_chiplet.slips[a]) == b && slip_edges[a] == 0,
+              $sformatf("%0d slips, expected %0d, %0d edges slipped in all", u_chiplet.slips[a], b, slipped_edges));
+      end else if (op == "pair_error") begin
+        // pair_error MASK: the lanes flagged
+        status = $fscanf(file, "%d", a);
+        check("pair_error", int'(u_chiplet.pair_error) == a, $sformatf("lanes %h, expected %h", u_chiplet.pair_error, a));
+      end else if (op == "resync") begin
+        // the user stream starts again from the word that the transmitter takes next
+        received = sent;
+      end else if (op == "unswept") begin
+        foreach (highest_code[i]) highest_code[i] = int'(rx_dsk[i]);
+      end else if (op == "window_words") begin
+        // window_words MAX: every window's engines were done within MAX words
+        status = $fscanf(file, "%d", a);
+        check("window_words", window_words_used > 0 && window_words_used <= a,
+              $sformatf("worst window done after %0d words", window_words_used));
       end else if (op == "no_words") begin
         check("no_words", received == 0, $sformatf("%0d words received", received));
       end else if (op == "report") begin
@@ -654,6 +738,7 @@ module hs_tb;
       for (int lane = 0; lane < Lanes; lane++) hops += int'(u_chiplet.hop_count[lane]);
       $display("tb_hops %0d", hops);
     end
+    $display("tb_window_words %0d", window_words_used);
     $display("tb_cycles %0d", longint'($time) / 8000);
     $finish;
   end
