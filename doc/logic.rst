@@ -23,11 +23,11 @@ The sources are in ``rtl/``, one module a file. They are plain synthesisable Sys
    * - ``hs_rx_gearbox``
      - bit slip of 0 to 15 over the last two FIFO words, and the alignment word search at all 16 offsets
    * - ``hs_prbs7_check``
-     - two self-seeding checkers a lane, one on the even (rising slicer) bits and one on the odd (falling slicer) bits of the raw word, with their counts
+     - two self-seeding checkers a lane, one on the even (rising slicer) bits and one on the odd (falling slicer) bits of the raw word, with their counts; in whole-word mode the rising one checks all 16 bits in their order
    * - ``hs_train``
-     - one a lane: sweep, eye pairing, ``ui_codes``, duty loop, centring, window re-centring and the one-UI hop
+     - one a lane: sweep, eye pairing, ``ui_codes``, duty loop, centring, window re-centring, the one-UI hop and the whole-word check
    * - ``hs_rx_seq``
-     - receive bring-up, alignment and marker, data and windows, idle and exit, ``rx_valid``, time-outs and the state that expired
+     - receive bring-up, alignment and marker, data and windows with their realignment, idle and exit, ``rx_valid``, time-outs and the state that expired
    * - ``hs_regs``
      - registers on a plain word-addressed bus
    * - ``hs_reset_sync``
@@ -36,15 +36,19 @@ The sources are in ``rtl/``, one module a file. They are plain synthesisable Sys
 Operation
 ---------
 
-After reset both halves wait for their enable. The transmitter then sends PRBS7 for ``train_words``, the alignment word (``0x0F35``) for ``align_words`` and one marker word (``0xB2C6``), and from there user data with a PRBS7 window of ``window_words`` every ``recentre_period`` words. ``tx_ready`` is high only in the data state, and the word on ``tx_data`` in such a cycle is taken.
+After reset both halves wait for their enable. The transmitter then sends PRBS7 for ``train_words``, the alignment word (``0x0F35``) for ``align_words`` and one marker word (``0xB2C6``), and from there user data with a window of ``window_words`` every ``recentre_period`` words. A window is PRBS7 followed by the alignment word for ``realign_words`` and one marker. ``tx_ready`` is high only in the data state, and the word on ``tx_data`` in such a cycle is taken.
 
 The receiver starts as soon as every lane's FIFO holds a word. Each lane's ``hs_train`` walks its deskew code down to 0 and then measures every code up to 255. A measurement waits 12 words for the code to reach the core through the FIFO, seeds both checkers on one word and counts over ``count_words`` words (20 by default, never fewer than 17). A code passes a slicer when its count is zero. Runs of passing codes narrower than 4 codes are taken as edge noise and dropped. The rising run with a failing code on both sides whose centre is nearest code 127.5 is the rising eye, and the falling run whose centre is nearest that is the falling eye. ``ui_codes`` is the distance from the chosen rising run's start to the next run's start, or to the previous run's start or end.
 
-The duty loop then steps the corrector code one step at a time toward a smaller difference of the two centres (counted in half codes). After each step it measures the four edges again within 8 codes of where they were. It goes on through the codes that read zero and settles in their middle, or on the smaller reading either side of a sign change where no code reads zero. A corrector that reaches its end first sets ``duty_out_of_range`` and keeps its last code. The deskew code finally goes to the code nearest both centres. Edges are searched in pairs of one kind (both lower edges, then both upper edges), and the second edge of a pair reads back the codes that the first one measured. Every code moves one step a word.
+The duty loop then steps the corrector code one step at a time toward a smaller difference of the two centres (counted in half codes). After each step it measures the four edges again within 8 codes of where they were. It goes on through the codes that read zero and settles in their middle, or on the smaller reading either side of a sign change where no code reads zero. A corrector that reaches its end first sets ``duty_out_of_range`` and keeps its last code. The deskew code finally goes to the code nearest both centres, and one more measurement there checks the whole word. The rising checker then takes all 16 bits of the raw word in their order, seeds from the newest seven and predicts the next 16 bits a word, while the falling checker counts its own bits as before. The whole word fails when the two slicers take bits that are not neighbours. That happens when the duty error lies past half a UI (392 to 608 ps at 7 ps a code), where the falling run nearest the rising run belongs to the bit after next and both split checkers still pass. Such a lane reports ``pair_error``. A whole word that fails with the falling count not zero reports ``no_eye``, because the lane samples no eye there at all. Edges are searched in pairs of one kind (both lower edges, then both upper edges), and the second edge of a pair reads back the codes that the first one measured. Every code moves one step a word.
 
 The receiver stays in training until 32 words before the end of the transmitter's training, so that it meets the alignment word. A lane locks its bit offset once one offset has shown the alignment word for 8 words in a row. On the marker each lane holds its FIFO and bit slip until the last lane has its marker too, and one word longer, so the latest lane ends with a word delay of 1 and none above 4. The first data word then leaves every lane in the same core cycle, and ``rx_valid`` follows the same timeline as ``tx_ready``.
 
-In a window each lane measures its four edges within 4 codes, steps the duty code once toward zero difference and re-centres. When the rising run's lower edge is at code 8 or below, or its upper edge at 247 or above, the lane hops one UI toward the middle as the first action of the next window. The hop is ``ui_codes`` times the rising run's width now over its width at training, rounded. Sampling one UI later takes the next bit on each slicer, so the bit offset moves one bit down, from 0 to 15 with one more word of delay. A hop the other way moves it one bit up, from 15 to 0 with one word less. After a hop the edges are searched within 12 codes. A window that misses an edge returns the deskew code to where the window started and searches within 12 codes next time. Only a miss at 12 codes marks the eye lost (``no_eye``).
+In a window each lane measures its four edges within 4 codes, steps the duty code once toward zero difference, re-centres and checks the whole word. Every engine must be done 3 words before the window's alignment words reach the lanes (word ``window_words - realign_words - 3`` of the window), or the window times out. A lane that flags ``no_eye`` or ``pair_error`` in a window sends the receiver to the fail state, so ``rx_valid`` stays low until the lane is trained again.
+
+The alignment words at the window's end then let every lane check its bit offset, as in the first alignment: an offset that shows the alignment word for 8 words in a row is locked. A locked offset that differs from the lane's own is taken, and the lane's ``slips`` count goes up by one. If the change carries the offset past 0 or 15, the lane's FIFO also holds or skips one read, which changes the word delay by one. Both happen during alignment words, so no user word is touched. This puts right the two-bit shift of the deserialiser that a clock edge lost or gained in the clock path causes (for example at a deskew code change). Finally every lane must show the marker in the window's last word. A lane that shows it a word early or late can't be put right there, and the window times out with that lane marked in TIMEOUTS. When the rising run's lower edge is at code 8 or below, or its upper edge at 247 or above, the lane hops one UI toward the middle as the first action of the next window. The hop is ``ui_codes`` times the rising run's width now over its width at training, rounded. Sampling one UI later takes the next bit on each slicer, so the bit offset moves one bit down, from 0 to 15 with one more word of delay. A hop the other way moves it one bit up, from 15 to 0 with one word less. After a hop the edges are searched within 12 codes. A window that misses an edge returns the deskew code to where the window started (after a hop, to the hop's target), sets the lane's ``edge_lost`` bit, checks the whole word there and searches within 12 codes next time. At ss a step of 10 mV in the receiving die's supply between two windows moves every edge by about 7 codes, past the reach of 4. Only a miss at 12 codes marks the eye lost (``no_eye``).
+
+A train request restarts a lane's engine from any state, and a checker start drops any count still running. So a retrain that the host asks for while an engine is still busy, for example after a window time-out, starts the full sweep on every lane at once.
 
 Idle is taken in place of the next window, when each die's own register asks for it. The transmitter holds its word and stops the forwarded clock 16 words later, once the last data word has left the lanes. Both sides keep every code. Leaving idle, the receiver flushes its FIFOs and waits for words (``timeout_exit``), and the transmitter restarts the clock, sends PRBS7 for 16 words and then a whole training. The receiver trains again from its held codes.
 
@@ -173,8 +177,8 @@ Addresses are word addresses. The per-lane block of lane n starts at ``0x100 + 4
    * - 0x006
      - WINDOW_WORDS
      - 15:0
-     - 1000
-     - window length
+     - 1300
+     - window length, alignment words and marker included
    * - 0x007
      - COUNT_WORDS
      - 7:0
@@ -190,6 +194,11 @@ Addresses are word addresses. The per-lane block of lane n starts at ``0x100 + 4
      - 13:0
      - 0
      - deskew code (7:0) and duty code (13:8) used when manual is set
+   * - 0x00E
+     - REALIGN_WORDS
+     - 15:0
+     - 16
+     - alignment words at the end of each window, before its marker
    * - 0x010
      - STATUS
      - 11:0
@@ -205,6 +214,11 @@ Addresses are word addresses. The per-lane block of lane n starts at ``0x100 + 4
      - 15:0
      - read only
      - lanes that held up the state whose time-out expired
+   * - 0x013
+     - PAIRS
+     - 15:0
+     - read only
+     - ``pair_error`` by lane
    * - 0x100 + 4n
      - LANE_CODES
      - 30:0
@@ -222,9 +236,9 @@ Addresses are word addresses. The per-lane block of lane n starts at ``0x100 + 4
      - last rising count (15:0) and falling count (31:16)
    * - 0x103 + 4n
      - LANE_STATUS
-     - 23:0
+     - 31:0
      - read only
-     - hop count (7:0), ``no_eye`` (8), ``duty_out_of_range`` (9), ``timeout`` (10), rising run width at training (23:16)
+     - hop count (7:0), ``no_eye`` (8), ``duty_out_of_range`` (9), ``timeout`` (10), ``pair_error`` (11), ``edge_lost`` (12), rising run width at training (23:16), ``slips`` since enable (31:24, saturating)
 
 Receive states are 0 off, 1 wait, 2 train, 3 align, 4 marker, 5 aligned, 6 data, 7 window, 8 idle, 9 exit and 10 fail. A time-out sends the receiver to the fail state and keeps the state that expired. The transmit states end on their own counts, so they need no time-out. Idle has none, because each die's own register ends it.
 
@@ -235,7 +249,7 @@ Testbench
 
 The testbench holds two dies: the host's transmit half sends and the chiplet's receive half receives, on core clocks 3.25 ns apart. The lanes between them are modelled from a link table (``haskew/link_table.py``). The serialiser launches each word 2 ns after the falling edge of ck250, and the forwarded clock has an edge every 1 ns at the receive pad. The rising slicer samples ``delay_ps[code]`` after each edge, scaled by the drift, and the falling slicer one UI later plus the duty error and ``dcc_ps[code]``. Each sample takes the bit under it, and a fixed-seed xorshift flips it with the table's error probability at that phase (1 ps steps, so rates below about 2e-10 never flip a bit). Each lane's word clock follows its clock path and restarts in a random one of eight word phases after idle, and word clock edges sit on a 250 ps grid so that lanes share simulator time steps.
 
-Three checks run through every case. The user stream is compared as whole 256-bit words, so a word lost, added or split between lanes fails. Each checker's count is compared with the flips that the bench injected on that checker's own slicer in the words it counted, whenever the seed word's own bits were clean. The transmit word source and the drift steps follow the same fixed seed, so runs repeat.
+Three checks run through every case. The user stream is compared as whole 256-bit words, so a word lost, added or split between lanes fails. Each checker's count is compared with the flips that the bench injected on that checker's own slicer in the words it counted, whenever the seed word's own bits were clean. A whole-word count is compared with the flips on both slicers, whenever the falling slicer took the bit after the rising slicer's in every word counted. A count over words that a stopped FIFO held is not compared, because those words are no PRBS7 and the engine that asked for the count is restarted. The transmit word source and the drift steps follow the same fixed seed, so runs repeat.
 
 .. list-table::
    :header-rows: 1
@@ -285,6 +299,18 @@ Three checks run through every case. The user stream is compared as whole 256-bi
    * - ``hop_wraps_both_ways``
      - lanes at bit offset 15 and 0, steep synthetic drift down and up
      - offsets wrap 15 to 0 and 0 to 15 on the same lanes, stream whole
+   * - ``edge_slip_in_window``
+     - lanes 0 to 7 lose one forwarded clock edge and lanes 8 to 15 gain one, at their first code change in a window
+     - every lane counts one slip (LANE_STATUS of lane 0 reads it), trained, no flags, 3000 words whole
+   * - ``pair_error_450ps``
+     - lane 3 has 450 ps of duty error
+     - lane 3 alone flags ``pair_error`` (PAIRS and its LANE_STATUS), no other flag, no time-out, no user word
+   * - ``retrain_after_window_timeout``
+     - windows cut to 60 words, so every engine is still busy when its window ends; then windows of 1000 words, both dies off and on
+     - the window times out, every lane's code reaches 255 again in its new sweep, trained, stream whole
+   * - ``hop_at_ff``
+     - 500/121 ps a code (one UI about 121 codes) with a 4 ps corrector step, the default window of 1300 words, skews over 20 ps each way, the path shrinking 0.2% a window for 45 windows
+     - every lane hops once, every window's engines done within 1281 words, stream whole
    * - ``reset_in_icarus``
      - reset asserted with every clock running, then both halves enabled and every register read
      - no output of ``hs_ctrl`` holds an x or z bit

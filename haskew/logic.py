@@ -21,8 +21,8 @@ LANES = 16
 THRESHOLD_MAX = 2**31 - 1
 CENTRE_FLOOR = -12.0
 
-# register addresses
-CTRL, TRAIN_WORDS, PERIOD, WINDOW, TO_TRAIN = 0, 3, 5, 6, 9
+# register addresses, LANE_STATUS of lane 0
+CTRL, TRAIN_WORDS, PERIOD, WINDOW, TO_TRAIN, PAIRS, LANE_STATUS = 0, 3, 5, 6, 9, 0x13, 0x103
 # register defaults of the window and its alignment words
 WINDOW_DEFAULT, REALIGN_DEFAULT = 1300, 16
 # receive states
@@ -215,8 +215,8 @@ SWEEPS = {"temperature": (-20.0, 105.0, 1.0), "supply": (1.71, 1.89, 0.005)}
 PERIOD_MS = 0.25
 
 
-def drift_commands(table, corner_temp_c, corner_vdd, sweep, start, periods_per_window=1, period=1100,
-                   window=1000, words=500, train_words=40000):
+def drift_commands(table, corner_temp_c, corner_vdd, sweep, start, periods_per_window=1, period=1400,
+                   window=WINDOW_DEFAULT, words=500, train_words=40000):
     """Train at one end of a sweep, then move the clock path one recentre period's drift a window."""
     low, high, rate_per_ms = SWEEPS[sweep]
     begin, end = (low, high) if start == "low" else (high, low)
@@ -464,11 +464,18 @@ def cases():
                                drift_commands(table, 25.0, 1.8, sweep, start, periods_per_window=periods)
                                + ["centre 50", "hops 16"]))
 
+    # a supply step between two windows moves every edge 7 codes, past a window's reach: the window
+    # goes back to its start code and checks the whole word there, and the next one searches wider
+    listed.append(Case("supply_step_between_windows", slow,
+                       bring_up(period=2000) + ["windows 1", "scale 36000000 0", "windows 2",
+                                                f"register {LANE_STATUS} {1 << 12} {1 << 12}"] + standard_checks()))
+
     # every lane loses or gains one forwarded clock edge at a code change in a window, and the
     # window's alignment words and marker put its bit offset and word delay right again
     commands = bring_up(period=2000) + ["windows 1"]
     commands += [f"slip {lane} {1 if lane < LANES // 2 else -1}" for lane in range(LANES)]
-    commands += ["windows 2"] + [f"slips {lane} 1" for lane in range(LANES)] + standard_checks(words=3000)
+    commands += ["windows 2"] + [f"slips {lane} 1" for lane in range(LANES)]
+    commands += [f"register {LANE_STATUS} {0xFF << 24} {1 << 24}"] + standard_checks(words=3000)
     listed.append(Case("edge_slip_in_window", slow, commands))
 
     # 450 ps of duty error pairs the rising eye with the falling eye of the bit after next,
@@ -476,7 +483,10 @@ def cases():
     lanes = [Lane(phase=lane % 4) for lane in range(LANES)]
     lanes[3].duty_ps = 450.0
     listed.append(Case("pair_error_450ps", slow, setup() + [f"until {FAIL_ST} 30000", f"pair_error {1 << 3}",
-                                                            "flags 0 0", "expired 0", "no_words"], lanes=lanes))
+                                                            "flags 0 0", "expired 0", "no_words",
+                                                            f"register {PAIRS} {0xFFFF} {1 << 3}",
+                                                            f"register {LANE_STATUS + 4 * 3} {1 << 11} {1 << 11}"],
+                       lanes=lanes))
 
     # a window too short for the engines times out with every lane busy; the host restarts both
     # dies, and every lane trains again from its full sweep

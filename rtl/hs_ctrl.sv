@@ -48,7 +48,7 @@ module hs_ctrl
   rx_state_e   rx_state, expired;
 
   // lanes
-  logic [Lanes-1:0]           running, hold, skip, train_busy, no_eye, out_of_range, pair_error;
+  logic [Lanes-1:0]           running, hold, skip, train_busy, no_eye, out_of_range, pair_error, edge_lost;
   logic [Lanes-1:0]           slip_later, slip_earlier, lane_timeout;
   logic [Lanes-1:0][15:0]     raw_word, slip_word, align_hit;
   logic [Lanes-1:0][3:0]      offset;
@@ -101,6 +101,7 @@ module hs_ctrl
     .no_eye_i            (no_eye),
     .duty_out_of_range_i (out_of_range),
     .pair_error_i        (pair_error),
+    .edge_lost_i         (edge_lost),
     .slips_i             (slips),
     .lane_timeout_i      (lane_timeout)
   );
@@ -246,6 +247,7 @@ module hs_ctrl
         .no_eye_o            (no_eye[lane]),
         .duty_out_of_range_o (out_of_range[lane]),
         .pair_error_o        (pair_error[lane]),
+        .edge_lost_o         (edge_lost[lane]),
         .edges_o             (edges[lane]),
         .ui_codes_o          (ui_codes[lane]),
         .width_o             (width[lane]),
@@ -274,6 +276,7 @@ module hs_ctrl
     assign no_eye       = '0;
     assign out_of_range = '0;
     assign pair_error   = '0;
+    assign edge_lost    = '0;
     assign slips        = '0;
     assign flush        = 1'b0;
     assign run          = 1'b0;

@@ -48,6 +48,7 @@ module hs_regs
   input  logic [Lanes-1:0]       no_eye_i,
   input  logic [Lanes-1:0]       duty_out_of_range_i,
   input  logic [Lanes-1:0]       pair_error_i,
+  input  logic [Lanes-1:0]       edge_lost_i,
   input  logic [Lanes-1:0][7:0]  slips_i,
   input  logic [Lanes-1:0]       lane_timeout_i
 );
@@ -135,7 +136,7 @@ module hs_regs
                          2'b0, dcc_i[lane], dsk_i[lane]};
         2'd1: rdata_d = {lane_edges[3], lane_edges[1], lane_edges[2], lane_edges[0]};
         2'd2: rdata_d = {errors_fall_i[lane], errors_rise_i[lane]};
-        default: rdata_d = {slips_i[lane], width_i[lane], 4'd0, pair_error_i[lane], lane_timeout_i[lane],
+        default: rdata_d = {slips_i[lane], width_i[lane], 3'd0, edge_lost_i[lane], pair_error_i[lane], lane_timeout_i[lane],
                             duty_out_of_range_i[lane], no_eye_i[lane], hop_count_i[lane]};
       endcase
     end else begin

@@ -26,6 +26,7 @@ module hs_train (
   output logic              no_eye_o,
   output logic              duty_out_of_range_o,
   output logic              pair_error_o,
+  output logic              edge_lost_o,
   output logic [3:0][7:0]   edges_o,
   output logic [7:0]        ui_codes_o,
   output logic [7:0]        width_o,
@@ -130,7 +131,7 @@ module hs_train (
   // results
   logic [7:0]  ui_q, ui_d, width_q, width_d, hop_count_q, hop_count_d;
   logic        no_eye_q, no_eye_d, out_of_range_q, out_of_range_d, pair_error_q, pair_error_d;
-  logic        whole_q, whole_d;
+  logic        whole_q, whole_d, edge_lost_q, edge_lost_d;
   logic        hop_pending_q, hop_pending_d, hop_up_q, hop_up_d;
   logic        widen_q, widen_d, restore_q, restore_d;
   logic [7:0]  start_q, start_d;
@@ -224,6 +225,7 @@ module hs_train (
     out_of_range_d = out_of_range_q;
     pair_error_d   = pair_error_q;
     whole_d        = whole_q;
+    edge_lost_d    = edge_lost_q;
     hop_pending_d  = hop_pending_q;
     widen_d        = widen_q;
     restore_d      = restore_q;
@@ -484,8 +486,9 @@ module hs_train (
           // a window that misses an edge returns to the code it started from and searches
           // wider next time; only a miss at the widest search loses the eye
           if (job_q == JobWindow && radius_q < HopRadius[3:0]) begin
-            widen_d   = 1'b1;
-            restore_d = 1'b1;
+            widen_d     = 1'b1;
+            restore_d   = 1'b1;
+            edge_lost_d = 1'b1;
             state_d   = CentreSt;
           end else begin
             no_eye_d = 1'b1;
@@ -599,6 +602,8 @@ module hs_train (
             edge_d[e] = hop_up_q ? edge_q[e] + hop_length_q : edge_q[e] - hop_length_q;
           slip_later_d   = hop_up_q;
           slip_earlier_d = !hop_up_q;
+          // a search that misses after the hop comes back here, not to the code before it
+          start_d        = code_q;
           hop_pending_d  = 1'b0;
           hop_count_d    = hop_count_q + 8'd1;
           radius_d       = HopRadius[3:0];
@@ -642,6 +647,7 @@ module hs_train (
       no_eye_d       = 1'b0;
       out_of_range_d = 1'b0;
       pair_error_d   = 1'b0;
+      edge_lost_d    = 1'b0;
       hop_pending_d  = 1'b0;
       widen_d        = 1'b0;
       restore_d      = 1'b0;
@@ -711,6 +717,7 @@ module hs_train (
       out_of_range_q <= 1'b0;
       pair_error_q   <= 1'b0;
       whole_q        <= 1'b0;
+      edge_lost_q    <= 1'b0;
       hop_pending_q  <= 1'b0;
       widen_q        <= 1'b0;
       restore_q      <= 1'b0;
@@ -771,6 +778,7 @@ module hs_train (
       out_of_range_q <= out_of_range_d;
       pair_error_q   <= pair_error_d;
       whole_q        <= whole_d;
+      edge_lost_q    <= edge_lost_d;
       hop_pending_q  <= hop_pending_d;
       widen_q        <= widen_d;
       restore_q      <= restore_d;
@@ -795,6 +803,7 @@ module hs_train (
   assign no_eye_o            = no_eye_q;
   assign duty_out_of_range_o = out_of_range_q;
   assign pair_error_o        = pair_error_q;
+  assign edge_lost_o         = edge_lost_q;
   assign check_whole_o       = whole_q;
   assign edges_o             = edge_q;
   assign ui_codes_o          = ui_q;

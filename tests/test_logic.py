@@ -125,7 +125,8 @@ def test_case_refuses_bad_table(tmp_path):
 
 
 FIGURES = ("tb_checks 4\ntb_failures 0\ntb_counts_compared 10\ntb_counts_wrong 0\ntb_words 5\ntb_word_errors 0\n"
-           "tb_centre_error_ui 0.01\ntb_centre_rise_ui 0.01\ntb_centre_fall_ui 0.005\ntb_hops 2\ntb_cycles 100\n")
+           "tb_centre_error_ui 0.01\ntb_centre_rise_ui 0.01\ntb_centre_fall_ui 0.005\ntb_hops 2\ntb_window_words 950\n"
+           "tb_cycles 100\n")
 
 
 def test_parse_and_judge():
@@ -137,7 +138,8 @@ def test_parse_and_judge():
     assert not logic.judge(dict(figures, checks=0))
 
 
-@pytest.mark.parametrize("text", [FIGURES.replace("tb_hops 2\n", ""), FIGURES.replace("tb_words 5", "tb_words five"), ""])
+@pytest.mark.parametrize("text", [FIGURES.replace("tb_hops 2\n", ""), FIGURES.replace("tb_window_words 950\n", ""),
+                                  FIGURES.replace("tb_words 5", "tb_words five"), ""])
 def test_parse_refuses_missing_or_garbled(text):
     with pytest.raises(logic.BenchError):
         logic.parse(text)
