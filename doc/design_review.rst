@@ -131,7 +131,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - At ss the line gains or loses a ck_d edge at some code changes, the bench changes codes at one clock phase only, and nothing in the logic notices the two-bit slip that follows.
      - serious
      - No switch in the clock's path, code changes at four or more phases at every row boundary in the bench, and alignment words with a slip check at the end of every window.
-     - row ``deskew_glitches`` (pending at ss with the tapped line, whose bench still changes each code at one phase); the logic's slip check is pending part ``logic_realign``
+     - row ``deskew_glitches`` (pending at ss with the tapped line, whose bench still changes each code at one phase); the logic's slip check by logic bench case ``edge_slip_in_window``
    * - R21
      - The logic synthesises to 187,000 cells because every lane holds its own training engine with eight stored runs, so the flow can't finish.
      - serious
@@ -141,12 +141,12 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - A train request that arrives while a lane is busy is dropped, so recovery after a window time-out leaves a lane untrained.
      - serious
      - A train request restarts a lane from any state.
-     - pending part ``logic_train_restart``
+     - logic bench case ``retrain_after_window_timeout``
    * - R23
      - A duty error past half a UI pairs the falling slicer two bits late, and from 392 to 608 ps the loop settles a whole UI off with no flag.
      - serious
      - A whole-word check after centring and in every window, and ``pair_error``.
-     - pending part ``logic_pair_error``
+     - logic bench case ``pair_error_450ps``
    * - R24
      - The model's eye rows pass for an ideal square wave at the rails, so they prove little, and what the logic trains on is never held against transistors.
      - serious
@@ -171,7 +171,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - A window of 1000 words can't hold a hop of about 120 codes at ff and the search after it.
      - serious
      - ``window_words`` of 1300 and a search that walks out from each predicted edge.
-     - pending part ``logic_window_words``
+     - logic bench case ``hop_at_ff``
    * - R29
      - 40,000 cells can't hold the logic, because 43,000 of the first logic's cells lie outside the engines.
      - serious
@@ -296,7 +296,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - A window that loses an edge leaves the lane where its search stopped, in the crossing, with ``rx_valid`` high again.
      - serious
      - The lane goes back to its code from the window's start, marks ``edge_lost``, keeps a wider reach for its next window and runs the whole-word check there; a lane that fails it keeps ``rx_valid`` low.
-     - pending part ``logic_one_engine`` (a logic case at ss with a 10 mV supply step between windows)
+     - logic bench case ``supply_step_between_windows`` (7 codes between two windows on a synthetic line)
    * - R54
      - Port buffers add about 1,250 cells to the flow, and 20 minutes of flow stand for up to 100 on the slower kind.
      - moderate

@@ -472,6 +472,12 @@ Constructs Icarus rejects
 Drift runner over its CPU budget (open)
    Four sweeps of one corner, 500 and 144 windows of 1200 words with 16 lanes, took 95 CPU seconds with the Verilator build, against about 60 in the plan. Leaving the unused half of each die out of the testbench cut a run by a third, and building the model code at -O1 instead of Verilator's -Os ran 18% faster at no cost in build time. With periods of 1100 words the call took 77 CPU seconds in one run and 62 in the last, about 39 of them in the build. Not mended further.
 
+Checker counts over held words
+   The first run of the case ``retrain_after_window_timeout`` found 32 checker counts that differed from the flips injected. Once the receiver was turned off after the window time-out, its FIFOs stopped while every engine was still measuring, so the checkers counted held words that are no PRBS7. The logic drops those counts, because the train request restarts each engine and a checker start ends any count still running. The testbench now compares no count over words that a stopped FIFO held.
+
+A missed search after a hop went back before the hop
+   Found by reading the engine while adding ``edge_lost``, not by a case. A window whose search missed an edge after a hop put the deskew code back where the window had started, one UI from the hop's target, while the bit offset kept the hop's one-bit slip, so every word after that window would have been one bit off. The window now takes the hop's target as its start once the hop is made. The realignment at each window's end would also have put the offset right and counted a slip. No logic bench case drives a miss after a hop.
+
 CI time
 -------
 
