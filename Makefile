@@ -8,7 +8,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIG := signoff/haskew.toml
 DRAWN := signoff/rx_clkbuf.toml
 
-.PHONY: all deps netlists layout tb picture lane test unit signoff plots clean crossed crossed-runs flow steps rxclk-steps
+.PHONY: all deps netlists layout tb picture lane test unit signoff plots clean crossed crossed-runs flow steps rxclk-steps module-cells
 
 all: netlists layout tb
 
@@ -75,6 +75,16 @@ test: deps netlists layout tb
 # The logic through the stock OpenROAD flow, by hand only, in build/flow
 flow:
 	$(PYTHON) -m haskew.flow
+
+# One logic module alone, flattened and mapped onto sky130hd at tt, for its cell count, by hand only
+# (make module-cells MODULE=hs_train); the flow's own synthesis reads the whole of hs_ctrl.
+MODULE ?= hs_train
+LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+module-cells:
+	@mkdir -p build
+	yosys -q -m slang -l build/module-cells-$(MODULE).log -p "read_slang $(RTL) --top $(MODULE); \
+	  synth -top $(MODULE) -flatten; dfflibmap -liberty $(LIBERTY_TT); abc -liberty $(LIBERTY_TT); stat" > /dev/null
+	@grep -E 'cells$$' build/module-cells-$(MODULE).log | tail -1
 
 # Block benches at the four crossings outside the locked corners, by hand only.
 # One log a bench and crossing in build/crossed; make -k -j2 crossed runs two at once.

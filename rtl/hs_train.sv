@@ -39,7 +39,6 @@ module hs_train (
   localparam int SettleWords  = 12;
   // narrower runs are chance passes at an eye edge
   localparam int MinRunWidth  = 4;
-  localparam int Slots        = 8;
   localparam int DutyRadius   = 8;
   localparam int WindowRadius = 4;
   localparam int HopRadius    = 12;
@@ -57,8 +56,7 @@ module hs_train (
     CheckSt,
     WaitSt,
     SweepSt,
-    PickRiseSt,
-    PickFallSt,
+    PickSt,
     EdgeBeginSt,
     EdgeStepSt,
     DutyEvalSt,
@@ -66,6 +64,7 @@ module hs_train (
     CentreSt,
     HopSt,
     WindowEvalSt,
+    MultiplySt,
     DivideSt,
     ManualSt
   } state_e;
@@ -92,12 +91,14 @@ module hs_train (
   logic        rise_pass_q, rise_pass_d, fall_pass_q, fall_pass_d;
 
   // sweep runs
-  logic [Slots-1:0][7:0] rise_start_q, rise_start_d, rise_end_q, rise_end_d;
-  logic [Slots-1:0][7:0] fall_start_q, fall_start_d, fall_end_q, fall_end_d;
-  logic [Slots-1:0]      rise_low_ok_q, rise_low_ok_d, rise_high_ok_q, rise_high_ok_d;
-  logic [Slots-1:0]      fall_low_ok_q, fall_low_ok_d, fall_high_ok_q, fall_high_ok_d;
-  logic [3:0]  rise_runs_q, rise_runs_d, fall_runs_q, fall_runs_d;
   logic        rise_in_q, rise_in_d, fall_in_q, fall_in_d;
+  logic        best_ok_q, best_ok_d, next_seen_q, next_seen_d, ui_prev_ok_q, ui_prev_ok_d;
+  logic [7:0]  best_low_q, best_low_d, best_high_q, best_high_d, ui_next_q, ui_next_d, ui_prev_q, ui_prev_d;
+  logic        prev_ok_q, prev_ok_d, prev_low_ok_q, prev_low_ok_d;
+  logic [7:0]  prev_low_q, prev_low_d, prev_high_q, prev_high_d;
+  logic        newer_ok_q, newer_ok_d, older_ok_q, older_ok_d, chosen_ok_q, chosen_ok_d;
+  logic [7:0]  newer_low_q, newer_low_d, newer_high_q, newer_high_d, older_low_q, older_low_d;
+  logic [7:0]  older_high_q, older_high_d, chosen_low_q, chosen_low_d, chosen_high_q, chosen_high_d;
   logic [7:0]  rise_from_q, rise_from_d, fall_from_q, fall_from_d;
   logic        rise_from_ok_q, rise_from_ok_d, fall_from_ok_q, fall_from_ok_d;
 
@@ -139,9 +140,11 @@ module hs_train (
   logic        slip_later_d, slip_earlier_d, slip_later_q, slip_earlier_q;
   logic        check_start_d, check_start_q;
 
-  // hop length divider
+  // hop length by shift and add, then by subtraction
   logic [15:0] remainder_q, remainder_d;
   logic [15:0] quotient_q, quotient_d;
+  logic [15:0] multiplicand_q, multiplicand_d;
+  logic [7:0]  multiplier_q, multiplier_d;
 
   function automatic logic signed [9:0] difference(input logic [3:0][7:0] edges);
     difference = $signed({2'b00, edges[FallLow]}) + $signed({2'b00, edges[FallHigh]})
@@ -174,8 +177,9 @@ module hs_train (
     logic       is_low, pass_now, out_of_window;
     logic [8:0] next_code;
     logic signed [6:0] next_duty, next_up, next_down;
-    logic [8:0] best, here, rise_span;
-    logic [3:0] best_index;
+    logic [8:0] rise_span;
+    logic       run_done, run_low_ok, run_high_ok, fall_done, best_moved;
+    logic [7:0] run_low, run_high, fall_low, fall_high;
     logic [9:0] sum;
     logic [8:0] hop_code;
     logic [7:0] found;
@@ -189,17 +193,27 @@ module hs_train (
     settle_d       = settle_q;
     rise_pass_d    = rise_pass_q;
     fall_pass_d    = fall_pass_q;
-    rise_start_d   = rise_start_q;
-    rise_end_d     = rise_end_q;
-    fall_start_d   = fall_start_q;
-    fall_end_d     = fall_end_q;
-    rise_low_ok_d  = rise_low_ok_q;
-    rise_high_ok_d = rise_high_ok_q;
-    fall_low_ok_d  = fall_low_ok_q;
-    fall_high_ok_d = fall_high_ok_q;
-    rise_runs_d    = rise_runs_q;
-    fall_runs_d    = fall_runs_q;
     rise_in_d      = rise_in_q;
+    best_ok_d      = best_ok_q;
+    best_low_d     = best_low_q;
+    best_high_d    = best_high_q;
+    next_seen_d    = next_seen_q;
+    ui_next_d      = ui_next_q;
+    ui_prev_ok_d   = ui_prev_ok_q;
+    ui_prev_d      = ui_prev_q;
+    prev_ok_d      = prev_ok_q;
+    prev_low_d     = prev_low_q;
+    prev_high_d    = prev_high_q;
+    prev_low_ok_d  = prev_low_ok_q;
+    newer_ok_d     = newer_ok_q;
+    newer_low_d    = newer_low_q;
+    newer_high_d   = newer_high_q;
+    older_ok_d     = older_ok_q;
+    older_low_d    = older_low_q;
+    older_high_d   = older_high_q;
+    chosen_ok_d    = chosen_ok_q;
+    chosen_low_d   = chosen_low_q;
+    chosen_high_d  = chosen_high_q;
     fall_in_d      = fall_in_q;
     rise_from_d    = rise_from_q;
     fall_from_d    = fall_from_q;
@@ -238,6 +252,8 @@ module hs_train (
     hop_length_d   = hop_length_q;
     remainder_d    = remainder_q;
     quotient_d     = quotient_q;
+    multiplicand_d = multiplicand_q;
+    multiplier_d   = multiplier_q;
     slip_later_d   = 1'b0;
     slip_earlier_d = 1'b0;
     check_start_d  = 1'b0;
@@ -251,10 +267,16 @@ module hs_train (
                               : {duty_code_q[5], duty_code_q} - 7'sd1;
     next_up       = wide(duty_code_q) + 7'sd1;
     next_down     = wide(duty_code_q) - 7'sd1;
-    best          = '1;
-    best_index    = '0;
-    here          = '0;
-    rise_span     = span(edge_q[RiseLow], edge_q[RiseHigh]);
+    rise_span     = '0;
+    run_done      = 1'b0;
+    run_low_ok    = 1'b0;
+    run_high_ok   = 1'b0;
+    run_low       = '0;
+    run_high      = '0;
+    fall_done     = 1'b0;
+    fall_low      = '0;
+    fall_high     = '0;
+    best_moved    = 1'b0;
     sum           = '0;
     hop_code      = '0;
     found         = '0;
@@ -340,6 +362,8 @@ module hs_train (
         end
       end
 
+      // runs are picked as the sweep passes them: the rising run nearest the middle, the falling
+      // run nearest it, and the neighbour runs that give one UI
       SweepSt: begin
         if (rise_pass_q && !rise_in_q) begin
           rise_in_d      = 1'b1;
@@ -348,13 +372,21 @@ module hs_train (
         end
         if (!rise_pass_q && rise_in_q) begin
           rise_in_d = 1'b0;
-          if (code_q - rise_from_q >= MinRunWidth[7:0] && rise_runs_q < Slots[3:0]) begin
-            rise_start_d[rise_runs_q[2:0]]   = rise_from_q;
-            rise_end_d[rise_runs_q[2:0]]     = code_q - 8'd1;
-            rise_low_ok_d[rise_runs_q[2:0]]  = rise_from_ok_q;
-            rise_high_ok_d[rise_runs_q[2:0]] = 1'b1;
-            rise_runs_d                      = rise_runs_q + 4'd1;
+          if (code_q - rise_from_q >= MinRunWidth[7:0]) begin
+            run_done    = 1'b1;
+            run_low     = rise_from_q;
+            run_high    = code_q - 8'd1;
+            run_low_ok  = rise_from_ok_q;
+            run_high_ok = 1'b1;
           end
+        end
+        // a rising run still open at the top has a start but no end
+        if (code_q == 8'd255 && rise_pass_q && rise_in_q && 9'd256 - rise_from_q >= MinRunWidth[8:0]) begin
+          run_done    = 1'b1;
+          run_low     = rise_from_q;
+          run_high    = 8'd255;
+          run_low_ok  = rise_from_ok_q;
+          run_high_ok = 1'b0;
         end
         if (fall_pass_q && !fall_in_q) begin
           fall_in_d      = 1'b1;
@@ -363,76 +395,85 @@ module hs_train (
         end
         if (!fall_pass_q && fall_in_q) begin
           fall_in_d = 1'b0;
-          if (code_q - fall_from_q >= MinRunWidth[7:0] && fall_runs_q < Slots[3:0]) begin
-            fall_start_d[fall_runs_q[2:0]]   = fall_from_q;
-            fall_end_d[fall_runs_q[2:0]]     = code_q - 8'd1;
-            fall_low_ok_d[fall_runs_q[2:0]]  = fall_from_ok_q;
-            fall_high_ok_d[fall_runs_q[2:0]] = 1'b1;
-            fall_runs_d                      = fall_runs_q + 4'd1;
+          if (code_q - fall_from_q >= MinRunWidth[7:0] && fall_from_ok_q) begin
+            fall_done = 1'b1;
+            fall_low  = fall_from_q;
+            fall_high = code_q - 8'd1;
           end
         end
 
-        if (code_q == 8'd255) begin
-          // runs still open at the top have a start but no end
-          if (rise_pass_q && rise_in_q && 9'd256 - rise_from_q >= MinRunWidth[8:0]
-              && rise_runs_q < Slots[3:0]) begin
-            rise_start_d[rise_runs_q[2:0]]   = rise_from_q;
-            rise_end_d[rise_runs_q[2:0]]     = 8'd255;
-            rise_low_ok_d[rise_runs_q[2:0]]  = rise_from_ok_q;
-            rise_high_ok_d[rise_runs_q[2:0]] = 1'b0;
-            rise_runs_d                      = rise_runs_q + 4'd1;
+        if (run_done) begin
+          if (best_ok_q && !next_seen_q) begin
+            next_seen_d = 1'b1;
+            ui_next_d   = run_low - best_low_q;
           end
-          state_d = PickRiseSt;
+          if (run_low_ok && run_high_ok
+              && (!best_ok_q || distance(span(run_low, run_high), 9'd255)
+                                < distance(span(best_low_q, best_high_q), 9'd255))) begin
+            best_ok_d    = 1'b1;
+            best_low_d   = run_low;
+            best_high_d  = run_high;
+            best_moved   = 1'b1;
+            next_seen_d  = 1'b0;
+            ui_prev_ok_d = prev_ok_q;
+            ui_prev_d    = prev_low_ok_q ? run_low - prev_low_q : run_high - prev_high_q;
+          end
+          prev_ok_d     = 1'b1;
+          prev_low_d    = run_low;
+          prev_high_d   = run_high;
+          prev_low_ok_d = run_low_ok;
+        end
+
+        // the two newest falling runs, from which a new rising choice takes its falling run
+        if (fall_done) begin
+          older_ok_d   = newer_ok_q;
+          older_low_d  = newer_low_q;
+          older_high_d = newer_high_q;
+          newer_ok_d   = 1'b1;
+          newer_low_d  = fall_low;
+          newer_high_d = fall_high;
+        end
+        rise_span = span(best_low_d, best_high_d);
+        if (best_moved) begin
+          chosen_ok_d = 1'b0;
+          if (older_ok_d) begin
+            chosen_ok_d   = 1'b1;
+            chosen_low_d  = older_low_d;
+            chosen_high_d = older_high_d;
+          end
+          if (newer_ok_d && (!chosen_ok_d || distance(span(newer_low_d, newer_high_d), rise_span)
+                                             < distance(span(chosen_low_d, chosen_high_d), rise_span))) begin
+            chosen_ok_d   = 1'b1;
+            chosen_low_d  = newer_low_d;
+            chosen_high_d = newer_high_d;
+          end
+        end else if (fall_done && best_ok_q
+                     && (!chosen_ok_q || distance(span(fall_low, fall_high), rise_span)
+                                         < distance(span(chosen_low_q, chosen_high_q), rise_span))) begin
+          chosen_ok_d   = 1'b1;
+          chosen_low_d  = fall_low;
+          chosen_high_d = fall_high;
+        end
+
+        if (code_q == 8'd255) begin
+          state_d = PickSt;
         end else begin
           target_d = code_q + 8'd1;
           state_d  = MoveSt;
         end
       end
 
-      // rising run nearest the middle, then the falling run nearest it
-      PickRiseSt: begin
-        for (int i = 0; i < Slots; i++) begin
-          here = distance(span(rise_start_q[i], rise_end_q[i]), 9'd255);
-          if (i < rise_runs_q && rise_low_ok_q[i] && rise_high_ok_q[i] && here < best) begin
-            best       = here;
-            best_index = 4'(i);
-          end
-        end
-        if (best == '1) begin
+      // one UI from the next run's start, else from the run before
+      PickSt: begin
+        if (!best_ok_q || !(next_seen_q || ui_prev_ok_q) || !chosen_ok_q) begin
           no_eye_d = 1'b1;
           state_d  = IdleSt;
         end else begin
-          edge_d[RiseLow]  = rise_start_q[best_index[2:0]];
-          edge_d[RiseHigh] = rise_end_q[best_index[2:0]];
-          // one UI from two successive run starts, else two ends
-          if ({1'b0, best_index} + 5'd1 < {1'b0, rise_runs_q}) begin
-            ui_d    = rise_start_q[best_index[2:0] + 3'd1] - rise_start_q[best_index[2:0]];
-            state_d = PickFallSt;
-          end else if (best_index != 4'd0) begin
-            ui_d    = rise_low_ok_q[best_index[2:0] - 3'd1]
-                    ? rise_start_q[best_index[2:0]] - rise_start_q[best_index[2:0] - 3'd1]
-                    : rise_end_q[best_index[2:0]] - rise_end_q[best_index[2:0] - 3'd1];
-            state_d = PickFallSt;
-          end else begin
-            no_eye_d = 1'b1;
-            state_d  = IdleSt;
-          end
-        end
-      end
-      PickFallSt: begin
-        for (int i = 0; i < Slots; i++) begin
-          here = distance(span(fall_start_q[i], fall_end_q[i]), rise_span);
-          if (i < fall_runs_q && fall_low_ok_q[i] && fall_high_ok_q[i] && here < best) begin
-            best       = here;
-            best_index = 4'(i);
-          end
-        end
-        if (best == '1) begin
-          no_eye_d = 1'b1;
-          state_d  = IdleSt;
-        end else begin
-          edge_d[FallLow]  = fall_start_q[best_index[2:0]];
-          edge_d[FallHigh] = fall_end_q[best_index[2:0]];
+          edge_d[RiseLow]  = best_low_q;
+          edge_d[RiseHigh] = best_high_q;
+          edge_d[FallLow]  = chosen_low_q;
+          edge_d[FallHigh] = chosen_high_q;
+          ui_d             = next_seen_q ? ui_next_q : ui_prev_q;
           job_d            = JobDuty;
           duty_d           = DutyFirst;
           radius_d         = DutyRadius[3:0];
@@ -616,10 +657,12 @@ module hs_train (
 
       WindowEvalSt: begin
         if (edge_q[RiseLow] <= HopMargin[7:0] || edge_q[RiseHigh] >= 8'(255 - HopMargin)) begin
-          hop_up_d    = (edge_q[RiseLow] <= HopMargin[7:0]);
-          remainder_d = {8'd0, ui_q} * {8'd0, edge_q[RiseHigh] - edge_q[RiseLow]} + {8'd0, width_q >> 1};
-          quotient_d  = '0;
-          state_d     = DivideSt;
+          hop_up_d       = (edge_q[RiseLow] <= HopMargin[7:0]);
+          remainder_d    = {8'd0, width_q >> 1};
+          multiplicand_d = {8'd0, ui_q};
+          multiplier_d   = edge_q[RiseHigh] - edge_q[RiseLow];
+          quotient_d     = '0;
+          state_d        = MultiplySt;
         end else begin
           state_d = CentreSt;
         end
@@ -628,6 +671,15 @@ module hs_train (
       end
 
       // hop length = ui_codes * width now / width at training, rounded
+      MultiplySt: begin
+        if (multiplier_q == 8'd0) begin
+          state_d = DivideSt;
+        end else begin
+          if (multiplier_q[0]) remainder_d = remainder_q + multiplicand_q;
+          multiplicand_d = multiplicand_q << 1;
+          multiplier_d   = multiplier_q >> 1;
+        end
+      end
       DivideSt: begin
         if (remainder_q >= {8'd0, width_q} && width_q != 8'd0) begin
           remainder_d = remainder_q - {8'd0, width_q};
@@ -661,12 +713,17 @@ module hs_train (
                                         : $signed({2'b0, manual_dcc_i[4:0]});
         state_d       = ManualSt;
       end else begin
-        job_d       = JobSweep;
-        rise_runs_d = '0;
-        fall_runs_d = '0;
-        rise_in_d   = 1'b0;
-        fall_in_d   = 1'b0;
-        state_d     = HomeSt;
+        job_d        = JobSweep;
+        rise_in_d    = 1'b0;
+        fall_in_d    = 1'b0;
+        best_ok_d    = 1'b0;
+        next_seen_d  = 1'b0;
+        ui_prev_ok_d = 1'b0;
+        prev_ok_d    = 1'b0;
+        newer_ok_d   = 1'b0;
+        older_ok_d   = 1'b0;
+        chosen_ok_d  = 1'b0;
+        state_d      = HomeSt;
       end
     end
   end
@@ -681,17 +738,27 @@ module hs_train (
       settle_q       <= '0;
       rise_pass_q    <= 1'b0;
       fall_pass_q    <= 1'b0;
-      rise_start_q   <= '0;
-      rise_end_q     <= '0;
-      fall_start_q   <= '0;
-      fall_end_q     <= '0;
-      rise_low_ok_q  <= '0;
-      rise_high_ok_q <= '0;
-      fall_low_ok_q  <= '0;
-      fall_high_ok_q <= '0;
-      rise_runs_q    <= '0;
-      fall_runs_q    <= '0;
       rise_in_q      <= 1'b0;
+      best_ok_q      <= 1'b0;
+      best_low_q     <= '0;
+      best_high_q    <= '0;
+      next_seen_q    <= 1'b0;
+      ui_next_q      <= '0;
+      ui_prev_ok_q   <= 1'b0;
+      ui_prev_q      <= '0;
+      prev_ok_q      <= 1'b0;
+      prev_low_q     <= '0;
+      prev_high_q    <= '0;
+      prev_low_ok_q  <= 1'b0;
+      newer_ok_q     <= 1'b0;
+      newer_low_q    <= '0;
+      newer_high_q   <= '0;
+      older_ok_q     <= 1'b0;
+      older_low_q    <= '0;
+      older_high_q   <= '0;
+      chosen_ok_q    <= 1'b0;
+      chosen_low_q   <= '0;
+      chosen_high_q  <= '0;
       fall_in_q      <= 1'b0;
       rise_from_q    <= '0;
       fall_from_q    <= '0;
@@ -730,6 +797,8 @@ module hs_train (
       hop_length_q   <= '0;
       remainder_q    <= '0;
       quotient_q     <= '0;
+      multiplicand_q <= '0;
+      multiplier_q   <= '0;
       slip_later_q   <= 1'b0;
       slip_earlier_q <= 1'b0;
       check_start_q  <= 1'b0;
@@ -742,17 +811,27 @@ module hs_train (
       settle_q       <= settle_d;
       rise_pass_q    <= rise_pass_d;
       fall_pass_q    <= fall_pass_d;
-      rise_start_q   <= rise_start_d;
-      rise_end_q     <= rise_end_d;
-      fall_start_q   <= fall_start_d;
-      fall_end_q     <= fall_end_d;
-      rise_low_ok_q  <= rise_low_ok_d;
-      rise_high_ok_q <= rise_high_ok_d;
-      fall_low_ok_q  <= fall_low_ok_d;
-      fall_high_ok_q <= fall_high_ok_d;
-      rise_runs_q    <= rise_runs_d;
-      fall_runs_q    <= fall_runs_d;
       rise_in_q      <= rise_in_d;
+      best_ok_q      <= best_ok_d;
+      best_low_q     <= best_low_d;
+      best_high_q    <= best_high_d;
+      next_seen_q    <= next_seen_d;
+      ui_next_q      <= ui_next_d;
+      ui_prev_ok_q   <= ui_prev_ok_d;
+      ui_prev_q      <= ui_prev_d;
+      prev_ok_q      <= prev_ok_d;
+      prev_low_q     <= prev_low_d;
+      prev_high_q    <= prev_high_d;
+      prev_low_ok_q  <= prev_low_ok_d;
+      newer_ok_q     <= newer_ok_d;
+      newer_low_q    <= newer_low_d;
+      newer_high_q   <= newer_high_d;
+      older_ok_q     <= older_ok_d;
+      older_low_q    <= older_low_d;
+      older_high_q   <= older_high_d;
+      chosen_ok_q    <= chosen_ok_d;
+      chosen_low_q   <= chosen_low_d;
+      chosen_high_q  <= chosen_high_d;
       fall_in_q      <= fall_in_d;
       rise_from_q    <= rise_from_d;
       fall_from_q    <= fall_from_d;
@@ -791,6 +870,8 @@ module hs_train (
       hop_length_q   <= hop_length_d;
       remainder_q    <= remainder_d;
       quotient_q     <= quotient_d;
+      multiplicand_q <= multiplicand_d;
+      multiplier_q   <= multiplier_d;
       slip_later_q   <= slip_later_d;
       slip_earlier_q <= slip_earlier_d;
       check_start_q  <= check_start_d;

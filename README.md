@@ -91,6 +91,7 @@ A whole CI run took 18.7 minutes of wall time and 129.7 CPU minutes on this 8-co
 | `make layout` | the clock buffer's layout in `build/layout`, written by Magic from `layout/rx_clkbuf.py`; `make picture` redraws `doc/clkbuf_layout.png` |
 | `signoff sim signoff/haskew.toml BENCH --corner tt` | one bench at one corner, while designing |
 | `make flow` | the logic through the stock OpenROAD flow in `build/flow`, by hand and never in CI while the logic is too large for it |
+| `make module-cells MODULE=hs_train` | one logic module alone through Yosys onto sky130hd at tt, printing its cell count, by hand |
 | `make steps STEP_CORNER=tt` | the lane deck's and the clock path deck's time steps against a fine reference at one corner (`signoff/steps.toml`), by hand and never in CI (`doc/datasheet.rst`, Lane time step) |
 | `make rxclk-steps` | the rxclk bench as committed against one transient of the whole clock path at a 2.5 ps step with ngspice's default tolerance, from the ck1g that the pad deck trims at that step, at ss (every code) and sf (+0.1 UI), about 70 CPU minutes, by hand and never in CI (`doc/datasheet.rst`, Duty corrector) |
 | `make -k -j2 crossed` | every block bench, the receive path's capture deck and the whole lane at the four crossings of `signoff/crossed.toml`, about 140 CPU minutes, by hand and never in CI (`doc/datasheet.rst`, Crossed corners); `CROSSED_BENCHES="rx_capture lane"` runs those two alone |
