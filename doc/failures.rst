@@ -461,7 +461,7 @@ One missed edge ended the link
    With four codes of search in a window, edge noise and the drift of a window together sometimes put an edge just outside the search, and the lane reported ``no_eye`` and took the link down. A miss now returns the deskew code to where the window found it and searches within 12 codes in the next window. A first version re-centred on the edges found so far, which left one lane 0.045 UI off centre for a period.
 
 Hop windows longer than 1000 words
-   A measurement costs about 38 words (12 to let the code reach the core through the FIFO, one to seed, 20 to count, and the moves). After a hop, four separate edge searches within 12 codes took 22 measurements and about 1,070 words with the hop, and the window time-out expired. The windows were first lengthened to 1500 words. The searches now go by pairs of one kind, and the second edge of a pair reads back the codes that the first one measured, so a hop window takes about 15 measurements and the windows are 1000 words again.
+   A measurement costs about 38 words (12 to let the code reach the core through the FIFO, one to seed, 20 to count, and the moves). After a hop, four separate edge searches within 12 codes took 22 measurements and about 1,070 words with the hop, and the window time-out expired. The windows were first lengthened to 1500 words. The searches now go by pairs of one kind, and the second edge of a pair reads back the codes that the first one measured, so a hop window takes about 15 measurements and the windows are 1000 words again. That store of 32 codes a lane took 505 of the engine's cells (make module-cells), so it was dropped again once the windows grew to 1300 words to hold the hop at ff, and the worst window of the logic bench (``hop_at_ff``) is done after 1032 words of the 1281 that its engines have.
 
 Duty loop case that could not tell
    With a 1 ps corrector step and eye edges of 8 ps sigma, the difference of the centres read mostly noise. Most lanes saw a single duty code read zero, and lanes that passed through zero without a zero reading kept the zero-run registers of reset, so the case could not tell settling in the middle from stopping at the first zero. The case now uses edges of 0.5 ps sigma and an eye whose width sits half a deskew step past a whole number of steps, so that about 3.5 corrector codes read zero.

@@ -40,7 +40,7 @@ After reset both halves wait for their enable. The transmitter then sends PRBS7 
 
 The receiver starts as soon as every lane's FIFO holds a word. Each lane's ``hs_train`` walks its deskew code down to 0 and then measures every code up to 255. A measurement waits 12 words for the code to reach the core through the FIFO, seeds both checkers on one word and counts over ``count_words`` words (20 by default, never fewer than 17). A code passes a slicer when its count is zero. Runs of passing codes narrower than 4 codes are taken as edge noise and dropped. The rising run with a failing code on both sides whose centre is nearest code 127.5 is the rising eye, and the falling run whose centre is nearest that is the falling eye. ``ui_codes`` is the distance from the chosen rising run's start to the next run's start, or to the previous run's start or end. No table of runs is kept. The engine picks as the sweep passes each run's end, keeping the best rising run so far, the run before it, the two newest falling runs and the falling run nearest the rising choice. When a later rising run becomes the choice, its falling run is taken from the two newest, because a falling run two back lies more than one UI from it.
 
-The duty loop then steps the corrector code one step at a time toward a smaller difference of the two centres (counted in half codes). After each step it measures the four edges again within 8 codes of where they were. It goes on through the codes that read zero and settles in their middle, or on the smaller reading either side of a sign change where no code reads zero. A corrector that reaches its end first sets ``duty_out_of_range`` and keeps its last code. The deskew code finally goes to the code nearest both centres, and one more measurement there checks the whole word. The rising checker then takes all 16 bits of the raw word in their order, seeds from the newest seven and predicts the next 16 bits a word, while the falling checker counts its own bits as before. The whole word fails when the two slicers take bits that are not neighbours. That happens when the duty error lies past half a UI (392 to 608 ps at 7 ps a code), where the falling run nearest the rising run belongs to the bit after next and both split checkers still pass. Such a lane reports ``pair_error``. A whole word that fails with the falling count not zero reports ``no_eye``, because the lane samples no eye there at all. Edges are searched in pairs of one kind (both lower edges, then both upper edges), and the second edge of a pair reads back the codes that the first one measured. Every code moves one step a word.
+The duty loop then steps the corrector code one step at a time toward a smaller difference of the two centres (counted in half codes). After each step it measures the four edges again within 8 codes of where they were. It goes on through the codes that read zero and settles in their middle, or on the smaller reading either side of a sign change where no code reads zero. A corrector that reaches its end first sets ``duty_out_of_range`` and keeps its last code. The deskew code finally goes to the code nearest both centres, and one more measurement there checks the whole word. The rising checker then takes all 16 bits of the raw word in their order, seeds from the newest seven and predicts the next 16 bits a word, while the falling checker counts its own bits as before. The whole word fails when the two slicers take bits that are not neighbours. That happens when the duty error lies past half a UI (392 to 608 ps at 7 ps a code), where the falling run nearest the rising run belongs to the bit after next and both split checkers still pass. Such a lane reports ``pair_error``. A whole word that fails with the falling count not zero reports ``no_eye``, because the lane samples no eye there at all. Each edge is searched from where the edges found before it in the same search say it should be. Every code moves one step a word.
 
 The receiver stays in training until 32 words before the end of the transmitter's training, so that it meets the alignment word. A lane locks its bit offset once one offset has shown the alignment word for 8 words in a row. On the marker each lane holds its FIFO and bit slip until the last lane has its marker too, and one word longer, so the latest lane ends with a word delay of 1 and none above 4. The first data word then leaves every lane in the same core cycle, and ``rx_valid`` follows the same timeline as ``tx_ready``.
 

@@ -43,7 +43,6 @@ module hs_train (
   localparam int WindowRadius = 4;
   localparam int HopRadius    = 12;
   localparam int HopMargin    = 8;
-  localparam int CacheCodes   = 32;
 
   // edge order: rising low, falling low, rising high, falling high
   localparam int RiseLow = 0, FallLow = 1, RiseHigh = 2, FallHigh = 3;
@@ -108,18 +107,6 @@ module hs_train (
   logic        first_q, first_d, first_pass_q, first_pass_d;
   logic        down_q, down_d;
   logic [3:0]  radius_q, radius_d;
-
-  // codes measured in this pair search
-  logic [CacheCodes-1:0] known_q, known_d, known_rise_q, known_rise_d, known_fall_q, known_fall_d;
-  logic [7:0]            base_q, base_d;
-  logic [8:0]            cache_offset;
-  logic [4:0]            cache_index;
-  logic                  in_cache, cached;
-
-  assign cache_offset = {1'b0, code_q} - {1'b0, base_q};
-  assign in_cache     = !cache_offset[8] && (cache_offset[7:0] < 8'(CacheCodes));
-  assign cache_index  = cache_offset[4:0];
-  assign cached       = in_cache && known_q[cache_index];
 
   // duty loop
   logic signed [5:0] duty_code_q, duty_code_d;
@@ -244,10 +231,6 @@ module hs_train (
     widen_d        = widen_q;
     restore_d      = restore_q;
     start_d        = start_q;
-    known_d        = known_q;
-    known_rise_d   = known_rise_q;
-    known_fall_d   = known_fall_q;
-    base_d         = base_q;
     hop_up_d       = hop_up_q;
     hop_length_d   = hop_length_q;
     remainder_d    = remainder_q;
@@ -321,11 +304,7 @@ module hs_train (
 
       // measurement: move, settle, seed and count
       MoveSt: begin
-        if (code_q == target_q && job_q != JobSweep && cached) begin
-          rise_pass_d = known_rise_q[cache_index];
-          fall_pass_d = known_fall_q[cache_index];
-          state_d     = EdgeStepSt;
-        end else if (code_q == target_q) begin
+        if (code_q == target_q) begin
           settle_d = '0;
           state_d  = SettleSt;
         end else begin
@@ -352,11 +331,6 @@ module hs_train (
         end else if (check_done_i) begin
           rise_pass_d = (errors_rise_i == 16'd0);
           fall_pass_d = (errors_fall_i == 16'd0);
-          if (in_cache) begin
-            known_d[cache_index]      = 1'b1;
-            known_rise_d[cache_index] = (errors_rise_i == 16'd0);
-            known_fall_d[cache_index] = (errors_fall_i == 16'd0);
-          end
           if (job_q == JobSweep) state_d = SweepSt;
           else                   state_d = EdgeStepSt;
         end
@@ -487,13 +461,6 @@ module hs_train (
         target_d = edge_q[edge_index_q];
         first_d  = 1'b1;
         state_d  = MoveSt;
-        // each pair of edges of one kind keeps the codes it measured, so the second edge
-        // of the pair mostly reads them back instead of measuring again
-        if (!edge_index_q[0]) begin
-          known_d = '0;
-          base_d  = (edge_q[edge_index_q] < 8'(CacheCodes / 2)) ? 8'd0
-                                                               : edge_q[edge_index_q] - 8'(CacheCodes / 2);
-        end
       end
       EdgeStepSt: begin
         if (first_q) begin
@@ -789,10 +756,6 @@ module hs_train (
       widen_q        <= 1'b0;
       restore_q      <= 1'b0;
       start_q        <= '0;
-      known_q        <= '0;
-      known_rise_q   <= '0;
-      known_fall_q   <= '0;
-      base_q         <= '0;
       hop_up_q       <= 1'b0;
       hop_length_q   <= '0;
       remainder_q    <= '0;
@@ -862,10 +825,6 @@ module hs_train (
       widen_q        <= widen_d;
       restore_q      <= restore_d;
       start_q        <= start_d;
-      known_q        <= known_d;
-      known_rise_q   <= known_rise_d;
-      known_fall_q   <= known_fall_d;
-      base_q         <= base_d;
       hop_up_q       <= hop_up_d;
       hop_length_q   <= hop_length_d;
       remainder_q    <= remainder_d;
