@@ -58,6 +58,7 @@ module hs_train (
     PickSt,
     EdgeBeginSt,
     EdgeStepSt,
+    EdgeMissSt,
     DutyEvalSt,
     DccMoveSt,
     CentreSt,
@@ -101,9 +102,12 @@ module hs_train (
   logic [7:0]  rise_from_q, rise_from_d, fall_from_q, fall_from_d;
   logic        rise_from_ok_q, rise_from_ok_d, fall_from_ok_q, fall_from_ok_d;
 
-  // edges and search
+  // edges and search: each edge is looked for where the last one found says it moved
   logic [3:0][7:0] edge_q, edge_d;
   logic [1:0]  edge_index_q, edge_index_d;
+  logic signed [8:0] shift_q, shift_d;
+  logic [7:0]  predicted_q, predicted_d, predicted;
+  logic [9:0]  moved;
   logic        first_q, first_d, first_pass_q, first_pass_d;
   logic        down_q, down_d;
   logic [3:0]  radius_q, radius_d;
@@ -160,6 +164,9 @@ module hs_train (
     distance = (a > b) ? a - b : b - a;
   endfunction
 
+  assign moved     = {2'b00, edge_q[edge_index_q]} + {shift_q[8], shift_q};
+  assign predicted = moved[9] ? 8'd0 : (moved[8] ? 8'd255 : moved[7:0]);
+
   always_comb begin
     logic       is_low, pass_now, out_of_window;
     logic [8:0] next_code;
@@ -170,7 +177,6 @@ module hs_train (
     logic [9:0] sum;
     logic [8:0] hop_code;
     logic [7:0] found;
-    logic [9:0] moved;
 
     state_d        = state_q;
     job_d          = job_q;
@@ -208,6 +214,8 @@ module hs_train (
     fall_from_ok_d = fall_from_ok_q;
     edge_d         = edge_q;
     edge_index_d   = edge_index_q;
+    shift_d        = shift_q;
+    predicted_d    = predicted_q;
     first_d        = first_q;
     first_pass_d   = first_pass_q;
     down_d         = down_q;
@@ -244,8 +252,7 @@ module hs_train (
     is_low        = (edge_index_q == RiseLow[1:0]) || (edge_index_q == FallLow[1:0]);
     pass_now      = edge_index_q[0] ? fall_pass_q : rise_pass_q;
     next_code     = down_q ? {1'b0, code_q} - 9'd1 : {1'b0, code_q} + 9'd1;
-    out_of_window = next_code[8]
-                 || (distance(next_code, {1'b0, edge_q[edge_index_q]}) > {5'd0, radius_q});
+    out_of_window = next_code[8] || (distance(next_code, {1'b0, predicted_q}) > {5'd0, radius_q});
     next_duty     = duty_up_q ? {duty_code_q[5], duty_code_q} + 7'sd1
                               : {duty_code_q[5], duty_code_q} - 7'sd1;
     next_up       = wide(duty_code_q) + 7'sd1;
@@ -263,7 +270,6 @@ module hs_train (
     sum           = '0;
     hop_code      = '0;
     found         = '0;
-    moved         = '0;
 
     unique case (state_q)
       IdleSt: begin
@@ -280,6 +286,7 @@ module hs_train (
             radius_d     = widen_q ? HopRadius[3:0] : WindowRadius[3:0];
             widen_d      = 1'b0;
             edge_index_d = '0;
+            shift_d      = '0;
             state_d      = EdgeBeginSt;
           end
         end
@@ -452,15 +459,17 @@ module hs_train (
           duty_d           = DutyFirst;
           radius_d         = DutyRadius[3:0];
           edge_index_d     = '0;
+          shift_d          = '0;
           state_d          = EdgeBeginSt;
         end
       end
 
       // search one edge outward from where it was
       EdgeBeginSt: begin
-        target_d = edge_q[edge_index_q];
-        first_d  = 1'b1;
-        state_d  = MoveSt;
+        target_d    = predicted;
+        predicted_d = predicted;
+        first_d     = 1'b1;
+        state_d     = MoveSt;
       end
       EdgeStepSt: begin
         if (first_q) begin
@@ -480,13 +489,7 @@ module hs_train (
           found                = pass_now ? code_q : (down_q ? code_q + 8'd1 : code_q - 8'd1);
           edge_d[edge_index_q] = found;
           edge_index_d         = edge_index_q + 2'd1;
-          // the edges still to find move as this one did
-          for (int e = 0; e < 4; e++) begin
-            if (e > edge_index_q) begin
-              moved = {2'b00, edge_q[e]} + {2'b00, found} - {2'b00, edge_q[edge_index_q]};
-              edge_d[e] = moved[9] ? 8'd0 : (moved[8] ? 8'd255 : moved[7:0]);
-            end
-          end
+          shift_d              = $signed({1'b0, found}) - $signed({1'b0, edge_q[edge_index_q]});
           if (edge_index_q != 2'd3) state_d = EdgeBeginSt;
           else if (job_q == JobDuty) state_d = DutyEvalSt;
           else                       state_d = WindowEvalSt;
@@ -497,7 +500,7 @@ module hs_train (
             widen_d     = 1'b1;
             restore_d   = 1'b1;
             edge_lost_d = 1'b1;
-            state_d   = CentreSt;
+            state_d     = EdgeMissSt;
           end else begin
             no_eye_d = 1'b1;
             state_d  = IdleSt;
@@ -506,6 +509,13 @@ module hs_train (
           target_d = next_code[7:0];
           state_d  = MoveSt;
         end
+      end
+
+      // the edges not found keep their predictions for the wider search of the next window
+      EdgeMissSt: begin
+        edge_d[edge_index_q] = predicted;
+        edge_index_d         = edge_index_q + 2'd1;
+        if (edge_index_q == 2'd3) state_d = CentreSt;
       end
 
       // duty loop, one corrector step at a time
@@ -585,6 +595,7 @@ module hs_train (
         end else begin
           radius_d     = DutyRadius[3:0];
           edge_index_d = '0;
+          shift_d      = '0;
           state_d      = EdgeBeginSt;
         end
       end
@@ -606,8 +617,7 @@ module hs_train (
       // one UI toward the middle, then search the edges where the hop put them
       HopSt: begin
         if (code_q == target_q) begin
-          for (int e = 0; e < 4; e++)
-            edge_d[e] = hop_up_q ? edge_q[e] + hop_length_q : edge_q[e] - hop_length_q;
+          shift_d        = hop_up_q ? $signed({1'b0, hop_length_q}) : -$signed({1'b0, hop_length_q});
           slip_later_d   = hop_up_q;
           slip_earlier_d = !hop_up_q;
           // a search that misses after the hop comes back here, not to the code before it
@@ -733,6 +743,8 @@ module hs_train (
       fall_from_ok_q <= 1'b0;
       edge_q         <= '0;
       edge_index_q   <= '0;
+      shift_q        <= '0;
+      predicted_q    <= '0;
       first_q        <= 1'b0;
       first_pass_q   <= 1'b0;
       down_q         <= 1'b0;
@@ -802,6 +814,8 @@ module hs_train (
       fall_from_ok_q <= fall_from_ok_d;
       edge_q         <= edge_d;
       edge_index_q   <= edge_index_d;
+      shift_q        <= shift_d;
+      predicted_q    <= predicted_d;
       first_q        <= first_d;
       first_pass_q   <= first_pass_d;
       down_q         <= down_d;
