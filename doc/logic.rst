@@ -317,7 +317,7 @@ Three checks run through every case. The user stream is compared as whole 256-bi
 
 The synthetic cases use ``synthetic_table``: a linear delay line, a corrector of 3.5 ps a step and identical Gaussian-edged eyes from 60 to 440 ps within the bit (sigma 8 ps) unless the case says otherwise. No case uses a table from the model yet.
 
-The drift runner ``run_drift`` (and ``drift_sweeps`` for all four sweeps of a corner) is the entry that the model bench calls with a corner's link table, temperature and supply. It trains at the start of the sweep and moves the clock path by one recentre period's drift a window (500 windows for temperature, 144 for supply), with 100 data words a period. Package skews are spread over 20 ps each way. It returns the worst distance of each slicer's sampling point from its eye centre, sampled after every window and after every drift step, the hops, and the words compared.
+The drift runner ``run_drift`` (and ``drift_sweeps`` for all four sweeps of a corner) is the entry that the model bench calls with a corner's link table, temperature and supply. It trains at the start of the sweep and moves the clock path by one recentre period's drift a window (500 windows for temperature, 144 for supply), with windows of the default 1300 words and 100 data words a period. Package skews are spread over 20 ps each way. It returns the worst distance of each slicer's sampling point from its eye centre, sampled after every window and after every drift step, the hops, and the words compared.
 
 A planted fault, ``tests/faults/mixed_seed.patch``, seeds both checkers of a lane from one PRBS7 register loaded with the newest seven bits of the line. It is caught by the count check. In the run of ``signoff run signoff/haskew.toml --only faults`` every one of the 20 Verilator cases failed on checker counts that differed from the injected flips (71 to 1141 wrong counts a case), and the duty cases also ended with up to 18 ps of duty error left, the failure that a shared checker causes in silicon.
 

@@ -221,7 +221,7 @@ The lane bench runs the same block decks at its corner but the drift deck, whose
 Drift sweeps
 ------------
 
-Once the link table is written, the bench hands it to the logic's drift runner (``haskew.logic.drift_sweeps``) together with the corner's temperature and receiving-die supply. The runner makes four cases of the Verilator testbench, one from each end of the temperature sweep (-20 and 105 C, 1 C per ms) and of the supply sweep (1.71 and 1.89 V, 5 mV per ms). In each, the clock path is first scaled to the starting end with the table's drift coefficients, and all 16 lanes train there from reset with package skews spread over 20 ps either way. The clock path then moves by one recentre period's drift (0.25 ms) a window until it reaches the other end, which takes 500 windows for temperature and 144 for supply. A continuous user stream runs through every window and is compared as whole 256-bit words.
+Once the link table is written, the bench hands it to the logic's drift runner (``haskew.logic.drift_sweeps``) together with the corner's temperature and receiving-die supply. The runner makes four cases of the Verilator testbench, one from each end of the temperature sweep (-20 and 105 C, 1 C per ms) and of the supply sweep (1.71 and 1.89 V, 5 mV per ms). In each, the clock path is first scaled to the starting end with the table's drift coefficients, and all 16 lanes train there from reset with package skews spread over 20 ps either way. The clock path then moves by one recentre period's drift (0.25 ms) a window until it reaches the other end, which takes 500 windows for temperature and 144 for supply. Windows have the default 1300 words with 100 data words between them. A continuous user stream runs through every window and is compared as whole 256-bit words.
 
 After every window and every drift step the testbench takes each lane's rising and falling sampling instants and their circular distance from the eye centres of the table's two bathtubs (the middle of the phases below 1e-12). The bench prints these figures:
 
