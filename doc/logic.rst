@@ -44,7 +44,7 @@ The duty loop then steps the corrector code one step at a time toward a smaller 
 
 The receiver stays in training until 32 words before the end of the transmitter's training, so that it meets the alignment word. A lane locks its bit offset once one offset has shown the alignment word for 8 words in a row. On the marker each lane holds its FIFO and bit slip until the last lane has its marker too, and one word longer, so the latest lane ends with a word delay of 1 and none above 4. The first data word then leaves every lane in the same core cycle, and ``rx_valid`` follows the same timeline as ``tx_ready``.
 
-In a window each lane measures its four edges within 4 codes, steps the duty code once toward zero difference, re-centres and checks the whole word. Every engine must be done 3 words before the window's alignment words reach the lanes (word ``window_words - realign_words - 3`` of the window), or the window times out. A lane that flags ``no_eye`` or ``pair_error`` in a window sends the receiver to the fail state, so ``rx_valid`` stays low until the lane is trained again.
+In a window each lane measures its four edges within 4 codes, steps the duty code once toward zero difference, re-centres and checks the whole word. Every engine must be done by word ``window_words - realign_words - 3`` of the window, two words before the alignment words reach the lanes, or the window times out. A lane that flags ``no_eye`` or ``pair_error`` in a window sends the receiver to the fail state, so ``rx_valid`` stays low until the lane is trained again.
 
 The alignment words at the window's end then let every lane check its bit offset, as in the first alignment: an offset that shows the alignment word for 8 words in a row is locked. A locked offset that differs from the lane's own is taken, and the lane's ``slips`` count goes up by one. If the change carries the offset past 0 or 15, the lane's FIFO also holds or skips one read, which changes the word delay by one. Both happen during alignment words, so no user word is touched. This puts right the two-bit shift of the deserialiser that a clock edge lost or gained in the clock path causes (for example at a deskew code change). Finally every lane must show the marker in the window's last word. A lane that shows it a word early or late can't be put right there, and the window times out with that lane marked in TIMEOUTS. When the rising run's lower edge is at code 8 or below, or its upper edge at 247 or above, the lane hops one UI toward the middle as the first action of the next window. The hop is ``ui_codes`` times the rising run's width now over its width at training, rounded. Sampling one UI later takes the next bit on each slicer, so the bit offset moves one bit down, from 0 to 15 with one more word of delay. A hop the other way moves it one bit up, from 15 to 0 with one word less. After a hop the edges are searched within 12 codes. A window that misses an edge returns the deskew code to where the window started (after a hop, to the hop's target), sets the lane's ``edge_lost`` bit, checks the whole word there and searches within 12 codes next time. At ss a step of 10 mV in the receiving die's supply between two windows moves every edge by about 7 codes, past the reach of 4. Only a miss at 12 codes marks the eye lost (``no_eye``).
 
@@ -198,7 +198,7 @@ Addresses are word addresses. The per-lane block of lane n starts at ``0x100 + 4
      - REALIGN_WORDS
      - 15:0
      - 16
-     - alignment words at the end of each window, before its marker
+     - alignment words at the end of each window, before its marker; a slip is put right only with 10 or more
    * - 0x010
      - STATUS
      - 11:0
