@@ -136,8 +136,8 @@ module hs_regs
                          2'b0, dcc_i[lane], dsk_i[lane]};
         2'd1: rdata_d = {lane_edges[3], lane_edges[1], lane_edges[2], lane_edges[0]};
         2'd2: rdata_d = {errors_fall_i[lane], errors_rise_i[lane]};
-        default: rdata_d = {slips_i[lane], width_i[lane], 3'd0, edge_lost_i[lane], pair_error_i[lane], lane_timeout_i[lane],
-                            duty_out_of_range_i[lane], no_eye_i[lane], hop_count_i[lane]};
+        default: rdata_d = {slips_i[lane], width_i[lane], 3'd0, edge_lost_i[lane], pair_error_i[lane],
+                            lane_timeout_i[lane], duty_out_of_range_i[lane], no_eye_i[lane], hop_count_i[lane]};
       endcase
     end else begin
       unique case (addr_i)
