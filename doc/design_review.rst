@@ -281,7 +281,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - The register block's read multiplexer gathers 2,048 status wires into 5,787 cells, and global routing fails with congestion there.
      - serious
      - Each lane block selects its own registered status word, and the top reads a registered multiplexer of the 16 words.
-     - pending flow row ``flow_route``
+     - ``hs_rx_lane`` and ``hs_regs`` as built, read data two cycles after the address; routing is pending flow row ``flow_route``
    * - R51
      - A 20-bit time-out compared with its register misses the core period by 0.29 ns at the slow corner.
      - moderate
@@ -306,7 +306,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - The top's 5,000 cells could not hold the receive sequencer as measured with the register block.
      - moderate
      - The lane's part of the receive sequencing moves into the receive lane block (4,100 cells), and the top's budget becomes 2,500.
-     - pending part ``logic_one_engine`` (the flow bench's cell counts)
+     - ``hs_rx_lane`` as built (5,155 cells alone by ``make module-cells``, over its 4,100); the flow's counts are pending part ``logic_one_engine``
    * - R56
      - On sky130hd the top reads no block model at the slow and fast corners, so every path into or out of a block would go untimed.
      - serious

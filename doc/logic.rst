@@ -24,12 +24,14 @@ The sources are in ``rtl/``, one module a file. They are plain synthesisable Sys
      - bit slip of 0 to 15 over the last two FIFO words, and the alignment word search at all 16 offsets
    * - ``hs_prbs7_check``
      - two self-seeding checkers a lane, one on the even (rising slicer) bits and one on the odd (falling slicer) bits of the raw word, with their counts; in whole-word mode the rising one checks all 16 bits in their order
+   * - ``hs_rx_lane``
+     - one a lane, the block for the flow to harden once: the FIFO, bit slip, checkers and engine below, the lane's bit offset lock, marker freeze, word delay, window realignment and slips, and its own registered status word
    * - ``hs_train``
      - one a lane: sweep, eye pairing, ``ui_codes``, duty loop, centring, window re-centring, the one-UI hop and the whole-word check
    * - ``hs_rx_seq``
-     - receive bring-up, alignment and marker, data and windows with their realignment, idle and exit, ``rx_valid``, time-outs and the state that expired
+     - receive bring-up, alignment and marker, data and windows, idle and exit, ``rx_valid``, time-outs and the state that expired, stepping the lanes through each phase
    * - ``hs_regs``
-     - registers on a plain word-addressed bus
+     - registers on a plain word-addressed bus, reading the lanes' status words through one registered multiplexer
    * - ``hs_reset_sync``
      - reset synchroniser for each lane's word clock
 
@@ -81,7 +83,7 @@ Ports
    * - ``reg_rdata_o``
      - 32
      - out
-     - read data of the address one cycle earlier
+     - read data of the address two cycles earlier
    * - ``tx_data_i``
      - 16 x 16
      - in
@@ -319,12 +321,12 @@ The synthetic cases use ``synthetic_table``: a linear delay line, a corrector of
 
 The drift runner ``run_drift`` (and ``drift_sweeps`` for all four sweeps of a corner) is the entry that the model bench calls with a corner's link table, temperature and supply. It trains at the start of the sweep and moves the clock path by one recentre period's drift a window (500 windows for temperature, 144 for supply), with windows of the default 1300 words and 100 data words a period. Package skews are spread over 20 ps each way. It returns the worst distance of each slicer's sampling point from its eye centre, sampled after every window and after every drift step, the hops, and the words compared.
 
-A planted fault, ``tests/faults/mixed_seed.patch``, seeds both checkers of a lane from one PRBS7 register loaded with the newest seven bits of the line. It is caught by the count check. In the run of ``signoff run signoff/haskew.toml --only faults`` every one of the 20 Verilator cases failed on checker counts that differed from the injected flips (71 to 1141 wrong counts a case), and the duty cases also ended with up to 18 ps of duty error left, the failure that a shared checker causes in silicon.
+A planted fault, ``tests/faults/mixed_seed.patch``, seeds both checkers of a lane from one PRBS7 register loaded with the newest seven bits of the line. It is caught by the count check. In the fault phase of the fresh-clone CI run on 5ee740a every one of the 25 Verilator cases failed on checker counts that differed from the injected flips (74 to 1875 wrong counts a case), and lanes of several cases also ended with up to 55.5 ps of duty error left, the failure that a shared checker causes in silicon.
 
 Results
 -------
 
-All figures below come from the RTL on synthetic link tables in Verilator 5.046 and Icarus 13.0, run by ``signoff sim signoff/haskew.toml logic --corner tt``.
+All figures below come from the RTL on synthetic link tables in Verilator 5.046 and Icarus 13.0, in the logic bench of the fresh-clone CI run on 5ee740a.
 
 .. list-table::
    :header-rows: 1
@@ -336,19 +338,22 @@ All figures below come from the RTL on synthetic link tables in Verilator 5.046 
      - 0
      - at most 0 (row ``logic_bench``)
    * - ``cases``
-     - 21 (20 in Verilator and the reset test)
+     - 26 (25 in Verilator and the reset test)
      - at least 8 (row ``logic_cases``)
    * - ``reset_unknown_outputs``
      - 0
      - at most 0 (row ``logic_reset``)
    * - worst ``centre_error_ui`` of the drift cases
-     - 0.039 UI (``drift_supply_from_high``)
+     - 0.043 UI (``drift_supply_from_low``)
      - 0.05 UI in the cases
    * - ``hops`` in the drift cases
      - 64 (every lane once in each sweep)
      -
+   * - latest word of any window at which every engine was done
+     - 1032 (``hop_at_ff``)
+     - 1281 in that case
    * - ``cpu_s``
-     - 62
+     - 90
      - 120 (the plan's budget)
 
 A drift runner call of four sweeps on a synthetic table (450 ps at code 0, 5.5 ps a code, the eye where the middle rule put it) took 62 CPU seconds with its build, and kept sampling within 0.028 UI of both centres with no hop and every word whole. Earlier calls of the same took 77 CPU seconds, so the minute that the plan allows for it is met only just, if at all. No drift runner call has been made on a table from the model yet.

@@ -48,15 +48,18 @@ module hs_ctrl
   rx_state_e   rx_state, expired;
 
   // lanes
-  logic [Lanes-1:0]           running, hold, skip, train_busy, no_eye, out_of_range, pair_error, edge_lost;
-  logic [Lanes-1:0]           slip_later, slip_earlier, lane_timeout;
-  logic [Lanes-1:0][15:0]     raw_word, slip_word, align_hit;
+  logic [Lanes-1:0]           running, locked, marker_now, hold, skip, train_busy, no_eye, out_of_range;
+  logic [Lanes-1:0]           pair_error, edge_lost, lane_timeout;
+  logic [Lanes-1:0][15:0]     raw_word, slip_word;
   logic [Lanes-1:0][3:0]      offset;
   logic [Lanes-1:0][2:0]      word_delay;
   logic [Lanes-1:0][3:0][7:0] edges;
   logic [Lanes-1:0][7:0]      ui_codes, width, hop_count, slips;
   logic [Lanes-1:0][15:0]     errors_rise, errors_fall;
-  logic                       flush, run, train, window;
+  logic [Lanes-1:0][31:0]     lane_status;
+  logic [1:0]                 status_select;
+  logic                       flush, run, train, window, enable_start, lock_start, lock;
+  logic                       marker_start, marker, window_start, realign, slip, idle;
 
   hs_regs #(.Lanes(Lanes)) u_regs (
     .clk_i               (clk_i),
@@ -88,22 +91,12 @@ module hs_ctrl
     .tx_state_i          (tx_state),
     .rx_state_i          (rx_state),
     .expired_i           (expired),
-    .dsk_i               (rx_dsk_o),
-    .dcc_i               (rx_dcc_o),
-    .edges_i             (edges),
-    .ui_codes_i          (ui_codes),
-    .width_i             (width),
-    .offset_i            (offset),
-    .word_delay_i        (word_delay),
-    .hop_count_i         (hop_count),
-    .errors_rise_i       (errors_rise),
-    .errors_fall_i       (errors_fall),
     .no_eye_i            (no_eye),
     .duty_out_of_range_i (out_of_range),
     .pair_error_i        (pair_error),
-    .edge_lost_i         (edge_lost),
-    .slips_i             (slips),
-    .lane_timeout_i      (lane_timeout)
+    .lane_timeout_i      (lane_timeout),
+    .status_select_o     (status_select),
+    .lane_status_i       (lane_status)
   );
 
   // transmit half
@@ -168,22 +161,25 @@ module hs_ctrl
       .timeout_marker_i  (timeout_marker),
       .timeout_exit_i    (timeout_exit),
       .running_i         (running),
-      .word_i            (slip_word),
-      .align_hit_i       (align_hit),
+      .locked_i          (locked),
+      .hold_i            (hold),
+      .marker_now_i      (marker_now),
       .train_busy_i      (train_busy),
       .no_eye_i          (no_eye),
       .pair_error_i      (pair_error),
-      .slip_later_i      (slip_later),
-      .slip_earlier_i    (slip_earlier),
       .flush_o           (flush),
       .run_o             (run),
-      .hold_o            (hold),
-      .skip_o            (skip),
-      .offset_o          (offset),
-      .word_delay_o      (word_delay),
-      .slips_o           (slips),
       .train_o           (train),
       .window_o          (window),
+      .enable_start_o    (enable_start),
+      .lock_start_o      (lock_start),
+      .lock_o            (lock),
+      .marker_start_o    (marker_start),
+      .marker_o          (marker),
+      .window_start_o    (window_start),
+      .realign_o         (realign),
+      .slip_o            (slip),
+      .idle_o            (idle),
       .rx_valid_o        (rx_valid_o),
       .state_o           (rx_state),
       .expired_o         (expired),
@@ -191,69 +187,54 @@ module hs_ctrl
     );
 
     for (genvar lane = 0; lane < Lanes; lane++) begin : gen_rx_lane
-      logic check_start, check_whole, check_done;
-
-      hs_rx_fifo u_fifo (
-        .wck_i     (wck_i[lane]),
-        .clk_i     (clk_i),
-        .rst_ni    (rst_ni),
-        .q_i       (rx_q_i[lane]),
-        .flush_i   (flush),
-        .run_i     (run),
-        .hold_i    (hold[lane]),
-        .skip_i    (skip[lane]),
-        .running_o (running[lane]),
-        .word_o    (raw_word[lane])
-      );
-
-      hs_rx_gearbox u_gearbox (
-        .clk_i       (clk_i),
-        .rst_ni      (rst_ni),
-        .word_i      (raw_word[lane]),
-        .hold_i      (hold[lane]),
-        .offset_i    (offset[lane]),
-        .word_o      (slip_word[lane]),
-        .align_hit_o (align_hit[lane])
-      );
-
-      hs_prbs7_check u_check (
-        .clk_i         (clk_i),
-        .rst_ni        (rst_ni),
-        .word_i        (raw_word[lane]),
-        .start_i       (check_start),
-        .whole_i       (check_whole),
-        .count_words_i (count_words),
-        .done_o        (check_done),
-        .errors_rise_o (errors_rise[lane]),
-        .errors_fall_o (errors_fall[lane])
-      );
-
-      hs_train u_train (
+      hs_rx_lane u_lane (
         .clk_i               (clk_i),
         .rst_ni              (rst_ni),
-        .train_i             (train),
-        .window_i            (window),
+        .wck_i               (wck_i[lane]),
+        .q_i                 (rx_q_i[lane]),
+        .count_words_i       (count_words),
         .manual_i            (manual),
         .manual_dsk_i        (manual_dsk),
         .manual_dcc_i        (manual_dcc),
-        .check_start_o       (check_start),
-        .check_whole_o       (check_whole),
-        .check_done_i        (check_done),
-        .errors_rise_i       (errors_rise[lane]),
-        .errors_fall_i       (errors_fall[lane]),
-        .dsk_o               (rx_dsk_o[lane]),
-        .dcc_o               (rx_dcc_o[lane]),
+        .flush_i             (flush),
+        .run_i               (run),
+        .train_i             (train),
+        .window_i            (window),
+        .enable_start_i      (enable_start),
+        .lock_start_i        (lock_start),
+        .lock_i              (lock),
+        .marker_start_i      (marker_start),
+        .marker_i            (marker),
+        .window_start_i      (window_start),
+        .realign_i           (realign),
+        .slip_i              (slip),
+        .idle_i              (idle),
+        .timeout_i           (lane_timeout[lane]),
+        .running_o           (running[lane]),
+        .locked_o            (locked[lane]),
+        .marker_now_o        (marker_now[lane]),
         .busy_o              (train_busy[lane]),
         .no_eye_o            (no_eye[lane]),
-        .duty_out_of_range_o (out_of_range[lane]),
         .pair_error_o        (pair_error[lane]),
-        .edge_lost_o         (edge_lost[lane]),
+        .dsk_o               (rx_dsk_o[lane]),
+        .dcc_o               (rx_dcc_o[lane]),
+        .word_o              (slip_word[lane]),
+        .status_select_i     (status_select),
+        .status_o            (lane_status[lane]),
+        .raw_word_o          (raw_word[lane]),
+        .hold_o              (hold[lane]),
+        .skip_o              (skip[lane]),
+        .offset_o            (offset[lane]),
+        .word_delay_o        (word_delay[lane]),
+        .slips_o             (slips[lane]),
         .edges_o             (edges[lane]),
         .ui_codes_o          (ui_codes[lane]),
         .width_o             (width[lane]),
         .hop_count_o         (hop_count[lane]),
-        .slip_later_o        (slip_later[lane]),
-        .slip_earlier_o      (slip_earlier[lane])
+        .duty_out_of_range_o (out_of_range[lane]),
+        .edge_lost_o         (edge_lost[lane]),
+        .errors_rise_o       (errors_rise[lane]),
+        .errors_fall_o       (errors_fall[lane])
       );
     end
   end else begin : gen_no_receive
@@ -280,13 +261,15 @@ module hs_ctrl
     assign slips        = '0;
     assign flush        = 1'b0;
     assign run          = 1'b0;
+    assign train        = 1'b0;
+    assign window       = 1'b0;
+    assign locked       = '0;
+    assign marker_now   = '0;
     assign hold         = '0;
     assign skip         = '0;
     assign train_busy   = '0;
-    assign slip_later   = '0;
-    assign slip_earlier = '0;
-    assign align_hit    = '0;
     assign raw_word     = '0;
+    assign lane_status  = '0;
   end
 
   assign rx_data_o = slip_word;

@@ -1,4 +1,4 @@
-// Register block on a plain word-addressed bus, read data one cycle after the address
+// Register block on a plain word-addressed bus, read data two cycles after the address
 module hs_regs
   import hs_pkg::*;
 #(
@@ -35,22 +35,13 @@ module hs_regs
   input  tx_state_e              tx_state_i,
   input  rx_state_e              rx_state_i,
   input  rx_state_e              expired_i,
-  input  logic [Lanes-1:0][7:0]  dsk_i,
-  input  logic [Lanes-1:0][5:0]  dcc_i,
-  input  logic [Lanes-1:0][3:0][7:0] edges_i,
-  input  logic [Lanes-1:0][7:0]  ui_codes_i,
-  input  logic [Lanes-1:0][7:0]  width_i,
-  input  logic [Lanes-1:0][3:0]  offset_i,
-  input  logic [Lanes-1:0][2:0]  word_delay_i,
-  input  logic [Lanes-1:0][7:0]  hop_count_i,
-  input  logic [Lanes-1:0][15:0] errors_rise_i,
-  input  logic [Lanes-1:0][15:0] errors_fall_i,
   input  logic [Lanes-1:0]       no_eye_i,
   input  logic [Lanes-1:0]       duty_out_of_range_i,
   input  logic [Lanes-1:0]       pair_error_i,
-  input  logic [Lanes-1:0]       edge_lost_i,
-  input  logic [Lanes-1:0][7:0]  slips_i,
-  input  logic [Lanes-1:0]       lane_timeout_i
+  input  logic [Lanes-1:0]       lane_timeout_i,
+  // each lane's status word, which the lane selects with the address's low bits
+  output logic [1:0]             status_select_o,
+  input  logic [Lanes-1:0][31:0] lane_status_i
 );
 
   // addresses
@@ -81,7 +72,8 @@ module hs_regs
   logic [15:0] align_q, window_q, realign_q;
   logic [7:0]  count_q;
   logic [13:0] manual_q;
-  logic [31:0] rdata_q, rdata_d;
+  logic [31:0] rdata_q, global_q, global_d;
+  logic [9:0]  addr_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -123,53 +115,47 @@ module hs_regs
     end
   end
 
-  // per-lane words at 0x100 + 4 * lane
   always_comb begin
-    logic [3:0]      lane;
-    logic [3:0][7:0] lane_edges;
-    lane       = addr_i[5:2];
-    lane_edges = edges_i[lane];
-    rdata_d    = '0;
-    if (addr_i[9:8] == 2'b01) begin
-      unique case (addr_i[1:0])
-        2'd0: rdata_d = {1'b0, word_delay_i[lane], offset_i[lane], ui_codes_i[lane],
-                         2'b0, dcc_i[lane], dsk_i[lane]};
-        2'd1: rdata_d = {lane_edges[3], lane_edges[1], lane_edges[2], lane_edges[0]};
-        2'd2: rdata_d = {errors_fall_i[lane], errors_rise_i[lane]};
-        default: rdata_d = {slips_i[lane], width_i[lane], 3'd0, edge_lost_i[lane], pair_error_i[lane],
-                            lane_timeout_i[lane], duty_out_of_range_i[lane], no_eye_i[lane], hop_count_i[lane]};
-      endcase
+    global_d = '0;
+    unique case (addr_i)
+      AddrCtrl:     global_d = {27'd0, ctrl_q};
+      AddrTxSeg:    global_d = {24'd0, tx_seg_q};
+      AddrRefTap:   global_d = {28'd0, ref_tap_q};
+      AddrTrain:    global_d = {12'd0, train_q};
+      AddrAlign:    global_d = {16'd0, align_q};
+      AddrPeriod:   global_d = {12'd0, period_q};
+      AddrWindow:   global_d = {16'd0, window_q};
+      AddrCount:    global_d = {24'd0, count_q};
+      AddrToWait:   global_d = {12'd0, to_wait_q};
+      AddrToTrain:  global_d = {12'd0, to_train_q};
+      AddrToAlign:  global_d = {12'd0, to_align_q};
+      AddrToMarker: global_d = {12'd0, to_marker_q};
+      AddrToExit:   global_d = {12'd0, to_exit_q};
+      AddrManual:   global_d = {18'd0, manual_q};
+      AddrRealign:  global_d = {16'd0, realign_q};
+      AddrStatus:   global_d = {20'd0, expired_i, 1'b0, tx_state_i, rx_state_i};
+      AddrFlags:    global_d = {16'(duty_out_of_range_i), 16'(no_eye_i)};
+      AddrTimeouts: global_d = {16'd0, 16'(lane_timeout_i)};
+      AddrPairs:    global_d = {16'd0, 16'(pair_error_i)};
+      default:      global_d = '0;
+    endcase
+  end
+
+  // per-lane words at 0x100 + 4 * lane: the lanes register their words in the first cycle
+  // and the block picks one in the second
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      addr_q   <= '0;
+      global_q <= '0;
+      rdata_q  <= '0;
     end else begin
-      unique case (addr_i)
-        AddrCtrl:     rdata_d = {27'd0, ctrl_q};
-        AddrTxSeg:    rdata_d = {24'd0, tx_seg_q};
-        AddrRefTap:   rdata_d = {28'd0, ref_tap_q};
-        AddrTrain:    rdata_d = {12'd0, train_q};
-        AddrAlign:    rdata_d = {16'd0, align_q};
-        AddrPeriod:   rdata_d = {12'd0, period_q};
-        AddrWindow:   rdata_d = {16'd0, window_q};
-        AddrCount:    rdata_d = {24'd0, count_q};
-        AddrToWait:   rdata_d = {12'd0, to_wait_q};
-        AddrToTrain:  rdata_d = {12'd0, to_train_q};
-        AddrToAlign:  rdata_d = {12'd0, to_align_q};
-        AddrToMarker: rdata_d = {12'd0, to_marker_q};
-        AddrToExit:   rdata_d = {12'd0, to_exit_q};
-        AddrManual:   rdata_d = {18'd0, manual_q};
-        AddrRealign:  rdata_d = {16'd0, realign_q};
-        AddrStatus:   rdata_d = {20'd0, expired_i, 1'b0, tx_state_i, rx_state_i};
-        AddrFlags:    rdata_d = {16'(duty_out_of_range_i), 16'(no_eye_i)};
-        AddrTimeouts: rdata_d = {16'd0, 16'(lane_timeout_i)};
-        AddrPairs:    rdata_d = {16'd0, 16'(pair_error_i)};
-        default:      rdata_d = '0;
-      endcase
+      addr_q   <= addr_i;
+      global_q <= global_d;
+      rdata_q  <= (addr_q[9:8] == 2'b01) ? lane_status_i[addr_q[5:2]] : global_q;
     end
   end
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) rdata_q <= '0;
-    else         rdata_q <= rdata_d;
-  end
-
+  assign status_select_o   = addr_i[1:0];
   assign rdata_o           = rdata_q;
   assign tx_enable_o       = ctrl_q[0];
   assign rx_enable_o       = ctrl_q[1];

@@ -234,9 +234,9 @@ module hs_tb;
   logic signed [5:0] duty_code [Lanes];
 
   for (genvar lane = 0; lane < Lanes; lane++) begin : gen_probe
-    assign zero_low[lane]  = u_chiplet.gen_receive.gen_rx_lane[lane].u_train.zero_low_q;
-    assign zero_high[lane] = u_chiplet.gen_receive.gen_rx_lane[lane].u_train.zero_high_q;
-    assign duty_code[lane] = u_chiplet.gen_receive.gen_rx_lane[lane].u_train.duty_code_q;
+    assign zero_low[lane]  = u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_train.zero_low_q;
+    assign zero_high[lane] = u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_train.zero_high_q;
+    assign duty_code[lane] = u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_train.duty_code_q;
   end
 
   // shadow FIFOs carry the flip masks beside the data, driven by the same controls
@@ -277,44 +277,44 @@ module hs_tb;
       logic [15:0] flips;
       int expected;
       flips = flip_word[lane];
-      if (u_chiplet.gen_receive.gen_rx_lane[lane].u_check.state_q == 2'd1) begin
-        whole = u_chiplet.gen_receive.gen_rx_lane[lane].u_check.whole_q;
+      if (u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_check.state_q == 2'd1) begin
+        whole = u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_check.whole_q;
         clean_rise = whole ? (flips[15:9] == '0 && unpaired_word[lane][15:9] == '0)
                            : (flips[14:2] & 13'b1010101010101) == '0;
         clean_fall = (flips[15:3] & 13'b1010101010101) == '0;
         injected_rise = 0;
         injected_fall = 0;
       end
-      if (u_chiplet.gen_receive.gen_rx_lane[lane].u_check.state_q == 2'd2) begin
+      if (u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_check.state_q == 2'd2) begin
         for (int i = 0; i < 8; i++) begin
           injected_rise += int'(flips[2*i]);
           injected_fall += int'(flips[2*i+1]);
         end
         if (whole && unpaired_word[lane] != '0) clean_rise = 1'b0;
         // words held in a FIFO that stopped are no PRBS7, and the engine that counts them is restarted
-        if (!u_chiplet.gen_receive.gen_rx_lane[lane].u_fifo.running_q) begin
+        if (!u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_fifo.running_q) begin
           clean_rise = 1'b0;
           clean_fall = 1'b0;
         end
       end
-      if (u_chiplet.gen_receive.gen_rx_lane[lane].u_check.done_q) begin
+      if (u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_check.done_q) begin
         expected = whole ? injected_rise + injected_fall : injected_rise;
         if (clean_rise) begin
           counts_compared++;
-          if (int'(u_chiplet.gen_receive.gen_rx_lane[lane].u_check.errors_rise_q) != expected) begin
+          if (int'(u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_check.errors_rise_q) != expected) begin
             counts_wrong++;
             if (counts_wrong <= 5)
               $display("count lane %0d %s: checker %0d, injected %0d", lane, whole ? "whole word" : "rising",
-                       u_chiplet.gen_receive.gen_rx_lane[lane].u_check.errors_rise_q, expected);
+                       u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_check.errors_rise_q, expected);
           end
         end else seeds_skipped++;
         if (clean_fall) begin
           counts_compared++;
-          if (int'(u_chiplet.gen_receive.gen_rx_lane[lane].u_check.errors_fall_q) != injected_fall) begin
+          if (int'(u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_check.errors_fall_q) != injected_fall) begin
             counts_wrong++;
             if (counts_wrong <= 5)
               $display("count lane %0d falling: checker %0d, injected %0d", lane,
-                       u_chiplet.gen_receive.gen_rx_lane[lane].u_check.errors_fall_q, injected_fall);
+                       u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_check.errors_fall_q, injected_fall);
           end
         end else seeds_skipped++;
       end

@@ -41,13 +41,13 @@ Every figure is from ngspice on the schematic, with the drawn clock buffer simul
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) at the codes trained on the model (deskew 106, duty 40) | CI on b42621d, lane at tt, 303 bit times in one run | met |
+| prbs_tt_rise_errors, prbs_tt_fall_errors | 0 | 0 and 0 over 254 bits (127 a path) at the codes trained on the model (deskew 110, duty 33) | CI on 5ee740a, lane at tt, 303 bit times in one run | met |
 | prbs_tt_bits, prbs_tt_path_bits | at least 254, 127 | 254, 127 | the same | met |
-| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at all five corners, 254 bits each; also at the four crossings | CI on b42621d; `make crossed` on 70db276 | met |
-| rx_capture_margin (own) | every capture at least 150 ps clear of its input's change, 5 ps step | 201.8 ps worst (ff, the divider's own feedback), 263.5 to 292.6 elsewhere; 201.8 to 278.1 at the crossings; 256 bits with no error in every run | CI on b42621d; `make crossed` on 70db276 | met |
-| eye_width | at least 0.55 UI | 0.8902 UI worst (fs), 0.9468 at tt | CI on b42621d, extracted buffer | met |
-| eye_height | at least 200 mV | 1238.7 mV worst (fs), 1532.1 at tt | CI on b42621d, extracted buffer | met |
-| energy | at most 25 pJ/bit | 6.636 pJ/bit at tt | CI on b42621d, lane at tt over one whole PRBS7 repetition | met |
+| prbs_rise_errors and the other every-corner lane rows | 0 errors at every corner | 0 and 0 at all five corners, 254 bits each; also at the four crossings | CI on 5ee740a; `make crossed` on 70db276 | met |
+| rx_capture_margin (own) | every capture at least 150 ps clear of its input's change, 5 ps step | 202.1 ps worst (ff, the divider's own feedback), 241.7 to 292.4 elsewhere; 201.8 to 278.1 at the crossings; 256 bits with no error in every run | CI on 5ee740a; `make crossed` on 70db276 | met |
+| eye_width | at least 0.55 UI | 0.8904 UI worst (fs), 0.9476 at tt | CI on 5ee740a, extracted buffer | met |
+| eye_height | at least 200 mV | 1240.3 mV worst (fs), 1532.4 at tt | CI on 5ee740a, extracted buffer | met |
+| energy | at most 25 pJ/bit | 6.624 pJ/bit at tt | CI on 5ee740a, lane at tt over one whole PRBS7 repetition | met |
 | tx_impedance | 40 to 60 ohm | 41.3 to 58.9 ohm | CI on b42621d | met |
 | slicer_offset | within 30 mV, 3 sigma of 12 samples | -14.7 mV | CI on b42621d, samples at tt | met |
 | clkrx_threshold (own) | within 150 mV of mid-rail | -118 mV worst (sf) | CI on b42621d | met |
@@ -64,15 +64,15 @@ Every figure is from ngspice on the schematic, with the drawn clock buffer simul
 | deskew_monotonic | smallest step at least 0 | 2.82 ps smallest (sf) | the same | met |
 | deskew_range | at least 500 ps | 1100.7 ps at ff, up to 1753.9 ps at ss | the same | met |
 | deskew rows of the project's own | narrowest phase at least 175 ps, own duty within 10 ps and moving at most 5 ps over one UI, no glitch, at least 1050 ps at ff, at most 450 ps at code 0 at tt, coarse groups within -3% and +7% of 16 fine units, the line at most 1.1 pJ/bit at tt | 399 ps (fs); own duty 7.00 ps worst (fs); moves 2.64 to 6.54 ps (misses at sf only); 0 glitches; 1100.7 ps; 3490 ps; -2.12% to +5.49%; 1.077 pJ/bit | the same | open for the duty change at sf and the insertion, see `signoff/pending` |
-| logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 21, 0 | CI on b42621d, RTL on synthetic link tables | met |
+| logic_bench, logic_cases, logic_reset | 0 failures, at least 8 cases, 0 unknown outputs | 0, 26, 0 | CI on 5ee740a, RTL on synthetic link tables | met |
 | margin_1e12 (stretch) | at least 0.3 UI at an estimated 1e-12 | 0.824 UI worst (fs), a model estimate with the random jitter of the clock path's .noise run (as the lane bench prints it for its training's bathtub), 10 ps of assumed periodic jitter peak to peak and 2 mV of assumed voltage noise | CI on b42621d, model bench at each corner | printed, gates nothing |
-| model_eye_width, model_eye_height | within 20% of transistors | 0.82% (ff) and 0.68% (ss) worst | CI on b42621d | met |
-| model_sampling (own) | each slicer's sampling offset from its eye centre, model against lane, within 0.05 UI | 0.0114 UI worst (fs), 0.0021 to 0.0095 elsewhere | CI on b42621d, the lane's clock path at a 2 ps step | met |
-| centre_drift, centre_drift_sf (own) | at most 0.05 UI | 0.0492 UI worst (ss), 0.0475 at sf, 0.0328 to 0.0385 elsewhere, from the logic's four drift sweeps on each corner's model. The sampling point holds within 0.05 UI of the eye centre while the receiving die's supply drifts by up to 5 mV/ms and the temperature by up to 1 C/ms at the default `recentre_period`. Faster supply drift can move the eye out of a window's reach, and the lane then reports `no_eye` until it is trained again | CI on b42621d | met, with 0.0008 UI to spare at ss |
-| drift_stream_failures (own) | 0 failed checks | 0 at every corner | CI on b42621d | met |
+| model_eye_width, model_eye_height | within 20% of transistors | 0.91% (sf) and 0.76% (ff) worst | CI on 5ee740a | met |
+| model_sampling (own) | each slicer's sampling offset from its eye centre, model against lane, within 0.05 UI | 0.0100 UI worst (fs), 0.0035 to 0.0095 elsewhere | CI on 5ee740a, the lane's clock path at a 2 ps step | met |
+| centre_drift, centre_drift_sf (own) | at most 0.05 UI | 0.0481 UI worst (sf), 0.0444 at ss, 0.0288 to 0.0435 elsewhere, from the logic's four drift sweeps on each corner's model. The sampling point holds within 0.05 UI of the eye centre while the receiving die's supply drifts by up to 5 mV/ms and the temperature by up to 1 C/ms at the default `recentre_period`. Faster supply drift can move the eye out of a window's reach, and the lane then reports `no_eye` until it is trained again | CI on 5ee740a | met, with 0.0019 UI to spare at sf |
+| drift_stream_failures (own) | 0 failed checks | 0 at every corner | CI on 5ee740a | met |
 | flow_setup, flow_hold, flow_route | no negative slack at the slow and fast corners, 0 route violations | none yet: 186,999 cells after synthesis, the run stopped in the floorplan | `make flow`, by hand | open |
 
-The planted faults were all caught in that run: the deskew unit on the wrong line moved `deskew_boundary_steps_tt` (-14.55 ps against 4.92 on the product), the mixed seed moved `logic_bench` (20 failures), and the weak ckb_s driver of the clock buffer moved `centre_drift_sf` (the model bench on the patched copy at sf read a centre error of 0.5 UI and 17 failed checks, against 0.0475 UI on the product).
+The planted faults were all caught in that run: the deskew unit on the wrong line moved `deskew_boundary_steps_tt` (-14.55 ps against 4.92 on the product), the mixed seed moved `logic_bench` (25 failures in the CI run on 5ee740a), and the weak ckb_s driver of the clock buffer moved `centre_drift_sf` (the model bench on the patched copy at sf read a centre error of 0.5 UI and 17 failed checks, against 0.0475 UI on the product).
 
 `centre_drift` at ss rose from 0.0414 UI in the CI run on bd81a69 to 0.0492 here. The retimed deserialiser loads each sampling clock with one flop input (1.4 fF of charge on a rising edge at tt) where ck_s carried 4.1 fF before, and at ss that moved the model's clock path by -4.6 ps of delay and +6.9 ps of duty, the only change to the model bench's decks (its readers' change in 49fd9cf moves the line's figures by at most 0.19 ps). The row is met, but with little to spare.
 
