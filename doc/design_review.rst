@@ -321,7 +321,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - One hardened transmit lane carries one PRBS7 seed, so every lane would train in phase with its neighbours.
      - minor
      - A seed input on the transmit lane block, tied for each instance in the top.
-     - pending part ``logic_one_engine`` (the lane model's check of each lane's own seed)
+     - ``hs_tx_lane`` as built (170 cells alone); every logic bench case repeats its figures with the seed as an input
    * - R59
      - A fast pad source and stand-in line hid 0.19 UI of the path's duty; sf and ss at -20 C stay untrimmed at +0.1 UI.
      - serious

@@ -16,6 +16,8 @@ The sources are in ``rtl/``, one module a file. They are plain synthesisable Sys
      - transmit timeline: training PRBS7, alignment word, marker, data and windows, idle and exit, ``tx_ready``
    * - ``hs_prbs7_gen``
      - the word each lane sends: PRBS7 (x^7 + x^6 + 1, its own seed a lane), alignment word, marker, user data or the held word
+   * - ``hs_tx_lane``
+     - one a lane, the block for the flow to harden once: word source and gearbox, with the lane's PRBS7 seed as a tied input
    * - ``hs_tx_gearbox``
      - 16:8 on ck250, low byte first, d0 first on the line
    * - ``hs_rx_fifo``

@@ -7,7 +7,7 @@ export DESIGN_NAME = hs_ctrl
 export DESIGN_NICKNAME = hs_ctrl
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(addprefix $(RTL_DIR)/,hs_pkg.sv hs_reset_sync.sv hs_prbs7_gen.sv hs_tx_gearbox.sv \
+export VERILOG_FILES = $(addprefix $(RTL_DIR)/,hs_pkg.sv hs_reset_sync.sv hs_prbs7_gen.sv hs_tx_gearbox.sv hs_tx_lane.sv \
   hs_tx_seq.sv hs_rx_fifo.sv hs_rx_gearbox.sv hs_prbs7_check.sv hs_train.sv hs_rx_lane.sv hs_rx_seq.sv hs_regs.sv hs_ctrl.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_SOURCES)/hs_ctrl.sdc

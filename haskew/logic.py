@@ -14,7 +14,7 @@ import numpy as np
 from haskew import cores, link_table
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["rtl/hs_pkg.sv", "rtl/hs_reset_sync.sv", "rtl/hs_prbs7_gen.sv", "rtl/hs_tx_gearbox.sv", "rtl/hs_tx_seq.sv",
+RTL = ["rtl/hs_pkg.sv", "rtl/hs_reset_sync.sv", "rtl/hs_prbs7_gen.sv", "rtl/hs_tx_gearbox.sv", "rtl/hs_tx_lane.sv", "rtl/hs_tx_seq.sv",
        "rtl/hs_rx_fifo.sv", "rtl/hs_rx_gearbox.sv", "rtl/hs_prbs7_check.sv", "rtl/hs_train.sv", "rtl/hs_rx_lane.sv", "rtl/hs_rx_seq.sv",
        "rtl/hs_regs.sv", "rtl/hs_ctrl.sv"]
 LANES = 16

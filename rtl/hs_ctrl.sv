@@ -120,20 +120,13 @@ module hs_ctrl
     );
 
     for (genvar lane = 0; lane < Lanes; lane++) begin : gen_tx_lane
-      logic [15:0] word;
-
-      hs_prbs7_gen #(.Seed(7'(lane + 1))) u_gen (
-        .clk_i  (clk_i),
-        .rst_ni (rst_ni),
-        .sel_i  (tx_sel),
-        .data_i (tx_data_i[lane]),
-        .word_o (word)
-      );
-
-      hs_tx_gearbox u_gearbox (
+      hs_tx_lane u_lane (
+        .clk_i   (clk_i),
         .ck250_i (ck250_i),
         .rst_ni  (rst_ni),
-        .word_i  (word),
+        .seed_i  (7'(lane + 1)),
+        .sel_i   (tx_sel),
+        .data_i  (tx_data_i[lane]),
         .d_o     (tx_d_o[lane])
       );
     end

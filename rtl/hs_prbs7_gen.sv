@@ -1,23 +1,27 @@
 // Transmit word source: PRBS7, alignment word, marker, user data or the held word
 module hs_prbs7_gen
   import hs_pkg::*;
-#(
-  parameter logic [6:0] Seed = 7'h7F
-) (
+(
   input  logic        clk_i,
   input  logic        rst_ni,
+  input  logic [6:0]  seed_i,
   input  tx_sel_e     sel_i,
   input  logic [15:0] data_i,
   output logic [15:0] word_o
 );
 
-  logic [6:0]  state_q, state_d;
+  logic [6:0]  state_q, state_d, state;
+  logic        seeded_q;
   logic [15:0] prbs;
   logic [15:0] word_q, word_d;
 
+  // The seed is a tied input of each lane's instance, so the register starts from it in
+  // the first cycle after reset rather than holding it as a reset value.
+  assign state = seeded_q ? state_q : seed_i;
+
   // 16 bits of x^7 + x^6 + 1, bit 0 sent first, newest bit kept in state bit 0
   always_comb begin
-    state_d = state_q;
+    state_d = state;
     prbs = '0;
     for (int i = 0; i < 16; i++) begin
       prbs[i] = state_d[6] ^ state_d[5];
@@ -38,11 +42,13 @@ module hs_prbs7_gen
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q <= Seed;
-      word_q  <= '0;
+      state_q  <= '0;
+      seeded_q <= 1'b0;
+      word_q   <= '0;
     end else begin
-      if (sel_i != SelHold) state_q <= state_d;
-      word_q <= word_d;
+      state_q  <= (sel_i != SelHold) ? state_d : state;
+      seeded_q <= 1'b1;
+      word_q   <= word_d;
     end
   end
 
