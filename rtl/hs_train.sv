@@ -99,6 +99,8 @@ module hs_train (
   logic        newer_ok_q, newer_ok_d, older_ok_q, older_ok_d, chosen_ok_q, chosen_ok_d;
   logic [7:0]  newer_low_q, newer_low_d, newer_high_q, newer_high_d, older_low_q, older_low_d;
   logic [7:0]  older_high_q, older_high_d, chosen_low_q, chosen_low_d, chosen_high_q, chosen_high_d;
+  logic        choose_q, choose_d, choose_again_q, choose_again_d, chosen_ok;
+  logic [7:0]  chosen_low, chosen_high;
   logic [7:0]  rise_from_q, rise_from_d, fall_from_q, fall_from_d;
   logic        rise_from_ok_q, rise_from_ok_d, fall_from_ok_q, fall_from_ok_d;
 
@@ -204,9 +206,6 @@ module hs_train (
     older_ok_d     = older_ok_q;
     older_low_d    = older_low_q;
     older_high_d   = older_high_q;
-    chosen_ok_d    = chosen_ok_q;
-    chosen_low_d   = chosen_low_q;
-    chosen_high_d  = chosen_high_q;
     fall_in_d      = fall_in_q;
     rise_from_d    = rise_from_q;
     fall_from_d    = fall_from_q;
@@ -270,6 +269,28 @@ module hs_train (
     sum           = '0;
     hop_code      = '0;
     found         = '0;
+
+    // the falling run nearest the rising choice, updated the cycle after a sweep step
+    rise_span = span(best_low_q, best_high_q);
+    chosen_ok   = chosen_ok_q;
+    chosen_low  = chosen_low_q;
+    chosen_high = chosen_high_q;
+    if (choose_q && choose_again_q) begin
+      chosen_ok   = older_ok_q;
+      chosen_low  = older_low_q;
+      chosen_high = older_high_q;
+    end
+    if (choose_q && newer_ok_q && (!chosen_ok || distance(span(newer_low_q, newer_high_q), rise_span)
+                                                 < distance(span(chosen_low, chosen_high), rise_span))) begin
+      chosen_ok   = 1'b1;
+      chosen_low  = newer_low_q;
+      chosen_high = newer_high_q;
+    end
+    chosen_ok_d    = chosen_ok;
+    chosen_low_d   = chosen_low;
+    chosen_high_d  = chosen_high;
+    choose_d       = 1'b0;
+    choose_again_d = 1'b0;
 
     unique case (state_q)
       IdleSt: begin
@@ -414,27 +435,9 @@ module hs_train (
           newer_low_d  = fall_low;
           newer_high_d = fall_high;
         end
-        rise_span = span(best_low_d, best_high_d);
-        if (best_moved) begin
-          chosen_ok_d = 1'b0;
-          if (older_ok_d) begin
-            chosen_ok_d   = 1'b1;
-            chosen_low_d  = older_low_d;
-            chosen_high_d = older_high_d;
-          end
-          if (newer_ok_d && (!chosen_ok_d || distance(span(newer_low_d, newer_high_d), rise_span)
-                                             < distance(span(chosen_low_d, chosen_high_d), rise_span))) begin
-            chosen_ok_d   = 1'b1;
-            chosen_low_d  = newer_low_d;
-            chosen_high_d = newer_high_d;
-          end
-        end else if (fall_done && best_ok_q
-                     && (!chosen_ok_q || distance(span(fall_low, fall_high), rise_span)
-                                         < distance(span(chosen_low_q, chosen_high_q), rise_span))) begin
-          chosen_ok_d   = 1'b1;
-          chosen_low_d  = fall_low;
-          chosen_high_d = fall_high;
-        end
+        // the falling choice follows in the next cycle, from registered runs
+        choose_d       = best_moved || (fall_done && best_ok_q);
+        choose_again_d = best_moved;
 
         if (code_q == 8'd255) begin
           state_d = PickSt;
@@ -446,14 +449,14 @@ module hs_train (
 
       // one UI from the next run's start, else from the run before
       PickSt: begin
-        if (!best_ok_q || !(next_seen_q || ui_prev_ok_q) || !chosen_ok_q) begin
+        if (!best_ok_q || !(next_seen_q || ui_prev_ok_q) || !chosen_ok) begin
           no_eye_d = 1'b1;
           state_d  = IdleSt;
         end else begin
           edge_d[RiseLow]  = best_low_q;
           edge_d[RiseHigh] = best_high_q;
-          edge_d[FallLow]  = chosen_low_q;
-          edge_d[FallHigh] = chosen_high_q;
+          edge_d[FallLow]  = chosen_low;
+          edge_d[FallHigh] = chosen_high;
           ui_d             = next_seen_q ? ui_next_q : ui_prev_q;
           job_d            = JobDuty;
           duty_d           = DutyFirst;
@@ -700,6 +703,7 @@ module hs_train (
         newer_ok_d   = 1'b0;
         older_ok_d   = 1'b0;
         chosen_ok_d  = 1'b0;
+        choose_d     = 1'b0;
         state_d      = HomeSt;
       end
     end
@@ -734,6 +738,8 @@ module hs_train (
       older_low_q    <= '0;
       older_high_q   <= '0;
       chosen_ok_q    <= 1'b0;
+      choose_q       <= 1'b0;
+      choose_again_q <= 1'b0;
       chosen_low_q   <= '0;
       chosen_high_q  <= '0;
       fall_in_q      <= 1'b0;
@@ -805,6 +811,8 @@ module hs_train (
       older_low_q    <= older_low_d;
       older_high_q   <= older_high_d;
       chosen_ok_q    <= chosen_ok_d;
+      choose_q       <= choose_d;
+      choose_again_q <= choose_again_d;
       chosen_low_q   <= chosen_low_d;
       chosen_high_q  <= chosen_high_d;
       fall_in_q      <= fall_in_d;
