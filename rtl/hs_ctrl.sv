@@ -48,14 +48,9 @@ module hs_ctrl
   rx_state_e   rx_state, expired;
 
   // lanes
-  logic [Lanes-1:0]           running, locked, marker_now, hold, skip, train_busy, no_eye, out_of_range;
-  logic [Lanes-1:0]           pair_error, edge_lost, lane_timeout;
-  logic [Lanes-1:0][15:0]     raw_word, slip_word;
-  logic [Lanes-1:0][3:0]      offset;
-  logic [Lanes-1:0][2:0]      word_delay;
-  logic [Lanes-1:0][3:0][7:0] edges;
-  logic [Lanes-1:0][7:0]      ui_codes, width, hop_count, slips;
-  logic [Lanes-1:0][15:0]     errors_rise, errors_fall;
+  logic [Lanes-1:0]           running, locked, marker_now, hold, train_busy, no_eye, out_of_range;
+  logic [Lanes-1:0]           pair_error, lane_timeout;
+  logic [Lanes-1:0][15:0]     slip_word;
   logic [Lanes-1:0][31:0]     lane_status;
   logic [1:0]                 status_select;
   logic                       flush, run, train, window, enable_start, lock_start, lock;
@@ -214,20 +209,8 @@ module hs_ctrl
         .word_o              (slip_word[lane]),
         .status_select_i     (status_select),
         .status_o            (lane_status[lane]),
-        .raw_word_o          (raw_word[lane]),
         .hold_o              (hold[lane]),
-        .skip_o              (skip[lane]),
-        .offset_o            (offset[lane]),
-        .word_delay_o        (word_delay[lane]),
-        .slips_o             (slips[lane]),
-        .edges_o             (edges[lane]),
-        .ui_codes_o          (ui_codes[lane]),
-        .width_o             (width[lane]),
-        .hop_count_o         (hop_count[lane]),
-        .duty_out_of_range_o (out_of_range[lane]),
-        .edge_lost_o         (edge_lost[lane]),
-        .errors_rise_o       (errors_rise[lane]),
-        .errors_fall_o       (errors_fall[lane])
+        .duty_out_of_range_o (out_of_range[lane])
       );
     end
   end else begin : gen_no_receive
@@ -239,19 +222,9 @@ module hs_ctrl
     assign lane_timeout = '0;
     assign rx_dsk_o     = '0;
     assign rx_dcc_o     = '0;
-    assign edges        = '0;
-    assign ui_codes     = '0;
-    assign width        = '0;
-    assign hop_count    = '0;
-    assign offset       = '0;
-    assign word_delay   = '0;
-    assign errors_rise  = '0;
-    assign errors_fall  = '0;
     assign no_eye       = '0;
     assign out_of_range = '0;
     assign pair_error   = '0;
-    assign edge_lost    = '0;
-    assign slips        = '0;
     assign flush        = 1'b0;
     assign run          = 1'b0;
     assign train        = 1'b0;
@@ -259,9 +232,7 @@ module hs_ctrl
     assign locked       = '0;
     assign marker_now   = '0;
     assign hold         = '0;
-    assign skip         = '0;
     assign train_busy   = '0;
-    assign raw_word     = '0;
     assign lane_status  = '0;
   end
 

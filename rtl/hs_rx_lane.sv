@@ -44,25 +44,16 @@ module hs_rx_lane
   // status
   input  logic [1:0]  status_select_i,
   output logic [31:0] status_o,
-  output logic [15:0] raw_word_o,
   output logic        hold_o,
-  output logic        skip_o,
-  output logic [3:0]  offset_o,
-  output logic [2:0]  word_delay_o,
-  output logic [7:0]  slips_o,
-  output logic [3:0][7:0] edges_o,
-  output logic [7:0]  ui_codes_o,
-  output logic [7:0]  width_o,
-  output logic [7:0]  hop_count_o,
-  output logic        duty_out_of_range_o,
-  output logic        edge_lost_o,
-  output logic [15:0] errors_rise_o,
-  output logic [15:0] errors_fall_o
+  output logic        duty_out_of_range_o
 );
 
   localparam int LockWords = 8;
 
-  logic [15:0] raw_word, slip_word, align_hit;
+  logic [15:0] raw_word, slip_word, align_hit, errors_rise, errors_fall;
+  logic [3:0][7:0] edges;
+  logic [7:0]  ui_codes, width, hop_count;
+  logic        edge_lost;
   logic        check_start, check_whole, check_done;
   logic        slip_later, slip_earlier;
   logic        hold, skip;
@@ -105,8 +96,8 @@ module hs_rx_lane
     .whole_i       (check_whole),
     .count_words_i (count_words_i),
     .done_o        (check_done),
-    .errors_rise_o (errors_rise_o),
-    .errors_fall_o (errors_fall_o)
+    .errors_rise_o (errors_rise),
+    .errors_fall_o (errors_fall)
   );
 
   hs_train u_train (
@@ -120,19 +111,19 @@ module hs_rx_lane
     .check_start_o       (check_start),
     .check_whole_o       (check_whole),
     .check_done_i        (check_done),
-    .errors_rise_i       (errors_rise_o),
-    .errors_fall_i       (errors_fall_o),
+    .errors_rise_i       (errors_rise),
+    .errors_fall_i       (errors_fall),
     .dsk_o               (dsk_o),
     .dcc_o               (dcc_o),
     .busy_o              (busy_o),
     .no_eye_o            (no_eye_o),
     .duty_out_of_range_o (duty_out_of_range_o),
     .pair_error_o        (pair_error_o),
-    .edge_lost_o         (edge_lost_o),
-    .edges_o             (edges_o),
-    .ui_codes_o          (ui_codes_o),
-    .width_o             (width_o),
-    .hop_count_o         (hop_count_o),
+    .edge_lost_o         (edge_lost),
+    .edges_o             (edges),
+    .ui_codes_o          (ui_codes),
+    .width_o             (width),
+    .hop_count_o         (hop_count),
     .slip_later_o        (slip_later),
     .slip_earlier_o      (slip_earlier)
   );
@@ -145,6 +136,9 @@ module hs_rx_lane
   endfunction
 
   always_comb begin
+    logic [3:0] moved;
+    logic [5:0] place;
+
     locked_d    = locked_q;
     frozen_d    = frozen_q;
     fixed_d     = fixed_q;
@@ -155,6 +149,8 @@ module hs_rx_lane
     slips_d     = slips_q;
     hold        = idle_i;
     skip        = 1'b0;
+    moved       = candidate_q - offset_q;
+    place       = {2'b00, offset_q} + {{2{moved[3]}}, moved};
 
     if (enable_start_i) slips_d = '0;
     if (lock_start_i) begin
@@ -200,11 +196,7 @@ module hs_rx_lane
         candidate_d = lowest(align_hit);
         matches_d   = '0;
       end else if (matches_q == 3'(LockWords - 1)) begin
-        logic [3:0] moved;
-        logic [5:0] place;
         fixed_d = 1'b1;
-        moved   = candidate_q - offset_q;
-        place   = {2'b00, offset_q} + {{2{moved[3]}}, moved};
         if (moved != 4'd0) begin
           offset_d = candidate_q;
           slips_d  = (slips_q == 8'hFF) ? slips_q : slips_q + 8'd1;
@@ -245,11 +237,11 @@ module hs_rx_lane
 
   always_comb begin
     unique case (status_select_i)
-      2'd0: status_d = {1'b0, delay_q, offset_q, ui_codes_o, 2'b0, dcc_o, dsk_o};
-      2'd1: status_d = {edges_o[3], edges_o[1], edges_o[2], edges_o[0]};
-      2'd2: status_d = {errors_fall_o, errors_rise_o};
-      default: status_d = {slips_q, width_o, 3'd0, edge_lost_o, pair_error_o, timeout_i,
-                           duty_out_of_range_o, no_eye_o, hop_count_o};
+      2'd0: status_d = {1'b0, delay_q, offset_q, ui_codes, 2'b0, dcc_o, dsk_o};
+      2'd1: status_d = {edges[3], edges[1], edges[2], edges[0]};
+      2'd2: status_d = {errors_fall, errors_rise};
+      default: status_d = {slips_q, width, 3'd0, edge_lost, pair_error_o, timeout_i,
+                           duty_out_of_range_o, no_eye_o, hop_count};
     endcase
   end
 
@@ -281,11 +273,6 @@ module hs_rx_lane
   assign marker_now_o = marker_now;
   assign word_o       = slip_word;
   assign status_o     = status_q;
-  assign raw_word_o   = raw_word;
   assign hold_o       = hold;
-  assign skip_o       = skip;
-  assign offset_o     = offset_q;
-  assign word_delay_o = delay_q;
-  assign slips_o      = slips_q;
 
 endmodule

@@ -232,11 +232,23 @@ module hs_tb;
   logic signed [5:0] zero_low [Lanes];
   logic signed [5:0] zero_high [Lanes];
   logic signed [5:0] duty_code [Lanes];
+  logic [Lanes-1:0][3:0]      lane_offset;
+  logic [Lanes-1:0][2:0]      lane_delay;
+  logic [Lanes-1:0][7:0]      lane_slips, lane_ui, lane_hops;
+  logic [Lanes-1:0]           lane_skip;
+  logic [Lanes-1:0][3:0][7:0] lane_edges;
 
   for (genvar lane = 0; lane < Lanes; lane++) begin : gen_probe
     assign zero_low[lane]  = u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_train.zero_low_q;
     assign zero_high[lane] = u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_train.zero_high_q;
     assign duty_code[lane] = u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_train.duty_code_q;
+    assign lane_offset[lane] = u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.offset_q;
+    assign lane_delay[lane]  = u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.delay_q;
+    assign lane_slips[lane]  = u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.slips_q;
+    assign lane_skip[lane]   = u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.skip;
+    assign lane_edges[lane]  = u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_train.edge_q;
+    assign lane_ui[lane]     = u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_train.ui_q;
+    assign lane_hops[lane]   = u_chiplet.gen_receive.gen_rx_lane[lane].u_lane.u_train.hop_count_q;
   end
 
   // shadow FIFOs carry the flip masks beside the data, driven by the same controls
@@ -251,7 +263,7 @@ module hs_tb;
       .flush_i   (u_chiplet.flush),
       .run_i     (u_chiplet.run),
       .hold_i    (u_chiplet.hold[lane]),
-      .skip_i    (u_chiplet.skip[lane]),
+      .skip_i    (lane_skip[lane]),
       .running_o (),
       .word_o    (flip_word[lane])
     );
@@ -264,7 +276,7 @@ module hs_tb;
       .flush_i   (u_chiplet.flush),
       .run_i     (u_chiplet.run),
       .hold_i    (u_chiplet.hold[lane]),
-      .skip_i    (u_chiplet.skip[lane]),
+      .skip_i    (lane_skip[lane]),
       .running_o (),
       .word_o    (unpaired_word[lane])
     );
@@ -345,9 +357,9 @@ module hs_tb;
   logic [Lanes-1:0][3:0] last_offset = '0;
   always @(negedge clk_rx) begin
     for (int lane = 0; lane < Lanes; lane++) begin
-      if (last_offset[lane] == 4'd15 && u_chiplet.offset[lane] == 4'd0) wrapped_earlier[lane] = 1'b1;
-      if (last_offset[lane] == 4'd0 && u_chiplet.offset[lane] == 4'd15) wrapped_later[lane] = 1'b1;
-      last_offset[lane] = u_chiplet.offset[lane];
+      if (last_offset[lane] == 4'd15 && lane_offset[lane] == 4'd0) wrapped_earlier[lane] = 1'b1;
+      if (last_offset[lane] == 4'd0 && lane_offset[lane] == 4'd15) wrapped_later[lane] = 1'b1;
+      last_offset[lane] = lane_offset[lane];
     end
   end
 
@@ -420,13 +432,13 @@ module hs_tb;
         worst_centre_ui = worst;
         worst_where = $sformatf("cycle %0d lane %0d dsk %0d dcc %0d rise %.4f fall %.4f scale %.4f edges %0d %0d %0d %0d",
                                 longint'($time) / 8000, lane, rx_dsk[lane], rx_dcc[lane], rise_ui, fall_ui, scale,
-                                u_chiplet.edges[lane][0], u_chiplet.edges[lane][2], u_chiplet.edges[lane][1],
-                                u_chiplet.edges[lane][3]);
+                                lane_edges[lane][0], lane_edges[lane][2], lane_edges[lane][1],
+                                lane_edges[lane][3]);
       end
       if (lane == trace_lane)
         $display("trace %0d dsk %0d dcc %0d rise %.4f fall %.4f scale %.5f edges %0d %0d %0d %0d", longint'($time) / 8000,
-                 rx_dsk[lane], rx_dcc[lane], rise_ui, fall_ui, scale, u_chiplet.edges[lane][0],
-                 u_chiplet.edges[lane][2], u_chiplet.edges[lane][1], u_chiplet.edges[lane][3]);
+                 rx_dsk[lane], rx_dcc[lane], rise_ui, fall_ui, scale, lane_edges[lane][0],
+                 lane_edges[lane][2], lane_edges[lane][1], lane_edges[lane][3]);
       if (rise_ui > worst_rise_ui) worst_rise_ui = rise_ui;
       if (fall_ui > worst_fall_ui) worst_fall_ui = fall_ui;
     end
@@ -651,7 +663,7 @@ module hs_tb;
       end else if (op == "hops") begin
         status = $fscanf(file, "%d", a);
         b = 0;
-        for (int lane = 0; lane < Lanes; lane++) b += int'(u_chiplet.hop_count[lane]);
+        for (int lane = 0; lane < Lanes; lane++) b += int'(lane_hops[lane]);
         check("hops", b >= a, $sformatf("%0d hops", b));
       end else if (op == "duty_middle") begin
         // every lane's duty code is the middle of the codes that read zero difference
@@ -674,8 +686,8 @@ module hs_tb;
           if (int'(rx_dsk[lane]) < a) a = int'(rx_dsk[lane]);
           if (int'(rx_dsk[lane]) > b) b = int'(rx_dsk[lane]);
         end
-        check("eyes_apart", 2 * (b - a) >= int'(u_chiplet.ui_codes[0]),
-              $sformatf("deskew codes %0d to %0d, one UI %0d codes", a, b, u_chiplet.ui_codes[0]));
+        check("eyes_apart", 2 * (b - a) >= int'(lane_ui[0]),
+              $sformatf("deskew codes %0d to %0d, one UI %0d codes", a, b, lane_ui[0]));
       end else if (op == "wraps") begin
         // wraps EARLIER LATER: the lanes in each mask wrapped their bit offset that way
         status = $fscanf(file, "%d %d", a, b);
@@ -690,8 +702,8 @@ module hs_tb;
       end else if (op == "slips") begin
         // slips LANE COUNT: the lane's slip register
         status = $fscanf(file, "%d %d", a, b);
-        check($sformatf("slips_lane_%0d", a), int'(u_chiplet.slips[a]) == b && slip_edges[a] == 0,
-              $sformatf("%0d slips, expected %0d, %0d edges slipped in all", u_chiplet.slips[a], b, slipped_edges));
+        check($sformatf("slips_lane_%0d", a), int'(lane_slips[a]) == b && slip_edges[a] == 0,
+              $sformatf("%0d slips, expected %0d, %0d edges slipped in all", lane_slips[a], b, slipped_edges));
       end else if (op == "pair_error") begin
         // pair_error MASK: the lanes flagged
         status = $fscanf(file, "%d", a);
@@ -711,9 +723,9 @@ module hs_tb;
       end else if (op == "report") begin
         for (int lane = 0; lane < Lanes; lane++)
           $display("lane %0d dsk %0d dcc %0d edges %0d %0d %0d %0d ui %0d offset %0d delay %0d hops %0d flags %0d %0d %0d",
-                   lane, rx_dsk[lane], rx_dcc[lane], u_chiplet.edges[lane][0], u_chiplet.edges[lane][2],
-                   u_chiplet.edges[lane][1], u_chiplet.edges[lane][3], u_chiplet.ui_codes[lane],
-                   u_chiplet.offset[lane], u_chiplet.word_delay[lane], u_chiplet.hop_count[lane],
+                   lane, rx_dsk[lane], rx_dcc[lane], lane_edges[lane][0], lane_edges[lane][2],
+                   lane_edges[lane][1], lane_edges[lane][3], lane_ui[lane],
+                   lane_offset[lane], lane_delay[lane], lane_hops[lane],
                    u_chiplet.no_eye[lane], u_chiplet.out_of_range[lane], u_chiplet.lane_timeout[lane]);
         $display("receiver state %0d expired %0d cycle %0d", u_chiplet.rx_state, u_chiplet.expired,
                  longint'($time) / 8000);
@@ -735,7 +747,7 @@ module hs_tb;
     begin
       int hops;
       hops = 0;
-      for (int lane = 0; lane < Lanes; lane++) hops += int'(u_chiplet.hop_count[lane]);
+      for (int lane = 0; lane < Lanes; lane++) hops += int'(lane_hops[lane]);
       $display("tb_hops %0d", hops);
     end
     $display("tb_window_words %0d", window_words_used);
