@@ -306,7 +306,7 @@ The plan was read by reviewers who had no part in it, working concrete cases thr
      - The top's 5,000 cells could not hold the receive sequencer as measured with the register block.
      - moderate
      - The lane's part of the receive sequencing moves into the receive lane block (4,100 cells), and the top's budget becomes 2,500.
-     - ``hs_rx_lane`` as built (4,688 cells alone by ``make module-cells``, over its 4,100); the flow's counts are pending part ``logic_one_engine``
+     - ``hs_rx_lane`` as built (4,647 cells alone by ``make module-cells``, over its 4,100); the flow's counts are pending part ``logic_one_engine``
    * - R56
      - On sky130hd the top reads no block model at the slow and fast corners, so every path into or out of a block would go untimed.
      - serious

@@ -53,8 +53,7 @@ module hs_ctrl
   logic [Lanes-1:0][15:0]     slip_word;
   logic [Lanes-1:0][31:0]     lane_status;
   logic [1:0]                 status_select;
-  logic                       flush, run, train, window, enable_start, lock_start, lock;
-  logic                       marker_start, marker, window_start, realign, slip, idle;
+  logic                       flush, run, train, window;
 
   hs_regs #(.Lanes(Lanes)) u_regs (
     .clk_i               (clk_i),
@@ -134,6 +133,8 @@ module hs_ctrl
 
   // receive half
   if (Receive) begin : gen_receive
+    logic enable_start, lock_start, lock, marker_start, marker, window_start, realign, slip, idle;
+
     hs_rx_seq #(.Lanes(Lanes)) u_rx_seq (
       .clk_i             (clk_i),
       .rst_ni            (rst_ni),

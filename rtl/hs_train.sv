@@ -108,7 +108,7 @@ module hs_train (
   logic [3:0][7:0] edge_q, edge_d;
   logic [1:0]  edge_index_q, edge_index_d;
   logic signed [8:0] shift_q, shift_d;
-  logic [7:0]  predicted_q, predicted_d, predicted;
+  logic [7:0]  predicted;
   logic [9:0]  moved;
   logic        first_q, first_d, first_pass_q, first_pass_d;
   logic        down_q, down_d;
@@ -214,7 +214,6 @@ module hs_train (
     edge_d         = edge_q;
     edge_index_d   = edge_index_q;
     shift_d        = shift_q;
-    predicted_d    = predicted_q;
     first_d        = first_q;
     first_pass_d   = first_pass_q;
     down_d         = down_q;
@@ -251,12 +250,11 @@ module hs_train (
     is_low        = (edge_index_q == RiseLow[1:0]) || (edge_index_q == FallLow[1:0]);
     pass_now      = edge_index_q[0] ? fall_pass_q : rise_pass_q;
     next_code     = down_q ? {1'b0, code_q} - 9'd1 : {1'b0, code_q} + 9'd1;
-    out_of_window = next_code[8] || (distance(next_code, {1'b0, predicted_q}) > {5'd0, radius_q});
+    out_of_window = next_code[8] || (distance(next_code, {1'b0, predicted}) > {5'd0, radius_q});
     next_duty     = duty_up_q ? {duty_code_q[5], duty_code_q} + 7'sd1
                               : {duty_code_q[5], duty_code_q} - 7'sd1;
     next_up       = wide(duty_code_q) + 7'sd1;
     next_down     = wide(duty_code_q) - 7'sd1;
-    rise_span     = '0;
     run_done      = 1'b0;
     run_low_ok    = 1'b0;
     run_high_ok   = 1'b0;
@@ -469,10 +467,9 @@ module hs_train (
 
       // search one edge outward from where it was
       EdgeBeginSt: begin
-        target_d    = predicted;
-        predicted_d = predicted;
-        first_d     = 1'b1;
-        state_d     = MoveSt;
+        target_d = predicted;
+        first_d  = 1'b1;
+        state_d  = MoveSt;
       end
       EdgeStepSt: begin
         if (first_q) begin
@@ -750,7 +747,6 @@ module hs_train (
       edge_q         <= '0;
       edge_index_q   <= '0;
       shift_q        <= '0;
-      predicted_q    <= '0;
       first_q        <= 1'b0;
       first_pass_q   <= 1'b0;
       down_q         <= 1'b0;
@@ -823,7 +819,6 @@ module hs_train (
       edge_q         <= edge_d;
       edge_index_q   <= edge_index_d;
       shift_q        <= shift_d;
-      predicted_q    <= predicted_d;
       first_q        <= first_d;
       first_pass_q   <= first_pass_d;
       down_q         <= down_d;

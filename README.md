@@ -172,7 +172,7 @@ The package channel is a model of our own (`spice/channel.spice`): 20 RLGC secti
 
 The link logic is in `rtl/`, one module a file, and `doc/logic.rst` describes it with its ports and registers. `python3 -m haskew.logic` serves as the command bench `logic`: it runs the testbench `tb/hs_tb.sv`, which `make tb` builds in Verilator from the sources before sign-off (the lane and model benches train on the same binary), through 25 cases of training, alignment, windows with their realignment and whole-word check, hops, idle, retraining and failure on synthetic link tables, and runs the reset test `tb/hs_reset_tb.sv` in Icarus. Its drift runner, `haskew.logic.drift_sweeps`, is what the model bench calls with each corner's link table.
 
-The flow script (`python3 -m haskew.flow`, or `make flow`) runs `hs_ctrl` through the stock OpenROAD flow of the installed tree (`$FLOW_HOME`) on sky130hd with 4 cores, from the sources in `flow/`: the flow's configuration, the SDC and a hook that writes each corner's worst slack after extraction. The flow repairs and times two corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a 5% derate early and late in the SDC. The core clock is 125 MHz, the gearbox clock 250 MHz, and each lane's word clock 250 MHz, with the FIFO crossings bounded at one word clock period. It prints the worse setup and hold slack of the two corners, the detailed router's violation count and its CPU seconds. The flow's own `make lvs` fails as installed, so it is left out. The logic synthesised to 186,999 cells, 143,981 of them in the 16 `hs_train` instances. Synthesis alone took 11.2 minutes and 660 CPU seconds here, and the one run was stopped in the floorplan after 22 minutes, so the flow has no figures yet (see `doc/failures.rst`, Logic too large for the flow). Each engine has since shed its run table, multiplier and code store (6,261 to 3,203 cells for `hs_train` alone by `make module-cells`), but `hs_ctrl` has not been put through the flow's synthesis again. Until the logic is smaller, `signoff/haskew.toml` leaves the flow out, because one run would take far longer than the CI's time, and the three flow rows stand in `signoff/pending`.
+The flow script (`python3 -m haskew.flow`, or `make flow`) runs `hs_ctrl` through the stock OpenROAD flow of the installed tree (`$FLOW_HOME`) on sky130hd with 4 cores, from the sources in `flow/`: the flow's configuration, the SDC and a hook that writes each corner's worst slack after extraction. The flow repairs and times two corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a 5% derate early and late in the SDC. The core clock is 125 MHz, the gearbox clock 250 MHz, and each lane's word clock 250 MHz, with the FIFO crossings bounded at one word clock period. It prints the worse setup and hold slack of the two corners, the detailed router's violation count and its CPU seconds. The flow's own `make lvs` fails as installed, so it is left out. The logic synthesised to 186,999 cells, 143,981 of them in the 16 `hs_train` instances. Synthesis alone took 11.2 minutes and 660 CPU seconds here, and the one run was stopped in the floorplan after 22 minutes, so the flow has no figures yet (see `doc/failures.rst`, Logic too large for the flow). Each engine has since shed its run table, multiplier and code store (6,261 to 3,195 cells for `hs_train` alone by `make module-cells`), but `hs_ctrl` has not been put through the flow's synthesis again. Until the logic is smaller, `signoff/haskew.toml` leaves the flow out, because one run would take far longer than the CI's time, and the three flow rows stand in `signoff/pending`.
 
 ## Documents
 
