@@ -534,7 +534,7 @@ Slow synthesis
    Flat, with the flow's speed script, Yosys was still in ABC 9 minutes after the start, and flat with the area script it had not finished after 11 minutes. The SAT-based sharing pass and the full-adder extraction each took minutes on the flat design. Synthesis now keeps the hierarchy, maps with the area script and makes no full-adder extraction, and took 11.2 minutes and 660 CPU seconds. Yosys's SystemVerilog reader gives each lane's instance a module of its own, so the 16 copies of ``hs_train`` are still mapped one by one.
 
 Logic too large for the flow (open)
-   ``hs_ctrl`` came out of synthesis with 186,999 cells and 1.21 mm2 of cell area, 143,981 cells of them in the 16 ``hs_train`` instances (about 9,000 a lane), against a few thousand cells for which the flow's 30 CPU minutes were planned. At 45% utilisation the core is 2.69 mm2. The one run under ``signoff sim`` was stopped in the floorplan 22 minutes after its start, so the flow has no slack or routing figure yet. The engine now picks its runs as the sweep passes them, takes the hop length's product by shift and add, keeps no store of measured codes, and moves only the next edge's prediction after each edge found. Synthesised alone by ``make module-cells`` (Yosys with abc on the tt library, which counted 6,261 cells for the engine before, where the flow's synthesis gave about 9,000), it maps to 3,195 cells, against the plan's engine of about 1,700 flow cells with one add or shift a core cycle on registered operands. Most of what is left is the hold and select logic of its flops, so the next cut is a shared datapath, which is not designed. The receive lane is now one module, ``hs_rx_lane``, with its part of the sequencing, and a scratch run of the stock flow on it alone took it through the flow by hand (a copy of ``flow/config.mk`` with ``hs_rx_lane`` as the design, its core clock at 8 ns and word clock at 4 ns, slow and fast corners, not committed). Synthesis gave 6,921 cells against the block's budget of 4,100. Clock tree synthesis ended with -6.49 ns of setup slack at the slow corner and global routing with -7.83 ns, the worst path 14.5 ns from the sweep's run registers through the compares that choose the falling run (``chosen_*`` in ``hs_train``), which take the best rising run of the same cycle. Detailed routing held 7 metal spacing violations from its 5th iteration to its 16th, where the run was stopped after 17 minutes of wall time and about 80 CPU minutes on 4 threads. The falling run is now chosen in the cycle after each sweep step, from registered runs, and the same scratch run to the clock tree, on the lane as committed, then gave 6,559 cells and -0.81 ns of setup slack at the slow corner (168 s of wall time and 355 CPU s). That path runs from the alignment search to the lane's hold output, which the scratch constraints give 2 ns of external delay, and the worst inside the engine is -0.67 ns, from a rising run's start through the rising choice to ``ui_prev``. The FIFO's crossing into the core, held to one word clock period, met with 1.46 ns to spare. Routing was not run again. The block's cost in the first run is far over the flow's 45 CPU minutes for the whole logic.
+   ``hs_ctrl`` came out of synthesis with 186,999 cells and 1.21 mm2 of cell area, 143,981 cells of them in the 16 ``hs_train`` instances (about 9,000 a lane), against a few thousand cells for which the flow's 30 CPU minutes were planned. At 45% utilisation the core is 2.69 mm2. The one run under ``signoff sim`` was stopped in the floorplan 22 minutes after its start, so the flow has no slack or routing figure yet. The engine now picks its runs as the sweep passes them, takes the hop length's product by shift and add, keeps no store of measured codes, and moves only the next edge's prediction after each edge found. Synthesised alone by ``make module-cells`` (Yosys with abc on the tt library, which counted 6,261 cells for the engine before, where the flow's synthesis gave about 9,000), it maps to 3,195 cells, against the plan's engine of about 1,700 flow cells with one add or shift a core cycle on registered operands. Most of what is left is the hold and select logic of its flops, so the next cut is a shared datapath, which is not designed. The receive lane is now one module, ``hs_rx_lane``, with its part of the sequencing, and a scratch run of the stock flow on it alone took it through the flow by hand (a copy of ``flow/config.mk`` with ``hs_rx_lane`` as the design, its core clock at 8 ns and word clock at 4 ns, slow and fast corners, not committed). Synthesis gave 6,921 cells against the block's budget of 4,100. Clock tree synthesis ended with -6.49 ns of setup slack at the slow corner and global routing with -7.83 ns, the worst path 14.5 ns from the sweep's run registers through the compares that choose the falling run (``chosen_*`` in ``hs_train``), which take the best rising run of the same cycle. Detailed routing held 7 metal spacing violations from its 5th iteration to its 16th, where the run was stopped after 17 minutes of wall time and about 80 CPU minutes on 4 threads. The falling run is now chosen in the cycle after each sweep step, from registered runs, and the same scratch run to the clock tree, on the lane of 7710d51, then gave 6,559 cells and -0.81 ns of setup slack at the slow corner (168 s of wall time and 355 CPU s). That path runs from the alignment search to the lane's hold output, which the scratch constraints give 2 ns of external delay, and the worst inside the engine is -0.67 ns, from a rising run's start through the rising choice to ``ui_prev``. The FIFO's crossing into the core, held to one word clock period, met with 1.46 ns to spare. Routing was not run again. The block's cost in the first run is far over the flow's 45 CPU minutes for the whole logic.
 
 Model
 -----
