@@ -147,7 +147,7 @@ The CI run on 7260691, with the same decks, did not finish within CI's 120 minut
 
 The fresh-clone CI run on 8b329b8, measured the same way with nothing else running, took 55.6 minutes of wall time (3334 s) and 407.4 CPU minutes (24220 s user and 225 s system): the spec check 3026 s and the planted faults 265 s. It ended in SIGNOFF OPEN with 43 of 50 spec items met and every failing one on the pending list, all three planted faults caught, the drawn buffer in SIGNOFF PASS and 511 unit tests passing, and every rxclk figure equal, run for run, to the `signoff sim` on e33c7fa that the results table gives. The benches printed, in CPU s: rxclk 7,820 over its 66 runs, lane 6,422, model 3,507, deskew 3,339, the capture deck 1,893, and the rest under 250 together. By the reference deck's 2,598 CPU s against about 850 on the faster kind, a rough scale because that deck ran beside other runs, the CI run stands for about 133 CPU minutes and 18 minutes of wall time on the faster kind. The plan's budget before the flow joins CI, 100 CPU minutes and 18 minutes there, is not met, nor is 145 with the flow's 45; the rxclk bench alone stands for about 43 CPU minutes against its line of 12, and the lane, model and deskew benches for about 35, 19 and 18 against 45, 17 and 16.
 
-The fresh-clone CI run on 7710d51, measured the same way with nothing else running, took 30.0 minutes of wall time (1799 s) and 217.8 CPU minutes (12875 s user and 193 s system): the spec check 1606 s and the planted faults 159 s. It ended in SIGNOFF OPEN with 43 of 50 spec items met and every failing one on the pending list, all three planted faults caught (the mixed seed with 25 failed logic cases), the drawn buffer in SIGNOFF PASS and 513 unit tests passing. Every figure of the slice equals the CI run on 5ee740a that the results table cites (32.2 minutes and 230.2 CPU minutes) and the one on ade874e (30.1 minutes and 212.8 CPU minutes), because each logic change between them repeats every logic bench figure. The benches printed, in CPU s: rxclk 3,750 over its 66 runs, lane 3,703, model 2,168, deskew 1,715 and logic 85. The reference deck (`signoff sim signoff/haskew.toml deskew --corner tt` on a worktree of e2defa4) took 1,035 CPU s here that evening, run beside light work, so a CPU minute here stands for about 0.82 on the faster kind and the run for about 179 CPU minutes there, still over the plan's 100 before the flow.
+The fresh-clone CI run on 280297a, the last code, measured the same way with nothing else running, took 31.1 minutes of wall time (1864 s) and 228.9 CPU minutes (13534 s user and 197 s system), the spec check 1678 s and the planted faults 156 s, with every verdict and figure as below. The fresh-clone CI run on 7710d51, measured the same way with nothing else running, took 30.0 minutes of wall time (1799 s) and 217.8 CPU minutes (12875 s user and 193 s system): the spec check 1606 s and the planted faults 159 s. It ended in SIGNOFF OPEN with 43 of 50 spec items met and every failing one on the pending list, all three planted faults caught (the mixed seed with 25 failed logic cases), the drawn buffer in SIGNOFF PASS and 513 unit tests passing. Every figure of the slice equals the CI run on 5ee740a that the results table cites (32.2 minutes and 230.2 CPU minutes) and the one on ade874e (30.1 minutes and 212.8 CPU minutes), because each logic change between them repeats every logic bench figure. The benches printed, in CPU s: rxclk 3,750 over its 66 runs, lane 3,703, model 2,168, deskew 1,715 and logic 85. The reference deck (`signoff sim signoff/haskew.toml deskew --corner tt` on a worktree of e2defa4) took 1,035 CPU s here that evening, run beside light work, so a CPU minute here stands for about 0.82 on the faster kind and the run for about 179 CPU minutes there, still over the plan's 100 before the flow.
 
 Against the CI run on bd81a69, whose reference deck took 809.2 CPU s, the cuts were these (Design failures, Time points after the sources' breakpoints, Code read before it settled at ss, Shorter deskew words, and CI over the plan's CPU budget):
 
